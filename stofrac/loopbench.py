@@ -1,0 +1,303 @@
+import math
+import os
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from stofrac import loopfigures, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["bias", "pfd", "cp", "lf", "calref", "vco", "mmd", "div16", "clkbuf"]
+
+REFERENCE_HZ = 250e6
+N_INT = 21
+FRACTION = 0x80000
+SEED = 0x00001
+N = N_INT + FRACTION / 2**20
+RUN_CYCLES = 120
+PHASE_ERROR_S = 250e-12
+HOLD_S = 10e-9
+BANDWIDTH_HZ = 4e6
+R1_OHM = 4.7e3
+LOGIC_DELAY_PS = 150
+
+# ring steps of 1/50 of a cycle at the highest ring frequency met in lock
+MAX_STEP_S = 3.5e-12
+
+
+def v_mid(vdd):
+    return 0.464 * vdd
+
+
+def bits(code, width=4):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def static_inputs(vdd, levels):
+    """Logic levels for the analog block's control pins, each through 1 kOhm of driver resistance."""
+    lines = []
+    for pin, level in levels.items():
+        lines.append(f"v{pin}_drive {pin}_drive 0 {level * vdd:.6g}")
+        lines.append(f"r{pin}_drive {pin}_drive {pin} 1k")
+    return "\n".join(lines)
+
+
+def behavioural_library(vdd, folder, ring_table=None):
+    text = (ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
+    control, frequency = ring_table if ring_table else ([0.2, 0.45], [6.0e9, 5.25e9])
+    values = {
+        "vdd": f"{vdd:.6g}",
+        "vlow": f"{0.5 * vdd:.6g}",
+        "vhigh": f"{0.5 * vdd:.6g}",
+        "reset_delay": "40e-12",
+        "control": " ".join(f"{value:.6g}" for value in control),
+        "frequency": " ".join(f"{value:.8g}" for value in frequency),
+    }
+    return string.Template(text).substitute(values)
+
+
+def pll_netlist(behavioural):
+    """The joined netlist, with the named blocks swapped for their behavioural stand-ins."""
+    lines = []
+    for line in (ROOT / "cells" / "pll.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in behavioural:
+            if words[-1] == "mmd":
+                # the stand-in divider runs in the logic model at the top level
+                continue
+            line = line + "_bhv"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def build_logic(folder, behavioural):
+    """One Icarus model a run: the modulator alone, or with the stand-in divider, which then clocks it."""
+    sources = [ROOT / "rtl" / name for name in ("stofrac_mash.sv", "stofrac_modulus.sv", "stofrac_mod_cosim.sv")]
+    top = ["-s", "stofrac_mod_cosim"]
+    if "mmd" in behavioural:
+        sources.append(ROOT / "benches" / "behavioural" / "mmd_model.v")
+        top = ["-s", "mmd_logic"]
+    subprocess.run(["iverilog", "-g2012", *top, "-o", str(folder / "logic.vvp")] + [str(path) for path in sources],
+                   check=True)
+
+
+def header(corner, behavioural, folder, ring_table=None):
+    parts = [f".include {corner['header']}", f".include {corner['netlist']}"]
+    if behavioural:
+        (folder / "behavioural.sp").write_text(behavioural_library(corner["vdd"], folder, ring_table))
+        parts.append(".include behavioural.sp")
+    (folder / "pll.sp").write_text(pll_netlist(behavioural))
+    parts.append(".include pll.sp")
+    parts.append(f".param cw={corner['wire']}")
+    return "\n".join(parts)
+
+
+def ring_deck(corner, band, vtune, stop=6e-9):
+    vdd = corner["vdd"]
+    levels = {f"b{index}": bit for index, bit in enumerate(bits(band))}
+    levels.update({"en": 1, "p0": 1, "p1": 0, "p2": 1, "p3": 0})
+    return f"""ring frequency at one band and control voltage, with the loop's loads
+.include {corner['header']}
+.include {corner['netlist']}
+.param cw={corner['wire']}
+vdd vdd 0 {vdd}
+{static_inputs(vdd, levels)}
+vtune_drive vtune_drive 0 {vtune:.6g}
+rtune vtune_drive vtune 3.3k
+xvco vdd 0 vtune en b0 b1 b2 b3 ring vco
+xmmd vdd 0 ring p0 p1 p2 p3 div mmd
+xdiv16 vdd 0 ring mon div16
+xclkbuf vdd 0 ring clk clkbuf
+cclk clk 0 20f
+.ic v(vtune)={vtune:.6g}
+.options method=trap
+.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata ring.txt v(ring)
+.endc
+.end
+"""
+
+
+def ring_frequency(corner, band, vtune):
+    folder = corner["folder"] / "ring"
+    stop = 6e-9
+    spice.run(ring_deck(corner, band, vtune, stop), folder, "ring")
+    columns = measure.read_wrdata(folder / "ring.txt", ["v(ring)"])
+    spice.reached(columns, stop)
+    edges = measure.crossings(columns["time"], columns["v(ring)"], corner["vdd"] / 2, "rise")
+    return measure.frequency(edges, start=3e-9)
+
+
+def preset(corner, log):
+    """Band search at V_M as the logic makes it, then the control voltage and pump level for lock."""
+    target = N * REFERENCE_HZ
+    vm = v_mid(corner["vdd"])
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        frequency = ring_frequency(corner, trial, vm)
+        log.append(f"band {trial} at V_M: {frequency / 1e9:.4f} GHz")
+        if frequency > target:
+            band = trial
+    if band < 15:
+        low = ring_frequency(corner, band, vm)
+        high = ring_frequency(corner, band + 1, vm)
+        if abs(high - target) < abs(low - target):
+            band += 1
+    points = [vm - 0.04, vm + 0.04]
+    frequencies = [ring_frequency(corner, band, value) for value in points]
+    gain = (frequencies[0] - frequencies[1]) / (points[1] - points[0])
+    vtune = points[0] + (frequencies[0] - target) / gain
+    for _ in range(2):
+        frequency = ring_frequency(corner, band, vtune)
+        vtune += (frequency - target) / gain
+    log.append(f"band {band}, gain {gain / 1e9:.3f} GHz/V, lock at {vtune:.4f} V")
+    current = 2 * math.pi * BANDWIDTH_HZ * N / (R1_OHM * corner_rscale() * gain)
+    trim = int(min(15, max(0, round(math.log(current / 20e-6) / math.log(1.11)))))
+    return band, trim, vtune, gain
+
+
+def corner_rscale():
+    return float(os.environ.get("SIGNOFF_RSCALE", "1"))
+
+
+def ring_table(corner, band):
+    control = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+    return control, [ring_frequency(corner, band, value) for value in control]
+
+
+def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None):
+    vdd = corner["vdd"]
+    levels = {f"b{index}": bit for index, bit in enumerate(bits(band))}
+    levels.update({f"t{index}": bit for index, bit in enumerate(bits(trim))})
+    levels.update({"en": 1, "cal": 0, "sel0": 0, "sel1": 0, "pre": 0})
+    release_text = "" if release is None else f" {release:.6g} {vdd} {release + 20e-12:.6g} 0"
+    return f"""stofrac closed loop at N = {N}
+{header(corner, behavioural, folder, table)}
+.options method=trap
+vdd vdd 0 {vdd}
+vref_drive ref_drive 0 pulse(0 {vdd} {reference_delay:.6g} 20p 20p {0.5 / REFERENCE_HZ - 20e-12:.6g} {1 / REFERENCE_HZ:.6g})
+rref ref_drive ref 200
+{static_inputs(vdd, levels)}
+vrst_drive rst_drive 0 pwl(0 {vdd}{release_text})
+rrst rst_drive rst 1k
+vrstn rstn 0 pwl(0 0 200p 0 220p {vdd})
+
+{logic_lines(behavioural)}
+rp0 p0_drive p0 1k
+rp1 p1_drive p1 1k
+rp2 p2_drive p2 1k
+rp3 p3_drive p3 1k
+* one threshold, because an unknown state between two would clock the logic twice an edge
+.model logic_adc adc_bridge in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12
+.model modulator d_cosim simulation="ivlng" delay=1e-12
++ sim_args=["{folder / 'logic.vvp'}" "+n_int={N_INT}" "+frac={FRACTION:05x}" "+seed={SEED:05x}" "+frac_en=1" "+tco_ps={LOGIC_DELAY_PS}"]
+.model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+
+xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring pll
+cload clk_out 0 20f
+rmon mon_out 0 1meg
+
+.ic v(xpll.vc)={vtune:.6g} v(xpll.vf)={vtune:.6g} v(xpll.vtune)={vtune:.6g} {filter_ic(behavioural, vtune)}
+.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata loop.txt v(ref) v(div_out) v(ring) v(clk_out) i(vdd) v(xpll.vtune) v(p0) v(p1) v(p2) v(p3)
+.endc
+.end
+"""
+
+
+def logic_lines(behavioural):
+    # d_cosim lists a vector's bits from the most significant down
+    if "mmd" in behavioural:
+        return """* modulator and the stand-in divider, as logic in the simulator
+alogic_in [rstn ring] [logic_rstn logic_ring] logic_adc
+alogic [logic_ring logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0 logic_div] modulator
+alogic_div [logic_div] [div_out] logic_dac
+alogic_out [logic_p0 logic_p1 logic_p2 logic_p3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
+    return """* modulator and modulus register, as logic in the simulator
+alogic_in [rstn div_out] [logic_rstn logic_div] logic_adc
+alogic [logic_div logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0] modulator
+alogic_out [logic_p0 logic_p1 logic_p2 logic_p3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
+
+
+def filter_ic(behavioural, vtune):
+    node = "xpll.xlf.n1"
+    return f"v({node})={vtune:.6g}"
+
+
+def main():
+    corner = spice.corner()
+    folder = spice.prepare(corner["folder"])
+    behavioural = [name for name in os.environ.get("STOFRAC_BEHAVIOURAL", "").split(",") if name]
+    unknown = [name for name in behavioural if name not in BLOCKS]
+    if unknown:
+        raise SystemExit(f"no behavioural stand-in for {', '.join(unknown)}")
+    log = []
+    build_logic(folder, behavioural)
+
+    if os.environ.get("STOFRAC_NOMINAL_RING") == "1" and "vco" in behavioural:
+        # bring-up only: the stand-in ring's own table, no transistor ring
+        band, trim, gain = 7, 7, 3e9
+        vtune = 0.2 + (6.0e9 - N * REFERENCE_HZ) / gain
+        table = None
+        log.append("nominal stand-in ring, no ring bench")
+    else:
+        band, trim, vtune, gain = preset(corner, log)
+        table = ring_table(corner, band) if "vco" in behavioural else None
+
+    period = 1 / REFERENCE_HZ
+    probe_stop = HOLD_S + 3 * period
+    cpu = 0.0
+    _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, probe_stop, table),
+                           folder, "probe")
+    cpu += seconds
+    columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)"])
+    spice.reached(columns, probe_stop)
+    edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
+    aligned = edges[edges > HOLD_S][0]
+    reference_edge = aligned - PHASE_ERROR_S
+    reference_delay = reference_edge - math.floor((reference_edge - 0.5e-9) / period) * period
+    release = reference_edge - period / 2
+    stop = release + RUN_CYCLES * period
+
+    _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
+                                     table), folder, "loop")
+    cpu += seconds
+    columns = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)",
+                                                        "i(vdd)", "v(xpll.vtune)", "v(p0)", "v(p1)", "v(p2)",
+                                                        "v(p3)"])
+    spice.reached(columns, stop)
+    figures = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
+    (folder / "loop_notes.txt").write_text("\n".join(log) + "\n")
+    for line in log:
+        print(f"# {line}")
+    run = "mixed" if behavioural else "transistor"
+    print(f"# run: {run} loop at {corner['name']}, behavioural blocks: {', '.join(behavioural) or 'none'}")
+    print(f"preset_band = {band}")
+    print(f"preset_trim = {trim}")
+    print(f"preset_vtune_v = {vtune:.4f}")
+    print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+import numpy as np
+
+from stofrac import measure
+
+WINDOW_CYCLES = 32
+
+
+def fitted_frequency(edges):
+    """Frequency from a straight-line fit of edge time against edge number, which averages out the modulator's wander."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise ValueError("need three or more edges for a fitted frequency")
+    slope = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return 1.0 / slope
+
+
+def modulus_at(edges, time, bit_waves, vdd):
+    """The modulus p read from its bit waveforms at each edge time."""
+    value = np.zeros(len(edges), dtype=int)
+    for index, wave in enumerate(bit_waves):
+        value += (np.interp(edges, time, wave) > vdd / 2).astype(int) << index
+    return value
+
+
+def count_errors(ring_edges, division_edges, modulus, first):
+    """Divisions from the one starting at or after first whose ring count differs from 16 plus the modulus taken at their start."""
+    counts = measure.division_counts(ring_edges, division_edges)
+    starts = np.asarray(division_edges[:-1])
+    chosen = starts >= first
+    if not np.any(chosen):
+        raise ValueError("no division to check")
+    expected = 16 + np.asarray(modulus[:-1])
+    return int(np.count_nonzero(counts[chosen] != expected[chosen])), int(np.count_nonzero(chosen))
+
+
+def figures(columns, vdd, output_hz, reference_hz, release, stop):
+    time = columns["time"]
+    if time[-1] < stop - 1e-12:
+        raise ValueError("waveform ends before the stop time")
+    stop = min(stop, time[-1])
+    level = vdd / 2
+    window = stop - WINDOW_CYCLES / reference_hz
+    ring = measure.crossings(time, columns["v(ring)"], level, "rise")
+    division = measure.crossings(time, columns["v(div_out)"], level, "rise")
+    reference = measure.crossings(time, columns["v(ref)"], level, "rise")
+    clock = measure.crossings(time, columns["v(clk_out)"], level, "rise")
+
+    clock_window = clock[clock >= window]
+    frequency = fitted_frequency(clock_window)
+
+    division_window = division[division >= window]
+    if division_window.size < WINDOW_CYCLES - 2:
+        raise ValueError(f"only {division_window.size} divider edges in the last {WINDOW_CYCLES} reference cycles")
+    phase = np.mean(measure.phase_errors(reference, division_window))
+
+    bits = [columns[f"v(p{index})"] for index in range(4)]
+    modulus = modulus_at(division, time, bits, vdd)
+    errors, checked = count_errors(ring, division, modulus, release - 1 / reference_hz)
+
+    power = measure.average_power(time, columns["i(vdd)"], vdd, window, stop)
+    return {
+        "frequency_error_ppm": (frequency / output_hz - 1.0) * 1e6,
+        "phase_error_ps": abs(phase) * 1e12,
+        "phase_error_signed_ps": phase * 1e12,
+        "count_errors": errors,
+        "divisions_checked": checked,
+        "power_mw": power * 1e3,
+        "vtune_end_v": float(np.mean(np.interp(np.linspace(window, stop, 200), time, columns["v(xpll.vtune)"]))),
+    }

@@ -1,0 +1,98 @@
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise ValueError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path} has a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path} has rows that do not match its header")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    wanted = ["time"] + [name for name in names if name != "time"]
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return {name: columns[name] for name in wanted}
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value must be equal one-dimensional arrays of two or more samples")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Interpolated times at which v crosses level in the given direction."""
+    t, v = _checked(t, v)
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+
+
+def division_counts(in_edges, out_edges):
+    """Input edges that fall in each interval between consecutive output edges."""
+    in_edges = np.asarray(in_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if out_edges.size < 2:
+        raise ValueError("need two or more output edges")
+    if np.any(np.diff(in_edges) <= 0) or np.any(np.diff(out_edges) <= 0):
+        raise ValueError("edges must increase")
+    position = np.searchsorted(in_edges, out_edges, side="left")
+    return np.diff(position)
+
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency of the edges between start and stop, from the first to the last edge."""
+    edges = np.asarray(edges, dtype=float)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise ValueError("need two or more edges in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """Feedback edge time less the nearest reference edge, for each feedback edge (positive: feedback lags)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size < 2 or feedback_edges.size < 1:
+        raise ValueError("need reference and feedback edges")
+    index = np.clip(np.searchsorted(reference_edges, feedback_edges), 1, reference_edges.size - 1)
+    before = reference_edges[index - 1]
+    after = reference_edges[index]
+    nearest = np.where(feedback_edges - before <= after - feedback_edges, before, after)
+    return feedback_edges - nearest
+
+
+def average_power(t, i, vdd, start, stop):
+    """Mean power drawn from a supply source over a window; ngspice gives a source's current as negative when it delivers."""
+    t, i = _checked(t, i)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("power window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    return -vdd * np.trapezoid(np.interp(grid, t, i), grid) / (stop - start)

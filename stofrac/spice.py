@@ -1,0 +1,60 @@
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+SPICEINIT = "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run(deck_text, folder, name):
+    """Runs one ngspice deck in folder and returns its log and CPU seconds."""
+    folder = prepare(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
+    return log, cpu
+
+
+def reached(columns, stop, tolerance=1e-12):
+    """ASAP7 runs can stop early with exit code 0, so every waveform must reach its stop time."""
+    end = columns["time"][-1]
+    if end < stop - tolerance:
+        raise SimulationError(f"run stopped at {end:.4g} s before its stop time {stop:.4g} s")
+
+
+def corner():
+    """The corner that the sign-off tool hands a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by the sign-off tool: {', '.join(missing)} unset")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "wire": os.environ.get("STOFRAC_WIRE_LOAD", "0.15f"),
+    }

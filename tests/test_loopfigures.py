@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from stofrac import loopfigures
+
+
+def clock_wave(edges, time, width, ramp=20e-12):
+    corners = np.column_stack((edges - ramp / 2, edges + ramp / 2, edges + width - ramp / 2, edges + width + ramp / 2))
+    levels = np.tile([0.0, 1.0, 1.0, 0.0], len(edges))
+    return np.interp(time, corners.ravel(), levels, left=0.0, right=0.0)
+
+
+def synthetic_loop(ring_hz, lag, ratios, reference_hz=250e6, cycles=40, steps=30):
+    ring_period = 1 / ring_hz
+    ring_edges = 1e-12 + ring_period * np.arange(int(cycles / reference_hz * ring_hz) + 40)
+    division_index = np.concatenate(([0], np.cumsum(ratios)))
+    division_index = division_index[division_index < ring_edges.size]
+    division_edges = ring_edges[division_index] + 5e-12
+    time = np.arange(0, ring_edges[-1], ring_period / steps)
+    reference_edges = division_edges - lag
+    columns = {
+        "time": time,
+        "v(ring)": clock_wave(ring_edges, time, ring_period / 2),
+        "v(clk_out)": clock_wave(ring_edges + 20e-12, time, ring_period / 2),
+        "v(div_out)": clock_wave(division_edges, time, 4 * ring_period),
+        "v(ref)": clock_wave(np.arange(reference_edges[0], time[-1], 1 / reference_hz), time, 2e-9),
+        "i(vdd)": np.full_like(time, -10e-3),
+        "v(xpll.vtune)": np.full_like(time, 0.3),
+    }
+    return columns, division_edges
+
+
+def modulus_waves(columns, division_edges, ratios):
+    time = columns["time"]
+    p = np.full(time.shape, ratios[0] - 16, dtype=int)
+    for index, edge in enumerate(division_edges[:-1]):
+        p[time > edge + 150e-12] = ratios[index + 1] - 16
+    for index in range(4):
+        columns[f"v(p{index})"] = ((p >> index) & 1) * 1.0
+
+
+def test_fitted_frequency_of_uniform_edges():
+    edges = 3e-9 + np.arange(100) / 5.375e9
+    assert loopfigures.fitted_frequency(edges) == pytest.approx(5.375e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        loopfigures.fitted_frequency(edges[:2])
+
+
+def test_integer_lock_has_no_error():
+    ratios = [22] * 60
+    columns, division_edges = synthetic_loop(22 * 250e6, 0.0, ratios)
+    modulus_waves(columns, division_edges, ratios)
+    stop = division_edges[-1] - 1e-12
+    figures = loopfigures.figures(columns, 1.0, 22 * 250e6, 250e6, 2e-9, stop)
+    assert abs(figures["frequency_error_ppm"]) < 1
+    assert figures["count_errors"] == 0
+    assert figures["power_mw"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_frequency_offset_has_its_sign_and_size():
+    ratios = [22] * 60
+    columns, division_edges = synthetic_loop(22 * 250e6 * (1 + 200e-6), 0.0, ratios)
+    modulus_waves(columns, division_edges, ratios)
+    figures = loopfigures.figures(columns, 1.0, 22 * 250e6, 250e6, 2e-9, division_edges[-1] - 1e-12)
+    assert figures["frequency_error_ppm"] == pytest.approx(200, abs=2)
+
+
+def test_phase_lag_is_measured_with_its_sign():
+    ratios = [22] * 60
+    columns, division_edges = synthetic_loop(22 * 250e6, 40e-12, ratios)
+    modulus_waves(columns, division_edges, ratios)
+    figures = loopfigures.figures(columns, 1.0, 22 * 250e6, 250e6, 2e-9, division_edges[-1] - 1e-12)
+    assert figures["phase_error_signed_ps"] == pytest.approx(40, abs=1)
+    assert figures["phase_error_ps"] == pytest.approx(40, abs=1)
+
+
+def test_count_errors_catch_a_wrong_division():
+    ratios = [21, 22] * 30
+    columns, division_edges = synthetic_loop(21.5 * 250e6, 0.0, ratios)
+    modulus_waves(columns, division_edges, ratios)
+    good = loopfigures.figures(columns, 1.0, 21.5 * 250e6, 250e6, 2e-9, division_edges[-1] - 1e-12)
+    assert good["count_errors"] == 0
+    wrong = list(ratios)
+    wrong[10] = 23
+    columns, division_edges = synthetic_loop(21.5 * 250e6, 0.0, wrong)
+    modulus_waves(columns, division_edges, ratios)
+    bad = loopfigures.figures(columns, 1.0, 21.5 * 250e6, 250e6, 2e-9, division_edges[-1] - 1e-12)
+    assert bad["count_errors"] >= 1
+
+
+def test_count_errors_in_both_orders():
+    ring = np.arange(200) * 1.0
+    division = np.array([0, 21, 43, 64, 86]) + 0.5
+    assert loopfigures.count_errors(ring, division, np.array([5, 6, 5, 6, 0]), 0) == (0, 4)
+    assert loopfigures.count_errors(ring, division, np.array([6, 5, 6, 5, 0]), 0) == (4, 4)
+    with pytest.raises(ValueError):
+        loopfigures.count_errors(ring, division, np.array([5, 6, 5, 6, 0]), 1000)
+
+
+def test_missing_waveform_fails():
+    ratios = [22] * 60
+    columns, division_edges = synthetic_loop(22 * 250e6, 0.0, ratios)
+    with pytest.raises(KeyError):
+        loopfigures.figures(columns, 1.0, 22 * 250e6, 250e6, 2e-9, division_edges[-1])
