@@ -211,15 +211,14 @@ Tones
 -----
 
 ``python3 -m stofrac.tones`` compares three schemes at input 0.5 (frac =
-0x80000), each from its first clock: no seed, odd seed (1), and a one-LSB
-pseudo-random dither added to the third stage's input with a fixed seed (no
-accumulator seed). The spectra are Welch estimates of 16 Hann segments of
-32768 samples, 50 % overlapped (278528 samples). Frequency is in cycles a
-sample, so 0.25 is a quarter of the div_clk rate. The comparison paper does
-not state its normalisation, but its tone lists (0.25 and 0.5 at input 0.5,
-0.2 and 0.4 at input 0.6, multiples of 0.125 up to 0.5 for the fourth order)
-are complete harmonic sets only in cycles a sample, so the same unit is used
-here.
+0x80000), each from its first clock: no seed, odd seed (1), and dither on the
+last stage's quantizer with no accumulator seed. The spectra are Welch
+estimates of 16 Hann segments of 32768 samples, 50 % overlapped (278528
+samples). Frequency is in cycles a sample, so 0.25 is a quarter of the div_clk
+rate and 0.5 is Nyquist. The comparison paper does not state its
+normalisation, but its tone lists (0.25 and 0.5 at input 0.5, 0.2 and 0.4 at
+input 0.6, multiples of 0.125 up to 0.5 for the fourth order) are complete
+harmonic sets only in cycles a sample, so the same unit is used here.
 
 A tone is a bin more than 10 dB above the running median of its 257
 neighbours. With about 30 degrees of freedom a bin, a Gaussian floor passes
@@ -228,31 +227,61 @@ modulator's floor is not Gaussian and its largest bin reaches 7.4 dB, so the
 criterion leaves 2.6 dB of margin. Bins 0 to 2 (DC and its window lobe) are
 not judged.
 
+The last-stage dither follows the comparison paper (section 2, figures 11 and
+12), where a random sequence of mean 0 and variance 0.05 is added to the
+input of the last stage's single-bit quantizer. That quantizer gives 0 below 1
+and 1 from 1 up, so its step of 1 is the accumulator modulus 2^20 and the
+variance is 0.05 x 2^40 LSB squared (rms 0.2236 x 2^20 = 234469 LSB). The
+paper gives the sequence only by its mean and variance, which are the
+parameters of the Gaussian random-number block of the Simulink models it was
+built with, so the dither is Gaussian. It is drawn from numpy's
+``default_rng(20091)`` and rounded to integers (measured variance 0.0501).
+
+The dither is added to the third stage's sum (acc3 + acc2), and the carry is
+decided on the dithered sum. The carry stays single-bit as in the paper, and
+acc3 keeps the dithered sum minus the carry without wrapping. This variant
+exists only in the reference (``tones.mash_last_stage_dithered``), because the
+RTL has no dither. With the dither set to zero it gives exactly the output of
+``mash.mash_free``.
+
 .. list-table:: Tones at input 0.5 (``python3 -m stofrac.tones --plot plots/mash_tones.png``)
    :header-rows: 1
 
    * - scheme
      - tones (cycles a sample)
-     - largest bin above the floor
+     - rise above the floor
+     - PSD at the line
    * - no seed
      - 0.25 and 0.5
-     - 289 dB (floor at rounding noise)
+     - 283.4 dB and 289.4 dB (floor at rounding noise)
+     - 37.4 dB and 43.4 dB
    * - odd seed
      - none
-     - 7.4 dB
+     - 7.4 dB at the largest bin
+     -
    * - last-stage dither
      - 0.25 and 0.5
-     - 289 dB
+     - 26.6 dB and 13.9 dB
+     - 27.7 dB and 22.8 dB
 
 Without a seed the output repeats every four clocks (0, 2, -1, 1), which gives
 the lines at 0.25 and 0.5. The last-stage dither leaves the tone at 0.25, as in
-the comparison paper's figure 12. With one LSB the dither moves the third
-accumulator by less than a quarter of its range within the record, so it
-changes no carry and the output is identical to the unseeded one. This agrees
-with Hematipour and Sadatnoori ("Design of DDSM Modulator without Unwanted
-Tones with Effective Random Dither", section 3), where dither on the third
-stage's input does not reduce the tones unless its sequence is very long. The
-paper reports no line at 0.5, which is the strongest line here.
+the comparison paper's figure 12. It also leaves a line at 0.5, 4.9 dB lower in
+PSD and 3.9 dB above the criterion, which the paper does not report. The dither
+reaches y through (1 - z^-1)^2, so its floor rises by 40 dB a decade instead of
+60 dB. Dither seeds 1 to 5 give the line at 0.25 within 0.2 dB of the same rise
+and the one at 0.5 between 12.7 dB and 14.1 dB, and a uniform dither of the
+same variance gives both within 1 dB. This agrees with Hematipour and
+Sadatnoori ("Design of DDSM Modulator without Unwanted Tones with Effective
+Random Dither", section 3), where dither on the third stage's input does not
+reduce the tones unless its sequence is very long.
+
+Both the single-bit carry and the scale matter. With a wrapping 20-bit
+accumulator, the same dither makes carries of -1 and 2, and no bin rises more
+than 3.8 dB. Read as a standard deviation of 0.05 steps, the dither gives no
+tone either (6.5 dB at the largest bin). A one-LSB dither, which is all that
+``mash.mash_free`` accepts, changes no carry within the record and gives the
+unseeded output. ``tests/test_tones.py`` checks each of these cases.
 
 .. image:: ../plots/mash_tones.png
 
