@@ -234,8 +234,7 @@ alogic_out [logic_p0 logic_p1 logic_p2 logic_p3] [p0_drive p1_drive p2_drive p3_
 
 
 def filter_ic(behavioural, vtune):
-    node = "xpll.xlf.n1"
-    return f"v({node})={vtune:.6g}"
+    return f"v(xpll.xlf.zero)={vtune:.6g}"
 
 
 def main():

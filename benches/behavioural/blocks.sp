@@ -25,8 +25,8 @@ bpump out vss i = {20e-6*pow(1.11, (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/$vdd)*(
 
 * the filter's passives, as in the cell
 .subckt lf_bhv in out vss
-r1 in n1 {4.7k*rscale}
-c1 n1 vss {67p*cscale}
+r1 in zero {4.7k*rscale}
+c1 zero vss {67p*cscale}
 c2 in vss {1.1p*cscale}
 r3 in out {3.3k*rscale}
 c3 out vss {0.49p*cscale}

@@ -1,0 +1,89 @@
+pfd bench, static phase offset at 250 MHz
+
+.param cw=0.15f
+.param dt=20p
+.param period=4n
+.param start=1n
+
+* supply for the detector alone
+Vdd vdd 0 {vdd}
+
+* reset released, driven like the other inputs
+Vrst rst_src 0 0
+Rrst rst_src rst 200
+
+* reference and divider edges through 200 ohm
+Vref ref_src 0 pulse(0 {vdd} {start} 15p 15p {period/2-15p} {period})
+Rref ref_src ref 200
+Vfb fb_src 0 pulse(0 {vdd} {start+dt} 15p 15p {period/2-15p} {period})
+Rfb fb_src fb 200
+
+Xpfd vdd 0 rst ref fb up upb dn dnb pfd
+
+* pump steering switches, drain and source held at the control voltage
+Vvc vc 0 0.325
+Nsw_up vc up vc 0 nmos_lvt nfin=4
+Nsw_upb vc upb vc 0 nmos_lvt nfin=4
+Nsw_dn vc dn vc vdd pmos_lvt nfin=4
+Nsw_dnb vc dnb vc vdd pmos_lvt nfin=4
+Cup up 0 1f
+Cupb upb 0 1f
+Cdn dn 0 1f
+Cdnb dnb 0 1f
+
+.csparam vdd_level={vdd}
+.csparam period={period}
+.csparam start={start}
+
+.options method=trap
+.tran 2p 21.5n
+
+.control
+run
+let half = 0.5*vdd_level
+let stop = 21.5e-9
+if time[length(time)-1] < stop - 1e-12
+  let tend = time[length(time)-1]
+  echo run stopped early at $&tend
+  quit 1
+end
+
+* widths on the fourth reference edge, window opened 1 ns before it
+* a failed measure leaves its sentinel, which is caught below
+let edge = start + 4*period
+let open = edge - 1e-9
+let up_rise = 0
+let up_fall = 0
+let dn_rise = 0
+let dn_fall = 0
+meas tran up_rise when v(up)=$&half rise=1 from=$&open > /dev/null
+meas tran up_fall when v(up)=$&half fall=1 from=$&open > /dev/null
+meas tran dn_rise when v(dn)=$&half rise=1 from=$&open > /dev/null
+meas tran dn_fall when v(dn)=$&half fall=1 from=$&open > /dev/null
+if up_rise < open | up_fall < up_rise | dn_rise < open | dn_fall < dn_rise
+  echo pulse measures failed
+  quit 1
+end
+let up_width_ps = (up_fall - up_rise)*1e12
+let dn_width_ps = (dn_fall - dn_rise)*1e12
+let both_on = up_rise
+if dn_rise > up_rise
+  let both_on = dn_rise
+end
+let both_off = up_fall
+if dn_fall < up_fall
+  let both_off = dn_fall
+end
+let reset_ps = (both_off - both_on)*1e12
+
+* supply power over four whole cycles
+let from_t = start + period
+let to_t = start + 5*period
+meas tran supply avg i(Vdd) from=$&from_t to=$&to_t > /dev/null
+let power_uw = -supply*vdd_level*1e6
+
+print up_width_ps dn_width_ps reset_ps power_uw
+shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();c=lambda p:open('/proc/%d/comm'%p).read().strip();p=os.getppid();p=p if c(p)=='ngspice' else int(s(p)[1]);t=s(p);print('cpu_s','=','%.2f'%((int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')))"
+.endc
+
+.end
