@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all build loop test pytest signoff pending
+.PHONY: all build loop loop-full test pytest signoff pending
 
 all: build
 
@@ -13,6 +13,10 @@ build: cosim
 
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor deck for 120 reference cycles, about 25 CPU-minutes at tt
+loop-full: build
+	STOFRAC_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests

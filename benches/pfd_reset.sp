@@ -40,7 +40,8 @@ Cdnb dnb 0 1f
 .csparam stop={stop}
 .csparam period={period}
 
-.options method=trap
+* 10 GOhm on every node lets the operating point converge at -40 C, where the latches otherwise stall it
+.options method=trap rshunt=1e10
 .tran 2p {stop}
 
 .control

@@ -75,3 +75,45 @@ First round
      - minor
      - n_int and frac_en are checked together on a write to either register.
      - Pending ``logic-registers``.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - The trim sets the pump from ΔV = I_cal·R_d, so any error of the calref replica I_cal
+       against the pump current goes into the bandwidth, and the budget has no term for it.
+     - serious
+     - Held for the plan. Over 16 seeds at tt the pump current against I_cal spans −37.6 to
+       +33.5 % (Matching, calibration current against the pump), five times the 7.5 % left.
+       The proposed fix takes the calibration current from the pump itself during the gain
+       step. It is not built yet.
+     - Pending ``review-calibration-current``. calref gets a target for I_cal against the pump
+       current, worst of 16 seeds, and the bandwidth row is taken at the worst seed.
+   * - The bias is left out of the mismatch runs, though in a beta multiplier I·R is the small
+       difference of two gate-source voltages.
+     - serious
+     - Held for the plan. Over 16 seeds I_unit·R spans −82 to +92 % against ±20 %, and it
+       misses without offsets at ss (+32 %) and at the cold crossing (−23 %). Start-up meets
+       200 ns at every seed (23.4 ns worst, cold). The proposed fix sets I_unit from a
+       fraction of the supply across R through a regulated stage. It is not built yet.
+     - Pending ``review-bias-mismatch``. Every bias device is in the seeded runs, with I·R held
+       within ±20 % and start-up within 200 ns for the worst seed, cold crossing included.
+   * - Four separately gated 256-cycle counts give a gain count error of ±4 or more, twice the
+       budget's ±2, and it depends on the ring's phase at each gate edge.
+     - serious
+     - Not built yet. One gate stays open across both 256-cycle steps of each gain point, with
+       its error bound to ±1 count.
+     - Pending ``review-gain-count``, with the bandwidth row taken over the worst gate phases.
+   * - A new DIVIDER value loaded while locked can settle vtune below the control window with
+       LOCK still high, because nothing restarts calibration.
+     - serious
+     - Not built yet. An accepted change of n_int, frac or frac_en while enabled clears LOCK
+       and restarts calibration with the new value latched.
+     - Pending ``review-retune``, with a logic bench case of a one-step change of N from lock.

@@ -21,8 +21,16 @@ RUN_CYCLES = 120
 PHASE_ERROR_S = 250e-12
 HOLD_S = 10e-9
 BANDWIDTH_HZ = 4e6
+WINDOW = (0.20, 0.45)
 R1_OHM = 4.7e3
 LOGIC_DELAY_PS = 150
+
+# the whole transistor deck took 24.7 CPU-minutes at tt, over the 20-minute threshold, so the bench runs the
+# split unless STOFRAC_LOOP_RUN=full asks for the whole deck
+LOOP_RUN = os.environ.get("STOFRAC_LOOP_RUN", "split")
+SPLIT = LOOP_RUN == "split"
+RING_AND_DIVIDERS = ["vco", "mmd", "div16", "clkbuf"]
+TRANSISTOR_CYCLES = 10
 
 # ring steps of 1/50 of a cycle at the highest ring frequency met in lock
 MAX_STEP_S = 3.5e-12
@@ -59,16 +67,17 @@ def behavioural_library(vdd, folder, ring_table=None):
     return string.Template(text).substitute(values)
 
 
-def pll_netlist(behavioural):
-    """The joined netlist, with the named blocks swapped for their behavioural stand-ins."""
+def pll_netlist(behavioural, dropped=()):
+    """The joined netlist, with the named blocks swapped for their behavioural stand-ins or left out."""
     lines = []
     for line in (ROOT / "cells" / "pll.sp").read_text().splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in behavioural:
-            if words[-1] == "mmd":
+        if words and words[0].lower().startswith("x"):
+            if words[-1] in dropped or (words[-1] == "mmd" and "mmd" in behavioural):
                 # the stand-in divider runs in the logic model at the top level
                 continue
-            line = line + "_bhv"
+            if words[-1] in behavioural:
+                line = line + "_bhv"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -84,21 +93,29 @@ def build_logic(folder, behavioural):
                    check=True)
 
 
-def header(corner, behavioural, folder, ring_table=None):
+def header(corner, behavioural, folder, ring_table=None, dropped=()):
     parts = [f".include {corner['header']}", f".include {corner['netlist']}"]
     if behavioural:
         (folder / "behavioural.sp").write_text(behavioural_library(corner["vdd"], folder, ring_table))
         parts.append(".include behavioural.sp")
-    (folder / "pll.sp").write_text(pll_netlist(behavioural))
-    parts.append(".include pll.sp")
+    name = "pll_op.sp" if dropped else "pll.sp"
+    (folder / name).write_text(pll_netlist(behavioural, dropped))
+    parts.append(f".include {name}")
     parts.append(f".param cw={corner['wire']}")
     return "\n".join(parts)
+
+
+def ring_ic(prefix, vdd):
+    """A started ring with its header settled, so the run needs no kick on vtune."""
+    nodes = {"hsw": 0.98, "hmid": 0.945, "bmid": 0.945, "vring": 0.9, "x0": 0.0, "x1": 0.9, "x2": 0.0,
+             "rin": 0.5, "r1": 0.5}
+    return " ".join(f"v({prefix}.{node})={share * vdd:.6g}" for node, share in nodes.items())
 
 
 def ring_deck(corner, band, vtune, stop=6e-9):
     vdd = corner["vdd"]
     levels = {f"b{index}": bit for index, bit in enumerate(bits(band))}
-    levels.update({"en": 1, "p0": 1, "p1": 0, "p2": 1, "p3": 0})
+    levels.update({"en": 1})
     return f"""ring frequency at one band and control voltage, with the loop's loads
 .include {corner['header']}
 .include {corner['netlist']}
@@ -108,11 +125,11 @@ vdd vdd 0 {vdd}
 vtune_drive vtune_drive 0 {vtune:.6g}
 rtune vtune_drive vtune 3.3k
 xvco vdd 0 vtune en b0 b1 b2 b3 ring vco
-xmmd vdd 0 ring p0 p1 p2 p3 div mmd
-xdiv16 vdd 0 ring mon div16
 xclkbuf vdd 0 ring clk clkbuf
+* the first stages of mmd and div16, behind the ring's restorer
+cdividers ring 0 2f
 cclk clk 0 20f
-.ic v(vtune)={vtune:.6g}
+.ic v(vtune)={vtune:.6g} {ring_ic("xvco", vdd)}
 .options method=trap
 .tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
 .control
@@ -156,6 +173,9 @@ def preset(corner, log):
     frequencies = [ring_frequency(corner, band, value) for value in points]
     gain = (frequencies[0] - frequencies[1]) / (points[1] - points[0])
     vtune = points[0] + (frequencies[0] - target) / gain
+    if not WINDOW[0] <= vtune <= WINDOW[1]:
+        raise spice.SimulationError(f"band {band} needs vtune = {vtune:.3f} V for {target / 1e9:.4f} GHz, outside the "
+                                    f"control window of {WINDOW[0]} to {WINDOW[1]} V, so the loop can't lock here")
     for _ in range(2):
         frequency = ring_frequency(corner, band, vtune)
         vtune += (frequency - target) / gain
@@ -174,11 +194,67 @@ def ring_table(corner, band):
     return control, [ring_frequency(corner, band, value) for value in control]
 
 
-def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None):
-    vdd = corner["vdd"]
+def control_levels(band, trim):
     levels = {f"b{index}": bit for index, bit in enumerate(bits(band))}
     levels.update({f"t{index}": bit for index, bit in enumerate(bits(trim))})
     levels.update({"en": 1, "cal": 0, "sel0": 0, "sel1": 0, "pre": 0})
+    return levels
+
+
+def start_ic(behavioural, vdd, vtune):
+    nodes = f"v(xpll.vc)={vtune:.6g} v(xpll.vf)={vtune:.6g} v(xpll.vtune)={vtune:.6g} v(xpll.xlf.zero)={vtune:.6g}"
+    if "vco" not in behavioural:
+        nodes += " " + ring_ic("xpll.xvco", vdd)
+    return nodes
+
+
+def operating_point(corner, behavioural, folder, band, trim, vtune, table=None):
+    """Node voltages of every block but the TSPC dividers, with the detector held in reset.
+
+    The dividers have no operating point, so the loop starts with uic; without these values the pump's
+    bias and the detector's outputs would start at zero and kick vc by hundreds of millivolts.
+    """
+    vdd = corner["vdd"]
+    deck = f"""stofrac operating point with the dividers left out
+{header(corner, behavioural, folder, table, dropped=("mmd", "div16"))}
+* 10 GOhm on every node lets the operating point converge at -40 C
+.options rshunt=1e10
+vdd vdd 0 {vdd}
+{static_inputs(vdd, control_levels(band, trim))}
+vrst_drive rst_drive 0 {vdd}
+rrst rst_drive rst 1k
+rref ref 0 200
+rdiv div_out 0 1k
+rmon mon_out 0 1meg
+rp0 p0 0 1k
+rp1 p1 0 1k
+rp2 p2 0 1k
+rp3 p3 0 1k
+xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring pll
+cload clk_out 0 20f
+.ic {start_ic(behavioural, vdd, vtune)}
+.control
+op
+set numdgt=10
+print all > operating_point.txt
+.endc
+.end
+"""
+    spice.run(deck, folder, "operating_point")
+    values = {}
+    for line in (folder / "operating_point.txt").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("xpll.") and "#" not in name:
+            values[name] = float(value)
+    if not values:
+        raise spice.SimulationError("the operating point gave no node of the loop")
+    return values
+
+
+def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None,
+              start=None):
+    vdd = corner["vdd"]
+    levels = control_levels(band, trim)
     release_text = "" if release is None else f" {release:.6g} {vdd} {release + 20e-12:.6g} 0"
     return f"""stofrac closed loop at N = {N}
 {header(corner, behavioural, folder, table)}
@@ -199,21 +275,26 @@ rp3 p3_drive p3 1k
 * one threshold, because an unknown state between two would clock the logic twice an edge
 .model logic_adc adc_bridge in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12
 .model modulator d_cosim simulation="ivlng" delay=1e-12
-+ sim_args=["{folder / 'logic.vvp'}" "+n_int={N_INT}" "+frac={FRACTION:05x}" "+seed={SEED:05x}" "+frac_en=1" "+tco_ps={LOGIC_DELAY_PS}"]
++ sim_args=["{folder / 'logic.vvp'}" "+n_int={N_INT}" "+frac={FRACTION:05x}" "+seed={SEED:05x}" "+frac_en=1" "+tco_ps=0"]
+* the logic's clock-to-output delay sits in the event simulator, because Icarus can't step back in time
+* when ngspice rejects a time step, and so must never hold an event ahead of the analog time
+.model logic_delay d_buffer rise_delay={LOGIC_DELAY_PS}e-12 fall_delay={LOGIC_DELAY_PS}e-12
 .model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring pll
 cload clk_out 0 20f
 rmon mon_out 0 1meg
 
-.ic v(xpll.vc)={vtune:.6g} v(xpll.vf)={vtune:.6g} v(xpll.vtune)={vtune:.6g} {filter_ic(behavioural, vtune)}
-.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
+* the TSPC dividers have no operating point, so the run starts from the other blocks' own and zero in the dividers
+.ic {start_ic(behavioural, vdd, vtune)}
+{operating_point_ic(start)}
+.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g} uic
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata loop.txt v(ref) v(div_out) v(ring) v(clk_out) i(vdd) v(xpll.vtune) v(p0) v(p1) v(p2) v(p3)
+wrdata loop.txt v(ref) v(div_out) v(ring) v(clk_out) i(vdd) v(xpll.vtune) v(xpll.vc) v(p0) v(p1) v(p2) v(p3)
 .endc
 .end
 """
@@ -226,71 +307,118 @@ def logic_lines(behavioural):
 alogic_in [rstn ring] [logic_rstn logic_ring] logic_adc
 alogic [logic_ring logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0 logic_div] modulator
 alogic_div [logic_div] [div_out] logic_dac
-alogic_out [logic_p0 logic_p1 logic_p2 logic_p3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
+alogic_delay0 logic_p0 logic_q0 logic_delay
+alogic_delay1 logic_p1 logic_q1 logic_delay
+alogic_delay2 logic_p2 logic_q2 logic_delay
+alogic_delay3 logic_p3 logic_q3 logic_delay
+alogic_out [logic_q0 logic_q1 logic_q2 logic_q3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
     return """* modulator and modulus register, as logic in the simulator
 alogic_in [rstn div_out] [logic_rstn logic_div] logic_adc
 alogic [logic_div logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0] modulator
-alogic_out [logic_p0 logic_p1 logic_p2 logic_p3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
+alogic_delay0 logic_p0 logic_q0 logic_delay
+alogic_delay1 logic_p1 logic_q1 logic_delay
+alogic_delay2 logic_p2 logic_q2 logic_delay
+alogic_delay3 logic_p3 logic_q3 logic_delay
+alogic_out [logic_q0 logic_q1 logic_q2 logic_q3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
 
 
-def filter_ic(behavioural, vtune):
-    return f"v(xpll.xlf.zero)={vtune:.6g}"
+def operating_point_ic(start):
+    if not start:
+        return ""
+    fixed = ("xpll.vc", "xpll.vf", "xpll.vtune", "xpll.xlf.zero")
+    entries = [f"v({node})={value:.6g}" for node, value in sorted(start.items())
+               if node not in fixed and not node.startswith("xpll.xvco.")]
+    return "\n".join("+ " + " ".join(entries[index:index + 6]) for index in range(0, len(entries), 6))
+
+
+def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_error, name):
+    """A probe run finds the divider edge, then the loop runs from a reference edge placed phase_error before it."""
+    band, trim, vtune = preset_codes
+    period = 1 / REFERENCE_HZ
+    probe_stop = HOLD_S + 3 * period
+    build_logic(folder, behavioural)
+    start = operating_point(corner, behavioural, folder, band, trim, vtune, table)
+    _, probe_cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, probe_stop, table,
+                                       start), folder, f"{name}_probe")
+    columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)"])
+    spice.reached(columns, probe_stop)
+    edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
+    aligned = edges[edges > HOLD_S][0]
+    reference_edge = aligned - phase_error
+    reference_delay = reference_edge - math.floor((reference_edge - 0.5e-9) / period) * period
+    release = reference_edge - period / 2
+    stop = release + cycles * period
+
+    _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
+                                 table, start), folder, name)
+    columns = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)", "i(vdd)",
+                                                        "v(xpll.vtune)", "v(xpll.vc)", "v(p0)", "v(p1)", "v(p2)",
+                                                        "v(p3)"])
+    spice.reached(columns, stop)
+    (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())
+    return columns, release, stop, probe_cpu + cpu
 
 
 def main():
     corner = spice.corner()
     folder = spice.prepare(corner["folder"])
+    if LOOP_RUN not in ("split", "full"):
+        raise SystemExit(f"STOFRAC_LOOP_RUN is split or full, not {LOOP_RUN!r}")
     behavioural = [name for name in os.environ.get("STOFRAC_BEHAVIOURAL", "").split(",") if name]
     unknown = [name for name in behavioural if name not in BLOCKS]
     if unknown:
         raise SystemExit(f"no behavioural stand-in for {', '.join(unknown)}")
     log = []
-    build_logic(folder, behavioural)
 
     if os.environ.get("STOFRAC_NOMINAL_RING") == "1" and "vco" in behavioural:
         # bring-up only: the stand-in ring's own table, no transistor ring
         band, trim, gain = 7, 7, 3e9
         vtune = 0.2 + (6.0e9 - N * REFERENCE_HZ) / gain
-        table = None
         log.append("nominal stand-in ring, no ring bench")
     else:
         band, trim, vtune, gain = preset(corner, log)
-        table = ring_table(corner, band) if "vco" in behavioural else None
-
-    period = 1 / REFERENCE_HZ
-    probe_stop = HOLD_S + 3 * period
-    cpu = 0.0
-    _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, probe_stop, table),
-                           folder, "probe")
-    cpu += seconds
-    columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)"])
-    spice.reached(columns, probe_stop)
-    edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
-    aligned = edges[edges > HOLD_S][0]
-    reference_edge = aligned - PHASE_ERROR_S
-    reference_delay = reference_edge - math.floor((reference_edge - 0.5e-9) / period) * period
-    release = reference_edge - period / 2
-    stop = release + RUN_CYCLES * period
-
-    _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
-                                     table), folder, "loop")
-    cpu += seconds
-    columns = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)",
-                                                        "i(vdd)", "v(xpll.vtune)", "v(p0)", "v(p1)", "v(p2)",
-                                                        "v(p3)"])
-    spice.reached(columns, stop)
-    figures = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
-    (folder / "loop_notes.txt").write_text("\n".join(log) + "\n")
     for line in log:
         print(f"# {line}")
-    run = "mixed" if behavioural else "transistor"
-    print(f"# run: {run} loop at {corner['name']}, behavioural blocks: {', '.join(behavioural) or 'none'}")
     print(f"preset_band = {band}")
     print(f"preset_trim = {trim}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    codes = (band, trim, vtune)
+    cpu = 0.0
+
+    if SPLIT and not behavioural:
+        stand_ins = RING_AND_DIVIDERS
+        table = ring_table(corner, band)
+        columns, release, stop, seconds = closed_loop(corner, stand_ins, folder, codes, table, RUN_CYCLES,
+                                                      PHASE_ERROR_S, "settling")
+        cpu += seconds
+        settling = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
+        print(f"# settling run: {RUN_CYCLES} reference cycles with behavioural {', '.join(stand_ins)} fitted at "
+              f"{corner['name']}, transistor bias, pfd, cp, lf and calref")
+        for key in ("frequency_error_ppm", "phase_error_ps", "phase_error_signed_ps", "vtune_end_v"):
+            print(f"{key} = {settling[key]:.6g}")
+        print(f"settling_count_errors = {settling['count_errors']}")
+        print(f"settling_cpu_s = {seconds:.1f}")
+
+        columns, release, stop, seconds = closed_loop(corner, [], folder, codes, None, TRANSISTOR_CYCLES, 0.0,
+                                                      "transistor")
+        cpu += seconds
+        transistor = loopfigures.short_figures(columns, corner["vdd"], REFERENCE_HZ, release, stop)
+        print(f"# transistor run: {TRANSISTOR_CYCLES} reference cycles on transistors alone, started in lock")
+        for key, value in transistor.items():
+            print(f"{key} = {value:.6g}")
+        print(f"transistor_cpu_s = {seconds:.1f}")
+    else:
+        table = ring_table(corner, band) if "vco" in behavioural else None
+        columns, release, stop, seconds = closed_loop(corner, behavioural, folder, codes, table, RUN_CYCLES,
+                                                      PHASE_ERROR_S, "loop")
+        cpu += seconds
+        figures = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
+        run = "mixed" if behavioural else "transistor"
+        print(f"# {run} run: {RUN_CYCLES} reference cycles at {corner['name']}, behavioural blocks: "
+              f"{', '.join(behavioural) or 'none'}")
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
     print(f"cpu_s = {cpu:.1f}")
 
 

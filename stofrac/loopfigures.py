@@ -67,3 +67,53 @@ def figures(columns, vdd, output_hz, reference_hz, release, stop):
         "power_mw": power * 1e3,
         "vtune_end_v": float(np.mean(np.interp(np.linspace(window, stop, 200), time, columns["v(xpll.vtune)"]))),
     }
+
+
+def correction_errors(time, vc, reference_edges, division_edges, least=20e-12, before=0.2e-9, after=0.3e-9):
+    """Comparisons whose pump step on vc has the wrong sign for their phase error.
+
+    A lagging divider edge gives UP, which drives the sink, so vc must fall; a leading one must make it rise.
+    Errors under least are left out, since the reset pulse then decides the step.
+    """
+    errors = measure.phase_errors(reference_edges, division_edges)
+    nearest = division_edges - errors
+    checked = 0
+    wrong = 0
+    for edge, error, reference in zip(division_edges, errors, nearest):
+        if abs(error) < least:
+            continue
+        first = min(edge, reference) - before
+        last = max(edge, reference) + after
+        if first < time[0] or last > time[-1]:
+            continue
+        step = np.interp(last, time, vc) - np.interp(first, time, vc)
+        checked += 1
+        if np.sign(step) != -np.sign(error):
+            wrong += 1
+    return wrong, checked
+
+
+def short_figures(columns, vdd, reference_hz, release, stop):
+    """Figures of a few reference cycles on transistors: counts, pump corrections and supply power."""
+    time = columns["time"]
+    if time[-1] < stop - 1e-12:
+        raise ValueError("waveform ends before the stop time")
+    stop = min(stop, time[-1])
+    level = vdd / 2
+    ring = measure.crossings(time, columns["v(ring)"], level, "rise")
+    division = measure.crossings(time, columns["v(div_out)"], level, "rise")
+    reference = measure.crossings(time, columns["v(ref)"], level, "rise")
+    bits = [columns[f"v(p{index})"] for index in range(4)]
+    modulus = modulus_at(division, time, bits, vdd)
+    errors, checked = count_errors(ring, division, modulus, release - 1 / reference_hz)
+    after_release = division[division > release]
+    wrong, corrections = correction_errors(time, columns["v(xpll.vc)"], reference, after_release)
+    if corrections == 0:
+        raise ValueError("no comparison with a phase error large enough to check the correction")
+    return {
+        "count_errors": errors,
+        "divisions_checked": checked,
+        "correction_sign_errors": wrong,
+        "corrections_checked": corrections,
+        "power_mw": measure.average_power(time, columns["i(vdd)"], vdd, release, stop) * 1e3,
+    }

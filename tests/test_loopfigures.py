@@ -102,3 +102,21 @@ def test_missing_waveform_fails():
     columns, division_edges = synthetic_loop(22 * 250e6, 0.0, ratios)
     with pytest.raises(KeyError):
         loopfigures.figures(columns, 1.0, 22 * 250e6, 250e6, 2e-9, division_edges[-1])
+
+
+def pump_steps(time, division_edges, reference_edges, sign=1.0):
+    vc = np.full_like(time, 0.3)
+    for edge, reference in zip(division_edges, reference_edges):
+        lag = edge - reference
+        vc[time > max(edge, reference)] -= sign * 1e-3 * np.sign(lag)
+    return vc
+
+
+def test_correction_sign_is_checked():
+    time = np.linspace(0, 40e-9, 40001)
+    reference = np.arange(1, 10) * 4e-9
+    division = reference + np.array([50, -60, 80, -30, 5, 40, -45, 70, -90]) * 1e-12
+    right = pump_steps(time, division, reference)
+    assert loopfigures.correction_errors(time, right, reference, division) == (0, 8)
+    wrong = pump_steps(time, division, reference, sign=-1.0)
+    assert loopfigures.correction_errors(time, wrong, reference, division) == (8, 8)

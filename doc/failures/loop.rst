@@ -25,3 +25,23 @@ A deck with the modulator and a separate stand-in divider, each under its own d_
 with a segmentation fault, because libvvp runs one simulation a process. The stand-in divider
 now shares one Icarus model with the modulator (``mmd_logic`` in ``benches/behavioural``), so a
 run always has exactly one.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+The first transistor loop stopped at 150 ps with "time reversal in Icarus Shim VPI". The
+modulator model delayed p by its clock-to-output time in Verilog, so Icarus held an event ahead
+of the analog time, and ngspice then rejected a time step and went back past it. Icarus can't
+step back. The Verilog delay is now zero, and the 150 ps clock-to-output delay is an XSPICE
+buffer on each bit, which the event simulator can roll back.
+
+Start-up kick on vtune
+----------------------
+
+The first whole transistor loop started with vtune at 0.85 V, although its initial condition was
+0.32 V, and the kick took about 150 ns to leave the filter. The TSPC dividers have no operating
+point, so the run starts with uic, and every node without an initial condition began at zero. The
+detector's upb and dnb at zero turned on the pump's source, whose bias was also at zero. The
+bench now solves the operating point of every block but the dividers first, with the detector in
+reset, and starts the transient from those node voltages. vtune now stays within 2 mV of its
+preset through the hold.
