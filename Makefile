@@ -5,9 +5,12 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all build loop loop-full test pytest signoff pending
+.PHONY: all setup build loop loop-full test pytest signoff pending
 
 all: build
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy numba pytest matplotlib
 
 build: cosim
 

@@ -67,6 +67,8 @@ if t_end ge 0.999*tstop
 else
   echo "reached = 0"
 end
+* rusage reports elapsed time only, so cpu time is read from /proc for the ngspice process
+shell python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();q=int(r(os.getppid())[1]);t=r(q);print('cpu_s','=','%.2f'%((int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -22,6 +22,7 @@ cmon out 0 2f
 
 .csparam fin={fin} settle={settle} periods={periods}
 .param tstop={(settle + periods + 1.5)*16/fin}
+.csparam tstop={tstop}
 
 .option method=trap
 .tran 1p {tstop} 0 2p uic
@@ -44,6 +45,14 @@ let inside = (later gt t_first) * (later le t_last)
 let ratio = mean(rising*inside)*(samples - 1)/periods
 let power_uw = -i_div*v(vdd_div)[0]*1e6
 print ratio power_uw
+let t_end = time[length(time)-1]
+if t_end ge 0.999*tstop
+  echo "reached = 1"
+else
+  echo "reached = 0"
+end
+* rusage reports elapsed time only, so cpu time is read from /proc for the ngspice process
+shell python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();q=int(r(os.getppid())[1]);t=r(q);print('cpu_s','=','%.2f'%((int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end
