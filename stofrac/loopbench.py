@@ -67,13 +67,13 @@ def behavioural_library(vdd, folder, ring_table=None):
     return string.Template(text).substitute(values)
 
 
-def pll_netlist(behavioural, dropped=()):
-    """The joined netlist, with the named blocks swapped for their behavioural stand-ins or left out."""
+def pll_netlist(behavioural):
+    """The joined netlist, with the named blocks swapped for their behavioural stand-ins."""
     lines = []
     for line in (ROOT / "cells" / "pll.sp").read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x"):
-            if words[-1] in dropped or (words[-1] == "mmd" and "mmd" in behavioural):
+            if words[-1] == "mmd" and "mmd" in behavioural:
                 # the stand-in divider runs in the logic model at the top level
                 continue
             if words[-1] in behavioural:
@@ -93,14 +93,13 @@ def build_logic(folder, behavioural):
                    check=True)
 
 
-def header(corner, behavioural, folder, ring_table=None, dropped=()):
+def header(corner, behavioural, folder, ring_table=None):
     parts = [f".include {corner['header']}", f".include {corner['netlist']}"]
     if behavioural:
         (folder / "behavioural.sp").write_text(behavioural_library(corner["vdd"], folder, ring_table))
         parts.append(".include behavioural.sp")
-    name = "pll_op.sp" if dropped else "pll.sp"
-    (folder / name).write_text(pll_netlist(behavioural, dropped))
-    parts.append(f".include {name}")
+    (folder / "pll.sp").write_text(pll_netlist(behavioural))
+    parts.append(".include pll.sp")
     parts.append(f".param cw={corner['wire']}")
     return "\n".join(parts)
 
@@ -208,57 +207,15 @@ def start_ic(behavioural, vdd, vtune):
     return nodes
 
 
-def operating_point(corner, behavioural, folder, band, trim, vtune, table=None):
-    """Node voltages of every block but the TSPC dividers, with the detector held in reset.
-
-    The dividers have no operating point, so the loop starts with uic; without these values the pump's
-    bias and the detector's outputs would start at zero and kick vc by hundreds of millivolts.
-    """
-    vdd = corner["vdd"]
-    deck = f"""stofrac operating point with the dividers left out
-{header(corner, behavioural, folder, table, dropped=("mmd", "div16"))}
-* 10 GOhm on every node lets the operating point converge at -40 C
-.options rshunt=1e10
-vdd vdd 0 {vdd}
-{static_inputs(vdd, control_levels(band, trim))}
-vrst_drive rst_drive 0 {vdd}
-rrst rst_drive rst 1k
-rref ref 0 200
-rdiv div_out 0 1k
-rmon mon_out 0 1meg
-rp0 p0 0 1k
-rp1 p1 0 1k
-rp2 p2 0 1k
-rp3 p3 0 1k
-xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring pll
-cload clk_out 0 20f
-.ic {start_ic(behavioural, vdd, vtune)}
-.control
-op
-set numdgt=10
-print all > operating_point.txt
-.endc
-.end
-"""
-    spice.run(deck, folder, "operating_point")
-    values = {}
-    for line in (folder / "operating_point.txt").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if name.startswith("xpll.") and "#" not in name:
-            values[name] = float(value)
-    if not values:
-        raise spice.SimulationError("the operating point gave no node of the loop")
-    return values
-
-
-def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None,
-              start=None):
+def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None):
     vdd = corner["vdd"]
     levels = control_levels(band, trim)
     release_text = "" if release is None else f" {release:.6g} {vdd} {release + 20e-12:.6g} 0"
     return f"""stofrac closed loop at N = {N}
 {header(corner, behavioural, folder, table)}
-.options method=trap
+* 10 GOhm on every node gives the floating nodes of the TSPC dividers a path at dc, so the run can start from
+* an operating point; under uic the devices' internal nodes start at zero and kick vtune by half a volt
+.options method=trap rshunt=1e10
 vdd vdd 0 {vdd}
 vref_drive ref_drive 0 pulse(0 {vdd} {reference_delay:.6g} 20p 20p {0.5 / REFERENCE_HZ - 20e-12:.6g} {1 / REFERENCE_HZ:.6g})
 rref ref_drive ref 200
@@ -285,10 +242,8 @@ xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_
 cload clk_out 0 20f
 rmon mon_out 0 1meg
 
-* the TSPC dividers have no operating point, so the run starts from the other blocks' own and zero in the dividers
 .ic {start_ic(behavioural, vdd, vtune)}
-{operating_point_ic(start)}
-.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g} uic
+.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -322,24 +277,14 @@ alogic_delay3 logic_p3 logic_q3 logic_delay
 alogic_out [logic_q0 logic_q1 logic_q2 logic_q3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
 
 
-def operating_point_ic(start):
-    if not start:
-        return ""
-    fixed = ("xpll.vc", "xpll.vf", "xpll.vtune", "xpll.xlf.zero")
-    entries = [f"v({node})={value:.6g}" for node, value in sorted(start.items())
-               if node not in fixed and not node.startswith("xpll.xvco.")]
-    return "\n".join("+ " + " ".join(entries[index:index + 6]) for index in range(0, len(entries), 6))
-
-
 def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_error, name):
     """A probe run finds the divider edge, then the loop runs from a reference edge placed phase_error before it."""
     band, trim, vtune = preset_codes
     period = 1 / REFERENCE_HZ
     probe_stop = HOLD_S + 3 * period
     build_logic(folder, behavioural)
-    start = operating_point(corner, behavioural, folder, band, trim, vtune, table)
-    _, probe_cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, probe_stop, table,
-                                       start), folder, f"{name}_probe")
+    _, probe_cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, probe_stop, table),
+                             folder, f"{name}_probe")
     columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)"])
     spice.reached(columns, probe_stop)
     edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
@@ -350,7 +295,7 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     stop = release + cycles * period
 
     _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
-                                 table, start), folder, name)
+                                 table), folder, name)
     columns = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)", "i(vdd)",
                                                         "v(xpll.vtune)", "v(xpll.vc)", "v(p0)", "v(p1)", "v(p2)",
                                                         "v(p3)"])

@@ -40,8 +40,9 @@ Start-up kick on vtune
 
 The first whole transistor loop started with vtune at 0.85 V, although its initial condition was
 0.32 V, and the kick took about 150 ns to leave the filter. The TSPC dividers have no operating
-point, so the run starts with uic, and every node without an initial condition began at zero. The
-detector's upb and dnb at zero turned on the pump's source, whose bias was also at zero. The
-bench now solves the operating point of every block but the dividers first, with the detector in
-reset, and starts the transient from those node voltages. vtune now stays within 2 mV of its
-preset through the hold.
+point, so the run started with uic. Under uic every node without an initial condition starts at
+zero, and so do the internal nodes of the BSIM-CMG devices, which an initial condition can't
+reach. The first step then drew tens of amperes through the ring's header and coupled the kick
+into vtune through its gate. A 10 GΩ shunt on every node (rshunt) gives the dividers' floating
+nodes a path at dc, so the operating point now converges and the run starts from it without uic.
+vtune now stays within 3 mV of its preset through the hold.
