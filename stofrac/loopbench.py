@@ -315,7 +315,8 @@ def main():
         raise SystemExit(f"no behavioural stand-in for {', '.join(unknown)}")
     log = []
 
-    if os.environ.get("STOFRAC_NOMINAL_RING") == "1" and "vco" in behavioural:
+    nominal = os.environ.get("STOFRAC_NOMINAL_RING") == "1" and "vco" in behavioural
+    if nominal:
         # bring-up only: the stand-in ring's own table, no transistor ring
         band, trim, gain = 7, 7, 3e9
         vtune = 0.2 + (6.0e9 - N * REFERENCE_HZ) / gain
@@ -354,7 +355,7 @@ def main():
             print(f"{key} = {value:.6g}")
         print(f"transistor_cpu_s = {seconds:.1f}")
     else:
-        table = ring_table(corner, band) if "vco" in behavioural else None
+        table = ring_table(corner, band) if "vco" in behavioural and not nominal else None
         columns, release, stop, seconds = closed_loop(corner, behavioural, folder, codes, table, RUN_CYCLES,
                                                       PHASE_ERROR_S, "loop")
         cpu += seconds
