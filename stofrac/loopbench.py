@@ -236,6 +236,8 @@ rp3 p3_drive p3 1k
 * the logic's clock-to-output delay sits in the event simulator, because Icarus can't step back in time
 * when ngspice rejects a time step, and so must never hold an event ahead of the analog time
 .model logic_delay d_buffer rise_delay={LOGIC_DELAY_PS}e-12 fall_delay={LOGIC_DELAY_PS}e-12
+* the stand-in divider's delay sits inside the loop, so it moves no detector phase
+.model divider_delay d_buffer rise_delay=25e-12 fall_delay=25e-12
 .model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring pll
@@ -261,7 +263,8 @@ def logic_lines(behavioural):
         return """* modulator and the stand-in divider, as logic in the simulator
 alogic_in [rstn ring] [logic_rstn logic_ring] logic_adc
 alogic [logic_ring logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0 logic_div] modulator
-alogic_div [logic_div] [div_out] logic_dac
+alogic_div_delay logic_div logic_div_late divider_delay
+alogic_div [logic_div_late] [div_out] logic_dac
 alogic_delay0 logic_p0 logic_q0 logic_delay
 alogic_delay1 logic_p1 logic_q1 logic_delay
 alogic_delay2 logic_p2 logic_q2 logic_delay

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // stand-in divider: a division's ratio is 16 + p, with p taken at the edge that starts it
-module mmd_model #(parameter real DELAY = 25.0, parameter WIDTH = 8) (
+module mmd_model #(parameter WIDTH = 8) (
     input        clock,
     input  [3:0] p,
     output       out
@@ -21,7 +21,8 @@ module mmd_model #(parameter real DELAY = 25.0, parameter WIDTH = 8) (
     end
   end
 
-  assign #(DELAY) out = divided;
+  // the output delay sits in the event simulator, since Icarus can't step back with ngspice
+  assign out = divided;
 endmodule
 
 // one Icarus model a run, so the stand-in divider shares the modulator's
