@@ -25,7 +25,7 @@ WINDOW = (0.20, 0.45)
 R1_OHM = 4.7e3
 LOGIC_DELAY_PS = 150
 
-# the whole transistor deck took 24.7 CPU-minutes at tt, over the 20-minute threshold, so the bench runs the
+# the whole transistor deck took 24.3 to 27.3 CPU-minutes at tt, over the 20-minute threshold, so the bench runs the
 # split unless STOFRAC_LOOP_RUN=full asks for the whole deck
 LOOP_RUN = os.environ.get("STOFRAC_LOOP_RUN", "split")
 SPLIT = LOOP_RUN == "split"
