@@ -66,7 +66,7 @@ Swap sequence
 The loop was closed on behavioural stand-ins first (``benches/behavioural``) and the blocks were
 then swapped for transistors, with the loop locked at every step. The first two steps used the
 stand-in ring's own table (3 GHz/V through 6.0 GHz at 0.20 V) in place of a ring bench. All runs
-are at tt with the bench as it stands, with ``STOFRAC_BEHAVIOURAL`` naming the stand-ins.
+are at tt, with ``STOFRAC_BEHAVIOURAL`` naming the stand-ins.
 
 =====================================  ===========  =========  ===========  ========  =======
 stand-ins                              ring preset  frequency  phase error  count     CPU
@@ -83,5 +83,7 @@ none (``make loop-full``)              ring bench   −49.1      10.5         0 
 
 With the stand-in clkbuf the frequency is taken at the stand-in's output. The runs of the last
 four rows were made side by side on one machine, which puts their CPU times above a run made
-alone (1461 s for the whole deck). Over the last 32 reference cycles the loop is still on the
-slow tail of the filter zero near 0.5 MHz, which is most of the frequency error left.
+alone (1461 s for the whole deck). The first three rows ran before the stand-in divider's 25 ps
+delay moved from Verilog into the event simulator. The frequency error left over the last 32
+cycles is of the size that the slow tail of the filter zero near 0.5 MHz leaves after 120 cycles,
+but it has not been separated from other causes.
