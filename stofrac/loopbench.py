@@ -104,6 +104,22 @@ def header(corner, behavioural, folder, ring_table=None):
     return "\n".join(parts)
 
 
+LOOP_VECTORS = ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)", "i(vdd)", "v(xpll.vtune)", "v(xpll.vc)", "v(p0)",
+                "v(p1)", "v(p2)", "v(p3)"]
+
+
+def transient(stop, file, vectors):
+    """The run and the waveforms it writes, with enough digits for picosecond edges at 500 ns."""
+    return f""".tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata {file} {' '.join(vectors)}
+.endc"""
+
+
 def ring_ic(prefix, vdd):
     """A started ring with its header settled, so the run needs no kick on vtune."""
     nodes = {"hsw": 0.98, "hmid": 0.945, "bmid": 0.945, "vring": 0.9, "x0": 0.0, "x1": 0.9, "x2": 0.0,
@@ -130,14 +146,7 @@ cdividers ring 0 2f
 cclk clk 0 20f
 .ic v(vtune)={vtune:.6g} {ring_ic("xvco", vdd)}
 .options method=trap
-.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-wrdata ring.txt v(ring)
-.endc
+{transient(stop, "ring.txt", ["v(ring)"])}
 .end
 """
 
@@ -245,14 +254,7 @@ cload clk_out 0 20f
 rmon mon_out 0 1meg
 
 .ic {start_ic(behavioural, vdd, vtune)}
-.tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-wrdata loop.txt v(ref) v(div_out) v(ring) v(clk_out) i(vdd) v(xpll.vtune) v(xpll.vc) v(p0) v(p1) v(p2) v(p3)
-.endc
+{transient(stop, "loop.txt", LOOP_VECTORS)}
 .end
 """
 
@@ -299,9 +301,7 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
 
     _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
                                  table), folder, name)
-    columns = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)", "i(vdd)",
-                                                        "v(xpll.vtune)", "v(xpll.vc)", "v(p0)", "v(p1)", "v(p2)",
-                                                        "v(p3)"])
+    columns = measure.read_wrdata(folder / "loop.txt", LOOP_VECTORS)
     spice.reached(columns, stop)
     (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())
     return columns, release, stop, probe_cpu + cpu
