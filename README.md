@@ -102,7 +102,7 @@ On a fresh machine, these two commands set everything up and run it:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the modulator for d_cosim and runs the closed loop on transistors at tt (`CORNER=ss` or `ff` for the others) |
+| `make setup loop` | installs the Python packages, builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), as the split described under Results |
 | `bash .ci/run` | installs the Python packages, builds from source and runs `make test` |
 
 `make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then prints the
