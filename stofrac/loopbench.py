@@ -32,6 +32,9 @@ SPLIT = LOOP_RUN == "split"
 RING_AND_DIVIDERS = ["vco", "mmd", "div16", "clkbuf"]
 TRANSISTOR_CYCLES = 10
 
+# the stand-in ring's own table, for bring-up runs without a ring bench
+NOMINAL_RING = ([0.20, 0.45], [6.0e9, 5.25e9])
+
 # ring steps of 1/50 of a cycle at the highest ring frequency met in lock
 MAX_STEP_S = 3.5e-12
 
@@ -55,7 +58,7 @@ def static_inputs(vdd, levels):
 
 def behavioural_library(vdd, folder, ring_table=None):
     text = (ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
-    control, frequency = ring_table if ring_table else ([0.2, 0.45], [6.0e9, 5.25e9])
+    control, frequency = ring_table if ring_table else NOMINAL_RING
     values = {
         "vdd": f"{vdd:.6g}",
         "vlow": f"{0.5 * vdd:.6g}",
@@ -165,16 +168,23 @@ def preset(corner, log):
     """Band search at V_M as the logic makes it, then the control voltage and pump level for lock."""
     target = N * REFERENCE_HZ
     vm = v_mid(corner["vdd"])
+    at_mid = {}
+
+    def mid_frequency(band):
+        if band not in at_mid:
+            at_mid[band] = ring_frequency(corner, band, vm)
+        return at_mid[band]
+
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        frequency = ring_frequency(corner, trial, vm)
+        frequency = mid_frequency(trial)
         log.append(f"band {trial} at V_M: {frequency / 1e9:.4f} GHz")
         if frequency > target:
             band = trial
     if band < 15:
-        low = ring_frequency(corner, band, vm)
-        high = ring_frequency(corner, band + 1, vm)
+        low = mid_frequency(band)
+        high = mid_frequency(band + 1)
         if abs(high - target) < abs(low - target):
             band += 1
     points = [vm - 0.04, vm + 0.04]
@@ -188,13 +198,9 @@ def preset(corner, log):
         frequency = ring_frequency(corner, band, vtune)
         vtune += (frequency - target) / gain
     log.append(f"band {band}, gain {gain / 1e9:.3f} GHz/V, lock at {vtune:.4f} V")
-    current = 2 * math.pi * BANDWIDTH_HZ * N / (R1_OHM * corner_rscale() * gain)
+    current = 2 * math.pi * BANDWIDTH_HZ * N / (R1_OHM * corner["rscale"] * gain)
     trim = int(min(15, max(0, round(math.log(current / 20e-6) / math.log(1.11)))))
     return band, trim, vtune, gain
-
-
-def corner_rscale():
-    return float(os.environ.get("SIGNOFF_RSCALE", "1"))
 
 
 def ring_table(corner, band):
@@ -293,6 +299,8 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)"])
     spice.reached(columns, probe_stop)
     edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
+    if not np.any(edges > HOLD_S):
+        raise spice.SimulationError(f"the divider gave no edge after the {HOLD_S * 1e9:.0f} ns hold")
     aligned = edges[edges > HOLD_S][0]
     reference_edge = aligned - phase_error
     reference_delay = reference_edge - math.floor((reference_edge - 0.5e-9) / period) * period
@@ -321,8 +329,10 @@ def main():
     nominal = os.environ.get("STOFRAC_NOMINAL_RING") == "1" and "vco" in behavioural
     if nominal:
         # bring-up only: the stand-in ring's own table, no transistor ring
-        band, trim, gain = 7, 7, 3e9
-        vtune = 0.2 + (6.0e9 - N * REFERENCE_HZ) / gain
+        control, frequency = NOMINAL_RING
+        band, trim = 7, 7
+        gain = (frequency[0] - frequency[1]) / (control[1] - control[0])
+        vtune = control[0] + (frequency[0] - N * REFERENCE_HZ) / gain
         log.append("nominal stand-in ring, no ring bench")
     else:
         band, trim, vtune, gain = preset(corner, log)
@@ -342,8 +352,8 @@ def main():
                                                       PHASE_ERROR_S, "settling")
         cpu += seconds
         settling = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
-        print(f"# settling run: {RUN_CYCLES} reference cycles with behavioural {', '.join(stand_ins)} fitted at "
-              f"{corner['name']}, transistor bias, pfd, cp, lf and calref")
+        print(f"# settling run: {RUN_CYCLES} reference cycles with behavioural {', '.join(stand_ins)}, the ring's "
+              f"table fitted at {corner['name']}, transistor bias, pfd, cp, lf and calref")
         for key in ("frequency_error_ppm", "phase_error_ps", "phase_error_signed_ps", "vtune_end_v"):
             print(f"{key} = {settling[key]:.6g}")
         print(f"settling_count_errors = {settling['count_errors']}")

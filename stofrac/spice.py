@@ -46,7 +46,7 @@ def reached(columns, stop, tolerance=1e-12):
 
 def corner():
     """The corner that the sign-off tool hands a command bench."""
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_RSCALE"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not run by the sign-off tool: {', '.join(missing)} unset")
@@ -56,5 +56,6 @@ def corner():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        "rscale": float(os.environ["SIGNOFF_RSCALE"]),
         "wire": os.environ.get("STOFRAC_WIRE_LOAD", "0.15f"),
     }

@@ -38,3 +38,14 @@ def test_the_bench_refuses_to_run_outside_the_sign_off_tool(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.corner()
+
+
+def test_a_corner_without_its_resistor_spread_fails(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.2")
+    assert spice.corner()["rscale"] == 1.2
