@@ -9,24 +9,33 @@ and carry no mismatch.
 Threshold offsets
 -----------------
 
-``stofrac/mismatch.py`` appends ``delvtrand=<volts>`` to every statement whose instance name
-begins with N, after its last continuation line and ahead of any inline comment. The values are
-drawn from ``numpy.random.default_rng(seed).normal(0, 0.010)`` in netlist order, so a seed and a
-netlist always give the same offsets. A device that already carries ``delvtrand`` is refused, and
-so is a netlist without devices. The offsets are written into the subcircuit definitions, so
-every instance of a cell shares them.
+``stofrac/mismatch.py`` writes a seeded deck in which every instance has a private copy of its
+subcircuit, so every device of every instance draws its own offset. A subcircuit placed as
+``x1`` and ``x2`` becomes ``inv__x1`` and ``inv__x2``, and an instance inside a cell is copied
+along its path (``leg__xcp__x3``). Instance names and node paths are kept, so a bench can still
+read ``v(xbias.ns)``. Only devices of the cells given on the command line are seeded. Devices
+written in the bench itself (loads, switches) stay nominal.
 
-The cells are joined in the order given on the command line, and that order is part of the
-seed. The calibration bench uses bias, cp and calref, the bias bench uses bias alone. Because
-bias comes first in both, a seed gives the bias the same offsets in both benches.
+``delvtrand=<volts>`` is appended to every statement of a copy whose instance name begins with
+N, after its last continuation line and ahead of any inline comment. The values are drawn from
+``numpy.random.default_rng(seed).normal(0, 0.010)`` in the order the copies are written, which is
+the order of the instances in the bench, depth first. A seed, a bench and its cells therefore
+always give the same offsets. A device that already carries ``delvtrand``, an instance of a
+subcircuit that is not given, a cell file with statements outside a subcircuit, and a deck
+without any seeded device are refused.
 
 .. code-block:: sh
 
    python3 -m stofrac.mismatch cells/bias.sp cells/cp.sp cells/calref.sp --seed 4 \
        --bench benches/cal_match.sp --header tt.sp --output seed04.sp
 
-This writes the title line of the bench, the header, the seeded cells and the rest of the bench.
-Without ``--seed`` the cells are written plain, which gives the nominal run.
+This writes the title line of the bench, the header, the seeded copies and the rest of the bench.
+A seed needs ``--bench``. Without ``--seed`` the cells and bench are written plain, which gives
+the nominal run.
+
+Two instances of a one-fin nmos_lvt diode at 100 nA (seed 1, tt) show the separate draws in
+ngspice. Their offsets are +3.46 and +8.22 mV, and their gate voltages move from 189.11 mV to
+185.72 and 181.07 mV.
 
 The parameter name and its sign were checked on one nmos_lvt and one pmos_lvt of one fin with
 50 mV across the channel, reading the gate voltage at 100 nA at tt.
