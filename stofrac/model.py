@@ -1,0 +1,371 @@
+import dataclasses
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize, signal
+
+REFERENCE_HZ = 250e6
+BANDS = 16
+CODES = 16
+WINDOW_V = (0.20, 0.45)
+N_VALUES = (19.0, 21.5, 24.0)
+
+# corner figures of the plan: supply, passive spread, and the ring's speed at V_M against tt
+CORNERS = {
+    "tt": {"vdd": 0.700, "rscale": 1.0, "cscale": 1.0, "ring_scale": 1.00},
+    "ss": {"vdd": 0.665, "rscale": 1.2, "cscale": 1.2, "ring_scale": 0.64},
+    "ff": {"vdd": 0.735, "rscale": 0.8, "cscale": 0.8, "ring_scale": 1.54},
+}
+
+PLAN = "nominal, architecture"
+
+
+def _field(unit, source, **kwargs):
+    return field(metadata={"unit": unit, "source": source}, **kwargs)
+
+
+@dataclass(eq=False)
+class Parameters:
+    corner: str = _field("", "corner name")
+    vdd: float = _field("V", "corner supply")
+    reference_hz: float = _field("Hz", PLAN)
+
+    # ring: frequency = sum of ring_coefficients[band, k] * vtune**k, fitted over the control window
+    ring_coefficients: np.ndarray = _field("Hz/V^k", "benches/ring.sp, cubic fit over the window")
+    ring_vtune_v: np.ndarray = _field("V", "benches/ring.sp, control voltages of the table")
+    ring_frequency_hz: np.ndarray = _field("Hz", "benches/ring.sp, frequency table (band by vtune)")
+
+    # pump at V_M, and its shape over the window at one code
+    pump_source_a: np.ndarray = _field("A", "benches/pump.sp at V_M")
+    pump_sink_a: np.ndarray = _field("A", "benches/pump.sp at V_M")
+    window_vtune_v: np.ndarray = _field("V", "benches/pump.sp, window sweep")
+    window_source_ratio: np.ndarray = _field("", "benches/pump.sp, source against its value at V_M")
+    window_sink_ratio: np.ndarray = _field("", "benches/pump.sp, sink against its value at V_M")
+    ical_a: float = _field("A", "benches/pump.sp")
+    ical_ratio_error: float = _field("", "benches/pump.sp, I_cal against its design ratio")
+
+    # calibration taps
+    v_m: float = _field("V", "benches/taps.sp")
+    v_a: float = _field("V", "benches/taps.sp")
+    v_b: float = _field("V", "benches/taps.sp")
+    v_low: float = _field("V", "benches/taps.sp")
+    v_high: float = _field("V", "benches/taps.sp")
+    delta_v: float = _field("V", "benches/taps.sp")
+    tap_source_ohm: float = _field("ohm", "benches/taps.sp, V_M drive at vtune")
+    precharge_ohm: float = _field("ohm", "benches/taps.sp, precharge path into vc")
+
+    # detector and divider
+    reset_pulse_s: float = _field("s", "benches/detector.sp")
+    dead_zone_s: float = _field("s", "benches/detector.sp")
+    divider_latency_s: float = _field("s", "benches/divider_latency.sp")
+
+    # filter with the corner's spread
+    r1: float = _field("ohm", "filter, R1 4.7 kOhm times rscale")
+    c1: float = _field("F", "filter, C1 67 pF times cscale")
+    c2: float = _field("F", "filter, C2 1.1 pF times cscale")
+    r3: float = _field("ohm", "filter, R3 3.3 kOhm times rscale")
+    c3: float = _field("F", "filter, C3 0.49 pF times cscale")
+    sampling_delay: bool = _field("", "model, Tref/2 sampling delay in the linear part", default=True)
+
+    sources: dict = field(default_factory=dict)
+
+    def source(self, name):
+        return self.sources.get(name, Parameters.__dataclass_fields__[name].metadata["source"])
+
+    def unit(self, name):
+        return Parameters.__dataclass_fields__[name].metadata["unit"]
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+    def bands(self):
+        return [band for band in range(BANDS) if np.all(np.isfinite(self.ring_coefficients[band]))]
+
+    def lines(self):
+        out = []
+
+        def line(name, value, unit, source):
+            out.append(f"# {name} = {value:.6g} {unit} ({source})".replace(" ()", ""))
+
+        line("vdd", self.vdd, "V", self.source("vdd"))
+        for band in self.bands():
+            frequency = ring_frequency(self, band, self.v_m)
+            gain = ring_gain(self, band, self.v_m)
+            source = self.source("ring_coefficients")
+            line(f"ring_band{band:02d}_frequency", frequency, "Hz", f"{source}, at V_M")
+            line(f"ring_band{band:02d}_gain", gain, "Hz/V", f"{source}, local slope at V_M")
+        for code in range(CODES):
+            if np.isfinite(self.pump_source_a[code]):
+                line(f"pump_source_{code:02d}", self.pump_source_a[code], "A", self.source("pump_source_a"))
+                line(f"pump_sink_{code:02d}", self.pump_sink_a[code], "A", self.source("pump_sink_a"))
+        for name in ["ical_a", "ical_ratio_error", "v_m", "v_a", "v_b", "v_low", "v_high", "delta_v",
+                     "tap_source_ohm", "precharge_ohm", "reset_pulse_s", "dead_zone_s", "divider_latency_s",
+                     "r1", "c1", "c2", "r3", "c3"]:
+            line(name, getattr(self, name), self.unit(name), self.source(name))
+        return out
+
+
+def nominal_ring_table(vdd, ring_scale, vtune):
+    """Nominal tuning curves: 16 bands 8.5 % apart, about 3 GHz/V at 5.375 GHz, the local gain rising with vtune."""
+    v_m = 0.464 * vdd
+    x = np.asarray(vtune) - v_m
+    centre = 5.375e9 * ring_scale * 1.085 ** (7.5 - np.arange(BANDS))
+    return centre[:, None] * (1.0 - 0.558 * x - 0.25 * x**2)[None, :]
+
+
+def fit_ring(vtune, frequency):
+    """Cubic in vtune for every band with a full row (fewer points give a lower degree); NaN for absent bands."""
+    vtune = np.asarray(vtune, dtype=float)
+    coefficients = np.full((BANDS, 4), np.nan)
+    degree = min(3, vtune.size - 1)
+    for band in range(BANDS):
+        row = frequency[band]
+        if row is None or not np.all(np.isfinite(row)):
+            continue
+        fitted = np.polynomial.polynomial.polyfit(vtune, np.asarray(row, dtype=float), degree)
+        coefficients[band] = 0.0
+        coefficients[band, :degree + 1] = fitted
+    return coefficients
+
+
+def nominal(corner="tt"):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    figures = CORNERS[corner]
+    vdd = figures["vdd"]
+    rscale = figures["rscale"]
+    cscale = figures["cscale"]
+    vtune = np.linspace(WINDOW_V[0], WINDOW_V[1], 11)
+    table = nominal_ring_table(vdd, figures["ring_scale"], vtune)
+    pump = 20e-6 * 1.11 ** np.arange(CODES)
+    v_m = 0.464 * vdd
+    delta_v = 0.16
+    parameters = Parameters(
+        corner=corner, vdd=vdd, reference_hz=REFERENCE_HZ,
+        ring_coefficients=fit_ring(vtune, table), ring_vtune_v=vtune, ring_frequency_hz=table,
+        pump_source_a=pump.copy(), pump_sink_a=pump.copy(),
+        window_vtune_v=np.array(WINDOW_V), window_source_ratio=np.ones(2), window_sink_ratio=np.ones(2),
+        ical_a=pump[0], ical_ratio_error=0.0,
+        v_m=v_m, v_a=v_m - delta_v / 2, v_b=v_m + delta_v / 2, v_low=0.31 * vdd, v_high=0.60 * vdd,
+        delta_v=delta_v, tap_source_ohm=8e3, precharge_ohm=10e3,
+        reset_pulse_s=40e-12, dead_zone_s=0.0, divider_latency_s=60e-12,
+        r1=4.7e3 * rscale, c1=67e-12 * cscale, c2=1.1e-12 * cscale, r3=3.3e3 * rscale, c3=0.49e-12 * cscale,
+    )
+    parameters.sources = {name: PLAN for name in Parameters.__dataclass_fields__ if name != "sources"}
+    parameters.sources.update({
+        "corner": "corner name",
+        "vdd": "corner supply",
+        "ring_coefficients": f"{PLAN}, 8.5 % band steps, 3 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
+        "pump_source_a": f"{PLAN}, 20 uA times 1.11^code",
+        "pump_sink_a": f"{PLAN}, 20 uA times 1.11^code",
+        "v_m": f"{PLAN}, 0.464 VDD",
+        "v_low": f"{PLAN}, 0.31 VDD, inside the window at every supply",
+        "v_high": f"{PLAN}, 0.60 VDD, inside the window at every supply",
+        "tap_source_ohm": f"{PLAN}, ladder tap and switch (estimate)",
+        "precharge_ohm": f"{PLAN}, own tap and switch (estimate)",
+        "divider_latency_s": f"{PLAN}, four TSPC stages (estimate)",
+        "r1": f"{PLAN}, 4.7 kOhm times rscale {rscale}",
+        "c1": f"{PLAN}, 67 pF times cscale {cscale}",
+        "c2": f"{PLAN}, 1.1 pF times cscale {cscale}",
+        "r3": f"{PLAN}, 3.3 kOhm times rscale {rscale}",
+        "c3": f"{PLAN}, 0.49 pF times cscale {cscale}",
+    })
+    return parameters
+
+
+# ring, pump and taps
+
+def _band_row(p, band):
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to 15")
+    row = p.ring_coefficients[band]
+    if not np.all(np.isfinite(row)):
+        raise ValueError(f"band {band} has no fitted tuning curve")
+    return row
+
+
+def ring_frequency(p, band, vtune):
+    """Ring frequency (Hz) from the fitted curve, continued along its edge slope outside the window."""
+    row = _band_row(p, band)
+    v = np.asarray(vtune, dtype=float)
+    low, high = WINDOW_V
+    inside = np.clip(v, low, high)
+    value = np.polynomial.polynomial.polyval(inside, row)
+    slope = np.polynomial.polynomial.polyval(inside, np.polynomial.polynomial.polyder(row))
+    value = value + slope * (v - inside)
+    value = np.maximum(value, 0.05 * np.polynomial.polynomial.polyval(low, row))
+    return float(value) if np.ndim(value) == 0 else value
+
+
+def ring_gain(p, band, vtune):
+    """Local slope of the tuning curve (Hz/V); negative, since a higher vtune slows the ring."""
+    row = _band_row(p, band)
+    v = float(np.clip(vtune, *WINDOW_V))
+    return float(np.polynomial.polynomial.polyval(v, np.polynomial.polynomial.polyder(row)))
+
+
+def lock_vtune(p, band, n):
+    """Control voltage at which the band runs at n times the reference, or None outside the window."""
+    target = n * p.reference_hz
+
+    def error(v):
+        return ring_frequency(p, band, v) - target
+
+    low, high = WINDOW_V
+    if error(low) * error(high) > 0:
+        return None
+    return optimize.brentq(error, low, high, xtol=1e-9)
+
+
+def tap_voltage(p, sel):
+    if not 0 <= sel <= 7:
+        raise ValueError(f"sel {sel} is outside 0 to 7")
+    return {1: p.v_a, 2: p.v_b, 3: p.v_low, 4: p.v_high}.get(sel, p.v_m)
+
+
+def pump_current(p, code):
+    """(source, sink) in A at V_M."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"pump code {code} is outside 0 to 15")
+    source = float(p.pump_source_a[code])
+    sink = float(p.pump_sink_a[code])
+    if not (np.isfinite(source) and np.isfinite(sink)):
+        raise ValueError(f"pump code {code} was not measured")
+    return source, sink
+
+
+def window_ratios(p, vout):
+    """Source and sink against their values at V_M, at the pump output voltage vout."""
+    source = np.interp(vout, p.window_vtune_v, p.window_source_ratio)
+    sink = np.interp(vout, p.window_vtune_v, p.window_sink_ratio)
+    return float(source), float(sink)
+
+
+# linear part
+
+def filter_impedance(p, s):
+    """Transimpedance of the passive filter from the pump current to vtune."""
+    s = np.asarray(s, dtype=complex)
+    branch1 = s * p.c1 / (1.0 + s * p.r1 * p.c1)
+    branch3 = s * p.c3 / (1.0 + s * p.r3 * p.c3)
+    z_in = 1.0 / (s * p.c2 + branch1 + branch3)
+    return z_in / (1.0 + s * p.r3 * p.c3)
+
+
+@dataclass
+class LoopGain:
+    """Loop gain -Icp/(2 pi) * Z(s) * 2 pi Kvco/(N s) * exp(-s Tref/2); the minus sign is the detector's UP driving the sink."""
+    icp: float
+    kvco: float
+    n: float
+    parameters: Parameters
+
+    @property
+    def delay(self):
+        return 0.5 / self.parameters.reference_hz if self.parameters.sampling_delay else 0.0
+
+    def __call__(self, s):
+        s = np.asarray(s, dtype=complex)
+        z = filter_impedance(self.parameters, s)
+        return -self.icp * z * self.kvco / (self.n * s) * np.exp(-s * self.delay)
+
+    def phase_deg(self, frequency):
+        """Phase of the loop gain, continuous from low frequency, where a loop of the right sign sits at -180 deg."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        grid = np.unique(np.concatenate([np.geomspace(1e2, frequency.max(), 4000), frequency]))
+        s = 2j * np.pi * grid
+        z_phase = np.unwrap(np.angle(filter_impedance(self.parameters, s)))
+        z_phase -= 2 * np.pi * np.round((z_phase[0] + np.pi / 2) / (2 * np.pi))
+        sign = 0.0 if -self.icp * self.kvco > 0 else -np.pi
+        total = sign - np.pi / 2 + z_phase - 2 * np.pi * grid * self.delay
+        return np.degrees(np.interp(frequency, grid, total))
+
+    def unity_gain_hz(self):
+        def excess(log_frequency):
+            return math.log(abs(self(2j * math.pi * 10**log_frequency)))
+
+        return 10 ** optimize.brentq(excess, 3.0, 10.0, xtol=1e-12)
+
+
+def loop_gain(p, n, icp, kvco):
+    return LoopGain(icp=icp, kvco=kvco, n=n, parameters=p)
+
+
+def pump_level(p, code):
+    source, sink = pump_current(p, code)
+    return 0.5 * (source + sink)
+
+
+def open_loop(p, n, code, vtune, band=None, icp=None):
+    """Linear loop at a lock point: the ring gain is the local slope of the band's curve at vtune."""
+    if band is None:
+        band = nearest_band(p, n, vtune)
+    kvco = ring_gain(p, band, vtune)
+    current = pump_level(p, code) if icp is None else icp
+    gain = loop_gain(p, n, current, kvco)
+    bandwidth = gain.unity_gain_hz()
+    margin = 180.0 + float(gain.phase_deg(bandwidth)[0])
+    return {"phase_margin_deg": margin, "bandwidth_hz": bandwidth, "kvco_hz_per_v": kvco, "icp_a": current,
+            "band": band, "gain": gain}
+
+
+def nearest_band(p, n, vtune):
+    target = n * p.reference_hz
+    bands = p.bands()
+    errors = [abs(ring_frequency(p, band, vtune) - target) for band in bands]
+    return bands[int(np.argmin(errors))]
+
+
+def _pade_delay(delay, order=4):
+    if delay == 0:
+        return np.array([1.0]), np.array([1.0])
+    c = [math.factorial(2 * order - k) * math.factorial(order)
+         / (math.factorial(2 * order) * math.factorial(k) * math.factorial(order - k)) for k in range(order + 1)]
+    numerator = np.array([c[k] * (-delay) ** k for k in range(order, -1, -1)])
+    denominator = np.array([c[k] * delay**k for k in range(order, -1, -1)])
+    return numerator, denominator
+
+
+def closed_loop_error(gain):
+    """Detector phase error against a reference phase step, 1/(1 + L), as numerator and denominator in s."""
+    p = gain.parameters
+    # Z(s) = a(s)/b(s): vtune = I * z_in / (1 + s r3 c3)
+    r1, c1, c2, r3, c3 = p.r1, p.c1, p.c2, p.r3, p.c3
+    one_c1 = np.array([r1 * c1, 1.0])
+    one_c3 = np.array([r3 * c3, 1.0])
+    # z_in = 1/(s c2 + s c1/(1+s r1 c1) + s c3/(1+s r3 c3))
+    admittance_num = np.polyadd(np.polyadd(np.polymul([c2, 0.0], np.polymul(one_c1, one_c3)),
+                                           np.polymul([c1, 0.0], one_c3)),
+                                np.polymul([c3, 0.0], one_c1))
+    z_num = np.polymul(one_c1, one_c3)
+    z_den = np.polymul(admittance_num, one_c3)
+    delay_num, delay_den = _pade_delay(gain.delay)
+    scale = -gain.icp * gain.kvco / gain.n
+    l_num = scale * np.polymul(z_num, delay_num)
+    l_den = np.polymul(np.polymul(z_den, [1.0, 0.0]), delay_den)
+    return np.trim_zeros(l_den, "f"), np.trim_zeros(np.polyadd(l_den, l_num), "f")
+
+
+def step_response(p, n, code, vtune, step_s=250e-12, cycles=120, band=None, icp=None):
+    """Linear detector phase error (s) at the reference edges after a step of the divider phase by step_s.
+
+    A positive step_s puts the divider edge late, as a lagging divider, so the error starts at +step_s and decays.
+    """
+    loop = open_loop(p, n, code, vtune, band=band, icp=icp)
+    numerator, denominator = closed_loop_error(loop["gain"])
+    system = signal.lti(numerator, denominator)
+    time = np.arange(cycles) / p.reference_hz
+    _, response = signal.step(system, T=time)
+    return time, step_s * response
+
+
+def second_order_closed_form(icp, kvco, n, r1, c1):
+    """Natural frequency (rad/s), damping, unity-gain frequency (Hz) and phase margin (deg) of the R1-C1 loop."""
+    k = icp * abs(kvco) / n
+    omega_n = math.sqrt(k / c1)
+    zeta = 0.5 * r1 * math.sqrt(k * c1)
+    root = math.sqrt(4 * zeta**4 + 1)
+    omega_c = omega_n * math.sqrt(2 * zeta**2 + root)
+    margin = math.degrees(math.atan(2 * zeta / math.sqrt(root - 2 * zeta**2)))
+    return omega_n, zeta, omega_c / (2 * math.pi), margin
