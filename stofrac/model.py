@@ -86,7 +86,8 @@ class Parameters:
         out = []
 
         def line(name, value, unit, source):
-            out.append(f"# {name} = {value:.6g} {unit} ({source})".replace(" ()", ""))
+            text = f"# {name} = {value:.6g}"
+            out.append(f"{text} {unit} ({source})" if unit else f"{text} ({source})")
 
         line("vdd", self.vdd, "V", self.source("vdd"))
         for band in self.bands():
@@ -138,7 +139,8 @@ def nominal(corner="tt"):
     cscale = figures["cscale"]
     vtune = np.linspace(WINDOW_V[0], WINDOW_V[1], 11)
     table = nominal_ring_table(vdd, figures["ring_scale"], vtune)
-    pump = 20e-6 * 1.11 ** np.arange(CODES)
+    # the bias holds I_unit*R, so the pump and I_cal scale as 1/rscale and delta_v stays
+    pump = 20e-6 * 1.11 ** np.arange(CODES) / rscale
     v_m = 0.464 * vdd
     delta_v = 0.16
     parameters = Parameters(
@@ -157,8 +159,9 @@ def nominal(corner="tt"):
         "corner": "corner name",
         "vdd": "corner supply",
         "ring_coefficients": f"{PLAN}, 8.5 % band steps, 3 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
-        "pump_source_a": f"{PLAN}, 20 uA times 1.11^code",
-        "pump_sink_a": f"{PLAN}, 20 uA times 1.11^code",
+        "pump_source_a": f"{PLAN}, 20 uA times 1.11^code over rscale {rscale}",
+        "pump_sink_a": f"{PLAN}, 20 uA times 1.11^code over rscale {rscale}",
+        "ical_a": f"{PLAN}, 20 uA over rscale {rscale}",
         "v_m": f"{PLAN}, 0.464 VDD",
         "v_low": f"{PLAN}, 0.31 VDD, inside the window at every supply",
         "v_high": f"{PLAN}, 0.60 VDD, inside the window at every supply",
@@ -205,14 +208,14 @@ def ring_gain(p, band, vtune):
     return float(np.polynomial.polynomial.polyval(v, np.polynomial.polynomial.polyder(row)))
 
 
-def lock_vtune(p, band, n):
+def lock_vtune(p, band, n, window=WINDOW_V):
     """Control voltage at which the band runs at n times the reference, or None outside the window."""
     target = n * p.reference_hz
 
     def error(v):
         return ring_frequency(p, band, v) - target
 
-    low, high = WINDOW_V
+    low, high = window
     if error(low) * error(high) > 0:
         return None
     return optimize.brentq(error, low, high, xtol=1e-9)
@@ -369,3 +372,16 @@ def second_order_closed_form(icp, kvco, n, r1, c1):
     omega_c = omega_n * math.sqrt(2 * zeta**2 + root)
     margin = math.degrees(math.atan(2 * zeta / math.sqrt(root - 2 * zeta**2)))
     return omega_n, zeta, omega_c / (2 * math.pi), margin
+
+
+def model_error_pct(transistor_phase_errors, model_phase_errors, step):
+    """Rms difference of the per-cycle detector phase errors as a share of the step, in percent."""
+    transistor = np.asarray(transistor_phase_errors, dtype=float)
+    modelled = np.asarray(model_phase_errors, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != modelled.shape or transistor.size == 0:
+        raise ValueError("phase error records must be one-dimensional and of equal, non-zero length")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise ValueError("phase error records must be finite")
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError("the step must be finite and non-zero")
+    return 100.0 * math.sqrt(np.mean((transistor - modelled) ** 2)) / abs(step)

@@ -1,0 +1,265 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize
+
+from stofrac import eventloop, model
+
+RESET_CYCLES = 64
+SETTLE_CYCLES = 16
+COUNT_CYCLES = 256
+GAIN_CYCLES = 512
+CLOSE_SETTLE_CYCLES = 375
+WINDOW_CYCLES = 64
+LOCK_WINDOWS = 4
+MON_DIVIDE = 16
+
+TRIM_RESET = 7
+BAND_RESET = 0
+LEVEL_STEP = 1.11
+THRESHOLDS = [round(4096 * LEVEL_STEP ** (j - 0.5)) for j in range(1, 16)]
+
+# Q12; trims the nominal tt ring at N = 21.5, locked at V_M, to a 4 MHz unity-gain frequency (trim_constant)
+TRIM_K = 1452
+
+BANDWIDTH_HZ = 4e6
+
+
+def target_count(n_int, frac=0, frac_en=False):
+    return MON_DIVIDE * n_int + (((frac + 2**15) >> 16) if frac_en else 0)
+
+
+def trim_code(target, delta, trim_k=TRIM_K):
+    return sum(1 for threshold in THRESHOLDS if target * trim_k >= delta * threshold)
+
+
+def gain_delta(p, band, v_a=None, v_b=None):
+    """Expected count difference of the two gain points, unrounded."""
+    v_a = p.v_a if v_a is None else v_a
+    v_b = p.v_b if v_b is None else v_b
+    scale = GAIN_CYCLES / (MON_DIVIDE * p.reference_hz)
+    return (model.ring_frequency(p, band, v_a) - model.ring_frequency(p, band, v_b)) * scale
+
+
+def pump_for_bandwidth(p, n, kvco, bandwidth=BANDWIDTH_HZ):
+    """Pump current that puts the unity-gain frequency at bandwidth, for a ring gain kvco."""
+    def error(log_current):
+        return math.log(model.loop_gain(p, n, math.exp(log_current), kvco).unity_gain_hz() / bandwidth)
+
+    return math.exp(optimize.brentq(error, math.log(1e-7), math.log(1e-2), xtol=1e-12))
+
+
+def trim_constant(p=None, n_int=21, frac=0x80000, bandwidth=BANDWIDTH_HZ):
+    """TRIM_K (Q12) for a ring locked at V_M, where the secant gain of the two gain points equals the local gain.
+
+    Band 7 of the nominal tt curves is scaled to run at N times the reference at V_M. The unrounded trim code
+    then gives the pump current for the bandwidth on the nominal levels 20 uA times 1.11^code.
+    """
+    p = model.nominal("tt") if p is None else p
+    n = n_int + frac / 2**20
+    row = p.ring_coefficients[7] * (n * p.reference_hz / model.ring_frequency(p, 7, p.v_m))
+    scaled = p.replace(ring_coefficients=np.tile(row, (model.BANDS, 1)))
+    kvco = model.ring_gain(scaled, 7, p.v_m)
+    current = pump_for_bandwidth(scaled, n, kvco, bandwidth)
+    code = math.log(current / 20e-6) / math.log(LEVEL_STEP)
+    target = target_count(n_int, frac, True)
+    return 4096 * LEVEL_STEP**code * gain_delta(scaled, 7) / target
+
+
+@dataclass
+class ColdStart:
+    band: int
+    trim: int
+    cal_fail: bool
+    lock_cycle: int | None
+    lol: bool
+    close_cycle: int
+    counts: list = field(default_factory=list)
+    steps: list = field(default_factory=list)
+    windows: list = field(default_factory=list)
+    trace: eventloop.Trace | None = None
+
+    @property
+    def lock_time_s(self):
+        return math.inf if self.lock_cycle is None else self.lock_cycle / model.REFERENCE_HZ
+
+
+class Sequencer:
+    """The calibration sequence on the event model, one reference cycle at a time as the logic steps it."""
+
+    def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=TRIM_K):
+        self.p = p
+        self.loop = eventloop.Loop(p, n_int, frac, frac_en, seed, cycles)
+        self.target = target_count(n_int, frac, frac_en)
+        self.trim_k = trim_k
+        self.cycle = 0
+        self.band = BAND_RESET
+        self.trim = TRIM_RESET
+        self.cal_fail = False
+        self.counts = []
+        self.steps = []
+
+    def hold(self, cycles, cal=1, pre=1, sel=0):
+        last = self.cycle + cycles
+        self.loop.set(self.cycle, last, cal=cal, pre=pre, sel=sel, band=self.band, code=self.trim)
+        self.loop.run(last)
+        self.cycle = last
+
+    def count(self, name, cycles, sel):
+        self.steps.append((self.cycle, name))
+        self.hold(SETTLE_CYCLES, sel=sel)
+        first = self.loop.ring_cycles_at(self.cycle)
+        self.hold(cycles, sel=sel)
+        last = self.loop.ring_cycles_at(self.cycle)
+        value = int(math.floor(last / MON_DIVIDE) - math.floor(first / MON_DIVIDE))
+        self.counts.append((name, self.band, sel, value))
+        if value == 0:
+            self.cal_fail = True
+        return value
+
+    def calibrate(self):
+        self.steps.append((0, "reset"))
+        self.hold(RESET_CYCLES)
+
+        # band search
+        kept = 0
+        count_lo = None
+        count_hi = None
+        for bit in (8, 4, 2, 1):
+            self.band = kept | bit
+            value = self.count(f"band {bit}", COUNT_CYCLES, sel=0)
+            if value > self.target:
+                kept |= bit
+                count_lo = value
+            else:
+                count_hi = value
+        self.band = kept
+
+        # fifth step and end band
+        if kept == 0:
+            count_lo = self.count("fifth step", COUNT_CYCLES, sel=0)
+        if kept == 0 and count_lo < self.target:
+            value = self.count("end band", COUNT_CYCLES, sel=3)
+            if value < self.target:
+                self.cal_fail = True
+        elif kept == 15:
+            value = self.count("end band", COUNT_CYCLES, sel=4)
+            if value > self.target:
+                self.cal_fail = True
+
+        # nearer of the last two bands
+        if count_lo is not None and count_hi is not None and kept < 15:
+            if (self.target - count_hi) < (count_lo - self.target):
+                self.band = kept + 1
+
+        # gain and trim
+        count_a = self.count("gain A", GAIN_CYCLES, sel=1)
+        count_b = self.count("gain B", GAIN_CYCLES, sel=2)
+        delta = count_a - count_b
+        if delta <= 0:
+            self.cal_fail = True
+        self.delta = delta
+        self.trim = TRIM_RESET if self.cal_fail else trim_code(self.target, delta, self.trim_k)
+
+        # close
+        self.steps.append((self.cycle, "close"))
+        self.hold(SETTLE_CYCLES, sel=0)
+        self.close_cycle = self.cycle
+        self.hold(CLOSE_SETTLE_CYCLES, cal=0, pre=0, sel=0)
+
+    def detect(self, max_windows, hold_windows=0):
+        """Lock detector windows after the settle; returns the cycle at which LOCK rises, and loss of lock."""
+        self.steps.append((self.cycle, "lock detect"))
+        clean = 0
+        lock_cycle = None
+        total = 0
+        lol = False
+        windows = []
+        held = 0
+        for _ in range(max_windows):
+            first = self.cycle
+            self.hold(WINDOW_CYCLES, cal=0, pre=0, sel=0)
+            d = int(self.loop.trace.divisions[first:self.cycle].sum()) - WINDOW_CYCLES
+            windows.append(d)
+            if lock_cycle is None:
+                clean = clean + 1 if d == 0 else 0
+                if clean == LOCK_WINDOWS and not self.cal_fail:
+                    lock_cycle = self.cycle
+                    self.steps.append((self.cycle, "lock"))
+                    if hold_windows == 0:
+                        break
+            else:
+                total += d
+                held += 1
+                if abs(total) >= 2 or abs(d) >= 2:
+                    lol = True
+                    self.steps.append((self.cycle, "loss of lock"))
+                    break
+                if held >= hold_windows:
+                    break
+        return lock_cycle, lol, windows
+
+
+def cold_start(p, n_int, frac=0, frac_en=False, seed=1, c1_v=0.0, max_windows=32, hold_windows=0,
+               trim_k=TRIM_K):
+    """Cold start with the filter at c1_v (0 V from power-up) through calibration to LOCK."""
+    cycles = (RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES)
+              + SETTLE_CYCLES + CLOSE_SETTLE_CYCLES + (max_windows + 1) * WINDOW_CYCLES)
+    sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles, trim_k)
+    sequencer.loop.set_filter(c1_v, c1_v, c1_v, v_cal=c1_v)
+    sequencer.loop.state[eventloop.PHASE] = -1e-9
+    sequencer.calibrate()
+    lock_cycle, lol, windows = sequencer.detect(max_windows, hold_windows)
+    used = sequencer.cycle
+    trace = sequencer.loop.trace
+    trace = eventloop.Trace(*(np.array(getattr(trace, name)[:used]) for name in trace.__dataclass_fields__))
+    return ColdStart(band=sequencer.band, trim=sequencer.trim, cal_fail=sequencer.cal_fail, lock_cycle=lock_cycle,
+                     lol=lol, close_cycle=sequencer.close_cycle, counts=sequencer.counts, steps=sequencer.steps,
+                     windows=windows, trace=trace)
+
+
+# rows of the blocks bench
+
+ROW_CASES = ((19, 0, False), (21, 0x80000, True), (24, 0, False))
+ICAL_BOUND = 0.05
+
+
+def with_ical_error(p, error):
+    """Gain taps moved as if I_cal sat error (a fraction) off its design ratio to the pump."""
+    return p.replace(v_a=p.v_m - (p.v_m - p.v_a) * (1 + error), v_b=p.v_m + (p.v_b - p.v_m) * (1 + error),
+                     delta_v=p.delta_v * (1 + error))
+
+
+def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1):
+    """Band search and trim on the event model, then the linear loop at the band's lock point."""
+    cycles = RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES) + 2 * 400
+    sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles)
+    sequencer.loop.set_filter(p.v_m, p.v_m, p.v_m)
+    sequencer.calibrate()
+    n = n_int + (frac / 2**20 if frac_en else 0.0)
+    vtune = model.lock_vtune(p, sequencer.band, n, window=(0.0, p.vdd))
+    source, sink = model.pump_current(p, sequencer.trim)
+    source_ratio, sink_ratio = model.window_ratios(p, vtune)
+    icp = 0.5 * (source * source_ratio + sink * sink_ratio)
+    loop = model.open_loop(p, n, sequencer.trim, vtune, band=sequencer.band, icp=icp)
+    loop.update(n=n, vtune=vtune, trim=sequencer.trim, cal_fail=sequencer.cal_fail,
+                inside=model.WINDOW_V[0] <= vtune <= model.WINDOW_V[1])
+    return loop
+
+
+def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND)):
+    """Worst phase margin and the bandwidth farthest from 4 MHz over N and the I_cal bound."""
+    loops = [trimmed_loop(with_ical_error(p, error), *case) | {"ical_error": error}
+             for case in cases for error in ical_errors]
+    margin = min(loops, key=lambda loop: loop["phase_margin_deg"])
+    bandwidth = max(loops, key=lambda loop: abs(loop["bandwidth_hz"] - BANDWIDTH_HZ))
+    return {"phase_margin_deg": margin["phase_margin_deg"], "bandwidth_mhz": bandwidth["bandwidth_hz"] / 1e6,
+            "phase_margin_case": margin, "bandwidth_case": bandwidth, "loops": loops}
+
+
+def lock_time_us(p, cases=ROW_CASES, c1_v=0.0):
+    """Cold start to LOCK, worst of the cases; infinite when LOCK never rises."""
+    starts = [cold_start(p, *case, c1_v=c1_v) for case in cases]
+    worst = max(starts, key=lambda start: start.lock_time_s)
+    return worst.lock_time_s * 1e6, starts
