@@ -1,13 +1,11 @@
 import math
-import os
 import string
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from stofrac import loopfigures, measure, spice
+from stofrac import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "lf", "calref", "vco", "mmd", "div16", "clkbuf"]
@@ -20,27 +18,15 @@ N = N_INT + FRACTION / 2**20
 RUN_CYCLES = 120
 PHASE_ERROR_S = 250e-12
 HOLD_S = 10e-9
-BANDWIDTH_HZ = 4e6
-WINDOW = (0.20, 0.45)
-R1_OHM = 4.7e3
 LOGIC_DELAY_PS = 150
 
-# the whole transistor deck took 24.3 to 27.3 CPU-minutes at tt, over the 20-minute threshold, so the bench runs the
-# split unless STOFRAC_LOOP_RUN=full asks for the whole deck
-LOOP_RUN = os.environ.get("STOFRAC_LOOP_RUN", "split")
-SPLIT = LOOP_RUN == "split"
 RING_AND_DIVIDERS = ["vco", "mmd", "div16", "clkbuf"]
-TRANSISTOR_CYCLES = 10
 
-# the stand-in ring's own table, for bring-up runs without a ring bench
+# the stand-in ring's own table, used when no ring table is given
 NOMINAL_RING = ([0.20, 0.45], [6.0e9, 5.25e9])
 
 # ring steps of 1/50 of a cycle at the highest ring frequency met in lock
 MAX_STEP_S = 3.5e-12
-
-
-def v_mid(vdd):
-    return 0.464 * vdd
 
 
 def bits(code, width=4):
@@ -130,89 +116,25 @@ def ring_ic(prefix, vdd):
     return " ".join(f"v({prefix}.{node})={share * vdd:.6g}" for node, share in nodes.items())
 
 
-def ring_deck(corner, band, vtune, stop=6e-9):
-    vdd = corner["vdd"]
-    levels = {f"b{index}": bit for index, bit in enumerate(bits(band))}
-    levels.update({"en": 1})
-    return f"""ring frequency at one band and control voltage, with the loop's loads
-.include {corner['header']}
-.include {corner['netlist']}
-.param cw={corner['wire']}
-vdd vdd 0 {vdd}
-{static_inputs(vdd, levels)}
-vtune_drive vtune_drive 0 {vtune:.6g}
-rtune vtune_drive vtune 3.3k
-xvco vdd 0 vtune en b0 b1 b2 b3 ring vco
-xclkbuf vdd 0 ring clk clkbuf
-* the first stages of mmd and div16, behind the ring's restorer
-cdividers ring 0 2f
-cclk clk 0 20f
-.ic v(vtune)={vtune:.6g} {ring_ic("xvco", vdd)}
-.options method=trap
-{transient(stop, "ring.txt", ["v(ring)"])}
-.end
-"""
+def pll_ports():
+    for line in (ROOT / "cells" / "pll.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "pll":
+            return words[2:]
+    raise spice.SimulationError("cells/pll.sp holds no .subckt pll line")
 
 
-def ring_frequency(corner, band, vtune):
-    folder = corner["folder"] / "ring"
-    stop = 6e-9
-    spice.run(ring_deck(corner, band, vtune, stop), folder, "ring")
-    columns = measure.read_wrdata(folder / "ring.txt", ["v(ring)"])
-    spice.reached(columns, stop)
-    edges = measure.crossings(columns["time"], columns["v(ring)"], corner["vdd"] / 2, "rise")
-    return measure.frequency(edges, start=3e-9)
-
-
-def preset(corner, log):
-    """Band search at V_M as the logic makes it, then the control voltage and pump level for lock."""
-    target = N * REFERENCE_HZ
-    vm = v_mid(corner["vdd"])
-    at_mid = {}
-
-    def mid_frequency(band):
-        if band not in at_mid:
-            at_mid[band] = ring_frequency(corner, band, vm)
-        return at_mid[band]
-
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        frequency = mid_frequency(trial)
-        log.append(f"band {trial} at V_M: {frequency / 1e9:.4f} GHz")
-        if frequency > target:
-            band = trial
-    if band < 15:
-        low = mid_frequency(band)
-        high = mid_frequency(band + 1)
-        if abs(high - target) < abs(low - target):
-            band += 1
-    points = [vm - 0.04, vm + 0.04]
-    frequencies = [ring_frequency(corner, band, value) for value in points]
-    gain = (frequencies[0] - frequencies[1]) / (points[1] - points[0])
-    vtune = points[0] + (frequencies[0] - target) / gain
-    if not WINDOW[0] <= vtune <= WINDOW[1]:
-        raise spice.SimulationError(f"band {band} needs vtune = {vtune:.3f} V for {target / 1e9:.4f} GHz, outside the "
-                                    f"control window of {WINDOW[0]} to {WINDOW[1]} V, so the loop can't lock here")
-    for _ in range(2):
-        frequency = ring_frequency(corner, band, vtune)
-        vtune += (frequency - target) / gain
-    log.append(f"band {band}, gain {gain / 1e9:.3f} GHz/V, lock at {vtune:.4f} V")
-    current = 2 * math.pi * BANDWIDTH_HZ * N / (R1_OHM * corner["rscale"] * gain)
-    trim = int(min(15, max(0, round(math.log(current / 20e-6) / math.log(1.11)))))
-    return band, trim, vtune, gain
-
-
-def ring_table(corner, band):
-    control = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
-    return control, [ring_frequency(corner, band, value) for value in control]
-
-
-def control_levels(band, trim):
+def control_levels(band, trim, ports=None):
+    """Static levels of the logic's outputs in lock, for those pins that the joined netlist has."""
     levels = {f"b{index}": bit for index, bit in enumerate(bits(band))}
     levels.update({f"t{index}": bit for index, bit in enumerate(bits(trim))})
-    levels.update({"en": 1, "cal": 0, "sel0": 0, "sel1": 0, "pre": 0})
-    return levels
+    levels.update({"en": 1, "cal": 0, "sel0": 0, "sel1": 0, "sel2": 0, "pre": 0})
+    ports = pll_ports() if ports is None else ports
+    return {pin: level for pin, level in levels.items() if pin in ports}
+
+
+def pll_instance(ports):
+    return "xpll " + " ".join("0" if port == "vss" else port for port in ports) + " pll"
 
 
 def start_ic(behavioural, vdd, vtune):
@@ -224,7 +146,8 @@ def start_ic(behavioural, vdd, vtune):
 
 def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None):
     vdd = corner["vdd"]
-    levels = control_levels(band, trim)
+    ports = pll_ports()
+    levels = control_levels(band, trim, ports)
     release_text = "" if release is None else f" {release:.6g} {vdd} {release + 20e-12:.6g} 0"
     return f"""stofrac closed loop at N = {N}
 {header(corner, behavioural, folder, table)}
@@ -255,7 +178,7 @@ rp3 p3_drive p3 1k
 .model divider_delay d_buffer rise_delay=25e-12 fall_delay=25e-12
 .model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
-xpll vdd 0 ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring pll
+{pll_instance(ports)}
 cload clk_out 0 20f
 rmon mon_out 0 1meg
 
@@ -315,75 +238,8 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     return columns, release, stop, probe_cpu + cpu
 
 
-def main():
-    corner = spice.corner()
-    folder = spice.prepare(corner["folder"])
-    if LOOP_RUN not in ("split", "full"):
-        raise SystemExit(f"STOFRAC_LOOP_RUN is split or full, not {LOOP_RUN!r}")
-    behavioural = [name for name in os.environ.get("STOFRAC_BEHAVIOURAL", "").split(",") if name]
-    unknown = [name for name in behavioural if name not in BLOCKS]
-    if unknown:
-        raise SystemExit(f"no behavioural stand-in for {', '.join(unknown)}")
-    log = []
-
-    nominal = os.environ.get("STOFRAC_NOMINAL_RING") == "1" and "vco" in behavioural
-    if nominal:
-        # bring-up only: the stand-in ring's own table, no transistor ring
-        control, frequency = NOMINAL_RING
-        band, trim = 7, 7
-        gain = (frequency[0] - frequency[1]) / (control[1] - control[0])
-        vtune = control[0] + (frequency[0] - N * REFERENCE_HZ) / gain
-        log.append("nominal stand-in ring, no ring bench")
-    else:
-        band, trim, vtune, gain = preset(corner, log)
-    for line in log:
-        print(f"# {line}")
-    print(f"preset_band = {band}")
-    print(f"preset_trim = {trim}")
-    print(f"preset_vtune_v = {vtune:.4f}")
-    print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
-    codes = (band, trim, vtune)
-    cpu = 0.0
-
-    if SPLIT and not behavioural:
-        stand_ins = RING_AND_DIVIDERS
-        table = ring_table(corner, band)
-        columns, release, stop, seconds = closed_loop(corner, stand_ins, folder, codes, table, RUN_CYCLES,
-                                                      PHASE_ERROR_S, "settling")
-        cpu += seconds
-        settling = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
-        print(f"# settling run: {RUN_CYCLES} reference cycles with behavioural {', '.join(stand_ins)}, the ring's "
-              f"table fitted at {corner['name']}, transistor bias, pfd, cp, lf and calref")
-        for key in ("frequency_error_ppm", "phase_error_ps", "phase_error_signed_ps", "vtune_end_v"):
-            print(f"{key} = {settling[key]:.6g}")
-        print(f"settling_count_errors = {settling['count_errors']}")
-        print(f"settling_cpu_s = {seconds:.1f}")
-
-        columns, release, stop, seconds = closed_loop(corner, [], folder, codes, None, TRANSISTOR_CYCLES, 0.0,
-                                                      "transistor")
-        cpu += seconds
-        transistor = loopfigures.short_figures(columns, corner["vdd"], REFERENCE_HZ, release, stop)
-        print(f"# transistor run: {TRANSISTOR_CYCLES} reference cycles on transistors alone, started in lock")
-        for key, value in transistor.items():
-            print(f"{key} = {value:.6g}")
-        print(f"transistor_cpu_s = {seconds:.1f}")
-    else:
-        table = ring_table(corner, band) if "vco" in behavioural and not nominal else None
-        columns, release, stop, seconds = closed_loop(corner, behavioural, folder, codes, table, RUN_CYCLES,
-                                                      PHASE_ERROR_S, "loop")
-        cpu += seconds
-        figures = loopfigures.figures(columns, corner["vdd"], N * REFERENCE_HZ, REFERENCE_HZ, release, stop)
-        run = "mixed" if behavioural else "transistor"
-        print(f"# {run} run: {RUN_CYCLES} reference cycles at {corner['name']}, behavioural blocks: "
-              f"{', '.join(behavioural) or 'none'}")
-        for key, value in figures.items():
-            print(f"{key} = {value:.6g}")
-    print(f"cpu_s = {cpu:.1f}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    # the loop bench proper lives in stofrac.bench
+    from stofrac import bench
+
+    raise SystemExit(bench.main(["loop"]))

@@ -1,5 +1,4 @@
 import os
-import resource
 import subprocess
 from pathlib import Path
 
@@ -18,18 +17,23 @@ def prepare(folder):
 
 
 def run(deck_text, folder, name):
-    """Runs one ngspice deck in folder and returns its log and CPU seconds."""
+    """Runs one ngspice deck in folder and returns its log and the CPU seconds of that run alone."""
     folder = prepare(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
+    log_path = folder / f"{name}.log"
+
+    # wait4 gives the usage of this child alone, so runs on other threads don't count twice
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {deck}")
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
@@ -46,7 +50,8 @@ def reached(columns, stop, tolerance=1e-12):
 
 def corner():
     """The corner that the sign-off tool hands a command bench."""
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_RSCALE"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_RSCALE",
+             "SIGNOFF_CSCALE"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not run by the sign-off tool: {', '.join(missing)} unset")
@@ -57,5 +62,6 @@ def corner():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
         "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+        "cscale": float(os.environ["SIGNOFF_CSCALE"]),
         "wire": os.environ.get("STOFRAC_WIRE_LOAD", "0.15f"),
     }

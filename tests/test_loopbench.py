@@ -40,12 +40,27 @@ def test_the_bench_refuses_to_run_outside_the_sign_off_tool(monkeypatch):
         spice.corner()
 
 
-def test_a_corner_without_its_resistor_spread_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("spread", ["SIGNOFF_RSCALE", "SIGNOFF_CSCALE"])
+def test_a_corner_without_its_passive_spread_fails(monkeypatch, tmp_path, spread):
     for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                        "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}.items():
+                        "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "ss", "SIGNOFF_RSCALE": "1.2",
+                        "SIGNOFF_CSCALE": "1.2"}.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
+    assert spice.corner()["rscale"] == 1.2 and spice.corner()["cscale"] == 1.2
+    monkeypatch.delenv(spread)
     with pytest.raises(spice.SimulationError):
         spice.corner()
-    monkeypatch.setenv("SIGNOFF_RSCALE", "1.2")
-    assert spice.corner()["rscale"] == 1.2
+
+
+def test_the_logic_drives_only_the_pins_that_the_joined_netlist_has():
+    ports = "vdd vss ref rst en cal sel0 sel1 sel2 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out".split()
+    levels = loopbench.control_levels(9, 6, ports)
+    assert levels["sel2"] == 0 and levels["cal"] == 0 and levels["pre"] == 0 and levels["en"] == 1
+    assert [levels[f"b{index}"] for index in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"t{index}"] for index in range(4)] == [0, 1, 1, 0]
+    assert "sel2" not in loopbench.control_levels(9, 6, [port for port in ports if port != "sel2"])
+
+
+def test_the_pll_instance_follows_its_ports():
+    assert loopbench.pll_instance(["vdd", "vss", "ref", "sel2"]) == "xpll vdd 0 ref sel2 pll"
+    assert loopbench.pll_ports()[:2] == ["vdd", "vss"]

@@ -1,0 +1,103 @@
+detector reset pulse and dead zone, divider edge swept across the reference edge
+
+.param cw=0.15f
+.param period=4n
+.param step=2p
+.param first=-24p
+.param lead=2
+.param points=21
+.param start=1n
+.param stop={start+(lead+points)*period+1n}
+
+* supply for the detector alone
+Vdd vdd 0 {vdd}
+
+* reset released, driven like the other inputs
+Vrst rst_src 0 0
+Rrst rst_src rst 200
+
+* the divider runs 2 ps a cycle slow, so its lag on the reference walks from -24 ps to +20 ps
+Vref ref_src 0 pulse(0 {vdd} {start} 15p 15p {period/2-15p} {period})
+Rref ref_src ref 200
+Vfb fb_src 0 pulse(0 {vdd} {start+first} 15p 15p {period/2-15p} {period+step})
+Rfb fb_src fb 200
+
+Xpfd vdd 0 rst ref fb up upb dn dnb pfd
+
+* pump steering switches, drain and source held at the control voltage
+Vvc vc 0 {0.464*vdd}
+Nsw_up vc up vc 0 nmos_lvt nfin=4
+Nsw_upb vc upb vc 0 nmos_lvt nfin=4
+Nsw_dn vc dn vc vdd pmos_lvt nfin=4
+Nsw_dnb vc dnb vc vdd pmos_lvt nfin=4
+Cup up 0 {cw}
+Cupb upb 0 {cw}
+Cdn dn 0 {cw}
+Cdnb dnb 0 {cw}
+
+.csparam vdd_level={vdd}
+.csparam period={period}
+.csparam step={step}
+.csparam first={first}
+.csparam lead={lead}
+.csparam points={points}
+.csparam start={start}
+.csparam stop={stop}
+
+.options method=trap
+.tran 1p {stop} 0 4p
+
+.control
+run
+if time[length(time)-1] < stop - 1e-12
+  let tend = time[length(time)-1]
+  echo run stopped early at $&tend
+  quit 1
+end
+let half = 0.5*vdd_level
+
+* widths of both pulses in every cycle, each measure opened 1 ns before its reference edge
+* a failed measure leaves the sentinel -1, so a missing pulse counts as a dead point
+let reset_sum = 0
+let dead_ps = 0
+let wrong = 0
+let k = lead
+while k < lead + points
+  let lag = first + k*step
+  let edge = start + k*period
+  let open = edge - 1n
+  let shut = edge + 1n
+  let ur = -1
+  let uf = -1
+  let dr = -1
+  let df = -1
+  meas tran ur when v(up)=$&half rise=1 from=$&open to=$&shut > /dev/null
+  meas tran uf when v(up)=$&half fall=1 from=$&open to=$&shut > /dev/null
+  meas tran dr when v(dn)=$&half rise=1 from=$&open to=$&shut > /dev/null
+  meas tran df when v(dn)=$&half fall=1 from=$&open to=$&shut > /dev/null
+  let missing = (ur lt 0) or (uf lt ur) or (dr lt 0) or (df lt dr)
+  let net = (uf - ur) - (df - dr)
+  let shorter = uf - ur
+  if df - dr lt shorter
+    let shorter = df - dr
+  end
+  let reset_sum = reset_sum + shorter
+  * the divider lagging by lag must leave up wider than dn by at least a quarter of the lag,
+  * which leaves room for the half picosecond of edge interpolation
+  let faint = net*lag lt 0.25*lag*lag
+  if abs(lag) > 0.5*step & (missing | faint)
+    let wrong = wrong + 1
+    if abs(lag) > dead_ps
+      let dead_ps = abs(lag)
+    end
+  end
+  let k = k + 1
+end
+let reset_pulse_ps = 1e12*reset_sum/points
+let dead_zone_ps = 1e12*dead_ps
+let dead_points = wrong
+print reset_pulse_ps dead_zone_ps dead_points
+shell python3 -c "import os;s=lambda p:open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();c=lambda p:open('/proc/%d/comm'%p).read().strip();p=os.getppid();p=p if c(p)=='ngspice' else int(s(p)[1]);t=s(p);print('cpu_s','=','%.2f'%((int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')))"
+.endc
+
+.end

@@ -1,0 +1,463 @@
+import argparse
+import concurrent.futures
+import re
+import resource
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from stofrac import blockfigures, loopbench, loopfigures, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 250e6
+WINDOW_V = blockfigures.WINDOW_V
+BANDS = 16
+CODES = 16
+MON_DIVIDE = 16
+COUNT_CYCLES = 256
+GAIN_CYCLES = 512
+WORKERS = 2
+
+# ring table: four even steps over the window, plus the calibration taps
+GRID_POINTS = 4
+TAP_SPACING_V = 2e-3
+# pump code of the window sweep in the blocks bench, the middle level
+WINDOW_CODE = 7
+
+FILTER = {"r1": (4.7e3, "rscale"), "c1": (67e-12, "cscale"), "c2": (1.1e-12, "cscale"),
+          "r3": (3.3e3, "rscale"), "c3": (0.49e-12, "cscale")}
+
+# decks and the figures that each must print
+FIGURES = {
+    "ring": ["frequency_ghz"],
+    "pump": ["source_ua", "sink_ua", "mismatch_pct", "ical_ua", "ical_ratio_error_pct"],
+    "taps": ["v_m_v", "v_a_v", "v_b_v", "v_low_v", "v_high_v", "delta_v_v", "tap_source_ohm", "precharge_ohm"],
+    "detector": ["reset_pulse_ps", "dead_zone_ps"],
+    "divider_latency": ["latency_ps"],
+}
+
+# Every corner runs the whole transistor deck. A corner named here runs the split in its place, because its
+# whole deck was timed above 30 CPU-minutes; doc/loop.rst records the timing runs.
+SPLIT_CORNERS = {}
+TRANSISTOR_CYCLES = 10
+
+NAME_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def parameter_text(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.8g}"
+
+
+def fill(deck, corner, values=None):
+    """Deck text of benches/DECK.sp with the corner's models and cells after its title line and its .param
+    values replaced; a value that the deck has no .param for is refused."""
+    path = ROOT / "benches" / f"{deck}.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read {path}: {error}") from error
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise ValueError(f"{path} has no title line")
+
+    pending = {"cw": corner["wire"], **(values or {})}
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".param"):
+            for name in list(pending):
+                pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|[^\s{{]+)")
+                if pattern.search(line):
+                    text = f"{name}={parameter_text(pending.pop(name))}"
+                    line = pattern.sub(lambda _: text, line, count=1)
+        body.append(line)
+    if pending:
+        raise ValueError(f"{path} has no .param for {', '.join(sorted(pending))}")
+    return "\n".join([lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
+
+
+def parse(log, names):
+    """The named figures of a deck's `name = number` lines; a missing, garbled or repeated-and-different line fails,
+    and so does a `reached` line that is not 1."""
+    wanted = set(names) | {"reached"}
+    values = {}
+    for line in log.splitlines():
+        match = NAME_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        if not NUMBER.fullmatch(text):
+            raise ValueError(f"'{line.strip()}' is not a name = number line")
+        value = float(text)
+        if name in values and values[name] != value:
+            raise ValueError(f"{name} printed twice, as {values[name]} and {value}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"no line for {', '.join(missing)}")
+    if values.pop("reached", 1.0) != 1.0:
+        raise ValueError("the run did not reach its stop time")
+    return values
+
+
+class Runs:
+    """Deck runs of one corner, two at a time, each in its own folder, with their CPU time added up."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu_s = 0.0
+        self.count = 0
+        self.lock = threading.Lock()
+
+    def one(self, deck, values, label):
+        text = fill(deck, self.corner, values)
+        log, cpu = spice.run(text, self.corner["folder"] / "runs" / label, deck)
+        with self.lock:
+            self.cpu_s += cpu
+            self.count += 1
+        try:
+            return parse(log, FIGURES[deck])
+        except ValueError as error:
+            raise spice.SimulationError(f"{deck} run {label}: {error}") from error
+
+    def many(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(lambda job: self.one(*job), jobs))
+
+
+def label(deck, **values):
+    words = [deck]
+    for name, value in values.items():
+        words.append(f"{name}{value * 1e4:.0f}" if isinstance(value, float) else f"{name}{value:02d}")
+    return "_".join(words)
+
+
+def ring_job(band, vtune):
+    return ("ring", {"band": band, "vtune": round(vtune, 6)}, label("ring", band=band, v=vtune))
+
+
+def pump_job(code, vout):
+    return ("pump", {"code": code, "vout": round(vout, 6)}, label("pump", code=code, v=vout))
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite values")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def tap_figures(taps):
+    return {"v_m": taps["v_m_v"], "v_a": taps["v_a_v"], "v_b": taps["v_b_v"], "v_low": taps["v_low_v"],
+            "v_high": taps["v_high_v"], "delta_v": taps["delta_v_v"], "source_ohm": taps["tap_source_ohm"],
+            "precharge_ohm": taps["precharge_ohm"]}
+
+
+def ring_grid(taps):
+    """Control voltages of the ring table: even steps over the window and every tap inside it."""
+    grid = list(np.linspace(WINDOW_V[0], WINDOW_V[1], GRID_POINTS))
+    for name in ("v_low", "v_a", "v_m", "v_b", "v_high"):
+        value = taps[name]
+        inside = WINDOW_V[0] < value < WINDOW_V[1]
+        if inside and min(abs(value - point) for point in grid) > TAP_SPACING_V:
+            grid.append(value)
+    return [round(value, 6) for value in sorted(grid)]
+
+
+def filter_values(corner):
+    return {name: value * corner[scale] for name, (value, scale) in FILTER.items()}
+
+
+def front_end(runs):
+    """Taps, detector and divider latency, the runs that every bench needs first."""
+    taps, detector, divider = runs.many([("taps", {}, "taps"), ("detector", {}, "detector"),
+                                         ("divider_latency", {}, "divider_latency")])
+    return (tap_figures(taps),
+            {"reset_pulse_s": detector["reset_pulse_ps"] * 1e-12, "dead_zone_s": detector["dead_zone_ps"] * 1e-12},
+            {"latency_s": divider["latency_ps"] * 1e-12})
+
+
+def pump_levels(results, codes):
+    return {"code": list(codes), "source_a": [result["source_ua"] * 1e-6 for result in results],
+            "sink_a": [result["sink_ua"] * 1e-6 for result in results]}
+
+
+def pump_window(results, code, grid):
+    return {"code": code, "vtune_v": list(grid), "source_a": [result["source_ua"] * 1e-6 for result in results],
+            "sink_a": [result["sink_ua"] * 1e-6 for result in results]}
+
+
+def calibration_current(results):
+    """I_cal as the median over the pump runs, and its ratio error as the worst over them (fraction, signed)."""
+    return (float(np.median([result["ical_ua"] for result in results])) * 1e-6,
+            worst_signed([result["ical_ratio_error_pct"] for result in results]) / 100)
+
+
+def block_measurements(runs):
+    corner = runs.corner
+    taps, detector, divider = front_end(runs)
+    grid = ring_grid(taps)
+
+    # pump and ring runs, two at a time; the window sweep reuses its code's run at V_M
+    window = [WINDOW_V[0], taps["v_m"], WINDOW_V[1]]
+    jobs = [pump_job(code, taps["v_m"]) for code in range(CODES)]
+    jobs += [pump_job(WINDOW_CODE, value) for value in (window[0], window[2])]
+    jobs += [ring_job(band, value) for band in range(BANDS) for value in grid]
+    results = runs.many(jobs)
+    levels = results[:CODES]
+    sweep = [results[CODES], levels[WINDOW_CODE], results[CODES + 1]]
+    ring = results[CODES + 2:]
+
+    table = [[ring[band * len(grid) + index]["frequency_ghz"] * 1e9 for index in range(len(grid))]
+             for band in range(BANDS)]
+    ical, ical_error = calibration_current(levels)
+    return {
+        "corner": corner["name"], "vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"],
+        "ring": {"vtune_v": grid, "frequency_hz": table},
+        "pump": pump_levels(levels, range(CODES)),
+        "pump_window": pump_window(sweep, WINDOW_CODE, window),
+        "ical_a": ical, "ical_ratio_error": ical_error,
+        "taps": taps, "detector": detector, "divider": divider,
+        "filter": filter_values(corner),
+    }
+
+
+def window_table(measurements):
+    """The ring table on the window's even steps alone, as the range figures are defined."""
+    grid = np.asarray(measurements["ring"]["vtune_v"])
+    table = np.asarray(measurements["ring"]["frequency_hz"])
+    keep = [index for index, value in enumerate(grid)
+            if np.min(np.abs(np.linspace(WINDOW_V[0], WINDOW_V[1], GRID_POINTS) - value)) < 1e-6]
+    return grid[keep], table[:, keep]
+
+
+def self_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def blocks():
+    from stofrac import fit, sequence
+
+    corner = spice.corner()
+    spice.prepare(corner["folder"])
+    runs = Runs(corner)
+    measurements = block_measurements(runs)
+
+    # range figures from the transistor ring
+    vtune, table = blockfigures.band_table(*window_table(measurements))
+    overlap, pair = blockfigures.band_overlap(vtune, table)
+    print(f"range_low_ghz = {blockfigures.range_low(vtune, table) / 1e9:.6g}")
+    print(f"range_high_ghz = {blockfigures.range_high(vtune, table) / 1e9:.6g}")
+    print(f"band_overlap_pct = {overlap:.6g}")
+    print(f"# smallest overlap between bands {pair} and {pair + 1}")
+
+    # loop dynamics and lock time from the model
+    parameters = fit.from_measurements(measurements)
+    for line in parameters.lines():
+        print(line)
+    dynamics = sequence.loop_figures(parameters)
+    for case in dynamics["loops"]:
+        print(f"# N = {case['n']:g}, I_cal error {case['ical_error']:+.2f}: band {case['band']}, trim {case['trim']}, "
+              f"vtune {case['vtune']:.4f} V, margin {case['phase_margin_deg']:.2f} deg, "
+              f"bandwidth {case['bandwidth_hz'] / 1e6:.3f} MHz, cal_fail {int(case['cal_fail'])}")
+    print(f"phase_margin_deg = {dynamics['phase_margin_deg']:.6g}")
+    print(f"bandwidth_mhz = {dynamics['bandwidth_mhz']:.6g}")
+    lock_time, starts = sequence.lock_time_us(parameters)
+    for case, start in zip(sequence.ROW_CASES, starts):
+        print(f"# cold start at n_int {case[0]}, frac {case[1]:#x}: band {start.band}, trim {start.trim}, "
+              f"cal_fail {int(start.cal_fail)}, lock {start.lock_time_s * 1e6:.3f} us")
+    print(f"lock_time_us = {lock_time:.6g}")
+    print(f"# {runs.count} deck runs, {runs.cpu_s:.1f} CPU-seconds in ngspice")
+    print(f"cpu_s = {runs.cpu_s + self_cpu_s():.1f}")
+
+
+# loop bench
+
+def count(frequency, cycles):
+    """The monitor's count of ring/16 edges over cycles reference cycles."""
+    return int(np.floor(frequency / MON_DIVIDE * cycles / REFERENCE_HZ))
+
+
+def band_search(count_at, target):
+    """The logic's binary search at V_M, most significant bit first, then the nearer of the last two bands."""
+    band = 0
+    low = high = None
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        counted = count_at(trial)
+        if counted > target:
+            band = trial
+            low = counted
+        else:
+            high = counted
+    if band == 0 and low is None:
+        low = count_at(0)
+    if low is not None and high is not None and band < BANDS - 1 and (target - high) < (low - target):
+        band += 1
+    return band
+
+
+def lock_point(frequency_at, points, target_hz, steps=2):
+    """Control voltage for target_hz from the two gain points, then secant steps on the ring."""
+    (v_a, f_a), (v_b, f_b) = points
+    gain = (f_a - f_b) / (v_b - v_a)
+    if gain <= 0:
+        raise spice.SimulationError(f"ring gain {gain / 1e9:.3f} GHz/V between the gain points is not positive")
+    vtune = v_a + (f_a - target_hz) / gain
+    for _ in range(steps):
+        if not WINDOW_V[0] <= vtune <= WINDOW_V[1]:
+            break
+        vtune += (frequency_at(vtune) - target_hz) / gain
+    return vtune, gain
+
+
+def transistor_errors(columns, vdd, release):
+    """Detector phase error at each divider edge after the release (s, positive when the divider lags)."""
+    time = columns["time"]
+    reference = measure.crossings(time, columns["v(ref)"], vdd / 2, "rise")
+    division = measure.crossings(time, columns["v(div_out)"], vdd / 2, "rise")
+    division = division[division > release]
+    return measure.phase_errors(reference, division), reference, division
+
+
+def loop():
+    from stofrac import eventloop, fit, model, sequence
+
+    corner = spice.corner()
+    folder = spice.prepare(corner["folder"])
+    runs = Runs(corner)
+    taps, detector, divider = front_end(runs)
+    n_int, frac, seed = loopbench.N_INT, loopbench.FRACTION, loopbench.SEED
+    n = loopbench.N
+    target = sequence.target_count(n_int, frac, True)
+    target_hz = n * REFERENCE_HZ
+    ring = {}
+
+    def frequency_at(band, vtune):
+        key = (band, round(vtune, 6))
+        if key not in ring:
+            ring[key] = runs.one(*ring_job(*key))["frequency_ghz"] * 1e9
+        return ring[key]
+
+    # band search at V_M, then the gain points and the trim as the logic makes them
+    band = band_search(lambda trial: count(frequency_at(trial, taps["v_m"]), COUNT_CYCLES), target)
+    f_a, f_b = [result["frequency_ghz"] * 1e9
+                for result in runs.many([ring_job(band, taps["v_a"]), ring_job(band, taps["v_b"])])]
+    ring[(band, round(taps["v_a"], 6))] = f_a
+    ring[(band, round(taps["v_b"], 6))] = f_b
+    delta = count(f_a, GAIN_CYCLES) - count(f_b, GAIN_CYCLES)
+    trim = sequence.trim_code(target, delta)
+    vtune, gain = lock_point(lambda value: frequency_at(band, value), [(taps["v_a"], f_a), (taps["v_b"], f_b)],
+                             target_hz)
+    for trial in sorted(ring):
+        print(f"# ring band {trial[0]} at {trial[1]:.4f} V: {ring[trial] / 1e9:.4f} GHz")
+    print(f"# band {band}, gain counts differ by {delta}, trim {trim}, lock at {vtune:.4f} V, "
+          f"secant gain {gain / 1e9:.3f} GHz/V")
+    print(f"preset_band = {band}")
+    print(f"preset_trim = {trim}")
+    print(f"preset_vtune_v = {vtune:.4f}")
+    if not WINDOW_V[0] <= vtune <= WINDOW_V[1]:
+        raise spice.SimulationError(f"band {band} needs vtune = {vtune:.3f} V for {target_hz / 1e9:.4f} GHz, outside "
+                                    f"the window of {WINDOW_V[0]} to {WINDOW_V[1]} V, so the loop can't lock here")
+
+    # the preset band over the window and the pump at the preset level, for the fit
+    grid = sorted({WINDOW_V[0], taps["v_a"], taps["v_m"], taps["v_b"], WINDOW_V[1]})
+    missing = [value for value in grid if (band, round(value, 6)) not in ring]
+    for value, result in zip(missing, runs.many([ring_job(band, value) for value in missing])):
+        ring[(band, round(value, 6))] = result["frequency_ghz"] * 1e9
+    window = [WINDOW_V[0], taps["v_m"], WINDOW_V[1]]
+    pump = runs.many([pump_job(trim, value) for value in window])
+    ical, ical_error = calibration_current(pump[1:2])
+    rows = [None] * BANDS
+    rows[band] = [ring[(band, round(value, 6))] for value in grid]
+    measurements = {
+        "corner": corner["name"], "vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"],
+        "ring": {"vtune_v": [round(value, 6) for value in grid], "frequency_hz": rows},
+        "pump": pump_levels(pump[1:2], [trim]),
+        "pump_window": pump_window(pump, trim, window),
+        "ical_a": ical, "ical_ratio_error": ical_error,
+        "taps": taps, "detector": detector, "divider": divider,
+        "filter": filter_values(corner),
+    }
+    parameters = fit.from_measurements(measurements)
+    for line in parameters.lines():
+        print(line)
+    cpu = runs.cpu_s
+    codes = (band, trim, vtune)
+
+    # the closed loop on transistors
+    if corner["name"] in SPLIT_CORNERS:
+        cycles = TRANSISTOR_CYCLES
+        table = (grid, [ring[(band, round(value, 6))] for value in grid])
+        columns, release, stop, seconds = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder, codes,
+                                                                table, loopbench.RUN_CYCLES,
+                                                                loopbench.PHASE_ERROR_S, "settling")
+        cpu += seconds
+        settling = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
+        print(f"# settling run at {corner['name']}: {loopbench.RUN_CYCLES} reference cycles with behavioural "
+              f"{', '.join(loopbench.RING_AND_DIVIDERS)} (the ring's table measured at this corner), transistor "
+              f"bias, pfd, cp, lf and calref, because the whole deck took over 30 CPU-minutes here")
+        for key in ("frequency_error_ppm", "phase_error_ps"):
+            print(f"{key} = {settling[key]:.6g}")
+        print(f"settling_cpu_s = {seconds:.1f}")
+        columns, release, stop, seconds = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
+                                                                loopbench.PHASE_ERROR_S, "transistor")
+        cpu += seconds
+        short = loopfigures.short_figures(columns, corner["vdd"], REFERENCE_HZ, release, stop)
+        print(f"# transistor run: {cycles} reference cycles on transistors alone, from the 250 ps phase error")
+        for key in ("count_errors", "divisions_checked", "correction_sign_errors", "corrections_checked",
+                    "power_mw"):
+            print(f"{key} = {short[key]:.6g}")
+    else:
+        cycles = loopbench.RUN_CYCLES
+        columns, release, stop, seconds = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
+                                                                loopbench.PHASE_ERROR_S, "loop")
+        cpu += seconds
+        whole = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
+        print(f"# whole transistor deck: {cycles} reference cycles at {corner['name']} from a "
+              f"{loopbench.PHASE_ERROR_S * 1e12:.0f} ps phase error, the logic in d_cosim")
+        for key in ("frequency_error_ppm", "phase_error_ps", "phase_error_signed_ps", "count_errors",
+                    "divisions_checked", "power_mw", "vtune_end_v"):
+            print(f"{key} = {whole[key]:.6g}")
+        errors, reference, division = transistor_errors(columns, corner["vdd"], release)
+        wrong, checked = loopfigures.correction_errors(columns["time"], columns["v(xpll.vc)"], reference, division)
+        if checked == 0:
+            raise ValueError("no comparison with a phase error large enough to check the correction")
+        print(f"correction_sign_errors = {wrong}")
+        print(f"corrections_checked = {checked}")
+    print(f"loop_cpu_s = {seconds:.1f}")
+
+    # the same start in the model
+    errors, _, _ = transistor_errors(columns, corner["vdd"], release)
+    trace = eventloop.run(parameters, n_int, frac, 1, seed, band, trim, vtune, loopbench.PHASE_ERROR_S, cycles)
+    compared = min(errors.size, len(trace.phase_error_s), cycles)
+    if compared < cycles - 2:
+        raise ValueError(f"only {compared} detector comparisons to set against the model's {cycles}")
+    agreement = model.model_error_pct(errors[:compared], trace.phase_error_s[:compared], loopbench.PHASE_ERROR_S)
+    print(f"# model against transistors over {compared} reference cycles")
+    print(f"model_error_pct = {agreement:.6g}")
+    print(f"cpu_s = {cpu + self_cpu_s():.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.bench", description="blocks and loop benches")
+    parser.add_argument("bench", choices=["blocks", "loop"])
+    arguments = parser.parse_args(argv)
+    try:
+        blocks() if arguments.bench == "blocks" else loop()
+    except (spice.SimulationError, ValueError, subprocess.CalledProcessError, ImportError) as error:
+        print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

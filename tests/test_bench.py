@@ -1,0 +1,127 @@
+import pytest
+
+from stofrac import bench, spice
+
+CORNER = {"header": "/kit/header.sp", "netlist": "/run/cells.sp", "wire": "0.15f", "name": "ss", "vdd": 0.665}
+
+
+def test_the_deck_gets_the_corner_after_its_title_and_the_codes_in_its_params():
+    text = bench.fill("ring", CORNER, {"band": 11, "vtune": 0.3125})
+    lines = text.splitlines()
+    assert lines[0].startswith("ring frequency")
+    assert lines[1:3] == [".include /kit/header.sp", ".include /run/cells.sp"]
+    assert ".param band=11" in lines
+    assert ".param vtune=0.3125" in lines
+    assert ".param cw=0.15f" in lines
+    # bit0 = {band-2*floor(band/2)} keeps its expression
+    assert any(line.startswith(".param bit0={band-2*floor(band/2)}") for line in lines)
+
+
+def test_one_param_of_several_on_a_line_is_replaced():
+    text = bench.fill("divider_latency", CORNER, {"p": 11, "fin": "4.75g"})
+    assert ".param p=11" in text and ".param fin=4.75g" in text
+    assert ".param tedge=15p" in text
+
+
+def test_a_missing_deck_fails():
+    with pytest.raises(spice.SimulationError):
+        bench.fill("nodeck", CORNER)
+
+
+def test_a_value_without_its_param_fails():
+    with pytest.raises(ValueError, match="code"):
+        bench.fill("detector", CORNER, {"code": 3})
+
+
+def test_figures_are_read_from_the_log():
+    log = "Circuit: ring\nfrequency_ghz = 5.375000e+00\nreached = 1\ncpu_s = 2.1\n"
+    assert bench.parse(log, ["frequency_ghz"]) == {"frequency_ghz": 5.375}
+    assert bench.parse("  v_m_v = 0.3248\n", ["v_m_v"]) == {"v_m_v": 0.3248}
+
+
+@pytest.mark.parametrize("log", [
+    "cpu_s = 2.1\n",                                 # line missing
+    "frequency_ghz = 5.3x75\n",                      # garbled number
+    "frequency_ghz = \n",                            # no number
+    "frequency_ghz = 5.375\nfrequency_ghz = 5.1\n",  # printed twice, differently
+    "frequency_ghz = 5.375\nreached = 0\n",          # stopped early
+])
+def test_a_missing_or_garbled_line_fails(log):
+    with pytest.raises(ValueError):
+        bench.parse(log, ["frequency_ghz"])
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, -4.0, 3.0], -4.0), ([-1.0, 4.0, -3.0], 4.0), ([2.5], 2.5)])
+def test_worst_signed_keeps_the_sign_in_either_order(values, worst):
+    assert bench.worst_signed(values) == worst
+    assert bench.worst_signed(values[::-1]) == worst
+
+
+def test_worst_signed_refuses_nothing_and_nan():
+    with pytest.raises(ValueError):
+        bench.worst_signed([])
+    with pytest.raises(ValueError):
+        bench.worst_signed([1.0, float("nan")])
+
+
+def test_the_monitor_count_of_a_known_ring():
+    # 5.375 GHz over 256 reference cycles of 4 ns is 344 counts of ring/16
+    assert bench.count(5.375e9, 256) == 344
+    assert bench.count(5.375e9 - 1e6, 256) == 343
+    assert bench.count(5.375e9, 512) == 688
+
+
+def ring_of_bands(frequencies):
+    return lambda band: bench.count(frequencies[band], 256)
+
+
+@pytest.mark.parametrize("band4, band5, chosen", [(5.5e9, 5.3e9, 5), (5.4e9, 5.2e9, 4)])
+def test_band_search_finds_the_nearer_band(band4, band5, chosen):
+    # counts 352 and 339 put 344 nearer band 5; counts 345 and 332 put it nearer band 4
+    frequencies = [band4 * 1.04**(4 - band) for band in range(5)] + [band5 / 1.04**(band - 5) for band in range(5, 16)]
+    assert bench.band_search(ring_of_bands(frequencies), 344) == chosen
+
+
+def test_band_search_takes_the_end_bands():
+    assert bench.band_search(ring_of_bands([5.0e9 / 1.085**band for band in range(16)]), 344) == 0
+    assert bench.band_search(ring_of_bands([20e9 / 1.085**band for band in range(16)]), 344) == 15
+
+
+def test_band_search_order_of_trials():
+    trials = []
+    frequencies = [7.6e9 / 1.085**band for band in range(16)]
+
+    def counted(band):
+        trials.append(band)
+        return bench.count(frequencies[band], 256)
+
+    bench.band_search(counted, 344)
+    assert trials == [8, 4, 6, 5]
+
+
+def test_lock_point_of_a_straight_ring():
+    def ring(vtune):
+        return 5.375e9 - 3e9 * (vtune - 0.3)
+
+    vtune, gain = bench.lock_point(ring, [(0.245, ring(0.245)), (0.405, ring(0.405))], 5.375e9)
+    assert vtune == pytest.approx(0.3)
+    assert gain == pytest.approx(3e9)
+    with pytest.raises(spice.SimulationError):
+        bench.lock_point(ring, [(0.245, 5e9), (0.405, 5.2e9)], 5.375e9)
+
+
+def test_the_ring_grid_holds_the_window_and_the_taps():
+    taps = {"v_low": 0.217, "v_a": 0.2448, "v_m": 0.3248, "v_b": 0.4048, "v_high": 0.4341}
+    grid = bench.ring_grid(taps)
+    assert grid == [0.2, 0.217, 0.2448, 0.283333, 0.3248, 0.366667, 0.4048, 0.4341, 0.45]
+    # a tap within 2 mV of an even step is stood for by the step
+    taps["v_m"] = 0.2840
+    assert 0.284 not in bench.ring_grid(taps)
+
+
+def test_window_table_keeps_the_even_steps():
+    grid = [0.2, 0.217, 0.283333, 0.366667, 0.4048, 0.45]
+    table = [[10.0 - band - 0.1 * index for index in range(len(grid))] for band in range(16)]
+    vtune, kept = bench.window_table({"ring": {"vtune_v": grid, "frequency_hz": table}})
+    assert list(vtune) == [0.2, 0.283333, 0.366667, 0.45]
+    assert list(kept[0]) == pytest.approx([10.0, 9.8, 9.7, 9.5])
