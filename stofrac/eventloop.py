@@ -355,9 +355,13 @@ def run(p, n_int, frac, frac_en, seed, band, code, vtune0, phase0_s, cycles, pla
         if phase0_s >= 0.0:
             loop.state[PENDING] = phase0_s
         else:
+            # the run starts at the first reference edge, so the charge of DN before it is placed on vc at once
             loop.state[DOWN] = 1.0
             loop.state[DOWN_RISE] = phase0_s
             loop.trace.phase_error_s[0] = phase0_s
             loop.trace.divisions[0] = 1
+            source, _ = model.pump_current(p, code)
+            early = max(0.0, -phase0_s - p.dead_zone_s)
+            loop.state[V_C] += source * early / p.c2
     loop.run(cycles, step=advance.py_func if plain else advance)
     return loop.trace

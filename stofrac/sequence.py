@@ -248,12 +248,18 @@ def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1):
     return loop
 
 
+def worst_loops(loops):
+    """The loop with the least phase margin and the one whose bandwidth lies farthest from 4 MHz."""
+    margin = min(loops, key=lambda loop: loop["phase_margin_deg"])
+    bandwidth = max(loops, key=lambda loop: abs(loop["bandwidth_hz"] - BANDWIDTH_HZ))
+    return margin, bandwidth
+
+
 def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND)):
     """Worst phase margin and the bandwidth farthest from 4 MHz over N and the I_cal bound."""
     loops = [trimmed_loop(with_ical_error(p, error), *case) | {"ical_error": error}
              for case in cases for error in ical_errors]
-    margin = min(loops, key=lambda loop: loop["phase_margin_deg"])
-    bandwidth = max(loops, key=lambda loop: abs(loop["bandwidth_hz"] - BANDWIDTH_HZ))
+    margin, bandwidth = worst_loops(loops)
     return {"phase_margin_deg": margin["phase_margin_deg"], "bandwidth_mhz": bandwidth["bandwidth_hz"] / 1e6,
             "phase_margin_case": margin, "bandwidth_case": bandwidth, "loops": loops}
 

@@ -1,0 +1,150 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stofrac import fit, model, sequence
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return model.nominal("tt")
+
+
+@pytest.fixture()
+def measured(tt):
+    return fit.measurements_from(tt)
+
+
+def test_fit_returns_the_curves_it_was_given(tt, measured):
+    p = fit.from_measurements(measured)
+    assert p.bands() == list(range(16))
+    for band in (0, 7, 15):
+        for vtune in (0.2, 0.31, 0.45):
+            assert model.ring_frequency(p, band, vtune) == pytest.approx(model.ring_frequency(tt, band, vtune),
+                                                                         rel=1e-9)
+        assert model.ring_gain(p, band, 0.33) == pytest.approx(model.ring_gain(tt, band, 0.33), rel=1e-6)
+    assert model.pump_current(p, 9) == pytest.approx(model.pump_current(tt, 9))
+    assert p.tap_source_ohm == tt.tap_source_ohm and p.precharge_ohm == tt.precharge_ohm
+    assert "benches/ring.sp" in p.source("ring_coefficients")
+
+
+def test_fit_keeps_source_and_sink_apart(measured):
+    measured["pump"]["sink_a"] = [value * 0.95 for value in measured["pump"]["sink_a"]]
+    p = fit.from_measurements(measured)
+    source, sink = model.pump_current(p, 4)
+    assert sink == pytest.approx(0.95 * source)
+
+
+def test_fit_accepts_the_loop_bench_subset(tt):
+    subset = fit.measurements_from(tt, bands=[7], codes=[6])
+    p = fit.from_measurements(subset)
+    assert p.bands() == [7]
+    assert model.pump_current(p, 6) == pytest.approx(model.pump_current(tt, 6))
+    with pytest.raises(ValueError):
+        model.pump_current(p, 5)
+    with pytest.raises(ValueError):
+        model.ring_frequency(p, 8, 0.3)
+    subset["ring"]["frequency_hz"] = {"7": subset["ring"]["frequency_hz"][7]}
+    assert fit.from_measurements(subset).bands() == [7]
+
+
+def test_window_shape_is_taken_against_v_m(measured):
+    measured["pump_window"]["source_a"] = [30e-6, 37e-6, 40e-6]
+    p = fit.from_measurements(measured)
+    assert model.window_ratios(p, p.v_m)[0] == pytest.approx(1.0)
+    assert model.window_ratios(p, 0.2)[0] == pytest.approx(30 / 37)
+
+
+def drop(path):
+    def change(m):
+        *parents, last = path
+        for key in parents:
+            m = m[key]
+        del m[last]
+    return change
+
+
+def setter(path, value):
+    def change(m):
+        *parents, last = path
+        for key in parents:
+            m = m[key]
+        m[last] = value
+    return change
+
+
+GARBLED = {
+    "missing corner": drop(["corner"]),
+    "missing ring": drop(["ring"]),
+    "missing pump sink": drop(["pump", "sink_a"]),
+    "missing tap resistance": drop(["taps", "source_ohm"]),
+    "missing detector": drop(["detector"]),
+    "missing latency": drop(["divider", "latency_s"]),
+    "missing filter c1": drop(["filter", "c1"]),
+    "missing window": drop(["pump_window"]),
+    "short ring row": lambda m: m["ring"]["frequency_hz"][3].pop(),
+    "fifteen bands": lambda m: m["ring"]["frequency_hz"].pop(),
+    "short pump": lambda m: m["pump"]["source_a"].pop(),
+    "nan in ring": lambda m: m["ring"]["frequency_hz"][5].__setitem__(2, math.nan),
+    "nan tap": setter(["taps", "v_m"], math.nan),
+    "infinite r1": setter(["filter", "r1"], math.inf),
+    "ring rising with vtune": lambda m: m["ring"]["frequency_hz"].__setitem__(
+        4, list(reversed(m["ring"]["frequency_hz"][4]))),
+    "ring rising with band": lambda m: m["ring"]["frequency_hz"].__setitem__(
+        9, [value * 1.2 for value in m["ring"]["frequency_hz"][8]]),
+    "negative sink": lambda m: m["pump"]["sink_a"].__setitem__(0, -1e-6),
+    "pump falling with code": lambda m: m["pump"]["source_a"].__setitem__(3, 1e-6),
+    "taps out of order": setter(["taps", "v_a"], 0.40),
+    "window short of 0.45": lambda m: m["ring"].__setitem__("vtune_v", [0.2, 0.25, 0.3, 0.35, 0.4, 0.44]),
+    "text for a number": setter(["vdd"], "0.7"),
+    "negative reset pulse": setter(["detector", "reset_pulse_s"], -40e-12),
+    "band out of range": lambda m: m["ring"].__setitem__("frequency_hz", {"16": m["ring"]["frequency_hz"][7]}),
+    "no band": lambda m: m["ring"].__setitem__("frequency_hz", [None] * 16),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_fit_refuses_garbled_measurements(measured, name):
+    broken = copy.deepcopy(measured)
+    GARBLED[name](broken)
+    with pytest.raises(ValueError):
+        fit.from_measurements(broken)
+
+
+def test_fit_refuses_what_is_not_a_mapping():
+    with pytest.raises(ValueError):
+        fit.from_measurements([1, 2, 3])
+
+
+def test_export_round_trip(tmp_path, measured):
+    measured["run"] = "blocks bench at tt"
+    source = tmp_path / "measurements.json"
+    source.write_text(json.dumps(measured))
+    out = tmp_path / "fitted_tt.json"
+    p = fit.export(source, out)
+    document = json.loads(out.read_text())
+    assert document["generator"] == "python3 -m stofrac.fit"
+    assert "blocks bench at tt" in document["run"]
+    assert document["trim_k"] == sequence.TRIM_K
+    again = fit.read(out)
+    assert model.ring_frequency(again, 3, 0.3) == pytest.approx(model.ring_frequency(p, 3, 0.3), rel=1e-12)
+    assert again.precharge_ohm == p.precharge_ohm
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_parameters_match_nominal(corner):
+    document = json.loads((CASES / f"fitted_{corner}.json").read_text())
+    assert document["generator"] == f"python3 -m stofrac.fit --nominal {corner}"
+    assert "not a fit" in document["note"]
+    p = fit.read(CASES / f"fitted_{corner}.json")
+    q = model.nominal(corner)
+    assert p.corner == corner
+    assert np.allclose(p.ring_coefficients, q.ring_coefficients, rtol=1e-12)
+    assert np.allclose(p.pump_sink_a, q.pump_sink_a, rtol=1e-12)
+    assert p.v_m == q.v_m and p.r1 == q.r1

@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+import pytest
+
+from stofrac import model, sequence
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return model.nominal("tt")
+
+
+def scaled(p, factor):
+    return p.replace(ring_coefficients=p.ring_coefficients * factor)
+
+
+def fixed_ring(p, frequency):
+    coefficients = np.zeros((16, 4))
+    coefficients[:, 0] = frequency
+    return p.replace(ring_coefficients=coefficients)
+
+
+def test_target_count():
+    assert sequence.target_count(21, 0x80000, True) == 344
+    assert sequence.target_count(21, 0x80000, False) == 336
+    assert sequence.target_count(19, 0x07FFF, True) == 304
+    assert sequence.target_count(19, 0x08000, True) == 305
+    assert sequence.target_count(23, 0xFFFFF, True) == 384
+
+
+def test_thresholds_and_trim_code():
+    assert sequence.THRESHOLDS[0] == round(4096 * 1.11**0.5) == 4315
+    assert sequence.THRESHOLDS[14] == round(4096 * 1.11**14.5)
+    target = 344
+    for code in range(16):
+        ratio = 4096 * 1.11**code
+        delta = target * sequence.TRIM_K / ratio
+        assert sequence.trim_code(target, delta) == code
+    threshold = sequence.THRESHOLDS[5]
+    assert sequence.trim_code(1, 1, trim_k=threshold) == 6
+    assert sequence.trim_code(1, 1, trim_k=threshold - 1) == 5
+    assert sequence.trim_code(344, 10**6) == 0
+
+
+def test_trim_constant_is_the_rtl_value():
+    assert sequence.TRIM_K == round(sequence.trim_constant())
+    assert isinstance(sequence.TRIM_K, int)
+
+
+def test_count_of_a_fixed_ring(tt):
+    # 5.12 GHz over 256 cycles of 4 ns is 5242.88 ring cycles, so 327 or 328 edges of ring/16
+    ring = fixed_ring(tt, 5.12e9)
+    sequencer = sequence.Sequencer(ring, 21, 0, False, 1, 2000)
+    sequencer.hold(37)
+    counts = [sequencer.count("fixed", sequence.COUNT_CYCLES, sel=0) for _ in range(4)]
+    assert set(counts) <= {327, 328}
+    gain = sequencer.count("fixed", sequence.GAIN_CYCLES, sel=1)
+    assert gain in (655, 656)
+
+
+def test_mid_range_ring_locks_in_2855_cycles(tt):
+    start = sequence.cold_start(tt, 21)
+    names = [name for _, name in start.steps]
+    assert "fifth step" not in names and "end band" not in names
+    assert not start.cal_fail
+    assert start.lock_cycle == 2855
+    assert start.lock_time_s == pytest.approx(11.42e-6)
+    assert start.close_cycle == 64 + 4 * 272 + 2 * 528 + 16
+    assert start.windows == [0, 0, 0, 0]
+    vtune = model.lock_vtune(tt, start.band, 21)
+    assert abs(start.trace.vtune_v[-1] - vtune) < 2e-3
+    assert [count[1] for count in start.counts[:4]] == [8, 4 if start.counts[0][3] <= 336 else 12,
+                                                          start.counts[2][1], start.counts[3][1]]
+
+
+def test_band_search_picks_the_nearer_band(tt):
+    start = sequence.cold_start(tt, 21)
+    target = 336
+    frequencies = {band: model.ring_frequency(tt, band, tt.v_m) for band in range(16)}
+    nearest = min(frequencies, key=lambda band: abs(frequencies[band] * 256 / 16 / 250e6 - target))
+    assert start.band == nearest
+
+
+def test_fifth_step_adds_272_cycles():
+    ss = model.nominal("ss")
+    start = sequence.cold_start(ss, 24)
+    names = [name for _, name in start.steps]
+    assert "fifth step" in names and "end band" not in names
+    assert start.lock_cycle == 2855 + 272
+    assert not start.cal_fail
+
+
+@pytest.mark.parametrize("factor, band, sel", [(0.45, 0, 3), (2.5, 15, 4)])
+def test_ring_out_of_reach_fails_calibration(tt, factor, band, sel):
+    start = sequence.cold_start(scaled(tt, factor), 21, max_windows=12)
+    assert start.cal_fail
+    assert start.lock_cycle is None and math.isinf(start.lock_time_s)
+    assert start.band == band
+    assert start.trim == sequence.TRIM_RESET
+    end = [count for count in start.counts if count[0] == "end band"]
+    assert len(end) == 1 and end[0][1] == band and end[0][2] == sel
+
+
+def test_end_band_that_reaches_does_not_fail(tt):
+    # band 0 is too slow at V_M but reaches the target at the low window edge
+    target_hz = 21 * 250e6
+    factor = target_hz / model.ring_frequency(tt, 0, tt.v_m) * 0.985
+    ring = scaled(tt, factor)
+    assert model.ring_frequency(ring, 0, ring.v_low) > target_hz
+    start = sequence.cold_start(ring, 21)
+    assert [count[0] for count in start.counts].count("end band") == 1
+    assert not start.cal_fail
+    assert start.lock_cycle == 2855 + 2 * 272
+
+
+def test_cold_filter_and_precharged_filter_agree(tt):
+    # the precharge has its own tap, so C1 from 0 V moves no count by more than the gate's one edge
+    cold = sequence.cold_start(tt, 24, c1_v=0.0)
+    warm = sequence.cold_start(tt, 24, c1_v=tt.v_m)
+    assert cold.band == warm.band and cold.lock_cycle == warm.lock_cycle == 2855
+    assert all(abs(a[3] - b[3]) <= 1 for a, b in zip(cold.counts, warm.counts))
+    assert abs(cold.trim - warm.trim) <= 1
+    assert cold.trace.vc_v[0] == 0.0 and abs(cold.trace.vc_v[sequence.RESET_CYCLES + 1000] - tt.v_m) < 5e-3
+
+
+def test_fractional_cold_start_holds_lock(tt):
+    start = sequence.cold_start(tt, 21, 0x80000, True, hold_windows=20)
+    assert start.lock_cycle == 2855
+    assert not start.lol
+
+
+def test_worst_loops_in_both_orders():
+    a = {"phase_margin_deg": 60.0, "bandwidth_hz": 4.5e6}
+    b = {"phase_margin_deg": 65.0, "bandwidth_hz": 3.2e6}
+    for loops in ([a, b], [b, a]):
+        margin, bandwidth = sequence.worst_loops(loops)
+        assert margin is a and bandwidth is b
+
+
+def test_rows_at_tt(tt):
+    figures = sequence.loop_figures(tt)
+    assert len(figures["loops"]) == 6
+    assert figures["phase_margin_deg"] == min(loop["phase_margin_deg"] for loop in figures["loops"])
+    assert 2.8 < figures["bandwidth_mhz"] < 5.2
+    # a higher I_cal widens the gain step, so the trim picks the same or a lower level
+    low, high = figures["loops"][0], figures["loops"][1]
+    assert low["ical_error"] < 0 < high["ical_error"] and high["trim"] <= low["trim"]
+    lock_us, starts = sequence.lock_time_us(tt)
+    assert lock_us == max(start.lock_time_s for start in starts) * 1e6
+    assert lock_us < 15
