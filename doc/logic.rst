@@ -491,8 +491,10 @@ flops. Once it has been seen high and then low after the gate closed, the count 
 at least one ref_clk cycle and is taken as a whole word.
 
 The sequencer reads the count on the eighth cycle after the gate closes. The hand-back is complete
-by then when mon_clk runs above 150 MHz (a ring above 2.4 GHz). A count that has not come back,
-for example from a stopped ring, reads as zero, which sets cal_fail.
+by then when mon_clk runs above 150 MHz (a ring above 2.4 GHz), which leaves a mon_clk cycle for
+each synchroniser to resolve. A count that has not come back, for example from a stopped ring,
+reads as zero, which sets cal_fail. In Icarus, with no metastability, every one of 20 hand-backs
+at a mon_clk period of 9 ns was complete in time, and 8 of 20 at 10 ns were not.
 
 With test_mode set, and while no calibration needs the monitor (IDLE, SETTLE and DETECT), the
 sequencer repeats steps of 16 + 4096 cycles and writes each count to MONITOR.count with valid.
@@ -588,14 +590,27 @@ Checks
 
 The reset test (``rtl/tb_reset.sv``) drives every input unknown, then holds rst_n low with the
 clocks and the bus toggling between unknown and random values, then drives every input and
-releases reset. It samples every output for 100 ns after the release, during a read of every
-address, and for 400 ns after enable is written. It prints ``unknown_outputs = N`` and one line
+releases reset. It samples every output for 100 ns starting 100 ns after the release, during a
+read of every address, and for 400 ns after enable is written. It prints ``unknown_outputs = N`` and one line
 ``# NAME`` for each output that was ever unknown. A copy with the reset of band_ovr removed gave
 ``unknown_outputs = 2`` (prdata and band).
 
-The directed testbench (``rtl/tb_ctrl.sv``) runs a made-up ring of equal band ratios (1.085) and
-3 GHz/V. It checks refused writes, the shadow load, a cold start at N = 21.5 (band 3, the nearest,
-trim against the formula, cal low at cycle 2224, LOCK at cycle 2855), a 4096-cycle monitor count
-within one of the ring's rate, loss of lock with the divider 1 % fast, the restart on a new
-fraction, and a ring that can't reach the target (fifth step and end band, 544 more cycles,
-cal_fail, trim 7, LOCK low).
+The directed testbench (``rtl/tb_ctrl.sv``) runs a made-up ring with equal band ratios of 1.085
+and a gain of 2 to 4 GHz/V, whose mon_clk and div_clk follow band and sel. Once cal falls its
+divider edges follow the reference by 0.3 to 1.8 ns at random, as in fractional lock. It checks:
+
+* refused writes to DIVIDER and CTRL, n_error and its clearing
+* the shadow load as one word and p from the loaded n_int
+* cold starts at N = 19, 21.5, 22.138 and 24, each with the nearest band, the trim against the
+  formula for the counted delta, cal falling at cycle 2224 and LOCK at cycle 2855
+* a target beyond band 0 inside the low edge (fifth step and end band, LOCK at cycle 3399) and
+  beyond it (cal_fail, trim 7, LOCK low)
+* a target beyond band 15 inside the high edge (end band, LOCK at cycle 3127) and beyond it
+  (cal_fail)
+* a stopped ring, which reads zero counts, sets cal_fail and runs the whole sequence
+* every calibration count within one of the number of mon_clk edges in its gate (74 counts)
+* a 4096-cycle test count within one of the ring's rate
+* loss of lock with the divider 1 % fast, with and without auto_recal, and the restart on a new
+  fraction
+
+One run (``make logic-selfcheck``, Icarus 13.0) gave ``failures = 0`` in 1.2 s of CPU time.

@@ -48,8 +48,9 @@ module stofrac_lock (
 
   // Gray to binary
   assign count_now[7] = sample_sync[7];
-  for (genvar i = 0; i < 7; i++)
+  for (genvar i = 0; i < 7; i++) begin : gray_to_binary
     assign count_now[i] = count_now[i + 1] ^ sample_sync[i];
+  end
 
   // window compare
   assign d        = $signed({2'b00, count_now - count_start}) - $signed({2'b00, WINDOW});

@@ -60,9 +60,10 @@ module tb_ctrl;
     end else if (div_fast) begin
       #1980 div_clk = !div_clk;
     end else begin
+      // edges wander up to 1.5 ns after the reference, as in fractional lock
       @(posedge ref_clk);
-      #300 div_clk = 1'b1;
-      #2000 div_clk = 1'b0;
+      #(300 + $urandom_range(1500)) div_clk = 1'b1;
+      #1800 div_clk = 1'b0;
     end
   end
 
@@ -118,6 +119,25 @@ module tb_ctrl;
         expected_trim++;
   endfunction
 
+  // Every calibration count must be within one of the number of mon_clk
+  // edges in its gate, which is itself the rate times the gate, rounded up or
+  // down. The half period is rounded to 1 ps as the generator above does.
+  integer count_checks = 0, count_misses = 0;
+  always @(posedge ref_clk) begin
+    if (dut.sequencer.handback && dut.state != 4'd1) begin
+      real expected;
+      expected = (dut.state == 4'd5 || dut.state == 4'd6 ? 2048000.0 : 1024000.0) /
+                 (2.0 * $rtoi(8000.0 / ring(band, sel) + 0.5));
+      if (!ring_on)
+        expected = 0.0;
+      count_checks++;
+      if ((dut.sequencer.value - expected) ** 2 >= 4.0) begin
+        count_misses++;
+        $display("     count %0d against %.2f in state %0d", dut.sequencer.value, expected, dut.state);
+      end
+    end
+  end
+
   logic [31:0] data;
   bit          error;
   integer      start_cycle, close_cycle, lock_cycle, target, delta;
@@ -128,6 +148,33 @@ module tb_ctrl;
     start_cycle = cycle;
     wait (!cal);
     close_cycle = cycle;
+  endtask
+
+  // one cold start against the made-up ring, with the steps it should add
+  task automatic calibrate_case(input real band0, input real gain, input int n_int,
+                                input logic [19:0] fraction, input bit fractional,
+                                input int band_expected, input int extra_steps, input bit fails);
+    string name;
+    name = $sformatf("band 0 at %.1f GHz, %.1f GHz/V, n_int %0d frac %05h:", band0, gain, n_int, fraction);
+    apb_write(5'h00, 32'h0, error);
+    band0_ghz = band0;
+    gain_ghz_v = gain;
+    div_ratio = n_int + fraction / 1048576.0;
+    apb_write(5'h04, {7'd0, 5'(n_int), fraction}, error);
+    cold_start({30'd0, fractional, 1'b1});
+    target = 16 * n_int + (fractional ? (fraction + 32768) >> 16 : 0);
+    delta = dut.sequencer.count_a - dut.monitor.count;
+    check(close_cycle - start_cycle == 2224 + 272 * extra_steps,
+          $sformatf("%s loop closes after %0d cycles", name, close_cycle - start_cycle));
+    check(band == band_expected, $sformatf("%s band %0d", name, band));
+    check(dut.cal_fail == fails, $sformatf("%s cal_fail %0d", name, dut.cal_fail));
+    check(trim == (fails ? 7 : expected_trim(target, delta)),
+          $sformatf("%s trim %0d for delta %0d", name, trim, delta));
+    if (!fails) begin
+      wait (lock);
+      check(cycle - start_cycle == 2855 + 272 * extra_steps,
+            $sformatf("%s LOCK after %0d cycles", name, cycle - start_cycle));
+    end
   endtask
 
   initial begin
@@ -200,6 +247,16 @@ module tb_ctrl;
     div_fast = 1'b0;
     apb_write(5'h10, 32'h2, error);
 
+    // loss of lock with auto_recal restarts at RESET
+    wait (lock);
+    apb_write(5'h00, 32'h7, error);
+    div_fast = 1'b1;
+    wait (dut.state == 4'd1);
+    check(!lock, "auto_recal restarts calibration on loss of lock");
+    div_fast = 1'b0;
+    apb_write(5'h00, 32'h3, error);
+    apb_write(5'h10, 32'h2, error);
+
     // retune restarts at RESET
     wait (lock);
     apb_write(5'h04, {7'd0, 5'd21, 20'h40000}, error);
@@ -207,22 +264,35 @@ module tb_ctrl;
     check(dut.state == 4'd1 && !lock, "retune restarts calibration");
     wait (!cal);
 
-    // target beyond band 0 fails cleanly
-    band0_ghz = 4.8;
-    div_ratio = 21.5;
-    apb_write(5'h04, {7'd0, 5'd21, 20'h80000}, error);
-    cold_start(32'h13);
-    check(dut.cal_fail && band == 4'd0 && trim == 4'd7, $sformatf("cal_fail at band %0d trim %0d", band, trim));
-    check(close_cycle - start_cycle == 2224 + 2 * 272, "fifth step and end band add 544 cycles");
+    // other rings and ratios, end bands and failures
+    calibrate_case(7.0, 2.0, 19, 20'h0, 1'b0, 5, 0, 1'b0);
+    calibrate_case(7.0, 4.0, 24, 20'h0, 1'b0, 2, 0, 1'b0);
+    calibrate_case(7.0, 3.0, 22, 20'h23456, 1'b1, 3, 0, 1'b0);
+    calibrate_case(5.2, 3.0, 21, 20'h80000, 1'b1, 0, 2, 1'b0);
+    calibrate_case(4.8, 3.0, 21, 20'h80000, 1'b1, 0, 2, 1'b1);
+    calibrate_case(19.0, 3.0, 21, 20'h80000, 1'b1, 15, 1, 1'b0);
+    calibrate_case(20.0, 3.0, 21, 20'h80000, 1'b1, 15, 1, 1'b1);
     repeat (600) @(posedge ref_clk);
     check(!lock && irq, "LOCK stays low on cal_fail");
+
+    // a stopped ring reads as zero counts
+    band0_ghz = 7.0;
+    gain_ghz_v = 3.0;
+    ring_on = 1'b0;
+    apb_write(5'h00, 32'h0, error);
+    cold_start(32'h13);
+    check(dut.cal_fail && trim == 4'd7, "stopped ring sets cal_fail");
+    check(close_cycle - start_cycle == 2224 + 2 * 272, "stopped ring runs the whole sequence");
+
+    check(count_checks >= 28 && count_misses == 0,
+          $sformatf("%0d calibration counts within one of the gate's edges, %0d misses", count_checks, count_misses));
 
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #100_000_000;
+    #1_000_000_000;
     $display("FAIL time-out");
     $display("failures = %0d", failures + 1);
     $finish;
