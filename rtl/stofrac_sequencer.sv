@@ -110,7 +110,6 @@ module stofrac_sequencer #(
   assign value    = count_fresh ? count : 16'd0;
   assign detect   = state == DETECT;
 
-  // restarts
   // A word that is already stale when it loads is left to the next load, so
   // writes made while the divider was stopped cause no restart.
   assign retune  = divider_loaded &&
