@@ -507,8 +507,9 @@ Lock detector
 A Gray-coded 8-bit count of div_clk rising edges is sampled on the falling edge of ref_clk,
 which in lock lies half a reference period from every divider edge, and passes through a second
 falling-edge flop. A window is 64 reference cycles. Its figure is d = (divider edges in the
-window) − 64, taken between the samples of falling edges 64 cycles apart. The first window starts
-on entry to DETECT, and the windows run back to back.
+window) − 64, taken between the samples of falling edges 64 cycles apart. Because of the second
+flop, the sample used at a window boundary is that of the falling edge 1.5 cycles before it. The
+first window starts on entry to DETECT, and the windows run back to back.
 
 * LOCK rises at the end of the fourth consecutive window with d = 0. Any other window restarts
   the run of four.
