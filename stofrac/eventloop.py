@@ -271,8 +271,7 @@ class Loop:
         self.ring = np.ascontiguousarray(table)
         self.filter = Filter(p)
         if ratios is None:
-            count = cycles * DIVISIONS_PER_CYCLE + 16
-            ratios = np.concatenate([[16 + mash.P_RESET], mash.division_ratios(n_int, frac, seed, count, frac_en)])
+            ratios = division_ratios(n_int, frac, frac_en, seed, cycles * DIVISIONS_PER_CYCLE + 16)
         self.ratios = np.ascontiguousarray(ratios, dtype=np.float64)
         self.state = np.zeros(STATE_SIZE)
         self.state[PENDING] = -1.0
@@ -337,10 +336,24 @@ class Loop:
         return self.trace.ring_cycles[cycle]
 
 
-def run(p, n_int, frac, frac_en, seed, band, code, vtune0, phase0_s, cycles, plain=False):
+def division_ratios(n_int, frac, frac_en, seed, count, first_division=0):
+    """Ratio of the division that starts at each divider edge, counted from the first edge after the modulator's
+    reset: the retiming register holds the reset modulus for division 0, and division k + 1 takes p[k]."""
+    ratios = np.concatenate([[16 + mash.P_RESET],
+                             mash.division_ratios(n_int, frac, seed, count + first_division, frac_en)])
+    return ratios[first_division:first_division + count]
+
+
+def run(p, n_int, frac, frac_en, seed, band, code, vtune0, phase0_s, cycles, first_division=0, plain=False):
     """Closed loop from a preset band, pump code and control voltage, with the first divider edge phase0_s after
-    the first reference edge (positive: divider late). Returns a Trace of per-cycle arrays."""
-    loop = Loop(p, n_int, frac, frac_en, seed, cycles)
+    the first reference edge (positive: divider late). Returns a Trace of per-cycle arrays.
+
+    first_division is the number of divider edges that the modulator has counted since its reset before that
+    first edge, so that a run started from a transistor deck's release sees the same modulus sequence.
+    """
+    count = cycles * DIVISIONS_PER_CYCLE + 16
+    ratios = division_ratios(n_int, frac, frac_en, seed, count, first_division)
+    loop = Loop(p, n_int, frac, frac_en, seed, cycles, ratios=ratios)
     loop.set(0, cycles, cal=0, pre=0, sel=0, band=band, code=code)
     loop.set_filter(vtune0, vtune0, vtune0)
     f0 = model.ring_frequency(p, band, vtune0)

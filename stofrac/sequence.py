@@ -8,6 +8,8 @@ from stofrac import eventloop, model
 
 RESET_CYCLES = 64
 SETTLE_CYCLES = 16
+HANDBACK_CYCLES = 8
+TRIM_READY_CYCLES = 5
 COUNT_CYCLES = 256
 GAIN_CYCLES = 512
 CLOSE_SETTLE_CYCLES = 375
@@ -86,7 +88,11 @@ class ColdStart:
 
 
 class Sequencer:
-    """The calibration sequence on the event model, one reference cycle at a time as the logic steps it."""
+    """The calibration sequence on the event model, cycle for cycle as the logic steps it.
+
+    Every count step starts with HANDBACK_CYCLES in which the previous count is handed back under the old codes,
+    then the new codes settle for the rest of SETTLE_CYCLES before the gate opens.
+    """
 
     def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=TRIM_K):
         self.p = p
@@ -95,25 +101,29 @@ class Sequencer:
         self.trim_k = trim_k
         self.cycle = 0
         self.band = BAND_RESET
+        self.sel = 0
         self.trim = TRIM_RESET
         self.cal_fail = False
         self.counts = []
         self.steps = []
 
-    def hold(self, cycles, cal=1, pre=1, sel=0):
+    def hold(self, cycles, cal=1, pre=1):
         last = self.cycle + cycles
-        self.loop.set(self.cycle, last, cal=cal, pre=pre, sel=sel, band=self.band, code=self.trim)
+        self.loop.set(self.cycle, last, cal=cal, pre=pre, sel=self.sel, band=self.band, code=self.trim)
         self.loop.run(last)
         self.cycle = last
 
-    def count(self, name, cycles, sel):
+    def count(self, name, cycles, band, sel):
+        self.hold(HANDBACK_CYCLES)
         self.steps.append((self.cycle, name))
-        self.hold(SETTLE_CYCLES, sel=sel)
+        self.band = band
+        self.sel = sel
+        self.hold(SETTLE_CYCLES - HANDBACK_CYCLES)
         first = self.loop.ring_cycles_at(self.cycle)
-        self.hold(cycles, sel=sel)
+        self.hold(cycles)
         last = self.loop.ring_cycles_at(self.cycle)
         value = int(math.floor(last / MON_DIVIDE) - math.floor(first / MON_DIVIDE))
-        self.counts.append((name, self.band, sel, value))
+        self.counts.append((name, band, sel, value))
         if value == 0:
             self.cal_fail = True
         return value
@@ -127,49 +137,52 @@ class Sequencer:
         count_lo = None
         count_hi = None
         for bit in (8, 4, 2, 1):
-            self.band = kept | bit
-            value = self.count(f"band {bit}", COUNT_CYCLES, sel=0)
+            value = self.count(f"band {bit}", COUNT_CYCLES, kept | bit, sel=0)
             if value > self.target:
                 kept |= bit
                 count_lo = value
             else:
                 count_hi = value
-        self.band = kept
+        band = kept
 
         # fifth step and end band
         if kept == 0:
-            count_lo = self.count("fifth step", COUNT_CYCLES, sel=0)
+            count_lo = self.count("fifth step", COUNT_CYCLES, 0, sel=0)
         if kept == 0 and count_lo < self.target:
-            value = self.count("end band", COUNT_CYCLES, sel=3)
-            if value < self.target:
+            if self.count("end band", COUNT_CYCLES, 0, sel=3) < self.target:
                 self.cal_fail = True
         elif kept == 15:
-            value = self.count("end band", COUNT_CYCLES, sel=4)
-            if value > self.target:
+            if self.count("end band", COUNT_CYCLES, 15, sel=4) > self.target:
                 self.cal_fail = True
 
         # nearer of the last two bands
-        if count_lo is not None and count_hi is not None and kept < 15:
+        elif count_lo is not None and count_hi is not None:
             if (self.target - count_hi) < (count_lo - self.target):
-                self.band = kept + 1
+                band = kept + 1
 
         # gain and trim
-        count_a = self.count("gain A", GAIN_CYCLES, sel=1)
-        count_b = self.count("gain B", GAIN_CYCLES, sel=2)
-        delta = count_a - count_b
-        if delta <= 0:
+        count_a = self.count("gain A", GAIN_CYCLES, band, sel=1)
+        count_b = self.count("gain B", GAIN_CYCLES, band, sel=2)
+        self.delta = count_a - count_b
+        if self.delta <= 0:
             self.cal_fail = True
-        self.delta = delta
-        self.trim = TRIM_RESET if self.cal_fail else trim_code(self.target, delta, self.trim_k)
 
-        # close
+        # close, with the trim ready a few cycles after the hand-back
+        self.hold(HANDBACK_CYCLES)
         self.steps.append((self.cycle, "close"))
-        self.hold(SETTLE_CYCLES, sel=0)
+        self.sel = 0
+        self.hold(TRIM_READY_CYCLES)
+        self.trim = TRIM_RESET if self.cal_fail else trim_code(self.target, self.delta, self.trim_k)
+        self.hold(SETTLE_CYCLES - HANDBACK_CYCLES - TRIM_READY_CYCLES)
         self.close_cycle = self.cycle
-        self.hold(CLOSE_SETTLE_CYCLES, cal=0, pre=0, sel=0)
+        self.hold(CLOSE_SETTLE_CYCLES, cal=0, pre=0)
 
     def detect(self, max_windows, hold_windows=0):
-        """Lock detector windows after the settle; returns the cycle at which LOCK rises, and loss of lock."""
+        """Lock detector windows after the settle; returns the cycle at which LOCK rises, and loss of lock.
+
+        The divider count is sampled on the falling edge of ref_clk and passes a second flop, so each window
+        holds the divider edges between falling edges a cycle and a half before its first and last rising edges.
+        """
         self.steps.append((self.cycle, "lock detect"))
         clean = 0
         lock_cycle = None
@@ -178,9 +191,9 @@ class Sequencer:
         windows = []
         held = 0
         for _ in range(max_windows):
-            first = self.cycle
-            self.hold(WINDOW_CYCLES, cal=0, pre=0, sel=0)
-            d = int(self.loop.trace.divisions[first:self.cycle].sum()) - WINDOW_CYCLES
+            first = self.cycle - 1
+            self.hold(WINDOW_CYCLES, cal=0, pre=0)
+            d = int(self.loop.trace.divisions[first:self.cycle - 1].sum()) - WINDOW_CYCLES
             windows.append(d)
             if lock_cycle is None:
                 clean = clean + 1 if d == 0 else 0

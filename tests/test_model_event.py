@@ -164,3 +164,10 @@ def test_pump_mismatch_moves_the_lock_phase(tt):
     # a weak sink needs a longer UP pulse, so the divider settles late by about a tenth of the reset pulse
     settled = np.mean(trace.phase_error_s[-50:])
     assert settled == pytest.approx(tt.reset_pulse_s * 0.1 / 0.9, rel=0.05)
+
+
+def test_modulus_sequence_carries_the_divider_latency():
+    ratios = eventloop.division_ratios(21, 0x80000, True, 1, 8)
+    assert ratios.tolist() == [21, 21, 21, 21, 23, 20, 22, 21]
+    assert eventloop.division_ratios(21, 0x80000, True, 1, 5, first_division=3).tolist() == ratios[3:].tolist()
+    assert eventloop.division_ratios(23, 0, False, 1, 4).tolist() == [21, 21, 23, 23]

@@ -53,9 +53,9 @@ def test_count_of_a_fixed_ring(tt):
     ring = fixed_ring(tt, 5.12e9)
     sequencer = sequence.Sequencer(ring, 21, 0, False, 1, 2000)
     sequencer.hold(37)
-    counts = [sequencer.count("fixed", sequence.COUNT_CYCLES, sel=0) for _ in range(4)]
+    counts = [sequencer.count("fixed", sequence.COUNT_CYCLES, 3, sel=0) for _ in range(4)]
     assert set(counts) <= {327, 328}
-    gain = sequencer.count("fixed", sequence.GAIN_CYCLES, sel=1)
+    gain = sequencer.count("fixed", sequence.GAIN_CYCLES, 3, sel=1)
     assert gain in (655, 656)
 
 
@@ -67,6 +67,11 @@ def test_mid_range_ring_locks_in_2855_cycles(tt):
     assert start.lock_cycle == 2855
     assert start.lock_time_s == pytest.approx(11.42e-6)
     assert start.close_cycle == 64 + 4 * 272 + 2 * 528 + 16
+    # new codes follow each count's eight-cycle hand-back
+    changes = dict((name, cycle) for cycle, name in start.steps)
+    assert changes["band 8"] == 72 and changes["band 4"] == 344 and changes["band 1"] == 888
+    assert changes["gain A"] == 1160 and changes["gain B"] == 1688 and changes["close"] == 2216
+    assert changes["lock detect"] == 2599
     assert start.windows == [0, 0, 0, 0]
     vtune = model.lock_vtune(tt, start.band, 21)
     assert abs(start.trace.vtune_v[-1] - vtune) < 2e-3
