@@ -2,7 +2,7 @@
 
 module tb_ctrl;
 
-  localparam real VDD_RATIO_MID = 0.325;
+  localparam real V_MID = 0.325;
 
   logic        ref_clk = 1'b0, div_clk = 1'b0, mon_clk = 1'b0, rst_n = 1'b0;
   logic [4:0]  paddr = '0;
@@ -16,7 +16,7 @@ module tb_ctrl;
 
   stofrac_ctrl dut (.*);
 
-  // made-up ring: equal band ratios, 3 GHz/V, frequencies in GHz
+  // made-up ring with equal band ratios, frequencies in GHz
   real band0_ghz = 7.0;
   real ratio = 1.085;
   real gain_ghz_v = 3.0;
@@ -27,16 +27,16 @@ module tb_ctrl;
 
   function automatic real tap(input logic [2:0] code);
     case (code)
-      3'd1:    tap = VDD_RATIO_MID - 0.08;
-      3'd2:    tap = VDD_RATIO_MID + 0.08;
+      3'd1:    tap = V_MID - 0.08;
+      3'd2:    tap = V_MID + 0.08;
       3'd3:    tap = 0.20;
       3'd4:    tap = 0.45;
-      default: tap = VDD_RATIO_MID;
+      default: tap = V_MID;
     endcase
   endfunction
 
   function automatic real ring(input logic [3:0] code, input logic [2:0] select);
-    ring = band0_ghz / (ratio ** code) - gain_ghz_v * (tap(select) - VDD_RATIO_MID);
+    ring = band0_ghz / (ratio ** code) - gain_ghz_v * (tap(select) - V_MID);
   endfunction
 
   always #2000 ref_clk = !ref_clk;
