@@ -236,18 +236,21 @@ class Filter:
 
 @dataclass
 class Controls:
-    """Per reference cycle: cal, pre, tap voltage, band and pump currents."""
+    """Per reference cycle: cal, pre, sel and its tap voltage, band, pump code and its currents."""
     cal: np.ndarray
     pre: np.ndarray
+    sel: np.ndarray
     v_tap: np.ndarray
     band: np.ndarray
+    code: np.ndarray
     source: np.ndarray
     sink: np.ndarray
 
     @classmethod
     def held(cls, cycles):
-        return cls(cal=np.zeros(cycles, np.int8), pre=np.zeros(cycles, np.int8), v_tap=np.zeros(cycles),
-                   band=np.zeros(cycles, np.int64), source=np.zeros(cycles), sink=np.zeros(cycles))
+        return cls(cal=np.zeros(cycles, np.int8), pre=np.zeros(cycles, np.int8), sel=np.zeros(cycles, np.int8),
+                   v_tap=np.zeros(cycles), band=np.zeros(cycles, np.int64), code=np.zeros(cycles, np.int8),
+                   source=np.zeros(cycles), sink=np.zeros(cycles))
 
 
 @dataclass
@@ -300,12 +303,14 @@ class Loop:
         if pre is not None:
             c.pre[first:last] = pre
         if sel is not None:
+            c.sel[first:last] = sel
             c.v_tap[first:last] = model.tap_voltage(p, sel)
         if band is not None:
             model.ring_frequency(p, band, p.v_m)
             c.band[first:last] = band
         if code is not None:
             source, sink = model.pump_current(p, code)
+            c.code[first:last] = code
             c.source[first:last] = source
             c.sink[first:last] = sink
 

@@ -81,6 +81,7 @@ class ColdStart:
     steps: list = field(default_factory=list)
     windows: list = field(default_factory=list)
     trace: eventloop.Trace | None = None
+    timeline: dict = field(default_factory=dict)
 
     @property
     def lock_time_s(self):
@@ -227,9 +228,14 @@ def cold_start(p, n_int, frac=0, frac_en=False, seed=1, c1_v=0.0, max_windows=32
     used = sequencer.cycle
     trace = sequencer.loop.trace
     trace = eventloop.Trace(*(np.array(getattr(trace, name)[:used]) for name in trace.__dataclass_fields__))
+    controls = sequencer.loop.controls
+    timeline = {name: np.array(getattr(controls, name)[:used]) for name in ("cal", "pre", "sel", "band", "code")}
+    timeline["lock"] = np.zeros(used, np.int8)
+    if lock_cycle is not None:
+        timeline["lock"][lock_cycle:] = 1
     return ColdStart(band=sequencer.band, trim=sequencer.trim, cal_fail=sequencer.cal_fail, lock_cycle=lock_cycle,
                      lol=lol, close_cycle=sequencer.close_cycle, counts=sequencer.counts, steps=sequencer.steps,
-                     windows=windows, trace=trace)
+                     windows=windows, trace=trace, timeline=timeline)
 
 
 # rows of the blocks bench

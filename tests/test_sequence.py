@@ -154,3 +154,15 @@ def test_rows_at_tt(tt):
     lock_us, starts = sequence.lock_time_us(tt)
     assert lock_us == max(start.lock_time_s for start in starts) * 1e6
     assert lock_us < 15
+
+
+def test_timeline_follows_the_logic(tt):
+    start = sequence.cold_start(tt, 21)
+    timeline = start.timeline
+    assert len(timeline["cal"]) == start.lock_cycle
+    assert np.all(timeline["band"][:72] == 0) and timeline["band"][72] == 8
+    assert np.all(timeline["sel"][1160:1688] == 1) and timeline["sel"][1159] == 0
+    assert np.all(timeline["sel"][1688:2216] == 2) and np.all(timeline["sel"][2216:] == 0)
+    assert timeline["code"][2220] == 7 and timeline["code"][2221] == start.trim
+    assert np.all(timeline["cal"][:2224] == 1) and np.all(timeline["cal"][2224:] == 0)
+    assert np.all(timeline["pre"] == timeline["cal"])
