@@ -1,4 +1,7 @@
+import argparse
 import math
+import resource
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -254,7 +257,7 @@ def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1):
     """Band search and trim on the event model, then the linear loop at the band's lock point."""
     cycles = RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES) + 2 * 400
     sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles)
-    sequencer.loop.set_filter(p.v_m, p.v_m, p.v_m)
+    sequencer.loop.set_filter(0.0, 0.0, 0.0)
     sequencer.calibrate()
     n = n_int + (frac / 2**20 if frac_en else 0.0)
     vtune = model.lock_vtune(p, sequencer.band, n, window=(0.0, p.vdd))
@@ -288,3 +291,30 @@ def lock_time_us(p, cases=ROW_CASES, c1_v=0.0):
     starts = [cold_start(p, *case, c1_v=c1_v) for case in cases]
     worst = max(starts, key=lambda start: start.lock_time_s)
     return worst.lock_time_s * 1e6, starts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.sequence")
+    parser.add_argument("--nominal", required=True, choices=sorted(model.CORNERS),
+                        help="print the model's rows for the corner's nominal parameters")
+    args = parser.parse_args(argv)
+    p = model.nominal(args.nominal)
+    figures = loop_figures(p)
+    for loop in figures["loops"]:
+        print(f"# N = {loop['n']:g}, I_cal error {loop['ical_error']:+.2f}: band {loop['band']}, trim {loop['trim']}, "
+              f"vtune {loop['vtune']:.4f} V, margin {loop['phase_margin_deg']:.2f} deg, "
+              f"bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz")
+    lock, starts = lock_time_us(p)
+    for case, start in zip(ROW_CASES, starts):
+        print(f"# cold start at n_int {case[0]}, frac {case[1]:#x}: band {start.band}, trim {start.trim}, "
+              f"cal_fail {int(start.cal_fail)}, LOCK at cycle {start.lock_cycle}")
+    print(f"phase_margin_deg = {figures['phase_margin_deg']:.6g}")
+    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.6g}")
+    print(f"lock_time_us = {lock:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
