@@ -1,0 +1,294 @@
+Loop model
+==========
+
+The loop model is a phase-domain model of the synthesizer in ``stofrac/``. It has a linear part
+(``model.py``) for margin, bandwidth and the small-signal step response, an event-driven part
+(``eventloop.py``, compiled with numba) that steps the loop one reference edge at a time, the
+calibration sequence of the control logic run on that event model (``sequence.py``), and the fit that
+turns the block testbenches' figures into model parameters (``fit.py``). The blocks bench fits the
+model at each corner and prints the model's rows from it.
+
+Sign convention
+---------------
+
+A higher vtune weakens the ring's PMOS header, so the ring gain Kvco (the local slope of the band's
+tuning curve) is negative. The detector's UP (reference leading, divider late) drives the pump's sink
+and lowers vtune, which speeds the ring up. The phase error is the divider edge minus the nearest
+reference edge at the detector's inputs, positive when the divider is late. A ring whose frequency
+rises with vtune gives the loop the wrong sign. The linear part then reports a negative phase margin
+and the event model runs vtune out of the window.
+
+Linear part
+-----------
+
+The pump drives vc, the node of C2, from which R1 in series with C1 and R3 in series with C3 branch
+off. vtune is the node of C3. The filter's transimpedance is
+
+.. math::
+
+   Z(s) = \frac{1}{1 + s R_3 C_3}\cdot
+          \frac{1}{s C_2 + \dfrac{s C_1}{1 + s R_1 C_1} + \dfrac{s C_3}{1 + s R_3 C_3}}
+
+and the open-loop gain is
+
+.. math::
+
+   L(s) = -\frac{I_{cp}}{2\pi}\, Z(s)\, \frac{2\pi K_{vco}}{N s}\, e^{-s T_{ref}/2}
+
+with I_cp the mean of the pump's source and sink at the trim code (scaled by their measured shape at
+the lock point's vtune) and K_vco in Hz/V. The bandwidth is the unity-gain frequency of L, and the phase
+margin is 180° plus the phase of L there. The phase is followed continuously from low frequency, where
+a loop of the right sign sits at −180°. ``model.open_loop`` evaluates both at a lock point, which
+``model.lock_vtune`` finds on the band's fitted curve.
+
+``model.step_response`` gives the detector phase error after a step of the divider phase, from
+1/(1 + L) with a fourth-order Padé delay, sampled at the reference edges. It treats the pump as a
+continuous current, so in the first cycles after a step it lags the event model. At tt (band 7, N = 21,
+code 6) the two differ by 1.9 % of the step rms and 8.3 % at most over 120 cycles. The event model is
+the one compared with transistors.
+
+Event model
+-----------
+
+``eventloop.advance`` holds the filter's three node voltages, the ring's accumulated phase in cycles,
+the phase at which the current division ends, the detector's UP and DN and any pending reset or divider
+edge. Between events the pump current is constant and the filter is updated exactly from its modal
+form (the eigenvectors of the RC network, one eigenvalue of which is zero while the precharge is off).
+The ring phase over an interval is the integral of the band's fitted curve along the exact vtune, by
+four-point Gauss-Legendre quadrature, and the ring edge that ends a division is found by Newton steps
+with a bisection guard. The divider's output edge follows that ring edge by the measured latency.
+
+The events are:
+
+* reference edge: UP rises unless rst (cal) holds the detector;
+* divider edge: DN rises; the edge is also recorded as the cycle's phase error;
+* both UP and DN high: both fall after the measured reset pulse;
+* a pump output turns on a dead zone after its input rises, so a pulse shorter than the dead zone
+  delivers no charge.
+
+The source and sink currents are the fitted levels at the cycle's code, each scaled by its measured
+ratio to its value at V_M at the present vc. Each division's ratio comes from the reference MASH 1-1-1
+(``mash.division_ratios``) with the modulus latency of the RTL: the division that starts at the first
+divider edge after reset has the reset ratio 21, and the division starting at edge k + 1 takes
+p[k] = clamp(N_int + y[k − 1] − 16). ``eventloop.run`` takes ``first_division`` for a run that starts
+after the modulator has already clocked some divisions, as the transistor loop does before rst falls.
+
+While cal is high the series switch is open and vtune follows the selected tap through the tap's source
+resistance into C3 (C3 carries the header's gate). The filter's own node vf is left on R3. While pre is
+high vc is charged from the precharge tap at V_M through the precharge resistance, which loads no
+other tap. The detector is released just after the reference edge at which cal falls, so that edge is
+not seen.
+
+``eventloop.run(p, n_int, frac, frac_en, seed, band, code, vtune0, phase0_s, cycles)`` starts with every
+filter node at vtune0 and the first divider edge phase0_s after the first reference edge, and returns a
+``Trace`` of per-cycle arrays: phase error (s), vtune (V), ring frequency (Hz), accumulated ring cycles,
+vc (V) and divider edges nearest each reference edge. Compilation takes about 3.5 CPU-seconds once a
+process; 65,536 cycles of fractional lock then take 0.22 CPU-seconds. Nothing is cached on disk.
+
+Parameters
+----------
+
+Every field of ``model.Parameters`` carries its unit and its source. ``model.nominal(corner)`` builds
+them from the architecture's figures, and ``fit.from_measurements`` from the blocks bench.
+``Parameters.lines()`` prints each one as a ``# name = value unit (source)`` line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - fitted from
+     - nominal at tt
+   * - ring tuning curves, a cubic in vtune a band
+     - ``benches/ring.sp`` over 0.20 to 0.45 V
+     - 16 bands 8.5 % apart, band 7 at 5.599 GHz and −3.12 GHz/V at V_M
+   * - pump source and sink at V_M, a code
+     - ``benches/pump.sp``
+     - 20 µA × 1.11^code over rscale
+   * - pump shape over the window
+     - ``benches/pump.sp`` at one code
+     - flat
+   * - I_cal and its ratio error
+     - ``benches/pump.sp``
+     - 20 µA, 0
+   * - V_M, V_A, V_B, V_LO, V_HI, ΔV
+     - ``benches/taps.sp``
+     - 0.464·VDD, V_M ∓ 0.08 V, 0.31·VDD, 0.60·VDD, 0.16 V
+   * - tap source resistance at vtune
+     - ``benches/taps.sp``
+     - 8 kΩ (estimate)
+   * - precharge resistance into vc
+     - ``benches/taps.sp``
+     - 10 kΩ (estimate)
+   * - detector reset pulse, dead zone
+     - ``benches/detector.sp``
+     - 40 ps, 0
+   * - divider latency
+     - ``benches/divider_latency.sp``
+     - 60 ps (estimate)
+   * - R1, C1, C2, R3, C3
+     - the corner's rscale and cscale
+     - 4.7 kΩ, 67 pF, 1.1 pF, 3.3 kΩ, 0.49 pF
+
+The nominal ring runs 0.64 times as fast at ss and 1.54 times at ff as at tt, which puts band 0 at V_M
+above 6.0 GHz at ss and band 15 at V_M below 4.75 GHz at ff. The nominal pump and I_cal scale as
+1/rscale because the bias holds I_unit·R, so ΔV stays 0.16 V.
+
+The fit refuses a garbled dict with ``ValueError``: a missing key, a list of the wrong length, a value
+that is not a finite number, a non-physical value (a negative current or resistance, taps out of order,
+a control-voltage grid that does not run from 0.20 to 0.45 V), a ring that does not fall as vtune rises
+or as the band code rises, and a pump that does not rise with its code. It accepts the loop bench's
+subset, one band and one code, and the model then refuses any other band or code.
+
+``python3 -m stofrac.fit MEASUREMENTS OUT`` writes a corner's fitted parameters as JSON, stamped with
+the generator and the run named in the measurements. ``tests/cases/fitted_tt.json``,
+``fitted_ss.json`` and ``fitted_ff.json`` were written by ``python3 -m stofrac.fit --nominal CORNER``
+and hold the nominal parameters, not a fit. They are read back by ``fit.read``.
+
+Calibration sequence
+--------------------
+
+``sequence.cold_start(p, n_int, frac, frac_en, seed)`` runs the control logic's sequence on the event
+model from a cold filter (C1 at 0 V) and returns the band, the trim, cal_fail, the cycle at which LOCK
+rises, the counts, the lock detector's windows, the trace and the per-cycle controls. The target count
+is 16·N_int + ((frac + 2^15) >> 16), with frac counted only in fractional mode.
+
+Every count step begins with 8 cycles in which the previous count is handed back under the old codes.
+The new band and sel then settle for 8 cycles before the 256-cycle (or 512-cycle) gate. The count is
+the number of ring/16 rising edges in the gate, taken from the ring's accumulated phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - codes
+     - reference cycles
+   * - reset
+     - cal, pre, sel 0, band 0, trim 7
+     - 64, then 8 of hand-back
+   * - band search, bits 8, 4, 2, 1
+     - band b | bit at sel 0; kept if the count exceeds the target
+     - 4 × 272
+   * - fifth step, only if no bit was kept
+     - band 0 at sel 0
+     - 272
+   * - end band, if band 0 is short of the target or every bit was kept
+     - band 0 at sel 3, or band 15 at sel 4
+     - 272
+   * - gain points A and B
+     - sel 1, then sel 2, at the chosen band
+     - 2 × 528
+   * - close
+     - sel 0; the trim code appears 5 cycles after the hand-back
+     - 8 of hand-back and 8
+   * - settle
+     - cal and pre low from the same edge
+     - 375
+   * - lock detect
+     - windows of 64 cycles
+     - 4 × 64
+
+The nearer of the last two bands is taken after the search (band b + 1 if target − count_hi is less than
+count_lo − target). A zero count, a gain difference of zero or less, or an end-band count on the wrong
+side of the target sets cal_fail, which keeps trim 7 and the band the search reached and keeps LOCK low.
+The trim code is the number of j in 1 to 15 with target·TRIM_K ≥ delta·TH[j], TH[j] = round(2^12·1.11^(j −
+0.5)). The lock detector's windows hold the divider edges between falling edges of ref_clk a cycle and a
+half before each window's rising edges, as the logic's two sampling flops give. LOCK rises after four
+consecutive windows of exactly 64 edges, and in lock a running total of the differences of 2 or more, or
+a window off by 2 or more, is a loss of lock. From a cold start without a fifth step or end band LOCK
+rises at cycle 2,855 (11.42 µs). Each of the two extra steps adds 272 cycles.
+
+Trim constant
+-------------
+
+TRIM_K = 1452 (Q12). ``sequence.trim_constant()`` derives it: band 7 of the nominal tt curves is scaled to
+run at 21.5 times the reference at V_M, where the secant gain between V_A and V_B equals the local
+gain, the pump current that puts the unity-gain frequency at 4 MHz is found on the full open loop, and
+TRIM_K is 2^12·1.11^c·delta/target for the unrounded code c of that current (1451.8). A lock point away
+from V_M changes the ratio of local to secant gain, which is part of the bandwidth budget's gain
+curvature.
+
+Rows
+----
+
+The blocks bench prints these from the fitted parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - function
+     - definition
+   * - phase_margin_deg
+     - ``sequence.loop_figures``
+     - least phase margin after the band search and trim on the event model from a cold filter,
+       over N = 19, 21.5 (frac 0x80000) and 24 with the gain taps moved for I_cal at −5 % and +5 % of
+       its design ratio, with the fitted pump levels
+   * - bandwidth_mhz
+     - ``sequence.loop_figures``
+     - of the same six loops, the unity-gain frequency farthest from 4 MHz
+   * - lock_time_us
+     - ``sequence.lock_time_us``
+     - latest LOCK over the same three N from a cold start with C1 at 0 V (infinite if LOCK never
+       rises)
+   * - model_error_pct
+     - ``model.model_error_pct``
+     - rms difference of the per-cycle detector phase errors of transistors and model as a share of
+       the 250 ps step
+
+Figures from nominal parameters
+-------------------------------
+
+These figures come from the model with ``model.nominal(corner)``, not from a fit to any bench, and were
+made by ``python3 -m stofrac.sequence --nominal CORNER`` (about 5 CPU-seconds a corner, most of it
+numba's compilation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin (worst)
+     - bandwidth (farthest from 4 MHz)
+     - lock time (worst)
+   * - tt
+     - 65.9° (N = 21.5, I_cal −5 %)
+     - 4.59 MHz (N = 21.5, I_cal −5 %)
+     - 11.42 µs
+   * - ss
+     - 63.7° (N = 21.5, I_cal −5 %)
+     - 3.37 MHz (N = 19, I_cal +5 %)
+     - 12.51 µs (N = 24, fifth step)
+   * - ff
+     - 67.5° (N = 24, I_cal −5 %)
+     - 4.65 MHz (N = 24, I_cal −5 %)
+     - 11.42 µs
+
+The model was not run on fitted parameters here, since no blocks bench had run when these figures were
+made.
+
+Tests
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - checks
+   * - ``tests/test_model.py``
+     - second-order loop (no C2, R3 or delay) against the closed form for natural frequency, damping,
+       unity-gain frequency, phase margin and step; nominal tt loop near Icp·R1·Kvco/(2πN); a swapped ring
+       sign gives a negative margin; the delay costs ω·T/2; taps, pump codes, ring curves and corners;
+       parameter lines; model_error_pct known answers and refusals
+   * - ``tests/test_model_event.py``
+     - the event model against a fixed-step plain-Python loop (within 0.5 ps over 10 cycles); numba
+       against the same code interpreted; a swapped ring sign fails to lock; fractional lock has no
+       mean error; steps are linear and symmetric; a weak sink moves the lock phase by its share of the
+       reset pulse; the modulus latency
+   * - ``tests/test_fit.py``
+     - the fit returns the curves it was given, keeps source and sink apart, accepts the loop bench's
+       subset, and refuses 24 garbled dicts; export and the committed nominal files read back
+   * - ``tests/test_sequence.py``
+     - target counts; thresholds and trim codes; TRIM_K; the count of a fixed 5.12 GHz ring (327 or
+       328); a mid-range ring locks at cycle 2,855 with the logic's code-change cycles; the fifth step;
+       rings out of reach at either end set cal_fail and keep LOCK low; an end band that reaches does
+       not fail; a cold filter gives the warm filter's band; fractional lock holds; worst picks in both
+       orders; the rows at tt
