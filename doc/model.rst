@@ -222,7 +222,7 @@ The blocks bench prints these from the fitted parameters.
      - ``sequence.loop_figures``
      - least phase margin after the band search and trim on the event model from a cold filter,
        over N = 19, 21.5 (frac 0x80000) and 24 with the gain taps moved for I_cal at −5 % and +5 % of
-       its design ratio, with the fitted pump levels
+       its design ratio (the measured ratio error taken out first), with the fitted pump levels
    * - bandwidth_mhz
      - ``sequence.loop_figures``
      - of the same six loops, the unity-gain frequency farthest from 4 MHz

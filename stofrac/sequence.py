@@ -248,9 +248,13 @@ ICAL_BOUND = 0.05
 
 
 def with_ical_error(p, error):
-    """Gain taps moved as if I_cal sat error (a fraction) off its design ratio to the pump."""
-    return p.replace(v_a=p.v_m - (p.v_m - p.v_a) * (1 + error), v_b=p.v_m + (p.v_b - p.v_m) * (1 + error),
-                     delta_v=p.delta_v * (1 + error))
+    """Gain taps moved as if I_cal sat error (a fraction) off its design ratio to the pump.
+
+    The measured taps already carry the measured ratio error, which is taken out first.
+    """
+    scale = (1 + error) / (1 + p.ical_ratio_error)
+    return p.replace(v_a=p.v_m - (p.v_m - p.v_a) * scale, v_b=p.v_m + (p.v_b - p.v_m) * scale,
+                     delta_v=p.delta_v * scale, ical_a=p.ical_a * scale, ical_ratio_error=error)
 
 
 def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1):

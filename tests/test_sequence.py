@@ -166,3 +166,12 @@ def test_timeline_follows_the_logic(tt):
     assert timeline["code"][2220] == 7 and timeline["code"][2221] == start.trim
     assert np.all(timeline["cal"][:2224] == 1) and np.all(timeline["cal"][2224:] == 0)
     assert np.all(timeline["pre"] == timeline["cal"])
+
+
+def test_ical_error_is_taken_from_the_design_ratio(tt):
+    measured = tt.replace(v_a=tt.v_m - 0.084, v_b=tt.v_m + 0.084, delta_v=0.168, ical_ratio_error=0.05)
+    low = sequence.with_ical_error(measured, -0.05)
+    assert low.v_b - low.v_a == pytest.approx(0.16 * 0.95)
+    assert low.ical_ratio_error == -0.05
+    high = sequence.with_ical_error(tt, 0.05)
+    assert high.v_b - high.v_a == pytest.approx(0.168) and high.v_m == tt.v_m
