@@ -9,16 +9,15 @@ REFERENCE_HZ = 250e6
 BANDS = 16
 CODES = 16
 WINDOW_V = (0.20, 0.45)
-N_VALUES = (19.0, 21.5, 24.0)
 
-# corner figures of the plan: supply, passive spread, and the ring's speed at V_M against tt
+# supply, passive spread and the nominal ring's speed at V_M against tt
 CORNERS = {
     "tt": {"vdd": 0.700, "rscale": 1.0, "cscale": 1.0, "ring_scale": 1.00},
     "ss": {"vdd": 0.665, "rscale": 1.2, "cscale": 1.2, "ring_scale": 0.64},
     "ff": {"vdd": 0.735, "rscale": 0.8, "cscale": 0.8, "ring_scale": 1.54},
 }
 
-PLAN = "nominal, architecture"
+NOMINAL = "nominal, architecture"
 
 
 def _field(unit, source, **kwargs):
@@ -29,7 +28,7 @@ def _field(unit, source, **kwargs):
 class Parameters:
     corner: str = _field("", "corner name")
     vdd: float = _field("V", "corner supply")
-    reference_hz: float = _field("Hz", PLAN)
+    reference_hz: float = _field("Hz", NOMINAL)
 
     # ring: frequency = sum of ring_coefficients[band, k] * vtune**k, fitted over the control window
     ring_coefficients: np.ndarray = _field("Hz/V^k", "benches/ring.sp, cubic fit over the window")
@@ -154,25 +153,25 @@ def nominal(corner="tt"):
         reset_pulse_s=40e-12, dead_zone_s=0.0, divider_latency_s=60e-12,
         r1=4.7e3 * rscale, c1=67e-12 * cscale, c2=1.1e-12 * cscale, r3=3.3e3 * rscale, c3=0.49e-12 * cscale,
     )
-    parameters.sources = {name: PLAN for name in Parameters.__dataclass_fields__ if name != "sources"}
+    parameters.sources = {name: NOMINAL for name in Parameters.__dataclass_fields__ if name != "sources"}
     parameters.sources.update({
         "corner": "corner name",
         "vdd": "corner supply",
-        "ring_coefficients": f"{PLAN}, 8.5 % band steps, 3 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
-        "pump_source_a": f"{PLAN}, 20 uA times 1.11^code over rscale {rscale}",
-        "pump_sink_a": f"{PLAN}, 20 uA times 1.11^code over rscale {rscale}",
-        "ical_a": f"{PLAN}, 20 uA over rscale {rscale}",
-        "v_m": f"{PLAN}, 0.464 VDD",
-        "v_low": f"{PLAN}, 0.31 VDD, inside the window at every supply",
-        "v_high": f"{PLAN}, 0.60 VDD, inside the window at every supply",
-        "tap_source_ohm": f"{PLAN}, ladder tap and switch (estimate)",
-        "precharge_ohm": f"{PLAN}, own tap and switch (estimate)",
-        "divider_latency_s": f"{PLAN}, four TSPC stages (estimate)",
-        "r1": f"{PLAN}, 4.7 kOhm times rscale {rscale}",
-        "c1": f"{PLAN}, 67 pF times cscale {cscale}",
-        "c2": f"{PLAN}, 1.1 pF times cscale {cscale}",
-        "r3": f"{PLAN}, 3.3 kOhm times rscale {rscale}",
-        "c3": f"{PLAN}, 0.49 pF times cscale {cscale}",
+        "ring_coefficients": f"{NOMINAL}, 8.5 % band steps, 3 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
+        "pump_source_a": f"{NOMINAL}, 20 uA times 1.11^code over rscale {rscale}",
+        "pump_sink_a": f"{NOMINAL}, 20 uA times 1.11^code over rscale {rscale}",
+        "ical_a": f"{NOMINAL}, 20 uA over rscale {rscale}",
+        "v_m": f"{NOMINAL}, 0.464 VDD",
+        "v_low": f"{NOMINAL}, 0.31 VDD, inside the window at every supply",
+        "v_high": f"{NOMINAL}, 0.60 VDD, inside the window at every supply",
+        "tap_source_ohm": f"{NOMINAL}, ladder tap and switch (estimate)",
+        "precharge_ohm": f"{NOMINAL}, own tap and switch (estimate)",
+        "divider_latency_s": f"{NOMINAL}, four TSPC stages (estimate)",
+        "r1": f"{NOMINAL}, 4.7 kOhm times rscale {rscale}",
+        "c1": f"{NOMINAL}, 67 pF times cscale {cscale}",
+        "c2": f"{NOMINAL}, 1.1 pF times cscale {cscale}",
+        "r3": f"{NOMINAL}, 3.3 kOhm times rscale {rscale}",
+        "c3": f"{NOMINAL}, 0.49 pF times cscale {cscale}",
     })
     return parameters
 
@@ -333,16 +332,17 @@ def _pade_delay(delay, order=4):
 def closed_loop_error(gain):
     """Detector phase error against a reference phase step, 1/(1 + L), as numerator and denominator in s."""
     p = gain.parameters
-    # Z(s) = a(s)/b(s): vtune = I * z_in / (1 + s r3 c3)
     r1, c1, c2, r3, c3 = p.r1, p.c1, p.c2, p.r3, p.c3
     one_c1 = np.array([r1 * c1, 1.0])
     one_c3 = np.array([r3 * c3, 1.0])
-    # z_in = 1/(s c2 + s c1/(1+s r1 c1) + s c3/(1+s r3 c3))
+
+    # filter as a ratio of polynomials
     admittance_num = np.polyadd(np.polyadd(np.polymul([c2, 0.0], np.polymul(one_c1, one_c3)),
                                            np.polymul([c1, 0.0], one_c3)),
                                 np.polymul([c3, 0.0], one_c1))
     z_num = np.polymul(one_c1, one_c3)
     z_den = np.polymul(admittance_num, one_c3)
+
     delay_num, delay_den = _pade_delay(gain.delay)
     scale = -gain.icp * gain.kvco / gain.n
     l_num = scale * np.polymul(z_num, delay_num)
