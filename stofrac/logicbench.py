@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -6,6 +7,7 @@ import sys
 import tempfile
 import time
 from pathlib import Path
+from xml.etree import ElementTree
 
 import numpy as np
 
@@ -127,6 +129,165 @@ def run_case(image, folder, log, name, n_int, frac, seed, frac_en, cycles):
     return compare(out, n_int, frac, seed, frac_en, cycles)
 
 
+# cocotb bench around the model and the reset test
+
+COCOTB_FOLDER = ROOT / "tests" / "cocotb"
+COCOTB_MODULE = "ctrl_bench"
+CTRL_TOP = "stofrac_ctrl"
+RESET_TOP = "tb_reset"
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+
+
+def ctrl_sources():
+    """Every synthesisable source in rtl/, so a new file needs no edit here."""
+    sources = sorted(path for path in (ROOT / "rtl").glob("*.sv")
+                     if not path.name.startswith("tb_") and path.name != "stofrac_mod_cosim.sv")
+    if not any(path.name == f"{CTRL_TOP}.sv" for path in sources):
+        raise BenchError(f"rtl/{CTRL_TOP}.sv not found")
+    return sources
+
+
+def parse_unknown_outputs(text):
+    """The count from the reset test's output; exactly one line must carry it."""
+    found = [int(match[1]) for match in map(UNKNOWN.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise ValueError(f"reset test printed {len(found)} unknown_outputs lines")
+    return found[0]
+
+
+def reset_test(folder, log):
+    image = folder / "tb_reset.vvp"
+    if image.exists():
+        image.unlink()
+    sources = [str(path) for path in ctrl_sources()] + [str(ROOT / "rtl" / "tb_reset.sv")]
+    run(["iverilog", "-g2012", "-Wall", "-s", RESET_TOP, "-o", str(image)] + sources, folder, log)
+    output = folder / "tb_reset.txt"
+    with open(output, "w") as out:
+        result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                timeout=600)
+    with open(log, "a") as out:
+        out.write(output.read_text())
+    if result.returncode != 0:
+        raise BenchError(f"reset test exited with {result.returncode}, see {output}")
+    return parse_unknown_outputs(output.read_text())
+
+
+def read_checks(path):
+    """The plan and the checks that the cocotb bench recorded, one JSON object a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+    plan = None
+    checks = []
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            entry = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: line {number} garbled") from error
+        if not isinstance(entry, dict):
+            raise ValueError(f"{path}: line {number} is not an object")
+        if "plan" in entry:
+            if plan is not None or not isinstance(entry["plan"], list) or not entry["plan"]:
+                raise ValueError(f"{path}: line {number}: bad or repeated plan")
+            plan = [str(name) for name in entry["plan"]]
+        elif "figure" in entry:
+            value = entry.get("value")
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value):
+                raise ValueError(f"{path}: line {number}: figure without a finite value")
+            figures[str(entry["figure"])] = float(value)
+        elif {"case", "check", "passed"} <= entry.keys() and isinstance(entry["passed"], bool):
+            checks.append((str(entry["case"]), str(entry["check"]), entry["passed"], str(entry.get("detail", ""))))
+        else:
+            raise ValueError(f"{path}: line {number}: unknown entry")
+    if plan is None:
+        raise ValueError(f"{path}: no plan")
+    return plan, checks, figures
+
+
+def read_results(path):
+    """Status of every test case in cocotb's xUnit results file: (name, passed, message)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ValueError(f"{path}: garbled") from error
+    cases = []
+    for case in root.iter("testcase"):
+        bad = case.find("failure")
+        if bad is None:
+            bad = case.find("error")
+        if case.find("skipped") is not None:
+            bad = case.find("skipped")
+        message = "" if bad is None else (bad.get("message") or bad.text or "").strip()
+        cases.append((case.get("name", ""), bad is None, message))
+    if not cases:
+        raise ValueError(f"{path}: no test cases")
+    return cases
+
+
+def tally(plan, checks, results):
+    """Failed checks and a line for each failed case. A planned case without
+    a passed run and at least one check can't be judged, so it raises."""
+    ran = {}
+    for name, passed, message in results:
+        if not passed:
+            raise ValueError(f"case {name} did not finish: {message or 'no message'}")
+        ran[name] = True
+    checked = {case for case, _, _, _ in checks}
+    for name in plan:
+        if name not in ran:
+            raise ValueError(f"case {name} has no result")
+        if name not in checked:
+            raise ValueError(f"case {name} recorded no check")
+    unknown = checked - set(plan)
+    if unknown:
+        raise ValueError(f"checks of unplanned cases: {sorted(unknown)}")
+
+    failures = 0
+    notes = []
+    for case, check, passed, detail in checks:
+        if not passed:
+            failures += 1
+            notes.append(f"# case {case}: {check} failed" + (f" ({detail})" if detail else ""))
+    return failures, notes
+
+
+def cocotb_bench(folder, log):
+    from cocotb_tools.runner import get_runner
+
+    build = folder / "cocotb_build"
+    checks = folder / "checks.jsonl"
+    results = folder / "results.xml"
+    for path in (checks, results):
+        if path.exists():
+            path.unlink()
+    environment = {
+        "COCOTB_TRUST_INERTIAL_WRITES": "1",
+        "LOGICBENCH_CHECKS": str(checks),
+    }
+    # the runner hands the simulator this process's sys.path as PYTHONPATH
+    for path in (str(ROOT), str(COCOTB_FOLDER)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[str(path) for path in ctrl_sources()], hdl_toplevel=CTRL_TOP, build_dir=str(build),
+                     timescale=("1ps", "1ps"), always=True, log_file=str(folder / "cocotb_build.log"))
+        runner.test(hdl_toplevel=CTRL_TOP, test_module=COCOTB_MODULE, build_dir=str(build), test_dir=str(folder),
+                    results_xml=str(results), extra_env=environment, log_file=str(folder / "cocotb.log"))
+    except (SystemExit, RuntimeError) as error:
+        raise BenchError(f"cocotb run failed ({error}), see {folder}") from error
+
+    plan, recorded, figures = read_checks(checks)
+    failures, notes = tally(plan, recorded, read_results(results))
+    if "monitor_error_ppm" not in figures:
+        raise ValueError("the bench gave no monitor error")
+    return failures, notes, figures["monitor_error_ppm"]
+
+
 def main():
     start = time.process_time()
     if os.environ.get("SIGNOFF_DIR"):
@@ -139,20 +300,27 @@ def main():
 
     try:
         image = build(folder, log)
-        total = 0
+        mismatches = 0
         for name, n_int, frac, seed, frac_en in CASES:
             count = run_case(image, folder, log, name, n_int, frac, seed, frac_en, CYCLES)
             print(f"case {name}: n_int {n_int} frac {frac:05x} seed {seed:05x} "
                   f"frac_en {int(frac_en)}: {count} of {CYCLES} samples differ")
-            total += count
-    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+            mismatches += count
+        unknown = reset_test(folder, log)
+        failures, notes, monitor_ppm = cocotb_bench(folder, log)
+    except (BenchError, ValueError, OSError, ImportError, subprocess.TimeoutExpired) as error:
         print(f"logicbench: {error}", file=sys.stderr)
         return 1
 
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
-    print(f"modulator_mismatches = {total}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"modulator_mismatches = {mismatches}")
+    print(f"monitor_error_ppm = {monitor_ppm:.1f}")
     print(f"cpu_s = {cpu:.1f}")
+    for note in notes:
+        print(note)
     return 0
 
 

@@ -1,8 +1,15 @@
+import json
 import shutil
+import sys
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from stofrac import logicbench, mash
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
+import plant  # noqa: E402
 
 CASE = dict(n_int=21, frac=0x5A5A5, seed=0x2F0C5, frac_en=True, cycles=500)
 
@@ -80,3 +87,175 @@ def test_missing_icarus_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(shutil, "which", lambda tool: None)
     assert logicbench.main() != 0
     assert "modulator_mismatches" not in capsys.readouterr().out
+
+
+# cocotb bench results
+
+PLAN = ["cold_start", "monitor_range"]
+
+
+def write_checks(path, entries):
+    path.write_text("".join(json.dumps(entry) + "\n" for entry in entries))
+
+
+def write_results(path, cases):
+    body = []
+    for name, status in cases:
+        inner = {"passed": "", "failed": '<failure message="boom" />', "error": '<error message="crash" />'}[status]
+        body.append(f'<testcase classname="ctrl_bench" name="{name}" time="0.1">{inner}</testcase>')
+    path.write_text('<?xml version="1.0" encoding="utf-8"?>\n<testsuites name="cocotb tests">'
+                    f'<testsuite name="ctrl_bench">{"".join(body)}</testsuite></testsuites>\n')
+
+
+def check(case, name, passed, detail=""):
+    return {"case": case, "check": name, "passed": passed, "detail": detail}
+
+
+GOOD_CHECKS = [
+    {"plan": PLAN},
+    check("cold_start", "band", True),
+    check("cold_start", "trim", False, "rtl 6, model 5"),
+    check("monitor_range", "count at 4.75 GHz", True),
+    {"case": "monitor_range", "figure": "monitor_error_ppm", "value": 140.8},
+]
+
+
+def read_checks_from(entries, folder):
+    write_checks(folder / "checks.jsonl", entries)
+    return logicbench.read_checks(folder / "checks.jsonl")
+
+
+def test_checks_and_figure(tmp_path):
+    write_checks(tmp_path / "checks.jsonl", GOOD_CHECKS)
+    plan, checks, figures = logicbench.read_checks(tmp_path / "checks.jsonl")
+    assert plan == PLAN
+    assert len(checks) == 3
+    assert figures == {"monitor_error_ppm": 140.8}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_check_counted_in_either_order(tmp_path, order):
+    write_checks(tmp_path / "checks.jsonl", GOOD_CHECKS[:1] + GOOD_CHECKS[1:][::order])
+    write_results(tmp_path / "results.xml", [(name, "passed") for name in PLAN[::order]])
+    plan, checks, _ = logicbench.read_checks(tmp_path / "checks.jsonl")
+    failures, notes = logicbench.tally(plan, checks, logicbench.read_results(tmp_path / "results.xml"))
+    assert failures == 1
+    assert notes == ["# case cold_start: trim failed (rtl 6, model 5)"]
+
+
+def test_two_failures_counted(tmp_path):
+    entries = GOOD_CHECKS + [check("monitor_range", "count at 6.0 GHz", False)]
+    write_checks(tmp_path / "checks.jsonl", entries)
+    plan, checks, _ = logicbench.read_checks(tmp_path / "checks.jsonl")
+    failures, notes = logicbench.tally(plan, checks, [(name, True, "") for name in PLAN])
+    assert failures == 2
+    assert len(notes) == 2
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_plan", "two_plans", "unknown", "nan",
+                                    "not_bool"])
+def test_damaged_checks_fail(tmp_path, damage):
+    path = tmp_path / "checks.jsonl"
+    entries = list(GOOD_CHECKS)
+    if damage == "missing":
+        pass
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "garbled":
+        write_checks(path, entries)
+        path.write_text(path.read_text() + '{"case": "cold_start", "check"\n')
+    elif damage == "no_plan":
+        write_checks(path, entries[1:])
+    elif damage == "two_plans":
+        write_checks(path, entries + [{"plan": PLAN}])
+    elif damage == "unknown":
+        write_checks(path, entries + [{"note": "x"}])
+    elif damage == "nan":
+        path.write_text("".join(json.dumps(e) + "\n" for e in entries[:-1])
+                        + '{"case": "monitor_range", "figure": "monitor_error_ppm", "value": NaN}\n')
+    else:
+        write_checks(path, entries + [check("cold_start", "lock", "yes")])
+    with pytest.raises(ValueError):
+        logicbench.read_checks(path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_cases"])
+def test_damaged_results_fail(tmp_path, damage):
+    path = tmp_path / "results.xml"
+    if damage == "garbled":
+        write_results(path, [("cold_start", "passed")])
+        path.write_text(path.read_text()[:-40])
+    elif damage == "no_cases":
+        write_results(path, [])
+    with pytest.raises(ValueError):
+        logicbench.read_results(path)
+
+
+@pytest.mark.parametrize("status", ["failed", "error"])
+def test_crashed_case_is_an_error(tmp_path, status):
+    write_results(tmp_path / "results.xml", [("cold_start", status), ("monitor_range", "passed")])
+    results = logicbench.read_results(tmp_path / "results.xml")
+    assert results[0][1] is False
+    _, checks, _ = read_checks_from(GOOD_CHECKS, tmp_path)
+    with pytest.raises(ValueError):
+        logicbench.tally(PLAN, checks, results)
+
+
+def test_case_without_result_or_check_fails(tmp_path):
+    _, checks, _ = read_checks_from(GOOD_CHECKS, tmp_path)
+    with pytest.raises(ValueError):
+        logicbench.tally(PLAN, checks, [("cold_start", True, "")])
+    with pytest.raises(ValueError):
+        logicbench.tally(PLAN + ["retune_one_step"], checks, [(name, True, "") for name in PLAN + ["retune_one_step"]])
+
+
+@pytest.mark.parametrize("text, count", [("unknown_outputs = 0\n", 0), ("x\nunknown_outputs = 3\ndone\n", 3)])
+def test_unknown_outputs(text, count):
+    assert logicbench.parse_unknown_outputs(text) == count
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs = \n", "unknown_outputs = 1\nunknown_outputs = 0\n",
+                                  "unknown_outputs = x\n"])
+def test_unknown_outputs_damaged(text):
+    with pytest.raises(ValueError):
+        logicbench.parse_unknown_outputs(text)
+
+
+# ring and detector of the bench
+
+def test_ring_divides_by_sixteen_and_by_the_modulus():
+    ring = plant.Ring(5e9)
+    rises = {"mon_clk": [], "div_clk": []}
+    falls = {"mon_clk": [], "div_clk": []}
+    while len(rises["div_clk"]) < 6:
+        time_ps, signal, level = ring.next_event()
+        ring.take(signal, level, 5 if signal == "div_clk" and level else None)
+        (rises if level else falls)[signal].append(time_ps)
+    assert np.allclose(np.diff(rises["div_clk"]), 21 * 200.0)
+    assert np.allclose(np.diff(rises["mon_clk"]), 16 * 200.0)
+    assert np.allclose(np.array(falls["div_clk"][:5]) - np.array(rises["div_clk"][:5]), 10 * 200.0)
+
+
+def test_ring_keeps_phase_across_a_retune():
+    ring = plant.Ring(5e9)
+    ring.retune(100.0, 4e9)
+    assert ring.at(1.0) == pytest.approx(100.0 + (1.0 - 0.5) * 250.0)
+
+
+@pytest.mark.parametrize("first, second, up", [("reference", "divider", True), ("divider", "reference", False)])
+def test_detector_lead_and_lag(first, second, up):
+    detector = plant.Detector(reset_pulse_ps=40.0)
+    detector.hold(False)
+    getattr(detector, first)(0.0)
+    assert (detector.up, detector.down) == (up, not up)
+    getattr(detector, second)(100.0)
+    assert detector.reset_end == pytest.approx(140.0)
+    detector.end_reset()
+    assert not detector.up and not detector.down
+
+
+def test_detector_held_in_reset():
+    detector = plant.Detector(reset_pulse_ps=40.0)
+    detector.reference(0.0)
+    detector.divider(10.0)
+    assert not detector.up and not detector.down and detector.reset_end is None

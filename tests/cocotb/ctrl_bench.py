@@ -1,0 +1,433 @@
+import json
+import math
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
+
+from bus import (CAL_FAIL, CTRL, DIVIDER, ENABLE, FRAC_EN, LOCK, LOL, MONITOR, N_ERROR, SEED, STATUS,
+                 TEST_MODE, VALID, Apb, divider_word, status_band, status_trim)
+from driver import Driver
+from plant import REF_PERIOD_PS
+from stofrac import fit, model, sequence
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+CHECKS = Path(os.environ["LOGICBENCH_CHECKS"])
+
+REFERENCE_HZ = 250e6
+SEED_WORD = 0x00001
+WINDOW = 64
+
+# cold start: corner, N, I_unit*R against nominal
+CORNERS = ("tt", "ss", "ff")
+N_VALUES = (19.0, 21.5, 24.0)
+IR_SCALES = (1.0, 1.2, 0.8)
+
+# cycles allowed from enable to LOCK: the sequence with fifth step and end band, and four spare windows
+LOCK_LIMIT = 2855 + 2 * 272 + 4 * WINDOW
+
+# monitor sweep over the output range
+MONITOR_POINTS = [4.75e9 + 50e6 * k for k in range(26)] + [4.7713e9, 5.1234e9, 5.5555e9, 5.9871e9]
+MONITOR_GATE = 4096
+
+LOCK_HOLD_WINDOWS = 10_000
+
+
+class Record:
+    """Checks of one case, written as JSON lines for stofrac.logicbench."""
+
+    def __init__(self, case, log):
+        self.case = case
+        self.log = log
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        with open(CHECKS, "a") as out:
+            out.write(json.dumps({"case": self.case, "check": name, "passed": passed, "detail": detail}) + "\n")
+        (self.log.info if passed else self.log.error)("%s: %s %s %s", self.case, name,
+                                                      "passed" if passed else "FAILED", detail)
+        return passed
+
+    def figure(self, name, value):
+        with open(CHECKS, "a") as out:
+            out.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
+
+
+def parameters(corner, ir_scale=1.0, ring_scale=1.0):
+    """The corner's fitted parameters, with I_unit*R and the ring scaled."""
+    p = fit.read(CASES / f"fitted_{corner}.json")
+    delta_v = p.delta_v * ir_scale
+    return p.replace(
+        delta_v=delta_v, v_a=p.v_m - delta_v / 2, v_b=p.v_m + delta_v / 2,
+        pump_source_a=p.pump_source_a * ir_scale, pump_sink_a=p.pump_sink_a * ir_scale, ical_a=p.ical_a * ir_scale,
+        ring_coefficients=p.ring_coefficients * ring_scale, ring_frequency_hz=p.ring_frequency_hz * ring_scale)
+
+
+def split(n):
+    n_int = int(math.floor(n))
+    frac = round((n - n_int) * 2**20)
+    return n_int, frac, frac != 0
+
+
+def case_name(*parts):
+    return "_".join(str(part) for part in parts).replace(".", "p").replace("-", "m")
+
+
+async def bring_up(dut, p, start_hz):
+    """Reset with the clocks running, then hand the ring to the model."""
+    dut.rst_n.value = 0
+    dut.div_clk.value = 0
+    dut.mon_clk.value = 0
+    apb = Apb(dut)
+    driver = Driver(dut, p, start_hz)
+    driver.start()
+    await Timer(8 * REF_PERIOD_PS, unit="ps")
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.ref_clk, 4)
+    if p is not None:
+        driver.follow()
+    return driver, apb
+
+
+async def wait_cycles(dut, cycles, event=None):
+    """Wait for cycles reference periods, or less if event comes first; True if it came."""
+    timer = Timer(cycles * REF_PERIOD_PS, unit="ps")
+    if event is None:
+        await timer
+        return False
+    return (await First(event, timer)) is not timer
+
+
+# comparison with the model's sequence
+
+def first_difference(rtl, reference):
+    for k, (a, b) in enumerate(zip(rtl, reference)):
+        if a != b:
+            return k
+    return None
+
+
+def best_lag(rtl, reference, span=24):
+    """Shift of the RTL's timeline against the model's that leaves no difference, if one does."""
+    length = len(rtl) - span
+    for lag in sorted(range(-span, span + 1), key=abs):
+        if all(rtl[k + lag] == reference[k] for k in range(span, length)):
+            return lag
+    return None
+
+
+def compare_timelines(record, rtl, reference):
+    length = min(len(rtl["cal"]), len(reference["cal"]))
+    for signal in ("band", "trim", "cal", "pre", "sel", "lock"):
+        ours = list(rtl[signal][:length])
+        theirs = [int(value) for value in reference["code" if signal == "trim" else signal][:length]]
+        k = first_difference(ours, theirs)
+        detail = f"{length} cycles"
+        if k is not None:
+            lag = best_lag(ours, theirs)
+            detail = (f"cycle {k}: rtl {ours[k]}, model {theirs[k]}"
+                      + (f", rtl trails the model by {lag} cycles" if lag else ""))
+        record.check(f"{signal} cycle for cycle", k is None, detail)
+
+
+async def watch_counts(dut, counts):
+    """Every count that the monitor hands back to the sequencer."""
+    while True:
+        await RisingEdge(dut.count_fresh)
+        await ReadOnly()
+        counts.append(int(dut.count.value))
+
+
+async def cold_start(dut, record, p, n, expect_fail=False, compare=True):
+    """Cold start from enable to LOCK, against the model's sequence when
+    compare is set; returns the driver, bus and status."""
+    n_int, frac, frac_en = split(n)
+    driver, apb = await bring_up(dut, p, model.ring_frequency(p, 0, p.v_m))
+    await apb.write(SEED, SEED_WORD)
+    await apb.write(DIVIDER, divider_word(n_int, frac))
+    driver.record = True
+    driver.trace = []
+    counts = []
+    watcher = cocotb.start_soon(watch_counts(dut, counts))
+    await apb.write(CTRL, ENABLE | (FRAC_EN if frac_en else 0))
+    locked = await wait_cycles(dut, LOCK_LIMIT, RisingEdge(dut.lock))
+    await wait_cycles(dut, 2 * WINDOW)
+    status = await apb.read(STATUS)
+    driver.record = False
+    watcher.cancel()
+
+    if not compare:
+        record.check("LOCK from cold start", locked and status & LOCK, f"status {status:#07x}")
+        return driver, apb, status
+
+    trace = driver.trace
+    first = next((k for k, row in enumerate(trace) if row[6]), None)
+    if not record.check("enable reaches the sequencer", first is not None):
+        return driver, apb, status
+    trace = trace[first:]
+    rtl = {name: [row[index] for row in trace]
+           for index, name in enumerate(("cal", "sel", "band", "trim", "lock", "pre"))}
+
+    result = sequence.cold_start(p, n_int, frac, frac_en, seed=SEED_WORD, max_windows=LOCK_LIMIT // WINDOW,
+                                 hold_windows=2)
+    model_counts = [value for _, _, _, value in result.counts]
+    record.check("counts", counts == model_counts, f"rtl {counts}, model {model_counts}")
+
+    record.check("band", status_band(status) == result.band, f"rtl {status_band(status)}, model {result.band}")
+    record.check("trim", status_trim(status) == result.trim, f"rtl {status_trim(status)}, model {result.trim}")
+    record.check("cal_fail", bool(status & CAL_FAIL) == result.cal_fail == expect_fail,
+                 f"rtl {int(bool(status & CAL_FAIL))}, model {int(result.cal_fail)}, expected {int(expect_fail)}")
+    if not expect_fail:
+        record.check("LOCK", locked and status & LOCK and not status & LOL,
+                     f"status {status:#07x}" + ("" if locked else f", no LOCK within {LOCK_LIMIT} cycles"))
+    compare_timelines(record, rtl, result.timeline)
+    return driver, apb, status
+
+
+def add_case(name, function, *args):
+    async def case(dut):
+        record = Record(name, dut._log)
+        await function(dut, record, *args)
+
+    case.__name__ = name
+    case.__qualname__ = name
+    globals()[name] = cocotb.test(name=name)(case)
+    PLAN.append(name)
+
+
+PLAN = []
+
+
+async def cold_start_case(dut, record, corner, n, ir_scale):
+    await cold_start(dut, record, parameters(corner, ir_scale), n)
+
+
+async def trim_constant_case(dut, record):
+    """The RTL's TRIM_K must be the value that the model sets."""
+    value = int(dut.TRIM_K.value)
+    record.check("TRIM_K", value == sequence.TRIM_K, f"rtl {value}, model {sequence.TRIM_K}")
+
+
+add_case("trim_constant", trim_constant_case)
+
+
+for corner in CORNERS:
+    for n in N_VALUES:
+        for ir_scale in IR_SCALES:
+            label = {1.0: "ir_nominal", 1.2: "ir_high", 0.8: "ir_low"}[ir_scale]
+            add_case(case_name("cold_start", corner, f"n{n:g}", label), cold_start_case, corner, n, ir_scale)
+
+
+async def unreachable_case(dut, record, n, end_band):
+    """A ring that can't reach the target: CAL_FAIL, LOCK low, irq, the end band, and the loop pushed as far
+    as the ring goes. The ring is scaled to miss the target by 5 % at its window edge."""
+    p = parameters("tt")
+    edge = p.v_low if end_band == 0 else p.v_high
+    miss = 0.95 if end_band == 0 else 1.05
+    p = parameters("tt", ring_scale=miss * n * REFERENCE_HZ / model.ring_frequency(p, end_band, edge))
+    driver, apb, status = await cold_start(dut, record, p, n, expect_fail=True)
+    await wait_cycles(dut, 1500)
+    status = await apb.read(STATUS)
+    record.check("LOCK low", not status & LOCK and not int(dut.lock.value), f"status {status:#07x}")
+    record.check("irq", int(dut.irq.value) == 1)
+    record.check("end band", status_band(status) == end_band, f"band {status_band(status)}")
+    reach = model.ring_frequency(p, end_band, edge)
+    target = n * REFERENCE_HZ
+    frequency = driver.frequency
+    near = frequency >= reach if end_band == 0 else frequency <= reach
+    record.check("output as near as the ring allows", near,
+                 f"ring {frequency / 1e9:.4f} GHz at {driver.plant.vtune():.3f} V, window edge "
+                 f"{reach / 1e9:.4f} GHz, target {target / 1e9:.4f} GHz")
+
+
+add_case("unreachable_slow_ring", unreachable_case, 24.0, 0)
+add_case("unreachable_fast_ring", unreachable_case, 19.0, 15)
+
+
+async def bad_writes_case(dut, record):
+    driver, apb = await bring_up(dut, None, 5.375e9)
+
+    async def refused(label, address, data, registers):
+        before = [await apb.read(register) for register in registers]
+        error = await apb.write(address, data)
+        status = await apb.read(STATUS)
+        after = [await apb.read(register) for register in registers]
+        record.check(f"{label}: pslverr", error == 1)
+        record.check(f"{label}: n_error", bool(status & N_ERROR), f"status {status:#07x}")
+        record.check(f"{label}: old values kept", before == after,
+                     " ".join(f"{b:#010x}->{a:#010x}" for b, a in zip(before, after)))
+        await apb.write(STATUS, N_ERROR)
+        status = await apb.read(STATUS)
+        record.check(f"{label}: n_error clears", not status & N_ERROR, f"status {status:#07x}")
+
+    await apb.write(CTRL, 0)
+    error = await apb.write(DIVIDER, divider_word(20, 0x12345))
+    record.check("good write accepted", error == 0 and await apb.read(DIVIDER) == divider_word(20, 0x12345))
+    await refused("n_int 18 through DIVIDER", DIVIDER, divider_word(18, 0x00010), [DIVIDER, CTRL])
+    await refused("n_int 25 through DIVIDER", DIVIDER, divider_word(25, 0x00010), [DIVIDER, CTRL])
+    await apb.write(CTRL, FRAC_EN)
+    await refused("n_int 24 with frac_en through DIVIDER", DIVIDER, divider_word(24, 0x40000), [DIVIDER, CTRL])
+    await apb.write(CTRL, 0)
+    error = await apb.write(DIVIDER, divider_word(24, 0xFFFFF))
+    record.check("n_int 24 in integer mode accepted", error == 0)
+    await refused("frac_en with n_int 24 through CTRL", CTRL, FRAC_EN, [DIVIDER, CTRL])
+
+
+add_case("bad_writes", bad_writes_case)
+
+
+async def divider_write_case(dut, record):
+    """DIVIDER written at every phase of div_clk, with the ring held off any multiple of the reference so that
+    the writes walk across the division period."""
+    ring_hz = 5.4321e9
+    driver, apb = await bring_up(dut, None, ring_hz)
+    driver.edges = []
+    rng = random.Random(7)
+    bins = [0] * 16
+    torn = []
+    out_of_range = []
+
+    # integer mode: each modulus must be the old or the new n_int - 16
+    pairs = [(19, 20), (23, 24), (20, 23), (24, 19)]
+    await apb.write(CTRL, ENABLE)
+    old = 21
+    await apb.write(DIVIDER, divider_word(old, 0))
+    await wait_cycles(dut, 32)
+    for k in range(160):
+        new = pairs[k % len(pairs)][k // len(pairs) % 2]
+        driver.edges.clear()
+        await apb.write(DIVIDER, divider_word(new, 0))
+        written = apb.access_ps
+        await wait_cycles(dut, 24 + rng.randrange(17))
+        edges = list(driver.edges)
+        before = [t for t, _ in edges if t <= written]
+        if len(edges) > 1:
+            last = before[-1] if before else edges[0][0] - (edges[1][0] - edges[0][0])
+            period = old / ring_hz * 1e12
+            bins[int(((written - last) / period) % 1.0 * 16)] += 1
+        allowed = {old - 16, new - 16}
+        for t, modulus in edges:
+            if modulus not in allowed:
+                torn.append((k, old, new, modulus))
+        moduli = [modulus for _, modulus in edges]
+        changes = sum(1 for a, b in zip(moduli, moduli[1:]) if a != b)
+        if changes > 1 or (moduli and moduli[-1] != new - 16):
+            torn.append((k, old, new, tuple(moduli)))
+        old = new
+    record.check("no torn word in integer mode", not torn, f"{len(torn)} bad: {torn[:3]}")
+    record.check("writes at every sixteenth of the division period", all(bins), f"bins {bins}")
+
+    # fractional mode: every modulus inside 0 to 11
+    await apb.write(CTRL, ENABLE | FRAC_EN)
+    driver.edges.clear()
+    for k in range(64):
+        await apb.write(DIVIDER, divider_word(19 + k % 5, rng.randrange(1 << 20)))
+        await wait_cycles(dut, 16 + rng.randrange(9))
+    moduli = [modulus for _, modulus in driver.edges]
+    bad = [modulus for modulus in moduli if not 0 <= modulus <= 11]
+    record.check("every modulus within 0 to 11 in fractional mode", moduli and not bad,
+                 f"{len(bad)} of {len(moduli)} outside")
+
+
+add_case("divider_write_phase", divider_write_case)
+
+
+async def lock_from_cold(dut, record, n):
+    p = parameters("tt")
+    driver, apb, status = await cold_start(dut, record, p, n, compare=False)
+    return driver, apb, p
+
+
+async def lock_hold_case(dut, record):
+    """Fractional lock held for 10,000 windows. The ring is then held at exactly N times the reference, dividing
+    by the modulus that the logic drives, which is the lock pattern of the modulator's own sequence."""
+    n = 21 + 0x5A5A5 / 2**20
+    driver, apb, p = await lock_from_cold(dut, record, n)
+    if not int(dut.lock.value):
+        record.check("held lock", False, "no lock to hold")
+        return
+    driver.hold(n * REFERENCE_HZ, lean=True)
+    lost = await wait_cycles(dut, LOCK_HOLD_WINDOWS * WINDOW, FallingEdge(dut.lock))
+    status = await apb.read(STATUS)
+    record.check("no loss of lock over 10,000 windows", not lost and not status & LOL and not int(dut.irq.value),
+                 f"status {status:#07x}" + (f", LOCK fell at {driver.cycle}" if lost else ""))
+
+
+add_case("lock_hold_fractional", lock_hold_case)
+
+
+async def lock_loss_case(dut, record):
+    """From lock, the ring runs 1 % fast with the loop broken."""
+    n = 21.5
+    driver, apb, p = await lock_from_cold(dut, record, n)
+    if not int(dut.lock.value):
+        record.check("loss of lock", False, "no lock to lose")
+        return
+    driver.hold(1.01 * n * REFERENCE_HZ)
+    start = driver.cycle
+    lost = await wait_cycles(dut, 8 * WINDOW, FallingEdge(dut.lock))
+    await ClockCycles(dut.ref_clk, 4)
+    status = await apb.read(STATUS)
+    record.check("LOCK falls within 8 windows", lost, f"after {driver.cycle - start} cycles")
+    record.check("lol and irq", bool(status & LOL) and int(dut.irq.value) == 1, f"status {status:#07x}")
+
+
+add_case("lock_loss_one_percent", lock_loss_case)
+
+
+async def retune_case(dut, record):
+    """A one-step change of N from lock: the least significant bit of frac."""
+    n_int, frac = 21, 0x80000
+    driver, apb, p = await lock_from_cold(dut, record, n_int + frac / 2**20)
+    if not int(dut.lock.value):
+        record.check("relock", False, "no lock to start from")
+        return
+    await apb.write(DIVIDER, divider_word(n_int, frac + 1))
+    cleared = await wait_cycles(dut, 32, FallingEdge(dut.lock))
+    restarted = int(dut.cal.value) == 1 or await wait_cycles(dut, 32, RisingEdge(dut.cal))
+    record.check("LOCK clears", cleared)
+    record.check("calibration restarts", restarted)
+    relocked = await wait_cycles(dut, LOCK_LIMIT, RisingEdge(dut.lock))
+    record.check("relock", relocked)
+
+
+add_case("retune_one_step", retune_case)
+
+
+async def monitor_case(dut, record):
+    """Test mode over the output range, each count read through MONITOR."""
+    driver, apb = await bring_up(dut, None, MONITOR_POINTS[0])
+    worst = 0.0
+    rng = random.Random(11)
+    for frequency in MONITOR_POINTS:
+        await apb.write(CTRL, 0)
+        driver.hold(frequency)
+        await wait_cycles(dut, rng.randrange(1, 9))
+        await apb.write(CTRL, TEST_MODE)
+        await wait_cycles(dut, MONITOR_GATE)
+        for _ in range(64):
+            word = await apb.read(MONITOR)
+            if word & VALID:
+                break
+            await wait_cycles(dut, 8)
+        else:
+            record.check(f"count at {frequency / 1e9:.4f} GHz", False, "valid never rose")
+            continue
+        count = word & 0xFFFF
+        ideal = frequency / 16 * MONITOR_GATE / REFERENCE_HZ
+        measured = count * 16 * REFERENCE_HZ / MONITOR_GATE
+        error = (measured - frequency) / frequency * 1e6
+        worst = max(worst, abs(error))
+        record.check(f"count at {frequency / 1e9:.4f} GHz", abs(count - ideal) <= 2,
+                     f"count {count}, ideal {ideal:.2f}, error {error:+.1f} ppm")
+    record.figure("monitor_error_ppm", worst)
+
+
+add_case("monitor_range", monitor_case)
+
+with open(CHECKS, "a") as plan_out:
+    plan_out.write(json.dumps({"plan": PLAN}) + "\n")
