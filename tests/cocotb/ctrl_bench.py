@@ -182,8 +182,10 @@ async def cold_start(dut, record, p, n, expect_fail=False, compare=True):
     record.check("cal_fail", bool(status & CAL_FAIL) == result.cal_fail == expect_fail,
                  f"rtl {int(bool(status & CAL_FAIL))}, model {int(result.cal_fail)}, expected {int(expect_fail)}")
     if not expect_fail:
+        rise = next((k for k, value in enumerate(rtl["lock"]) if value), None)
         record.check("LOCK", locked and status & LOCK and not status & LOL,
-                     f"status {status:#07x}" + ("" if locked else f", no LOCK within {LOCK_LIMIT} cycles"))
+                     f"status {status:#07x}, " + (f"LOCK at cycle {rise}" if locked
+                                                  else f"no LOCK within {LOCK_LIMIT} cycles"))
     compare_timelines(record, rtl, result.timeline)
     return driver, apb, status
 

@@ -8,6 +8,9 @@ from plant import REF_PERIOD_PS, Detector, ModelPlant, Ring
 # the logic's outputs are read 1 ps after the reference edge that clocks them
 SAMPLE_DELAY_PS = 1
 
+# ring phase (cycles) at the reference edge that raises en, as the model starts it
+START_PHASE = -1e-9
+
 
 class Driver:
     """Drives ref_clk, mon_clk and div_clk. With a plant, the ring follows
@@ -28,6 +31,7 @@ class Driver:
         self.now_ps = None
         self.ring = None
         self.frequency = start_hz
+        self.running = True
 
     def start(self, phase=0.0):
         self.now_ps = int(get_sim_time("ps"))
@@ -71,10 +75,11 @@ class Driver:
             self.cycle += 1
 
     def _reference(self, edge):
-        if self.fixed_hz is None:
+        if self.fixed_hz is None and self.running:
             self.plant.advance(edge, self.detector)
             self.detector.reference(edge)
-            self._retune(edge)
+            if not self.plant.cal:
+                self._retune(edge)
 
     def _sample(self, time_ps):
         if self.fixed_hz is not None:
@@ -85,11 +90,27 @@ class Driver:
         outputs = self.outputs()
         cal, sel, band, trim, lock, pre, en = outputs
         plant = self.plant
-        plant.advance(time_ps, self.detector)
+        edge = time_ps - SAMPLE_DELAY_PS
+
+        # the ring stops while en is low and starts from the model's initial state
+        if not en:
+            self.running = False
+        elif not self.running:
+            self.running = True
+            plant.start(edge)
+            self.ring = Ring(self.frequency, time_ps=edge, phase=START_PHASE)
+            self.detector.hold(True)
+
         if cal != plant.cal:
             self.detector.hold(bool(cal))
         plant.controls(cal, pre, sel, band, trim)
-        self._retune(time_ps)
+        if cal:
+            # the whole cycle at the mean frequency of the settling tap, so the ring phase at every
+            # reference edge is the model's
+            self.frequency = plant.mean_frequency(REF_PERIOD_PS)
+            self.ring.retune(edge, self.frequency)
+        else:
+            self._retune(edge)
         if self.record:
             self.trace.append(outputs + (plant.vtune(), self.frequency))
 
@@ -106,7 +127,7 @@ class Driver:
         dut = self.dut
         ring = self.ring
         detector = self.detector
-        while True:
+        while self.running or self.fixed_hz is not None:
             time_ps, signal, level = ring.next_event()
             if detector.reset_end is not None and detector.reset_end < time_ps:
                 if detector.reset_end >= until_ps:
@@ -127,7 +148,7 @@ class Driver:
                     ring.take(signal, level, modulus)
                     if self.edges is not None:
                         self.edges.append((time_ps, modulus))
-                    if self.fixed_hz is None:
+                    if self.fixed_hz is None and not self.plant.cal:
                         self.plant.advance(time_ps, detector)
                         detector.divider(time_ps)
                         self._retune(time_ps)

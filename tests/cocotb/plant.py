@@ -5,6 +5,7 @@ import numpy as np
 from stofrac import eventloop, model
 
 REF_PERIOD_PS = 4000
+ZERO = np.zeros(3)
 
 
 class Ring:
@@ -127,6 +128,15 @@ class ModelPlant:
         self.band = 0
         self.source = 0.0
         self.sink = 0.0
+
+    def mean_frequency(self, period_ps):
+        """Mean ring frequency over the next period_ps while cal holds vtune on the settling tap."""
+        row = self.rows[self.band]
+        if row is None:
+            raise ValueError(f"band {self.band} has no tuning curve")
+        cycles = eventloop._cycles_over(period_ps * 1e-12, True, ZERO, ZERO, ZERO, ZERO, self.v_cal, self.tap,
+                                        self.tau_tap * 1e-12, np.array(row), self.low, self.high)
+        return cycles / (period_ps * 1e-12)
 
     def start(self, time_ps, vc=0.0, vtune=0.0):
         self.time = float(time_ps)
