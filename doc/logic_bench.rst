@@ -1,0 +1,216 @@
+Logic bench
+===========
+
+The logic bench is a self-checking cocotb testbench (cocotb 2.1.0 on Icarus Verilog 13) around
+``stofrac_ctrl``. It drives ref_clk at 250 MHz, rst_n and the APB bus, and it closes the logic's
+loops around the loop model. The ring is not simulated in Verilog. Its phase is kept in Python, and
+mon_clk and div_clk are made from it as edges at 1 ps resolution with cocotb timers (the simulation
+runs with a timescale of 1 ps/1 ps).
+
+``python3 -m stofrac.logicbench`` (``make logic``, and the ``logic`` bench of the sign-off
+configuration) runs the testbench, the Icarus reset test of ``rtl/tb_reset.sv`` and the modulator
+match against the Python reference, in that order of output lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+     - row
+   * - ``failures``
+     - failed checks of the testbench
+     - logic_bench (0)
+   * - ``unknown_outputs``
+     - outputs unknown after reset in the reset test
+     - logic_reset (0)
+   * - ``modulator_mismatches``
+     - samples where the SystemVerilog modulator differs from the reference
+     - modulator_match (0)
+   * - ``monitor_error_ppm``
+     - worst monitor error over the output range in test mode
+     - monitor_accuracy (500 ppm)
+   * - ``# case ...``
+     - one line for each failed check, with its case and the values found
+     -
+
+A check that can't be judged ends the bench with a non-zero exit and no figures. This happens when
+the results file of cocotb or the bench's own check file is missing or garbled, when a case did not
+finish (an exception in a case is a crash, never a failed check), when a planned case recorded no
+check, or when the reset test does not print exactly one ``unknown_outputs`` line. Each case writes
+its checks as JSON lines to the file named by ``LOGICBENCH_CHECKS``, after a plan line that lists
+every case, so a case that never ran is caught.
+
+Plant
+-----
+
+The plant follows the outputs of the logic one reference cycle at a time. The outputs are read 1 ps
+after each rising edge of ref_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - model
+   * - ring frequency
+     - the fitted tuning curve of the band that the logic drives, at vtune (``eventloop.ring_hz``,
+       continued along its edge slope outside 0.20 to 0.45 V)
+   * - vtune while cal is high
+     - the tap that sel selects (``model.tap_voltage``), settling through the tap's source resistance
+       into C3; the ring runs each reference cycle at its mean frequency over that cycle
+   * - vtune after cal falls
+     - the event model's filter (``eventloop.Filter``, with the precharge path while pre is high) and
+       pump (``model.pump_current`` at the trim code, shaped over the window), one step a reference
+       cycle, with the ring retuned at every detector event
+   * - detector
+     - tristate phase-frequency detector with the fitted reset pulse, held at rest while cal is high
+   * - mon_clk
+     - the ring divided by 16
+   * - div_clk
+     - the multi-modulus divider, 16 + p ring cycles a division; p is read at the divider's rising
+       edge, so the value that the logic computed on the previous edge sets the division that starts,
+       which is the one-division latency of the retiming register
+   * - en
+     - the ring stops while en is low, and starts when en rises with the model's initial state
+       (filter and tap at 0 V, a ring edge on that reference edge)
+
+The divider's own delay (ring edge to div_out) is not applied, so the plant's detector sees the
+divider edge at the ring edge. This moves the static phase in lock by the divider latency (60 ps nominal)
+and nothing else that the logic sees.
+
+The ring keeps the model's phase at every reference edge through the calibration, so the monitor
+counts of the logic and of ``sequence.cold_start`` can be compared count for count. A count is the
+number of mon_clk rising edges between the two reference edges that open and close the gate, in both.
+
+Cases
+-----
+
+Cycle 0 of a cold start is the first reference cycle with en high, which is cycle 0 of
+``sequence.cold_start``. The cold start cases compare the logic with the model cycle for cycle:
+band, trim (against the model's pump code), cal, pre, sel and LOCK on every cycle, the monitor counts
+handed to the sequencer, and the final band, trim and cal_fail read through STATUS. The model is run
+with the same parameters, seed 1 and ``sequence.TRIM_K``, and the case ``trim_constant`` checks that
+the RTL's TRIM_K parameter has that value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - set-up
+     - checks
+   * - cold_start_C_nN_ir_X (27)
+     - cold start at corner C (tt, ss, ff), N = 19, 21.5 and 24, I_unit·R nominal, +20 % (high) and
+       −20 % (low); ΔV, V_A, V_B, the pump currents and I_cal are scaled by I_unit·R
+     - the comparison above, LOCK high with lol low within 3,655 cycles of enable
+   * - unreachable_slow_ring
+     - N = 24 on the tt ring scaled so that band 0 at the V_LO tap runs 5 % below the target
+     - the comparison above, cal_fail, LOCK low and irq high 1,500 cycles after the close, band 0, and
+       the ring at least as fast as band 0 at V_LO
+   * - unreachable_fast_ring
+     - N = 19 on the tt ring scaled so that band 15 at the V_HI tap runs 5 % above the target
+     - as above, with band 15 and the ring at most as fast as band 15 at V_HI
+   * - bad_writes
+     - n_int 18 and 25 through DIVIDER, n_int 24 through DIVIDER with frac_en set, frac_en through
+       CTRL with n_int 24
+     - pslverr, STATUS.n_error, DIVIDER and CTRL read back unchanged, n_error cleared by its write;
+       a legal write and n_int 24 in integer mode are accepted
+   * - divider_write_phase
+     - ring held at 5.4321 GHz, 160 DIVIDER writes in integer mode (n_int 19, 20, 23 and 24 in turn,
+       24 to 40 cycles after the write), then 64 writes of random words in fractional mode
+     - every p is the old or the new n_int − 16 with a single change a write, the writes fall in all
+       16 sixteenths of the division period, and every p lies in 0 to 11
+   * - lock_hold_fractional
+     - cold start at N = 21 + 0x5A5A5/2^20 (tt), then 10,000 windows of 64 cycles
+     - no fall of LOCK, lol and irq low
+   * - lock_loss_one_percent
+     - cold start at N = 21.5 (tt), then the loop broken and the ring held 1 % fast
+     - LOCK falls within 8 windows, lol and irq high
+   * - retune_one_step
+     - cold start at N = 21.5 (tt), then frac raised by one step (2^−20)
+     - LOCK clears within 32 cycles, cal rises, LOCK rises again within 3,655 cycles
+   * - monitor_range
+     - test mode with enable low, ring held at 26 frequencies from 4.75 to 6.0 GHz in 50 MHz steps and
+       at 4.7713, 5.1234, 5.5555 and 5.9871 GHz, each count read through MONITOR once valid
+     - each count within 2 of the ring frequency times 4096/(16 × 250 MHz); the worst error is the
+       figure ``monitor_error_ppm``
+
+In ``lock_hold_fractional`` the closed loop would cost about 2.5 CPU-minutes for 640,000 cycles (at the
+cold starts' cost a cycle), so
+after LOCK the ring is held at exactly N times the reference and keeps dividing by the modulus that
+the logic drives. The lock detector then sees the divider pattern of the modulator's own sequence
+without the loop's response to it, and mon_clk is stopped. The windows before LOCK come from the
+closed loop.
+
+Results
+-------
+
+Run ``logicbench/run5``: ``SIGNOFF_DIR=build/logicbench/run5 python3 -m stofrac.logicbench`` on the
+RTL, model and testbench of commit 4112d70, one core. The parameter files ``tests/cases/fitted_tt.json``,
+``fitted_ss.json`` and ``fitted_ff.json`` held the nominal parameters of the architecture written by
+``python3 -m stofrac.fit --nominal``, not parameters fitted to the blocks bench, so every figure below
+comes from the model with nominal parameters.
+
+The logic and the model agreed on every cycle and every count in all 29 cold starts (the 27 cold
+start cases and the two unreachable rings). Band and trim are the same for both.
+
+.. list-table:: Cold starts (band, trim at I_unit·R nominal / high / low, cycle of LOCK after enable)
+   :header-rows: 1
+
+   * - corner
+     - N = 19
+     - N = 21.5
+     - N = 24
+   * - tt
+     - band 9, trim 6 / 5 / 9, cycle 2855
+     - band 7, trim 6 / 4 / 8, cycle 2855
+     - band 6, trim 7 / 5 / 9, cycle 2855
+   * - ss
+     - band 4, trim 7 / 5 / 9, cycle 2855
+     - band 2, trim 7 / 5 / 9, cycle 2855
+     - band 1, trim 7 / 5 / 9, cycle 3127 (fifth step)
+   * - ff
+     - band 14, trim 6 / 5 / 9, cycle 2855
+     - band 13, trim 7 / 5 / 9, cycle 2855
+     - band 11, trim 6 / 5 / 8, cycle 2855
+
+.. list-table:: Other cases
+   :header-rows: 1
+
+   * - case
+     - result
+   * - unreachable_slow_ring
+     - cal_fail, band 0, LOCK low, irq high; the loop settles at 6.0 GHz with vtune at 0.105 V,
+       because the model continues the curve below the window
+   * - unreachable_fast_ring
+     - cal_fail, band 15, LOCK low, irq high; the loop settles at 4.75 GHz with vtune at 0.493 V
+   * - bad_writes
+     - all four writes refused with pslverr and n_error, old values kept
+   * - divider_write_phase
+     - no torn word in 160 writes, every sixteenth of the division period hit (4 to 20 writes each),
+       none of 1,434 moduli outside 0 to 11
+   * - lock_hold_fractional
+     - no loss of lock in 10,000 windows
+   * - lock_loss_one_percent
+     - LOCK fell 196 cycles after the ring went 1 % fast, lol and irq set
+   * - retune_one_step
+     - LOCK cleared, calibration restarted and LOCK rose again
+   * - monitor_range
+     - worst error 140.8 ppm (count 5684 against 5683.2 at 5.55 GHz), no count off by more than 1
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - line
+     - value
+   * - failures
+     - 0 of 415 checks
+   * - unknown_outputs
+     - 0
+   * - modulator_mismatches
+     - 0 in 14 cases of 100,000 cycles
+   * - monitor_error_ppm
+     - 140.8
+   * - cpu_s
+     - 90.9 (the cocotb cases 73 s of it: lock_hold_fractional 39 s, monitor_range 11 s, the 27 cold
+       starts 20 s)
+
+No check failed, so no case stands as a listed miss.
