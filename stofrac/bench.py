@@ -320,12 +320,31 @@ def lock_point(frequency_at, points, target_hz, steps=2):
 
 
 def transistor_errors(columns, vdd, release):
-    """Detector phase error at each divider edge after the release (s, positive when the divider lags)."""
+    """Detector phase error at each divider edge after the release (s, positive when the divider lags), and the
+    number of divider edges that the modulator counted before the first of them."""
     time = columns["time"]
     reference = measure.crossings(time, columns["v(ref)"], vdd / 2, "rise")
     division = measure.crossings(time, columns["v(div_out)"], vdd / 2, "rise")
+    counted = int(np.count_nonzero((division > loopbench.LOGIC_RESET_S) & (division <= release)))
     division = division[division > release]
-    return measure.phase_errors(reference, division), reference, division
+    return measure.phase_errors(reference, division), reference, division, counted
+
+
+def modulus_alignment(counts, ratios_from, counted, reach=2):
+    """The division of the model's modulus sequence that matches the ratios the transistors counted, searched within
+    reach of the count of divider edges since the logic's reset; a sequence that matches nowhere fails."""
+    counts = np.asarray(counts)
+    if counts.size < 8:
+        raise ValueError(f"only {counts.size} divisions to align the modulus sequence on")
+    misses = {}
+    for offset in range(max(0, counted - reach), counted + reach + 1):
+        ratios = np.asarray(ratios_from(offset))[:counts.size]
+        misses[offset] = int(np.count_nonzero(ratios != counts))
+    best = min(misses, key=lambda offset: (misses[offset], abs(offset - counted)))
+    if misses[best] > counts.size // 10:
+        raise ValueError(f"the model's modulus sequence matches the transistors' divisions nowhere near division "
+                         f"{counted} (fewest misses {misses[best]} of {counts.size})")
+    return best
 
 
 def loop():
@@ -427,7 +446,7 @@ def loop():
         for key in ("frequency_error_ppm", "phase_error_ps", "phase_error_signed_ps", "count_errors",
                     "divisions_checked", "power_mw", "vtune_end_v"):
             print(f"{key} = {whole[key]:.6g}")
-        errors, reference, division = transistor_errors(columns, corner["vdd"], release)
+        errors, reference, division, _ = transistor_errors(columns, corner["vdd"], release)
         wrong, checked = loopfigures.correction_errors(columns["time"], columns["v(xpll.vc)"], reference, division)
         if checked == 0:
             raise ValueError("no comparison with a phase error large enough to check the correction")
@@ -436,13 +455,23 @@ def loop():
     print(f"loop_cpu_s = {seconds:.1f}")
 
     # the same start in the model
-    errors, _, _ = transistor_errors(columns, corner["vdd"], release)
-    trace = eventloop.run(parameters, n_int, frac, 1, seed, band, trim, vtune, loopbench.PHASE_ERROR_S, cycles)
+    errors, _, division, counted = transistor_errors(columns, corner["vdd"], release)
+    ring_edges = measure.crossings(columns["time"], columns["v(ring)"], corner["vdd"] / 2, "rise")
+    first = modulus_alignment(measure.division_counts(ring_edges, division),
+                              lambda offset: eventloop.division_ratios(n_int, frac, 1, seed, division.size, offset),
+                              counted)
+    print(f"# {counted} divider edges after the logic's reset before the first compared edge, modulus sequence "
+          f"aligned at division {first}")
+    trace = eventloop.run(parameters, n_int, frac, 1, seed, band, trim, vtune, loopbench.PHASE_ERROR_S, cycles,
+                          first_division=first)
     compared = min(errors.size, len(trace.phase_error_s), cycles)
     if compared < cycles - 2:
         raise ValueError(f"only {compared} detector comparisons to set against the model's {cycles}")
     agreement = model.model_error_pct(errors[:compared], trace.phase_error_s[:compared], loopbench.PHASE_ERROR_S)
     print(f"# model against transistors over {compared} reference cycles")
+    np.savetxt(folder / "model_phase.txt",
+               np.column_stack((division[:compared], errors[:compared], trace.phase_error_s[:compared])),
+               header="divider_edge_s transistor_error_s model_error_s")
     print(f"model_error_pct = {agreement:.6g}")
     print(f"cpu_s = {cpu + self_cpu_s():.1f}")
 

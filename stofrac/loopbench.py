@@ -19,6 +19,8 @@ RUN_CYCLES = 120
 PHASE_ERROR_S = 250e-12
 HOLD_S = 10e-9
 LOGIC_DELAY_PS = 150
+# the logic leaves reset here, 10 ps into a 20 ps edge
+LOGIC_RESET_S = 210e-12
 
 RING_AND_DIVIDERS = ["vco", "mmd", "div16", "clkbuf"]
 
@@ -160,7 +162,7 @@ rref ref_drive ref 200
 {static_inputs(vdd, levels)}
 vrst_drive rst_drive 0 pwl(0 {vdd}{release_text})
 rrst rst_drive rst 1k
-vrstn rstn 0 pwl(0 0 200p 0 220p {vdd})
+vrstn rstn 0 pwl(0 0 {LOGIC_RESET_S - 10e-12:.6g} 0 {LOGIC_RESET_S + 10e-12:.6g} {vdd})
 
 {logic_lines(behavioural)}
 rp0 p0_drive p0 1k

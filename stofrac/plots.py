@@ -9,8 +9,9 @@ import numpy as np
 from stofrac import measure
 
 
-def lock_transient(wave_file, output, vdd, title):
-    """Detector phase error and control voltage against time, from a loop bench's waveform file."""
+def lock_transient(wave_file, output, vdd, title, model_file=None):
+    """Detector phase error and control voltage against time, from a loop bench's waveform file, with the
+    model's phase error from the same start where its file is given."""
     columns = measure.read_wrdata(wave_file, ["v(ref)", "v(div_out)", "v(xpll.vtune)"])
     time = columns["time"]
     reference = measure.crossings(time, columns["v(ref)"], vdd / 2, "rise")
@@ -19,7 +20,13 @@ def lock_transient(wave_file, output, vdd, title):
     errors = measure.phase_errors(reference, division)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=80)
-    upper.plot(division * 1e9, errors * 1e12, ".", markersize=3)
+    upper.plot(division * 1e9, errors * 1e12, ".", markersize=3, label="transistors")
+    if model_file:
+        compared = np.loadtxt(model_file, ndmin=2)
+        if compared.shape[1] != 3 or compared.shape[0] == 0:
+            raise ValueError(f"{model_file} is not a table of edge time, transistor and model error")
+        upper.plot(compared[:, 0] * 1e9, compared[:, 2] * 1e12, "-", linewidth=0.8, label="model")
+        upper.legend(fontsize=8)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
     upper.set_title(title, fontsize=10)
@@ -42,9 +49,10 @@ def main():
     lock.add_argument("output")
     lock.add_argument("--vdd", type=float, default=0.7)
     lock.add_argument("--title", default="closed loop at tt, N = 21.5")
+    lock.add_argument("--model", help="the loop bench's model_phase.txt")
     arguments = parser.parse_args()
     if arguments.command == "lock":
-        lock_transient(arguments.waves, arguments.output, arguments.vdd, arguments.title)
+        lock_transient(arguments.waves, arguments.output, arguments.vdd, arguments.title, arguments.model)
 
 
 if __name__ == "__main__":

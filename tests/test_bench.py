@@ -125,3 +125,19 @@ def test_window_table_keeps_the_even_steps():
     vtune, kept = bench.window_table({"ring": {"vtune_v": grid, "frequency_hz": table}})
     assert list(vtune) == [0.2, 0.283333, 0.366667, 0.45]
     assert list(kept[0]) == pytest.approx([10.0, 9.8, 9.7, 9.5])
+
+
+SEQUENCE = [21, 21, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23, 20, 22]
+
+
+@pytest.mark.parametrize("true_offset, counted", [(3, 2), (2, 3), (2, 2)])
+def test_the_modulus_sequence_is_aligned_on_the_counted_divisions(true_offset, counted):
+    counts = SEQUENCE[true_offset:true_offset + 12]
+    assert bench.modulus_alignment(counts, lambda offset: SEQUENCE[offset:offset + 12], counted) == true_offset
+
+
+def test_a_modulus_sequence_that_matches_nowhere_fails():
+    with pytest.raises(ValueError):
+        bench.modulus_alignment([24] * 12, lambda offset: SEQUENCE[offset:offset + 12], 2)
+    with pytest.raises(ValueError):
+        bench.modulus_alignment(SEQUENCE[:4], lambda offset: SEQUENCE[offset:offset + 4], 0)
