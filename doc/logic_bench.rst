@@ -133,6 +133,10 @@ the RTL's TRIM_K parameter has that value.
      - each count within 2 of the ring frequency times 4096/(16 × 250 MHz); the worst error is the
        figure ``monitor_error_ppm``
 
+Note that a zero-delay simulation can't tear a word by skew between its bits, so
+``divider_write_phase`` shows that every modulus comes from a whole old or new word and changes
+once for each write. A word copied into the div_clk domain without the handshake would pass it too.
+
 In ``lock_hold_fractional`` the closed loop would cost about 2.5 CPU-minutes for 640,000 cycles (at the
 cold starts' cost a cycle), so
 after LOCK the ring is held at exactly N times the reference and keeps dividing by the modulus that

@@ -129,8 +129,9 @@ def compare_timelines(record, rtl, reference):
         detail = f"{length} cycles"
         if k is not None:
             lag = best_lag(ours, theirs)
-            detail = (f"cycle {k}: rtl {ours[k]}, model {theirs[k]}"
-                      + (f", rtl trails the model by {lag} cycles" if lag else ""))
+            detail = f"cycle {k}: rtl {ours[k]}, model {theirs[k]}"
+            if lag:
+                detail += f", rtl {'trails' if lag > 0 else 'leads'} the model by {abs(lag)} cycles"
         record.check(f"{signal} cycle for cycle", k is None, detail)
 
 
