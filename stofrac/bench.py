@@ -243,15 +243,7 @@ def self_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def blocks():
-    from stofrac import fit, sequence
-
-    corner = spice.corner()
-    spice.prepare(corner["folder"])
-    runs = Runs(corner)
-    measurements = block_measurements(runs)
-
-    # range figures from the transistor ring
+def range_figures(measurements):
     vtune, table = blockfigures.band_table(*window_table(measurements))
     overlap, pair = blockfigures.band_overlap(vtune, table)
     print(f"range_low_ghz = {blockfigures.range_low(vtune, table) / 1e9:.6g}")
@@ -259,7 +251,10 @@ def blocks():
     print(f"band_overlap_pct = {overlap:.6g}")
     print(f"# smallest overlap between bands {pair} and {pair + 1}")
 
-    # loop dynamics and lock time from the model
+
+def model_figures(measurements):
+    from stofrac import fit, sequence
+
     parameters = fit.from_measurements(measurements)
     for line in parameters.lines():
         print(line)
@@ -275,6 +270,15 @@ def blocks():
         print(f"# cold start at n_int {case[0]}, frac {case[1]:#x}: band {start.band}, trim {start.trim}, "
               f"cal_fail {int(start.cal_fail)}, lock {start.lock_time_s * 1e6:.3f} us")
     print(f"lock_time_us = {lock_time:.6g}")
+
+
+def blocks():
+    corner = spice.corner()
+    spice.prepare(corner["folder"])
+    runs = Runs(corner)
+    measurements = block_measurements(runs)
+    range_figures(measurements)
+    model_figures(measurements)
     print(f"# {runs.count} deck runs, {runs.cpu_s:.1f} CPU-seconds in ngspice")
     print(f"cpu_s = {runs.cpu_s + self_cpu_s():.1f}")
 
