@@ -119,8 +119,9 @@ the RTL's TRIM_K parameter has that value.
      - every p is the old or the new n_int − 16 with a single change a write, the writes fall in all
        16 sixteenths of the division period, and every p lies in 0 to 11
    * - lock_hold_fractional
-     - cold start at N = 21 + 0x5A5A5/2^20 (tt), then 10,000 windows of 64 cycles
-     - no fall of LOCK, lol and irq low
+     - cold start at N = 21 + 0x5A5A5/2^20 (tt), 200 windows of 64 cycles in the closed loop, then
+       10,000 windows with the ring held
+     - no fall of LOCK in either part, lol and irq low
    * - lock_loss_one_percent
      - cold start at N = 21.5 (tt), then the loop broken and the ring held 1 % fast
      - LOCK falls within 8 windows, lol and irq high
@@ -141,8 +142,8 @@ In ``lock_hold_fractional`` the closed loop would cost about 2.5 CPU-minutes for
 cold starts' cost a cycle), so
 after LOCK the ring is held at exactly N times the reference and keeps dividing by the modulus that
 the logic drives. The lock detector then sees the divider pattern of the modulator's own sequence
-without the loop's response to it, and mon_clk is stopped. The windows before LOCK come from the
-closed loop.
+without the loop's response to it, and mon_clk is stopped. The windows up to LOCK and the 200 windows
+after it come from the closed loop.
 
 Results
 -------

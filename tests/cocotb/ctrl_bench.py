@@ -34,6 +34,7 @@ MONITOR_POINTS = [4.75e9 + 50e6 * k for k in range(26)] + [4.7713e9, 5.1234e9, 5
 MONITOR_GATE = 4096
 
 LOCK_HOLD_WINDOWS = 10_000
+CLOSED_HOLD_WINDOWS = 200
 
 
 class Record:
@@ -346,13 +347,17 @@ async def lock_from_cold(dut, record, n):
 
 
 async def lock_hold_case(dut, record):
-    """Fractional lock held for 10,000 windows. The ring is then held at exactly N times the reference, dividing
-    by the modulus that the logic drives, which is the lock pattern of the modulator's own sequence."""
+    """Fractional lock held for 200 windows of the closed loop, then for 10,000 windows with the ring held at
+    exactly N times the reference, dividing by the modulus that the logic drives, which is the lock pattern of
+    the modulator's own sequence."""
     n = 21 + 0x5A5A5 / 2**20
     driver, apb, p = await lock_from_cold(dut, record, n)
     if not int(dut.lock.value):
         record.check("held lock", False, "no lock to hold")
         return
+    lost = await wait_cycles(dut, CLOSED_HOLD_WINDOWS * WINDOW, FallingEdge(dut.lock))
+    record.check(f"no loss of lock over {CLOSED_HOLD_WINDOWS} windows of the closed loop", not lost,
+                 f"LOCK fell at {driver.cycle}" if lost else "")
     driver.hold(n * REFERENCE_HZ, lean=True)
     lost = await wait_cycles(dut, LOCK_HOLD_WINDOWS * WINDOW, FallingEdge(dut.lock))
     status = await apb.read(STATUS)
