@@ -44,7 +44,9 @@ Cdnb dnb 0 {cw}
 .csparam start={start}
 .csparam stop={stop}
 
-.options method=trap
+* a shunt on every node lets the operating point converge at -40 C, where the shorted switch loads
+* leave their internal drain nodes without a path
+.options method=trap rshunt=1e12
 .tran 1p {stop} 0 4p
 
 .control
