@@ -148,8 +148,8 @@ after it come from the closed loop.
 Results
 -------
 
-Run ``logicbench/run5``: ``SIGNOFF_DIR=build/logicbench/run5 python3 -m stofrac.logicbench`` on the
-RTL, model and testbench of commit 4112d70, one core. The parameter files ``tests/cases/fitted_tt.json``,
+Run ``logicbench/run6``: ``SIGNOFF_DIR=build/logicbench/run6 python3 -m stofrac.logicbench`` on the
+RTL, model and testbench of commit e0473d2, one core. The parameter files ``tests/cases/fitted_tt.json``,
 ``fitted_ss.json`` and ``fitted_ff.json`` held the nominal parameters of the architecture written by
 ``python3 -m stofrac.fit --nominal``, not parameters fitted to the blocks bench, so every figure below
 comes from the model with nominal parameters.
@@ -193,7 +193,7 @@ start cases and the two unreachable rings). Band and trim are the same for both.
      - no torn word in 160 writes, every sixteenth of the division period hit (4 to 20 writes each),
        none of 1,434 moduli outside 0 to 11
    * - lock_hold_fractional
-     - no loss of lock in 10,000 windows
+     - no loss of lock in 200 windows of the closed loop and 10,000 windows with the ring held
    * - lock_loss_one_percent
      - LOCK fell 196 cycles after the ring went 1 % fast, lol and irq set
    * - retune_one_step
@@ -207,7 +207,7 @@ start cases and the two unreachable rings). Band and trim are the same for both.
    * - line
      - value
    * - failures
-     - 0 of 415 checks
+     - 0 of 416 checks
    * - unknown_outputs
      - 0
    * - modulator_mismatches
@@ -215,7 +215,7 @@ start cases and the two unreachable rings). Band and trim are the same for both.
    * - monitor_error_ppm
      - 140.8
    * - cpu_s
-     - 90.9 (the cocotb cases 73 s of it: lock_hold_fractional 39 s, monitor_range 11 s, the 27 cold
-       starts 20 s)
+     - 93.0 (the cocotb cases 74 s of it: lock_hold_fractional 41 s, monitor_range 10 s, the 27 cold
+       starts 19 s)
 
 No check failed, so no case stands as a listed miss.
