@@ -32,20 +32,21 @@ cvt vtune 0 {0.5p*cscale}
 xdut vdd_vco 0 vtune en b0 b1 b2 b3 out vco
 xbuf vdd_buf 0 out clk clkbuf
 cclk clk 0 {20f*cscale}
-* the first tspc stages of mmd and div16
-cdiv out 0 {2f*cscale}
+* clock inputs of mmd and div16, as many fins as out drives in their first stages
+Ndiv_p div_in out vdd_buf vdd_buf pmos_lvt nfin=12 adej={12*2.21e-16} asej={12*2.21e-16} pdej={12*81n} psej={12*81n}
+Ndiv_n div_in out 0 0 nmos_lvt nfin=12 adej={12*2.21e-16} asej={12*2.21e-16} pdej={12*81n} psej={12*81n}
+cw_div_in div_in 0 {cw}
 
-* start at once, from an operating point with x0 held low
-* without uic, since a kick on vtune takes several ns to leave through 3.3 kOhm
-.ic v(vtune)={vt} v(xdut.hsw)={0.98*vdd} v(xdut.hmid)={0.945*vdd}
-+ v(xdut.bmid)={0.945*vdd} v(xdut.vring)={0.9*vdd}
-+ v(xdut.x0)=0 v(xdut.x1)={0.9*vdd} v(xdut.x2)=0
-+ v(xdut.rin)={0.5*vdd} v(xdut.r1)={0.5*vdd} v(out)={0.5*vdd}
+* start with the ring running, from an operating point with x0 held, so no kick reaches vtune
+* The other nodes are only guessed, because holding them broke the first time step at ss and -40 C.
+.ic v(vtune)={vt} v(xdut.x0)=0
+.nodeset v(xdut.hsw)={0.98*vdd} v(xdut.hmid)={0.9*vdd} v(xdut.bmid)={0.9*vdd} v(xdut.vring)={0.85*vdd}
++ v(xdut.x1)={0.85*vdd} v(xdut.x2)=0 v(xdut.rin)={0.5*vdd} v(xdut.r1)={0.5*vdd} v(out)={0.5*vdd}
 
 .csparam tstop={tstop} tsettle={tsettle} cycles={cycles}
 
 .option method=trap
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 1.5p
 
 .control
 set num_threads=1

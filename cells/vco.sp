@@ -39,37 +39,186 @@ Nring2_n1 nm2 x1 vss vss nmos_lvt nfin=1232 adej={1232*fin_area} asej={1232*fin_
 * stop with x0 held low, weak so it only wins once the header is off
 Nstop x0 enb vss vss nmos_lvt nfin=77 adej={77*fin_area} asej={77*fin_area} pdej={77*fin_perimeter} psej={77*fin_perimeter}
 
-* fixed and band capacitors
-* unit 53.15 fF, one switch fin per fF keeps ron*c near 5 ps
-Cfix0 x0 vss {453.5f*cscale}
-Cband0_0 x0 sw0_0 {53.15f*cscale}
-Nband0_0 sw0_0 b0 vss vss nmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
-Cband0_1 x0 sw0_1 {106.3f*cscale}
-Nband0_1 sw0_1 b1 vss vss nmos_lvt nfin=104 adej={104*fin_area} asej={104*fin_area} pdej={104*fin_perimeter} psej={104*fin_perimeter}
-Cband0_2 x0 sw0_2 {212.6f*cscale}
-Nband0_2 sw0_2 b2 vss vss nmos_lvt nfin=208 adej={208*fin_area} asej={208*fin_area} pdej={208*fin_perimeter} psej={208*fin_perimeter}
-Cband0_3 x0 sw0_3 {425.2f*cscale}
-Nband0_3 sw0_3 b3 vss vss nmos_lvt nfin=416 adej={416*fin_area} asej={416*fin_area} pdej={416*fin_perimeter} psej={416*fin_perimeter}
+* band decoder
+* Resistor-loaded nmos gates keep the decoder to 15 devices. They are static between band changes,
+* and 200 kOhm against the switch gates settles within 10 ns. ub_m is low when b2 b1 b0 reach m.
+Rdec1 vdd ub1 {200k*rscale}
+Ndec1_2 ub1 b2 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec1_1 ub1 b1 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec1_0 ub1 b0 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rdec2 vdd ub2 {200k*rscale}
+Ndec2_2 ub2 b2 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec2_1 ub2 b1 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rdec3 vdd ub3 {200k*rscale}
+Ndec3_2 ub3 b2 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec3_1 ub3 b1 d3 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec3_0 d3 b0 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+* ub5 to ub7 share their b2 device, which grounds them only when b2 is high
+Ndec_b2 g2 b2 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rdec5 vdd ub5 {200k*rscale}
+Ndec5_1 ub5 b1 g2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec5_0 ub5 b0 g2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rdec6 vdd ub6 {200k*rscale}
+Ndec6_1 ub6 b1 g2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rdec7 vdd ub7 {200k*rscale}
+Ndec7_1 ub7 b1 d7 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Ndec7_0 d7 b0 g2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rdec_b3 vdd b3n {200k*rscale}
+Ndec_b3 b3n b3 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 
-Cfix1 x1 vss {453.5f*cscale}
-Cband1_0 x1 sw1_0 {53.15f*cscale}
-Nband1_0 sw1_0 b0 vss vss nmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
-Cband1_1 x1 sw1_1 {106.3f*cscale}
-Nband1_1 sw1_1 b1 vss vss nmos_lvt nfin=104 adej={104*fin_area} asej={104*fin_area} pdej={104*fin_perimeter} psej={104*fin_perimeter}
-Cband1_2 x1 sw1_2 {212.6f*cscale}
-Nband1_2 sw1_2 b2 vss vss nmos_lvt nfin=208 adej={208*fin_area} asej={208*fin_area} pdej={208*fin_perimeter} psej={208*fin_perimeter}
-Cband1_3 x1 sw1_3 {425.2f*cscale}
-Nband1_3 sw1_3 b3 vss vss nmos_lvt nfin=416 adej={416*fin_area} asej={416*fin_area} pdej={416*fin_perimeter} psej={416*fin_perimeter}
+* band bank of x0
+* Segment m is grounded from band m up to band 7 and again from band m + 8. From band 8 its
+* q plate joins through a series switch, so the segment steps to its upper size while the
+* b3 segment carries the sum of the lower ones. Every capacitor is set for equal 8.3 %
+* steps at tt and V_M, and every switch has one fin for each 1.5 fF behind it.
+Cfix0 x0 vss {140.8f*cscale}
+Cband0_8 x0 qc0 {669.7f*cscale}
+Nband0_8 qc0 b3 vss vss nmos_lvt nfin=446 adej={446*fin_area} asej={446*fin_area} pdej={446*fin_perimeter} psej={446*fin_perimeter}
+Cband0_1 x0 p0_1 {71.3f*cscale}
+Cband0_9 x0 q0_1 {87.5f*cscale}
+Nband0_1 p0_1 ub1 vdd vdd pmos_lvt nfin=106 adej={106*fin_area} asej={106*fin_area} pdej={106*fin_perimeter} psej={106*fin_perimeter}
+Nband0_9 q0_1 b3n p0_1 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
+Cband0_2 x0 p0_2 {74.5f*cscale}
+Cband0_10 x0 q0_2 {83.0f*cscale}
+Nband0_2 p0_2 ub2 vdd vdd pmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
+Nband0_10 q0_2 b3n p0_2 vdd pmos_lvt nfin=55 adej={55*fin_area} asej={55*fin_area} pdej={55*fin_perimeter} psej={55*fin_perimeter}
+Cband0_3 x0 p0_3 {78.4f*cscale}
+Cband0_11 x0 q0_3 {79.0f*cscale}
+Nband0_3 p0_3 ub3 vdd vdd pmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
+Nband0_11 q0_3 b3n p0_3 vdd pmos_lvt nfin=53 adej={53*fin_area} asej={53*fin_area} pdej={53*fin_perimeter} psej={53*fin_perimeter}
+Cband0_4 x0 p0_4 {76.8f*cscale}
+Cband0_12 x0 q0_4 {56.7f*cscale}
+Nband0_4 p0_4 b2 vss vss nmos_lvt nfin=89 adej={89*fin_area} asej={89*fin_area} pdej={89*fin_perimeter} psej={89*fin_perimeter}
+Nband0_12 q0_4 b3 p0_4 vss nmos_lvt nfin=38 adej={38*fin_area} asej={38*fin_area} pdej={38*fin_perimeter} psej={38*fin_perimeter}
+Cband0_5 x0 p0_5 {87.3f*cscale}
+Cband0_13 x0 q0_5 {77.8f*cscale}
+Nband0_5 p0_5 ub5 vdd vdd pmos_lvt nfin=110 adej={110*fin_area} asej={110*fin_area} pdej={110*fin_perimeter} psej={110*fin_perimeter}
+Nband0_13 q0_5 b3n p0_5 vdd pmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
+Cband0_6 x0 p0_6 {92.7f*cscale}
+Cband0_14 x0 q0_6 {79.8f*cscale}
+Nband0_6 p0_6 ub6 vdd vdd pmos_lvt nfin=115 adej={115*fin_area} asej={115*fin_area} pdej={115*fin_perimeter} psej={115*fin_perimeter}
+Nband0_14 q0_6 b3n p0_6 vdd pmos_lvt nfin=53 adej={53*fin_area} asej={53*fin_area} pdej={53*fin_perimeter} psej={53*fin_perimeter}
+Cband0_7 x0 p0_7 {99.1f*cscale}
+Cband0_15 x0 q0_7 {83.6f*cscale}
+Nband0_7 p0_7 ub7 vdd vdd pmos_lvt nfin=122 adej={122*fin_area} asej={122*fin_area} pdej={122*fin_perimeter} psej={122*fin_perimeter}
+Nband0_15 q0_7 b3n p0_7 vdd pmos_lvt nfin=56 adej={56*fin_area} asej={56*fin_area} pdej={56*fin_perimeter} psej={56*fin_perimeter}
 
-Cfix2 x2 vss {453.5f*cscale}
-Cband2_0 x2 sw2_0 {53.15f*cscale}
-Nband2_0 sw2_0 b0 vss vss nmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
-Cband2_1 x2 sw2_1 {106.3f*cscale}
-Nband2_1 sw2_1 b1 vss vss nmos_lvt nfin=104 adej={104*fin_area} asej={104*fin_area} pdej={104*fin_perimeter} psej={104*fin_perimeter}
-Cband2_2 x2 sw2_2 {212.6f*cscale}
-Nband2_2 sw2_2 b2 vss vss nmos_lvt nfin=208 adej={208*fin_area} asej={208*fin_area} pdej={208*fin_perimeter} psej={208*fin_perimeter}
-Cband2_3 x2 sw2_3 {425.2f*cscale}
-Nband2_3 sw2_3 b3 vss vss nmos_lvt nfin=416 adej={416*fin_area} asej={416*fin_area} pdej={416*fin_perimeter} psej={416*fin_perimeter}
+* band bank of x1
+Cfix1 x1 vss {140.8f*cscale}
+Cband1_8 x1 qc1 {669.7f*cscale}
+Nband1_8 qc1 b3 vss vss nmos_lvt nfin=446 adej={446*fin_area} asej={446*fin_area} pdej={446*fin_perimeter} psej={446*fin_perimeter}
+Cband1_1 x1 p1_1 {71.3f*cscale}
+Cband1_9 x1 q1_1 {87.5f*cscale}
+Nband1_1 p1_1 ub1 vdd vdd pmos_lvt nfin=106 adej={106*fin_area} asej={106*fin_area} pdej={106*fin_perimeter} psej={106*fin_perimeter}
+Nband1_9 q1_1 b3n p1_1 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
+Cband1_2 x1 p1_2 {74.5f*cscale}
+Cband1_10 x1 q1_2 {83.0f*cscale}
+Nband1_2 p1_2 ub2 vdd vdd pmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
+Nband1_10 q1_2 b3n p1_2 vdd pmos_lvt nfin=55 adej={55*fin_area} asej={55*fin_area} pdej={55*fin_perimeter} psej={55*fin_perimeter}
+Cband1_3 x1 p1_3 {78.4f*cscale}
+Cband1_11 x1 q1_3 {79.0f*cscale}
+Nband1_3 p1_3 ub3 vdd vdd pmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
+Nband1_11 q1_3 b3n p1_3 vdd pmos_lvt nfin=53 adej={53*fin_area} asej={53*fin_area} pdej={53*fin_perimeter} psej={53*fin_perimeter}
+Cband1_4 x1 p1_4 {76.8f*cscale}
+Cband1_12 x1 q1_4 {56.7f*cscale}
+Nband1_4 p1_4 b2 vss vss nmos_lvt nfin=89 adej={89*fin_area} asej={89*fin_area} pdej={89*fin_perimeter} psej={89*fin_perimeter}
+Nband1_12 q1_4 b3 p1_4 vss nmos_lvt nfin=38 adej={38*fin_area} asej={38*fin_area} pdej={38*fin_perimeter} psej={38*fin_perimeter}
+Cband1_5 x1 p1_5 {87.3f*cscale}
+Cband1_13 x1 q1_5 {77.8f*cscale}
+Nband1_5 p1_5 ub5 vdd vdd pmos_lvt nfin=110 adej={110*fin_area} asej={110*fin_area} pdej={110*fin_perimeter} psej={110*fin_perimeter}
+Nband1_13 q1_5 b3n p1_5 vdd pmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
+Cband1_6 x1 p1_6 {92.7f*cscale}
+Cband1_14 x1 q1_6 {79.8f*cscale}
+Nband1_6 p1_6 ub6 vdd vdd pmos_lvt nfin=115 adej={115*fin_area} asej={115*fin_area} pdej={115*fin_perimeter} psej={115*fin_perimeter}
+Nband1_14 q1_6 b3n p1_6 vdd pmos_lvt nfin=53 adej={53*fin_area} asej={53*fin_area} pdej={53*fin_perimeter} psej={53*fin_perimeter}
+Cband1_7 x1 p1_7 {99.1f*cscale}
+Cband1_15 x1 q1_7 {83.6f*cscale}
+Nband1_7 p1_7 ub7 vdd vdd pmos_lvt nfin=122 adej={122*fin_area} asej={122*fin_area} pdej={122*fin_perimeter} psej={122*fin_perimeter}
+Nband1_15 q1_7 b3n p1_7 vdd pmos_lvt nfin=56 adej={56*fin_area} asej={56*fin_area} pdej={56*fin_perimeter} psej={56*fin_perimeter}
+
+* band bank of x2
+Cfix2 x2 vss {140.8f*cscale}
+Cband2_8 x2 qc2 {669.7f*cscale}
+Nband2_8 qc2 b3 vss vss nmos_lvt nfin=446 adej={446*fin_area} asej={446*fin_area} pdej={446*fin_perimeter} psej={446*fin_perimeter}
+Cband2_1 x2 p2_1 {71.3f*cscale}
+Cband2_9 x2 q2_1 {87.5f*cscale}
+Nband2_1 p2_1 ub1 vdd vdd pmos_lvt nfin=106 adej={106*fin_area} asej={106*fin_area} pdej={106*fin_perimeter} psej={106*fin_perimeter}
+Nband2_9 q2_1 b3n p2_1 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
+Cband2_2 x2 p2_2 {74.5f*cscale}
+Cband2_10 x2 q2_2 {83.0f*cscale}
+Nband2_2 p2_2 ub2 vdd vdd pmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
+Nband2_10 q2_2 b3n p2_2 vdd pmos_lvt nfin=55 adej={55*fin_area} asej={55*fin_area} pdej={55*fin_perimeter} psej={55*fin_perimeter}
+Cband2_3 x2 p2_3 {78.4f*cscale}
+Cband2_11 x2 q2_3 {79.0f*cscale}
+Nband2_3 p2_3 ub3 vdd vdd pmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
+Nband2_11 q2_3 b3n p2_3 vdd pmos_lvt nfin=53 adej={53*fin_area} asej={53*fin_area} pdej={53*fin_perimeter} psej={53*fin_perimeter}
+Cband2_4 x2 p2_4 {76.8f*cscale}
+Cband2_12 x2 q2_4 {56.7f*cscale}
+Nband2_4 p2_4 b2 vss vss nmos_lvt nfin=89 adej={89*fin_area} asej={89*fin_area} pdej={89*fin_perimeter} psej={89*fin_perimeter}
+Nband2_12 q2_4 b3 p2_4 vss nmos_lvt nfin=38 adej={38*fin_area} asej={38*fin_area} pdej={38*fin_perimeter} psej={38*fin_perimeter}
+Cband2_5 x2 p2_5 {87.3f*cscale}
+Cband2_13 x2 q2_5 {77.8f*cscale}
+Nband2_5 p2_5 ub5 vdd vdd pmos_lvt nfin=110 adej={110*fin_area} asej={110*fin_area} pdej={110*fin_perimeter} psej={110*fin_perimeter}
+Nband2_13 q2_5 b3n p2_5 vdd pmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
+Cband2_6 x2 p2_6 {92.7f*cscale}
+Cband2_14 x2 q2_6 {79.8f*cscale}
+Nband2_6 p2_6 ub6 vdd vdd pmos_lvt nfin=115 adej={115*fin_area} asej={115*fin_area} pdej={115*fin_perimeter} psej={115*fin_perimeter}
+Nband2_14 q2_6 b3n p2_6 vdd pmos_lvt nfin=53 adej={53*fin_area} asej={53*fin_area} pdej={53*fin_perimeter} psej={53*fin_perimeter}
+Cband2_7 x2 p2_7 {99.1f*cscale}
+Cband2_15 x2 q2_7 {83.6f*cscale}
+Nband2_7 p2_7 ub7 vdd vdd pmos_lvt nfin=122 adej={122*fin_area} asej={122*fin_area} pdej={122*fin_perimeter} psej={122*fin_perimeter}
+Nband2_15 q2_7 b3n p2_7 vdd pmos_lvt nfin=56 adej={56*fin_area} asej={56*fin_area} pdej={56*fin_perimeter} psej={56*fin_perimeter}
+
+* 1 GOhm on every floating plate and decoder node, because the operating point did not converge
+* at ff and -40 C with only the leakage of the off switches to hold them
+Rleak0_8 qc0 vss {1g*rscale}
+Rleak0_1 p0_1 vdd {1g*rscale}
+Rleak0_9 q0_1 vdd {1g*rscale}
+Rleak0_2 p0_2 vdd {1g*rscale}
+Rleak0_10 q0_2 vdd {1g*rscale}
+Rleak0_3 p0_3 vdd {1g*rscale}
+Rleak0_11 q0_3 vdd {1g*rscale}
+Rleak0_4 p0_4 vss {1g*rscale}
+Rleak0_12 q0_4 vss {1g*rscale}
+Rleak0_5 p0_5 vdd {1g*rscale}
+Rleak0_13 q0_5 vdd {1g*rscale}
+Rleak0_6 p0_6 vdd {1g*rscale}
+Rleak0_14 q0_6 vdd {1g*rscale}
+Rleak0_7 p0_7 vdd {1g*rscale}
+Rleak0_15 q0_7 vdd {1g*rscale}
+Rleak1_8 qc1 vss {1g*rscale}
+Rleak1_1 p1_1 vdd {1g*rscale}
+Rleak1_9 q1_1 vdd {1g*rscale}
+Rleak1_2 p1_2 vdd {1g*rscale}
+Rleak1_10 q1_2 vdd {1g*rscale}
+Rleak1_3 p1_3 vdd {1g*rscale}
+Rleak1_11 q1_3 vdd {1g*rscale}
+Rleak1_4 p1_4 vss {1g*rscale}
+Rleak1_12 q1_4 vss {1g*rscale}
+Rleak1_5 p1_5 vdd {1g*rscale}
+Rleak1_13 q1_5 vdd {1g*rscale}
+Rleak1_6 p1_6 vdd {1g*rscale}
+Rleak1_14 q1_6 vdd {1g*rscale}
+Rleak1_7 p1_7 vdd {1g*rscale}
+Rleak1_15 q1_7 vdd {1g*rscale}
+Rleak2_8 qc2 vss {1g*rscale}
+Rleak2_1 p2_1 vdd {1g*rscale}
+Rleak2_9 q2_1 vdd {1g*rscale}
+Rleak2_2 p2_2 vdd {1g*rscale}
+Rleak2_10 q2_2 vdd {1g*rscale}
+Rleak2_3 p2_3 vdd {1g*rscale}
+Rleak2_11 q2_3 vdd {1g*rscale}
+Rleak2_4 p2_4 vss {1g*rscale}
+Rleak2_12 q2_4 vss {1g*rscale}
+Rleak2_5 p2_5 vdd {1g*rscale}
+Rleak2_13 q2_5 vdd {1g*rscale}
+Rleak2_6 p2_6 vdd {1g*rscale}
+Rleak2_14 q2_6 vdd {1g*rscale}
+Rleak2_7 p2_7 vdd {1g*rscale}
+Rleak2_15 q2_7 vdd {1g*rscale}
+Rleak_d3 d3 vss {1g*rscale}
+Rleak_d7 d7 vss {1g*rscale}
+Rleak_g2 g2 vss {1g*rscale}
 
 * level restorer
 * the ring swings to vring only, so it is coupled in ac and the first
@@ -87,6 +236,61 @@ Nrest2_n out r1 vss vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej
 Nrest2_off out enb vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
 
 * wire load
+Cw_ub1 ub1 vss {cw}
+Cw_ub2 ub2 vss {cw}
+Cw_ub3 ub3 vss {cw}
+Cw_d3 d3 vss {cw}
+Cw_g2 g2 vss {cw}
+Cw_ub5 ub5 vss {cw}
+Cw_ub6 ub6 vss {cw}
+Cw_ub7 ub7 vss {cw}
+Cw_d7 d7 vss {cw}
+Cw_b3n b3n vss {cw}
+Cw_qc0 qc0 vss {cw}
+Cw_p0_1 p0_1 vss {cw}
+Cw_p0_2 p0_2 vss {cw}
+Cw_p0_3 p0_3 vss {cw}
+Cw_p0_4 p0_4 vss {cw}
+Cw_p0_5 p0_5 vss {cw}
+Cw_p0_6 p0_6 vss {cw}
+Cw_p0_7 p0_7 vss {cw}
+Cw_q0_1 q0_1 vss {cw}
+Cw_q0_2 q0_2 vss {cw}
+Cw_q0_3 q0_3 vss {cw}
+Cw_q0_4 q0_4 vss {cw}
+Cw_q0_5 q0_5 vss {cw}
+Cw_q0_6 q0_6 vss {cw}
+Cw_q0_7 q0_7 vss {cw}
+Cw_qc1 qc1 vss {cw}
+Cw_p1_1 p1_1 vss {cw}
+Cw_p1_2 p1_2 vss {cw}
+Cw_p1_3 p1_3 vss {cw}
+Cw_p1_4 p1_4 vss {cw}
+Cw_p1_5 p1_5 vss {cw}
+Cw_p1_6 p1_6 vss {cw}
+Cw_p1_7 p1_7 vss {cw}
+Cw_q1_1 q1_1 vss {cw}
+Cw_q1_2 q1_2 vss {cw}
+Cw_q1_3 q1_3 vss {cw}
+Cw_q1_4 q1_4 vss {cw}
+Cw_q1_5 q1_5 vss {cw}
+Cw_q1_6 q1_6 vss {cw}
+Cw_q1_7 q1_7 vss {cw}
+Cw_qc2 qc2 vss {cw}
+Cw_p2_1 p2_1 vss {cw}
+Cw_p2_2 p2_2 vss {cw}
+Cw_p2_3 p2_3 vss {cw}
+Cw_p2_4 p2_4 vss {cw}
+Cw_p2_5 p2_5 vss {cw}
+Cw_p2_6 p2_6 vss {cw}
+Cw_p2_7 p2_7 vss {cw}
+Cw_q2_1 q2_1 vss {cw}
+Cw_q2_2 q2_2 vss {cw}
+Cw_q2_3 q2_3 vss {cw}
+Cw_q2_4 q2_4 vss {cw}
+Cw_q2_5 q2_5 vss {cw}
+Cw_q2_6 q2_6 vss {cw}
+Cw_q2_7 q2_7 vss {cw}
 Cw_en en vss {cw}
 Cw_en_b0 en_b0 vss {cw}
 Cw_en_1 en_1 vss {cw}
@@ -104,18 +308,6 @@ Cw_pm2 pm2 vss {cw}
 Cw_nm0 nm0 vss {cw}
 Cw_nm1 nm1 vss {cw}
 Cw_nm2 nm2 vss {cw}
-Cw_sw0_0 sw0_0 vss {cw}
-Cw_sw0_1 sw0_1 vss {cw}
-Cw_sw0_2 sw0_2 vss {cw}
-Cw_sw0_3 sw0_3 vss {cw}
-Cw_sw1_0 sw1_0 vss {cw}
-Cw_sw1_1 sw1_1 vss {cw}
-Cw_sw1_2 sw1_2 vss {cw}
-Cw_sw1_3 sw1_3 vss {cw}
-Cw_sw2_0 sw2_0 vss {cw}
-Cw_sw2_1 sw2_1 vss {cw}
-Cw_sw2_2 sw2_2 vss {cw}
-Cw_sw2_3 sw2_3 vss {cw}
 Cw_rin rin vss {cw}
 Cw_r1 r1 vss {cw}
 Cw_rest_m rest_m vss {cw}

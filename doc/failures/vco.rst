@@ -50,3 +50,51 @@ Cause
 
 Fix
    The output stage is a NOR with the inverted enable, and a clamp pulls the restorer input low while ``en`` is low. With ``en`` low, ``out`` is held at 0 V within 0.3 ns and the cell draws 17 uA. The ring restarts within 0.25 ns of ``en`` rising.
+
+Band bank too narrow for the corners
+------------------------------------
+
+Symptom
+   At N = 21.5 band 0 needed vtune = 0.025 V at ss and band 15 needed 0.593 V at ff, both outside the control window of 0.20 to 0.45 V.
+
+Cause
+   At a fixed band and control voltage the ring runs 2.4 times faster at ff than at ss, half of it from the ±20 % spread of the ideal capacitors. The binary bank spanned only 1.95 times from band 15 to band 0, and binary weights cannot give equal frequency steps, so a wider binary bank would have made its top step too coarse to overlap.
+
+Fix
+   The bank was rebuilt for equal frequency ratios over 3.3 times (steps of 8.1 to 8.4 % at tt and V_M). The three low bits are decoded into seven thermometer segments per node, and b3 both switches a segment holding the sum of the lower ones and, through a series switch on each segment, raises every segment to its upper size. Each of the 15 capacitors per node was set from the measured tuning at tt. The fixed capacitor fell from 453.5 fF to 140.8 fF, so band 0 runs faster, and the ring devices now make up most of band 0's load.
+
+Junction areas slow the ring
+----------------------------
+
+Symptom
+   Once every device carried its junction areas, band 0 at 0.20 V fell from 7.94 GHz to 6.93 GHz at tt and from 5.01 GHz to 4.40 GHz at ss.
+
+Cause
+   The drains of the 1232-fin ring devices and of the band switches add junction capacitance to every ring node.
+
+Fix
+   The fixed capacitor absorbs the junctions. It was set after the junction areas were in place, and the bank was tuned with them.
+
+First time step fails at ss and -40 C
+-------------------------------------
+
+Symptom
+   With junction areas, every run at ss devices and -40 C stopped at its first time step with "Timestep too small" on a band input node, and later at tt on the supply node.
+
+Cause
+   The testbench held the header nodes, the ring supply and all three ring nodes in ``.ic``. Once released, the header and ring nodes jumped from held values that did not match the running ring, and the time step collapsed.
+
+Fix
+   The benches hold only x0 at 0 V (and vtune) and give the other nodes as ``.nodeset`` guesses. The ring still starts at once, and a 5 ns run agrees with a 14 ns run within 0.12 % at ss.
+
+Operating point fails at ff and -40 C
+-------------------------------------
+
+Symptom
+   With the new bank the operating point failed at ff and -40 C ("Transient op failed").
+
+Cause
+   The plates of the off segments and the inner nodes of the decoder are held only by the leakage of off devices, which is negligible at -40 C.
+
+Fix
+   Each floating plate and decoder node has 1 GOhm to its switch's rail. This adds no device and no measurable load (a time constant near 100 us against a period under 1 ns).
