@@ -35,8 +35,10 @@ Cdnb dnb 0 1f
 .csparam period={period}
 .csparam start={start}
 
-.options method=trap
-.tran 2p 21.5n
+* 10 GOhm on every node lets the operating point converge at -40 C, as in the reset bench
+.options method=trap rshunt=1e10
+* a 2 ps step stopped with "timestep too small" at ss
+.tran 1p 21.5n
 
 .control
 run

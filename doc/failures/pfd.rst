@@ -50,3 +50,47 @@ Cause
 
 Fix
    The reset is detected in two levels, one NAND2 a side followed by a NOR2 whose two pull-up stacks are mirrored. The delay slows only the edge that starts the reset in each stage (a stacked pull-down, then a stacked pull-up). The overlap is 40.7 to 42.6 ps at tt over dt = -200 to 200 ps, 58.3 to 58.9 ps at ss and 31.3 to 32.0 ps at ff.
+
+Reset overlap too long with junction areas
+------------------------------------------
+
+Symptom
+   With junction areas on every device the both-high pulse at dt = 20 ps grew from 42 to 52.1 ps at tt and
+   from 58.6 to 73.5 ps at ss, above the 60 ps limit. ff gave 38.5 ps.
+
+Cause
+   The junction capacitance slows every node of the latch, the reset detector and the delay by about a fifth.
+   The first delay stage had a stacked pull-down (2 and 1 fins) on top of the stacked pull-up of the second.
+
+Fix
+   The first stage pulls down through a single nmos_lvt of 3 fins. The pulse is 41.6 ps at tt, 58.7 ps at ss
+   and 30.4 ps at ff. The ratio of ss to ff is 1.93 against the 2.0 of the window, so little margin is left at
+   either end. Removing the second stage's stacks as well gave 1.89, which does not widen the margin
+   noticeably.
+
+Operating point fails at the cold crossing
+------------------------------------------
+
+Symptom
+   ``benches/pfd.sp`` stopped at the initial time point at ss and −40 °C with "Timestep too small" and
+   ``trouble with node "rst"``, and printed no figure.
+
+Cause
+   The latches stall the operating point at −40 °C, as already seen on the reset bench.
+
+Fix
+   The bench sets ``rshunt=1e10``, like ``benches/pfd_reset.sp``.
+
+Time step too small at ss with a 2 ps step
+------------------------------------------
+
+Symptom
+   A trial sizing of the delay (4 fins in the first stage) stopped at 7 ns at ss with "Timestep too small" on
+   ``vdd#branch``, although the same deck ran at every other corner.
+
+Cause
+   Not isolated. The kit's models need a small step on fast edges, and the failure moved with the sizing.
+
+Fix
+   ``benches/pfd.sp`` runs with a 1 ps step. It reaches its stop time at every corner and crossing, at about
+   16 CPU-seconds a run.
