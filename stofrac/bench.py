@@ -21,8 +21,8 @@ COUNT_CYCLES = 256
 GAIN_CYCLES = 512
 WORKERS = 2
 
-# ring table: four even steps over the window, plus the calibration taps
-GRID_POINTS = 4
+# ring table: the window's ends and centre, plus the gain and band-search taps
+GRID_POINTS = 3
 TAP_SPACING_V = 2e-3
 # pump code of the window sweep in the blocks bench, the middle level
 WINDOW_CODE = 7
@@ -161,9 +161,9 @@ def tap_figures(taps):
 
 
 def ring_grid(taps):
-    """Control voltages of the ring table: even steps over the window and every tap inside it."""
+    """Control voltages of the ring table: even steps over the window and the taps V_A, V_M and V_B."""
     grid = list(np.linspace(WINDOW_V[0], WINDOW_V[1], GRID_POINTS))
-    for name in ("v_low", "v_a", "v_m", "v_b", "v_high"):
+    for name in ("v_a", "v_m", "v_b"):
         value = taps[name]
         inside = WINDOW_V[0] < value < WINDOW_V[1]
         if inside and min(abs(value - point) for point in grid) > TAP_SPACING_V:

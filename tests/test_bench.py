@@ -111,20 +111,19 @@ def test_lock_point_of_a_straight_ring():
 
 
 def test_the_ring_grid_holds_the_window_and_the_taps():
-    taps = {"v_low": 0.217, "v_a": 0.2448, "v_m": 0.3248, "v_b": 0.4048, "v_high": 0.4341}
-    grid = bench.ring_grid(taps)
-    assert grid == [0.2, 0.217, 0.2448, 0.283333, 0.3248, 0.366667, 0.4048, 0.4341, 0.45]
-    # a tap within 2 mV of an even step is stood for by the step
-    taps["v_m"] = 0.2840
-    assert 0.284 not in bench.ring_grid(taps)
+    taps = {"v_low": 0.217, "v_a": 0.2448, "v_m": 0.3098, "v_b": 0.4048, "v_high": 0.4341}
+    assert bench.ring_grid(taps) == [0.2, 0.2448, 0.3098, 0.325, 0.4048, 0.45]
+    # a tap within 2 mV of an even step is stood for by the step, and a tap outside the window is left out
+    taps.update(v_m=0.3248, v_b=0.4600)
+    assert bench.ring_grid(taps) == [0.2, 0.2448, 0.325, 0.45]
 
 
 def test_window_table_keeps_the_even_steps():
-    grid = [0.2, 0.217, 0.283333, 0.366667, 0.4048, 0.45]
+    grid = [0.2, 0.217, 0.325, 0.4048, 0.45]
     table = [[10.0 - band - 0.1 * index for index in range(len(grid))] for band in range(16)]
     vtune, kept = bench.window_table({"ring": {"vtune_v": grid, "frequency_hz": table}})
-    assert list(vtune) == [0.2, 0.283333, 0.366667, 0.45]
-    assert list(kept[0]) == pytest.approx([10.0, 9.8, 9.7, 9.5])
+    assert list(vtune) == [0.2, 0.325, 0.45]
+    assert list(kept[0]) == pytest.approx([10.0, 9.8, 9.6])
 
 
 SEQUENCE = [21, 21, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23, 20, 22]
