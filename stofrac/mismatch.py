@@ -106,7 +106,7 @@ def flatten(bench, cells, seed=None, sigma=SIGMA):
     """Bench body with a private copy of every subcircuit for every instance placed in it.
 
     Each copy is named after the subcircuit and its instance path (bias__xbias, inv__xcp__x1),
-    so node references such as v(xbias.ns) keep working. With a seed every device of every copy
+    so node references such as v(xbias.pd) keep working. With a seed every device of every copy
     of a subcircuit from cells gets its own delvtrand, drawn in the order the copies are written.
     """
     library, top = _split(bench)
