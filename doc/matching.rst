@@ -112,7 +112,7 @@ figure                     worst over the runs
 The signed figures of every run are written to ``matching/runs.txt`` in the run folder. A deck
 that ends early, prints an error, leaves out a figure or prints one that is not a finite number
 fails the bench. The option ``--jobs N`` runs N decks at once, which was used for the 16-seed runs
-on this page. The 51 runs at tt take about 15 CPU-minutes, 94 % of it in the pump deck, and ss and
+on this page. The 51 runs at tt take about 15 CPU-minutes, 93 % of it in the pump deck, and ss and
 ff take under a minute each.
 
 Bias

@@ -55,7 +55,7 @@ Reset overlap too long with junction areas
 ------------------------------------------
 
 Symptom
-   With junction areas on every device the both-high pulse at dt = 20 ps grew from 42 to 52.1 ps at tt and
+   With junction areas on every device the both-high pulse in ``benches/pfd.sp`` (dt = 20 ps) grew from 42 to 52.1 ps at tt and
    from 58.6 to 73.5 ps at ss, above the 60 ps limit. ff gave 38.5 ps.
 
 Cause
@@ -63,8 +63,9 @@ Cause
    The first delay stage had a stacked pull-down (2 and 1 fins) on top of the stacked pull-up of the second.
 
 Fix
-   The first stage pulls down through a single nmos_lvt of 3 fins. The pulse is 41.6 ps at tt, 58.7 ps at ss
-   and 30.4 ps at ff. The ratio of ss to ff is 1.93 against the 2.0 of the window, so little margin is left at
+   The first stage pulls down through a single nmos_lvt of 3 fins. In ``benches/pfd.sp`` (dt = 20 ps) the
+   pulse is 41.6 ps at tt, 58.7 ps at ss and 30.4 ps at ff, and 49.3 and 40.1 ps at the slow-cold and
+   fast-hot-low crossings. The ratio of ss to ff is 1.93 against the 2.0 of the window, so little margin is left at
    either end. Removing the second stage's stacks as well gave 1.89, which does not widen the margin
    noticeably.
 
