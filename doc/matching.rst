@@ -163,7 +163,10 @@ ff, high passives     6.36        8.08          −3.0            8.20
 Seeds 1 to 16 at tt give I_unit·R from −6.3 % (seed 10) to +7.9 % (seed 12), and every seed
 starts within 3.63 ns (seed 8). The same seeds give −8.2 to +6.3 % and at most 5.9 ns at
 slow-cold, and −0.1 to +9.0 % at ss with low passives, though only tt is required. With 200 fF in
-place of the 20 fF stand-in the worst start-up over the corners and crossings is 9.3 ns.
+place of the 20 fF stand-in the worst start-up over the corners and crossings is 9.3 ns. With en
+tied to a supply that ramps over 1 µs the bias settles at the same current at tt, slow-cold,
+fast-hot-low and ff with high passives. The bias draws 57 µA (40 µW) at tt, from the operating
+point less the pb copy.
 
 A +10 mV offset on one device at a time at tt moves I_unit·R by the amounts below (operating
 point, copy on nb). The rss over all devices is 6.1 %, against a sample sigma of 4.4 % over the 16 seeds.
