@@ -1,6 +1,7 @@
-* mmd retiming: p launched at swept delays after each divider edge, 9 GHz input
+* mmd retiming: p launched at swept delays after each divider edge, at 1.2 times the fastest ring of the corner
 .param cw=0.15f
-.param fin=9g
+* band 0 at the low window edge runs at 6.7, 9.8 and 13.9 GHz at ss, tt and ff, whose supplies tell them apart
+.param fin={vdd > 0.72 ? 17g : (vdd > 0.68 ? 12g : 8.1g)}
 .param tedge=15p
 .param rsource=200
 .param tearly=25p
@@ -13,8 +14,8 @@ vsrc vdd_src 0 {vdd}
 
 * clock through an inverter sized as the vco restorer output
 vclk clk_ideal 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
-Nsrc_p in clk_ideal vdd_src vdd_src pmos_lvt nfin=8
-Nsrc_n in clk_ideal 0 0 nmos_lvt nfin=8
+Nsrc_p in clk_ideal vdd_src vdd_src pmos_lvt nfin=8 adej={8*2.21e-16} asej={8*2.21e-16} pdej={8*81n} psej={8*81n}
+Nsrc_n in clk_ideal 0 0 nmos_lvt nfin=8 adej={8*2.21e-16} asej={8*2.21e-16} pdej={8*81n} psej={8*81n}
 * div16 and clkbuf inputs on the same ring net
 cring in 0 2f
 
@@ -45,7 +46,9 @@ set wr_vecnames
 
 * first run, p held at 0, to find the edge that opens the schedule
 let period = 1/fin
-tran 1p 8n 0 2p uic
+* about 30 steps an input cycle, enough to count edges
+let tmax = period/30
+tran 1p 8n 0 $&tmax uic
 let swing = v(vdd_mmd)[0]
 let half = 0.5*swing
 meas tran edge_one when v(out)=$&half rise=2 > mmd_meas.txt
@@ -103,7 +106,7 @@ alter @vp2[pwl] = w2
 alter @vp3[pwl] = w3
 
 * second run from the same start, so its edges repeat the first run's
-tran 1p $stop_time 0 2p uic
+tran 1p $stop_time 0 $&tmax uic
 let t_end = time[length(time)-1]
 if t_end ge 0.999*$stop_time
   wrdata mmd.dat v(in) v(out) v(p0) v(p1) v(p2) v(p3)
