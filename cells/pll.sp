@@ -1,10 +1,10 @@
 * the loop's analog blocks joined; the logic drives rst, cal, sel, pre, en, band, trim and p
-.subckt pll vdd vss ref rst en cal sel0 sel1 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring
+.subckt pll vdd vss ref rst en cal sel0 sel1 sel2 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring
 xbias vdd vss en pb nb bias
 xpfd vdd vss rst ref div_out up upb dn dnb pfd
-xcp vdd vss up upb dn dnb t0 t1 t2 t3 pb nb vc cp
+xcp vdd vss up upb dn dnb t0 t1 t2 t3 pb nb vc cal va vb cp
 xlf vc vf vss lf
-xcalref vdd vss pb nb cal sel0 sel1 pre vc vf vtune calref
+xcalref vdd vss pb nb cal sel0 sel1 sel2 pre vc vf vtune va vb calref
 xvco vdd vss vtune en b0 b1 b2 b3 ring vco
 xmmd vdd vss ring p0 p1 p2 p3 div_out mmd
 xdiv16 vdd vss ring mon_out div16
@@ -20,6 +20,8 @@ Cw_dnb dnb vss {cw}
 Cw_vc vc vss {cw}
 Cw_vf vf vss {cw}
 Cw_vtune vtune vss {cw}
+Cw_va va vss {cw}
+Cw_vb vb vss {cw}
 Cw_ring ring vss {cw}
 Cw_div div_out vss {cw}
 Cw_mon mon_out vss {cw}
