@@ -153,9 +153,10 @@ def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, r
     release_text = "" if release is None else f" {release:.6g} {vdd} {release + 20e-12:.6g} 0"
     return f"""stofrac closed loop at N = {N}
 {header(corner, behavioural, folder, table)}
-* 10 GOhm on every node gives the floating nodes of the TSPC dividers a path at dc, so the run can start from
-* an operating point; under uic the devices' internal nodes start at zero and kick vtune by half a volt
-.options method=trap rshunt=1e10
+* 1 GOhm on every node gives the floating nodes of the TSPC dividers a path at dc, so the run can start from
+* an operating point; under uic the devices' internal nodes start at zero and kick vtune by half a volt.
+* 10 GOhm left the operating point unsolved at tt with the revised calref and vco.
+.options method=trap rshunt=1e9
 vdd vdd 0 {vdd}
 vref_drive ref_drive 0 pulse(0 {vdd} {reference_delay:.6g} 20p 20p {0.5 / REFERENCE_HZ - 20e-12:.6g} {1 / REFERENCE_HZ:.6g})
 rref ref_drive ref 200
