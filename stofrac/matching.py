@@ -84,7 +84,8 @@ def run_one(job, header, cells, folder):
     deck, seed, point, text, names = job
     label = "_".join([deck, f"s{seed:02d}" if seed is not None else "nominal"]
                      + [f"{key}{value}" for key, value in point.items()])
-    log, _ = spice.run(build(text, header, cells, seed), folder, label)
+    # a folder a run, so that runs side by side never rewrite each other's .spiceinit
+    log, _ = spice.run(build(text, header, cells, seed), folder / label, label)
     try:
         values = figures(log, names)
     except MeasurementError as error:
