@@ -40,7 +40,7 @@ FIGURES = {
 }
 
 # Every corner runs the whole transistor deck. A corner named here runs the split in its place, because its
-# whole deck was timed above 30 CPU-minutes; doc/loop.rst records the timing runs.
+# whole deck was timed above 30 CPU-minutes, as the loop bench page records.
 SPLIT_CORNERS = {}
 TRANSISTOR_CYCLES = 10
 
