@@ -8,7 +8,7 @@ from pathlib import Path
 from stofrac import mismatch, spice
 
 SEEDS = range(1, 17)
-PUMP_POINTS = ((15, 0.20), (0, 0.45))
+PUMP_POINTS = ((15, 0.20), (15, 0.45), (0, 0.20), (0, 0.45), (8, 0.325))
 PUMP_DECK = Path("benches/pump.sp")
 STARTUP_DECK = Path("benches/startup.sp")
 PUMP_FIGURES = ("source_ua", "sink_ua", "mismatch_pct", "ical_ratio_error_pct", "cpu_s")
