@@ -80,23 +80,23 @@ Matching bench
 --------------
 
 ``stofrac/matching.py`` is the command bench ``matching`` with
-``cell = ["bias", "pfd", "cp", "calref"]``. It seeds the sign-off netlist of those cells once a
-run and deck, and runs two decks: ``benches/pump.sp`` at two points of code and output voltage,
-and ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss and ff it
-runs the nominal netlist alone, so the same rows hold I_unit·R and the pump at every corner.
+``cell = ["bias", "pfd", "cp", "calref"]``. It seeds the sign-off netlist of those cells for every
+run and runs two decks: ``benches/pump.sp`` at five points of code and output voltage, and
+``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss and ff it runs
+the nominal netlist alone, so the same rows hold I_unit·R and the pump at every corner.
 
-=========  ====  ========
-deck       code  vout (V)
-=========  ====  ========
-pump.sp    15    0.20
-pump.sp    0     0.45
-startup.sp
-=========  ====  ========
+==========  ==================
+code        vout (V)
+==========  ==================
+15          0.20 and 0.45
+0           0.20 and 0.45
+8           0.325
+==========  ==================
 
-The two pump points put the highest level at the low edge of the control window and the lowest
-level at the high edge. The other codes and the middle of the window are not run with offsets,
-because a pump run costs about 24 CPU-seconds and the bench would outgrow its budget. The bench
-prints the worst run of each figure and that run's seed (0 is the nominal run).
+The pump points put the highest and lowest level at both edges of the control window, and code 8
+(the most significant bit alone) in its middle. The other codes are not run with offsets, to keep
+the bench near 10 CPU-minutes. The bench prints the worst run of each figure and that run's seed
+(0 is the nominal run).
 
 =========================  ====================================================================
 figure                     worst over the runs
@@ -109,11 +109,11 @@ figure                     worst over the runs
 ``cpu_s``                  sum of the CPU seconds that the decks print
 =========================  ====================================================================
 
-The signed figures of every run are written to ``matching/runs.txt`` in the run folder. A deck
-that ends early, prints an error, leaves out a figure or prints one that is not a finite number
-fails the bench. The option ``--jobs N`` runs N decks at once, which was used for the 16-seed runs
-on this page. The 51 runs at tt take about 15 CPU-minutes, 93 % of it in the pump deck, and ss and
-ff take under a minute each.
+The signed figures of every run are written to ``matching/runs.txt`` in the run folder, and each
+run has a folder of its own. A deck that ends early, prints an error, leaves out a figure or
+prints one that is not a finite number fails the bench. The option ``--jobs N`` runs N decks at
+once, which was used for the 16-seed runs on this page. At tt the bench makes 102 runs in about
+10 CPU-minutes, 89 % of it in the pump deck. ss and ff take about 35 CPU-seconds each.
 
 Bias
 ----
@@ -184,26 +184,34 @@ start-up, enable and clamps        9        under 0.05           0.0
 Pump and calibration current
 ----------------------------
 
-These figures depend on the pump, which is still being designed. They come from
-``signoff sim signoff/stofrac.toml matching --corner tt`` (with ``--jobs 2``) on the cells and
-decks of the tree at the time of the run, and are kept here to show what the bench reports.
+The bench was run on commit 3548807, whose pump and calref come from commit 93bae1c, with the
+cells and decks of that commit. Every row is met at every corner.
 
 ==========================  =========  =========  =========
 figure                      tt         ss         ff
 ==========================  =========  =========  =========
-``pump_mismatch_pct``       15.2 (7)   1.6 (0)    11.4 (0)
-``ical_error_pct``          20.8 (7)   2.4 (0)    5.4 (0)
-``iunit_r_error_pct``       7.9 (12)   3.3 (0)    0.3 (0)
+``pump_mismatch_pct``       2.52 (5)   2.66 (0)   4.31 (0)
+``ical_error_pct``          3.09 (5)   3.08 (0)   1.91 (0)
+``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)
 ``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)
-``runs``                    51         3          3
-``cpu_s``                   895        54         53
+``runs``                    102        6          6
+``cpu_s``                   601        35         35
 ==========================  =========  =========  =========
 
-The seed of each worst run is in parentheses. The pump deck and ``cells/cp.sp`` were the
-uncommitted versions in the tree at 01:52 UTC, on top of commit c40ead5. Without offsets at tt
-sink against source was +0.02 % at code 15 and 0.20 V and −4.65 % at code 0 and 0.45 V. Seed 7
-is an outlier at code 15 (source 146.1 µA, sink 125.5 µA), and the other 15 seeds stay within
-−5.6 to +1.1 % for sink against source and −1.2 to +3.2 % for I_cal.
+The seed of each worst run is in parentheses. At tt the seeds spread as below (percent).
+
+===============  ===================  ===========  ===================  ===========
+code, vout       sink against source  nominal      I_cal ratio          nominal
+===============  ===================  ===========  ===================  ===========
+15, 0.20 V       −2.52 to +1.23       +0.22        −1.45 to +3.09       −0.45
+15, 0.45 V       −2.35 to −0.17       −1.31        −0.28 to +1.16       +0.48
+0, 0.20 V        −0.06 to +2.51       +1.22        −2.33 to +0.07       −1.39
+0, 0.45 V        −2.52 to −0.68       −1.68        −0.11 to +1.08       +0.35
+8, 0.325 V       −0.57 to +0.49       −0.02        −0.46 to +0.35       −0.12
+===============  ===================  ===========  ===================  ===========
+
+Without offsets at ff the pump is 4.31 % (code 0, 0.45 V) and 3.29 % (code 15, 0.45 V) sink
+against source, the closest of these figures to its 5 % target.
 
 Runs
 ----
@@ -217,7 +225,10 @@ bias corners and crossings          ``benches/startup.sp`` at each corner, nomin
 bias seeds                          the same with ``--seed 1`` to ``--seed 16``, at tt,
                                     slow-cold and ss with low passives
 bias with 200 fF                    the same deck with ``cnb`` and ``cpb`` at 200 fF, nominal
+bias on a slow ramp                 the same deck with vdd and en ramped together over 1 µs
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
-pump and I_cal                      ``signoff sim signoff/stofrac.toml matching``, tt, ss, ff
+matching bench                      ``python3 -m stofrac.matching`` (``--jobs 2`` at tt) on the
+                                    cells and decks of commit 3548807, with the sign-off
+                                    variables set by hand, tt, ss and ff
 ==================================  ===========================================================
