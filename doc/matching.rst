@@ -134,10 +134,10 @@ devices.
 ======  ================================================================  ===================
 output  definition                                                        nominal at tt
 ======  ================================================================  ===================
-nb      gate of the nb diode; a two-fin nmos_lvt stack of two carries     I_unit = 10.0 µA
-        I_unit
-pb      gate of a pmos diode fed by a copy of I_unit; a four-fin          I_unit
-        pmos_lvt stack of two carries I_unit
+nb      gate of the nb diode, on which a two-fin nmos_lvt stack of two    I_unit = 10.0 µA
+        carries I_unit
+pb      gate of a pmos diode fed by a copy of I_unit, on which a          I_unit
+        four-fin pmos_lvt stack of two carries I_unit
 ======  ================================================================  ===================
 
 The design value of I_unit·R is 10.0 µA times the nominal resistor, so ``benches/startup.sp``
