@@ -14,62 +14,84 @@ Rrb vref vss {32k*rscale}
 * two stages, because one stage's output swings with the level and leaves an offset that follows the code
 * pmos input for the 0.11 v common mode; four split devices a side average their offsets
 Nsat sta pb vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsar1 so vref sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsar2 so vref sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsar3 so vref sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsar4 so vref sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsas1 sad vs sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsas2 sad vs sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsas3 sad vs sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nsas4 sad vs sta vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nsar1 so vref sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsar2 so vref sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsar3 so vref sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsar4 so vref sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsas1 sad vs sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsas2 sad vs sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsas3 sad vs sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nsas4 sad vs sta vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 * degenerated load, so its offset counts for little against the input pair
-Nsld sad sad sdd vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Nslm so sad sdm vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Nsld sad sad sdd vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nslm so sad sdm vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
 Rsld sdd vss {10k*rscale}
 Rslm sdm vss {10k*rscale}
 * second stage at the load's density and degeneration, so so sits at sad without offset
-Nsc ng so scs vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nsc ng so scs vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 Rsc scs vss {5k*rscale}
-Nsl ng pb vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nsl1 ng pb slm vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsl2 slm pb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 * miller compensation
 Cc ng sc {0.5p*cscale}
 Rc sc so {20k*rscale}
 * pass device, wide enough to stay regulated at 121 ua with out at 0.20 v
 Nsink sk ng vs vss nmos_lvt nfin=384 adej={384*fin_area} asej={384*fin_area} pdej={384*fin_perimeter} psej={384*fin_perimeter}
 
-* level tree: bit k adds a copy of the tree below it scaled by 1.11^(2^k) - 1, so each code step is 1.11
-* resistors trimmed 3 to 4 % for switch resistance; switch fins balance on-resistance against leakage at 125 c
-Rl vs vss {5.6k*rscale}
-Nl0 vs t0 x0 vss nmos_lvt nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_perimeter} psej={6*fin_perimeter}
-Rl0 x0 vss {48.87k*rscale}
-Nl1 vs t1 y1 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
-Rl1 y1 vss {23.21k*rscale}
-Nl10 y1 t0 x1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rl10 x1 vss {202.6k*rscale}
-Nl2 vs t2 y2 vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
-Rl2 y2 vss {10.44k*rscale}
-Nl20 y2 t0 x2 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
-Rl20 x2 vss {91.12k*rscale}
-Nl21 y2 t1 y21 vss nmos_lvt nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_perimeter} psej={6*fin_perimeter}
-Rl21 y21 vss {43.28k*rscale}
-Nl210 y21 t0 x21 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Rl210 x21 vss {377.7k*rscale}
-Nl3 vs t3 y3 vss nmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
-Rl3 y3 vss {4.19k*rscale}
-Nl30 y3 t0 x3 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Rl30 x3 vss {36.57k*rscale}
-Nl31 y3 t1 y31 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
-Rl31 y31 vss {17.37k*rscale}
-Nl310 y31 t0 x31 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rl310 x31 vss {151.6k*rscale}
-Nl32 y3 t2 y32 vss nmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej={48*fin_perimeter} psej={48*fin_perimeter}
-Rl32 y32 vss {7.812k*rscale}
-Nl320 y32 t0 x32 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Rl320 x32 vss {68.18k*rscale}
-Nl321 y32 t1 y321 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Rl321 y321 vss {32.38k*rscale}
-Nl3210 y321 t0 x321 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Rl3210 x321 vss {282.6k*rscale}
+* level tree: the branch of bit set s is on when every bit of s is set, and its conductance is the base's
+* times the product of 1.11^(2^k) - 1 over s, so each code step multiplies the conductance by 1.11
+* every branch has its own switches, sized so their resistance is 3 % of the branch at tt, and the base
+* carries an always-on switch of the same share, so switch resistance scales every branch alike at any corner
+* resistors are the ideal values less that 3 %
+Nbm_0 vs vdd bm_0 vss nmos_lvt nfin=35 adej={35*fin_area} asej={35*fin_area} pdej={35*fin_perimeter} psej={35*fin_perimeter}
+Rbm bm_0 vss {5.432k*rscale}
+Nb3_0 vs t3 b3_0 vss nmos_lvt nfin=46 adej={46*fin_area} asej={46*fin_area} pdej={46*fin_perimeter} psej={46*fin_perimeter}
+Rb3 b3_0 vss {4.165k*rscale}
+Nb2_0 vs t2 b2_0 vss nmos_lvt nfin=18 adej={18*fin_area} asej={18*fin_area} pdej={18*fin_perimeter} psej={18*fin_perimeter}
+Rb2 b2_0 vss {10.48k*rscale}
+Nb1_0 vs t1 b1_0 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Rb1 b1_0 vss {23.39k*rscale}
+Nb0_0 vs t0 b0_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Rb0 b0_0 vss {49.44k*rscale}
+Nb32_0 vs t3 b32_0 vss nmos_lvt nfin=47 adej={47*fin_area} asej={47*fin_area} pdej={47*fin_perimeter} psej={47*fin_perimeter}
+Nb32_1 b32_0 t2 b32_1 vss nmos_lvt nfin=47 adej={47*fin_area} asej={47*fin_area} pdej={47*fin_perimeter} psej={47*fin_perimeter}
+Rb32 b32_1 vss {8.036k*rscale}
+Nb31_0 vs t3 b31_0 vss nmos_lvt nfin=21 adej={21*fin_area} asej={21*fin_area} pdej={21*fin_perimeter} psej={21*fin_perimeter}
+Nb31_1 b31_0 t1 b31_1 vss nmos_lvt nfin=21 adej={21*fin_area} asej={21*fin_area} pdej={21*fin_perimeter} psej={21*fin_perimeter}
+Rb31 b31_1 vss {17.94k*rscale}
+Nb30_0 vs t3 b30_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Nb30_1 b30_0 t0 b30_1 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Rb30 b30_1 vss {37.85k*rscale}
+Nb21_0 vs t2 b21_0 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Nb21_1 b21_0 t1 b21_1 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Rb21 b21_1 vss {45.1k*rscale}
+Nb20_0 vs t2 b20_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nb20_1 b20_0 t0 b20_1 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Rb20 b20_1 vss {95.33k*rscale}
+Nb10_0 vs t1 b10_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb10_1 b10_0 t0 b10_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb10 b10_1 vss {213.5k*rscale}
+Nb321_0 vs t3 b321_0 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nb321_1 b321_0 t2 b321_1 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nb321_2 b321_1 t1 b321_2 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Rb321 b321_2 vss {34.6k*rscale}
+Nb320_0 vs t3 b320_0 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Nb320_1 b320_0 t2 b320_1 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Nb320_2 b320_1 t0 b320_2 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
+Rb320 b320_2 vss {73.12k*rscale}
+Nb310_0 vs t3 b310_0 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
+Nb310_1 b310_0 t1 b310_1 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
+Nb310_2 b310_1 t0 b310_2 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
+Rb310 b310_2 vss {162.3k*rscale}
+Nb210_0 vs t2 b210_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nb210_1 b210_0 t1 b210_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nb210_2 b210_1 t0 b210_2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rb210 b210_2 vss {405.7k*rscale}
+Nb3210_0 vs t3 b3210_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb3210_1 b3210_0 t2 b3210_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb3210_2 b3210_1 t1 b3210_2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb3210_3 b3210_2 t0 b3210_3 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb3210 b3210_3 vss {312.8k*rscale}
 
 * sink steering: out on up, dummy otherwise, va while cal is high
 * the dummy path's two switches at twice the fins drop what the out switch drops
@@ -106,9 +128,9 @@ Nap2 pg out bt vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*f
 Napl1 bx1 bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
 Napl2 pg bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
 * integrator with a zero; cdummy holds the dummy through the short one-sided pulses of lock
-Rz pg pz {10k*rscale}
-Cpg pz vdd {2p*cscale}
-Cdummy dummy vss {1p*cscale}
+Rz pg pz {5k*rscale}
+Cpg pz vdd {4p*cscale}
+Cdummy dummy vss {2p*cscale}
 
 Cw_calb calb vss {cw}
 Cw_vref vref vss {cw}
@@ -117,6 +139,7 @@ Cw_sad sad vss {cw}
 Cw_sdd sdd vss {cw}
 Cw_sdm sdm vss {cw}
 Cw_scs scs vss {cw}
+Cw_slm slm vss {cw}
 Cw_ng ng vss {cw}
 Cw_so so vss {cw}
 Cw_sc sc vss {cw}
@@ -133,19 +156,37 @@ Cw_at at vss {cw}
 Cw_ax1 ax1 vss {cw}
 Cw_bt bt vss {cw}
 Cw_bx1 bx1 vss {cw}
-Cw_x0 x0 vss {cw}
-Cw_x1 x1 vss {cw}
-Cw_x2 x2 vss {cw}
-Cw_x21 x21 vss {cw}
-Cw_x3 x3 vss {cw}
-Cw_x31 x31 vss {cw}
-Cw_x32 x32 vss {cw}
-Cw_x321 x321 vss {cw}
-Cw_y1 y1 vss {cw}
-Cw_y2 y2 vss {cw}
-Cw_y21 y21 vss {cw}
-Cw_y3 y3 vss {cw}
-Cw_y31 y31 vss {cw}
-Cw_y32 y32 vss {cw}
-Cw_y321 y321 vss {cw}
+Cw_bm_0 bm_0 vss {cw}
+Cw_b3_0 b3_0 vss {cw}
+Cw_b2_0 b2_0 vss {cw}
+Cw_b1_0 b1_0 vss {cw}
+Cw_b0_0 b0_0 vss {cw}
+Cw_b32_0 b32_0 vss {cw}
+Cw_b32_1 b32_1 vss {cw}
+Cw_b31_0 b31_0 vss {cw}
+Cw_b31_1 b31_1 vss {cw}
+Cw_b30_0 b30_0 vss {cw}
+Cw_b30_1 b30_1 vss {cw}
+Cw_b21_0 b21_0 vss {cw}
+Cw_b21_1 b21_1 vss {cw}
+Cw_b20_0 b20_0 vss {cw}
+Cw_b20_1 b20_1 vss {cw}
+Cw_b10_0 b10_0 vss {cw}
+Cw_b10_1 b10_1 vss {cw}
+Cw_b321_0 b321_0 vss {cw}
+Cw_b321_1 b321_1 vss {cw}
+Cw_b321_2 b321_2 vss {cw}
+Cw_b320_0 b320_0 vss {cw}
+Cw_b320_1 b320_1 vss {cw}
+Cw_b320_2 b320_2 vss {cw}
+Cw_b310_0 b310_0 vss {cw}
+Cw_b310_1 b310_1 vss {cw}
+Cw_b310_2 b310_2 vss {cw}
+Cw_b210_0 b210_0 vss {cw}
+Cw_b210_1 b210_1 vss {cw}
+Cw_b210_2 b210_2 vss {cw}
+Cw_b3210_0 b3210_0 vss {cw}
+Cw_b3210_1 b3210_1 vss {cw}
+Cw_b3210_2 b3210_2 vss {cw}
+Cw_b3210_3 b3210_3 vss {cw}
 .ends cp
