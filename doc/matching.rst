@@ -83,7 +83,9 @@ Matching bench
 ``cell = ["bias", "pfd", "cp", "calref"]``. It seeds the sign-off netlist of those cells for every
 run and runs two decks: ``benches/pump.sp`` at five points of code and output voltage, and
 ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss and ff it runs
-the nominal netlist alone, so the same rows hold I_unit·R and the pump at every corner.
+the nominal netlist alone, so the same rows hold I_unit·R and the pump at every corner. The
+pump deck places bias and cp, and the start-up deck places bias. Neither places pfd or calref,
+so their devices draw no offsets in this bench.
 
 ==========  ==================
 code        vout (V)
