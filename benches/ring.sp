@@ -5,7 +5,8 @@ ring frequency at one band and control voltage, with the loop's loads
 .param tstop=5n tsettle=2n
 * about 50 steps a cycle at the fast corner
 .param tmax={1.4p*pow(1.083,band)}
-.option method=trap
+* 1 TOhm on every node makes the operating point better conditioned at the corners
+.option method=trap rshunt=1e12
 
 vdd vdd 0 {vdd}
 
@@ -40,11 +41,12 @@ Ndiv_p div_in ring vdd vdd pmos_lvt nfin=12 adej={12*2.21e-16} asej={12*2.21e-16
 Ndiv_n div_in ring 0 0 nmos_lvt nfin=12 adej={12*2.21e-16} asej={12*2.21e-16} pdej={12*81n} psej={12*81n}
 cw_div_in div_in 0 {cw}
 
-* start with the ring running, from an operating point with x0 held, so no kick reaches vtune
-* The other nodes are only guessed, because holding them broke the first time step at ss and -40 C.
-.ic v(vtune)={vtune} v(xvco.x0)=0
-.nodeset v(xvco.hsw)={0.98*vdd} v(xvco.hmid)={0.9*vdd} v(xvco.bmid)={0.9*vdd} v(xvco.vring)={0.85*vdd}
-+ v(xvco.x1)={0.85*vdd} v(xvco.x2)=0 v(xvco.rin)={0.5*vdd} v(xvco.r1)={0.5*vdd} v(ring)={0.5*vdd}
+* start the ring from an operating point with x0 held a quarter of the supply off its threshold
+* Holding x0 at a rail, or holding the header nodes, broke the first time step at some corners,
+* because the released node jumped. The ring starts within a few cycles and vtune is not kicked.
+.ic v(vtune)={vtune} v(xvco.x0)={0.25*vdd}
+.nodeset v(xvco.x1)={0.5*vdd} v(xvco.x2)={0.45*vdd} v(xvco.vring)={0.85*vdd}
++ v(xvco.rin)={0.5*vdd} v(xvco.r1)={0.5*vdd} v(ring)={0.5*vdd}
 
 .csparam tstop={tstop} tsettle={tsettle}
 .tran 1p {tstop} 0 {tmax}

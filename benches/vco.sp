@@ -37,15 +37,17 @@ Ndiv_p div_in out vdd_buf vdd_buf pmos_lvt nfin=12 adej={12*2.21e-16} asej={12*2
 Ndiv_n div_in out 0 0 nmos_lvt nfin=12 adej={12*2.21e-16} asej={12*2.21e-16} pdej={12*81n} psej={12*81n}
 cw_div_in div_in 0 {cw}
 
-* start with the ring running, from an operating point with x0 held, so no kick reaches vtune
-* The other nodes are only guessed, because holding them broke the first time step at ss and -40 C.
-.ic v(vtune)={vt} v(xdut.x0)=0
-.nodeset v(xdut.hsw)={0.98*vdd} v(xdut.hmid)={0.9*vdd} v(xdut.bmid)={0.9*vdd} v(xdut.vring)={0.85*vdd}
-+ v(xdut.x1)={0.85*vdd} v(xdut.x2)=0 v(xdut.rin)={0.5*vdd} v(xdut.r1)={0.5*vdd} v(out)={0.5*vdd}
+* start the ring from an operating point with x0 held a quarter of the supply off its threshold
+* Holding x0 at a rail, or holding the header nodes, broke the first time step at some corners,
+* because the released node jumped. The ring starts within a few cycles and vtune is not kicked.
+.ic v(vtune)={vt} v(xdut.x0)={0.25*vdd}
+.nodeset v(xdut.x1)={0.5*vdd} v(xdut.x2)={0.45*vdd} v(xdut.vring)={0.85*vdd}
++ v(xdut.rin)={0.5*vdd} v(xdut.r1)={0.5*vdd} v(out)={0.5*vdd}
 
 .csparam tstop={tstop} tsettle={tsettle} cycles={cycles}
 
-.option method=trap
+* 1 TOhm on every node makes the operating point better conditioned at the corners
+.option method=trap rshunt=1e12
 .tran 1p {tstop} 0 1.5p
 
 .control

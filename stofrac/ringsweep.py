@@ -94,7 +94,11 @@ def read_table(path):
     return np.array(voltages), table
 
 
-def figures(voltages, table):
+def v_mid(vdd):
+    return 0.464 * vdd
+
+
+def figures(voltages, table, vm=v_mid(0.7)):
     """Range, step, overlap and gain figures of a tuning table (GHz, rows band 0 to 15, columns by vtune)."""
     if voltages[0] > WINDOW[0] + 1e-9 or voltages[-1] < WINDOW[1] - 1e-9:
         raise ValueError("the table does not span the control window")
@@ -104,19 +108,25 @@ def figures(voltages, table):
     steps = table[:-1, :] / table[1:, :] - 1
     overlaps = [(table[band + 1, low] - table[band, high]) / (centre[band] - centre[band + 1])
                 for band in range(15)]
+    at_mid = np.array([np.interp(vm, voltages, table[band]) for band in range(16)])
+
+    # the loop starts from V_M, so a band reaches 4.75 GHz on one side of it, and its mean gain there counts
+    target = LOW_END_HZ / 1e9
     gains = []
     for band in range(16):
-        for index in range(len(voltages) - 1):
-            faster, slower = table[band, index], table[band, index + 1]
-            if slower <= LOW_END_HZ / 1e9 <= faster:
-                gains.append((faster - slower) / (voltages[index + 1] - voltages[index]))
+        if table[band, low] >= target >= at_mid[band]:
+            gains.append((table[band, low] - at_mid[band]) / (vm - voltages[low]))
+        if at_mid[band] >= target >= table[band, high]:
+            gains.append((at_mid[band] - table[band, high]) / (voltages[high] - vm))
     return {
         "band0_low_edge_ghz": table[0, low],
         "band15_high_edge_ghz": table[15, high],
         "step_min_pct": 100 * float(np.min(steps)),
         "step_max_pct": 100 * float(np.max(steps)),
         "overlap_min_pct": 100 * float(min(overlaps)),
-        "span_centre": float(centre[0] / centre[15]),
+        "span_at_mid": float(at_mid[0] / at_mid[15]),
+        "below_mid_min_pct": 100 * float(np.min(table[:, low] / at_mid - 1)),
+        "above_mid_min_pct": 100 * float(np.min(at_mid / table[:, high] - 1)),
         "gain_near_4p75_ghz_per_v": min(gains) if gains else math.nan,
     }
 
@@ -168,7 +178,10 @@ def main(argv=None):
         arguments.table = table
     if arguments.command in ("run", "figures"):
         voltages, values = read_table(arguments.table)
-        for name, value in figures(voltages, values).items():
+        corner = arguments.corner if arguments.command == "run" else arguments.table.stem.removeprefix("sweep_")
+        if corner not in CORNERS:
+            raise ValueError(f"{arguments.table} names no known corner")
+        for name, value in figures(voltages, values, v_mid(CORNERS[corner][1])).items():
             print(f"{name} = {value:.4g}")
     if arguments.command == "plot":
         plot(arguments.table, arguments.output, arguments.title)

@@ -81,3 +81,16 @@ def test_run_without_stop_time_fails():
     with pytest.raises(ringsweep.spice.SimulationError):
         ringsweep.frequency("reached = 1\n")
     assert ringsweep.frequency("frequency_ghz = 5.25e+00\nreached = 1\n") == 5.25
+
+
+@pytest.mark.parametrize("flat", [2, 13])
+def test_least_tuning_below_mid_found_anywhere(flat):
+    table = ideal_table()
+    result = ringsweep.figures(VOLTAGES, table, vm=0.3248)
+    at_mid = TUNING - 0.6 * (0.3248 - 0.20)
+    assert result["below_mid_min_pct"] == pytest.approx(100 * (TUNING / at_mid - 1))
+    assert result["above_mid_min_pct"] == pytest.approx(100 * (at_mid - 1))
+    table[flat, 0] = table[flat, 1]
+    flattened = ringsweep.figures(VOLTAGES, table, vm=0.3248)
+    expected = (TUNING - 0.6 * 0.05) / at_mid - 1
+    assert flattened["below_mid_min_pct"] == pytest.approx(100 * expected)

@@ -98,3 +98,15 @@ Cause
 
 Fix
    Each floating plate and decoder node has 1 GOhm to its switch's rail. This adds no device and no measurable load (a time constant near 100 us against a period under 1 ns).
+
+Too little tuning between V_M and the low edge
+----------------------------------------------
+
+Symptom
+   After the bank was widened, the bands near 4.75 GHz gained only 3.5 to 3.7 % from V_M down to 0.20 V at ss and at ss with small passives, about 1.6 GHz/V, while the band search can leave the target up to half a step (about 4.8 % at ss) above a band's frequency at V_M.
+
+Cause
+   At the bottom of the window the header is fully on, and the always-on bypass of 1463 fins carried so much of the current that the ring supply sat close to vdd. Lowering vtune further then changed the ring current little.
+
+Fix
+   The bypass was cut to 800 fins and the header to 3000, which made those bands gain 6.2 to 7.0 % over the same range. The ring then drew 6.7 mW at tt, so the ring devices, header, bypass, enable switch, supply capacitor and the whole bank were scaled by 1.19 to return to about 8 mW. The bank was retuned for the new tuning curves, and its span fell to 3.1 times because the wider tuning of each band needs less span.
