@@ -114,8 +114,8 @@ figure                     worst over the runs
 The signed figures of every run are written to ``matching/runs.txt`` in the run folder, and each
 run has a folder of its own. A deck that ends early, prints an error, leaves out a figure or
 prints one that is not a finite number fails the bench. The option ``--jobs N`` runs N decks at
-once, which was used for the 16-seed runs on this page. At tt the bench makes 102 runs in about
-10 CPU-minutes, 89 % of it in the pump deck. ss and ff take about 35 CPU-seconds each.
+once, which was used for the 16-seed runs on this page. At tt the bench makes 102 runs in 10 to 11
+CPU-minutes, about 90 % of it in the pump deck. ss and ff take about 40 CPU-seconds each.
 
 Bias
 ----
@@ -186,18 +186,19 @@ start-up, enable and clamps        9        under 0.05           0.0
 Pump and calibration current
 ----------------------------
 
-The bench was run on commit 3548807, whose pump and calref come from commit 93bae1c, with the
-cells and decks of that commit. Every row is met at every corner.
+The bench was run on the cells and decks of commit c63295f at tt and a1cfeec at ss and ff, which
+hold the same bias, cp and decks (cp and the pump deck from commit 9643b3d). Every row is met at
+every corner.
 
 ==========================  =========  =========  =========
 figure                      tt         ss         ff
 ==========================  =========  =========  =========
-``pump_mismatch_pct``       2.52 (5)   2.66 (0)   4.31 (0)
-``ical_error_pct``          3.09 (5)   3.08 (0)   1.91 (0)
+``pump_mismatch_pct``       1.47 (8)   3.38 (0)   1.09 (0)
+``ical_error_pct``          0.97 (10)  1.99 (0)   0.58 (0)
 ``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)
 ``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)
 ``runs``                    102        6          6
-``cpu_s``                   601        35         35
+``cpu_s``                   679        43         41
 ==========================  =========  =========  =========
 
 The seed of each worst run is in parentheses. At tt the seeds spread as below (percent).
@@ -205,15 +206,16 @@ The seed of each worst run is in parentheses. At tt the seeds spread as below (p
 ===============  ===================  ===========  ===================  ===========
 code, vout       sink against source  nominal      I_cal ratio          nominal
 ===============  ===================  ===========  ===================  ===========
-15, 0.20 V       −2.52 to +1.23       +0.22        −1.45 to +3.09       −0.45
-15, 0.45 V       −2.35 to −0.17       −1.31        −0.28 to +1.16       +0.48
-0, 0.20 V        −0.06 to +2.51       +1.22        −2.33 to +0.07       −1.39
-0, 0.45 V        −2.52 to −0.68       −1.68        −0.11 to +1.08       +0.35
-8, 0.325 V       −0.57 to +0.49       −0.02        −0.46 to +0.35       −0.12
+15, 0.20 V       −1.17 to +0.72       +0.11        −0.82 to +0.84       −0.26
+15, 0.45 V       −1.47 to +0.57       −0.40        −0.48 to +0.68       +0.09
+0, 0.20 V        −0.38 to +1.32       +0.69        −0.97 to +0.29       −0.49
+0, 0.45 V        −1.34 to +0.66       −0.34        −0.30 to +0.83       +0.26
+8, 0.325 V       −0.66 to +0.55       +0.05        −0.38 to +0.38       −0.05
 ===============  ===================  ===========  ===================  ===========
 
-Without offsets at ff the pump is 4.31 % (code 0, 0.45 V) and 3.29 % (code 15, 0.45 V) sink
-against source, the closest of these figures to its 5 % target.
+Without offsets at ss the pump is +3.38 % sink against source at code 0 and 0.20 V, the closest
+of these figures to its 5 % target. The same bench on the pump of commit 93bae1c gave 2.52 %
+(seed 5) and 3.09 % (seed 5) at tt and 4.31 % at ff without offsets.
 
 Runs
 ----
@@ -231,6 +233,6 @@ bias on a slow ramp                 the same deck with vdd and en ramped togethe
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
 matching bench                      ``python3 -m stofrac.matching`` (``--jobs 2`` at tt) on the
-                                    cells and decks of commit 3548807, with the sign-off
-                                    variables set by hand, tt, ss and ff
+                                    cells and decks of commits c63295f and a1cfeec, with the
+                                    sign-off variables set by hand, tt, ss and ff
 ==================================  ===========================================================
