@@ -10,8 +10,8 @@ vsrc vdd_src 0 {vdd}
 * clock through an inverter sized as the vco restorer output
 .param period={1/fclk}
 vclk clk_ideal 0 pulse(0 {vdd} 0 15p 15p {0.5/fclk-15p} {1/fclk})
-Nsrc_p in clk_ideal vdd_src vdd_src pmos_lvt nfin=8
-Nsrc_n in clk_ideal 0 0 nmos_lvt nfin=8
+Nsrc_p in clk_ideal vdd_src vdd_src pmos_lvt nfin=8 adej={8*2.21e-16} asej={8*2.21e-16} pdej={8*81n} psej={8*81n}
+Nsrc_n in clk_ideal 0 0 nmos_lvt nfin=8 adej={8*2.21e-16} asej={8*2.21e-16} pdej={8*81n} psej={8*81n}
 cdiv in 0 {2f*cscale}
 
 xdut vdd_buf 0 in out clkbuf

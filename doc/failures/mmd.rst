@@ -38,3 +38,27 @@ Cause
 
 Fix
    The inverter that had sat at the register input was moved to its output. The floating node now drives only that inverter, and the p lines into the cells are static.
+
+One input frequency for every corner
+------------------------------------
+
+Symptom
+   With junction areas and the widened ring, the mmd bench had to run at 1.2 times band 0 at the low window edge, which is 17 GHz at ff. At that frequency the mmd miscounted 30 of 62 divisions at tt and stalled for hundreds of input cycles at ss, and at 12 GHz it still miscounted 30 divisions at ss.
+
+Cause
+   The TSPC cells at ss and 125 C are slower by about a factor of two than at ff and -40 C, and the fastest ring frequency that each corner can reach differs by the same factor. A single frequency is either too low for ff or too high for ss.
+
+Fix
+   The bench sets its input frequency from the supply, which tells the three corners apart: 17 GHz at ff, 12 GHz at tt and 8.1 GHz at ss, each at least 1.2 times that corner's band 0 at 0.20 V. The crossings were run by hand at their own frequencies.
+
+Divide-by-16 miscounted after start-up
+--------------------------------------
+
+Symptom
+   At ff and 9 GHz the div16 bench read a mean ratio of 15.25, while 5, 7, 8, 10, 12, 15 and 18 GHz read 16.
+
+Cause
+   The bench starts from every node at 0 V and took the ratio as a mean from the second output edge, which still fell inside the start-up of the toggle stages. A mean also hides a short period next to a long one.
+
+Fix
+   The bench skips four output periods and checks each of the next eight on its own, printing the smallest and largest ratio. With that, 9 GHz at ff reads 16 in every period.
