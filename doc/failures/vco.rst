@@ -85,7 +85,7 @@ Cause
    The testbench held the header nodes, the ring supply and all three ring nodes in ``.ic``. Once released, the header and ring nodes jumped from held values that did not match the running ring, and the time step collapsed.
 
 Fix
-   Holding only x0 at 0 V, with the other nodes given as ``.nodeset`` guesses, cured those runs, but in the sweeps one run in about 100 still failed the same way or, after source stepping, never started the ring. The benches now hold x0 at a quarter of the supply, near enough to its switching threshold that its release is gentle but far enough for the ring to start within a few cycles, and add 1 TOhm from every node to ground (``rshunt``). Every run of the sweeps at every corner and crossing then reached its stop time. A 5 ns run agrees with a 14 ns run within 0.12 % at ss.
+   Holding only x0 at 0 V, with the other nodes given as ``.nodeset`` guesses, cured those runs, but in the sweeps one run in about 100 still failed the same way or, after source stepping, never started the ring. The benches now hold x0 at a quarter of the supply, near enough to its switching threshold that its release is gentle but far enough for the ring to start within a few cycles, and add 1 TOhm from every node to ground (``rshunt``). Every run of the sweeps at every corner and crossing then reached its stop time. A 5 ns run agrees with a 14 ns run within 0.15 % at ss (bands 0 and 15 at 0.45 V).
 
 Operating point fails at ff and -40 C
 -------------------------------------
