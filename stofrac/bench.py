@@ -334,6 +334,12 @@ def transistor_errors(columns, vdd, release):
     return measure.phase_errors(reference, division), reference, division, counted
 
 
+def inside_window(band, vtune, target_hz):
+    if not WINDOW_V[0] <= vtune <= WINDOW_V[1]:
+        raise spice.SimulationError(f"band {band} needs vtune = {vtune:.3f} V for {target_hz / 1e9:.4f} GHz, outside "
+                                    f"the window of {WINDOW_V[0]} to {WINDOW_V[1]} V, so the loop can't lock here")
+
+
 def modulus_alignment(counts, ratios_from, counted, reach=2):
     """The division of the model's modulus sequence that matches the ratios the transistors counted, searched within
     reach of the count of divider edges since the logic's reset; a sequence that matches nowhere fails."""
@@ -386,10 +392,7 @@ def loop():
           f"secant gain {gain / 1e9:.3f} GHz/V")
     print(f"preset_band = {band}")
     print(f"preset_trim = {trim}")
-    print(f"preset_vtune_v = {vtune:.4f}")
-    if not WINDOW_V[0] <= vtune <= WINDOW_V[1]:
-        raise spice.SimulationError(f"band {band} needs vtune = {vtune:.3f} V for {target_hz / 1e9:.4f} GHz, outside "
-                                    f"the window of {WINDOW_V[0]} to {WINDOW_V[1]} V, so the loop can't lock here")
+    inside_window(band, vtune, target_hz)
 
     # the preset band over the window and the pump at the preset level, for the fit
     grid = sorted({WINDOW_V[0], taps["v_a"], taps["v_m"], taps["v_b"], WINDOW_V[1]})
@@ -416,23 +419,36 @@ def loop():
     cpu = runs.cpu_s
     codes = (band, trim, vtune)
 
+    # The ring in the joined deck runs a little apart from the ring deck at the same voltage, and that offset
+    # would add a slow frequency step to the phase step, so the voltage is moved once by the ring's speed in a
+    # probe of the deck itself.
+    def retune(probe, value):
+        edges = measure.crossings(probe["time"], probe["v(ring)"], corner["vdd"] / 2, "rise")
+        held = measure.frequency(edges, start=loopbench.HOLD_S)
+        moved = value + (held - target_hz) / gain
+        print(f"# ring in the deck at {held / 1e9:.5f} GHz with rst held at {value:.4f} V, "
+              f"{(held / target_hz - 1) * 1e6:+.0f} ppm, so the run starts at {moved:.4f} V")
+        inside_window(band, moved, target_hz)
+        return moved
+
     # the closed loop on transistors
     if corner["name"] in SPLIT_CORNERS:
         cycles = TRANSISTOR_CYCLES
         table = (grid, [ring[(band, round(value, 6))] for value in grid])
-        columns, release, stop, seconds = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder, codes,
-                                                                table, loopbench.RUN_CYCLES,
-                                                                loopbench.PHASE_ERROR_S, "settling")
+        columns, release, stop, seconds, _ = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder,
+                                                                   codes, table, loopbench.RUN_CYCLES,
+                                                                   loopbench.PHASE_ERROR_S, "settling")
         cpu += seconds
         settling = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
         print(f"# settling run at {corner['name']}: {loopbench.RUN_CYCLES} reference cycles with behavioural "
               f"{', '.join(loopbench.RING_AND_DIVIDERS)} (the ring's table measured at this corner), transistor "
               f"bias, pfd, cp, lf and calref, because the whole deck took over 30 CPU-minutes here")
-        for key in ("frequency_error_ppm", "phase_error_ps"):
+        for key in ("frequency_error_ppm", "frequency_error_signed_ppm", "phase_error_ps", "phase_error_signed_ps"):
             print(f"{key} = {settling[key]:.6g}")
         print(f"settling_cpu_s = {seconds:.1f}")
-        columns, release, stop, seconds = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
-                                                                loopbench.PHASE_ERROR_S, "transistor")
+        columns, release, stop, seconds, start = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
+                                                                       loopbench.PHASE_ERROR_S, "transistor",
+                                                                       retune)
         cpu += seconds
         short = loopfigures.short_figures(columns, corner["vdd"], REFERENCE_HZ, release, stop)
         print(f"# transistor run: {cycles} reference cycles on transistors alone, from the 250 ps phase error")
@@ -441,14 +457,14 @@ def loop():
             print(f"{key} = {short[key]:.6g}")
     else:
         cycles = loopbench.RUN_CYCLES
-        columns, release, stop, seconds = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
-                                                                loopbench.PHASE_ERROR_S, "loop")
+        columns, release, stop, seconds, start = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
+                                                                       loopbench.PHASE_ERROR_S, "loop", retune)
         cpu += seconds
         whole = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
         print(f"# whole transistor deck: {cycles} reference cycles at {corner['name']} from a "
               f"{loopbench.PHASE_ERROR_S * 1e12:.0f} ps phase error, the logic in d_cosim")
-        for key in ("frequency_error_ppm", "phase_error_ps", "phase_error_signed_ps", "count_errors",
-                    "divisions_checked", "power_mw", "vtune_end_v"):
+        for key in ("frequency_error_ppm", "frequency_error_signed_ppm", "phase_error_ps", "phase_error_signed_ps",
+                    "count_errors", "divisions_checked", "power_mw", "vtune_end_v"):
             print(f"{key} = {whole[key]:.6g}")
         errors, reference, division, _ = transistor_errors(columns, corner["vdd"], release)
         wrong, checked = loopfigures.correction_errors(columns["time"], columns["v(xpll.vc)"], reference, division)
@@ -456,9 +472,13 @@ def loop():
             raise ValueError("no comparison with a phase error large enough to check the correction")
         print(f"correction_sign_errors = {wrong}")
         print(f"corrections_checked = {checked}")
+    print(f"preset_vtune_v = {start:.4f}")
     print(f"loop_cpu_s = {seconds:.1f}")
 
-    # the same start in the model
+    # the same phase step in the model, from its own lock voltage in the preset band
+    model_start = model.lock_vtune(parameters, band, n)
+    if model_start is None:
+        raise ValueError(f"the model's band {band} can't reach {target_hz / 1e9:.4f} GHz inside the window")
     errors, _, division, counted = transistor_errors(columns, corner["vdd"], release)
     ring_edges = measure.crossings(columns["time"], columns["v(ring)"], corner["vdd"] / 2, "rise")
     first = modulus_alignment(measure.division_counts(ring_edges, division),
@@ -466,8 +486,9 @@ def loop():
                               counted)
     print(f"# {counted} divider edges after the logic's reset before the first compared edge, modulus sequence "
           f"aligned at division {first}")
-    trace = eventloop.run(parameters, n_int, frac, 1, seed, band, trim, vtune, loopbench.PHASE_ERROR_S, cycles,
-                          first_division=first)
+    print(f"# the model starts at {model_start:.4f} V")
+    trace = eventloop.run(parameters, n_int, frac, 1, seed, band, trim, model_start, loopbench.PHASE_ERROR_S,
+                          cycles, first_division=first)
     compared = min(errors.size, len(trace.phase_error_s), cycles)
     if compared < cycles - 2:
         raise ValueError(f"only {compared} detector comparisons to set against the model's {cycles}")

@@ -214,16 +214,30 @@ alogic_delay3 logic_p3 logic_q3 logic_delay
 alogic_out [logic_q0 logic_q1 logic_q2 logic_q3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
 
 
-def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_error, name):
-    """A probe run finds the divider edge, then the loop runs from a reference edge placed phase_error before it."""
+def probe(corner, behavioural, folder, band, trim, vtune, table, name):
+    """The deck with rst held throughout, for the ring's own speed and the first divider edge after the hold."""
+    stop = HOLD_S + 3 / REFERENCE_HZ
+    _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, stop, table), folder,
+                       name)
+    columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)", "v(ring)"])
+    spice.reached(columns, stop)
+    return columns, cpu
+
+
+def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_error, name, retune=None):
+    """A probe run finds the divider edge, then the loop runs from a reference edge placed phase_error before it.
+
+    retune, where given, takes the probe's waveforms and the control voltage and returns a new control voltage,
+    which a second probe then starts from. Returns the waveforms, release, stop, CPU seconds and control voltage.
+    """
     band, trim, vtune = preset_codes
     period = 1 / REFERENCE_HZ
-    probe_stop = HOLD_S + 3 * period
     build_logic(folder, behavioural)
-    _, probe_cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, probe_stop, table),
-                             folder, f"{name}_probe")
-    columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)"])
-    spice.reached(columns, probe_stop)
+    columns, cpu = probe(corner, behavioural, folder, band, trim, vtune, table, f"{name}_probe")
+    if retune is not None:
+        vtune = retune(columns, vtune)
+        columns, seconds = probe(corner, behavioural, folder, band, trim, vtune, table, f"{name}_probe_retuned")
+        cpu += seconds
     edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
     if not np.any(edges > HOLD_S):
         raise spice.SimulationError(f"the divider gave no edge after the {HOLD_S * 1e9:.0f} ns hold")
@@ -233,13 +247,13 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     release = reference_edge - period / 2
     stop = release + cycles * period
 
-    _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
-                                 table), folder, name)
+    _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
+                                     table), folder, name)
+    cpu += seconds
     columns = measure.read_wrdata(folder / "loop.txt", LOOP_VECTORS)
     spice.reached(columns, stop)
     (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())
-    return columns, release, stop, probe_cpu + cpu
-
+    return columns, release, stop, cpu, vtune
 
 if __name__ == "__main__":
     # the loop bench proper lives in stofrac.bench

@@ -59,7 +59,8 @@ def figures(columns, vdd, output_hz, reference_hz, release, stop):
 
     power = measure.average_power(time, columns["i(vdd)"], vdd, window, stop)
     return {
-        "frequency_error_ppm": (frequency / output_hz - 1.0) * 1e6,
+        "frequency_error_ppm": abs(frequency / output_hz - 1.0) * 1e6,
+        "frequency_error_signed_ppm": (frequency / output_hz - 1.0) * 1e6,
         "phase_error_ps": abs(phase) * 1e12,
         "phase_error_signed_ps": phase * 1e12,
         "count_errors": errors,

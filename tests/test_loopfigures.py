@@ -57,12 +57,14 @@ def test_integer_lock_has_no_error():
     assert figures["power_mw"] == pytest.approx(10.0, rel=1e-6)
 
 
-def test_frequency_offset_has_its_sign_and_size():
+@pytest.mark.parametrize("offset", [200e-6, -300e-6])
+def test_frequency_offset_has_its_sign_and_size(offset):
     ratios = [22] * 60
-    columns, division_edges = synthetic_loop(22 * 250e6 * (1 + 200e-6), 0.0, ratios)
+    columns, division_edges = synthetic_loop(22 * 250e6 * (1 + offset), 0.0, ratios)
     modulus_waves(columns, division_edges, ratios)
     figures = loopfigures.figures(columns, 1.0, 22 * 250e6, 250e6, 2e-9, division_edges[-1] - 1e-12)
-    assert figures["frequency_error_ppm"] == pytest.approx(200, abs=2)
+    assert figures["frequency_error_signed_ppm"] == pytest.approx(offset * 1e6, abs=2)
+    assert figures["frequency_error_ppm"] == pytest.approx(abs(offset) * 1e6, abs=2)
 
 
 def test_phase_lag_is_measured_with_its_sign():
