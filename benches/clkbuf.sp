@@ -50,7 +50,7 @@ meas tran t_last when v(out)=$&v50 rise=$&cycles+1 td=$&tsettle > /dev/null
 meas tran t_down when v(out)=$&v50 fall=1 td=$&t_first > /dev/null
 meas tran t_down_last when v(out)=$&v50 fall=1 td=$&t_last > /dev/null
 meas tran i_buf avg i(vbuf) from=$&t_first to=$&t_last > /dev/null
-if t_rise_20 < tsettle | t_rise_80 <= t_rise_20 | t_fall_80 < tsettle | t_fall_20 <= t_fall_80 | t_first < tsettle | t_last <= t_first | t_down <= t_first | t_down_last <= t_last | i_buf >= 0
+if t_rise_20 < 0 | t_rise_80 <= t_rise_20 | t_fall_80 < 0 | t_fall_20 <= t_fall_80 | t_first < 0 | t_last <= t_first | t_down <= t_first | t_down_last <= t_last | i_buf >= 0
   echo output did not switch for the measured cycles
 else
   let period = (t_last - t_first)/cycles

@@ -64,7 +64,7 @@ let t_last = -1
 meas tran t_first when v(ring)=$&half rise=1 td=$&tsettle > /dev/null
 meas tran t_second when v(ring)=$&half rise=2 td=$&tsettle > /dev/null
 let cycles = floor((tstop - t_first)/(t_second - t_first)) - 1
-if t_first < tsettle | t_second <= t_first | cycles < 2
+if t_first < 0 | t_second <= t_first | cycles < 2
   echo error: ring did not run after $&tsettle
 else
   meas tran t_last when v(ring)=$&half rise=$&cycles+1 td=$&tsettle > /dev/null

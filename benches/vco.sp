@@ -67,7 +67,7 @@ meas tran t_last when v(out)=$&half rise=$&cycles+1 td=$&tsettle > /dev/null
 meas tran t_fall when v(out)=$&half fall=1 td=$&t_first > /dev/null
 meas tran t_fall_last when v(out)=$&half fall=1 td=$&t_last > /dev/null
 meas tran i_ring avg i(vvco) from=$&t_first to=$&t_last > /dev/null
-if t_first < tsettle | t_last <= t_first | t_fall <= t_first | t_fall_last <= t_last | i_ring >= 0
+if t_first < 0 | t_last <= t_first | t_fall <= t_first | t_fall_last <= t_last | i_ring >= 0
   echo ring did not run for the measured cycles
 else
   let period = (t_last - t_first)/cycles

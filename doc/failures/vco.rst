@@ -110,3 +110,15 @@ Cause
 
 Fix
    The bypass was cut to 800 fins and the header to 3000, which made those bands gain 6.2 to 7.0 % over the same range. The ring then drew 6.7 mW at tt, so the ring devices, header, bypass, enable switch, supply capacitor and the whole bank were scaled by 1.19 to return to about 8 mW. The bank was retuned for the new tuning curves, and its span fell to 3.1 times because the wider tuning of each band needs less span.
+
+Ring reported stopped while running
+-----------------------------------
+
+Symptom
+   About one run in 200 of the ring sweeps (band 11 at 0.20 V at ff, band 10 at 0.20 V at tt, band 11 at 0.20 V at ff with large passives) printed "ring did not run", although the ring and its output toggled throughout.
+
+Cause
+   The deck refused a first measured edge earlier than the start of the measurement window. When an edge fell exactly on the window start, the interpolated crossing came out a few femtoseconds early, and the run was refused.
+
+Fix
+   The deck now refuses only a failed measure (its sentinel of -1), and the testbenches of the vco and clkbuf got the same change.
