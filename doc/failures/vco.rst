@@ -115,7 +115,7 @@ Ring reported stopped while running
 -----------------------------------
 
 Symptom
-   About one run in 200 of the ring sweeps (band 11 at 0.20 V at ff, band 10 at 0.20 V at tt, band 11 at 0.20 V at ff with large passives) printed "ring did not run", although the ring and its output toggled throughout.
+   Band 11 at 0.20 V at ff with large passives printed "ring did not run", although the waveforms show the ring and its output toggling throughout. Two earlier sweep runs at 0.20 V (band 11 at ff, band 10 at tt) printed the same message and were not examined.
 
 Cause
    The deck refused a first measured edge earlier than the start of the measurement window. When an edge fell exactly on the window start, the interpolated crossing came out a few femtoseconds early, and the run was refused.
