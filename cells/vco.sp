@@ -20,7 +20,7 @@ Nhead_2 vring vtune hmid vdd pmos_lvt nfin=3570 adej={3570*fin_area} asej={3570*
 * bottom, where every band must still gain half a step between V_M and 0.20 V.
 Nbypass_1 bmid vss hsw vdd pmos_lvt nfin=952 adej={952*fin_area} asej={952*fin_area} pdej={952*fin_perimeter} psej={952*fin_perimeter}
 Nbypass_2 vring vss bmid vdd pmos_lvt nfin=952 adej={952*fin_area} asej={952*fin_area} pdej={952*fin_perimeter} psej={952*fin_perimeter}
-* ring supply decoupling, pole near 500 MHz
+* ring supply decoupling, scaled with the ring
 Cring vring vss {6.5p*cscale}
 
 * ring, stacked inverters sized for 8 mW
