@@ -81,6 +81,8 @@ Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 
 
 The tuning is steepest at the top of the window, where the header leaves strong inversion, and flattest at 0.20 V. The gain that the loop sees therefore rises from band 0 to band 15 and from ss to ff. At ff the bands near 4.75 GHz reach 7 GHz/V, which the pump trim must cover.
 
+With wire loads doubled (``.param cw=0.3f``) band 0 at 0.20 V reads 6.71 GHz at ss and band 15 at 0.45 V reads 4.14 GHz at ff, because the band capacitors dwarf the wire loads. An extracted layout would slow every band further, which this schematic margin does not cover.
+
 At tt the ring draws 8.04 mW at 5.42 GHz (band 7 at V_M, ``benches/vco.sp``), and the restorer output has a duty cycle of 51.3 %.
 
 Testbench
