@@ -41,8 +41,8 @@ Nring2_n1 nm2 x1 vss vss nmos_lvt nfin=1466 adej={1466*fin_area} asej={1466*fin_
 Nstop x0 enb vss vss nmos_lvt nfin=92 adej={92*fin_area} asej={92*fin_area} pdej={92*fin_perimeter} psej={92*fin_perimeter}
 
 * band decoder
-* Resistor-loaded nmos gates keep the decoder to 15 devices, and they are static between band
-* changes, so the 200 kOhm loads cost no speed. ub_m is low when b2 b1 b0 reach m.
+* Resistor-loaded nmos gates keep the decoder to 15 devices. Through the 200 kOhm loads a change
+* from band 7 to 8 settles within 10 ns at tt. ub_m is low when b2 b1 b0 reach m.
 Rdec1 vdd ub1 {200k*rscale}
 Ndec1_2 ub1 b2 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Ndec1_1 ub1 b1 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}

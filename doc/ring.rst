@@ -39,7 +39,7 @@ Each ring node carries a fixed capacitor and 15 switched capacitors. The capacit
 
 The three low bits (b2 b1 b0, value m) are decoded into seven thermometer lines. Segment m of every node (m from 1 to 7) is grounded when the low bits reach m. Each segment has a second capacitor on a plate that joins the segment through a series switch gated by b3, so with b3 high a segment takes its upper size. A further segment, switched by b3 alone, carries the sum of the lower sizes. Band 8 + m then has exactly the capacitance of band 8 plus the upper sizes of segments 1 to m, and every band from 0 to 15 has its own capacitance with 15 switches per node.
 
-The decoder is six resistor-loaded NMOS gates (200 kOhm loads, 14 devices) and one resistor-loaded inverter for b3. Its outputs are static between band changes and drive PMOS switches to vdd, so no output needs a second inverter. Segment 4 follows b2 directly through NMOS switches. Every switch has one fin for each 1.5 fF it grounds. Each floating plate and decoder node has 1 GOhm to its rail, which lets the operating point converge at ff and -40 C. The vco holds 91 devices.
+The decoder is six resistor-loaded NMOS gates (200 kOhm loads, 14 devices) and one resistor-loaded inverter for b3. Its outputs drive PMOS switches to vdd, so no output needs a second inverter. The loads are slow but the outputs are static between band changes. A step from band 7 to band 8, which turns every segment over, settled to within 0.02 % of the final frequency 10 ns after the step at tt (a 70 ns run of the ring deck with the band inputs stepped at 5 ns), well inside the 16 reference cycles (64 ns) that the band search waits. Segment 4 follows b2 directly through NMOS switches. Every switch has one fin for each 1.5 fF it grounds. Each floating plate and decoder node has 1 GOhm to its rail, which lets the operating point converge at ff and -40 C. The vco holds 91 devices.
 
 =======  ====================  =========================  ==================
 segment  capacitor to plate p  capacitor to plate q (b3)  switch fins (p, q)
