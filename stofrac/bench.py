@@ -39,9 +39,9 @@ FIGURES = {
     "divider_latency": ["latency_ps"],
 }
 
-# Every corner runs the whole transistor deck. A corner named here runs the split in its place, because its
-# whole deck was timed above 30 CPU-minutes, as the loop bench page records.
-SPLIT_CORNERS = {}
+# Every corner runs the whole transistor deck, except a corner named here, whose whole deck was timed above
+# 30 CPU-minutes (the loop bench page records the runs); it runs the split.
+SPLIT_CORNERS = {"ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run"}
 TRANSISTOR_CYCLES = 10
 
 NAME_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -438,18 +438,19 @@ def loop():
         columns, release, stop, seconds, _ = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder,
                                                                    codes, table, loopbench.RUN_CYCLES,
                                                                    loopbench.PHASE_ERROR_S, "settling")
-        cpu += seconds
+        cpu += sum(seconds)
         settling = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
-        print(f"# settling run at {corner['name']}: {loopbench.RUN_CYCLES} reference cycles with behavioural "
+        print(f"# split at {corner['name']}, because {SPLIT_CORNERS[corner['name']]}")
+        print(f"# settling run: {loopbench.RUN_CYCLES} reference cycles with behavioural "
               f"{', '.join(loopbench.RING_AND_DIVIDERS)} (the ring's table measured at this corner), transistor "
-              f"bias, pfd, cp, lf and calref, because the whole deck took over 30 CPU-minutes here")
+              f"bias, pfd, cp, lf and calref")
         for key in ("frequency_error_ppm", "frequency_error_signed_ppm", "phase_error_ps", "phase_error_signed_ps"):
             print(f"{key} = {settling[key]:.6g}")
-        print(f"settling_cpu_s = {seconds:.1f}")
+        print(f"settling_cpu_s = {sum(seconds):.1f}")
         columns, release, stop, seconds, start = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
                                                                        loopbench.PHASE_ERROR_S, "transistor",
                                                                        retune)
-        cpu += seconds
+        cpu += sum(seconds)
         short = loopfigures.short_figures(columns, corner["vdd"], REFERENCE_HZ, release, stop)
         print(f"# transistor run: {cycles} reference cycles on transistors alone, from the 250 ps phase error")
         for key in ("count_errors", "divisions_checked", "correction_sign_errors", "corrections_checked",
@@ -459,7 +460,7 @@ def loop():
         cycles = loopbench.RUN_CYCLES
         columns, release, stop, seconds, start = loopbench.closed_loop(corner, [], folder, codes, None, cycles,
                                                                        loopbench.PHASE_ERROR_S, "loop", retune)
-        cpu += seconds
+        cpu += sum(seconds)
         whole = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
         print(f"# whole transistor deck: {cycles} reference cycles at {corner['name']} from a "
               f"{loopbench.PHASE_ERROR_S * 1e12:.0f} ps phase error, the logic in d_cosim")
@@ -473,7 +474,9 @@ def loop():
         print(f"correction_sign_errors = {wrong}")
         print(f"corrections_checked = {checked}")
     print(f"preset_vtune_v = {start:.4f}")
-    print(f"loop_cpu_s = {seconds:.1f}")
+    print(f"probe_cpu_s = {seconds[0]:.1f}")
+    print(f"deck_cpu_s = {seconds[1]:.1f}")
+    print(f"loop_cpu_s = {sum(seconds):.1f}")
 
     # the same phase step in the model, from its own lock voltage in the preset band
     model_start = model.lock_vtune(parameters, band, n)

@@ -228,7 +228,8 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     """A probe run finds the divider edge, then the loop runs from a reference edge placed phase_error before it.
 
     retune, where given, takes the probe's waveforms and the control voltage and returns a new control voltage,
-    which a second probe then starts from. Returns the waveforms, release, stop, CPU seconds and control voltage.
+    which a second probe then starts from. Returns the waveforms, release, stop, CPU seconds of the probes and of
+    the run, and the control voltage.
     """
     band, trim, vtune = preset_codes
     period = 1 / REFERENCE_HZ
@@ -249,11 +250,10 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
 
     _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
                                      table), folder, name)
-    cpu += seconds
     columns = measure.read_wrdata(folder / "loop.txt", LOOP_VECTORS)
     spice.reached(columns, stop)
     (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())
-    return columns, release, stop, cpu, vtune
+    return columns, release, stop, (cpu, seconds), vtune
 
 if __name__ == "__main__":
     # the loop bench proper lives in stofrac.bench
