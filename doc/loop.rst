@@ -1,19 +1,43 @@
 Loop bench
 ==========
 
-The loop bench (``stofrac/loopbench.py``, bench ``loop`` of the sign-off configuration) runs the
-closed loop of ``cells/pll.sp`` in ngspice at N = 21.5 (n_int 21, frac 0x80000, seed 1), with
-the modulator and modulus register in Icarus under d_cosim. It is run by ``make loop``.
+The loop bench (``python3 -m stofrac.bench loop``, bench ``loop`` of the sign-off configuration,
+``make loop``) runs the closed loop of ``cells/pll.sp`` on transistors in ngspice at N = 21.5
+(n_int 21, frac 0x80000, seed 1), with the modulator and modulus register in Icarus under d_cosim,
+and then runs the phase-domain model from the same start. Every analog block is a transistor
+schematic at every corner. It shares the deck filling, the deck runs and the measurement dict
+with the blocks bench (see the blocks bench page), but measures only what the preset and the fit
+need, and it shares no result with it.
+
+Preset
+------
+
+The bench runs ``benches/taps.sp``, ``benches/detector.sp`` and ``benches/divider_latency.sp``
+first. The band and the pump level are then chosen as the logic chooses them, on the transistor
+ring of ``benches/ring.sp``:
+
+1. Binary band search at vtune = V_M, most significant bit first. A trial band is kept when the
+   monitor's count (ring/16 over 256 reference cycles) exceeds the target 16·n_int + 8 = 344.
+   The nearer of the last two bands is taken by their counts.
+2. The ring in that band at V_A and V_B gives the two gain counts over 512 reference cycles, and
+   their difference gives the trim code by the logic's rule with its constant ``TRIM_K``.
+3. The control voltage for 5.375 GHz is taken from the straight line through the two gain
+   points, then corrected by two secant steps on the ring. A control voltage outside 0.20 to
+   0.45 V stops the bench, since the loop can't lock there.
+
+The fit gets the preset band at 0.20 V, V_A, V_M, V_B and 0.45 V, and the pump at the trim code
+at 0.20 V, V_M and 0.45 V. The other bands and codes are absent from its dict.
+
+The ring in the joined deck does not run exactly as ``benches/ring.sp`` says at the same control
+voltage (0.27 % fast at tt, 0.50 % fast at ff in the final runs). Started from the ring deck's
+voltage, the loop would see a frequency step as well as the phase step, and its slow tail through
+R1 and C1 would outlast the 120 cycles. A probe of the joined deck with rst held therefore gives
+the ring's own frequency from 10 to 22 ns, the control voltage is moved once by that error over
+the secant gain, and a second probe from the new voltage places the reference edge.
+``preset_vtune_v`` is that moved voltage.
 
 Start
 -----
-
-The bench first runs the band search that the logic makes, on the transistor ring with clkbuf and
-the divider inputs as its load: binary from the most significant bit at vtune = V_M, then the
-nearer of the last two bands. Two ring runs at V_M ∓ 40 mV give the ring's gain, and two secant
-steps give the control voltage at which the ring runs at N times the reference. The pump level is
-the one nearest to a 4 MHz bandwidth, Icp = 2π·4 MHz·N/(R1·Kvco). A control voltage outside the
-window of 0.20 to 0.45 V stops the bench, since the loop can't lock there.
 
 The run starts from an operating point in which the preset control voltage is held on vc, the
 R1-C1 node, vf and vtune, and the ring is held in one state of its cycle by initial conditions
@@ -25,8 +49,22 @@ released half a reference cycle before it, and the loop runs for 120 reference c
 release.
 
 The reference is a 250 MHz pulse with 20 ps edges through 200 Ω. Every logic input of the analog
-blocks is driven through 1 kΩ, the modulus through an XSPICE buffer of 150 ps (the logic's clock
-to output) and a dac_bridge with 20 ps edges, and clk_out carries 20 fF.
+blocks (band, trim, en, cal, sel0, sel1, sel2 and pre) is driven through 1 kΩ, the modulus through
+an XSPICE buffer of 150 ps (the logic's clock to output) and a dac_bridge with 20 ps edges, and
+clk_out carries 20 fF. The logic leaves reset at 210 ps.
+
+Model comparison
+----------------
+
+The model runs ``eventloop.run`` with the fitted parameters, the preset band and trim, and the
+divider 250 ps late at the first reference edge. It starts from its own lock voltage in the
+preset band, as the transistor run starts from the voltage at which its own ring runs at N times
+the reference, so both see the same phase step from lock. The modulator of the transistor
+run has counted a few divider edges before the release, so the model's modulus sequence must
+start at the same division. The bench counts the divider edges between the logic's reset and the
+first compared edge, and takes the division within two of that count at which the model's ratios
+match the ring edges that the transistors counted in each division. A sequence that matches
+nowhere fails the bench. The printed comment gives both numbers.
 
 Figures
 -------
@@ -34,39 +72,108 @@ Figures
 ================================  ==========================================================
 figure                            definition
 ================================  ==========================================================
-``frequency_error_ppm``           clk_out frequency over the last 32 reference cycles, from a
-                                  straight-line fit of its rising edges, against N times the
-                                  reference
+``frequency_error_ppm``           magnitude of the error of the clk_out frequency over the last
+                                  32 reference cycles, from a straight-line fit of its rising
+                                  edges, against N times the reference (the signed figure is
+                                  ``frequency_error_signed_ppm``)
 ``phase_error_ps``                magnitude of the mean of (divider edge − nearest reference
                                   edge) at the detector's inputs over the last 32 cycles
 ``count_errors``                  divisions from the release on whose count of ring edges
                                   differs from 16 + p, with p read at the division's first edge
-``power_mw``                      mean power from the one supply of every analog block
+``power_mw``                      mean power from the one supply of every analog block over the
+                                  last 32 cycles
 ``correction_sign_errors``        comparisons with more than 20 ps of phase error whose step
                                   on vc has the wrong sign (vc must fall when the divider lags)
-``cpu_s``                         CPU seconds of the closed-loop ngspice runs
+``model_error_pct``               rms difference of the per-cycle detector phase error between
+                                  transistors and model, as a share of the 250 ps step
+``loop_cpu_s``                    CPU seconds of the two probe runs and the closed-loop run
+``cpu_s``                         CPU seconds of every ngspice run and of the script
 ================================  ==========================================================
 
-Split
------
+The bench also prints ``preset_band``, ``preset_trim`` and ``preset_vtune_v``, the divisions
+and comparisons checked, and the fitted parameters as comment lines. The waveforms are left in
+``loop.txt`` and the two phase-error records in ``model_phase.txt`` in the run folder.
 
-The whole transistor deck took 24.3 to 27.3 CPU-minutes for 120 reference cycles at tt, over the
-20-minute threshold, so the bench runs two shorter runs in its place, and each figure names its
-run. The settling run has the ring and dividers behavioural: an XSPICE oscillator whose table of
-frequency against vtune is measured at eight control voltages on the transistor ring in the preset
-band at the corner, and a divider in the logic model with the same latency as the mmd. The bias,
-detector, pump, filter and calref stay transistors. It gives ``frequency_error_ppm`` and
-``phase_error_ps``. The transistor run is ten reference cycles on transistors alone, started in
-lock, and gives ``count_errors``, ``correction_sign_errors`` and ``power_mw``.
-``STOFRAC_LOOP_RUN=full`` (``make loop-full``) runs the whole deck instead.
+Whole deck and split
+--------------------
+
+The whole transistor deck runs at every corner. The specification allows a split only where the
+whole deck takes over 30 CPU-minutes a corner, and a corner is moved to the split only by naming
+it in ``SPLIT_CORNERS`` in ``stofrac/bench.py`` after a timed run, never from a time measured in
+CI. The split runs a settling run of 120 reference cycles with the ring and dividers behavioural
+(an XSPICE oscillator with the ring's table in the preset band at that corner and a divider in
+the logic model with the mmd's latency) and the other blocks on transistors, then ten reference
+cycles on transistors alone, started from the same 250 ps phase error, which carry the count,
+the correction sign, the power and the model comparison. Each figure then names its run.
+
+Timing
+------
+
+The revised deck (cells of commit 93bae1c, bench of commit 7fb1ace) was timed at all three
+corners side by side, one core each, with ``signoff sim signoff/stofrac.toml loop --corner C
+--out build/blocks/loop_C``. Those runs had one probe and started from the ring deck's voltage.
+``loop_cpu_s`` holds the probe (about 1.5 CPU-minutes) and the 120-cycle run.
+
+======  ===========  ==========  =========  ==========  ===========  ======  ============
+corner  loop CPU     bench CPU   frequency  phase       count        power   model error
+        (min)        (min)       (ppm)      error (ps)  errors       (mW)    (%)
+======  ===========  ==========  =========  ==========  ===========  ======  ============
+tt      30.0         32.1        −87.4      17.1        0 of 120     8.03    34.4
+ss      26.4         28.5        +86.3      39.8        0 of 120     5.03    21.0
+ff      33.5         35.4        −161.9     23.3        0 of 120     12.41   25.4
+======  ===========  ==========  =========  ==========  ===========  ======  ============
+
+No correction had the wrong sign (113, 116 and 115 checked). The frequency errors and the slow
+tails of the phase error came from starting at the ring deck's voltage, which the probe now
+corrects. tt and ss stay on the whole deck. ff took over 30 CPU-minutes and runs the split in the
+bench. Runs made side by side read higher than a run made alone (about 12 % for the first-cut
+deck), so the ff figure is close to the threshold, but the rule is applied to the time measured.
+
+Results
+-------
+
+The whole deck was run at all three corners side by side, one core each, on the cells of commit
+a1cfeec (circuits as at f4edfd8) with the bench of commit d8ea606, by ``signoff sim
+signoff/stofrac.toml loop --corner C --out build/blocks/loop2_C``. Every figure is from the
+schematic, except ``model_error_pct``, which sets the model against it. The loop locks at every
+corner.
+
+==============================  ==========  ==========  ==========
+figure                          tt          ss          ff
+==============================  ==========  ==========  ==========
+preset band, trim               7, 0        2, 3        14, 0
+gain count difference           121         85          157
+preset_vtune_v (V)              0.3329      0.3172      0.3305
+ring deck against joined deck   +2650 ppm   −312 ppm    +4981 ppm
+frequency_error_ppm             1.7         29.7        5.4
+phase_error_ps                  6.6         25.5        1.2
+count_errors                    0 of 120    0 of 120    0 of 120
+power_mw                        8.19        5.25        13.43
+correction_sign_errors          0 of 93     0 of 118    0 of 93
+model_error_pct                 9.3         17.4        6.4
+loop_cpu_s (two probes, run)    1862.6      1534.4      2260.4
+cpu_s (bench)                   1997.9      1663.8      2382.4
+==============================  ==========  ==========  ==========
+
+The signed frequency errors are +1.7, +29.7 and −5.4 ppm and the signed phase errors +6.6, +25.5
+and +1.2 ps (the divider lags). The trim reached its lowest level at tt and ff, because the
+revised ring's gain between V_A and V_B (5.96 GHz/V at tt, 7.28 GHz/V at ff) lies above the 2 to
+4 GHz/V that the trim range was planned for. In CI the bench runs the split at ff, and these ff
+figures then stand as the record of the whole deck there.
+
+.. image:: ../plots/lock_tt.png
+
+The lock transient at tt shows the detector phase error at every divider edge (the modulator's
+pattern of four divisions repeats in it) with the model's error from the same start, and vtune
+below.
 
 Swap sequence
 -------------
 
-The loop was closed on behavioural stand-ins first (``benches/behavioural``) and the blocks were
+The loop was first closed on behavioural stand-ins (``benches/behavioural``) and the blocks were
 then swapped for transistors, with the loop locked at every step. The first two steps used the
 stand-in ring's own table (3 GHz/V through 6.0 GHz at 0.20 V) in place of a ring bench. All runs
-are at tt, with ``STOFRAC_BEHAVIOURAL`` naming the stand-ins.
+are at tt on the first-cut cells, with the stand-ins named in the first column.
 
 =====================================  ===========  =========  ===========  ========  =======
 stand-ins                              ring preset  frequency  phase error  count     CPU
@@ -78,12 +185,10 @@ vco, mmd, div16, clkbuf                stand-in     −34.3      8.8          0 
 mmd, div16, clkbuf                     ring bench   −48.6      11.4         0 of 120  804
 div16, clkbuf                          ring bench   −50.4      10.5         0 of 120  1483
 clkbuf                                 ring bench   −50.6      10.3         0 of 120  1669
-none (``make loop-full``)              ring bench   −49.1      10.5         0 of 120  1635
+none                                   ring bench   −49.1      10.5         0 of 120  1635
 =====================================  ===========  =========  ===========  ========  =======
 
 With the stand-in clkbuf the frequency is taken at the stand-in's output. The runs of the last
 four rows were made side by side on one machine, which puts their CPU times above a run made
 alone (1461 s for the whole deck). The first three rows ran before the stand-in divider's 25 ps
-delay moved from Verilog into the event simulator. The frequency error left over the last 32
-cycles is of the size that the slow tail of the filter zero near 0.5 MHz leaves after 120 cycles,
-but it has not been separated from other causes.
+delay moved from Verilog into the event simulator.

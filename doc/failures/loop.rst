@@ -46,3 +46,19 @@ reach. The first step then drew tens of amperes through the ring's header and co
 into vtune through its gate. A 10 GΩ shunt on every node (rshunt) gives the dividers' floating
 nodes a path at dc, so the operating point now converges and the run starts from it without uic.
 vtune now stays within 3 mV of its preset through the hold.
+
+Operating point lost on the revised cells
+-----------------------------------------
+
+With the revised calref and vco the loop deck's operating point failed at tt. Gmin and source
+stepping both stopped on singular matrices at the thermal nodes of the calref series switch and
+the ring's stop device, and the transient operating point then gave up with a time step too small.
+ss and ff converged. A shunt of 1 GΩ on every node in place of 10 GΩ lets tt converge in a few
+seconds. It draws 0.35 nA from a node at V_M, which moves vc by microvolts over a run.
+
+Detector deck at the cold corner
+--------------------------------
+
+The detector deck's operating point failed at ff (−40 °C) on the pump steering switches that
+load pfd, whose drain and source are both tied to V_M. A shunt of 1 TΩ on every node gives their
+internal drain nodes a path, and the deck now runs at every corner with the same figures at tt.
