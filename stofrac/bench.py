@@ -437,7 +437,7 @@ def loop():
         table = (grid, [ring[(band, round(value, 6))] for value in grid])
         columns, release, stop, seconds, _ = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder,
                                                                    codes, table, loopbench.RUN_CYCLES,
-                                                                   loopbench.PHASE_ERROR_S, "settling")
+                                                                   loopbench.PHASE_ERROR_S, "settling", retune)
         cpu += sum(seconds)
         settling = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
         print(f"# split at {corner['name']}, because {SPLIT_CORNERS[corner['name']]}")
