@@ -161,24 +161,26 @@ revised ring's gain between V_A and V_B (5.96 GHz/V at tt, 7.28 GHz/V at ff) lie
 4 GHz/V that the trim range was planned for. In CI the bench runs the split at ff, and these ff
 figures then stand as the record of the whole deck there.
 
-The split at ff (``signoff sim signoff/stofrac.toml loop --corner ff --out
-build/blocks/loop3_ff``, bench of commit bfc9292, same cells) gave the figures below. Its
-settling run started from the ring deck's voltage, where the stand-in ring, whose table is
-interpolated between the five measured points, ran 0.57 % slow, and its frequency error was still
-120.4 ppm after 120 cycles. The bench now retunes the settling run from its own probe as well
-(commit 04ba267).
+The split at ff was run with ``signoff sim signoff/stofrac.toml loop --corner ff --out
+build/blocks/loop4_ff`` (bench of commit 04ba267, same cells). Its settling run is retuned from
+its own probe like the whole deck, since the stand-in ring, whose table is interpolated between
+the five measured points, ran 0.57 % slow at the ring deck's voltage. An earlier split run
+without that retune (``build/blocks/loop3_ff``, commit bfc9292) was still 120.4 ppm off after
+120 cycles, with the same transistor figures.
 
 =====================================  ==========================  =========
 figure                                 run                         ff
 =====================================  ==========================  =========
-frequency_error_ppm                    settling                    120.4
-phase_error_ps                         settling                    18.6
+frequency_error_ppm                    settling                    14.2
+phase_error_ps                         settling                    1.7
 count_errors                           transistors, 10 cycles      0 of 10
 correction_sign_errors                 transistors, 10 cycles      0 of 9
 power_mw                               transistors, 10 cycles      13.50
 model_error_pct                        transistors, 10 cycles      4.9
-settling_cpu_s, loop_cpu_s, cpu_s                                  670.1, 374.1, 1205.8
+settling_cpu_s, loop_cpu_s, cpu_s                                  548.6, 344.2, 1009.2
 =====================================  ==========================  =========
+
+The signed settling errors are −14.2 ppm and −1.7 ps.
 
 .. image:: ../plots/lock_tt.png
 
