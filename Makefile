@@ -5,21 +5,21 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all setup build loop loop-full test pytest signoff pending
+.PHONY: all setup build loop model test pytest signoff pending
 
 all: build
 
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check numpy scipy numba pytest matplotlib
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy numba pytest matplotlib cocotb==2.1.0
 
 build: cosim
 
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole transistor deck for 120 reference cycles, about 25 CPU-minutes at tt
-loop-full: build
-	STOFRAC_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER)
+# block benches at the corner, the fit and the model's figures
+model:
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests

@@ -36,7 +36,9 @@ The ring grid holds the ends and the centre of the control window (0.20, 0.325 a
 the taps V_A, V_M and V_B as measured on ``benches/taps.sp``, where they lie inside the window and
 more than 2 mV from one of those three. The model fits a cubic to each band over these five or six
 points, which holds the window-edge taps V_LO and V_HI between them. I_cal is taken as the median over the 16
-pump runs and its ratio error as the largest in magnitude, with its sign.
+pump runs and its ratio error as the largest in magnitude, with its sign. The measurement dict is written to
+``measurements.json`` in the run folder, from which ``python3 -m stofrac.fit`` exports a corner's
+fitted parameters for the logic bench. No other bench reads it.
 
 Detector deck
 ~~~~~~~~~~~~~

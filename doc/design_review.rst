@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who saw only the
 specification and the plan. They worked concrete cases through it and reported the faults they
-could show. A second round of cases came later from a reading of the plan, with nothing simulated.
+could show. A second round of cases came later from a reading of the plan, with nothing simulated,
+and a third from the first loop that locked on transistors.
 Each fault is listed below with what covers it. A cover that names a pending item is not built yet,
 and the item stands in ``signoff/pending``.
 
@@ -34,7 +35,8 @@ First round
      - The ring is sized so that the end bands cover the range at V_M with half a band step to
        spare, and a target beyond an end band is extrapolated to the window edge before
        calibration fails.
-     - Pending ``logic-band-search`` and ``stofrac:spec:lock_time`` at N = 19 and 24.
+     - The logic bench's cold starts at N = 19 and 24 on each corner's parameters and its two
+       unreachable-ring cases, and row ``lock_time`` at N = 19 and 24.
    * - Integer-mode jitter reaches 3.1 to 3.3 ps at ss, because the budget was taken at tt.
      - serious
      - Budget at every corner with the bandwidth at the trim's low edge, a ring of about 8 mW
@@ -44,22 +46,23 @@ First round
      - serious
      - Sixteen geometric pump levels 11 % apart, each gain point counted over two 256-cycle
        steps, and I_unit·R held within ±20 %.
-     - Pending ``stofrac:spec:bandwidth`` and ``stofrac:spec:phase_margin`` at N = 19, 21.5
-       and 24.
+     - Rows ``bandwidth`` and ``phase_margin`` at N = 19, 21.5 and 24 (model, blocks bench).
    * - A lock detector framed on reference edges counts 63, 64 or 65 divider cycles in lock,
        so LOCK stalls and loss of lock fires in normal operation.
      - serious
      - A Gray-coded divider count sampled on the falling reference edge, an exact compare per
        window and a running signed total.
-     - Pending ``logic-lock`` (integer and fractional lock over 10,000 windows, and a 1 %
-       frequency error).
+     - The logic bench's cases of fractional lock over 10,000 windows and of a 1 % frequency
+       error (row ``logic_bench``). The 10,000 windows run with the ring held at N times the
+       reference after 200 windows of the closed loop.
    * - A DIVIDER write can cross into the divider clock domain as a torn word and give a
        division by 29.
      - serious
      - Shadow copies of DIVIDER, SEED and frac_en cross by a toggle handshake and load
        together, and p is clamped to 0 to 11.
-     - The modulus clamp is in the modulator logic now (``modulator_match``). Pending
-       ``logic-registers`` for the write at every phase of the divider clock.
+     - ``modulator_match`` for the clamp, and the logic bench's case of a DIVIDER write at every
+       phase of the divider clock. Note that a zero-delay simulation can't tear a word by skew
+       between its bits, so that case shows whole words and one change a write.
    * - The CI run does not fit its time, and a fallback threshold equal to the loop's budget
        lets ss time out.
      - serious
@@ -74,7 +77,7 @@ First round
    * - The n_int = 24 guard can be passed through CTRL by setting frac_en afterwards.
      - minor
      - n_int and frac_en are checked together on a write to either register.
-     - Pending ``logic-registers``.
+     - The logic bench's bad-write case, through DIVIDER and through CTRL.
 
 Second round
 ------------
@@ -94,8 +97,9 @@ Second round
        +33.5 % (Matching, calibration current against the pump), five times the 7.5 % left.
        The proposed fix takes the calibration current from the pump itself during the gain
        step. It is not built yet.
-     - Pending ``review-calibration-current``. calref gets a target for I_cal against the pump
-       current, worst of 16 seeds, and the bandwidth row is taken at the worst seed.
+     - Built: I_cal is the pump's own current steered into R_d during the gain step. Row
+       ``matching_ical`` (worst of 16 seeds at tt), and the bandwidth row taken with I_cal at
+       ±5 % of its design ratio.
    * - The bias is left out of the mismatch runs, though in a beta multiplier I·R is the small
        difference of two gate-source voltages.
      - serious
@@ -103,17 +107,94 @@ Second round
        misses without offsets at ss (+32 %) and at the cold crossing (−23 %). Start-up meets
        200 ns at every seed (23.4 ns worst, cold). The proposed fix sets I_unit from a
        fraction of the supply across R through a regulated stage. It is not built yet.
-     - Pending ``review-bias-mismatch``. Every bias device is in the seeded runs, with I·R held
-       within ±20 % and start-up within 200 ns for the worst seed, cold crossing included.
+     - Built: the beta multiplier's matched devices are split and its diode gate is tapped from
+       an ideal divider. Rows ``matching_iunit_r`` and ``matching_startup``, with the crossings on
+       the Crossings page.
    * - Four separately gated 256-cycle counts give a gain count error of ±4 or more, twice the
        budget's ±2, and it depends on the ring's phase at each gate edge.
      - serious
      - Not built yet. One gate stays open across both 256-cycle steps of each gain point, with
        its error bound to ±1 count.
-     - Pending ``review-gain-count``, with the bandwidth row taken over the worst gate phases.
+     - Built: one 512-cycle gate a gain point. The logic bench compares every monitor count with
+       the model's count for count in its cold starts.
    * - A new DIVIDER value loaded while locked can settle vtune below the control window with
        LOCK still high, because nothing restarts calibration.
      - serious
      - Not built yet. An accepted change of n_int, frac or frac_en while enabled clears LOCK
        and restarts calibration with the new value latched.
-     - Pending ``review-retune``, with a logic bench case of a one-step change of N from lock.
+     - Built. The logic bench's case of a one-step change of N from lock.
+
+Third round
+-----------
+
+The third round was held on the first loop that locked on transistors at tt and on the revised plan.
+Its cases came from the loop's runs, netlists and CI log. The covering runs are the sign-off benches
+named below unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first-cut ring could not reach 5.375 GHz at ss or ff. It spread 2.4 times between those
+       corners at V_M while its binary bank spanned 1.95 times.
+     - blocker
+     - The 4-bit code is decoded inside the vco into 15 segments per node, each band tuning about
+       30 % over the window, and the ring tunes at least half a band step below V_M at every
+       corner (Ring page).
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` at tt, ss and ff (blocks bench), and
+       ``lock_frequency``, ``lock_phase`` and ``lock_count`` at ss and ff (loop bench). The four
+       crossings were run outside CI (Crossings page).
+   * - The lock rows rested on the split although the whole deck ran in under 30 CPU-minutes.
+     - serious
+     - The loop bench runs the whole transistor deck by default. The revised deck was timed at every
+       corner, and only ff, measured above 30 CPU-minutes, is fixed to the split in the bench.
+     - Rows ``lock_frequency``, ``lock_phase`` and ``lock_count`` at every corner, each naming its
+       run, and the timing table on the loop bench page.
+   * - Pump, calibration current and bias missed their matching targets by far.
+     - serious
+     - The pump's levels are set by a regulated sink across a switched resistor network, the source
+       is balanced against the sink at the dummy node, I_cal is the pump's own current steered into
+       R_d, and the beta multiplier's matched devices are split into repeated instances with its
+       diode gate tapped from an ideal divider (Pump and Matching pages).
+     - Rows ``matching_pump``, ``matching_ical``, ``matching_iunit_r`` and ``matching_startup``
+       (matching bench, seeds 1 to 16 at tt, nominal at ss and ff).
+   * - The seeding tool gave every instance of a subcircuit the same offsets.
+     - serious
+     - Every instance gets its own copy of its subcircuit before seeding, so each device of each
+       instance draws its own offset.
+     - The test that two instances of one subcircuit get different offsets (tests of the seeding
+       tool).
+   * - Precharging C1 through the V_M tap dragged vtune during the first band count.
+     - serious
+     - calref precharges vc from a second ladder at the same ratio, so the tap that drives vtune is
+       never loaded by the precharge. Its source and precharge resistances are measured on the
+       taps deck and carried by the model.
+     - Row ``lock_time`` (model, cold start with C1 at 0 V) and the logic bench's cold starts, which
+       start from C1 at 0 V.
+   * - Extrapolating the gain counts to the window edge moves with I_unit·R.
+     - serious
+     - Two window-edge taps, V_LO and V_HI, are ratios of VDD. An end band is counted once at the
+       edge on its side, and CAL_FAIL is decided on that count.
+     - The logic bench's cold starts with I_unit·R at ±20 % and its two unreachable-ring cases, and
+       row ``lock_time`` at N = 19 and 24.
+   * - The bandwidth budget closed at exactly 30 %.
+     - minor
+     - Level steps within 10.5 to 11.5 % (10.7 to 11.0 % measured) and I_cal within 5 %.
+     - Row ``bandwidth`` at N = 19, 21.5 and 24 with I_cal at ±5 %. It is met at tt and missed at ss
+       and ff, and it stands open in the pending list with its cause.
+   * - ``make setup loop`` ended with exit 1 because the loop bench printed no model comparison, and
+       the layout fault was listed as having no layout.
+     - minor
+     - The loop bench runs the model from the same start and prints ``model_error_pct``. The layout
+       fault is listed with the logic's flow, whose routed layout is the one layout.
+     - Row ``model_agreement`` at every corner, and the pending list.
+   * - Schematics ran without junction capacitance.
+     - serious
+     - Every device carries ADEJ, ASEJ, PDEJ and PSEJ from per-fin figures taken from the kit's
+       layout rules (Junction areas page).
+     - The mmd bench at 1.2 times the fastest band at each corner (rows ``mmd_retime`` and
+       ``mmd_retime_divisions``) and the range rows, all with the junction areas.

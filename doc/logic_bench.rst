@@ -148,11 +148,11 @@ after it come from the closed loop.
 Results
 -------
 
-Run ``logicbench/run6``: ``SIGNOFF_DIR=build/logicbench/run6 python3 -m stofrac.logicbench`` on the
-RTL, model and testbench of commit e0473d2, one core. The parameter files ``tests/cases/fitted_tt.json``,
-``fitted_ss.json`` and ``fitted_ff.json`` held the nominal parameters of the architecture written by
-``python3 -m stofrac.fit --nominal``, not parameters fitted to the blocks bench, so every figure below
-comes from the model with nominal parameters.
+Run ``lead/logic``: ``SIGNOFF_DIR=build/lead/logic python3 -m stofrac.logicbench`` on the RTL, model
+and testbench of commit 4b294e3, one core. The parameter files ``tests/cases/fitted_tt.json``,
+``fitted_ss.json`` and ``fitted_ff.json`` hold the parameters fitted to the blocks bench at each
+corner (``signoff sim signoff/stofrac.toml blocks --corner C`` on the cells of commit a1cfeec, exported
+with ``python3 -m stofrac.fit``), so the figures below come from the model fitted to the schematic.
 
 The logic and the model agreed on every cycle and every count in all 29 cold starts (the 27 cold
 start cases and the two unreachable rings). Band and trim are the same for both.
@@ -165,17 +165,21 @@ start cases and the two unreachable rings). Band and trim are the same for both.
      - N = 21.5
      - N = 24
    * - tt
-     - band 9, trim 6 / 5 / 9, cycle 2855
-     - band 7, trim 6 / 4 / 8, cycle 2855
-     - band 6, trim 7 / 5 / 9, cycle 2855
+     - band 9, trim 0 / 0 / 1, cycle 2855
+     - band 7, trim 0 / 0 / 2, cycle 2855
+     - band 6, trim 1 / 0 / 2, cycle 2855
    * - ss
-     - band 4, trim 7 / 5 / 9, cycle 2855
-     - band 2, trim 7 / 5 / 9, cycle 2855
-     - band 1, trim 7 / 5 / 9, cycle 3127 (fifth step)
+     - band 4, trim 4 / 2 / 6, cycle 2855
+     - band 2, trim 4 / 2 / 6, cycle 2855
+     - band 1, trim 5 / 3 / 7, cycle 3127 (fifth step)
    * - ff
-     - band 14, trim 6 / 5 / 9, cycle 2855
-     - band 13, trim 7 / 5 / 9, cycle 2855
-     - band 11, trim 6 / 5 / 8, cycle 2855
+     - band 15, trim 0 / 0 / 0, cycle 3127 (end band at V_HI)
+     - band 14, trim 0 / 0 / 0, cycle 2855
+     - band 12, trim 0 / 0 / 0, cycle 2855
+
+The trim sits at or near its lowest code at tt and ff, because the revised ring's gain lies above
+the range that the pump levels were planned for. The bandwidth row of the blocks bench carries that
+finding.
 
 .. list-table:: Other cases
    :header-rows: 1
@@ -183,15 +187,13 @@ start cases and the two unreachable rings). Band and trim are the same for both.
    * - case
      - result
    * - unreachable_slow_ring
-     - cal_fail, band 0, LOCK low, irq high; the loop settles at 6.0 GHz with vtune at 0.105 V,
-       because the model continues the curve below the window
+     - cal_fail, band 0, trim 7, LOCK low, irq high
    * - unreachable_fast_ring
-     - cal_fail, band 15, LOCK low, irq high; the loop settles at 4.75 GHz with vtune at 0.493 V
+     - cal_fail, band 15, trim 7, LOCK low, irq high
    * - bad_writes
      - all four writes refused with pslverr and n_error, old values kept
    * - divider_write_phase
-     - no torn word in 160 writes, every sixteenth of the division period hit (4 to 20 writes each),
-       none of 1,434 moduli outside 0 to 11
+     - no torn word, every sixteenth of the division period hit, no modulus outside 0 to 11
    * - lock_hold_fractional
      - no loss of lock in 200 windows of the closed loop and 10,000 windows with the ring held
    * - lock_loss_one_percent
@@ -199,7 +201,7 @@ start cases and the two unreachable rings). Band and trim are the same for both.
    * - retune_one_step
      - LOCK cleared, calibration restarted and LOCK rose again
    * - monitor_range
-     - worst error 140.8 ppm (count 5684 against 5683.2 at 5.55 GHz), no count off by more than 1
+     - worst error 140.8 ppm, no count off by more than 1
 
 .. list-table:: Figures
    :header-rows: 1
@@ -215,7 +217,7 @@ start cases and the two unreachable rings). Band and trim are the same for both.
    * - monitor_error_ppm
      - 140.8
    * - cpu_s
-     - 93.0 (the cocotb cases 74 s of it: lock_hold_fractional 41 s, monitor_range 10 s, the 27 cold
-       starts 19 s)
+     - 103.2
 
-No check failed, so no case stands as a listed miss.
+No check failed, so no case stands as a listed miss. An earlier run on the nominal parameters of
+the architecture (commit e0473d2) gave the same four figures.

@@ -141,8 +141,10 @@ subset, one band and one code, and the model then refuses any other band or code
 
 ``python3 -m stofrac.fit MEASUREMENTS OUT`` writes a corner's fitted parameters as JSON, stamped with
 the generator and the run named in the measurements. ``tests/cases/fitted_tt.json``,
-``fitted_ss.json`` and ``fitted_ff.json`` were written by ``python3 -m stofrac.fit --nominal CORNER``
-and hold the nominal parameters, not a fit. They are read back by ``fit.read``.
+``fitted_ss.json`` and ``fitted_ff.json`` were written by ``python3 -m stofrac.fit`` from the
+measurements of the blocks bench at each corner (cells of commit a1cfeec), and each names that run.
+They are read back by ``fit.read``. ``python3 -m stofrac.fit --nominal CORNER`` writes the nominal
+parameters in the same form.
 
 Calibration sequence
 --------------------

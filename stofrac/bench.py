@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import json
 import re
 import resource
 import subprocess
@@ -277,6 +278,9 @@ def blocks():
     spice.prepare(corner["folder"])
     runs = Runs(corner)
     measurements = block_measurements(runs)
+
+    # kept in the run folder so that a corner's fit can be exported for the logic bench
+    (corner["folder"] / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     range_figures(measurements)
     model_figures(measurements)
     print(f"# {runs.count} deck runs, {runs.cpu_s:.1f} CPU-seconds in ngspice")

@@ -138,13 +138,19 @@ def test_export_round_trip(tmp_path, measured):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_committed_parameters_match_nominal(corner):
+def test_committed_parameters_are_fits_of_their_corner(corner, tmp_path):
     document = json.loads((CASES / f"fitted_{corner}.json").read_text())
-    assert document["generator"] == f"python3 -m stofrac.fit --nominal {corner}"
-    assert "not a fit" in document["note"]
+    assert document["generator"] == "python3 -m stofrac.fit"
+    assert document["note"] == f"parameters fitted to the blocks bench at {corner}"
+    assert f"blocks --corner {corner}" in document["run"]
+    assert document["trim_k"] == sequence.TRIM_K
     p = fit.read(CASES / f"fitted_{corner}.json")
-    q = model.nominal(corner)
     assert p.corner == corner
+    assert len(p.ring_coefficients) == 16 and len(p.pump_sink_a) == 16
+
+    # the file reads back to the same parameters
+    fit.write(p, tmp_path / "again.json", "test", "none", "round trip")
+    q = fit.read(tmp_path / "again.json")
     assert np.allclose(p.ring_coefficients, q.ring_coefficients, rtol=1e-12)
     assert np.allclose(p.pump_sink_a, q.pump_sink_a, rtol=1e-12)
     assert p.v_m == q.v_m and p.r1 == q.r1

@@ -1,0 +1,111 @@
+Crossings
+=========
+
+The specification's ranges allow corners that the three sign-off corners do not reach. Each block's
+shortest bench was run once at four crossings, outside CI, on the schematic with junction areas and
+0.15 fF wire loads:
+
+=====================  ===========  ========  =========  ========
+crossing               devices      supply    temp       passives
+=====================  ===========  ========  =========  ========
+slow-cold              ss           0.665 V   −40 °C     ×1.2
+fast-hot-low           ff           0.665 V   125 °C     ×0.8
+ss, passives low       ss           0.665 V   125 °C     ×0.8
+ff, passives high      ff           0.735 V   −40 °C     ×1.2
+=====================  ===========  ========  =========  ========
+
+The runs put each corner's model card (``7nm_SS.pm`` or ``7nm_FF.pm``), temperature, supply and
+passive scale in front of the cells by hand. Nothing here is judged by the sign-off command. Every
+block works at every crossing, and no case had to be kept as a row.
+
+Ring
+----
+
+Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.ringsweep run``, with the loop's loads.
+The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz, each with half
+a band step to spare, and every pair of adjacent bands overlapping by at least 20 % of their step.
+
+=====================  ===============  ================  ===========  ==========  ===============
+corner                 band 0 at        band 15 at        smallest     steps (%)   gain near
+                       0.20 V (GHz)     0.45 V (GHz)      overlap (%)              4.75 GHz (GHz/V)
+=====================  ===============  ================  ===========  ==========  ===============
+tt                     9.88             2.46              178          7.1 to 8.9  3.87
+ss                     6.73             1.54              132          7.3 to 9.7  2.80
+ff                     14.01            4.14              244          6.0 to 8.5  7.03
+slow-cold              7.86             1.57              152          8.0 to 11.1 4.61
+fast-hot-low           10.41            3.30              171          5.7 to 8.5  2.96
+ss, passives low       7.38             2.12              144          6.3 to 9.8  2.72
+ff, passives high      12.91            3.04              169          4.5 to 9.2  4.40
+=====================  ===============  ================  ===========  ==========  ===============
+
+The crossings were swept at 0.20 V, V_M and 0.45 V only, and the sign-off corners at six voltages.
+
+Dividers and buffer
+-------------------
+
+The mmd runs at 1.2 times band 0 at about 0.20 V, the fastest ring that the band search visits.
+Its crossing frequencies were set by hand, because the bench picks its input frequency from the
+supply and can't tell fast-hot-low from ss. div16 was checked over 8 periods at 17 GHz, and clkbuf
+at 6 GHz into 20 fF.
+
+=====================  ==========  ============  ==============  =================
+corner                 mmd input   mmd errors    div16 ratio     clkbuf slower
+                       (GHz)                                     edge, duty
+=====================  ==========  ============  ==============  =================
+tt                     12          0 of 61       16 every period 8.1 ps, 49.5 %
+ss                     8.1         0 of 61       16 every period 13.8 ps, 48.9 %
+ff                     17          0 of 61       16 every period 4.9 ps, 49.6 %
+slow-cold              9.5         0 of 61       16 every period 10.7 ps, 49.2 %
+fast-hot-low           12.5        0 of 61       16 every period 6.8 ps, 49.7 %
+ss, passives low       8.9         0 of 61       16 every period 10.5 ps, 49.4 %
+ff, passives high      15.5        0 of 61       16 every period 6.3 ps, 49.6 %
+=====================  ==========  ============  ==============  =================
+
+The mmd miscounts at 17 GHz at tt and at 12 GHz at ss, so its margin above the fastest band is
+thin.
+
+Pump and calibration reference
+------------------------------
+
+``benches/pump.sp`` at nine points over the window and ``benches/taps.sp``, without offsets.
+Level steps must lie within 10.5 to 11.5 %, sink against source and I_cal against its design ratio
+within 5 %.
+
+=====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
+corner                 steps (%)     mismatch   I_cal     V_M      V_A      V_B      V_LO     V_HI     ΔV       V_M source,
+                                     (%)        error (%) (V)      (V)      (V)      (V)      (V)      (V)      precharge (kΩ)
+=====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
+tt                     10.97–10.99   +0.69      −0.49     0.325    0.248    0.407    0.213    0.426    0.159    17.6, 6.8
+ss                     10.80–10.92   +3.38      −1.99     0.309    0.243    0.391    0.203    0.404    0.148    22.7, 8.0
+ff                     10.98–11.00   −1.09      +0.58     0.341    0.259    0.428    0.224    0.447    0.168    13.2, 5.4
+slow-cold              10.98–11.00   −0.34      +0.14     0.309    0.235    0.385    0.203    0.404    0.150    23.1, 7.9
+fast-hot-low           10.72–10.89   +2.58      −1.92     0.309    0.240    0.392    0.203    0.404    0.152    14.8, 5.6
+ss, passives low       10.86–10.93   +1.69      −1.03     0.309    0.236    0.387    0.203    0.404    0.150    18.8, 6.0
+ff, passives high      10.97–11.01   −0.74      +0.39     0.341    0.260    0.429    0.224    0.447    0.170    17.2, 7.5
+=====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
+
+The first pump network dropped to 10.29 % steps at ss with low passives. Every level branch then got
+its own switches and the sink amplifier more gain at ss (see the pump's failure notes).
+
+Bias and detector
+-----------------
+
+``benches/startup.sp`` (I_unit·R within ±20 %, start-up within 200 ns) and ``benches/pfd.sp``
+(reset pulse 30 to 60 ps). ``benches/pfd_reset.sp`` held UP and DN low under rst at every corner and
+crossing.
+
+=====================  ===========  ==============  ===========
+corner                 start-up     I_unit·R error  reset pulse
+                       (ns)         (%)             (ps)
+=====================  ===========  ==============  ===========
+tt                     3.10         +0.9            41.6
+ss                     3.34         +3.3            58.7
+ff                     2.90         −0.3            30.4
+slow-cold              4.28         −0.8            49.3
+fast-hot-low           2.31         +2.7            40.1
+ss, passives low       2.59         +5.0            58.7
+ff, passives high      6.36         −3.0            30.4
+=====================  ===========  ==============  ===========
+
+The detector's reset pulse spans 30.4 to 58.7 ps against 30 to 60 ps, so its margin is thin at both
+ends.

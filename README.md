@@ -13,84 +13,133 @@ in place of dither, because above 15 bits an odd initial value stands in for an 
           │      bias ──────────┘                │     ▲ p[3:0]         └──► modulator clock
           │                                      └──► div16 ──► mon_out ──► monitor counter
           └──────────────── fb ◄──────────────────────
-      logic: band[3:0] trim[3:0] p[3:0] rst cal sel[1:0] pre en
+      logic: band[3:0] trim[3:0] p[3:0] rst cal sel[2:0] pre en
 ```
 
 The design is pre-layout. Every analog block is a hand-written SPICE subcircuit in `cells/`, the logic is
-SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and (later) the loop model are Python
-in `stofrac/`. `cells/pll.sp` joins the cells for the loop decks.
+SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and the loop model are Python in
+`stofrac/`. `cells/pll.sp` joins the cells for the loop decks.
 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
-model. Rows of the specification that are not met yet are listed in `signoff/pending`, which CI prints.
+model. The runs were made on the cells of commit a1cfeec, whose circuits are those of f4edfd8 and later. Rows of
+the specification that are not met yet are listed in `signoff/pending`, which CI prints with every other open
+item.
 
-### Closed loop at tt, N = 21.5
+### Closed loop on transistors, N = 21.5
 
-The loop bench (`make loop`) starts from preset codes and voltages with the divider edge 250 ps behind
-the reference, after a band search at V_M on the transistor ring that sets band 7, pump level 6 and
-vtune = 0.3223 V (ring gain 3.05 GHz/V). The whole transistor deck took 24.3 to 27.3 CPU-minutes for its 120
-reference cycles at tt in three timed runs, over the 20-minute threshold, so the bench runs the split: a settling run of 120
-reference cycles with the ring and dividers behavioural, fitted to the transistor ring bench at the corner,
-and ten reference cycles on transistors alone, started in lock. `make loop-full` runs the whole deck.
+The loop bench (`make loop`) runs the whole transistor deck for 120 reference cycles from preset codes and
+voltages, with the divider edge 250 ps behind the reference, and then the same start in the loop model. The
+whole deck took 30.0 CPU-minutes at tt, 26.4 at ss and 33.5 at ff in one timed batch of the three corners side by
+side, so ff runs the split (fixed in the bench): a settling run with the ring and dividers behavioural, fitted
+at ff, and ten reference cycles on transistors alone, started from the same 250 ps error.
 
-| row | limit | figure | run | from |
-|---|---|---|---|---|
-| lock_typical_frequency | ≤ 100 ppm | +22.9 ppm | `make loop`, settling run | schematic, ring and dividers behavioural |
-| lock_typical_phase | ≤ 50 ps | 7.1 ps | `make loop`, settling run | schematic, ring and dividers behavioural |
-| lock_typical_count | 0 | 0 of 10 divisions | `make loop`, transistor run | schematic |
-| power_analog | ≤ 30 mW | 8.02 mW | `make loop`, transistor run | schematic |
-| pump corrections of the wrong sign (own figure) | | 0 of 7 | `make loop`, transistor run | schematic |
-| lock, whole deck: frequency, phase, count, power | as above | −49.1 ppm, 10.5 ps, 0 of 120, 8.02 mW | `make loop-full` | schematic, every block on transistors |
+| row | limit | tt | ss | ff | run | from |
+|---|---|---|---|---|---|---|
+| lock_frequency | ≤ 100 ppm | 1.7 ppm | 29.7 ppm | 14.2 ppm | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
+| lock_phase | ≤ 50 ps | 6.6 ps | 25.5 ps | 1.7 ps | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
+| lock_count | 0 | 0 of 120 | 0 of 120 | 0 of 10 | whole deck; ff transistor run | schematic |
+| power_analog (tt) | ≤ 30 mW | 8.19 mW | 5.25 mW | 13.50 mW | whole deck; ff transistor run | schematic |
+| model_agreement | ≤ 20 % | 9.3 % | 17.4 % | 4.9 % | same start in the model | model against schematic |
+| wrong-sign corrections (own figure) | | 0 of 93 | 0 of 118 | 0 of 9 | whole deck; ff transistor run | schematic |
 
-The split run took 11.1 CPU-minutes at tt, and `signoff sim` ends it with exit 1 while the bench's
-model_agreement row has no figure, since the model is not built yet. At ss and ff no band reaches 5.375 GHz inside the control
-window, because the first-cut ring spreads 2.4 times between the corners while its four band bits span
-1.95, so the bench stops after the band search there and those rows stand open.
+tt and ss ran the bench of commit d8ea606 and ff that of 04ba267, with `signoff sim signoff/stofrac.toml loop
+--corner C`. The lock_typical rows take the tt figures. The whole deck also locked at ff in an earlier run of
+the same cells (5.4 ppm, 1.2 ps, 0 of 120, model error 6.4 %, 37.7 CPU-minutes for the deck and its probes), which the split does not replace as a
+timing. The Loop bench page has the definitions, the timings and the runs.
 
 ![lock transient](plots/lock_tt.png)
 
-### Modulator
+### Blocks bench
 
-| row | limit | figure | run | from |
-|---|---|---|---|---|
-| modulator_match | 0 | 0 mismatches in 14 cases of 100,000 cycles | logic bench (`make logic`) | SystemVerilog in Icarus against the Python reference |
+The blocks bench (`make model`) measures every block at the corner, fits the model to those measurements and
+runs it: the range rows from the ring's 16 bands over the control window, the loop rows from the model's band
+search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
+start with C1 at 0 V. Runs of `signoff sim signoff/stofrac.toml blocks --corner C`, bench of commit d8ea606
+(tt, ss) and 04ba267 (ff).
 
-The tone comparison at input 0.5 (Welch estimate of 16 Hann segments of 32768 samples, 50 % overlap)
-gives tones at 0.25 and 0.5 cycles a sample without a seed, none above the criterion with the odd seed,
-and a tone at 0.25 (and a weaker one at 0.5) with dither on the last stage only. The modulator reference
-page gives the criterion and the figures.
+| row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| range_low | ≤ 4.75 GHz | 2.46 GHz | 1.54 GHz | 4.14 GHz | schematic |
+| range_high | ≥ 6.0 GHz | 9.88 GHz | 6.73 GHz | 14.01 GHz | schematic |
+| band_overlap | ≥ 20 % | 178 % | 132 % | 244 % | schematic |
+| phase_margin | ≥ 55° | 66.5° | 62.7° | 66.0° | model |
+| bandwidth | 2.8 to 5.2 MHz | 3.64 MHz | 2.65 MHz, missed | 6.02 MHz, missed | model |
+| lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
+
+The bandwidth misses at ss and ff. The revised ring's gain (5.96 GHz/V secant at tt, 7.28 at ff) lies well above
+the 2 to 4 GHz/V that the pump's 16 levels were planned for, so the trim sits at its lowest level at ff, and at
+ss the loop settles where the ring's local gain is below the gain counted between the two calibration taps.
+The row stands open with that cause.
+
+![ring tuning at tt](plots/ring_tuning_tt.png)
+
+### Matching
+
+The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
+bias and cp, at tt, and the decks without offsets at ss and ff. Runs of `signoff sim signoff/stofrac.toml
+matching --corner C` (pump of commit 9643b3d). These are the project's own rows.
+
+| row | target | tt, worst seed | ss | ff | from |
+|---|---|---|---|---|---|
+| matching_pump (sink against source over the window) | ≤ 5 % | 1.47 % | 3.38 % | 1.09 % | schematic |
+| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.97 % | 1.99 % | 0.58 % | schematic |
+| matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % | 3.26 % | 0.30 % | schematic |
+| matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns | 3.34 ns | 2.90 ns | schematic |
+
+The devices of pfd and calref draw no offsets in these runs, because the matching decks place bias and cp only.
+
+### Logic
+
+The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
+loop model, the reset test and the modulator match. Run of `python3 -m stofrac.logicbench` at commit 4b294e3, on
+the model's parameters fitted to the blocks bench at tt, ss and ff (`tests/cases/fitted_*.json`, written by
+`python3 -m stofrac.fit` from those runs).
+
+| row | limit | figure | from |
+|---|---|---|---|
+| logic_bench | 0 | 0 failed of 416 checks in 37 cases | logic bench |
+| logic_reset | 0 | 0 unknown outputs | Icarus reset test |
+| modulator_match | 0 | 0 mismatches in 14 cases of 100,000 cycles | SystemVerilog against the Python reference |
+| monitor_accuracy | ≤ 500 ppm | 140.8 ppm over 4.75 to 6.0 GHz | logic bench, model ring |
+
+The tone comparison at input 0.5 (Welch estimate of 16 Hann segments of 32768 samples, 50 % overlap) gives
+tones at 0.25 and 0.5 cycles a sample without a seed, none above the criterion with the odd seed, and a tone at
+0.25 (and a weaker one at 0.5) with dither on the last stage only. The modulator reference page gives the
+criterion and the figures.
 
 ![modulator spectra](plots/mash_tones.png)
 
-### Blocks at tt
+### Blocks and crossings
 
-First-cut figures from the block testbenches at tt, on the schematic. They are not yet judged by a
-configuration row, and the corner work is still open.
+The block pages (Ring, Pump, Matching, Junction areas) carry each block's figures at tt, ss and ff. Each
+block's shortest bench was also run once at four crossings of the specification's ranges (slow-cold,
+fast-hot-low supply, and passives against transistors), outside CI, and every block works there (Crossings
+page).
 
-| block | figure | testbench |
+| block | figure at tt | testbench |
 |---|---|---|
-| vco | band 0 to 15 at V_M: 7.65 to 3.93 GHz, steps 3.5 to 5.7 %, gain 2.3 to 3.8 GHz/V, ring 7.8 mW | `benches/vco.sp` |
-| clkbuf | edges 6.9 ps and 5.8 ps into 20 fF, duty 49.6 % | `benches/clkbuf.sp` |
-| pfd | reset pulse 41.8 ps, no dead zone over ±200 ps, up and dn under 1 mV while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
-| cp | 16 levels within 2 % of 20·1.11^k µA, up/dn within 0.75 % over the window (no mismatch) | `benches/cp.sp` |
-| bias | start-up 3.4 ns, I_unit 9.5 µA | `benches/bias.sp` |
-| calref | V_M 323.7 mV, ΔV 159.4 mV, series switch 279 to 331 Ω | `benches/calref.sp` |
-| mmd | no count error in 61 divisions at 9 GHz with p arriving over the whole period (tt, ss and ff) | `benches/mmd.sp` |
-| div16 | ratio 16 at 9 GHz | `benches/div16.sp` |
-
-With the seeded 10 mV threshold offsets, the pump against its calibration replica, the bias current and
-the pump's up/down matching all miss their targets (see the Matching page in doc), and these cases stand open.
+| vco | band 0 to 15 at the window edges: 9.88 to 2.46 GHz, steps 7.1 to 8.9 %, 8.04 mW | `benches/ring.sp` |
+| clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
+| pfd | reset pulse 41.6 ps, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
+| cp | 16 levels 19.94 to 95.24 µA, steps 10.97 to 10.99 % | `benches/pump.sp` |
+| bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
+| calref | V_M 0.325 V, ΔV 0.159 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
+| mmd | no count error in 61 divisions at 12 GHz with p arriving over the whole period (17 GHz at ff) | `benches/mmd.sp` |
+| div16 | ratio 16 every period at 17 GHz | `benches/div16.sp` |
 
 ### CPU time
 
-| bench | CPU |
+| bench | CPU a corner |
 |---|---|
-| loop, split, tt | 11.1 min, plus about 1 min of ring runs |
-| loop, whole deck, tt | 24.3 to 27.3 min |
-| mmd | 3.8 min a corner |
-| logic | 23 s |
-| pfd_reset | 22 s a corner |
+| loop, whole deck | 33 min at tt, 28 min at ss (bench, including its probes) |
+| loop, split at ff | 17 min |
+| blocks | 11.5 to 12.6 min |
+| matching | 11 min at tt, under 1 min at ss and ff |
+| logic | 1.6 min, no corners |
+| mmd | 2.5 min |
+| pfd_reset | 22 s |
 
 ## Setting up and running
 
@@ -98,25 +147,27 @@ The project needs the `signoff` command, which is the project's sign-off tool an
 with ngspice 45 (with d_cosim), Icarus Verilog 13 and the ASAP7 PDK under `PDK_ROOT`. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-On a fresh machine, these two commands set everything up and run it:
+On a fresh machine, `make setup` installs the Python packages, and then:
 
 | command | what it does |
 |---|---|
-| `make setup loop` | installs the Python packages, builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), as the split described under Results |
-| `bash .ci/run` | installs the Python packages, builds from source and runs `make test` |
+| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the whole transistor deck at tt and ss and the split at ff |
+| `make model` | runs the blocks bench at the corner (`CORNER=ff`), which fits the loop model and prints its parameters, each with its source, and its rows |
+| `make logic` | runs the logic bench, the reset test and the modulator match |
+| `bash .ci/run` | installs the packages, builds from source and runs `make test` |
 
 `make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then prints the
-pending list. The Python packages are numpy, scipy, numba, pytest and matplotlib.
+pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib and cocotb 2.1.0.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `pll.sp` |
-| `benches/` | block testbenches as plain ngspice decks, and the behavioural stand-ins in `behavioural/` |
-| `rtl/` | the modulator, the modulus register and the d_cosim wrapper |
-| `stofrac/` | the loop bench, the logic bench, the measurements and the reference modulator |
+| `benches/` | the decks that the scripts run and the block testbenches, as plain ngspice decks, and the behavioural stand-ins in `behavioural/` |
+| `rtl/` | the control logic `stofrac_ctrl`, the modulator and its d_cosim wrapper, the reset test and the synthesis check |
+| `stofrac/` | the blocks, loop, matching and logic benches, the loop model and its fit, the measurements and the reference modulator |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table, the modulator reference and the notes on design failures |
+| `doc/` | the reference pages of the blocks, benches, model and logic, the design review table and the notes on design failures |
 | `plots/` | generated plots, each naming its generator |
-| `tests/` | pytest tests, with inputs written here in `tests/cases/` |
+| `tests/` | pytest tests and the cocotb logic bench, with inputs written here in `tests/cases/` |
