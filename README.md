@@ -27,6 +27,9 @@ model. The runs were made on the cells of commit a1cfeec, whose circuits are tho
 the specification that are not met yet are listed in `signoff/pending`, which CI prints with every other open
 item.
 
+`bash .ci/run` on a clean clone of commit e721fdf gave the same figures in every row below, ended `SIGNOFF OPEN`
+with the bandwidth at ss and ff as the one missed row, and took 40 minutes on 8 cores.
+
 ### Closed loop on transistors, N = 21.5
 
 The loop bench (`make loop`) runs the whole transistor deck for 120 reference cycles from preset codes and
