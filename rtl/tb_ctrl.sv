@@ -115,7 +115,7 @@ module tb_ctrl;
   function automatic int expected_trim(input int target, input int delta);
     expected_trim = 0;
     for (int j = 1; j < 16; j++)
-      if (target * 1452 >= delta * dut.sequencer.trim_search.threshold(j[3:0]))
+      if (target * dut.TRIM_K >= delta * dut.sequencer.trim_search.threshold(j[3:0]))
         expected_trim++;
   endfunction
 

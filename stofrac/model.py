@@ -8,6 +8,9 @@ from scipy import optimize, signal
 REFERENCE_HZ = 250e6
 BANDS = 16
 CODES = 16
+# lowest pump level at tt (A), and the code whose level is I_cal
+PUMP_BASE_A = 14.6e-6
+ICAL_CODE = 7
 WINDOW_V = (0.20, 0.45)
 
 # supply, passive spread and the nominal ring's speed at V_M against tt
@@ -107,11 +110,11 @@ class Parameters:
 
 
 def nominal_ring_table(vdd, ring_scale, vtune):
-    """Nominal tuning curves: 16 bands 8.5 % apart, about 3 GHz/V at 5.375 GHz, the local gain rising with vtune."""
+    """Nominal tuning curves: 16 bands 8.5 % apart, about 6 GHz/V at 5.375 GHz, the local gain rising with vtune."""
     v_m = 0.464 * vdd
     x = np.asarray(vtune) - v_m
     centre = 5.375e9 * ring_scale * 1.085 ** (7.5 - np.arange(BANDS))
-    return centre[:, None] * (1.0 - 0.558 * x - 0.25 * x**2)[None, :]
+    return centre[:, None] * (1.0 - 1.116 * x - 0.5 * x**2)[None, :]
 
 
 def fit_ring(vtune, frequency):
@@ -139,7 +142,7 @@ def nominal(corner="tt"):
     vtune = np.linspace(WINDOW_V[0], WINDOW_V[1], 11)
     table = nominal_ring_table(vdd, figures["ring_scale"], vtune)
     # the bias holds I_unit*R, so the pump and I_cal scale as 1/rscale and delta_v stays
-    pump = 20e-6 * 1.11 ** np.arange(CODES) / rscale
+    pump = PUMP_BASE_A * 1.11 ** np.arange(CODES) / rscale
     v_m = 0.464 * vdd
     delta_v = 0.16
     parameters = Parameters(
@@ -147,7 +150,7 @@ def nominal(corner="tt"):
         ring_coefficients=fit_ring(vtune, table), ring_vtune_v=vtune, ring_frequency_hz=table,
         pump_source_a=pump.copy(), pump_sink_a=pump.copy(),
         window_vtune_v=np.array(WINDOW_V), window_source_ratio=np.ones(2), window_sink_ratio=np.ones(2),
-        ical_a=pump[0], ical_ratio_error=0.0,
+        ical_a=pump[ICAL_CODE], ical_ratio_error=0.0,
         v_m=v_m, v_a=v_m - delta_v / 2, v_b=v_m + delta_v / 2, v_low=0.31 * vdd, v_high=0.60 * vdd,
         delta_v=delta_v, tap_source_ohm=8e3, precharge_ohm=10e3,
         reset_pulse_s=40e-12, dead_zone_s=0.0, divider_latency_s=60e-12,
@@ -157,10 +160,10 @@ def nominal(corner="tt"):
     parameters.sources.update({
         "corner": "corner name",
         "vdd": "corner supply",
-        "ring_coefficients": f"{NOMINAL}, 8.5 % band steps, 3 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
-        "pump_source_a": f"{NOMINAL}, 20 uA times 1.11^code over rscale {rscale}",
-        "pump_sink_a": f"{NOMINAL}, 20 uA times 1.11^code over rscale {rscale}",
-        "ical_a": f"{NOMINAL}, 20 uA over rscale {rscale}",
+        "ring_coefficients": f"{NOMINAL}, 8.5 % band steps, 6 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
+        "pump_source_a": f"{NOMINAL}, 14.6 uA times 1.11^code over rscale {rscale}",
+        "pump_sink_a": f"{NOMINAL}, 14.6 uA times 1.11^code over rscale {rscale}",
+        "ical_a": f"{NOMINAL}, the pump's level at code {ICAL_CODE}",
         "v_m": f"{NOMINAL}, 0.464 VDD",
         "v_low": f"{NOMINAL}, 0.31 VDD, inside the window at every supply",
         "v_high": f"{NOMINAL}, 0.60 VDD, inside the window at every supply",

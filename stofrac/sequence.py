@@ -25,8 +25,11 @@ BAND_RESET = 0
 LEVEL_STEP = 1.11
 THRESHOLDS = [round(4096 * LEVEL_STEP ** (j - 0.5)) for j in range(1, 16)]
 
-# Q12; trims the nominal tt ring at N = 21.5, locked at V_M, to a 4 MHz unity-gain frequency (trim_constant)
-TRIM_K = 1452
+# Q12; the geometric middle of the window of constants (trim_window) that keeps the trimmed bandwidth of every
+# case inside the row at the three fitted corners of tests/cases, 2100 to 2205 on the fits of the first-cut pump
+# scaled to its levels three steps lower (model page, trim constant)
+TRIM_K = 2152
+BANDWIDTH_ROW_HZ = (2.8e6, 5.2e6)
 
 BANDWIDTH_HZ = 4e6
 
@@ -55,21 +58,48 @@ def pump_for_bandwidth(p, n, kvco, bandwidth=BANDWIDTH_HZ):
     return math.exp(optimize.brentq(error, math.log(1e-7), math.log(1e-2), xtol=1e-12))
 
 
-def trim_constant(p=None, n_int=21, frac=0x80000, bandwidth=BANDWIDTH_HZ):
-    """TRIM_K (Q12) for a ring locked at V_M, where the secant gain of the two gain points equals the local gain.
+def bandwidth_span(parameter_sets, trim_k):
+    """Lowest and highest trimmed bandwidth over the row's cases and the I_cal bound, at every parameter set."""
+    spans = [[loop["bandwidth_hz"] for loop in loop_figures(p, trim_k=trim_k)["loops"]] for p in parameter_sets]
+    return min(min(span) for span in spans), max(max(span) for span in spans)
 
-    Band 7 of the nominal tt curves is scaled to run at N times the reference at V_M. The unrounded trim code
-    then gives the pump current for the bandwidth on the nominal levels 20 uA times 1.11^code.
+
+def trim_window(span, row=BANDWIDTH_ROW_HZ, k_range=(1024, 8192)):
+    """Smallest and largest constant whose trimmed bandwidths lie inside the row.
+
+    span(k) gives the lowest and highest bandwidth for constant k. More constant means more pump current at every
+    case, so both rise with k and each edge is found by bisection. Fails when no constant serves.
     """
-    p = model.nominal("tt") if p is None else p
-    n = n_int + frac / 2**20
-    row = p.ring_coefficients[7] * (n * p.reference_hz / model.ring_frequency(p, 7, p.v_m))
-    scaled = p.replace(ring_coefficients=np.tile(row, (model.BANDS, 1)))
-    kvco = model.ring_gain(scaled, 7, p.v_m)
-    current = pump_for_bandwidth(scaled, n, kvco, bandwidth)
-    code = math.log(current / 20e-6) / math.log(LEVEL_STEP)
-    target = target_count(n_int, frac, True)
-    return 4096 * LEVEL_STEP**code * gain_delta(scaled, 7) / target
+    low, high = row
+    cache = {}
+
+    def figures(k):
+        if k not in cache:
+            cache[k] = span(k)
+        return cache[k]
+
+    def first(true_at, lo, hi):
+        """First k in lo..hi at which true_at holds, given that it holds from some k on; hi + 1 when nowhere."""
+        while lo < hi:
+            middle = (lo + hi) // 2
+            if true_at(middle):
+                hi = middle
+            else:
+                lo = middle + 1
+        return lo if true_at(lo) else lo + 1
+
+    k_min, k_max = k_range
+    lowest = first(lambda k: figures(k)[0] >= low, k_min, k_max)
+    highest = first(lambda k: figures(k)[1] > high, k_min, k_max) - 1
+    if lowest > highest or lowest > k_max or highest < k_min:
+        raise ValueError(f"no constant in {k_min} to {k_max} keeps every trimmed bandwidth inside "
+                         f"{low / 1e6:g} to {high / 1e6:g} MHz")
+    return lowest, highest
+
+
+def trim_constant(window):
+    """The geometric middle of a window of constants, so that either edge is the same ratio away."""
+    return round(math.sqrt(window[0] * window[1]))
 
 
 @dataclass
@@ -257,10 +287,10 @@ def with_ical_error(p, error):
                      delta_v=p.delta_v * scale, ical_a=p.ical_a * scale, ical_ratio_error=error)
 
 
-def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1):
+def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1, trim_k=TRIM_K):
     """Band search and trim on the event model, then the linear loop at the band's lock point."""
     cycles = RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES) + 2 * 400
-    sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles)
+    sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles, trim_k)
     sequencer.loop.set_filter(0.0, 0.0, 0.0)
     sequencer.calibrate()
     n = n_int + (frac / 2**20 if frac_en else 0.0)
@@ -281,9 +311,9 @@ def worst_loops(loops):
     return margin, bandwidth
 
 
-def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND)):
+def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND), trim_k=TRIM_K):
     """Worst phase margin and the bandwidth farthest from 4 MHz over N and the I_cal bound."""
-    loops = [trimmed_loop(with_ical_error(p, error), *case) | {"ical_error": error}
+    loops = [trimmed_loop(with_ical_error(p, error), *case, trim_k=trim_k) | {"ical_error": error}
              for case in cases for error in ical_errors]
     margin, bandwidth = worst_loops(loops)
     return {"phase_margin_deg": margin["phase_margin_deg"], "bandwidth_mhz": bandwidth["bandwidth_hz"] / 1e6,
@@ -299,9 +329,23 @@ def lock_time_us(p, cases=ROW_CASES, c1_v=0.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stofrac.sequence")
-    parser.add_argument("--nominal", required=True, choices=sorted(model.CORNERS),
-                        help="print the model's rows for the corner's nominal parameters")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--nominal", choices=sorted(model.CORNERS),
+                      help="print the model's rows for the corner's nominal parameters")
+    mode.add_argument("--trim-window", nargs="+", metavar="FITTED",
+                      help="print the window of trim constants for these fitted parameter files (stofrac.fit)")
     args = parser.parse_args(argv)
+    if args.trim_window:
+        from stofrac import fit
+
+        sets = [fit.read(path) for path in args.trim_window]
+        window = trim_window(lambda k: bandwidth_span(sets, k))
+        print(f"# fitted parameters: {', '.join(args.trim_window)}")
+        print(f"trim_k_low = {window[0]}")
+        print(f"trim_k_high = {window[1]}")
+        print(f"trim_k_middle = {trim_constant(window)}")
+        print(f"trim_k_built = {TRIM_K}")
+        return 0
     p = model.nominal(args.nominal)
     figures = loop_figures(p)
     for loop in figures["loops"]:

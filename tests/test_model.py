@@ -51,7 +51,7 @@ def test_second_order_step_settles_like_closed_form(tt):
 
 def test_nominal_loop_at_tt(tt):
     vtune = model.lock_vtune(tt, 7, 21.5)
-    loop = model.open_loop(tt, 21.5, 6, vtune, band=7)
+    loop = model.open_loop(tt, 21.5, 3, vtune, band=7)
     estimate = loop["icp_a"] * tt.r1 * abs(loop["kvco_hz_per_v"]) / (2 * math.pi * 21.5)
     assert loop["bandwidth_hz"] == pytest.approx(estimate, rel=0.1)
     assert 3.5e6 < loop["bandwidth_hz"] < 4.5e6
@@ -77,7 +77,7 @@ def test_sampling_delay_costs_its_phase(tt):
 
 def test_ring_curves(tt):
     assert model.ring_gain(tt, 7, tt.v_m) < 0
-    assert model.ring_gain(tt, 7, tt.v_m) == pytest.approx(-0.558 * 5.375e9 * 1.085**0.5, rel=1e-3)
+    assert model.ring_gain(tt, 7, tt.v_m) == pytest.approx(-1.116 * 5.375e9 * 1.085**0.5, rel=1e-3)
     at_v_m = [model.ring_frequency(tt, band, tt.v_m) for band in range(16)]
     assert np.all(np.diff(at_v_m) < 0)
     assert at_v_m[0] / at_v_m[15] == pytest.approx(1.085**15, rel=1e-6)
@@ -102,8 +102,8 @@ def test_taps_and_pump(tt):
     assert model.tap_voltage(tt, 6) == tt.v_m
     with pytest.raises(ValueError):
         model.tap_voltage(tt, 8)
-    assert model.pump_current(tt, 0) == pytest.approx((20e-6, 20e-6))
-    assert model.pump_current(tt, 15)[0] == pytest.approx(20e-6 * 1.11**15)
+    assert model.pump_current(tt, 0) == pytest.approx((14.6e-6, 14.6e-6))
+    assert model.pump_current(tt, 15)[0] == pytest.approx(14.6e-6 * 1.11**15)
     with pytest.raises(ValueError):
         model.pump_current(tt, 16)
 

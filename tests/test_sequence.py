@@ -43,9 +43,23 @@ def test_thresholds_and_trim_code():
     assert sequence.trim_code(344, 10**6) == 0
 
 
-def test_trim_constant_is_the_rtl_value():
-    assert sequence.TRIM_K == round(sequence.trim_constant())
+def test_trim_window_finds_both_edges():
+    # a span that rises as k / 2000 times 4 MHz, spread 0.8 to 1.2: inside the row from 1750 to 2166
+    def span(k):
+        return 0.8 * 4e6 * k / 2000, 1.2 * 4e6 * k / 2000
+
+    assert sequence.trim_window(span) == (1750, 2166)
+    assert sequence.trim_constant((1750, 2166)) == round((1750 * 2166) ** 0.5) == 1947
+
+
+def test_trim_window_refuses_a_spread_wider_than_the_row():
+    with pytest.raises(ValueError, match="no constant"):
+        sequence.trim_window(lambda k: (0.5 * 4e6 * k / 2000, 1.5 * 4e6 * k / 2000))
+
+
+def test_trim_constant_is_an_integer_in_range():
     assert isinstance(sequence.TRIM_K, int)
+    assert 4095 * sequence.THRESHOLDS[0] > 400 * sequence.TRIM_K
 
 
 def test_count_of_a_fixed_ring(tt):

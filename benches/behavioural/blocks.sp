@@ -20,7 +20,7 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] pfd_dac
 
 * pump current from the trim code, steered by up (sink) and dn (source)
 .subckt cp_bhv vdd vss up upb dn dnb t0 t1 t2 t3 pb nb out
-bpump out vss i = {20e-6*pow(1.11, (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/$vdd)*(v(up) - v(dn))/$vdd}
+bpump out vss i = {14.6e-6*pow(1.11, (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/$vdd)*(v(up) - v(dn))/$vdd}
 .ends cp_bhv
 
 * the filter's passives, as in the cell
