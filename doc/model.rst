@@ -100,16 +100,16 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
      - nominal at tt
    * - ring tuning curves, a cubic in vtune a band
      - ``benches/ring.sp`` over 0.20 to 0.45 V
-     - 16 bands 8.5 % apart, band 7 at 5.599 GHz and −3.12 GHz/V at V_M
+     - 16 bands 8.5 % apart, band 7 at 5.599 GHz and −6.25 GHz/V at V_M
    * - pump source and sink at V_M, a code
      - ``benches/pump.sp``
-     - 20 µA × 1.11^code over rscale
+     - 14.6 µA × 1.11^code over rscale
    * - pump shape over the window
      - ``benches/pump.sp`` at one code
      - flat
    * - I_cal and its ratio error
      - ``benches/pump.sp``
-     - 20 µA, 0
+     - the level at code 7 (30.2 µA), 0
    * - V_M, V_A, V_B, V_LO, V_HI, ΔV
      - ``benches/taps.sp``
      - 0.464·VDD, V_M ∓ 0.08 V, 0.31·VDD, 0.60·VDD, 0.16 V
@@ -202,12 +202,18 @@ rises at cycle 2,855 (11.42 µs). Each of the two extra steps adds 272 cycles.
 Trim constant
 -------------
 
-TRIM_K = 1452 (Q12). ``sequence.trim_constant()`` derives it: band 7 of the nominal tt curves is scaled to
-run at 21.5 times the reference at V_M, where the secant gain between V_A and V_B equals the local
-gain, the pump current that puts the unity-gain frequency at 4 MHz is found on the full open loop, and
-TRIM_K is 2^12·1.11^c·delta/target for the unrounded code c of that current (1451.8). A lock point away
-from V_M changes the ratio of local to secant gain, which is part of the bandwidth budget's gain
-curvature.
+TRIM_K = 2152 (Q12). It is set on the fitted parameters, not on the nominal ones, because the ring's
+local gain at the lock point differs from the secant gain between V_A and V_B by up to a third at ss
+(N = 19 locks near 0.25 V, where the local gain is 0.68 of the secant gain). Every trimmed bandwidth
+rises with TRIM_K, so ``sequence.trim_window`` finds by bisection the smallest constant at which the
+lowest bandwidth of the row's cases (N = 19, 21.5 and 24, I_cal at ±5 %) reaches 2.8 MHz and the
+largest at which the highest stays at 5.2 MHz, over the fitted tt, ss and ff parameters.
+``sequence.trim_constant`` takes the geometric middle of that window, so either edge lies the same ratio
+away. ``python3 -m stofrac.sequence --trim-window FITTED...`` prints the window.
+
+The constant was chosen before the pump with the lower levels had run on the blocks bench. The window on
+the fits of the first pump (tests/cases/fitted_*.json of the cells of commit a1cfeec) with every pump
+level and I_cal scaled by 1/1.11^3, and ΔV held, is 2100 to 2205, whose middle is 2152.
 
 Rows
 ----
@@ -252,20 +258,20 @@ numba's compilation).
      - bandwidth (farthest from 4 MHz)
      - lock time (worst)
    * - tt
-     - 65.9° (N = 21.5, I_cal −5 %)
-     - 4.59 MHz (N = 21.5, I_cal −5 %)
+     - 65.5° (N = 21.5, I_cal −5 %)
+     - 4.75 MHz (N = 21.5, I_cal −5 %)
      - 11.42 µs
    * - ss
-     - 63.7° (N = 21.5, I_cal −5 %)
-     - 3.37 MHz (N = 19, I_cal +5 %)
+     - 61.9° (N = 24, I_cal −5 %)
+     - 4.56 MHz (N = 24, I_cal −5 %)
      - 12.51 µs (N = 24, fifth step)
    * - ff
-     - 67.5° (N = 24, I_cal −5 %)
-     - 4.65 MHz (N = 24, I_cal −5 %)
+     - 67.4° (N = 24, I_cal −5 %)
+     - 4.82 MHz (N = 24, I_cal −5 %)
      - 11.42 µs
 
-The model was not run on fitted parameters here, since no blocks bench had run when these figures were
-made.
+The nominal ring's gain is 6.25 GHz/V everywhere in the window, so these figures carry none of the
+fitted rings' curvature. The rows come from the fitted parameters (blocks bench).
 
 Tests
 -----
