@@ -64,3 +64,14 @@ def test_the_logic_drives_only_the_pins_that_the_joined_netlist_has():
 def test_the_pll_instance_follows_its_ports():
     assert loopbench.pll_instance(["vdd", "vss", "ref", "sel2"]) == "xpll vdd 0 ref sel2 pll"
     assert loopbench.pll_ports()[:2] == ["vdd", "vss"]
+
+
+def test_stand_ins_keep_the_ports_of_their_cells():
+    library = (loopbench.ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
+    for block in loopbench.BLOCKS:
+        if block == "mmd":
+            continue
+        cell = (loopbench.ROOT / "cells" / f"{block}.sp").read_text()
+        ports = next(line.split()[2:] for line in cell.splitlines() if line.startswith(f".subckt {block} "))
+        stand_in = next(line.split()[2:] for line in library.splitlines() if line.startswith(f".subckt {block}_bhv "))
+        assert stand_in == ports, block

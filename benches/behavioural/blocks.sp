@@ -18,8 +18,8 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] pfd_dac
 .model pfd_dac dac_bridge out_low=0 out_high=$vdd t_rise=15e-12 t_fall=15e-12
 .ends pfd_bhv
 
-* pump current from the trim code, steered by up (sink) and dn (source)
-.subckt cp_bhv vdd vss up upb dn dnb t0 t1 t2 t3 pb nb out
+* pump current from the trim code, steered by up (sink) and dn (source); cal and the gain taps are not modelled
+.subckt cp_bhv vdd vss up upb dn dnb t0 t1 t2 t3 pb nb out cal va vb
 bpump out vss i = {14.6e-6*pow(1.11, (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/$vdd)*(v(up) - v(dn))/$vdd}
 .ends cp_bhv
 
@@ -32,9 +32,11 @@ r3 in out {3.3k*rscale}
 c3 out vss {0.49p*cscale}
 .ends lf_bhv
 
-* series switch as its on-resistance; cal, sel and pre are not modelled
-.subckt calref_bhv vdd vss pb nb cal sel0 sel1 pre vc vf vtune
+* series switch as its on-resistance; cal, sel and pre are not modelled, and the gain taps only hold a level
+.subckt calref_bhv vdd vss pb nb cal sel0 sel1 sel2 pre vc vf vtune va vb
 rswitch vf vtune 300
+rva va vss 1g
+rvb vb vss 1g
 .ends calref_bhv
 
 .subckt bias_bhv vdd vss en pb nb
