@@ -343,9 +343,9 @@ class Loop:
 
 def division_ratios(n_int, frac, frac_en, seed, count, first_division=0):
     """Ratio of the division that starts at each divider edge, counted from the first edge after the modulator's
-    reset: the retiming register holds the reset modulus for division 0, and division k + 1 takes p[k]."""
-    ratios = np.concatenate([[16 + mash.P_RESET],
-                             mash.division_ratios(n_int, frac, seed, count + first_division, frac_en)])
+    reset. The retiming register takes p[k] at edge k + 1, so division 0 has the reset modulus and division k
+    has 16 + p[k]."""
+    ratios = mash.division_ratios(n_int, frac, seed, count + first_division, frac_en)
     return ratios[first_division:first_division + count]
 
 

@@ -34,7 +34,7 @@ def brute_force(p, band, code, vtune0, phase0, cycles, n_int, step=0.5e-12):
     b_step = transition[:3, 3].tolist()
     source, sink = model.pump_current(p, code)
     period = 1 / p.reference_hz
-    ratios = [16 + mash.P_RESET] + list(mash.division_ratios(n_int, 0, 1, 64, False))
+    ratios = list(mash.division_ratios(n_int, 0, 1, 64, False))
 
     x = [vtune0] * 3
     frequency = model.ring_frequency(p, band, vtune0)
@@ -168,6 +168,19 @@ def test_pump_mismatch_moves_the_lock_phase(tt):
 
 def test_modulus_sequence_carries_the_divider_latency():
     ratios = eventloop.division_ratios(21, 0x80000, True, 1, 8)
-    assert ratios.tolist() == [21, 21, 21, 21, 23, 20, 22, 21]
+    assert ratios.tolist() == [21, 21, 21, 23, 20, 22, 21, 23]
     assert eventloop.division_ratios(21, 0x80000, True, 1, 5, first_division=3).tolist() == ratios[3:].tolist()
-    assert eventloop.division_ratios(23, 0, False, 1, 4).tolist() == [21, 21, 23, 23]
+    assert eventloop.division_ratios(23, 0, False, 1, 4).tolist() == [21, 23, 23, 23]
+
+
+def test_modulus_sequence_matches_the_logic_and_the_divider():
+    # ring cycles in each division from the first divider edge after the logic's reset, counted on the whole
+    # transistor deck at tt (N_int 21, frac 0x80000, seed 1)
+    counted = [21, 21, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23]
+    assert eventloop.division_ratios(21, 0x80000, True, 1, 12).tolist() == counted
+
+    # p that rtl/tb_mash.sv prints in periods 0 to 11 for N_int 19, frac 0xFFFFF, seed 1
+    p = [5, 3, 4, 3, 6, 3, 4, 4, 4, 4, 4, 4]
+    assert eventloop.division_ratios(19, 0xFFFFF, True, 1, 12).tolist() == [16 + value for value in p]
+    assert eventloop.division_ratios(19, 0xFFFFF, True, 1, 9, first_division=3).tolist() == [
+        16 + value for value in p[3:]]
