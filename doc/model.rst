@@ -67,11 +67,8 @@ The events are:
   delivers no charge.
 
 The source and sink currents are the fitted levels at the cycle's code, each scaled by its measured
-ratio to its value at V_M at the present vc. Each division's ratio comes from the reference MASH 1-1-1
-(``mash.division_ratios``) with the modulus latency of the RTL: the division that starts at the first
-divider edge after reset has the reset ratio 21, and the division starting at edge k + 1 takes
-p[k] = clamp(N_int + y[k − 1] − 16). ``eventloop.run`` takes ``first_division`` for a run that starts
-after the modulator has already clocked some divisions, as the transistor loop does before rst falls.
+ratio to its value at V_M at the present vc. Each division's ratio comes from the reference MASH 1-1-1,
+as described below.
 
 While cal is high the series switch is open and vtune follows the selected tap through the tap's source
 resistance into C3 (C3 carries the header's gate). The filter's own node vf is left on R3. While pre is
@@ -84,6 +81,80 @@ filter node at vtune0 and the first divider edge phase0_s after the first refere
 ``Trace`` of per-cycle arrays: phase error (s), vtune (V), ring frequency (Hz), accumulated ring cycles,
 vc (V) and divider edges nearest each reference edge. Compilation takes about 3.5 CPU-seconds once a
 process; 65,536 cycles of fractional lock then take 0.22 CPU-seconds. Nothing is cached on disk.
+
+Modulus sequence
+~~~~~~~~~~~~~~~~
+
+The modulus register is clocked by div_clk and loads p = clamp(N_int + y − 16) from the modulator's
+present output. The mmd's retiming register takes p on the next divider edge, and the division that
+starts at that edge has the ratio 16 + p. Divisions are numbered from the first divider edge after the
+modulator's reset, so division k starts at edge k + 1 and has the ratio 16 + p[k], where p[0] is the reset
+value 5 and p[k] = clamp(N_int + y[k − 1] − 16) with y as defined on the Modulator page. The modulator
+loads its seed on the first edge, so y[0] is 0 and division 1 has the ratio N_int.
+``eventloop.division_ratios`` returns exactly ``mash.division_ratios``. ``eventloop.run`` takes
+``first_division``, the number of divider edges after the modulator's reset that come before the run's
+first edge, for a run that starts after the modulator has already clocked some divisions. In the loop
+bench two divider edges pass between the logic's reset and the fall of rst.
+
+The transistor divider takes the same sequence. The table gives the first divisions of the whole
+transistor deck of the loop bench (N_int 21, frac 0x80000, seed 1), with p as the logic drives it through
+d_cosim just before each divider edge and the ring's rising edges counted between divider edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - division
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - p taken at its first edge
+     - 5
+     - 5
+     - 5
+     - 7
+     - 4
+     - 6
+     - 5
+     - 7
+   * - ring cycles counted at tt and ss
+     - 21
+     - 21
+     - 21
+     - 23
+     - 20
+     - 22
+     - 21
+     - 23
+   * - ``eventloop.division_ratios``
+     - 21
+     - 21
+     - 21
+     - 23
+     - 20
+     - 22
+     - 21
+     - 23
+
+Every division from the logic's reset to the end of the run agrees: 121 of 121 at tt and at ss, 11 of 11
+in the ten-cycle transistor run at ff and 121 of 121 in the ff settling run, whose divider is behavioural.
+``bench.modulus_alignment`` finds division 2 at each corner, which is the number of divider edges it
+counts before rst falls, so the search moves nothing. These figures were taken from the saved waveforms
+of the loop bench's runs in CI at commit e721fdf by ``measure.division_counts`` and
+``bench.modulus_alignment`` with the sequence described here. The bench itself was not rerun.
+
+In a cold start the model starts the modulator from its seed at the first divider edge after en rises.
+The logic starts it when frac_en reaches the div_clk domain through the shadow copy's handshake, whose
+timing depends on the order of the register writes. In cold starts of the logic at tt around the logic
+bench's plant, with the bench's order of writes, the logic's sequence began 3 divisions after the
+model's at N = 21.5, 2 at N = 19 (integer mode) and 10 at N = 23.75, where frac_en takes a second
+handshake. This shifts only the modulator's phase after the loop closes. The counts, band, trim and the
+cycle at which LOCK rises still agree cycle for cycle in the logic bench (``make logic`` at commit
+3c579e2: 416 checks in 36 cases, no failure).
 
 Parameters
 ----------
@@ -290,7 +361,7 @@ Tests
      - the event model against a fixed-step plain-Python loop (within 0.5 ps over 10 cycles); numba
        against the same code interpreted; a swapped ring sign fails to lock; fractional lock has no
        mean error; steps are linear and symmetric; a weak sink moves the lock phase by its share of the
-       reset pulse; the modulus latency
+       reset pulse; the modulus sequence against the logic's p and the transistor divider's counts
    * - ``tests/test_fit.py``
      - the fit returns the curves it was given, keeps source and sink apart, accepts the loop bench's
        subset, and refuses 24 garbled dicts; export and the committed nominal files read back

@@ -59,6 +59,8 @@ The divider's retiming register takes p[k] at edge k+1, so the division that
 starts at that edge has the ratio 16 + p[k]. ``mash.y_sequence`` and
 ``mash.p_sequence`` return y[k] and p[k] exactly as defined above, and
 ``mash.division_ratios`` returns 16 + p[k].
+The loop model takes the same ratios, and the transistor divider of the loop
+bench counts them (Loop model page, section Modulus sequence).
 
 Example with frac = 0x80000, seed 1 and N_int = 21:
 
