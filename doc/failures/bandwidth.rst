@@ -29,6 +29,42 @@ as built, 1452                 3.64 to 4.34      2.65 to 4.35      5.25 to 6.02
 =============================  ================  ================  ================
 
 Pump levels three steps lower (about 14.6 to 70 µA at tt) with TRIM_K 2105 bring every corner
-inside the row in the model, with 0.11 MHz to spare at ss. That is not built. It scales the pump
-linearly, and the same change must hold I_cal's design ratio and ΔV. A ring with less gain over
-the window would remove the cause instead.
+inside the row in the model, with 0.11 MHz to spare at ss. A ring with less gain over the window
+would remove the cause instead, but it would cost range at ss, where band 0 reaches 6.73 GHz
+against the 6.0 GHz row.
+
+Pump levels three steps lower
+-----------------------------
+
+The second attempt lowers every pump level by 1.11^3 and leaves the ring as it is. The sink
+amplifier's reference drops from 0.16·VDD to 0.117·VDD (176.6 kΩ over 23.4 kΩ), so each level is
+the same tree conductance times a lower voltage and the steps keep their ratio. R_d rises from
+3.86 kΩ to 5.28 kΩ, so ΔV = I_cal·R_d stays 0.16 V with I_cal at code 7 (30.2 µA), and the count
+difference of the two gain points keeps its resolution. The blocks bench then measured 14.52 to
+69.33 µA at tt with ΔV 0.159 V (``signoff sim signoff/stofrac.toml blocks --corner C``, cells and
+bench of commit 1dafba1, schematic, model fitted to it).
+
+The trim constant was first set to 2152, the middle of the window 2100 to 2205 that the model
+gave on the old fits scaled by 1/1.11^3. On the new fits the window is 2151 to 2190
+(``python3 -m stofrac.sequence --trim-window tests/cases/fitted_*.json``): below 2151 the case
+N = 19 at ss with I_cal 5 % high drops from code 7 to 6 (2.66 MHz), and above 2190 the case
+N = 19 at ff with I_cal 5 % low rises from code 1 to 2 (5.43 MHz). TRIM_K is now 2170, the
+middle of that window.
+
+=====  ====================  ==================  ==================
+corner bandwidth (MHz)       worst case          phase margin (°)
+=====  ====================  ==================  ==================
+tt     4.01 to 4.78          4.78, N = 19        65.4
+ss     2.93 to 4.78          2.93, N = 19        61.0
+ff     4.29 to 4.98          4.98, N = 24        67.3
+=====  ====================  ==================  ==================
+
+These are model figures on the parameters fitted to the blocks bench runs above, with TRIM_K 2170.
+The row is met at every corner, with 4.8 % to spare at ss and 4.2 % at ff.
+
+The window is narrow because the trim's 11 % steps round each case on its own. The ratio of the
+largest to the smallest bandwidth over the corners, N and the I_cal bound is 1.70 against the
+row's 1.86, and most of it is the ring's curvature at ss: N = 19 locks 0.06 V below V_M, where
+the local gain is 0.68 of the secant gain that the trim counts. The constant can't widen that
+window. Only a ring with a flatter gain over half a band step either side of V_M, or gain points
+closer to the lock point, would.
