@@ -119,11 +119,12 @@ take under a minute.
 Results
 -------
 
-Each corner was run alone on one core (two decks sharing it) with ``signoff sim
-signoff/stofrac.toml blocks --corner C --out build/blocks/blocks_C``, on the cells of commit
-a1cfeec (circuits as at f4edfd8). tt and ss ran the bench of commit d8ea606 and ff that of
-bfc9292, whose blocks part is the same. The range figures are from the
-schematic, the others from the model fitted to it.
+The three corners were run side by side, two decks each, with ``signoff sim
+signoff/stofrac.toml blocks --corner C`` on the cells and bench of commit 1dafba1, whose pump
+levels lie three steps below the first ones and whose trim constant was 2152. The model's figures
+below were then taken again from the measurement files of those runs with the model of commit
+a5a7298 (TRIM_K 2170) by ``bench.model_figures``. The deck runs are the same in both. The range
+figures are from the schematic, the others from the model fitted to it.
 
 ======================  =========  =========  =========  =============
 figure                  tt         ss         ff         limit
@@ -131,17 +132,16 @@ figure                  tt         ss         ff         limit
 ``range_low_ghz``       2.461      1.544      4.138      at most 4.75
 ``range_high_ghz``      9.884      6.730      14.011     at least 6.0
 ``band_overlap_pct``    178.2      131.9      243.8      at least 20
-``phase_margin_deg``    66.49      62.72      65.98      at least 55
-``bandwidth_mhz``       3.643      2.649      6.017      2.8 to 5.2
+``phase_margin_deg``    65.44      60.98      67.26      at least 55
+``bandwidth_mhz``       4.780      2.933      4.984      2.8 to 5.2
 ``lock_time_us``        11.42      12.51      12.51      at most 15
-``cpu_s``               690.7      709.9      756.9
+``cpu_s``               706.2      702.8      803.8
 ======================  =========  =========  =========  =============
 
 The smallest overlap lies between bands 0 and 1 at every corner. Every case calibrates without
-CAL_FAIL. The bandwidth misses at two corners, and in both the cause is the trim range against
-the revised ring's gain. At ss the worst case is N = 19 with I_cal 5 % high (band 4, trim 3,
-locked at 0.249 V), where the ring's local gain near the bottom of the window falls below the
-secant gain that the two gain counts see, so the trimmed bandwidth is 2.65 MHz. At ff the trim
-reaches its lowest level in every case (gain count differences near 160), and N = 19 in band 15
-still gives 6.02 MHz. The pump's lowest level, or the ring's gain at ff, would have to fall by
-roughly 15 % to bring ff inside 5.2 MHz.
+CAL_FAIL. The bandwidth lies within 4.01 to 4.78 MHz at tt, 2.93 to 4.78 MHz at ss and 4.29 to
+4.98 MHz at ff over N = 19, 21.5 and 24 with I_cal 5 % either side of its design ratio. The
+lowest is N = 19 at ss with I_cal 5 % high (band 4, trim 7, locked at 0.249 V, where the ring's
+local gain is below the secant gain that the two gain counts see). The highest is N = 24 at ff
+with I_cal 5 % low (band 12, trim 2). The first pump levels gave 2.65 MHz at ss and 6.02 MHz at ff
+(bandwidth failure note).

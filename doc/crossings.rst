@@ -67,22 +67,27 @@ thin.
 Pump and calibration reference
 ------------------------------
 
-``benches/pump.sp`` at nine points over the window and ``benches/taps.sp``, without offsets.
-Level steps must lie within 10.5 to 11.5 %, sink against source and I_cal against its design ratio
-within 5 %.
+``benches/pump.sp`` at nine points over the window and ``benches/taps.sp``, without offsets, on the
+cells of commit 1dafba1 (levels three steps below the first ones). Level steps must lie within 10.5
+to 11.5 %, sink against source and I_cal against its design ratio within 5 %.
 
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 corner                 steps (%)     mismatch   I_cal     V_M      V_A      V_B      V_LO     V_HI     ΔV       V_M source,
                                      (%)        error (%) (V)      (V)      (V)      (V)      (V)      (V)      precharge (kΩ)
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
-tt                     10.97–10.99   +0.69      −0.49     0.325    0.248    0.407    0.213    0.426    0.159    17.6, 6.8
-ss                     10.80–10.92   +3.38      −1.99     0.309    0.243    0.391    0.203    0.404    0.148    22.7, 8.0
-ff                     10.98–11.00   −1.09      +0.58     0.341    0.259    0.428    0.224    0.447    0.168    13.2, 5.4
-slow-cold              10.98–11.00   −0.34      +0.14     0.309    0.235    0.385    0.203    0.404    0.150    23.1, 7.9
-fast-hot-low           10.72–10.89   +2.58      −1.92     0.309    0.240    0.392    0.203    0.404    0.152    14.8, 5.6
-ss, passives low       10.86–10.93   +1.69      −1.03     0.309    0.236    0.387    0.203    0.404    0.150    18.8, 6.0
-ff, passives high      10.97–11.01   −0.74      +0.39     0.341    0.260    0.429    0.224    0.447    0.170    17.2, 7.5
+tt                     10.95–10.97   +0.78      −0.45     0.325    0.249    0.408    0.213    0.426    0.159    17.6, 6.8
+ss                     10.68–10.81   +4.53      −2.44     0.309    0.245    0.394    0.203    0.404    0.148    22.7, 8.0
+ff                     10.97–11.00   −1.14      +0.65     0.341    0.260    0.428    0.224    0.447    0.168    13.2, 5.4
+slow-cold              10.97–10.99   −0.21      −0.09     0.309    0.237    0.386    0.203    0.404    0.149    23.1, 7.9
+fast-hot-low           10.59–10.76   +3.18      −2.87     0.309    0.242    0.395    0.203    0.404    0.153    14.8, 5.6
+ss, passives low       10.76–10.84   +1.96      −1.89     0.309    0.237    0.390    0.203    0.404    0.153    18.8, 6.0
+ff, passives high      10.97–11.00   −0.75      +0.43     0.341    0.261    0.429    0.224    0.447    0.169    17.2, 7.5
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
+
+The worst mismatch is at code 0 (11.1 µA) with the output at 0.20 V at ss, 125 °C, where the
+leakage of the wide steering switches is a larger share of the lowest level than it was before the
+levels were lowered (3.38 % then). It stays inside 5 %. The smallest step, 10.59 % at
+fast-hot-low, is 0.09 % above the bound.
 
 The first pump network dropped to 10.29 % steps at ss with low passives. Every level branch then got
 its own switches and the sink amplifier more gain at ss (see the pump's failure notes).

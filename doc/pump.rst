@@ -14,7 +14,7 @@ Sink
 ~~~~
 
 The sink level is set by resistors, not by mirror ratios. A two-stage amplifier holds the source
-node ``vs`` of a wide pass device at ``vref`` = 0.16·VDD (0.112 V at tt), so the sink current is
+node ``vs`` of a wide pass device at ``vref`` = 0.117·VDD (0.082 V at tt), so the sink current is
 ``vref`` times the conductance of the level tree below ``vs``. The tree has a base branch and one
 branch for every set of trim bits. A branch conducts when all of its bits are set, through its own
 series switches, and its conductance is the base's times the product of 1.11^(2^k) − 1 over its
@@ -46,7 +46,7 @@ Calibration current
 ~~~~~~~~~~~~~~~~~~~
 
 While ``cal`` is high the sink is steered into ``va`` and the source into ``vb``, and the dummy
-switches are open. R_d (3.86 kΩ, two halves of 1.93 kΩ with the corner's spread) joins ``va``
+switches are open. R_d (5.28 kΩ, two halves of 2.64 kΩ with the corner's spread) joins ``va``
 and ``vb`` through the dummy node, so the balance loop still equalises the two currents and now
 holds the middle of R_d at ``out``. During calibration ``out`` is the filter, precharged to V_M,
 so V_A and V_B sit ΔV/2 either side of V_M with ΔV = I_cal·R_d. The trim code is 7 through
@@ -59,8 +59,9 @@ Sizes
 =============================  ========================  ==============================================
 device                         size                      reason
 =============================  ========================  ==============================================
-``Rrt``, ``Rrb``               168 kΩ, 32 kΩ             ``vref`` = 0.16·VDD, under the 0.13 V that
-                                                         leaves the pass device headroom at 0.20 V
+``Rrt``, ``Rrb``               176.6 kΩ, 23.4 kΩ         ``vref`` = 0.117·VDD, which puts the levels
+                                                         three steps below 0.16·VDD for a ring of
+                                                         about 6 GHz/V
 ``Nsar1`` to ``Nsas4``         8 × 1 fin                 PMOS input for 0.11 V, four devices a side so
                                                          that offsets average, dense enough to keep
                                                          70 mV across them at ss
@@ -70,15 +71,15 @@ device                         size                      reason
 ``Nsl1``, ``Nsl2``             4 fins, two high          output resistance for the second stage's gain
 ``Cc``, ``Rc``                 0.5 pF, 20 kΩ             Miller compensation
 ``Nsink``                      384 fins                  stays regulated at 121 µA with ``out`` at
-                                                         0.20 V
-``Rbm`` … ``Rb3210``           5.43 kΩ at the base       20 µA at code 0 at tt
+                                                         0.20 V, above the 92 µA top level at ff
+``Rbm`` … ``Rb3210``           5.43 kΩ at the base       14.5 µA at code 0 at tt
 ``Nbm_0`` … ``Nb3210_3``       1 to 47 fins, 3 % of      switch resistance scales every branch alike
                                each branch
 ``Nsku``, ``Nskd``, ``Nskc``   64, 128, 128 fins         sink steering, equal drop on both paths
-``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff
+``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff (92 µA used)
 ``Nsru``, ``Nsrd``, ``Nsrc``   64, 128, 128 fins         source steering, equal drop on both paths
 ``Nska``, ``Nsrv``             32 fins                   steering into R_d at code 7
-``Rda``, ``Rdb``               1.93 kΩ each              ΔV = 0.16 V at 41.5 µA
+``Rda``, ``Rdb``               2.64 kΩ each              ΔV = 0.16 V at 30.2 µA
 balance pairs and loads        1 to 2 fins               tails from ``nb`` and ``pb``, about 1 µA each
 ``Rz``, ``Cpg``, ``Cdummy``    5 kΩ, 4 pF, 2 pF          loop crossover near 20 MHz, dummy held through
                                                          switching kicks
@@ -117,82 +118,74 @@ near 0.8 µs, against about 9 µs from reset to the close of calibration. The po
 Levels
 ~~~~~~
 
-Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, cells at commit 9643b3d with the
-bias of d97c0d5. Currents in µA, steps in %.
+Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, from the blocks bench runs
+(``signoff sim signoff/stofrac.toml blocks --corner C``, cells of commit 1dafba1). Currents in µA,
+steps in %.
 
 ====  ======  ======  =====  ======  =====  ======  =====
 code  tt                     ss             ff
 ----  ---------------------  -------------  -------------
 \     sink    source  step   sink    step   sink    step
 ====  ======  ======  =====  ======  =====  ======  =====
-0     19.94   19.91          15.91          26.24
-1     22.14   22.10   10.99  17.64   10.89  29.13   10.99
-2     24.57   24.54   10.99  19.56   10.87  32.33   11.00
-3     27.27   27.24   10.99  21.69   10.89  35.89   10.99
-4     30.27   30.23   10.99  24.04   10.86  39.84   11.00
-5     33.59   33.56   10.98  26.66   10.88  44.21   10.99
-6     37.28   37.25   10.99  29.56   10.87  49.08   11.00
-7     41.38   41.35   10.98  32.78   10.88  54.47   10.99
-8     45.91   45.89   10.97  36.31   10.79  60.45   10.98
-9     50.96   50.94   10.99  40.26   10.89  67.10   10.99
-10    56.56   56.55   10.98  44.64   10.87  74.48   10.99
-11    62.77   62.77   10.99  49.50   10.88  82.66   10.99
-12    69.67   69.67   10.99  54.88   10.87  91.76   11.00
-13    77.32   77.34   10.98  60.85   10.88  101.85  10.99
-14    85.82   85.85   10.98  67.47   10.88  113.04  10.99
-15    95.24   95.29   10.99  74.81   10.88  125.47  10.99
+0     14.55   14.52          11.77          19.15
+1     16.15   16.12   10.97  13.04   10.76  21.26   10.99
+2     17.92   17.89   10.97  14.44   10.76  23.59   10.99
+3     19.89   19.85   10.97  16.00   10.77  26.18   10.99
+4     22.07   22.04   10.98  17.72   10.74  29.06   11.00
+5     24.49   24.46   10.97  19.63   10.77  32.26   10.99
+6     27.18   27.14   10.97  21.74   10.77  35.80   10.99
+7     30.16   30.12   10.97  24.08   10.78  39.74   10.99
+8     33.46   33.43   10.95  26.65   10.66  44.10   10.98
+9     37.13   37.10   10.97  29.53   10.79  48.94   10.99
+10    41.20   41.17   10.97  32.71   10.78  54.32   10.99
+11    45.72   45.70   10.97  36.24   10.79  60.29   10.99
+12    50.74   50.72   10.97  40.14   10.77  66.92   11.00
+13    56.30   56.29   10.97  44.47   10.78  74.27   10.99
+14    62.48   62.47   10.97  49.26   10.78  82.44   10.99
+15    69.33   69.33   10.97  54.58   10.79  91.50   10.99
 ====  ======  ======  =====  ======  =====  ======  =====
 
-I_cal is 41.38 µA at tt, 32.78 µA at ss and 54.47 µA at ff. Without offsets, sink against source
-stays within 1.3 % and I_cal against its design ratio within 1.5 % at every code at V_M and at code
-7 over the window, at the three corners. The levels scale as VDD/R, so they are 17 % lower at ss
-and 32 % higher at ff than at tt.
+I_cal is 30.16 µA at tt, 24.09 µA at ss and 39.74 µA at ff. Without offsets, sink against source
+stays within 2.5 % (ss, code 0) and I_cal against its design ratio within 1.8 % at every code at
+V_M and at code 7 over the window, at the three corners. The levels scale as VDD/R, so they are
+21 % lower at ss and 32 % higher at ff than at tt. The steps lie within 10.66 to 10.79 % at ss
+and 10.95 to 11.00 % at tt and ff.
+
+The first levels were three steps higher (19.9 to 95.2 µA at tt, ``vref`` = 0.16·VDD, R_d 3.86 kΩ).
+With the revised ring's gain near 6 GHz/V the trim sat at its lowest code at ff and the bandwidth
+missed there (bandwidth failure note).
 
 Matching
 ~~~~~~~~
 
-``benches/pump.sp`` was run on the bias, cp netlist seeded with ``stofrac/mismatch.py``
-(``seeded_deck``, 10 mV on every device of every instance, seeds 1 to 16) at tt, at five points
-of code and output voltage. Schematic, cells at commit 9643b3d with the bias of d97c0d5. Figures
-are the worst seed at each point, in %.
-
-=====  ========  ===================  ==========================
-code   vout (V)  sink against source  I_cal against design ratio
-=====  ========  ===================  ==========================
-15     0.20      −1.17                +0.84
-0      0.45      −1.34                +0.83
-7      0.325     −0.66                +0.42
-0      0.20      +1.32                −0.97
-15     0.45      −1.47                +0.68
-=====  ========  ===================  ==========================
-
-The offsets move the absolute level, because the sink amplifier's offset adds to ``vref``. Over
-the 16 seeds I_cal spans 35.6 to 48.0 µA against 41.4 µA without offsets (−14 to +16 %), and the
-levels at codes 0 and 15 move alike. The ratios do not, since every level and I_cal share that
-offset.
+The matching bench runs the pump with a threshold offset on every device, and its figures are on
+the matching page. The sink amplifier's offset adds to ``vref``, so it moves every level and I_cal
+alike and cancels in the ratios that the trim relies on. With ``vref`` at 0.082 V the same offset
+is a larger share of each level than it was at 0.112 V, which shows in the absolute
+levels, not in the ratios.
 
 Taps at the corners
 ~~~~~~~~~~~~~~~~~~~
 
-Schematic, ``benches/taps.sp`` without offsets, cells at commit 9643b3d with the bias of
-d97c0d5. Voltages in V, resistances in kΩ. The crossings are ss devices at −40 °C (cold), ff
-devices at 0.665 V and 125 °C (fast-hot-low), and ss and ff devices with the passives of the other
-corner (ss, low R and ff, high R).
+Schematic, ``benches/taps.sp`` without offsets, cells of commit 1dafba1. Voltages in V,
+resistances in kΩ. The crossings are ss devices at −40 °C (cold), ff devices at 0.665 V and
+125 °C (fast-hot-low), and ss and ff devices with the passives of the other corner (ss, low R and
+ff, high R).
 
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
 corner                V_M    V_A    V_B    V_LO   V_HI   ΔV     V_M source  precharge
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
-tt                    0.325  0.248  0.408  0.214  0.426  0.159  17.6        6.8
-ss                    0.309  0.243  0.391  0.203  0.404  0.148  22.7        8.0
-ff                    0.341  0.259  0.428  0.224  0.447  0.168  13.2        5.4
-cold                  0.309  0.235  0.385  0.203  0.404  0.150  23.1        7.9
-fast-hot-low          0.309  0.240  0.392  0.203  0.404  0.152  14.8        5.6
-ss, low R             0.309  0.237  0.387  0.203  0.404  0.150  18.8        6.0
-ff, high R            0.341  0.260  0.429  0.224  0.447  0.170  17.2        7.5
+tt                    0.325  0.249  0.408  0.213  0.426  0.159  17.6        6.8
+ss                    0.309  0.245  0.394  0.203  0.404  0.148  22.7        8.0
+ff                    0.341  0.260  0.428  0.224  0.447  0.168  13.2        5.4
+cold                  0.309  0.237  0.386  0.203  0.404  0.149  23.1        7.9
+fast-hot-low          0.309  0.242  0.395  0.203  0.404  0.153  14.8        5.6
+ss, low R             0.309  0.237  0.390  0.203  0.404  0.153  18.8        6.0
+ff, high R            0.341  0.261  0.429  0.224  0.447  0.169  17.2        7.5
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
 
-V_A and V_B are centred on the filter voltage plus the balance amplifier's offset, which is 3 mV
-at tt and 8 mV at ss.
+V_A and V_B are centred on the filter voltage plus the balance amplifier's offset, which is 4 mV
+at tt and 10 mV at ss.
 
 Ports
 -----
