@@ -45,9 +45,6 @@ FIGURES = {
 SPLIT_CORNERS = {"ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run"}
 TRANSISTOR_CYCLES = 10
 
-NAME_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
 
 def parameter_text(value):
     if isinstance(value, str):
@@ -84,27 +81,8 @@ def fill(deck, corner, values=None):
 
 
 def parse(log, names):
-    """The named figures of a deck's `name = number` lines; a missing, garbled or repeated-and-different line fails,
-    and so does a `reached` line that is not 1."""
-    wanted = set(names) | {"reached"}
-    values = {}
-    for line in log.splitlines():
-        match = NAME_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.groups()
-        if not NUMBER.fullmatch(text):
-            raise ValueError(f"'{line.strip()}' is not a name = number line")
-        value = float(text)
-        if name in values and values[name] != value:
-            raise ValueError(f"{name} printed twice, as {values[name]} and {value}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"no line for {', '.join(missing)}")
-    if values.pop("reached", 1.0) != 1.0:
-        raise ValueError("the run did not reach its stop time")
-    return values
+    """The named figures of a deck's log; a `reached` line that is not 1 fails too."""
+    return measure.figures(log, names, reached=True)
 
 
 class Runs:

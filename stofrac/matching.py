@@ -1,20 +1,18 @@
 import argparse
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from stofrac import mismatch, spice
+from stofrac import measure, mismatch, spice
 
 SEEDS = range(1, 17)
 PUMP_POINTS = ((15, 0.20), (15, 0.45), (0, 0.20), (0, 0.45), (8, 0.325))
-PUMP_DECK = Path("benches/pump.sp")
+PUMP_DECK = Path("benches/pump_match.sp")
 STARTUP_DECK = Path("benches/startup.sp")
-PUMP_FIGURES = ("source_ua", "sink_ua", "mismatch_pct", "ical_ratio_error_pct", "cpu_s")
+PUMP_FIGURES = ("source_ua", "sink_ua", "mismatch_pct", "ical_ua", "ical_ratio_error_pct", "pulse_difference_ps",
+                "cpu_s")
 STARTUP_FIGURES = ("startup_ns", "iunit_ua", "iunit_r_error_pct", "cpu_s")
-
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class MeasurementError(RuntimeError):
@@ -23,24 +21,10 @@ class MeasurementError(RuntimeError):
 
 def figures(log, names):
     """The named `name = number` figures of a deck's log, each required once and finite."""
-    found = {}
-    for line in log.splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in names:
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasurementError(f"{name} is not a number: '{text}'") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {text}")
-            if name in found and found[name] != value:
-                raise MeasurementError(f"{name} is printed twice with different values")
-            found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"the deck printed no {', '.join(missing)}")
-    return found
+    try:
+        return measure.figures(log, names, reached=True)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def worst(results, name, magnitude=True):
@@ -112,7 +96,8 @@ def summary(results):
             ("pump_mismatch_pct", pump, "mismatch_pct", True),
             ("ical_error_pct", pump, "ical_ratio_error_pct", True),
             ("iunit_r_error_pct", startup, "iunit_r_error_pct", True),
-            ("startup_ns", startup, "startup_ns", False)):
+            ("startup_ns", startup, "startup_ns", False),
+            ("pulse_difference_ps", pump, "pulse_difference_ps", True)):
         chosen = worst(runs, name, magnitude)
         lines.append(f"{label} = {abs(chosen[name]):.4g}")
         lines.append(f"{label.rsplit('_', 1)[0]}_seed = {chosen['seed']}")

@@ -1,4 +1,35 @@
+import math
+import re
+
 import numpy as np
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def figures(log, names, reached=False):
+    """The named figures of a deck's `name = number` lines, each required once and finite.
+
+    With reached, a `reached` line must read 1 where the deck prints one."""
+    wanted = set(names) | ({"reached"} if reached else set())
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise ValueError(f"{name} is not a number: '{text}'")
+        value = float(text)
+        if name in values and values[name] != value:
+            raise ValueError(f"{name} is printed twice, as {values[name]} and {value}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"the deck printed no {', '.join(missing)}")
+    if reached and values.pop("reached", 1.0) != 1.0:
+        raise ValueError("the run did not reach its stop time")
+    return values
 
 
 def read_wrdata(path, names):

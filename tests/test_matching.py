@@ -10,6 +10,9 @@ sink_ua = 4.135637e+01
 mismatch_pct = 1.916816e-01
 ical_ua = 4.129959e+01
 ical_ratio_error_pct = -4.159236e-02
+up_pulse_ps = 4.3515000000e+01
+pulse_difference_ps = 1.1126000000e+01
+reached = 1.0000000000e+00
 """
 
 
@@ -19,16 +22,17 @@ def run(seed, **values):
 
 def test_figures_reads_every_named_value():
     values = matching.figures(PUMP_LOG, matching.PUMP_FIGURES)
-    assert values == {"source_ua": 41.27717, "sink_ua": 41.35637, "mismatch_pct": 0.1916816,
-                      "ical_ratio_error_pct": -0.04159236, "cpu_s": 24.36}
+    assert values == {"source_ua": 41.27717, "sink_ua": 41.35637, "mismatch_pct": 0.1916816, "ical_ua": 41.29959,
+                      "ical_ratio_error_pct": -0.04159236, "pulse_difference_ps": 11.126, "cpu_s": 24.36}
 
 
 @pytest.mark.parametrize("log, message", [
     ("", "printed no"),
     (PUMP_LOG.replace("sink_ua = 4.135637e+01\n", ""), "printed no sink_ua"),
     (PUMP_LOG.replace("mismatch_pct = 1.916816e-01", "mismatch_pct = failed"), "not a number"),
-    (PUMP_LOG.replace("mismatch_pct = 1.916816e-01", "mismatch_pct = nan"), "is nan"),
+    (PUMP_LOG.replace("mismatch_pct = 1.916816e-01", "mismatch_pct = nan"), "not a number"),
     (PUMP_LOG + "mismatch_pct = 3.0\n", "printed twice"),
+    (PUMP_LOG.replace("reached = 1.0000000000e+00", "reached = 0"), "stop time"),
 ])
 def test_a_missing_or_garbled_output_fails(log, message):
     with pytest.raises(matching.MeasurementError, match=message):
@@ -58,9 +62,12 @@ def test_worst_of_nothing_fails():
 
 def test_summary_prints_magnitudes_and_seeds():
     results = [
-        {"deck": "pump", "seed": 0, "mismatch_pct": 0.2, "ical_ratio_error_pct": 0.1, "cpu_s": 20.0},
-        {"deck": "pump", "seed": 4, "mismatch_pct": -6.0, "ical_ratio_error_pct": 3.0, "cpu_s": 21.0},
-        {"deck": "pump", "seed": 7, "mismatch_pct": 5.0, "ical_ratio_error_pct": -4.0, "cpu_s": 22.0},
+        {"deck": "pump", "seed": 0, "mismatch_pct": 0.2, "ical_ratio_error_pct": 0.1, "pulse_difference_ps": 11.0,
+         "cpu_s": 20.0},
+        {"deck": "pump", "seed": 4, "mismatch_pct": -6.0, "ical_ratio_error_pct": 3.0, "pulse_difference_ps": 12.5,
+         "cpu_s": 21.0},
+        {"deck": "pump", "seed": 7, "mismatch_pct": 5.0, "ical_ratio_error_pct": -4.0, "pulse_difference_ps": 9.0,
+         "cpu_s": 22.0},
         {"deck": "startup", "seed": 0, "iunit_r_error_pct": 1.0, "startup_ns": 3.0, "cpu_s": 3.0},
         {"deck": "startup", "seed": 4, "iunit_r_error_pct": -8.0, "startup_ns": 9.0, "cpu_s": 3.5},
         {"deck": "startup", "seed": 7, "iunit_r_error_pct": 6.0, "startup_ns": 4.0, "cpu_s": 3.5},
@@ -70,6 +77,7 @@ def test_summary_prints_magnitudes_and_seeds():
         "ical_error_pct = 4", "ical_error_seed = 7",
         "iunit_r_error_pct = 8", "iunit_r_error_seed = 4",
         "startup_ns = 9", "startup_seed = 4",
+        "pulse_difference_ps = 12.5", "pulse_difference_seed = 4",
         "runs = 6", "cpu_s = 73.0",
     ]
 

@@ -79,3 +79,43 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(path, ["v(ring)"])
     with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(ring)"])
+
+
+LOG = """Circuit: pump matching testbench
+ical_ua = 3.0159852959e+01
+up_rise             =  3.559294e-09
+source_ua = 3.0145477223e+01
+sink_ua = 3.0158941060e+01
+reached = 1.0000000000e+00
+cpu_s = 5.71
+"""
+
+
+def test_figures_of_a_known_log():
+    values = measure.figures(LOG, ["source_ua", "sink_ua", "cpu_s"])
+    assert values == {"source_ua": 30.145477223, "sink_ua": 30.15894106, "cpu_s": 5.71}
+    assert measure.figures("  v_m_v = -0.3248\n", ["v_m_v"]) == {"v_m_v": -0.3248}
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("sink_ua = 3.0158941060e+01\n", ""), "printed no sink_ua"),
+    (LOG.replace("3.0158941060e+01", "3.01x58e+01"), "not a number"),
+    (LOG.replace("3.0158941060e+01", ""), "not a number"),
+    (LOG.replace("3.0158941060e+01", "inf"), "not a number"),
+    (LOG + "sink_ua = 29.9\n", "printed twice"),
+])
+def test_figures_refuse_a_missing_garbled_or_changed_figure(log, message):
+    with pytest.raises(ValueError, match=message):
+        measure.figures(log, ["source_ua", "sink_ua"])
+
+
+def test_a_repeat_with_the_same_value_is_kept():
+    assert measure.figures(LOG + "sink_ua = 3.0158941060e+01\n", ["sink_ua"]) == {"sink_ua": 30.15894106}
+
+
+def test_reached_is_checked_only_when_asked():
+    stopped = LOG.replace("reached = 1.0000000000e+00", "reached = 0")
+    assert measure.figures(stopped, ["sink_ua"]) == {"sink_ua": 30.15894106}
+    with pytest.raises(ValueError, match="stop time"):
+        measure.figures(stopped, ["sink_ua"], reached=True)
+    assert measure.figures(LOG, ["sink_ua"], reached=True) == {"sink_ua": 30.15894106}
