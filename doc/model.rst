@@ -154,7 +154,7 @@ bench's plant, with the bench's order of writes, the logic's sequence began 3 di
 model's at N = 21.5, 2 at N = 19 (integer mode) and 10 at N = 23.75, where frac_en takes a second
 handshake. This shifts only the modulator's phase after the loop closes. The counts, band, trim and the
 cycle at which LOCK rises still agree cycle for cycle in the logic bench (``make logic`` at commit
-3c579e2: 416 checks in 36 cases, no failure).
+47a3de8: 416 checks in 36 cases, no failure).
 
 Parameters
 ----------
