@@ -96,7 +96,8 @@ cw_div div 0 {cw}
 .csparam stop={stop}
 * gear, because trap rings in the current of the held filter node
 * the detector's latches stop with "timestep too small" on steps above 10 ps, so the run keeps to 5 ps
-.option method=gear rshunt=1e12
+* the shunt on every node lets the released operating point converge at -40 c
+.option method=gear rshunt=1e10
 
 .control
 let high = vdd_level
@@ -130,6 +131,7 @@ alter vt1 dc = $&b1
 alter vt2 dc = $&b2
 alter vt3 dc = $&b3
 alter vout dc = $&vout
+let tend = 0
 tran 1p $&stop 0 5p
 let tend = time[length(time)-1]
 if tend < stop - 1p
