@@ -81,24 +81,33 @@ Matching bench
 
 ``stofrac/matching.py`` is the command bench ``matching`` with
 ``cell = ["bias", "pfd", "cp", "calref"]``. It seeds the sign-off netlist of those cells for every
-run and runs two decks: ``benches/pump.sp`` at five points of code and output voltage, and
-``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss and ff it runs
-the nominal netlist alone, so the same rows hold I_unit·R and the pump at every corner. The
-pump deck places bias and cp, and the start-up deck places bias. Neither places pfd or calref,
-so their devices draw no offsets in this bench.
+run and runs two decks: ``benches/pump_match.sp`` once at each of five points of code and output
+voltage, and ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss
+and ff it runs the nominal netlist alone, so the same rows hold I_unit·R and the pump at every
+corner.
 
-==========  ==================
-code        vout (V)
-==========  ==================
-15          0.20 and 0.45
-0           0.20 and 0.45
-8           0.325
-==========  ==================
+``benches/pump_match.sp`` places bias, cp, pfd and calref in that order and joins them as
+``cells/pll.sp`` does, with the wire load on every joining net. The detector drives up, upb, dn
+and dnb into the pump's switches, and calref takes va and vb from the pump, drives vtune (0.3 pF
+for the ring's header) from its tap tree and precharges vc. ref, div, rst, en, cal, pre, sel and
+the trim code come from sources through 200 Ω with 15 ps edges. ``benches/startup.sp`` places
+bias alone. Every device of the four cells draws its own offset in the pump deck. Since bias is
+the first instance of both decks and cp the second of the pump deck, a seed gives bias the same
+offsets in both decks, and bias and cp the same offsets as ``benches/pump.sp`` would (its I_cal
+agreed within 2 ppm on seeds 1 and 5 at commit d3316fe). The offsets of pfd and calref are drawn
+after them.
+
+==========  ================================  ====================================================
+point       code                              vout (V)
+==========  ================================  ====================================================
+1, 2        15                                0.20 and 0.45
+3, 4        0                                 0.20 and 0.45
+5           8                                 0.325
+==========  ================================  ====================================================
 
 The pump points put the highest and lowest level at both edges of the control window, and code 8
-(the most significant bit alone) in its middle. The other codes are not run with offsets, to keep
-the bench near 10 CPU-minutes. The bench prints the worst run of each figure and that run's seed
-(0 is the nominal run).
+(the most significant bit alone) in its middle. The bench prints the worst run of each figure and
+that run's seed (0 is the nominal run).
 
 =========================  ====================================================================
 figure                     worst over the runs
@@ -107,15 +116,61 @@ figure                     worst over the runs
 ``ical_error_pct``         magnitude of ``ical_ratio_error_pct`` (I_cal against its design ratio)
 ``iunit_r_error_pct``      magnitude of ``iunit_r_error_pct`` (I_unit·R against its design value)
 ``startup_ns``             largest ``startup_ns`` (en to 90 % of I_unit)
+``pulse_difference_ps``    magnitude of the up pulse less the dn pulse at zero phase error,
+                           printed for information
 ``runs``                   ngspice runs made
 ``cpu_s``                  sum of the CPU seconds that the decks print
 =========================  ====================================================================
 
 The signed figures of every run are written to ``matching/runs.txt`` in the run folder, and each
-run has a folder of its own. A deck that ends early, prints an error, leaves out a figure or
-prints one that is not a finite number fails the bench. The option ``--jobs N`` runs N decks at
-once, which was used for the 16-seed runs on this page. At tt the bench makes 102 runs in 10 to 11
-CPU-minutes, about 90 % of it in the pump deck. ss and ff take about 40 CPU-seconds each.
+run has a folder of its own. A deck that ends early, prints an error, leaves out a figure, prints
+one twice with different values or prints one that is not a finite number fails the bench. The
+reader is ``stofrac/measure.py`` ``figures``, which the blocks and loop benches use as well. The
+option ``--jobs N`` runs N decks at once.
+
+Pump deck
+~~~~~~~~~
+
+A run of ``benches/pump_match.sp`` takes the gain step as two operating points and the pump
+currents from one transient of 7.5 ns that starts from its own operating point, so the pump's
+balance loop starts settled.
+
+=====================  =========================================  ======================================
+step                   state                                      figure
+=====================  =========================================  ======================================
+gain step              operating point, cal, pre and rst high,    ΔV = vtune at sel 2 less vtune at
+                       trim 7, vc at 0.464·VDD, sel 1 then sel 2  sel 1, I_cal = ΔV/(5.28 kΩ·rscale)
+release                cal and pre low, code and vout set, rst
+                       falls at 0.5 ns
+up held                ref edge at 1.5 ns, div edge at 2.5 ns     sink, mean output current 2.2 to
+                                                                  2.45 ns
+dn held                div edge at 3 ns, ref edge at 6 ns         source, see below
+zero phase error       ref and div edges together at 6.5 ns       up and dn pulse widths at VDD/2
+=====================  =========================================  ======================================
+
+``mismatch_pct`` is sink against source, 100·(sink − source)/mean, and ``ical_ratio_error_pct``
+compares the mean of source and sink with I_cal·1.11^(code − 7).
+
+With up held the dummy node loses the sink and the balance amplifier moves the source's gate
+``pg``, which the sink does not depend on. With dn held the dummy loses the source instead, and
+the amplifier moves ``pg`` within the first nanosecond (the source rises by more than 10 % in it
+at code 7). The deck therefore reads the source against its own gate. The up hold leaves ``pg``
+above its idle level (the mean over the 0.45 ns before the up edge) and the dn hold brings it down
+through that level. A straight line is fitted to the output current against ``pg`` over the points of the
+dn hold within 2 mV of the idle level, from 0.25 ns after the edge, and the source is its value at
+the idle level. A run in which ``pg`` never comes within 2 mV fails.
+
+The method was checked against a scratch copy of the deck in which sources drive the switches
+straight (both currents out for 1 ns, then up alone), nominal at code 7 and 0.325 V, seed 5 at
+code 0 and 0.20 V and seed 1 at code 15 and 0.20 V, tt. The sink agrees within 0.02 %. The source
+lies 0.07, 0.26 and 0.10 % below the both-out reading, most likely because the source's dummy
+switch leaks more as the dummy falls with dn held (not isolated). ``mismatch_pct`` can therefore read up to about 0.3
+points more positive than a both-out reading.
+
+The deck keeps the time step at 5 ps and uses gear. With steps of 20 to 100 ps ngspice stopped with
+"timestep too small" on the detector's edges (detector failure notes), and trap read the held
+node's current 1.6 % low in a trial. ``rshunt=1e10`` lets the released operating point converge at
+ff (−40 °C). A run takes 5 to 15 CPU-seconds.
 
 Bias
 ----
@@ -183,39 +238,56 @@ mirror into the diode side (Nnm)   6        +1.0 top, +0.5 foot  1.9
 start-up, enable and clamps        9        under 0.05           0.0
 =================================  =======  ===================  =========
 
-Pump and calibration current
-----------------------------
+Pump, calibration current and detector
+--------------------------------------
 
-The bench was run on the cells and decks of commit c63295f at tt and a1cfeec at ss and ff, which
-hold the same bias, cp and decks (cp and the pump deck from commit 9643b3d). Every row is met at
-every corner.
+Schematic, ``signoff sim signoff/stofrac.toml matching --corner C`` on the cells and decks of
+commit 4d7ac2e, with ``--jobs 2`` added to the bench's command, run one corner at a time. Every
+row is met at every corner.
 
-==========================  =========  =========  =========
-figure                      tt         ss         ff
-==========================  =========  =========  =========
-``pump_mismatch_pct``       1.47 (8)   3.38 (0)   1.09 (0)
-``ical_error_pct``          0.97 (10)  1.99 (0)   0.58 (0)
-``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)
-``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)
+==========================  =========  =========  =========  ===========
+figure                      tt         ss         ff         target
+==========================  =========  =========  =========  ===========
+``pump_mismatch_pct``       1.38 (9)   3.05 (0)   0.16 (0)   at most 5
+``ical_error_pct``          0.95 (9)   1.98 (0)   0.22 (0)   at most 5
+``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)   at most 20
+``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)   at most 200
+``pulse_difference_ps``     31.2 (2)   34.3 (0)   15.0 (0)   information
 ``runs``                    102        6          6
-``cpu_s``                   679        43         41
-==========================  =========  =========  =========
+``cpu_s``                   839        57         46
+==========================  =========  =========  =========  ===========
 
-The seed of each worst run is in parentheses. At tt the seeds spread as below (percent).
+The seed of each worst run is in parentheses. The tt run took 7.0 minutes with two decks at once.
+A first run of commit d3316fe, whose pump deck differs only in its shunt, gave the same figures
+within 0.01 points in 719 CPU-seconds, so the CPU time moves by about a sixth with the load of the
+machine. One deck at a time would take about 12 to 14 minutes at tt, which was not run.
 
-===============  ===================  ===========  ===================  ===========
-code, vout       sink against source  nominal      I_cal ratio          nominal
-===============  ===================  ===========  ===================  ===========
-15, 0.20 V       −1.17 to +0.72       +0.11        −0.82 to +0.84       −0.26
-15, 0.45 V       −1.47 to +0.57       −0.40        −0.48 to +0.68       +0.09
-0, 0.20 V        −0.38 to +1.32       +0.69        −0.97 to +0.29       −0.49
-0, 0.45 V        −1.34 to +0.66       −0.34        −0.30 to +0.83       +0.26
-8, 0.325 V       −0.66 to +0.55       +0.05        −0.38 to +0.38       −0.05
-===============  ===================  ===========  ===================  ===========
+At tt the seeds spread as below (percent, and ps for the pulse difference).
 
-Without offsets at ss the pump is +3.38 % sink against source at code 0 and 0.20 V, the closest
-of these figures to its 5 % target. The same bench on the pump of commit 93bae1c gave 2.52 %
-(seed 5) and 3.09 % (seed 5) at tt and 4.31 % at ff without offsets.
+==========  ===================  =======  ==============  =======  ================  =======
+code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn pulse  nominal
+==========  ===================  =======  ==============  =======  ================  =======
+15, 0.20 V  −0.55 to +1.00       −0.00    −0.63 to −0.14  −0.40    5.6 to 16.0       9.9
+15, 0.45 V  −0.84 to +1.10       +0.08    −0.73 to +0.11  −0.28    13.2 to 23.0      15.7
+0, 0.20 V   −1.38 to +0.37       −0.75    −0.20 to +0.67  +0.19    4.7 to 13.3       8.3
+0, 0.45 V   −1.38 to +0.97       −0.20    −0.16 to +0.95  +0.32    18.6 to 31.1      21.2
+8, 0.325 V  −0.69 to +0.90       −0.04    −0.33 to +0.14  −0.05    6.8 to 15.8       10.0
+==========  ===================  =======  ==============  =======  ================  =======
+
+Without offsets at tt the levels are 14.50 µA (code 0), 33.46 µA (code 8) and 69.23 µA (code 15)
+at 0.20 V, and I_cal is 30.16 µA. Over the seeds I_cal spans 24.5 to 37.6 µA, since the sink
+amplifier's offset moves every level and I_cal alike, and the ratios do not follow it. At ss the
+pump is 3.05 % sink against source at code 0 and 0.20 V without offsets, the closest of these
+figures to its target. The devices of pfd and calref add no visible spread to the currents, as
+expected, since they carry no current of the pump in these states.
+
+The up pulse is wider than the dn pulse at zero phase error at every point, by 8 to 21 ps without
+offsets at tt and up to 34 ps at ss. The detector's output drivers are alike, but dn drives the
+128-fin gate of the source's dummy switch while up drives the 64-fin gate of the sink's output
+switch, so dn rises later. With one more 64-fin nmos_lvt gate on up (scratch copy of the deck,
+code 8, 0.325 V, tt, nominal) the difference falls from 10.0 to 1.5 ps. No row holds this figure.
+The loop settles at the phase error at which the pump's charges balance, which the reference spur
+bench will include.
 
 Runs
 ----
@@ -232,7 +304,11 @@ bias with 200 fF                    the same deck with ``cnb`` and ``cpb`` at 20
 bias on a slow ramp                 the same deck with vdd and en ramped together over 1 µs
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
-matching bench                      ``python3 -m stofrac.matching`` (``--jobs 2`` at tt) on the
-                                    cells and decks of commits c63295f and a1cfeec, with the
-                                    sign-off variables set by hand, tt, ss and ff
+matching bench                      ``signoff sim signoff/stofrac.toml matching --corner C`` for
+                                    tt, ss and ff on commit 4d7ac2e, bench command with
+                                    ``--jobs 2``
+pump deck against straight drive    scratch copy of ``benches/pump_match.sp`` with sources on
+                                    up, upb, dn and dnb, tt, three cases named above
+detector with a balanced load       scratch copy of ``benches/pump_match.sp`` with a 64-fin
+                                    nmos_lvt gate added on up, tt, nominal
 ==================================  ===========================================================

@@ -1,6 +1,11 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from stofrac import matching
+from stofrac import matching, mismatch
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PUMP_LOG = """Circuit: pump testbench
 Note: Simulation executed from .control section
@@ -107,3 +112,24 @@ def test_outside_the_sign_off_tool_the_bench_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert matching.main([]) == 1
     assert "not run by the sign-off tool" in capsys.readouterr().err
+
+
+def test_every_device_of_the_pump_deck_draws_its_own_offset():
+    cells = "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in ("bias", "pfd", "cp", "calref"))
+    bench = (ROOT / matching.PUMP_DECK).read_text()
+    deck = mismatch.seeded_deck(bench, "", cells, 3)
+    offsets = re.findall(r"delvtrand=(\S+)", deck)
+    assert len(offsets) == len(mismatch.devices(cells)) > 200
+    assert len(set(offsets)) == len(offsets)
+    for copy in ("bias__xbias", "cp__xcp", "pfd__xpfd", "calref__xcalref"):
+        assert f".subckt {copy} " in deck
+
+
+def test_a_seed_gives_bias_the_same_offsets_in_both_decks():
+    bias = (ROOT / "cells/bias.sp").read_text()
+    cells = bias + "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in ("pfd", "cp", "calref"))
+    pump = re.findall(r"delvtrand=(\S+)", mismatch.seeded_deck((ROOT / matching.PUMP_DECK).read_text(), "", cells, 5))
+    startup = re.findall(r"delvtrand=(\S+)",
+                         mismatch.seeded_deck((ROOT / matching.STARTUP_DECK).read_text(), "", bias, 5))
+    assert pump[:len(startup)] == startup
+    assert pump[len(startup):len(startup) + 3] != startup[:3]

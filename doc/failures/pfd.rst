@@ -95,3 +95,50 @@ Cause
 Fix
    ``benches/pfd.sp`` runs with a 1 ps step. It reaches its stop time at every corner and crossing, at about
    16 CPU-seconds a run.
+
+Time step too small with the pump's switches as load
+----------------------------------------------------
+
+Symptom
+   The first matching deck, with the detector driving the pump's switches and calref joined, stopped
+   20 to 50 ps after a detector edge with "Timestep too small" at tt. The reported node was ``en`` or
+   ``xbias.enb``, far from the detector. It failed with trap and with gear, with 15 ps and 100 ps input
+   edges, with trtol 0.5 and 1, and with maximum steps of 20, 50 and 100 ps. A 10 ps maximum step passed.
+
+Cause
+   The steps grew to 9.6 ps (1.2, 2.4, 4.8, 9.6 ps) while dnn was falling through the middle of the
+   supply, and the next step did not converge. The reported node is not where the iteration fails.
+
+Fix
+   ``benches/pump_match.sp`` keeps the step at 5 ps. To keep that affordable each run starts from an
+   operating point and lasts 7.5 ns, in place of a 200 ns gain step and 200 ns of settling.
+
+Operating point fails at ff with the pump
+-----------------------------------------
+
+Symptom
+   ``benches/pump_match.sp`` found no operating point after the release at ff (−40 °C), code 0 and
+   0.20 V, with ``rshunt=1e12``, and the matching bench stopped.
+
+Cause
+   The latches stall the operating point at −40 °C, as on the detector's own benches.
+
+Fix
+   ``rshunt=1e10``, as in ``benches/pfd.sp``. The tt figures moved by less than 0.01 points.
+
+Up and dn pulses unequal at zero phase error
+--------------------------------------------
+
+Symptom
+   With the pump's switches as load the up pulse is 8 to 21 ps wider than the dn pulse on coincident
+   edges at tt without offsets (31 ps at worst over seeds 1 to 16) and 34 ps at ss.
+
+Cause
+   dn drives the 128-fin gate of the pump's source dummy switch, and up the 64-fin gate of the sink's
+   output switch, from the same nfin=3 driver. A further 64-fin gate on up brings the difference at
+   code 8 and 0.325 V from 10.0 to 1.5 ps.
+
+Fix
+   Not made in this round, since the cells were not changed. Balancing the gate load on up and dn (the
+   switch sizes of the pump, or a dummy gate) would remove most of it. It is printed as
+   ``pulse_difference_ps`` by the matching bench.
