@@ -52,8 +52,9 @@ vdiv divsrc 0 pwl(0 0 {resetedge} 0 {resetedge+tedge} {vdd} {resetedge+0.3n} {vd
 rref refsrc ref 200
 rdiv divsrc div 200
 
-* filter node held at v_m through the gain step, then at vout; its current is the pump's
-vout vc 0 {0.464*vdd}
+* filter node left to the precharge through the gain step, then held at vout; its current is the pump's
+vout hold 0 {vout}
+rhold hold vc 1e12
 r3 vc vf {3.3k*rscale}
 c3 vf 0 {0.49p*cscale}
 chdr vtune 0 0.3p
@@ -87,7 +88,6 @@ cw_div div 0 {cw}
 .csparam vdd_level={vdd}
 .csparam rscale_value={rscale}
 .csparam code={code}
-.csparam vout={vout}
 .csparam upedge={upedge}
 .csparam resetedge={resetedge}
 .csparam dnedge={dnedge}
@@ -110,6 +110,8 @@ alter vt1 dc = $&high
 alter vt2 dc = $&high
 alter vsel0 dc = $&high
 op
+let vc_v = v(vc)
+print vc_v
 alter vsel0 dc = 0
 alter vsel1 dc = $&high
 op
@@ -130,7 +132,7 @@ alter vt0 dc = $&b0
 alter vt1 dc = $&b1
 alter vt2 dc = $&b2
 alter vt3 dc = $&b3
-alter vout dc = $&vout
+alter rhold = 1e-3
 let tend = 0
 tran 1p $&stop 0 5p
 let tend = time[length(time)-1]
