@@ -145,7 +145,10 @@ in the ten-cycle transistor run at ff and 121 of 121 in the ff settling run, who
 ``bench.modulus_alignment`` finds division 2 at each corner, which is the number of divider edges it
 counts before rst falls, so the search moves nothing. These figures were taken from the saved waveforms
 of the loop bench's runs in CI at commit e721fdf by ``measure.division_counts`` and
-``bench.modulus_alignment`` with the sequence described here. The bench itself was not rerun.
+``bench.modulus_alignment`` with the sequence described here. The waveforms of the loop bench at commit
+1dafba1 (``signoff sim signoff/stofrac.toml loop --corner tt`` and ``ss``) give the same result. The bench
+itself was not rerun with this sequence. Its comparison with the model is unchanged by it, because
+the search hands ``eventloop.run`` the same ratios as before.
 
 In a cold start the model starts the modulator from its seed at the first divider edge after en rises.
 The logic starts it when frac_en reaches the div_clk domain through the shadow copy's handshake, whose
