@@ -133,15 +133,17 @@ Pump deck
 
 A run of ``benches/pump_match.sp`` takes the gain step as two operating points and the pump
 currents from one transient of 7.5 ns that starts from its own operating point, so the pump's
-balance loop starts settled.
+balance loop starts settled. In the gain step vc is left to calref's precharge (a source behind
+1 TΩ), and from the release on it is held at vout through 1 mΩ, whose current is the pump's.
 
 =====================  =========================================  ======================================
 step                   state                                      figure
 =====================  =========================================  ======================================
 gain step              operating point, cal, pre and rst high,    ΔV = vtune at sel 2 less vtune at
-                       trim 7, vc at 0.464·VDD, sel 1 then sel 2  sel 1, I_cal = ΔV/(5.28 kΩ·rscale)
-release                cal and pre low, code and vout set, rst
-                       falls at 0.5 ns
+                       trim 7, vc precharged by calref, sel 1     sel 1, I_cal = ΔV/(5.28 kΩ·rscale)
+                       then sel 2
+release                cal and pre low, code set, vc held at
+                       vout, rst falls at 0.5 ns
 up held                ref edge at 1.5 ns, div edge at 2.5 ns     sink, mean output current 2.2 to
                                                                   2.45 ns
 dn held                div edge at 3 ns, ref edge at 6 ns         source, see below
@@ -242,25 +244,26 @@ Pump, calibration current and detector
 --------------------------------------
 
 Schematic, ``signoff sim signoff/stofrac.toml matching --corner C`` on the cells and decks of
-commit 4d7ac2e, with ``--jobs 2`` added to the bench's command, run one corner at a time. Every
+commit 9d502aa, with ``--jobs 2`` added to the bench's command, run one corner at a time. Every
 row is met at every corner.
 
 ==========================  =========  =========  =========  ===========
 figure                      tt         ss         ff         target
 ==========================  =========  =========  =========  ===========
-``pump_mismatch_pct``       1.38 (9)   3.05 (0)   0.16 (0)   at most 5
+``pump_mismatch_pct``       1.38 (9)   3.05 (0)   0.15 (0)   at most 5
 ``ical_error_pct``          0.95 (9)   1.98 (0)   0.22 (0)   at most 5
 ``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)   at most 20
 ``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)   at most 200
 ``pulse_difference_ps``     31.2 (2)   34.3 (0)   15.0 (0)   information
 ``runs``                    102        6          6
-``cpu_s``                   839        57         46
+``cpu_s``                   714        42         47
 ==========================  =========  =========  =========  ===========
 
-The seed of each worst run is in parentheses. The tt run took 7.0 minutes with two decks at once.
-A first run of commit d3316fe, whose pump deck differs only in its shunt, gave the same figures
-within 0.01 points in 719 CPU-seconds, so the CPU time moves by about a sixth with the load of the
-machine. One deck at a time would take about 12 to 14 minutes at tt, which was not run.
+The seed of each worst run is in parentheses. The tt run took 6.0 minutes with two decks at once.
+Earlier runs of commits d3316fe and 4d7ac2e, whose pump deck differs only in its shunt and in how
+vc is held through the gain step, gave the same figures within 0.01 points in 719 and 839
+CPU-seconds at tt, so the CPU time moves by about a sixth with the load of the machine. One deck
+at a time would take about 12 to 14 minutes at tt, which was not run.
 
 At tt the seeds spread as below (percent, and ps for the pulse difference).
 
@@ -270,8 +273,8 @@ code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn pu
 15, 0.20 V  −0.55 to +1.00       −0.00    −0.63 to −0.14  −0.40    5.6 to 16.0       9.9
 15, 0.45 V  −0.84 to +1.10       +0.08    −0.73 to +0.11  −0.28    13.2 to 23.0      15.7
 0, 0.20 V   −1.38 to +0.37       −0.75    −0.20 to +0.67  +0.19    4.7 to 13.3       8.3
-0, 0.45 V   −1.38 to +0.97       −0.20    −0.16 to +0.95  +0.32    18.6 to 31.1      21.2
-8, 0.325 V  −0.69 to +0.90       −0.04    −0.33 to +0.14  −0.05    6.8 to 15.8       10.0
+0, 0.45 V   −1.38 to +0.98       −0.20    −0.16 to +0.95  +0.32    18.6 to 31.1      21.2
+8, 0.325 V  −0.69 to +0.90       −0.03    −0.33 to +0.14  −0.05    6.8 to 15.8       10.0
 ==========  ===================  =======  ==============  =======  ================  =======
 
 Without offsets at tt the levels are 14.50 µA (code 0), 33.46 µA (code 8) and 69.23 µA (code 15)
@@ -305,7 +308,7 @@ bias on a slow ramp                 the same deck with vdd and en ramped togethe
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
 matching bench                      ``signoff sim signoff/stofrac.toml matching --corner C`` for
-                                    tt, ss and ff on commit 4d7ac2e, bench command with
+                                    tt, ss and ff on commit 9d502aa, bench command with
                                     ``--jobs 2``
 pump deck against straight drive    scratch copy of ``benches/pump_match.sp`` with sources on
                                     up, upb, dn and dnb, tt, three cases named above
