@@ -277,12 +277,11 @@ code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn pu
 8, 0.325 V  −0.69 to +0.90       −0.03    −0.33 to +0.14  −0.05    6.8 to 15.8       10.0
 ==========  ===================  =======  ==============  =======  ================  =======
 
-Without offsets at tt the levels are 14.50 µA (code 0), 33.46 µA (code 8) and 69.23 µA (code 15)
-at 0.20 V, and I_cal is 30.16 µA. Over the seeds I_cal spans 24.5 to 37.6 µA, since the sink
+Without offsets at tt the sink is 14.50 µA at code 0 and 69.23 µA at code 15 (0.20 V) and
+33.46 µA at code 8 (0.325 V), and I_cal is 30.16 µA. Over the seeds I_cal spans 24.5 to 37.6 µA, since the sink
 amplifier's offset moves every level and I_cal alike, and the ratios do not follow it. At ss the
 pump is 3.05 % sink against source at code 0 and 0.20 V without offsets, the closest of these
-figures to its target. The devices of pfd and calref add no visible spread to the currents, as
-expected, since they carry no current of the pump in these states.
+figures to its target.
 
 The up pulse is wider than the dn pulse at zero phase error at every point, by 8 to 21 ps without
 offsets at tt and up to 34 ps at ss. The detector's output drivers are alike, but dn drives the
