@@ -278,10 +278,10 @@ code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn pu
 ==========  ===================  =======  ==============  =======  ================  =======
 
 Without offsets at tt the sink is 14.50 µA at code 0 and 69.23 µA at code 15 (0.20 V) and
-33.46 µA at code 8 (0.325 V), and I_cal is 30.16 µA. Over the seeds I_cal spans 24.5 to 37.6 µA, since the sink
-amplifier's offset moves every level and I_cal alike, and the ratios do not follow it. At ss the
-pump is 3.05 % sink against source at code 0 and 0.20 V without offsets, the closest of these
-figures to its target.
+33.46 µA at code 8 (0.325 V), and I_cal is 30.16 µA. Over the seeds I_cal spans 24.5 to
+37.6 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
+follow it. At ss the pump is 3.05 % sink against source at code 0 and 0.20 V without offsets, the
+closest of these figures to its target.
 
 The up pulse is wider than the dn pulse at zero phase error at every point, by 8 to 21 ps without
 offsets at tt and up to 34 ps at ss. The detector's output drivers are alike, but dn drives the
