@@ -51,7 +51,8 @@ else
   let upwin = (time gt 505n) * (time lt 510n)
   let delta_v_v = mean((v(vb) - v(va)) * calwin) / mean(calwin)
   let ical_ua = 1e6 * delta_v_v / (5.28k * v(rsc)[0])
-  let net_ua = -1e6 * mean(i(vout) * bothwin) / mean(bothwin)
+  * with both steered out, vout takes in the source and gives out the sink
+  let net_ua = 1e6 * mean(i(vout) * bothwin) / mean(bothwin)
   let sink_ua = -1e6 * mean(i(vout) * upwin) / mean(upwin)
   let source_ua = sink_ua + net_ua
   let mismatch_pct = 100 * (sink_ua - source_ua) / (0.5 * (sink_ua + source_ua))

@@ -469,6 +469,9 @@ def loop():
     first = modulus_alignment(measure.division_counts(ring_edges, division),
                               lambda offset: eventloop.division_ratios(n_int, frac, 1, seed, division.size, offset),
                               counted)
+    if first != counted:
+        raise ValueError(f"the transistors' divisions match the model's modulus sequence at division {first}, "
+                         f"not after the {counted} divider edges counted since the logic's reset")
     print(f"# {counted} divider edges after the logic's reset before the first compared edge, modulus sequence "
           f"aligned at division {first}")
     print(f"# the model starts at {model_start:.4f} V")
