@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module stofrac_ctrl #(
-  parameter int unsigned TRIM_K = 2170
+  parameter int unsigned TRIM_K = 2122
 ) (
   input  logic        ref_clk,
   input  logic        div_clk,

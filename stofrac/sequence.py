@@ -26,8 +26,8 @@ LEVEL_STEP = 1.11
 THRESHOLDS = [round(4096 * LEVEL_STEP ** (j - 0.5)) for j in range(1, 16)]
 
 # Q12; the geometric middle of the window of constants (trim_window) that keeps the trimmed bandwidth of every
-# case inside the row at the three fitted corners of tests/cases, 2151 to 2190
-TRIM_K = 2170
+# case inside the row at the three fitted corners of tests/cases, 2072 to 2174
+TRIM_K = 2122
 BANDWIDTH_ROW_HZ = (2.8e6, 5.2e6)
 
 BANDWIDTH_HZ = 4e6
