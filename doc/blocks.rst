@@ -120,10 +120,10 @@ Results
 -------
 
 The three corners were run side by side, two decks each, with ``signoff sim
-signoff/stofrac.toml blocks --corner C`` on the cells and bench of commit 1dafba1, whose pump
-levels lie three steps below the first ones and whose trim constant was 2152. The model's figures
+signoff/stofrac.toml blocks --corner C`` on the cells and bench of commit 47e1a81, whose pump
+levels lie three steps below the first ones and whose trim constant was 2170. The model's figures
 below were then taken again from the measurement files of those runs with the model of commit
-a5a7298 (TRIM_K 2170) by ``bench.model_figures``. The deck runs are the same in both. The range
+9666455 (TRIM_K 2122) by ``bench.model_figures``. The deck runs are the same in both. The range
 figures are from the schematic, the others from the model fitted to it.
 
 ======================  =========  =========  =========  =============
@@ -132,15 +132,15 @@ figure                  tt         ss         ff         limit
 ``range_low_ghz``       2.461      1.544      4.138      at most 4.75
 ``range_high_ghz``      9.884      6.730      14.011     at least 6.0
 ``band_overlap_pct``    178.2      131.9      243.8      at least 20
-``phase_margin_deg``    65.44      60.98      67.26      at least 55
-``bandwidth_mhz``       4.780      2.933      4.984      2.8 to 5.2
+``phase_margin_deg``    65.59      60.94      67.24      at least 55
+``bandwidth_mhz``       4.722      2.959      5.004      2.8 to 5.2
 ``lock_time_us``        11.42      12.51      12.51      at most 15
-``cpu_s``               706.2      702.8      803.8
+``cpu_s``               566.4      567.3      564.5
 ======================  =========  =========  =========  =============
 
 The smallest overlap lies between bands 0 and 1 at every corner. Every case calibrates without
-CAL_FAIL. The bandwidth lies within 4.01 to 4.78 MHz at tt, 2.93 to 4.78 MHz at ss and 4.29 to
-4.98 MHz at ff over N = 19, 21.5 and 24 with I_cal 5 % either side of its design ratio. The
+CAL_FAIL. The bandwidth lies within 4.02 to 4.72 MHz at tt, 2.96 to 4.79 MHz at ss and 4.31 to
+5.00 MHz at ff over N = 19, 21.5 and 24 with I_cal 5 % either side of its design ratio. The
 lowest is N = 19 at ss with I_cal 5 % high (band 4, trim 7, locked at 0.249 V, where the ring's
 local gain is below the secant gain that the two gain counts see). The highest is N = 24 at ff
 with I_cal 5 % low (band 12, trim 2). The first pump levels gave 2.65 MHz at ss and 6.02 MHz at ff

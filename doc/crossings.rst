@@ -68,26 +68,27 @@ Pump and calibration reference
 ------------------------------
 
 ``benches/pump.sp`` at nine points over the window and ``benches/taps.sp``, without offsets, on the
-cells of commit 1dafba1 (levels three steps below the first ones). Level steps must lie within 10.5
+cells and decks of commit 47e1a81 (levels three steps below the first ones). Level steps must lie within 10.5
 to 11.5 %, sink against source and I_cal against its design ratio within 5 %.
 
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 corner                 steps (%)     mismatch   I_cal     V_M      V_A      V_B      V_LO     V_HI     ΔV       V_M source,
                                      (%)        error (%) (V)      (V)      (V)      (V)      (V)      (V)      precharge (kΩ)
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
-tt                     10.95–10.97   +0.78      −0.45     0.325    0.249    0.408    0.213    0.426    0.159    17.6, 6.8
-ss                     10.68–10.81   +4.53      −2.44     0.309    0.245    0.394    0.203    0.404    0.148    22.7, 8.0
-ff                     10.97–11.00   −1.14      +0.65     0.341    0.260    0.428    0.224    0.447    0.168    13.2, 5.4
-slow-cold              10.97–10.99   −0.21      −0.09     0.309    0.237    0.386    0.203    0.404    0.149    23.1, 7.9
-fast-hot-low           10.59–10.76   +3.18      −2.87     0.309    0.242    0.395    0.203    0.404    0.153    14.8, 5.6
-ss, passives low       10.76–10.84   +1.96      −1.89     0.309    0.237    0.390    0.203    0.404    0.153    18.8, 6.0
-ff, passives high      10.97–11.00   −0.75      +0.43     0.341    0.261    0.429    0.224    0.447    0.169    17.2, 7.5
+tt                     10.95–10.97   −0.78      −0.41     0.325    0.249    0.408    0.213    0.426    0.159    17.6, 6.8
+ss                     10.68–10.81   −4.33      +3.71     0.309    0.245    0.394    0.203    0.404    0.148    22.7, 8.0
+ff                     10.97–11.00   +1.15      −0.56     0.341    0.260    0.428    0.224    0.447    0.168    13.2, 5.4
+slow-cold              10.97–10.99   +0.21      −0.21     0.309    0.237    0.386    0.203    0.404    0.149    23.1, 7.9
+fast-hot-low           10.59–10.76   −3.08      +2.48     0.309    0.242    0.395    0.203    0.404    0.153    14.8, 5.6
+ss, passives low       10.76–10.84   −1.92      −1.73     0.309    0.237    0.390    0.203    0.404    0.153    18.8, 6.0
+ff, passives high      10.97–11.00   +0.76      −0.39     0.341    0.261    0.429    0.224    0.447    0.169    17.2, 7.5
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 
-The worst mismatch is at code 0 (11.1 µA) with the output at 0.20 V at ss, 125 °C, where the
-leakage of the wide steering switches is a larger share of the lowest level than it was before the
-levels were lowered (3.38 % then). It stays inside 5 %. The smallest step, 10.59 % at
-fast-hot-low, is 0.09 % above the bound.
+Mismatch is sink less source. The worst is at code 0 (11.6 µA) with the output at 0.20 V at ss,
+125 °C. The lowest level is the one most exposed to leakage and to the balance amplifier's error,
+and lowering the levels made it larger (the cause was not isolated further). It stays inside 5 %, and so does I_cal (+3.71 % at ss). The smallest step,
+10.59 % at fast-hot-low, is 0.09 % above the bound. The figures before the pump deck's source was
+taken right had the sign of every mismatch reversed.
 
 The first pump network dropped to 10.29 % steps at ss with low passives. Every level branch then got
 its own switches and the sink amplifier more gain at ss (see the pump's failure notes).

@@ -161,7 +161,8 @@ named below unless a case says otherwise.
        R_d, and the beta multiplier's matched devices are split into repeated instances with its
        diode gate tapped from an ideal divider (Pump and Matching pages).
      - Rows ``matching_pump``, ``matching_ical``, ``matching_iunit_r`` and ``matching_startup``
-       (matching bench, seeds 1 to 16 at tt, nominal at ss and ff).
+       (matching bench with bias, pfd, cp and calref placed, seeds 1 to 16 at tt, nominal at ss
+       and ff).
    * - The seeding tool gave every instance of a subcircuit the same offsets.
      - serious
      - Every instance gets its own copy of its subcircuit before seeding, so each device of each
@@ -183,9 +184,13 @@ named below unless a case says otherwise.
        row ``lock_time`` at N = 19 and 24.
    * - The bandwidth budget closed at exactly 30 %.
      - minor
-     - Level steps within 10.5 to 11.5 % (10.7 to 11.0 % measured) and I_cal within 5 %.
-     - Row ``bandwidth`` at N = 19, 21.5 and 24 with I_cal at ±5 %. It is met at tt and missed at ss
-       and ff, and it stands open in the pending list with its cause.
+     - Level steps within 10.5 to 11.5 % (10.66 to 11.00 % measured) and I_cal within 5 %. The
+       levels lie three steps below the first ones, since the revised ring's gain is about
+       6 GHz/V, and TRIM_K is the middle of the window of constants that keeps every case inside
+       the row on the fitted corners (bandwidth failure note).
+     - Row ``bandwidth`` at N = 19, 21.5 and 24 with I_cal at ±5 %, met at tt, ss and ff in the
+       second attempt. The margin is about 5 % at ss and 4 % at ff, because the trim's steps round
+       each case on its own.
    * - ``make setup loop`` ended with exit 1 because the loop bench printed no model comparison, and
        the layout fault was listed as having no layout.
      - minor

@@ -276,7 +276,7 @@ rises at cycle 2,855 (11.42 µs). Each of the two extra steps adds 272 cycles.
 Trim constant
 -------------
 
-TRIM_K = 2152 (Q12). It is set on the fitted parameters, not on the nominal ones, because the ring's
+TRIM_K = 2122 (Q12). It is set on the fitted parameters, not on the nominal ones, because the ring's
 local gain at the lock point differs from the secant gain between V_A and V_B by up to a third at ss
 (N = 19 locks near 0.25 V, where the local gain is 0.68 of the secant gain). Every trimmed bandwidth
 rises with TRIM_K, so ``sequence.trim_window`` finds by bisection the smallest constant at which the
@@ -285,9 +285,10 @@ largest at which the highest stays at 5.2 MHz, over the fitted tt, ss and ff par
 ``sequence.trim_constant`` takes the geometric middle of that window, so either edge lies the same ratio
 away. ``python3 -m stofrac.sequence --trim-window FITTED...`` prints the window.
 
-The constant was chosen before the pump with the lower levels had run on the blocks bench. The window on
-the fits of the first pump (tests/cases/fitted_*.json of the cells of commit a1cfeec) with every pump
-level and I_cal scaled by 1/1.11^3, and ΔV held, is 2100 to 2205, whose middle is 2152.
+On the fits in tests/cases (blocks bench runs on the cells and bench of commit 47e1a81) the window
+is 2072 to 2174. Below it the case N = 19 at ss with I_cal 5 % high drops from trim 7 to 6
+(2.69 MHz), and above it the case N = 19 at ff with I_cal 5 % low rises from trim 1 to 2
+(5.44 MHz). The bandwidth failure note records the constants chosen on the way.
 
 Rows
 ----

@@ -119,35 +119,35 @@ Levels
 ~~~~~~
 
 Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, from the blocks bench runs
-(``signoff sim signoff/stofrac.toml blocks --corner C``, cells of commit 1dafba1). Currents in µA,
-steps in %.
+(``signoff sim signoff/stofrac.toml blocks --corner C``, cells and decks of commit 47e1a81).
+Currents in µA, steps in %.
 
 ====  ======  ======  =====  ======  =====  ======  =====
 code  tt                     ss             ff
 ----  ---------------------  -------------  -------------
 \     sink    source  step   sink    step   sink    step
 ====  ======  ======  =====  ======  =====  ======  =====
-0     14.55   14.52          11.77          19.15
-1     16.15   16.12   10.97  13.04   10.76  21.26   10.99
-2     17.92   17.89   10.97  14.44   10.76  23.59   10.99
-3     19.89   19.85   10.97  16.00   10.77  26.18   10.99
-4     22.07   22.04   10.98  17.72   10.74  29.06   11.00
-5     24.49   24.46   10.97  19.63   10.77  32.26   10.99
-6     27.18   27.14   10.97  21.74   10.77  35.80   10.99
-7     30.16   30.12   10.97  24.08   10.78  39.74   10.99
-8     33.46   33.43   10.95  26.65   10.66  44.10   10.98
-9     37.13   37.10   10.97  29.53   10.79  48.94   10.99
-10    41.20   41.17   10.97  32.71   10.78  54.32   10.99
-11    45.72   45.70   10.97  36.24   10.79  60.29   10.99
-12    50.74   50.72   10.97  40.14   10.77  66.92   11.00
-13    56.30   56.29   10.97  44.47   10.78  74.27   10.99
-14    62.48   62.47   10.97  49.26   10.78  82.44   10.99
+0     14.55   14.58          11.77          19.15
+1     16.15   16.18   10.97  13.04   10.76  21.26   10.99
+2     17.92   17.95   10.97  14.44   10.76  23.59   10.99
+3     19.89   19.92   10.97  16.00   10.77  26.18   10.99
+4     22.07   22.10   10.98  17.72   10.74  29.06   11.00
+5     24.49   24.52   10.97  19.63   10.77  32.26   10.99
+6     27.18   27.21   10.97  21.74   10.77  35.80   10.99
+7     30.16   30.19   10.97  24.08   10.78  39.74   10.99
+8     33.46   33.49   10.95  26.65   10.66  44.10   10.98
+9     37.13   37.16   10.97  29.53   10.79  48.94   10.99
+10    41.20   41.23   10.97  32.71   10.78  54.32   10.99
+11    45.72   45.75   10.97  36.24   10.79  60.29   10.99
+12    50.74   50.76   10.97  40.14   10.77  66.92   11.00
+13    56.30   56.32   10.97  44.47   10.78  74.27   10.99
+14    62.48   62.48   10.97  49.26   10.78  82.44   10.99
 15    69.33   69.33   10.97  54.58   10.79  91.50   10.99
 ====  ======  ======  =====  ======  =====  ======  =====
 
 I_cal is 30.16 µA at tt, 24.09 µA at ss and 39.74 µA at ff. Without offsets, sink against source
-stays within 2.5 % (ss, code 0) and I_cal against its design ratio within 1.8 % at every code at
-V_M and at code 7 over the window, at the three corners. The levels scale as VDD/R, so they are
+stays within 2.4 % (ss, code 0, source high) at every code at V_M, and I_cal against its design
+ratio within 2.7 % (ss) over the codes at V_M and code 7 over the window, at the three corners. The levels scale as VDD/R, so they are
 21 % lower at ss and 32 % higher at ff than at tt. The steps lie within 10.66 to 10.79 % at ss
 and 10.95 to 11.00 % at tt and ff.
 

@@ -45,25 +45,29 @@ difference of the two gain points keeps its resolution. The blocks bench then me
 bench of commit 1dafba1, schematic, model fitted to it).
 
 The trim constant was first set to 2152, the middle of the window 2100 to 2205 that the model
-gave on the old fits scaled by 1/1.11^3. On the new fits the window is 2151 to 2190
-(``python3 -m stofrac.sequence --trim-window tests/cases/fitted_*.json``): below 2151 the case
-N = 19 at ss with I_cal 5 % high drops from code 7 to 6 (2.66 MHz), and above 2190 the case
-N = 19 at ff with I_cal 5 % low rises from code 1 to 2 (5.43 MHz). TRIM_K is now 2170, the
-middle of that window.
+gave on the old fits scaled by 1/1.11^3. On the fits of those runs the window was 2151 to 2190,
+and the constant moved to its middle, 2170. The pump deck then turned out to take the source
+current with the wrong sign of the net current (it gave twice the sink less the source), which
+mirrored every measured mismatch. With that fixed, the blocks bench ran again (cells and bench of
+commit 47e1a81), and the window on its fits is 2072 to 2174
+(``python3 -m stofrac.sequence --trim-window tests/cases/fitted_*.json``). Below 2072 the case
+N = 19 at ss with I_cal 5 % high drops from code 7 to 6 (2.69 MHz), and above 2174 the case
+N = 19 at ff with I_cal 5 % low rises from code 1 to 2 (5.44 MHz). TRIM_K is now 2122, the middle
+of that window.
 
 =====  ====================  ==================  ==================
 corner bandwidth (MHz)       worst case          phase margin (°)
 =====  ====================  ==================  ==================
-tt     4.01 to 4.78          4.78, N = 19        65.4
-ss     2.93 to 4.78          2.93, N = 19        61.0
-ff     4.29 to 4.98          4.98, N = 24        67.3
+tt     4.02 to 4.72          4.72, N = 21.5      65.6
+ss     2.96 to 4.79          2.96, N = 19        60.9
+ff     4.31 to 5.00          5.00, N = 24        67.2
 =====  ====================  ==================  ==================
 
-These are model figures on the parameters fitted to the blocks bench runs above, with TRIM_K 2170.
-The row is met at every corner, with 4.8 % to spare at ss and 4.2 % at ff.
+These are model figures on the parameters fitted to the blocks bench runs of commit 47e1a81, with
+TRIM_K 2122. The row is met at every corner, with 5.7 % to spare at ss and 3.9 % at ff.
 
 The window is narrow because the trim's 11 % steps round each case on its own. The ratio of the
-largest to the smallest bandwidth over the corners, N and the I_cal bound is 1.70 against the
+largest to the smallest bandwidth over the corners, N and the I_cal bound is 1.69 against the
 row's 1.86, and most of it is the ring's curvature at ss: N = 19 locks 0.06 V below V_M, where
 the local gain is 0.68 of the secant gain that the trim counts. The constant can't widen that
 window. Only a ring with a flatter gain over half a band step either side of V_M, or gain points
