@@ -158,3 +158,15 @@ Cause
 
 Fix
    The input devices are one fin each, the load 16 fins, and the second stage's load is two high. The input pair now has 115 mV at ss, ``vs`` moves by under 1 mV over the codes, and every step lies within 10.72 to 11.00 % at tt, ss, ff and the four crossings.
+
+Source current read with the wrong sign
+---------------------------------------
+
+Symptom
+   A matching deck that reads the source alone while DN is held gave the source above the sink at seed 5, code 0 and 0.20 V at tt, where ``benches/pump.sp`` gave it 0.175 µA below.
+
+Cause
+   ``benches/pump.sp`` takes the source as the sink plus the net current with both branches steered out, and it took the net current as the negative of ``i(vout)``. With both out, ``vout`` takes in the source and gives out the sink, so ``i(vout)`` is already the source less the sink. The deck reported twice the sink less the source, which reversed the sign of every mismatch and moved the mean pump current by the mismatch. The blocks bench's fits and the crossings table carried it.
+
+Fix
+   The net current is ``i(vout)`` itself. At tt, code 0 and 0.20 V the deck now gives 14.63 µA source against 14.52 µA sink (−0.78 %), where it gave 14.41 µA before. The blocks bench, the crossings and the trim constant were run again on the fixed deck (bandwidth failure note).
