@@ -132,55 +132,48 @@ deck), so the ff figure is close to the threshold, but the rule is applied to th
 Results
 -------
 
-The whole deck was run at all three corners side by side, one core each, on the cells of commit
-a1cfeec (circuits as at f4edfd8) with the bench of commit d8ea606, by ``signoff sim
-signoff/stofrac.toml loop --corner C --out build/blocks/loop2_C``. Every figure is from the
-schematic, except ``model_error_pct``, which sets the model against it. The loop locks at every
-corner.
+The whole deck was run at tt and ss and the split at ff, the three corners side by side on three
+cores, on the cells and bench of commit 47e1a81 with ``signoff sim signoff/stofrac.toml loop
+--corner C`` (run folders ``loop2-C``, outside CI). Those runs had TRIM_K 2170; the trim constant
+was then set to 2122, which gives the same preset trim at every corner (4, 7 and 1 from count
+differences of 122, 86 and 157), so the transistor figures stand for it. Every figure is from
+the schematic, except ``model_error_pct``, which sets the model against it. The loop locks at
+every corner.
 
-==============================  ==========  ==========  ==========
-figure                          tt          ss          ff
-==============================  ==========  ==========  ==========
-preset band, trim               7, 0        2, 3        14, 0
-gain count difference           121         85          157
+==============================  ==========  ==========  =====================  ==========
+figure                          tt          ss          ff                     run at ff
+==============================  ==========  ==========  =====================  ==========
+preset band, trim               7, 4        2, 7        14, 1
+gain count difference           122         86          157
 preset_vtune_v (V)              0.3329      0.3172      0.3305
-ring deck against joined deck   +2650 ppm   −312 ppm    +4981 ppm
-frequency_error_ppm             1.7         29.7        5.4
-phase_error_ps                  6.6         25.5        1.2
-count_errors                    0 of 120    0 of 120    0 of 120
-power_mw                        8.19        5.25        13.43
-correction_sign_errors          0 of 93     0 of 118    0 of 93
-model_error_pct                 9.3         17.4        6.4
-loop_cpu_s (two probes, run)    1862.6      1534.4      2260.4
-cpu_s (bench)                   1997.9      1663.8      2382.4
-==============================  ==========  ==========  ==========
+ring deck against joined deck   +2648 ppm   −311 ppm    +5011 ppm
+frequency_error_ppm             0.13        25.4        16.9                   settling
+phase_error_ps                  6.3         21.9        2.9                    settling
+count_errors                    0 of 120    0 of 120    0 of 10                transistors
+power_mw                        8.19        5.25        13.49                  transistors
+correction_sign_errors          0 of 94     0 of 118    0 of 9                 transistors
+model_error_pct                 8.3         15.1        4.9                    transistors
+deck_cpu_s                      1676.8      1430.6      195.5                  transistors
+loop_cpu_s (probes and run)     1841.6      1576.8      360.8                  transistors
+cpu_s (bench)                   1991.3      1718.6      1062.9
+==============================  ==========  ==========  =====================  ==========
 
-The signed frequency errors are +1.7, +29.7 and −5.4 ppm and the signed phase errors +6.6, +25.5
-and +1.2 ps (the divider lags). The trim reached its lowest level at tt and ff, because the
-revised ring's gain between V_A and V_B (5.96 GHz/V at tt, 7.28 GHz/V at ff) lies above the 2 to
-4 GHz/V that the trim range was planned for. In CI the bench runs the split at ff, and these ff
-figures then stand as the record of the whole deck there.
+The signed frequency errors are +0.13, +25.4 and −16.9 ppm and the signed phase errors +6.3, +21.9
+and −2.9 ps (positive: the divider lags). At ff the settling run took 572.4 CPU-seconds.
 
-The split at ff was run with ``signoff sim signoff/stofrac.toml loop --corner ff --out
-build/blocks/loop4_ff`` (bench of commit 04ba267, same cells). Its settling run is retuned from
-its own probe like the whole deck, since the stand-in ring, whose table is interpolated between
-the five measured points, ran 0.57 % slow at the ring deck's voltage. An earlier split run
-without that retune (``build/blocks/loop3_ff``, commit bfc9292) was still 120.4 ppm off after
-120 cycles, with the same transistor figures.
+These runs shared the eight cores with the blocks bench at three corners for their first 12
+minutes and with the logic bench for 2 minutes, and their loop CPU times (30.7 and 26.3 minutes
+with the probes) lie within 2 % of the timed runs of the previous cells (30.0 and 26.4
+CPU-minutes at tt and ss). The split is set by the timing runs above, so tt and ss stay on the
+whole deck; tt sits at the 30-minute line, and a timing of the whole deck alone on the present
+cells was not made.
 
-=====================================  ==========================  =========
-figure                                 run                         ff
-=====================================  ==========================  =========
-frequency_error_ppm                    settling                    14.2
-phase_error_ps                         settling                    1.7
-count_errors                           transistors, 10 cycles      0 of 10
-correction_sign_errors                 transistors, 10 cycles      0 of 9
-power_mw                               transistors, 10 cycles      13.50
-model_error_pct                        transistors, 10 cycles      4.9
-settling_cpu_s, loop_cpu_s, cpu_s                                  548.6, 344.2, 1009.2
-=====================================  ==========================  =========
-
-The signed settling errors are −14.2 ppm and −1.7 ps.
+An earlier run of the same cells at commit 1dafba1, made while the blocks bench ran on the other
+cores, gave the same transistor figures, model errors of 8.4, 15.3 and 4.9 % (the model's
+modulus sequence was one division behind then) and loop CPU times 30 % higher. The first pump
+levels (cells of commit a1cfeec, bench of commit d8ea606) gave 1.7, 29.7 and 5.4 ppm, 6.6, 25.5
+and 1.2 ps and model errors of 9.3, 17.4 and 6.4 % on the whole deck at all three corners, with
+the trim at its lowest code at tt and ff.
 
 .. image:: ../plots/lock_tt.png
 
