@@ -27,9 +27,9 @@ model. The runs were made on the cells of commit 47e1a81, whose circuits are tho
 of the specification that are not met yet are listed in `signoff/pending`, which CI prints with every other open
 item.
 
-`bash .ci/run` on a clean clone of commit e721fdf, on the first pump levels, ended `SIGNOFF OPEN` with the
-bandwidth at ss and ff as the one missed row and took 40 minutes on 8 cores. CI has not yet been run on the
-present pump levels and trim constant.
+`bash .ci/run` with an empty HOME on a clean clone of commit f77850a gave the same figures in every row below,
+passed its 286 tests and ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` open (the spurs, the jitter
+and the logic's flow, not built yet). It took 37 minutes on 8 cores.
 
 ### Closed loop on transistors, N = 21.5
 
