@@ -134,7 +134,7 @@ Results
 
 The whole deck was run at tt and ss and the split at ff, the three corners side by side on three
 cores, on the cells and bench of commit 47e1a81 with ``signoff sim signoff/stofrac.toml loop
---corner C`` (run folders ``loop2-C``, outside CI). Those runs had TRIM_K 2170; the trim constant
+--corner C`` outside CI. Those runs had TRIM_K 2170; the trim constant
 was then set to 2122, which gives the same preset trim at every corner (4, 7 and 1 from count
 differences of 122, 86 and 157), so the transistor figures stand for it. Every figure is from
 the schematic, except ``model_error_pct``, which sets the model against it. The loop locks at
@@ -162,11 +162,13 @@ The signed frequency errors are +0.13, +25.4 and −16.9 ppm and the signed phas
 and −2.9 ps (positive: the divider lags). At ff the settling run took 572.4 CPU-seconds.
 
 These runs shared the eight cores with the blocks bench at three corners for their first 12
-minutes and with the logic bench for 2 minutes, and their loop CPU times (30.7 and 26.3 minutes
-with the probes) lie within 2 % of the timed runs of the previous cells (30.0 and 26.4
-CPU-minutes at tt and ss). The split is set by the timing runs above, so tt and ss stay on the
-whole deck; tt sits at the 30-minute line, and a timing of the whole deck alone on the present
-cells was not made.
+minutes and with the logic bench for 2 minutes. Their loop CPU times with the probes, 30.7 and
+26.3 minutes at tt and ss, lie 2.3 % above and 0.4 % below the timed runs of the previous cells
+(30.0 and 26.4 CPU-minutes); the deck alone took 27.9 and 23.8 minutes. In the clean-clone CI
+run of commit f77850a, with the other benches on the other cores, tt read 32.4 minutes with the
+probes (29.3 for the deck). The split is taken only where the timed run lies above 30 minutes,
+and running the whole deck is never the weaker check, so tt and ss stay on it. A timing of the
+whole deck alone on the present cells was not made.
 
 An earlier run of the same cells at commit 1dafba1, made while the blocks bench ran on the other
 cores, gave the same transistor figures, model errors of 8.4, 15.3 and 4.9 % (the model's
