@@ -30,15 +30,26 @@ deck                            runs                           figures used
                                 code 7 at 0.20 and 0.45 V      ``ical_ua``, ``ical_ratio_error_pct``
 ``benches/ring.sp``             bands 0 to 15, each at every   ``frequency_ghz``
                                 point of the ring grid
+``benches/ring.sp``             each lock point's band at      ``frequency_ghz``
+                                vtune ± 5 mV, after the
+                                model's band search and trim
 ==============================  =============================  ======================================
 
-The ring grid holds the ends and the centre of the control window (0.20, 0.325 and 0.45 V) and
+The ring grid holds four even steps over the control window (0.20, 0.2833, 0.3667 and 0.45 V) and
 the taps V_A, V_M and V_B as measured on ``benches/taps.sp``, where they lie inside the window and
-more than 2 mV from one of those three. The model fits a cubic to each band over these five or six
-points, which holds the window-edge taps V_LO and V_HI between them. I_cal is taken as the median over the 16
-pump runs and its ratio error as the largest in magnitude, with its sign. The measurement dict is written to
+more than 2 mV from an even step, so a band has seven points at tt, ss and ff, about 40 mV apart.
+The model's ring is a not-a-knot spline through these points (model page). I_cal is taken as the
+median over the 16 pump runs and its ratio error as the largest in magnitude, with its sign.
+
+The lock points are found on the fitted model. Its band search and trim run for the six cases of the
+loop rows, and each distinct lock band and voltage (vtune rounded to 1 µV) is run once more on the
+ring deck 5 mV either side, which gives three lock points a corner today. The measured gain
+(f(v + 5 mV) − f(v − 5 mV))/10 mV, negative like the model's K_vco, replaces the interpolant's slope
+in the loop rows. The lock points are added to the measurement dict, which is written to
 ``measurements.json`` in the run folder, from which ``python3 -m stofrac.fit`` exports a corner's
-fitted parameters for the logic bench. No other bench reads it.
+fitted parameters for the logic bench. The run folder also holds ``lock_points.json``, with each lock
+point's band, voltage and pair of frequencies and the whole ring table, so that the interpolant can be
+checked against the schematic without a simulator. No other bench reads either file.
 
 Detector deck
 ~~~~~~~~~~~~~
@@ -49,15 +60,15 @@ Detector deck
 the pump's steering switches (four fins each, held at V_M) and the wire load. In each of the 21
 measured cycles the widths of UP and DN are taken at half the supply.
 
-=================  ==================================================================
-figure             definition
-=================  ==================================================================
+==================  ====================================================================
+figure              definition
+==================  ====================================================================
 ``reset_pulse_ps``  mean over the measured cycles of the shorter of the two pulses
 ``dead_zone_ps``    largest lag (magnitude) at which a pulse is missing or UP is wider
                     than DN by less than a quarter of the lag, with the sign of the lag;
                     0 when no such cycle is found
 ``dead_points``     number of such cycles
-=================  ==================================================================
+==================  ====================================================================
 
 The quarter leaves room for the interpolation of the edges, which scatters the width
 difference by about half a picosecond at the 4 ps time step.
@@ -75,30 +86,38 @@ than one ring period before the divider edge fails the run.
 Figures
 -------
 
-The range figures come from the schematic ring table at 0.20, 0.325 and 0.45 V. The table must rise in vtune over exactly 0.20 to 0.45 V, every band
-must fall as vtune rises, and every band must be slower than the one below it at every point, or
+The range figures come from the schematic ring table at its even steps. The table must rise in
+vtune over exactly 0.20 to 0.45 V, every band must fall as vtune rises, and every band must be slower than the one below it at every point, or
 the bench stops.
 
-=====================  ========================================================  =========
-figure                 definition                                                from
-=====================  ========================================================  =========
-``range_low_ghz``      lowest ring frequency of any band inside the window       schematic
-                       (band 15 at 0.45 V)
-``range_high_ghz``     highest ring frequency of any band inside the window      schematic
-                       (band 0 at 0.20 V)
-``band_overlap_pct``   smallest overlap of two adjacent bands, as a share of     schematic
-                       their step; band b spans f_b(0.45 V) to f_b(0.20 V), the
-                       overlap of bands b and b + 1 is f_b+1(0.20 V) − f_b(0.45 V),
-                       and the step is the distance between the centres of the
-                       two spans
-``phase_margin_deg``   smallest phase margin after the model's band search and   model
-                       trim, over N = 19, 21.5 and 24 and I_cal at ±5 % of its
-                       design ratio
-``bandwidth_mhz``      the bandwidth farthest from 4 MHz over the same cases     model
-``lock_time_us``       cold start with C1 at 0 V to LOCK, the longest of the     model
-                       three N
-``cpu_s``              CPU seconds of every ngspice run and of the script
-=====================  ========================================================  =========
+========================  =============================================================  =============
+figure                    definition                                                     from
+========================  =============================================================  =============
+``range_low_ghz``         lowest ring frequency of any band inside the window            schematic
+                          (band 15 at 0.45 V)
+``range_high_ghz``        highest ring frequency of any band inside the window           schematic
+                          (band 0 at 0.20 V)
+``band_overlap_pct``      smallest overlap of two adjacent bands, as a share of          schematic
+                          their step; band b spans f_b(0.45 V) to f_b(0.20 V), the
+                          overlap of bands b and b + 1 is f_b+1(0.20 V) − f_b(0.45 V),
+                          and the step is the distance between the centres of the
+                          two spans
+``phase_margin_deg``      smallest phase margin after the model's band search and        model and
+                          trim, over N = 19, 21.5 and 24 and I_cal at ±5 % of its        schematic
+                          design ratio, on the ring gain measured at each lock point
+``bandwidth_mhz``         the open loop's crossover farthest from 4 MHz over the         model and
+                          same cases, on the same gain                                   schematic
+``closed_loop_3db_mhz``   −3 dB frequency of the closed loop of the case that sets       model and
+                          ``bandwidth_mhz`` (information)                                schematic
+``peaking_db``            peaking of the same closed loop (information)                  model and
+                                                                                         schematic
+``ring_slope_error_pct``  largest magnitude over the lock points of the                  model against
+                          interpolant's slope against the measured gain, as a share      schematic
+                          of the measured gain
+``lock_time_us``          cold start with C1 at 0 V to LOCK, the longest of the          model
+                          three N
+``cpu_s``                 CPU seconds of every ngspice run and of the script
+========================  =============================================================  =============
 
 With this step a band that spans 1.2 steps overlaps its neighbour by 20 %. A gap between two
 bands gives a negative overlap. The fitted parameters are printed as comment lines, each with its
@@ -111,37 +130,91 @@ search and trim cycle for cycle (see the model page).
 CPU time
 --------
 
-The bench is held to 15 CPU-minutes a corner. A ring run takes about 4 CPU-seconds and a pump
-run about 25, so the 18 pump runs and the 80 to 96 ring runs make up most of it. ``cpu_s`` counts
-every ngspice run (each run's own usage, taken when it ends) and the script, whose model runs
-take under a minute.
+The bench is held to 15 CPU-minutes a corner. It makes 139 deck runs at every corner: taps,
+detector and divider latency once, 18 pump runs, 112 ring runs for the table and 6 at the lock
+points. A ring run takes 3 to 4.5 CPU-seconds, so the table costs about 7.5 CPU-minutes. ``cpu_s``
+counts every ngspice run (each run's own usage, taken when it ends) and the script, whose model
+runs take under a minute. The runs below took 11.1 CPU-minutes at tt, 9.5 at ss and 11.8 at ff.
+
+Crossings
+---------
+
+``python3 -m stofrac.crossings --crossing NAME`` runs the same measurements and model figures at one
+of the four crossings of ``stofrac/ringsweep.py`` (``slow_cold``, ``fast_hot_low``,
+``ss_small_passives``, ``ff_large_passives``), outside CI. It writes its own header (the kit's model
+card for the process, ``.temp``, and ``.param`` vdd, rscale and cscale) and a netlist that includes the
+nine leaf cells into ``build/crossings/NAME``, and hands ``bench.blocks`` the same corner dict that
+``spice.corner()`` builds from the sign-off tool. The folder then holds the runs,
+``measurements.json``, ``lock_points.json`` and ``fitted_NAME.json`` (the fitted parameters with the
+measured lock-point gains), which ``python3 -m stofrac.sequence --trim-window`` reads with the corners'
+files. The ring is swept on the same grid as at the corners.
+
+At ``slow_cold`` the runner stops on its first decks (``python3 -m stofrac.crossings --crossing
+slow_cold``, cells of commit 41beb1a), because ``benches/detector.sp`` finds no operating point
+there (gmin and source stepping fail, then the transient's operating point). At ``fast_hot_low``
+(same command and cells) it ran through in 9.1 CPU-minutes. There the ring's slope agrees within
+0.72 % at the three lock points (bands 12, 10 and 8 at 0.309, 0.310 and 0.325 V), the bandwidth lies
+within 3.95 to 4.73 MHz with a phase margin of at least 67.48°, and the trim window on the fits of tt,
+ss and this crossing is 2072 to 2193 (model against schematic gains, TRIM_K 2122).
 
 Results
 -------
 
-The three corners were run side by side, two decks each, with ``signoff sim
-signoff/stofrac.toml blocks --corner C`` on the cells and bench of commit 47e1a81, whose pump
-levels lie three steps below the first ones and whose trim constant was 2170. The model's figures
-below were then taken again from the measurement files of those runs with the model of commit
-9666455 (TRIM_K 2122) by ``bench.model_figures``. The deck runs are the same in both. The range
-figures are from the schematic, the others from the model fitted to it.
+The three corners were run one after the other, two decks at a time, with ``signoff sim
+signoff/stofrac.toml blocks --corner C`` on the cells of commit 41beb1a (unchanged in the work
+tree) and the bench and model of the work tree over that commit, with TRIM_K 2122. The ring deck in
+that work tree carries two added measures of the ring's supply, which the bench does not read. The
+range figures and the lock-point gains are from the schematic, the others from the model fitted to
+it, on the schematic's gain at each lock point.
 
-======================  =========  =========  =========  =============
-figure                  tt         ss         ff         limit
-======================  =========  =========  =========  =============
-``range_low_ghz``       2.461      1.544      4.138      at most 4.75
-``range_high_ghz``      9.884      6.730      14.011     at least 6.0
-``band_overlap_pct``    178.2      131.9      243.8      at least 20
-``phase_margin_deg``    65.59      60.94      67.24      at least 55
-``bandwidth_mhz``       4.722      2.959      5.004      2.8 to 5.2
-``lock_time_us``        11.42      12.51      12.51      at most 15
-``cpu_s``               566.4      567.3      564.5
-======================  =========  =========  =========  =============
+=========================  =========  =========  =========  =============
+figure                     tt         ss         ff         limit
+=========================  =========  =========  =========  =============
+``range_low_ghz``          2.461      1.544      4.138      at most 4.75
+``range_high_ghz``         9.884      6.730      14.011     at least 6.0
+``band_overlap_pct``       178.2      131.9      243.8      at least 20
+``phase_margin_deg``       65.44      61.54      66.25      at least 55
+``bandwidth_mhz``          4.782      2.867      5.823      2.8 to 5.2
+``closed_loop_3db_mhz``    7.699      4.333      9.126
+``peaking_db``             0.75       0.83       0.92
+``ring_slope_error_pct``   1.26       2.21       1.14       at most 3
+``lock_time_us``           11.42      12.51      12.51      at most 15
+``cpu_s``                  667.9      572.3      705.3
+=========================  =========  =========  =========  =============
 
-The smallest overlap lies between bands 0 and 1 at every corner. Every case calibrates without
-CAL_FAIL. The bandwidth lies within 4.02 to 4.72 MHz at tt, 2.96 to 4.79 MHz at ss and 4.31 to
-5.00 MHz at ff over N = 19, 21.5 and 24 with I_cal 5 % either side of its design ratio. The
-lowest is N = 19 at ss with I_cal 5 % high (band 4, trim 7, locked at 0.249 V, where the ring's
-local gain is below the secant gain that the two gain counts see). The highest is N = 24 at ff
-with I_cal 5 % low (band 12, trim 2). The first pump levels gave 2.65 MHz at ss and 6.02 MHz at ff
-(bandwidth failure note).
+The bandwidth misses the row at ff. N = 19 with I_cal 5 % low locks on band 15 at 0.360 V, where
+the ring deck reads −8.97 GHz/V, and the trim sets code 1, which gives 5.82 MHz. N = 24 on band 12
+at 0.341 V (−9.84 GHz/V) gives 5.63 MHz at code 2. With I_cal 5 % high the same case takes code 0,
+the lowest level, and still gives 5.27 MHz, so no trim constant brings ff inside the row with the
+present pump levels and ring. The lock points and their gains are listed below.
+
+======  ====  ==========  ===============  ===============  ==========
+corner  band  vtune (V)   schematic        interpolant      difference
+                          (GHz/V)          (GHz/V)          (%)
+======  ====  ==========  ===============  ===============  ==========
+tt      9     0.3076      −5.387           −5.348           −0.72
+tt      7     0.3305      −6.513           −6.595           +1.26
+tt      6     0.2974      −5.362           −5.349           −0.26
+ss      4     0.2452      −2.614           −2.556           −2.21
+ss      2     0.3175      −4.488           −4.516           +0.61
+ss      1     0.2793      −3.630           −3.627           −0.08
+ff      15    0.3600      −8.965           −8.990           +0.29
+ff      14    0.3268      −7.791           −7.702           −1.14
+ff      12    0.3412      −9.835           −9.874           +0.40
+======  ====  ==========  ===============  ===============  ==========
+
+Over N = 19, 21.5 and 24 with I_cal 5 % either side of its design ratio, the bandwidth lies within
+3.59 to 4.78 MHz at tt, 2.87 to 4.65 MHz at ss and 4.53 to 5.82 MHz at ff. The lowest is N = 19 at
+ss with I_cal 5 % high (band 4, trim 7, 0.245 V). The closed-loop −3 dB frequency lies 1.48 to
+1.71 times above the crossover in these cases, with 0.59 to 1.11 dB of peaking. Every case calibrates
+without CAL_FAIL. The smallest overlap lies between bands 0 and 1 at every corner.
+
+The least-squares cubic of the earlier bench read 4.72, 2.96 and 5.00 MHz on the runs of commit
+47e1a81, whose cells are the same.
+
+The grid was chosen on a sweep of bands 15 and 12 at ff, 6 and 9 at tt and 4 and 2 at ss in 10 mV
+steps over the window (ring deck through ``stofrac.ringsweep.deck``, cells of commit 41beb1a, run
+outside the bench). Within 70 mV of V_M a spline through the earlier grid (three even steps and the
+taps) missed the slope of the ±5 mV pairs by up to 5.8 % (ff, band 15), and one through four even
+steps and the taps by up to 2.6 %. Five even steps did no better at ff and add a sixteenth of the
+runs.

@@ -39,7 +39,20 @@ with I_cp the mean of the pump's source and sink at the trim code (scaled by the
 the lock point's vtune) and K_vco in Hz/V. The bandwidth is the unity-gain frequency of L, and the phase
 margin is 180° plus the phase of L there. The phase is followed continuously from low frequency, where
 a loop of the right sign sits at −180°. ``model.open_loop`` evaluates both at a lock point, which
-``model.lock_vtune`` finds on the band's fitted curve.
+``model.lock_vtune`` finds on the band's interpolant.
+
+K_vco at a lock point is the gain measured on the schematic there when the parameters carry it
+(``ring_lock_gains``, one entry a band and vtune, used when the lock point lies within 1 mV of it in the
+same band), and otherwise the slope of the band's interpolant. ``open_loop`` returns which of the two it
+took (``kvco_source``, ``schematic`` or ``interpolant``), and the blocks bench prints it for every case.
+
+The bandwidth is the open loop's crossover, as the limits define it. ``model.closed_loop_figures`` also
+gives the −3 dB frequency and the peaking of the closed loop L/(1 + L), which are printed beside it as
+information, and no row reads either figure. In the nominal loops at tt (``python3 -m
+stofrac.sequence --nominal tt``) the −3 dB frequency lies 1.5 to 1.6 times above the crossover with
+0.7 to 0.9 dB of peaking. For the second-order loop (no C2,
+R3 or delay) both agree with the closed form (``model.second_order_closed_loop``), whose −3 dB point is
+ωn·sqrt(1 + 2ζ² + sqrt((1 + 2ζ²)² + 1)).
 
 ``model.step_response`` gives the detector phase error after a step of the divider phase, from
 1/(1 + L) with a fourth-order Padé delay, sampled at the reference edges. It treats the pump as a
@@ -54,7 +67,7 @@ Event model
 the phase at which the current division ends, the detector's UP and DN and any pending reset or divider
 edge. Between events the pump current is constant and the filter is updated exactly from its modal
 form (the eigenvectors of the RC network, one eigenvalue of which is zero while the precharge is off).
-The ring phase over an interval is the integral of the band's fitted curve along the exact vtune, by
+The ring phase over an interval is the integral of the band's interpolant along the exact vtune, by
 four-point Gauss-Legendre quadrature, and the ring edge that ends a division is found by Newton steps
 with a bisection guard. The divider's output edge follows that ring edge by the measured latency.
 
@@ -172,9 +185,12 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
    * - parameter
      - fitted from
      - nominal at tt
-   * - ring tuning curves, a cubic in vtune a band
+   * - ring tuning curves, the measured table a band
      - ``benches/ring.sp`` over 0.20 to 0.45 V
      - 16 bands 8.5 % apart, band 7 at 5.599 GHz and −6.25 GHz/V at V_M
+   * - ring gain at the lock points
+     - ``benches/ring.sp`` at the lock band and vtune ±5 mV
+     - none (the interpolant's slope)
    * - pump source and sink at V_M, a code
      - ``benches/pump.sp``
      - 14.6 µA × 1.11^code over rscale
@@ -203,6 +219,15 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
      - the corner's rscale and cscale
      - 4.7 kΩ, 67 pF, 1.1 pF, 3.3 kΩ, 0.49 pF
 
+The ring is a not-a-knot cubic spline through every point of a band's measured table, so it passes
+through each measurement and smooths nothing. It is continued along its edge slope outside the
+table, which spans the control window. ``Parameters`` builds the spline from ``ring_vtune_v`` and
+``ring_frequency_hz`` whenever it is made or replaced, and stores it as piecewise coefficients
+(``ring_coefficients``, band by interval by power of vtune − knot) that ``eventloop.ring_hz`` evaluates
+under numba. Two points a band give a line and three a parabola. A table whose voltages do not rise, or
+a band row of the wrong length or with a value that is not finite, is refused. A band whose row is
+absent has no curve, and the model refuses it.
+
 The nominal ring runs 0.64 times as fast at ss and 1.54 times at ff as at tt, which puts band 0 at V_M
 above 6.0 GHz at ss and band 15 at V_M below 4.75 GHz at ff. The nominal pump and I_cal scale as
 1/rscale because the bias holds I_unit·R, so ΔV stays 0.16 V.
@@ -214,9 +239,13 @@ or as the band code rises, and a pump that does not rise with its code. It accep
 subset, one band and one code, and the model then refuses any other band or code.
 
 ``python3 -m stofrac.fit MEASUREMENTS OUT`` writes a corner's fitted parameters as JSON, stamped with
-the generator and the run named in the measurements. ``tests/cases/fitted_tt.json``,
+the generator and the run named in the measurements. The file holds the ring's measured table and the
+measured lock-point gains, not the spline, which is built again when the file is read. A lock point in the
+measurements (``lock_points``, written by the blocks bench) is refused when a field is missing or not a
+number, its band is absent from the table or its pair of runs does not fall as vtune rises. ``tests/cases/fitted_tt.json``,
 ``fitted_ss.json`` and ``fitted_ff.json`` were written by ``python3 -m stofrac.fit`` from the
-measurements of the blocks bench at each corner (cells of commit a1cfeec), and each names that run.
+measurements of the blocks bench at each corner (cells of commit 41beb1a, bench of the work tree
+over it), and each names that run. Each carries the three lock-point gains of its corner.
 They are read back by ``fit.read``. ``python3 -m stofrac.fit --nominal CORNER`` writes the nominal
 parameters in the same form.
 
@@ -283,12 +312,19 @@ rises with TRIM_K, so ``sequence.trim_window`` finds by bisection the smallest c
 lowest bandwidth of the row's cases (N = 19, 21.5 and 24, I_cal at ±5 %) reaches 2.8 MHz and the
 largest at which the highest stays at 5.2 MHz, over the fitted tt, ss and ff parameters.
 ``sequence.trim_constant`` takes the geometric middle of that window, so either edge lies the same ratio
-away. ``python3 -m stofrac.sequence --trim-window FITTED...`` prints the window.
+away. ``python3 -m stofrac.sequence --trim-window FITTED...`` prints the window, and for every case of
+every file the lock band, the lock voltage and the ring gain with its source. The band, the lock voltage
+and the trim code do not depend on K_vco in the linear part, so a fitted file that carries the gains
+measured at its lock points gives every case the schematic's gain at any constant.
 
-On the fits in tests/cases (blocks bench runs on the cells and bench of commit 47e1a81) the window
-is 2072 to 2174. Below it the case N = 19 at ss with I_cal 5 % high drops from trim 7 to 6
-(2.69 MHz), and above it the case N = 19 at ff with I_cal 5 % low rises from trim 1 to 2
-(5.44 MHz). The bandwidth failure note records the constants chosen on the way.
+On the fits in tests/cases, with the gains measured at the lock points, no constant keeps every
+case inside the row (``python3 -m stofrac.sequence --trim-window tests/cases/fitted_*.json`` exits
+with 1). The lowest bandwidth reaches 2.8 MHz from 2072 on, where N = 19 at ss with I_cal 5 % high
+moves from trim 6 to 7, but N = 19 at ff with I_cal 5 % high already stands at 5.27 MHz on trim 0,
+the lowest level, so the highest exceeds 5.2 MHz at every constant. The earlier fits (cells and
+bench of commit 47e1a81), whose cubic read −7.52 GHz/V on band 15 at ff where the ring deck now reads
+−8.97 GHz/V, gave the window 2072 to 2174, from which TRIM_K 2122 was taken. The bandwidth failure note records the constants chosen on
+the way.
 
 Rows
 ----
@@ -308,7 +344,16 @@ The blocks bench prints these from the fitted parameters.
        its design ratio (the measured ratio error taken out first), with the fitted pump levels
    * - bandwidth_mhz
      - ``sequence.loop_figures``
-     - of the same six loops, the unity-gain frequency farthest from 4 MHz
+     - of the same six loops, the unity-gain frequency farthest from 4 MHz, on the ring gain
+       measured at each lock point
+   * - closed_loop_3db_mhz, peaking_db
+     - ``sequence.loop_figures``
+     - −3 dB frequency and peaking of the closed loop of the case that sets bandwidth_mhz
+       (information, no row)
+   * - ring_slope_error_pct
+     - ``bench.slope_agreement``
+     - largest magnitude over the lock points of the interpolant's slope against the gain measured on
+       the schematic at ±5 mV, as a share of the measured gain
    * - lock_time_us
      - ``sequence.lock_time_us``
      - latest LOCK over the same three N from a cold start with C1 at 0 V (infinite if LOCK never
@@ -358,7 +403,10 @@ Tests
      - checks
    * - ``tests/test_model.py``
      - second-order loop (no C2, R3 or delay) against the closed form for natural frequency, damping,
-       unity-gain frequency, phase margin and step; nominal tt loop near Icp·R1·Kvco/(2πN); a swapped ring
+       unity-gain frequency, phase margin, step, closed-loop −3 dB frequency and peaking; the
+       interpolant passes through every point, returns the slope of an exponential within 0.1 % and a
+       cubic exactly, continues along its edge slope and refuses 8 garbled tables; measured lock gains
+       are taken within 1 mV and refused when garbled; nominal tt loop near Icp·R1·Kvco/(2πN); a swapped ring
        sign gives a negative margin; the delay costs ω·T/2; taps, pump codes, ring curves and corners;
        parameter lines; model_error_pct known answers and refusals
    * - ``tests/test_model_event.py``
@@ -367,11 +415,16 @@ Tests
        mean error; steps are linear and symmetric; a weak sink moves the lock phase by its share of the
        reset pulse; the modulus sequence against the logic's p and the transistor divider's counts
    * - ``tests/test_fit.py``
-     - the fit returns the curves it was given, keeps source and sink apart, accepts the loop bench's
-       subset, and refuses 24 garbled dicts; export and the committed nominal files read back
+     - the fit returns the curves it was given, carries the measured lock gains, keeps source and sink
+       apart, accepts the loop bench's subset, and refuses 32 garbled dicts; export and the committed nominal files read back
    * - ``tests/test_sequence.py``
      - target counts; thresholds and trim codes; TRIM_K; the count of a fixed 5.12 GHz ring (327 or
        328); a mid-range ring locks at cycle 2,855 with the logic's code-change cycles; the fifth step;
        rings out of reach at either end set cal_fail and keep LOCK low; an end band that reaches does
        not fail; a cold filter gives the warm filter's band; fractional lock holds; worst picks in both
-       orders; the rows at tt
+       orders; the rows at tt; the rows take a measured gain at their lock points; lock points are
+       distinct
+   * - ``tests/test_lock_points.py``
+     - the interpolant through each committed ring table (``tests/cases/lock_points_*.json``, written by
+       the blocks bench runs named in them) lies within 3 % of the schematic's ±5 mV gain at every
+       lock point of tt, ss and ff

@@ -22,9 +22,11 @@ COUNT_CYCLES = 256
 GAIN_CYCLES = 512
 WORKERS = 2
 
-# ring table: the window's ends and centre, plus the gain and band-search taps
-GRID_POINTS = 3
+# ring table: even steps over the window, plus the gain and band-search taps
+GRID_POINTS = 4
 TAP_SPACING_V = 2e-3
+# the ring's gain at a lock point, from a run either side
+LOCK_STEP_V = 5e-3
 # pump code of the window sweep in the blocks bench, the middle level
 WINDOW_CODE = 7
 
@@ -121,6 +123,11 @@ def ring_job(band, vtune):
     return ("ring", {"band": band, "vtune": round(vtune, 6)}, label("ring", band=band, v=vtune))
 
 
+def lock_job(band, vtune):
+    # a label of its own to the microvolt, so a lock-point run never shares a folder with a table run
+    return ("ring", {"band": band, "vtune": round(vtune, 6)}, f"ring_lock_b{band:02d}_v{vtune * 1e6:.0f}")
+
+
 def pump_job(code, vout):
     return ("pump", {"code": code, "vout": round(vout, 6)}, label("pump", code=code, v=vout))
 
@@ -148,6 +155,42 @@ def ring_grid(taps):
         if inside and min(abs(value - point) for point in grid) > TAP_SPACING_V:
             grid.append(value)
     return [round(value, 6) for value in sorted(grid)]
+
+
+def lock_point_jobs(points):
+    """Ring runs LOCK_STEP_V either side of every lock point, each distinct (band, vtune) once."""
+    jobs = {}
+    for band, vtune in points:
+        for value in (vtune - LOCK_STEP_V, vtune + LOCK_STEP_V):
+            key = (band, round(value, 6))
+            jobs.setdefault(key, lock_job(*key))
+    return jobs
+
+
+def lock_point_records(points, frequency):
+    """The pair of measured frequencies at each lock point, frequency[(band, vtune)] in Hz."""
+    records = []
+    for band, vtune in points:
+        low, high = round(vtune - LOCK_STEP_V, 6), round(vtune + LOCK_STEP_V, 6)
+        records.append({"band": band, "vtune_v": vtune, "vtune_low_v": low, "vtune_high_v": high,
+                        "frequency_low_hz": frequency[(band, low)], "frequency_high_hz": frequency[(band, high)]})
+    return records
+
+
+def slope_agreement(parameters, records):
+    """Each lock point's measured gain against the model's interpolant, and the worst difference (%)."""
+    from stofrac import fit, model
+
+    if not records:
+        raise ValueError("no lock point to compare the model's ring slope with")
+    rows = []
+    for record in records:
+        measured = fit.lock_point_gain(record)
+        slope = model.ring_gain(parameters, record["band"], record["vtune_v"])
+        rows.append({"band": record["band"], "vtune_v": record["vtune_v"], "measured_hz_per_v": measured,
+                     "model_hz_per_v": slope, "difference_pct": 100.0 * (slope - measured) / measured})
+    worst = max(rows, key=lambda row: abs(row["difference_pct"]))
+    return rows, abs(worst["difference_pct"])
 
 
 def filter_values(corner):
@@ -231,38 +274,87 @@ def range_figures(measurements):
     print(f"# smallest overlap between bands {pair} and {pair + 1}")
 
 
-def model_figures(measurements):
+def model_figures(measurements, runs=None):
+    """The model's rows. With runs, the ring deck is run either side of every lock point first, and the rows
+    take the gain measured there; the lock points are added to the measurements."""
     from stofrac import fit, sequence
 
     parameters = fit.from_measurements(measurements)
+    if runs is not None:
+        first = sequence.loop_figures(parameters)
+        points = sequence.lock_points(first["loops"])
+        jobs = lock_point_jobs(points)
+        results = runs.many(list(jobs.values()))
+        frequency = {key: result["frequency_ghz"] * 1e9 for key, result in zip(jobs, results)}
+        measurements["lock_points"] = lock_point_records(points, frequency)
+        parameters = fit.from_measurements(measurements)
     for line in parameters.lines():
         print(line)
+
+    agreement = None
+    if measurements.get("lock_points"):
+        rows, agreement = slope_agreement(parameters, measurements["lock_points"])
+        for row in rows:
+            print(f"# lock point band {row['band']} at {row['vtune_v']:.4f} V: schematic "
+                  f"{row['measured_hz_per_v'] / 1e9:.3f} GHz/V (+-{LOCK_STEP_V * 1e3:g} mV), interpolant "
+                  f"{row['model_hz_per_v'] / 1e9:.3f} GHz/V, difference {row['difference_pct']:+.2f} %")
+
     dynamics = sequence.loop_figures(parameters)
     for case in dynamics["loops"]:
-        print(f"# N = {case['n']:g}, I_cal error {case['ical_error']:+.2f}: band {case['band']}, trim {case['trim']}, "
-              f"vtune {case['vtune']:.4f} V, margin {case['phase_margin_deg']:.2f} deg, "
-              f"bandwidth {case['bandwidth_hz'] / 1e6:.3f} MHz, cal_fail {int(case['cal_fail'])}")
+        print(sequence.loop_line(case))
     print(f"phase_margin_deg = {dynamics['phase_margin_deg']:.6g}")
     print(f"bandwidth_mhz = {dynamics['bandwidth_mhz']:.6g}")
+    worst = dynamics["bandwidth_case"]
+    print(f"# crossover defines the bandwidth; closed loop of the case farthest from 4 MHz "
+          f"(N = {worst['n']:g}, I_cal error {worst['ical_error']:+.2f})")
+    print(f"closed_loop_3db_mhz = {dynamics['closed_loop_3db_mhz']:.6g}")
+    print(f"peaking_db = {dynamics['peaking_db']:.6g}")
+    if agreement is not None:
+        print(f"ring_slope_error_pct = {agreement:.6g}")
     lock_time, starts = sequence.lock_time_us(parameters)
     for case, start in zip(sequence.ROW_CASES, starts):
         print(f"# cold start at n_int {case[0]}, frac {case[1]:#x}: band {start.band}, trim {start.trim}, "
               f"cal_fail {int(start.cal_fail)}, lock {start.lock_time_s * 1e6:.3f} us")
     print(f"lock_time_us = {lock_time:.6g}")
+    return parameters
 
 
-def blocks():
-    corner = spice.corner()
-    spice.prepare(corner["folder"])
+def run_name(command):
+    """The command and the commit of the cells it ran on, marked when the work tree differs."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "stofrac"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"{command}, commit unknown"
+    return f"{command}, cells and bench of commit {commit}" + (" with changes in the work tree" if changed else "")
+
+
+def lock_point_file(measurements, run):
+    """Each lock point's pair of runs with the ring table, for a later check of the interpolant."""
+    return {"run": run, "corner": measurements["corner"], "lock_step_v": LOCK_STEP_V,
+            "ring": measurements["ring"], "points": measurements["lock_points"]}
+
+
+def blocks(corner=None, command=None):
+    corner = spice.corner() if corner is None else corner
+    folder = spice.prepare(corner["folder"])
+    command = command or f"signoff sim signoff/stofrac.toml blocks --corner {corner['name']}"
     runs = Runs(corner)
     measurements = block_measurements(runs)
+    measurements["run"] = run_name(command)
 
     # kept in the run folder so that a corner's fit can be exported for the logic bench
-    (corner["folder"] / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
+    (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     range_figures(measurements)
-    model_figures(measurements)
+    parameters = model_figures(measurements, runs)
+    (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
+    (folder / "lock_points.json").write_text(json.dumps(lock_point_file(measurements, measurements["run"]),
+                                                        indent=1) + "\n")
     print(f"# {runs.count} deck runs, {runs.cpu_s:.1f} CPU-seconds in ngspice")
     print(f"cpu_s = {runs.cpu_s + self_cpu_s():.1f}")
+    return measurements, parameters
 
 
 # loop bench

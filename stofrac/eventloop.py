@@ -19,13 +19,19 @@ DIVISIONS_PER_CYCLE = 8
 
 
 @njit(cache=False)
-def ring_hz(row, vtune, low, high):
-    inside = min(max(vtune, low), high)
-    value = row[0] + inside * (row[1] + inside * (row[2] + inside * row[3]))
-    slope = row[1] + inside * (2.0 * row[2] + inside * 3.0 * row[3])
+def ring_hz(row, knots, vtune):
+    """Frequency on a band's spline (row[piece] from knots[piece]), along the edge slope outside the knots."""
+    last = knots.shape[0] - 1
+    inside = min(max(vtune, knots[0]), knots[last])
+    piece = 0
+    while piece < last - 1 and inside >= knots[piece + 1]:
+        piece += 1
+    c = row[piece]
+    d = inside - knots[piece]
+    value = c[0] + d * (c[1] + d * (c[2] + d * c[3]))
+    slope = c[1] + d * (2.0 * c[2] + 3.0 * d * c[3])
     value += slope * (vtune - inside)
-    floor = 0.05 * (row[0] + low * (row[1] + low * (row[2] + low * row[3])))
-    return max(value, floor)
+    return max(value, 0.05 * row[0, 0])
 
 
 @njit(cache=False)
@@ -46,20 +52,20 @@ def _vtune_at(s, cal, z0, g, lam, row3, v_cal0, v_tap, tau_tap):
 
 
 @njit(cache=False)
-def _cycles_over(h, cal, z0, g, lam, row3, v_cal0, v_tap, tau_tap, ring_row, low, high):
+def _cycles_over(h, cal, z0, g, lam, row3, v_cal0, v_tap, tau_tap, ring_row, knots):
     """Ring cycles accumulated over h, by four-point Gauss-Legendre on the exact control voltage."""
     if h <= 0.0:
         return 0.0
     total = 0.0
     for i in range(4):
         s = 0.5 * h * (1.0 + GAUSS_NODES[i])
-        total += GAUSS_WEIGHTS[i] * ring_hz(ring_row, _vtune_at(s, cal, z0, g, lam, row3, v_cal0, v_tap, tau_tap),
-                                            low, high)
+        total += GAUSS_WEIGHTS[i] * ring_hz(ring_row, knots, _vtune_at(s, cal, z0, g, lam, row3, v_cal0, v_tap,
+                                                                        tau_tap))
     return 0.5 * h * total
 
 
 @njit(cache=False)
-def advance(state, first, last, period, cal, pre, v_tap, band, source, sink, ring, low, high,
+def advance(state, first, last, period, cal, pre, v_tap, band, source, sink, ring, knots,
             vectors, inverses, eigenvalues, input_current, input_precharge,
             window_v, window_source, window_sink, reset_pulse, dead_zone, latency, tau_tap, ratios,
             phase_error, vtune_out, frequency_out, phase_out, vc_out, divisions_out):
@@ -78,7 +84,7 @@ def advance(state, first, last, period, cal, pre, v_tap, band, source, sink, rin
         # reference edge
         vtune_now = state[V_CAL] if calibrating else state[V_F]
         vtune_out[k] = vtune_now
-        frequency_out[k] = ring_hz(ring_row, vtune_now, low, high)
+        frequency_out[k] = ring_hz(ring_row, knots, vtune_now)
         phase_out[k] = state[PHASE]
         vc_out[k] = state[V_C]
         released_here = k > 0 and cal[k - 1] != 0 and not calibrating
@@ -138,25 +144,25 @@ def advance(state, first, last, period, cal, pre, v_tap, band, source, sink, rin
 
             h = t_next - t
             cycles = _cycles_over(h, calibrating, z0, g, lam, row3, state[V_CAL], v_tap[k], tau_tap, ring_row,
-                                  low, high)
+                                  knots)
 
             # ring edge that ends a division, seen by the detector one latency later
             if state[PENDING] < 0.0 and state[PHASE] + cycles >= state[TARGET]:
                 need = state[TARGET] - state[PHASE]
-                f0 = ring_hz(ring_row, _vtune_at(0.0, calibrating, z0, g, lam, row3, state[V_CAL], v_tap[k],
-                                                 tau_tap), low, high)
+                f0 = ring_hz(ring_row, knots, _vtune_at(0.0, calibrating, z0, g, lam, row3, state[V_CAL],
+                                                        v_tap[k], tau_tap))
                 tau = min(max(need / f0, 0.0), h)
                 lower = 0.0
                 upper = h
                 for _ in range(40):
                     value = _cycles_over(tau, calibrating, z0, g, lam, row3, state[V_CAL], v_tap[k], tau_tap,
-                                         ring_row, low, high) - need
+                                         ring_row, knots) - need
                     if value > 0.0:
                         upper = tau
                     else:
                         lower = tau
-                    slope = ring_hz(ring_row, _vtune_at(tau, calibrating, z0, g, lam, row3, state[V_CAL],
-                                                        v_tap[k], tau_tap), low, high)
+                    slope = ring_hz(ring_row, knots, _vtune_at(tau, calibrating, z0, g, lam, row3, state[V_CAL],
+                                                               v_tap[k], tau_tap))
                     step = tau - value / slope
                     if step <= lower or step >= upper:
                         step = 0.5 * (lower + upper)
@@ -272,6 +278,7 @@ class Loop:
         self.controls = Controls.held(cycles)
         table = np.where(np.isfinite(p.ring_coefficients), p.ring_coefficients, 0.0)
         self.ring = np.ascontiguousarray(table)
+        self.knots = np.ascontiguousarray(p.ring_vtune_v, dtype=np.float64)
         self.filter = Filter(p)
         if ratios is None:
             ratios = division_ratios(n_int, frac, frac_en, seed, cycles * DIVISIONS_PER_CYCLE + 16)
@@ -322,7 +329,7 @@ class Loop:
         f = self.filter
         trace = self.trace
         step(self.state, self.done, last, 1.0 / p.reference_hz, c.cal, c.pre, c.v_tap, c.band, c.source, c.sink,
-             self.ring, model.WINDOW_V[0], model.WINDOW_V[1], f.vectors, f.inverses, f.eigenvalues,
+             self.ring, self.knots, f.vectors, f.inverses, f.eigenvalues,
              f.input_current, f.input_precharge, *self.window, p.reset_pulse_s, p.dead_zone_s,
              p.divider_latency_s, p.tap_source_ohm * p.c3, self.ratios,
              trace.phase_error_s, trace.vtune_v, trace.frequency_hz, trace.ring_cycles, trace.vc_v,

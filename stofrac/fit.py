@@ -80,6 +80,37 @@ def _ring_rows(ring, points):
     return table
 
 
+def lock_point_gain(point):
+    """Slope (Hz/V) of a lock point's pair of ring runs, negative for a ring that slows as vtune rises."""
+    low = _number(point, "vtune_low_v", 0.0, 1.0, where="lock point ")
+    high = _number(point, "vtune_high_v", 0.0, 1.0, where="lock point ")
+    f_low = _number(point, "frequency_low_hz", 1e8, 1e11, where="lock point ")
+    f_high = _number(point, "frequency_high_hz", 1e8, 1e11, where="lock point ")
+    if not high > low:
+        raise ValueError("lock point vtune_high_v must lie above vtune_low_v")
+    return (f_high - f_low) / (high - low)
+
+
+def _lock_gains(m, table):
+    """(band, vtune, gain) of every lock point that the blocks bench measured; none for the loop bench."""
+    points = m.get("lock_points", [])
+    if not isinstance(points, list):
+        raise ValueError("lock_points is not a list")
+    gains = []
+    for point in points:
+        band = _section(point, "band")
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < model.BANDS:
+            raise ValueError(f"lock point band {band!r} is not a band")
+        if not np.all(np.isfinite(table[band])):
+            raise ValueError(f"lock point in band {band}, which the ring table lacks")
+        vtune = _number(point, "vtune_v", 0.0, 1.0, where="lock point ")
+        gain = lock_point_gain(point)
+        if gain >= 0:
+            raise ValueError(f"lock point in band {band} at {vtune:.4f} V: the ring does not fall as vtune rises")
+        gains.append((band, vtune, gain))
+    return gains
+
+
 def from_measurements(measurements):
     """Parameters fitted to the blocks bench's figures; refuses a garbled dict with ValueError."""
     m = measurements
@@ -154,7 +185,7 @@ def from_measurements(measurements):
 
     p = model.Parameters(
         corner=corner, vdd=vdd, reference_hz=model.REFERENCE_HZ,
-        ring_coefficients=model.fit_ring(vtune, table), ring_vtune_v=vtune, ring_frequency_hz=table,
+        ring_vtune_v=vtune, ring_frequency_hz=table, ring_lock_gains=_lock_gains(m, table),
         pump_source_a=pump_source, pump_sink_a=pump_sink,
         window_vtune_v=window_v,
         window_source_ratio=window_source / np.interp(v_m, window_v, window_source),
@@ -200,7 +231,7 @@ def measurements_from(p, rscale=1.0, cscale=1.0, bands=None, codes=None):
 
 # committed parameter files for the logic bench
 
-ARRAY_FIELDS = ["ring_coefficients", "ring_vtune_v", "ring_frequency_hz", "pump_source_a", "pump_sink_a",
+ARRAY_FIELDS = ["ring_vtune_v", "ring_frequency_hz", "pump_source_a", "pump_sink_a",
                 "window_vtune_v", "window_source_ratio", "window_sink_ratio"]
 
 
@@ -216,20 +247,22 @@ def _plain(value):
     return value
 
 
+def stored_fields():
+    return [name for name, item in model.Parameters.__dataclass_fields__.items() if item.init and name != "sources"]
+
+
 def to_dict(p):
     values = {}
-    for name in model.Parameters.__dataclass_fields__:
-        if name == "sources":
-            continue
+    for name in stored_fields():
         values[name] = {"value": _plain(getattr(p, name)), "unit": p.unit(name), "source": p.source(name)}
     return values
 
 
 def from_dict(values):
     fields = {}
-    for name in model.Parameters.__dataclass_fields__:
-        if name == "sources":
-            continue
+    for name in stored_fields():
+        if name not in values:
+            raise ValueError(f"parameters lack {name!r}")
         value = values[name]["value"]
         if name in ARRAY_FIELDS:
             value = np.array([[np.nan if x is None else x for x in row] if isinstance(row, list)

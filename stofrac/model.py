@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import interpolate, optimize, signal
 
 REFERENCE_HZ = 250e6
 BANDS = 16
@@ -12,6 +12,8 @@ CODES = 16
 PUMP_BASE_A = 14.6e-6
 ICAL_CODE = 7
 WINDOW_V = (0.20, 0.45)
+# a measured lock-point gain serves a lock point this close in the same band
+LOCK_GAIN_MATCH_V = 1e-3
 
 # supply, passive spread and the nominal ring's speed at V_M against tt
 CORNERS = {
@@ -33,8 +35,7 @@ class Parameters:
     vdd: float = _field("V", "corner supply")
     reference_hz: float = _field("Hz", NOMINAL)
 
-    # ring: frequency = sum of ring_coefficients[band, k] * vtune**k, fitted over the control window
-    ring_coefficients: np.ndarray = _field("Hz/V^k", "benches/ring.sp, cubic fit over the window")
+    # ring table
     ring_vtune_v: np.ndarray = _field("V", "benches/ring.sp, control voltages of the table")
     ring_frequency_hz: np.ndarray = _field("Hz", "benches/ring.sp, frequency table (band by vtune)")
 
@@ -70,7 +71,20 @@ class Parameters:
     c3: float = _field("F", "filter, C3 0.49 pF times cscale")
     sampling_delay: bool = _field("", "model, Tref/2 sampling delay in the linear part", default=True)
 
+    # ring gain measured either side of lock points, taken by the linear loop there
+    ring_lock_gains: list = _field("Hz/V", "benches/ring.sp at lock band and vtune +-5 mV, as (band, vtune, gain)",
+                                   default_factory=list)
+
     sources: dict = field(default_factory=dict)
+
+    # ring_coefficients[band, piece] holds the not-a-knot spline through the table on ring_vtune_v[piece] and up,
+    # as c0 + c1 d + c2 d^2 + c3 d^3 with d = vtune - ring_vtune_v[piece]
+    ring_coefficients: np.ndarray = field(init=False, repr=False, metadata={
+        "unit": "Hz/V^k", "source": "benches/ring.sp, not-a-knot cubic spline through the table"})
+
+    def __post_init__(self):
+        self.ring_coefficients = ring_spline(self.ring_vtune_v, self.ring_frequency_hz)
+        self.ring_lock_gains = lock_gain_list(self.ring_lock_gains)
 
     def source(self, name):
         return self.sources.get(name, Parameters.__dataclass_fields__[name].metadata["source"])
@@ -98,6 +112,8 @@ class Parameters:
             source = self.source("ring_coefficients")
             line(f"ring_band{band:02d}_frequency", frequency, "Hz", f"{source}, at V_M")
             line(f"ring_band{band:02d}_gain", gain, "Hz/V", f"{source}, local slope at V_M")
+        for band, vtune, gain in self.ring_lock_gains:
+            line(f"ring_band{band:02d}_lock_gain", gain, "Hz/V", f"benches/ring.sp at {vtune:.4f} V +-5 mV")
         for code in range(CODES):
             if np.isfinite(self.pump_source_a[code]):
                 line(f"pump_source_{code:02d}", self.pump_source_a[code], "A", self.source("pump_source_a"))
@@ -117,19 +133,53 @@ def nominal_ring_table(vdd, ring_scale, vtune):
     return centre[:, None] * (1.0 - 1.116 * x - 0.5 * x**2)[None, :]
 
 
-def fit_ring(vtune, frequency):
-    """Cubic in vtune for every band with a full row (fewer points give a lower degree); NaN for absent bands."""
-    vtune = np.asarray(vtune, dtype=float)
-    coefficients = np.full((BANDS, 4), np.nan)
-    degree = min(3, vtune.size - 1)
-    for band in range(BANDS):
-        row = frequency[band]
-        if row is None or not np.all(np.isfinite(row)):
+def ring_spline(vtune, frequency):
+    """Piecewise cubic coefficients (band, piece, power) of the not-a-knot spline through every band's row.
+
+    A band without a row (None or all NaN) gets NaN; two points give a line and three a parabola.
+    """
+    try:
+        knots = np.asarray(vtune, dtype=float)
+        rows = [np.full(knots.size, np.nan) if row is None else np.asarray(row, dtype=float) for row in frequency]
+    except (TypeError, ValueError):
+        raise ValueError("ring table is not numbers") from None
+    if knots.ndim != 1 or knots.size < 2 or not np.all(np.isfinite(knots)) or np.any(np.diff(knots) <= 0):
+        raise ValueError("ring control voltages must be finite and rise through two or more points")
+    if len(rows) != BANDS:
+        raise ValueError(f"ring table holds {len(rows)} bands, not {BANDS}")
+    coefficients = np.full((BANDS, knots.size - 1, 4), np.nan)
+    for band, row in enumerate(rows):
+        if row.shape != knots.shape:
+            raise ValueError(f"ring band {band} holds {row.size} values for {knots.size} control voltages")
+        if np.all(np.isnan(row)):
             continue
-        fitted = np.polynomial.polynomial.polyfit(vtune, np.asarray(row, dtype=float), degree)
-        coefficients[band] = 0.0
-        coefficients[band, :degree + 1] = fitted
+        if not np.all(np.isfinite(row)):
+            raise ValueError(f"ring band {band} holds a value that is not finite")
+        if knots.size == 2:
+            slope = (row[1] - row[0]) / (knots[1] - knots[0])
+            coefficients[band, 0] = [row[0], slope, 0.0, 0.0]
+            continue
+        spline = interpolate.CubicSpline(knots, row, bc_type="not-a-knot")
+        coefficients[band] = spline.c[::-1].T
     return coefficients
+
+
+def lock_gain_list(gains):
+    """Measured lock-point gains as (band, vtune, gain) tuples; a garbled entry fails."""
+    checked = []
+    for entry in gains:
+        try:
+            band, vtune, gain = entry
+            band_number = int(band)
+            vtune, gain = float(vtune), float(gain)
+        except (TypeError, ValueError):
+            raise ValueError(f"lock-point gain {entry!r} is not (band, vtune, gain)") from None
+        if band_number != band or not 0 <= band_number < BANDS:
+            raise ValueError(f"lock-point gain names band {band!r}")
+        if not (math.isfinite(vtune) and math.isfinite(gain)) or gain == 0:
+            raise ValueError(f"lock-point gain {entry!r} is not a finite non-zero slope")
+        checked.append((band_number, vtune, gain))
+    return checked
 
 
 def nominal(corner="tt"):
@@ -147,7 +197,7 @@ def nominal(corner="tt"):
     delta_v = 0.16
     parameters = Parameters(
         corner=corner, vdd=vdd, reference_hz=REFERENCE_HZ,
-        ring_coefficients=fit_ring(vtune, table), ring_vtune_v=vtune, ring_frequency_hz=table,
+        ring_vtune_v=vtune, ring_frequency_hz=table,
         pump_source_a=pump.copy(), pump_sink_a=pump.copy(),
         window_vtune_v=np.array(WINDOW_V), window_source_ratio=np.ones(2), window_sink_ratio=np.ones(2),
         ical_a=pump[ICAL_CODE], ical_ratio_error=0.0,
@@ -186,28 +236,50 @@ def _band_row(p, band):
         raise ValueError(f"band {band} is outside 0 to 15")
     row = p.ring_coefficients[band]
     if not np.all(np.isfinite(row)):
-        raise ValueError(f"band {band} has no fitted tuning curve")
+        raise ValueError(f"band {band} has no measured tuning curve")
     return row
 
 
+def _pieces(p, row, vtune):
+    knots = np.asarray(p.ring_vtune_v, dtype=float)
+    inside = np.clip(vtune, knots[0], knots[-1])
+    piece = np.clip(np.searchsorted(knots, inside, side="right") - 1, 0, row.shape[0] - 1)
+    c = row[piece]
+    d = inside - knots[piece]
+    value = c[..., 0] + d * (c[..., 1] + d * (c[..., 2] + d * c[..., 3]))
+    slope = c[..., 1] + d * (2.0 * c[..., 2] + 3.0 * d * c[..., 3])
+    return inside, value, slope
+
+
 def ring_frequency(p, band, vtune):
-    """Ring frequency (Hz) from the fitted curve, continued along its edge slope outside the window."""
+    """Ring frequency (Hz) on the band's spline, continued along its edge slope outside the table."""
     row = _band_row(p, band)
     v = np.asarray(vtune, dtype=float)
-    low, high = WINDOW_V
-    inside = np.clip(v, low, high)
-    value = np.polynomial.polynomial.polyval(inside, row)
-    slope = np.polynomial.polynomial.polyval(inside, np.polynomial.polynomial.polyder(row))
-    value = value + slope * (v - inside)
-    value = np.maximum(value, 0.05 * np.polynomial.polynomial.polyval(low, row))
+    inside, value, slope = _pieces(p, row, v)
+    value = np.maximum(value + slope * (v - inside), 0.05 * row[0, 0])
     return float(value) if np.ndim(value) == 0 else value
 
 
 def ring_gain(p, band, vtune):
-    """Local slope of the tuning curve (Hz/V); negative, since a higher vtune slows the ring."""
+    """Local slope of the band's spline (Hz/V), the edge slope outside the table; negative, since a higher vtune
+    slows the ring."""
     row = _band_row(p, band)
-    v = float(np.clip(vtune, *WINDOW_V))
-    return float(np.polynomial.polynomial.polyval(v, np.polynomial.polynomial.polyder(row)))
+    _, _, slope = _pieces(p, row, np.asarray(float(vtune)))
+    return float(slope)
+
+
+def measured_gain(p, band, vtune, match=LOCK_GAIN_MATCH_V):
+    """The measured lock-point gain nearest vtune in the band, or None when none lies within match."""
+    near = [(abs(v - vtune), gain) for b, v, gain in p.ring_lock_gains if b == band and abs(v - vtune) <= match]
+    return min(near)[1] if near else None
+
+
+def loop_ring_gain(p, band, vtune):
+    """The ring gain that the linear loop takes at a lock point, and where it came from."""
+    gain = measured_gain(p, band, vtune)
+    if gain is not None:
+        return gain, "schematic"
+    return ring_gain(p, band, vtune), "interpolant"
 
 
 def lock_vtune(p, band, n, window=WINDOW_V):
@@ -303,16 +375,50 @@ def pump_level(p, code):
 
 
 def open_loop(p, n, code, vtune, band=None, icp=None):
-    """Linear loop at a lock point: the ring gain is the local slope of the band's curve at vtune."""
+    """Linear loop at a lock point. The ring gain is the one measured there, when the parameters carry it, and
+    otherwise the local slope of the band's spline at vtune."""
     if band is None:
         band = nearest_band(p, n, vtune)
-    kvco = ring_gain(p, band, vtune)
+    kvco, kvco_source = loop_ring_gain(p, band, vtune)
     current = pump_level(p, code) if icp is None else icp
     gain = loop_gain(p, n, current, kvco)
     bandwidth = gain.unity_gain_hz()
     margin = 180.0 + float(gain.phase_deg(bandwidth)[0])
-    return {"phase_margin_deg": margin, "bandwidth_hz": bandwidth, "kvco_hz_per_v": kvco, "icp_a": current,
-            "band": band, "gain": gain}
+    closed = closed_loop_figures(gain, bandwidth)
+    return {"phase_margin_deg": margin, "bandwidth_hz": bandwidth, "kvco_hz_per_v": kvco,
+            "kvco_source": kvco_source, "icp_a": current, "band": band, "gain": gain,
+            "closed_loop_3db_hz": closed["closed_loop_3db_hz"], "peaking_db": closed["peaking_db"]}
+
+
+def closed_loop_figures(gain, crossover_hz):
+    """-3 dB frequency (Hz) and peaking (dB) of the closed loop L/(1 + L), from the output phase to the reference.
+
+    A type-II loop passes 1 at low frequency, peaks near the crossover and falls through -3 dB beyond it.
+    """
+    def level_db(frequency):
+        loop = gain(2j * np.pi * np.asarray(frequency, dtype=float))
+        return 20.0 * np.log10(np.abs(loop / (1.0 + loop)))
+
+    grid = np.geomspace(crossover_hz / 100.0, crossover_hz * 100.0, 4001)
+    levels = level_db(grid)
+    peak = int(np.argmax(levels))
+    if 0 < peak < grid.size - 1:
+        found = optimize.minimize_scalar(lambda x: -float(level_db(math.exp(x))),
+                                         bounds=(math.log(grid[peak - 1]), math.log(grid[peak + 1])),
+                                         method="bounded", options={"xatol": 1e-9})
+        peaking = max(float(levels[peak]), -float(found.fun))
+    else:
+        peaking = float(levels[peak])
+    if abs(levels[0]) > 0.1:
+        raise ValueError(f"the closed loop is at {levels[0]:.2f} dB a hundredth of the crossover below it, not 0 dB")
+    half_power_db = 10.0 * math.log10(0.5)
+    below = np.nonzero(levels[peak:] < half_power_db)[0]
+    if below.size == 0:
+        raise ValueError("the closed loop does not fall through -3 dB within a hundred times the crossover")
+    last = peak + int(below[0])
+    edge = optimize.brentq(lambda x: float(level_db(math.exp(x))) - half_power_db, math.log(grid[last - 1]),
+                           math.log(grid[last]), xtol=1e-12)
+    return {"closed_loop_3db_hz": math.exp(edge), "peaking_db": max(peaking, 0.0)}
 
 
 def nearest_band(p, n, vtune):
@@ -375,6 +481,16 @@ def second_order_closed_form(icp, kvco, n, r1, c1):
     omega_c = omega_n * math.sqrt(2 * zeta**2 + root)
     margin = math.degrees(math.atan(2 * zeta / math.sqrt(root - 2 * zeta**2)))
     return omega_n, zeta, omega_c / (2 * math.pi), margin
+
+
+def second_order_closed_loop(omega_n, zeta):
+    """-3 dB frequency (Hz) and peaking (dB) of (2 zeta omega_n s + omega_n^2) / (s^2 + 2 zeta omega_n s +
+    omega_n^2)."""
+    a = 1 + 2 * zeta**2
+    edge = omega_n * math.sqrt(a + math.sqrt(a**2 + 1)) / (2 * math.pi)
+    x = (math.sqrt(1 + 8 * zeta**2) - 1) / (4 * zeta**2)
+    peak = (1 + 4 * zeta**2 * x) / ((1 - x) ** 2 + 4 * zeta**2 * x)
+    return edge, 10 * math.log10(peak)
 
 
 def model_error_pct(transistor_phase_errors, model_phase_errors, step):

@@ -63,11 +63,12 @@ def bandwidth_span(parameter_sets, trim_k):
     return min(min(span) for span in spans), max(max(span) for span in spans)
 
 
-def trim_window(span, row=BANDWIDTH_ROW_HZ, k_range=(1024, 8192)):
-    """Smallest and largest constant whose trimmed bandwidths lie inside the row.
+def trim_edges(span, row=BANDWIDTH_ROW_HZ, k_range=(1024, 8192)):
+    """Smallest constant whose lowest trimmed bandwidth reaches the row, and largest whose highest stays inside it.
 
     span(k) gives the lowest and highest bandwidth for constant k. More constant means more pump current at every
-    case, so both rise with k and each edge is found by bisection. Fails when no constant serves.
+    case, so both rise with k and each edge is found by bisection. The first edge lies above the second when no
+    constant serves.
     """
     low, high = row
     cache = {}
@@ -90,6 +91,14 @@ def trim_window(span, row=BANDWIDTH_ROW_HZ, k_range=(1024, 8192)):
     k_min, k_max = k_range
     lowest = first(lambda k: figures(k)[0] >= low, k_min, k_max)
     highest = first(lambda k: figures(k)[1] > high, k_min, k_max) - 1
+    return lowest, highest
+
+
+def trim_window(span, row=BANDWIDTH_ROW_HZ, k_range=(1024, 8192)):
+    """Smallest and largest constant whose trimmed bandwidths lie inside the row; fails when no constant serves."""
+    low, high = row
+    k_min, k_max = k_range
+    lowest, highest = trim_edges(span, row, k_range)
     if lowest > highest or lowest > k_max or highest < k_min:
         raise ValueError(f"no constant in {k_min} to {k_max} keeps every trimmed bandwidth inside "
                          f"{low / 1e6:g} to {high / 1e6:g} MHz")
@@ -316,7 +325,28 @@ def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND), trim
              for case in cases for error in ical_errors]
     margin, bandwidth = worst_loops(loops)
     return {"phase_margin_deg": margin["phase_margin_deg"], "bandwidth_mhz": bandwidth["bandwidth_hz"] / 1e6,
+            "closed_loop_3db_mhz": bandwidth["closed_loop_3db_hz"] / 1e6, "peaking_db": bandwidth["peaking_db"],
             "phase_margin_case": margin, "bandwidth_case": bandwidth, "loops": loops}
+
+
+def lock_points(loops):
+    """The distinct (band, vtune) at which the loops lock, vtune rounded to the microvolt, in order of first use."""
+    points = []
+    for loop in loops:
+        point = (int(loop["band"]), round(float(loop["vtune"]), 6))
+        if not math.isfinite(point[1]):
+            raise ValueError(f"a loop in band {point[0]} has no lock point")
+        if point not in points:
+            points.append(point)
+    return points
+
+
+def loop_line(loop):
+    return (f"# N = {loop['n']:g}, I_cal error {loop['ical_error']:+.2f}: band {loop['band']}, trim {loop['trim']}, "
+            f"vtune {loop['vtune']:.4f} V, Kvco {loop['kvco_hz_per_v'] / 1e9:.3f} GHz/V ({loop['kvco_source']}), "
+            f"margin {loop['phase_margin_deg']:.2f} deg, bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz, "
+            f"closed-loop -3 dB {loop['closed_loop_3db_hz'] / 1e6:.3f} MHz, peaking {loop['peaking_db']:.2f} dB, "
+            f"cal_fail {int(loop['cal_fail'])}")
 
 
 def lock_time_us(p, cases=ROW_CASES, c1_v=0.0):
@@ -338,19 +368,30 @@ def main(argv=None):
         from stofrac import fit
 
         sets = [fit.read(path) for path in args.trim_window]
-        window = trim_window(lambda k: bandwidth_span(sets, k))
         print(f"# fitted parameters: {', '.join(args.trim_window)}")
-        print(f"trim_k_low = {window[0]}")
-        print(f"trim_k_high = {window[1]}")
-        print(f"trim_k_middle = {trim_constant(window)}")
+        for path, p in zip(args.trim_window, sets):
+            for loop in loop_figures(p)["loops"]:
+                print(f"# {path}: N = {loop['n']:g}, I_cal error {loop['ical_error']:+.2f}, band {loop['band']} at "
+                      f"{loop['vtune']:.4f} V, Kvco {loop['kvco_hz_per_v'] / 1e9:.3f} GHz/V ({loop['kvco_source']}), "
+                      f"trim {loop['trim']}, bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz at the built constant")
+        k_range = (1024, 8192)
+        lowest, highest = trim_edges(lambda k: bandwidth_span(sets, k), k_range=k_range)
+        for name, edge in (("trim_k_low", lowest), ("trim_k_high", highest)):
+            if k_range[0] <= edge <= k_range[1]:
+                print(f"{name} = {edge}")
+            else:
+                print(f"# {name} lies outside the constants searched, {k_range[0]} to {k_range[1]}")
         print(f"trim_k_built = {TRIM_K}")
+        if lowest > highest:
+            print(f"no trim constant in {k_range[0]} to {k_range[1]} keeps every case inside "
+                  f"{BANDWIDTH_ROW_HZ[0] / 1e6:g} to {BANDWIDTH_ROW_HZ[1] / 1e6:g} MHz", file=sys.stderr)
+            return 1
+        print(f"trim_k_middle = {trim_constant((lowest, highest))}")
         return 0
     p = model.nominal(args.nominal)
     figures = loop_figures(p)
     for loop in figures["loops"]:
-        print(f"# N = {loop['n']:g}, I_cal error {loop['ical_error']:+.2f}: band {loop['band']}, trim {loop['trim']}, "
-              f"vtune {loop['vtune']:.4f} V, margin {loop['phase_margin_deg']:.2f} deg, "
-              f"bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz")
+        print(loop_line(loop))
     lock, starts = lock_time_us(p)
     for case, start in zip(ROW_CASES, starts):
         print(f"# cold start at n_int {case[0]}, frac {case[1]:#x}: band {start.band}, trim {start.trim}, "

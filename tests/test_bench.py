@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from stofrac import bench, spice
@@ -112,18 +113,20 @@ def test_lock_point_of_a_straight_ring():
 
 def test_the_ring_grid_holds_the_window_and_the_taps():
     taps = {"v_low": 0.217, "v_a": 0.2448, "v_m": 0.3098, "v_b": 0.4048, "v_high": 0.4341}
-    assert bench.ring_grid(taps) == [0.2, 0.2448, 0.3098, 0.325, 0.4048, 0.45]
+    steps = [round(value, 6) for value in np.linspace(0.2, 0.45, bench.GRID_POINTS)]
+    assert bench.ring_grid(taps) == sorted(steps + [0.2448, 0.3098, 0.4048])
     # a tap within 2 mV of an even step is stood for by the step, and a tap outside the window is left out
-    taps.update(v_m=0.3248, v_b=0.4600)
-    assert bench.ring_grid(taps) == [0.2, 0.2448, 0.325, 0.45]
+    taps.update(v_a=steps[1] + 0.0015, v_b=0.4600)
+    assert bench.ring_grid(taps) == sorted(steps + [0.3098])
 
 
 def test_window_table_keeps_the_even_steps():
-    grid = [0.2, 0.217, 0.325, 0.4048, 0.45]
+    steps = list(np.linspace(0.2, 0.45, bench.GRID_POINTS))
+    grid = sorted(steps + [0.217, 0.3248, 0.4048])
     table = [[10.0 - band - 0.1 * index for index in range(len(grid))] for band in range(16)]
     vtune, kept = bench.window_table({"ring": {"vtune_v": grid, "frequency_hz": table}})
-    assert list(vtune) == [0.2, 0.325, 0.45]
-    assert list(kept[0]) == pytest.approx([10.0, 9.8, 9.6])
+    assert list(vtune) == pytest.approx(steps)
+    assert kept[0][0] == 10.0 and kept[0][-1] == pytest.approx(10.0 - 0.1 * (len(grid) - 1))
 
 
 SEQUENCE = [21, 21, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23, 20, 22, 21, 23, 20, 22]
@@ -140,3 +143,78 @@ def test_a_modulus_sequence_that_matches_nowhere_fails():
         bench.modulus_alignment([24] * 12, lambda offset: SEQUENCE[offset:offset + 12], 2)
     with pytest.raises(ValueError):
         bench.modulus_alignment(SEQUENCE[:4], lambda offset: SEQUENCE[offset:offset + 4], 0)
+
+
+# ring gain at the lock points
+
+def straight_parameters(slope=-6e9):
+    from stofrac import model
+
+    p = model.nominal("tt")
+    grid = np.asarray(p.ring_vtune_v)
+    return p.replace(ring_frequency_hz=np.array([5.4e9 * 1.085**-band + slope * (grid - 0.325) for band in range(16)]))
+
+
+def record(band, vtune, gain, step=5e-3, at=5.4e9):
+    return {"band": band, "vtune_v": vtune, "vtune_low_v": round(vtune - step, 6),
+            "vtune_high_v": round(vtune + step, 6), "frequency_low_hz": at - gain * step,
+            "frequency_high_hz": at + gain * step}
+
+
+def test_lock_point_runs_are_either_side_and_run_once():
+    jobs = bench.lock_point_jobs([(15, 0.3623), (12, 0.3401), (15, 0.3723)])
+    assert list(jobs) == [(15, 0.3573), (15, 0.3673), (12, 0.3351), (12, 0.3451), (15, 0.3773)]
+    deck, values, label = jobs[(15, 0.3673)]
+    assert deck == "ring" and values == {"band": 15, "vtune": 0.3673}
+    assert label == "ring_lock_b15_v367300"
+    assert len({job[2] for job in jobs.values()}) == len(jobs)
+
+
+def test_lock_point_records_take_the_pair_in_order():
+    frequency = {(15, 0.3573): 5.10e9, (15, 0.3673): 5.01e9}
+    (point,) = bench.lock_point_records([(15, 0.3623)], frequency)
+    assert point["frequency_low_hz"] == 5.10e9 and point["frequency_high_hz"] == 5.01e9
+    from stofrac import fit
+
+    assert fit.lock_point_gain(point) == pytest.approx(-9e9)
+    with pytest.raises(KeyError):
+        bench.lock_point_records([(14, 0.3623)], frequency)
+
+
+def test_slope_agreement_of_a_known_ring():
+    p = straight_parameters(-6e9)
+    rows, worst = bench.slope_agreement(p, [record(7, 0.33, -6e9), record(3, 0.30, -6e9)])
+    assert [row["difference_pct"] for row in rows] == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+    # a schematic twice as steep, or of the other sign, is far off
+    _, twice = bench.slope_agreement(p, [record(7, 0.33, -12e9)])
+    assert twice == pytest.approx(50.0)
+    _, swapped = bench.slope_agreement(p, [record(7, 0.33, 6e9)])
+    assert swapped == pytest.approx(200.0)
+    rows, _ = bench.slope_agreement(p, [record(7, 0.33, -5e9)])
+    assert rows[0]["difference_pct"] == pytest.approx(20.0)
+    assert rows[0]["measured_hz_per_v"] == pytest.approx(-5e9)
+    assert rows[0]["model_hz_per_v"] == pytest.approx(-6e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slope_agreement_takes_the_worst_in_either_order(order):
+    p = straight_parameters(-6e9)
+    points = [record(7, 0.33, -6e9 / 1.02), record(5, 0.31, -6e9 / 0.95), record(9, 0.35, -6e9 / 1.01)][::order]
+    _, worst = bench.slope_agreement(p, points)
+    assert worst == pytest.approx(5.0)
+
+
+def test_slope_agreement_without_points_or_with_garbled_ones_fails():
+    p = straight_parameters()
+    with pytest.raises(ValueError):
+        bench.slope_agreement(p, [])
+    garbled = record(7, 0.33, -6e9)
+    del garbled["frequency_high_hz"]
+    with pytest.raises(ValueError):
+        bench.slope_agreement(p, [garbled])
+    reversed_pair = record(7, 0.33, -6e9)
+    reversed_pair["vtune_low_v"], reversed_pair["vtune_high_v"] = reversed_pair["vtune_high_v"], 0.325
+    with pytest.raises(ValueError):
+        bench.slope_agreement(p, [reversed_pair])

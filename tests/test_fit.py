@@ -18,7 +18,15 @@ def tt():
 
 @pytest.fixture()
 def measured(tt):
-    return fit.measurements_from(tt)
+    m = fit.measurements_from(tt)
+    m["lock_points"] = [lock_point(tt, 7, 0.3301), lock_point(tt, 12, 0.2905)]
+    return m
+
+
+def lock_point(p, band, vtune, step=5e-3):
+    return {"band": band, "vtune_v": vtune, "vtune_low_v": vtune - step, "vtune_high_v": vtune + step,
+            "frequency_low_hz": model.ring_frequency(p, band, vtune - step),
+            "frequency_high_hz": model.ring_frequency(p, band, vtune + step)}
 
 
 def test_fit_returns_the_curves_it_was_given(tt, measured):
@@ -32,6 +40,18 @@ def test_fit_returns_the_curves_it_was_given(tt, measured):
     assert model.pump_current(p, 9) == pytest.approx(model.pump_current(tt, 9))
     assert p.tap_source_ohm == tt.tap_source_ohm and p.precharge_ohm == tt.precharge_ohm
     assert "benches/ring.sp" in p.source("ring_coefficients")
+
+
+def test_fit_carries_the_measured_lock_gains(tt, measured):
+    p = fit.from_measurements(measured)
+    assert [(band, vtune) for band, vtune, _ in p.ring_lock_gains] == [(7, 0.3301), (12, 0.2905)]
+    expected = (model.ring_frequency(tt, 7, 0.3351) - model.ring_frequency(tt, 7, 0.3251)) / 0.01
+    assert p.ring_lock_gains[0][2] == pytest.approx(expected, rel=1e-9)
+    assert p.ring_lock_gains[0][2] < 0
+    assert model.loop_ring_gain(p, 7, 0.3305) == (p.ring_lock_gains[0][2], "schematic")
+    assert model.loop_ring_gain(p, 7, 0.3315)[1] == "interpolant"
+    del measured["lock_points"]
+    assert fit.from_measurements(measured).ring_lock_gains == []
 
 
 def test_fit_keeps_source_and_sink_apart(measured):
@@ -106,6 +126,16 @@ GARBLED = {
     "negative reset pulse": setter(["detector", "reset_pulse_s"], -40e-12),
     "band out of range": lambda m: m["ring"].__setitem__("frequency_hz", {"16": m["ring"]["frequency_hz"][7]}),
     "no band": lambda m: m["ring"].__setitem__("frequency_hz", [None] * 16),
+    "lock points not a list": setter(["lock_points"], {"band": 7}),
+    "lock point without its band": drop(["lock_points", 0, "band"]),
+    "lock point in band 16": setter(["lock_points", 0, "band"], 16),
+    "lock point band as text": setter(["lock_points", 0, "band"], "7"),
+    "lock point without a frequency": drop(["lock_points", 1, "frequency_high_hz"]),
+    "lock point pair swapped": lambda m: m["lock_points"][0].update(
+        frequency_low_hz=m["lock_points"][0]["frequency_high_hz"],
+        frequency_high_hz=m["lock_points"][0]["frequency_low_hz"]),
+    "lock point nan": setter(["lock_points", 1, "frequency_low_hz"], math.nan),
+    "lock point in an absent band": lambda m: m["ring"]["frequency_hz"].__setitem__(12, None),
 }
 
 
@@ -135,6 +165,7 @@ def test_export_round_trip(tmp_path, measured):
     again = fit.read(out)
     assert model.ring_frequency(again, 3, 0.3) == pytest.approx(model.ring_frequency(p, 3, 0.3), rel=1e-12)
     assert again.precharge_ohm == p.precharge_ohm
+    assert again.ring_lock_gains == p.ring_lock_gains and len(again.ring_lock_gains) == 2
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

@@ -149,3 +149,158 @@ def test_model_error_refuses_garbled_records(bad):
         a = b = np.zeros(0)
     with pytest.raises(ValueError):
         model.model_error_pct(a, b, step)
+
+
+# ring interpolant
+
+GRID = np.array([0.2, 0.2448, 0.25, 0.3, 0.3098, 0.35, 0.4, 0.4048, 0.45])
+
+
+def table_of(curve, grid=GRID, bands=range(16)):
+    return np.array([curve(grid) * 1.085 ** -band if band in bands else np.full(grid.size, np.nan)
+                     for band in range(16)])
+
+
+def exponential(v):
+    return 9e9 * np.exp(-2.2 * (v - 0.2))
+
+
+def exponential_slope(v):
+    return -2.2 * exponential(v)
+
+
+def test_the_interpolant_passes_through_every_measured_point(tt):
+    p = tt.replace(ring_vtune_v=GRID, ring_frequency_hz=table_of(exponential))
+    for band in (0, 9):
+        assert model.ring_frequency(p, band, GRID) == pytest.approx(exponential(GRID) * 1.085**-band, rel=1e-12)
+
+
+@pytest.mark.parametrize("vtune", [0.226, 0.2953, 0.3245, 0.3401, 0.3623, 0.43])
+def test_the_slope_of_a_known_curve_comes_back(tt, vtune):
+    p = tt.replace(ring_vtune_v=GRID, ring_frequency_hz=table_of(exponential))
+    assert model.ring_gain(p, 4, vtune) == pytest.approx(exponential_slope(vtune) * 1.085**-4, rel=1e-3)
+
+
+def test_a_cubic_comes_back_exactly_and_a_swapped_slope_is_caught(tt):
+    def cubic(v):
+        x = v - 0.325
+        return 5.4e9 - 6e9 * x - 8e9 * x**2 + 40e9 * x**3
+
+    p = tt.replace(ring_vtune_v=GRID, ring_frequency_hz=table_of(cubic))
+    for vtune in (0.21, 0.3, 0.3401, 0.44):
+        x = vtune - 0.325
+        slope = -6e9 - 16e9 * x + 120e9 * x**2
+        assert model.ring_gain(p, 0, vtune) == pytest.approx(slope, rel=1e-9)
+        assert model.ring_frequency(p, 0, vtune) == pytest.approx(cubic(vtune), rel=1e-12)
+    rising = tt.replace(ring_vtune_v=GRID, ring_frequency_hz=table_of(lambda v: cubic(0.65 - v)))
+    assert model.ring_gain(rising, 0, 0.3) > 0
+
+
+def test_the_curve_continues_along_its_edge_slope(tt):
+    p = tt.replace(ring_vtune_v=GRID, ring_frequency_hz=table_of(exponential))
+    edge = model.ring_gain(p, 2, 0.45)
+    assert model.ring_gain(p, 2, 0.5) == pytest.approx(edge)
+    assert model.ring_frequency(p, 2, 0.47) == pytest.approx(model.ring_frequency(p, 2, 0.45) + 0.02 * edge)
+
+
+def test_the_interpolant_does_not_smooth_a_bend(tt):
+    # a least-squares cubic through these points misses the slope at the bend by about a fifth
+    grid = np.linspace(0.2, 0.45, 6)
+    p = tt.replace(ring_vtune_v=grid, ring_frequency_hz=table_of(exponential, grid))
+    bend = p.replace(ring_frequency_hz=p.ring_frequency_hz * (1 + 0.01 * (np.arange(6) == 3))[None, :])
+    assert model.ring_frequency(bend, 5, grid[3]) == pytest.approx(1.01 * exponential(grid[3]) * 1.085**-5)
+
+
+@pytest.mark.parametrize("grid, table", [
+    ([0.2, 0.3, 0.3, 0.45], None),
+    ([0.2, 0.45, 0.3], None),
+    ([0.2, float("nan"), 0.45], None),
+    ([0.2], None),
+    (None, "short row"),
+    (None, "one nan"),
+    (None, "fifteen bands"),
+    (None, "text"),
+])
+def test_a_garbled_table_fails(tt, grid, table):
+    knots = np.linspace(0.2, 0.45, 4) if grid is None else np.array(grid)
+    rows = [list(5e9 - 6e9 * (knots - 0.2)) for _ in range(16)]
+    if table == "short row":
+        rows[3] = rows[3][:-1]
+    elif table == "one nan":
+        rows[3][1] = float("nan")
+    elif table == "fifteen bands":
+        rows = rows[:15]
+    elif table == "text":
+        rows[3][1] = "fast"
+    with pytest.raises(ValueError):
+        model.ring_spline(knots, rows)
+
+
+def test_an_absent_band_has_no_curve(tt):
+    p = tt.replace(ring_vtune_v=GRID, ring_frequency_hz=table_of(exponential, bands=[6]))
+    assert p.bands() == [6]
+    with pytest.raises(ValueError):
+        model.ring_gain(p, 5, 0.3)
+
+
+def test_two_and_three_points_give_a_line_and_a_parabola(tt):
+    line = tt.replace(ring_vtune_v=np.array([0.2, 0.45]), ring_frequency_hz=np.tile([6e9, 4e9], (16, 1)))
+    assert model.ring_gain(line, 3, 0.3) == pytest.approx(-8e9)
+    grid = np.array([0.2, 0.325, 0.45])
+    parabola = tt.replace(ring_vtune_v=grid, ring_frequency_hz=np.tile(6e9 - 8e9 * (grid - 0.2) - 4e9 * (grid - 0.2)**2,
+                                                                        (16, 1)))
+    assert model.ring_gain(parabola, 3, 0.3) == pytest.approx(-8e9 - 8e9 * 0.1)
+
+
+# measured lock-point gains
+
+def test_a_measured_gain_serves_its_lock_point_within_a_millivolt(tt):
+    p = tt.replace(ring_lock_gains=[(7, 0.3300, -9.5e9), (7, 0.3400, -7.0e9), (8, 0.3305, -1.0e9)])
+    assert model.loop_ring_gain(p, 7, 0.3309) == (-9.5e9, "schematic")
+    assert model.loop_ring_gain(p, 7, 0.3396) == (-7.0e9, "schematic")
+    gain, source = model.loop_ring_gain(p, 7, 0.3350)
+    assert source == "interpolant" and gain == pytest.approx(model.ring_gain(tt, 7, 0.3350))
+    loop = model.open_loop(p, 21.5, 4, 0.3302, band=7)
+    assert loop["kvco_hz_per_v"] == -9.5e9 and loop["kvco_source"] == "schematic"
+    other = model.open_loop(tt, 21.5, 4, 0.3302, band=7)
+    # the crossover of a loop well above its zero moves nearly with the gain
+    assert loop["bandwidth_hz"] / other["bandwidth_hz"] == pytest.approx(9.5e9 / abs(other["kvco_hz_per_v"]), rel=0.2)
+
+
+@pytest.mark.parametrize("bad", [[(7, 0.33)], [(16, 0.33, -5e9)], [(7, "x", -5e9)], [(7, 0.33, float("nan"))],
+                                 [(7.5, 0.33, -5e9)], [(7, 0.33, 0.0)]])
+def test_a_garbled_lock_gain_fails(tt, bad):
+    with pytest.raises(ValueError):
+        tt.replace(ring_lock_gains=bad)
+
+
+# closed loop
+
+def test_closed_loop_of_a_second_order_loop_matches_closed_form(tt):
+    p = second_order(tt)
+    for icp in (4e-6, 10e-6, 40e-6):
+        gain = model.loop_gain(p, 21.5, icp, -3e9)
+        omega_n, zeta, crossover, _ = model.second_order_closed_form(icp, -3e9, 21.5, p.r1, p.c1)
+        edge, peaking = model.second_order_closed_loop(omega_n, zeta)
+        a = 1 + 2 * zeta**2
+        assert edge == pytest.approx(omega_n * math.sqrt(a + math.sqrt(a**2 + 1)) / (2 * math.pi))
+        figures = model.closed_loop_figures(gain, gain.unity_gain_hz())
+        assert figures["closed_loop_3db_hz"] == pytest.approx(edge, rel=1e-6)
+        assert figures["peaking_db"] == pytest.approx(peaking, abs=1e-4)
+        assert figures["closed_loop_3db_hz"] > crossover
+
+
+def test_peaking_grows_as_the_damping_falls(tt):
+    p = second_order(tt)
+    _, low_zeta, _, _ = model.second_order_closed_form(2e-6, -3e9, 21.5, p.r1, p.c1)
+    _, high_zeta, _, _ = model.second_order_closed_form(40e-6, -3e9, 21.5, p.r1, p.c1)
+    assert low_zeta < high_zeta
+    assert (model.second_order_closed_loop(1e7, low_zeta)[1] > model.second_order_closed_loop(1e7, high_zeta)[1]
+            > 0)
+
+
+def test_the_full_loop_prints_its_closed_loop(tt):
+    vtune = model.lock_vtune(tt, 7, 21.5)
+    loop = model.open_loop(tt, 21.5, 4, vtune, band=7)
+    assert 1.3 * loop["bandwidth_hz"] < loop["closed_loop_3db_hz"] < 2.2 * loop["bandwidth_hz"]
+    assert 0.2 < loop["peaking_db"] < 2.0

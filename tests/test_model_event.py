@@ -114,13 +114,8 @@ def test_compiled_and_plain_python_agree(tt):
 
 def mirrored(p):
     """The same curves with vtune mirrored about V_M, so the ring speeds up as vtune rises."""
-    coefficients = np.array(p.ring_coefficients)
-    shifted = np.zeros_like(coefficients)
-    for band in range(16):
-        polynomial = np.polynomial.Polynomial(coefficients[band])
-        mirror = polynomial(np.polynomial.Polynomial([2 * p.v_m, -1.0]))
-        shifted[band, :] = mirror.coef[:4]
-    return p.replace(ring_coefficients=shifted)
+    mirror = 2 * p.v_m - np.asarray(p.ring_vtune_v)
+    return p.replace(ring_frequency_hz=np.array([model.ring_frequency(p, band, mirror) for band in range(16)]))
 
 
 def test_swapped_ring_sign_fails_to_lock(tt):

@@ -12,13 +12,11 @@ def tt():
 
 
 def scaled(p, factor):
-    return p.replace(ring_coefficients=p.ring_coefficients * factor)
+    return p.replace(ring_frequency_hz=p.ring_frequency_hz * factor)
 
 
 def fixed_ring(p, frequency):
-    coefficients = np.zeros((16, 4))
-    coefficients[:, 0] = frequency
-    return p.replace(ring_coefficients=coefficients)
+    return p.replace(ring_frequency_hz=np.full_like(p.ring_frequency_hz, frequency))
 
 
 def test_target_count():
@@ -53,8 +51,13 @@ def test_trim_window_finds_both_edges():
 
 
 def test_trim_window_refuses_a_spread_wider_than_the_row():
+    def span(k):
+        return 0.5 * 4e6 * k / 2000, 1.5 * 4e6 * k / 2000
+
     with pytest.raises(ValueError, match="no constant"):
-        sequence.trim_window(lambda k: (0.5 * 4e6 * k / 2000, 1.5 * 4e6 * k / 2000))
+        sequence.trim_window(span)
+    # the lowest reaches 2.8 MHz from 2800 on, the highest leaves 5.2 MHz above 1733
+    assert sequence.trim_edges(span) == (2800, 1733)
 
 
 def test_trim_constant_is_an_integer_in_range():
@@ -165,9 +168,35 @@ def test_rows_at_tt(tt):
     # a higher I_cal widens the gain step, so the trim picks the same or a lower level
     low, high = figures["loops"][0], figures["loops"][1]
     assert low["ical_error"] < 0 < high["ical_error"] and high["trim"] <= low["trim"]
+    worst = figures["bandwidth_case"]
+    assert figures["closed_loop_3db_mhz"] == worst["closed_loop_3db_hz"] / 1e6 > figures["bandwidth_mhz"]
+    assert figures["peaking_db"] == worst["peaking_db"]
+    assert {loop["kvco_source"] for loop in figures["loops"]} == {"interpolant"}
     lock_us, starts = sequence.lock_time_us(tt)
     assert lock_us == max(start.lock_time_s for start in starts) * 1e6
     assert lock_us < 15
+
+
+def test_rows_take_the_measured_gain_at_their_lock_points(tt):
+    figures = sequence.loop_figures(tt)
+    points = sequence.lock_points(figures["loops"])
+    assert len(points) == 3
+    steeper = tt.replace(ring_lock_gains=[(band, vtune, 1.5 * model.ring_gain(tt, band, vtune))
+                                          for band, vtune in points])
+    again = sequence.loop_figures(steeper)
+    for before, after in zip(figures["loops"], again["loops"]):
+        assert after["kvco_source"] == "schematic"
+        assert after["trim"] == before["trim"] and after["vtune"] == before["vtune"]
+        assert after["kvco_hz_per_v"] == pytest.approx(1.5 * before["kvco_hz_per_v"], rel=1e-5)
+        assert after["bandwidth_hz"] > 1.3 * before["bandwidth_hz"]
+
+
+def test_lock_points_are_distinct_and_in_order():
+    loops = [{"band": 15, "vtune": 0.36231}, {"band": 15, "vtune": 0.3623104}, {"band": 12, "vtune": 0.3401},
+             {"band": 15, "vtune": 0.3401}]
+    assert sequence.lock_points(loops) == [(15, 0.36231), (12, 0.3401), (15, 0.3401)]
+    with pytest.raises(ValueError):
+        sequence.lock_points([{"band": 3, "vtune": float("nan")}])
 
 
 def test_timeline_follows_the_logic(tt):

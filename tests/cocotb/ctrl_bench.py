@@ -64,7 +64,7 @@ def parameters(corner, ir_scale=1.0, ring_scale=1.0):
     return p.replace(
         delta_v=delta_v, v_a=p.v_m - delta_v / 2, v_b=p.v_m + delta_v / 2,
         pump_source_a=p.pump_source_a * ir_scale, pump_sink_a=p.pump_sink_a * ir_scale, ical_a=p.ical_a * ir_scale,
-        ring_coefficients=p.ring_coefficients * ring_scale, ring_frequency_hz=p.ring_frequency_hz * ring_scale)
+        ring_frequency_hz=p.ring_frequency_hz * ring_scale)
 
 
 def split(n):

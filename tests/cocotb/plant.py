@@ -105,9 +105,8 @@ class ModelPlant:
     def __init__(self, p):
         self.p = p
         self.filter = eventloop.Filter(p)
-        self.rows = [tuple(float(c) for c in row) if np.all(np.isfinite(row)) else None
-                     for row in p.ring_coefficients]
-        self.low, self.high = model.WINDOW_V
+        self.rows = [np.array(row) if np.all(np.isfinite(row)) else None for row in p.ring_coefficients]
+        self.knots = np.array(p.ring_vtune_v, dtype=float)
         self.tau_tap = p.tap_source_ohm * p.c3 * 1e12
         self.window = (p.window_vtune_v, p.window_source_ratio, p.window_sink_ratio)
         self.modes = []
@@ -135,7 +134,7 @@ class ModelPlant:
         if row is None:
             raise ValueError(f"band {self.band} has no tuning curve")
         cycles = eventloop._cycles_over(period_ps * 1e-12, True, ZERO, ZERO, ZERO, ZERO, self.v_cal, self.tap,
-                                        self.tau_tap * 1e-12, np.array(row), self.low, self.high)
+                                        self.tau_tap * 1e-12, row, self.knots)
         return cycles / (period_ps * 1e-12)
 
     def start(self, time_ps, vc=0.0, vtune=0.0):
@@ -157,7 +156,7 @@ class ModelPlant:
         row = self.rows[self.band]
         if row is None:
             raise ValueError(f"band {self.band} has no tuning curve")
-        return eventloop.ring_hz.py_func(row, self.vtune(), self.low, self.high)
+        return eventloop.ring_hz.py_func(row, self.knots, self.vtune())
 
     def advance(self, time_ps, detector):
         """Integrate the filter to time_ps with the pump current that the
