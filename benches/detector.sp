@@ -45,8 +45,8 @@ Cdnb dnb 0 {cw}
 .csparam stop={stop}
 
 * a shunt on every node lets the operating point converge at -40 C, where the shorted switch loads
-* leave their internal drain nodes without a path
-.options method=trap rshunt=1e12
+* leave their internal drain nodes without a path; 1 TOhm was not enough at ss and -40 C
+.options method=trap rshunt=1e11
 .tran 1p {stop} 0 4p
 
 .control
