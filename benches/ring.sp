@@ -73,6 +73,9 @@ else
   else
     let frequency_ghz = 1e-9*cycles/(t_last - t_first)
     print frequency_ghz
+    * ring supply and the deck's supply current over the same whole cycles
+    meas tran vring_v avg v(xvco.vring) from=$&t_first to=$&t_last
+    meas tran supply_a avg i(vdd) from=$&t_first to=$&t_last
   end
 end
 

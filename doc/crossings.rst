@@ -21,24 +21,43 @@ block works at every crossing, and no case had to be kept as a row.
 Ring
 ----
 
-Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.ringsweep run``, with the loop's loads.
-The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz, each with half
-a band step to spare, and every pair of adjacent bands overlapping by at least 20 % of their step.
+Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.ringsweep run``, with the loop's loads,
+on the single-device ring. The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below
+4.75 GHz, each with half a band step to spare, and every pair of adjacent bands overlapping by at least
+20 % of their step. Every corner and crossing was swept at 0.20, 0.25, 0.30, V_M, 0.35, 0.40 and 0.45 V.
 
-=====================  ===============  ================  ===========  ==========  ===============
-corner                 band 0 at        band 15 at        smallest     steps (%)   gain near
-                       0.20 V (GHz)     0.45 V (GHz)      overlap (%)              4.75 GHz (GHz/V)
-=====================  ===============  ================  ===========  ==========  ===============
-tt                     9.88             2.46              178          7.1 to 8.9  3.87
-ss                     6.73             1.54              132          7.3 to 9.7  2.80
-ff                     14.01            4.14              244          6.0 to 8.5  7.03
-slow-cold              7.86             1.57              152          8.0 to 11.1 4.61
-fast-hot-low           10.41            3.30              171          5.7 to 8.5  2.96
-ss, passives low       7.38             2.12              144          6.3 to 9.8  2.72
-ff, passives high      12.91            3.04              169          4.5 to 9.2  4.40
-=====================  ===============  ================  ===========  ==========  ===============
+=====================  ===============  ================  ===========  ============  ===============
+corner                 band 0 at        band 15 at        smallest     steps (%)     tuning from V_M
+                       0.20 V (GHz)     0.45 V (GHz)      overlap (%)                to the edges (%)
+=====================  ===============  ================  ===========  ============  ===============
+tt                     10.89            2.39              271          7.5 to 9.5    15.3, 16.8
+ss                     6.79             1.46              224          7.3 to 9.8    10.4, 18.3
+ff                     17.63            4.21              342          6.8 to 9.8    18.7, 14.8
+slow-cold              7.50             1.46              228          7.9 to 10.7   20.3, 13.4
+fast-hot-low           13.37            3.45              261          6.3 to 9.7    10.2, 17.6
+ss, passives low       8.57             2.11              217          6.5 to 10.5   10.3, 18.2
+ff, passives high      14.14            2.93              274          4.9 to 9.8    19.0, 14.9
+=====================  ===============  ================  ===========  ============  ===============
 
-The crossings were swept at 0.20 V, V_M and 0.45 V only, and the sign-off corners at six voltages.
+The local gain over each lock range comes from ``python3 -m stofrac.ringsweep lock`` on the same
+sweeps (Ring page, Local gain over the lock range), with a ring run 5 mV either side of each point.
+The flatness is the worst over every band the search can pick for N = 19 to 24, and k is
+``|df/dV|/f`` at the three lock points.
+
+=====================  =============  =============  ======================
+corner                 k (1/V)        flatness (%)   lock bands (N = 19,
+                                                     21.5, 24)
+=====================  =============  =============  ======================
+tt                     1.68 to 1.87   -5.4           9, 7, 6
+ss                     1.16 to 1.37   -14.9          3, 2, 0
+ff                     2.00 to 2.19   -10.1          15, 14, 12
+slow-cold              1.64 to 2.12   -23.2          3, 2, 0
+fast-hot-low           1.49 to 1.68   -6.2           13, 12, 10
+ss, passives low       1.18 to 1.37   -11.0          7, 5, 4
+ff, passives high      2.07 to 2.30   -11.2          11, 10, 8
+=====================  =============  =============  ======================
+
+k_max/k_min is 1.99 over the 21 lock points. The gain holds within 8 % only at tt and fast-hot-low.
 
 Dividers and buffer
 -------------------

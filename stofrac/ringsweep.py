@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -131,6 +132,142 @@ def figures(voltages, table, vm=v_mid(0.7)):
     }
 
 
+TARGETS_GHZ = (4.75, 5.375, 6.0)
+PAIR_V = 0.005
+
+
+def pick_band(at_mid, target):
+    """The band the search picks for a target: nearest at V_M in ratio, the slower one on a tie."""
+    at_mid = np.asarray(at_mid, dtype=float)
+    if at_mid.ndim != 1 or len(at_mid) < 2 or not np.all(np.isfinite(at_mid)) or np.any(at_mid <= 0):
+        raise ValueError("band frequencies at V_M must be positive and finite")
+    if not target > 0:
+        raise ValueError(f"target {target} is not a positive frequency")
+    distance = np.abs(np.log(at_mid / target))
+    nearest = np.flatnonzero(distance <= distance.min() * (1 + 1e-12) + 1e-15)
+    return int(nearest.max())
+
+
+def lock_range(at_mid, band):
+    """Frequencies half a band step below and above a band at V_M (geometric midpoints to its neighbours)."""
+    at_mid = np.asarray(at_mid, dtype=float)
+    below = at_mid[band + 1] if band + 1 < len(at_mid) else at_mid[band] ** 2 / at_mid[band - 1]
+    above = at_mid[band - 1] if band > 0 else at_mid[band] ** 2 / at_mid[band + 1]
+    if not above > at_mid[band] > below:
+        raise ValueError(f"band {band} is not slower than the band before and faster than the band after")
+    return float(np.sqrt(at_mid[band] * below)), float(np.sqrt(at_mid[band] * above))
+
+
+def pickable_bands(at_mid, low=LOW_END_HZ / 1e9, high=HIGH_END_HZ / 1e9):
+    """Every band the search can pick for a target from low to high (GHz)."""
+    bands = []
+    for band in range(len(at_mid)):
+        floor, ceiling = lock_range(at_mid, band)
+        if ceiling >= low and floor <= high:
+            bands.append(band)
+    return bands
+
+
+def voltage_at(voltages, frequencies, target):
+    """Control voltage where a band's measured curve reaches target, interpolated piecewise linearly."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) >= 0):
+        raise ValueError("a band's frequency must fall as vtune rises")
+    if not frequencies[-1] <= target <= frequencies[0]:
+        raise ValueError(f"{target:.4g} GHz lies outside the band's {frequencies[-1]:.4g} to {frequencies[0]:.4g}")
+    return float(np.interp(target, frequencies[::-1], voltages[::-1]))
+
+
+def pair_gain(below, above, spacing=PAIR_V):
+    """Local gain |df/dV| (GHz/V) and centre frequency from runs at vtune - spacing and vtune + spacing."""
+    values = np.array([below, above], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"pair {below}, {above} holds a missing or non-positive frequency")
+    if not below > above:
+        raise ValueError(f"pair {below}, {above} does not fall with vtune, so it is no local gain")
+    return float((below - above) / (2 * spacing)), float(values.mean())
+
+
+def flatness_pct(gains, at_mid):
+    """Worst deviation of local gains from the gain at V_M, signed, in percent."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.size == 0 or not np.all(np.isfinite(gains)) or not at_mid > 0:
+        raise ValueError("flatness needs finite gains and a positive gain at V_M")
+    deviations = 100 * (gains / at_mid - 1)
+    return float(deviations[np.argmax(np.abs(deviations))])
+
+
+def spread(values):
+    """Largest over smallest of named positive values, with the names that set each end."""
+    if not values:
+        raise ValueError("spread of nothing")
+    numbers = {name: float(value) for name, value in values.items()}
+    if not all(np.isfinite(value) and value > 0 for value in numbers.values()):
+        raise ValueError("spread needs positive finite values")
+    top = max(numbers, key=numbers.get)
+    bottom = min(numbers, key=numbers.get)
+    return numbers[top] / numbers[bottom], top, bottom
+
+
+def lock_plan(voltages, table, vm):
+    """The points a lock check runs: for each pickable band V_M, the half-step edges and the points between,
+    and for each target the picked band near its interpolated lock voltage."""
+    at_mid = np.array([np.interp(vm, voltages, table[band]) for band in range(16)])
+    bands = {}
+    for band in pickable_bands(at_mid):
+        floor, ceiling = lock_range(at_mid, band)
+        upper = voltage_at(voltages, table[band], floor)
+        lower = voltage_at(voltages, table[band], ceiling)
+        bands[band] = [lower, (lower + vm) / 2, vm, (vm + upper) / 2, upper]
+    locks = {}
+    for target in TARGETS_GHZ:
+        band = pick_band(at_mid, target)
+        locks[target] = (band, voltage_at(voltages, table[band], target))
+    return at_mid, bands, locks
+
+
+NUDGE_V = 0.0002
+
+
+def pair_at(folder, corner, band, centre, tries=3):
+    """Local gain, centre frequency and the centre used, from a +-5 mV pair of ring runs. A run whose
+    first time step fails (about one in a hundred) is retried with the whole pair 0.2 mV higher."""
+    for attempt in range(tries):
+        used = round(centre + attempt * NUDGE_V, 4)
+        try:
+            below, above = (run_point(folder, corner, band, round(used + side, 4)) for side in (-PAIR_V, PAIR_V))
+        except spice.SimulationError:
+            continue
+        value, frequency = pair_gain(below["frequency_ghz"], above["frequency_ghz"])
+        return value, frequency, used, below["cpu_s"] + above["cpu_s"]
+    raise spice.SimulationError(f"no pair ran at band {band} near {centre:.4f} V after {tries} tries")
+
+
+def lock_check(folder, corner, voltages, table, workers):
+    """Local gains from +-5 mV pairs over each pickable band's lock range and at each target's lock point."""
+    vm = v_mid(CORNERS[corner][1])
+    at_mid, bands, locks = lock_plan(voltages, table, vm)
+    centres = sorted({(band, round(v, 4)) for band, points in bands.items() for v in points}
+                     | {(band, round(v, 4)) for band, v in locks.values()})
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pairs = dict(zip(centres, pool.map(lambda point: pair_at(folder, corner, *point), centres)))
+
+    result = {"corner": corner, "vm_v": vm, "bands": {}, "locks": {},
+              "cpu_s": sum(pair[3] for pair in pairs.values()), "runs": 2 * len(pairs)}
+    for band, points in bands.items():
+        gains = [pairs[(band, round(v, 4))][0] for v in points]
+        result["bands"][band] = {"voltages": [pairs[(band, round(v, 4))][2] for v in points], "gains": gains,
+                                 "gain_vm": gains[2], "flatness_pct": flatness_pct(gains, gains[2])}
+    for target, (band, v) in locks.items():
+        value, centre, used, _ = pairs[(band, round(v, 4))]
+        # one step along the measured gain puts the reported lock voltage on the target, where f is the target
+        v_lock = used + (centre - target) / value
+        result["locks"][target] = {"band": band, "vlock_v": v_lock, "gain_ghz_per_v": value,
+                                   "k_per_v": value / target}
+    return result
+
+
 def plot(path, output, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -166,6 +303,11 @@ def main(argv=None):
     draw.add_argument("table", type=Path)
     draw.add_argument("output", type=Path)
     draw.add_argument("--title", default="ring tuning curves, bands 0 to 15 (schematic)")
+    lock = commands.add_parser("lock", help="local gains over the lock ranges of a corner's sweep, from ring runs")
+    lock.add_argument("table", type=Path)
+    lock.add_argument("--workers", type=int, default=1)
+    gather = commands.add_parser("spread", help="k_max/k_min over the lock checks' results")
+    gather.add_argument("results", type=Path, nargs="+")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "run":
@@ -183,6 +325,38 @@ def main(argv=None):
             raise ValueError(f"{arguments.table} names no known corner")
         for name, value in figures(voltages, values, v_mid(CORNERS[corner][1])).items():
             print(f"{name} = {value:.4g}")
+    if arguments.command == "lock":
+        corner = arguments.table.stem.removeprefix("sweep_")
+        if corner not in CORNERS:
+            raise ValueError(f"{arguments.table} names no known corner")
+        voltages, values = read_table(arguments.table)
+        folder = arguments.table.parent / f"lock_{corner}"
+        result = lock_check(folder, corner, voltages, values, arguments.workers)
+        print(f"corner = {corner}, V_M = {result['vm_v']:.4f} V, {result['runs']} runs, cpu_s = {result['cpu_s']:.1f}")
+        for band, row in result["bands"].items():
+            points = ", ".join(f"{v:.3f} V {g:.3f}" for v, g in zip(row["voltages"], row["gains"]))
+            print(f"band {band}: gain (GHz/V) {points}; flatness_pct = {row['flatness_pct']:+.2f}")
+        for target, row in result["locks"].items():
+            print(f"N = {target / 0.25:g}: band {row['band']}, vlock_v = {row['vlock_v']:.4f}, "
+                  f"gain_ghz_per_v = {row['gain_ghz_per_v']:.3f}, k_per_v = {row['k_per_v']:.4f}")
+        with open(arguments.table.parent / f"lock_{corner}.json", "w") as handle:
+            json.dump(result, handle, indent=1, default=float)
+    if arguments.command == "spread":
+        values, flatness = {}, {}
+        for path in arguments.results:
+            try:
+                result = json.loads(path.read_text())
+                corner = result["corner"]
+                for target, row in result["locks"].items():
+                    values[f"{corner}, N = {float(target) / 0.25:g}, band {row['band']}"] = row["k_per_v"]
+                for band, row in result["bands"].items():
+                    flatness[f"{corner}, band {band}"] = row["flatness_pct"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise ValueError(f"{path} is no lock check's result") from error
+        ratio, top, bottom = spread(values)
+        print(f"k_max/k_min = {ratio:.3f}, highest {top} ({values[top]:.4f}/V), lowest {bottom} ({values[bottom]:.4f}/V)")
+        worst = max(flatness, key=lambda name: abs(flatness[name]))
+        print(f"worst flatness = {flatness[worst]:+.2f} % ({worst})")
     if arguments.command == "plot":
         plot(arguments.table, arguments.output, arguments.title)
     return 0

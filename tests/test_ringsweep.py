@@ -1,3 +1,6 @@
+import json
+import math
+
 import numpy as np
 import pytest
 
@@ -94,3 +97,184 @@ def test_least_tuning_below_mid_found_anywhere(flat):
     flattened = ringsweep.figures(VOLTAGES, table, vm=0.3248)
     expected = (TUNING - 0.6 * 0.05) / at_mid - 1
     assert flattened["below_mid_min_pct"] == pytest.approx(100 * expected)
+
+
+# lock ranges and local gains
+
+SLOPE = 3.0
+CURVE = 20.0
+VM = 0.325
+
+
+def curved(vtune):
+    """A band falling at 3 GHz/V at V_M, its gain growing by 40 GHz/V^2 towards higher vtune."""
+    return 5.4 - SLOPE * (vtune - VM) - CURVE * (vtune - VM) ** 2
+
+
+@pytest.mark.parametrize("offset", [-0.06, 0.0, 0.045])
+def test_pair_gain_returns_slope_and_curvature(offset):
+    centre = VM + offset
+    gain, frequency = ringsweep.pair_gain(curved(centre - 0.005), curved(centre + 0.005))
+    assert gain == pytest.approx(SLOPE + 2 * CURVE * offset, rel=1e-9)
+    assert frequency == pytest.approx(curved(centre), abs=1e-3)
+
+
+def test_flatness_sign_and_size():
+    edges = [ringsweep.pair_gain(curved(v - 0.005), curved(v + 0.005))[0] for v in (VM - 0.05, VM, VM + 0.05)]
+    # 2 * 20 * 0.05 / 3 = 66.7 % above V_M at the high side, 66.7 % below at the low side: a tie, so the first
+    assert abs(ringsweep.flatness_pct(edges, edges[1])) == pytest.approx(66.67, abs=0.01)
+    assert ringsweep.flatness_pct([3.0, 3.3, 2.85], 3.0) == pytest.approx(10.0)
+    assert ringsweep.flatness_pct([3.0, 2.85, 3.3], 3.0) == pytest.approx(10.0)
+    assert ringsweep.flatness_pct([3.0, 2.6, 3.2], 3.0) == pytest.approx(-13.33, abs=0.01)
+    assert ringsweep.flatness_pct([3.2, 2.6, 3.0], 3.0) == pytest.approx(-13.33, abs=0.01)
+
+
+@pytest.mark.parametrize("pair", [(5.0, math.nan), (5.0, 5.1), (-1.0, -2.0), (5.0, 5.0)])
+def test_garbled_pair_fails(pair):
+    with pytest.raises(ValueError):
+        ringsweep.pair_gain(*pair)
+
+
+def test_flatness_of_nothing_fails():
+    with pytest.raises(ValueError):
+        ringsweep.flatness_pct([], 3.0)
+    with pytest.raises(ValueError):
+        ringsweep.flatness_pct([3.0, math.nan], 3.0)
+
+
+def test_spread_names_both_ends_in_either_order():
+    assert ringsweep.spread({"ss": 0.5, "ff": 1.5, "tt": 1.0}) == (pytest.approx(3.0), "ff", "ss")
+    assert ringsweep.spread({"ff": 1.5, "ss": 0.5, "tt": 1.0}) == (pytest.approx(3.0), "ff", "ss")
+    with pytest.raises(ValueError):
+        ringsweep.spread({"ss": 0.0, "ff": 1.5})
+    with pytest.raises(ValueError):
+        ringsweep.spread({})
+
+
+def test_pick_band_nearest_and_slower_on_a_tie():
+    at_mid = 10 * STEP ** -np.arange(16.0)
+    assert ringsweep.pick_band(at_mid, at_mid[6] * 1.01) == 6
+    assert ringsweep.pick_band(at_mid, at_mid[6] / 1.01) == 6
+    # exactly between bands 6 and 7 in ratio
+    assert ringsweep.pick_band(at_mid, np.sqrt(at_mid[6] * at_mid[7])) == 7
+    assert ringsweep.pick_band(at_mid, 100.0) == 0
+    assert ringsweep.pick_band(at_mid, 0.1) == 15
+    with pytest.raises(ValueError):
+        ringsweep.pick_band(at_mid, 0.0)
+    with pytest.raises(ValueError):
+        ringsweep.pick_band(np.r_[at_mid[:-1], math.nan], 5.0)
+
+
+def test_lock_range_and_pickable_bands():
+    at_mid = 10 * STEP ** -np.arange(16.0)
+    floor, ceiling = ringsweep.lock_range(at_mid, 5)
+    assert floor == pytest.approx(at_mid[5] / np.sqrt(STEP))
+    assert ceiling == pytest.approx(at_mid[5] * np.sqrt(STEP))
+    # the end bands mirror their one neighbour
+    assert ringsweep.lock_range(at_mid, 0)[1] == pytest.approx(10 * np.sqrt(STEP))
+    assert ringsweep.lock_range(at_mid, 15)[0] == pytest.approx(at_mid[15] / np.sqrt(STEP))
+    bands = ringsweep.pickable_bands(at_mid)
+    nearest = {ringsweep.pick_band(at_mid, target) for target in np.linspace(4.75, 6.0, 400)}
+    assert set(bands) == nearest
+    with pytest.raises(ValueError):
+        ringsweep.lock_range(at_mid[::-1], 5)
+
+
+def test_voltage_at_inverts_a_falling_curve():
+    voltages = np.array([0.20, 0.25, 0.30, 0.35, 0.40, 0.45])
+    frequencies = 6.0 - 4.0 * (voltages - 0.20)
+    assert ringsweep.voltage_at(voltages, frequencies, 5.5) == pytest.approx(0.325)
+    with pytest.raises(ValueError):
+        ringsweep.voltage_at(voltages, frequencies, 6.5)
+    with pytest.raises(ValueError):
+        ringsweep.voltage_at(voltages, frequencies[::-1], 5.5)
+
+
+def test_lock_plan_puts_half_steps_around_v_mid():
+    table = 10 * STEP ** -np.arange(16)[:, None] * (TUNING - 0.6 * (VOLTAGES[None, :] - 0.20))
+    at_mid, bands, locks = ringsweep.lock_plan(VOLTAGES, table, 0.3248)
+    for band, points in bands.items():
+        assert points[2] == pytest.approx(0.3248)
+        assert points[0] < points[1] < points[2] < points[3] < points[4]
+        floor, ceiling = ringsweep.lock_range(at_mid, band)
+        assert np.interp(points[4], VOLTAGES, table[band]) == pytest.approx(floor)
+        assert np.interp(points[0], VOLTAGES, table[band]) == pytest.approx(ceiling)
+    for target, (band, vlock) in locks.items():
+        assert band in bands
+        assert np.interp(vlock, VOLTAGES, table[band]) == pytest.approx(target)
+
+
+def lock_result(corner, ks, flatness):
+    locks = {str(target): {"band": 3, "vlock_v": 0.3, "gain_ghz_per_v": 5.0, "k_per_v": k}
+             for target, k in zip(ringsweep.TARGETS_GHZ, ks)}
+    return {"corner": corner, "locks": locks, "bands": {"3": {"flatness_pct": flatness}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_over_results_in_either_order(tmp_path, capsys, order):
+    paths = []
+    for corner, ks, flat in [("ss", (0.9, 0.6, 0.7), -3.0), ("ff", (1.8, 1.5, 1.2), 9.5)][::order]:
+        path = tmp_path / f"lock_{corner}.json"
+        path.write_text(json.dumps(lock_result(corner, ks, flat)))
+        paths.append(str(path))
+    ringsweep.main(["spread", *paths])
+    printed = capsys.readouterr().out
+    assert "k_max/k_min = 3.000" in printed
+    assert "highest ff, N = 19" in printed and "lowest ss, N = 21.5" in printed
+    assert "worst flatness = +9.50 % (ff, band 3)" in printed
+
+
+def test_spread_of_a_garbled_result_fails(tmp_path):
+    path = tmp_path / "lock_tt.json"
+    path.write_text(json.dumps({"corner": "tt", "locks": {"4.75": {"band": 3}}}))
+    with pytest.raises(ValueError):
+        ringsweep.main(["spread", str(path)])
+    path.write_text("{not json")
+    with pytest.raises(ValueError):
+        ringsweep.main(["spread", str(path)])
+
+
+def fake_runs(monkeypatch, failing):
+    """Ring runs on the curved band, failing at the given voltages, counting every call."""
+    calls = []
+
+    def run_point(folder, corner, band, vtune):
+        calls.append(vtune)
+        if any(abs(vtune - bad) < 1e-9 for bad in failing):
+            raise ringsweep.spice.SimulationError("Timestep too small")
+        return {"frequency_ghz": curved(vtune), "cpu_s": 1.0}
+
+    monkeypatch.setattr(ringsweep, "run_point", run_point)
+    return calls
+
+
+def test_pair_retried_higher_after_a_failed_run(monkeypatch):
+    calls = fake_runs(monkeypatch, [VM - 0.005])
+    gain, frequency, used, cpu = ringsweep.pair_at(None, "tt", 7, VM)
+    assert used == pytest.approx(VM + ringsweep.NUDGE_V, abs=1e-9)
+    assert gain == pytest.approx(SLOPE + 2 * CURVE * ringsweep.NUDGE_V, rel=1e-6)
+    assert cpu == 2.0
+    assert len(calls) == 3
+
+
+def test_pair_that_never_runs_fails(monkeypatch):
+    fake_runs(monkeypatch, [round(VM + 0.005 + k * ringsweep.NUDGE_V, 4) for k in range(3)])
+    with pytest.raises(ringsweep.spice.SimulationError):
+        ringsweep.pair_at(None, "tt", 7, VM)
+
+
+def test_lock_check_on_straight_bands(monkeypatch):
+    table = ideal_table()
+
+    def run_point(folder, corner, band, vtune):
+        return {"frequency_ghz": 10 * STEP ** -band * (TUNING - 0.6 * (vtune - 0.20)), "cpu_s": 1.0}
+
+    monkeypatch.setattr(ringsweep, "run_point", run_point)
+    result = ringsweep.lock_check(None, "tt", VOLTAGES, table, 1)
+    assert result["bands"] and all(row["flatness_pct"] == pytest.approx(0, abs=1e-6) for row in result["bands"].values())
+    for target, row in result["locks"].items():
+        gain = 10 * STEP ** -row["band"] * 0.6
+        assert row["gain_ghz_per_v"] == pytest.approx(gain, rel=1e-6)
+        assert row["k_per_v"] == pytest.approx(gain / target, rel=1e-6)
+        frequency = 10 * STEP ** -row["band"] * (TUNING - 0.6 * (row["vlock_v"] - 0.20))
+        assert frequency == pytest.approx(target, rel=1e-6)

@@ -122,3 +122,44 @@ Cause
 
 Fix
    The deck now refuses only a failed measure (its sentinel of -1), and the testbenches of the vco and clkbuf got the same change.
+
+Tuning gain bends over the lock range
+-------------------------------------
+
+Symptom
+   The local gain at the lock point ran 0.68 to 1.2 times the secant between the calibration's gain points. On ring runs every 20 mV in band 7, the gain (from their differences) over V_M ± half a band step ran from 0.60 to 1.27 times its value at V_M at fast-hot-low, 0.70 to 1.24 at ss and 0.74 to 1.13 at ff and 0.76 to 1.17 at tt. Slow-cold came closest, 0.92 to 1.01. The normalized gain k = ``|df/dV|/f`` ran from 0.45/V (ss, N = 24) to 1.9/V (ff, band 15), a spread over 4 that the pump's 16 levels can't cover with a step to spare at each end.
+
+Cause
+   The stacked ring ran at 0.56 to 0.62 V, within 0.1 V of the supply, so below V_M the header sat in triode and the supply conductance saturated, and the gain fell towards 0.20 V. Above its peak the header enters weak inversion and the bypass carries the ring, so the gain falls there too. The peak lay at 0.36 to 0.38 V at tt, ss, ff and the other crossings, 20 to 70 mV above V_M, and near V_M only at slow-cold.
+
+Fix
+   The ring's inverters are single devices (1092 fins), which run the ring at about 0.52 V, so the header stays out of triode further down the window and the peak moves down and widens at the hot corners. The header went to 2100 fins a device and the stacked bypass to 750, which places the peak near V_M at tt, ss and ff. The fixed capacitor went from 146.0 to 432.6 fF and the switched bank was scaled by 1.17 to keep the span and the frequencies. The vco lost 6 devices (85). The gain at -40 °C still peaks below V_M, and the light bands at ss peak above it (Ring page, Tuning).
+
+Attempts, each on band 7 at ss, slow-cold, fast-hot-low and ff, ring runs every 25 mV, the gain over V_M ± half a band step as a share of its value at V_M (from the 25 mV differences, so a first look) and k at V_M:
+
+======================================================  ===================  ==============  =====================================
+change from the stacked ring (header 3570, bypass 952)  gain over the range  k at V_M (1/V)  what it showed
+======================================================  ===================  ==============  =====================================
+source resistor 10 or 20 Ohm on the header              0.21 to 1.75         0.32 to 1.09    peak moved up; worse
+header 2000 or 1400, stacked bypass 1400 or 1700        0.07 to 1.11         0.28 to 0.82    k down to 0.28/V, too low to tune
+single ring devices 1466, header 2000, bypass 1400      0.70 to 1.15         0.92 to 1.27    hot within 9 %, cold peak 50 mV low
+single ring 1000, header 5000, bypass 500               0.81 to 1.17         1.9 to 4.9      cold within 7 %, hot peak high
+nmos diode bypass (gate on the supply) instead          0.84 to 1.09         1.8 to 11       k far too high at -40 °C
+single ring 1300, header 2500, bypass 1300 fins         0.75 to 1.12         1.05 to 1.58    hot within 10 %, slow-cold 25 % low
+single ring 1300, header 2500, bypass 20 Ohm            0.83 to 1.13         1.26 to 2.27    built; resistors' spread moved k
+single ring 1600, header 4500, bypass 800 fins          0.92 to 1.07         2.2 to 3.9      within 8 %, but gain 3 times the plan
+======================================================  ===================  ==============  =====================================
+
+The header sets the limit. Its gain peaks between triode and weak inversion, and at -40 °C its threshold moves that peak about 50 mV below where it sits at 125 °C (0.26 against 0.31 V in band 7 of the chosen ring at slow-cold and ss), while V_M (0.464·VDD) is the same at both. Within 8 % the peak is about 80 mV wide at ss and 55 mV at slow-cold, so a lock range of ±4.2 % in frequency fits inside it only with the peak on V_M and k of at least about 1.1/V hot and 1.5/V cold. Making the header dominate moves the cold peak up to V_M, as in the last row, but k then reaches 2.2 to 3.9/V, and resistor noise through vtune would rise about threefold against the plan's 3 GHz/V.
+
+Resistor bypass ties the gain to the passives
+---------------------------------------------
+
+Symptom
+   With the bypass an ideal 23.8 Ohm resistor (single ring 1092, header 2100), the lock checks gave k = 0.60 to 0.70/V at ss with small passives and 3.0 to 3.4/V at ff with large passives, a spread of 5.6 over the lock points against the 3.5 that the pump's levels can cover. The gain over the lock range held within 7 % at tt and fast-hot-low, but fell 11 to 13 % at ss, 8 to 9 % at ff, 21 to 24 % at slow-cold, 7 to 11 % at ff with large passives and 9 to 17 % at ss with small passives.
+
+Cause
+   The header is not degenerated, so its current does not scale with rscale, while the bypass current does. Resistors 20 % low give the bypass 25 % more current and the header a smaller share of the ring's current, which lowers k; resistors 20 % high do the reverse. The crossings pair small passives with slow devices and large passives with fast ones, which moves k the same way as the devices do.
+
+Fix
+   The bypass is a stacked PMOS pair again (750 fins a device, gates on vss), which follows the devices only. In band 8 at V_M (±5 mV pairs, 1000 fins a device) k then read 1.05/V at ss with small passives and 1.66/V at ff with large ones, against 0.60 to 0.70 and 3.0 to 3.4/V at the lock points of the resistor bypass. The band capacitors rose by 10 % and the fixed ones by 4 % so that band 15 at 0.45 V stays under 4.75 GHz at ff, where the device bypass is strongest.
