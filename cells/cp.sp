@@ -6,11 +6,11 @@
 Ncalbp calb cal vdd vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Ncalbn calb cal vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 
-* reference, 0.117 of the supply, so the levels follow vdd/r and the bias spread stays out of them
-* 0.117 = 0.16 / 1.11^3: three level steps below the 0.16 first chosen, because the ring's gain
-* (about 6 GHz/V) is twice the 3 GHz/V that those levels were set for (bandwidth failure note)
-Rrt vdd vref {176.6k*rscale}
-Rrb vref vss {23.4k*rscale}
+* reference, 0.066 of the supply, so the levels follow vdd/r and the bias spread stays out of them
+* 8.2 ua at code 0 sits 1.14 steps below the least that the flat ring needs for 4 mhz (ff with large
+* passives, n = 19) and code 15 near twice the most (ss, n = 21.5), from the ring's measured gain
+Rrt vdd vref {186.8k*rscale}
+Rrb vref vss {13.2k*rscale}
 
 * sink amplifier holds vs at vref, so the level is vref times the tree's conductance
 * two stages, because one stage's output swings with the level and leaves an offset that follows the code
@@ -37,7 +37,7 @@ Nsl2 slm pb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*
 * miller compensation
 Cc ng sc {0.5p*cscale}
 Rc sc so {20k*rscale}
-* pass device, wide enough to stay regulated at 121 ua with out at 0.20 v (the top level is 88 ua now)
+* pass device, wide enough to stay regulated at 121 ua with out at 0.20 v (the top level is about 50 ua at ff now)
 Nsink sk ng vs vss nmos_lvt nfin=384 adej={384*fin_area} asej={384*fin_area} pdej={384*fin_perimeter} psej={384*fin_perimeter}
 
 * level tree: the branch of bit set s is on when every bit of s is set, and its conductance is the base's
@@ -112,9 +112,9 @@ Nsrd srx dn sr vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pde
 Nsrc dummy cal srx vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
 Nsrv vb calb sr vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
-* r_d = 5.28k across the gain taps, so dv = i_cal * r_d is 0.16 v at code 7 (30.2 ua); its middle is the dummy node
-Rda va dummy {2.64k*rscale}
-Rdb dummy vb {2.64k*rscale}
+* r_d = 9.35k across the gain taps, so dv = i_cal * r_d is 0.16 v at code 7 (17.1 ua); its middle is the dummy node
+Rda va dummy {4.675k*rscale}
+Rdb dummy vb {4.675k*rscale}
 
 * balance amplifier: in idle source and sink meet at the dummy, and pg moves until the dummy sits at out
 * while cal is high the same loop balances them through r_d, with out held at v_m by the precharge
