@@ -50,7 +50,7 @@ else
   let bothwin = (time gt 405n) * (time lt 410n)
   let upwin = (time gt 505n) * (time lt 510n)
   let delta_v_v = mean((v(vb) - v(va)) * calwin) / mean(calwin)
-  let ical_ua = 1e6 * delta_v_v / (5.28k * v(rsc)[0])
+  let ical_ua = 1e6 * delta_v_v / (9.35k * v(rsc)[0])
   * with both steered out, vout takes in the source and gives out the sink
   let net_ua = 1e6 * mean(i(vout) * bothwin) / mean(bothwin)
   let sink_ua = -1e6 * mean(i(vout) * upwin) / mean(upwin)

@@ -96,8 +96,8 @@ cw_div div 0 {cw}
 .csparam stop={stop}
 * gear, because trap rings in the current of the held filter node
 * the detector's latches stop with "timestep too small" on steps above 10 ps, so the run keeps to 5 ps
-* the shunt on every node lets the released operating point converge at -40 c
-.option method=gear rshunt=1e10
+* 1 gohm on every node lets the operating points converge at -40 c and with seed 10 at tt (1e10 failed there)
+.option method=gear rshunt=1e9
 
 .control
 let high = vdd_level
@@ -118,7 +118,7 @@ op
 let v_a_v = op1.v(vtune)
 let v_b_v = op2.v(vtune)
 let delta_v_v = v_b_v - v_a_v
-let ical_ua = 1e6*delta_v_v/(5.28k*rscale_value)
+let ical_ua = 1e6*delta_v_v/(9.35k*rscale_value)
 print ical_ua delta_v_v
 
 * released at the code and voltage under test

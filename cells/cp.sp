@@ -6,11 +6,11 @@
 Ncalbp calb cal vdd vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Ncalbn calb cal vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 
-* reference, 0.066 of the supply, so the levels follow vdd/r and the bias spread stays out of them
-* 8.2 ua at code 0 sits 1.14 steps below the least that the flat ring needs for 4 mhz (ff with large
-* passives, n = 19) and code 15 near twice the most (ss, n = 21.5), from the ring's measured gain
-Rrt vdd vref {186.8k*rscale}
-Rrb vref vss {13.2k*rscale}
+* reference, 0.117 of the supply, so the levels follow vdd/r and the bias spread stays out of them
+* the levels were lowered by raising the tree's resistance, not by lowering vref: at 0.066 of the supply the
+* input pair and the second stage ran out of headroom at ss and the steps fell to 9.9 % (pump failure notes)
+Rrt vdd vref {176.6k*rscale}
+Rrb vref vss {23.4k*rscale}
 
 * sink amplifier holds vs at vref, so the level is vref times the tree's conductance
 * two stages, because one stage's output swings with the level and leaves an offset that follows the code
@@ -37,63 +37,66 @@ Nsl2 slm pb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*
 * miller compensation
 Cc ng sc {0.5p*cscale}
 Rc sc so {20k*rscale}
-* pass device, wide enough to stay regulated at 121 ua with out at 0.20 v (the top level is about 50 ua at ff now)
-Nsink sk ng vs vss nmos_lvt nfin=384 adej={384*fin_area} asej={384*fin_area} pdej={384*fin_perimeter} psej={384*fin_perimeter}
+* pass device at the density of the earlier 384 fins for levels 1.77 times higher, so ng keeps its headroom
+Nsink sk ng vs vss nmos_lvt nfin=216 adej={216*fin_area} asej={216*fin_area} pdej={216*fin_perimeter} psej={216*fin_perimeter}
 
 * level tree: the branch of bit set s is on when every bit of s is set, and its conductance is the base's
 * times the product of 1.11^(2^k) - 1 over s, so each code step multiplies the conductance by 1.11
-* every branch has its own switches, sized so their resistance is 3 % of the branch at tt, and the base
-* carries an always-on switch of the same share, so switch resistance scales every branch alike at any corner
-* resistors are the ideal values less that 3 %
-Nbm_0 vs vdd bm_0 vss nmos_lvt nfin=35 adej={35*fin_area} asej={35*fin_area} pdej={35*fin_perimeter} psej={35*fin_perimeter}
-Rbm bm_0 vss {5.432k*rscale}
-Nb3_0 vs t3 b3_0 vss nmos_lvt nfin=46 adej={46*fin_area} asej={46*fin_area} pdej={46*fin_perimeter} psej={46*fin_perimeter}
-Rb3 b3_0 vss {4.165k*rscale}
-Nb2_0 vs t2 b2_0 vss nmos_lvt nfin=18 adej={18*fin_area} asej={18*fin_area} pdej={18*fin_perimeter} psej={18*fin_perimeter}
-Rb2 b2_0 vss {10.48k*rscale}
-Nb1_0 vs t1 b1_0 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Rb1 b1_0 vss {23.39k*rscale}
-Nb0_0 vs t0 b0_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Rb0 b0_0 vss {49.44k*rscale}
-Nb32_0 vs t3 b32_0 vss nmos_lvt nfin=47 adej={47*fin_area} asej={47*fin_area} pdej={47*fin_perimeter} psej={47*fin_perimeter}
-Nb32_1 b32_0 t2 b32_1 vss nmos_lvt nfin=47 adej={47*fin_area} asej={47*fin_area} pdej={47*fin_perimeter} psej={47*fin_perimeter}
-Rb32 b32_1 vss {8.036k*rscale}
-Nb31_0 vs t3 b31_0 vss nmos_lvt nfin=21 adej={21*fin_area} asej={21*fin_area} pdej={21*fin_perimeter} psej={21*fin_perimeter}
-Nb31_1 b31_0 t1 b31_1 vss nmos_lvt nfin=21 adej={21*fin_area} asej={21*fin_area} pdej={21*fin_perimeter} psej={21*fin_perimeter}
-Rb31 b31_1 vss {17.94k*rscale}
-Nb30_0 vs t3 b30_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
-Nb30_1 b30_0 t0 b30_1 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
-Rb30 b30_1 vss {37.85k*rscale}
-Nb21_0 vs t2 b21_0 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Nb21_1 b21_0 t1 b21_1 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Rb21 b21_1 vss {45.1k*rscale}
-Nb20_0 vs t2 b20_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Nb20_1 b20_0 t0 b20_1 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Rb20 b20_1 vss {95.33k*rscale}
-Nb10_0 vs t1 b10_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb10_1 b10_0 t0 b10_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rb10 b10_1 vss {213.5k*rscale}
-Nb321_0 vs t3 b321_0 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
-Nb321_1 b321_0 t2 b321_1 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
-Nb321_2 b321_1 t1 b321_2 vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
-Rb321 b321_2 vss {34.6k*rscale}
-Nb320_0 vs t3 b320_0 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Nb320_1 b320_0 t2 b320_1 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Nb320_2 b320_1 t0 b320_2 vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}
-Rb320 b320_2 vss {73.12k*rscale}
-Nb310_0 vs t3 b310_0 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
-Nb310_1 b310_0 t1 b310_1 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
-Nb310_2 b310_1 t0 b310_2 vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
-Rb310 b310_2 vss {162.3k*rscale}
+* 8.2 ua at code 0 sits 1.3 steps below the least that the flat ring needs for 4 mhz (ff with large
+* passives, n = 19) and code 15 near twice the most (ss, n = 21.5), from the ring's measured gain
+* every branch has its own switches, about 3 % of the branch at tt, and the base carries an always-on switch
+* of the same share, so switch resistance scales every branch alike at any corner
+* the switches keep the fin density of levels 1.77 times higher, so off-switch leakage at 125 c stays the
+* same share of the level; resistors are the ideal values less each branch's switch resistance
+Nbm_0 vs vdd bm_0 vss nmos_lvt nfin=20 adej={20*fin_area} asej={20*fin_area} pdej={20*fin_perimeter} psej={20*fin_perimeter}
+Rbm bm_0 vss {9.633k*rscale}
+Nb3_0 vs t3 b3_0 vss nmos_lvt nfin=26 adej={26*fin_area} asej={26*fin_area} pdej={26*fin_perimeter} psej={26*fin_perimeter}
+Rb3 b3_0 vss {7.384k*rscale}
+Nb2_0 vs t2 b2_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Rb2 b2_0 vss {18.57k*rscale}
+Nb1_0 vs t1 b1_0 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
+Rb1 b1_0 vss {41.59k*rscale}
+Nb0_0 vs t0 b0_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb0 b0_0 vss {87.3k*rscale}
+Nb32_0 vs t3 b32_0 vss nmos_lvt nfin=27 adej={27*fin_area} asej={27*fin_area} pdej={27*fin_perimeter} psej={27*fin_perimeter}
+Nb32_1 b32_0 t2 b32_1 vss nmos_lvt nfin=27 adej={27*fin_area} asej={27*fin_area} pdej={27*fin_perimeter} psej={27*fin_perimeter}
+Rb32 b32_1 vss {14.25k*rscale}
+Nb31_0 vs t3 b31_0 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
+Nb31_1 b31_0 t1 b31_1 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
+Rb31 b31_1 vss {31.82k*rscale}
+Nb30_0 vs t3 b30_0 vss nmos_lvt nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_perimeter} psej={6*fin_perimeter}
+Nb30_1 b30_0 t0 b30_1 vss nmos_lvt nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_perimeter} psej={6*fin_perimeter}
+Rb30 b30_1 vss {67.22k*rscale}
+Nb21_0 vs t2 b21_0 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
+Nb21_1 b21_0 t1 b21_1 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
+Rb21 b21_1 vss {80.19k*rscale}
+Nb20_0 vs t2 b20_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb20_1 b20_0 t0 b20_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb20 b20_1 vss {168.3k*rscale}
+Nb10_0 vs t1 b10_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nb10_1 b10_0 t0 b10_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rb10 b10_1 vss {377k*rscale}
+Nb321_0 vs t3 b321_0 vss nmos_lvt nfin=9 adej={9*fin_area} asej={9*fin_area} pdej={9*fin_perimeter} psej={9*fin_perimeter}
+Nb321_1 b321_0 t2 b321_1 vss nmos_lvt nfin=9 adej={9*fin_area} asej={9*fin_area} pdej={9*fin_perimeter} psej={9*fin_perimeter}
+Nb321_2 b321_1 t1 b321_2 vss nmos_lvt nfin=9 adej={9*fin_area} asej={9*fin_area} pdej={9*fin_perimeter} psej={9*fin_perimeter}
+Rb321 b321_2 vss {61.33k*rscale}
+Nb320_0 vs t3 b320_0 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
+Nb320_1 b320_0 t2 b320_1 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
+Nb320_2 b320_1 t0 b320_2 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
+Rb320 b320_2 vss {130k*rscale}
+Nb310_0 vs t3 b310_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb310_1 b310_0 t1 b310_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb310_2 b310_1 t0 b310_2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb310 b310_2 vss {289.1k*rscale}
 Nb210_0 vs t2 b210_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Nb210_1 b210_0 t1 b210_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Nb210_2 b210_1 t0 b210_2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Rb210 b210_2 vss {405.7k*rscale}
-Nb3210_0 vs t3 b3210_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb3210_1 b3210_0 t2 b3210_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb3210_2 b3210_1 t1 b3210_2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb3210_3 b3210_2 t0 b3210_3 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rb3210 b3210_3 vss {312.8k*rscale}
+Rb210 b210_2 vss {728.9k*rscale}
+Nb3210_0 vs t3 b3210_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nb3210_1 b3210_0 t2 b3210_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nb3210_2 b3210_1 t1 b3210_2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nb3210_3 b3210_2 t0 b3210_3 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Rb3210 b3210_3 vss {552.3k*rscale}
 
 * sink steering: out on up, dummy otherwise, va while cal is high
 * the dummy path's two switches at twice the fins drop what the out switch drops

@@ -170,3 +170,27 @@ Cause
 
 Fix
    The net current is ``i(vout)`` itself. At tt, code 0 and 0.20 V the deck now gives 14.63 µA source against 14.52 µA sink (−0.78 %), where it gave 14.41 µA before. The blocks bench, the crossings and the trim constant were run again on the fixed deck (bandwidth failure note).
+
+Sink amplifier out of headroom at the lower reference
+-----------------------------------------------------
+
+Symptom
+   With the levels lowered to 0.565 of the earlier ones by taking ``vref`` from 0.117·VDD to 0.066·VDD (Rrt
+   186.8 kΩ, Rrb 13.2 kΩ, commit b783290), ``benches/pump.sp`` without offsets gave steps of 9.94 to 10.31 % at
+   ss, I_cal against its design ratio +9.47 % (code 0, 0.45 V) and sink against source −6.24 % (code 0,
+   0.20 V). At tt the steps were 10.84 to 10.86 %, against 10.97 % before.
+
+Cause
+   ``vs`` and the amplifier's nodes followed ``vref`` down by 38 mV. At ss the input pair had 69 mV across it,
+   and the pass device (384 fins at 7.4 µA) needed 87 mV of gate drive, so ``ng`` fell to 0.136 V and the
+   second stage's input device left saturation. The loop gain collapsed, and ``vs`` sat 11 % above ``vref`` at
+   code 0 and 1 % above at code 15 (operating point at ss), which compressed the levels towards code 0. At tt
+   ``vs`` fell by 2 % from code 0 to code 15.
+
+Fix
+   ``vref`` is back at 0.117·VDD and every resistor of the level tree is 1.77 times larger, so the levels keep
+   their placement (8.21 µA at code 0 at tt). The tree switches and the pass device (216 fins) were cut to the
+   fin density that they had at the earlier levels, and each branch resistor was set to 1.77 times its ideal
+   value less its switch's resistance, so ``ng``, the switch shares and the leakage share of every level are
+   those of the earlier pump. The steps are now 10.95 to 10.98 % at tt and 10.66 to 10.79 % at ss, and I_cal
+   against its design ratio is within 3.5 % at ss.
