@@ -113,7 +113,7 @@ wrdata {file} {' '.join(vectors)}
 
 def ring_ic(prefix, vdd):
     """A started ring with its header settled, so the run needs no kick on vtune."""
-    nodes = {"hsw": 0.98, "hmid": 0.945, "bmid": 0.945, "vring": 0.9, "x0": 0.0, "x1": 0.9, "x2": 0.0,
+    nodes = {"hsw": 0.98, "hmid": 0.88, "bmid": 0.88, "vring": 0.78, "x0": 0.0, "x1": 0.78, "x2": 0.0,
              "rin": 0.5, "r1": 0.5}
     return " ".join(f"v({prefix}.{node})={share * vdd:.6g}" for node, share in nodes.items())
 

@@ -9,7 +9,7 @@ REFERENCE_HZ = 250e6
 BANDS = 16
 CODES = 16
 # lowest pump level at tt (A), and the code whose level is I_cal
-PUMP_BASE_A = 14.6e-6
+PUMP_BASE_A = 8.2e-6
 ICAL_CODE = 7
 WINDOW_V = (0.20, 0.45)
 # a measured lock-point gain serves a lock point this close in the same band
@@ -211,8 +211,8 @@ def nominal(corner="tt"):
         "corner": "corner name",
         "vdd": "corner supply",
         "ring_coefficients": f"{NOMINAL}, 8.5 % band steps, 6 GHz/V at 5.375 GHz, ring {figures['ring_scale']} times tt",
-        "pump_source_a": f"{NOMINAL}, 14.6 uA times 1.11^code over rscale {rscale}",
-        "pump_sink_a": f"{NOMINAL}, 14.6 uA times 1.11^code over rscale {rscale}",
+        "pump_source_a": f"{NOMINAL}, 8.2 uA times 1.11^code over rscale {rscale}",
+        "pump_sink_a": f"{NOMINAL}, 8.2 uA times 1.11^code over rscale {rscale}",
         "ical_a": f"{NOMINAL}, the pump's level at code {ICAL_CODE}",
         "v_m": f"{NOMINAL}, 0.464 VDD",
         "v_low": f"{NOMINAL}, 0.31 VDD, inside the window at every supply",

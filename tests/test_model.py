@@ -51,7 +51,7 @@ def test_second_order_step_settles_like_closed_form(tt):
 
 def test_nominal_loop_at_tt(tt):
     vtune = model.lock_vtune(tt, 7, 21.5)
-    loop = model.open_loop(tt, 21.5, 3, vtune, band=7)
+    loop = model.open_loop(tt, 21.5, 8, vtune, band=7)
     estimate = loop["icp_a"] * tt.r1 * abs(loop["kvco_hz_per_v"]) / (2 * math.pi * 21.5)
     assert loop["bandwidth_hz"] == pytest.approx(estimate, rel=0.1)
     assert 3.5e6 < loop["bandwidth_hz"] < 4.5e6
@@ -102,8 +102,8 @@ def test_taps_and_pump(tt):
     assert model.tap_voltage(tt, 6) == tt.v_m
     with pytest.raises(ValueError):
         model.tap_voltage(tt, 8)
-    assert model.pump_current(tt, 0) == pytest.approx((14.6e-6, 14.6e-6))
-    assert model.pump_current(tt, 15)[0] == pytest.approx(14.6e-6 * 1.11**15)
+    assert model.pump_current(tt, 0) == pytest.approx((8.2e-6, 8.2e-6))
+    assert model.pump_current(tt, 15)[0] == pytest.approx(8.2e-6 * 1.11**15)
     with pytest.raises(ValueError):
         model.pump_current(tt, 16)
 
