@@ -86,29 +86,50 @@ thin.
 Pump and calibration reference
 ------------------------------
 
-``benches/pump.sp`` at nine points over the window and ``benches/taps.sp``, without offsets, on the
-cells and decks of commit 47e1a81 (levels three steps below the first ones). Level steps must lie within 10.5
-to 11.5 %, sink against source and I_cal against its design ratio within 5 %.
+``benches/pump.sp`` at the 16 codes at V_M and at codes 0, 7 and 15 at 0.20 and 0.45 V, and
+``benches/taps.sp``, without offsets, on the schematic of the cells and decks of commit 8a49ef6
+(levels set by the tree with ``vref`` at 0.117·VDD, pump failure notes). Each corner got the header of ``stofrac/crossings.py``
+and ran two decks at a time through ``stofrac.bench.Runs`` from a scratch script in
+``build/pump_corners``. Level steps must lie within 10.5 to 11.5 %, sink against source and I_cal
+against its design ratio within 5 %. Mismatch and I_cal error are the worst over the 22 pump runs.
 
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 corner                 steps (%)     mismatch   I_cal     V_M      V_A      V_B      V_LO     V_HI     ΔV       V_M source,
                                      (%)        error (%) (V)      (V)      (V)      (V)      (V)      (V)      precharge (kΩ)
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
-tt                     10.95–10.97   −0.78      −0.41     0.325    0.249    0.408    0.213    0.426    0.159    17.6, 6.8
-ss                     10.68–10.81   −4.33      +3.71     0.309    0.245    0.394    0.203    0.404    0.148    22.7, 8.0
-ff                     10.97–11.00   +1.15      −0.56     0.341    0.260    0.428    0.224    0.447    0.168    13.2, 5.4
-slow-cold              10.97–10.99   +0.21      −0.21     0.309    0.237    0.386    0.203    0.404    0.149    23.1, 7.9
-fast-hot-low           10.59–10.76   −3.08      +2.48     0.309    0.242    0.395    0.203    0.404    0.153    14.8, 5.6
-ss, passives low       10.76–10.84   −1.92      −1.73     0.309    0.237    0.390    0.203    0.404    0.153    18.8, 6.0
-ff, passives high      10.97–11.00   +0.76      −0.39     0.341    0.261    0.429    0.224    0.447    0.169    17.2, 7.5
+tt                     10.95–10.98   +1.08      −0.41     0.325    0.252    0.409    0.213    0.426    0.158    17.6, 6.8
+ss                     10.66–10.79   −6.63      +3.49     0.309    0.250    0.400    0.203    0.404    0.150    22.7, 8.0
+ff                     10.97–11.00   +1.24      −0.58     0.341    0.261    0.429    0.224    0.447    0.168    13.2, 5.4
+slow-cold              10.97–11.00   −10.14     +5.37     0.309    0.241    0.386    0.203    0.404    0.146    23.1, 7.9
+fast-hot-low           10.55–10.75   −4.17      +2.84     0.309    0.247    0.400    0.203    0.404    0.153    14.8, 5.6
+ss, passives low       10.73–10.85   +3.13      −1.63     0.309    0.242    0.393    0.203    0.404    0.151    18.8, 6.0
+ff, passives high      10.96–11.02   +0.76      −0.41     0.341    0.262    0.430    0.224    0.447    0.168    17.2, 7.5
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 
-Mismatch is sink less source. The worst is at code 0 (11.6 µA) with the output at 0.20 V at ss,
-125 °C. The lowest level is the one most exposed to leakage and to the balance amplifier's error,
-and lowering the levels made it larger (the cause was not isolated further). It stays inside 5 %, and so does I_cal (+3.71 % at ss). The smallest step,
-10.59 % at fast-hot-low, is 0.09 % above the bound. The figures before the pump deck's source was
-taken right had the sign of every mismatch reversed.
+Levels in µA at V_M, sink and source:
 
+=====================  ============  ============  ============
+corner                 code 0        code 7        code 15
+=====================  ============  ============  ============
+tt                     8.21, 8.21    17.01, 17.05  39.10, 39.14
+ss                     6.64, 6.89    13.58, 13.65  30.78, 30.83
+ff                     10.80, 10.87  22.42, 22.53  51.61, 51.80
+slow-cold              6.52, 6.61    13.53, 13.54  31.14, 31.14
+fast-hot-low           9.99, 10.10   20.37, 20.48  45.99, 46.09
+ss, passives low       9.94, 9.87    20.38, 20.44  46.28, 46.31
+ff, passives high      7.27, 7.31    15.08, 15.15  34.73, 34.85
+=====================  ============  ============  ============
+
+Mismatch is sink less source. Three figures miss. At ss the source reads 6.6 % above the sink at
+code 0 and 0.20 V (3.8 % at V_M), and at slow-cold 10.1 % at code 0 and 0.20 V, where I_cal against
+its design ratio reads +5.37 %. Both are at the lowest level, 6.5 to 6.6 µA. At slow-cold the sink
+stays within 0.05 % over the window and the misses come from the source, which reads +1.56 % at
+code 7 and 0.20 V, the other sign. A scratch copy of the deck that prints ``pg`` (slow-cold, code 0,
+0.20 V) shows the balance loop still moving ``pg`` by 11 mV in the last 100 ns before the both-out
+step, with the dummy 6 mV above ``out``, so the deck reads the source before the loop has settled at
+the lower current. The pump was not changed for it (pump failure notes). The smallest step, 10.55 % at fast-hot-low, is 0.05 % above the bound.
+
+With ``vref`` at 0.066·VDD (commit b783290 as committed) the steps fell to 9.94 to 10.31 % at ss.
 The first pump network dropped to 10.29 % steps at ss with low passives. Every level branch then got
 its own switches and the sink amplifier more gain at ss (see the pump's failure notes).
 

@@ -203,3 +203,85 @@ named below unless a case says otherwise.
        layout rules (Junction areas page).
      - The mmd bench at 1.2 times the fastest band at each corner (rows ``mmd_retime`` and
        ``mmd_retime_divisions``) and the range rows, all with the junction areas.
+
+Fourth round
+------------
+
+The fourth round was held on the loop that locked at tt, ss and ff with its band search, trim and
+fitted model. Its cases came from a clean-clone CI run, the netlists, the lock transient, a
+closed-form computation of the loop from the fitted parameters and ring runs at the lock points.
+Findings 22 to 24 and 30 of that round (detector balance, override and lock-failure paths of the
+logic, status after disable) are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bandwidth row was met on the slope of a least-squares cubic through six points a band.
+       At the lock points the ring deck read −9.08 and −9.79 GHz/V at ff where the cubic gave
+       −7.52 and −8.69, and with the measured gain the ff crossover was 5.6 to 5.9 MHz.
+     - blocker
+     - The blocks bench runs the ring deck 5 mV either side of each case's lock band and voltage
+       after the model's band search and trim, and the bandwidth and phase margin rows take that
+       gain. The model's ring is a not-a-knot spline through every measured point instead of a
+       fit (Model page).
+     - Rows ``bandwidth`` and ``phase_margin`` at tt, ss and ff on the measured gain, and the
+       project row ``ring_slope_agreement`` (interpolant against the ±5 mV pairs, at most 3 %),
+       with the tests of the interpolant on a table of known curvature and on the committed lock
+       points of each corner (``tests/cases/lock_points_*.json``).
+   * - The trim counts the secant gain between V_A and V_B while the loop runs on the local gain
+       at its lock point, 0.68 to 1.2 times the secant, which left TRIM_K a window of ±2.4 %.
+     - serious
+     - The ring runs on single inverters with the header's gain peak placed near V_M, so the
+       normalized gain spreads by 2.0 over every corner, crossing and lock point, and the pump's
+       levels are placed for that gain. TRIM_K is the middle of the window of constants on the
+       three corners' measured gains. The ±8 % flatness target is met at tt and fast-hot-low only
+       (Ring page), which stands in ``signoff/pending``.
+     - Row ``bandwidth`` at tt, ss and ff, and the same TRIM_K at the four crossings, outside CI
+       (Crossings page).
+   * - The ring's gain is two to three times the plan's, and every noise and spur that reaches
+       it through vtune scales with it.
+     - serious
+     - The jitter and spur estimates must take the gain measured at the lock point at every
+       corner. The reworked ring's gain is higher again (8.9 to 10.1 GHz/V at tt), because a
+       flatter peak needed the header to dominate, so this case stays open for the noise
+       estimate.
+     - Rows ``jitter_integer`` and ``reference_spur``, which are not built yet and stand in
+       ``signoff/pending``.
+   * - The bandwidth's definition was not printed, and the closed-loop −3 dB frequency is 1.5
+       to 1.7 times the crossover.
+     - minor
+     - The blocks bench prints the closed-loop −3 dB frequency and the peaking of each case
+       beside its crossover, and ``closed_loop_3db_mhz`` and ``peaking_db`` for the case that
+       sets the row, as information. The README states that the bandwidth is the open loop's
+       crossover.
+     - The blocks bench's output at every corner, and the test of the −3 dB frequency against
+       the closed form of a second-order loop.
+   * - At ff the pump had no level low enough: at N = 19 its lowest level gave 5.34 MHz against
+       5.2.
+     - blocker
+     - The levels were moved down for the measured gain, with the lowest more than one step
+       below what ff with large passives needs at N = 19 and the highest well above what ss
+       needs.
+     - Row ``bandwidth`` at ff, and rows ``matching_pump`` and ``matching_ical`` at code 0.
+   * - A parabola through three counts can't follow the S-shaped ff tuning curve, and the count
+       terms add to about 35 % against 30.
+     - serious
+     - No third count was built. The ring's gain peak was moved near V_M instead, so the secant
+       and the local gain differ less, and the bandwidth is judged on the measured gain.
+     - Row ``bandwidth`` at tt, ss and ff on the measured gain.
+   * - A second difference of three counts reads the taps' offset from V_M as curvature.
+     - serious
+     - No trim with a third count was built, so no count is taken at V_M for the trim.
+     - Nothing further to cover while the trim uses two counts.
+   * - The crossings' rings were swept at three voltages, so the model's gain there was a
+       parabola's slope.
+     - serious
+     - The crossings run the same blocks bench as the corners (``python3 -m stofrac.crossings``),
+       with the ring swept on the same grid and its gain measured at each lock point with the
+       ±5 mV pair.
+     - The bandwidth figures at the four crossings on the Crossings page, outside CI.

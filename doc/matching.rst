@@ -140,7 +140,7 @@ balance loop starts settled. In the gain step vc is left to calref's precharge (
 step                   state                                      figure
 =====================  =========================================  ======================================
 gain step              operating point, cal, pre and rst high,    ΔV = vtune at sel 2 less vtune at
-                       trim 7, vc precharged by calref, sel 1     sel 1, I_cal = ΔV/(5.28 kΩ·rscale)
+                       trim 7, vc precharged by calref, sel 1     sel 1, I_cal = ΔV/(9.35 kΩ·rscale)
                        then sel 2
 release                cal and pre low, code set, vc held at
                        vout, rst falls at 0.5 ns
@@ -171,8 +171,10 @@ points more positive than a both-out reading.
 
 The deck keeps the time step at 5 ps and uses gear. With steps of 20 to 100 ps ngspice stopped with
 "timestep too small" on the detector's edges (detector failure notes), and trap read the held
-node's current 1.6 % low in a trial. ``rshunt=1e10`` lets the released operating point converge at
-ff (−40 °C). A run takes 5 to 15 CPU-seconds.
+node's current 1.6 % low in a trial. ``rshunt=1e9`` lets the operating points converge at ff
+(−40 °C) and for seed 10 at tt on the present levels, where the gain step's operating point failed
+with 1e10 (gmin and source stepping failed). The shunts draw under 0.5 nA from the held node, under
+0.01 % of the lowest level. A run takes 5 to 15 CPU-seconds.
 
 Bias
 ----
@@ -243,48 +245,47 @@ start-up, enable and clamps        9        under 0.05           0.0
 Pump, calibration current and detector
 --------------------------------------
 
-Schematic, ``signoff sim signoff/stofrac.toml matching --corner C`` on the cells and decks of
-commit 9d502aa, with ``--jobs 2`` added to the bench's command, run one corner at a time. Every
-row is met at every corner.
+Schematic, ``signoff sim signoff/stofrac.toml matching --corner C --out build/pump_matching_C`` on the
+cells and decks of commit 8a49ef6 (levels 8.21 to 39.10 µA at tt, R_d 9.35 kΩ, pump deck shunting
+every node by 1 GΩ), run one corner at a time with the bench's ``--jobs 2``. Every row is met at every corner.
 
 ==========================  =========  =========  =========  ===========
 figure                      tt         ss         ff         target
 ==========================  =========  =========  =========  ===========
-``pump_mismatch_pct``       1.38 (9)   3.05 (0)   0.15 (0)   at most 5
-``ical_error_pct``          0.95 (9)   1.98 (0)   0.22 (0)   at most 5
+``pump_mismatch_pct``       2.06 (10)  3.99 (0)   0.25 (0)   at most 5
+``ical_error_pct``          1.14 (9)   2.10 (0)   0.25 (0)   at most 5
 ``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)   at most 20
 ``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)   at most 200
-``pulse_difference_ps``     31.2 (2)   34.3 (0)   15.0 (0)   information
+``pulse_difference_ps``     32.6 (2)   35.7 (0)   16.1 (0)   information
 ``runs``                    102        6          6
-``cpu_s``                   714        42         47
+``cpu_s``                   569        40         35
 ==========================  =========  =========  =========  ===========
 
-The seed of each worst run is in parentheses. The tt run took 6.0 minutes with two decks at once.
-Earlier runs of commits d3316fe and 4d7ac2e, whose pump deck differs only in its shunt and in how
-vc is held through the gain step, gave the same figures within 0.01 points in 719 and 839
-CPU-seconds at tt, so the CPU time moves by about a sixth with the load of the machine. One deck
-at a time would take about 12 to 14 minutes at tt, which was not run.
+The seed of each worst run is in parentheses. The tt run took 4.8 minutes with two decks at once. A
+first tt run with ``rshunt=1e10`` stopped on seed 10, whose gain step found no operating point, so
+the deck now shunts by 1 GΩ, and ss and ff were run again on it.
 
 At tt the seeds spread as below (percent, and ps for the pulse difference).
 
 ==========  ===================  =======  ==============  =======  ================  =======
 code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn pulse  nominal
 ==========  ===================  =======  ==============  =======  ================  =======
-15, 0.20 V  −0.55 to +1.00       −0.00    −0.63 to −0.14  −0.40    5.6 to 16.0       9.9
-15, 0.45 V  −0.84 to +1.10       +0.08    −0.73 to +0.11  −0.28    13.2 to 23.0      15.7
-0, 0.20 V   −1.38 to +0.37       −0.75    −0.20 to +0.67  +0.19    4.7 to 13.3       8.3
-0, 0.45 V   −1.38 to +0.98       −0.20    −0.16 to +0.95  +0.32    18.6 to 31.1      21.2
-8, 0.325 V  −0.69 to +0.90       −0.03    −0.33 to +0.14  −0.05    6.8 to 15.8       10.0
+15, 0.20 V  −0.75 to +0.90       −0.16    −0.68 to −0.22  −0.42    5.0 to 14.5       8.9
+15, 0.45 V  −0.99 to +1.01       −0.02    −0.65 to +0.15  −0.23    15.6 to 26.2      18.1
+0, 0.20 V   −2.06 to −0.28       −1.36    −0.05 to +0.83  +0.37    4.9 to 13.4       8.5
+0, 0.45 V   −1.64 to +1.05       −0.28    −0.07 to +1.14  +0.43    19.4 to 32.6      22.1
+8, 0.325 V  −0.94 to +0.91       −0.14    −0.33 to +0.25  −0.01    7.6 to 16.6       10.6
 ==========  ===================  =======  ==============  =======  ================  =======
 
-Without offsets at tt the sink is 14.50 µA at code 0 and 69.23 µA at code 15 (0.20 V) and
-33.46 µA at code 8 (0.325 V), and I_cal is 30.16 µA. Over the seeds I_cal spans 24.5 to
-37.6 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
-follow it. At ss the pump is 3.05 % sink against source at code 0 and 0.20 V without offsets, the
-closest of these figures to its target.
+Without offsets at tt the sink is 8.17 µA at code 0 and 39.03 µA at code 15 (0.20 V) and
+18.88 µA at code 8 (0.325 V), and I_cal is 17.02 µA. Over the seeds I_cal spans 13.8 to
+21.2 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
+follow it. At ss the pump is 3.99 % sink against source at code 0 and 0.20 V without offsets, the
+closest of these figures to its target. It was 3.05 % at the earlier levels, most likely because the part of the
+error that does not scale with the level is now a larger share of 6.6 µA.
 
-The up pulse is wider than the dn pulse at zero phase error at every point, by 8 to 21 ps without
-offsets at tt and up to 34 ps at ss. The detector's output drivers are alike, but dn drives the
+The up pulse is wider than the dn pulse at zero phase error at every point, by 8.5 to 22.1 ps without
+offsets at tt, up to 32.6 ps over the seeds at tt and 35.7 ps at ss. The detector's output drivers are alike, but dn drives the
 128-fin gate of the source's dummy switch while up drives the 64-fin gate of the sink's output
 switch, so dn rises later. With one more 64-fin nmos_lvt gate on up (scratch copy of the deck,
 code 8, 0.325 V, tt, nominal) the difference falls from 10.0 to 1.5 ps. No row holds this figure.
@@ -306,9 +307,9 @@ bias with 200 fF                    the same deck with ``cnb`` and ``cpb`` at 20
 bias on a slow ramp                 the same deck with vdd and en ramped together over 1 µs
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
-matching bench                      ``signoff sim signoff/stofrac.toml matching --corner C`` for
-                                    tt, ss and ff on commit 9d502aa, bench command with
-                                    ``--jobs 2``
+matching bench                      ``signoff sim signoff/stofrac.toml matching --corner C --out
+                                    build/pump_matching_C`` for tt, ss and ff on commit
+                                    8a49ef6, bench command with ``--jobs 2``
 pump deck against straight drive    scratch copy of ``benches/pump_match.sp`` with sources on
                                     up, upb, dn and dnb, tt, three cases named above
 detector with a balanced load       scratch copy of ``benches/pump_match.sp`` with a 64-fin

@@ -46,7 +46,7 @@ Calibration current
 ~~~~~~~~~~~~~~~~~~~
 
 While ``cal`` is high the sink is steered into ``va`` and the source into ``vb``, and the dummy
-switches are open. R_d (5.28 kΩ, two halves of 2.64 kΩ with the corner's spread) joins ``va``
+switches are open. R_d (9.35 kΩ, two halves of 4.675 kΩ with the corner's spread) joins ``va``
 and ``vb`` through the dummy node, so the balance loop still equalises the two currents and now
 holds the middle of R_d at ``out``. During calibration ``out`` is the filter, precharged to V_M,
 so V_A and V_B sit ΔV/2 either side of V_M with ΔV = I_cal·R_d. The trim code is 7 through
@@ -59,9 +59,9 @@ Sizes
 =============================  ========================  ==============================================
 device                         size                      reason
 =============================  ========================  ==============================================
-``Rrt``, ``Rrb``               176.6 kΩ, 23.4 kΩ         ``vref`` = 0.117·VDD, which puts the levels
-                                                         three steps below 0.16·VDD for a ring of
-                                                         about 6 GHz/V
+``Rrt``, ``Rrb``               176.6 kΩ, 23.4 kΩ         ``vref`` = 0.117·VDD, the lowest at which
+                                                         the amplifier keeps its gain at ss (pump
+                                                         failure notes), so the tree sets the levels
 ``Nsar1`` to ``Nsas4``         8 × 1 fin                 PMOS input for 0.11 V, four devices a side so
                                                          that offsets average, dense enough to keep
                                                          70 mV across them at ss
@@ -70,16 +70,19 @@ device                         size                      reason
                                                          first stage has no systematic offset
 ``Nsl1``, ``Nsl2``             4 fins, two high          output resistance for the second stage's gain
 ``Cc``, ``Rc``                 0.5 pF, 20 kΩ             Miller compensation
-``Nsink``                      384 fins                  stays regulated at 121 µA with ``out`` at
-                                                         0.20 V, above the 92 µA top level at ff
-``Rbm`` … ``Rb3210``           5.43 kΩ at the base       14.5 µA at code 0 at tt
-``Nbm_0`` … ``Nb3210_3``       1 to 47 fins, 3 % of      switch resistance scales every branch alike
-                               each branch
+``Nsink``                      216 fins                  the density that kept ``ng`` clear of the
+                                                         second stage's floor at 1.77 times the
+                                                         current, top level 51.6 µA at ff
+``Rbm`` … ``Rb3210``           9.63 kΩ at the base       8.21 µA at code 0 at tt, one step below what
+                                                         ff with large passives needs at N = 19
+``Nbm_0`` … ``Nb3210_3``       1 to 27 fins, about 3 %   switch resistance scales every branch alike,
+                               of each branch            leakage the same share of each level as at
+                                                         the earlier levels
 ``Nsku``, ``Nskd``, ``Nskc``   64, 128, 128 fins         sink steering, equal drop on both paths
-``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff (92 µA used)
+``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff (52 µA used)
 ``Nsru``, ``Nsrd``, ``Nsrc``   64, 128, 128 fins         source steering, equal drop on both paths
 ``Nska``, ``Nsrv``             32 fins                   steering into R_d at code 7
-``Rda``, ``Rdb``               2.64 kΩ each              ΔV = 0.16 V at 30.2 µA
+``Rda``, ``Rdb``               4.675 kΩ each             ΔV = 0.16 V at 17.1 µA
 balance pairs and loads        1 to 2 fins               tails from ``nb`` and ``pb``, about 1 µA each
 ``Rz``, ``Cpg``, ``Cdummy``    5 kΩ, 4 pF, 2 pF          loop crossover near 20 MHz, dummy held through
                                                          switching kicks
@@ -118,8 +121,9 @@ near 0.8 µs, against about 9 µs from reset to the close of calibration. The po
 Levels
 ~~~~~~
 
-Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, from the blocks bench runs
-(``signoff sim signoff/stofrac.toml blocks --corner C``, cells and decks of commit 47e1a81).
+Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, on the cells and decks of commit
+8a49ef6, run by a scratch script that writes the header of ``stofrac/crossings.py`` for each corner and
+runs the deck two at a time through ``stofrac.bench.Runs``.
 Currents in µA, steps in %.
 
 ====  ======  ======  =====  ======  =====  ======  =====
@@ -127,33 +131,38 @@ code  tt                     ss             ff
 ----  ---------------------  -------------  -------------
 \     sink    source  step   sink    step   sink    step
 ====  ======  ======  =====  ======  =====  ======  =====
-0     14.55   14.58          11.77          19.15
-1     16.15   16.18   10.97  13.04   10.76  21.26   10.99
-2     17.92   17.95   10.97  14.44   10.76  23.59   10.99
-3     19.89   19.92   10.97  16.00   10.77  26.18   10.99
-4     22.07   22.10   10.98  17.72   10.74  29.06   11.00
-5     24.49   24.52   10.97  19.63   10.77  32.26   10.99
-6     27.18   27.21   10.97  21.74   10.77  35.80   10.99
-7     30.16   30.19   10.97  24.08   10.78  39.74   10.99
-8     33.46   33.49   10.95  26.65   10.66  44.10   10.98
-9     37.13   37.16   10.97  29.53   10.79  48.94   10.99
-10    41.20   41.23   10.97  32.71   10.78  54.32   10.99
-11    45.72   45.75   10.97  36.24   10.79  60.29   10.99
-12    50.74   50.76   10.97  40.14   10.77  66.92   11.00
-13    56.30   56.32   10.97  44.47   10.78  74.27   10.99
-14    62.48   62.48   10.97  49.26   10.78  82.44   10.99
-15    69.33   69.33   10.97  54.58   10.79  91.50   10.99
+0     8.21    8.21           6.64           10.80
+1     9.11    9.12    10.97  7.35    10.76  11.99   10.99
+2     10.11   10.13   10.97  8.14    10.76  13.31   10.98
+3     11.22   11.24   10.97  9.02    10.78  14.77   10.99
+4     12.45   12.48   10.97  9.99    10.74  16.40   11.00
+5     13.81   13.85   10.97  11.07   10.79  18.20   10.99
+6     15.33   15.36   10.97  12.26   10.77  20.20   10.98
+7     17.01   17.05   10.97  13.58   10.79  22.42   10.99
+8     18.87   18.91   10.95  15.03   10.66  24.88   10.97
+9     20.94   20.98   10.97  16.65   10.79  27.61   10.99
+10    23.24   23.28   10.96  18.44   10.78  30.64   10.98
+11    25.79   25.83   10.97  20.43   10.79  34.01   10.99
+12    28.62   28.66   10.98  22.63   10.78  37.75   11.00
+13    31.76   31.80   10.97  25.08   10.78  41.90   10.99
+14    35.24   35.28   10.96  27.78   10.78  46.50   10.98
+15    39.10   39.14   10.97  30.78   10.79  51.61   10.99
 ====  ======  ======  =====  ======  =====  ======  =====
 
-I_cal is 30.16 µA at tt, 24.09 µA at ss and 39.74 µA at ff. Without offsets, sink against source
-stays within 2.4 % (ss, code 0, source high) at every code at V_M, and I_cal against its design
-ratio within 2.7 % (ss) over the codes at V_M and code 7 over the window, at the three corners. The levels scale as VDD/R, so they are
-21 % lower at ss and 32 % higher at ff than at tt. The steps lie within 10.66 to 10.79 % at ss
-and 10.95 to 11.00 % at tt and ff.
+I_cal is 17.01 µA at tt, 13.60 µA at ss and 22.42 µA at ff. Without offsets, sink against source
+stays within 3.8 % at V_M at every code (ss, code 0, source high), and I_cal against its design ratio
+within 3.5 % (ss) over the codes at V_M and codes 0, 7 and 15 at 0.20 and 0.45 V. Over the window this
+deck reads the source 6.6 % above the sink at ss, code 0 and 0.20 V, which misses 5 % (Crossings
+page). The matching bench, which starts its pump from a settled operating point, gives the rows. The levels scale as VDD/R, so they are 20 % lower at ss and 32 %
+higher at ff than at tt. The steps lie within 10.66 to 10.79 % at ss and 10.95 to 11.00 % at tt and ff.
 
-The first levels were three steps higher (19.9 to 95.2 µA at tt, ``vref`` = 0.16·VDD, R_d 3.86 kΩ).
-With the revised ring's gain near 6 GHz/V the trim sat at its lowest code at ff and the bandwidth
-missed there (bandwidth failure note).
+The levels were moved down twice. The first ones were 19.9 to 95.2 µA at tt (``vref`` = 0.16·VDD,
+R_d 3.86 kΩ), and the second 14.55 to 69.33 µA (``vref`` = 0.117·VDD, R_d 5.28 kΩ, bandwidth
+failure note). The flat ring's gain (8.9 to 10.1 GHz/V at tt at the lock points) needs 9.39 µA in
+tt units at ff with large passives and N = 19, and 20.6 µA at ss, so the present levels are 0.565
+of the second ones, code 0 sits 1.3 steps below the first figure and code 15 well above the second,
+and R_d is 9.35 kΩ for ΔV near 0.16 V. Lowering ``vref`` to 0.066·VDD for this left the sink
+amplifier without headroom (pump failure notes), so the tree's resistance was raised instead.
 
 Matching
 ~~~~~~~~
@@ -167,25 +176,25 @@ levels, not in the ratios.
 Taps at the corners
 ~~~~~~~~~~~~~~~~~~~
 
-Schematic, ``benches/taps.sp`` without offsets, cells of commit 1dafba1. Voltages in V,
-resistances in kΩ. The crossings are ss devices at −40 °C (cold), ff devices at 0.665 V and
-125 °C (fast-hot-low), and ss and ff devices with the passives of the other corner (ss, low R and
-ff, high R).
+Schematic, ``benches/taps.sp`` without offsets, on the cells and decks of commit 8a49ef6 in the same
+runs as the levels. Voltages in V, resistances in kΩ. The crossings are ss devices at −40 °C (cold), ff devices
+at 0.665 V and 125 °C (fast-hot-low), and ss and ff devices with the passives of the other corner (ss,
+low R and ff, high R).
 
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
 corner                V_M    V_A    V_B    V_LO   V_HI   ΔV     V_M source  precharge
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
-tt                    0.325  0.249  0.408  0.213  0.426  0.159  17.6        6.8
-ss                    0.309  0.245  0.394  0.203  0.404  0.148  22.7        8.0
-ff                    0.341  0.260  0.428  0.224  0.447  0.168  13.2        5.4
-cold                  0.309  0.237  0.386  0.203  0.404  0.149  23.1        7.9
-fast-hot-low          0.309  0.242  0.395  0.203  0.404  0.153  14.8        5.6
-ss, low R             0.309  0.237  0.390  0.203  0.404  0.153  18.8        6.0
-ff, high R            0.341  0.261  0.429  0.224  0.447  0.169  17.2        7.5
+tt                    0.325  0.252  0.409  0.213  0.426  0.158  17.6        6.8
+ss                    0.309  0.250  0.400  0.203  0.404  0.150  22.7        8.0
+ff                    0.341  0.261  0.429  0.224  0.447  0.168  13.2        5.4
+cold                  0.309  0.241  0.386  0.203  0.404  0.146  23.1        7.9
+fast-hot-low          0.309  0.247  0.400  0.203  0.404  0.153  14.8        5.6
+ss, low R             0.309  0.242  0.393  0.203  0.404  0.151  18.8        6.0
+ff, high R            0.341  0.262  0.430  0.224  0.447  0.168  17.2        7.5
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
 
-V_A and V_B are centred on the filter voltage plus the balance amplifier's offset, which is 4 mV
-at tt and 10 mV at ss.
+ΔV is 0.146 to 0.168 V. V_A and V_B are centred on the filter voltage plus the balance amplifier's
+offset, which is 6 mV at tt and 16 mV at ss.
 
 Ports
 -----

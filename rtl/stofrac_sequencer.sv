@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module stofrac_sequencer #(
-  parameter int unsigned TRIM_K = 2122
+  parameter int unsigned TRIM_K = 3037
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -25,9 +25,10 @@ BAND_RESET = 0
 LEVEL_STEP = 1.11
 THRESHOLDS = [round(4096 * LEVEL_STEP ** (j - 0.5)) for j in range(1, 16)]
 
-# Q12; the geometric middle of the window of constants (trim_window) that keeps the trimmed bandwidth of every
-# case inside the row at the three fitted corners of tests/cases, 2072 to 2174
-TRIM_K = 2122
+# Q12; the geometric middle of the window of constants (trim_window) that kept every case inside the bandwidth
+# row on the measured gain at tt, ss and ff with the pump's first lowered levels, 2457 to 3754. On the fits in
+# tests/cases the window is 2419 to 3568, and 3037 leaves 21 % of the row free at both ends after rounding.
+TRIM_K = 3037
 BANDWIDTH_ROW_HZ = (2.8e6, 5.2e6)
 
 BANDWIDTH_HZ = 4e6

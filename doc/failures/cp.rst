@@ -194,3 +194,21 @@ Fix
    value less its switch's resistance, so ``ng``, the switch shares and the leakage share of every level are
    those of the earlier pump. The steps are now 10.95 to 10.98 % at tt and 10.66 to 10.79 % at ss, and I_cal
    against its design ratio is within 3.5 % at ss.
+
+Balance loop slow at the lowest level
+-------------------------------------
+
+Symptom
+   On the present levels ``benches/pump.sp`` reads the source 10.1 % above the sink at slow-cold and 6.6 %
+   at ss, both at code 0 and 0.20 V, and I_cal against its design ratio +5.37 % at slow-cold, without
+   offsets. The matching bench, which starts from a settled operating point, gives 3.99 % at ss.
+
+Cause
+   Most likely the balance loop's settling. At slow-cold, code 0 and 0.20 V, ``pg`` still moves by 11 mV in
+   the last 100 ns before the deck steers both currents out, 200 ns after the code and output step, and the
+   dummy sits 6 mV above ``out``. The source's transconductance falls with the level, and the loop's
+   crossover with it. Not isolated further.
+
+Fix
+   Not made yet. A faster balance loop at code 0 (more tail current or a smaller ``Cpg``) or a longer wait
+   in the deck, with the loop's settling checked in the loop deck, would be the next attempts.
