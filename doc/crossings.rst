@@ -16,7 +16,9 @@ ff, passives high      ff           0.735 V   −40 °C     ×1.2
 
 The runs put each corner's model card (``7nm_SS.pm`` or ``7nm_FF.pm``), temperature, supply and
 passive scale in front of the cells by hand. Nothing here is judged by the sign-off command. Every
-block works at every crossing, and no case had to be kept as a row.
+block works at every crossing. The pump deck reads the source more than 5 % off the sink at code 0
+at ss and slow-cold, and the ring's gain bends by more than 8 % over the lock range at five of the
+seven corners; both stand in ``signoff/pending``.
 
 Ring
 ----
@@ -62,23 +64,27 @@ k_max/k_min is 1.99 over the 21 lock points. The gain holds within 8 % only at t
 Dividers and buffer
 -------------------
 
-The mmd runs at 1.2 times band 0 at about 0.20 V, the fastest ring that the band search visits.
-Its crossing frequencies were set by hand, because the bench picks its input frequency from the
-supply and can't tell fast-hot-low from ss. div16 was checked over 8 periods at 17 GHz, and clkbuf
-at 6 GHz into 20 fF.
+The mmd was run at 1.2 times band 0 at about 0.20 V of the earlier ring. Its crossing frequencies
+were set by hand, because the bench picks its input frequency from the supply and can't tell
+fast-hot-low from ss. div16 was checked over 8 periods at 17 GHz, and clkbuf at 6 GHz into 20 fF.
+These runs were made on the cells before the ring's rework. The dividers did not change, and on the
+reworked ring's sweeps the fastest ring that the band search visits for N = 19 to 24 is band 0 at
+V_LO at ss (about 6.7 GHz) and slow-cold (about 7.4 GHz), band 4 at V_M at tt (6.83 GHz), and
+band 8 at V_M at ff (8.27 GHz), each under the mmd's input here divided by 1.2. The fastest band
+at 0.20 V (17.6 GHz at ff) is reached only outside calibration, before vtune has settled.
 
-=====================  ==========  ============  ==============  =================
-corner                 mmd input   mmd errors    div16 ratio     clkbuf slower
-                       (GHz)                                     edge, duty
-=====================  ==========  ============  ==============  =================
-tt                     12          0 of 61       16 every period 8.1 ps, 49.5 %
-ss                     8.1         0 of 61       16 every period 13.8 ps, 48.9 %
-ff                     17          0 of 61       16 every period 4.9 ps, 49.6 %
-slow-cold              9.5         0 of 61       16 every period 10.7 ps, 49.2 %
-fast-hot-low           12.5        0 of 61       16 every period 6.8 ps, 49.7 %
-ss, passives low       8.9         0 of 61       16 every period 10.5 ps, 49.4 %
-ff, passives high      15.5        0 of 61       16 every period 6.3 ps, 49.6 %
-=====================  ==========  ============  ==============  =================
+=====================  ==========  ============  ================  =================
+corner                 mmd input   mmd errors    div16 ratio       clkbuf slower
+                       (GHz)                                       edge, duty
+=====================  ==========  ============  ================  =================
+tt                     12          0 of 61       16 every period   8.1 ps, 49.5 %
+ss                     8.1         0 of 61       16 every period   13.8 ps, 48.9 %
+ff                     17          0 of 61       16 every period   4.9 ps, 49.6 %
+slow-cold              9.5         0 of 61       16 every period   10.7 ps, 49.2 %
+fast-hot-low           12.5        0 of 61       16 every period   6.8 ps, 49.7 %
+ss, passives low       8.9         0 of 61       16 every period   10.5 ps, 49.4 %
+ff, passives high      15.5        0 of 61       16 every period   6.3 ps, 49.6 %
+=====================  ==========  ============  ================  =================
 
 The mmd miscounts at 17 GHz at tt and at 12 GHz at ss, so its margin above the fastest band is
 thin.
@@ -95,7 +101,7 @@ against its design ratio within 5 %. Mismatch and I_cal error are the worst over
 
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 corner                 steps (%)     mismatch   I_cal     V_M      V_A      V_B      V_LO     V_HI     ΔV       V_M source,
-                                     (%)        error (%) (V)      (V)      (V)      (V)      (V)      (V)      precharge (kΩ)
+                                     (%)        err. (%)  (V)      (V)      (V)      (V)      (V)      (V)      precharge (kΩ)
 =====================  ============  =========  ========  =======  =======  =======  =======  =======  =======  ================
 tt                     10.95–10.98   +1.08      −0.41     0.325    0.252    0.409    0.213    0.426    0.158    17.6, 6.8
 ss                     10.66–10.79   −6.63      +3.49     0.309    0.250    0.400    0.203    0.404    0.150    22.7, 8.0

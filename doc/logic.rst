@@ -514,7 +514,7 @@ first window starts on entry to DETECT, and the windows run back to back.
 * LOCK rises at the end of the fourth consecutive window with d = 0. Any other window restarts
   the run of four.
 * In lock, a signed running total S of d starts from zero. Loss of lock is declared at the end of
-  a window where |d| ≥ 2 or |S| ≥ 2. LOCK falls, STATUS.lol is set (it stays set until written
+  a window where ``|d| ≥ 2`` or ``|S| ≥ 2``. LOCK falls, STATUS.lol is set (it stays set until written
   with 1) and irq rises.
 * Without auto_recal the detector starts again from its run of four. With auto_recal the
   sequence restarts at RESET.

@@ -34,7 +34,7 @@ def corner(name, folder):
     if name not in CROSSINGS:
         raise ValueError(f"{name!r} is not a crossing; choose one of {', '.join(CROSSINGS)}")
     _, vdd, _, scale = ringsweep.CORNERS[name]
-    folder = spice.prepare(folder)
+    folder = spice.prepare(Path(folder).resolve())
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
     header.write_text(header_text(name))

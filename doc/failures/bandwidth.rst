@@ -55,13 +55,13 @@ N = 19 at ss with I_cal 5 % high drops from code 7 to 6 (2.69 MHz), and above 21
 N = 19 at ff with I_cal 5 % low rises from code 1 to 2 (5.44 MHz). TRIM_K is now 2122, the middle
 of that window.
 
-=====  ====================  ==================  ==================
-corner bandwidth (MHz)       worst case          phase margin (°)
-=====  ====================  ==================  ==================
-tt     4.02 to 4.72          4.72, N = 21.5      65.6
-ss     2.96 to 4.79          2.96, N = 19        60.9
-ff     4.31 to 5.00          5.00, N = 24        67.2
-=====  ====================  ==================  ==================
+======  ====================  ==================  ==================
+corner  bandwidth (MHz)       worst case          phase margin (°)
+======  ====================  ==================  ==================
+tt      4.02 to 4.72          4.72, N = 21.5      65.6
+ss      2.96 to 4.79          2.96, N = 19        60.9
+ff      4.31 to 5.00          5.00, N = 24        67.2
+======  ====================  ==================  ==================
 
 These are model figures on the parameters fitted to the blocks bench runs of commit 47e1a81, with
 TRIM_K 2122. The row is met at every corner, with 5.7 % to spare at ss and 3.9 % at ff.
@@ -72,3 +72,45 @@ row's 1.86, and most of it is the ring's curvature at ss: N = 19 locks 0.06 V be
 the local gain is 0.68 of the secant gain that the trim counts. The constant can't widen that
 window. Only a ring with a flatter gain over half a band step either side of V_M, or gain points
 closer to the lock point, would.
+
+Missed again on the measured gain
+---------------------------------
+
+The second attempt's figures rest on the slope of a cubic fitted through the ring table. Once the
+blocks bench took the ring's gain from ring runs 5 mV either side of each lock point, the same cells
+(commit 41beb1a, bench of commit 34077e8) gave 4.78 MHz at tt, 2.87 MHz at ss and 5.82 MHz at ff,
+and no trim constant kept every case inside the row. The ring's local gain at ff was 9.0 to
+9.8 GHz/V, and at N = 19 the trim already sat at code 0 with I_cal 5 % high (5.27 MHz). Across the
+corners the normalized gain ``|df/dV|/f`` spread by more than 4, more than the pump's 16 levels can
+cover with a step to spare at each end.
+
+Third attempt: a ring with an even gain and levels placed for it
+----------------------------------------------------------------
+
+The ring was reworked (Ring page, and the vco failure notes) so that its normalized gain at the
+lock points spreads by 2.0 over tt, ss, ff and the four crossings, with 1.16 to 2.30 per volt. Its
+gain is higher than before, 8.9 to 10.1 GHz/V at tt. The pump's levels were then placed for the
+gain measured at the lock points: the current that gives 4 MHz ranges from 9.4 µA (ff with large
+passives, in tt units, which take out the levels' 1/rscale) to 20.6 µA (ss, N = 21.5), so code 0
+was set to 8.2 µA at tt, 1.14 steps below the least, and code 15 to 39.1 µA. R_d went to
+9.35 kΩ so that ΔV stays near 0.16 V. The tree's resistors carry the change, because a lower
+reference left the sink amplifier without headroom at ss (pump failure notes).
+
+TRIM_K is 3037, the middle of the window 2457 to 3754 on the first blocks runs of the reworked
+ring (cells of commit b783290). The runs of the final cells (commit 8a49ef6, bench of c4900a9)
+give this window 2419 to 3568, whose geometric middle, 2938, would put ss at 3.09 MHz after
+rounding, so the constant was kept.
+
+======  ====================  ==================  ==================
+corner  bandwidth (MHz)       worst case          phase margin (°)
+======  ====================  ==================  ==================
+tt      3.79 to 4.19          3.79, N = 19        66.8
+ss      3.40 to 4.08          3.40, N = 21.5      63.8
+ff      3.62 to 4.31          3.62, N = 19        67.7
+======  ====================  ==================  ==================
+
+These are model figures on the ring's gain measured on the schematic at the lock points
+(``signoff sim signoff/stofrac.toml blocks --corner C``). The row is met at every corner with at
+least 21 % to spare at both ends. The gain still bends over the lock range by more than the
+budget's 8 % at ss, ff and three crossings, which the trim constant absorbs here but which stands
+in ``signoff/pending``.
