@@ -61,6 +61,34 @@ ff, passives high      2.07 to 2.30   -11.2          11, 10, 8
 
 k_max/k_min is 1.99 over the 21 lock points. The gain holds within 8 % only at tt and fast-hot-low.
 
+Loop after trim
+---------------
+
+``python3 -m stofrac.crossings --crossing NAME`` runs the blocks bench at a crossing: the ring on
+the same grid as at the sign-off corners (the window's four even steps and the taps), the model's
+band search and trim for N = 19, 21.5 and 24 with I_cal at ±5 %, and the ring's gain measured 5 mV
+either side of each lock point. Runs on the cells of commit 8a49ef6 with TRIM_K 3037, which was
+chosen on the three corners and not on these runs. Bandwidth and margin are model figures on the
+schematic's gain, the gain is from the schematic.
+
+=====================  ================  ==============  ==============  ===========  ===========
+corner                 bandwidth (MHz)   phase margin    gain at lock    trim codes   lock time
+                                         (°)             (GHz/V)                      (µs)
+=====================  ================  ==============  ==============  ===========  ===========
+tt                     3.79 to 4.19      66.8            8.86 to 10.09   3 to 5       11.42
+ss                     3.40 to 4.08      63.8            6.26 to 7.69    6 to 8       12.51
+ff                     3.62 to 4.31      67.7            9.65 to 12.55   1 to 2       12.51
+slow-cold              3.53 to 4.82      60.8            10.00 to 11.38  3 to 5       12.51
+fast-hot-low           3.71 to 4.12      67.7            7.97 to 9.40    4 to 6       11.42
+ss, passives low       3.27 to 4.12      67.4            6.30 to 7.36    6 to 7       11.42
+ff, passives high      3.58 to 4.31      62.9            10.93 to 12.45  1 to 2       11.42
+=====================  ================  ==============  ==============  ===========  ===========
+
+Every case lies inside the row's 2.8 to 5.2 MHz. The window of constants that keeps every case of
+all seven inside the row is 2542 to 3340 (``python3 -m stofrac.sequence --trim-window`` on the
+seven fitted files), and 3037 lies inside it. The interpolant's slope agreed with the ±5 mV pairs
+within 0.6 % at every crossing. Each crossing took 8.6 to 10.2 CPU-minutes.
+
 Dividers and buffer
 -------------------
 

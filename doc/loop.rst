@@ -132,6 +132,40 @@ deck), so the ff figure is close to the threshold, but the rule is applied to th
 Results
 -------
 
+The reworked ring and the pump levels placed for its gain (cells of commit 8a49ef6, bench of
+commit c4900a9, TRIM_K 3037) were run with ``signoff sim signoff/stofrac.toml loop --corner C``
+outside CI, the three corners side by side while the crossings ran on the other cores. The
+loop locks at every corner.
+
+==============================  ==========  ==========  =====================  ==========
+figure                          tt          ss          ff                     run at ff
+==============================  ==========  ==========  =====================  ==========
+preset band, trim               7, 4        2, 7        14, 2
+gain count difference           168         126         217
+preset_vtune_v (V)              0.3274      0.2811      0.3411
+ring deck against joined deck   +259 ppm    −539 ppm    −681 ppm
+frequency_error_ppm             57.4        13.2        47.6                   settling
+phase_error_ps                  8.9         36.7        7.1                    settling
+count_errors                    0 of 120    0 of 120    0 of 10                transistors
+power_mw                        8.28        5.69        13.06                  transistors
+correction_sign_errors          0 of 106    5 of 117    0 of 9                 transistors
+model_error_pct                 4.4         18.1        3.5                    transistors
+deck_cpu_s                      1499.6      1224.6      166.1                  transistors
+loop_cpu_s (probes and run)     1657.1      1339.4      327.8                  transistors
+cpu_s (bench)                   1786.5      1461.0      978.5
+==============================  ==========  ==========  =====================  ==========
+
+The signed frequency errors are −57.4, −13.2 and −47.6 ppm and the signed phase errors −8.9,
++36.7 and −7.1 ps (positive: the divider lags). At ff the settling run took 539.8 CPU-seconds. At
+ss the loop settles 36.7 ps late, about the 35.7 ps by which the detector's up pulse outlasts its
+dn pulse at ss on the matching bench, and the model, which carries no such offset, differs from
+the transistors by 18.1 % of the step, close to the 20 % row. Five of 117 corrections at ss had the
+wrong sign, which the earlier ss run did not show; they were not examined further. The offset
+stands until the detector is balanced (``signoff/pending``, pfd-pulse-balance).
+
+Earlier runs
+~~~~~~~~~~~~
+
 The whole deck was run at tt and ss and the split at ff, the three corners side by side on three
 cores, on the cells and bench of commit 47e1a81 with ``signoff sim signoff/stofrac.toml loop
 --corner C`` outside CI. Those runs had TRIM_K 2170; the trim constant
@@ -179,7 +213,7 @@ the trim at its lowest code at tt and ff.
 
 .. image:: ../plots/lock_tt.png
 
-The lock transient at tt shows the detector phase error at every divider edge (the modulator's
+The lock transient at tt (run of commit c4900a9 above) shows the detector phase error at every divider edge (the modulator's
 pattern of four divisions repeats in it) with the model's error from the same start, and vtune
 below.
 

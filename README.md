@@ -23,13 +23,9 @@ SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
-model. The runs were made on the cells of commit 47e1a81, whose circuits are those of the present commit. Rows
-of the specification that are not met yet are listed in `signoff/pending`, which CI prints with every other open
-item.
-
-`bash .ci/run` with an empty HOME on a clean clone of commit f77850a gave the same figures in every row below,
-passed its 286 tests and ended `SIGNOFF OPEN`, with only the rows of `signoff/pending` open (the spurs, the jitter
-and the logic's flow, not built yet). It took 37 minutes on 8 cores.
+model. The runs below were made on the cells of commit 8a49ef6 (the reworked ring and the pump levels placed for
+its gain), whose circuits are those of the present commit, with TRIM_K 3037. Rows of the specification that are
+not met yet are listed in `signoff/pending`, which CI prints with every other open item.
 
 ### Closed loop on transistors, N = 21.5
 
@@ -38,23 +34,23 @@ voltages, with the divider edge 250 ps behind the reference, and then the same s
 whole deck took 30.0 CPU-minutes at tt, 26.4 at ss and 33.5 at ff in one timed batch of the three corners side by
 side (cells of commit 93bae1c), so ff runs the split (fixed in the bench): a settling run with the ring and
 dividers behavioural, fitted at ff, and ten reference cycles on transistors alone, started from the same 250 ps
-error.
+error. The ff deck of the reworked ring has not been timed alone.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 0.13 ppm | 25.4 ppm | 16.9 ppm | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
-| lock_phase | ≤ 50 ps | 6.3 ps | 21.9 ps | 2.9 ps | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
+| lock_frequency | ≤ 100 ppm | 57.4 ppm | 13.2 ppm | 47.6 ppm | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
+| lock_phase | ≤ 50 ps | 8.9 ps | 36.7 ps | 7.1 ps | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
 | lock_count | 0 | 0 of 120 | 0 of 120 | 0 of 10 | whole deck; ff transistor run | schematic |
-| power_analog (tt) | ≤ 30 mW | 8.19 mW | 5.25 mW | 13.49 mW | whole deck; ff transistor run | schematic |
-| model_agreement | ≤ 20 % | 8.3 % | 15.1 % | 4.9 % | same start in the model | model against schematic |
-| wrong-sign corrections (own figure) | | 0 of 94 | 0 of 118 | 0 of 9 | whole deck; ff transistor run | schematic |
+| power_analog (tt) | ≤ 30 mW | 8.28 mW | 5.69 mW | 13.06 mW | whole deck; ff transistor run | schematic |
+| model_agreement | ≤ 20 % | 4.4 % | 18.1 % | 3.5 % | same start in the model | model against schematic |
+| wrong-sign corrections (own figure) | | 0 of 106 | 5 of 117 | 0 of 9 | whole deck; ff transistor run | schematic |
 
-Runs of `signoff sim signoff/stofrac.toml loop --corner C`, bench of commit 47e1a81, whose trim constant was 2170;
-the present constant 2122 gives the same preset trim (4, 7 and 1) at every corner. The lock_typical rows take the
-tt figures. The loop CPU time of these runs was 30.7 minutes at tt and 26.3 at ss with the probes. The whole deck
-also locked at ff in an earlier run of the first pump levels (5.4 ppm, 1.2 ps, 0 of 120, model error 6.4 %, 37.7
-CPU-minutes for the deck and its probes), which the split does not replace as a timing. The Loop bench page has
-the definitions, the timings and the runs.
+Runs of `signoff sim signoff/stofrac.toml loop --corner C` on the cells and bench of commit c4900a9, whose presets
+were band 7, 2 and 14 and trim 4, 7 and 2 at tt, ss and ff. The lock_typical rows take the tt figures. The bench
+took 29.8 CPU-minutes at tt (27.6 for the deck and its probe), 24.4 at ss and 16.3 at ff. At ss the loop settles
+36.7 ps late, close to the 35.7 ps by which the detector's up pulse outlasts its dn pulse there (matching bench),
+and the model, which has no such offset, differs by 18.1 % of the step. Both margins are thin, and the pulse
+balance stands in `signoff/pending`. The Loop bench page has the definitions and the earlier runs.
 
 ![lock transient](plots/lock_tt.png)
 
@@ -63,22 +59,36 @@ the definitions, the timings and the runs.
 The blocks bench (`make model`) measures every block at the corner, fits the model to those measurements and
 runs it: the range rows from the ring's 16 bands over the control window, the loop rows from the model's band
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
-start with C1 at 0 V. Runs of `signoff sim signoff/stofrac.toml blocks --corner C` on the cells and bench of
-commit 47e1a81 (trim constant 2170), whose model figures were taken again from the same measurements with the
-model of commit 9666455 (trim constant 2122).
+start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
+voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Runs of `signoff sim
+signoff/stofrac.toml blocks --corner C` on the cells of commit 8a49ef6 with TRIM_K 3037, which are the cells
+and bench of commit c4900a9.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| range_low | ≤ 4.75 GHz | 2.46 GHz | 1.54 GHz | 4.14 GHz | schematic |
-| range_high | ≥ 6.0 GHz | 9.88 GHz | 6.73 GHz | 14.01 GHz | schematic |
-| band_overlap | ≥ 20 % | 178 % | 132 % | 244 % | schematic |
-| phase_margin | ≥ 55° | 65.6° | 60.9° | 67.2° | model |
-| bandwidth | 2.8 to 5.2 MHz | 4.72 MHz | 2.96 MHz | 5.00 MHz | model |
+| range_low | ≤ 4.75 GHz | 2.39 GHz | 1.46 GHz | 4.21 GHz | schematic |
+| range_high | ≥ 6.0 GHz | 10.89 GHz | 6.79 GHz | 17.63 GHz | schematic |
+| band_overlap | ≥ 20 % | 271 % | 224 % | 342 % | schematic |
+| phase_margin | ≥ 55° | 66.8° | 63.8° | 67.7° | model on the measured gain |
+| bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.40 MHz | 3.62 MHz | model on the measured gain |
 | lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
+| ring_slope_agreement (own row) | ≤ 3 % | 0.61 % | 0.60 % | 0.60 % | model against schematic |
+| bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.40 to 4.08 MHz | 3.62 to 4.31 MHz | model on the measured gain |
+| closed-loop −3 dB, peaking (information) | | 5.75 MHz, 0.89 dB | 5.36 MHz, 0.73 dB | 5.20 MHz, 1.31 dB | model on the measured gain |
 
-The bandwidth missed at ss (2.65 MHz) and ff (6.02 MHz) with the first pump levels. Its second attempt lowered
-the 16 levels by three steps and set the trim constant to the middle of the window of constants that meets the
-row at all three corners (Bandwidth failure note); the margins are now 5.7 % at ss and 3.9 % at ff.
+The bandwidth is the unity-gain frequency of the open loop, as the locked limits define it. The closed-loop
+−3 dB frequency of the case that sets the row and its peaking are printed beside it as information. Over the
+18 cases the −3 dB frequency runs 1.44 to 1.66 times the crossover, with 0.64 to 1.31 dB of peaking.
+ring_slope_agreement is the project's row on the model's spline through the ring table against the ±5 mV pairs
+at the lock points.
+
+The ring's measured gain at the lock points is 8.86 to 10.09 GHz/V at tt, 6.26 to 7.69 at ss and 9.65 to 12.55
+at ff. TRIM_K 3037 is the middle of the window of constants that kept every case inside the row on the first
+blocks runs of the reworked ring (cells of commit b783290, window 2457 to 3754). On the runs above the window is
+2419 to 3568, and the same constant keeps 21 % of the row free at both ends. At the four crossings, which the
+constant was not chosen on, the bandwidth lies inside the row too (Crossings page). The row missed on the
+measured gain with the earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed the
+pump levels for its gain (Bandwidth failure note).
 
 ![ring tuning at tt](plots/ring_tuning_tt.png)
 
@@ -86,25 +96,26 @@ row at all three corners (Bandwidth failure note); the margins are now 5.7 % at 
 
 The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
 bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Runs of `signoff sim
-signoff/stofrac.toml matching --corner C` on the cells and decks of commit 9d502aa. These are the project's own
+signoff/stofrac.toml matching --corner C` on the cells and decks of commit 8a49ef6. These are the project's own
 rows.
 
 | row | target | tt, worst seed | ss | ff | from |
 |---|---|---|---|---|---|
-| matching_pump (sink against source over the window) | ≤ 5 % | 1.38 % | 3.05 % | 0.15 % | schematic |
-| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.95 % | 1.98 % | 0.22 % | schematic |
+| matching_pump (sink against source over the window) | ≤ 5 % | 2.06 % | 3.99 % | 0.25 % | schematic |
+| matching_ical (I_cal against its design ratio) | ≤ 5 % | 1.14 % | 2.10 % | 0.25 % | schematic |
 | matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % | 3.26 % | 0.30 % | schematic |
 | matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns | 3.34 ns | 2.90 ns | schematic |
 
-The up pulse is 8 to 21 ps wider than the dn pulse at zero phase error without offsets at tt (34 ps at ss), which
-stands in `signoff/pending` as a fault of the detector found by this bench (Matching page).
+At zero phase error the up pulse is up to 32.6 ps wider than the dn pulse at tt (worst seed), 35.7 ps at ss
+and 16.1 ps at ff, which stands in `signoff/pending` as a fault of the detector found by this bench (Matching
+page).
 
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Run of `python3 -m stofrac.logicbench` at commit 9666455, on
-the model's parameters fitted to the blocks bench at tt, ss and ff (`tests/cases/fitted_*.json`, written by
-`python3 -m stofrac.fit` from the runs of commit 47e1a81).
+loop model, the reset test and the modulator match. Run of `python3 -m stofrac.logicbench` at commit c4900a9
+(TRIM_K 3037), on the model's parameters fitted to the blocks bench at tt, ss and ff (`tests/cases/fitted_*.json`,
+written by `python3 -m stofrac.fit` from the blocks runs above).
 
 | row | limit | figure | from |
 |---|---|---|---|
@@ -125,16 +136,18 @@ criterion and the figures.
 The block pages (Ring, Pump, Matching, Junction areas) carry each block's figures at tt, ss and ff. Each
 block's shortest bench was also run once at four crossings of the specification's ranges (slow-cold,
 fast-hot-low supply, and passives against transistors), outside CI, and every block works there (Crossings
-page).
+page). Two figures miss there and stand in `signoff/pending`: the ring's gain bends by more than 8 % over the
+lock range at ss, ff and three crossings, and the pump deck reads the source 6.6 % (ss) and 10.1 % (slow-cold)
+above the sink at code 0 and 0.20 V.
 
 | block | figure at tt | testbench |
 |---|---|---|
-| vco | band 0 to 15 at the window edges: 9.88 to 2.46 GHz, steps 7.1 to 8.9 %, 8.04 mW | `benches/ring.sp` |
+| vco | band 0 to 15 at the window edges: 10.89 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.1 GHz/V at the lock points, 8.09 mW | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
 | pfd | reset pulse 41.6 ps, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
-| cp | 16 levels 14.55 to 69.33 µA at V_M, steps 10.95 to 10.98 % | `benches/pump.sp` |
+| cp | 16 levels 8.21 to 39.10 µA at V_M, steps 10.95 to 10.98 % | `benches/pump.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
-| calref | V_M 0.325 V, ΔV 0.159 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
+| calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
 | mmd | no count error in 61 divisions at 12 GHz with p arriving over the whole period (17 GHz at ff) | `benches/mmd.sp` |
 | div16 | ratio 16 every period at 17 GHz | `benches/div16.sp` |
 
@@ -142,13 +155,18 @@ page).
 
 | bench | CPU a corner |
 |---|---|
-| loop, whole deck | 33 min at tt, 29 min at ss (bench, including its probes) |
-| loop, split at ff | 18 min |
-| blocks | 9.4 min |
-| matching | 12 min at tt (6 min on two cores), under 1 min at ss and ff |
-| logic | 1.7 min, no corners |
+| loop, whole deck | 29.8 min at tt, 24.4 min at ss (bench, including its probes) |
+| loop, split at ff | 16.3 min |
+| blocks | 10.4 min at tt, 9.8 at ss, 10.8 at ff |
+| matching | 9.5 min at tt (4.8 min on two cores), under 1 min at ss and ff |
+| logic | 1.6 min, no corners |
 | mmd | 2.5 min |
 | pfd_reset | 22 s |
+
+The whole sign-off run (`signoff run signoff/stofrac.toml`) adds up to about 122 CPU-minutes from the runs named
+on this page (the mmd and pfd_reset figures come from earlier runs of the same cells), against about 180 that
+CI can afford on a machine of two cores in its 120 minutes. `signoff run` runs as many benches at once as the
+machine has cores, so on 8 cores the loop at tt, about 30 minutes, sets the wall time.
 
 ## Setting up and running
 
