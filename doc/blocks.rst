@@ -134,7 +134,7 @@ The bench is held to 15 CPU-minutes a corner. It makes 139 deck runs at every co
 detector and divider latency once, 18 pump runs, 112 ring runs for the table and 6 at the lock
 points. A ring run takes 3 to 4.5 CPU-seconds, so the table costs about 7.5 CPU-minutes. ``cpu_s``
 counts every ngspice run (each run's own usage, taken when it ends) and the script, whose model
-runs take under a minute. The runs below took 11.1 CPU-minutes at tt, 9.5 at ss and 11.8 at ff.
+runs take under a minute. The runs below took 10.4 CPU-minutes at tt, 9.8 at ss and 10.8 at ff.
 
 Crossings
 ---------
@@ -149,72 +149,52 @@ nine leaf cells into ``build/crossings/NAME``, and hands ``bench.blocks`` the sa
 measured lock-point gains), which ``python3 -m stofrac.sequence --trim-window`` reads with the corners'
 files. The ring is swept on the same grid as at the corners.
 
-At ``slow_cold`` the runner stops on its first decks (``python3 -m stofrac.crossings --crossing
-slow_cold``, cells of commit 41beb1a), because ``benches/detector.sp`` finds no operating point
-there (gmin and source stepping fail, then the transient's operating point). At ``fast_hot_low``
-(same command and cells) it ran through in 9.1 CPU-minutes. There the ring's slope agrees within
-0.72 % at the three lock points (bands 12, 10 and 8 at 0.309, 0.310 and 0.325 V), the bandwidth lies
-within 3.95 to 4.73 MHz with a phase margin of at least 67.48°, and the trim window on the fits of tt,
-ss and this crossing is 2072 to 2193 (model against schematic gains, TRIM_K 2122).
+The runs of the four crossings on the reworked ring and its pump levels are on the Crossings page.
+A first run at ``slow_cold`` stopped on its first decks, because ``benches/detector.sp`` found no
+operating point there with a shunt of 1 TΩ on every node; the deck now carries 100 GΩ.
 
 Results
 -------
 
-The three corners were run one after the other, two decks at a time, with ``signoff sim
-signoff/stofrac.toml blocks --corner C`` on the cells of commit 41beb1a (unchanged in the work
-tree) and the bench and model of the work tree over that commit, with TRIM_K 2122. The ring deck in
-that work tree carries two added measures of the ring's supply, which the bench does not read. The
-range figures and the lock-point gains are from the schematic, the others from the model fitted to
-it, on the schematic's gain at each lock point.
+The three corners were run side by side, two decks at a time each, with ``signoff sim
+signoff/stofrac.toml blocks --corner C`` on the cells of commit 8a49ef6 (the reworked ring and the
+pump's levels placed for its gain) and the bench and model of commit c4900a9 (TRIM_K 3037). The range
+figures and the lock-point gains are from the schematic, the others from the model fitted to it, on
+the schematic's gain at each lock point.
 
 =========================  =========  =========  =========  =============
 figure                     tt         ss         ff         limit
 =========================  =========  =========  =========  =============
-``range_low_ghz``          2.461      1.544      4.138      at most 4.75
-``range_high_ghz``         9.884      6.730      14.011     at least 6.0
-``band_overlap_pct``       178.2      131.9      243.8      at least 20
-``phase_margin_deg``       65.44      61.54      66.25      at least 55
-``bandwidth_mhz``          4.782      2.867      5.823      2.8 to 5.2
-``closed_loop_3db_mhz``    7.699      4.333      9.126
-``peaking_db``             0.75       0.83       0.92
-``ring_slope_error_pct``   1.26       2.21       1.14       at most 3
+``range_low_ghz``          2.388      1.458      4.212      at most 4.75
+``range_high_ghz``         10.886     6.793      17.635     at least 6.0
+``band_overlap_pct``       270.7      224.1      342.0      at least 20
+``phase_margin_deg``       66.84      63.77      67.69      at least 55
+``bandwidth_mhz``          3.793      3.396      3.623      2.8 to 5.2
+``closed_loop_3db_mhz``    5.746      5.358      5.204
+``peaking_db``             0.89       0.73       1.31
+``ring_slope_error_pct``   0.61       0.60       0.60       at most 3
 ``lock_time_us``           11.42      12.51      12.51      at most 15
-``cpu_s``                  667.9      572.3      705.3
+``cpu_s``                  623.8      586.8      650.8
 =========================  =========  =========  =========  =============
 
-The bandwidth misses the row at ff. N = 19 with I_cal 5 % low locks on band 15 at 0.360 V, where
-the ring deck reads −8.97 GHz/V, and the trim sets code 1, which gives 5.82 MHz. N = 24 on band 12
-at 0.341 V (−9.84 GHz/V) gives 5.63 MHz at code 2. With I_cal 5 % high the same case takes code 0,
-the lowest level, and still gives 5.27 MHz, so no trim constant brings ff inside the row with the
-present pump levels and ring. The lock points and their gains are listed below.
+The bandwidth over the six cases of each corner runs 3.79 to 4.19 MHz at tt, 3.40 to 4.08 MHz at ss
+and 3.62 to 4.31 MHz at ff. The lock points and their gains are listed below.
 
 ======  ====  ==========  ===============  ===============  ==========
 corner  band  vtune (V)   schematic        interpolant      difference
                           (GHz/V)          (GHz/V)          (%)
 ======  ====  ==========  ===============  ===============  ==========
-tt      9     0.3076      −5.387           −5.348           −0.72
-tt      7     0.3305      −6.513           −6.595           +1.26
-tt      6     0.2974      −5.362           −5.349           −0.26
-ss      4     0.2452      −2.614           −2.556           −2.21
-ss      2     0.3175      −4.488           −4.516           +0.61
-ss      1     0.2793      −3.630           −3.627           −0.08
-ff      15    0.3600      −8.965           −8.990           +0.29
-ff      14    0.3268      −7.791           −7.702           −1.14
-ff      12    0.3412      −9.835           −9.874           +0.40
+tt      9     0.3056      −8.859           −8.805           −0.61
+tt      7     0.3271      −9.432           −9.435           +0.03
+tt      6     0.3085      −10.085          −10.100          +0.14
+ss      3     0.3129      −6.532           −6.572           +0.60
+ss      2     0.2816      −6.264           −6.265           +0.02
+ss      0     0.3286      −7.689           −7.734           +0.59
+ff      15    0.3644      −9.646           −9.588           −0.60
+ff      14    0.3401      −11.785          −11.816          +0.26
+ff      12    0.3555      −12.546          −12.591          +0.36
 ======  ====  ==========  ===============  ===============  ==========
 
-Over N = 19, 21.5 and 24 with I_cal 5 % either side of its design ratio, the bandwidth lies within
-3.59 to 4.78 MHz at tt, 2.87 to 4.65 MHz at ss and 4.53 to 5.82 MHz at ff. The lowest is N = 19 at
-ss with I_cal 5 % high (band 4, trim 7, 0.245 V). The closed-loop −3 dB frequency lies 1.48 to
-1.71 times above the crossover in these cases, with 0.59 to 1.11 dB of peaking. Every case calibrates
-without CAL_FAIL. The smallest overlap lies between bands 0 and 1 at every corner.
+The runs of the earlier ring (cells of commit 41beb1a) gave 4.78, 2.87 and 5.82 MHz, the last outside
+the row (Bandwidth failure note).
 
-The least-squares cubic of the earlier bench read 4.72, 2.96 and 5.00 MHz on the runs of commit
-47e1a81, whose cells are the same.
-
-The grid was chosen on a sweep of bands 15 and 12 at ff, 6 and 9 at tt and 4 and 2 at ss in 10 mV
-steps over the window (ring deck through ``stofrac.ringsweep.deck``, cells of commit 41beb1a, run
-outside the bench). Within 70 mV of V_M a spline through the earlier grid (three even steps and the
-taps) missed the slope of the ±5 mV pairs by up to 5.8 % (ff, band 15), and one through four even
-steps and the taps by up to 2.6 %. Five even steps did no better at ff and add a sixteenth of the
-runs.

@@ -171,7 +171,7 @@ Ports
      - 0
 
 Every output except prdata and pslverr comes straight from a flop (lock is the AND of two flops).
-The parameter TRIM_K (default 2122) is the trim constant in Q12.
+The parameter TRIM_K (default 3037) is the trim constant in Q12.
 
 Registers
 ---------

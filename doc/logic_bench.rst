@@ -148,11 +148,11 @@ after it come from the closed loop.
 Results
 -------
 
-``signoff sim signoff/stofrac.toml logic`` on the RTL, model and testbench of commit 9666455
-(TRIM_K 2122), one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json`` and
-``fitted_ff.json`` hold the parameters fitted to the blocks bench at each corner (``signoff sim
-signoff/stofrac.toml blocks --corner C`` on the cells and decks of commit 47e1a81, exported with ``python3 -m
-stofrac.fit``), so the figures below come from the model fitted to the schematic.
+``python3 -m stofrac.logicbench`` on the RTL, model and testbench of commit c4900a9 (TRIM_K 3037),
+one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json`` and ``fitted_ff.json``
+hold the parameters fitted to the blocks bench at each corner (``signoff sim signoff/stofrac.toml blocks
+--corner C`` on the cells of commit 8a49ef6, the reworked ring and the lowered pump levels, exported with
+``python3 -m stofrac.fit``), so the figures below come from the model fitted to the schematic.
 
 The logic and the model agreed on every cycle and every count in all 29 cold starts (the 27 cold
 start cases and the two unreachable rings). Band and trim are the same for both.
@@ -166,12 +166,12 @@ start cases and the two unreachable rings). Band and trim are the same for both.
      - N = 24
    * - tt
      - band 9, trim 3 / 2 / 5, cycle 2855
-     - band 7, trim 4 / 2 / 6, cycle 2855
+     - band 7, trim 4 / 3 / 6, cycle 2855
      - band 6, trim 4 / 3 / 6, cycle 2855
    * - ss
-     - band 4, trim 8 / 6 / 10, cycle 2855
-     - band 2, trim 7 / 6 / 9, cycle 2855
-     - band 1, trim 8 / 6 / 10, cycle 3127 (fifth step)
+     - band 3, trim 6 / 5 / 8, cycle 2855
+     - band 2, trim 7 / 5 / 9, cycle 2855
+     - band 0, trim 7 / 6 / 9, cycle 3127 (fifth step)
    * - ff
      - band 15, trim 1 / 0 / 3, cycle 3127 (end band at V_HI)
      - band 14, trim 1 / 0 / 3, cycle 2855
@@ -216,7 +216,7 @@ level is the limit there. Every case still calibrates and locks.
    * - monitor_error_ppm
      - 140.8
    * - cpu_s
-     - 103.4
+     - 98.4
 
 No check failed, so no case stands as a listed miss. An earlier run on the nominal parameters of
 the architecture (commit e0473d2) gave the same four figures.

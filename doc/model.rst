@@ -305,25 +305,24 @@ rises at cycle 2,855 (11.42 µs). Each of the two extra steps adds 272 cycles.
 Trim constant
 -------------
 
-TRIM_K = 2122 (Q12). It is set on the fitted parameters, not on the nominal ones, because the ring's
-local gain at the lock point differs from the secant gain between V_A and V_B by up to a third at ss
-(N = 19 locks near 0.25 V, where the local gain is 0.68 of the secant gain). Every trimmed bandwidth
-rises with TRIM_K, so ``sequence.trim_window`` finds by bisection the smallest constant at which the
-lowest bandwidth of the row's cases (N = 19, 21.5 and 24, I_cal at ±5 %) reaches 2.8 MHz and the
-largest at which the highest stays at 5.2 MHz, over the fitted tt, ss and ff parameters.
-``sequence.trim_constant`` takes the geometric middle of that window, so either edge lies the same ratio
-away. ``python3 -m stofrac.sequence --trim-window FITTED...`` prints the window, and for every case of
-every file the lock band, the lock voltage and the ring gain with its source. The band, the lock voltage
-and the trim code do not depend on K_vco in the linear part, so a fitted file that carries the gains
-measured at its lock points gives every case the schematic's gain at any constant.
+TRIM_K = 3037 (Q12). It is set on the fitted parameters with the ring's gain measured at the lock
+points, not on the nominal ones, because the local gain where the loop locks differs from the secant
+gain between V_A and V_B that the trim counts. Every trimmed bandwidth rises with TRIM_K, so
+``sequence.trim_window`` finds by bisection the smallest constant at which the lowest bandwidth of the
+row's cases (N = 19, 21.5 and 24, I_cal at ±5 %) reaches 2.8 MHz and the largest at which the highest
+stays at 5.2 MHz, over the fitted tt, ss and ff parameters. ``sequence.trim_constant`` takes the
+geometric middle of that window, so either edge lies the same ratio away. ``python3 -m stofrac.sequence
+--trim-window FITTED...`` prints the window, and for every case of every file the lock band, the lock
+voltage and the ring gain with its source. The band, the lock voltage and the trim code do not depend
+on K_vco in the linear part, so a fitted file that carries the gains measured at its lock points gives
+every case the schematic's gain at any constant.
 
-On the fits in tests/cases, with the gains measured at the lock points, no constant keeps every
-case inside the row (``python3 -m stofrac.sequence --trim-window tests/cases/fitted_*.json`` exits
-with 1). The lowest bandwidth reaches 2.8 MHz from 2072 on, where N = 19 at ss with I_cal 5 % high
-moves from trim 6 to 7, but N = 19 at ff with I_cal 5 % high already stands at 5.27 MHz on trim 0,
-the lowest level, so the highest exceeds 5.2 MHz at every constant. The earlier fits (cells and
-bench of commit 47e1a81), whose cubic read −7.52 GHz/V on band 15 at ff where the ring deck now reads
-−8.97 GHz/V, gave the window 2072 to 2174, from which TRIM_K 2122 was taken. The bandwidth failure note records the constants chosen on
+On the first blocks runs of the reworked ring (cells of commit b783290) the window was 2457 to 3754,
+and TRIM_K was set to its middle, 3037. On the fits in tests/cases (cells of commit 8a49ef6, with the
+pump's levels set by the tree) the window is 2419 to 3568. Its middle, 2938, would leave ss at
+3.09 MHz after the trim's rounding, while 3037 keeps every case of the three corners within 3.40 to
+4.31 MHz, so the constant was kept. On the seven fitted files of the corners and the crossings the
+window is 2542 to 3340 (Crossings page). The bandwidth failure note records the constants chosen on
 the way.
 
 Rows
