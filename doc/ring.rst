@@ -81,7 +81,7 @@ CPU time of one run, mean and largest (s)  3.4, 5.9  3.1, 5.0  3.6, 6.0
 
 Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz, each by half of the corner's largest step, at every corner. The ss corner sets the first (6.79 GHz against 6.29 GHz) and the ff corner the second (4.21 GHz against 4.53 GHz). The tuning from V_M to the window edges exceeds half of the largest step by 5.5 % or more. The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.ringsweep plot``.
 
-Band 0 at 0.20 V reaches 17.63 GHz at ff, against 14.01 GHz for the stacked ring, because the single devices load the ring less. The dividers are specified to 1.2 times the fastest band that the search can visit, taken here as band 0 at 0.20 V, so they would need about 21 GHz at ff (Dividers and output buffer).
+Band 0 at 0.20 V reaches 17.63 GHz at ff, against 14.01 GHz for the stacked ring, because the single devices load the ring less. The dividers are specified to 1.2 times the fastest band that the search can visit. For N = 19 to 24 that is band 8 at V_M at ff (8.27 GHz), band 4 at V_M at tt (6.83 GHz) and band 0 at V_LO at ss (about 6.7 GHz), all within the frequencies at which mmd and div16 were run, divided by 1.2. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
 
 The wire-load check (``.param cw=0.3f``) was run on the stacked ring (band 0 at 0.20 V fell by 0.3 % at ss) and not repeated on this one.
 
