@@ -25,12 +25,20 @@ Rrst rst_src rst 200
 
 Xpfd vdd 0 rst ref fb up upb dn dnb pfd
 
-* pump steering switches, drain and source held at the control voltage
-Vvc vc 0 0.325
-Nsw_up vc up vc 0 nmos_lvt nfin=4
-Nsw_upb vc upb vc 0 nmos_lvt nfin=4
-Nsw_dn vc dn vc vdd pmos_lvt nfin=4
-Nsw_dnb vc dnb vc vdd pmos_lvt nfin=4
+* first stages of the pump's switch drive, 4 fins each
+.param fin_area=2.21e-16 fin_perimeter=81n
+Nld_up_p up_load up vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_up_n up_load up 0 0 nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_upb_p upb_load upb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_upb_n upb_load upb 0 0 nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_dn_p dn_load dn vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_dn_n dn_load dn 0 0 nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_dnb_p dnb_load dnb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nld_dnb_n dnb_load dnb 0 0 nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Cw_up_load up_load 0 {cw}
+Cw_upb_load upb_load 0 {cw}
+Cw_dn_load dn_load 0 {cw}
+Cw_dnb_load dnb_load 0 {cw}
 Cup up 0 1f
 Cupb upb 0 1f
 Cdn dn 0 1f

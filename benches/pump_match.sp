@@ -4,12 +4,12 @@ pump matching testbench, bias, detector, pump and calibration reference joined a
 .param vout=0.325
 .param tedge=15p
 .param rstop=0.5n
-.param upedge=1.5n
-.param resetedge=2.5n
-.param dnedge=3n
-.param dnend=6n
-.param bothedge=6.5n
-.param stop=7.5n
+.param warmedge=1n
+.param bothedge=1.5n
+.param upedge=2.5n
+.param resetedge=3.5n
+.param dnedge=4n
+.param stop=7n
 
 vdd vdd 0 {vdd}
 ven ensrc 0 {vdd}
@@ -42,13 +42,17 @@ rt3 t3src t3 200
 vrst rstsrc 0 pwl(0 {vdd} {rstop} {vdd} {rstop+tedge} 0)
 rrst rstsrc rst 200
 
-* reference edge holds up, divider edge resets; divider edge holds dn, reference edge resets; both together
-vref refsrc 0 pwl(0 0 {upedge} 0 {upedge+tedge} {vdd} {upedge+0.3n} {vdd} {upedge+0.3n+tedge} 0
-+ {dnend} 0 {dnend+tedge} {vdd} {dnend+0.3n} {vdd} {dnend+0.3n+tedge} 0
-+ {bothedge} 0 {bothedge+tedge} {vdd} {bothedge+0.3n} {vdd} {bothedge+0.3n+tedge} 0)
-vdiv divsrc 0 pwl(0 0 {resetedge} 0 {resetedge+tedge} {vdd} {resetedge+0.3n} {vdd} {resetedge+0.3n+tedge} 0
-+ {dnedge} 0 {dnedge+tedge} {vdd} {dnedge+0.3n} {vdd} {dnedge+0.3n+tedge} 0
-+ {bothedge} 0 {bothedge+tedge} {vdd} {bothedge+0.3n} {vdd} {bothedge+0.3n+tedge} 0)
+* both edges together twice while the pump is still at its operating point, then the reference edge holds up
+* and the divider edge resets it, and the divider edge holds dn to the end
+* the first reset after rst runs about 11 ps long, because the stacked pull-ups of the reset path start from
+* their leakage level, so the first pair brings the detector to its running state and the second is measured
+vref refsrc 0 pwl(0 0 {warmedge} 0 {warmedge+tedge} {vdd} {warmedge+0.3n} {vdd} {warmedge+0.3n+tedge} 0
++ {bothedge} 0 {bothedge+tedge} {vdd} {bothedge+0.3n} {vdd} {bothedge+0.3n+tedge} 0
++ {upedge} 0 {upedge+tedge} {vdd} {upedge+0.3n} {vdd} {upedge+0.3n+tedge} 0)
+vdiv divsrc 0 pwl(0 0 {warmedge} 0 {warmedge+tedge} {vdd} {warmedge+0.3n} {vdd} {warmedge+0.3n+tedge} 0
++ {bothedge} 0 {bothedge+tedge} {vdd} {bothedge+0.3n} {vdd} {bothedge+0.3n+tedge} 0
++ {resetedge} 0 {resetedge+tedge} {vdd} {resetedge+0.3n} {vdd} {resetedge+0.3n+tedge} 0
++ {dnedge} 0 {dnedge+tedge} {vdd} {dnedge+0.3n} {vdd} {dnedge+0.3n+tedge} 0)
 rref refsrc ref 200
 rdiv divsrc div 200
 
@@ -88,16 +92,17 @@ cw_div div 0 {cw}
 .csparam vdd_level={vdd}
 .csparam rscale_value={rscale}
 .csparam code={code}
+.csparam warmedge={warmedge}
+.csparam bothedge={bothedge}
 .csparam upedge={upedge}
 .csparam resetedge={resetedge}
 .csparam dnedge={dnedge}
-.csparam dnend={dnend}
-.csparam bothedge={bothedge}
 .csparam stop={stop}
 * gear, because trap rings in the current of the held filter node
 * the detector's latches stop with "timestep too small" on steps above 10 ps, so the run keeps to 5 ps
-* 1 gohm on every node lets the operating points converge at -40 c and with seed 10 at tt (1e10 failed there)
-.option method=gear rshunt=1e9
+* 0.5 gohm on every node lets the operating points converge at -40 c and with seeds 10 and 15 at tt
+* (1e10 failed on seed 10, and 1e9 on seed 15 once the pump had its switch drive)
+.option method=gear rshunt=5e8
 
 .control
 let high = vdd_level
@@ -140,12 +145,12 @@ if tend < stop - 1p
   echo error: run stopped at $&tend
   quit 1
 end
-linearize i(vout) v(xcp.pg) v(up) v(dn)
+linearize i(vout) v(xcp.pg) v(up) v(dn) v(xcp.sku_gate) v(xcp.sru_gate)
 let reached = 1
 
-* pulse widths with both edges together
+* pulse widths with both edges together, at the detector's outputs
 let both_open = bothedge - 0.1n
-let both_shut = bothedge + 0.9n
+let both_shut = bothedge + 0.5n
 let up_rise = -1
 let up_fall = -1
 let dn_rise = -1
@@ -162,19 +167,45 @@ let up_pulse_ps = 1e12*(up_fall - up_rise)
 let dn_pulse_ps = 1e12*(dn_fall - dn_rise)
 let pulse_difference_ps = up_pulse_ps - dn_pulse_ps
 
+* and where they steer current, the sink output switch's gate high against the source output switch's gate low
+let sink_on = -1
+let sink_off = -1
+let source_on = -1
+let source_off = -1
+meas tran sink_on when v(xcp.sku_gate)=$&half rise=1 from=$&both_open to=$&both_shut
+meas tran sink_off when v(xcp.sku_gate)=$&half fall=1 from=$&both_open to=$&both_shut
+meas tran source_on when v(xcp.sru_gate)=$&half fall=1 from=$&both_open to=$&both_shut
+meas tran source_off when v(xcp.sru_gate)=$&half rise=1 from=$&both_open to=$&both_shut
+if sink_on < both_open | sink_off < sink_on | source_on < both_open | source_off < source_on
+  echo error: switch gate pulse measures failed
+  quit 1
+end
+let sink_on_ps = 1e12*(sink_on - bothedge)
+let sink_off_ps = 1e12*(sink_off - bothedge)
+let source_on_ps = 1e12*(source_on - bothedge)
+let source_off_ps = 1e12*(source_off - bothedge)
+
 let current = i(vout)
 let gate = v(xcp.pg)
 
-* sink with up held from the settled idle
-let idle = (time ge upedge - 0.5n) * (time le upedge - 0.05n)
-let held = (time ge upedge + 0.7n) * (time le resetedge - 0.05n)
+* settled idle before the first pair, since each pair leaves the gate a fraction of a millivolt low for nanoseconds
+let idle = (time ge warmedge - 0.45n) * (time le warmedge - 0.05n)
 let gate_idle = mean(gate*idle)/mean(idle)
+let current_idle = mean(current*idle)/mean(idle)
+
+* net charge of the both-edges pulse into the held output, sink positive
+let time_step = time[1] - time[0]
+let pulse_window = (time ge bothedge - 0.05n) * (time le bothedge + 0.45n)
+let pulse_charge_fc = -1e15*mean((current - current_idle)*pulse_window)*length(time)*time_step
+
+* sink with up held
+let held = (time ge upedge + 0.7n) * (time le resetedge - 0.05n)
 let sink_ua = -1e6*mean(current*held)/mean(held)
 
 * source with dn held, read where its gate passes the idle level
 * the up hold leaves the gate high and the balance amplifier pulls it down through the dn hold, so the
 * source is fitted against its own gate voltage within 2 mv of the idle level
-let fit = (time ge dnedge + 0.25n) * (time le dnend - 0.05n) * (abs(gate - gate_idle) le 2e-3)
+let fit = (time ge dnedge + 0.25n) * (time le stop - 0.05n) * (abs(gate - gate_idle) le 2e-3)
 if mean(fit)*length(fit) < 100
   echo error: the gate never came within 2 mv of its idle level with dn held
   quit 1
@@ -187,7 +218,8 @@ let source_ua = 1e6*(current_mean + slope*(gate_idle - gate_mean))
 let mismatch_pct = 100*(sink_ua - source_ua)/(0.5*(sink_ua + source_ua))
 let pump_ua = 0.5*(sink_ua + source_ua)
 let ical_ratio_error_pct = 100*(pump_ua/(op2.ical_ua*1.11^(code - 7)) - 1)
-print source_ua sink_ua mismatch_pct ical_ratio_error_pct up_pulse_ps dn_pulse_ps pulse_difference_ps reached
+print source_ua sink_ua mismatch_pct ical_ratio_error_pct up_pulse_ps dn_pulse_ps pulse_difference_ps
+print sink_on_ps sink_off_ps source_on_ps source_off_ps pulse_charge_fc reached
 * this ngspice build keeps no cpu-time vector, so the process time is read from /proc
 shell cut -d " " -f 4 /proc/self/stat | xargs -I P cut -d " " -f 4 /proc/P/stat | xargs -I Q cut -d " " -f 1 /proc/Q/schedstat | numfmt --to-unit=1000000000 --format=%.2f | xargs echo cpu_s "="
 .endc

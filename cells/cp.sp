@@ -98,10 +98,32 @@ Nb3210_2 b3210_1 t1 b3210_2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_ar
 Nb3210_3 b3210_2 t0 b3210_3 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Rb3210 b3210_3 vss {552.3k*rscale}
 
+* switch drive
+* each switch gate has its own two inverters, so the detector's four outputs see equal loads and the two
+* output switches get matched edges (driven straight, dn's 128-fin dummy gate made up 8 to 22 ps wider)
+* first stages 4 fins, which keeps the detector's reset pulse above 30 ps at ff (8 fins gave 29.6 ps)
+* second stages a quarter of their switch, 16 fins for the 64-fin output switches and 32 for the dummies
+Nsku_p1 sku_pre up vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsku_n1 sku_pre up vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsku_p2 sku_gate sku_pre vdd vdd pmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nsku_n2 sku_gate sku_pre vss vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nskd_p1 skd_pre upb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nskd_n1 skd_pre upb vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nskd_p2 skd_gate skd_pre vdd vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+Nskd_n2 skd_gate skd_pre vss vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+Nsru_p1 sru_pre dnb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsru_n1 sru_pre dnb vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsru_p2 sru_gate sru_pre vdd vdd pmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nsru_n2 sru_gate sru_pre vss vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nsrd_p1 srd_pre dn vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsrd_n1 srd_pre dn vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsrd_p2 srd_gate srd_pre vdd vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+Nsrd_n2 srd_gate srd_pre vss vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+
 * sink steering: out on up, dummy otherwise, va while cal is high
 * the dummy path's two switches at twice the fins drop what the out switch drops
-Nsku out up sk vss nmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Nskd skx upb sk vss nmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
+Nsku out sku_gate sk vss nmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nskd skx skd_gate sk vss nmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
 Nskc dummy calb skx vss nmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
 Nska va cal sk vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
@@ -110,8 +132,8 @@ Nsra srm pg vdd vdd pmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej=
 Nsrb sr pg srm vdd pmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej={48*fin_perimeter} psej={48*fin_perimeter}
 
 * source steering: out on dn, dummy otherwise, vb while cal is high
-Nsru out dnb sr vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Nsrd srx dn sr vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
+Nsru out sru_gate sr vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nsrd srx srd_gate sr vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
 Nsrc dummy cal srx vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
 Nsrv vb calb sr vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
@@ -154,6 +176,14 @@ Cw_skx skx vss {cw}
 Cw_srm srm vss {cw}
 Cw_sr sr vss {cw}
 Cw_srx srx vss {cw}
+Cw_sku_pre sku_pre vss {cw}
+Cw_sku_gate sku_gate vss {cw}
+Cw_skd_pre skd_pre vss {cw}
+Cw_skd_gate skd_gate vss {cw}
+Cw_sru_pre sru_pre vss {cw}
+Cw_sru_gate sru_gate vss {cw}
+Cw_srd_pre srd_pre vss {cw}
+Cw_srd_gate srd_gate vss {cw}
 Cw_pg pg vss {cw}
 Cw_pz pz vss {cw}
 Cw_dummy dummy vss {cw}

@@ -102,7 +102,7 @@ Nmp_ui up_mid upn vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pd
 Nmn_ui up_mid upn vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
 Nmn_ut up_pass vdd upn vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
 Nmp_ut up_pass vss upn vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-* nfin=3 drivers for 1 fF plus an nfin=4 switch gate
+* nfin=3 drivers for 1 fF of wire and the pump's 4-fin first drive stage
 Nmp_uo up up_pass vdd vdd pmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
 Nmn_uo up up_pass vss vss nmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}
 Nmp_ubo upb up_mid vdd vdd pmos_lvt nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_perimeter} psej={3*fin_perimeter}

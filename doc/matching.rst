@@ -84,11 +84,11 @@ Matching bench
 run and runs two decks: ``benches/pump_match.sp`` once at each of five points of code and output
 voltage, and ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss
 and ff it runs the nominal netlist alone, so the same rows hold I_unit·R and the pump at every
-corner.
+corner. The nominal run adds two pump points (6 and 7 below) for the pulse balance.
 
 ``benches/pump_match.sp`` places bias, cp, pfd and calref in that order and joins them as
 ``cells/pll.sp`` does, with the wire load on every joining net. The detector drives up, upb, dn
-and dnb into the pump's switches, and calref takes va and vb from the pump, drives vtune (0.3 pF
+and dnb into the pump's switch drive, and calref takes va and vb from the pump, drives vtune (0.3 pF
 for the ring's header) from its tap tree and precharges vc. ref, div, rst, en, cal, pre, sel and
 the trim code come from sources through 200 Ω with 15 ps edges. ``benches/startup.sp`` places
 bias alone. Every device of the four cells draws its own offset in the pump deck. Since bias is
@@ -103,24 +103,32 @@ point       code                              vout (V)
 1, 2        15                                0.20 and 0.45
 3, 4        0                                 0.20 and 0.45
 5           8                                 0.325
+6, 7        15 and 0, nominal run only        0.325
 ==========  ================================  ====================================================
 
 The pump points put the highest and lowest level at both edges of the control window, and code 8
 (the most significant bit alone) in its middle. The bench prints the worst run of each figure and
 that run's seed (0 is the nominal run).
 
-=========================  ====================================================================
-figure                     worst over the runs
-=========================  ====================================================================
-``pump_mismatch_pct``      magnitude of ``mismatch_pct`` (sink against source)
-``ical_error_pct``         magnitude of ``ical_ratio_error_pct`` (I_cal against its design ratio)
-``iunit_r_error_pct``      magnitude of ``iunit_r_error_pct`` (I_unit·R against its design value)
-``startup_ns``             largest ``startup_ns`` (en to 90 % of I_unit)
-``pulse_difference_ps``    magnitude of the up pulse less the dn pulse at zero phase error,
-                           printed for information
-``runs``                   ngspice runs made
-``cpu_s``                  sum of the CPU seconds that the decks print
-=========================  ====================================================================
+============================  ======================================================================
+figure                        worst over the runs
+============================  ======================================================================
+``pump_mismatch_pct``         magnitude of ``mismatch_pct`` (sink against source)
+``ical_error_pct``            magnitude of ``ical_ratio_error_pct`` (I_cal against its design ratio)
+``iunit_r_error_pct``         magnitude of ``iunit_r_error_pct`` (I_unit·R against its design value)
+``startup_ns``                largest ``startup_ns`` (en to 90 % of I_unit)
+``pulse_difference_ps``       magnitude of the up pulse less the dn pulse at the detector's outputs
+                              at zero phase error, printed for information
+``pulse_balance_ps``          magnitude of ``pulse_balance_ps`` (up less dn at the output switches'
+                              gates) over codes 0 and 15 at 0.20, 0.325 and 0.45 V of the nominal
+                              run, with the code and vout of that run in place of a seed
+``pulse_balance_worst_ps``    magnitude of ``pulse_balance_ps`` over every run (at tt the seeds as
+                              well), printed for information
+``pulse_charge_ps``           magnitude of ``charge_ps`` (net charge of the pulse pair at zero phase
+                              error over the pump level), printed for information
+``runs``                      ngspice runs made
+``cpu_s``                     sum of the CPU seconds that the decks print
+============================  ======================================================================
 
 The signed figures of every run are written to ``matching/runs.txt`` in the run folder, and each
 run has a folder of its own. A deck that ends early, prints an error, leaves out a figure, prints
@@ -132,7 +140,7 @@ Pump deck
 ~~~~~~~~~
 
 A run of ``benches/pump_match.sp`` takes the gain step as two operating points and the pump
-currents from one transient of 7.5 ns that starts from its own operating point, so the pump's
+currents from one transient of 7 ns that starts from its own operating point, so the pump's
 balance loop starts settled. In the gain step vc is left to calref's precharge (a source behind
 1 TΩ), and from the release on it is held at vout through 1 mΩ, whose current is the pump's.
 
@@ -142,12 +150,13 @@ step                   state                                      figure
 gain step              operating point, cal, pre and rst high,    ΔV = vtune at sel 2 less vtune at
                        trim 7, vc precharged by calref, sel 1     sel 1, I_cal = ΔV/(9.35 kΩ·rscale)
                        then sel 2
-release                cal and pre low, code set, vc held at
-                       vout, rst falls at 0.5 ns
-up held                ref edge at 1.5 ns, div edge at 2.5 ns     sink, mean output current 2.2 to
-                                                                  2.45 ns
-dn held                div edge at 3 ns, ref edge at 6 ns         source, see below
-zero phase error       ref and div edges together at 6.5 ns       up and dn pulse widths at VDD/2
+release                cal and pre low, code set, vc held at      idle ``pg`` and output current, means
+                       vout, rst falls at 0.5 ns                  over 0.55 to 0.95 ns
+first pair             ref and div edges together at 1 ns
+zero phase error       ref and div edges together at 1.5 ns       pulse widths and net charge, see below
+up held                ref edge at 2.5 ns, div edge at 3.5 ns     sink, mean output current 3.2 to
+                                                                  3.45 ns
+dn held                div edge at 4 ns to the end at 7 ns        source, see below
 =====================  =========================================  ======================================
 
 ``mismatch_pct`` is sink against source, 100·(sink − source)/mean, and ``ical_ratio_error_pct``
@@ -157,10 +166,11 @@ With up held the dummy node loses the sink and the balance amplifier moves the s
 ``pg``, which the sink does not depend on. With dn held the dummy loses the source instead, and
 the amplifier moves ``pg`` within the first nanosecond (the source rises by more than 10 % in it
 at code 7). The deck therefore reads the source against its own gate. The up hold leaves ``pg``
-above its idle level (the mean over the 0.45 ns before the up edge) and the dn hold brings it down
-through that level. A straight line is fitted to the output current against ``pg`` over the points of the
-dn hold within 2 mV of the idle level, from 0.25 ns after the edge, and the source is its value at
-the idle level. A run in which ``pg`` never comes within 2 mV fails.
+above its idle level and the dn hold brings it down through that level. A straight line is fitted to
+the output current against ``pg`` over the points of the dn hold within 2 mV of the idle level, from
+0.25 ns after the edge, and the source is its value at the idle level. A run in which ``pg`` never
+comes within 2 mV fails. Each pair of coincident edges leaves ``pg`` a fraction of a millivolt low
+for nanoseconds, so the idle level is taken before the first pair.
 
 The method was checked against a scratch copy of the deck in which sources drive the switches
 straight (both currents out for 1 ns, then up alone), nominal at code 7 and 0.325 V, seed 5 at
@@ -171,10 +181,49 @@ points more positive than a both-out reading.
 
 The deck keeps the time step at 5 ps and uses gear. With steps of 20 to 100 ps ngspice stopped with
 "timestep too small" on the detector's edges (detector failure notes), and trap read the held
-node's current 1.6 % low in a trial. ``rshunt=1e9`` lets the operating points converge at ff
-(−40 °C) and for seed 10 at tt on the present levels, where the gain step's operating point failed
-with 1e10 (gmin and source stepping failed). The shunts draw under 0.5 nA from the held node, under
-0.01 % of the lowest level. A run takes 5 to 15 CPU-seconds.
+node's current 1.6 % low in a trial. ``rshunt=5e8`` lets the operating points converge at ff
+(−40 °C) and for seeds 10 and 15 at tt. The gain step's operating point failed for seed 10 with
+1e10, and the transient's own operating point for seed 15 (code 0, 0.45 V) with 1e9 once the pump had
+its switch drive (gmin and source stepping failed both times). The shunts draw under 1 nA from the
+held node, under 0.02 % of the lowest level. A run takes 7 to 15 CPU-seconds, about half of it in
+the three operating points.
+
+The operating point is solved to the default tolerance, which leaves ``pg`` up to a few tenths of a
+millivolt from the loop's balance. Before the shunt went to 5e8, the operating point at ff, code 8
+and 0.325 V started ``pg`` 0.24 mV high and drifting, and the source read 0.6 % low
+(``mismatch_pct`` +0.54 against −0.06 with ``reltol=1e-4``).
+
+Pulse balance and charge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first reset after rst runs about 11 ps long (54 against 43 ps at tt), because the stacked
+pull-ups of the detector's reset path start from their leakage level. The first pair of edges brings
+the detector to its running state, and the second pair is measured while the pump still sits at
+its operating point.
+
+The deck prints the widths of up and dn at the detector's outputs (``up_pulse_ps``,
+``dn_pulse_ps`` and ``pulse_difference_ps``) and, where the pulses steer current, the times from the
+edges at which the sink output switch's gate (``xcp.sku_gate``) rises and falls through half the
+supply and the source output switch's gate (``xcp.sru_gate``) falls and rises through it. It also
+prints ``pulse_charge_fc``, the integral of the output current over 1.45 to 1.95 ns less its idle
+mean, signed so that the sink's charge is positive. ``stofrac/matching.py`` takes from them:
+
+======================  ==============================================================================
+figure                  definition
+======================  ==============================================================================
+``up_gate_ps``          sink output switch's gate above half the supply
+``dn_gate_ps``          source output switch's gate below half the supply
+``pulse_balance_ps``    ``up_gate_ps`` − ``dn_gate_ps``
+``charge_ps``           ``pulse_charge_fc`` over the mean of sink and source, in ps
+======================  ==============================================================================
+
+A run in which a gate turns off before it turns on, or a pump level that is not positive, fails the
+bench. At tt, code 0 and 0.20 V the output current is back at its idle mean within 30 ps of the last
+gate edge. The charge depends on the idle voltages of the pump's internal nodes. It moved from −96 to
+−83 ps at tt, code 0 and 0.20 V when the shunt went from 1e9 to 5e8, so it is read to about 15 %.
+A tighter tolerance
+(``reltol=1e-4``) moved ``pulse_balance_ps`` by up to 0.8 ps at three points tried, which is the
+resolution of that figure.
 
 Bias
 ----
@@ -245,52 +294,60 @@ start-up, enable and clamps        9        under 0.05           0.0
 Pump, calibration current and detector
 --------------------------------------
 
-Schematic, ``signoff sim signoff/stofrac.toml matching --corner C --out build/pump_matching_C`` on the
-cells and decks of commit 8a49ef6 (levels 8.21 to 39.10 µA at tt, R_d 9.35 kΩ, pump deck shunting
-every node by 1 GΩ), run one corner at a time with the bench's ``--jobs 2``. Every row is met at every corner.
+Schematic, ``signoff sim signoff/stofrac.toml matching --corner C --out build/balance_C`` on commit
+625c2df with the pump's switch drive and the bench changes of this page in the work tree (levels 8.21
+to 39.10 µA at tt, R_d 9.35 kΩ, pump deck shunting every node by 0.5 GΩ), run one corner at a time
+with the bench's ``--jobs 2``. Every row is met at every corner.
 
 ==========================  =========  =========  =========  ===========
 figure                      tt         ss         ff         target
 ==========================  =========  =========  =========  ===========
-``pump_mismatch_pct``       2.06 (10)  3.99 (0)   0.25 (0)   at most 5
-``ical_error_pct``          1.14 (9)   2.10 (0)   0.25 (0)   at most 5
+``pump_mismatch_pct``       2.80 (16)  4.01 (0)   0.24 (0)   at most 5
+``ical_error_pct``          1.00 (4)   2.20 (0)   0.28 (0)   at most 5
 ``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)   at most 20
 ``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)   at most 200
-``pulse_difference_ps``     32.6 (2)   35.7 (0)   16.1 (0)   information
-``runs``                    102        6          6
-``cpu_s``                   569        40         35
+``pulse_balance_ps``        0.93       2.53       0.81       at most 5
+``pulse_balance_worst_ps``  5.66 (5)   2.53 (0)   0.81 (0)   information
+``pulse_difference_ps``     3.41 (5)   0.10 (0)   0.16 (0)   information
+``pulse_charge_ps``         237 (4)    420 (0)    67 (0)     information
+``runs``                    104        8          8
+``cpu_s``                   826        79         66
 ==========================  =========  =========  =========  ===========
 
-The seed of each worst run is in parentheses. The tt run took 4.8 minutes with two decks at once. A
-first tt run with ``rshunt=1e10`` stopped on seed 10, whose gain step found no operating point, so
-the deck now shunts by 1 GΩ, and ss and ff were run again on it.
+The seed of each worst run is in parentheses. ``pulse_balance_ps`` is at code 0 and 0.20 V at tt and
+ss and at code 0 and 0.45 V at ff. The tt run took 6.9 minutes with two decks at once, and 826
+CPU-seconds against the 569 of the last run before the switch drive. Side by side under the same
+load, the deck and cells of commit 625c2df took 5.6 to 6.8 CPU-seconds a run at six points, and the
+present ones 7.0 to 9.3 seconds. The transients are 5 % shorter, and the three operating points take
+1.3 to 2 times the iterations. Seed 15 at code 0 and
+0.45 V found no operating point with the 1 GΩ shunt, so the deck shunts by 0.5 GΩ. At the nominal
+points tried, the pump figures moved by under 0.03 points with it, apart from ff at code 8, whose
+earlier operating point was off (pump deck above).
 
-At tt the seeds spread as below (percent, and ps for the pulse difference).
+At tt the seeds spread as below (percent, and ps for the pulse balance).
 
 ==========  ===================  =======  ==============  =======  ================  =======
-code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn pulse  nominal
+code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn at     nominal
+                                                                   the switch gates
 ==========  ===================  =======  ==============  =======  ================  =======
-15, 0.20 V  −0.75 to +0.90       −0.16    −0.68 to −0.22  −0.42    5.0 to 14.5       8.9
-15, 0.45 V  −0.99 to +1.01       −0.02    −0.65 to +0.15  −0.23    15.6 to 26.2      18.1
-0, 0.20 V   −2.06 to −0.28       −1.36    −0.05 to +0.83  +0.37    4.9 to 13.4       8.5
-0, 0.45 V   −1.64 to +1.05       −0.28    −0.07 to +1.14  +0.43    19.4 to 32.6      22.1
-8, 0.325 V  −0.94 to +0.91       −0.14    −0.33 to +0.25  −0.01    7.6 to 16.6       10.6
+15, 0.20 V  −1.58 to +0.25       −0.16    −0.77 to −0.09  −0.44    −3.6 to +5.6      +0.9
+15, 0.45 V  −1.70 to +0.46       −0.01    −0.57 to +0.39  −0.24    −5.3 to +3.5      −0.9
+0, 0.20 V   −2.79 to −0.69       −1.36    +0.11 to +0.72  +0.39    −3.6 to +5.7      +0.9
+0, 0.45 V   −1.98 to +0.32       −0.26    +0.28 to +1.00  +0.50    −5.3 to +3.5      −0.9
+8, 0.325 V  −1.34 to +0.28       −0.13    −0.11 to +0.35  +0.00    −4.3 to +4.7      +0.0
 ==========  ===================  =======  ==============  =======  ================  =======
 
-Without offsets at tt the sink is 8.17 µA at code 0 and 39.03 µA at code 15 (0.20 V) and
-18.88 µA at code 8 (0.325 V), and I_cal is 17.02 µA. Over the seeds I_cal spans 13.8 to
-21.2 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
-follow it. At ss the pump is 3.99 % sink against source at code 0 and 0.20 V without offsets, the
+Without offsets at tt the sink is 8.18 µA at code 0 and 39.05 µA at code 15 (0.20 V) and
+18.89 µA at code 8 (0.325 V), and I_cal is 17.03 µA. Over the seeds I_cal spans 13.8 to
+21.3 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
+follow it. At ss the pump is 4.01 % sink against source at code 0 and 0.20 V without offsets, the
 closest of these figures to its target. It was 3.05 % at the earlier levels, most likely because the part of the
 error that does not scale with the level is now a larger share of 6.6 µA.
 
-The up pulse is wider than the dn pulse at zero phase error at every point, by 8.5 to 22.1 ps without
-offsets at tt, up to 32.6 ps over the seeds at tt and 35.7 ps at ss. The detector's output drivers are alike, but dn drives the
-128-fin gate of the source's dummy switch while up drives the 64-fin gate of the sink's output
-switch, so dn rises later. With one more 64-fin nmos_lvt gate on up (scratch copy of the deck,
-code 8, 0.325 V, tt, nominal) the difference falls from 10.0 to 1.5 ps. No row holds this figure.
-The loop settles at the phase error at which the pump's charges balance, which the reference spur
-bench will include.
+The seeds widen the pulse balance from ±0.9 ps to −5.3 to +5.7 ps at tt, beyond the 5 ps that the
+row holds for the nominal run. At the detector's outputs the same seeds give −3.2 to +3.4 ps, so the
+offsets of the detector and of the switch drive both take part. The pulse balance at every point
+and corner, and the net charge of the pulse pair, are on the pump page.
 
 Runs
 ----
@@ -308,10 +365,25 @@ bias on a slow ramp                 the same deck with vdd and en ramped togethe
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
 matching bench                      ``signoff sim signoff/stofrac.toml matching --corner C --out
-                                    build/pump_matching_C`` for tt, ss and ff on commit
-                                    8a49ef6, bench command with ``--jobs 2``
+                                    build/balance_C`` for tt, ss and ff on commit 625c2df with
+                                    the changes named above in the work tree, bench command
+                                    with ``--jobs 2``
 pump deck against straight drive    scratch copy of ``benches/pump_match.sp`` with sources on
-                                    up, upb, dn and dnb, tt, three cases named above
-detector with a balanced load       scratch copy of ``benches/pump_match.sp`` with a 64-fin
-                                    nmos_lvt gate added on up, tt, nominal
+                                    up, upb, dn and dnb, tt, three cases named above, on commit
+                                    8a49ef6
+CPU against the earlier deck        scratch script running the pump deck and cells of commit
+                                    625c2df and of the work tree two at a time: tt nominal at
+                                    code 0, 0.20 V and code 15, 0.45 V, seed 3 at code 8 and
+                                    seed 7 at code 0, 0.45 V, ss nominal at code 0, 0.20 V, ff
+                                    nominal at code 15, 0.45 V
+operating point and tolerance       scratch copies of the pump deck with ``reltol=1e-4``, nominal
+                                    at ff code 8, 0.325 V, tt and ss code 0, 0.20 V and ff code
+                                    15, 0.45 V, with the 1 GΩ shunt
+first reset after rst               a version of the pump deck with one pair of edges at 1 ns
+                                    (widths), and the present deck writing ``xpfd.delay2p``,
+                                    ``xpfd.both_u`` and ``xpfd.both_d`` (levels), tt nominal
+charge settling                     a version of the pump deck with one pair of edges at 1 ns
+                                    writing the output current, ``xcp.sr``, ``xcp.sk`` and
+                                    ``xcp.dummy``, 1 GΩ shunt, tt nominal, code 0 at 0.20 and
+                                    0.45 V
 ==================================  ===========================================================

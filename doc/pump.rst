@@ -53,6 +53,52 @@ so V_A and V_B sit ΔV/2 either side of V_M with ΔV = I_cal·R_d. The trim code
 calibration, so I_cal is the pump current at code 7, and the ratio of the pump current at any code
 to I_cal is 1.11^(code − 7) up to the level errors.
 
+Switch drive
+~~~~~~~~~~~~
+
+Each steering switch that the detector controls has its own buffer of two inverters in the pump, so
+the detector's four outputs see equal loads and the two output switches get matched edges. up drives
+the sink's output switch ``Nsku``, upb its dummy switch ``Nskd``, dnb the source's output switch
+``Nsru`` and dn its dummy switch ``Nsrd``. Every first stage has 4 fins a side, and every second
+stage a quarter of the fins of its switch. At tt a buffer delays an edge by about 14 ps, the output
+switch gates swing from 20 to 80 % in about 7 ps, and the dummy gates follow them by 4 to 6 ps
+(schematic, scratch copy of ``benches/pump_match.sp`` writing the gate voltages, tt nominal, code 0,
+0.325 V). The drive leaves the levels alone. ``benches/pump.sp`` at tt and V_M reads the sink at
+8.208, 17.009 and 39.103 µA and the source at 8.201, 17.037 and 39.137 µA at codes 0, 7 and 15, within
+0.07 % of the cells of commit 625c2df, and I_cal stays at 17.014 µA (schematic, the deck run directly
+with the tt header on both versions of ``cells/cp.sp``).
+
+Driven straight from the detector, dn loaded the 128-fin gate of the source's dummy switch and up the
+64-fin gate of the sink's output switch, and the up pulse was 8 to 22 ps wider than dn at tt
+(detector failure notes).
+
+The balance is taken where the pulses steer current, as the time the sink output switch's gate
+spends above half the supply less the time the source output switch's gate spends below it, with
+the reference and divider edges together (matching page). Schematic,
+``signoff sim signoff/stofrac.toml matching --corner C --out build/balance_C`` for tt, ss and ff on
+commit 625c2df with the switch drive in the work tree, nominal run, up less dn in ps.
+
+======  ======  =======  ======  ======  =======  ======  ===============
+corner  code 0                   code 15                  widths (ps)
+------  -----------------------  -----------------------  ---------------
+\       0.20 V  0.325 V  0.45 V  0.20 V  0.325 V  0.45 V
+======  ======  =======  ======  ======  =======  ======  ===============
+tt      +0.9    0.0      −0.9    +0.9    0.0      −0.9    43.5 to 44.4
+ss      +2.5    +1.4     +0.4    +2.5    +1.4     +0.4    60.7 to 63.3
+ff      +0.2    −0.2     −0.8    +0.2    −0.2     −0.8    31.1 to 31.9
+======  ======  =======  ======  ======  =======  ======  ===============
+
+The row allows 5 ps. The code hardly matters. The balance falls by 1.0 to 2.2 ps from 0.20 to 0.45 V,
+most likely because the switches' gate charge depends on how far their channels are on, and ss sits
+about 1.4 ps above tt and ff. Over seeds 1 to 16 at tt it spans −5.3 to +5.7 ps (matching page).
+
+The net charge of the pulse pair into the held output is much larger than the width difference
+suggests. Over the pump level it is −83 ps at tt, code 0 and 0.20 V, −21 ps at 0.325 V and −79 ps at
+0.45 V, −420 ps (−2.8 fC) at ss, code 0 and 0.20 V, and at code 15 within −37 to +6 ps at every
+corner (same runs). A negative figure means that the source delivers more than the sink. A width
+difference of 1 ps is 0.008 fC at code 0. The charge comes from the pump's internal nodes (pump
+failure notes).
+
 Sizes
 ~~~~~
 
@@ -79,6 +125,10 @@ device                         size                      reason
                                of each branch            leakage the same share of each level as at
                                                          the earlier levels
 ``Nsku``, ``Nskd``, ``Nskc``   64, 128, 128 fins         sink steering, equal drop on both paths
+switch drive, first stages     4 fins a side             equal loads on the detector's outputs, its
+                                                         reset pulse above 30 ps at ff
+switch drive, second stages    16 fins (output           a quarter of the switch's fins
+                               switches), 32 (dummies)
 ``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff (52 µA used)
 ``Nsru``, ``Nsrd``, ``Nsrc``   64, 128, 128 fins         source steering, equal drop on both paths
 ``Nska``, ``Nsrv``             32 fins                   steering into R_d at code 7
@@ -88,7 +138,7 @@ balance pairs and loads        1 to 2 fins               tails from ``nb`` and `
                                                          switching kicks
 =============================  ========================  ==============================================
 
-The cell holds 70 devices.
+The cell holds 86 devices.
 
 Calibration reference
 ---------------------

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,10 +9,15 @@ from stofrac import measure, mismatch, spice
 
 SEEDS = range(1, 17)
 PUMP_POINTS = ((15, 0.20), (15, 0.45), (0, 0.20), (0, 0.45), (8, 0.325))
+# the pulse balance row also reads codes 0 and 15 in the middle of the window, on the nominal run alone
+NOMINAL_POINTS = ((15, 0.325), (0, 0.325))
+BALANCE_CODES = (0, 15)
+BALANCE_VOUTS = (0.20, 0.325, 0.45)
 PUMP_DECK = Path("benches/pump_match.sp")
 STARTUP_DECK = Path("benches/startup.sp")
 PUMP_FIGURES = ("source_ua", "sink_ua", "mismatch_pct", "ical_ua", "ical_ratio_error_pct", "pulse_difference_ps",
-                "cpu_s")
+                "sink_on_ps", "sink_off_ps", "source_on_ps", "source_off_ps", "pulse_charge_fc", "cpu_s")
+GATE_FIGURES = ("up_gate_ps", "dn_gate_ps", "pulse_balance_ps", "charge_ps")
 STARTUP_FIGURES = ("startup_ns", "iunit_ua", "iunit_r_error_pct", "cpu_s")
 
 
@@ -39,6 +45,34 @@ def worst(results, name, magnitude=True):
     return chosen
 
 
+def gate_pulses(values):
+    """Up and dn where they steer current, in ps: the sink output switch's gate high time, the source output
+    switch's gate low time, up less dn, and the pulse pair's net charge over the mean of sink and source."""
+    up = values["sink_off_ps"] - values["sink_on_ps"]
+    dn = values["source_off_ps"] - values["source_on_ps"]
+    if up <= 0 or dn <= 0:
+        raise MeasurementError(f"a switch gate turns off before it turns on (up {up:.4g} ps, dn {dn:.4g} ps)")
+    pump = 0.5 * (values["sink_ua"] + values["source_ua"])
+    if pump <= 0:
+        raise MeasurementError(f"the pump level is {pump:.4g} uA")
+    return {"up_gate_ps": up, "dn_gate_ps": dn, "pulse_balance_ps": up - dn,
+            "charge_ps": 1e3 * values["pulse_charge_fc"] / pump}
+
+
+def balance(results):
+    """The nominal run with the largest up less dn at the switch gates over codes 0 and 15 at 0.20, 0.325 and
+    0.45 V, each of which must have run once."""
+    chosen = []
+    for code in BALANCE_CODES:
+        for vout in BALANCE_VOUTS:
+            found = [run for run in results if run["deck"] == "pump" and run["seed"] == 0
+                     and run.get("code") == code and math.isclose(run.get("vout", math.nan), vout)]
+            if len(found) != 1:
+                raise MeasurementError(f"{len(found)} nominal pump runs at code {code} and {vout} V, not one")
+            chosen += found
+    return worst(chosen, "pulse_balance_ps")
+
+
 def override(text, name, value):
     """The deck text with its own `.param name=...` line set to value."""
     pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
@@ -53,11 +87,12 @@ def build(bench, header, cells, seed):
     return mismatch.seeded_deck(bench, header, cells, seed)
 
 
-def jobs(pump, startup, seeds, points):
-    """Every run of a corner: the nominal one first, then each seed, pump points before start-up."""
+def jobs(pump, startup, seeds, points, nominal_points=()):
+    """Every run of a corner: the nominal one first, then each seed, pump points before start-up. The nominal run
+    adds nominal_points after points."""
     planned = []
     for seed in [None, *seeds]:
-        for code, vout in points:
+        for code, vout in [*points, *(nominal_points if seed is None else ())]:
             text = override(override(pump, "code", code), "vout", f"{vout:.3f}")
             planned.append(("pump", seed, {"code": code, "vout": vout}, text, PUMP_FIGURES))
         planned.append(("startup", seed, {}, startup, STARTUP_FIGURES))
@@ -72,6 +107,8 @@ def run_one(job, header, cells, folder):
     log, _ = spice.run(build(text, header, cells, seed), folder / label, label)
     try:
         values = figures(log, names)
+        if deck == "pump":
+            values.update(gate_pulses(values))
     except MeasurementError as error:
         raise MeasurementError(f"{label}: {error}") from None
     return {"deck": deck, "seed": 0 if seed is None else seed, **point, **values}
@@ -79,7 +116,7 @@ def run_one(job, header, cells, folder):
 
 def table(results):
     """One line a run, every figure signed, for the run folder."""
-    names = [name for name in (*PUMP_FIGURES, *STARTUP_FIGURES) if name != "cpu_s"] + ["cpu_s"]
+    names = [name for name in (*PUMP_FIGURES, *GATE_FIGURES, *STARTUP_FIGURES) if name != "cpu_s"] + ["cpu_s"]
     yield " ".join(["deck", "seed", "code", "vout", *names]) + "\n"
     for run in results:
         row = [run["deck"], str(run["seed"])]
@@ -101,6 +138,14 @@ def summary(results):
         chosen = worst(runs, name, magnitude)
         lines.append(f"{label} = {abs(chosen[name]):.4g}")
         lines.append(f"{label.rsplit('_', 1)[0]}_seed = {chosen['seed']}")
+    chosen = balance(results)
+    lines.append(f"pulse_balance_ps = {abs(chosen['pulse_balance_ps']):.4g}")
+    lines.append(f"pulse_balance_code = {chosen['code']}")
+    lines.append(f"pulse_balance_vout = {chosen['vout']}")
+    for label, name in (("pulse_balance_worst_ps", "pulse_balance_ps"), ("pulse_charge_ps", "charge_ps")):
+        chosen = worst(pump, name)
+        lines.append(f"{label} = {abs(chosen[name]):.4g}")
+        lines.append(f"{label.rsplit('_', 1)[0]}_seed = {chosen['seed']}")
     lines.append(f"runs = {len(results)}")
     lines.append(f"cpu_s = {sum(run['cpu_s'] for run in results):.1f}")
     return lines
@@ -118,7 +163,7 @@ def main(arguments=None):
         startup = override(STARTUP_DECK.read_text(), "cw", corner["wire"])
         header = f".include {corner['header']}\n"
         seeds = SEEDS if corner["name"] == "tt" else ()
-        planned = jobs(pump, startup, seeds, PUMP_POINTS)
+        planned = jobs(pump, startup, seeds, PUMP_POINTS, NOMINAL_POINTS)
         folder = corner["folder"] / "matching"
         with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
             results = list(pool.map(lambda job: run_one(job, header, cells, folder), planned))
@@ -128,7 +173,12 @@ def main(arguments=None):
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "runs.txt").write_text("".join(table(results)))
-    print("\n".join(summary(results)))
+    try:
+        lines = summary(results)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 

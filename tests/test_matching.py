@@ -17,6 +17,11 @@ ical_ua = 4.129959e+01
 ical_ratio_error_pct = -4.159236e-02
 up_pulse_ps = 4.3515000000e+01
 pulse_difference_ps = 1.1126000000e+01
+sink_on_ps = 6.710000e+01
+sink_off_ps = 1.218000e+02
+source_on_ps = 6.720000e+01
+source_off_ps = 1.207000e+02
+pulse_charge_fc = -9.017000e-01
 reached = 1.0000000000e+00
 """
 
@@ -28,7 +33,9 @@ def run(seed, **values):
 def test_figures_reads_every_named_value():
     values = matching.figures(PUMP_LOG, matching.PUMP_FIGURES)
     assert values == {"source_ua": 41.27717, "sink_ua": 41.35637, "mismatch_pct": 0.1916816, "ical_ua": 41.29959,
-                      "ical_ratio_error_pct": -0.04159236, "pulse_difference_ps": 11.126, "cpu_s": 24.36}
+                      "ical_ratio_error_pct": -0.04159236, "pulse_difference_ps": 11.126, "sink_on_ps": 67.1,
+                      "sink_off_ps": 121.8, "source_on_ps": 67.2, "source_off_ps": 120.7, "pulse_charge_fc": -0.9017,
+                      "cpu_s": 24.36}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -37,6 +44,8 @@ def test_figures_reads_every_named_value():
     (PUMP_LOG.replace("mismatch_pct = 1.916816e-01", "mismatch_pct = failed"), "not a number"),
     (PUMP_LOG.replace("mismatch_pct = 1.916816e-01", "mismatch_pct = nan"), "not a number"),
     (PUMP_LOG + "mismatch_pct = 3.0\n", "printed twice"),
+    (PUMP_LOG.replace("source_off_ps = 1.207000e+02\n", ""), "printed no source_off_ps"),
+    (PUMP_LOG.replace("pulse_charge_fc = -9.017000e-01", "pulse_charge_fc = -"), "not a number"),
     (PUMP_LOG.replace("reached = 1.0000000000e+00", "reached = 0"), "stop time"),
 ])
 def test_a_missing_or_garbled_output_fails(log, message):
@@ -65,14 +74,70 @@ def test_worst_of_nothing_fails():
         matching.worst([], "mismatch_pct")
 
 
+def edges(sink_on, sink_off, source_on, source_off, sink_ua=8.0, source_ua=8.4, charge_fc=0.0):
+    return {"sink_on_ps": sink_on, "sink_off_ps": sink_off, "source_on_ps": source_on, "source_off_ps": source_off,
+            "sink_ua": sink_ua, "source_ua": source_ua, "pulse_charge_fc": charge_fc}
+
+
+def test_gate_pulses_take_sink_high_less_source_low_and_the_charge_at_the_mean_level():
+    pulses = matching.gate_pulses(edges(10.0, 62.5, 12.0, 61.0, charge_fc=-0.82))
+    assert pulses == pytest.approx({"up_gate_ps": 52.5, "dn_gate_ps": 49.0, "pulse_balance_ps": 3.5,
+                                    "charge_ps": -100.0}, abs=1e-9)
+    assert matching.gate_pulses(edges(12.0, 61.0, 10.0, 62.5))["pulse_balance_ps"] == pytest.approx(-3.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [edges(62.5, 10.0, 12.0, 61.0), edges(10.0, 62.5, 61.0, 12.0),
+                                    edges(10.0, 62.5, 12.0, 12.0), edges(10.0, 62.5, 12.0, 61.0, 0.0, 0.0)])
+def test_gate_pulses_refuse_an_edge_out_of_order_or_no_pump(values):
+    with pytest.raises(matching.MeasurementError):
+        matching.gate_pulses(values)
+
+
+def balance_runs(values, seed=0):
+    points = [(code, vout) for code in (0, 15) for vout in (0.2, 0.325, 0.45)]
+    return [{"deck": "pump", "seed": seed, "code": code, "vout": vout, "pulse_balance_ps": value}
+            for (code, vout), value in zip(points, values)]
+
+
+def test_balance_takes_the_largest_magnitude_of_the_six_nominal_points_in_either_order():
+    runs = balance_runs([1.0, -0.5, -4.25, 0.2, 3.0, -1.0])
+    assert (matching.balance(runs)["code"], matching.balance(runs)["vout"]) == (0, 0.45)
+    assert matching.balance(runs[::-1])["pulse_balance_ps"] == -4.25
+
+    runs = balance_runs([1.0, -0.5, -3.0, 0.2, 4.25, -1.0])
+    assert (matching.balance(runs)["code"], matching.balance(runs)["vout"]) == (15, 0.325)
+    assert matching.balance(runs[::-1])["pulse_balance_ps"] == 4.25
+
+
+def test_balance_ignores_seeds_and_other_codes():
+    runs = balance_runs([1.0, -0.5, -2.0, 0.2, 3.0, -1.0])
+    runs += balance_runs([9.0] * 6, seed=3)
+    runs.append({"deck": "pump", "seed": 0, "code": 8, "vout": 0.325, "pulse_balance_ps": -9.0})
+    assert matching.balance(runs)["pulse_balance_ps"] == 3.0
+
+
+def test_balance_fails_on_a_missing_or_repeated_point():
+    runs = balance_runs([1.0, -0.5, -2.0, 0.2, 3.0, -1.0])
+    with pytest.raises(matching.MeasurementError, match="code 15 and 0.325"):
+        matching.balance(runs[:4] + runs[5:])
+    with pytest.raises(matching.MeasurementError, match="2 nominal"):
+        matching.balance(runs + runs[:1])
+    with pytest.raises(matching.MeasurementError):
+        matching.balance(balance_runs([1.0] * 6, seed=2))
+
+
 def test_summary_prints_magnitudes_and_seeds():
+    nominal = balance_runs([1.0, -0.5, -2.0, 0.2, 3.0, -1.0])
+    for run, charge in zip(nominal, [-110.0, -20.0, -58.0, -5.0, -2.0, -8.0]):
+        run.update(mismatch_pct=0.1, ical_ratio_error_pct=0.1, pulse_difference_ps=0.3, charge_ps=charge, cpu_s=10.0)
     results = [
+        *nominal,
         {"deck": "pump", "seed": 0, "mismatch_pct": 0.2, "ical_ratio_error_pct": 0.1, "pulse_difference_ps": 11.0,
-         "cpu_s": 20.0},
+         "pulse_balance_ps": 0.1, "charge_ps": -9.0, "cpu_s": 20.0},
         {"deck": "pump", "seed": 4, "mismatch_pct": -6.0, "ical_ratio_error_pct": 3.0, "pulse_difference_ps": 12.5,
-         "cpu_s": 21.0},
+         "pulse_balance_ps": -4.5, "charge_ps": 130.0, "cpu_s": 21.0},
         {"deck": "pump", "seed": 7, "mismatch_pct": 5.0, "ical_ratio_error_pct": -4.0, "pulse_difference_ps": 9.0,
-         "cpu_s": 22.0},
+         "pulse_balance_ps": 2.0, "charge_ps": -40.0, "cpu_s": 22.0},
         {"deck": "startup", "seed": 0, "iunit_r_error_pct": 1.0, "startup_ns": 3.0, "cpu_s": 3.0},
         {"deck": "startup", "seed": 4, "iunit_r_error_pct": -8.0, "startup_ns": 9.0, "cpu_s": 3.5},
         {"deck": "startup", "seed": 7, "iunit_r_error_pct": 6.0, "startup_ns": 4.0, "cpu_s": 3.5},
@@ -83,7 +148,10 @@ def test_summary_prints_magnitudes_and_seeds():
         "iunit_r_error_pct = 8", "iunit_r_error_seed = 4",
         "startup_ns = 9", "startup_seed = 4",
         "pulse_difference_ps = 12.5", "pulse_difference_seed = 4",
-        "runs = 6", "cpu_s = 73.0",
+        "pulse_balance_ps = 3", "pulse_balance_code = 15", "pulse_balance_vout = 0.325",
+        "pulse_balance_worst_ps = 4.5", "pulse_balance_worst_seed = 4",
+        "pulse_charge_ps = 130", "pulse_charge_seed = 4",
+        "runs = 12", "cpu_s = 133.0",
     ]
 
 
@@ -98,14 +166,21 @@ def test_override_sets_the_deck_parameter_and_refuses_an_absent_one():
 
 def test_jobs_run_the_nominal_corner_first_and_every_seed():
     deck = "title\n.param code=7\n.param vout=0.325\n.end\n"
-    planned = matching.jobs(deck, "start\n.end\n", range(1, 3), ((15, 0.2), (0, 0.45)))
+    planned = matching.jobs(deck, "start\n.end\n", range(1, 3), ((15, 0.2), (0, 0.45)), ((0, 0.325),))
     assert [(job[0], job[1]) for job in planned] == [
-        ("pump", None), ("pump", None), ("startup", None),
+        ("pump", None), ("pump", None), ("pump", None), ("startup", None),
         ("pump", 1), ("pump", 1), ("startup", 1),
         ("pump", 2), ("pump", 2), ("startup", 2),
     ]
     assert ".param code=15\n.param vout=0.200\n" in planned[0][3]
     assert ".param code=0\n.param vout=0.450\n" in planned[1][3]
+    assert planned[2][2] == {"code": 0, "vout": 0.325}
+    assert ".param code=0\n.param vout=0.325\n" in planned[2][3]
+
+
+def test_the_bench_runs_each_balance_point_on_the_nominal_run():
+    points = set(matching.PUMP_POINTS) | set(matching.NOMINAL_POINTS)
+    assert {(code, vout) for code in matching.BALANCE_CODES for vout in matching.BALANCE_VOUTS} <= points
 
 
 def test_outside_the_sign_off_tool_the_bench_fails(monkeypatch, capsys):

@@ -212,3 +212,25 @@ Cause
 Fix
    Not made yet. A faster balance loop at code 0 (more tail current or a smaller ``Cpg``) or a longer wait
    in the deck, with the loop's settling checked in the loop deck, would be the next attempts.
+
+Charge of a pulse pair at zero phase error
+------------------------------------------
+
+Symptom
+   With the reference and divider edges together the pump delivers a net charge into the held output
+   of −0.68 fC at tt, code 0 and 0.20 V (−83 ps at the pump level) and −2.8 fC at ss (−420 ps), although
+   the up and dn pulses at the output switch gates differ by under 3 ps (matching bench, nominal run).
+   The source delivers the larger share. At code 15 it stays within −37 to +6 ps.
+
+Cause
+   Most likely the voltages of ``sk`` and ``sr`` change when the output switches take over from the
+   dummies, and their capacitance is charged from ``out``. At tt, code 0 and 0.20 V the dummy sits
+   35 mV above ``out`` and ``sk`` 34 mV above it, and ``sk`` falls to ``out`` while the sink switch
+   conducts. At 0.45 V the dummy is within 6 mV of ``out``, but ``sk`` falls by 7 to 17 mV, since the
+   output switch's gate is only 0.25 V above ``out`` (scratch copy of the matching deck, tt nominal,
+   with the 1 GΩ shunt). The balance amplifier's offset at the low end of the window is not isolated
+   further.
+
+Fix
+   Not made. The balance amplifier's offset near 0.20 V and the output switches' drop at the top of the
+   window are where to start. The reference spur bench will show what the charge costs.

@@ -130,15 +130,55 @@ Up and dn pulses unequal at zero phase error
 --------------------------------------------
 
 Symptom
-   With the pump's switches as load the up pulse is 8 to 21 ps wider than the dn pulse on coincident
-   edges at tt without offsets (31 ps at worst over seeds 1 to 16) and 34 ps at ss.
+   With the pump's switches as load the up pulse was 8 to 22 ps wider than the dn pulse on coincident
+   edges at tt without offsets (32.6 ps at worst over seeds 1 to 16), 35.7 ps at ss and 16.1 ps at ff
+   (matching bench on commit 8a49ef6).
 
 Cause
-   dn drives the 128-fin gate of the pump's source dummy switch, and up the 64-fin gate of the sink's
-   output switch, from the same nfin=3 driver. A further 64-fin gate on up brings the difference at
-   code 8 and 0.325 V from 10.0 to 1.5 ps.
+   dn drove the 128-fin gate of the pump's source dummy switch, and up the 64-fin gate of the sink's
+   output switch, from the same nfin=3 driver. A further 64-fin gate on up brought the difference at
+   code 8 and 0.325 V from 10.0 to 1.5 ps (scratch copy of the matching deck, tt, nominal), but a fixed
+   load only shifts a difference that runs from 8.3 ps at 0.20 V to 21.2 ps at 0.45 V.
 
 Fix
-   Not made in this round, since the cells were not changed. Balancing the gate load on up and dn (the
-   switch sizes of the pump, or a dummy gate) would remove most of it. It is printed as
-   ``pulse_difference_ps`` by the matching bench.
+   The pump buffers each switch gate with two inverters (switch drive, pump page), and the balance is
+   now taken at the output switch gates, where the pulses steer current. Up less dn there is −0.9 to
+   +0.9 ps at tt, +0.4 to +2.5 ps at ss and −0.8 to +0.2 ps at ff, at codes 0 and 15 and 0.20, 0.325
+   and 0.45 V (matching bench, nominal run), and the row allows 5 ps. Before the buffers the same gates
+   read −9.0 to +1.2 ps over these points (scratch copy of the earlier deck, nominal, tt, ss and ff).
+
+   Four sizings were tried on scratch copies of the pump, at code 0 and the three voltages, nominal at
+   tt, ss and ff, with the pair of edges measured after the holds as the earlier deck did.
+
+   ========================  ==========================  =============================================
+   first stages, second      up less dn at the switch    note
+   stages (fins)             gates (ps)
+   ========================  ==========================  =============================================
+   4 and 12, 8 and 24        −1.2 to +2.2
+   4 and 16, 8 and 32        −0.9 to +2.6                dn width in ``benches/pfd.sp`` 29.6 ps at ff
+   4 and 20, 8 and 40        −1.1 to +2.8
+   6 and 24, 12 and 48       −1.2 to +1.6                1.5 times the area, dn loaded by 24 fins
+   ========================  ==========================  =============================================
+
+   In each pair the first figure is for the output switches and the second for the dummies. The first
+   stages on the dummies loaded upb and dn with up to twice the gates of up and dnb, which narrowed dn
+   in ``benches/pfd.sp`` at ff from 30.4 to 29.6 ps, below the 30 ps of the reset pulse's window. Every
+   first stage is now 4 fins, the detector's four outputs carry equal loads, and ``benches/pfd.sp``
+   reads 41.4, 58.5 and 30.2 ps at tt, ss and ff. The detector decks load up, upb, dn and dnb with
+   copies of these first stages in place of the 4-fin switch gates they used.
+
+First reset after rst runs long
+-------------------------------
+
+Symptom
+   In a version of the matching deck whose only pair of coincident edges came 0.5 ns after rst fell,
+   both pulses were 54 ps wide at tt, against 43 ps on a pair that follows another reset.
+
+Cause
+   The stacked pull-ups of the reset path leave ``delay2p``, ``both_u`` and ``both_d`` at their leakage
+   level (0.05 V at tt) while rst holds the latches, and these nodes charge to the supply only on the
+   first reset (scratch copy of the matching deck, tt, nominal, node voltages written out).
+
+Fix
+   None in the detector, since the first pair after rst is longer on up and dn alike. The matching deck
+   measures the second of two pairs.
