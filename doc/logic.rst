@@ -167,7 +167,7 @@ Ports
    * - irq
      - out
      - 1
-     - loss of lock (sticky) or calibration failure
+     - any of the sticky bits lol, cal_fail and lock_fail
      - 0
 
 Every output except prdata and pslverr comes straight from a flop (lock is the AND of two flops).
@@ -226,7 +226,7 @@ state. Addresses 0x18 and 0x1C read as zero and ignore writes.
      - 2
      - auto_recal
      - rw
-     - loss of lock restarts at RESET
+     - loss of lock restarts at RESET, and a lock failure may calibrate once more (see Failure paths)
    * - CTRL
      - 3
      - test_mode
@@ -286,12 +286,12 @@ state. Addresses 0x18 and 0x1C read as zero and ignore writes.
      - 2
      - cal_done
      - r
-     - the loop has been closed after calibration
+     - the loop is closed after calibration; clears at a restart and when enable drops
    * - STATUS
      - 3
      - cal_fail
-     - r
-     - calibration failed
+     - r, w1c
+     - a calibration failed since last cleared
    * - STATUS
      - 7:4
      - band
@@ -312,6 +312,11 @@ state. Addresses 0x18 and 0x1C read as zero and ignore writes.
      - n_error
      - r, w1c
      - a write was refused
+   * - STATUS
+     - 17
+     - lock_fail
+     - r, w1c
+     - LOCK did not rise within 8 lock windows of a calibration, since last cleared
    * - MONITOR
      - 15:0
      - count
@@ -330,7 +335,14 @@ new n_int with the present frac_en for DIVIDER, and the present n_int with the n
 CTRL.
 
 OVERRIDE only replaces the band and trim outputs. The sequencer goes on with its own codes, so a
-calibration run under an override counts the overriding band.
+calibration run under an override counts the overriding band. A write that changes any OVERRIDE
+field while the sequencer is in RESET to CLOSE restarts the sequence (see Restarts).
+
+Writing 1 to a sticky bit of STATUS (lol, cal_fail, n_error, lock_fail) clears it, and writing 0
+leaves it. An event in the same cycle as the clear wins, so no event is lost. irq is registered
+from lol, cal_fail and lock_fail and falls the cycle after the last of them is cleared. n_error
+raises no interrupt, because pslverr already answers the refused write on the bus. Every sticky
+bit survives a restart and a clear of enable.
 
 Calibration sequence
 --------------------
@@ -366,10 +378,12 @@ way. The steps are:
    cycle 8 and the trim is applied at cycle 13. cal and pre fall together on the ref_clk edge that
    ends the 16 cycles, which releases the detector.
 #. SETTLE, 375 cycles with the loop closed.
-#. DETECT, the lock detector's 64-cycle windows.
+#. DETECT, the lock detector's 64-cycle windows, with the lock timeout (see Failure paths).
 
 A count of zero in any step sets cal_fail, and so does delta ≤ 0. cal_fail never shortens the
 sequence. The trim is then 7, the band is the one the search reached, and the loop still closes.
+The sequencer keeps its own cal_fail for the calibration in progress, which holds LOCK low and is
+cleared at every restart, and sets STATUS.cal_fail when it rises.
 
 The trim code is the number of j in 1 to 15 with target·TRIM_K ≥ delta·TH[j], where
 TH[j] = round(2^12·1.11^(j − 0.5)). The thresholds rise with j, so stofrac_trim finds the code by
@@ -439,6 +453,8 @@ each insert one count step of 272 cycles after the fourth band step.
      - first lock window begins
    * - 2855
      - LOCK (11.42 µs)
+   * - 3111
+     - lock timeout judged if LOCK is still low (STATUS.lock_fail from 3112)
 
 .. list-table:: STATUS.state
    :header-rows: 1
@@ -473,12 +489,76 @@ Restarts
 --------
 
 The sequence returns to RESET when start is written with enable set, when loss of lock is
-detected with auto_recal set, and when a new n_int, frac or frac_en reaches the div_clk domain
-while enabled. The last restart happens on the cycle in which the shadow load is acknowledged,
+detected with auto_recal set, when a lock failure is recalibrated (see Failure paths), when an
+OVERRIDE write changes a field while the sequencer is in RESET, BAND, FIFTH, EDGE, GAIN_A, GAIN_B
+or CLOSE, and when a new n_int, frac or frac_en reaches the div_clk domain while enabled. RESET
+begins on the cycle after the one in which the cause is seen, so an OVERRIDE write whose access
+phase ends on edge k gives new band and trim outputs and RESET from edge k + 1. A gate cut short
+by a restart still hands its count back, and the sequencer ignores it. OVERRIDE changes in SETTLE
+and DETECT reach the outputs without a restart.
+
+The restart for a new divider word happens on the cycle in which the shadow load is acknowledged,
 and only when the loaded word differs from the sequencer's copy and still equals the registers.
 A word that was overtaken by a later write before it loaded is therefore left to the later load,
 and words written while the ring was stopped cause no restart once it runs. A change of SEED alone
-loads without a restart. Clearing enable returns to IDLE at once.
+loads without a restart. Clearing enable returns to IDLE at once and clears cal_done.
+
+Failure paths
+-------------
+
+Every calibration ends with LOCK high or with a sticky bit in STATUS and irq high, so software
+can wait on irq and LOCK without a time-out of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - raised
+     - flag
+     - with auto_recal
+   * - target beyond the ring, zero count, delta ≤ 0
+     - at the hand-back of the count that shows it
+     - cal_fail, and lock_fail after the timeout since LOCK is held low
+     - no recalibration
+   * - LOCK not reached
+     - 8 windows (512 cycles) after DETECT begins
+     - lock_fail
+     - one recalibration, under the conditions below
+   * - loss of lock after LOCK
+     - at the end of the window that shows it
+     - lol
+     - restart at RESET, as before
+
+The lock timeout counts cycles from the first cycle of DETECT. On the cycle after the eighth
+window, the cycle in which LOCK from that window is first seen, the sequencer judges the timeout:
+if LOCK (the detector's lock with cal_fail low) is still low, it sets lock_fail. The count stops
+at LOCK, so a loss of lock after LOCK never raises lock_fail. Without a recalibration the
+sequencer stays in DETECT and the detector keeps running, so a LOCK that comes later still rises,
+and lock_fail stays set.
+
+With auto_recal set, a lock failure restarts at RESET on the next cycle only when all of these
+hold:
+
+* the calibration ended without cal_fail
+* no OVERRIDE field has been set since the calibration began, and none is set at the timeout
+* no lock failure has been recalibrated since the last write of start, the last rise of enable
+  or the last restart for a new divider word
+
+A part that can't reach N, or a band held by OVERRIDE, is therefore calibrated at most once more
+and then left flagged, and a write of 1 to the sticky bits keeps irq low from then on. The
+recalibration does not clear lock_fail, so software sees that it happened.
+
+The timeout is the constant LOCK_TIMEOUT_WINDOWS, 8, in ``rtl/stofrac_sequencer.sv`` and in
+``stofrac.sequence``, and a test compares the two. It was chosen from the model's cold starts
+(``python3 -m stofrac.sequence --acquisition`` on the fitted parameter files). At tt, ss and ff
+(``tests/cases/fitted_*.json``) and at the four crossings, N = 19 to 24 in steps of 0.25 with I_cal
+at −5, 0 and +5 %, all 441 cold starts reach LOCK on the fourth window, the earliest possible, and
+so do the 27 cold starts of the logic bench with I_unit·R at ±20 %. The crossings were fitted for
+this by ``python3 -m stofrac.crossings`` on commit 625c2df. The pump and detector cells were edited
+in the same work tree while these four runs went on, so their fits don't stand for one fixed
+netlist, and the committed tt, ss and ff fits alone give the same result. Eight windows leave four
+windows spare, twice the slowest acquisition seen. A failed acquisition is flagged 3,112 cycles
+(12.45 µs) after enable, or 3,656 cycles (14.62 µs) with the fifth step and end band.
 
 Monitor
 -------
@@ -518,7 +598,7 @@ first window starts on entry to DETECT, and the windows run back to back.
   with 1) and irq rises.
 * Without auto_recal the detector starts again from its run of four. With auto_recal the
   sequence restarts at RESET.
-* cal_fail keeps LOCK low and raises irq, and the detector still runs.
+* cal_fail keeps LOCK low and raises irq through STATUS.cal_fail. The detector still runs.
 
 An 8-bit count can't alias below 256 divider edges a window (a divider above 1 GHz), so every
 possible frequency error gives d ≠ 0.
@@ -584,7 +664,7 @@ Checks
      - ``failures = 0``
    * - synthesis (yosys with read_slang)
      - ``make synth-check``
-     - no latch, no error, 3,909 generic cells
+     - no latch, no error, 4,010 generic cells
    * - modulator image for d_cosim
      - ``make cosim``
      - builds
@@ -614,4 +694,8 @@ divider edges follow the reference by 0.3 to 1.8 ns at random, as in fractional 
 * loss of lock with the divider 1 % fast, with and without auto_recal, and the restart on a new
   fraction
 
-One run (``make logic-selfcheck``, Icarus 13.0) gave ``failures = 0`` in 1.2 s of CPU time.
+One run (``make logic-selfcheck``, Icarus 13.0) gave ``failures = 0`` in 1.2 s of CPU time. The
+same testbench, compiled and run by hand with the commands of that target after the lock timeout,
+the OVERRIDE restart and the write-1-to-clear bits were added, again gave ``failures = 0`` (56
+checks), and the reset test gave ``unknown_outputs = 0``. The testbench has no case of its own for
+those paths, which the logic bench covers.

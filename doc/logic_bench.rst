@@ -72,6 +72,10 @@ after each rising edge of ref_clk.
    * - en
      - the ring stops while en is low, and starts when en rises with the model's initial state
        (filter and tap at 0 V, a ring edge on that reference edge)
+   * - pulled ring
+     - in the cases that ask for it, the ring runs at a fixed frequency whatever band and vtune from
+       the reference edge on which cal falls (on the first fall only, or on every fall) until cal
+       rises again; the model swaps in a ring table of the same flat curve at the same edges
 
 The divider's own delay (ring edge to div_out) is not applied, so the plant's detector sees the
 divider edge at the ring edge. This moves the static phase in lock by the divider latency (60 ps nominal)
@@ -86,8 +90,15 @@ Cases
 
 Cycle 0 of a cold start is the first reference cycle with en high, which is cycle 0 of
 ``sequence.cold_start``. The cold start cases compare the logic with the model cycle for cycle:
-band, trim (against the model's pump code), cal, pre, sel and LOCK on every cycle, the monitor counts
-handed to the sequencer, and the final band, trim and cal_fail read through STATUS. The model is run
+band, trim (against the model's pump code), cal, pre, sel, LOCK and irq on every cycle, the monitor
+counts handed to the sequencer, and the final band, trim and cal_fail read through STATUS.
+
+The cases of the failure paths make the same comparison over every cycle that they trace, through
+each restart. The bench writes OVERRIDE so that the access phase ends on a chosen edge, reads the
+cycle on which it landed, and gives the model that cycle, so a restart one cycle early or late
+shows as a difference. The model's run (``sequence.cold_start`` with ``events``, ``auto_recal``,
+``pull_hz`` and ``until``) also returns its restarts, which must fall on the cycles at which the
+sequencer's timer starts RESET again. A gate cut short by a restart hands back a count in both. The model is run
 with the same parameters, seed 1 and ``sequence.TRIM_K``, and the case ``trim_constant`` checks that
 the RTL's TRIM_K parameter has that value.
 
@@ -128,11 +139,53 @@ the RTL's TRIM_K parameter has that value.
    * - retune_one_step
      - cold start at N = 21.5 (tt), then frac raised by one step (2^−20)
      - LOCK clears within 32 cycles, cal rises, LOCK rises again within 3,655 cycles
+   * - override_in_S (7)
+     - auto_recal on; OVERRIDE forces band 15 at a cycle inside state S and is written back to
+       0x700 300 cycles later: RESET at cycle 40 (tt, N = 21.5), BAND at 74 (tt, N = 19.25), FIFTH
+       at 1300 (ss, N = 24), EDGE at 1300 (ff, N = 19), GAIN_A at 1400, GAIN_B at 1900 and CLOSE at
+       2220 (tt, N = 21.5)
+     - the comparison through both restarts, the first write landing in S, RESET on the cycle after
+       each write, LOCK within 3,655 cycles of the last restart, STATUS with lock and cal_done and no
+       sticky bit, irq low
+   * - lock_timeout_pulled_ring
+     - tt, N = 21.5, auto_recal off; the ring pulled to 1.025·N·250 MHz at every close
+     - the comparison, lock_fail from cycle 3112, no restart, no cal_fail, LOCK low, lock_fail and
+       irq in STATUS; then the clear below
+   * - lock_timeout_pulled_ring_auto_recal
+     - as above with auto_recal on
+     - the comparison, exactly one recalibration at cycle 3112, the second lock failure left
+       flagged; then the clear below
+   * - lock_timeout_pulled_once_auto_recal
+     - as above with the ring pulled at the first close only
+     - the comparison, one recalibration at cycle 3112, then LOCK with lock_fail still set; then the
+       clear below, with LOCK held
+   * - unreachable_slow_ring_auto_recal
+     - the ring of unreachable_slow_ring (N = 24), auto_recal on
+     - the comparison, no restart, lock_fail from cycle 3656, cal_fail, LOCK low and irq; then the
+       clear below
+   * - forced_band_auto_recal
+     - OVERRIDE band 15 written before enable, tt, N = 24, auto_recal on
+     - the comparison, every search count below the target of 384, no restart, lock_fail from cycle
+       3656, cal_fail, LOCK low and irq; then the clear below
+   * - override_after_close_auto_recal
+     - tt, N = 21.5, auto_recal on; OVERRIDE forces band 15 at cycle 2400, in SETTLE
+     - the comparison, the write landing in SETTLE, no restart, no recalibration, lock_fail from
+       cycle 3112 with no cal_fail; then the clear below
+   * - disable_after_lock
+     - cold start at tt, N = 21.5, enable cleared after LOCK, then set again
+     - cal_done and LOCK clear with enable, no sticky bit, en and irq low, the clear below over 4
+       windows, and LOCK with cal_done again after enable
+   * - disable_after_cal_fail
+     - the ring of unreachable_slow_ring, enable cleared after the lock timeout
+     - cal_done clears while cal_fail and lock_fail stay and hold irq, then the clear below
    * - monitor_range
      - test mode with enable low, ring held at 26 frequencies from 4.75 to 6.0 GHz in 50 MHz steps and
        at 4.7713, 5.1234, 5.5555 and 5.9871 GHz, each count read through MONITOR once valid
      - each count within 2 of the ring frequency times 4096/(16 × 250 MHz); the worst error is the
        figure ``monitor_error_ppm``
+
+The clear writes 1 to the sticky bits that are set and checks that STATUS reads them clear, that
+irq is low two cycles later and that irq does not rise again over 40 windows (2,560 cycles).
 
 Note that a zero-delay simulation can't tear a word by skew between its bits, so
 ``divider_write_phase`` shows that every modulus comes from a whole old or new word and changes
@@ -148,14 +201,19 @@ after it come from the closed loop.
 Results
 -------
 
-``python3 -m stofrac.logicbench`` on the RTL, model and testbench of commit c4900a9 (TRIM_K 3037),
-one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json`` and ``fitted_ff.json``
+``signoff sim signoff/stofrac.toml logic --out build/logic_helper``, which runs ``python3 -m
+stofrac.logicbench``, on commit 625c2df with changes in the work tree (the lock timeout, the
+OVERRIDE restart and the write-1-to-clear status of the control logic, the model's mirror of them
+and the cases of the failure paths), TRIM_K 3037, one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json`` and ``fitted_ff.json``
 hold the parameters fitted to the blocks bench at each corner (``signoff sim signoff/stofrac.toml blocks
 --corner C`` on the cells of commit 8a49ef6, the reworked ring and the lowered pump levels, exported with
 ``python3 -m stofrac.fit``), so the figures below come from the model fitted to the schematic.
 
-The logic and the model agreed on every cycle and every count in all 29 cold starts (the 27 cold
-start cases and the two unreachable rings). Band and trim are the same for both.
+The logic and the model agreed on every cycle (irq included) and every count in all 29 cold starts
+(the 27 cold start cases and the two unreachable rings) and in the 13 traced runs of the failure
+paths (the seven override_in cases, the three pulled rings, the unreachable ring and the forced
+band with auto_recal, and the override after the close), restarts included. Band and trim are the
+same for both.
 
 .. list-table:: Cold starts (band, trim at I_unit·R nominal / high / low, cycle of LOCK after enable)
    :header-rows: 1
@@ -199,6 +257,34 @@ level is the limit there. Every case still calibrates and locks.
      - LOCK fell 196 cycles after the ring went 1 % fast, lol and irq set
    * - retune_one_step
      - LOCK cleared, calibration restarted and LOCK rose again
+   * - override_in_S (7)
+     - each write landed in its state, RESET followed each of the two writes by one cycle, and LOCK
+       rose 2,855 cycles after the last restart (3,127 at ss, N = 24 and ff, N = 19) with no sticky
+       bit set; every write back, and the forcing writes in FIFTH, EDGE, GAIN_A and GAIN_B, cut a gate
+       short, and its count came back equal in the logic and the model
+   * - lock_timeout_pulled_ring
+     - lock_fail from cycle 3112, no restart, LOCK low; after the clear irq stayed low
+   * - lock_timeout_pulled_ring_auto_recal
+     - one recalibration at cycle 3112 with the same counts, band 7 and trim 4 as the first, a
+       second lock failure left flagged; after the clear irq stayed low and the sequencer stayed in
+       DETECT
+   * - lock_timeout_pulled_once_auto_recal
+     - one recalibration at cycle 3112, LOCK at cycle 5967 with lock_fail still set; after the
+       clear irq stayed low and LOCK held
+   * - unreachable_slow_ring_auto_recal
+     - cal_fail, lock_fail from cycle 3656, no restart; after the clear irq stayed low
+   * - forced_band_auto_recal
+     - band 15 counted 184 or 185 in every search step against 384, cal_fail from the end band,
+       lock_fail from cycle 3656, no restart; after the clear irq stayed low
+   * - override_after_close_auto_recal
+     - no restart, lock_fail from cycle 3112 with no cal_fail and no recalibration; after the clear
+       irq stayed low
+   * - disable_after_lock
+     - STATUS read 0x00700 after enable fell (cal_done, LOCK and every sticky bit clear), LOCK and
+       cal_done again after enable
+   * - disable_after_cal_fail
+     - STATUS read 0x20708 after enable fell (cal_done clear, cal_fail and lock_fail kept, irq
+       high), 0x00700 after the clear, and irq stayed low
    * - monitor_range
      - worst error 140.8 ppm, no count off by more than 1
 
@@ -208,7 +294,7 @@ level is the limit there. Every case still calibrates and locks.
    * - line
      - value
    * - failures
-     - 0 of 416 checks in 36 cases
+     - 0 of 674 checks in 51 cases
    * - unknown_outputs
      - 0
    * - modulator_mismatches
@@ -216,7 +302,17 @@ level is the limit there. Every case still calibrates and locks.
    * - monitor_error_ppm
      - 140.8
    * - cpu_s
-     - 98.4
+     - 135.6
 
-No check failed, so no case stands as a listed miss. An earlier run on the nominal parameters of
-the architecture (commit e0473d2) gave the same four figures.
+No check failed, so no case stands as a listed miss. Before these changes the bench gave 0 of 416
+checks in 36 cases with the same other figures (118.5 CPU-seconds through ``signoff sim``, 98.4
+through ``python3 -m stofrac.logicbench`` on commit c4900a9), and an earlier run on the nominal
+parameters of the architecture (commit e0473d2) gave the same four figures.
+
+The new cases were checked against faults planted one at a time in a copy of the RTL, each run on
+the cases that aim at it: without the OVERRIDE restart, override_in_band and override_in_gain_b
+failed 9 of 15 checks each; without the once-only limit, lock_timeout_pulled_ring_auto_recal failed
+7 of 19; with recalibration after cal_fail, unreachable_slow_ring_auto_recal failed 8 of 17; with
+recalibration under an override, override_after_close_auto_recal failed 7 of 18 (forced_band_auto_recal
+passed, because its cal_fail also stops the recalibration); with cal_done kept after enable falls,
+both disable cases failed one check; and with no timeout, lock_timeout_pulled_ring failed 2 of 19.

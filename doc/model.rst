@@ -302,6 +302,12 @@ consecutive windows of exactly 64 edges, and in lock a running total of the diff
 a window off by 2 or more, is a loss of lock. From a cold start without a fifth step or end band LOCK
 rises at cycle 2,855 (11.42 µs). Each of the two extra steps adds 272 cycles.
 
+A run in which LOCK has not risen after LOCK_TIMEOUT_WINDOWS (8) windows of lock detection sets
+lock_fail, as the logic does. The options ``auto_recal``, ``override``, ``events``, ``pull_hz`` and
+``until`` of ``cold_start`` follow the logic's restarts on an OVERRIDE change and its single
+recalibration after a lock failure (Control logic page), and the result carries ``lock_fail_cycle``,
+``restarts`` and the irq timeline.
+
 Trim constant
 -------------
 

@@ -37,7 +37,7 @@ module stofrac_ctrl #(
   logic        enable, frac_en, auto_recal, test_mode, start;
   logic [4:0]  n_int;
   logic [19:0] frac, seed;
-  logic        band_ovr, trim_ovr;
+  logic        band_ovr, trim_ovr, override_changed;
   logic [3:0]  band_override, trim_override;
 
   logic        divider_loaded, loaded_frac_en;
@@ -53,7 +53,7 @@ module stofrac_ctrl #(
   logic [15:0] count;
   logic        detect, locked, lol;
   logic [3:0]  state;
-  logic        cal_done, cal_fail;
+  logic        cal_done, cal_fail, cal_fail_event, lock_fail_event;
   logic [15:0] monitor_count;
   logic        monitor_valid;
 
@@ -72,8 +72,9 @@ module stofrac_ctrl #(
     .enable(enable), .frac_en(frac_en), .auto_recal(auto_recal), .test_mode(test_mode),
     .start(start), .n_int(n_int), .frac(frac), .seed(seed),
     .band_ovr(band_ovr), .band_override(band_override),
-    .trim_ovr(trim_ovr), .trim_override(trim_override),
-    .lock(lock), .lol_event(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+    .trim_ovr(trim_ovr), .trim_override(trim_override), .override_changed(override_changed),
+    .lock(lock), .lol_event(lol), .cal_done(cal_done),
+    .cal_fail_event(cal_fail_event), .lock_fail_event(lock_fail_event),
     .band(band), .trim(trim), .state(state),
     .monitor_count(monitor_count), .monitor_valid(monitor_valid), .irq(irq)
   );
@@ -108,11 +109,12 @@ module stofrac_ctrl #(
     .divider_loaded(divider_loaded), .loaded_n_int(loaded_n_int),
     .loaded_frac(loaded_frac), .loaded_frac_en(loaded_frac_en),
     .band_ovr(band_ovr), .band_override(band_override),
-    .trim_ovr(trim_ovr), .trim_override(trim_override),
+    .trim_ovr(trim_ovr), .trim_override(trim_override), .override_changed(override_changed),
     .gate(gate), .count(count), .count_fresh(count_fresh),
-    .detect(detect), .lol(lol),
+    .detect(detect), .locked(locked), .lol(lol),
     .en(en), .cal(cal), .pre(pre), .sel(sel), .band(band), .trim(trim),
     .state(state), .cal_done(cal_done), .cal_fail(cal_fail),
+    .cal_fail_event(cal_fail_event), .lock_fail_event(lock_fail_event),
     .monitor_count(monitor_count), .monitor_valid(monitor_valid)
   );
 

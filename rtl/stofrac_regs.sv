@@ -29,11 +29,13 @@ module stofrac_regs #(
   output logic [3:0]  band_override,
   output logic        trim_ovr,
   output logic [3:0]  trim_override,
+  output logic        override_changed,
 
   input  logic        lock,
   input  logic        lol_event,
   input  logic        cal_done,
-  input  logic        cal_fail,
+  input  logic        cal_fail_event,
+  input  logic        lock_fail_event,
   input  logic [3:0]  band,
   input  logic [3:0]  trim,
   input  logic [3:0]  state,
@@ -53,7 +55,10 @@ module stofrac_regs #(
   logic       write;
   logic       refused;
   logic       lol;
+  logic       cal_fail;
+  logic       lock_fail;
   logic       n_error;
+  logic       clear;
   logic [4:0] new_n_int;
   logic       new_frac_en;
 
@@ -74,35 +79,52 @@ module stofrac_regs #(
 
   assign pslverr = write && refused;
 
+  // sticky bits are written 1 to clear, and a new event wins over the clear
+  assign clear = write && index == STATUS;
+
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable        <= 1'b0;
-      frac_en       <= 1'b0;
-      auto_recal    <= 1'b0;
-      test_mode     <= 1'b0;
-      start         <= 1'b0;
-      n_int         <= N_INT_RESET;
-      frac          <= FRAC_RESET;
-      seed          <= {SEED_RESET[19:1], 1'b1};
-      band_ovr      <= 1'b0;
-      band_override <= 4'd0;
-      trim_ovr      <= 1'b0;
-      trim_override <= 4'd7;
-      lol           <= 1'b0;
-      n_error       <= 1'b0;
+      enable           <= 1'b0;
+      frac_en          <= 1'b0;
+      auto_recal       <= 1'b0;
+      test_mode        <= 1'b0;
+      start            <= 1'b0;
+      n_int            <= N_INT_RESET;
+      frac             <= FRAC_RESET;
+      seed             <= {SEED_RESET[19:1], 1'b1};
+      band_ovr         <= 1'b0;
+      band_override    <= 4'd0;
+      trim_ovr         <= 1'b0;
+      trim_override    <= 4'd7;
+      override_changed <= 1'b0;
+      lol              <= 1'b0;
+      cal_fail         <= 1'b0;
+      lock_fail        <= 1'b0;
+      n_error          <= 1'b0;
     end else begin
-      start <= 1'b0;
+      start            <= 1'b0;
+      override_changed <= 1'b0;
 
       if (write && refused)
         n_error <= 1'b1;
-      else if (write && index == STATUS && pwdata[16])
+      else if (clear && pwdata[16])
         n_error <= 1'b0;
 
       if (lol_event)
         lol <= 1'b1;
-      else if (write && index == STATUS && pwdata[1])
+      else if (clear && pwdata[1])
         lol <= 1'b0;
+
+      if (cal_fail_event)
+        cal_fail <= 1'b1;
+      else if (clear && pwdata[3])
+        cal_fail <= 1'b0;
+
+      if (lock_fail_event)
+        lock_fail <= 1'b1;
+      else if (clear && pwdata[17])
+        lock_fail <= 1'b0;
 
       if (write && !refused) begin
         case (index)
@@ -120,6 +142,8 @@ module stofrac_regs #(
           SEED:
             seed <= {pwdata[19:1], 1'b1};
           OVERRIDE: begin
+            override_changed <= {trim_ovr, trim_override, band_ovr, band_override} !=
+                                {pwdata[12:8], pwdata[4:0]};
             band_override <= pwdata[3:0];
             band_ovr      <= pwdata[4];
             trim_override <= pwdata[11:8];
@@ -135,7 +159,7 @@ module stofrac_regs #(
     if (!rst_n)
       irq <= 1'b0;
     else
-      irq <= lol || cal_fail;
+      irq <= lol || cal_fail || lock_fail;
   end
 
   // reads
@@ -147,7 +171,8 @@ module stofrac_regs #(
         DIVIDER:  prdata = {7'd0, n_int, frac};
         SEED:     prdata = {12'd0, seed};
         OVERRIDE: prdata = {19'd0, trim_ovr, trim_override, 3'd0, band_ovr, band_override};
-        STATUS:   prdata = {15'd0, n_error, state, trim, band, cal_fail, cal_done, lol, lock};
+        STATUS:   prdata = {14'd0, lock_fail, n_error, state, trim, band,
+                                cal_fail, cal_done, lol, lock};
         MONITOR:  prdata = {15'd0, monitor_valid, monitor_count};
         default:  prdata = 32'd0;
       endcase

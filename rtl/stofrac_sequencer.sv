@@ -21,11 +21,13 @@ module stofrac_sequencer #(
   input  logic [3:0]  band_override,
   input  logic        trim_ovr,
   input  logic [3:0]  trim_override,
+  input  logic        override_changed,
 
   output logic        gate,
   input  logic [15:0] count,
   input  logic        count_fresh,
   output logic        detect,
+  input  logic        locked,
   input  logic        lol,
 
   output logic        en,
@@ -37,6 +39,8 @@ module stofrac_sequencer #(
   output logic [3:0]  state,
   output logic        cal_done,
   output logic        cal_fail,
+  output logic        cal_fail_event,
+  output logic        lock_fail_event,
   output logic [15:0] monitor_count,
   output logic        monitor_valid
 );
@@ -70,6 +74,11 @@ module stofrac_sequencer #(
   localparam logic [9:0]  SETTLE_LAST = 10'd374;
   localparam logic [12:0] TEST_LAST   = 13'd4111;
 
+  // lock windows allowed from the start of DETECT; the model carries the same count
+  localparam int unsigned LOCK_TIMEOUT_WINDOWS = 8;
+  localparam logic [9:0]  TIMEOUT_CHECK = 10'(64 * LOCK_TIMEOUT_WINDOWS);
+  localparam logic [9:0]  TIMEOUT_DONE  = TIMEOUT_CHECK + 10'd1;
+
   logic [9:0]  timer, timer_d;
   logic [3:0]  state_d;
   logic [3:0]  step_bit, step_bit_d;
@@ -87,6 +96,8 @@ module stofrac_sequencer #(
   logic        en_d, cal_d, pre_d, gate_d;
   logic [2:0]  sel_d;
   logic        cal_done_d, cal_fail_d;
+  logic        overridden, overridden_d;
+  logic        recal_used, recal_used_d;
   logic [12:0] test_timer, test_timer_d;
   logic        test_pending, test_pending_d;
   logic [15:0] monitor_count_d;
@@ -97,6 +108,7 @@ module stofrac_sequencer #(
   logic [3:0]  trim_code;
 
   logic        stepping, handback, restart, retune, test_run;
+  logic        calibrating, fresh_start, timeout, recal;
   logic [15:0] value;
   logic [3:0]  found_step, nearer;
   logic [15:0] low_step, high_step;
@@ -116,8 +128,21 @@ module stofrac_sequencer #(
                    loaded_n_int == n_int && loaded_frac == frac && loaded_frac_en == frac_en &&
                    (loaded_n_int != cal_n_int || loaded_frac != cal_frac ||
                     loaded_frac_en != cal_frac_en);
-  assign restart = start || state == IDLE || (retune && state != IDLE) ||
-                   (lol && auto_recal && state == DETECT);
+  assign calibrating = state != IDLE && state != SETTLE && state != DETECT;
+  assign fresh_start = start || state == IDLE || (retune && state != IDLE);
+
+  // A lock failure is calibrated again at most once for each start or new
+  // divider word, and never after cal_fail or an override, so a part that
+  // can't reach N is left flagged instead of searching forever.
+  assign timeout = state == DETECT && timer == TIMEOUT_CHECK && !(locked && !cal_fail);
+  assign recal   = timeout && auto_recal && !cal_fail && !overridden && !band_ovr && !trim_ovr &&
+                   !recal_used;
+
+  assign restart = fresh_start || (lol && auto_recal && state == DETECT) ||
+                   (override_changed && calibrating) || recal;
+
+  assign cal_fail_event  = cal_fail_d && !cal_fail;
+  assign lock_fail_event = enable && timeout;
 
   // frac counts in sixteenths, rounded
   assign frac_round = 5'((21'(frac) + 21'h08000) >> 16);
@@ -175,6 +200,8 @@ module stofrac_sequencer #(
     sel_d         = sel;
     cal_done_d    = cal_done;
     cal_fail_d    = cal_fail;
+    overridden_d  = overridden || band_ovr || trim_ovr;
+    recal_used_d  = recal_used;
 
     if (!enable) begin
       state_d    = IDLE;
@@ -185,6 +212,8 @@ module stofrac_sequencer #(
       cal_d      = 1'b1;
       pre_d      = 1'b0;
       sel_d      = SEL_MID;
+      cal_done_d = 1'b0;
+      cal_fail_d = 1'b0;
 
     end else if (restart) begin
       state_d       = RESET;
@@ -207,6 +236,8 @@ module stofrac_sequencer #(
       sel_d         = SEL_MID;
       cal_done_d    = 1'b0;
       cal_fail_d    = 1'b0;
+      overridden_d  = band_ovr || trim_ovr;
+      recal_used_d  = !fresh_start && (recal || recal_used);
 
     end else if (handback) begin
       timer_d = 10'd8;
@@ -299,7 +330,9 @@ module stofrac_sequencer #(
       end
 
     end else if (state == DETECT) begin
-      timer_d = 10'd0;
+      // the count stops at lock or once the timeout has been judged
+      if ((locked && !cal_fail) || timer == TIMEOUT_DONE)
+        timer_d = TIMEOUT_DONE;
     end
   end
 
@@ -351,6 +384,8 @@ module stofrac_sequencer #(
       gate          <= 1'b0;
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
+      overridden    <= 1'b0;
+      recal_used    <= 1'b0;
       test_timer    <= 13'd0;
       test_pending  <= 1'b0;
       monitor_count <= 16'd0;
@@ -379,6 +414,8 @@ module stofrac_sequencer #(
       gate          <= gate_d;
       cal_done      <= cal_done_d;
       cal_fail      <= cal_fail_d;
+      overridden    <= overridden_d;
+      recal_used    <= recal_used_d;
       test_timer    <= test_timer_d;
       test_pending  <= test_pending_d;
       monitor_count <= monitor_count_d;

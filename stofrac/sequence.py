@@ -18,10 +18,13 @@ GAIN_CYCLES = 512
 CLOSE_SETTLE_CYCLES = 375
 WINDOW_CYCLES = 64
 LOCK_WINDOWS = 4
+LOCK_TIMEOUT_WINDOWS = 8
 MON_DIVIDE = 16
 
 TRIM_RESET = 7
 BAND_RESET = 0
+OVERRIDE_RESET = 0x700
+OVERRIDE_MASK = 0x1F1F
 LEVEL_STEP = 1.11
 THRESHOLDS = [round(4096 * LEVEL_STEP ** (j - 0.5)) for j in range(1, 16)]
 
@@ -124,10 +127,34 @@ class ColdStart:
     windows: list = field(default_factory=list)
     trace: eventloop.Trace | None = None
     timeline: dict = field(default_factory=dict)
+    lock_fail_cycle: int | None = None
+    restarts: list = field(default_factory=list)
 
     @property
     def lock_time_s(self):
         return math.inf if self.lock_cycle is None else self.lock_cycle / model.REFERENCE_HZ
+
+    @property
+    def recalibrations(self):
+        return sum(1 for _, cause in self.restarts if cause == "lock timeout")
+
+
+def override_fields(word):
+    """band_ovr, band, trim_ovr and trim of an OVERRIDE word."""
+    return bool(word >> 4 & 1), word & 0xF, bool(word >> 12 & 1), word >> 8 & 0xF
+
+
+class Restart(Exception):
+    """The logic returns to RESET, whose first cycle is cycle."""
+
+    def __init__(self, cycle, cause):
+        super().__init__(f"restart at cycle {cycle} ({cause})")
+        self.cycle = cycle
+        self.cause = cause
+
+
+class Stop(Exception):
+    """The run reached the last cycle asked for."""
 
 
 class Sequencer:
@@ -135,13 +162,29 @@ class Sequencer:
 
     Every count step starts with HANDBACK_CYCLES in which the previous count is handed back under the old codes,
     then the new codes settle for the rest of SETTLE_CYCLES before the gate opens.
+
+    events holds OVERRIDE writes as (cycle, word), the cycle being the first in which the register holds the word.
+    The outputs follow a cycle later, and a change during calibration restarts it from that later cycle. With
+    pull_hz set, every band runs at pull_hz whatever vtune from each of the first pull_closes closes of the loop
+    (every close when pull_closes is None) until calibration starts again.
     """
 
-    def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=TRIM_K):
+    def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=TRIM_K, auto_recal=False,
+                 override=OVERRIDE_RESET, events=(), pull_hz=None, pull_closes=None, until=None):
         self.p = p
         self.loop = eventloop.Loop(p, n_int, frac, frac_en, seed, cycles)
         self.target = target_count(n_int, frac, frac_en)
         self.trim_k = trim_k
+        self.auto_recal = auto_recal
+        self.override = override & OVERRIDE_MASK
+        self.events = sorted((cycle, word & OVERRIDE_MASK) for cycle, word in events)
+        self.ring = self.loop.ring
+        self.pulled = None
+        if pull_hz is not None:
+            self.pulled = np.zeros_like(self.ring)
+            self.pulled[:, :, 0] = pull_hz
+        self.pull_closes = pull_closes
+        self.until = until
         self.cycle = 0
         self.band = BAND_RESET
         self.sel = 0
@@ -149,12 +192,50 @@ class Sequencer:
         self.cal_fail = False
         self.counts = []
         self.steps = []
+        self.restarts = []
+        self.closes = 0
+        self.close_cycle = None
+        self.overridden = False
+        self.recal_used = False
+        self.gate_end = None
+        self.fail_handbacks = []
+        self.flags = []
+        self.lock_fail_cycle = None
+        self.lock = np.zeros(cycles, np.int8)
+        self.lock_cycle = None
+        self.lol = False
+        self.windows = []
+
+    def active(self):
+        band_ovr, _, trim_ovr, _ = override_fields(self.override)
+        return band_ovr or trim_ovr
+
+    def run_to(self, last, cal, pre):
+        band_ovr, band, trim_ovr, trim = override_fields(self.override)
+        self.loop.set(self.cycle, last, cal=cal, pre=pre, sel=self.sel, band=band if band_ovr else self.band,
+                      code=trim if trim_ovr else self.trim)
+        self.loop.run(last)
+        self.cycle = last
 
     def hold(self, cycles, cal=1, pre=1):
         last = self.cycle + cycles
-        self.loop.set(self.cycle, last, cal=cal, pre=pre, sel=self.sel, band=self.band, code=self.trim)
-        self.loop.run(last)
-        self.cycle = last
+        while True:
+            event = self.events[0] if self.events and self.events[0][0] < last else None
+            end = last if event is None else event[0] + 1
+            if event is not None and end <= self.cycle:
+                raise ValueError(f"OVERRIDE write at cycle {event[0]} lies in the past")
+            if self.until is not None and end > self.until:
+                self.run_to(self.until, cal, pre)
+                raise Stop
+            self.run_to(end, cal, pre)
+            if event is None:
+                return
+            self.events.pop(0)
+            changed = event[1] != self.override
+            self.override = event[1]
+            self.overridden = self.overridden or self.active()
+            if changed and cal:
+                raise Restart(self.cycle, "override")
 
     def count(self, name, cycles, band, sel):
         self.hold(HANDBACK_CYCLES)
@@ -162,17 +243,38 @@ class Sequencer:
         self.band = band
         self.sel = sel
         self.hold(SETTLE_CYCLES - HANDBACK_CYCLES)
+        opened = self.cycle
         first = self.loop.ring_cycles_at(self.cycle)
-        self.hold(cycles)
+        try:
+            self.hold(cycles)
+        except Restart:
+            # the gate closes at the restart and the monitor still hands its count back
+            if self.cycle > opened:
+                value = int(math.floor(self.loop.ring_cycles_at(self.cycle) / MON_DIVIDE)
+                            - math.floor(first / MON_DIVIDE))
+                self.counts.append((f"{name}, cut short", band, sel, value))
+            raise
         last = self.loop.ring_cycles_at(self.cycle)
         value = int(math.floor(last / MON_DIVIDE) - math.floor(first / MON_DIVIDE))
         self.counts.append((name, band, sel, value))
+        self.gate_end = self.cycle
         if value == 0:
-            self.cal_fail = True
+            self.fail()
         return value
 
+    def fail(self):
+        """cal_fail from the hand-back of the last count, on the eighth cycle after its gate."""
+        if not self.cal_fail:
+            self.fail_handbacks.append(self.gate_end + HANDBACK_CYCLES - 1)
+        self.cal_fail = True
+
     def calibrate(self):
-        self.steps.append((0, "reset"))
+        self.steps.append((self.cycle, "reset"))
+        self.loop.ring = self.ring
+        self.band = BAND_RESET
+        self.sel = 0
+        self.trim = TRIM_RESET
+        self.cal_fail = False
         self.hold(RESET_CYCLES)
 
         # band search
@@ -193,10 +295,10 @@ class Sequencer:
             count_lo = self.count("fifth step", COUNT_CYCLES, 0, sel=0)
         if kept == 0 and count_lo < self.target:
             if self.count("end band", COUNT_CYCLES, 0, sel=3) < self.target:
-                self.cal_fail = True
+                self.fail()
         elif kept == 15:
             if self.count("end band", COUNT_CYCLES, 15, sel=4) > self.target:
-                self.cal_fail = True
+                self.fail()
 
         # nearer of the last two bands
         elif count_lo is not None and count_hi is not None:
@@ -208,7 +310,7 @@ class Sequencer:
         count_b = self.count("gain B", GAIN_CYCLES, band, sel=2)
         self.delta = count_a - count_b
         if self.delta <= 0:
-            self.cal_fail = True
+            self.fail()
 
         # close, with the trim ready a few cycles after the hand-back
         self.hold(HANDBACK_CYCLES)
@@ -218,6 +320,9 @@ class Sequencer:
         self.trim = TRIM_RESET if self.cal_fail else trim_code(self.target, self.delta, self.trim_k)
         self.hold(SETTLE_CYCLES - HANDBACK_CYCLES - TRIM_READY_CYCLES)
         self.close_cycle = self.cycle
+        self.closes += 1
+        if self.pulled is not None and (self.pull_closes is None or self.closes <= self.pull_closes):
+            self.loop.ring = self.pulled
         self.hold(CLOSE_SETTLE_CYCLES, cal=0, pre=0)
 
     def detect(self, max_windows, hold_windows=0):
@@ -225,59 +330,123 @@ class Sequencer:
 
         The divider count is sampled on the falling edge of ref_clk and passes a second flop, so each window
         holds the divider edges between falling edges a cycle and a half before its first and last rising edges.
+        The detector runs as in the logic whatever cal_fail, which only holds LOCK low. Without an end cycle
+        (until) the run stops at LOCK after hold_windows more windows, at loss of lock that restarts nothing, or
+        after max_windows.
         """
         self.steps.append((self.cycle, "lock detect"))
         clean = 0
-        lock_cycle = None
+        locked = False
         total = 0
-        lol = False
-        windows = []
         held = 0
-        for _ in range(max_windows):
+        self.lock_cycle = None
+        self.windows = []
+        for window in range(1, (max_windows if self.until is None else 1 << 30) + 1):
             first = self.cycle - 1
             self.hold(WINDOW_CYCLES, cal=0, pre=0)
             d = int(self.loop.trace.divisions[first:self.cycle - 1].sum()) - WINDOW_CYCLES
-            windows.append(d)
-            if lock_cycle is None:
+            self.windows.append(d)
+            if not locked:
                 clean = clean + 1 if d == 0 else 0
-                if clean == LOCK_WINDOWS and not self.cal_fail:
-                    lock_cycle = self.cycle
-                    self.steps.append((self.cycle, "lock"))
-                    if hold_windows == 0:
-                        break
+                if clean == LOCK_WINDOWS:
+                    locked = True
+                    clean = 0
+                    total = 0
+                    if not self.cal_fail:
+                        self.lock[self.cycle:] = 1
+                        self.steps.append((self.cycle, "lock"))
+                        if self.lock_cycle is None:
+                            self.lock_cycle = self.cycle
+                            if hold_windows == 0 and self.until is None:
+                                break
             else:
                 total += d
                 held += 1
                 if abs(total) >= 2 or abs(d) >= 2:
-                    lol = True
+                    locked = False
+                    total = 0
+                    self.lol = True
+                    self.lock[self.cycle:] = 0
+                    self.flags.append(self.cycle + 1)
                     self.steps.append((self.cycle, "loss of lock"))
+                    if self.auto_recal:
+                        self.hold(1, cal=0, pre=0)
+                        raise Restart(self.cycle, "loss of lock")
+                    if self.until is None:
+                        break
+                if self.lock_cycle is not None and held >= hold_windows and self.until is None:
                     break
-                if held >= hold_windows:
-                    break
-        return lock_cycle, lol, windows
+
+            # lock timeout
+            if window == LOCK_TIMEOUT_WINDOWS and self.lock_cycle is None:
+                if self.lock_fail_cycle is None:
+                    self.lock_fail_cycle = self.cycle + 1
+                self.flags.append(self.cycle + 1)
+                self.steps.append((self.cycle, "lock failure"))
+                if (self.auto_recal and not self.cal_fail and not self.overridden and not self.active()
+                        and not self.recal_used):
+                    self.hold(1, cal=0, pre=0)
+                    raise Restart(self.cycle, "lock timeout")
+        return self.lock_cycle, self.lol, self.windows
+
+    def start(self, max_windows, hold_windows=0):
+        """From the cycle in which en rises: calibration, lock detection and every restart that the logic makes
+        on its own, until the run ends."""
+        self.overridden = self.active()
+        self.recal_used = False
+        while True:
+            try:
+                self.calibrate()
+                self.detect(max_windows, hold_windows)
+                return
+            except Restart as restart:
+                self.restarts.append((restart.cycle, restart.cause))
+                self.fail_handbacks = [cycle for cycle in self.fail_handbacks if cycle < restart.cycle - 1]
+                self.lock[restart.cycle:] = 0
+                self.overridden = self.active()
+                if restart.cause == "lock timeout":
+                    self.recal_used = True
+            except Stop:
+                return
+
+    def irq(self, used):
+        """irq without any write to STATUS: the sticky bits follow their event by a cycle and irq by another."""
+        flags = self.flags + [cycle + 1 for cycle in self.fail_handbacks]
+        irq = np.zeros(used, np.int8)
+        if flags:
+            irq[min(flags) + 1:] = 1
+        return irq
 
 
 def cold_start(p, n_int, frac=0, frac_en=False, seed=1, c1_v=0.0, max_windows=32, hold_windows=0,
-               trim_k=TRIM_K):
-    """Cold start with the filter at c1_v (0 V from power-up) through calibration to LOCK."""
+               trim_k=TRIM_K, auto_recal=False, override=OVERRIDE_RESET, events=(), pull_hz=None, pull_closes=None,
+               until=None):
+    """Cold start with the filter at c1_v (0 V from power-up) through calibration to LOCK.
+
+    With until set, the run goes on to that cycle through every restart, as the logic does.
+    """
     cycles = (RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES)
               + SETTLE_CYCLES + CLOSE_SETTLE_CYCLES + (max_windows + 1) * WINDOW_CYCLES)
-    sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles, trim_k)
+    if until is not None:
+        cycles = until
+    elif auto_recal or events:
+        cycles *= 2 + len(events)
+    sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles, trim_k, auto_recal=auto_recal, override=override,
+                          events=events, pull_hz=pull_hz, pull_closes=pull_closes, until=until)
     sequencer.loop.set_filter(c1_v, c1_v, c1_v, v_cal=c1_v)
     sequencer.loop.state[eventloop.PHASE] = -1e-9
-    sequencer.calibrate()
-    lock_cycle, lol, windows = sequencer.detect(max_windows, hold_windows)
+    sequencer.start(max_windows, hold_windows)
     used = sequencer.cycle
     trace = sequencer.loop.trace
     trace = eventloop.Trace(*(np.array(getattr(trace, name)[:used]) for name in trace.__dataclass_fields__))
     controls = sequencer.loop.controls
     timeline = {name: np.array(getattr(controls, name)[:used]) for name in ("cal", "pre", "sel", "band", "code")}
-    timeline["lock"] = np.zeros(used, np.int8)
-    if lock_cycle is not None:
-        timeline["lock"][lock_cycle:] = 1
-    return ColdStart(band=sequencer.band, trim=sequencer.trim, cal_fail=sequencer.cal_fail, lock_cycle=lock_cycle,
-                     lol=lol, close_cycle=sequencer.close_cycle, counts=sequencer.counts, steps=sequencer.steps,
-                     windows=windows, trace=trace, timeline=timeline)
+    timeline["lock"] = np.array(sequencer.lock[:used])
+    timeline["irq"] = sequencer.irq(used)
+    return ColdStart(band=sequencer.band, trim=sequencer.trim, cal_fail=sequencer.cal_fail,
+                     lock_cycle=sequencer.lock_cycle, lol=sequencer.lol, close_cycle=sequencer.close_cycle,
+                     counts=sequencer.counts, steps=sequencer.steps, windows=sequencer.windows, trace=trace,
+                     timeline=timeline, lock_fail_cycle=sequencer.lock_fail_cycle, restarts=sequencer.restarts)
 
 
 # rows of the blocks bench
@@ -357,6 +526,26 @@ def lock_time_us(p, cases=ROW_CASES, c1_v=0.0):
     return worst.lock_time_s * 1e6, starts
 
 
+ACQUISITION_N = [19 + 0.25 * k for k in range(21)]
+
+
+def acquisition(p, n_values=ACQUISITION_N, ical_errors=(-ICAL_BOUND, 0.0, ICAL_BOUND)):
+    """Lock windows from the start of lock detection to LOCK in cold starts over N and the I_cal bound.
+
+    Each entry is (N, I_cal error, windows), windows being None where LOCK never rose within the timeout.
+    """
+    rows = []
+    for n in n_values:
+        n_int = int(math.floor(n))
+        frac = round((n - n_int) * 2**20)
+        for error in ical_errors:
+            start = cold_start(with_ical_error(p, error), n_int, frac, frac != 0, max_windows=LOCK_TIMEOUT_WINDOWS)
+            detect = max(cycle for cycle, name in start.steps if name == "lock detect")
+            windows = None if start.lock_cycle is None else (start.lock_cycle - detect) // WINDOW_CYCLES
+            rows.append((n, error, windows))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stofrac.sequence")
     mode = parser.add_mutually_exclusive_group(required=True)
@@ -364,7 +553,30 @@ def main(argv=None):
                       help="print the model's rows for the corner's nominal parameters")
     mode.add_argument("--trim-window", nargs="+", metavar="FITTED",
                       help="print the window of trim constants for these fitted parameter files (stofrac.fit)")
+    mode.add_argument("--acquisition", nargs="+", metavar="FITTED",
+                      help="print the lock windows of cold starts over N and the I_cal bound for these fitted "
+                           "parameter files")
     args = parser.parse_args(argv)
+    if args.acquisition:
+        from stofrac import fit
+
+        slowest = 0
+        missed = 0
+        for path in args.acquisition:
+            rows = acquisition(fit.read(path))
+            for n, error, windows in rows:
+                if windows is None:
+                    missed += 1
+                    print(f"# {path}: N = {n:g}, I_cal error {error:+.2f}: no LOCK within "
+                          f"{LOCK_TIMEOUT_WINDOWS} windows")
+            found = [windows for _, _, windows in rows if windows is not None]
+            print(f"# {path}: {len(rows)} cold starts, LOCK after {min(found, default=0)} to "
+                  f"{max(found, default=0)} windows")
+            slowest = max([slowest] + found)
+        print(f"slowest_lock_windows = {slowest}")
+        print(f"lock_timeout_windows = {LOCK_TIMEOUT_WINDOWS}")
+        print(f"missed_locks = {missed}")
+        return 1 if missed else 0
     if args.trim_window:
         from stofrac import fit
 

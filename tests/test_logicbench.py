@@ -259,3 +259,19 @@ def test_detector_held_in_reset():
     detector.reference(0.0)
     detector.divider(10.0)
     assert not detector.up and not detector.down and detector.reset_end is None
+
+
+def test_pulled_ring_follows_the_closes():
+    from stofrac import fit
+
+    p = fit.read(Path(__file__).resolve().parent / "cases" / "fitted_tt.json")
+    ring = plant.ModelPlant(p)
+    ring.pull_hz, ring.pull_closes = 5.5e9, 1
+    ring.controls(1, 1, 0, 7, 7)
+    normal = ring.frequency()
+    ring.controls(0, 0, 0, 7, 7)
+    assert ring.frequency() == 5.5e9
+    ring.controls(1, 1, 0, 7, 7)
+    assert ring.frequency() == normal
+    ring.controls(0, 0, 0, 7, 7)
+    assert ring.frequency() != 5.5e9 and ring.closes == 2

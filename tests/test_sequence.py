@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -218,3 +220,86 @@ def test_ical_error_is_taken_from_the_design_ratio(tt):
     assert low.ical_ratio_error == -0.05
     high = sequence.with_ical_error(tt, 0.05)
     assert high.v_b - high.v_a == pytest.approx(0.168) and high.v_m == tt.v_m
+
+
+# failure paths
+
+DETECT = 2599
+TIMEOUT = sequence.LOCK_TIMEOUT_WINDOWS * sequence.WINDOW_CYCLES
+BAND_15 = 0x10 | 15
+
+
+def test_lock_timeout_matches_the_logic():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "stofrac_sequencer.sv").read_text()
+    found = re.findall(r"localparam int unsigned LOCK_TIMEOUT_WINDOWS = (\d+);", text)
+    assert found == [str(sequence.LOCK_TIMEOUT_WINDOWS)]
+
+
+def test_normal_start_is_unchanged_by_auto_recal(tt):
+    plain = sequence.cold_start(tt, 21)
+    recal = sequence.cold_start(tt, 21, auto_recal=True)
+    assert recal.lock_cycle == plain.lock_cycle == 2855
+    assert recal.restarts == [] and recal.lock_fail_cycle is None
+    assert not recal.timeline["irq"].any()
+
+
+def test_pulled_ring_raises_a_lock_failure(tt):
+    start = sequence.cold_start(tt, 21, pull_hz=1.025 * 21 * 250e6, until=DETECT + TIMEOUT + 640)
+    assert start.lock_cycle is None and start.restarts == []
+    assert start.lock_fail_cycle == DETECT + TIMEOUT + 1
+    irq = start.timeline["irq"]
+    assert not irq[:DETECT + TIMEOUT + 2].any() and irq[DETECT + TIMEOUT + 2:].all()
+
+
+def test_auto_recal_calibrates_again_once(tt):
+    until = 2 * (DETECT + TIMEOUT + 1) + 1280
+    start = sequence.cold_start(tt, 21, auto_recal=True, pull_hz=1.025 * 21 * 250e6, until=until)
+    assert start.restarts == [(DETECT + TIMEOUT + 1, "lock timeout")]
+    assert start.recalibrations == 1
+    assert start.lock_cycle is None and not start.cal_fail
+    names = [name for _, name in start.steps]
+    assert names.count("lock failure") == 2 and names.count("reset") == 2
+
+
+def test_recalibration_locks_when_the_ring_recovers(tt):
+    start = sequence.cold_start(tt, 21, auto_recal=True, pull_hz=1.025 * 21 * 250e6, pull_closes=1,
+                                until=DETECT + TIMEOUT + 1 + 2855 + 128)
+    assert start.restarts == [(DETECT + TIMEOUT + 1, "lock timeout")]
+    assert start.lock_cycle == DETECT + TIMEOUT + 1 + 2855
+    assert start.lock_fail_cycle == DETECT + TIMEOUT + 1
+
+
+@pytest.mark.parametrize("factor", [0.45, 2.5])
+def test_cal_fail_stops_auto_recal(tt, factor):
+    start = sequence.cold_start(scaled(tt, factor), 21, auto_recal=True, until=5000)
+    assert start.cal_fail and start.restarts == []
+    detect = max(cycle for cycle, name in start.steps if name == "lock detect")
+    assert start.lock_fail_cycle == detect + TIMEOUT + 1
+    first_flag = int(np.argmax(start.timeline["irq"]))
+    assert 0 < first_flag < detect
+
+
+def test_forced_band_is_flagged_without_recalibration(tt):
+    start = sequence.cold_start(tt, 24, auto_recal=True, override=BAND_15, until=4500)
+    assert start.cal_fail and start.restarts == []
+    assert np.all(start.timeline["band"] == 15)
+    assert all(value < sequence.target_count(24) for _, _, _, value in start.counts[:6])
+    assert start.lock_fail_cycle == DETECT + 2 * 272 + TIMEOUT + 1
+
+
+def test_override_change_restarts_calibration(tt):
+    events = [(1400, BAND_15), (1700, sequence.OVERRIDE_RESET)]
+    start = sequence.cold_start(tt, 21, events=events, until=1701 + 2855 + 64)
+    assert start.restarts == [(1401, "override"), (1701, "override")]
+    band = start.timeline["band"]
+    assert band[1400] != 15 and np.all(band[1401:1701] == 15) and band[1701] == 0
+    # the gain A gate was open from 1168 and closed at the restart, and its count still came back
+    assert start.counts[4][0] == "gain A, cut short"
+    assert start.lock_cycle == 1701 + 2855 and start.lock_fail_cycle is None
+
+
+def test_override_after_close_restarts_nothing(tt):
+    start = sequence.cold_start(tt, 21, auto_recal=True, events=[(2400, BAND_15)], until=DETECT + TIMEOUT + 640)
+    assert start.restarts == []
+    assert start.lock_fail_cycle == DETECT + TIMEOUT + 1
+    assert start.timeline["band"][2401] == 15

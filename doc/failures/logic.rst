@@ -1,8 +1,8 @@
 Control logic failures
 ======================
 
-Failures met while building ``stofrac_ctrl`` with the directed testbench, in the order they were
-found.
+Failures met while building ``stofrac_ctrl`` with the directed testbench and the logic bench, or
+found by the design review, in the order they were found.
 
 Restart from a stale divider word
 ---------------------------------
@@ -19,3 +19,63 @@ Cause
 Fix
    A load restarts the sequence only when the loaded n_int, frac and frac_en still equal the
    registers. A word already overtaken by a later write is left to the later load.
+
+A forced band left the loop silently unlocked
+---------------------------------------------
+
+Symptom
+   At N = 19.25 with auto_recal, OVERRIDE forced band 15 two cycles into the band search and was
+   released after the first count. The search ended two bands from the one N needs, and the logic
+   sat with cal_done 1, cal_fail 0, LOCK 0 and no irq for 8,000 cycles.
+
+Cause
+   The sequencer never looked at OVERRIDE, and loss of lock is only declared after LOCK, so nothing
+   ended an acquisition that never locked.
+
+Fix
+   A change of any OVERRIDE field in RESET to CLOSE restarts the sequence, and LOCK not reached
+   within 8 lock windows of DETECT sets the sticky lock_fail, which raises irq.
+
+auto_recal could repeat a calibration forever
+---------------------------------------------
+
+Symptom
+   With band 15 held by OVERRIDE at N = 24 (tt), or a ring that can't reach N, a lock failure that
+   restarts the calibration fails again in the same way, every 12.6 µs plus the timeout, and a
+   clear of cal_fail is undone within one round.
+
+Cause
+   A recalibration on every lock failure, and a cal_fail that each new calibration cleared and set
+   again.
+
+Fix
+   A lock failure is recalibrated only after a calibration without cal_fail and with no override
+   set, and once for each start or new divider word. lock_fail stays set for software.
+
+Status after disable
+--------------------
+
+Symptom
+   After enable fell, cal_done read 1 with the loop open, and cal_fail and irq stayed set with no
+   way to clear them short of calibrating again.
+
+Cause
+   cal_done cleared only at a restart, and STATUS.cal_fail was the sequencer's own flag.
+
+Fix
+   cal_done clears with enable. cal_fail is now a sticky bit beside lol and lock_fail, set when the
+   sequencer's flag rises and cleared by writing 1, while the sequencer's flag still holds LOCK low.
+
+A restart in RESET was missed by the logic bench
+------------------------------------------------
+
+Symptom
+   In override_in_reset the check of restarts read RESET at cycle 341 only, against 41 and 341 in
+   the model, although every output and count agreed cycle for cycle.
+
+Cause
+   The bench took a restart from the state entering RESET, and a restart in RESET leaves the state
+   as it is.
+
+Fix
+   The bench takes a restart from the sequencer's step timer reading zero in RESET.

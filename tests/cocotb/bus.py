@@ -21,6 +21,13 @@ LOL = 1 << 1
 CAL_DONE = 1 << 2
 CAL_FAIL = 1 << 3
 N_ERROR = 1 << 16
+LOCK_FAIL = 1 << 17
+STICKY = LOL | CAL_FAIL | N_ERROR | LOCK_FAIL
+
+# OVERRIDE
+BAND_OVR = 1 << 4
+TRIM_OVR = 1 << 12
+OVERRIDE_RESET = 0x700
 
 # MONITOR
 VALID = 1 << 16
@@ -42,6 +49,10 @@ def status_band(status):
 
 def status_trim(status):
     return (status >> 8) & 0xF
+
+
+def status_state(status):
+    return (status >> 12) & 0xF
 
 
 class Apb:

@@ -5,10 +5,12 @@ import random
 from pathlib import Path
 
 import cocotb
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
-from bus import (CAL_FAIL, CTRL, DIVIDER, ENABLE, FRAC_EN, LOCK, LOL, MONITOR, N_ERROR, SEED, STATUS,
-                 TEST_MODE, VALID, Apb, divider_word, status_band, status_trim)
+from bus import (AUTO_RECAL, BAND_OVR, CAL_DONE, CAL_FAIL, CTRL, DIVIDER, ENABLE, FRAC_EN, LOCK, LOCK_FAIL, LOL,
+                 MONITOR, N_ERROR, OVERRIDE, OVERRIDE_RESET, SEED, STATUS, STICKY, TEST_MODE, VALID, Apb,
+                 divider_word, status_band, status_state, status_trim)
 from driver import Driver
 from plant import REF_PERIOD_PS
 from stofrac import fit, model, sequence
@@ -35,6 +37,23 @@ MONITOR_GATE = 4096
 
 LOCK_HOLD_WINDOWS = 10_000
 CLOSED_HOLD_WINDOWS = 200
+
+# columns of the driver's trace
+COLUMNS = {"cal": 0, "sel": 1, "band": 2, "trim": 3, "lock": 4, "pre": 5, "en": 6, "irq": 9, "state": 10,
+           "cycle": 11, "timer": 12}
+TIMELINE_SIGNALS = ("band", "trim", "cal", "pre", "sel", "lock", "irq")
+
+# sequencer states
+RESET, BAND, FIFTH, EDGE, GAIN_A, GAIN_B, CLOSE, SETTLE, DETECT = range(1, 10)
+STATE_NAMES = {RESET: "RESET", BAND: "BAND", FIFTH: "FIFTH", EDGE: "EDGE", GAIN_A: "GAIN_A", GAIN_B: "GAIN_B",
+               CLOSE: "CLOSE", SETTLE: "SETTLE", DETECT: "DETECT"}
+
+# first cycle of lock detection in a cold start without the fifth step and end band
+DETECT_CYCLE = 2599
+TIMEOUT_CYCLES = sequence.LOCK_TIMEOUT_WINDOWS * WINDOW
+
+# windows watched for irq after a write of 1 to the sticky bits
+QUIET_WINDOWS = 40
 
 
 class Record:
@@ -105,6 +124,17 @@ async def wait_cycles(dut, cycles, event=None):
 
 # comparison with the model's sequence
 
+def columns(trace):
+    return {name: [row[index] for row in trace] for name, index in COLUMNS.items()}
+
+
+def restarts(rtl):
+    """Cycles at which the sequencer starts RESET again after the first, seen by its timer at zero because a
+    restart in RESET leaves the state as it is."""
+    state, timer = rtl["state"], rtl["timer"]
+    return [k for k in range(1, len(state)) if state[k] == RESET and timer[k] == 0]
+
+
 def first_difference(rtl, reference):
     for k, (a, b) in enumerate(zip(rtl, reference)):
         if a != b:
@@ -123,7 +153,7 @@ def best_lag(rtl, reference, span=24):
 
 def compare_timelines(record, rtl, reference):
     length = min(len(rtl["cal"]), len(reference["cal"]))
-    for signal in ("band", "trim", "cal", "pre", "sel", "lock"):
+    for signal in TIMELINE_SIGNALS:
         ours = list(rtl[signal][:length])
         theirs = [int(value) for value in reference["code" if signal == "trim" else signal][:length]]
         k = first_difference(ours, theirs)
@@ -170,9 +200,7 @@ async def cold_start(dut, record, p, n, expect_fail=False, compare=True):
     first = next((k for k, row in enumerate(trace) if row[6]), None)
     if not record.check("enable reaches the sequencer", first is not None):
         return driver, apb, status
-    trace = trace[first:]
-    rtl = {name: [row[index] for row in trace]
-           for index, name in enumerate(("cal", "sel", "band", "trim", "lock", "pre"))}
+    rtl = columns(trace[first:])
 
     result = sequence.cold_start(p, n_int, frac, frac_en, seed=SEED_WORD, max_windows=LOCK_LIMIT // WINDOW,
                                  hold_windows=2)
@@ -226,13 +254,19 @@ for corner in CORNERS:
             add_case(case_name("cold_start", corner, f"n{n:g}", label), cold_start_case, corner, n, ir_scale)
 
 
-async def unreachable_case(dut, record, n, end_band):
-    """A ring that can't reach the target: CAL_FAIL, LOCK low, irq, the end band, and the loop pushed as far
-    as the ring goes. The ring is scaled to miss the target by 5 % at its window edge."""
+def unreachable_parameters(n, end_band):
+    """The tt ring scaled to miss the target by 5 % at the window edge of the end band."""
     p = parameters("tt")
     edge = p.v_low if end_band == 0 else p.v_high
     miss = 0.95 if end_band == 0 else 1.05
-    p = parameters("tt", ring_scale=miss * n * REFERENCE_HZ / model.ring_frequency(p, end_band, edge))
+    return parameters("tt", ring_scale=miss * n * REFERENCE_HZ / model.ring_frequency(p, end_band, edge))
+
+
+async def unreachable_case(dut, record, n, end_band):
+    """A ring that can't reach the target: CAL_FAIL, LOCK low, irq, the end band, and the loop pushed as far
+    as the ring goes."""
+    p = unreachable_parameters(n, end_band)
+    edge = p.v_low if end_band == 0 else p.v_high
     driver, apb, status = await cold_start(dut, record, p, n, expect_fail=True)
     await wait_cycles(dut, 1500)
     status = await apb.read(STATUS)
@@ -404,6 +438,288 @@ async def retune_case(dut, record):
 
 
 add_case("retune_one_step", retune_case)
+
+
+# failure paths: every calibration ends locked or flagged
+
+class Run:
+    """A start from enable with OVERRIDE writes at chosen cycles, traced for the comparison with the model.
+    Cycle 0 is the first reference cycle with en high, as in the model."""
+
+    def __init__(self, dut, record, p, n, auto_recal=False, override=OVERRIDE_RESET, pull=None):
+        self.dut = dut
+        self.record = record
+        self.p = p
+        self.n = n
+        self.auto_recal = auto_recal
+        self.override = override
+        self.pull = pull
+        self.events = []
+        self.counts = []
+
+    async def start(self):
+        n_int, frac, frac_en = split(self.n)
+        self.driver, self.apb = await bring_up(self.dut, self.p, model.ring_frequency(self.p, 0, self.p.v_m))
+        if self.pull is not None:
+            self.driver.plant.pull_hz, self.driver.plant.pull_closes = self.pull
+        await self.apb.write(SEED, SEED_WORD)
+        await self.apb.write(DIVIDER, divider_word(n_int, frac))
+        if self.override != OVERRIDE_RESET:
+            await self.apb.write(OVERRIDE, self.override)
+        self.driver.record = True
+        self.driver.trace = []
+        self.watcher = cocotb.start_soon(watch_counts(self.dut, self.counts))
+        await self.apb.write(CTRL, ENABLE | (FRAC_EN if frac_en else 0) | (AUTO_RECAL if self.auto_recal else 0))
+        self.en_cycle = self.edge(self.apb.access_ps) + 1
+
+    def edge(self, time_ps):
+        return (time_ps - self.driver.start_ps) // REF_PERIOD_PS
+
+    def now(self):
+        return self.edge(int(get_sim_time("ps"))) - self.en_cycle
+
+    async def write_override(self, cycle, word):
+        """OVERRIDE written so that the register holds word from cycle on; returns the cycle it landed."""
+        # the access edge comes two cycles after the call on a rising edge
+        wake = self.driver.start_ps + (self.en_cycle + cycle - 2) * REF_PERIOD_PS + 100
+        now = int(get_sim_time("ps"))
+        if wake > now:
+            await Timer(wake - now, unit="ps")
+        await self.apb.write(OVERRIDE, word)
+        landed = self.edge(self.apb.access_ps) - self.en_cycle
+        self.events.append((landed, word))
+        return landed
+
+    async def until(self, cycle):
+        now = self.now()
+        if cycle > now:
+            await wait_cycles(self.dut, cycle - now)
+
+    async def finish(self, **model_options):
+        """Stops the trace and compares it with the model over the same cycles."""
+        self.driver.record = False
+        self.watcher.cancel()
+        trace = self.driver.trace
+        first = next((k for k, row in enumerate(trace) if row[COLUMNS["en"]]), None)
+        record = self.record
+        if not record.check("enable reaches the sequencer", first is not None and
+                            trace[first][COLUMNS["cycle"]] == self.en_cycle):
+            return None
+        self.rtl = columns(trace[first:])
+        n_int, frac, frac_en = split(self.n)
+        self.result = result = sequence.cold_start(
+            self.p, n_int, frac, frac_en, seed=SEED_WORD, auto_recal=self.auto_recal, override=self.override,
+            events=self.events, pull_hz=None if self.pull is None else self.pull[0],
+            pull_closes=None if self.pull is None else self.pull[1], until=len(self.rtl["cal"]), **model_options)
+        model_counts = [value for _, _, _, value in result.counts]
+        record.check("counts", self.counts == model_counts, f"rtl {self.counts}, model {model_counts}")
+        ours = restarts(self.rtl)
+        theirs = [cycle for cycle, _ in result.restarts]
+        record.check("restarts", ours == theirs, f"rtl {ours}, model {result.restarts}")
+        compare_timelines(record, self.rtl, result.timeline)
+        return result
+
+    def state_at(self, cycle):
+        return self.rtl["state"][cycle]
+
+
+async def status_after(dut, apb, record, label, expected, mask):
+    status = await apb.read(STATUS)
+    record.check(label, status & mask == expected, f"status {status:#07x}")
+    return status
+
+
+async def clear_and_watch(dut, apb, record, bits, windows=QUIET_WINDOWS):
+    """Writes 1 to the sticky bits and watches irq stay low."""
+    await apb.write(STATUS, bits)
+    await ClockCycles(dut.ref_clk, 2)
+    status = await apb.read(STATUS)
+    record.check("sticky bits clear on a write of 1", not status & STICKY, f"status {status:#07x}")
+    record.check("irq low after the clear", int(dut.irq.value) == 0)
+    rose = await wait_cycles(dut, windows * WINDOW, RisingEdge(dut.irq))
+    record.check(f"irq stays low for {windows} windows", not rose)
+    return status
+
+
+async def override_during_state_case(dut, record, corner, n, state, cycle):
+    """OVERRIDE forces band 15 at cycle, inside state, and is written back to its reset value 300 cycles
+    later: two restarts, then a normal calibration and LOCK."""
+    run = Run(dut, record, parameters(corner), n, auto_recal=True)
+    await run.start()
+    forced = await run.write_override(cycle, BAND_OVR | 15)
+    released = await run.write_override(forced + 300, OVERRIDE_RESET)
+    locked = await wait_cycles(dut, LOCK_LIMIT, RisingEdge(dut.lock))
+    await wait_cycles(dut, 2 * WINDOW)
+    result = await run.finish()
+    if result is None:
+        return
+    record.check(f"write lands in {STATE_NAMES[state]}", run.state_at(forced) == state,
+                 f"cycle {forced}, state {STATE_NAMES.get(run.state_at(forced), run.state_at(forced))}")
+    record.check("restart at each write", restarts(run.rtl) == [forced + 1, released + 1],
+                 f"writes at {forced} and {released}, RESET at {restarts(run.rtl)}")
+    rise = next((k for k in range(1, len(run.rtl["lock"])) if run.rtl["lock"][k] and not run.rtl["lock"][k - 1]),
+                None)
+    record.check("LOCK after the last restart", locked and rise is not None and rise - (released + 1) <= LOCK_LIMIT,
+                 f"LOCK at cycle {rise}")
+    await status_after(dut, run.apb, record, "locked with no flag", LOCK | CAL_DONE, LOCK | CAL_DONE | STICKY)
+    record.check("irq low", int(dut.irq.value) == 0)
+
+
+for label, corner, n, state, cycle in (("reset", "tt", 21.5, RESET, 40), ("band", "tt", 19.25, BAND, 74),
+                                       ("fifth", "ss", 24.0, FIFTH, 1300), ("edge", "ff", 19.0, EDGE, 1300),
+                                       ("gain_a", "tt", 21.5, GAIN_A, 1400), ("gain_b", "tt", 21.5, GAIN_B, 1900),
+                                       ("close", "tt", 21.5, CLOSE, 2220)):
+    add_case(f"override_in_{label}", override_during_state_case, corner, n, state, cycle)
+
+
+async def pulled_ring_case(dut, record, auto_recal, pull_closes):
+    """A good search at tt, N = 21.5, then the ring pulled 2.5 % fast whatever vtune once the loop closes,
+    on the first close only or on every close."""
+    n = 21.5
+    run = Run(dut, record, parameters("tt"), n, auto_recal=auto_recal, pull=(1.025 * n * REFERENCE_HZ, pull_closes))
+    await run.start()
+    recal = auto_recal
+    second = recal and pull_closes is None
+    watched = DETECT_CYCLE + TIMEOUT_CYCLES + 1
+    if recal:
+        watched += DETECT_CYCLE + (TIMEOUT_CYCLES if second else 4 * WINDOW)
+    await run.until(watched + 8 * WINDOW)
+    result = await run.finish()
+    if result is None:
+        return
+    timeout = DETECT_CYCLE + TIMEOUT_CYCLES
+    expected = [timeout + 1] if recal else []
+    record.check("lock failure after the timeout", result.lock_fail_cycle == timeout + 1,
+                 f"model lock_fail from cycle {result.lock_fail_cycle}, expected {timeout + 1}")
+    record.check("recalibrations", restarts(run.rtl) == expected, f"RESET at {restarts(run.rtl)}, expected {expected}")
+    status = await run.apb.read(STATUS)
+    record.check("no cal_fail", not status & CAL_FAIL, f"status {status:#07x}")
+    record.check("lock_fail and irq", bool(status & LOCK_FAIL) and int(dut.irq.value) == 1, f"status {status:#07x}")
+    if recal and not second:
+        record.check("LOCK after the recalibration", bool(status & LOCK), f"status {status:#07x}")
+        await clear_and_watch(dut, run.apb, record, LOCK_FAIL)
+        record.check("LOCK held", int(dut.lock.value) == 1)
+    else:
+        record.check("LOCK low", not status & LOCK, f"status {status:#07x}")
+        await clear_and_watch(dut, run.apb, record, LOCK_FAIL)
+        status = await run.apb.read(STATUS)
+        record.check("no further recalibration", status_state(status) == DETECT and not status & LOCK_FAIL,
+                     f"status {status:#07x}")
+
+
+add_case("lock_timeout_pulled_ring", pulled_ring_case, False, None)
+add_case("lock_timeout_pulled_ring_auto_recal", pulled_ring_case, True, None)
+add_case("lock_timeout_pulled_once_auto_recal", pulled_ring_case, True, 1)
+
+
+async def flagged_case(dut, record, p, n, override, writes, extra_steps):
+    """auto_recal on, a calibration that can't lock: flagged with irq, no recalibration, irq cleared by a
+    write of 1 and low from then on."""
+    run = Run(dut, record, p, n, auto_recal=True, override=override)
+    await run.start()
+    for cycle, word in writes:
+        await run.write_override(cycle, word)
+    detect = DETECT_CYCLE + extra_steps * 272
+    await run.until(detect + TIMEOUT_CYCLES + 8 * WINDOW)
+    result = await run.finish()
+    if result is None:
+        return None, None
+    record.check("no recalibration", restarts(run.rtl) == [], f"RESET at {restarts(run.rtl)}")
+    record.check("lock failure after the timeout", result.lock_fail_cycle == detect + TIMEOUT_CYCLES + 1,
+                 f"model lock_fail from cycle {result.lock_fail_cycle}")
+    status = await run.apb.read(STATUS)
+    record.check("LOCK low, lock_fail and irq", not status & LOCK and status & LOCK_FAIL and int(dut.irq.value) == 1,
+                 f"status {status:#07x}")
+    return run, status
+
+
+async def unreachable_auto_recal_case(dut, record, n, end_band):
+    p = unreachable_parameters(n, end_band)
+    run, status = await flagged_case(dut, record, p, n, OVERRIDE_RESET, (), 2 if end_band == 0 else 1)
+    if run is None:
+        return
+    record.check("cal_fail", bool(status & CAL_FAIL), f"status {status:#07x}")
+    await clear_and_watch(dut, run.apb, record, CAL_FAIL | LOCK_FAIL)
+
+
+add_case("unreachable_slow_ring_auto_recal", unreachable_auto_recal_case, 24.0, 0)
+
+
+async def forced_band_case(dut, record):
+    """OVERRIDE band 15 set before enable at N = 24 (tt): every count is band 15, so CAL_FAIL."""
+    run, status = await flagged_case(dut, record, parameters("tt"), 24.0, BAND_OVR | 15, (), 2)
+    if run is None:
+        return
+    record.check("cal_fail", bool(status & CAL_FAIL), f"status {status:#07x}")
+    target = sequence.target_count(24)
+    record.check("every search count below the target", len(run.counts) >= 6 and
+                 all(count < target for count in run.counts[:6]), f"counts {run.counts}, target {target}")
+    await clear_and_watch(dut, run.apb, record, CAL_FAIL | LOCK_FAIL)
+
+
+add_case("forced_band_auto_recal", forced_band_case)
+
+
+async def override_after_close_case(dut, record):
+    """A good calibration at tt, N = 21.5, then band 15 forced while the loop settles: no restart, and no
+    recalibration while an override is set."""
+    run, status = await flagged_case(dut, record, parameters("tt"), 21.5, OVERRIDE_RESET,
+                                     ((2400, BAND_OVR | 15),), 0)
+    if run is None:
+        return
+    record.check("write lands in SETTLE", run.state_at(run.events[0][0]) == SETTLE, f"cycle {run.events[0][0]}")
+    record.check("no cal_fail", not status & CAL_FAIL, f"status {status:#07x}")
+    await clear_and_watch(dut, run.apb, record, LOCK_FAIL)
+
+
+add_case("override_after_close_auto_recal", override_after_close_case)
+
+
+async def disable_after_lock_case(dut, record):
+    n = 21.5
+    run = Run(dut, record, parameters("tt"), n)
+    await run.start()
+    locked = await wait_cycles(dut, LOCK_LIMIT, RisingEdge(dut.lock))
+    status = await run.apb.read(STATUS)
+    record.check("LOCK and cal_done before disable", locked and status & (LOCK | CAL_DONE) == LOCK | CAL_DONE,
+                 f"status {status:#07x}")
+    await run.apb.write(CTRL, FRAC_EN)
+    await ClockCycles(dut.ref_clk, 4)
+    await status_after(dut, run.apb, record, "cal_done and LOCK clear with enable", 0, LOCK | CAL_DONE | STICKY)
+    record.check("en low, irq low", int(dut.en.value) == 0 and int(dut.irq.value) == 0)
+    await clear_and_watch(dut, run.apb, record, STICKY, windows=4)
+    await run.apb.write(CTRL, ENABLE | FRAC_EN)
+    relocked = await wait_cycles(dut, LOCK_LIMIT, RisingEdge(dut.lock))
+    await status_after(dut, run.apb, record, "LOCK and cal_done again after enable", LOCK | CAL_DONE,
+                       LOCK | CAL_DONE | STICKY)
+    record.check("relock", relocked)
+    run.driver.record = False
+    run.watcher.cancel()
+
+
+add_case("disable_after_lock", disable_after_lock_case)
+
+
+async def disable_after_cal_fail_case(dut, record):
+    n = 24.0
+    run = Run(dut, record, unreachable_parameters(n, 0), n)
+    await run.start()
+    await run.until(DETECT_CYCLE + 2 * 272 + TIMEOUT_CYCLES + 4 * WINDOW)
+    status = await run.apb.read(STATUS)
+    record.check("cal_fail, lock_fail and irq before disable",
+                 status & (CAL_FAIL | LOCK_FAIL | CAL_DONE) == CAL_FAIL | LOCK_FAIL | CAL_DONE
+                 and int(dut.irq.value) == 1, f"status {status:#07x}")
+    await run.apb.write(CTRL, 0)
+    await ClockCycles(dut.ref_clk, 4)
+    await status_after(dut, run.apb, record, "cal_done clears, sticky bits stay", CAL_FAIL | LOCK_FAIL,
+                       LOCK | CAL_DONE | STICKY)
+    record.check("irq held while the sticky bits are set", int(dut.irq.value) == 1)
+    await clear_and_watch(dut, run.apb, record, CAL_FAIL | LOCK_FAIL)
+    run.driver.record = False
+    run.watcher.cancel()
+
+
+add_case("disable_after_cal_fail", disable_after_cal_fail_case)
 
 
 async def monitor_case(dut, record):

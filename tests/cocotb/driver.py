@@ -84,7 +84,7 @@ class Driver:
     def _sample(self, time_ps):
         if self.fixed_hz is not None:
             if self.record:
-                self.trace.append(self.outputs() + (None, self.frequency))
+                self.trace.append(self.outputs() + (None, self.frequency) + self.extras())
             return
 
         outputs = self.outputs()
@@ -112,7 +112,7 @@ class Driver:
         else:
             self._retune(edge)
         if self.record:
-            self.trace.append(outputs + (plant.vtune(), self.frequency))
+            self.trace.append(outputs + (plant.vtune(), self.frequency) + self.extras())
 
     def _retune(self, time_ps):
         self.frequency = self.plant.frequency()
@@ -122,6 +122,11 @@ class Driver:
         dut = self.dut
         return (int(dut.cal.value), int(dut.sel.value), int(dut.band.value), int(dut.trim.value),
                 int(dut.lock.value), int(dut.pre.value), int(dut.en.value))
+
+    def extras(self):
+        """irq, the sequencer's state, the reference cycle and the sequencer's step timer, after the outputs in
+        each trace row."""
+        return int(self.dut.irq.value), int(self.dut.state.value), self.cycle, int(self.dut.sequencer.timer.value)
 
     async def _edges(self, until_ps):
         dut = self.dut

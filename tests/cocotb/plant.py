@@ -100,7 +100,11 @@ class Detector:
 class ModelPlant:
     """Control voltage and ring frequency from the model: the selected tap
     (through its source resistance) while cal is high, the event model's
-    pump and filter after cal falls. Times are in ps."""
+    pump and filter after cal falls. Times are in ps.
+
+    With pull_hz set, the ring runs at pull_hz whatever the band and vtune
+    from each of the first pull_closes falls of cal (every fall when
+    pull_closes is None) until cal rises again."""
 
     def __init__(self, p):
         self.p = p
@@ -127,6 +131,10 @@ class ModelPlant:
         self.band = 0
         self.source = 0.0
         self.sink = 0.0
+        self.pull_hz = None
+        self.pull_closes = None
+        self.closes = 0
+        self.pulled = False
 
     def mean_frequency(self, period_ps):
         """Mean ring frequency over the next period_ps while cal holds vtune on the settling tap."""
@@ -143,6 +151,11 @@ class ModelPlant:
         self.v_cal = vtune
 
     def controls(self, cal, pre, sel, band, code):
+        if self.cal and not cal:
+            self.closes += 1
+            self.pulled = self.pull_hz is not None and (self.pull_closes is None or self.closes <= self.pull_closes)
+        elif cal:
+            self.pulled = False
         self.cal = cal
         self.pre = pre
         self.tap = model.tap_voltage(self.p, sel)
@@ -153,6 +166,8 @@ class ModelPlant:
         return self.v_cal if self.cal else self.x[2]
 
     def frequency(self):
+        if self.pulled:
+            return self.pull_hz
         row = self.rows[self.band]
         if row is None:
             raise ValueError(f"band {self.band} has no tuning curve")
