@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import blockfigures, loopbench, loopfigures, measure, spice
+from stofrac import blockfigures, loopbench, loopfigures, measure, mismatch, spice, spur
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
@@ -42,6 +42,14 @@ FIGURES = {
     "divider_latency": ["latency_ps"],
 }
 
+# reference spur: the specification sets it at the slow corner alone
+SPUR_CORNERS = ("ss",)
+SPUR_FIRST_S = 1.2e-9
+SPUR_SCREEN_CYCLES = 2
+SPUR_CYCLES = 8
+SPUR_ANALYSED = 4
+SPUR_SEEDS = range(1, 17)
+
 # Every corner runs the whole transistor deck, except a corner named here, whose whole deck was timed above
 # 30 CPU-minutes (the loop bench page records the runs); it runs the split.
 SPLIT_CORNERS = {"ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run"}
@@ -56,9 +64,9 @@ def parameter_text(value):
     return f"{value:.8g}"
 
 
-def fill(deck, corner, values=None):
-    """Deck text of benches/DECK.sp with the corner's models and cells after its title line and its .param
-    values replaced; a value that the deck has no .param for is refused."""
+def substitute(deck, corner, values=None):
+    """Title line and body of benches/DECK.sp with its .param values replaced; a value that the deck has no
+    .param for is refused."""
     path = ROOT / "benches" / f"{deck}.sp"
     try:
         lines = path.read_text().splitlines()
@@ -79,7 +87,24 @@ def fill(deck, corner, values=None):
         body.append(line)
     if pending:
         raise ValueError(f"{path} has no .param for {', '.join(sorted(pending))}")
-    return "\n".join([lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
+    return lines[0], body
+
+
+def fill(deck, corner, values=None):
+    """Deck text of benches/DECK.sp with the corner's models and cells after its title line and its .param
+    values replaced."""
+    title, body = substitute(deck, corner, values)
+    return "\n".join([title, f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
+
+
+def seeded_fill(deck, corner, values, seed):
+    """As fill, with every device of every instance given its own threshold offset of the seed."""
+    title, body = substitute(deck, corner, values)
+    try:
+        cells = Path(corner["netlist"]).read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read {corner['netlist']}: {error}") from error
+    return mismatch.seeded_deck("\n".join([title, *body]) + "\n", f".include {corner['header']}", cells, seed)
 
 
 def parse(log, names):
@@ -110,6 +135,27 @@ class Runs:
     def many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             return list(pool.map(lambda job: self.one(*job), jobs))
+
+    def spur(self, values, label, seed=None):
+        """One run of the ripple deck: its net charge a cycle and its waveforms."""
+        values = {"first": SPUR_FIRST_S, "period": 1 / REFERENCE_HZ, **values}
+        text = fill("refspur", self.corner, values) if seed is None else seeded_fill("refspur", self.corner, values,
+                                                                                     seed)
+        folder = self.corner["folder"] / "runs" / label
+        log, cpu = spice.run(text, folder, "refspur")
+        with self.lock:
+            self.cpu_s += cpu
+            self.count += 1
+        try:
+            figures = parse(log, ["charge_fc"])
+            waves = spur.read_ripple(folder / "ripple.txt")
+        except ValueError as error:
+            raise spice.SimulationError(f"refspur run {label}: {error}") from error
+        return {"charge_c": figures["charge_fc"] * 1e-15, **waves}
+
+    def spurs(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(lambda job: self.spur(*job), jobs))
 
 
 def label(deck, **values):
@@ -316,7 +362,99 @@ def model_figures(measurements, runs=None):
         print(f"# cold start at n_int {case[0]}, frac {case[1]:#x}: band {start.band}, trim {start.trim}, "
               f"cal_fail {int(start.cal_fail)}, lock {start.lock_time_s * 1e6:.3f} us")
     print(f"lock_time_us = {lock_time:.6g}")
-    return parameters
+    return parameters, dynamics
+
+
+def spur_cases(loops, measurements):
+    """Each lock point of the row's loops once, at the highest trim that any loop sets there, with its pump
+    level and the ring's gain at the point."""
+    cases = {}
+    for loop in loops:
+        key = (int(loop["band"]), round(float(loop["vtune"]), 6))
+        if key not in cases or loop["trim"] > cases[key]["trim"]:
+            cases[key] = {"band": key[0], "vtune": key[1], "trim": int(loop["trim"]), "n": loop["n"],
+                          "gain_hz_per_v": float(loop["kvco_hz_per_v"])}
+    pump = measurements["pump"]
+    for case in cases.values():
+        code = pump["code"].index(case["trim"])
+        case["current_a"] = 0.5 * (pump["source_a"][code] + pump["sink_a"][code])
+    return list(cases.values())
+
+
+def spur_values(case, offset, cycles):
+    return {"code": case["trim"], "band": case["band"], "vlock": case["vtune"], "offset": offset, "cycles": cycles}
+
+
+def spur_label(case, kind, seed=None):
+    return f"refspur_{kind}_b{case['band']:02d}_t{case['trim']:02d}" + (f"_s{seed:02d}" if seed else "")
+
+
+def spur_record(case, offset, run, seed=None):
+    """A lock point's spur from its run at the static offset: ripple on vtune at each harmonic of the reference."""
+    start = SPUR_FIRST_S + (SPUR_CYCLES - SPUR_ANALYSED) / REFERENCE_HZ - 0.5e-9
+    amplitudes = spur.harmonics(run["time"], run["v(vtune)"], start, 1 / REFERENCE_HZ, SPUR_ANALYSED)
+    levels = spur.spurs(amplitudes, case["gain_hz_per_v"], REFERENCE_HZ)
+    harmonic = int(np.argmax(levels))
+    return {**case, "seed": seed, "offset_s": offset, "residual_s": run["charge_c"] / case["current_a"],
+            "ripple_v": amplitudes, "spurs_dbc": levels, "harmonic": harmonic + 1, "spur_dbc": levels[harmonic]}
+
+
+def spur_line(record):
+    ripple = " ".join(f"{value * 1e6:.3g}" for value in record["ripple_v"])
+    levels = " ".join(f"{value:.1f}" for value in record["spurs_dbc"])
+    seed = f"seed {record['seed']}" if record["seed"] else "nominal"
+    return (f"# reference spur, {seed}, N = {record['n']:g}: band {record['band']}, trim {record['trim']} "
+            f"({record['current_a'] * 1e6:.2f} uA), vtune {record['vtune']:.4f} V, gain "
+            f"{abs(record['gain_hz_per_v']) / 1e9:.3f} GHz/V; static offset {record['offset_s'] * 1e12:+.2f} ps, "
+            f"residual {record['residual_s'] * 1e12:+.2f} ps; vtune ripple {ripple} uV and spurs {levels} dBc "
+            f"at 1 to {len(record['ripple_v'])} times the reference")
+
+
+def spur_runs(runs, cases, seeds, first=None):
+    """Each case's spur at its static offset: a short run at zero lag, a second at the lag that the pump level
+    gives, and the long run at the secant's zero of the two charges. first holds the zero-lag runs if made."""
+    if first is None:
+        first = runs.spurs([(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), spur_label(case, "zero", seed), seed)
+                            for case, seed in zip(cases, seeds)])
+    guesses = [spur.static_offset(run["charge_c"], case["current_a"]) for case, run in zip(cases, first)]
+    second = runs.spurs([(spur_values(case, guess, SPUR_SCREEN_CYCLES), spur_label(case, "guess", seed), seed)
+                         for case, guess, seed in zip(cases, guesses, seeds)])
+    offsets = [spur.secant_zero(0.0, zero["charge_c"], guess, run["charge_c"])
+               for zero, guess, run in zip(first, guesses, second)]
+    settled = runs.spurs([(spur_values(case, offset, SPUR_CYCLES), spur_label(case, "lock", seed), seed)
+                          for case, offset, seed in zip(cases, offsets, seeds)])
+    return [spur_record(case, offset, run, seed) for case, offset, run, seed in zip(cases, offsets, settled, seeds)]
+
+
+def reference_spur(runs, measurements, loops):
+    """The row's spur: every lock point on the nominal devices, then the lock point with the highest spur with
+    the mismatch seed whose static offset there is the largest."""
+    cases = spur_cases(loops, measurements)
+    records = spur_runs(runs, cases, [None] * len(cases))
+    for record in records:
+        print(spur_line(record))
+
+    chosen = spur.worst(records)
+    case = {key: chosen[key] for key in ("band", "vtune", "trim", "n", "gain_hz_per_v", "current_a")}
+    seeds = list(SPUR_SEEDS)
+    zero = runs.spurs([(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), spur_label(case, "zero", seed), seed)
+                       for seed in seeds])
+    offsets = [{"seed": seed, "offset_s": spur.static_offset(run["charge_c"], case["current_a"])}
+               for seed, run in zip(seeds, zero)]
+    print("# first estimate of the static offset over the seeds at that lock point (ps): "
+          + " ".join(f"{entry['seed']}:{entry['offset_s'] * 1e12:+.2f}" for entry in offsets))
+    seed = spur.largest_offset(offsets)["seed"]
+    record = spur_runs(runs, [case], [seed], [zero[seeds.index(seed)]])[0]
+    print(spur_line(record))
+    records.append(record)
+
+    worst = spur.worst(records)
+    print("# spur from the ripple on vtune with the ring's gain measured at the lock point, narrowband FM; the "
+          "loop's own suppression at the reference is under 0.1 dB and is left out")
+    print(f"reference_spur_dbc = {worst['spur_dbc']:.6g}")
+    print(f"reference_spur_harmonic = {worst['harmonic']}")
+    print(f"reference_spur_seed = {worst['seed'] or 0}")
+    return records
 
 
 def run_name(command):
@@ -348,7 +486,9 @@ def blocks(corner=None, command=None):
     # kept in the run folder so that a corner's fit can be exported for the logic bench
     (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     range_figures(measurements)
-    parameters = model_figures(measurements, runs)
+    parameters, dynamics = model_figures(measurements, runs)
+    if corner["name"] in SPUR_CORNERS:
+        reference_spur(runs, measurements, dynamics["loops"])
     (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     (folder / "lock_points.json").write_text(json.dumps(lock_point_file(measurements, measurements["run"]),
                                                         indent=1) + "\n")

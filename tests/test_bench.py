@@ -218,3 +218,35 @@ def test_slope_agreement_without_points_or_with_garbled_ones_fails():
     reversed_pair["vtune_low_v"], reversed_pair["vtune_high_v"] = reversed_pair["vtune_high_v"], 0.325
     with pytest.raises(ValueError):
         bench.slope_agreement(p, [reversed_pair])
+
+
+def spur_measurements():
+    return {"pump": {"code": list(range(16)), "source_a": [10e-6 + 1e-6 * code for code in range(16)],
+                     "sink_a": [12e-6 + 1e-6 * code for code in range(16)]}}
+
+
+def test_spur_cases_take_each_lock_point_once_at_its_highest_trim():
+    loops = [{"band": 3, "vtune": 0.3129, "trim": 7, "n": 19, "kvco_hz_per_v": -6.5e9},
+             {"band": 3, "vtune": 0.3129, "trim": 8, "n": 19, "kvco_hz_per_v": -6.5e9},
+             {"band": 0, "vtune": 0.3286, "trim": 8, "n": 24, "kvco_hz_per_v": -7.7e9}]
+    for order in (loops, loops[::-1]):
+        cases = {case["band"]: case for case in bench.spur_cases(order, spur_measurements())}
+        assert sorted(cases) == [0, 3]
+        assert cases[3]["trim"] == 8
+        assert cases[3]["current_a"] == pytest.approx(19e-6)
+        assert cases[0]["gain_hz_per_v"] == -7.7e9
+
+
+def test_spur_record_reads_the_analysed_cycles():
+    period = 1 / bench.REFERENCE_HZ
+    time = np.arange(0.0, bench.SPUR_FIRST_S + bench.SPUR_CYCLES * period, 1e-12)
+    # a ripple in the first cycles only must not count
+    early = np.where(time < bench.SPUR_FIRST_S + 2 * period, 1e-3, 0.0)
+    run = {"time": time, "v(vtune)": 0.33 + 50e-6 * np.cos(2 * np.pi * time / period) * (1 + early * 1e3),
+           "charge_c": 0.019e-15}
+    case = {"band": 0, "vtune": 0.33, "trim": 8, "n": 24, "gain_hz_per_v": -7.0e9, "current_a": 19e-6}
+    record = bench.spur_record(case, 10e-12, run)
+    assert record["ripple_v"][0] == pytest.approx(50e-6, rel=1e-3)
+    assert record["harmonic"] == 1
+    assert record["spur_dbc"] == pytest.approx(20 * np.log10(7e9 * 50e-6 / bench.REFERENCE_HZ / 2), abs=0.01)
+    assert record["residual_s"] == pytest.approx(1e-12)

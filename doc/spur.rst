@@ -1,0 +1,70 @@
+Reference spur
+==============
+
+The reference spur is the sideband that the control ripple at the reference rate puts on the
+ring. The blocks bench estimates it at ss, the corner the specification sets it at, from the
+detector and pump on the schematic with the ring's gain measured at each lock point. The ring's
+own output spectrum is never simulated, because a spur near −80 dBc would need a transient far
+longer and cleaner than the loop deck allows.
+
+Ripple deck
+-----------
+
+``benches/refspur.sp`` joins bias, pfd, cp, lf, calref and vco as in ``cells/pll.sp``. The logic's
+outputs sit at their lock levels through 200 Ω (trim code, band, ``cal``, ``sel`` and ``pre`` low,
+``en`` high), the filter and vtune start at the lock voltage and the ring runs, so vtune carries
+the header's own gate as its load. The ring's output carries 2 fF for the divider, monitor and
+buffer inputs. The reference and the divider edge are 250 MHz sources through 200 Ω with 15 ps
+edges, the divider edge delayed by ``offset``. The filter's ground return runs through a 0 V
+source, so its current is every charge that reaches C1, C2 and C3. The deck prints
+``charge_fc``, the mean net charge a cycle over every cycle after the first, each taken from
+0.5 ns before its reference edge, and writes vtune, vc and that current to ``ripple.txt``.
+
+Lock point
+----------
+
+The cases are the lock points of the loop rows, as the blocks bench finds them: the model's band
+search and trim at N = 19, 21.5 and 24 with I_cal at ±5 %. Each distinct band and voltage runs
+once, at the highest trim code that any of its cases sets, with the ring's gain measured 5 mV either
+side of it (Blocks bench page). In lock the loop moves the divider edge until the pump leaves no
+net charge, so each case first finds that static offset:
+
+1. a two-cycle run at zero offset gives the charge Q0,
+2. a second two-cycle run at Q0/I, with I the pump level of the code (mean of source and sink at
+   V_M, from the pump deck), gives Q1,
+3. the run of eight cycles is made at the lag where the line through the two runs crosses zero
+   charge.
+
+The charge of the eight-cycle run, divided by I, is printed as the residual offset. What is left
+ramps the filter, so the ramp is taken out before the harmonics are read. It is estimated from
+the means of the first and last analysed cycles, which a periodic ripple leaves equal.
+
+Spur
+----
+
+The last four cycles of vtune are resampled evenly, 400 points a cycle, and the peak amplitude
+A_k of each harmonic k = 1 to 5 of the reference is read by its Fourier sum. A sinusoidal ripple
+of amplitude A_k moves the ring by K_vco·A_k, so its phase swings by β = K_vco·A_k/(k·f_ref) and
+each sideband lies at
+
+.. math::
+
+   \mathrm{spur}_k = 20\log_{10}\frac{|K_\mathrm{vco}|\,A_k}{2\,k\,f_\mathrm{ref}}\ \mathrm{dBc}.
+
+The loop suppresses the spur by |1 + G(j2πkf_ref)|, under 0.1 dB at 250 MHz with a 4 MHz
+crossover, which is left out. The ring's gain is the static one from the ±5 mV pair. The header's
+output node filters the ripple before it reaches the ring's stages, so the static gain can only
+overstate the spur.
+
+``reference_spur_dbc`` is the highest spur over the harmonics, the lock points and the seeded
+run, and ``reference_spur_harmonic`` and ``reference_spur_seed`` (0 for the nominal devices)
+say where it was found.
+
+Mismatch
+--------
+
+At the lock point with the highest nominal spur the zero-offset run is repeated for seeds 1 to
+16 of 10 mV threshold offsets on every device of every instance (Matching page). The seed whose
+first estimate of the static offset is the largest in magnitude is taken as the worst, and runs
+the rest of the sequence. The other 15 seeds get no eight-cycle run, so a seed whose spur is
+higher at a smaller offset would not be seen.
