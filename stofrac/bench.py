@@ -618,6 +618,10 @@ def loop():
     ical, ical_error = calibration_current(pump[1:2])
     rows = [None] * BANDS
     rows[band] = [ring[(band, round(value, 6))] for value in grid]
+    # the pulse pair's net charge at zero lag, at the preset, which sets the loop's static offset
+    pair = runs.spur(spur_values({"band": band, "trim": trim, "vtune": vtune}, 0.0, SPUR_SCREEN_CYCLES),
+                     "refspur_zero_preset")
+    print(f"# pulse pair at zero lag leaves {pair['charge_c'] * 1e15:+.4g} fC on the filter at the preset")
     measurements = {
         "corner": corner["name"], "vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"],
         "ring": {"vtune_v": [round(value, 6) for value in grid], "frequency_hz": rows},
@@ -626,6 +630,7 @@ def loop():
         "ical_a": ical, "ical_ratio_error": ical_error,
         "taps": taps, "detector": detector, "divider": divider,
         "filter": filter_values(corner),
+        "pulse_charge": {"charge_c": pair["charge_c"], "code": trim, "vtune_v": vtune},
     }
     parameters = fit.from_measurements(measurements)
     for line in parameters.lines():

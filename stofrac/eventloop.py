@@ -67,7 +67,7 @@ def _cycles_over(h, cal, z0, g, lam, row3, v_cal0, v_tap, tau_tap, ring_row, kno
 @njit(cache=False)
 def advance(state, first, last, period, cal, pre, v_tap, band, source, sink, ring, knots,
             vectors, inverses, eigenvalues, input_current, input_precharge,
-            window_v, window_source, window_sink, reset_pulse, dead_zone, latency, tau_tap, ratios,
+            window_v, window_source, window_sink, reset_pulse, dead_zone, latency, tau_tap, ratios, pulse_step,
             phase_error, vtune_out, frequency_out, phase_out, vc_out, divisions_out):
     z0 = np.zeros(3)
     g = np.zeros(3)
@@ -196,6 +196,8 @@ def advance(state, first, last, period, cal, pre, v_tap, band, source, sink, rin
             if kind == 0:
                 break
             if kind == 1:
+                # the pulse pair's own charge, which the pump leaves on vc beyond its currents' mismatch
+                state[V_C] += pulse_step
                 state[UP] = 0.0
                 state[DOWN] = 0.0
                 state[RESET_END] = -1.0
@@ -331,7 +333,7 @@ class Loop:
         step(self.state, self.done, last, 1.0 / p.reference_hz, c.cal, c.pre, c.v_tap, c.band, c.source, c.sink,
              self.ring, self.knots, f.vectors, f.inverses, f.eigenvalues,
              f.input_current, f.input_precharge, *self.window, p.reset_pulse_s, p.dead_zone_s,
-             p.divider_latency_s, p.tap_source_ohm * p.c3, self.ratios,
+             p.divider_latency_s, p.tap_source_ohm * p.c3, self.ratios, p.pulse_charge_c / p.c2,
              trace.phase_error_s, trace.vtune_v, trace.frequency_hz, trace.ring_cycles, trace.vc_v,
              trace.divisions)
         if self.state[OVERFLOW]:

@@ -183,6 +183,23 @@ def from_measurements(measurements):
     filter_values = {key: _number(passives, key, 0.0, 1.0 if key.startswith("c") else 1e7, where="filter ")
                      for key in FILTER_KEYS}
 
+    # the pulse pair's charge at zero lag, where a bench measured it, less what the model's currents give
+    pulse_charge = 0.0
+    pulse_source = "not measured by this bench, taken as 0"
+    if "pulse_charge" in m:
+        pulse = _section(m, "pulse_charge")
+        charge = _number(pulse, "charge_c", -1e-12, 1e-12, where="pulse_charge ")
+        code = _number(pulse, "code", -1, model.CODES, where="pulse_charge ")
+        at = _number(pulse, "vtune_v", 0.0, vdd, where="pulse_charge ")
+        if code != int(code) or not np.isfinite(pump_source[int(code)]):
+            raise ValueError(f"pulse_charge code {code!r} has no pump level")
+        code = int(code)
+        own = (pump_source[code] * np.interp(at, window_v, window_source) / np.interp(v_m, window_v, window_source)
+               - pump_sink[code] * np.interp(at, window_v, window_sink) / np.interp(v_m, window_v, window_sink))
+        pulse_charge = charge - own * reset_pulse
+        pulse_source = (f"benches/refspur.sp at zero lag, code {code}, {at:.4f} V: {charge * 1e15:.4g} fC less "
+                        f"{own * reset_pulse * 1e15:.4g} fC of the currents' mismatch over the reset pulse")
+
     p = model.Parameters(
         corner=corner, vdd=vdd, reference_hz=model.REFERENCE_HZ,
         ring_vtune_v=vtune, ring_frequency_hz=table, ring_lock_gains=_lock_gains(m, table),
@@ -194,12 +211,12 @@ def from_measurements(measurements):
         v_m=v_m, v_a=tap["v_a"], v_b=tap["v_b"], v_low=tap["v_low"], v_high=tap["v_high"],
         delta_v=tap["delta_v"], tap_source_ohm=tap["source_ohm"], precharge_ohm=tap["precharge_ohm"],
         reset_pulse_s=reset_pulse, dead_zone_s=max(dead_zone, 0.0), divider_latency_s=latency,
-        **filter_values,
+        pulse_charge_c=pulse_charge, **filter_values,
     )
     p.sources = {"corner": "blocks bench", "vdd": "corner supply",
                  "r1": f"filter R1 at rscale {rscale:g}", "r3": f"filter R3 at rscale {rscale:g}",
                  "c1": f"filter C1 at cscale {cscale:g}", "c2": f"filter C2 at cscale {cscale:g}",
-                 "c3": f"filter C3 at cscale {cscale:g}"}
+                 "c3": f"filter C3 at cscale {cscale:g}", "pulse_charge_c": pulse_source}
     return p
 
 

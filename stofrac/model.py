@@ -71,6 +71,10 @@ class Parameters:
     c3: float = _field("F", "filter, C3 0.49 pF times cscale")
     sampling_delay: bool = _field("", "model, Tref/2 sampling delay in the linear part", default=True)
 
+    # net charge that a pulse pair at zero lag leaves on vc beyond (source - sink) x reset pulse
+    pulse_charge_c: float = _field("C", "benches/refspur.sp at zero lag, less the currents' mismatch over the "
+                                   "reset pulse", default=0.0)
+
     # ring gain measured either side of lock points, taken by the linear loop there
     ring_lock_gains: list = _field("Hz/V", "benches/ring.sp at lock band and vtune +-5 mV, as (band, vtune, gain)",
                                    default_factory=list)
@@ -120,7 +124,7 @@ class Parameters:
                 line(f"pump_sink_{code:02d}", self.pump_sink_a[code], "A", self.source("pump_sink_a"))
         for name in ["ical_a", "ical_ratio_error", "v_m", "v_a", "v_b", "v_low", "v_high", "delta_v",
                      "tap_source_ohm", "precharge_ohm", "reset_pulse_s", "dead_zone_s", "divider_latency_s",
-                     "r1", "c1", "c2", "r3", "c3"]:
+                     "pulse_charge_c", "r1", "c1", "c2", "r3", "c3"]:
             line(name, getattr(self, name), self.unit(name), self.source(name))
         return out
 

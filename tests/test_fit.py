@@ -185,3 +185,24 @@ def test_committed_parameters_are_fits_of_their_corner(corner, tmp_path):
     assert np.allclose(p.ring_coefficients, q.ring_coefficients, rtol=1e-12)
     assert np.allclose(p.pump_sink_a, q.pump_sink_a, rtol=1e-12)
     assert p.v_m == q.v_m and p.r1 == q.r1
+
+
+def test_pulse_charge_is_taken_less_the_currents_mismatch_over_the_reset_pulse():
+    p = model.nominal("tt")
+    m = fit.measurements_from(p)
+    assert fit.from_measurements(m).pulse_charge_c == 0.0
+    source, sink = model.pump_current(p, 3)
+    m["pulse_charge"] = {"charge_c": 0.5e-15, "code": 3, "vtune_v": p.v_m}
+    fitted = fit.from_measurements(m)
+    assert fitted.pulse_charge_c == pytest.approx(0.5e-15 - (source - sink) * p.reset_pulse_s, rel=1e-9)
+    assert "refspur" in fitted.source("pulse_charge_c")
+
+
+def test_a_garbled_pulse_charge_fails():
+    p = model.nominal("tt")
+    for bad in ({"charge_c": "0.5f", "code": 3, "vtune_v": 0.3}, {"charge_c": 1e-15, "code": 3.5, "vtune_v": 0.3},
+                {"charge_c": 1e-15, "code": 3}, {"charge_c": 1e-9, "code": 3, "vtune_v": 0.3}):
+        m = fit.measurements_from(p)
+        m["pulse_charge"] = bad
+        with pytest.raises(ValueError):
+            fit.from_measurements(m)

@@ -161,6 +161,24 @@ def test_pump_mismatch_moves_the_lock_phase(tt):
     assert settled == pytest.approx(tt.reset_pulse_s * 0.1 / 0.9, rel=0.05)
 
 
+def test_pulse_charge_moves_the_lock_phase_by_its_share_of_the_sink(tt):
+    vtune = model.lock_vtune(tt, BAND, N_INT)
+    _, sink = model.pump_current(tt, CODE)
+    # 0.2 fC left on vc at each pulse pair holds the divider late until the sink's extra UP time takes it back
+    for charge in (0.2e-15, -0.1e-15):
+        trace = eventloop.run(tt.replace(pulse_charge_c=charge), N_INT, 0, False, 1, BAND, CODE, vtune, 0.0, 800)
+        settled = np.mean(trace.phase_error_s[-50:])
+        assert settled == pytest.approx(charge / sink, rel=0.05)
+
+
+def test_compiled_and_plain_python_agree_with_a_pulse_charge(tt):
+    vtune = model.lock_vtune(tt, BAND, N_INT)
+    charged = tt.replace(pulse_charge_c=0.3e-15)
+    compiled = eventloop.run(charged, N_INT, 0, False, 1, BAND, CODE, vtune, 100e-12, 24)
+    plain = eventloop.run(charged, N_INT, 0, False, 1, BAND, CODE, vtune, 100e-12, 24, plain=True)
+    assert np.allclose(compiled.phase_error_s, plain.phase_error_s, rtol=0, atol=1e-15)
+
+
 def test_modulus_sequence_carries_the_divider_latency():
     ratios = eventloop.division_ratios(21, 0x80000, True, 1, 8)
     assert ratios.tolist() == [21, 21, 21, 23, 20, 22, 21, 23]
