@@ -52,7 +52,10 @@ SPUR_SEEDS = range(1, 17)
 
 # Every corner runs the whole transistor deck, except a corner named here, whose whole deck was timed above
 # 30 CPU-minutes (the loop bench page records the runs); it runs the split.
-SPLIT_CORNERS = {"ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run"}
+SPLIT_CORNERS = {
+    "tt": "the whole deck took 41.0 CPU-minutes at tt alone, probe included, with the pump's switch buffers",
+    "ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run",
+}
 TRANSISTOR_CYCLES = 10
 
 
