@@ -33,6 +33,11 @@ deck                            runs                           figures used
 ``benches/ring.sp``             each lock point's band at      ``frequency_ghz``
                                 vtune ± 5 mV, after the
                                 model's band search and trim
+``benches/refspur.sp``          at ss only, three runs at      ``charge_fc`` and the waveforms in
+                                each lock point and at one     ``ripple.txt``
+                                seeded lock point, and a
+                                zero-offset run for every
+                                seed (Reference spur page)
 ==============================  =============================  ======================================
 
 The ring grid holds four even steps over the control window (0.20, 0.2833, 0.3667 and 0.45 V) and
@@ -57,7 +62,7 @@ Detector deck
 ``benches/detector.sp`` drives pfd from a 250 MHz reference and a divider edge whose period is
 2 ps longer, both through 200 Ω with 15 ps edges, so the divider's lag walks from −24 ps to
 +20 ps in 2 ps steps, one step a cycle. The first two cycles are not measured. The outputs carry
-the pump's steering switches (four fins each, held at V_M) and the wire load. In each of the 21
+copies of the pump's first drive stages (inverters of four fins) and the wire load. In each of the 21
 measured cycles the widths of UP and DN are taken at half the supply.
 
 ==================  ====================================================================
@@ -116,6 +121,11 @@ figure                    definition                                            
                           of the measured gain
 ``lock_time_us``          cold start with C1 at 0 V to LOCK, the longest of the          model
                           three N
+``reference_spur_dbc``    at ss only, the highest sideband over the reference and its    schematic and
+                          first four harmonics, the lock points and the chosen seed,     measured gain
+                          from the ripple on vtune (Reference spur page);
+                          ``reference_spur_harmonic`` and ``reference_spur_seed`` say
+                          where it was found (information)
 ``cpu_s``                 CPU seconds of every ngspice run and of the script
 ========================  =============================================================  =============
 
@@ -130,11 +140,15 @@ search and trim cycle for cycle (see the model page).
 CPU time
 --------
 
-The bench is held to 15 CPU-minutes a corner. It makes 139 deck runs at every corner: taps,
-detector and divider latency once, 18 pump runs, 112 ring runs for the table and 6 at the lock
-points. A ring run takes 3 to 4.5 CPU-seconds, so the table costs about 7.5 CPU-minutes. ``cpu_s``
+The bench is held to 15 CPU-minutes a corner, and 25 at ss, where the reference spur runs. It makes
+139 deck runs at every corner: taps, detector and divider latency once, 18 pump runs, 112 ring runs
+for the table and 6 at the lock points. At ss it makes 27 more for the spur: three at each of the
+three lock points, 16 zero-lag runs of the seeds and two more for the chosen seed, 9.6 CPU-minutes in
+all. A ring run takes 3 to 4.5 CPU-seconds, so the table costs about 7.5 CPU-minutes. ``cpu_s``
 counts every ngspice run (each run's own usage, taken when it ends) and the script, whose model
-runs take under a minute. The runs below took 10.4 CPU-minutes at tt, 9.8 at ss and 10.8 at ff.
+runs take under a minute. The runs of commit a69fc5b took 11.6 CPU-minutes at tt, 20.7 at ss and 12.3
+at ff, made side by side with the three loop runs on 8 cores, and the earlier runs of commit c4900a9
+took 10.4, 9.8 and 10.8.
 
 Crossings
 ---------

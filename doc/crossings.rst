@@ -188,4 +188,6 @@ ff, passives high      6.36         −3.0            30.4
 =====================  ===========  ==============  ===========
 
 The detector's reset pulse spans 30.4 to 58.7 ps against 30 to 60 ps, so its margin is thin at both
-ends.
+ends. These runs load the detector with the pump's switches as they were before each switch gate got
+its own buffer. With the buffers' 4-fin first stages as the load, ``benches/pfd.sp`` reads 41.4, 58.5
+and 30.2 ps at tt, ss and ff (Pump page); the four crossings have not been run again with them.

@@ -209,9 +209,8 @@ Fourth round
 
 The fourth round was held on the loop that locked at tt, ss and ff with its band search, trim and
 fitted model. Its cases came from a clean-clone CI run, the netlists, the lock transient, a
-closed-form computation of the loop from the fitted parameters and ring runs at the lock points.
-Findings 22 to 24 and 30 of that round (detector balance, override and lock-failure paths of the
-logic, status after disable) are not built yet and stand in ``signoff/pending``.
+closed-form computation of the loop from the fitted parameters and ring runs at the lock points,
+and a register-bus misuse bench run on the control RTL.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +249,36 @@ logic, status after disable) are not built yet and stand in ``signoff/pending``.
        corner. The reworked ring's gain is higher again (8.9 to 10.1 GHz/V at tt), because a
        flatter peak needed the header to dominate, so this case stays open for the noise
        estimate.
-     - Rows ``jitter_integer`` and ``reference_spur``, which are not built yet and stand in
-       ``signoff/pending``.
+     - Row ``reference_spur`` at ss, on the gain measured at each lock point. Row
+       ``jitter_integer``, which is not built yet and stands in ``signoff/pending``.
+   * - At zero phase error the detector's up pulse was 8 to 21 ps wider than dn at tt and 34 ps
+       at ss, because up drove the 64-fin gate of the sink's output switch and dn the 128-fin
+       gate of the source's dummy switch.
+     - serious
+     - Each of the four switch gates has its own two-inverter buffer in cp, with 4-fin first
+       stages, so the detector's outputs see equal loads, and second stages a quarter of their
+       switch. Up less dn at the output switch gates is −0.9 to +2.5 ps over codes 0 and 15 at
+       0.20, 0.325 and 0.45 V at tt, ss and ff (Matching page). The pair's net charge at the
+       window's low end is left open (``pump-charge-doublet`` in ``signoff/pending``).
+     - Project row ``matching_pulse_balance`` (at most 5 ps at every corner), and row
+       ``reference_spur`` at ss.
+   * - DIVIDER 19.25 with auto_recal, and OVERRIDE forcing band 15 two cycles into the band
+       search and released after its first count: the search ended two bands from the right
+       one, and the logic sat with cal_done 1, cal_fail 0 and LOCK 0 and no irq.
+     - serious
+     - A change of any OVERRIDE field from RESET to CLOSE restarts the calibration. LOCK not
+       reached within LOCK_TIMEOUT_WINDOWS (8) windows of lock detection sets the sticky
+       STATUS bit lock_fail, an irq source. Eight windows is twice the slowest acquisition in
+       the model's 441 cold starts at tt, ss, ff and the four crossings (Control logic page).
+     - Row ``logic_bench``: an OVERRIDE write in each calibration state (restart, then lock),
+       a ring pulled after the loop closes with and without auto_recal, and a band forced after
+       the close, each compared with the model cycle for cycle (Logic bench page).
+   * - After enable dropped, cal_done stayed 1 with the loop open, and cal_fail and irq stayed
+       set with no way to clear them short of calibrating again.
+     - minor
+     - cal_done clears with enable. lol, cal_fail, n_error and lock_fail are write-1-to-clear,
+       and irq follows lol, cal_fail and lock_fail.
+     - Row ``logic_bench``: disable after lock and disable after CAL_FAIL.
    * - The bandwidth's definition was not printed, and the closed-loop −3 dB frequency is 1.5
        to 1.7 times the crossover.
      - minor
@@ -285,3 +312,13 @@ logic, status after disable) are not built yet and stand in ``signoff/pending``.
        with the ring swept on the same grid and its gain measured at each lock point with the
        ±5 mV pair.
      - The bandwidth figures at the four crossings on the Crossings page, outside CI.
+   * - With auto_recal, a calibration that can't succeed (OVERRIDE band 15 at N = 24, tt, or a
+       ring that can't reach N) set CAL_FAIL, closed the loop, timed out and started again
+       without end, so a write-1-to-clear of cal_fail was undone within one round.
+     - serious
+     - auto_recal acts on a lock failure only when the calibration ended without CAL_FAIL and
+       with no override set since it began, and at most once for each start, enable or DIVIDER
+       write. lock_fail stays set for software.
+     - Row ``logic_bench``: an unreachable ring and a forced band with auto_recal, and a ring
+       pulled at every close with auto_recal (one recalibration, then flagged), each ending
+       with irq cleared by writing 1 and low for 40 windows.

@@ -201,13 +201,14 @@ after it come from the closed loop.
 Results
 -------
 
-``signoff sim signoff/stofrac.toml logic --out build/logic_helper``, which runs ``python3 -m
-stofrac.logicbench``, on commit 625c2df with changes in the work tree (the lock timeout, the
-OVERRIDE restart and the write-1-to-clear status of the control logic, the model's mirror of them
-and the cases of the failure paths), TRIM_K 3037, one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json`` and ``fitted_ff.json``
-hold the parameters fitted to the blocks bench at each corner (``signoff sim signoff/stofrac.toml blocks
---corner C`` on the cells of commit 8a49ef6, the reworked ring and the lowered pump levels, exported with
-``python3 -m stofrac.fit``), so the figures below come from the model fitted to the schematic.
+``signoff sim signoff/stofrac.toml logic``, which runs ``python3 -m stofrac.logicbench``, on commit
+86af325, TRIM_K 3037, one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json``
+and ``fitted_ff.json`` hold the parameters fitted to the blocks bench at each corner (``signoff sim
+signoff/stofrac.toml blocks --corner C`` on the cells and bench of commit a69fc5b, with the pump's
+switch buffers, exported with ``python3 -m stofrac.fit``), so the figures below come from the model
+fitted to the schematic. The tables of cases below come from a first run on commit 625c2df with the
+failure paths in the work tree and the fits of commit 8a49ef6. The run on 86af325 gave the same four
+figures, and its case lines were not compared with those tables.
 
 The logic and the model agreed on every cycle (irq included) and every count in all 29 cold starts
 (the 27 cold start cases and the two unreachable rings) and in the 13 traced runs of the failure
@@ -302,7 +303,7 @@ level is the limit there. Every case still calibrates and locks.
    * - monitor_error_ppm
      - 140.8
    * - cpu_s
-     - 135.6
+     - 127.0
 
 No check failed, so no case stands as a listed miss. Before these changes the bench gave 0 of 416
 checks in 36 cases with the same other figures (118.5 CPU-seconds through ``signoff sim``, 98.4

@@ -106,6 +106,11 @@ the logic model with the mmd's latency) and the other blocks on transistors, the
 cycles on transistors alone, started from the same 250 ps phase error, which carry the count,
 the correction sign, the power and the model comparison. Each figure then names its run.
 
+ss runs the whole deck. tt and ff run the split: ff since its whole deck took 33.5 CPU-minutes
+in the timing below, and tt since its whole deck with the pump's switch buffers took 41.0
+CPU-minutes with its probe (37.8 for the deck) in a run made alone on commit 86af325, whose
+figures are kept in the Results below.
+
 Timing
 ------
 
@@ -132,10 +137,12 @@ deck), so the ff figure is close to the threshold, but the rule is applied to th
 Results
 -------
 
-The reworked ring and the pump levels placed for its gain (cells of commit 8a49ef6, bench of
-commit c4900a9, TRIM_K 3037) were run with ``signoff sim signoff/stofrac.toml loop --corner C``
-outside CI, the three corners side by side while the crossings ran on the other cores. The
-loop locks at every corner.
+The pump with a buffer on each switch gate (cells and bench of commit a69fc5b) was run with
+``signoff sim signoff/stofrac.toml loop --corner C`` outside CI, the three corners side by side with
+the blocks bench at the three corners. The model was then given the pulse pair's charge (commit
+86af325, whose cells are those of a69fc5b) and the three corners were run again, side by side with
+the logic bench. The transistor figures of the two sets agree to every printed digit, so the table
+gives the second set with the model's figure of both.
 
 ==============================  ==========  ==========  =====================  ==========
 figure                          tt          ss          ff                     run at ff
@@ -144,24 +151,57 @@ preset band, trim               7, 4        2, 7        14, 2
 gain count difference           168         126         217
 preset_vtune_v (V)              0.3274      0.2811      0.3411
 ring deck against joined deck   +259 ppm    −539 ppm    −681 ppm
-frequency_error_ppm             57.4        13.2        47.6                   settling
-phase_error_ps                  8.9         36.7        7.1                    settling
+pulse pair at zero lag          +0.201 fC   +0.664 fC   +0.187 fC
+frequency_error_ppm             57.8        11.9        54.9                   settling
+phase_error_ps                  4.4         44.3        3.9                    settling
 count_errors                    0 of 120    0 of 120    0 of 10                transistors
-power_mw                        8.28        5.69        13.06                  transistors
-correction_sign_errors          0 of 106    5 of 117    0 of 9                 transistors
-model_error_pct                 4.4         18.1        3.5                    transistors
-deck_cpu_s                      1499.6      1224.6      166.1                  transistors
-loop_cpu_s (probes and run)     1657.1      1339.4      327.8                  transistors
-cpu_s (bench)                   1786.5      1461.0      978.5
+power_mw                        8.28        5.70        13.07                  transistors
+correction_sign_errors          0 of 102    24 of 117   0 of 8                 transistors
+model_error_pct                 7.2         2.4         3.3                    transistors
+model_error_pct, no pair charge 3.0         21.4        1.8                    transistors
+deck_cpu_s                      2001.8      1566.7      227.5                  transistors
+loop_cpu_s (probes and run)     2174.1      1704.1      419.8                  transistors
+cpu_s (bench)                   2331.3      1857.6      1272.4
 ==============================  ==========  ==========  =====================  ==========
 
-The signed frequency errors are −57.4, −13.2 and −47.6 ppm and the signed phase errors −8.9,
-+36.7 and −7.1 ps (positive: the divider lags). At ff the settling run took 539.8 CPU-seconds. At
-ss the loop settles 36.7 ps late, about the 35.7 ps by which the detector's up pulse outlasts its
-dn pulse at ss on the matching bench, and the model, which carries no such offset, differs from
-the transistors by 18.1 % of the step, close to the 20 % row. Five of 117 corrections at ss had the
-wrong sign, which the earlier ss run did not show; they were not examined further. The offset
-stands until the detector is balanced (``signoff/pending``, pfd-pulse-balance).
+The signed frequency errors are −57.8, −11.9 and −54.9 ppm and the signed phase errors −4.4,
++44.3 and −3.9 ps (positive: the divider lags). At ff the settling run took 700.4 CPU-seconds.
+The pulse pair's charge is the net charge that coincident edges leave on the filter at the preset
+(``benches/refspur.sp`` at zero lag), positive into the filter.
+
+At ss the loop settles 44.3 ps late, although the pulses at the switch gates now differ by under
+2.5 ps. The pump itself leaves 0.66 fC on the filter at each pulse pair, which the divider's lag of
+about 49 ps would take back at the preset's 13.6 µA. Judged against zero phase error, the
+corrections near that lag have the wrong sign (24 of 117). Without the charge the model differed from
+the transistors by 21.4 % of the step at ss, against the 20 % row, and with it by 2.4 %. At tt and ff
+the same measurement predicts a lag of about 16 and 18 ps that the transistors do not show (−4.4 and
+−3.9 ps), so the model's figure there rose from 3.0 to 7.2 % and from 1.8 to 3.3 %. The charge is not
+the whole of the offset at those corners, and what else sets it was not isolated. The pulse pair's
+charge stands in ``signoff/pending`` (pump-charge-doublet).
+
+The whole deck with its probe took 36.2 CPU-minutes at tt and 28.4 at ss in the second set, with
+up to five other benches on the eight cores, against 29.8 and 24.4 on commit c4900a9. Run alone on
+commit 86af325 the deck at tt took 37.8 CPU-minutes and 41.0 with its probe, with the same figures
+as in the table, so tt now runs the split. The switch buffers add 16 devices to the pump, whose sharper
+gate edges the deck must follow. ss has not been timed alone on these cells.
+
+The split at tt (commit b7eaa37, run alone) gave these figures.
+
+==============================  ==========  ==========
+figure                          tt          run
+==============================  ==========  ==========
+frequency_error_ppm             35.4        settling
+phase_error_ps                  0.8         settling
+count_errors                    0 of 10     transistors
+power_mw                        8.32        transistors
+correction_sign_errors          0 of 9      transistors
+model_error_pct                 3.3         transistors
+settling_cpu_s                  741.8
+loop_cpu_s (probes and run)     408.0       transistors
+cpu_s (bench)                   1321.4
+==============================  ==========  ==========
+
+The signed errors are −35.4 ppm and −0.8 ps.
 
 Earlier runs
 ~~~~~~~~~~~~

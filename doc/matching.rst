@@ -295,7 +295,8 @@ Pump, calibration current and detector
 --------------------------------------
 
 Schematic, ``signoff sim signoff/stofrac.toml matching --corner C --out build/balance_C`` on commit
-625c2df with the pump's switch drive and the bench changes of this page in the work tree (levels 8.21
+625c2df with the pump's switch drive and the bench changes of this page in the work tree, as committed
+in 63ff462 (levels 8.21
 to 39.10 µA at tt, R_d 9.35 kΩ, pump deck shunting every node by 0.5 GΩ), run one corner at a time
 with the bench's ``--jobs 2``. Every row is met at every corner.
 

@@ -75,12 +75,17 @@ The events are:
 
 * reference edge: UP rises unless rst (cal) holds the detector;
 * divider edge: DN rises; the edge is also recorded as the cycle's phase error;
-* both UP and DN high: both fall after the measured reset pulse;
+* both UP and DN high: both fall after the measured reset pulse, and the pulse pair's own charge is
+  placed on vc;
 * a pump output turns on a dead zone after its input rises, so a pulse shorter than the dead zone
   delivers no charge.
 
 The source and sink currents are the fitted levels at the cycle's code, each scaled by its measured
-ratio to its value at V_M at the present vc. Each division's ratio comes from the reference MASH 1-1-1,
+ratio to its value at V_M at the present vc. The pulse pair's charge (``pulse_charge_c``) is what a
+pair of coincident edges leaves on the filter on the schematic, beyond the currents' mismatch over the
+reset pulse. It comes from the pump's internal nodes as its output switches take over from the dummy
+path, sets most of the loop's static offset at ss, and is measured by the loop bench at its preset
+codes and voltage (``benches/refspur.sp`` at zero lag). The blocks bench does not measure it and fits 0. Each division's ratio comes from the reference MASH 1-1-1,
 as described below.
 
 While cal is high the series switch is open and vtune follows the selected tap through the tap's source
@@ -215,6 +220,9 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
    * - divider latency
      - ``benches/divider_latency.sp``
      - 60 ps (estimate)
+   * - pulse pair's charge
+     - ``benches/refspur.sp`` (loop bench only)
+     - 0
    * - R1, C1, C2, R3, C3
      - the corner's rscale and cscale
      - 4.7 kΩ, 67 pF, 1.1 pF, 3.3 kΩ, 0.49 pF

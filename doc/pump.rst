@@ -76,7 +76,8 @@ The balance is taken where the pulses steer current, as the time the sink output
 spends above half the supply less the time the source output switch's gate spends below it, with
 the reference and divider edges together (matching page). Schematic,
 ``signoff sim signoff/stofrac.toml matching --corner C --out build/balance_C`` for tt, ss and ff on
-commit 625c2df with the switch drive in the work tree, nominal run, up less dn in ps.
+commit 625c2df with the switch drive in the work tree, as committed in 63ff462, nominal run, up less
+dn in ps.
 
 ======  ======  =======  ======  ======  =======  ======  ===============
 corner  code 0                   code 15                  widths (ps)

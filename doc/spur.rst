@@ -68,3 +68,31 @@ At the lock point with the highest nominal spur the zero-offset run is repeated 
 first estimate of the static offset is the largest in magnitude is taken as the worst, and runs
 the rest of the sequence. The other 15 seeds get no eight-cycle run, so a seed whose spur is
 higher at a smaller offset would not be seen.
+
+Results
+-------
+
+Schematic, ``signoff sim signoff/stofrac.toml blocks --corner ss`` on the cells and bench of commit
+a69fc5b, with the ring's gain measured at each lock point. The row is met by 47 dB.
+
+==============  ==========  =====  ===============  =========  ========  =============  ===============
+case            band, trim  vtune  gain (GHz/V)     static     residual  ripple at      spur at
+                                                    offset                f_ref (µV)     f_ref (dBc)
+==============  ==========  =====  ===============  =========  ========  =============  ===============
+N = 19          3, 7        0.313  6.53             +36.2 ps   −1.0 ps   4.12           −85.4
+N = 21.5        2, 7        0.282  6.26             +53.2 ps   −3.6 ps   6.02           −82.4
+N = 24          0, 8        0.329  7.69             +29.0 ps   −1.3 ps   2.07           −90.0
+N = 21.5,       2, 7        0.282  6.26             +75.6 ps   −1.5 ps   2.92           −88.7
+seed 6
+==============  ==========  =====  ===============  =========  ========  =============  ===============
+
+``reference_spur_dbc`` is −82.4 dBc, at the reference itself on the nominal devices at N = 21.5. The
+harmonics 2 to 5 lie 12 to 45 dB lower. The first estimates of the static offset over the 16 seeds
+at that lock point run from −32 to +98 ps, and seed 6 has the largest. Its spur is 6 dB below the
+nominal one, so the static offset alone does not rank the seeds. The 27 spur runs took 9.6 CPU-minutes
+of the bench's 20.7 at ss.
+
+The static offset of the nominal devices, 29 to 53 ps, is far wider than the 0.4 to 2.5 ps by which
+the pulses at the switch gates differ at ss (Matching page). It is the net charge that the pump itself
+leaves on the filter as its output switches take over from the dummy path, which stands in
+``signoff/pending`` as pump-charge-doublet.

@@ -231,6 +231,17 @@ Cause
    with the 1 GΩ shunt). The balance amplifier's offset at the low end of the window is not isolated
    further.
 
+   At ss the dummy sits 80 mV above ``out`` at code 0 and 0.20 V, 19 mV at code 7 and 0.28 V (the loop
+   bench's lock point) and 4 mV at code 15 and 0.45 V, against 6 mV at tt, code 7 and 0.30 V (scratch
+   copy of the matching deck on commit a69fc5b, nominal, ``v(xcp.dummy) - v(vc)`` at the operating
+   point). The balance amplifier's two complementary pairs each have a gain of a few from their mirror
+   loads, so the amplifier can hold the currents equal only with an input error that grows as ``pg``
+   moves away from the mirrors' own level.
+
 Fix
-   Not made. The balance amplifier's offset near 0.20 V and the output switches' drop at the top of the
-   window are where to start. The reference spur bench will show what the charge costs.
+   Not made. An amplifier with more gain (a second stage, or stacked devices for output resistance) is
+   the next attempt, with the balance loop's stability checked again. What the charge costs was measured:
+   the reference spur stays at −82.4 dBc at ss (Reference spur page), but the loop deck at ss settles
+   44 ps late and the model, before it carried the charge, differed from the transistors by 21.4 % of
+   the step against the 20 % row. The model now takes the charge of a pulse pair at zero lag, measured
+   at the loop's preset (Model page).

@@ -23,34 +23,39 @@ SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
-model. The runs below were made on the cells of commit 8a49ef6 (the reworked ring and the pump levels placed for
-its gain), whose circuits are those of the present commit, with TRIM_K 3037. Rows of the specification that are
-not met yet are listed in `signoff/pending`, which CI prints with every other open item.
+model. The runs below were made on the cells of commit a69fc5b (the reworked ring, the pump levels placed for
+its gain and each pump switch gate driven through its own buffer), whose circuits are those of the present
+commit, with TRIM_K 3037. Rows of the specification that are not met yet are listed in `signoff/pending`, which
+CI prints with every other open item.
 
 ### Closed loop on transistors, N = 21.5
 
 The loop bench (`make loop`) runs the whole transistor deck for 120 reference cycles from preset codes and
-voltages, with the divider edge 250 ps behind the reference, and then the same start in the loop model. The
-whole deck took 30.0 CPU-minutes at tt, 26.4 at ss and 33.5 at ff in one timed batch of the three corners side by
-side (cells of commit 93bae1c), so ff runs the split (fixed in the bench): a settling run with the ring and
-dividers behavioural, fitted at ff, and ten reference cycles on transistors alone, started from the same 250 ps
-error. The ff deck of the reworked ring has not been timed alone.
+voltages, with the divider edge 250 ps behind the reference, and then the same start in the loop model. Where the
+whole deck takes over 30 CPU-minutes two runs serve in its place: a settling run with the ring and dividers
+behavioural, fitted at the corner, and ten reference cycles on transistors alone, started from the same 250 ps
+error. ss runs the whole deck. ff runs the split, because its whole deck took 33.5 CPU-minutes (cells of commit
+93bae1c), and so does tt, whose whole deck with the pump's switch buffers took 41.0 CPU-minutes alone with its
+probe (commit 86af325).
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 57.4 ppm | 13.2 ppm | 47.6 ppm | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
-| lock_phase | ≤ 50 ps | 8.9 ps | 36.7 ps | 7.1 ps | whole deck; ff settling run | schematic (ff: ring and dividers behavioural) |
-| lock_count | 0 | 0 of 120 | 0 of 120 | 0 of 10 | whole deck; ff transistor run | schematic |
-| power_analog (tt) | ≤ 30 mW | 8.28 mW | 5.69 mW | 13.06 mW | whole deck; ff transistor run | schematic |
-| model_agreement | ≤ 20 % | 4.4 % | 18.1 % | 3.5 % | same start in the model | model against schematic |
-| wrong-sign corrections (own figure) | | 0 of 106 | 5 of 117 | 0 of 9 | whole deck; ff transistor run | schematic |
+| lock_frequency | ≤ 100 ppm | 35.4 ppm | 11.9 ppm | 54.9 ppm | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
+| lock_phase | ≤ 50 ps | 0.8 ps | 44.3 ps | 3.9 ps | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
+| lock_count | 0 | 0 of 10 | 0 of 120 | 0 of 10 | ss whole deck; tt, ff transistor run | schematic |
+| power_analog (tt) | ≤ 30 mW | 8.32 mW | 5.70 mW | 13.07 mW | ss whole deck; tt, ff transistor run | schematic |
+| model_agreement | ≤ 20 % | 3.3 % | 2.4 % | 3.3 % | same start in the model | model against schematic |
+| wrong-sign corrections (own figure) | | 0 of 9 | 24 of 117 | 0 of 8 | ss whole deck; tt, ff transistor run | schematic |
 
-Runs of `signoff sim signoff/stofrac.toml loop --corner C` on the cells and bench of commit c4900a9, whose presets
-were band 7, 2 and 14 and trim 4, 7 and 2 at tt, ss and ff. The lock_typical rows take the tt figures. The bench
-took 29.8 CPU-minutes at tt (27.6 for the deck and its probe), 24.4 at ss and 16.3 at ff. At ss the loop settles
-36.7 ps late, close to the 35.7 ps by which the detector's up pulse outlasts its dn pulse there (matching bench),
-and the model, which has no such offset, differs by 18.1 % of the step. Both margins are thin, and the pulse
-balance stands in `signoff/pending`. The Loop bench page has the definitions and the earlier runs.
+Runs of `signoff sim signoff/stofrac.toml loop --corner C` on commit b7eaa37 (tt) and 86af325 (ss and ff, whose
+bench differs only in running tt whole), with presets band 7, 2 and 14 and trim 4, 7 and 2. The lock_typical
+rows take the tt figures. The whole deck at tt, run alone on commit 86af325, gave 57.8 ppm, 4.4 ps, 0 count
+errors in 120 divisions, 8.28 mW and a model agreement of 7.2 %. At ss the loop settles 44.3 ps late, because the
+pump leaves 0.66 fC on the filter at each pair of coincident edges, although the pulses at its switch gates
+agree within 2.5 ps. The model carries that charge, measured at the preset, and agrees within 2.4 % at ss where
+it missed with 21.4 % without it. At tt and ff the same measurement predicts a lag that the transistors do not
+show, and the model's figure on the whole deck at tt rose from 3.0 to 7.2 %. The charge stands in
+`signoff/pending`. The Loop bench page has the definitions and the earlier runs.
 
 ![lock transient](plots/lock_tt.png)
 
@@ -61,8 +66,7 @@ runs it: the range rows from the ring's 16 bands over the control window, the lo
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
 start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
 voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Runs of `signoff sim
-signoff/stofrac.toml blocks --corner C` on the cells of commit 8a49ef6 with TRIM_K 3037, which are the cells
-and bench of commit c4900a9.
+signoff/stofrac.toml blocks --corner C` on the cells and bench of commit a69fc5b with TRIM_K 3037.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -72,8 +76,9 @@ and bench of commit c4900a9.
 | phase_margin | ≥ 55° | 66.8° | 63.8° | 67.7° | model on the measured gain |
 | bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.40 MHz | 3.62 MHz | model on the measured gain |
 | lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
+| reference_spur (ss) | ≤ −35 dBc | | −82.4 dBc | | schematic detector and pump, with the ring's measured gain |
 | ring_slope_agreement (own row) | ≤ 3 % | 0.61 % | 0.60 % | 0.60 % | model against schematic |
-| bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.40 to 4.08 MHz | 3.62 to 4.31 MHz | model on the measured gain |
+| bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.40 to 4.08 MHz | 3.62 to 4.30 MHz | model on the measured gain |
 | closed-loop −3 dB, peaking (information) | | 5.75 MHz, 0.89 dB | 5.36 MHz, 0.73 dB | 5.20 MHz, 1.31 dB | model on the measured gain |
 
 The bandwidth is the unity-gain frequency of the open loop, as the locked limits define it. The closed-loop
@@ -81,6 +86,12 @@ The bandwidth is the unity-gain frequency of the open loop, as the locked limits
 18 cases the −3 dB frequency runs 1.44 to 1.66 times the crossover, with 0.64 to 1.31 dB of peaking.
 ring_slope_agreement is the project's row on the model's spline through the ring table against the ±5 mV pairs
 at the lock points.
+
+The reference spur is estimated at ss from the joined detector, pump, filter and calibration reference at each
+lock point, with the trimmed pump level and the divider edge at the loop's static offset. The ripple on vtune at
+the reference and its first four harmonics is taken to sidebands by narrowband FM with the ring's gain measured at
+the lock point. The nominal devices and the worst of seeds 1 to 16 (chosen by its static offset) were run, and
+the highest spur, −82.4 dBc at the reference at N = 21.5, sits 47 dB inside the limit (Reference spur page).
 
 The ring's measured gain at the lock points is 8.86 to 10.09 GHz/V at tt, 6.26 to 7.69 at ss and 9.65 to 12.55
 at ff. TRIM_K 3037 is the middle of the window of constants that kept every case inside the row on the first
@@ -96,33 +107,43 @@ pump levels for its gain (Bandwidth failure note).
 
 The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
 bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Runs of `signoff sim
-signoff/stofrac.toml matching --corner C` on the cells and decks of commit 8a49ef6. These are the project's own
-rows.
+signoff/stofrac.toml matching --corner C` on the cells and decks of commit 63ff462 (made on its parent with the
+same changes in the work tree). These are the project's own rows.
 
 | row | target | tt, worst seed | ss | ff | from |
 |---|---|---|---|---|---|
-| matching_pump (sink against source over the window) | ≤ 5 % | 2.06 % | 3.99 % | 0.25 % | schematic |
-| matching_ical (I_cal against its design ratio) | ≤ 5 % | 1.14 % | 2.10 % | 0.25 % | schematic |
+| matching_pump (sink against source over the window) | ≤ 5 % | 2.80 % | 4.01 % | 0.24 % | schematic |
+| matching_ical (I_cal against its design ratio) | ≤ 5 % | 1.00 % | 2.20 % | 0.28 % | schematic |
 | matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % | 3.26 % | 0.30 % | schematic |
 | matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns | 3.34 ns | 2.90 ns | schematic |
+| matching_pulse_balance (up less dn at the output switch gates, nominal) | ≤ 5 ps | 0.93 ps | 2.53 ps | 0.81 ps | schematic |
 
-At zero phase error the up pulse is up to 32.6 ps wider than the dn pulse at tt (worst seed), 35.7 ps at ss
-and 16.1 ps at ff, which stands in `signoff/pending` as a fault of the detector found by this bench (Matching
-page).
+Each pump switch gate has its own two-inverter buffer, so the detector's four outputs see equal loads and the two
+output switches get matched edges. Before, up drove the 64-fin gate of the sink's output switch and dn the
+128-fin gate of the source's dummy switch, and the pulses differed by up to 35.7 ps. Over the 16 seeds at tt the
+difference reaches 5.66 ps (seed 5, information). With the edges together the pump still leaves a net charge on
+the filter, up to 2.8 fC at ss at code 0 and 0.20 V, from its own internal nodes as the output switches take
+over. It sets the loop's static offset at ss and stands in `signoff/pending` (Matching page, cp failure notes).
 
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Run of `python3 -m stofrac.logicbench` at commit c4900a9
-(TRIM_K 3037), on the model's parameters fitted to the blocks bench at tt, ss and ff (`tests/cases/fitted_*.json`,
-written by `python3 -m stofrac.fit` from the blocks runs above).
+loop model, the reset test and the modulator match. Run of `signoff sim signoff/stofrac.toml logic` at commit
+86af325 (TRIM_K 3037), on the model's parameters fitted to the blocks bench at tt, ss and ff
+(`tests/cases/fitted_*.json`, written by `python3 -m stofrac.fit` from the blocks runs above).
 
 | row | limit | figure | from |
 |---|---|---|---|
-| logic_bench | 0 | 0 failed of 416 checks in 36 cases | logic bench |
+| logic_bench | 0 | 0 failed of 674 checks in 51 cases | logic bench |
 | logic_reset | 0 | 0 unknown outputs | Icarus reset test |
 | modulator_match | 0 | 0 mismatches in 14 cases of 100,000 cycles | SystemVerilog against the Python reference |
 | monitor_accuracy | ≤ 500 ppm | 140.8 ppm over 4.75 to 6.0 GHz | logic bench, model ring |
+
+Every calibration ends locked or flagged. A change of OVERRIDE during calibration restarts it, and a lock not
+reached within 8 windows of lock detection sets the sticky STATUS bit lock_fail and irq. With auto_recal the
+logic calibrates again once for each start or DIVIDER write, and only after a calibration that ended without
+CAL_FAIL and with no override set. cal_done clears with enable, and lol, cal_fail, n_error and lock_fail are
+cleared by writing 1. The logic bench has cases of each path (Logic bench page).
 
 The tone comparison at input 0.5 (Welch estimate of 16 Hann segments of 32768 samples, 50 % overlap) gives
 tones at 0.25 and 0.5 cycles a sample without a seed, none above the criterion with the odd seed, and a tone at
@@ -144,7 +165,7 @@ above the sink at code 0 and 0.20 V.
 |---|---|---|
 | vco | band 0 to 15 at the window edges: 10.89 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.1 GHz/V at the lock points, 8.09 mW | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
-| pfd | reset pulse 41.6 ps, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
+| pfd | reset pulse 41.4 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
 | cp | 16 levels 8.21 to 39.10 µA at V_M, steps 10.95 to 10.98 % | `benches/pump.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
 | calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
@@ -155,18 +176,19 @@ above the sink at code 0 and 0.20 V.
 
 | bench | CPU a corner |
 |---|---|
-| loop, whole deck | 29.8 min at tt, 24.4 min at ss (bench, including its probes) |
-| loop, split at ff | 16.3 min |
-| blocks | 10.4 min at tt, 9.8 at ss, 10.8 at ff |
-| matching | 9.5 min at tt (4.8 min on two cores), under 1 min at ss and ff |
-| logic | 1.6 min, no corners |
+| loop, whole deck at ss | 31.0 min (bench, including its probes) |
+| loop, split at tt and ff | 22.0 min at tt, 21.2 at ff |
+| blocks | 11.6 min at tt, 20.7 at ss (9.6 of them for the reference spur), 12.3 at ff |
+| matching | 13.8 min at tt (6.9 min on two cores), 1.3 at ss, 1.1 at ff |
+| logic | 2.1 min, no corners |
 | mmd | 2.5 min |
-| pfd_reset | 22 s |
+| pfd_reset | 22 to 27 s |
 
-The whole sign-off run (`signoff run signoff/stofrac.toml`) adds up to about 122 CPU-minutes from the runs named
-on this page (the mmd and pfd_reset figures come from earlier runs of the same cells), against about 180 that
-CI can afford on a machine of two cores in its 120 minutes. `signoff run` runs as many benches at once as the
-machine has cores, so on 8 cores the loop at tt, about 30 minutes, sets the wall time.
+The whole sign-off run (`signoff run signoff/stofrac.toml`) adds up to about 146 CPU-minutes from the runs named
+on this page (the mmd figure comes from earlier runs of the same cells), against about 180 that CI can afford on
+a machine of two cores in its 120 minutes. Most of these runs shared the eight cores with up to five other
+benches. `signoff run` runs as many benches at once as the machine has cores, so on 8 cores the loop at ss,
+about 30 minutes, sets the wall time.
 
 ## Setting up and running
 
@@ -178,7 +200,7 @@ On a fresh machine, `make setup` installs the Python packages, and then:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the whole transistor deck at tt and ss and the split at ff |
+| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the whole transistor deck at ss and the split at tt and ff |
 | `make model` | runs the blocks bench at the corner (`CORNER=ff`), which fits the loop model and prints its parameters, each with its source, and its rows |
 | `make logic` | runs the logic bench, the reset test and the modulator match |
 | `bash .ci/run` | installs the packages, builds from source and runs `make test` |
