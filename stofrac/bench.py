@@ -139,6 +139,19 @@ class Runs:
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             return list(pool.map(lambda job: self.one(*job), jobs))
 
+    def raw(self, deck, values, label):
+        """One run of any deck, for a reader of its own output files: its log and its folder."""
+        folder = self.corner["folder"] / "runs" / label
+        log, cpu = spice.run(fill(deck, self.corner, values), folder, deck)
+        with self.lock:
+            self.cpu_s += cpu
+            self.count += 1
+        return log, folder
+
+    def raws(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(lambda job: self.raw(*job), jobs))
+
     def spur(self, values, label, seed=None):
         """One run of the ripple deck: its net charge a cycle and its waveforms."""
         values = {"first": SPUR_FIRST_S, "period": 1 / REFERENCE_HZ, **values}
