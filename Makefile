@@ -21,6 +21,21 @@ loop: build
 model:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
+# the fractional spur sweep on the corner's committed fit, FRAC's own spectrum and the sweep's time
+FRAC ?= 0x80000
+.PHONY: spurs
+spurs:
+	python3 -m stofrac.fracspur --corner $(CORNER) --frac $(FRAC) --plot plots/fracspur.png
+
+# the blocks bench at the corner, then its jitter estimate by source and a plot of the phase noise by source
+BUDGET_RUN = build/budget/$(CORNER)/spec/blocks/$(CORNER)
+.PHONY: budget
+budget:
+	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/budget/$(CORNER)
+	python3 -m stofrac.noise report $(BUDGET_RUN)/noise.json
+	python3 -m stofrac.noise plot $(BUDGET_RUN)/noise.json plots/phase_noise_$(CORNER).png \
+		--generated-by "make budget CORNER=$(CORNER)"
+
 pytest:
 	python3 -m pytest -q tests
 
@@ -32,3 +47,8 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# the specification's rows at the estimated and at twice the estimated wire load, ESTIMATED=FOLDER reuses a run
+.PHONY: wireload
+wireload: build
+	python3 -m stofrac.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED))

@@ -6,7 +6,8 @@
 .param rsource=200
 .param tearly=25p
 .param tsetup=40p
-.param launches=60
+* four sweeps of the 13 arrivals, 53 divisions checked
+.param launches=52
 
 * supply
 vmmd vdd_mmd 0 {vdd}
@@ -46,8 +47,8 @@ set wr_vecnames
 
 * first run, p held at 0, to find the edge that opens the schedule
 let period = 1/fin
-* about 30 steps an input cycle, enough to count edges
-let tmax = period/30
+* 20 steps an input cycle count every edge; 30 gave the same counts and arrivals
+let tmax = period/20
 tran 1p 8n 0 $&tmax uic
 let swing = v(vdd_mmd)[0]
 let half = 0.5*swing

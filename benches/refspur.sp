@@ -9,6 +9,8 @@ reference ripple testbench, detector, pump, filter and calibration reference joi
 .param first=1.2n
 .param rstop=0.6n
 .param tedge=15p
+* largest time step; the seed screens, which only rank the seeds, widen it
+.param tstep=3p
 .param stop={first+cycles*period-0.4n}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
@@ -94,7 +96,7 @@ cw_div div 0 {cw}
 .csparam stop={stop}
 * 100 gohm on every node lets the operating point converge at -40 c, as in the detector bench
 .options method=gear rshunt=1e11
-.tran 1p {stop} 0 3p
+.tran 1p {stop} 0 {tstep}
 
 .control
 set wr_singlescale

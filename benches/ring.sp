@@ -4,7 +4,11 @@ ring frequency at one band and control voltage, with the loop's loads
 .param cw=0.15f
 .param tstop=5n tsettle=2n
 * about 50 steps a cycle at the fast corner
-.param tmax={1.4p*pow(1.083,band)}
+* Band 0 at V_M runs at 14.85, 9.44 and 6.15 GHz at ff, tt and ss, so tt and ss widen the step by 1.15 and
+* 1.4, for 66 and 83 steps a cycle there, which moved no frequency of the table by more than 0.035 %. Any
+* other supply and capacitor scale keeps the fast corner's step.
+.param pace={abs(vdd-0.7) < 1m && abs(cscale-1) < 1m ? 1.15 : (abs(vdd-0.665) < 1m && abs(cscale-1.2) < 1m ? 1.4 : 1)}
+.param tmax={1.4p*pow(1.083,band)*pace}
 * 1 TOhm on every node makes the operating point better conditioned at the corners
 .option method=trap rshunt=1e12
 
@@ -48,12 +52,13 @@ cw_div_in div_in 0 {cw}
 .nodeset v(xvco.x1)={0.5*vdd} v(xvco.x2)={0.45*vdd} v(xvco.vring)={0.85*vdd}
 + v(xvco.rin)={0.5*vdd} v(xvco.r1)={0.5*vdd} v(ring)={0.5*vdd}
 
-.csparam tstop={tstop} tsettle={tsettle}
+.csparam tstop={tstop} tsettle={tsettle} pace={pace}
 .tran 1p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 run
+echo pace = $&pace
 
 * whole cycles from tsettle to the end of the run
 * a failed measure keeps its sentinel, which is caught below

@@ -101,10 +101,50 @@ The whole transistor deck runs at every corner. The specification allows a split
 whole deck takes over 30 CPU-minutes a corner, and a corner is moved to the split only by naming
 it in ``SPLIT_CORNERS`` in ``stofrac/bench.py`` after a timed run, never from a time measured in
 CI. The split runs a settling run of 120 reference cycles with the ring and dividers behavioural
-(an XSPICE oscillator with the ring's table in the preset band at that corner and a divider in
-the logic model with the mmd's latency) and the other blocks on transistors, then ten reference
-cycles on transistors alone, started from the same 250 ps phase error, which carry the count,
-the correction sign, the power and the model comparison. Each figure then names its run.
+and the other blocks on transistors, then ten reference cycles on transistors alone, started from
+the same 250 ps phase error, which carry the count, the correction sign, the power and the model
+comparison. Each figure then names its run.
+
+In the settling run the ring is an XSPICE oscillator with the ring's table in the preset band at
+that corner, and its output net stays digital. The divider in the logic model counts the ring's
+edges directly, the stand-in div16 divides them and the stand-in clkbuf holds clk_out low, so no
+ring edge sets an analog time point and no bridge adds a time step of jitter to a division. The
+analog step then follows the edges of the reference, of div_out and of the front end itself, with
+a maximum step of 30 ps (3.5 ps in the transistor runs) and trtol 0.03. At the default trtol a
+step of 9 ps or more through a divider edge stopped the run on a time step too small, and trtol
+0.1 at 20 ps stopped the ff run at 303 ns without a message. The ring's edges reach the logic
+ahead of the analog solution, so d_cosim's output delay is 32 ps, longer than any step, and the
+buffers behind it are shortened to match: div_out's edge starts 37 ps and the modulus changes
+162 ps after the ring's edge, as they did with the ring's edges bridged. A d_cosim delay of 1 ps
+at these steps cut the step back behind Icarus's time and stopped the run.
+
+The settling run has no ring waveform, so its frequency is a straight-line fit of the ring cycles
+counted up to each rising edge of div_out (16 + p a division, p read at the division's first
+edge) against the edge's time over the last 32 reference cycles. This is the fit of the ring's own
+edges, sampled at the edges that end a division. The probes of the settling run take the ring's
+speed from the same fit over the divisions after the hold.
+
+The settling run was timed against the same bench with the ring's edges bridged into the logic
+at 3.5 ps steps, both with ``signoff sim signoff/stofrac.toml loop --corner C`` outside CI on the
+same cells and benches, side by side with other benches on the machine.
+
+==============================  ===========  ===========  ===========  ===========
+figure                          tt bridged   tt digital   ff bridged   ff digital
+==============================  ===========  ===========  ===========  ===========
+settling_cpu_s (with probes)    581.5        175.6        611.3        191.2
+cpu_s (bench)                   1055.0       629.3        1127.5       662.7
+frequency_error_signed_ppm      −35.43       −44.31       −54.93       −44.25
+phase_error_signed_ps           −0.76        −0.94        −3.93        −2.11
+==============================  ===========  ===========  ===========  ===========
+
+The transistor figures of each pair agree to every printed digit, and the probes found the
+stand-in ring 586 ppm fast at tt and 681 ppm slow at ff in both. Between the two runs of a corner
+the division edges differ by 0.61 ps rms at tt and 1.56 ps rms at ff (3.2 ps at most) and vc by
+11 and 26 µV rms. The settling figures move by that much with the simulator's step alone: the
+digital-ring deck at ff at 3.5 ps steps and the default trtol gave −32.70 ppm and −3.72 ps (418.5
+CPU-seconds, beside two other runs), with its division edges 1.6 ps rms from the 30 ps run. Measured on the
+bridged runs' own waveforms, the fit at the division edges gives −35.91 and −58.97 ppm against
+−35.43 and −54.93 ppm from clk_out's edges.
 
 ss runs the whole deck. tt and ff run the split: ff since its whole deck took 33.5 CPU-minutes
 in the timing below, and tt since its whole deck with the pump's switch buffers took 41.0

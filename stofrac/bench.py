@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import blockfigures, loopbench, loopfigures, measure, mismatch, spice, spur
+from stofrac import blockfigures, fracspur, loopbench, loopfigures, measure, mismatch, noise, spice, spur
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
@@ -49,6 +49,11 @@ SPUR_SCREEN_CYCLES = 2
 SPUR_CYCLES = 8
 SPUR_ANALYSED = 4
 SPUR_SEEDS = range(1, 17)
+# The seed screens only rank the seeds, so they take 5 ps steps and an earlier first edge, which moved their
+# charge by 0.05 fC at most at ss, as much as one cycle's charge moves from the next. The chosen seed's
+# zero-lag run is made again at the full step before its secant.
+SPUR_RANK_FIRST_S = 0.8e-9
+SPUR_RANK_STEP_S = 5e-12
 
 # Every corner runs the whole transistor deck, except a corner named here, whose whole deck was timed above
 # 30 CPU-minutes (the loop bench page records the runs); it runs the split.
@@ -187,7 +192,10 @@ def ring_job(band, vtune):
 
 def lock_job(band, vtune):
     # a label of its own to the microvolt, so a lock-point run never shares a folder with a table run
-    return ("ring", {"band": band, "vtune": round(vtune, 6)}, f"ring_lock_b{band:02d}_v{vtune * 1e6:.0f}")
+    # The pair keeps the fast corner's step at every corner: its 10 mV difference is about 1.4 % of the
+    # frequency, so the wider table step moved the gain by 1 % at ss.
+    return ("ring", {"band": band, "vtune": round(vtune, 6), "pace": 1},
+            f"ring_lock_b{band:02d}_v{vtune * 1e6:.0f}")
 
 
 def pump_job(code, vout):
@@ -453,14 +461,16 @@ def reference_spur(runs, measurements, loops):
     chosen = spur.worst(records)
     case = {key: chosen[key] for key in ("band", "vtune", "trim", "n", "gain_hz_per_v", "current_a")}
     seeds = list(SPUR_SEEDS)
-    zero = runs.spurs([(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), spur_label(case, "zero", seed), seed)
-                       for seed in seeds])
+    screen = {"first": SPUR_RANK_FIRST_S, "tstep": SPUR_RANK_STEP_S}
+    ranked = runs.spurs([({**spur_values(case, 0.0, SPUR_SCREEN_CYCLES), **screen}, spur_label(case, "rank", seed),
+                          seed) for seed in seeds])
     offsets = [{"seed": seed, "offset_s": spur.static_offset(run["charge_c"], case["current_a"])}
-               for seed, run in zip(seeds, zero)]
-    print("# first estimate of the static offset over the seeds at that lock point (ps): "
+               for seed, run in zip(seeds, ranked)]
+    print(f"# first estimate of the static offset over the seeds at that lock point, screened at "
+          f"{SPUR_RANK_STEP_S * 1e12:g} ps steps (ps): "
           + " ".join(f"{entry['seed']}:{entry['offset_s'] * 1e12:+.2f}" for entry in offsets))
     seed = spur.largest_offset(offsets)["seed"]
-    record = spur_runs(runs, [case], [seed], [zero[seeds.index(seed)]])[0]
+    record = spur_runs(runs, [case], [seed])[0]
     print(spur_line(record))
     records.append(record)
 
@@ -503,8 +513,18 @@ def blocks(corner=None, command=None):
     (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     range_figures(measurements)
     parameters, dynamics = model_figures(measurements, runs)
+    fracspur.report(parameters)
     if corner["name"] in SPUR_CORNERS:
         reference_spur(runs, measurements, dynamics["loops"])
+
+    # jitter rows, with the ring's gain measured either side of every case's lock point
+    def measure_gains(points):
+        jobs = lock_point_jobs(points)
+        results = runs.many(list(jobs.values()))
+        return lock_point_records(points, {key: result["frequency_ghz"] * 1e9 for key, result in zip(jobs, results)})
+
+    noise.jitter_figures(runs.raw, measure_gains, parameters, corner, folder, measurements["run"],
+                         measurements.get("lock_points", []))
     (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     (folder / "lock_points.json").write_text(json.dumps(lock_point_file(measurements, measurements["run"]),
                                                         indent=1) + "\n")
@@ -658,8 +678,11 @@ def loop():
     # would add a slow frequency step to the phase step, so the voltage is moved once by the ring's speed in a
     # probe of the deck itself.
     def retune(probe, value):
-        edges = measure.crossings(probe["time"], probe["v(ring)"], corner["vdd"] / 2, "rise")
-        held = measure.frequency(edges, start=loopbench.HOLD_S)
+        if "v(ring)" in probe:
+            edges = measure.crossings(probe["time"], probe["v(ring)"], corner["vdd"] / 2, "rise")
+            held = measure.frequency(edges, start=loopbench.HOLD_S)
+        else:
+            held = loopfigures.held_frequency(probe, corner["vdd"], loopbench.HOLD_S)
         moved = value + (held - target_hz) / gain
         print(f"# ring in the deck at {held / 1e9:.5f} GHz with rst held at {value:.4f} V, "
               f"{(held / target_hz - 1) * 1e6:+.0f} ppm, so the run starts at {moved:.4f} V")
@@ -674,11 +697,13 @@ def loop():
                                                                    codes, table, loopbench.RUN_CYCLES,
                                                                    loopbench.PHASE_ERROR_S, "settling", retune)
         cpu += sum(seconds)
-        settling = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
+        settling = loopfigures.settling_figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, stop)
         print(f"# split at {corner['name']}, because {SPLIT_CORNERS[corner['name']]}")
         print(f"# settling run: {loopbench.RUN_CYCLES} reference cycles with behavioural "
               f"{', '.join(loopbench.RING_AND_DIVIDERS)} (the ring's table measured at this corner), transistor "
               f"bias, pfd, cp, lf and calref")
+        print("# the stand-in ring's net is digital, so its frequency is fitted to the ring cycles counted up to each "
+              "division edge")
         for key in ("frequency_error_ppm", "frequency_error_signed_ppm", "phase_error_ps", "phase_error_signed_ps"):
             print(f"{key} = {settling[key]:.6g}")
         print(f"settling_cpu_s = {sum(seconds):.1f}")

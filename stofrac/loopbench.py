@@ -29,6 +29,21 @@ NOMINAL_RING = ([0.20, 0.45], [6.0e9, 5.25e9])
 
 # ring steps of 1/50 of a cycle at the highest ring frequency met in lock
 MAX_STEP_S = 3.5e-12
+# With the ring and dividers behavioural, the step follows the front end's own edges under a tight truncation
+# error, because at the default trtol of 7 a step of 9 ps or more through a divider edge left the detector in a
+# state from which ngspice stopped on a time step too small, and trtol 0.1 stopped a run at ff without a
+# message. The step must stay under half a ring period, or the oscillator misses an edge.
+BEHAVIOURAL_MAX_STEP_S = 30e-12
+BEHAVIOURAL_TRTOL = 0.03
+# The stand-in ring hands its edges to the logic ahead of the analog solution, so d_cosim's output delay must
+# exceed the largest step; a shorter one puts the logic's output in the past, which cuts the step and stopped a
+# run on a time reversal in Icarus. The buffers behind it are shortened to match, so div_out's edge still starts
+# 37 ps and the modulus changes 162 ps after the ring's edge.
+BEHAVIOURAL_COSIM_DELAY_S = 32e-12
+RING_TO_DIVIDER_S = 37e-12
+RING_TO_MODULUS_S = 162e-12
+# the stand-in oscillator's own output delay in blocks.sp
+OSCILLATOR_DELAY_S = 1e-12
 
 
 def bits(code, width=4):
@@ -60,9 +75,16 @@ def behavioural_library(vdd, folder, ring_table=None):
 
 def pll_netlist(behavioural):
     """The joined netlist, with the named blocks swapped for their behavioural stand-ins."""
+    ring = [block for block in RING_AND_DIVIDERS if block in behavioural]
+    if ring and len(ring) != len(RING_AND_DIVIDERS):
+        raise ValueError(f"the stand-in ring's net is digital, so {', '.join(RING_AND_DIVIDERS)} are swapped "
+                         f"together, not {', '.join(ring)} alone")
     lines = []
     for line in (ROOT / "cells" / "pll.sp").read_text().splitlines():
         words = line.split()
+        if ring and words and words[0].lower().startswith("c") and "ring" in words[1:3]:
+            # a digital net carries no capacitor
+            continue
         if words and words[0].lower().startswith("x"):
             if words[-1] == "mmd" and "mmd" in behavioural:
                 # the stand-in divider runs in the logic model at the top level
@@ -99,9 +121,16 @@ LOOP_VECTORS = ["v(ref)", "v(div_out)", "v(ring)", "v(clk_out)", "i(vdd)", "v(xp
                 "v(p1)", "v(p2)", "v(p3)"]
 
 
-def transient(stop, file, vectors):
+def loop_vectors(behavioural):
+    """The stand-in ring's net is digital and the stand-in buffer drives no edge, so neither is written."""
+    if "vco" in behavioural:
+        return [vector for vector in LOOP_VECTORS if vector not in ("v(ring)", "v(clk_out)")]
+    return list(LOOP_VECTORS)
+
+
+def transient(stop, file, vectors, max_step):
     """The run and the waveforms it writes, with enough digits for picosecond edges at 500 ns."""
-    return f""".tran 1p {stop:.6g} 0 {MAX_STEP_S:.3g}
+    return f""".tran 1p {stop:.6g} 0 {max_step:.3g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -146,17 +175,30 @@ def start_ic(behavioural, vdd, vtune):
     return nodes
 
 
+def logic_timing(behavioural):
+    """d_cosim's output delay, the modulus buffer and the stand-in divider's buffer, as deck text."""
+    if "vco" not in behavioural:
+        return "1e-12", f"{LOGIC_DELAY_PS}e-12", "25e-12"
+    cosim = BEHAVIOURAL_COSIM_DELAY_S
+    return (f"{cosim:.4g}", f"{RING_TO_MODULUS_S - OSCILLATOR_DELAY_S - cosim:.4g}",
+            f"{RING_TO_DIVIDER_S - OSCILLATOR_DELAY_S - cosim:.4g}")
+
+
 def loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop, table=None):
     vdd = corner["vdd"]
     ports = pll_ports()
     levels = control_levels(band, trim, ports)
     release_text = "" if release is None else f" {release:.6g} {vdd} {release + 20e-12:.6g} 0"
+    max_step, accuracy = MAX_STEP_S, ""
+    if "vco" in behavioural:
+        max_step, accuracy = BEHAVIOURAL_MAX_STEP_S, f" trtol={BEHAVIOURAL_TRTOL:g}"
+    cosim_delay, modulus_delay, divider_delay = logic_timing(behavioural)
     return f"""stofrac closed loop at N = {N}
 {header(corner, behavioural, folder, table)}
 * 1 GOhm on every node gives the floating nodes of the TSPC dividers a path at dc, so the run can start from
 * an operating point; under uic the devices' internal nodes start at zero and kick vtune by half a volt.
 * 10 GOhm left the operating point unsolved at tt with the revised calref and vco.
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9{accuracy}
 vdd vdd 0 {vdd}
 vref_drive ref_drive 0 pulse(0 {vdd} {reference_delay:.6g} 20p 20p {0.5 / REFERENCE_HZ - 20e-12:.6g} {1 / REFERENCE_HZ:.6g})
 rref ref_drive ref 200
@@ -172,13 +214,13 @@ rp2 p2_drive p2 1k
 rp3 p3_drive p3 1k
 * one threshold, because an unknown state between two would clock the logic twice an edge
 .model logic_adc adc_bridge in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12
-.model modulator d_cosim simulation="ivlng" delay=1e-12
+.model modulator d_cosim simulation="ivlng" delay={cosim_delay}
 + sim_args=["{folder / 'logic.vvp'}" "+n_int={N_INT}" "+frac={FRACTION:05x}" "+seed={SEED:05x}" "+frac_en=1" "+tco_ps=0"]
 * the logic's clock-to-output delay sits in the event simulator, because Icarus can't step back in time
 * when ngspice rejects a time step, and so must never hold an event ahead of the analog time
-.model logic_delay d_buffer rise_delay={LOGIC_DELAY_PS}e-12 fall_delay={LOGIC_DELAY_PS}e-12
+.model logic_delay d_buffer rise_delay={modulus_delay} fall_delay={modulus_delay}
 * the stand-in divider's delay sits inside the loop, so it moves no detector phase
-.model divider_delay d_buffer rise_delay=25e-12 fall_delay=25e-12
+.model divider_delay d_buffer rise_delay={divider_delay} fall_delay={divider_delay}
 .model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 {pll_instance(ports)}
@@ -186,7 +228,7 @@ cload clk_out 0 20f
 rmon mon_out 0 1meg
 
 .ic {start_ic(behavioural, vdd, vtune)}
-{transient(stop, "loop.txt", LOOP_VECTORS)}
+{transient(stop, "loop.txt", loop_vectors(behavioural), max_step)}
 .end
 """
 
@@ -195,8 +237,8 @@ def logic_lines(behavioural):
     # d_cosim lists a vector's bits from the most significant down
     if "mmd" in behavioural:
         return """* modulator and the stand-in divider, as logic in the simulator
-alogic_in [rstn ring] [logic_rstn logic_ring] logic_adc
-alogic [logic_ring logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0 logic_div] modulator
+alogic_in [rstn] [logic_rstn] logic_adc
+alogic [ring logic_rstn] [logic_p3 logic_p2 logic_p1 logic_p0 logic_div] modulator
 alogic_div_delay logic_div logic_div_late divider_delay
 alogic_div [logic_div_late] [div_out] logic_dac
 alogic_delay0 logic_p0 logic_q0 logic_delay
@@ -219,7 +261,7 @@ def probe(corner, behavioural, folder, band, trim, vtune, table, name):
     stop = HOLD_S + 3 / REFERENCE_HZ
     _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, stop, table), folder,
                        name)
-    columns = measure.read_wrdata(folder / "loop.txt", ["v(div_out)", "v(ring)"])
+    columns = measure.read_wrdata(folder / "loop.txt", loop_vectors(behavioural))
     spice.reached(columns, stop)
     return columns, cpu
 
@@ -250,7 +292,7 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
 
     _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
                                      table), folder, name)
-    columns = measure.read_wrdata(folder / "loop.txt", LOOP_VECTORS)
+    columns = measure.read_wrdata(folder / "loop.txt", loop_vectors(behavioural))
     spice.reached(columns, stop)
     (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())
     return columns, release, stop, (cpu, seconds), vtune

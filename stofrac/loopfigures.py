@@ -22,6 +22,23 @@ def modulus_at(edges, time, bit_waves, vdd):
     return value
 
 
+def division_frequency(division_edges, modulus):
+    """Ring frequency from a straight-line fit of the ring cycles counted up to each division edge, 16 + p a
+    division, against the edge's time: the fit of the ring's own edges, sampled at those that end a division."""
+    edges = np.asarray(division_edges, dtype=float)
+    modulus = np.asarray(modulus)
+    if edges.size < 2:
+        raise ValueError("need two or more division edges")
+    if modulus.shape != edges.shape:
+        raise ValueError(f"{modulus.size} moduli for {edges.size} division edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("division edges must increase")
+    if np.any((modulus < 0) | (modulus > 15)):
+        raise ValueError("a modulus lies outside 0 to 15")
+    cycles = np.concatenate(([0], np.cumsum(16 + modulus[:-1])))
+    return 1.0 / np.polyfit(cycles, edges, 1)[0]
+
+
 def count_errors(ring_edges, division_edges, modulus, first):
     """Divisions from the one starting at or after first whose ring count differs from 16 plus the modulus taken at their start."""
     counts = measure.division_counts(ring_edges, division_edges)
@@ -66,6 +83,41 @@ def figures(columns, vdd, output_hz, reference_hz, release, stop):
         "count_errors": errors,
         "divisions_checked": checked,
         "power_mw": power * 1e3,
+        "vtune_end_v": float(np.mean(np.interp(np.linspace(window, stop, 200), time, columns["v(xpll.vtune)"]))),
+    }
+
+
+def held_frequency(columns, vdd, start):
+    """The stand-in ring's frequency from the divisions after start, for a probe whose ring net is digital."""
+    time = columns["time"]
+    division = measure.crossings(time, columns["v(div_out)"], vdd / 2, "rise")
+    division = division[division >= start]
+    bits = [columns[f"v(p{index})"] for index in range(4)]
+    return division_frequency(division, modulus_at(division, time, bits, vdd))
+
+
+def settling_figures(columns, vdd, output_hz, reference_hz, stop):
+    """Figures of the settling run, whose ring net is digital, so its frequency is fitted to the divisions."""
+    time = columns["time"]
+    if time[-1] < stop - 1e-12:
+        raise ValueError("waveform ends before the stop time")
+    stop = min(stop, time[-1])
+    level = vdd / 2
+    window = stop - WINDOW_CYCLES / reference_hz
+    division = measure.crossings(time, columns["v(div_out)"], level, "rise")
+    reference = measure.crossings(time, columns["v(ref)"], level, "rise")
+
+    division_window = division[division >= window]
+    if division_window.size < WINDOW_CYCLES - 2:
+        raise ValueError(f"only {division_window.size} divider edges in the last {WINDOW_CYCLES} reference cycles")
+    bits = [columns[f"v(p{index})"] for index in range(4)]
+    frequency = division_frequency(division_window, modulus_at(division_window, time, bits, vdd))
+    phase = np.mean(measure.phase_errors(reference, division_window))
+    return {
+        "frequency_error_ppm": abs(frequency / output_hz - 1.0) * 1e6,
+        "frequency_error_signed_ppm": (frequency / output_hz - 1.0) * 1e6,
+        "phase_error_ps": abs(phase) * 1e12,
+        "phase_error_signed_ps": phase * 1e12,
         "vtune_end_v": float(np.mean(np.interp(np.linspace(window, stop, 200), time, columns["v(xpll.vtune)"]))),
     }
 

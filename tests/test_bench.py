@@ -165,7 +165,7 @@ def test_lock_point_runs_are_either_side_and_run_once():
     jobs = bench.lock_point_jobs([(15, 0.3623), (12, 0.3401), (15, 0.3723)])
     assert list(jobs) == [(15, 0.3573), (15, 0.3673), (12, 0.3351), (12, 0.3451), (15, 0.3773)]
     deck, values, label = jobs[(15, 0.3673)]
-    assert deck == "ring" and values == {"band": 15, "vtune": 0.3673}
+    assert deck == "ring" and values == {"band": 15, "vtune": 0.3673, "pace": 1}
     assert label == "ring_lock_b15_v367300"
     assert len({job[2] for job in jobs.values()}) == len(jobs)
 
@@ -250,3 +250,49 @@ def test_spur_record_reads_the_analysed_cycles():
     assert record["harmonic"] == 1
     assert record["spur_dbc"] == pytest.approx(20 * np.log10(7e9 * 50e-6 / bench.REFERENCE_HZ / 2), abs=0.01)
     assert record["residual_s"] == pytest.approx(1e-12)
+
+
+class SpurRuns:
+    """Ripple runs of a pump whose charge falls 1 fC for every 10 ps of lag, from a zero-lag charge set by seed."""
+
+    def __init__(self, zero_charge):
+        self.zero_charge = zero_charge
+        self.calls = []
+
+    def spurs(self, jobs):
+        period = 1 / bench.REFERENCE_HZ
+        results = []
+        for values, label, seed in jobs:
+            self.calls.append((values, label, seed))
+            time = np.arange(0.0, values.get("first", bench.SPUR_FIRST_S) + values["cycles"] * period, 2e-12)
+            charge = self.zero_charge[seed] - 1e-15 * values["offset"] / 10e-12
+            results.append({"charge_c": charge, "time": time,
+                            "v(vtune)": values["vlock"] + 20e-6 * np.cos(2 * np.pi * time / period)})
+        return results
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_seeds_are_ranked_on_coarse_screens_and_the_chosen_one_is_run_again_at_the_full_step(reverse):
+    zero_charge = {None: 0.5e-15, **{seed: 0.1e-15 * seed for seed in bench.SPUR_SEEDS}}
+    # the largest offset in magnitude is negative and lies at either end of the seeds
+    chosen = 1 if reverse else 16
+    zero_charge[chosen] = -2.5e-15
+    runs = SpurRuns(zero_charge)
+    loops = [{"band": 2, "vtune": 0.2816, "trim": 7, "n": 21.5, "kvco_hz_per_v": -6.3e9}]
+    records = bench.reference_spur(runs, spur_measurements(), loops)
+
+    ranked = [call for call in runs.calls if "_rank_" in call[1]]
+    assert sorted(call[2] for call in ranked) == list(bench.SPUR_SEEDS)
+    assert all(call[0]["tstep"] == bench.SPUR_RANK_STEP_S and call[0]["first"] == bench.SPUR_RANK_FIRST_S
+               for call in ranked)
+    again = [call for call in runs.calls if call[2] == chosen and "_rank_" not in call[1]]
+    assert [call[1].split("_")[1] for call in again] == ["zero", "guess", "lock"]
+    assert all("tstep" not in call[0] and "first" not in call[0] for call in again)
+    assert records[-1]["seed"] == chosen
+    assert records[-1]["offset_s"] == pytest.approx(-25e-12)
+
+
+def test_the_ripple_deck_takes_the_screens_step_and_first_edge():
+    text = bench.fill("refspur", CORNER, {"tstep": bench.SPUR_RANK_STEP_S, "first": bench.SPUR_RANK_FIRST_S})
+    assert ".param tstep=5e-12" in text and ".param first=8e-10" in text
+    assert ".tran 1p {stop} 0 {tstep}" in text

@@ -9,15 +9,55 @@ def test_bits_are_least_significant_first():
 
 
 def test_stand_ins_replace_their_cells():
-    netlist = loopbench.pll_netlist(["vco", "pfd"])
+    netlist = loopbench.pll_netlist(loopbench.RING_AND_DIVIDERS + ["pfd"])
     assert " vco_bhv\n" in netlist and " pfd_bhv\n" in netlist
     assert " cp\n" in netlist and " cp_bhv" not in netlist
 
 
 def test_stand_in_divider_leaves_the_netlist():
-    netlist = loopbench.pll_netlist(["mmd"])
+    netlist = loopbench.pll_netlist(loopbench.RING_AND_DIVIDERS)
     assert "xmmd" not in netlist
-    assert "xdiv16" in netlist
+    assert "xdiv16" in netlist and " div16_bhv\n" in netlist
+
+
+def test_the_digital_ring_net_carries_no_capacitor():
+    assert "Cw_ring" not in loopbench.pll_netlist(loopbench.RING_AND_DIVIDERS)
+    assert "Cw_ring" in loopbench.pll_netlist([])
+    assert "Cw_div" in loopbench.pll_netlist(loopbench.RING_AND_DIVIDERS)
+
+
+@pytest.mark.parametrize("behavioural", [["vco"], ["mmd"], ["vco", "mmd", "div16"], ["clkbuf", "pfd"]])
+def test_the_ring_and_its_loads_are_swapped_together(behavioural):
+    with pytest.raises(ValueError):
+        loopbench.pll_netlist(behavioural)
+
+
+def fake_corner(tmp_path):
+    return {"folder": tmp_path, "header": "header.spice", "netlist": "cells.spice", "vdd": 0.7, "name": "tt",
+            "rscale": 1.0, "cscale": 1.0, "wire": "0.15f"}
+
+
+def test_the_settling_deck_keeps_the_ring_digital(tmp_path):
+    deck = loopbench.loop_deck(fake_corner(tmp_path), loopbench.RING_AND_DIVIDERS, tmp_path, 7, 4, 0.33, 1e-9, None,
+                               22e-9)
+    lines = deck.splitlines()
+    assert f".tran 1p 2.2e-08 0 {loopbench.BEHAVIOURAL_MAX_STEP_S:.3g}" in lines
+    assert "alogic_in [rstn] [logic_rstn] logic_adc" in lines
+    assert any(line.startswith("alogic [ring logic_rstn] ") for line in lines)
+    written = next(line for line in lines if line.startswith("wrdata"))
+    assert "v(ring)" not in written and "v(clk_out)" not in written and "v(div_out)" in written
+    library = (tmp_path / "behavioural.sp").read_text()
+    assert "aosc vtune out vco_table" in library and "adc_bridge" not in library.split(".subckt vco_bhv")[1]
+
+
+def test_the_transistor_deck_keeps_its_step_and_waveforms(tmp_path):
+    deck = loopbench.loop_deck(fake_corner(tmp_path), [], tmp_path, 7, 4, 0.33, 1e-9, None, 22e-9)
+    lines = deck.splitlines()
+    assert f".tran 1p 2.2e-08 0 {loopbench.MAX_STEP_S:.3g}" in lines
+    assert loopbench.MAX_STEP_S < loopbench.BEHAVIOURAL_MAX_STEP_S
+    assert "alogic_in [rstn div_out] [logic_rstn logic_div] logic_adc" in lines
+    written = next(line for line in lines if line.startswith("wrdata"))
+    assert all(vector in written.split() for vector in loopbench.LOOP_VECTORS)
 
 
 def test_every_block_has_a_stand_in():
@@ -75,3 +115,24 @@ def test_stand_ins_keep_the_ports_of_their_cells():
         ports = next(line.split()[2:] for line in cell.splitlines() if line.startswith(f".subckt {block} "))
         stand_in = next(line.split()[2:] for line in library.splitlines() if line.startswith(f".subckt {block}_bhv "))
         assert stand_in == ports, block
+
+
+def test_the_logic_timing_of_the_transistor_deck_is_kept():
+    assert loopbench.logic_timing([]) == ("1e-12", "150e-12", "25e-12")
+
+
+def test_the_stand_in_logic_outlasts_a_step_and_keeps_the_divider_edge():
+    cosim, modulus, divider = (float(value) for value in loopbench.logic_timing(loopbench.RING_AND_DIVIDERS))
+    assert cosim > loopbench.BEHAVIOURAL_MAX_STEP_S
+    assert modulus > 0 and divider > 0
+    assert loopbench.OSCILLATOR_DELAY_S + cosim + divider == pytest.approx(loopbench.RING_TO_DIVIDER_S, rel=1e-9)
+    assert loopbench.OSCILLATOR_DELAY_S + cosim + modulus == pytest.approx(loopbench.RING_TO_MODULUS_S, rel=1e-9)
+    # a ring step of half a period would let the oscillator miss an edge
+    assert loopbench.BEHAVIOURAL_MAX_STEP_S < 0.5 / 6.8e9
+
+
+def test_the_oscillator_delay_is_the_stand_in_ring_s():
+    library = (loopbench.ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
+    model = next(line for line in library.splitlines() if line.startswith(".model vco_table d_osc"))
+    delays = dict(word.split("=") for word in model.split() if "_delay=" in word)
+    assert float(delays["rise_delay"]) == float(delays["fall_delay"]) == loopbench.OSCILLATOR_DELAY_S

@@ -122,3 +122,85 @@ def test_correction_sign_is_checked():
     assert loopfigures.correction_errors(time, right, reference, division) == (0, 8)
     wrong = pump_steps(time, division, reference, sign=-1.0)
     assert loopfigures.correction_errors(time, wrong, reference, division) == (8, 8)
+
+
+def test_division_frequency_counts_the_ring_cycles_of_each_division():
+    ratios = np.array([24, 21, 22, 21, 22, 22, 21, 21])
+    ring_hz = 5.375e9
+    edges = 2e-9 + np.concatenate(([0], np.cumsum(ratios))) / ring_hz
+    modulus = np.concatenate((ratios - 16, [5]))
+    assert loopfigures.division_frequency(edges, modulus) == pytest.approx(ring_hz, rel=1e-12)
+    assert loopfigures.division_frequency(edges[[0, -1]], modulus[[0, -1]]) != pytest.approx(ring_hz, rel=0.5)
+    assert loopfigures.division_frequency(edges[::2], modulus[::2]) == pytest.approx(ring_hz / 2, rel=0.05)
+    # moduli read one division late
+    late = np.concatenate((ratios[1:] - 16, [5, 5]))
+    assert abs(loopfigures.division_frequency(edges, late) / ring_hz - 1) > 5e-3
+
+
+def test_division_frequency_is_the_fit_of_the_ring_edges():
+    ratios = np.array([21, 22] * 12)
+    ring = 1e-9 + np.cumsum(1 / np.linspace(5.37e9, 5.38e9, ratios.sum() + 1))
+    index = np.concatenate(([0], np.cumsum(ratios)))
+    fitted = loopfigures.fitted_frequency(ring)
+    assert loopfigures.division_frequency(ring[index], np.concatenate((ratios - 16, [5]))) == pytest.approx(fitted,
+                                                                                                            rel=2e-5)
+
+
+@pytest.mark.parametrize("edges, modulus", [
+    ([1e-9], [5]),
+    ([1e-9, 5e-9, 9e-9], [5, 6]),
+    ([1e-9, 5e-9, 4e-9], [5, 6, 5]),
+    ([1e-9, 5e-9, 9e-9], [5, 16, 5]),
+    ([1e-9, 5e-9, 9e-9], [5, -1, 5]),
+])
+def test_division_frequency_refuses_garbled_input(edges, modulus):
+    with pytest.raises(ValueError):
+        loopfigures.division_frequency(np.array(edges), np.array(modulus))
+
+
+def settling_columns(ring_hz, lag, ratios):
+    columns, division_edges = synthetic_loop(ring_hz, lag, ratios)
+    modulus_waves(columns, division_edges, ratios)
+    del columns["v(ring)"], columns["v(clk_out)"]
+    return columns, division_edges
+
+
+@pytest.mark.parametrize("offset", [150e-6, -400e-6])
+def test_settling_frequency_from_the_divisions_has_its_sign_and_size(offset):
+    ratios = [21, 22] * 30
+    columns, division_edges = settling_columns(21.5 * 250e6 * (1 + offset), 0.0, ratios)
+    figures = loopfigures.settling_figures(columns, 1.0, 21.5 * 250e6, 250e6, division_edges[-1] - 1e-12)
+    assert figures["frequency_error_signed_ppm"] == pytest.approx(offset * 1e6, abs=0.5)
+    assert figures["frequency_error_ppm"] == pytest.approx(abs(offset) * 1e6, abs=0.5)
+
+
+@pytest.mark.parametrize("lag", [30e-12, -55e-12])
+def test_settling_phase_has_its_sign(lag):
+    ratios = [22] * 60
+    columns, division_edges = settling_columns(22 * 250e6, lag, ratios)
+    figures = loopfigures.settling_figures(columns, 1.0, 22 * 250e6, 250e6, division_edges[-1] - 1e-12)
+    assert figures["phase_error_signed_ps"] == pytest.approx(lag * 1e12, abs=1)
+    assert figures["phase_error_ps"] == pytest.approx(abs(lag) * 1e12, abs=1)
+    assert abs(figures["frequency_error_ppm"]) < 1
+
+
+def test_settling_figures_need_the_divider_and_the_modulus():
+    ratios = [21, 22] * 30
+    columns, division_edges = settling_columns(21.5 * 250e6, 0.0, ratios)
+    stop = division_edges[-1] - 1e-12
+    with pytest.raises(ValueError):
+        loopfigures.settling_figures(columns, 1.0, 21.5 * 250e6, 250e6, columns["time"][-1] + 1e-9)
+    for name in ("v(div_out)", "v(p2)"):
+        broken = dict(columns)
+        del broken[name]
+        with pytest.raises(KeyError):
+            loopfigures.settling_figures(broken, 1.0, 21.5 * 250e6, 250e6, stop)
+
+
+def test_held_frequency_reads_the_divisions_after_the_hold():
+    ratios = [21, 22] * 30
+    ring_hz = 21.5 * 250e6 * (1 - 250e-6)
+    columns, division_edges = settling_columns(ring_hz, 0.0, ratios)
+    assert loopfigures.held_frequency(columns, 1.0, 10e-9) == pytest.approx(ring_hz, rel=2e-6)
+    with pytest.raises(ValueError):
+        loopfigures.held_frequency(columns, 1.0, columns["time"][-1])

@@ -45,25 +45,22 @@ rnb nb vss 1meg
 .ends bias_bhv
 
 * ring frequency against vtune in the preset band, from the ring bench at the corner
+* the ring's net stays digital, so its edges reach the dividers exactly and force no analog edge; its loads
+* must be the stand-ins below and the divider in the logic model
 .subckt vco_bhv vdd vss vtune en b0 b1 b2 b3 out
-aosc vtune dring vco_table
-adac [dring] [out] vco_dac
+aosc vtune out vco_table
 .model vco_table d_osc cntl_array=[$control] freq_array=[$frequency] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
-.model vco_dac dac_bridge out_low=0 out_high=$vdd t_rise=15e-12 t_fall=15e-12
 .ends vco_bhv
 
 .subckt div16_bhv vdd vss in out
-aadc [in] [din] div_adc
-adiv din dout div_count
+adiv in dout div_count
 adac [dout] [out] div_dac
-.model div_adc adc_bridge in_low=$vlow in_high=$vhigh rise_delay=1e-12 fall_delay=1e-12
 .model div_count d_fdiv div_factor=16 high_cycles=8 i_count=0 rise_delay=1e-12 fall_delay=1e-12
 .model div_dac dac_bridge out_low=0 out_high=$vdd t_rise=15e-12 t_fall=15e-12
 .ends div16_bhv
 
+* the stand-in buffer holds its output low, because 5 GHz edges on an analog net would set the run's time step;
+* the output frequency is then taken from the divisions
 .subckt clkbuf_bhv vdd vss in out
-aadc [in] [din] buf_adc
-adac [din] [out] buf_dac
-.model buf_adc adc_bridge in_low=$vlow in_high=$vhigh rise_delay=1e-12 fall_delay=1e-12
-.model buf_dac dac_bridge out_low=0 out_high=$vdd t_rise=15e-12 t_fall=15e-12
+rout out vss 1meg
 .ends clkbuf_bhv

@@ -1,0 +1,152 @@
+Jitter estimate
+===============
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the loop's
+jitter is an estimate from simulated sensitivities and device noise. Each source is simulated or
+computed on its own at the lock point of a case, carried through its own transfer in the linear
+model to the output phase and integrated from 10 kHz to 100 MHz. The jitter of a noiseless run is
+never given as random jitter. The fractional row adds the modulator's quantization noise, taken
+from the noiseless event-driven model, and names it as the modulator's part.
+
+The blocks bench makes the estimate at every corner after the reference spur
+(``stofrac.noise.jitter_figures``), and ``make budget CORNER=ss`` runs that bench into
+``build/budget/ss``, prints the table by source with the run that made each line and writes
+``plots/phase_noise_ss.png``, the output phase noise L(f) = S_φ/2 by source at the case that sets
+the integer row. The bench keeps every case's spectra and figures in ``noise.json`` in its run
+folder, which ``python3 -m stofrac.noise report`` and ``plot`` read.
+
+Cases
+-----
+
+Each case runs the model's band search and trim on the event-driven model, and the linear loop is
+taken at the band and control voltage where it locks, with the pump level of its trim code scaled
+by the pump's window shape and with I_cal at its measured value. The ring's gain at every lock
+point comes from two ring runs 5 mV either side (Blocks bench page), never from the interpolant.
+
+===========================  ===============================  ==============================
+row                          cases                            figure
+===========================  ===============================  ==============================
+``jitter_integer``           N = 19, 22 and 24                ``jitter_integer_ps``, worst
+``jitter_fractional``        N = 19.5, 21.5 and 23.5          ``jitter_fractional_ps``, worst
+===========================  ===============================  ==============================
+
+The bench also prints ``ring_pn_1mhz_dbc`` and ``ring_fom_db`` of the ring at the case that sets
+the integer row, as information.
+
+Sources and transfers
+---------------------
+
+The loop gain L(s) is the model's (``model.LoopGain``), with the Tref/2 sampling delay. Noise at
+the detector input reaches the output as N² times the squared magnitude of L/(1 + L), and noise of
+the free-running ring as the squared magnitude of 1/(1 + L). Every density is one-sided, in rad²/Hz, and the jitter is
+sqrt(∫S_φ df)/(2π f_out) by the trapezoid rule on 401 log points.
+
+Ring
+   The ring's phase noise at the lock band and voltage, from its impulse sensitivity and the
+   device noise at the cycle's bias points (Ring page, ``stofrac.ringnoise``), high-passed by the
+   loop.
+
+Pump and bias
+   ``benches/pumpnoise.sp`` holds the bias and the pump at the case's trim code with the output at
+   the lock voltage, both currents steered into the dummy and ``cal`` low. A steering pump passes
+   its current noise to the filter only while both switches point at it, which in lock is the
+   detector's reset pulse. With both switches steered to the output, no DC point holds the balance
+   amplifier, because the balance is an average over the cycle (its ``pg`` falls to the rail and
+   the source runs about ten times the sink). The deck therefore reads the noise at the idle point,
+   as the short-circuit noise current that source and sink deliver into their steering node: a
+   zero-valued source at the dummy node is the noise input, and ``inoise`` is that current. The
+   sweep runs from 1 kHz to 100 GHz. The spectrum at the filter is the sum over the harmonics of
+   the reset-pulse window (share d of the period), which gives d times a white level and d² times
+   flicker well below the reference. It is referred to the detector input as i_n·2π/Icp.
+   Holding the node opens the balance loop, so the low-frequency noise of the sink, which the
+   source follows in lock, is counted in full, and the static phase offset, which lengthens one
+   side's pulse, is not counted.
+
+R1 and R3
+   The resistors are ideal, so their noise is 4kTR at the corner's temperature (the ``.temp`` of
+   its model header) through the filter to vtune with the pump's output open, times K_vco/f, and
+   high-passed by the loop. The filter's transfers are solved by nodal analysis. They match
+   ``.noise`` of ``cells/lf.sp`` at ss to 1e-4 at 1, 10 and 100 MHz (a one-off run, whose three
+   figures are kept in ``tests/test_noise.py``).
+
+Reference input, detector and divider
+   ``benches/edgenoise.sp`` finds the threshold of the detector's input inverter by a DC sweep of
+   its input through 200 Ω and integrates ``.noise`` of its output there from 10 kHz to 1 THz. The
+   divider's output inverter is copied into the deck with the cell's sizes, because its input
+   inside the mmd is a dynamic TSPC node that no DC point holds at its threshold, and it drives a
+   detector input, the logic's 2 fF and 1 fF for the retiming clock gates. The latches are held in
+   reset during the sweeps, which keeps them out of the operating point.
+   ``benches/edgeslew.sp`` runs the reference through 200 Ω with 15 ps edges and the mmd at the
+   lock frequency into the detector and reads each node's slew between 45 and 55 % of the supply.
+   The edge jitter of each stage is its threshold noise over its slew, and the three add in power
+   to a white jitter σ per comparison, whose one-sided phase density at the detector input is
+   8π² f_ref σ². Both decks run once a corner, at N = 21.5. A stage's noise held at its
+   threshold overstates what an edge that passes through it collects.
+
+Modulator (fractional mode)
+   ``stofrac.fracspur.modulator_phase_noise`` gives the output phase density of the noiseless
+   event-driven model at the case, with the pump's fitted source and sink levels and so their
+   mismatch. It is integrated on its own
+   frequency grid, so a narrow line keeps its power, and added in power to the device noise.
+
+Figures
+-------
+
+The figures below come from one run of the blocks bench at ss (``make budget CORNER=ss``, that is
+``signoff sim signoff/stofrac.toml blocks --corner ss --out build/budget/ss``, on the schematic of
+the cells of commit 6410168 with changes in the work tree). They are estimates from simulated
+sensitivities and device noise, in ps rms from 10 kHz to 100 MHz. The lock points, gains and
+bandwidths are the model's after its band search and trim, with the ring's gain measured on the
+schematic. tt and ff were not run through the blocks bench with this estimate. The pump deck got
+its 1 TΩ node shunts after this run, because its operating point failed at ff (−40 °C); at ss
+they move the pump's noise current by less than 1e-5.
+
+=========  ====  ====  =========  =============  =========  ====  ====  ====  ====  =====  =====
+case       band  trim  vtune (V)  K_vco (GHz/V)  f_c (MHz)  ring  pump  R1    R3    edges  total
+=========  ====  ====  =========  =============  =========  ====  ====  ====  ====  =====  =====
+N = 19     3     6     0.3128     −6.46          3.57       0.46  0.77  1.63  1.45  0.10   2.36
+N = 22     1     7     0.3295     −7.45          3.91       0.40  0.77  1.55  1.39  0.10   2.26
+N = 24     0     7     0.3284     −7.68          3.71       0.43  0.75  1.51  1.34  0.10   2.20
+N = 19.5   3     6     0.2933     −6.21          3.36       0.53  0.74  1.58  1.40  0.09   2.58
+N = 21.5   2     7     0.2814     −6.26          3.39       0.46  0.70  1.43  1.27  0.10   2.35
+N = 23.5   1     7     0.2760     −6.35          3.16       0.46  0.67  1.38  1.22  0.09   2.21
+=========  ====  ====  =========  =============  =========  ====  ====  ====  ====  =====  =====
+
+The fractional totals hold the modulator's part of the noiseless model, 1.17, 1.08 and 0.91 ps at
+N = 19.5, 21.5 and 23.5, added in power to the device noise (2.30, 2.09 and 2.01 ps). The run
+printed ``jitter_integer_ps = 2.36469`` and ``jitter_fractional_ps = 2.57903``, against the
+specification's 3 and 14 ps (12 ps stretch). The ring at N = 19 gives −97.4 dBc/Hz at 1 MHz and a
+figure of merit of −163.8 dB (Ring page). The edge jitter per comparison is 167 fs for the
+reference input, 262 fs for the detector's fb input and 271 fs for the divider's output stage,
+412 fs in all.
+
+Compared with the plan
+----------------------
+
+The architecture's Budgets section set, at ss, 2.0 ps for the ring, 0.9 ps for pump and bias,
+0.9 ps for R1 and R3 and 0.9 ps for the reference path, 2.55 ps in all, for a ring of 3 GHz/V. The
+built ring measures 6.2 to 7.7 GHz/V at the ss lock points of this run and up to 12.6 GHz/V at ff in
+the last sign-off run. A source that reaches the ring through vtune grows with that gain at a fixed
+bandwidth, so R1 and R3 (2.2 ps together at N = 19) take the largest share, while the ring itself,
+at −97.4 dBc/Hz at 1 MHz against the plan's −86.5, gives 0.46 ps in place of 2.0. The plan took the
+bandwidth at the trim's low edge, and these cases take the trim that the model sets, with I_cal at
+its measured ratio.
+
+CPU
+---
+
+The estimate adds these ngspice runs to the blocks bench at a corner, measured at ss in the run
+above. The blocks bench took 1089.8 CPU-seconds there in all.
+
+=================================  ==========  ===================
+runs                               count       CPU-seconds
+=================================  ==========  ===================
+``benches/edgenoise.sp``           1           3.2
+``benches/edgeslew.sp``            1           6.2
+``benches/pumpnoise.sp``           6           0.5 each, 3.1
+``benches/ring.sp`` at ± 5 mV      6           2.8 to 3.5 each, 19.3
+ring noise (Ring page)             6           21.3 to 22.8 each, 132.1
+=================================  ==========  ===================
+
+The ring runs at ± 5 mV are those of the three lock points (N = 22, 19.5 and 23.5) that the loop
+rows' cases do not share.

@@ -1,0 +1,7 @@
+loop test case
+.include pll.sp
+.param cw=0.15f
+.control
+run
+.endc
+.end

@@ -1,0 +1,193 @@
+import shutil
+
+import pytest
+
+from stofrac import bench, loopbench, matching, spice, wireload
+
+CASES = wireload.ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def rows():
+    return {row.name: row for row in wireload.read_rows(CASES / "wireload_limits.toml", wireload.ROOT)}
+
+
+RUNS = CASES / "wireload_runs"
+ESTIMATED = "wireload_runs/estimated/spec/values.csv"
+DOUBLED = "wireload_runs/doubled/spec/values.csv"
+
+
+def read(name, rows):
+    return wireload.read_values(CASES / name, list(rows.values()))
+
+
+def test_spice_numbers():
+    assert wireload.spice_number("0.15f") == pytest.approx(1.5e-16)
+    assert wireload.spice_number("0.15fF") == pytest.approx(1.5e-16)
+    assert wireload.spice_number("150a") == pytest.approx(1.5e-16)
+    assert wireload.spice_number("1.5e-16") == pytest.approx(1.5e-16)
+    assert wireload.spice_number("2meg") == pytest.approx(2e6)
+    assert wireload.spice_number("2m") == pytest.approx(2e-3)
+    assert wireload.spice_text(2 * wireload.spice_number("0.15f")) == "0.3f"
+    with pytest.raises(wireload.WireLoadError):
+        wireload.spice_number("{cw}")
+
+
+def test_rows_follow_the_include(rows):
+    assert list(rows) == ["bandwidth", "spur", "range_high", "count", "jitter_stretch", "no_figure"]
+    assert (rows["bandwidth"].low, rows["bandwidth"].high) == (2.8, 5.2)
+    assert rows["jitter_stretch"].stretch
+    assert rows["bandwidth"].limit_text() == "2.8 to 5.2"
+    assert rows["spur"].limit_text() == "at most -35"
+    assert rows["range_high"].limit_text() == "at least 6"
+
+
+def test_project_rows_are_read():
+    names = [row.name for row in wireload.read_rows(wireload.ROOT / wireload.CONFIG, wireload.ROOT)]
+    assert "range_low" in names and "ring_slope_agreement" in names and "pfd_reset_hold" in names
+
+
+def test_max_row_takes_the_largest_in_either_order(rows):
+    estimated = wireload.worst(rows["spur"], read(ESTIMATED, rows)["spur"])
+    doubled = wireload.worst(rows["spur"], read(DOUBLED, rows)["spur"])
+    assert (estimated.value, estimated.where, estimated.margin) == (-40, "ss", 5)
+    assert (doubled.value, doubled.where, doubled.margin) == (-38, "ss", 3)
+    assert estimated.share is None
+
+
+def test_min_row_takes_the_smallest_in_either_order(rows):
+    estimated = wireload.worst(rows["range_high"], read(ESTIMATED, rows)["range_high"])
+    doubled = wireload.worst(rows["range_high"], read(DOUBLED, rows)["range_high"])
+    assert (estimated.value, estimated.where) == (6.2, "ff")
+    assert estimated.margin == pytest.approx(0.2)
+    assert estimated.share == pytest.approx(100 * 0.2 / 6.0)
+    assert (doubled.value, doubled.where) == (6.1, "ff")
+    assert doubled.margin == pytest.approx(0.1)
+
+
+def test_two_sided_row_takes_the_nearest_limit(rows):
+    high = wireload.worst(rows["bandwidth"], read(ESTIMATED, rows)["bandwidth"])
+    low = wireload.worst(rows["bandwidth"], read(DOUBLED, rows)["bandwidth"])
+    assert (high.value, high.where) == (5.1, "ff")
+    assert high.margin == pytest.approx(0.1)
+    assert high.share == pytest.approx(100 * 0.1 / 5.2)
+    assert (low.value, low.where) == (2.85, "tt")
+    assert low.margin == pytest.approx(0.05)
+    assert low.share == pytest.approx(100 * 0.05 / 2.8)
+
+
+def test_a_figure_outside_its_limit_has_a_negative_margin(rows):
+    count = wireload.worst(rows["count"], read(DOUBLED, rows)["count"])
+    assert count.margin == -2 and count.share is None
+
+
+def test_table_marks_a_row_without_a_figure(rows):
+    lines = wireload.table(list(rows.values()), read(ESTIMATED, rows),
+                           read(DOUBLED, rows))
+    missing = next(line for line in lines if line[0].name == "no_figure")
+    assert missing[1] is None and missing[2] is None
+    text = wireload.markdown(lines, (1.5e-16, 3e-16))
+    assert "worst at 0.15f" in text and "worst at 0.3f" in text
+    table_rows = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
+    assert set(table_rows) == set(rows)
+    assert table_rows["no_figure"].count("no figure") == 2
+    cells = [cell.strip() for cell in table_rows["spur"].split("|")[1:-1]]
+    assert cells == ["spur", "at most -35", "dBc", "-40", "ss", "5", "", "-38", "ss", "3", "", "-2"]
+    cells = [cell.strip() for cell in table_rows["range_high"].split("|")[1:-1]]
+    assert cells[5:7] == ["0.2", "3.3 %"] and cells[-1] == "-0.1"
+    assert "at most 12 (stretch)" in table_rows["jitter_stretch"]
+
+
+@pytest.mark.parametrize("name", ["wireload_garbled.csv", "wireload_no_value_column.csv",
+                                  "wireload_unknown_row.csv", "wireload_absent.csv"])
+def test_a_garbled_or_missing_csv_fails(name, rows):
+    with pytest.raises(wireload.WireLoadError):
+        read(name, rows)
+
+
+def test_the_deck_check_passes_every_deck_at_the_load():
+    assert wireload.check_decks(RUNS / "doubled" / "spec", 3e-16) == 2
+    assert wireload.check_decks(RUNS / "estimated" / "spec", 1.5e-16) == 1
+
+
+def test_compare_checks_both_runs_and_makes_the_table(rows):
+    failures, text = wireload.compare(RUNS / "estimated", RUNS / "doubled", list(rows.values()), (1.5e-16, 3e-16))
+    assert failures == [] and "| spur | at most -35 |" in text
+
+
+def test_compare_fails_on_a_run_at_the_wrong_load(rows):
+    failures, text = wireload.compare(RUNS / "estimated", RUNS / "estimated", list(rows.values()), (1.5e-16, 3e-16))
+    assert len(failures) == 1 and "did not run at cw=0.3f" in failures[0]
+    assert text is not None
+
+
+def test_compare_fails_on_a_run_without_values(rows):
+    failures, text = wireload.compare(RUNS / "estimated", RUNS / "mixed", list(rows.values()), (1.5e-16, 3e-16))
+    assert text is None
+    assert any("values.csv" in failure for failure in failures)
+
+
+def test_the_deck_check_finds_a_deck_at_the_estimated_load():
+    with pytest.raises(wireload.WireLoadError, match="loop.sp"):
+        wireload.check_decks(RUNS / "mixed" / "spec", 3e-16)
+    with pytest.raises(wireload.WireLoadError, match="ring.sp"):
+        wireload.check_decks(RUNS / "mixed" / "spec", 1.5e-16)
+
+
+def test_the_deck_check_finds_a_deck_without_a_load():
+    with pytest.raises(wireload.WireLoadError, match="no .param cw"):
+        wireload.check_decks(RUNS / "bare" / "spec", 3e-16)
+
+
+def test_the_deck_check_fails_on_an_empty_run(tmp_path):
+    with pytest.raises(wireload.WireLoadError):
+        wireload.check_decks(tmp_path, 3e-16)
+    with pytest.raises(wireload.WireLoadError):
+        wireload.check_decks(tmp_path / "absent", 3e-16)
+
+
+def test_decks_are_doubled_in_a_copy(tmp_path):
+    shutil.copytree(CASES / "wireload_tree", tmp_path / "tree")
+    tree = tmp_path / "tree"
+    estimated = wireload.estimated_load(tree)
+    assert estimated == pytest.approx(1.5e-16)
+    changed = wireload.double_decks(tree, estimated)
+    assert sorted(path.name for path in changed) == ["pump.sp", "ring.sp"]
+    assert wireload.estimated_load(tree) == pytest.approx(3e-16)
+    assert ".param code=7 cw=0.3f vout=0.325" in (tree / "benches" / "pump.sp").read_text()
+    assert (CASES / "wireload_tree" / "benches" / "pump.sp").read_text() != (tree / "benches" / "pump.sp").read_text()
+
+
+def test_decks_that_disagree_fail(tmp_path):
+    shutil.copytree(CASES / "wireload_tree", tmp_path / "tree")
+    ring = tmp_path / "tree" / "benches" / "ring.sp"
+    ring.write_text(ring.read_text().replace("cw=0.15f", "cw=0.2f"))
+    with pytest.raises(wireload.WireLoadError, match="disagree"):
+        wireload.estimated_load(tmp_path / "tree")
+    with pytest.raises(wireload.WireLoadError):
+        wireload.double_decks(tmp_path / "tree", 1.5e-16)
+
+
+def signoff_environment(monkeypatch, folder):
+    for name, value in {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                        "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_RSCALE": "1.0",
+                        "SIGNOFF_CSCALE": "1.0"}.items():
+        monkeypatch.setenv(name, value)
+
+
+def test_command_benches_default_to_the_decks_load(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv("STOFRAC_WIRE_LOAD", raising=False)
+    corner = spice.corner()
+    assert wireload.spice_number(corner["wire"]) == pytest.approx(wireload.estimated_load(wireload.ROOT))
+
+
+def test_every_deck_builder_takes_the_environment_load(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("STOFRAC_WIRE_LOAD", "0.3f")
+    corner = spice.corner()
+    assert wireload.deck_wire_values(bench.fill("ring", corner, {"band": 3, "vtune": 0.3})) == [3e-16]
+    assert wireload.deck_wire_values(loopbench.header(corner, [], tmp_path)) == [3e-16]
+    for deck in (matching.PUMP_DECK, matching.STARTUP_DECK):
+        text = matching.override((wireload.ROOT / deck).read_text(), "cw", corner["wire"])
+        assert wireload.deck_wire_values(text) == [3e-16]
