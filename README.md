@@ -23,9 +23,10 @@ SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
-model. The runs below were made on the cells of commit a69fc5b (the reworked ring, the pump levels placed for
-its gain and each pump switch gate driven through its own buffer), whose circuits are those of the present
-commit, with TRIM_K 3037. Rows of the specification that are not met yet are listed in `signoff/pending`, which
+model. Unless a table says otherwise, the figures below come from one run of `bash .ci/run` (whole
+`signoff run signoff/stofrac.toml`) on a clean clone of commit f1603d7, whose cells, benches and model are those
+of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 31 of 35 rows met; the four that
+failed are the flow's rows, which stand in `signoff/pending`. Rows of the specification that are not met yet are listed in `signoff/pending`, which
 CI prints with every other open item.
 
 ### Closed loop on transistors, N = 21.5
@@ -40,16 +41,19 @@ probe (commit 86af325).
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 35.4 ppm | 11.9 ppm | 54.9 ppm | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
-| lock_phase | ≤ 50 ps | 0.8 ps | 44.3 ps | 3.9 ps | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
+| lock_frequency | ≤ 100 ppm | 44.2 ppm | 12.5 ppm | 44.3 ppm | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
+| lock_phase | ≤ 50 ps | 1.0 ps | 44.1 ps | 2.1 ps | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
 | lock_count | 0 | 0 of 10 | 0 of 120 | 0 of 10 | ss whole deck; tt, ff transistor run | schematic |
-| power_analog (tt) | ≤ 30 mW | 8.32 mW | 5.70 mW | 13.07 mW | ss whole deck; tt, ff transistor run | schematic |
-| model_agreement | ≤ 20 % | 3.3 % | 2.4 % | 3.3 % | same start in the model | model against schematic |
+| power_analog (tt) | ≤ 30 mW | 8.32 mW | | | tt transistor run | schematic |
+| model_agreement | ≤ 20 % | 3.3 % | 2.1 % | 3.3 % | same start in the model | model against schematic |
 | wrong-sign corrections (own figure) | | 0 of 9 | 24 of 117 | 0 of 8 | ss whole deck; tt, ff transistor run | schematic |
 
-Runs of `signoff sim signoff/stofrac.toml loop --corner C` on commit b7eaa37 (tt) and 86af325 (ss and ff, whose
-bench differs only in running tt whole), with presets band 7, 2 and 14 and trim 4, 7 and 2. The lock_typical
-rows take the tt figures. The whole deck at tt, run alone on commit 86af325, gave 57.8 ppm, 4.4 ps, 0 count
+Loop bench of the CI run of commit f1603d7. The lock_typical rows take the tt figures. The wrong-sign
+corrections in the table come from the earlier runs on commit b7eaa37 (tt) and 86af325 (ss and ff). In the
+split's settling run the stand-in ring's net is now digital and the run takes a 30 ps step, which cut its CPU
+about 3.3 times; its frequency is fitted to the ring cycles counted up to each division edge (Loop bench page).
+Against the old settling run the figures moved by 9 ppm and 0.2 ps at tt and 11 ppm and 1.8 ps at ff, about
+what the step alone moves them. The whole deck at tt, run alone on commit 86af325, gave 57.8 ppm, 4.4 ps, 0 count
 errors in 120 divisions, 8.28 mW and a model agreement of 7.2 %. At ss the loop settles 44.3 ps late, because the
 pump leaves 0.66 fC on the filter at each pair of coincident edges, although the pulses at its switch gates
 agree within 2.5 ps. The model carries that charge, measured at the preset, and agrees within 2.4 % at ss where
@@ -65,19 +69,22 @@ The blocks bench (`make model`) measures every block at the corner, fits the mod
 runs it: the range rows from the ring's 16 bands over the control window, the loop rows from the model's band
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
 start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
-voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Runs of `signoff sim
-signoff/stofrac.toml blocks --corner C` on the cells and bench of commit a69fc5b with TRIM_K 3037.
+voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Blocks bench of the CI run
+of commit f1603d7. The information rows below the table come from the earlier runs on commit a69fc5b.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | range_low | ≤ 4.75 GHz | 2.39 GHz | 1.46 GHz | 4.21 GHz | schematic |
-| range_high | ≥ 6.0 GHz | 10.89 GHz | 6.79 GHz | 17.63 GHz | schematic |
+| range_high | ≥ 6.0 GHz | 10.88 GHz | 6.79 GHz | 17.63 GHz | schematic |
 | band_overlap | ≥ 20 % | 271 % | 224 % | 342 % | schematic |
 | phase_margin | ≥ 55° | 66.8° | 63.8° | 67.7° | model on the measured gain |
-| bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.40 MHz | 3.62 MHz | model on the measured gain |
+| bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.39 MHz | 3.62 MHz | model on the measured gain |
 | lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
-| reference_spur (ss) | ≤ −35 dBc | | −82.4 dBc | | schematic detector and pump, with the ring's measured gain |
-| ring_slope_agreement (own row) | ≤ 3 % | 0.61 % | 0.60 % | 0.60 % | model against schematic |
+| reference_spur (ss) | ≤ −35 dBc | | −83.1 dBc | | schematic detector and pump, with the ring's measured gain |
+| fractional_spur | ≤ −35 dBc | −59.5 dBc | −63.5 dBc | −73.4 dBc | model with the fitted pump and the measured detector pulses |
+| jitter_integer | ≤ 3 ps | 2.35 ps | 2.37 ps | 2.21 ps | estimate from simulated sensitivities and device noise |
+| jitter_fractional | ≤ 14 ps (stretch 12) | 3.06 ps | 2.58 ps | 3.51 ps | estimate, with the modulator's part from the model |
+| ring_slope_agreement (own row) | ≤ 3 % | 0.69 % | 0.84 % | 0.60 % | model against schematic |
 | bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.40 to 4.08 MHz | 3.62 to 4.30 MHz | model on the measured gain |
 | closed-loop −3 dB, peaking (information) | | 5.75 MHz, 0.89 dB | 5.36 MHz, 0.73 dB | 5.20 MHz, 1.31 dB | model on the measured gain |
 
@@ -91,7 +98,30 @@ The reference spur is estimated at ss from the joined detector, pump, filter and
 lock point, with the trimmed pump level and the divider edge at the loop's static offset. The ripple on vtune at
 the reference and its first four harmonics is taken to sidebands by narrowband FM with the ring's gain measured at
 the lock point. The nominal devices and the worst of seeds 1 to 16 (chosen by its static offset) were run, and
-the highest spur, −82.4 dBc at the reference at N = 21.5, sits 47 dB inside the limit (Reference spur page).
+the highest spur, −83.1 dBc at the reference at N = 21.5, sits 48 dB inside the limit (Reference spur page).
+The seed screens now run at a 5 ps step, and the chosen seed's runs are made again at the full step.
+
+The fractional spur is the largest line over 64 words (16 near 0 and 16 near 1 in steps of 2⁻¹⁴, 16 around
+0.5 with 0x80000, 16 drawn from a fixed seed) at N_int = 21, each 2¹⁶ reference cycles of the event-driven model
+after 4096 cycles of settling, with the pump's fitted source and sink and the detector's measured pulses. A line
+counts when it stands 12 dB over a running median of the spectrum. At tt the worst is a line at 62.5 MHz with
+0x80000 (12.4 dB over the floor). The sweep takes 15 to 17 CPU-seconds a corner, about 30 times less than the
+same model stepped in plain Python (7 to 8 s a word, `make spurs`). With the sink 16 to 17 % below the source the
+row would be missed (model, scratch runs). Fractional spur page.
+
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise
+analysis. The ring's phase noise comes from 20 charge kicks in one transient (its impulse sensitivity at x0, x1,
+x2 and the header node) and `.noise` at its bias points, and the pump, R1 and R3 and the reference path from
+`.noise` or 4kTR, each carried through the linear loop at its case's lock point with the ring's measured gain.
+At ss (N = 19) R1 and R3 give 1.63 and 1.45 ps, the pump and bias 0.77, the ring 0.46 and the reference path
+0.10 ps, so the filter's resistors set the row through the ring's gain of 6.2 to 7.7 GHz/V, against the plan's
+3. The modulator's part in fractional mode is 0.9 to 2.8 ps (model, noiseless). The ring reads −98.5, −96.7 and
+−99.8 dBc/Hz at 1 MHz at tt, ss and ff at N = 21.5 (figure of merit −164.1, −163.9 and −163.3 dB). The kit's
+model cards carry no noise parameters, so these rest on the BSIM-CMG defaults, and that stands in
+`signoff/pending`. `make budget CORNER=ss` prints the table by source and writes the plot below (Jitter estimate
+page, from the run of `make budget CORNER=ss` on commit 6410168 with this work in the tree).
+
+![phase noise by source at ss](plots/phase_noise_ss.png)
 
 The ring's measured gain at the lock points is 8.86 to 10.09 GHz/V at tt, 6.26 to 7.69 at ss and 9.65 to 12.55
 at ff. TRIM_K 3037 is the middle of the window of constants that kept every case inside the row on the first
@@ -169,26 +199,49 @@ above the sink at code 0 and 0.20 V.
 | cp | 16 levels 8.21 to 39.10 µA at V_M, steps 10.95 to 10.98 % | `benches/pump.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
 | calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
-| mmd | no count error in 61 divisions at 12 GHz with p arriving over the whole period (17 GHz at ff) | `benches/mmd.sp` |
+| mmd | no count error in 53 divisions at 12 GHz with p arriving over the whole period (17 GHz at ff) | `benches/mmd.sp` |
 | div16 | ratio 16 every period at 17 GHz | `benches/div16.sp` |
+
+### Planted faults
+
+Two circuit faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy.
+
+| fault | slip | caught by | figure with the fault |
+|---|---|---|---|
+| `pump_branch_scale` | the pump's b3 branch resistor at half its value, so every level from code 8 up carries twice its largest segment and the trim can't see it | bandwidth (model) | 5.79 to 8.54 MHz over the corners |
+| `reset_gate_input` | the reset gate's two rst inputs tied to vss, so rst never holds the detector's latches | pfd_reset_hold | 0 at tt, ss and ff |
+
+The figures come from the faults check of the CI run of commit f1603d7, which caught both (2 of 2, 713 s of wall
+time). The detector's fault is aimed at the reset bench and not at the blocks bench,
+because a second rerun of the blocks bench at three corners would add about 41 CPU-minutes and take the
+sign-off run over the 180 that CI affords on two cores. A band segment capacitor at twice its value, caught by
+band_overlap (0.90 % at tt), was tried for that place and is not planted.
+
+### Wire loads
+
+`make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
+in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). Its
+first whole run is not recorded yet, so the table is not given here and `make-wireload` stands in
+`signoff/pending`.
 
 ### CPU time
 
 | bench | CPU a corner |
 |---|---|
-| loop, whole deck at ss | 31.0 min (bench, including its probes) |
-| loop, split at tt and ff | 22.0 min at tt, 21.2 at ff |
-| blocks | 11.6 min at tt, 20.7 at ss (9.6 of them for the reference spur), 12.3 at ff |
-| matching | 13.8 min at tt (6.9 min on two cores), 1.3 at ss, 1.1 at ff |
-| logic | 2.1 min, no corners |
-| mmd | 2.5 min |
-| pfd_reset | 22 to 27 s |
+| loop, whole deck at ss | 24.5 min (bench, including its probes) |
+| loop, split at tt and ff | 9.6 min at tt, 10.3 at ff |
+| blocks | 11.3 min at tt, 17.8 at ss, 12.3 at ff (2.7 a corner of them for the jitter estimate) |
+| matching | 11.3 min at tt, 0.8 at ss, 1.0 at ff |
+| logic | 1.8 min, no corners |
+| mmd | about 1.6 min (the deck's own runs outside CI) |
+| pfd_reset | 22 to 23 s |
 
-The whole sign-off run (`signoff run signoff/stofrac.toml`) adds up to about 146 CPU-minutes from the runs named
-on this page (the mmd figure comes from earlier runs of the same cells), against about 180 that CI can afford on
-a machine of two cores in its 120 minutes. Most of these runs shared the eight cores with up to five other
-benches. `signoff run` runs as many benches at once as the machine has cores, so on 8 cores the loop at ss,
-about 30 minutes, sets the wall time.
+These are the benches' own `cpu_s` figures in the CI run of commit f1603d7, which add up to about 106
+CPU-minutes. The two planted faults reran the blocks bench at three corners (41.4 CPU-minutes) and the reset
+bench (about 1), so the whole sign-off run came to about 149 CPU-minutes, against about 180 that CI can afford on
+a machine of two cores in its 120 minutes. `signoff run` runs as many benches at once as the machine has cores,
+so on 8 cores the loop at ss, about 25 minutes, sets the wall time of the main run. That CI run took
+39.5 minutes on 8 cores, most of it beside another sign-off run at low priority.
 
 ## Setting up and running
 
@@ -203,6 +256,9 @@ On a fresh machine, `make setup` installs the Python packages, and then:
 | `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the whole transistor deck at ss and the split at tt and ff |
 | `make model` | runs the blocks bench at the corner (`CORNER=ff`), which fits the loop model and prints its parameters, each with its source, and its rows |
 | `make logic` | runs the logic bench, the reset test and the modulator match |
+| `make budget` | runs the blocks bench at the corner (`CORNER=ss`), prints the jitter estimate by source with the run of each line and writes `plots/phase_noise_CORNER.png` |
+| `make spurs FRAC=0x80000` | sweeps the 64 fractional words through the model on the corner's committed fit, prints that word's spectrum figures and times the sweep against plain Python |
+| `make wireload` | reruns the specification's rows at twice the estimated wire load beside a run at the estimated load and prints each row's margin at both (`ESTIMATED=FOLDER` reuses a finished run) |
 | `bash .ci/run` | installs the packages, builds from source and runs `make test` |
 
 `make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then prints the
