@@ -220,9 +220,56 @@ band_overlap (0.90 % at tt), was tried for that place and is not planted.
 ### Wire loads
 
 `make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
-in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). Its
-first whole run is not recorded yet, so the table is not given here and `make-wireload` stands in
-`signoff/pending`.
+in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). The
+table below pairs the CI run of commit f1603d7 (estimated load) with the doubled-load half of the same script
+run on a clean clone of that commit (`signoff run --only spec` in its copy, 715 decks each checked at its load).
+Both are schematic, model or logic figures as in the tables above. The script's own estimated half was not run,
+because the CI run gave that half.
+
+| row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| range_low | at most 4.75 | GHz | 4.212 | ff | 0.5381 | 11.3 % | 4.211 | ff | 0.5389 | 11.3 % | 0.00083 |
+| range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | 6.773 | ss | 0.7734 | 12.9 % | -0.01753 |
+| band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | 224.9 | ss | 204.9 | 1024.7 % | 0.935 |
+| reference_spur | at most -35 | dBc | -83.12 | ss | 48.12 |  | -84.01 | ss | 49.01 |  | 0.8878 |
+| fractional_spur | at most -35 | dBc | -59.53 | tt | 24.53 |  | -59.54 | tt | 24.54 |  | 0.0068 |
+| phase_margin | at least 55 | deg | 63.76 | ss | 8.763 | 15.9 % | 63.84 | ss | 8.842 | 16.1 % | 0.0794 |
+| bandwidth | 2.8 to 5.2 | MHz | 3.393 | ss | 0.5932 | 21.2 % | 3.363 | ss | 0.563 | 20.1 % | -0.03021 |
+| jitter_integer | at most 3 | ps | 2.374 | ss | 0.6263 | 20.9 % | 2.403 | ss | 0.5968 | 19.9 % | -0.02949 |
+| jitter_fractional | at most 14 | ps | 3.508 | ff | 10.49 | 74.9 % | 3.571 | ff | 10.43 | 74.5 % | -0.0631 |
+| jitter_fractional_stretch | at most 12 (stretch) | ps | 3.508 | ff | 8.492 | 70.8 % | 3.571 | ff | 8.429 | 70.2 % | -0.0631 |
+| lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | 12.51 | ss | 2.492 | 16.6 % | 0 |
+| monitor_accuracy | at most 500 | ppm | 140.8 | tt | 359.2 | 71.8 % | no figure |  |  |  |  |
+| power_analog | at most 30 | mW | 8.32 | tt | 21.68 | 72.3 % | 8.342 | tt | 21.66 | 72.2 % | -0.02164 |
+| power_logic | at most 5 | mW | no figure |  |  |  | no figure |  |  |  |  |
+| model_agreement | at most 20 | % | 3.33 | ff | 16.67 | 83.3 % | 3.393 | ff | 16.61 | 83.0 % | -0.06278 |
+| lock_typical_frequency | at most 100 | ppm | 44.21 | tt | 55.79 | 55.8 % | 43.66 | tt | 56.34 | 56.3 % | 0.557 |
+| lock_typical_phase | at most 50 | ps | 1.005 | tt | 48.99 | 98.0 % | 0.03083 | tt | 49.97 | 99.9 % | 0.9745 |
+| lock_typical_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |
+| lock_frequency | at most 100 | ppm | 44.25 | ff | 55.75 | 55.7 % | 43.66 | tt | 56.34 | 56.3 % | 0.5979 |
+| lock_phase | at most 50 | ps | 44.1 | ss | 5.9 | 11.8 % | 46 | ss | 4.005 | 8.0 % | -1.895 |
+| lock_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |
+| logic_bench | at most 0 |  | 0 | tt | 0 |  | no figure |  |  |  |  |
+| logic_reset | at most 0 |  | 0 | tt | 0 |  | no figure |  |  |  |  |
+| modulator_match | at most 0 |  | 0 | tt | 0 |  | no figure |  |  |  |  |
+| timing_setup | at least 0 | ns | no figure |  |  |  | no figure |  |  |  |  |
+| timing_hold | at least 0 | ns | no figure |  |  |  | no figure |  |  |  |  |
+| routing | at most 0 |  | no figure |  |  |  | no figure |  |  |  |  |
+| ring_slope_agreement | at most 3 | % | 0.8429 | ss | 2.157 | 71.9 % | 2.475 | ff | 0.5246 | 17.5 % | -1.632 |
+| pfd_reset_hold | at least 1 |  | 1 | tt | 0 | 0.0 % | 1 | tt | 0 | 0.0 % | 0 |
+| mmd_retime | at most 0 |  | 0 | tt | 0 |  | 28 | ff | -28 |  | -28 |
+| mmd_retime_divisions | at least 50 |  | 53 | tt | 3 | 6.0 % | 53 | ss | 3 | 6.0 % | 0 |
+| matching_pump | at most 5 | % | 4.009 | ss | 0.991 | 19.8 % | 4.04 | ss | 0.96 | 19.2 % | -0.031 |
+| matching_ical | at most 5 | % | 2.197 | ss | 2.803 | 56.1 % | 2.196 | ss | 2.804 | 56.1 % | 0.001 |
+| matching_iunit_r | at most 20 | % | 7.865 | tt | 12.13 | 60.7 % | 7.865 | tt | 12.13 | 60.7 % | 0 |
+| matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |
+| matching_pulse_balance | at most 5 | ps | 2.527 | ss | 2.473 | 49.5 % | 2.768 | ss | 2.232 | 44.6 % | -0.241 |
+
+The mmd fails at doubled load: at ff the retiming bench counts 28 divisions that differ from the retimed
+modulus, so the TSPC cells or the retiming register lose margin at 17 GHz with twice the wire load. It stands
+in `signoff/pending` and has not been mended. The logic rows give no figure at doubled load because the logic
+bench did not run in the copy (not looked into; the logic has no wire loads). ring_slope_agreement drops to
+2.48 % at ff (limit 3) and lock_phase at ss to 46.0 ps (limit 50); every other row moves little.
 
 ### CPU time
 
