@@ -50,24 +50,30 @@ def count_errors(ring_edges, division_edges, modulus, first):
     return int(np.count_nonzero(counts[chosen] != expected[chosen])), int(np.count_nonzero(chosen))
 
 
-def figures(columns, vdd, output_hz, reference_hz, release, stop):
+def _last_window(columns, vdd, reference_hz, stop):
+    """Time, stop, the last window's start, the reference and divider edges, and the divider edges in the window."""
     time = columns["time"]
     if time[-1] < stop - 1e-12:
         raise ValueError("waveform ends before the stop time")
     stop = min(stop, time[-1])
     level = vdd / 2
     window = stop - WINDOW_CYCLES / reference_hz
-    ring = measure.crossings(time, columns["v(ring)"], level, "rise")
     division = measure.crossings(time, columns["v(div_out)"], level, "rise")
     reference = measure.crossings(time, columns["v(ref)"], level, "rise")
+    division_window = division[division >= window]
+    if division_window.size < WINDOW_CYCLES - 2:
+        raise ValueError(f"only {division_window.size} divider edges in the last {WINDOW_CYCLES} reference cycles")
+    return time, stop, window, reference, division, division_window
+
+
+def figures(columns, vdd, output_hz, reference_hz, release, stop):
+    time, stop, window, reference, division, division_window = _last_window(columns, vdd, reference_hz, stop)
+    level = vdd / 2
+    ring = measure.crossings(time, columns["v(ring)"], level, "rise")
     clock = measure.crossings(time, columns["v(clk_out)"], level, "rise")
 
     clock_window = clock[clock >= window]
     frequency = fitted_frequency(clock_window)
-
-    division_window = division[division >= window]
-    if division_window.size < WINDOW_CYCLES - 2:
-        raise ValueError(f"only {division_window.size} divider edges in the last {WINDOW_CYCLES} reference cycles")
     phase = np.mean(measure.phase_errors(reference, division_window))
 
     bits = [columns[f"v(p{index})"] for index in range(4)]
@@ -98,18 +104,7 @@ def held_frequency(columns, vdd, start):
 
 def settling_figures(columns, vdd, output_hz, reference_hz, stop):
     """Figures of the settling run, whose ring net is digital, so its frequency is fitted to the divisions."""
-    time = columns["time"]
-    if time[-1] < stop - 1e-12:
-        raise ValueError("waveform ends before the stop time")
-    stop = min(stop, time[-1])
-    level = vdd / 2
-    window = stop - WINDOW_CYCLES / reference_hz
-    division = measure.crossings(time, columns["v(div_out)"], level, "rise")
-    reference = measure.crossings(time, columns["v(ref)"], level, "rise")
-
-    division_window = division[division >= window]
-    if division_window.size < WINDOW_CYCLES - 2:
-        raise ValueError(f"only {division_window.size} divider edges in the last {WINDOW_CYCLES} reference cycles")
+    time, stop, window, reference, division, division_window = _last_window(columns, vdd, reference_hz, stop)
     bits = [columns[f"v(p{index})"] for index in range(4)]
     frequency = division_frequency(division_window, modulus_at(division_window, time, bits, vdd))
     phase = np.mean(measure.phase_errors(reference, division_window))

@@ -32,8 +32,8 @@ def figures(log, names, reached=False):
     return values
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Every column of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by its header name."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -48,7 +48,12 @@ def read_wrdata(path, names):
         raise ValueError(f"{path} has a line that is not numbers") from error
     if data.ndim != 2 or data.shape[1] != len(header):
         raise ValueError(f"{path} has rows that do not match its header")
-    columns = {name: data[:, index] for index, name in enumerate(header)}
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def read_wrdata(path, names):
+    """Time and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    columns = read_columns(path)
     wanted = ["time"] + [name for name in names if name != "time"]
     missing = [name for name in wanted if name not in columns]
     if missing:

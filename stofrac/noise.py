@@ -142,21 +142,10 @@ def pump_phase_noise(pump_psd, icp, n, low):
 
 def read_pump_noise(path):
     """Frequency (Hz) and noise current (A/rtHz) of the pump deck's wrdata file."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    if header != ["frequency", "inoise_spectrum"]:
-        raise ValueError(f"{path} has the columns {header}, not frequency and inoise_spectrum")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path} has a line that is not numbers") from error
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise ValueError(f"{path} has rows that do not match its header")
-    return _spectrum(data[:, 0], data[:, 1], str(path))
+    columns = measure.read_columns(path)
+    if list(columns) != ["frequency", "inoise_spectrum"]:
+        raise ValueError(f"{path} has the columns {list(columns)}, not frequency and inoise_spectrum")
+    return _spectrum(columns["frequency"], columns["inoise_spectrum"], str(path))
 
 
 def edge_jitter_s(noise, slew):
