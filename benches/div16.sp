@@ -1,4 +1,4 @@
-* div16 at 17 GHz input, 1.2 times band 0 at the low window edge at ff, ratio of every period and supply power
+* div16 at 17 GHz input, above 1.2 times the fastest ring the loop reaches at any corner; ratio of every period and supply power
 .param cw=0.15f
 .param fin=17g
 .param tedge=15p

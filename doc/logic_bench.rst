@@ -76,6 +76,9 @@ after each rising edge of ref_clk.
      - in the cases that ask for it, the ring runs at a fixed frequency whatever band and vtune from
        the reference edge on which cal falls (on the first fall only, or on every fall) until cal
        rises again; the model swaps in a ring table of the same flat curve at the same edges
+   * - dropped divider edges
+     - in the cases that ask for it, div_clk counts one ring edge in two while the ring runs above a set
+       frequency; mon_clk still counts every edge
 
 The divider's own delay (ring edge to div_out) is not applied, so the plant's detector sees the
 divider edge at the ring edge. This moves the static phase in lock by the divider latency (60 ps nominal)
@@ -159,6 +162,14 @@ the RTL's TRIM_K parameter has that value.
      - as above with the ring pulled at the first close only
      - the comparison, one recalibration at cycle 3112, then LOCK with lock_fail still set; then the
        clear below, with LOCK held
+   * - dropped_divider_edges
+     - tt, N = 21.5, auto_recal off; div_clk drops every other ring edge above 0.98·N·250 MHz
+     - no restart, irq within two cycles of the lock timeout at cycle 3111, the ring above that
+       frequency at the end, no cal_fail, LOCK low, lock_fail and irq in STATUS; then the clear below,
+       with the sequencer left in DETECT
+   * - dropped_divider_edges_auto_recal
+     - as above with auto_recal on
+     - the same checks with exactly one recalibration, at cycle 3112
    * - unreachable_slow_ring_auto_recal
      - the ring of unreachable_slow_ring (N = 24), auto_recal on
      - the comparison, no restart, lock_fail from cycle 3656, cal_fail, LOCK low and irq; then the
@@ -186,6 +197,17 @@ the RTL's TRIM_K parameter has that value.
 
 The clear writes 1 to the sticky bits that are set and checks that STATUS reads them clear, that
 irq is low two cycles later and that irq does not rise again over 40 windows (2,560 cycles).
+
+Divider that drops edges
+------------------------
+
+A divider that misses ring edges where the ring can run halves the feedback frequency, so the detector
+asks for a faster ring and the loop runs away to the rail. The two dropped_divider_edges cases set the
+divider's limit 2 % below the target, so the loop can't lock once the ring crosses it, and check that the
+start ends flagged with lock_fail and irq, after one recalibration at most. The search is not touched,
+because it counts mon_clk. These cases are not compared with ``sequence.cold_start``, whose divider has no
+limit. The filter of the plant is linear, so vtune runs below 0 V and the ring's curve is extrapolated
+there; that moves the ring's final frequency and not the sequence that the logic follows.
 
 Note that a zero-delay simulation can't tear a word by skew between its bits, so
 ``divider_write_phase`` shows that every modulus comes from a whole old or new word and changes
@@ -272,6 +294,11 @@ level is the limit there. Every case still calibrates and locks.
    * - lock_timeout_pulled_once_auto_recal
      - one recalibration at cycle 3112, LOCK at cycle 5967 with lock_fail still set; after the
        clear irq stayed low and LOCK held
+   * - dropped_divider_edges
+     - irq from cycle 3113, no restart, no cal_fail, the ring at 9.21 GHz with vtune at −0.35 V;
+       after the clear irq stayed low and the sequencer stayed in DETECT
+   * - dropped_divider_edges_auto_recal
+     - one recalibration at cycle 3112, then the same end (9.24 GHz at −0.35 V)
    * - unreachable_slow_ring_auto_recal
      - cal_fail, lock_fail from cycle 3656, no restart; after the clear irq stayed low
    * - forced_band_auto_recal
@@ -305,7 +332,10 @@ level is the limit there. Every case still calibrates and locks.
    * - cpu_s
      - 127.0
 
-No check failed, so no case stands as a listed miss. Before these changes the bench gave 0 of 416
+The two dropped_divider_edges cases were added later and run with the rest by ``signoff sim
+signoff/stofrac.toml logic`` on the work tree on top of commit efe2ded: 0 of 694 checks in 53 cases
+failed, with the same other figures and 118.4 CPU-seconds. No check failed, so no case stands as a
+listed miss. Before these changes the bench gave 0 of 416
 checks in 36 cases with the same other figures (118.5 CPU-seconds through ``signoff sim``, 98.4
 through ``python3 -m stofrac.logicbench`` on commit c4900a9), and an earlier run on the nominal
 parameters of the architecture (commit e0473d2) gave the same four figures.

@@ -1,14 +1,10 @@
-import os
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 
 from stofrac.measure import crossings, division_counts, read_wrdata
 
 BASE_RATIO = 16
-MIN_DIVISIONS = 50
 # the first division runs from the start-up state, before any modulus is in force
 SKIPPED = 1
 PINS = ["v(p0)", "v(p1)", "v(p2)", "v(p3)"]
@@ -50,49 +46,30 @@ def arrivals(t, bits, out_edges, level):
     return np.array(sorted(delays))
 
 
-def cpu_seconds(folder):
-    path = folder / "mmd_rusage.txt"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    found = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not found:
-        raise ValueError(f"{path} holds no analysis time")
-    return float(found.group(1))
+def stalled(log):
+    """Whether the deck found no second out edge to open its schedule; a log that says neither fails."""
+    found = re.findall(r"^\s*stalled\s*=\s*([01])\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("the mmd deck printed no single stalled line")
+    return found[0] == "1"
 
 
-def check(folder):
+def check(folder, launches):
+    """Miscounted divisions, divisions checked and p arrivals of one run of launches moduli.
+
+    The schedule lays out launches + 1 divisions after the start-up edges, so a divider that stalls or stops
+    leaves fewer, and every division missing from that counts as miscounted."""
+    if launches < 1:
+        raise ValueError("need one launch or more")
     columns = read_wrdata(folder / "mmd.dat", ["v(in)", "v(out)"] + PINS)
     t = columns["time"]
     clock = columns["v(in)"]
     level = 0.5 * (np.max(clock) + np.min(clock))
     in_edges = crossings(t, clock, level, "rise")
     out_edges = crossings(t, columns["v(out)"], level, "rise")
-    if out_edges.size < 2:
-        raise ValueError("the divider output has fewer than two edges")
+    if out_edges.size < 2 + SKIPPED:
+        return launches + 1, 0, np.array([])
     bits = [columns[name] for name in PINS]
     errors, divisions = score(in_edges, out_edges, moduli_at(t, bits, out_edges, level))
-    if divisions < MIN_DIVISIONS:
-        raise ValueError(f"only {divisions} divisions checked, {MIN_DIVISIONS} needed")
-    return errors, divisions, arrivals(t, bits, out_edges, level)
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        errors, divisions, delays = check(folder)
-        cpu = cpu_seconds(folder)
-    except ValueError as error:
-        print(f"mmd_post: {error}", file=sys.stderr)
-        return 1
-    if delays.size:
-        print(f"p arrivals from {delays[0] * 1e12:.0f} ps to {delays[-1] * 1e12:.0f} ps after the out edge")
-    print(f"count_errors = {errors}")
-    print(f"divisions = {divisions}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    missing = max(0, launches + 1 - divisions)
+    return errors + missing, divisions, arrivals(t, bits, out_edges, level)

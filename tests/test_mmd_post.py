@@ -38,13 +38,14 @@ def test_latency_off_by_one_division():
     assert errors > divisions // 2
 
 
-def write_waveforms(folder, divisions, vdd=0.7, steps=8):
+def write_waveforms(folder, divisions, vdd=0.7, steps=8, stop=None):
+    """An ideal run's waveforms; with stop, out stays low from that out edge on."""
     in_edges, out_edges, moduli = divider(divisions)
     t = np.arange(0, in_edges[-1], PERIOD / steps) * 1e-10
     phase = (t / 1e-10) % PERIOD
     clock = np.where(phase < 0.5 * PERIOD, vdd, 0.0)
     out = np.zeros_like(t)
-    for edge in out_edges * 1e-10:
+    for edge in out_edges[:stop] * 1e-10:
         out[(t >= edge) & (t < edge + 2e-10)] = vdd
     # each value is launched a little after the out edge that precedes the one it is sampled at
     value = np.zeros(t.size, dtype=int)
@@ -53,43 +54,62 @@ def write_waveforms(folder, divisions, vdd=0.7, steps=8):
     columns = [t, clock, out] + [vdd * ((value >> bit) & 1) for bit in range(4)]
     header = "time v(in) v(out) v(p0) v(p1) v(p2) v(p3)"
     np.savetxt(folder / "mmd.dat", np.column_stack(columns), header=header, comments="")
-    (folder / "mmd_rusage.txt").write_text("Total analysis time (seconds) = 12.5\n")
 
 
 def test_waveform_file_is_checked(tmp_path):
     write_waveforms(tmp_path, 60)
-    errors, divisions, delays = mmd_post.check(tmp_path)
+    errors, divisions, delays = mmd_post.check(tmp_path, 58)
     assert (errors, divisions) == (0, 59)
     assert delays.min() > 0
 
 
+def test_divisions_short_of_the_schedule_count_as_miscounted(tmp_path):
+    write_waveforms(tmp_path, 60)
+    errors, divisions, _ = mmd_post.check(tmp_path, 62)
+    assert (errors, divisions) == (4, 59)
+
+
+def test_stopped_divider_counts_the_rest_as_miscounted(tmp_path):
+    write_waveforms(tmp_path, 60, stop=31)
+    errors, divisions, _ = mmd_post.check(tmp_path, 58)
+    assert divisions == 29
+    assert errors == 59 - 29
+
+
+def test_divider_without_edges_counts_every_division_as_miscounted(tmp_path):
+    write_waveforms(tmp_path, 60, stop=1)
+    assert mmd_post.check(tmp_path, 12)[:2] == (13, 0)
+
+
+def test_no_launches_fails(tmp_path):
+    write_waveforms(tmp_path, 60)
+    with pytest.raises(ValueError):
+        mmd_post.check(tmp_path, 0)
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(ValueError):
-        mmd_post.check(tmp_path)
+        mmd_post.check(tmp_path, 12)
 
 
 def test_garbled_file_raises(tmp_path):
     (tmp_path / "mmd.dat").write_text("time v(in) v(out) v(p0) v(p1) v(p2) v(p3)\n0 0 0 0 0 x 0\n")
     with pytest.raises(ValueError):
-        mmd_post.check(tmp_path)
+        mmd_post.check(tmp_path, 12)
 
 
-def test_too_few_divisions_raise(tmp_path):
-    write_waveforms(tmp_path, 20)
+def test_missing_pin_raises(tmp_path):
+    (tmp_path / "mmd.dat").write_text("time v(in) v(out) v(p0) v(p1) v(p2)\n0 0 0 0 0 0\n1 0 0 0 0 0\n")
     with pytest.raises(ValueError):
-        mmd_post.check(tmp_path)
+        mmd_post.check(tmp_path, 12)
 
 
-def test_main_fails_without_a_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert mmd_post.main() != 0
+@pytest.mark.parametrize("log, expected", [("x\nstalled = 1\n", True), ("  stalled = 0\ny = 2\n", False)])
+def test_stalled_line_is_read(log, expected):
+    assert mmd_post.stalled(log) is expected
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_waveforms(tmp_path, 60)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert mmd_post.main() == 0
-    printed = capsys.readouterr().out
-    assert "count_errors = 0" in printed
-    assert "divisions = 59" in printed
-    assert "cpu_s = 12.5" in printed
+@pytest.mark.parametrize("log", ["", "stalled = 2\n", "stalled = 0\nstalled = 1\n", "stalled = \n"])
+def test_missing_or_garbled_stalled_line_fails(log):
+    with pytest.raises(ValueError):
+        mmd_post.stalled(log)

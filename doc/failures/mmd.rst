@@ -62,3 +62,90 @@ Cause
 
 Fix
    The bench skips four output periods and checks each of the next eight on its own, printing the smallest and largest ratio. With that, 9 GHz at ff reads 16 in every period.
+
+Miscounts at twice the wire load at a test frequency
+----------------------------------------------------
+
+Symptom
+   With 0.30 fF on every net (make wireload, clean clone of f1603d7) the mmd bench miscounted 28 of 53
+   divisions at ff, where it counted all of them at the estimated 0.15 fF. At the estimated load the mmd
+   already miscounted at 17 GHz at tt and at 12 GHz at ss.
+
+Cause
+   The bench ran at 17 GHz at ff, 1.2 times band 0 at the window's low edge, a band that the loop never
+   reaches at ff. The dividers must count up to 1.2 times the fastest ring that the loop can reach at the
+   corner: the bands that the band search counts at V_M, and the lowest band that it chooses, at the low
+   window edge. At ff that is band 8 at V_M (8.27 GHz), so the requirement is 9.9 GHz. The bench judged a
+   frequency 1.7 times too high and showed no margin at the one that matters.
+
+Fix
+   The mmd bench is now a command bench (``python3 -m stofrac.mmdbench``). It runs the ring through the
+   band search at 0.464 VDD for N_int 19 to 24 and the lowest chosen band at 0.20 V, takes 1.2 times the
+   fastest of these as the requirement, runs the retiming deck there (49 launches, 51 divisions) and then
+   two geometric bisection steps of 12 launches, each counting every modulus 16 to 27 once, between 1 and
+   2 times the requirement (0.5 and 1 where the retiming run miscounts). The row mmd_margin holds the
+   highest ratio that counted. Every corner counts every division at its requirement at both loads, so the
+   cell was not changed.
+
+The figures below come from the schematic, work tree on top of commit efe2ded, with
+``signoff sim signoff/stofrac.toml mmd --corner C`` (and ``STOFRAC_WIRE_LOAD=0.3f`` for the doubled load).
+The points marked (s) are single runs of 12 launches at that input, made with the bench's own functions
+outside the sign-off tool on the same cells and decks. div16 was run with its own deck at 1, 1.19 and
+1.41 times the requirement at the doubled load and read a ratio of 16 in every period at each.
+
+.. list-table:: Highest counting input against the requirement (GHz)
+   :header-rows: 1
+
+   * - corner, wire load
+     - fastest ring reached
+     - requirement
+     - counted up to
+     - first miscount
+     - mmd_margin
+     - CPU-seconds
+   * - tt, 0.15 fF
+     - band 6 at 0.20 V, 6.868
+     - 8.242
+     - 13.861
+     - none tried above
+     - 1.68
+     - 208.6
+   * - ss, 0.15 fF
+     - band 0 at 0.20 V, 6.791
+     - 8.149
+     - 9.691
+     - 10.568 (s)
+     - 1.19
+     - 174.5
+   * - ff, 0.15 fF
+     - band 8 at V_M, 8.274
+     - 9.928
+     - 16.697
+     - none tried above
+     - 1.68
+     - 166.2
+   * - tt, 0.30 fF
+     - band 6 at 0.20 V, 6.860
+     - 8.231
+     - 10.674 (s)
+     - 11.641
+     - 1.19
+     - 205.6
+   * - ss, 0.30 fF
+     - band 0 at 0.20 V, 6.773
+     - 8.128
+     - 8.128
+     - 8.864 (s)
+     - 1.00
+     - 193.8
+   * - ff, 0.30 fF
+     - band 8 at V_M, 8.260
+     - 9.912
+     - 15.286 (s)
+     - 16.669
+     - 1.41
+     - 174.3
+
+The retiming run miscounted none of its 51 divisions at any of the six requirements. The slow corner
+at twice the wire load keeps less than 9 % above its requirement, so a layout whose
+loads exceed twice the estimate may miscount there first.

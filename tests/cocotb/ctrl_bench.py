@@ -612,6 +612,52 @@ add_case("lock_timeout_pulled_ring_auto_recal", pulled_ring_case, True, None)
 add_case("lock_timeout_pulled_once_auto_recal", pulled_ring_case, True, 1)
 
 
+async def dropped_edges_case(dut, record, auto_recal):
+    """A good search at tt, N = 21.5, with a divider that counts one ring edge in two above 98 % of the target:
+    the loop runs away to the fast rail, and the start must end flagged, recalibrated at most once."""
+    n = 21.5
+    limit_hz = 0.98 * n * REFERENCE_HZ
+    run = Run(dut, record, parameters("tt"), n, auto_recal=auto_recal)
+    await run.start()
+    # the driver makes its ring when en rises; the search counts div16, which keeps every edge
+    if not int(dut.en.value):
+        await RisingEdge(dut.en)
+    await ClockCycles(dut.ref_clk, 2)
+    run.driver.ring.drop_edges_above(limit_hz)
+
+    timeout = DETECT_CYCLE + TIMEOUT_CYCLES
+    watched = timeout + 1 + (DETECT_CYCLE + TIMEOUT_CYCLES if auto_recal else 0)
+    await run.until(watched + 8 * WINDOW)
+    run.driver.record = False
+    run.watcher.cancel()
+    trace = run.driver.trace
+    first = next((k for k, row in enumerate(trace) if row[COLUMNS["en"]]), None)
+    if not record.check("enable reaches the sequencer", first is not None):
+        return
+    rtl = columns(trace[first:])
+
+    expected = [timeout + 1] if auto_recal else []
+    record.check("recalibrations", restarts(rtl) == expected, f"RESET at {restarts(rtl)}, expected {expected}")
+    rise = next((k for k, value in enumerate(rtl["irq"]) if value), None)
+    record.check("irq at the first lock timeout", rise is not None and timeout <= rise <= timeout + 2,
+                 f"irq from cycle {rise}, timeout at {timeout}")
+    frequency = run.driver.frequency
+    record.check("ring above the divider's limit", frequency > limit_hz,
+                 f"ring {frequency / 1e9:.4f} GHz at {run.driver.plant.vtune():.3f} V, limit {limit_hz / 1e9:.4f} GHz")
+    status = await run.apb.read(STATUS)
+    record.check("no cal_fail", not status & CAL_FAIL, f"status {status:#07x}")
+    record.check("LOCK low, lock_fail and irq", not status & LOCK and status & LOCK_FAIL and int(dut.irq.value) == 1,
+                 f"status {status:#07x}")
+    await clear_and_watch(dut, run.apb, record, LOCK_FAIL)
+    status = await run.apb.read(STATUS)
+    record.check("no further recalibration", status_state(status) == DETECT and not status & LOCK_FAIL,
+                 f"status {status:#07x}")
+
+
+add_case("dropped_divider_edges", dropped_edges_case, False)
+add_case("dropped_divider_edges_auto_recal", dropped_edges_case, True)
+
+
 async def flagged_case(dut, record, p, n, override, writes, extra_steps):
     """auto_recal on, a calibration that can't lock: flagged with irq, no recalibration, irq cleared by a
     write of 1 and low from then on."""

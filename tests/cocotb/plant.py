@@ -10,11 +10,16 @@ ZERO = np.zeros(3)
 
 class Ring:
     """Ring phase in ring cycles, and the divide-by-16 and multi-modulus
-    outputs made from it. Times are in ps."""
+    outputs made from it. Times are in ps.
+
+    After drop_edges_above, the multi-modulus divider counts one ring edge in
+    two while the ring runs above that frequency; div16 counts every edge."""
 
     def __init__(self, frequency_hz, time_ps=0.0, phase=0.0):
         self.time = float(time_ps)
         self.phase = float(phase)
+        self.counted = self.phase
+        self.drop_above = None
         self.frequency = frequency_hz * 1e-12
         self.mon_level = 0
         self.mon_next = 8 * (math.floor(self.phase / 8) + 1)
@@ -23,22 +28,34 @@ class Ring:
         self.div_fall = None
         self.length = None
 
+    def drop_edges_above(self, frequency_hz):
+        self.drop_above = frequency_hz * 1e-12
+
+    def divider_rate(self):
+        if self.drop_above is not None and self.frequency > self.drop_above:
+            return self.frequency / 2
+        return self.frequency
+
     def retune(self, time_ps, frequency_hz):
         self.phase += (time_ps - self.time) * self.frequency
+        self.counted += (time_ps - self.time) * self.divider_rate()
         self.time = time_ps
         self.frequency = frequency_hz * 1e-12
 
     def at(self, count):
         return self.time + (count - self.phase) / self.frequency
 
+    def divider_at(self, count):
+        return self.time + (count - self.counted) / self.divider_rate()
+
     def next_event(self):
         """(time, signal, level) of the next divider output edge."""
         best = (self.at(self.mon_next), "mon_clk", 1 - self.mon_level)
-        rise = self.at(self.div_rise)
+        rise = self.divider_at(self.div_rise)
         if rise < best[0]:
             best = (rise, "div_clk", 1)
         if self.div_fall is not None:
-            fall = self.at(self.div_fall)
+            fall = self.divider_at(self.div_fall)
             if fall < best[0]:
                 best = (fall, "div_clk", 0)
         return best

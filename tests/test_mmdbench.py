@@ -1,0 +1,134 @@
+import math
+
+import pytest
+
+from stofrac import mmdbench, spice
+
+
+def ring_at_v_m(band):
+    return 8e9 / 1.1**band
+
+
+class Ring:
+    """A ring that runs 8 GHz / 1.1**band at V_M, with its runs logged."""
+
+    def __init__(self, edge_factor):
+        self.edge_factor = edge_factor
+        self.batches = []
+        self.edges = []
+
+    def bands(self, bands):
+        self.batches.append(list(bands))
+        return [ring_at_v_m(band) for band in bands]
+
+    def low_edge(self, band):
+        self.edges.append(band)
+        return self.edge_factor * ring_at_v_m(band)
+
+
+def test_searches_visit_the_known_bands():
+    # counts of 8 GHz / 1.1**band over 256 cycles of ring/16: band 3 gives 384, exactly N_int 24's target
+    visited, chosen = mmdbench.searches(ring_at_v_m, [19, 24])
+    assert visited == {19: [4, 5, 6, 8], 24: [2, 3, 4, 8]}
+    assert chosen == {19: 5, 24: 3}
+
+
+def test_fastest_visited_band_sets_the_requirement():
+    ring = Ring(1.05)
+    reach = mmdbench.ring_reach(ring.bands, ring.low_edge)
+    assert reach.fastest_visited() == (2, ring_at_v_m(2))
+    assert reach.low_edge == (3, 1.05 * ring_at_v_m(3))
+    assert reach.fastest_hz() == pytest.approx(6.6116e9, rel=1e-4)
+
+
+def test_lowest_chosen_band_at_the_edge_sets_the_requirement():
+    ring = Ring(1.2)
+    reach = mmdbench.ring_reach(ring.bands, ring.low_edge)
+    assert ring.edges == [3]
+    assert reach.fastest_hz() == pytest.approx(1.2 * 8e9 / 1.1**3)
+
+
+def test_ring_runs_level_by_level_and_once_a_band():
+    ring = Ring(1.05)
+    mmdbench.ring_reach(ring.bands, ring.low_edge)
+    assert ring.batches[0] == [8]
+    assert len(ring.batches) == 4
+    flat = [band for batch in ring.batches for band in batch]
+    assert len(flat) == len(set(flat))
+
+
+def test_ring_frequency_that_is_not_a_number_fails():
+    with pytest.raises(ValueError):
+        mmdbench.ring_reach(lambda bands: [math.nan for _ in bands], lambda band: 1e10)
+
+
+def test_ring_runs_that_return_too_few_frequencies_fail():
+    with pytest.raises(ValueError):
+        mmdbench.ring_reach(lambda bands: [8e9] * (len(bands) - 1), lambda band: 1e10)
+
+
+def counts_below(limit, tried):
+    def counts_at(ratio):
+        tried.append(ratio)
+        return ratio <= limit
+    return counts_at
+
+
+def test_bisection_above_the_requirement():
+    tried = []
+    assert mmdbench.bisect(counts_below(1.3, tried), True) == (pytest.approx(2**0.25), pytest.approx(2**0.5))
+    assert tried == [pytest.approx(2**0.5), pytest.approx(2**0.25)]
+
+
+def test_bisection_below_the_requirement():
+    tried = []
+    highest, lowest = mmdbench.bisect(counts_below(0.8, tried), False)
+    assert highest == pytest.approx(2**-0.5)
+    assert lowest == pytest.approx(2**-0.25)
+
+
+def test_bisection_that_counts_everywhere_has_no_failure():
+    assert mmdbench.bisect(lambda ratio: True, True) == (pytest.approx(2**0.75), None)
+
+
+def test_margin_is_the_highest_ratio_that_counted():
+    assert mmdbench.margin_figure(1.19, 1.41) == 1.19
+    assert mmdbench.margin_figure(1.41, None) == 1.41
+
+
+def test_margin_without_a_count_is_the_lowest_tried():
+    highest, lowest = mmdbench.bisect(lambda ratio: False, False)
+    assert highest is None
+    assert mmdbench.margin_figure(highest, lowest) == pytest.approx(2**-0.75)
+
+
+def test_margin_without_any_run_fails():
+    with pytest.raises(ValueError):
+        mmdbench.margin_figure(None, None)
+
+
+class Runs:
+    def __init__(self, folder, log):
+        self.folder = folder
+        self.log = log
+        self.calls = []
+
+    def raw(self, deck, values, label):
+        self.calls.append((deck, values, label))
+        return self.log, self.folder
+
+
+def test_stalled_divider_counts_every_division_as_miscounted(tmp_path):
+    runs = Runs(tmp_path, "stalled = 1\n")
+    assert mmdbench.divider_run(runs, 12e9, 12, "step") == (13, 0)
+    assert runs.calls == [("mmd", {"fin": 12e9, "launches": 12}, "step")]
+
+
+def test_run_that_wrote_no_waveforms_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        mmdbench.divider_run(Runs(tmp_path, "stalled = 0\n"), 12e9, 12, "step")
+
+
+def test_bench_outside_the_sign_off_tool_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert mmdbench.main() == 1
