@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -12,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/stofrac.toml"
+PENDING = "signoff/pending"
 OUT = Path("build/wireload")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -220,6 +222,61 @@ def read_rows(config, root=ROOT):
     return rows
 
 
+def config_name(config):
+    """The configuration's name, as the sign-off tool reads it: its name key, or else the file's stem."""
+    config = Path(config)
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WireLoadError(f"cannot read {config}: {error}") from error
+    return data.get("name") or config.stem
+
+
+def key_matches(pattern, name):
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def read_pending(path, names, rows):
+    """Rows of the configuration that stand in a pending list as NAME:spec:ROW, with * as in the sign-off tool.
+    names are the configuration's name and its file's stem. Blank lines and lines that start with # are skipped.
+    A missing file, a line without a reason of three words or more, and a spec key that names no row or every
+    row fail."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WireLoadError(f"cannot read {path}: {error}") from error
+    known = [row.name for row in rows]
+    pending = set()
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, *rest = line.split(None, 1)
+        if len(" ".join(rest).split()) < 3:
+            raise WireLoadError(f"{path} line {number}: {key} has no reason of three words or more")
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if check != "spec" or not any(key_matches(name, own) for own in names):
+            continue
+        # a key over the whole check would leave no built row to hold to a figure
+        if not item.strip("*"):
+            raise WireLoadError(f"{path} line {number}: {key} covers every row; list each row that is not built")
+        found = [row for row in known if key_matches(item, row)]
+        if not found:
+            raise WireLoadError(f"{path} line {number}: {key} names no row of the configuration")
+        pending.update(found)
+    return frozenset(pending)
+
+
+def report_reasons(folder):
+    """What the sign-off tool said of each spec row of a run, from its report.json; empty when it can't be read,
+    since these texts only explain a failure found elsewhere."""
+    try:
+        report = json.loads((Path(folder) / "report.json").read_text())
+        items = report["checks"]["spec"]["items"]
+        return {str(item["name"]): str(item.get("text", "")) for item in items}
+    except (OSError, ValueError, KeyError, TypeError):
+        return {}
+
+
 def read_values(path, rows):
     """Figures of a run's spec/values.csv by row, as (value, where) pairs; a missing file, a missing column, a
     value that is not a finite number or a row that the configuration lacks fails."""
@@ -289,20 +346,39 @@ def number(value):
     return f"{value:.4g}"
 
 
-def markdown(lines, loads):
+NO_PENDING = (frozenset(), frozenset())
+
+
+def blanks(lines, pending=NO_PENDING):
+    """(run, row) of every row without a figure in a run whose pending list does not hold it."""
+    found = []
+    for row, *figures in lines:
+        for run, figure, listed in zip(("estimated", "doubled"), figures, pending):
+            if figure is None and row.name not in listed:
+                found.append((run, row.name))
+    return found
+
+
+def markdown(lines, loads, pending=NO_PENDING):
     estimated_load, doubled_load = (spice_text(load) for load in loads)
     heading = ["row", "limit", "unit", f"worst at {estimated_load}", "where", "margin", "share",
-               f"worst at {doubled_load}", "where", "margin", "share", "margin move"]
+               f"worst at {doubled_load}", "where", "margin", "share", "margin move", "state"]
     text = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     for row, first, second in lines:
         cells = [row.name, row.limit_text(), row.unit]
-        for found in (first, second):
+        for found, listed in zip((first, second), pending):
             if found is None:
-                cells += ["no figure", "", "", ""]
+                cells += ["pending" if row.name in listed else "no figure", "", "", ""]
             else:
                 cells += [number(found.value), found.where, number(found.margin),
                           "" if found.share is None else f"{found.share:.1f} %"]
         cells.append(number(second.margin - first.margin) if first and second else "")
+        if any(row.name in listed for listed in pending):
+            cells.append("pending")
+        elif first is None or second is None:
+            cells.append("no figure")
+        else:
+            cells.append("")
         text.append("| " + " | ".join(cells) + " |")
     return "\n".join(text) + "\n"
 
@@ -322,6 +398,8 @@ def main(arguments=None):
     doubled_out = out / "doubled"
     try:
         rows = read_rows(root / CONFIG, root)
+        names = (config_name(root / CONFIG), Path(CONFIG).stem)
+        estimated_pending = read_pending(root / PENDING, names, rows)
         estimated_wire = estimated_load(root)
         doubled_wire = 2 * estimated_wire
 
@@ -334,10 +412,15 @@ def main(arguments=None):
         # copy and double
         copied = copy_tree(root, tree)
         changed = double_decks(tree, estimated_wire)
+        doubled_pending = read_pending(tree / PENDING, names, rows)
         print(f"copied {copied} files to {tree}, {len(changed)} bench decks set to cw={spice_text(doubled_wire)}")
         subprocess.run(["make", "build"], cwd=tree, check=True, env=dict(os.environ, PYTHONPATH=str(tree)))
 
-        # both runs side by side
+        # both runs side by side; a run or table left from an earlier call must not be read as this one's
+        for stale in (out / "table.md", out / "estimated.log", out / "doubled.log"):
+            stale.unlink(missing_ok=True)
+        if options.estimated is not None and estimated_out != out / "estimated" and (out / "estimated").exists():
+            shutil.rmtree(out / "estimated")
         runs = {"doubled": (tree, doubled_out, doubled_wire)}
         if options.estimated is None:
             runs["estimated"] = (root, out / "estimated", None)
@@ -351,7 +434,8 @@ def main(arguments=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    failures, text = compare(estimated_out, doubled_out, rows, (estimated_wire, doubled_wire))
+    failures, text = compare(estimated_out, doubled_out, rows, (estimated_wire, doubled_wire),
+                             (estimated_pending, doubled_pending))
     if text:
         print(text, end="")
         (out / "table.md").write_text(text)
@@ -360,8 +444,9 @@ def main(arguments=None):
     return 1 if failures else 0
 
 
-def compare(estimated_out, doubled_out, rows, loads):
-    """The deck check of both runs and the table of their figures: (failures, markdown or None)."""
+def compare(estimated_out, doubled_out, rows, loads, pending=NO_PENDING):
+    """The deck check of both runs and the table of their figures: (failures, markdown or None). A row without a
+    figure in a run fails unless that run's pending list holds it."""
     failures = []
     for name, folder, wire in (("estimated", estimated_out, loads[0]), ("doubled", doubled_out, loads[1])):
         try:
@@ -373,7 +458,13 @@ def compare(estimated_out, doubled_out, rows, loads):
         values = [read_values(Path(folder) / "spec" / "values.csv", rows) for folder in (estimated_out, doubled_out)]
     except WireLoadError as error:
         return failures + [str(error)], None
-    return failures, markdown(table(rows, *values), loads)
+    lines = table(rows, *values)
+    folders = {"estimated": estimated_out, "doubled": doubled_out}
+    reasons = {run: report_reasons(folder) for run, folder in folders.items()}
+    for run, name in blanks(lines, pending):
+        reason = reasons[run].get(name) or f"no reason in {Path(folders[run]) / 'report.json'}"
+        failures.append(f"{run} run: {name} has no figure and is not pending ({reason})")
+    return failures, markdown(lines, loads, pending)
 
 
 if __name__ == "__main__":

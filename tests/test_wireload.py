@@ -90,11 +90,11 @@ def test_table_marks_a_row_without_a_figure(rows):
     assert "worst at 0.15f" in text and "worst at 0.3f" in text
     table_rows = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
     assert set(table_rows) == set(rows)
-    assert table_rows["no_figure"].count("no figure") == 2
+    assert table_rows["no_figure"].count("no figure") == 3
     cells = [cell.strip() for cell in table_rows["spur"].split("|")[1:-1]]
-    assert cells == ["spur", "at most -35", "dBc", "-40", "ss", "5", "", "-38", "ss", "3", "", "-2"]
+    assert cells == ["spur", "at most -35", "dBc", "-40", "ss", "5", "", "-38", "ss", "3", "", "-2", ""]
     cells = [cell.strip() for cell in table_rows["range_high"].split("|")[1:-1]]
-    assert cells[5:7] == ["0.2", "3.3 %"] and cells[-1] == "-0.1"
+    assert cells[5:7] == ["0.2", "3.3 %"] and cells[-2:] == ["-0.1", ""]
     assert "at most 12 (stretch)" in table_rows["jitter_stretch"]
 
 
@@ -110,13 +110,74 @@ def test_the_deck_check_passes_every_deck_at_the_load():
     assert wireload.check_decks(RUNS / "estimated" / "spec", 1.5e-16) == 1
 
 
+def pending(name, rows):
+    return wireload.read_pending(CASES / name, ("wireload_limits",), list(rows.values()))
+
+
+def test_pending_rows_are_read(rows):
+    assert pending("wireload_pending", rows) == {"no_figure", "jitter_stretch"}
+    assert wireload.read_pending(CASES / "wireload_pending", ("other",), list(rows.values())) == {"spur"}
+    assert wireload.read_pending(CASES / "wireload_pending", ("nokit",), list(rows.values())) == set()
+
+
+@pytest.mark.parametrize("name", ["wireload_pending_no_reason", "wireload_pending_unknown_row",
+                                  "wireload_pending_whole_check", "wireload_pending_every_row",
+                                  "wireload_pending_absent"])
+def test_a_garbled_or_missing_pending_list_fails(name, rows):
+    with pytest.raises(wireload.WireLoadError):
+        pending(name, rows)
+
+
+def test_the_project_pending_list_is_read():
+    rows = wireload.read_rows(wireload.ROOT / wireload.CONFIG, wireload.ROOT)
+    names = (wireload.config_name(wireload.ROOT / wireload.CONFIG), "stofrac")
+    assert names[0] == "stofrac"
+    assert "power_logic" in wireload.read_pending(wireload.ROOT / wireload.PENDING, names, rows)
+
+
 def test_compare_checks_both_runs_and_makes_the_table(rows):
-    failures, text = wireload.compare(RUNS / "estimated", RUNS / "doubled", list(rows.values()), (1.5e-16, 3e-16))
+    listed = pending("wireload_pending", rows)
+    failures, text = wireload.compare(RUNS / "estimated", RUNS / "doubled", list(rows.values()), (1.5e-16, 3e-16),
+                                      (listed, listed))
     assert failures == [] and "| spur | at most -35 |" in text
+    table_rows = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
+    assert table_rows["no_figure"].count("pending") == 3 and "no figure" not in table_rows["no_figure"]
+    cells = [cell.strip() for cell in table_rows["jitter_stretch"].split("|")[1:-1]]
+    assert cells[3] == "10" and cells[7] == "11.5" and cells[-1] == "pending"
+
+
+def test_a_built_row_without_a_figure_fails(rows):
+    failures, text = wireload.compare(RUNS / "estimated", RUNS / "doubled", list(rows.values()), (1.5e-16, 3e-16))
+    assert len(failures) == 2 and text is not None
+    assert failures[0].startswith("estimated run: no_figure has no figure")
+    assert "no reason in" in failures[0]
+    assert failures[1].startswith("doubled run: no_figure has no figure")
+    assert "had not finished after 6 minutes" in failures[1]
+
+
+def test_a_row_pending_in_one_run_only_fails_in_the_other(rows):
+    listed = pending("wireload_pending", rows)
+    failures, _ = wireload.compare(RUNS / "estimated", RUNS / "doubled", list(rows.values()), (1.5e-16, 3e-16),
+                                   (frozenset(), listed))
+    assert len(failures) == 1 and failures[0].startswith("estimated run: no_figure")
+    failures, _ = wireload.compare(RUNS / "estimated", RUNS / "doubled", list(rows.values()), (1.5e-16, 3e-16),
+                                   (listed, frozenset()))
+    assert len(failures) == 1 and failures[0].startswith("doubled run: no_figure")
+
+
+def test_a_row_blank_at_one_load_only_fails(rows):
+    lines = wireload.table(list(rows.values()), read(ESTIMATED, rows), {})
+    assert ("estimated", "spur") not in wireload.blanks(lines)
+    assert ("doubled", "spur") in wireload.blanks(lines)
+    lines = wireload.table(list(rows.values()), {}, read(DOUBLED, rows))
+    assert ("estimated", "spur") in wireload.blanks(lines)
+    assert ("doubled", "spur") not in wireload.blanks(lines)
 
 
 def test_compare_fails_on_a_run_at_the_wrong_load(rows):
-    failures, text = wireload.compare(RUNS / "estimated", RUNS / "estimated", list(rows.values()), (1.5e-16, 3e-16))
+    listed = pending("wireload_pending", rows)
+    failures, text = wireload.compare(RUNS / "estimated", RUNS / "estimated", list(rows.values()), (1.5e-16, 3e-16),
+                                      (listed, listed))
     assert len(failures) == 1 and "did not run at cw=0.3f" in failures[0]
     assert text is not None
 
