@@ -33,6 +33,8 @@ deck                            runs                           figures used
 ``benches/ring.sp``             each lock point's band at      ``frequency_ghz``
                                 vtune ± 5 mV, after the
                                 model's band search and trim
+``benches/refspur.sp``          once at zero lag at the lock   ``charge_fc``
+                                point of N = 21.5
 ``benches/refspur.sp``          at ss only, three runs at      ``charge_fc`` and the waveforms in
                                 each lock point and at one     ``ripple.txt``
                                 seeded lock point, and a
@@ -55,6 +57,14 @@ in the loop rows. The lock points are added to the measurement dict, which is wr
 fitted parameters for the logic bench. The run folder also holds ``lock_points.json``, with each lock
 point's band, voltage and pair of frequencies and the whole ring table, so that the interpolant can be
 checked against the schematic without a simulator. No other bench reads either file.
+
+The pulse pair's charge is measured once a corner, after the lock points are known. One short run of
+``benches/refspur.sp`` (two reference cycles at zero lag) is made at the lock point of N = 21.5, at
+the highest trim that the two I_cal cases set there, and its ``charge_fc`` goes into the measurement
+dict as ``pulse_charge``. The fit takes it less the currents' mismatch over the reset pulse (model
+page), so the lock time, the fractional spur sweep and the jitter estimate all run with it. The bench
+prints the measured charge, the lock point and the fitted value with its source, and the sweep's and
+the jitter's summary lines repeat the charge that they used.
 
 Detector deck
 ~~~~~~~~~~~~~
@@ -141,8 +151,8 @@ CPU time
 --------
 
 The bench is held to 15 CPU-minutes a corner, and 25 at ss, where the reference spur runs. It makes
-139 deck runs at every corner: taps, detector and divider latency once, 18 pump runs, 112 ring runs
-for the table and 6 at the lock points. At ss it makes 27 more for the spur: three at each of the
+140 deck runs at every corner: taps, detector and divider latency once, 18 pump runs, 112 ring runs
+for the table, 6 at the lock points and the charge run (19.9 CPU-seconds at tt). At ss it makes 27 more for the spur: three at each of the
 three lock points, 16 zero-lag runs of the seeds and two more for the chosen seed, 9.6 CPU-minutes in
 all. A ring run takes 3 to 4.5 CPU-seconds, so the table costs about 7.5 CPU-minutes. ``cpu_s``
 counts every ngspice run (each run's own usage, taken when it ends) and the script, whose model
@@ -212,3 +222,76 @@ ff      12    0.3555      −12.546          −12.591          +0.36
 The runs of the earlier ring (cells of commit 41beb1a) gave 4.78, 2.87 and 5.82 MHz, the last outside
 the row (Bandwidth failure note).
 
+
+With the pulse pair's charge measured, the blocks bench was run once at tt with ``signoff sim
+signoff/stofrac.toml blocks --corner tt`` on the work tree on top of commit efe2ded (cells unchanged,
+13.2 CPU-minutes). The charge run left +0.211 fC at band 7, trim 4 and 0.3271 V, and the fit took
++0.210 fC. The fractional spur row read −73.1 dBc (a line at 122 kHz with word 0xffe00), and the same
+sweep on the same fit with the charge set to 0 read −59.5 dBc, the line at 62.5 MHz with 0x80000 that
+the earlier runs reported (model, scratch run). jitter_fractional read 3.06 ps and jitter_integer
+2.35 ps, as before, and the range, loop and lock rows stayed within 0.2 % of the table above. The
+command exited with status 1, because the reference spur row is held to ss alone (tool notes).
+
+Pump bench
+----------
+
+The pump bench (``python3 -m stofrac.pumpbench``, bench ``pump`` of the sign-off configuration) is a
+short command bench on bias, cp, calref, vco and clkbuf that checks the pump's level tree and the loop
+that the trim builds from it, at about a twentieth of the blocks bench's CPU. It shares the blocks
+bench's deck runner and takes the wire load from ``STOFRAC_WIRE_LOAD`` in the same way.
+
+It runs ``benches/taps.sp`` once, ``benches/pump.sp`` at codes 0 to 15 at V_M, and ``benches/ring.sp``
+in the bands that the logic's binary search visits at V_M for N = 21.5 (as the loop bench makes its
+preset), at V_A and V_B in the band chosen, and at V_M ± 5 mV there at the fine step. That is 25 deck
+runs at tt. The trim comes from the two gain counts over 512 reference cycles with TRIM_K 3037, and the
+linear loop of the model takes the mean of source and sink at V_M at that code, the ring's measured
+gain and the filter at the corner's spread. The loop reads no other field of the model's parameters,
+so the architecture's values fill them.
+
+=================  ============================================  ==================  ================
+figure             definition                                    limit               from
+=================  ============================================  ==================  ================
+``step_min_pct``   smallest of the 15 steps between adjacent     at least 10.5 %     schematic
+                   levels, on the sink at V_M                    (pump_step_min)
+``step_max_pct``   largest of the same steps                     at most 11.5 %      schematic
+                                                                 (pump_step_max)
+``bandwidth_mhz``  unity-gain frequency of the open loop at      2.8 to 5.2 MHz      model on the
+                   N = 21.5 in the preset band and trim          (pump_bandwidth)    schematic's pump
+                                                                                     levels and ring
+                                                                                     gain
+``preset_band``,   band and trim of that loop (information)
+``preset_trim``
+=================  ============================================  ==================  ================
+
+The steps are read on the sink because the deck's source reading at code 0 is still settling. Every
+level and step is printed as a comment line.
+
+The figures below come from ``signoff sim signoff/stofrac.toml pump --corner C`` on the work tree on
+top of commit efe2ded (cells unchanged).
+
+======================  =========  =========  =========
+figure                  tt         ss         ff
+======================  =========  =========  =========
+``step_min_pct``        10.946     10.652     10.968
+``step_max_pct``        10.979     10.786     11.000
+preset band, trim       7, 4       2, 7       14, 2
+ring gain at V_M        −9.464     −6.846     −11.753
+(GHz/V)
+``bandwidth_mhz``       3.963      3.692      4.290
+``cpu_s``               137.6      146.2      143.1
+======================  =========  =========  =========
+
+The 16 pump runs take about 100 of those CPU-seconds, so the bench stays above the 1.5 CPU-minutes a
+corner that the budget allows it.
+
+A slip in the pump's level tree (the b3 branch resistor at half its value) was tried first as the
+planted fault of this bench. In a patched copy the step rows read 70.03 and 7.15 % at tt, 68.01 and
+7.08 % at ss and 70.42 and 7.15 % at ff, while the bandwidth stayed 3.963, 3.692 and 4.290 MHz,
+because the slip reaches codes 8 to 15 only and the trim picks codes 4, 7 and 2. The same check with
+the pump's two-stage balance amplifier in the work tree gave trims 4, 7 and 1, bandwidths of 3.956,
+3.685 and 3.884 MHz and largest steps of 70.02, 67.93 and 70.42 %. Over the 18 cases of the blocks
+bench's loop rows the model on the committed fits picks code 8 only at ss, N = 24 with I_cal at −5 %.
+That slip moves no row of the model, so it is not planted. The planted fault ``gain_step_resistor``
+enters the gain-step resistor R_d at half its value. In a patched copy with the two-stage balance
+amplifier the bandwidth read 7.06, 6.95 and 7.04 MHz at tt, ss and ff with trims 10, 14 and 7, and
+the steps did not move. The sign-off run's faults check reruns this bench at the three corners.

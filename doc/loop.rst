@@ -91,16 +91,25 @@ figure                            definition
 ================================  ==========================================================
 
 The bench also prints ``preset_band``, ``preset_trim`` and ``preset_vtune_v``, the divisions
-and comparisons checked, and the fitted parameters as comment lines. The waveforms are left in
+and comparisons checked, and the fitted parameters as comment lines. ``correction_sign_errors``
+and ``corrections_checked`` are information lines, printed from the whole deck where a corner
+runs it and from the transistor run of the split elsewhere. Every loop deck, the probes and the
+settling run included, prints ``reached`` and its own ``cpu_s`` in its log, and a deck whose
+``reached`` is missing or not 1 stops the bench. The waveforms are left in
 ``loop.txt`` and the two phase-error records in ``model_phase.txt`` in the run folder.
 
 Whole deck and split
 --------------------
 
-The whole transistor deck runs at every corner. The specification allows a split only where the
-whole deck takes over 30 CPU-minutes a corner, and a corner is moved to the split only by naming
-it in ``SPLIT_CORNERS`` in ``stofrac/bench.py`` after a timed run, never from a time measured in
-CI. The split runs a settling run of 120 reference cycles with the ring and dividers behavioural
+A corner runs its whole transistor deck in CI only where that deck measures at most 30
+CPU-minutes and the sign-off's CPU budget has room for it. The budget gives the loop bench 45
+CPU-minutes over the three corners, which covers the whole deck at ss and the split at tt and ff.
+Any other corner runs the split, and the bench prints the reason beside its figures. Its whole deck
+is then run once for the record at each release, with its figures beside the split's. The
+specification allows the split only where the whole deck takes over 30 minutes a corner, so a
+corner whose whole deck measures under 30 CPU-minutes runs the split for the budget alone, and this
+page says so. A corner is moved to the split only by naming it in ``SPLIT_CORNERS`` in
+``stofrac/bench.py`` after a timed run, never from a time measured in CI. The split runs a settling run of 120 reference cycles with the ring and dividers behavioural
 and the other blocks on transistors, then ten reference cycles on transistors alone, started from
 the same 250 ps phase error, which carry the count, the correction sign, the power and the model
 comparison. Each figure then names its run.
@@ -146,10 +155,18 @@ CPU-seconds, beside two other runs), with its division edges 1.6 ps rms from the
 bridged runs' own waveforms, the fit at the division edges gives −35.91 and −58.97 ppm against
 −35.43 and −54.93 ppm from clk_out's edges.
 
-ss runs the whole deck. tt and ff run the split: ff since its whole deck took 33.5 CPU-minutes
-in the timing below, and tt since its whole deck with the pump's switch buffers took 41.0
-CPU-minutes with its probe (37.8 for the deck) in a run made alone on commit 86af325, whose
-figures are kept in the Results below.
+======  ==========  =============================================================================
+corner  CI run      reason
+======  ==========  =============================================================================
+tt      split       whole deck 32.2 CPU-minutes with one probe (CPU time of the whole deck, below),
+                    and the budget holds the split here
+ss      whole deck  28.4 CPU-minutes with its probes (second set of the Results below), inside
+                    the budget
+ff      split       whole deck 33.5 CPU-minutes (cells of commit 93bae1c, Timing below)
+======  ==========  =============================================================================
+
+The whole deck at tt and ff is to be timed again on the redesigned pump (CPU time of the whole
+deck, below), and the table is then brought to those runs.
 
 Timing
 ------
@@ -173,6 +190,72 @@ tails of the phase error came from starting at the ring deck's voltage, which th
 corrects. tt and ss stay on the whole deck. ff took over 30 CPU-minutes and runs the split in the
 bench. Runs made side by side read higher than a run made alone (about 12 % for the first-cut
 deck), so the ff figure is close to the threshold, but the rule is applied to the time measured.
+
+CPU time of the whole deck
+--------------------------
+
+The whole deck at tt read 30.7 CPU-minutes with its probes before the pump's switch buffers and
+41.0 after them, although the buffers add 16 devices (539 to 555 in the deck, 1491 to 1531
+equations). The deck was therefore run at tt with and without the buffers, side by side on two
+cores of the shared machine (load average 1.9 to 7.0), from scratch copies of the work tree on top
+of commit efe2ded, whose cells are those of commit 86af325. The copy without the buffers took
+``cells/cp.sp`` from the parent of commit 63ff462, whose cells are those of commit c4900a9. Each
+run was the loop bench's own probe and deck from the preset of the Results below (band 7, trim 4,
+0.3274 V), with one probe and ngspice's ``rusage all`` after the run. The runs of 20 reference
+cycles were made first, and then the whole 120.
+
+==============================  ============  ============  ============  ============
+figure                          20 cycles,    20 cycles,    120 cycles,   120 cycles,
+                                buffered      direct        buffered      direct
+==============================  ============  ============  ============  ============
+deck CPU (s)                    305.9         293.0         1831.6        1763.1
+probe CPU (s)                   76.4          71.9          97.6          91.0
+accepted time points            27743         27754         153281        153306
+rejected time points            4400          4408          24241         24284
+transient iterations            112990        112898        623718        623195
+load time (s)                   268.1         258.7         1640.1        1586.0
+factor and solve time (s)       19.6          18.0          117.3         106.3
+==============================  ============  ============  ============  ============
+
+The buffers cost 3.9 % of the 120-cycle deck (68.5 CPU-seconds, 4.3 a device) and 4.4 % of the
+20-cycle deck. The time points, the rejected points and the Newton iterations agree within
+0.1 %, and so do the steps: 1250 to 1263 accepted points in every reference cycle of both runs,
+63 % of the steps at the 3.5 ps maximum, and the steps under 1.5 ps in the same places (the
+first 0.5 ns after the reference's rising edge, around its falling edge and in the last 0.25 ns
+before the next rising edge), about 1530 of them under 1 ps in each run. The load of the BSIM-CMG devices is 89 % of the run, so
+the CPU time follows the device count and the time each device load takes on the host. No node
+forces small steps and no convergence problem appears, so no solver option or step limit was
+tried. Both runs locked with 0 count errors in 120 divisions and no wrong-sign correction (102
+and 105 checked), at −58.0 and −53.8 ppm and −3.7 and −8.3 ps.
+
+The rest of the 1.34 is the host. The same probe deck took 76.4 CPU-seconds at the start of the
+runs above and 97.6 half an hour later, while other runs filled the machine, and the
+deck of commit 86af325 took 2001.8 CPU-seconds beside up to five other benches and 2268 alone,
+with the same figures to every printed digit. The 30.7 CPU-minutes were also measured on
+the cells of commit 47e1a81, before the ring and the pump levels were reworked, and the nearest
+deck without the buffers (commit c4900a9, 1499.6 CPU-seconds) ran beside the crossings. A CPU
+time compared across runs must therefore come from runs made side by side in one session, or be
+read as time points and iterations, which do not depend on the host. The figure that decides a
+corner is the whole deck's CPU time measured that way, with the bench's two probes.
+
+Timing on the redesigned pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole deck at tt and ff is to be timed on the redesigned pump with
+``signoff sim signoff/stofrac.toml loop --corner C`` outside CI, each corner alone, with its
+``deck_cpu_s``, ``loop_cpu_s`` and the time points and iterations from ``rusage``. These runs have
+not been made yet.
+
+==============================  ==========  ==========
+figure                          tt          ff
+==============================  ==========  ==========
+commit
+deck_cpu_s
+loop_cpu_s (probes and run)
+accepted and rejected points
+transient iterations
+CI run chosen
+==============================  ==========  ==========
 
 Results
 -------
@@ -222,8 +305,9 @@ charge stands in ``signoff/pending`` (pump-charge-doublet).
 The whole deck with its probe took 36.2 CPU-minutes at tt and 28.4 at ss in the second set, with
 up to five other benches on the eight cores, against 29.8 and 24.4 on commit c4900a9. Run alone on
 commit 86af325 the deck at tt took 37.8 CPU-minutes and 41.0 with its probe, with the same figures
-as in the table, so tt now runs the split. The switch buffers add 16 devices to the pump, whose sharper
-gate edges the deck must follow. ss has not been timed alone on these cells.
+as in the table, so tt now runs the split. The buffers themselves account for about 4 % of that
+time, and the host for the rest (CPU time of the whole deck, above). ss has not been timed alone on
+these cells.
 
 The split at tt (commit b7eaa37, run alone) gave these figures.
 

@@ -84,8 +84,10 @@ The source and sink currents are the fitted levels at the cycle's code, each sca
 ratio to its value at V_M at the present vc. The pulse pair's charge (``pulse_charge_c``) is what a
 pair of coincident edges leaves on the filter on the schematic, beyond the currents' mismatch over the
 reset pulse. It comes from the pump's internal nodes as its output switches take over from the dummy
-path, sets most of the loop's static offset at ss, and is measured by the loop bench at its preset
-codes and voltage (``benches/refspur.sp`` at zero lag). The blocks bench does not measure it and fits 0. Each division's ratio comes from the reference MASH 1-1-1,
+path, sets most of the loop's static offset at ss, and is measured on ``benches/refspur.sp`` at zero
+lag: by the loop bench at its preset codes and voltage, and by the blocks bench at the lock point of
+N = 21.5 at the highest trim that the loop rows' cases set there. A fit whose measurements carry no
+such run takes 0 and says so in its source. Each division's ratio comes from the reference MASH 1-1-1,
 as described below.
 
 While cal is high the series switch is open and vtune follows the selected tap through the tap's source
@@ -221,7 +223,7 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
      - ``benches/divider_latency.sp``
      - 60 ps (estimate)
    * - pulse pair's charge
-     - ``benches/refspur.sp`` (loop bench only)
+     - ``benches/refspur.sp`` at zero lag
      - 0
    * - R1, C1, C2, R3, C3
      - the corner's rscale and cscale

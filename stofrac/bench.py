@@ -55,10 +55,14 @@ SPUR_SEEDS = range(1, 17)
 SPUR_RANK_FIRST_S = 0.8e-9
 SPUR_RANK_STEP_S = 5e-12
 
-# Every corner runs the whole transistor deck, except a corner named here, whose whole deck was timed above
-# 30 CPU-minutes (the loop bench page records the runs); it runs the split.
+# the blocks bench measures the pulse pair's charge at this N's lock point
+CHARGE_N = 21.5
+
+# A corner named here runs the split, because its whole deck was timed above 30 CPU-minutes or the sign-off's
+# CPU budget has no room for it (the loop bench page records the runs and the rule).
 SPLIT_CORNERS = {
-    "tt": "the whole deck took 41.0 CPU-minutes at tt alone, probe included, with the pump's switch buffers",
+    "tt": "the whole deck took 32.2 CPU-minutes at tt with one probe in the timing of the pump's switch buffers, "
+          "and the CPU budget holds the split at tt",
     "ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run",
 }
 TRANSISTOR_CYCLES = 10
@@ -344,6 +348,24 @@ def range_figures(measurements):
     print(f"# smallest overlap between bands {pair} and {pair + 1}")
 
 
+def charge_case(loops, n=CHARGE_N):
+    """The lock point of N = n at the highest trim that the row's loops set there."""
+    chosen = [loop for loop in loops if abs(loop["n"] - n) < 1e-9]
+    if not chosen:
+        raise ValueError(f"no loop at N = {n:g} to measure the pulse pair's charge at")
+    top = max(chosen, key=lambda loop: loop["trim"])
+    vtune = float(top["vtune"])
+    if not WINDOW_V[0] <= vtune <= WINDOW_V[1]:
+        raise ValueError(f"the loop at N = {n:g} locks at {vtune:.4f} V, outside the window")
+    return {"band": int(top["band"]), "trim": int(top["trim"]), "vtune": round(vtune, 6), "n": n}
+
+
+def pulse_charge(runs, case):
+    """The pulse pair's net charge at zero lag at a lock point, from one short run of the ripple deck."""
+    pair = runs.spur(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), "refspur_zero_charge")
+    return {"charge_c": pair["charge_c"], "code": case["trim"], "vtune_v": case["vtune"]}
+
+
 def model_figures(measurements, runs=None):
     """The model's rows. With runs, the ring deck is run either side of every lock point first, and the rows
     take the gain measured there; the lock points are added to the measurements."""
@@ -357,7 +379,13 @@ def model_figures(measurements, runs=None):
         results = runs.many(list(jobs.values()))
         frequency = {key: result["frequency_ghz"] * 1e9 for key, result in zip(jobs, results)}
         measurements["lock_points"] = lock_point_records(points, frequency)
+        case = charge_case(first["loops"])
+        measurements["pulse_charge"] = pulse_charge(runs, case)
         parameters = fit.from_measurements(measurements)
+        print(f"# pulse pair at zero lag leaves {measurements['pulse_charge']['charge_c'] * 1e15:+.4g} fC on the "
+              f"filter at the lock point of N = {case['n']:g} (band {case['band']}, trim {case['trim']}, "
+              f"{case['vtune']:.4f} V); the model takes {parameters.pulse_charge_c * 1e15:+.4g} fC "
+              f"({parameters.source('pulse_charge_c')})")
     for line in parameters.lines():
         print(line)
 
@@ -724,15 +752,11 @@ def loop():
         whole = loopfigures.figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, release, stop)
         print(f"# whole transistor deck: {cycles} reference cycles at {corner['name']} from a "
               f"{loopbench.PHASE_ERROR_S * 1e12:.0f} ps phase error, the logic in d_cosim")
+        whole.update(loopfigures.corrections(columns, corner["vdd"], release))
         for key in ("frequency_error_ppm", "frequency_error_signed_ppm", "phase_error_ps", "phase_error_signed_ps",
-                    "count_errors", "divisions_checked", "power_mw", "vtune_end_v"):
+                    "count_errors", "divisions_checked", "power_mw", "vtune_end_v", "correction_sign_errors",
+                    "corrections_checked"):
             print(f"{key} = {whole[key]:.6g}")
-        errors, reference, division, _ = transistor_errors(columns, corner["vdd"], release)
-        wrong, checked = loopfigures.correction_errors(columns["time"], columns["v(xpll.vc)"], reference, division)
-        if checked == 0:
-            raise ValueError("no comparison with a phase error large enough to check the correction")
-        print(f"correction_sign_errors = {wrong}")
-        print(f"corrections_checked = {checked}")
     print(f"preset_vtune_v = {start:.4f}")
     print(f"probe_cpu_s = {seconds[0]:.1f}")
     print(f"deck_cpu_s = {seconds[1]:.1f}")

@@ -296,6 +296,7 @@ def main(argv=None):
         print(f"make spurs: {error}", file=sys.stderr)
         return 1
     print(f"# fit {path.relative_to(ROOT)}, from {run}")
+    print(f"# pulse charge {p.pulse_charge_c * 1e15:+.4g} fC in the fit ({p.source('pulse_charge_c')})")
 
     # numba sweep, warmed up first so that compilation is not timed
     locked_phase(p, args.n_int, frac, 1024, settle=16)

@@ -128,8 +128,15 @@ def loop_vectors(behavioural):
     return list(LOOP_VECTORS)
 
 
+# rusage gives elapsed time alone, so the deck reads its own CPU time from /proc
+CPU_LINE = ("shell python3 -c \"import os;s=lambda p:open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();"
+            "c=lambda p:open('/proc/%d/comm'%p).read().strip();p=os.getppid();p=p if c(p)=='ngspice' else "
+            "int(s(p)[1]);t=s(p);print('cpu_s','=','%.2f'%((int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')))\"")
+
+
 def transient(stop, file, vectors, max_step):
-    """The run and the waveforms it writes, with enough digits for picosecond edges at 500 ns."""
+    """The run, the waveforms it writes with enough digits for picosecond edges at 500 ns, and its reached and
+    cpu_s lines."""
     return f""".tran 1p {stop:.6g} 0 {max_step:.3g}
 .control
 set wr_singlescale
@@ -137,7 +144,25 @@ set wr_vecnames
 set numdgt=12
 run
 wrdata {file} {' '.join(vectors)}
+let t_end = time[length(time)-1]
+if t_end ge {stop - 1e-12:.12g}
+  echo "reached = 1"
+else
+  echo "reached = 0"
+end
+{CPU_LINE}
 .endc"""
+
+
+def deck_figures(log, name):
+    """The reached and cpu_s lines of a loop deck's log; a run that stopped early or printed neither fails."""
+    try:
+        values = measure.figures(log, ["reached", "cpu_s"])
+    except ValueError as error:
+        raise spice.SimulationError(f"loop deck {name}: {error}") from error
+    if values["reached"] != 1:
+        raise spice.SimulationError(f"loop deck {name} stopped before its stop time")
+    return values
 
 
 def ring_ic(prefix, vdd):
@@ -259,8 +284,9 @@ alogic_out [logic_q0 logic_q1 logic_q2 logic_q3] [p0_drive p1_drive p2_drive p3_
 def probe(corner, behavioural, folder, band, trim, vtune, table, name):
     """The deck with rst held throughout, for the ring's own speed and the first divider edge after the hold."""
     stop = HOLD_S + 3 / REFERENCE_HZ
-    _, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, stop, table), folder,
-                       name)
+    log, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, stop, table), folder,
+                         name)
+    deck_figures(log, name)
     columns = measure.read_wrdata(folder / "loop.txt", loop_vectors(behavioural))
     spice.reached(columns, stop)
     return columns, cpu
@@ -290,8 +316,9 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     release = reference_edge - period / 2
     stop = release + cycles * period
 
-    _, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
-                                     table), folder, name)
+    log, seconds = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, reference_delay, release, stop,
+                                       table), folder, name)
+    deck_figures(log, name)
     columns = measure.read_wrdata(folder / "loop.txt", loop_vectors(behavioural))
     spice.reached(columns, stop)
     (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())

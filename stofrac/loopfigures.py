@@ -141,6 +141,18 @@ def correction_errors(time, vc, reference_edges, division_edges, least=20e-12, b
     return wrong, checked
 
 
+def corrections(columns, vdd, release):
+    """Wrong-sign pump corrections among the comparisons after the release, and how many were checked; a run with
+    none to check fails."""
+    time = columns["time"]
+    reference = measure.crossings(time, columns["v(ref)"], vdd / 2, "rise")
+    division = measure.crossings(time, columns["v(div_out)"], vdd / 2, "rise")
+    wrong, checked = correction_errors(time, columns["v(xpll.vc)"], reference, division[division > release])
+    if checked == 0:
+        raise ValueError("no comparison with a phase error large enough to check the correction")
+    return {"correction_sign_errors": wrong, "corrections_checked": checked}
+
+
 def short_figures(columns, vdd, reference_hz, release, stop):
     """Figures of a few reference cycles on transistors: counts, pump corrections and supply power."""
     time = columns["time"]
@@ -154,14 +166,9 @@ def short_figures(columns, vdd, reference_hz, release, stop):
     bits = [columns[f"v(p{index})"] for index in range(4)]
     modulus = modulus_at(division, time, bits, vdd)
     errors, checked = count_errors(ring, division, modulus, release - 1 / reference_hz)
-    after_release = division[division > release]
-    wrong, corrections = correction_errors(time, columns["v(xpll.vc)"], reference, after_release)
-    if corrections == 0:
-        raise ValueError("no comparison with a phase error large enough to check the correction")
     return {
         "count_errors": errors,
         "divisions_checked": checked,
-        "correction_sign_errors": wrong,
-        "corrections_checked": corrections,
+        **corrections(columns, vdd, release),
         "power_mw": measure.average_power(time, columns["i(vdd)"], vdd, release, stop) * 1e3,
     }

@@ -351,6 +351,8 @@ def jitter_figures(run, measure_gains, parameters, corner, folder, run_name, kno
     fractional = worst([case for case in cases if case["mode"] == "fractional"])
     print(f"# jitter from 10 kHz to 100 MHz is an {ESTIMATE}; the fractional row adds the modulator's "
           "quantization noise of the noiseless event-driven model in power")
+    print(f"# the modulator's part takes a pulse pair's charge of {p.pulse_charge_c * 1e15:+.4g} fC "
+          f"({p.source('pulse_charge_c')})")
     print(f"jitter_integer_ps = {integer['jitter_ps']['total']:.6g}")
     print(f"jitter_fractional_ps = {fractional['jitter_ps']['total']:.6g}")
     print(f"# ring at the case that sets the integer row (N = {integer['n']:g}, {integer['runs']['ring']})")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import bench, spice
+from stofrac import bench, model, spice
 
 CORNER = {"header": "/kit/header.sp", "netlist": "/run/cells.sp", "wire": "0.15f", "name": "ss", "vdd": 0.665}
 
@@ -296,3 +296,62 @@ def test_the_ripple_deck_takes_the_screens_step_and_first_edge():
     text = bench.fill("refspur", CORNER, {"tstep": bench.SPUR_RANK_STEP_S, "first": bench.SPUR_RANK_FIRST_S})
     assert ".param tstep=5e-12" in text and ".param first=8e-10" in text
     assert ".tran 1p {stop} 0 {tstep}" in text
+
+
+def charge_loops():
+    return [{"band": 7, "vtune": 0.3271, "trim": 4, "n": 21.5}, {"band": 7, "vtune": 0.3271, "trim": 5, "n": 21.5},
+            {"band": 9, "vtune": 0.3056, "trim": 6, "n": 19.0}, {"band": 6, "vtune": 0.3085, "trim": 3, "n": 24.0}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_charge_is_measured_at_the_lock_point_of_21_5_at_its_highest_trim(order):
+    case = bench.charge_case(charge_loops()[::order])
+    assert case == {"band": 7, "trim": 5, "vtune": 0.3271, "n": 21.5}
+
+
+def test_no_loop_at_21_5_or_one_outside_the_window_fails():
+    with pytest.raises(ValueError, match="21.5"):
+        bench.charge_case(charge_loops()[2:])
+    outside = charge_loops()
+    outside[1]["vtune"] = 0.47
+    with pytest.raises(ValueError, match="window"):
+        bench.charge_case(outside)
+
+
+class ChargeRuns:
+    def __init__(self, charge):
+        self.charge = charge
+        self.calls = []
+
+    def spur(self, values, label, seed=None):
+        self.calls.append((values, label, seed))
+        if self.charge is None:
+            raise spice.SimulationError("refspur run: the deck printed no charge_fc")
+        return {"charge_c": self.charge, "time": np.zeros(2), "v(vtune)": np.zeros(2)}
+
+
+def test_one_short_zero_lag_run_gives_the_charge_at_the_case():
+    runs = ChargeRuns(-0.66e-15)
+    case = bench.charge_case(charge_loops())
+    assert bench.pulse_charge(runs, case) == {"charge_c": -0.66e-15, "code": 5, "vtune_v": 0.3271}
+    ((values, label, seed),) = runs.calls
+    assert values == {"code": 5, "band": 7, "vlock": 0.3271, "offset": 0.0, "cycles": bench.SPUR_SCREEN_CYCLES}
+    assert seed is None and "zero" in label
+
+
+def test_a_failed_charge_run_fails():
+    with pytest.raises(spice.SimulationError):
+        bench.pulse_charge(ChargeRuns(None), bench.charge_case(charge_loops()))
+
+
+def test_the_measured_charge_reaches_the_model():
+    from stofrac import fit
+
+    p = model.nominal("tt")
+    measurements = fit.measurements_from(p)
+    case = bench.charge_case(charge_loops())
+    measurements["pulse_charge"] = bench.pulse_charge(ChargeRuns(0.66e-15), case)
+    fitted = fit.from_measurements(measurements)
+    source, sink = model.pump_current(p, 5)
+    assert fitted.pulse_charge_c == pytest.approx(0.66e-15 - (source - sink) * p.reset_pulse_s)
+    assert "code 5, 0.3271 V" in fitted.source("pulse_charge_c")

@@ -136,3 +136,30 @@ def test_the_oscillator_delay_is_the_stand_in_ring_s():
     model = next(line for line in library.splitlines() if line.startswith(".model vco_table d_osc"))
     delays = dict(word.split("=") for word in model.split() if "_delay=" in word)
     assert float(delays["rise_delay"]) == float(delays["fall_delay"]) == loopbench.OSCILLATOR_DELAY_S
+
+
+def test_the_loop_decks_print_reached_and_their_cpu(tmp_path):
+    deck = loopbench.loop_deck(fake_corner(tmp_path), [], tmp_path, 7, 4, 0.33, 1e-9, None, 22e-9)
+    control = deck.split(".control")[1].split(".endc")[0].splitlines()
+    assert control.index("run") < next(index for index, line in enumerate(control) if line.startswith("wrdata"))
+    assert "if t_end ge 2.1999e-08" in control
+    assert '  echo "reached = 1"' in control and '  echo "reached = 0"' in control
+    assert loopbench.CPU_LINE in control and "'cpu_s'" in loopbench.CPU_LINE
+
+
+def test_a_loop_deck_that_reached_its_stop_gives_its_cpu():
+    log = "some ngspice output\ncpu_s = 1234.50\nreached = 1\n"
+    assert loopbench.deck_figures(log, "loop") == {"reached": 1.0, "cpu_s": 1234.5}
+
+
+@pytest.mark.parametrize("log", [
+    "cpu_s = 12.0\nreached = 0\n",
+    "cpu_s = 12.0\n",
+    "reached = 1\n",
+    "cpu_s = 12.0\nreached = yes\n",
+    "cpu_s = nan\nreached = 1\n",
+    "",
+])
+def test_a_loop_deck_that_stopped_or_printed_nothing_fails(log):
+    with pytest.raises(spice.SimulationError):
+        loopbench.deck_figures(log, "loop")

@@ -204,3 +204,42 @@ def test_held_frequency_reads_the_divisions_after_the_hold():
     assert loopfigures.held_frequency(columns, 1.0, 10e-9) == pytest.approx(ring_hz, rel=2e-6)
     with pytest.raises(ValueError):
         loopfigures.held_frequency(columns, 1.0, columns["time"][-1])
+
+
+def correction_columns(lags, sign=1.0):
+    time = np.linspace(0, 44e-9, 44001)
+    reference = np.arange(1, 11) * 4e-9
+    division = reference + np.asarray(lags) * 1e-12
+    columns = {
+        "time": time,
+        "v(ref)": clock_wave(reference, time, 2e-9),
+        "v(div_out)": clock_wave(division, time, 1e-9),
+        "v(xpll.vc)": pump_steps(time, division, reference, sign),
+    }
+    return columns, division
+
+
+def test_corrections_of_the_run_count_the_wrong_signs():
+    lags = [50, -60, 80, -30, 5, 40, -45, 70, -90, 35]
+    columns, _ = correction_columns(lags)
+    assert loopfigures.corrections(columns, 1.0, 2e-9) == {"correction_sign_errors": 0, "corrections_checked": 9}
+    columns, _ = correction_columns(lags, sign=-1.0)
+    assert loopfigures.corrections(columns, 1.0, 2e-9) == {"correction_sign_errors": 9, "corrections_checked": 9}
+
+
+def test_corrections_start_after_the_release():
+    lags = [50, -60, 80, -30, 5, 40, -45, 70, -90, 35]
+    columns, division = correction_columns(lags, sign=-1.0)
+    # the release after the third divider edge leaves seven comparisons, one of them under 20 ps
+    figures = loopfigures.corrections(columns, 1.0, division[2] + 1e-9)
+    assert figures == {"correction_sign_errors": 6, "corrections_checked": 6}
+
+
+def test_corrections_need_a_comparison_and_the_control_voltage():
+    columns, _ = correction_columns([5, -10, 15, 0, 3, -2, 8, -19, 1, 4])
+    with pytest.raises(ValueError):
+        loopfigures.corrections(columns, 1.0, 2e-9)
+    columns, _ = correction_columns([50, -60, 80, -30, 5, 40, -45, 70, -90, 35])
+    del columns["v(xpll.vc)"]
+    with pytest.raises(KeyError):
+        loopfigures.corrections(columns, 1.0, 2e-9)
