@@ -322,3 +322,103 @@ and a register-bus misuse bench run on the control RTL.
      - Row ``logic_bench``: an unreachable ring and a forced band with auto_recal, and a ring
        pulled at every close with auto_recal (one recalibration, then flagged), each ending
        with irq cleared by writing 1 and low for 40 windows.
+
+Fifth round
+-----------
+
+The fifth round was held on the loop with its jitter estimate, fractional spur sweep and doubled
+wire loads. Its cases came from the clean-clone CI run of commit efe2ded (47.5 minutes on 8 cores,
+174.7 CPU-minutes of user time, 31 of 35 rows met), the reference spur bench's screen of the static
+offset, and the doubled-load run. A second reading of the specification, the revised plan and the
+built files gave the last five cases, which were worked by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, N = 21.5, the static offset read +53.6 ps on the nominal devices and up to +99 ps
+       (+75.5 ps at the full step) over seeds 1 to 16, and the whole deck at ss settled 44.1 ps
+       late with 24 of 117 corrections of the wrong sign. The balance amplifier held the dummy
+       19 to 80 mV off the output, and the switches' internal nodes charged from the output on
+       hand-over, about 35 aC for each mV.
+     - serious
+     - A balance amplifier with a second gain stage, split input devices and a degenerated mirror
+       was tried on the schematic. It held the dummy within 6 mV of the output nominally, but
+       spanned −47 to +74 ps over the seeds and failed one of the two pump decks in every sizing,
+       so the cell keeps its one-stage amplifier (pump failure notes).
+     - Project row ``static_offset`` (offset bench), missed at ss and listed in
+       ``signoff/pending``, and row ``lock_phase`` at every corner.
+   * - The mmd bench ran at 17 GHz at ff, where the doubled load gave 28 miscounted divisions,
+       while the requirement (1.2 times the fastest ring the loop can reach) is about 9.9 GHz and
+       was never run at doubled load.
+     - serious
+     - The mmd bench is a command bench. It finds 1.2 times the fastest ring the loop can reach
+       from the ring's own runs (the bands the search visits at V_M and the chosen band at
+       0.20 V), counts every division there with the arrival of p swept, and bisects for the
+       highest input at which every modulus counts. No corner fell short at twice the load, so
+       the cell was not changed (mmd failure notes).
+     - Rows ``mmd_retime``, ``mmd_retime_divisions`` and ``mmd_margin`` at both loads in
+       make wireload's table, and the logic bench's two cases of a divider that drops edges above
+       a frequency, which end with lock_fail and irq.
+   * - In the doubled-load copy the logic bench gave no figure, so four rows read as blanks, and
+       make wireload had never run as one command.
+     - serious
+     - Three runs of the logic bench in a doubled copy gave every figure, so the missing figures
+       most likely came from a time-out beside another sign-off run. make wireload now fails when a
+       built row has no figure at either load, and prints rows listed in ``signoff/pending`` as
+       pending.
+     - The end-to-end run of make wireload named in the README.
+   * - The clean-clone CI run took 174.7 CPU-minutes against about 180 that CI affords on two
+       cores, before the flow and two more faults. The pump fault reran the whole blocks bench at
+       three corners (41 CPU-minutes).
+     - serious
+     - CI's CPU is counted as the user and system time of ``.ci/run``, which the script prints
+       at its end. The pump fault is aimed at the short pump bench, whose model row reads the
+       bandwidth at one preset band.
+     - The CPU time of the clean-clone CI run recorded in the README.
+   * - The lock rows at tt and ff come from the split, because the whole deck at tt took
+       41 CPU-minutes with the pump's switch buffers.
+     - minor
+     - Side-by-side runs of the whole deck at tt with and without the switch buffers showed the
+       buffers cost 3.9 % and that the rest of the 1.34 came from the load on the machine. tt
+       measured 32.2 CPU-minutes, so tt and ff keep the split by the rule (Loop bench page).
+     - The timings on the Loop bench page. The whole deck at tt and ff for the release record
+       goes with the release.
+   * - A static offset row judged only at the lock points and by a coarse seed screen would miss
+       the larger charge over the lock range (2.8 fC at 0.20 V) and misrank the seeds (+99 ps
+       screened against +75.5 ps at the full step).
+     - serious
+     - The offset bench judges every lock point of N = 19, 21.5 and 24 and both ends of the lock
+       range at each case's band and trim, screens the seeds at 5 ps steps and reruns the worst
+       nominal point and the three worst seeds at the full step. It prints the offset at the loop
+       bench's preset at ss for comparison with the whole deck.
+     - Project row ``static_offset``.
+   * - The plan's CPU budget did not add up with whole decks at tt and ff and the flow.
+     - serious
+     - The loop keeps the split at tt and ff, and the whole deck at ss, within the budget. The
+       CPU of ``.ci/run`` is printed by the script itself.
+     - The CPU time of the clean-clone CI run recorded in the README.
+   * - Aiming the pump fault at a level-step row alone would leave no circuit fault on a row of
+       the model.
+     - serious
+     - The short pump bench runs the logic's band search and gain counts on the ring at one
+       preset band, applies the model's trim and prints that bandwidth as a model row. A slip in
+       the upper level branches moved no model row there, because the trim picks codes under 8,
+       so the planted fault enters the gain-step resistor at half its value.
+     - Fault ``gain_step_resistor``, caught by ``pump_bandwidth`` at every corner.
+   * - make bist can't read a short gate on transistors, because test mode counts 4,096 reference
+       cycles and one count of a 256-cycle gate is 3,290 ppm.
+     - serious
+     - A short-gate bit in test mode, with the gate length returned in MONITOR; the transistor
+       read is judged in counts.
+     - Not built yet. It goes with the logic's flow (``make-bist`` in ``signoff/pending``).
+   * - div_clk was to be constrained at 2.0 ns while the band search drives the divider up to
+       8.27 GHz at ff, and a modulator state corrupted during calibration carries into lock.
+     - minor
+     - The modulator is held at its seed while cal is high, and div_clk is constrained at
+       1.6 ns.
+     - Not built yet. It goes with the logic's flow (``flow`` in ``signoff/pending``).

@@ -274,6 +274,33 @@ source less sink, and the source is their sum, which is the difference the loop 
 ``mismatch_pct`` is sink against source, and ``ical_ratio_error_pct`` compares the mean of source
 and sink with I_cal·1.11^(code − 7). A run takes 5 to 8 CPU-seconds.
 
+The offset bench (``python3 -m stofrac.offsetbench``, bench ``offset``) gives the row ``static_offset``,
+the divider lag at which the joined detector, pump, filter and calibration reference leave no net
+charge on the filter over a reference cycle. It runs ``benches/taps.sp`` for V_M, V_A and V_B, then the
+logic's band search, gain counts and trim on the ring deck for N = 19, 21.5 and 24, as the loop bench
+makes its preset. Each case's lock point and both ends of the lock range (V_M ± 30 mV) at the case's
+band and trim are run in ``benches/refspur.sp`` at zero lag on the screening step (5 ps), and each trim
+once more at 20 ps for its charge slope. The worst nominal point is run again at the full step, at zero
+lag and at its screened offset, and the offset is the secant's zero. At ss the worst nominal point is
+also screened over seeds 1 to 16, and the three worst seeds are run again in the same way. The N = 21.5
+case is the loop bench's preset before its probe moves the voltage, and its offset is printed as
+``preset_static_offset_ps``. A positive offset means that the divider edge must lag.
+
+On the cells of commit efe2ded the bench gives:
+
+======  ==========================  =============  =========  ==========
+corner  largest (ps)                where          preset     CPU (s)
+======  ==========================  =============  =========  ==========
+tt      +23.2                       trim 4, 0.355  +22.2      188
+ss      +92.5 (seed 6), +60.8 nom.  trim 6, 0.279  +46.2      484
+ff      +30.0                       trim 1, 0.364  +12.9      222
+======  ==========================  =============  =========  ==========
+
+(schematic, ``signoff sim signoff/stofrac.toml offset --corner C``, work tree on top of efe2ded with the
+cell of that commit). The screened offsets differ from the full step by up to 0.1 fC, so only the
+rerun points are exact. The preset figures are screened. The row misses 30 ps at ss because of the balance amplifier's
+gain and offset (pump failure notes), and is met at ff with 0.04 ps to spare.
+
 ``benches/taps.sp`` runs bias, cp at code 7 and calref with ``cal`` and ``pre`` high, the filter's
 C2, R3 and C3 and 0.3 pF on vtune. It reads V_M at 99 ns, draws 1 µA from vtune and 10 µA from vc
 between 100 and 150 ns to get the two source resistances, and then steps sel through 1 to 4 every

@@ -132,8 +132,8 @@ def test_words():
 # output phase
 
 def test_phase_rises_when_the_ring_runs_fast(tt):
-    # a pump of a femtoampere leaves the ring free at its start voltage
-    p = tt.replace(pump_source_a=np.full(16, 1e-15), pump_sink_a=np.full(16, 1e-15))
+    # a pump of a femtoampere and no charge at coincident edges leave the ring free at its start voltage
+    p = tt.replace(pump_source_a=np.full(16, 1e-15), pump_sink_a=np.full(16, 1e-15), pulse_charge_c=0.0)
     band = 7
     n = 21.25
     vtune = model.lock_vtune(p, band, n * 1.001)
