@@ -100,31 +100,36 @@ Rb3210 b3210_3 vss {552.3k*rscale}
 
 * switch drive
 * each switch gate has its own two inverters, so the detector's four outputs see equal loads and the two
-* output switches get matched edges (driven straight, dn's 128-fin dummy gate made up 8 to 22 ps wider)
+* output switches get matched edges (driven straight, an earlier cut's 128-fin dummy gates made dn 8 to 22 ps wider)
 * first stages 4 fins, which keeps the detector's reset pulse above 30 ps at ff (8 fins gave 29.6 ps)
-* second stages a quarter of their switch, 16 fins for the 64-fin output switches and 32 for the dummies
+* second stages a quarter of their switch, 16 fins for the 64-fin output and dummy switches
 Nsku_p1 sku_pre up vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 Nsku_n1 sku_pre up vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 Nsku_p2 sku_gate sku_pre vdd vdd pmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
 Nsku_n2 sku_gate sku_pre vss vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+* dummy gates carry the cal steering, so each dummy path has one switch like its output path
+* nand and nor keep 4-fin inputs, so the detector's four outputs still see equal loads
 Nskd_p1 skd_pre upb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Nskd_n1 skd_pre upb vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Nskd_p2 skd_gate skd_pre vdd vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
-Nskd_n2 skd_gate skd_pre vss vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+Nskd_p1c skd_pre calb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nskd_n1 skd_pre upb skd_mid vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nskd_n1c skd_mid calb vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nskd_p2 skd_gate skd_pre vdd vdd pmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nskd_n2 skd_gate skd_pre vss vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
 Nsru_p1 sru_pre dnb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 Nsru_n1 sru_pre dnb vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 Nsru_p2 sru_gate sru_pre vdd vdd pmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
 Nsru_n2 sru_gate sru_pre vss vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
-Nsrd_p1 srd_pre dn vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsrd_p1 srd_mid dn vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsrd_p1c srd_pre cal srd_mid vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 Nsrd_n1 srd_pre dn vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
-Nsrd_p2 srd_gate srd_pre vdd vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
-Nsrd_n2 srd_gate srd_pre vss vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+Nsrd_n1c srd_pre cal vss vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nsrd_p2 srd_gate srd_pre vdd vdd pmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
+Nsrd_n2 srd_gate srd_pre vss vss nmos_lvt nfin=16 adej={16*fin_area} asej={16*fin_area} pdej={16*fin_perimeter} psej={16*fin_perimeter}
 
 * sink steering: out on up, dummy otherwise, va while cal is high
-* the dummy path's two switches at twice the fins drop what the out switch drops
+* the dummy switch matches the out switch, so both drop alike
 Nsku out sku_gate sk vss nmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Nskd skx skd_gate sk vss nmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
-Nskc dummy calb skx vss nmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
+Nskd dummy skd_gate sk vss nmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
 Nska va cal sk vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
 * source, two high for output resistance; pg comes from the balance amplifier
@@ -133,8 +138,7 @@ Nsrb sr pg srm vdd pmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej={
 
 * source steering: out on dn, dummy otherwise, vb while cal is high
 Nsru out sru_gate sr vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Nsrd srx srd_gate sr vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
-Nsrc dummy cal srx vdd pmos_lvt nfin=128 adej={128*fin_area} asej={128*fin_area} pdej={128*fin_perimeter} psej={128*fin_perimeter}
+Nsrd dummy srd_gate sr vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
 Nsrv vb calb sr vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
 * r_d = 9.35k across the gain taps, so dv = i_cal * r_d is 0.16 v at code 7 (17.1 ua); its middle is the dummy node
@@ -144,20 +148,108 @@ Rdb dummy vb {4.675k*rscale}
 * balance amplifier: in idle source and sink meet at the dummy, and pg moves until the dummy sits at out
 * while cal is high the same loop balances them through r_d, with out held at v_m by the precharge
 * nmos and pmos pairs in parallel, because neither alone covers 0.20 to 0.45 v at 0.665 v
+* the pmos pair works through nmos mirrors, its dummy side onto pg and its out side into ax1, so no pair
+* device sits at pg, which comes within 60 mv of the pmos tail at the low end of the window
+* sixteen 1-fin inputs a side average their offsets and keep the nmos pair in weak inversion at 0.20 v
+* every mirror is two strings of two stacked 2-fin devices: one 2-fin drive at twice the length, for gain
 Nant at nb vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nan1 ax1 dummy at vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nan2 pg out at vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nanl1 ax1 ax1 vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nanl2 pg ax1 vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+* nmos pair and its mirror
+Nan1_0 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_1 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_2 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_3 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_4 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_5 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_6 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_7 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_8 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_9 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_10 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_11 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_12 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_13 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_14 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan1_15 ax1 dummy at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_0 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_1 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_2 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_3 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_4 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_5 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_6 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_7 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_8 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_9 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_10 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_11 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_12 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_13 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_14 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nan2_15 pg out at vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nanl1_0_0 ax1 ax1 anl1_0_0 vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl1_0_1 anl1_0_0 ax1 vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl1_1_0 ax1 ax1 anl1_1_0 vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl1_1_1 anl1_1_0 ax1 vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl2_0_0 pg ax1 anl2_0_0 vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl2_0_1 anl2_0_0 ax1 vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl2_1_0 pg ax1 anl2_1_0 vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nanl2_1_1 anl2_1_0 ax1 vdd vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+* pmos pair and its mirrors
 Napt bt pb vdd vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nap1 bx1 dummy bt vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nap2 pg out bt vdd pmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Napl1 bx1 bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Napl2 pg bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-* integrator with a zero; cdummy holds the dummy through the short one-sided pulses of lock
-Rz pg pz {5k*rscale}
-Cpg pz vdd {4p*cscale}
-Cdummy dummy vss {2p*cscale}
+Nap1_0 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_1 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_2 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_3 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_4 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_5 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_6 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_7 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_8 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_9 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_10 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_11 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_12 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_13 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_14 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap1_15 bx1 dummy bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_0 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_1 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_2 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_3 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_4 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_5 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_6 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_7 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_8 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_9 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_10 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_11 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_12 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_13 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_14 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Nap2_15 cx1 out bt vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
+Napl1_0_0 bx1 bx1 apl1_0_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl1_0_1 apl1_0_0 bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl1_1_0 bx1 bx1 apl1_1_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl1_1_1 apl1_1_0 bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl2_0_0 pg bx1 apl2_0_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl2_0_1 apl2_0_0 bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl2_1_0 pg bx1 apl2_1_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl2_1_1 apl2_1_0 bx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl3_0_0 cx1 cx1 apl3_0_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl3_0_1 apl3_0_0 cx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl3_1_0 cx1 cx1 apl3_1_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl3_1_1 apl3_1_0 cx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl4_0_0 ax1 cx1 apl4_0_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl4_0_1 apl4_0_0 cx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl4_1_0 ax1 cx1 apl4_1_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Napl4_1_1 apl4_1_0 cx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+* integrator on pg, so pg slews at the tail current over cpg whichever side is held
+Cpg pg vdd {1p*cscale}
+* the loop's zero sits at the dummy, rdz against cdummy; cdhold keeps the dummy through short pulses
+Rdz dummy dz {5k*rscale}
+Cdummy dz vss {2p*cscale}
+Cdhold dummy vss {0.3p*cscale}
 
 Cw_calb calb vss {cw}
 Cw_vref vref vss {cw}
@@ -172,10 +264,8 @@ Cw_so so vss {cw}
 Cw_sc sc vss {cw}
 Cw_vs vs vss {cw}
 Cw_sk sk vss {cw}
-Cw_skx skx vss {cw}
 Cw_srm srm vss {cw}
 Cw_sr sr vss {cw}
-Cw_srx srx vss {cw}
 Cw_sku_pre sku_pre vss {cw}
 Cw_sku_gate sku_gate vss {cw}
 Cw_skd_pre skd_pre vss {cw}
@@ -183,14 +273,29 @@ Cw_skd_gate skd_gate vss {cw}
 Cw_sru_pre sru_pre vss {cw}
 Cw_sru_gate sru_gate vss {cw}
 Cw_srd_pre srd_pre vss {cw}
+Cw_skd_mid skd_mid vss {cw}
+Cw_srd_mid srd_mid vss {cw}
 Cw_srd_gate srd_gate vss {cw}
 Cw_pg pg vss {cw}
-Cw_pz pz vss {cw}
+Cw_dz dz vss {cw}
 Cw_dummy dummy vss {cw}
 Cw_at at vss {cw}
 Cw_ax1 ax1 vss {cw}
 Cw_bt bt vss {cw}
 Cw_bx1 bx1 vss {cw}
+Cw_cx1 cx1 vss {cw}
+Cw_anl1_0_0 anl1_0_0 vss {cw}
+Cw_anl1_1_0 anl1_1_0 vss {cw}
+Cw_anl2_0_0 anl2_0_0 vss {cw}
+Cw_anl2_1_0 anl2_1_0 vss {cw}
+Cw_apl1_0_0 apl1_0_0 vss {cw}
+Cw_apl1_1_0 apl1_1_0 vss {cw}
+Cw_apl2_0_0 apl2_0_0 vss {cw}
+Cw_apl2_1_0 apl2_1_0 vss {cw}
+Cw_apl3_0_0 apl3_0_0 vss {cw}
+Cw_apl3_1_0 apl3_1_0 vss {cw}
+Cw_apl4_0_0 apl4_0_0 vss {cw}
+Cw_apl4_1_0 apl4_1_0 vss {cw}
 Cw_bm_0 bm_0 vss {cw}
 Cw_b3_0 b3_0 vss {cw}
 Cw_b2_0 b2_0 vss {cw}

@@ -115,7 +115,8 @@ ff, passives high      15.5        0 of 61       16 every period   6.3 ps, 49.6 
 =====================  ==========  ============  ================  =================
 
 The mmd miscounts at 17 GHz at tt and at 12 GHz at ss, so its margin above the fastest band is
-thin.
+thin. The mmd bench now finds its own requirement from the ring's runs and prints its
+highest counting input (Ring page); the crossings were not run again with it.
 
 Pump and calibration reference
 ------------------------------

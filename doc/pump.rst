@@ -37,10 +37,17 @@ The source is a two-high PMOS stack on ``pg``. With UP and DN low both currents 
 dummy node, and the balance amplifier moves ``pg`` until the dummy sits at ``out``. Source and
 sink are then equal at the output voltage, whatever the offsets of their devices, and the dummy is
 held at vtune. The amplifier has an NMOS and a PMOS pair in parallel, because neither pair alone
-covers 0.20 to 0.45 V at 0.665 V. Its output drives 4 pF through 5 kΩ, which gives the loop an
-integrator and a zero, and the dummy carries 2 pF so that it holds through the one-sided pulses of
-lock. The dummy path of each side has two switches of twice the fins of the output switch, so the
-source drain sees the same drop in both states.
+covers 0.20 to 0.45 V at 0.665 V. Each pair has sixteen 1-fin devices a side, whose offsets average
+and which keep the NMOS pair in weak inversion at 0.20 V. The PMOS pair works through NMOS mirrors
+only (its dummy side pulls ``pg`` down, its out side pulls the PMOS mirror's input down), so no pair
+device has its drain on ``pg``, which comes within 60 mV of the PMOS tail at the low end of the
+window. ``pg`` carries 1 pF and slews at the tail current whichever side is held. The loop's zero is
+on the dummy (5 kΩ in series with 2 pF), and 0.3 pF straight on the dummy holds it through the
+one-sided pulses of lock. The dummy path of each side has one switch of the output switch's size,
+and ``cal`` acts in its gate drive (a NAND of upb and calb on the sink side, a NOR of dn and cal on
+the source side), so both paths drop the same voltage. The one-stage amplifier that this replaced
+left the dummy 19 to 80 mV off ``out`` at ss, and the pulse pair's charge with it (pump failure
+notes).
 
 Calibration current
 ~~~~~~~~~~~~~~~~~~~
@@ -125,21 +132,28 @@ device                         size                      reason
 ``Nbm_0`` … ``Nb3210_3``       1 to 27 fins, about 3 %   switch resistance scales every branch alike,
                                of each branch            leakage the same share of each level as at
                                                          the earlier levels
-``Nsku``, ``Nskd``, ``Nskc``   64, 128, 128 fins         sink steering, equal drop on both paths
+``Nsku``, ``Nskd``             64 fins each              sink steering, equal drop on both paths
 switch drive, first stages     4 fins a side             equal loads on the detector's outputs, its
                                                          reset pulse above 30 ps at ff
-switch drive, second stages    16 fins (output           a quarter of the switch's fins
-                               switches), 32 (dummies)
+switch drive, second stages    16 fins                   a quarter of the switch's fins; the dummies'
+                                                         first stages are a NAND (sink) and a NOR
+                                                         (source) with ``cal``
 ``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff (52 µA used)
-``Nsru``, ``Nsrd``, ``Nsrc``   64, 128, 128 fins         source steering, equal drop on both paths
+``Nsru``, ``Nsrd``             64 fins each              source steering, equal drop on both paths
 ``Nska``, ``Nsrv``             32 fins                   steering into R_d at code 7
 ``Rda``, ``Rdb``               4.675 kΩ each             ΔV = 0.16 V at 17.1 µA
-balance pairs and loads        1 to 2 fins               tails from ``nb`` and ``pb``, about 1 µA each
-``Rz``, ``Cpg``, ``Cdummy``    5 kΩ, 4 pF, 2 pF          loop crossover near 20 MHz, dummy held through
-                                                         switching kicks
+balance pairs                  16 × 1 fin a side         offsets averaged, NMOS pair in weak
+                                                         inversion at 0.20 V; 1-fin tails from ``nb``
+                                                         and ``pb``
+balance mirrors                two strings of two        gain and four devices a side
+                               stacked 2-fin devices
+``Cpg``                        1 pF                      ``pg`` slews at the tail current whichever
+                                                         side is held
+``Rdz``, ``Cdummy``,           5 kΩ, 2 pF, 0.3 pF        the balance loop's zero on the dummy, and the
+``Cdhold``                                               dummy held through switching kicks
 =============================  ========================  ==============================================
 
-The cell holds 86 devices.
+The cell holds 168 devices.
 
 Calibration reference
 ---------------------

@@ -132,14 +132,29 @@ Testbench
 Dividers and output buffer
 --------------------------
 
-The ring drives mmd, div16 and clkbuf directly. The dividers must count at 1.2 times the fastest ring that the band search can reach, which is band 0 at the low window-edge tap (0.20 V or a little above) at each corner. The mmd testbench (``benches/mmd.sp`` with ``stofrac/mmd_post.py``) sweeps the arrival of p across each division and counts every division against its retimed modulus. It picks its input frequency from the supply. The div16 testbench runs at 17 GHz at every corner and checks the ratio of each of eight output periods. The clkbuf testbench drives 20 fF from a 6.0 GHz clock through an inverter sized as the ring's restorer output. All three are schematic runs with junction areas.
+The ring drives mmd, div16 and clkbuf directly. The dividers must count at 1.2 times the fastest ring
+that the loop can reach at the corner: the bands that the band search visits at V_M for N_int 19 to 24,
+and the band it chooses at the low window edge (0.20 V) in closed loop. The mmd bench
+(``python3 -m stofrac.mmdbench``) finds that requirement from the ring's own runs, sweeps the arrival
+of p across each division at the requirement and counts every division against its retimed modulus,
+then makes two geometric bisection steps between 1 and 2 times the requirement, each counting every
+modulus from 16 to 27, for the highest input at which every division still counts. The clkbuf
+testbench drives 20 fF from a 6.0 GHz clock through an inverter sized as the ring's restorer output.
+All are schematic runs with junction areas.
 
-======  =========  ===============  ==================  =================
-corner  mmd input  mmd errors       div16 at 17 GHz     clkbuf edge, duty
-======  =========  ===============  ==================  =================
-tt      12 GHz     0 of 61 (150 s)  16 in every period  8.1 ps, 49.5 %
-ss      8.1 GHz    0 of 61 (140 s)  16 in every period  13.8 ps, 48.9 %
-ff      17 GHz     0 of 61 (156 s)  16 in every period  4.9 ps, 49.6 %
-======  =========  ===============  ==================  =================
+======  ===========  ================  ==========================  ===========  =================
+corner  requirement  set by            mmd errors at requirement   mmd counts   clkbuf edge, duty
+                                                                   up to
+======  ===========  ================  ==========================  ===========  =================
+tt      8.242 GHz    band 6 at 0.20 V  0 of 51                     13.861 GHz   8.1 ps, 49.5 %
+ss      8.149 GHz    band 0 at 0.20 V  0 of 51                     9.691 GHz    13.8 ps, 48.9 %
+ff      9.928 GHz    band 8 at V_M     0 of 51                     16.697 GHz   4.9 ps, 49.6 %
+======  ===========  ================  ==========================  ===========  =================
 
-The mmd figures come from ``signoff sim signoff/stofrac.toml mmd --corner CORNER``, with the CPU time in brackets. The div16 and clkbuf figures come from ngspice runs of their testbenches with the corner's models, temperature and parameters put in front by hand. The edge is the slower of the 20 to 80 % rise and fall times. At 17 GHz the mmd miscounts at tt and at 12 GHz at ss, so the margin above 1.2 times band 0 is small at tt and ss. These runs were made with the stacked ring. The single-device ring's band 0 at 0.20 V reads 10.89 GHz at tt, 6.79 at ss and 17.63 at ff, so 1.2 times it is 13.1, 8.1 and 21.2 GHz: the mmd and div16 runs at tt and ff no longer cover it, and the mmd miscounts at 17 GHz at tt.
+The mmd figures come from ``signoff sim signoff/stofrac.toml mmd --corner CORNER`` on the work tree
+on top of commit efe2ded, with the cells of that commit. At twice the wire load (0.30 fF) the mmd
+still counts at its requirement at every corner, with the least margin at ss (8.128 GHz counted, 8.864
+missed, against 8.128 required). The Divider failure notes give both loads. div16 gave ratio 16 in
+every period at 1, 1.19 and 1.41 times the requirement at twice the wire load (ngspice runs of its
+testbench by hand). The clkbuf figures come from ngspice runs of its testbench with the corner's
+models, temperature and parameters put in front by hand.

@@ -61,9 +61,11 @@ CHARGE_N = 21.5
 # A corner named here runs the split, because its whole deck was timed above 30 CPU-minutes or the sign-off's
 # CPU budget has no room for it (the loop bench page records the runs and the rule).
 SPLIT_CORNERS = {
+    "ss": "the whole deck took 32.4 CPU-minutes at ss, probes included, in the sign-off run of commit 17e7e43, "
+          "and the CPU budget holds the split at ss",
     "tt": "the whole deck took 32.2 CPU-minutes at tt with one probe in the timing of the pump's switch buffers, "
           "and the CPU budget holds the split at tt",
-    "ff": "the whole deck took 33.5 CPU-minutes at ff, probe included, in the timing run",
+    "ff": "the whole deck took 39.4 CPU-minutes at ff, probe included, on the cells of commit 17e7e43",
 }
 TRANSISTOR_CYCLES = 10
 

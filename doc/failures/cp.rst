@@ -305,3 +305,93 @@ Fix
    mirror devices (the mismatch model draws 10 mV for every device, whatever its fins) or a smaller
    capacitance at ``sk`` and ``sr``. The dummy path's drop needs a single switch of the output switch's
    size, with the cal steering moved into its gate drive.
+
+Balance amplifier starved at the low end of the window
+------------------------------------------------------
+
+Symptom
+   At ss, code 7 and 0.28 V the present cell leaves the dummy 19.8 mV above ``out`` and −0.68 fC on the held
+   output, and at code 0 and 0.20 V 80.0 mV and −2.80 fC (schematic, nominal, scratch copy of
+   ``benches/pump_match.sp`` described below, work tree on top of commit 6356626). On the cell of commit efe2ded the offset bench
+   reads the static offset at +60.8 ps nominal and +92.5 ps at seed 6 at ss (offset bench section of the
+   pump and calibration reference manual page).
+
+Cause
+   Neither input pair of the one-stage amplifier works at the low end of the window. At ss, code 0 and 0.20 V
+   the NMOS pair's tail node ``at`` sits at 36 mV, so its tail is starved, and ``pg`` sits at 0.504 V, 15 mV
+   below the PMOS pair's tail node ``bt``, so the PMOS pair's output device is in triode. At code 7 and 0.28 V
+   the figures are 56 mV, 0.468 V and 0.524 V. ``pg`` is high there because the two-high 48-fin source
+   carries only 7 to 14 µA at ss. Stacking the amplifier's devices for gain moved the dummy from 19.8 to 16.4 mV only, which
+   shows that the offset comes from these operating points and not from the devices' output resistance.
+
+Attempts
+   All on the schematic, nominal at ss unless a corner or seed is named, in a scratch copy of the tree (work
+   tree on top of commit 6356626) with the candidate in place of ``cells/cp.sp``. The dummy's distance from
+   ``out`` and the charge of a pulse pair at zero lag come from a copy of ``benches/pump_match.sp`` that also
+   prints ``v(xcp.dummy) - v(vc)`` at idle.
+
+   1. One dummy switch a side at the output switch's 64 fins, with the cal steering moved into its gate drive
+      (a NAND of ``upb`` and ``calb`` before the sink dummy's inverter, a NOR of ``dn`` and ``cal`` before the
+      source dummy's). With the amplifier unchanged the charge at code 15 and 0.45 V fell from −0.53 to
+      −0.26 fC and at code 7 and 0.28 V from −0.68 to −0.57 fC, with the dummy where it was.
+   2. The NMOS pair alone, sixteen 1-fin devices a side so that it stays in weak inversion, with mirrors of
+      four stacked 1-fin devices. The mirror needed so much gate voltage that ``ax1`` fell to ``at`` at 0.45 V,
+      and the loop latched with the dummy 189 mV above ``out``. With mirrors of two strings of two stacked
+      2-fin devices and a 1-fin tail the dummy sat within 2.8 mV of ``out`` at 0.20, 0.28 and 0.45 V, but
+      ``benches/pump.sp`` read the source 15.6 % above the sink at code 0 and 0.20 V.
+   3. ``Rz`` 20 kΩ with ``Cpg`` 1 pF made ``benches/pump.sp`` settle at all 27 points of the first gate below
+      (worst 2.7 % at ff, code 0 and 0.45 V), but the matching deck failed at ff, code 15 and 0.45 V with "the
+      gate never came within 2 mv of its idle level with dn held". ``pg`` crossed its idle level at about
+      100 mV/ns, because the zero resistor carries the amplifier's whole current swing as the dummy runs
+      down at 26 mV/ns. ``Rz`` of 7 to 10 kΩ, ``Cpg`` of 2 to 3 pF and ``Cdummy`` of 2 to 4 pF passed
+      that point but failed ``benches/pump.sp`` at 0.20 V at one corner or more (10 kΩ, 3 pF and 4 pF:
+      −1.2 % at ss, but −50.9 % at tt and +192 % at ff, code 0).
+   4. The loop's zero moved to the dummy (5 kΩ in series with ``Cdummy`` 2 pF, 0.3 pF straight on the dummy
+      to hold it through short pulses) and ``Cpg`` 1 pF straight on ``pg``. ``pg`` then slews at the
+      tail current over ``Cpg`` whichever side is held, and the matching deck ran at ff, code 15 and
+      0.45 V. ``benches/pump.sp`` still failed at 0.20 V (27.6 % at tt, code 0), because the NMOS pair was
+      starved: its tail node fell to 16 mV, and the dummy dropped to 63 mV below the 0.20 V output before
+      the loop brought it back.
+
+Candidate
+   The PMOS pair is restored, with sixteen 1-fin devices a side, and works through NMOS mirrors only. Its
+   dummy side pulls ``pg`` down through one mirror, and its out side pulls ``ax1`` down through a second
+   one, so that it adds to the NMOS pair's own current into the PMOS mirror. No pair device has its drain on
+   ``pg``. Every mirror is two strings of two stacked 2-fin devices. The compensation is that of attempt 4,
+   and the single dummy switches of attempt 1 are kept. The ports, the level tree, the sink amplifier, the
+   source and ``R_d`` are unchanged. The candidate then became ``cells/cp.sp``, and every bench that the
+   pump reaches was run again on it in the sign-off run named in the README.
+
+   The candidate's runs, each in the scratch copy, gave the figures below.
+
+   ============================================  ========  ========  ========  ==============================
+   figure                                        tt        ss        ff        run
+   ============================================  ========  ========  ========  ==============================
+   source against sink, worst of 9 points        0.66 %    2.15 %    2.24 %    ``benches/pump.sp``, nominal
+   I_cal against its ratio, same points          0.55 %    2.49 %    1.09 %    ``benches/pump.sp``, nominal
+   matching_pump                                 0.94 %    0.45 %    0.40 %    matching bench
+   matching_ical                                 0.72 %    2.10 %    0.22 %    matching bench
+   matching_iunit_r                              7.87 %    3.26 %    0.30 %    matching bench
+   matching_startup                              3.63 ns   3.34 ns   2.90 ns   matching bench
+   matching_pulse_balance                        0.96 ps   2.53 ps   0.81 ps   matching bench
+   static_offset                                 17.0 ps   22.2 ps   26.5 ps   offset bench
+   pump_step_min                                           10.64 %             pump bench
+   pump_step_max                                           10.78 %             pump bench
+   pump_bandwidth                                          3.69 MHz            pump bench
+   ============================================  ========  ========  ========  ==============================
+
+   The pump deck's points are codes 0, 7 and 15 at 0.20, 0.325 and 0.45 V. The matching bench is
+   ``signoff sim signoff/stofrac.toml matching`` at each corner, with seeds 1 to 16 at tt (seed 15 sets
+   matching_pump, seed 12 matching_iunit_r). The static offset is ``signoff sim signoff/stofrac.toml
+   offset --corner ss``: nominal at most +13.6 ps (high point of N = 19, band 3, trim 6, 0.3386 V, full
+   step), and over seeds 1 to 16 at that point −6.6 to +22.3 ps screened, +22.2 ps at seed 15 at the full
+   step. At tt and ff only the nominal devices are run, and the largest offsets are at the lock point of
+   trim 3 and 0.3055 V (tt) and of trim 1 and 0.3643 V (ff). The pump bench is ``signoff sim
+   signoff/stofrac.toml pump --corner ss``. At ss the dummy sits 4.2 mV above ``out`` at code 7 and
+   0.28 V, where the pulse pair leaves −0.08 fC, and 5.7 mV above it at code 0 and 0.20 V. At ss, code 0 a
+   part of the charge remains at the top of the window (−0.39 fC at 0.45 V, against −0.03 fC at 0.20 V),
+   where the switches' gate drive is least.
+
+   Not run on the candidate: the pump bench at tt and ff, the blocks bench, the reference spur, the loop
+   bench and the slow-cold and fast-hot crossings. The loop's stability was seen only in the
+   settling of ``benches/pump.sp`` and the matching deck.
