@@ -346,12 +346,13 @@ built files gave the last five cases, which were worked by reading alone.
        19 to 80 mV off the output, and the switches' internal nodes charged from the output on
        hand-over, about 35 aC for each mV.
      - serious
-     - A balance amplifier with a second gain stage, split input devices and a degenerated mirror
-       was tried on the schematic. It held the dummy within 6 mV of the output nominally, but
-       spanned −47 to +74 ps over the seeds and failed one of the two pump decks in every sizing,
-       so the cell keeps its one-stage amplifier (pump failure notes).
-     - Project row ``static_offset`` (offset bench), missed at ss and listed in
-       ``signoff/pending``, and row ``lock_phase`` at every corner.
+     - The balance amplifier has two stages, NMOS and PMOS pairs of sixteen 1-fin devices a side,
+       the PMOS pair working through NMOS mirrors so that no pair device sits at ``pg``, its zero
+       on the dummy, and one dummy switch a side of the output switch's size with ``cal`` in its
+       gate drive. A first two-stage attempt with few input devices failed one of the two pump
+       decks in every sizing (pump failure notes).
+     - Project row ``static_offset`` (offset bench) at tt, ss and ff, and row ``lock_phase`` at
+       every corner.
    * - The mmd bench ran at 17 GHz at ff, where the doubled load gave 28 miscounted divisions,
        while the requirement (1.2 times the fastest ring the loop can reach) is about 9.9 GHz and
        was never run at doubled load.
@@ -384,8 +385,9 @@ built files gave the last five cases, which were worked by reading alone.
        41 CPU-minutes with the pump's switch buffers.
      - minor
      - Side-by-side runs of the whole deck at tt with and without the switch buffers showed the
-       buffers cost 3.9 % and that the rest of the 1.34 came from the load on the machine. tt
-       measured 32.2 CPU-minutes, so tt and ff keep the split by the rule (Loop bench page).
+       buffers cost 3.9 % and that the rest of the 1.34 came from the load on the machine. The
+       whole decks measured 32.2 CPU-minutes at tt, 32.4 at ss and 39.4 at ff, so every corner
+       runs the split by the rule (Loop bench page).
      - The timings on the Loop bench page. The whole deck at tt and ff for the release record
        goes with the release.
    * - A static offset row judged only at the lock points and by a coarse seed screen would miss
@@ -399,8 +401,9 @@ built files gave the last five cases, which were worked by reading alone.
      - Project row ``static_offset``.
    * - The plan's CPU budget did not add up with whole decks at tt and ff and the flow.
      - serious
-     - The loop keeps the split at tt and ff, and the whole deck at ss, within the budget. The
-       CPU of ``.ci/run`` is printed by the script itself.
+     - Every corner runs the split, since every whole deck measured over 30 CPU-minutes, and the
+       whole deck is run outside CI for the record. The CPU of ``.ci/run`` is printed by the
+       script itself.
      - The CPU time of the clean-clone CI run recorded in the README.
    * - Aiming the pump fault at a level-step row alone would leave no circuit fault on a row of
        the model.

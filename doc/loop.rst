@@ -158,15 +158,15 @@ bridged runs' own waveforms, the fit at the division edges gives −35.91 and �
 ======  ==========  =============================================================================
 corner  CI run      reason
 ======  ==========  =============================================================================
-tt      split       whole deck 32.2 CPU-minutes with one probe (CPU time of the whole deck, below),
-                    and the budget holds the split here
-ss      whole deck  28.4 CPU-minutes with its probes (second set of the Results below), inside
-                    the budget
-ff      split       whole deck 33.5 CPU-minutes (cells of commit 93bae1c, Timing below)
+tt      split       whole deck 32.2 CPU-minutes with one probe (CPU time of the whole deck, below)
+ss      split       whole deck 32.4 CPU-minutes with its probes in the sign-off run of commit 17e7e43
+ff      split       whole deck 39.4 CPU-minutes with its probe on the cells of commit 17e7e43, beside
+                    other runs (2081.9 CPU-seconds the deck, 160.5 the probe)
 ======  ==========  =============================================================================
 
-The whole deck at tt and ff is to be timed again on the redesigned pump (CPU time of the whole
-deck, below), and the table is then brought to those runs.
+Every corner measured over 30 CPU-minutes, so every corner runs the split, and the sign-off's CPU
+budget could not hold a whole deck either. The whole deck is run outside CI for the record, at ss on
+the present pump (Whole deck on the present pump, below).
 
 Timing
 ------
@@ -406,3 +406,27 @@ With the stand-in clkbuf the frequency is taken at the stand-in's output. The ru
 four rows were made side by side on one machine, which puts their CPU times above a run made
 alone (1461 s for the whole deck). The first three rows ran before the stand-in divider's 25 ps
 delay moved from Verilog into the event simulator.
+
+Whole deck on the present pump
+------------------------------
+
+The whole deck at ss was run once on the two-stage balance amplifier, outside CI, with
+``signoff sim signoff/stofrac.toml loop --corner ss`` in a copy of the work tree on top of commit
+17e7e43 with the pump of commit 9c2a17d, where ss still ran the whole deck (schematic, beside the CI
+run of commit 9c2a17d).
+
+================================  ==========================
+figure                            ss, whole deck
+================================  ==========================
+frequency error                   −18.3 ppm
+phase error                       −1.8 ps
+count errors                      0 of 120
+wrong-sign corrections            0 of 93
+power                             5.70 mW
+model error                       1.1 %
+CPU (deck, probes, bench)         29.0, 2.5, 34.2 minutes
+================================  ==========================
+
+On the one-stage amplifier the same deck settled 44.1 ps late with 24 of 117 corrections of the
+wrong sign (CI run of commit f1603d7). The offset bench reads +6.3 ps at this preset, screened. The
+whole deck at tt and ff has not been run on the present pump.

@@ -300,20 +300,21 @@ also screened over seeds 1 to 16, and the three worst seeds are run again in the
 case is the loop bench's preset before its probe moves the voltage, and its offset is printed as
 ``preset_static_offset_ps``. A positive offset means that the divider edge must lag.
 
-On the cells of commit efe2ded the bench gives:
+The bench gives the figures below (schematic, offset bench of the CI run of commit 9c2a17d, and of the
+sign-off run of commit 17e7e43 for the one-stage amplifier that it replaced).
 
-======  ==========================  =============  =========  ==========
-corner  largest (ps)                where          preset     CPU (s)
-======  ==========================  =============  =========  ==========
-tt      +23.2                       trim 4, 0.355  +22.2      188
-ss      +92.5 (seed 6), +60.8 nom.  trim 6, 0.279  +46.2      484
-ff      +30.0                       trim 1, 0.364  +12.9      222
-======  ==========================  =============  =========  ==========
+======  ===========================  ================  =========  ======  ======================
+corner  largest (ps)                 where             preset     CPU     one-stage amplifier
+                                                                  (s)     (ps)
+======  ===========================  ================  =========  ======  ======================
+tt      +17.0                        trim 3, 0.3055 V  +6.6       299     +23.2
+ss      +22.2 (seed 15), +13.6 nom.  trim 6, 0.3386 V  +6.3       641     +92.5 (seed 6)
+ff      +26.5                        trim 1, 0.3643 V  +16.0      278     +30.0
+======  ===========================  ================  =========  ======  ======================
 
-(schematic, ``signoff sim signoff/stofrac.toml offset --corner C``, work tree on top of efe2ded with the
-cell of that commit). The screened offsets differ from the full step by up to 0.1 fC, so only the
-rerun points are exact. The preset figures are screened. The row misses 30 ps at ss because of the balance amplifier's
-gain and offset (pump failure notes), and is met at ff with 0.04 ps to spare.
+The screened offsets differ from the full step by up to 0.1 fC, so only the rerun points are exact, and the
+preset figures are screened. ff keeps the least margin. The whole transistor deck at ss on the present pump
+settles at −1.8 ps against the bench's +6.3 ps at the same preset (Loop bench page).
 
 ``benches/taps.sp`` runs bias, cp at code 7 and calref with ``cal`` and ``pre`` high, the filter's
 C2, R3 and C3 and 0.3 pF on vtune. It reads V_M at 99 ns, draws 1 µA from vtune and 10 µA from vc

@@ -24,44 +24,72 @@ SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and 
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
 model. Unless a table says otherwise, the figures below come from one run of `bash .ci/run` (whole
-`signoff run signoff/stofrac.toml`) on a clean clone of commit f1603d7, whose cells, benches and model are those
-of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 31 of 35 rows met; the four that
-failed are the flow's rows, which stand in `signoff/pending`. Rows of the specification that are not met yet are listed in `signoff/pending`, which
-CI prints with every other open item.
+`signoff run signoff/stofrac.toml`) on a clean clone of commit 9c2a17d, whose cells, benches and model are those
+of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met; the four that failed are the logic flow's rows, which stand in `signoff/pending`, and both planted faults were caught. Rows of the specification that are not met
+yet are listed in `signoff/pending`, which CI prints with every other open item.
 
 ### Closed loop on transistors, N = 21.5
 
 The loop bench (`make loop`) runs the whole transistor deck for 120 reference cycles from preset codes and
 voltages, with the divider edge 250 ps behind the reference, and then the same start in the loop model. Where the
-whole deck takes over 30 CPU-minutes two runs serve in its place: a settling run with the ring and dividers
+whole deck takes over 30 CPU-minutes, two runs serve in its place: a settling run with the ring and dividers
 behavioural, fitted at the corner, and ten reference cycles on transistors alone, started from the same 250 ps
-error. ss runs the whole deck. ff runs the split, because its whole deck took 33.5 CPU-minutes (cells of commit
-93bae1c), and so does tt, whose whole deck with the pump's switch buffers took 41.0 CPU-minutes alone with its
-probe (commit 86af325).
+error. Every corner now runs that split, because every whole deck measured over 30 CPU-minutes: 32.2 at tt (with
+one probe, cells of commit 86af325), 32.4 at ss (probes included, sign-off run of commit 17e7e43) and 39.4 at ff
+(cells of commit 17e7e43, beside other runs). The whole deck at ss was run once more on the present pump, outside
+CI, for the record and as the check of the offset bench (below).
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 44.2 ppm | 12.5 ppm | 44.3 ppm | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
-| lock_phase | ≤ 50 ps | 1.0 ps | 44.1 ps | 2.1 ps | ss whole deck; tt, ff settling run | schematic (tt, ff: ring and dividers behavioural) |
-| lock_count | 0 | 0 of 10 | 0 of 120 | 0 of 10 | ss whole deck; tt, ff transistor run | schematic |
-| power_analog (tt) | ≤ 30 mW | 8.32 mW | | | tt transistor run | schematic |
-| model_agreement | ≤ 20 % | 3.3 % | 2.1 % | 3.3 % | same start in the model | model against schematic |
-| wrong-sign corrections (own figure) | | 0 of 9 | 24 of 117 | 0 of 8 | ss whole deck; tt, ff transistor run | schematic |
+| lock_frequency | ≤ 100 ppm | 52.5 ppm | 19.0 ppm | 52.6 ppm | settling run | schematic, ring and dividers behavioural |
+| lock_phase | ≤ 50 ps | 9.6 ps | 3.6 ps | 6.1 ps | settling run | schematic, ring and dividers behavioural |
+| lock_count | 0 | 0 of 10 | 0 of 10 | 0 of 10 | transistor run | schematic |
+| power_analog (tt) | ≤ 30 mW | 8.33 mW | | | tt transistor run | schematic |
+| model_agreement | ≤ 20 % | 4.2 % | 2.0 % | 3.7 % | same start in the model | model against schematic |
+| wrong-sign corrections (own figure) | | 0 of 9 | 0 of 10 | 0 of 8 | transistor run | schematic |
 
-Loop bench of the CI run of commit f1603d7. The lock_typical rows take the tt figures. The wrong-sign
-corrections in the table come from the earlier runs on commit b7eaa37 (tt) and 86af325 (ss and ff). In the
-split's settling run the stand-in ring's net is now digital and the run takes a 30 ps step, which cut its CPU
-about 3.3 times; its frequency is fitted to the ring cycles counted up to each division edge (Loop bench page).
-Against the old settling run the figures moved by 9 ppm and 0.2 ps at tt and 11 ppm and 1.8 ps at ff, about
-what the step alone moves them. The whole deck at tt, run alone on commit 86af325, gave 57.8 ppm, 4.4 ps, 0 count
-errors in 120 divisions, 8.28 mW and a model agreement of 7.2 %. At ss the loop settles 44.3 ps late, because the
-pump leaves 0.66 fC on the filter at each pair of coincident edges, although the pulses at its switch gates
-agree within 2.5 ps. The model carries that charge, measured at the preset, and agrees within 2.4 % at ss where
-it missed with 21.4 % without it. At tt and ff the same measurement predicts a lag that the transistors do not
-show, and the model's figure on the whole deck at tt rose from 3.0 to 7.2 %. The charge stands in
-`signoff/pending`. The Loop bench page has the definitions and the earlier runs.
+Loop bench of the CI run of commit 9c2a17d. The lock_typical rows take the tt figures. The whole deck at ss on
+the present pump (`signoff sim signoff/stofrac.toml loop --corner ss` in a copy of the work tree on top of
+commit 17e7e43 with the pump of commit 9c2a17d, where ss still ran the whole deck, outside CI) locked at −18.3 ppm and
+−1.8 ps with 0 count errors in 120 divisions, 0 wrong-sign corrections of 93, 5.70 mW and a model agreement of
+1.1 %, in 34.2 CPU-minutes (29.0 the deck). On the one-stage pump the same deck settled 44.1 ps late with 24 of
+117 corrections of the wrong sign (CI run of commit f1603d7). The offset bench reads +6.3 ps at the loop bench's
+preset at ss and the whole deck −1.8 ps (screened figure against the loop's phase error at the end of 120 cycles,
+both schematic). The Loop bench page has the definitions, the runs of the whole deck and the earlier runs.
 
 ![lock transient](plots/lock_tt.png)
+
+### Pump and static offset
+
+The pump's balance amplifier holds its dummy node at the output's voltage, so the sink and source switches'
+internal nodes hand over without charging the filter. It has two stages, NMOS and PMOS input pairs of sixteen
+1-fin devices a side in parallel, mirrors of stacked devices, its zero on the dummy, and one dummy switch a side of
+the output switch's size (Pump page). The one-stage amplifier that it replaced held the dummy 19 to 80 mV off the
+output at ss, and its pulse pairs left up to 2.8 fC on the filter, so the loop at ss settled 44.1 ps late and its
+static offset reached 92.5 ps at seed 6 (sign-off run of commit 17e7e43, schematic). Two attempts are recorded
+in the cp failure notes.
+
+The offset bench (`signoff sim signoff/stofrac.toml offset`) runs the logic's band search, gain counts and trim on
+the ring deck for N = 19, 21.5 and 24, and finds the divider lag at which the joined detector, pump, filter and
+calibration reference leave no net charge per reference cycle at each lock point and at V_M ± 30 mV in the same
+band and trim. At ss it screens seeds 1 to 16 of 10 mV offsets on every device at the worst nominal point and runs
+the three worst again at the full step. The short pump bench (`signoff sim signoff/stofrac.toml pump`) reads the
+16 levels on the sink at V_M and runs the logic's band search and trim at N = 21.5 on the ring there, and its
+bandwidth is a row of the model, which the planted pump fault moves.
+
+| row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| static_offset (own row) | ≤ 30 ps | 17.0 ps | 22.2 ps (seed 15) | 26.5 ps | schematic |
+| static offset at the loop's preset (information, screened) | | 6.6 ps | 6.3 ps | 16.0 ps | schematic |
+| pump_step_min, pump_step_max (own rows) | 10.5 to 11.5 % | 10.95 to 10.98 % | 10.64 to 10.78 % | 10.97 to 11.00 % | schematic, sink at V_M |
+| pump_bandwidth (own row) | 2.8 to 5.2 MHz | 3.96 MHz | 3.69 MHz | 4.30 MHz | model on the schematic's pump levels and ring gain |
+
+Offset and pump benches of the CI run of commit 9c2a17d. At ss the worst nominal point is the high end of N = 19's
+lock range (band 3, trim 6, 0.3386 V, +13.6 ps at the full step); over seeds 1 to 16 there the screen reads −6.6
+to +22.3 ps, and the three worst seeds at the full step give +22.2 (seed 15), +13.9 (seed 3) and +13.7 ps (seed
+6). At tt and ff the bench runs the nominal devices only. The pump deck reads the source within 0.66 % of the
+sink at tt and within 2.24 % at ss and ff at codes 0, 7 and 15 and 0.20, 0.325 and 0.45 V (cp failure notes), so
+the balance loop is settled when the deck reads it. The pump's 16 levels are 8.21 to 39.10 µA at V_M at tt.
 
 ### Blocks bench
 
@@ -69,102 +97,114 @@ The blocks bench (`make model`) measures every block at the corner, fits the mod
 runs it: the range rows from the ring's 16 bands over the control window, the loop rows from the model's band
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
 start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
-voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Blocks bench of the CI run
-of commit f1603d7. The information rows below the table come from the earlier runs on commit a69fc5b.
+voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Blocks bench of the CI run of
+commit 9c2a17d.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | range_low | ≤ 4.75 GHz | 2.39 GHz | 1.46 GHz | 4.21 GHz | schematic |
 | range_high | ≥ 6.0 GHz | 10.88 GHz | 6.79 GHz | 17.63 GHz | schematic |
 | band_overlap | ≥ 20 % | 271 % | 224 % | 342 % | schematic |
-| phase_margin | ≥ 55° | 66.8° | 63.8° | 67.7° | model on the measured gain |
-| bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.39 MHz | 3.62 MHz | model on the measured gain |
+| phase_margin | ≥ 55° | 66.8° | 65.1° | 67.7° | model on the measured gain |
+| bandwidth | 2.8 to 5.2 MHz | 3.78 MHz | 3.08 MHz | 3.61 MHz | model on the measured gain |
 | lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
-| reference_spur (ss) | ≤ −35 dBc | | −83.1 dBc | | schematic detector and pump, with the ring's measured gain |
-| fractional_spur | ≤ −35 dBc | −59.5 dBc | −63.5 dBc | −73.4 dBc | model with the fitted pump and the measured detector pulses |
-| jitter_integer | ≤ 3 ps | 2.35 ps | 2.37 ps | 2.21 ps | estimate from simulated sensitivities and device noise |
-| jitter_fractional | ≤ 14 ps (stretch 12) | 3.06 ps | 2.58 ps | 3.51 ps | estimate, with the modulator's part from the model |
-| ring_slope_agreement (own row) | ≤ 3 % | 0.69 % | 0.84 % | 0.60 % | model against schematic |
-| bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.40 to 4.08 MHz | 3.62 to 4.30 MHz | model on the measured gain |
-| closed-loop −3 dB, peaking (information) | | 5.75 MHz, 0.89 dB | 5.36 MHz, 0.73 dB | 5.20 MHz, 1.31 dB | model on the measured gain |
+| reference_spur (ss) | ≤ −35 dBc | | −82.1 dBc | | schematic detector and pump, with the ring's measured gain |
+| fractional_spur | ≤ −35 dBc | −77.8 dBc | −64.2 dBc | −63.1 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
+| jitter_integer | ≤ 3 ps | 2.50 ps | 2.38 ps | 2.25 ps | estimate from simulated sensitivities and device noise |
+| jitter_fractional | ≤ 14 ps (stretch 12) | 3.09 ps | 2.59 ps | 3.54 ps | estimate, with the modulator's part from the model |
+| ring_slope_agreement (own row) | ≤ 3 % | 0.68 % | 0.80 % | 0.34 % | model against schematic |
+| bandwidth over the six cases (information) | | 3.78 to 4.19 MHz | 3.08 to 3.71 MHz | 3.61 to 4.31 MHz | model on the measured gain |
+| closed-loop −3 dB, peaking (information) | | 5.73 MHz, 0.89 dB | 4.74 MHz, 0.78 dB | 5.18 MHz, 1.31 dB | model on the measured gain |
 
 The bandwidth is the unity-gain frequency of the open loop, as the locked limits define it. The closed-loop
-−3 dB frequency of the case that sets the row and its peaking are printed beside it as information. Over the
-18 cases the −3 dB frequency runs 1.44 to 1.66 times the crossover, with 0.64 to 1.31 dB of peaking.
+−3 dB frequency of the case that sets the row and its peaking are printed beside it as information.
 ring_slope_agreement is the project's row on the model's spline through the ring table against the ±5 mV pairs
-at the lock points.
+at the lock points. On the present pump the ss bandwidth fell from 3.39 to 3.08 MHz (N = 21.5, I_cal +5 %,
+trim 6), because the source now meets the sink at the output's voltage and the mean pump level at the lock point
+moved with it; it keeps 10 % of the row free.
 
 The reference spur is estimated at ss from the joined detector, pump, filter and calibration reference at each
 lock point, with the trimmed pump level and the divider edge at the loop's static offset. The ripple on vtune at
 the reference and its first four harmonics is taken to sidebands by narrowband FM with the ring's gain measured at
-the lock point. The nominal devices and the worst of seeds 1 to 16 (chosen by its static offset) were run, and
-the highest spur, −83.1 dBc at the reference at N = 21.5, sits 48 dB inside the limit (Reference spur page).
-The seed screens now run at a 5 ps step, and the chosen seed's runs are made again at the full step.
+the lock point. The nominal devices and the worst of seeds 1 to 16 (chosen by its static offset) were run
+(Reference spur page).
 
 The fractional spur is the largest line over 64 words (16 near 0 and 16 near 1 in steps of 2⁻¹⁴, 16 around
 0.5 with 0x80000, 16 drawn from a fixed seed) at N_int = 21, each 2¹⁶ reference cycles of the event-driven model
-after 4096 cycles of settling, with the pump's fitted source and sink and the detector's measured pulses. A line
-counts when it stands 12 dB over a running median of the spectrum. At tt the worst is a line at 62.5 MHz with
-0x80000 (12.4 dB over the floor). The sweep takes 15 to 17 CPU-seconds a corner, about 30 times less than the
-same model stepped in plain Python (7 to 8 s a word, `make spurs`). With the sink 16 to 17 % below the source the
-row would be missed (model, scratch runs). Fractional spur page.
+after 4096 cycles of settling, with the pump's fitted source and sink, the detector's measured pulses and the
+pump's charge at coincident edges, which the blocks bench now measures at the N = 21.5 lock point with one run of
+the spur deck at zero lag (0.147, 0.146 and 0.160 fC at tt, ss and ff). A line counts when it stands 12 dB over a
+running median of the spectrum. The worst line is at 0x80000 at ss (62.5 MHz). The sweep takes 17 to 20
+CPU-seconds a corner (Fractional spur page).
 
 The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise
 analysis. The ring's phase noise comes from 20 charge kicks in one transient (its impulse sensitivity at x0, x1,
 x2 and the header node) and `.noise` at its bias points, and the pump, R1 and R3 and the reference path from
 `.noise` or 4kTR, each carried through the linear loop at its case's lock point with the ring's measured gain.
-At ss (N = 19) R1 and R3 give 1.63 and 1.45 ps, the pump and bias 0.77, the ring 0.46 and the reference path
-0.10 ps, so the filter's resistors set the row through the ring's gain of 6.2 to 7.7 GHz/V, against the plan's
-3. The modulator's part in fractional mode is 0.9 to 2.8 ps (model, noiseless). The ring reads −98.5, −96.7 and
-−99.8 dBc/Hz at 1 MHz at tt, ss and ff at N = 21.5 (figure of merit −164.1, −163.9 and −163.3 dB). The kit's
-model cards carry no noise parameters, so these rest on the BSIM-CMG defaults, and that stands in
-`signoff/pending`. `make budget CORNER=ss` prints the table by source and writes the plot below (Jitter estimate
-page, from the run of `make budget CORNER=ss` on commit 6410168 with this work in the tree).
+The worst integer case is now tt at N = 19 (trim 3, 3.79 MHz): R1 1.73 ps, R3 1.52, pump and bias 0.92, ring
+0.35 and the reference path 0.07 ps, 2.50 ps in all. At ss (N = 19) R1 and R3 give 1.64 and 1.46 ps, the pump
+and bias 0.79, the ring 0.46 and the reference path 0.10 ps. The kit's model cards carry no noise parameters,
+so the device noise rests on the BSIM-CMG defaults, and that stands in `signoff/pending`. `make budget
+CORNER=ss` prints the table by source and writes the plot below (Jitter estimate page; the plot is from the run of
+`make budget CORNER=ss` on commit 6410168, on the earlier pump).
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
-The ring's measured gain at the lock points is 8.86 to 10.09 GHz/V at tt, 6.26 to 7.69 at ss and 9.65 to 12.55
+The ring's measured gain at the lock points is 8.86 to 10.20 GHz/V at tt, 6.21 to 7.69 at ss and 9.62 to 12.93
 at ff. TRIM_K 3037 is the middle of the window of constants that kept every case inside the row on the first
-blocks runs of the reworked ring (cells of commit b783290, window 2457 to 3754). On the runs above the window is
-2419 to 3568, and the same constant keeps 21 % of the row free at both ends. At the four crossings, which the
-constant was not chosen on, the bandwidth lies inside the row too (Crossings page). The row missed on the
-measured gain with the earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed the
-pump levels for its gain (Bandwidth failure note).
+blocks runs of the reworked ring (cells of commit b783290, window 2457 to 3754). At the four crossings, which the
+constant was not chosen on, the bandwidth lay inside the row on the earlier pump (Crossings page). The row missed
+on the measured gain with the earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed
+the pump levels for its gain (Bandwidth failure note).
 
 ![ring tuning at tt](plots/ring_tuning_tt.png)
+
+### Divider
+
+The mmd bench finds its requirement from the ring's own runs at the corner: 1.2 times the fastest ring that the
+loop can reach, the bands that the band search visits at V_M for N_int 19 to 24 and the band it chooses at the low
+window edge. It counts every division there with the arrival of p swept over the division period, then makes two
+geometric bisection steps between 1 and 2 times the requirement, each counting every modulus from 16 to 27.
+
+| row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| requirement (information) | | 8.24 GHz (band 6 at 0.20 V) | 8.15 GHz (band 0 at 0.20 V) | 9.93 GHz (band 8 at V_M) | schematic ring |
+| mmd_retime (own row) | 0 | 0 of 51 | 0 of 51 | 0 of 51 | schematic |
+| mmd_margin (own row) | ≥ 1 | 1.68 | 1.19 | 1.68 | schematic |
+
+At twice the wire load the requirement holds at every corner, with the least margin at ss (1.00: counted at
+8.128 GHz, missed at 8.864 GHz, against 8.128 required; work tree on top of commit efe2ded, same cells, Divider
+failure notes). The logic bench has two cases in which the model's divider drops one ring edge in two above
+0.98 N times the reference: both end with lock_fail and irq, and with auto_recal the logic calibrates once more
+and then stays flagged.
 
 ### Matching
 
 The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
-bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Runs of `signoff sim
-signoff/stofrac.toml matching --corner C` on the cells and decks of commit 63ff462 (made on its parent with the
-same changes in the work tree). These are the project's own rows.
+bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Matching bench of the CI run of
+commit 9c2a17d. These are the project's own rows.
 
 | row | target | tt, worst seed | ss | ff | from |
 |---|---|---|---|---|---|
-| matching_pump (sink against source over the window) | ≤ 5 % | 2.80 % | 4.01 % | 0.24 % | schematic |
-| matching_ical (I_cal against its design ratio) | ≤ 5 % | 1.00 % | 2.20 % | 0.28 % | schematic |
-| matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % | 3.26 % | 0.30 % | schematic |
-| matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns | 3.34 ns | 2.90 ns | schematic |
-| matching_pulse_balance (up less dn at the output switch gates, nominal) | ≤ 5 ps | 0.93 ps | 2.53 ps | 0.81 ps | schematic |
+| matching_pump (sink against source over the window) | ≤ 5 % | 0.94 % (seed 15) | 0.45 % | 0.40 % | schematic |
+| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.72 % (seed 15) | 2.10 % | 0.22 % | schematic |
+| matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % (seed 12) | 3.26 % | 0.30 % | schematic |
+| matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns (seed 8) | 3.34 ns | 2.90 ns | schematic |
+| matching_pulse_balance (up less dn at the output switch gates, nominal) | ≤ 5 ps | 0.96 ps | 2.54 ps | 0.81 ps | schematic |
 
 Each pump switch gate has its own two-inverter buffer, so the detector's four outputs see equal loads and the two
-output switches get matched edges. Before, up drove the 64-fin gate of the sink's output switch and dn the
-128-fin gate of the source's dummy switch, and the pulses differed by up to 35.7 ps. Over the 16 seeds at tt the
-difference reaches 5.66 ps (seed 5, information). With the edges together the pump still leaves a net charge on
-the filter, up to 2.8 fC at ss at code 0 and 0.20 V, from its own internal nodes as the output switches take
-over. It sets the loop's static offset at ss and stands in `signoff/pending` (Matching page, cp failure notes).
+output switches get matched edges (Matching page).
 
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Run of `signoff sim signoff/stofrac.toml logic` at commit
-86af325 (TRIM_K 3037), on the model's parameters fitted to the blocks bench at tt, ss and ff
-(`tests/cases/fitted_*.json`, written by `python3 -m stofrac.fit` from the blocks runs above).
+loop model, the reset test and the modulator match. Logic bench of the CI run of commit 9c2a17d, on the model's
+parameters fitted to the blocks bench at tt, ss and ff on the present pump (`tests/cases/fitted_*.json`, written
+by `python3 -m stofrac.fit` from `signoff sim signoff/stofrac.toml blocks` runs on the cells of commit 9c2a17d).
 
 | row | limit | figure | from |
 |---|---|---|---|
-| logic_bench | 0 | 0 failed of 674 checks in 51 cases | logic bench |
+| logic_bench | 0 | 0 failed of 695 checks in 53 cases | logic bench |
 | logic_reset | 0 | 0 unknown outputs | Icarus reset test |
 | modulator_match | 0 | 0 mismatches in 14 cases of 100,000 cycles | SystemVerilog against the Python reference |
 | monitor_accuracy | ≤ 500 ppm | 140.8 ppm over 4.75 to 6.0 GHz | logic bench, model ring |
@@ -173,7 +213,8 @@ Every calibration ends locked or flagged. A change of OVERRIDE during calibratio
 reached within 8 windows of lock detection sets the sticky STATUS bit lock_fail and irq. With auto_recal the
 logic calibrates again once for each start or DIVIDER write, and only after a calibration that ended without
 CAL_FAIL and with no override set. cal_done clears with enable, and lol, cal_fail, n_error and lock_fail are
-cleared by writing 1. The logic bench has cases of each path (Logic bench page).
+cleared by writing 1. The logic bench has cases of each path, and of a divider that drops edges (Logic bench
+page).
 
 The tone comparison at input 0.5 (Welch estimate of 16 Hann segments of 32768 samples, 50 % overlap) gives
 tones at 0.25 and 0.5 cycles a sample without a seed, none above the criterion with the odd seed, and a tone at
@@ -186,20 +227,19 @@ criterion and the figures.
 
 The block pages (Ring, Pump, Matching, Junction areas) carry each block's figures at tt, ss and ff. Each
 block's shortest bench was also run once at four crossings of the specification's ranges (slow-cold,
-fast-hot-low supply, and passives against transistors), outside CI, and every block works there (Crossings
-page). Two figures miss there and stand in `signoff/pending`: the ring's gain bends by more than 8 % over the
-lock range at ss, ff and three crossings, and the pump deck reads the source 6.6 % (ss) and 10.1 % (slow-cold)
-above the sink at code 0 and 0.20 V.
+fast-hot-low supply, and passives against transistors), outside CI, on the earlier pump (Crossings page). The
+present pump has not been run at the crossings, and that stands in `signoff/pending` with the ring's gain, which
+bends by more than 8 % over the lock range at ss, ff and three crossings.
 
 | block | figure at tt | testbench |
 |---|---|---|
-| vco | band 0 to 15 at the window edges: 10.89 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.1 GHz/V at the lock points, 8.09 mW | `benches/ring.sp`, `benches/vco.sp` |
+| vco | band 0 to 15 at the window edges: 10.88 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.2 GHz/V at the lock points | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
-| pfd | reset pulse 41.4 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
-| cp | 16 levels 8.21 to 39.10 µA at V_M, steps 10.95 to 10.98 % | `benches/pump.sp` |
+| pfd | reset pulse 41.9 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
+| cp | 16 levels at V_M with steps of 10.95 to 10.98 % (8.21 to 39.10 µA), source within 0.66 % of the sink at codes 0, 7 and 15 over the window | `benches/pump.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
 | calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
-| mmd | no count error in 53 divisions at 12 GHz with p arriving over the whole period (17 GHz at ff) | `benches/mmd.sp` |
+| mmd | every division counts at 8.24 GHz, the requirement, with p arriving over the whole period, and up to 13.86 GHz | `benches/mmd.sp` |
 | div16 | ratio 16 every period at 17 GHz | `benches/div16.sp` |
 
 ### Planted faults
@@ -208,23 +248,25 @@ Two circuit faults are planted by the sign-off run, each a patch in `tests/fault
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| `pump_branch_scale` | the pump's b3 branch resistor at half its value, so every level from code 8 up carries twice its largest segment and the trim can't see it | bandwidth (model) | 5.79 to 8.54 MHz over the corners |
+| `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.07, 6.38 and 7.05 MHz at tt, ss and ff (trim 10, 13 and 7) |
 | `reset_gate_input` | the reset gate's two rst inputs tied to vss, so rst never holds the detector's latches | pfd_reset_hold | 0 at tt, ss and ff |
 
-The figures come from the faults check of the CI run of commit f1603d7, which caught both (2 of 2, 713 s of wall
-time). The detector's fault is aimed at the reset bench and not at the blocks bench,
-because a second rerun of the blocks bench at three corners would add about 41 CPU-minutes and take the
-sign-off run over the 180 that CI affords on two cores. A band segment capacitor at twice its value, caught by
-band_overlap (0.90 % at tt), was tried for that place and is not planted.
+The figures come from the faults check of the CI run of commit 9c2a17d, which caught both (2 of 2, 126 s of wall time). The pump's fault is aimed at the short pump bench (about 2.3 CPU-minutes a corner) in place of the
+blocks bench (about 14). A slip in the pump's level tree (the b3 branch at half its value) was tried there first
+and moved no row of the model, because the trim at N = 21.5 picks codes under 8 at every corner; the step rows
+read 68 to 70 % with it (Blocks page). A band segment capacitor at twice its value, caught by band_overlap, was
+tried for the detector's place earlier and is not planted.
 
 ### Wire loads
 
 `make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
-in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). The
-table below pairs the CI run of commit f1603d7 (estimated load) with the doubled-load half of the same script
-run on a clean clone of that commit (`signoff run --only spec` in its copy, 715 decks each checked at its load).
-Both are schematic, model or logic figures as in the tables above. The script's own estimated half was not run,
-because the CI run gave that half.
+in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). It exits
+non-zero when a built row has no figure at either load, and prints the rows listed in `signoff/pending` as
+pending. It has not yet been run end to end as one command, and the present pump has not been run at twice the
+wire load; both stand in `signoff/pending`. The table below is the earlier record: the CI run of commit f1603d7
+(estimated load) beside the doubled-load half of the same script on a clean clone of that commit, on the
+one-stage pump and the earlier mmd bench, which ran at one frequency a corner (17 GHz at ff). Both are schematic,
+model or logic figures as in the tables above.
 
 | row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -265,30 +307,39 @@ because the CI run gave that half.
 | matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |
 | matching_pulse_balance | at most 5 | ps | 2.527 | ss | 2.473 | 49.5 % | 2.768 | ss | 2.232 | 44.6 % | -0.241 |
 
-The mmd fails at doubled load: at ff the retiming bench counts 28 divisions that differ from the retimed
-modulus, so the TSPC cells or the retiming register lose margin at 17 GHz with twice the wire load. It stands
-in `signoff/pending` and has not been mended. The logic rows give no figure at doubled load because the logic
-bench did not run in the copy (not looked into; the logic has no wire loads). ring_slope_agreement drops to
-2.48 % at ff (limit 3) and lock_phase at ss to 46.0 ps (limit 50); every other row moves little.
+On those cells the mmd miscounted 28 divisions at 17 GHz at ff at twice the load. The present mmd bench judges
+it at its requirement instead, 9.9 GHz at ff, where it counts every division at both loads (Divider above). The
+logic rows had no figure at twice the load: three later runs of the logic bench in a doubled copy gave every
+figure, so a time-out of the bench beside another sign-off run is the likely cause, and the bench's allowance was
+raised from 6 to 10 minutes. ring_slope_agreement dropped to 2.48 % at ff (limit 3) and lock_phase at ss to
+46.0 ps (limit 50) on the one-stage pump; every other row moved little.
 
 ### CPU time
 
-| bench | CPU a corner |
-|---|---|
-| loop, whole deck at ss | 24.5 min (bench, including its probes) |
-| loop, split at tt and ff | 9.6 min at tt, 10.3 at ff |
-| blocks | 11.3 min at tt, 17.8 at ss, 12.3 at ff (2.7 a corner of them for the jitter estimate) |
-| matching | 11.3 min at tt, 0.8 at ss, 1.0 at ff |
-| logic | 1.8 min, no corners |
-| mmd | about 1.6 min (the deck's own runs outside CI) |
-| pfd_reset | 22 to 23 s |
+`.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
+clean clone of commit 9c2a17d, with `../shared` beside it, an empty HOME and CI=true, it took 169.5 CPU-minutes
+(168.0 user, 1.4 system) and 27.2 minutes of wall time on 8 cores, exit 0, while a whole loop deck ran beside it
+for its first 25 minutes. That is within the 170 CPU-minutes that CI's 120 minutes allow on a machine of two
+cores, and over the 150 that the plan sets before the logic's flow is added, which stands in `signoff/pending`.
+The benches' own `cpu_s` figures in that run:
 
-These are the benches' own `cpu_s` figures in the CI run of commit f1603d7, which add up to about 106
-CPU-minutes. The two planted faults reran the blocks bench at three corners (41.4 CPU-minutes) and the reset
-bench (about 1), so the whole sign-off run came to about 149 CPU-minutes, against about 180 that CI can afford on
-a machine of two cores in its 120 minutes. `signoff run` runs as many benches at once as the machine has cores,
-so on 8 cores the loop at ss, about 25 minutes, sets the wall time of the main run. That CI run took
-39.5 minutes on 8 cores, most of it beside another sign-off run at low priority.
+| bench | tt | ss | ff |
+|---|---|---|---|
+| blocks | 14.7 min | 24.6 min | 15.7 min |
+| loop (split) | 14.1 min | 12.3 min | 14.9 min |
+| matching | 16.3 min (16 seeds) | 1.0 min | 1.3 min |
+| offset | 5.0 min | 10.7 min (16 seeds) | 4.6 min |
+| pump | 3.2 min | 3.3 min | 3.3 min |
+| mmd | 3.3 min | 3.0 min | 3.0 min |
+| pfd_reset | 0.4 min | 0.4 min | 0.4 min |
+| logic | 2.2 min, no corners | | |
+| fault gain_step_resistor (pump bench) | 3.3 min | 3.3 min | 3.2 min |
+| fault reset_gate_input (reset bench) | 0.4 min | 0.4 min | 0.4 min |
+
+They add up to 168.7 CPU-minutes, so pytest (about 15 s), the build and the set-up take about 1 minute. The
+same run on commit 17e7e43 (the one-stage pump, with the whole deck at ss in CI) took 173.2 CPU-minutes, of which
+the whole deck at ss was 32.4. `signoff run` runs as many benches at once as the machine has cores, so on 8 cores
+the blocks bench at ss sets the wall time.
 
 ## Setting up and running
 
@@ -300,13 +351,13 @@ On a fresh machine, `make setup` installs the Python packages, and then:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the whole transistor deck at ss and the split at tt and ff |
+| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the split at every corner (the Loop bench page says how to run the whole deck) |
 | `make model` | runs the blocks bench at the corner (`CORNER=ff`), which fits the loop model and prints its parameters, each with its source, and its rows |
 | `make logic` | runs the logic bench, the reset test and the modulator match |
 | `make budget` | runs the blocks bench at the corner (`CORNER=ss`), prints the jitter estimate by source with the run of each line and writes `plots/phase_noise_CORNER.png` |
 | `make spurs FRAC=0x80000` | sweeps the 64 fractional words through the model on the corner's committed fit, prints that word's spectrum figures and times the sweep against plain Python |
-| `make wireload` | reruns the specification's rows at twice the estimated wire load beside a run at the estimated load and prints each row's margin at both (`ESTIMATED=FOLDER` reuses a finished run) |
-| `bash .ci/run` | installs the packages, builds from source and runs `make test` |
+| `make wireload` | reruns the specification's rows at twice the estimated wire load beside a run at the estimated load and prints each row's margin at both (`ESTIMATED=FOLDER` reuses a finished run); it exits non-zero when a built row lacks a figure at either load |
+| `bash .ci/run` | installs the packages, builds from source, runs `make test` and prints its own user and system CPU time at the end |
 
 `make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then prints the
 pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib and cocotb 2.1.0.
