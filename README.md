@@ -262,57 +262,59 @@ tried for the detector's place earlier and is not planted.
 `make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
 in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). It exits
 non-zero when a built row has no figure at either load, and prints the rows listed in `signoff/pending` as
-pending. It has not yet been run end to end as one command, and the present pump has not been run at twice the
-wire load; both stand in `signoff/pending`. The table below is the earlier record: the CI run of commit f1603d7
-(estimated load) beside the doubled-load half of the same script on a clean clone of that commit, on the
-one-stage pump and the earlier mmd bench, which ran at one frequency a corner (17 GHz at ff). Both are schematic,
-model or logic figures as in the tables above.
+pending. It was run once as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
+commit 9c2a17d right after its CI run, whose run gave the estimated half (760 decks of the doubled run checked at
+0.3 fF). It exited with make's error: at twice the load `benches/pump.sp` stopped at 20.06 ns at tt (code 2,
+0.3248 V), where cal drops, so the blocks and pump benches gave no figure at tt and their rows are blank in the
+doubled half. That failure of the present pump's deck at twice the wire load is not mended yet and stands in
+`signoff/pending`. Every other row has its figure at both loads; all are schematic, model or logic figures as in
+the tables above.
 
-| row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | at most 4.75 | GHz | 4.212 | ff | 0.5381 | 11.3 % | 4.211 | ff | 0.5389 | 11.3 % | 0.00083 |
-| range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | 6.773 | ss | 0.7734 | 12.9 % | -0.01753 |
-| band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | 224.9 | ss | 204.9 | 1024.7 % | 0.935 |
-| reference_spur | at most -35 | dBc | -83.12 | ss | 48.12 |  | -84.01 | ss | 49.01 |  | 0.8878 |
-| fractional_spur | at most -35 | dBc | -59.53 | tt | 24.53 |  | -59.54 | tt | 24.54 |  | 0.0068 |
-| phase_margin | at least 55 | deg | 63.76 | ss | 8.763 | 15.9 % | 63.84 | ss | 8.842 | 16.1 % | 0.0794 |
-| bandwidth | 2.8 to 5.2 | MHz | 3.393 | ss | 0.5932 | 21.2 % | 3.363 | ss | 0.563 | 20.1 % | -0.03021 |
-| jitter_integer | at most 3 | ps | 2.374 | ss | 0.6263 | 20.9 % | 2.403 | ss | 0.5968 | 19.9 % | -0.02949 |
-| jitter_fractional | at most 14 | ps | 3.508 | ff | 10.49 | 74.9 % | 3.571 | ff | 10.43 | 74.5 % | -0.0631 |
-| jitter_fractional_stretch | at most 12 (stretch) | ps | 3.508 | ff | 8.492 | 70.8 % | 3.571 | ff | 8.429 | 70.2 % | -0.0631 |
-| lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | 12.51 | ss | 2.492 | 16.6 % | 0 |
-| monitor_accuracy | at most 500 | ppm | 140.8 | tt | 359.2 | 71.8 % | no figure |  |  |  |  |
-| power_analog | at most 30 | mW | 8.32 | tt | 21.68 | 72.3 % | 8.342 | tt | 21.66 | 72.2 % | -0.02164 |
-| power_logic | at most 5 | mW | no figure |  |  |  | no figure |  |  |  |  |
-| model_agreement | at most 20 | % | 3.33 | ff | 16.67 | 83.3 % | 3.393 | ff | 16.61 | 83.0 % | -0.06278 |
-| lock_typical_frequency | at most 100 | ppm | 44.21 | tt | 55.79 | 55.8 % | 43.66 | tt | 56.34 | 56.3 % | 0.557 |
-| lock_typical_phase | at most 50 | ps | 1.005 | tt | 48.99 | 98.0 % | 0.03083 | tt | 49.97 | 99.9 % | 0.9745 |
-| lock_typical_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |
-| lock_frequency | at most 100 | ppm | 44.25 | ff | 55.75 | 55.7 % | 43.66 | tt | 56.34 | 56.3 % | 0.5979 |
-| lock_phase | at most 50 | ps | 44.1 | ss | 5.9 | 11.8 % | 46 | ss | 4.005 | 8.0 % | -1.895 |
-| lock_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |
-| logic_bench | at most 0 |  | 0 | tt | 0 |  | no figure |  |  |  |  |
-| logic_reset | at most 0 |  | 0 | tt | 0 |  | no figure |  |  |  |  |
-| modulator_match | at most 0 |  | 0 | tt | 0 |  | no figure |  |  |  |  |
-| timing_setup | at least 0 | ns | no figure |  |  |  | no figure |  |  |  |  |
-| timing_hold | at least 0 | ns | no figure |  |  |  | no figure |  |  |  |  |
-| routing | at most 0 |  | no figure |  |  |  | no figure |  |  |  |  |
-| ring_slope_agreement | at most 3 | % | 0.8429 | ss | 2.157 | 71.9 % | 2.475 | ff | 0.5246 | 17.5 % | -1.632 |
-| pfd_reset_hold | at least 1 |  | 1 | tt | 0 | 0.0 % | 1 | tt | 0 | 0.0 % | 0 |
-| mmd_retime | at most 0 |  | 0 | tt | 0 |  | 28 | ff | -28 |  | -28 |
-| mmd_retime_divisions | at least 50 |  | 53 | tt | 3 | 6.0 % | 53 | ss | 3 | 6.0 % | 0 |
-| matching_pump | at most 5 | % | 4.009 | ss | 0.991 | 19.8 % | 4.04 | ss | 0.96 | 19.2 % | -0.031 |
-| matching_ical | at most 5 | % | 2.197 | ss | 2.803 | 56.1 % | 2.196 | ss | 2.804 | 56.1 % | 0.001 |
-| matching_iunit_r | at most 20 | % | 7.865 | tt | 12.13 | 60.7 % | 7.865 | tt | 12.13 | 60.7 % | 0 |
-| matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |
-| matching_pulse_balance | at most 5 | ps | 2.527 | ss | 2.473 | 49.5 % | 2.768 | ss | 2.232 | 44.6 % | -0.241 |
+| row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move | state |
+| range_low | at most 4.75 | GHz | 4.212 | ff | 0.5381 | 11.3 % | no figure |  |  |  |  | no figure |
+| range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | no figure |  |  |  |  | no figure |
+| band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | no figure |  |  |  |  | no figure |
+| reference_spur | at most -35 | dBc | -82.08 | ss | 47.08 |  | -81.84 | ss | 46.84 |  | -0.2466 |  |
+| fractional_spur | at most -35 | dBc | -63.08 | ff | 28.08 |  | no figure |  |  |  |  | no figure |
+| phase_margin | at least 55 | deg | 65.14 | ss | 10.14 | 18.4 % | no figure |  |  |  |  | no figure |
+| bandwidth | 2.8 to 5.2 | MHz | 3.079 | ss | 0.2789 | 10.0 % | no figure |  |  |  |  | no figure |
+| jitter_integer | at most 3 | ps | 2.504 | tt | 0.496 | 16.5 % | no figure |  |  |  |  | no figure |
+| jitter_fractional | at most 14 | ps | 3.54 | ff | 10.46 | 74.7 % | no figure |  |  |  |  | no figure |
+| jitter_fractional_stretch | at most 12 (stretch) | ps | 3.54 | ff | 8.46 | 70.5 % | no figure |  |  |  |  | no figure |
+| lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | no figure |  |  |  |  | no figure |
+| monitor_accuracy | at most 500 | ppm | 140.8 | tt | 359.2 | 71.8 % | 140.8 | tt | 359.2 | 71.8 % | 0 |  |
+| power_analog | at most 30 | mW | 8.327 | tt | 21.67 | 72.2 % | 8.349 | tt | 21.65 | 72.2 % | -0.02215 |  |
+| power_logic | at most 5 | mW | pending |  |  |  | pending |  |  |  |  | pending |
+| model_agreement | at most 20 | % | 4.235 | tt | 15.77 | 78.8 % | 4.099 | tt | 15.9 | 79.5 % | 0.1351 |  |
+| lock_typical_frequency | at most 100 | ppm | 52.48 | tt | 47.52 | 47.5 % | 48.62 | tt | 51.38 | 51.4 % | 3.857 |  |
+| lock_typical_phase | at most 50 | ps | 9.558 | tt | 40.44 | 80.9 % | 8.677 | tt | 41.32 | 82.6 % | 0.8806 |  |
+| lock_typical_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| lock_frequency | at most 100 | ppm | 52.62 | ff | 47.38 | 47.4 % | 49.34 | ff | 50.66 | 50.7 % | 3.278 |  |
+| lock_phase | at most 50 | ps | 9.558 | tt | 40.44 | 80.9 % | 8.677 | tt | 41.32 | 82.6 % | 0.8806 |  |
+| lock_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| logic_bench | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| logic_reset | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| modulator_match | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| timing_setup | at least 0 | ns | pending |  |  |  | pending |  |  |  |  | pending |
+| timing_hold | at least 0 | ns | pending |  |  |  | pending |  |  |  |  | pending |
+| routing | at most 0 |  | pending |  |  |  | pending |  |  |  |  | pending |
+| ring_slope_agreement | at most 3 | % | 0.803 | ss | 2.197 | 73.2 % | no figure |  |  |  |  | no figure |
+| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1435 | 1.4 % | no figure |  |  |  |  | no figure |
+| pump_step_max | at most 11.5 | % | 11 | ff | 0.4971 | 4.3 % | no figure |  |  |  |  | no figure |
+| pump_bandwidth | 2.8 to 5.2 | MHz | 3.688 | ss | 0.8876 | 31.7 % | no figure |  |  |  |  | no figure |
+| static_offset | at most 30 | ps | 26.5 | ff | 3.502 | 11.7 % | 21.7 | ff | 8.295 | 27.7 % | 4.794 |  |
+| pfd_reset_hold | at least 1 |  | 1 | tt | 0 | 0.0 % | 1 | tt | 0 | 0.0 % | 0 |  |
+| mmd_retime | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| mmd_retime_divisions | at least 50 |  | 51 | tt | 1 | 2.0 % | 51 | tt | 1 | 2.0 % | 0 |  |
+| mmd_margin | at least 1 |  | 1.189 | ss | 0.1892 | 18.9 % | 1 | ss | 0 | 0.0 % | -0.1892 |  |
+| matching_pump | at most 5 | % | 0.9354 | tt | 4.065 | 81.3 % | 0.9421 | tt | 4.058 | 81.2 % | -0.0067 |  |
+| matching_ical | at most 5 | % | 2.101 | ss | 2.899 | 58.0 % | 2.099 | ss | 2.901 | 58.0 % | 0.002 |  |
+| matching_iunit_r | at most 20 | % | 7.865 | tt | 12.13 | 60.7 % | 7.865 | tt | 12.13 | 60.7 % | 0 |  |
+| matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |  |
+| matching_pulse_balance | at most 5 | ps | 2.535 | ss | 2.465 | 49.3 % | 2.742 | ss | 2.258 | 45.2 % | -0.207 |  |
 
-On those cells the mmd miscounted 28 divisions at 17 GHz at ff at twice the load. The present mmd bench judges
-it at its requirement instead, 9.9 GHz at ff, where it counts every division at both loads (Divider above). The
-logic rows had no figure at twice the load: three later runs of the logic bench in a doubled copy gave every
-figure, so a time-out of the bench beside another sign-off run is the likely cause, and the bench's allowance was
-raised from 6 to 10 minutes. ring_slope_agreement dropped to 2.48 % at ff (limit 3) and lock_phase at ss to
-46.0 ps (limit 50) on the one-stage pump; every other row moved little.
+The mmd keeps its requirement at twice the load with no margin to spare at ss (mmd_margin 1.00). The logic rows
+have their figures in the doubled copy. The static offset falls to 21.7 ps at ff at twice the load.
 
 ### CPU time
 
