@@ -319,11 +319,12 @@ have their figures in the doubled copy. The static offset falls to 21.7 ps at ff
 ### CPU time
 
 `.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
-clean clone of commit 9c2a17d, with `../shared` beside it, an empty HOME and CI=true, it took 169.5 CPU-minutes
-(168.0 user, 1.4 system) and 27.2 minutes of wall time on 8 cores, exit 0, while a whole loop deck ran beside it
-for its first 25 minutes. That is within the 170 CPU-minutes that CI's 120 minutes allow on a machine of two
-cores, and over the 150 that the plan sets before the logic's flow is added, which stands in `signoff/pending`.
-The benches' own `cpu_s` figures in that run:
+clean clone of commit 31d8624 (the cells, benches and model of commit 9c2a17d), with `../shared` beside it, an
+empty HOME and CI=true, run alone under `/usr/bin/time -v`, it took 151.7 CPU-minutes (150.5 user,
+1.2 system) and 22 minutes of wall time on 8 cores, exit 0, ending `SIGNOFF OPEN stofrac`. That is within
+the 170 CPU-minutes that CI's 120 minutes allow on a machine of two cores, and over the 150 that the plan sets
+before the logic's flow is added, which stands in `signoff/pending`. The run of commit 9c2a17d, with a whole
+loop deck beside it for its first 25 minutes, took 169.5 CPU-minutes. The benches' own `cpu_s` figures in the run of commit 9c2a17d:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
