@@ -1,52 +1,54 @@
-pump testbench, source and sink at one code and output voltage, calibration current at code 7
+pump testbench, source and sink at one code and output voltage
 .param cw=0.15f
 .param code=7
 .param vout=0.325
-* The operating point is already the steady state at code 7 with cal high, so the calibration phase lasts
-* 20 ns. The 200 ns after cal drops are kept, since 150 ns read code 0 1.2 % high at tt. The sink is read
-* 60 ns after the pulse with both steered out, which moved it by 0.05 % at ss against 100 ns.
-.param tcal=20n tboth=220n tup=280n
-.param tstop={tup+20n}
-.option method=trap
+* The operating point is the steady state at the code and voltage under test with cal low, so the deck reads
+* the pulses at once; the calibration current has its own deck (ical.sp). The earlier deck started at code 7
+* with cal high and read the source at code 0 and 0.20 V 1.8 % high after 200 ns at ss. The sink is read 60 ns
+* after the start of the pulse with both steered out, since 100 ns moved it by 0.05 % at ss in the earlier deck.
+.param tboth=5n tup=65n
+.param tstop={tup+10n}
+* gear, because trap stopped with "timestep too small" at twice the wire load at tt (codes 2, 9, 10 and 12).
+* Without a shunt the operating point failed at 10 of the first 288 points over the corners (ff, codes 0 and
+* 2); with 10 Gohm on every node it failed at 2 of 480 over the seven corners and crossings (trouble with node
+* xbias.enb, and a step too small 7 ps after one). With the shunt and the bias's enable inverter output
+* started at its logic level (en is tied high), none of the 480 failed.
+.option method=gear rshunt=1e10
+.nodeset v(xbias.enb)=0
 
 vdd vdd 0 {vdd}
 vcp vcp 0 {vdd}
 xbias vdd 0 vdd pb nb bias
 
-* trim code 7 while cal is high, then the code under test
+* the code under test throughout, cal low
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
-vt0 t0 0 pwl(0 {vdd} {tcal} {vdd} {tcal+0.02n} {vdd*b0})
-vt1 t1 0 pwl(0 {vdd} {tcal} {vdd} {tcal+0.02n} {vdd*b1})
-vt2 t2 0 pwl(0 {vdd} {tcal} {vdd} {tcal+0.02n} {vdd*b2})
-vt3 t3 0 pwl(0 0 {tcal} 0 {tcal+0.02n} {vdd*b3})
+vt0 t0 0 {vdd*b0}
+vt1 t1 0 {vdd*b1}
+vt2 t2 0 {vdd*b2}
+vt3 t3 0 {vdd*b3}
+vcal cal 0 0
 
-* cal high to tcal with the filter at v_m, then both steered out for 10 ns from tboth, up alone for 10 ns from tup
-vcal calsrc 0 pwl(0 {vdd} {tcal} {vdd} {tcal+0.015n} 0)
+* both steered out for 10 ns from tboth, then up alone for 10 ns from tup
 vup upsrc 0 pwl(0 0 {tboth} 0 {tboth+0.015n} {vdd} {tboth+10n} {vdd} {tboth+10.015n} 0 {tup} 0 {tup+0.015n} {vdd}
 + {tup+10n} {vdd} {tup+10.015n} 0)
 vupb upbsrc 0 pwl(0 {vdd} {tboth} {vdd} {tboth+0.015n} 0 {tboth+10n} 0 {tboth+10.015n} {vdd} {tup} {vdd}
 + {tup+0.015n} 0 {tup+10n} 0 {tup+10.015n} {vdd})
 vdn dnsrc 0 pwl(0 0 {tboth} 0 {tboth+0.015n} {vdd} {tboth+10n} {vdd} {tboth+10.015n} 0)
 vdnb dnbsrc 0 pwl(0 {vdd} {tboth} {vdd} {tboth+0.015n} 0 {tboth+10n} 0 {tboth+10.015n} {vdd})
-rcal calsrc cal 200
 rup upsrc up 200
 rupb upbsrc upb 200
 rdn dnsrc dn 200
 rdnb dnbsrc dnb 200
 
-vout out 0 pwl(0 {0.464*vdd} {tcal} {0.464*vdd} {tcal+0.1n} {vout})
+vout out 0 {vout}
 xcp vcp 0 up upb dn dnb t0 t1 t2 t3 pb nb out cal va vb cp
 
 * gain taps loaded by the calref tap switches
 cva va 0 2f
 cvb vb 0 2f
 
-* hands rscale to the control section
-vrscale rsc 0 {rscale}
-vcode cd 0 {code}
-
-.csparam tcal={tcal} tboth={tboth} tup={tup} tstop={tstop}
+.csparam tboth={tboth} tup={tup} tstop={tstop}
 .tran 100p {tstop} 0 100p
 
 .control
@@ -55,27 +57,15 @@ let tend = time[length(time)-1]
 if tend < tstop - 0.1n
   echo error: run stopped at $&tend
 else
-  linearize i(vout) v(va) v(vb) v(rsc) v(cd)
-  let calwin = (time gt tcal - 20n) * (time lt tcal - 1n)
+  linearize i(vout)
   let bothwin = (time gt tboth + 5n) * (time lt tboth + 10n)
   let upwin = (time gt tup + 5n) * (time lt tup + 10n)
-  let delta_v_v = mean((v(vb) - v(va)) * calwin) / mean(calwin)
-  * the short calibration phase holds only if the operating point started the bias
-  let early = (time lt tcal - 10n) * calwin
-  let late = (time gt tcal - 10n) * calwin
-  let drift = mean((v(vb) - v(va)) * late) / mean(late) - mean((v(vb) - v(va)) * early) / mean(early)
-  if abs(drift) > 1e-4 * abs(delta_v_v)
-    echo error: the calibration current moved by $&drift V within its window
-  end
-  let ical_ua = 1e6 * delta_v_v / (9.35k * v(rsc)[0])
   * with both steered out, vout takes in the source and gives out the sink
   let net_ua = 1e6 * mean(i(vout) * bothwin) / mean(bothwin)
   let sink_ua = -1e6 * mean(i(vout) * upwin) / mean(upwin)
   let source_ua = sink_ua + net_ua
   let mismatch_pct = 100 * (sink_ua - source_ua) / (0.5 * (sink_ua + source_ua))
-  let pump_ua = 0.5 * (sink_ua + source_ua)
-  let ical_ratio_error_pct = 100 * (pump_ua / (ical_ua * 1.11 ^ (v(cd)[0] - 7)) - 1)
-  print source_ua sink_ua mismatch_pct ical_ua ical_ratio_error_pct delta_v_v
+  print source_ua sink_ua mismatch_pct
   echo "reached = 1"
 end
 * this ngspice build keeps no cpu-time vector, so the process time is read from /proc

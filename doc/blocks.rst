@@ -26,8 +26,9 @@ deck                            runs                           figures used
                                                                ``precharge_ohm``
 ``benches/detector.sp``         once                           ``reset_pulse_ps``, ``dead_zone_ps``
 ``benches/divider_latency.sp``  once, p = 5 at 5.375 GHz       ``latency_ps``
-``benches/pump.sp``             codes 0 to 15 at V_M, and      ``source_ua``, ``sink_ua``,
-                                code 7 at 0.20 and 0.45 V      ``ical_ua``, ``ical_ratio_error_pct``
+``benches/pump.sp``             codes 0 to 15 at V_M, and      ``source_ua``, ``sink_ua``
+                                code 7 at 0.20 and 0.45 V
+``benches/ical.sp``             once                           ``ical_ua``, against the levels
 ``benches/ring.sp``             bands 0 to 15, each at every   ``frequency_ghz``
                                 point of the ring grid
 ``benches/ring.sp``             each lock point's band at      ``frequency_ghz``

@@ -158,15 +158,17 @@ bridged runs' own waveforms, the fit at the division edges gives −35.91 and �
 ======  ==========  =============================================================================
 corner  CI run      reason
 ======  ==========  =============================================================================
-tt      split       whole deck 32.2 CPU-minutes with one probe (CPU time of the whole deck, below)
-ss      split       whole deck 32.4 CPU-minutes with its probes in the sign-off run of commit 17e7e43
-ff      split       whole deck 39.4 CPU-minutes with its probe on the cells of commit 17e7e43, beside
-                    other runs (2081.9 CPU-seconds the deck, 160.5 the probe)
+tt      split       whole deck 32.8 CPU-minutes with its probes on the cells of commit 9c2a17d, beside
+                    other runs (Timing on the redesigned pump, below), and the CPU budget
+ss      split       whole deck 32.4 CPU-minutes with its probes in the sign-off run of commit 17e7e43,
+                    31.5 on the cells of commit 9c2a17d beside other runs
+ff      split       whole deck 36.0 CPU-minutes with its probes on the cells of commit 9c2a17d, beside
+                    other runs (39.4 on the cells of commit 17e7e43)
 ======  ==========  =============================================================================
 
 Every corner measured over 30 CPU-minutes, so every corner runs the split, and the sign-off's CPU
 budget could not hold a whole deck either. The whole deck is run outside CI for the record, at ss on
-the present pump (Whole deck on the present pump, below).
+the present pump, and at tt and ff on it (Timing on the redesigned pump, below).
 
 Timing
 ------
@@ -241,21 +243,37 @@ corner is the whole deck's CPU time measured that way, with the bench's two prob
 Timing on the redesigned pump
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole deck at tt and ff is to be timed on the redesigned pump with
-``signoff sim signoff/stofrac.toml loop --corner C`` outside CI, each corner alone, with its
-``deck_cpu_s``, ``loop_cpu_s`` and the time points and iterations from ``rusage``. These runs have
-not been made yet.
+The whole deck at tt and ff was run on the cells of commit 9c2a17d (those of commit ee035b4) with
+``signoff sim signoff/stofrac.toml loop --corner C`` outside CI, from a clone in which the bench's
+list of split corners was emptied, the two corners side by side on 8 cores beside scratch runs of the
+pump deck on four to six more (so not alone, and the host's load adds to the CPU time, Results).
+``loop.log`` prints no counts of time points or iterations, so the table gives CPU time alone.
 
 ==============================  ==========  ==========
 figure                          tt          ff
 ==============================  ==========  ==========
-commit
-deck_cpu_s
-loop_cpu_s (probes and run)
-accepted and rejected points
-transient iterations
-CI run chosen
+preset band, trim               7, 4        14, 2
+gain count difference           170         218
+ring deck against joined deck   +420 ppm    +1247 ppm
+pulse pair at zero lag          +0.143 fC   +0.176 fC
+frequency_error_ppm             72.1        70.1
+phase_error_ps                  12.0        8.3
+count_errors                    0 of 120    0 of 120
+correction_sign_errors          0 of 107    0 of 106
+power_mw                        8.28        13.01
+model_error_pct                 8.2         7.8
+deck_cpu_s                      1779.9      1961.1
+loop_cpu_s (probes and run)     1968.3      2159.6
+cpu_s (bench)                   2118.7      2305.6
 ==============================  ==========  ==========
+
+The signed errors are −72.1 and −70.1 ppm and −12.0 and −8.3 ps; both lock well within the rows
+(100 ppm, 50 ps, no count error). With its probes the deck took 32.8 CPU-minutes at tt and 36.0 at
+ff, over the 30 that allow the split, and 29.7 and 32.7 in the deck alone; at ss on the same cells it
+took 31.5 with its probes and 29.0 in the deck (Whole deck on the present pump, below). Read with the host's load of about
+10 %, tt sits at the line, and the budget decides it: a whole deck in place of the split adds about
+20 CPU-minutes a corner, which the 150 CPU-minutes of ``.ci/run`` before the logic's flow cannot hold.
+So every corner keeps the split in CI, and the whole deck is the record above.
 
 Results
 -------
@@ -429,4 +447,4 @@ CPU (deck, probes, bench)         29.0, 2.5, 34.2 minutes
 
 On the one-stage amplifier the same deck settled 44.1 ps late with 24 of 117 corrections of the
 wrong sign (CI run of commit f1603d7). The offset bench reads +6.3 ps at this preset, screened. The
-whole deck at tt and ff has not been run on the present pump.
+whole deck at tt and ff on the present pump is in Timing on the redesigned pump, above.

@@ -205,7 +205,7 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
      - ``benches/pump.sp`` at one code
      - flat
    * - I_cal and its ratio error
-     - ``benches/pump.sp``
+     - ``benches/ical.sp``, against the levels of ``benches/pump.sp``
      - the level at code 7 (30.2 µA), 0
    * - V_M, V_A, V_B, V_LO, V_HI, ΔV
      - ``benches/taps.sp``

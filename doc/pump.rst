@@ -280,13 +280,38 @@ the pump into R_d, and ``va`` and ``vb`` carry the gain taps from the pump to th
 Testbenches
 -----------
 
-``benches/pump.sp`` runs bias and cp at ``.param code`` and ``.param vout``. It holds ``cal`` high
-with code 7 and ``out`` at V_M for 200 ns and takes I_cal = (V_B − V_A)/R_d from the last 19 ns.
-It then sets the code and ``out`` = vout, waits 200 ns, steers both currents out for 10 ns and up
-alone for 10 ns. The sink is the output current with up alone, the net current with both out is
-source less sink, and the source is their sum, which is the difference the loop sees in lock.
-``mismatch_pct`` is sink against source, and ``ical_ratio_error_pct`` compares the mean of source
-and sink with I_cal·1.11^(code − 7). A run takes 5 to 8 CPU-seconds.
+``benches/pump.sp`` runs bias and cp at ``.param code`` and ``.param vout`` with ``cal`` low. Its
+operating point is the steady state there, so it steers both currents out for 10 ns from 5 ns and
+up alone for 10 ns from 65 ns, and stops at 75 ns. The sink is the output current with up alone,
+the net current with both out is source less sink, and the source is their sum, which is the
+difference the loop sees in lock. ``mismatch_pct`` is sink against source. A run takes about
+2.4 CPU-seconds.
+
+``benches/ical.sp`` runs bias and cp with ``cal`` high, code 7 and ``out`` at V_M, from that
+steady state, and takes I_cal = (V_B − V_A)/R_d over its 20 ns; it fails if the tap difference moves
+by more than 1e-4 of itself between the two halves. ``stofrac.bench.calibration_current`` compares
+the mean of source and sink at each code with I_cal·1.11^(code − 7) and keeps the worst, signed.
+
+Until commit 9c2a17d one deck did both: it started at code 7 with ``cal`` high, read I_cal in the
+first 20 ns, then set the code and ``out``, waited 200 ns and read the pulses (300 ns, 5 to 8
+CPU-seconds a run). Two faults ended it. With trap integration it stopped with "timestep too small"
+at twice the wire load at tt, at codes 2, 9, 10 and 12 of 16 at V_M (the doubled half of ``make
+wireload`` lost its blocks and pump rows at tt); gear ran every code there and moved no reading at
+the estimated load by more than 0.07 %. And the 200 ns did not settle the balance loop at code 0 at
+0.20 V: against the same deck held 400 ns, the source read 1.8 % high at ss and 1.2 % at slow-cold
+(gear, scratch runs through ``stofrac.crossings`` headers). Started at its own operating point, the
+pump deck reads within 0.04 % of the 400 ns figures at codes 0 and 15 at tt and ss. Its operating point
+is the hard part: without a shunt it failed at 10 of the first 288 points of a sweep of the 16 codes at
+0.20 V, V_M and 0.45 V over the seven corners and crossings (ff, codes 0 and 2), and with 10 GΩ on every
+node at 2 of the 480 (one reporting trouble at the bias's ``enb``). With the shunt and a ``.nodeset`` of
+that node at its logic level (the enable inverter's output, with en tied high) all 480 ran, at 0.15 fF
+and, at tt, ss and ff, at 0.30 fF. Against the shunt alone, the node set moved no reading by more than
+0.13 % (source at code 8 at ss with small passives) and 471 of the 476 that ran both ways by under
+0.01 %; the shunt moved the tt readings at code 0 by 0.01 % against 100 GΩ; twice the wire load moved
+none by more than 0.05 %. The 16 steps over that sweep lie within 10.55 to 11.02 % at every
+corner and crossing, and the source within 2.2 % of the sink (ff, code 15 at 0.45 V, and code 0 at
+0.20 V). I_cal read 17.01, 13.59, 22.42, 13.53, 20.38, 20.38 and 15.08 µA at tt, ss, ff, slow-cold,
+fast-hot-low, ss with small passives and ff with large passives, the same at both loads.
 
 The offset bench (``python3 -m stofrac.offsetbench``, bench ``offset``) gives the row ``static_offset``,
 the divider lag at which the joined detector, pump, filter and calibration reference leave no net

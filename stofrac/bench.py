@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import blockfigures, fracspur, loopbench, loopfigures, measure, mismatch, noise, spice, spur
+from stofrac import (blockfigures, fracspur, loopbench, loopfigures, measure, mismatch, model, noise, sequence, spice,
+                     spur)
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
@@ -36,7 +37,8 @@ FILTER = {"r1": (4.7e3, "rscale"), "c1": (67e-12, "cscale"), "c2": (1.1e-12, "cs
 # decks and the figures that each must print
 FIGURES = {
     "ring": ["frequency_ghz"],
-    "pump": ["source_ua", "sink_ua", "mismatch_pct", "ical_ua", "ical_ratio_error_pct"],
+    "pump": ["source_ua", "sink_ua", "mismatch_pct"],
+    "ical": ["ical_ua"],
     "taps": ["v_m_v", "v_a_v", "v_b_v", "v_low_v", "v_high_v", "delta_v_v", "tap_source_ohm", "precharge_ohm"],
     "detector": ["reset_pulse_ps", "dead_zone_ps"],
     "divider_latency": ["latency_ps"],
@@ -63,9 +65,10 @@ CHARGE_N = 21.5
 SPLIT_CORNERS = {
     "ss": "the whole deck took 32.4 CPU-minutes at ss, probes included, in the sign-off run of commit 17e7e43, "
           "and the CPU budget holds the split at ss",
-    "tt": "the whole deck took 32.2 CPU-minutes at tt with one probe in the timing of the pump's switch buffers, "
-          "and the CPU budget holds the split at tt",
-    "ff": "the whole deck took 39.4 CPU-minutes at ff, probe included, on the cells of commit 17e7e43",
+    "tt": "the whole deck took 32.8 CPU-minutes at tt with its probes (29.7 in the deck) on the cells of commit "
+          "9c2a17d, beside other runs, and the CPU budget holds the split at tt",
+    "ff": "the whole deck took 36.0 CPU-minutes at ff with its probes (32.7 in the deck) on the cells of commit "
+          "9c2a17d, beside other runs",
 }
 TRANSISTOR_CYCLES = 10
 
@@ -292,10 +295,18 @@ def pump_window(results, code, grid):
             "sink_a": [result["sink_ua"] * 1e-6 for result in results]}
 
 
-def calibration_current(results):
-    """I_cal as the median over the pump runs, and its ratio error as the worst over them (fraction, signed)."""
-    return (float(np.median([result["ical_ua"] for result in results])) * 1e-6,
-            worst_signed([result["ical_ratio_error_pct"] for result in results]) / 100)
+ICAL_JOB = ("ical", {}, "ical")
+
+
+def calibration_current(ical, levels):
+    """I_cal from its run, and its ratio error against the pump's levels as the worst over them (fraction,
+    signed): the mean of source and sink at code c against I_cal * LEVEL_STEP^(c - ICAL_CODE)."""
+    ical_a = ical["ical_ua"] * 1e-6
+    if not ical_a > 0:
+        raise ValueError(f"I_cal of {ical_a:.4g} A is not a current")
+    errors = [0.5 * (source + sink) / (ical_a * sequence.LEVEL_STEP ** (code - model.ICAL_CODE)) - 1
+              for code, source, sink in zip(levels["code"], levels["source_a"], levels["sink_a"], strict=True)]
+    return ical_a, worst_signed(errors)
 
 
 def block_measurements(runs):
@@ -307,15 +318,17 @@ def block_measurements(runs):
     window = [WINDOW_V[0], taps["v_m"], WINDOW_V[1]]
     jobs = [pump_job(code, taps["v_m"]) for code in range(CODES)]
     jobs += [pump_job(WINDOW_CODE, value) for value in (window[0], window[2])]
+    jobs += [ICAL_JOB]
     jobs += [ring_job(band, value) for band in range(BANDS) for value in grid]
     results = runs.many(jobs)
     levels = results[:CODES]
     sweep = [results[CODES], levels[WINDOW_CODE], results[CODES + 1]]
-    ring = results[CODES + 2:]
+    ical_run = results[CODES + 2]
+    ring = results[CODES + 3:]
 
     table = [[ring[band * len(grid) + index]["frequency_ghz"] * 1e9 for index in range(len(grid))]
              for band in range(BANDS)]
-    ical, ical_error = calibration_current(levels)
+    ical, ical_error = calibration_current(ical_run, pump_levels(levels, range(CODES)))
     return {
         "corner": corner["name"], "vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"],
         "ring": {"vtune_v": grid, "frequency_hz": table},
@@ -362,9 +375,9 @@ def charge_case(loops, n=CHARGE_N):
     return {"band": int(top["band"]), "trim": int(top["trim"]), "vtune": round(vtune, 6), "n": n}
 
 
-def pulse_charge(runs, case):
+def pulse_charge(runs, case, label="refspur_zero_charge"):
     """The pulse pair's net charge at zero lag at a lock point, from one short run of the ripple deck."""
-    pair = runs.spur(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), "refspur_zero_charge")
+    pair = runs.spur(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), label)
     return {"charge_c": pair["charge_c"], "code": case["trim"], "vtune_v": case["vtune"]}
 
 
@@ -603,6 +616,40 @@ def lock_point(frequency_at, points, target_hz, steps=2):
     return vtune, gain
 
 
+class Ring:
+    """The ring deck's frequency (Hz) at (band, vtune) on one corner's runs, each point run once."""
+
+    def __init__(self, runs):
+        self.runs = runs
+        self.measured = {}
+
+    def __call__(self, band, vtune):
+        return self.many([(band, vtune)])[0]
+
+    def many(self, points):
+        """Frequencies at the points in their order; the points not yet run are run two at a time."""
+        keys = [(int(band), round(float(vtune), 6)) for band, vtune in points]
+        missing = list(dict.fromkeys(key for key in keys if key not in self.measured))
+        for key, result in zip(missing, self.runs.many([ring_job(*key) for key in missing]), strict=True):
+            self.measured[key] = result["frequency_ghz"] * 1e9
+        return [self.measured[key] for key in keys]
+
+
+def preset(ring, taps, target, target_hz=None):
+    """The logic's preset on the ring deck, as the loop bench starts from it: the band search at V_M, the two
+    gain counts at V_A and V_B, and the trim; with target_hz, also the lock point in that band and the secant
+    gain between the gain points."""
+    band = band_search(lambda trial: count(ring(trial, taps["v_m"]), COUNT_CYCLES), target)
+    f_a, f_b = ring.many([(band, taps["v_a"]), (band, taps["v_b"])])
+    delta = count(f_a, GAIN_CYCLES) - count(f_b, GAIN_CYCLES)
+    chosen = {"band": band, "target": target, "f_a": f_a, "f_b": f_b, "delta": delta,
+              "trim": sequence.trim_code(target, delta)}
+    if target_hz is not None:
+        chosen["vtune"], chosen["gain"] = lock_point(lambda value: ring(band, value),
+                                                     [(taps["v_a"], f_a), (taps["v_b"], f_b)], target_hz)
+    return chosen
+
+
 def transistor_errors(columns, vdd, release):
     """Detector phase error at each divider edge after the release (s, positive when the divider lags), and the
     number of divider edges that the modulator counted before the first of them."""
@@ -648,26 +695,13 @@ def loop():
     n = loopbench.N
     target = sequence.target_count(n_int, frac, True)
     target_hz = n * REFERENCE_HZ
-    ring = {}
-
-    def frequency_at(band, vtune):
-        key = (band, round(vtune, 6))
-        if key not in ring:
-            ring[key] = runs.one(*ring_job(*key))["frequency_ghz"] * 1e9
-        return ring[key]
+    ring = Ring(runs)
 
     # band search at V_M, then the gain points and the trim as the logic makes them
-    band = band_search(lambda trial: count(frequency_at(trial, taps["v_m"]), COUNT_CYCLES), target)
-    f_a, f_b = [result["frequency_ghz"] * 1e9
-                for result in runs.many([ring_job(band, taps["v_a"]), ring_job(band, taps["v_b"])])]
-    ring[(band, round(taps["v_a"], 6))] = f_a
-    ring[(band, round(taps["v_b"], 6))] = f_b
-    delta = count(f_a, GAIN_CYCLES) - count(f_b, GAIN_CYCLES)
-    trim = sequence.trim_code(target, delta)
-    vtune, gain = lock_point(lambda value: frequency_at(band, value), [(taps["v_a"], f_a), (taps["v_b"], f_b)],
-                             target_hz)
-    for trial in sorted(ring):
-        print(f"# ring band {trial[0]} at {trial[1]:.4f} V: {ring[trial] / 1e9:.4f} GHz")
+    chosen = preset(ring, taps, target, target_hz)
+    band, delta, trim, vtune, gain = (chosen[key] for key in ("band", "delta", "trim", "vtune", "gain"))
+    for trial in sorted(ring.measured):
+        print(f"# ring band {trial[0]} at {trial[1]:.4f} V: {ring.measured[trial] / 1e9:.4f} GHz")
     print(f"# band {band}, gain counts differ by {delta}, trim {trim}, lock at {vtune:.4f} V, "
           f"secant gain {gain / 1e9:.3f} GHz/V")
     print(f"preset_band = {band}")
@@ -676,18 +710,15 @@ def loop():
 
     # the preset band over the window and the pump at the preset level, for the fit
     grid = sorted({WINDOW_V[0], taps["v_a"], taps["v_m"], taps["v_b"], WINDOW_V[1]})
-    missing = [value for value in grid if (band, round(value, 6)) not in ring]
-    for value, result in zip(missing, runs.many([ring_job(band, value) for value in missing])):
-        ring[(band, round(value, 6))] = result["frequency_ghz"] * 1e9
+    band_row = ring.many([(band, value) for value in grid])
     window = [WINDOW_V[0], taps["v_m"], WINDOW_V[1]]
-    pump = runs.many([pump_job(trim, value) for value in window])
-    ical, ical_error = calibration_current(pump[1:2])
+    *pump, ical_run = runs.many([*(pump_job(trim, value) for value in window), ICAL_JOB])
+    ical, ical_error = calibration_current(ical_run, pump_levels(pump[1:2], [trim]))
     rows = [None] * BANDS
-    rows[band] = [ring[(band, round(value, 6))] for value in grid]
+    rows[band] = band_row
     # the pulse pair's net charge at zero lag, at the preset, which sets the loop's static offset
-    pair = runs.spur(spur_values({"band": band, "trim": trim, "vtune": vtune}, 0.0, SPUR_SCREEN_CYCLES),
-                     "refspur_zero_preset")
-    print(f"# pulse pair at zero lag leaves {pair['charge_c'] * 1e15:+.4g} fC on the filter at the preset")
+    charge = pulse_charge(runs, {"band": band, "trim": trim, "vtune": vtune}, "refspur_zero_preset")
+    print(f"# pulse pair at zero lag leaves {charge['charge_c'] * 1e15:+.4g} fC on the filter at the preset")
     measurements = {
         "corner": corner["name"], "vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"],
         "ring": {"vtune_v": [round(value, 6) for value in grid], "frequency_hz": rows},
@@ -696,7 +727,7 @@ def loop():
         "ical_a": ical, "ical_ratio_error": ical_error,
         "taps": taps, "detector": detector, "divider": divider,
         "filter": filter_values(corner),
-        "pulse_charge": {"charge_c": pair["charge_c"], "code": trim, "vtune_v": vtune},
+        "pulse_charge": charge,
     }
     parameters = fit.from_measurements(measurements)
     for line in parameters.lines():
@@ -722,7 +753,7 @@ def loop():
     # the closed loop on transistors
     if corner["name"] in SPLIT_CORNERS:
         cycles = TRANSISTOR_CYCLES
-        table = (grid, [ring[(band, round(value, 6))] for value in grid])
+        table = (grid, band_row)
         columns, release, stop, seconds, _ = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder,
                                                                    codes, table, loopbench.RUN_CYCLES,
                                                                    loopbench.PHASE_ERROR_S, "settling", retune)

@@ -45,8 +45,8 @@ class Parameters:
     window_vtune_v: np.ndarray = _field("V", "benches/pump.sp, window sweep")
     window_source_ratio: np.ndarray = _field("", "benches/pump.sp, source against its value at V_M")
     window_sink_ratio: np.ndarray = _field("", "benches/pump.sp, sink against its value at V_M")
-    ical_a: float = _field("A", "benches/pump.sp")
-    ical_ratio_error: float = _field("", "benches/pump.sp, I_cal against its design ratio")
+    ical_a: float = _field("A", "benches/ical.sp")
+    ical_ratio_error: float = _field("", "benches/ical.sp against the levels of benches/pump.sp, worst over them")
 
     # calibration taps
     v_m: float = _field("V", "benches/taps.sp")

@@ -1,5 +1,4 @@
 import argparse
-import functools
 import math
 import subprocess
 import sys
@@ -25,25 +24,13 @@ def case_target(case):
 
 def trimmed_locks(runs, taps, cases=sequence.ROW_CASES):
     """Band, trim and lock voltage of each case as the logic and the loop bench find them on the ring deck."""
-    @functools.lru_cache(maxsize=None)
-    def measured(band, vtune):
-        return runs.one(*bench.ring_job(band, vtune))["frequency_ghz"] * 1e9
-
-    def frequency_at(band, vtune):
-        return measured(band, round(vtune, 6))
-
+    ring = bench.Ring(runs)
     locks = []
     for case in cases:
         target, target_hz, n = case_target(case)
-        band = bench.band_search(lambda trial: bench.count(frequency_at(trial, taps["v_m"]), bench.COUNT_CYCLES),
-                                 target)
-        f_a, f_b = frequency_at(band, taps["v_a"]), frequency_at(band, taps["v_b"])
-        delta = bench.count(f_a, bench.GAIN_CYCLES) - bench.count(f_b, bench.GAIN_CYCLES)
-        trim = sequence.trim_code(target, delta)
-        vtune, _ = bench.lock_point(lambda value: frequency_at(band, value), [(taps["v_a"], f_a), (taps["v_b"], f_b)],
-                                    target_hz)
-        bench.inside_window(band, vtune, target_hz)
-        locks.append({"n": n, "band": band, "trim": trim, "vtune": round(vtune, 6)})
+        chosen = bench.preset(ring, taps, target, target_hz)
+        bench.inside_window(chosen["band"], chosen["vtune"], target_hz)
+        locks.append({"n": n, "band": chosen["band"], "trim": chosen["trim"], "vtune": round(chosen["vtune"], 6)})
     return locks
 
 
@@ -129,9 +116,10 @@ def full_step(runs, records):
     results = runs.spurs(jobs)
     rerun = []
     for record, zero, second in zip(records, results, results[len(records):]):
+        # the slope's sign check first: a pump that the lag does not turn off has no static offset
         slope = charge_slope(0.0, zero["charge_c"], record["offset_s"], second["charge_c"])
         rerun.append({**record, "step": "full", "charge_c": zero["charge_c"], "slope": slope,
-                      "offset_s": static_offset(zero["charge_c"], slope)})
+                      "offset_s": spur.secant_zero(0.0, zero["charge_c"], record["offset_s"], second["charge_c"])})
     return rerun
 
 

@@ -60,25 +60,15 @@ def loop_parameters(corner, taps, levels, band, gain):
 
 def preset(runs, taps, n_int=loopbench.N_INT, frac=loopbench.FRACTION):
     """The logic's band search at V_M and its two gain counts, as the loop bench makes its preset."""
-    target = sequence.target_count(n_int, frac, True)
-    ring = {}
-
-    def frequency_at(band, vtune):
-        key = (band, round(vtune, 6))
-        if key not in ring:
-            ring[key] = runs.one(*bench.ring_job(*key))["frequency_ghz"] * 1e9
-        return ring[key]
-
-    band = bench.band_search(lambda trial: bench.count(frequency_at(trial, taps["v_m"]), bench.COUNT_CYCLES),
-                             target)
-    jobs = [bench.ring_job(band, taps["v_a"]), bench.ring_job(band, taps["v_b"])]
-    jobs += list(bench.lock_point_jobs([(band, taps["v_m"])]).values())
-    f_a, f_b, low, high = [result["frequency_ghz"] * 1e9 for result in runs.many(jobs)]
-    delta = bench.count(f_a, bench.GAIN_CYCLES) - bench.count(f_b, bench.GAIN_CYCLES)
+    ring = bench.Ring(runs)
+    chosen = bench.preset(ring, taps, sequence.target_count(n_int, frac, True))
+    v_m = round(taps["v_m"], 6)
+    chosen["searched"] = {band: value for (band, vtune), value in ring.measured.items() if vtune == v_m}
+    low, high = [result["frequency_ghz"] * 1e9
+                 for result in runs.many(list(bench.lock_point_jobs([(chosen["band"], taps["v_m"])]).values()))]
     step = bench.LOCK_STEP_V
-    return {"band": band, "target": target, "delta": delta, "trim": sequence.trim_code(target, delta),
-            "searched": {key[0]: value for key, value in ring.items()}, "f_a": f_a, "f_b": f_b,
-            "gain": gain_pair((round(taps["v_m"] - step, 6), low), (round(taps["v_m"] + step, 6), high))}
+    chosen["gain"] = gain_pair((round(taps["v_m"] - step, 6), low), (round(taps["v_m"] + step, 6), high))
+    return chosen
 
 
 def pump():

@@ -65,6 +65,43 @@ def test_worst_signed_refuses_nothing_and_nan():
         bench.worst_signed([1.0, float("nan")])
 
 
+def levels(codes, scale):
+    # source 0.2 % above the sink, about a mean of scale * 17 uA * 1.11^(code - 7)
+    means = [scale(code) * 17e-6 * 1.11 ** (code - 7) for code in codes]
+    return {"code": list(codes), "source_a": [mean * 1.001 for mean in means],
+            "sink_a": [mean * 0.999 for mean in means]}
+
+
+def test_the_calibration_current_against_levels_on_their_design_ratio():
+    ical, error = bench.calibration_current({"ical_ua": 17.0}, levels(range(16), lambda code: 1.0))
+    assert ical == pytest.approx(17e-6, rel=1e-12)
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("codes", [[0, 7, 15], [15, 7, 0]])
+def test_the_calibration_current_takes_the_worst_level_in_either_order(codes):
+    # code 0 3 % high and code 15 2 % low against I_cal: the worst is +3 %, in whichever order the runs come
+    offsets = {0: 1.03, 7: 1.0, 15: 0.98}
+    _, error = bench.calibration_current({"ical_ua": 17.0}, levels(codes, offsets.get))
+    assert error == pytest.approx(0.03, rel=1e-9)
+    # a current twice as large reads the pump 50 % low, not 100 % high
+    _, error = bench.calibration_current({"ical_ua": 34.0}, levels([7], lambda code: 1.0))
+    assert error == pytest.approx(-0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("ical", [{"ical_ua": 0.0}, {"ical_ua": -17.0}, {"ical_ua": float("nan")}, {}])
+def test_a_calibration_current_that_is_no_current_or_missing_fails(ical):
+    with pytest.raises((ValueError, KeyError)):
+        bench.calibration_current(ical, levels([7], lambda code: 1.0))
+
+
+def test_levels_and_codes_of_unequal_length_fail():
+    short = levels([0, 7], lambda code: 1.0)
+    short["code"] = [0, 7, 15]
+    with pytest.raises(ValueError):
+        bench.calibration_current({"ical_ua": 17.0}, short)
+
+
 def test_the_monitor_count_of_a_known_ring():
     # 5.375 GHz over 256 reference cycles of 4 ns is 344 counts of ring/16
     assert bench.count(5.375e9, 256) == 344
@@ -109,6 +146,45 @@ def test_lock_point_of_a_straight_ring():
     assert gain == pytest.approx(3e9)
     with pytest.raises(spice.SimulationError):
         bench.lock_point(ring, [(0.245, 5e9), (0.405, 5.2e9)], 5.375e9)
+
+
+class RingRuns:
+    # a ring of bands 8.5 % apart, 5.375 GHz in band 7 at 0.3 V, falling 3 GHz/V in every band
+    def __init__(self):
+        self.labels = []
+
+    def many(self, jobs):
+        self.labels += [job[2] for job in jobs]
+        return [{"frequency_ghz": 5.375 * 1.085 ** (7 - job[1]["band"]) - 3 * (job[1]["vtune"] - 0.3)}
+                for job in jobs]
+
+
+def test_the_ring_runs_each_point_once_and_answers_in_order():
+    runs = RingRuns()
+    ring = bench.Ring(runs)
+    first = ring.many([(7, 0.3), (8, 0.3), (7, 0.3000001)])
+    assert first[0] == first[2] == pytest.approx(5.375e9)
+    assert first[1] == pytest.approx(5.375e9 / 1.085)
+    assert ring(8, 0.3) == first[1] and ring(7, 0.2) == pytest.approx(5.675e9)
+    assert runs.labels == [bench.ring_job(7, 0.3)[2], bench.ring_job(8, 0.3)[2], bench.ring_job(7, 0.2)[2]]
+
+
+def test_the_preset_is_the_logics_band_search_gain_counts_and_trim():
+    from stofrac import sequence
+
+    taps = {"v_m": 0.3, "v_a": 0.22, "v_b": 0.38}
+    ring = bench.Ring(RingRuns())
+    target = sequence.target_count(21, 0x80000, True)
+    chosen = bench.preset(ring, taps, target, 5.375e9)
+    assert chosen["band"] == bench.band_search(lambda band: bench.count(ring(band, 0.3), bench.COUNT_CYCLES), target)
+    delta = bench.count(ring(chosen["band"], 0.22), bench.GAIN_CYCLES) - bench.count(ring(chosen["band"], 0.38),
+                                                                                    bench.GAIN_CYCLES)
+    assert chosen["delta"] == delta > 0
+    assert chosen["trim"] == sequence.trim_code(target, delta)
+    # in band 7 the straight ring reaches 5.375 GHz at 0.3 V, with 3 GHz/V between the gain points
+    assert chosen["band"] == 7
+    assert chosen["vtune"] == pytest.approx(0.3, abs=1e-9) and chosen["gain"] == pytest.approx(3e9)
+    assert "vtune" not in bench.preset(ring, taps, target)
 
 
 def test_the_ring_grid_holds_the_window_and_the_taps():

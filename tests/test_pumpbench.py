@@ -114,8 +114,7 @@ class FakeRuns:
                     "precharge_ohm": 6.8e3}
         if deck == "pump":
             sink = self.sink[values["code"]] * 1e6
-            return {"source_ua": sink * 1.001, "sink_ua": sink, "mismatch_pct": -0.1, "ical_ua": 17.0,
-                    "ical_ratio_error_pct": 0.1}
+            return {"source_ua": sink * 1.001, "sink_ua": sink, "mismatch_pct": -0.1}
         if deck == "ring":
             return {"frequency_ghz": ring_ghz(values["band"], values["vtune"])}
         raise AssertionError(deck)
