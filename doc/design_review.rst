@@ -371,7 +371,9 @@ built files gave the last five cases, which were worked by reading alone.
      - Three runs of the logic bench in a doubled copy gave every figure, so the missing figures
        most likely came from a time-out beside another sign-off run. make wireload now fails when a
        built row has no figure at either load, and prints rows listed in ``signoff/pending`` as
-       pending.
+       pending. Its first end-to-end run (commit 9c2a17d) lost the blocks and pump rows at tt,
+       where ``benches/pump.sp`` stopped under trap integration at 0.30 fF; the pump deck now runs
+       under gear from its own operating point (cp failure notes).
      - The end-to-end run of make wireload named in the README.
    * - The clean-clone CI run took 174.7 CPU-minutes against about 180 that CI affords on two
        cores, before the flow and two more faults. The pump fault reran the whole blocks bench at
@@ -379,17 +381,20 @@ built files gave the last five cases, which were worked by reading alone.
      - serious
      - CI's CPU is counted as the user and system time of ``.ci/run``, which the script prints
        at its end. The pump fault is aimed at the short pump bench, whose model row reads the
-       bandwidth at one preset band.
+       bandwidth at one preset band. The pump deck that starts at its own operating point runs in
+       about a third of the earlier deck's time; the clean-clone run of commit 84c5505 took
+       138.3 CPU-minutes.
      - The CPU time of the clean-clone CI run recorded in the README.
    * - The lock rows at tt and ff come from the split, because the whole deck at tt took
        41 CPU-minutes with the pump's switch buffers.
      - minor
      - Side-by-side runs of the whole deck at tt with and without the switch buffers showed the
        buffers cost 3.9 % and that the rest of the 1.34 came from the load on the machine. The
-       whole decks measured 32.2 CPU-minutes at tt, 32.4 at ss and 39.4 at ff, so every corner
-       runs the split by the rule (Loop bench page).
-     - The timings on the Loop bench page. The whole deck at tt and ff for the release record
-       goes with the release.
+       whole decks on the present cells measured 32.8 CPU-minutes at tt, 31.5 at ss and 36.0 at
+       ff with their probes, beside other runs, so every corner runs the split by the rule and
+       the budget (Loop bench page).
+     - The timings and figures of the whole deck at each corner on the Loop bench page; tt and
+       ff were not timed alone.
    * - A static offset row judged only at the lock points and by a coarse seed screen would miss
        the larger charge over the lock range (2.8 fC at 0.20 V) and misrank the seeds (+99 ps
        screened against +75.5 ps at the full step).

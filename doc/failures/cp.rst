@@ -395,3 +395,27 @@ Candidate
    Not run on the candidate: the pump bench at tt and ff, the blocks bench, the reference spur, the loop
    bench and the slow-cold and fast-hot crossings. The loop's stability was seen only in the
    settling of ``benches/pump.sp`` and the matching deck.
+
+Pump deck stopped at twice the wire load
+----------------------------------------
+
+Symptom
+   In the end-to-end run of ``make wireload`` on the clean clone of commit 9c2a17d, ``benches/pump.sp``
+   stopped at 20.06 ns at tt with 0.30 fF on every net ("timestep too small", trouble reported at the
+   bias's ``enb``), where cal drops and the code changes, so the blocks and pump benches gave no figure at
+   tt at twice the load. Scratch runs of the 16 codes at V_M stopped at codes 2, 9, 10 and 12, at 0.29 fF
+   too, and ran at 0.31 fF.
+
+Cause
+   The deck's numerics, not the circuit: trap integration rang on the small nodes that the switch
+   edges kick. Gear ran every code, as did trap at a 10 ps step (78 CPU-seconds a run), with the
+   readings within 0.04 %. The same deck also read code 0 at 0.20 V unsettled at ss and slow-cold
+   (the source 1.8 and 1.2 % above a run held 400 ns), since it started every run at code 7 with cal high
+   and waited 200 ns for the balance loop after the change.
+
+Fix
+   ``benches/pump.sp`` runs under gear from the operating point at the code and voltage under test, with
+   a 10 GΩ shunt and a node set on ``enb`` so that the operating point converges at all 480 points of the
+   sweep over corners, crossings and both loads, and reads the pulses at once (75 ns, about 2.4
+   CPU-seconds a run against 5 to 8). I_cal has its own 20 ns deck, ``benches/ical.sp``
+   (pump and calibration reference page, Testbenches).

@@ -24,7 +24,7 @@ SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and 
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
 model. Unless a table says otherwise, the figures below come from one run of `bash .ci/run` (whole
-`signoff run signoff/stofrac.toml`) on a clean clone of commit 9c2a17d, whose cells, benches and model are those
+`signoff run signoff/stofrac.toml`) on a clean clone of commit 84c5505, whose cells, benches and model are those
 of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met; the four that failed are the logic flow's rows, which stand in `signoff/pending`, and both planted faults were caught. Rows of the specification that are not met
 yet are listed in `signoff/pending`, which CI prints with every other open item.
 
@@ -34,10 +34,9 @@ The loop bench (`make loop`) runs the whole transistor deck for 120 reference cy
 voltages, with the divider edge 250 ps behind the reference, and then the same start in the loop model. Where the
 whole deck takes over 30 CPU-minutes, two runs serve in its place: a settling run with the ring and dividers
 behavioural, fitted at the corner, and ten reference cycles on transistors alone, started from the same 250 ps
-error. Every corner now runs that split, because every whole deck measured over 30 CPU-minutes: 32.2 at tt (with
-one probe, cells of commit 86af325), 32.4 at ss (probes included, sign-off run of commit 17e7e43) and 39.4 at ff
-(cells of commit 17e7e43, beside other runs). The whole deck at ss was run once more on the present pump, outside
-CI, for the record and as the check of the offset bench (below).
+error. Every corner runs that split, because every whole deck measured over 30 CPU-minutes with its probes on the
+present cells, outside CI and beside other runs (32.8 at tt, 31.5 at ss and 36.0 at ff), and the sign-off's CPU
+budget has no room for one. The whole deck was run at each corner on the present cells for the record (below).
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
@@ -48,12 +47,23 @@ CI, for the record and as the check of the offset bench (below).
 | model_agreement | ≤ 20 % | 4.2 % | 2.0 % | 3.7 % | same start in the model | model against schematic |
 | wrong-sign corrections (own figure) | | 0 of 9 | 0 of 10 | 0 of 8 | transistor run | schematic |
 
-Loop bench of the CI run of commit 9c2a17d. The lock_typical rows take the tt figures. The whole deck at ss on
-the present pump (`signoff sim signoff/stofrac.toml loop --corner ss` in a copy of the work tree on top of
-commit 17e7e43 with the pump of commit 9c2a17d, where ss still ran the whole deck, outside CI) locked at −18.3 ppm and
-−1.8 ps with 0 count errors in 120 divisions, 0 wrong-sign corrections of 93, 5.70 mW and a model agreement of
-1.1 %, in 34.2 CPU-minutes (29.0 the deck). On the one-stage pump the same deck settled 44.1 ps late with 24 of
-117 corrections of the wrong sign (CI run of commit f1603d7). The offset bench reads +6.3 ps at the loop bench's
+Loop bench of the CI run of commit 84c5505. The lock_typical rows take the tt figures.
+
+| whole deck, 120 cycles (schematic, outside CI) | tt | ss | ff |
+|---|---|---|---|
+| frequency error | −72.1 ppm | −18.3 ppm | −70.1 ppm |
+| phase error | −12.0 ps | −1.8 ps | −8.3 ps |
+| count errors | 0 of 120 | 0 of 120 | 0 of 120 |
+| wrong-sign corrections | 0 of 107 | 0 of 93 | 0 of 106 |
+| power | 8.28 mW | 5.70 mW | 13.01 mW |
+| model agreement | 8.2 % | 1.1 % | 7.8 % |
+| CPU: deck, with probes | 29.7, 32.8 min | 29.0, 31.5 min | 32.7, 36.0 min |
+
+The whole decks ran with `signoff sim signoff/stofrac.toml loop --corner C` on the cells of commit 9c2a17d
+(unchanged since): tt and ff from a clone of commit ee035b4 with the list of split corners emptied, side by side
+beside scratch runs, and ss from a copy of commit 17e7e43 with the pump of commit 9c2a17d, beside a CI run. At ss
+on the one-stage pump the whole deck settled 44.1 ps late with 24 of 117 corrections of the wrong sign (CI run of
+commit f1603d7). The offset bench reads +6.3 ps at the loop bench's
 preset at ss and the whole deck −1.8 ps (screened figure against the loop's phase error at the end of 120 cycles,
 both schematic). The Loop bench page has the definitions, the runs of the whole deck and the earlier runs.
 
@@ -81,15 +91,16 @@ bandwidth is a row of the model, which the planted pump fault moves.
 |---|---|---|---|---|---|
 | static_offset (own row) | ≤ 30 ps | 17.0 ps | 22.2 ps (seed 15) | 26.5 ps | schematic |
 | static offset at the loop's preset (information, screened) | | 6.6 ps | 6.3 ps | 16.0 ps | schematic |
-| pump_step_min, pump_step_max (own rows) | 10.5 to 11.5 % | 10.95 to 10.98 % | 10.64 to 10.78 % | 10.97 to 11.00 % | schematic, sink at V_M |
+| pump_step_min, pump_step_max (own rows) | 10.5 to 11.5 % | 10.94 to 10.98 % | 10.64 to 10.78 % | 10.97 to 11.00 % | schematic, sink at V_M |
 | pump_bandwidth (own row) | 2.8 to 5.2 MHz | 3.96 MHz | 3.69 MHz | 4.30 MHz | model on the schematic's pump levels and ring gain |
 
-Offset and pump benches of the CI run of commit 9c2a17d. At ss the worst nominal point is the high end of N = 19's
+Offset and pump benches of the CI run of commit 84c5505. At ss the worst nominal point is the high end of N = 19's
 lock range (band 3, trim 6, 0.3386 V, +13.6 ps at the full step); over seeds 1 to 16 there the screen reads −6.6
 to +22.3 ps, and the three worst seeds at the full step give +22.2 (seed 15), +13.9 (seed 3) and +13.7 ps (seed
-6). At tt and ff the bench runs the nominal devices only. The pump deck reads the source within 0.66 % of the
-sink at tt and within 2.24 % at ss and ff at codes 0, 7 and 15 and 0.20, 0.325 and 0.45 V (cp failure notes), so
-the balance loop is settled when the deck reads it. The pump's 16 levels are 8.21 to 39.10 µA at V_M at tt.
+6). At tt and ff the bench runs the nominal devices only. The pump deck (`benches/pump.sp`) starts at its
+operating point at the code and voltage under test, so it reads a settled pump; I_cal has its own deck
+(`benches/ical.sp`). Over the 16 codes at 0.20 V, V_M and 0.45 V the source lies within 2.2 % of the sink at
+every corner and crossing (scratch sweep, Pump page). The pump's 16 levels are 8.21 to 39.11 µA at V_M at tt.
 
 ### Blocks bench
 
@@ -98,7 +109,7 @@ runs it: the range rows from the ring's 16 bands over the control window, the lo
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
 start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
 voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Blocks bench of the CI run of
-commit 9c2a17d.
+commit 84c5505.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -106,14 +117,14 @@ commit 9c2a17d.
 | range_high | ≥ 6.0 GHz | 10.88 GHz | 6.79 GHz | 17.63 GHz | schematic |
 | band_overlap | ≥ 20 % | 271 % | 224 % | 342 % | schematic |
 | phase_margin | ≥ 55° | 66.8° | 65.1° | 67.7° | model on the measured gain |
-| bandwidth | 2.8 to 5.2 MHz | 3.78 MHz | 3.08 MHz | 3.61 MHz | model on the measured gain |
+| bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.08 MHz | 3.61 MHz | model on the measured gain |
 | lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
 | reference_spur (ss) | ≤ −35 dBc | | −82.1 dBc | | schematic detector and pump, with the ring's measured gain |
-| fractional_spur | ≤ −35 dBc | −77.8 dBc | −64.2 dBc | −63.1 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
+| fractional_spur | ≤ −35 dBc | −78.7 dBc | −64.2 dBc | −62.5 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
 | jitter_integer | ≤ 3 ps | 2.50 ps | 2.38 ps | 2.25 ps | estimate from simulated sensitivities and device noise |
 | jitter_fractional | ≤ 14 ps (stretch 12) | 3.09 ps | 2.59 ps | 3.54 ps | estimate, with the modulator's part from the model |
 | ring_slope_agreement (own row) | ≤ 3 % | 0.68 % | 0.80 % | 0.34 % | model against schematic |
-| bandwidth over the six cases (information) | | 3.78 to 4.19 MHz | 3.08 to 3.71 MHz | 3.61 to 4.31 MHz | model on the measured gain |
+| bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.08 to 3.71 MHz | 3.61 to 4.31 MHz | model on the measured gain |
 | closed-loop −3 dB, peaking (information) | | 5.73 MHz, 0.89 dB | 4.74 MHz, 0.78 dB | 5.18 MHz, 1.31 dB | model on the measured gain |
 
 The bandwidth is the unity-gain frequency of the open loop, as the locked limits define it. The closed-loop
@@ -133,8 +144,9 @@ The fractional spur is the largest line over 64 words (16 near 0 and 16 near 1 i
 0.5 with 0x80000, 16 drawn from a fixed seed) at N_int = 21, each 2¹⁶ reference cycles of the event-driven model
 after 4096 cycles of settling, with the pump's fitted source and sink, the detector's measured pulses and the
 pump's charge at coincident edges, which the blocks bench now measures at the N = 21.5 lock point with one run of
-the spur deck at zero lag (0.147, 0.146 and 0.160 fC at tt, ss and ff). A line counts when it stands 12 dB over a
-running median of the spectrum. The worst line is at 0x80000 at ss (62.5 MHz). The sweep takes 17 to 20
+the spur deck at zero lag (0.146, 0.145 and 0.157 fC at tt, ss and ff). A line counts when it stands 12 dB over a
+running median of the spectrum. The worst line is at word 0xFFE00 at ff (122 kHz, −62.5 dBc); at ss it is at
+0x80000 (62.5 MHz, −64.2 dBc). The sweep takes 17 to 20
 CPU-seconds a corner (Fractional spur page).
 
 The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise
@@ -165,6 +177,7 @@ The mmd bench finds its requirement from the ring's own runs at the corner: 1.2 
 loop can reach, the bands that the band search visits at V_M for N_int 19 to 24 and the band it chooses at the low
 window edge. It counts every division there with the arrival of p swept over the division period, then makes two
 geometric bisection steps between 1 and 2 times the requirement, each counting every modulus from 16 to 27.
+Mmd bench of the CI run of commit 84c5505.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -173,8 +186,8 @@ geometric bisection steps between 1 and 2 times the requirement, each counting e
 | mmd_margin (own row) | ≥ 1 | 1.68 | 1.19 | 1.68 | schematic |
 
 At twice the wire load the requirement holds at every corner, with the least margin at ss (1.00: counted at
-8.128 GHz, missed at 8.864 GHz, against 8.128 required; work tree on top of commit efe2ded, same cells, Divider
-failure notes). The logic bench has two cases in which the model's divider drops one ring edge in two above
+8.128 GHz, the requirement there, and missed at 9.666 GHz; make wireload run of commit 84c5505, Wire loads
+below). The logic bench has two cases in which the model's divider drops one ring edge in two above
 0.98 N times the reference: both end with lock_fail and irq, and with auto_recal the logic calibrates once more
 and then stays flagged.
 
@@ -182,7 +195,7 @@ and then stays flagged.
 
 The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
 bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Matching bench of the CI run of
-commit 9c2a17d. These are the project's own rows.
+commit 84c5505. These are the project's own rows.
 
 | row | target | tt, worst seed | ss | ff | from |
 |---|---|---|---|---|---|
@@ -198,7 +211,7 @@ output switches get matched edges (Matching page).
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Logic bench of the CI run of commit 9c2a17d, on the model's
+loop model, the reset test and the modulator match. Logic bench of the CI run of commit 84c5505, on the model's
 parameters fitted to the blocks bench at tt, ss and ff on the present pump (`tests/cases/fitted_*.json`, written
 by `python3 -m stofrac.fit` from `signoff sim signoff/stofrac.toml blocks` runs on the cells of commit 9c2a17d).
 
@@ -227,16 +240,18 @@ criterion and the figures.
 
 The block pages (Ring, Pump, Matching, Junction areas) carry each block's figures at tt, ss and ff. Each
 block's shortest bench was also run once at four crossings of the specification's ranges (slow-cold,
-fast-hot-low supply, and passives against transistors), outside CI, on the earlier pump (Crossings page). The
-present pump has not been run at the crossings, and that stands in `signoff/pending` with the ring's gain, which
-bends by more than 8 % over the lock range at ss, ff and three crossings.
+fast-hot-low supply, and passives against transistors), outside CI, on the earlier pump (Crossings page). Of the
+present pump only its deck was run at the crossings (16 codes at three voltages: steps 10.55 to 11.02 %, source
+within 1.2 % of the sink, scratch sweep, Pump page); its trimmed bandwidth and the offset bench were not, and that
+stands in `signoff/pending` with the ring's gain, which bends by more than 8 % over the lock range at ss, ff and
+three crossings.
 
 | block | figure at tt | testbench |
 |---|---|---|
 | vco | band 0 to 15 at the window edges: 10.88 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.2 GHz/V at the lock points | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
 | pfd | reset pulse 41.9 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
-| cp | 16 levels at V_M with steps of 10.95 to 10.98 % (8.21 to 39.10 µA), source within 0.66 % of the sink at codes 0, 7 and 15 over the window | `benches/pump.sp` |
+| cp | 16 levels at V_M with steps of 10.94 to 10.98 % (8.21 to 39.11 µA), source within 0.71 % of the sink at every code over the window; I_cal 17.01 µA | `benches/pump.sp`, `benches/ical.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
 | calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
 | mmd | every division counts at 8.24 GHz, the requirement, with p arriving over the whole period, and up to 13.86 GHz | `benches/mmd.sp` |
@@ -251,8 +266,9 @@ Two circuit faults are planted by the sign-off run, each a patch in `tests/fault
 | `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.07, 6.38 and 7.05 MHz at tt, ss and ff (trim 10, 13 and 7) |
 | `reset_gate_input` | the reset gate's two rst inputs tied to vss, so rst never holds the detector's latches | pfd_reset_hold | 0 at tt, ss and ff |
 
-The figures come from the faults check of the CI run of commit 9c2a17d, which caught both (2 of 2, 126 s of wall time). The pump's fault is aimed at the short pump bench (about 2.3 CPU-minutes a corner) in place of the
-blocks bench (about 14). A slip in the pump's level tree (the b3 branch at half its value) was tried there first
+The figures come from the faults check of the CI run of commit 84c5505, which caught both (2 of 2, 71 s of wall
+time). The pump's fault is aimed at the short pump bench (about 1.5 CPU-minutes a corner) in place of the blocks
+bench (about 12). A slip in the pump's level tree (the b3 branch at half its value) was tried there first
 and moved no row of the model, because the trim at N = 21.5 picks codes under 8 at every corner; the step rows
 read 68 to 70 % with it (Blocks page). A band segment capacitor at twice its value, caught by band_overlap, was
 tried for the detector's place earlier and is not planted.
@@ -262,30 +278,35 @@ tried for the detector's place earlier and is not planted.
 `make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
 in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). It exits
 non-zero when a built row has no figure at either load, and prints the rows listed in `signoff/pending` as
-pending. It was run once as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
-commit 9c2a17d right after its CI run, whose run gave the estimated half (760 decks of the doubled run checked at
-0.3 fF). It exited with make's error: at twice the load `benches/pump.sp` stopped at 20.06 ns at tt (code 2,
-0.3248 V), where cal drops, so the blocks and pump benches gave no figure at tt and their rows are blank in the
-doubled half. That failure of the present pump's deck at twice the wire load is not mended yet and stands in
-`signoff/pending`. Every other row has its figure at both loads; all are schematic, model or logic figures as in
-the tables above.
+pending. It was run as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
+commit 84c5505 right after its CI run, whose run gave the estimated half (943 decks checked at 0.15 fF and 943 of
+the doubled run at 0.3 fF): exit 0, 19:25 of wall time, 135.8 CPU-minutes. Every built row has its figure at
+both loads; all are schematic, model or logic figures as in the tables above. The first end-to-end run, on
+commit 9c2a17d, lost the blocks and pump rows at tt at twice the load, where the earlier pump deck stopped under
+trap integration (cp failure notes).
+
+The divider counts every division at its requirement at both loads. Its highest counting input is 13.86, 9.69
+and 16.70 GHz at tt, ss and ff at 0.15 fF against requirements of 8.24, 8.15 and 9.93 GHz, and 9.79, 8.13 and
+14.02 GHz at 0.30 fF against 8.23, 8.13 and 9.91 GHz (the ring runs a little slower there). At ss at twice the
+load both steps of the bisection miscount (11.50 and 9.67 GHz, 6 of 14 divisions), so its margin is 1.00. ring_slope_agreement loses most at twice the load (2.51 % at ff against 3 %).
 
 | row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move | state |
-| range_low | at most 4.75 | GHz | 4.212 | ff | 0.5381 | 11.3 % | no figure |  |  |  |  | no figure |
-| range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | no figure |  |  |  |  | no figure |
-| band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | no figure |  |  |  |  | no figure |
-| reference_spur | at most -35 | dBc | -82.08 | ss | 47.08 |  | -81.84 | ss | 46.84 |  | -0.2466 |  |
-| fractional_spur | at most -35 | dBc | -63.08 | ff | 28.08 |  | no figure |  |  |  |  | no figure |
-| phase_margin | at least 55 | deg | 65.14 | ss | 10.14 | 18.4 % | no figure |  |  |  |  | no figure |
-| bandwidth | 2.8 to 5.2 | MHz | 3.079 | ss | 0.2789 | 10.0 % | no figure |  |  |  |  | no figure |
-| jitter_integer | at most 3 | ps | 2.504 | tt | 0.496 | 16.5 % | no figure |  |  |  |  | no figure |
-| jitter_fractional | at most 14 | ps | 3.54 | ff | 10.46 | 74.7 % | no figure |  |  |  |  | no figure |
-| jitter_fractional_stretch | at most 12 (stretch) | ps | 3.54 | ff | 8.46 | 70.5 % | no figure |  |  |  |  | no figure |
-| lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | no figure |  |  |  |  | no figure |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| range_low | at most 4.75 | GHz | 4.212 | ff | 0.5381 | 11.3 % | 4.211 | ff | 0.5389 | 11.3 % | 0.00083 |  |
+| range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | 6.773 | ss | 0.7734 | 12.9 % | -0.01753 |  |
+| band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | 224.9 | ss | 204.9 | 1024.7 % | 0.935 |  |
+| reference_spur | at most -35 | dBc | -82.08 | ss | 47.08 |  | -81.84 | ss | 46.84 |  | -0.2467 |  |
+| fractional_spur | at most -35 | dBc | -62.51 | ff | 27.51 |  | -62.2 | ff | 27.2 |  | -0.3129 |  |
+| phase_margin | at least 55 | deg | 65.14 | ss | 10.14 | 18.4 % | 65.2 | ss | 10.2 | 18.6 % | 0.0678 |  |
+| bandwidth | 2.8 to 5.2 | MHz | 3.079 | ss | 0.2793 | 10.0 % | 3.051 | ss | 0.2514 | 9.0 % | -0.02782 |  |
+| jitter_integer | at most 3 | ps | 2.503 | tt | 0.4966 | 16.6 % | 2.563 | tt | 0.4374 | 14.6 % | -0.05924 |  |
+| jitter_fractional | at most 14 | ps | 3.541 | ff | 10.46 | 74.7 % | 3.622 | ff | 10.38 | 74.1 % | -0.08097 |  |
+| jitter_fractional_stretch | at most 12 (stretch) | ps | 3.541 | ff | 8.459 | 70.5 % | 3.622 | ff | 8.378 | 69.8 % | -0.08097 |  |
+| lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | 12.51 | ss | 2.492 | 16.6 % | 0 |  |
 | monitor_accuracy | at most 500 | ppm | 140.8 | tt | 359.2 | 71.8 % | 140.8 | tt | 359.2 | 71.8 % | 0 |  |
 | power_analog | at most 30 | mW | 8.327 | tt | 21.67 | 72.2 % | 8.349 | tt | 21.65 | 72.2 % | -0.02215 |  |
 | power_logic | at most 5 | mW | pending |  |  |  | pending |  |  |  |  | pending |
-| model_agreement | at most 20 | % | 4.235 | tt | 15.77 | 78.8 % | 4.099 | tt | 15.9 | 79.5 % | 0.1351 |  |
+| model_agreement | at most 20 | % | 4.222 | tt | 15.78 | 78.9 % | 4.092 | tt | 15.91 | 79.5 % | 0.1294 |  |
 | lock_typical_frequency | at most 100 | ppm | 52.48 | tt | 47.52 | 47.5 % | 48.62 | tt | 51.38 | 51.4 % | 3.857 |  |
 | lock_typical_phase | at most 50 | ps | 9.558 | tt | 40.44 | 80.9 % | 8.677 | tt | 41.32 | 82.6 % | 0.8806 |  |
 | lock_typical_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
@@ -298,10 +319,10 @@ the tables above.
 | timing_setup | at least 0 | ns | pending |  |  |  | pending |  |  |  |  | pending |
 | timing_hold | at least 0 | ns | pending |  |  |  | pending |  |  |  |  | pending |
 | routing | at most 0 |  | pending |  |  |  | pending |  |  |  |  | pending |
-| ring_slope_agreement | at most 3 | % | 0.803 | ss | 2.197 | 73.2 % | no figure |  |  |  |  | no figure |
-| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1435 | 1.4 % | no figure |  |  |  |  | no figure |
-| pump_step_max | at most 11.5 | % | 11 | ff | 0.4971 | 4.3 % | no figure |  |  |  |  | no figure |
-| pump_bandwidth | 2.8 to 5.2 | MHz | 3.688 | ss | 0.8876 | 31.7 % | no figure |  |  |  |  | no figure |
+| ring_slope_agreement | at most 3 | % | 0.803 | ss | 2.197 | 73.2 % | 2.514 | ff | 0.4858 | 16.2 % | -1.711 |  |
+| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1438 | 1.4 % | 10.64 | ss | 0.1439 | 1.4 % | 0.0001 |  |
+| pump_step_max | at most 11.5 | % | 11 | ff | 0.4984 | 4.3 % | 11 | ff | 0.4984 | 4.3 % | 0 |  |
+| pump_bandwidth | 2.8 to 5.2 | MHz | 3.688 | ss | 0.8879 | 31.7 % | 3.677 | ss | 0.8774 | 31.3 % | -0.01054 |  |
 | static_offset | at most 30 | ps | 26.5 | ff | 3.502 | 11.7 % | 21.7 | ff | 8.295 | 27.7 % | 4.794 |  |
 | pfd_reset_hold | at least 1 |  | 1 | tt | 0 | 0.0 % | 1 | tt | 0 | 0.0 % | 0 |  |
 | mmd_retime | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
@@ -313,36 +334,34 @@ the tables above.
 | matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |  |
 | matching_pulse_balance | at most 5 | ps | 2.535 | ss | 2.465 | 49.3 % | 2.742 | ss | 2.258 | 45.2 % | -0.207 |  |
 
-The mmd keeps its requirement at twice the load with no margin to spare at ss (mmd_margin 1.00). The logic rows
-have their figures in the doubled copy. The static offset falls to 21.7 ps at ff at twice the load.
-
 ### CPU time
 
 `.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
-clean clone of commit 31d8624 (the cells, benches and model of commit 9c2a17d), with `../shared` beside it, an
-empty HOME and CI=true, run alone under `/usr/bin/time -v`, it took 151.7 CPU-minutes (150.5 user,
-1.2 system) and 22 minutes of wall time on 8 cores, exit 0, ending `SIGNOFF OPEN stofrac`. That is within
-the 170 CPU-minutes that CI's 120 minutes allow on a machine of two cores, and over the 150 that the plan sets
-before the logic's flow is added, which stands in `signoff/pending`. The run of commit 9c2a17d, with a whole
-loop deck beside it for its first 25 minutes, took 169.5 CPU-minutes. The benches' own `cpu_s` figures in the run of commit 9c2a17d:
+clean clone of commit 84c5505, with `../shared` beside it, an empty HOME and CI=true, run alone under
+`/usr/bin/time -v`, it took **138.3 CPU-minutes** (137.2 user, 1.1 system) and 20:50 of wall time on 8 cores,
+exit 0, ending `SIGNOFF OPEN stofrac`. That is within the 150 CPU-minutes that the plan sets before the logic's
+flow and its two faults are added, and within the 170 that CI's 120 minutes allow on a machine of two cores.
+The run of commit 31d8624 (the cells of commit 9c2a17d, with the earlier pump deck) took 151.7. The pump deck
+that starts at its own operating point takes about 2.4 CPU-seconds a run against 5 to 8, which cut the pump
+bench from 3.2 to 1.5 CPU-minutes a corner (twice with its fault) and the blocks and loop benches by its 18 and
+3 runs a corner. The benches' own `cpu_s` figures in the run of commit 84c5505:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 14.7 min | 24.6 min | 15.7 min |
-| loop (split) | 14.1 min | 12.3 min | 14.9 min |
-| matching | 16.3 min (16 seeds) | 1.0 min | 1.3 min |
-| offset | 5.0 min | 10.7 min (16 seeds) | 4.6 min |
-| pump | 3.2 min | 3.3 min | 3.3 min |
-| mmd | 3.3 min | 3.0 min | 3.0 min |
+| blocks | 11.6 min | 20.5 min | 12.5 min |
+| loop (split) | 12.1 min | 10.7 min | 12.9 min |
+| matching | 14.6 min (16 seeds) | 1.0 min | 1.2 min |
+| offset | 4.3 min | 9.7 min (16 seeds) | 4.1 min |
+| pump | 1.5 min | 1.4 min | 1.5 min |
+| mmd | 3.2 min | 3.0 min | 2.9 min |
 | pfd_reset | 0.4 min | 0.4 min | 0.4 min |
-| logic | 2.2 min, no corners | | |
-| fault gain_step_resistor (pump bench) | 3.3 min | 3.3 min | 3.2 min |
+| logic | 1.9 min, no corners | | |
+| fault gain_step_resistor (pump bench) | 1.6 min | 1.5 min | 1.5 min |
 | fault reset_gate_input (reset bench) | 0.4 min | 0.4 min | 0.4 min |
 
-They add up to 168.7 CPU-minutes, so pytest (about 15 s), the build and the set-up take about 1 minute. The
-same run on commit 17e7e43 (the one-stage pump, with the whole deck at ss in CI) took 173.2 CPU-minutes, of which
-the whole deck at ss was 32.4. `signoff run` runs as many benches at once as the machine has cores, so on 8 cores
-the blocks bench at ss sets the wall time.
+They add up to 137.6 CPU-minutes, so pytest (about 13 s), the build and the set-up take under 1 minute.
+`signoff run` runs as many benches at once as the machine has cores, so on 8 cores the blocks bench at ss sets
+the wall time.
 
 ## Setting up and running
 
