@@ -3,7 +3,7 @@ import math
 import subprocess
 import sys
 
-from stofrac import bench, loopbench, sequence, spice, spur
+from stofrac import bench, loopbench, sequence, spice
 
 # half a band step either side of V_M, the voltages at which the band search can leave a loop
 LOCK_HALF_V = 0.030
@@ -116,10 +116,9 @@ def full_step(runs, records):
     results = runs.spurs(jobs)
     rerun = []
     for record, zero, second in zip(records, results, results[len(records):]):
-        # the slope's sign check first: a pump that the lag does not turn off has no static offset
         slope = charge_slope(0.0, zero["charge_c"], record["offset_s"], second["charge_c"])
         rerun.append({**record, "step": "full", "charge_c": zero["charge_c"], "slope": slope,
-                      "offset_s": spur.secant_zero(0.0, zero["charge_c"], record["offset_s"], second["charge_c"])})
+                      "offset_s": static_offset(zero["charge_c"], slope)})
     return rerun
 
 

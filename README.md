@@ -251,7 +251,7 @@ three crossings.
 | vco | band 0 to 15 at the window edges: 10.88 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.2 GHz/V at the lock points | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
 | pfd | reset pulse 41.9 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
-| cp | 16 levels at V_M with steps of 10.94 to 10.98 % (8.21 to 39.11 µA), source within 0.71 % of the sink at every code over the window; I_cal 17.01 µA | `benches/pump.sp`, `benches/ical.sp` |
+| cp | 16 levels at V_M with steps of 10.94 to 10.98 % (8.21 to 39.11 µA), source within 0.71 % of the sink at every code over the window (pump deck sweep outside CI, Pump page); I_cal 17.01 µA | `benches/pump.sp`, `benches/ical.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
 | calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
 | mmd | every division counts at 8.24 GHz, the requirement, with p arriving over the whole period, and up to 13.86 GHz | `benches/mmd.sp` |
