@@ -337,13 +337,13 @@ load both steps of the bisection miscount (11.50 and 9.67 GHz, 6 of 14 divisions
 ### CPU time
 
 `.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
-clean clone of commit 84c5505, with `../shared` beside it, an empty HOME and CI=true, run alone under
-`/usr/bin/time -v`, it took **138.3 CPU-minutes** (137.2 user, 1.1 system) and 20:50 of wall time on 8 cores,
-exit 0, ending `SIGNOFF OPEN stofrac`. That is within the 150 CPU-minutes that the plan sets before the logic's
-flow and its two faults are added, and within the 170 that CI's 120 minutes allow on a machine of two cores.
-The same run on a clean clone of commit 70ea49e (README and `signoff/pending` changed since), also alone, took
-141.5 CPU-minutes (140.4 user, 1.2 system, 21:04 wall) with every figure identical, which shows the spread
-between runs. The run of commit 31d8624 (the cells of commit 9c2a17d, with the earlier pump deck) took 151.7. The pump deck
+clean clone of commit f4ac605, with `../shared` beside it, an empty HOME and CI=true, run alone under
+`/usr/bin/time -v`, it took **138.2 CPU-minutes** (137.0 user, 1.1 system) and 20:44 of wall time on 8 cores,
+exit 0, ending `SIGNOFF OPEN stofrac` with 36 of 40 rows and both faults, every figure identical to the run of
+commit 84c5505 that the tables above name. That is within the 150 CPU-minutes that the plan sets before the
+logic's flow and its two faults are added, and within the 170 that CI's 120 minutes allow on a machine of two
+cores. The same run took 138.3 CPU-minutes on commit 84c5505 and 141.5 on commit 70ea49e (20:50 and 21:04 wall),
+which shows the spread between runs. The run of commit 31d8624 (the cells of commit 9c2a17d, with the earlier pump deck) took 151.7. The pump deck
 that starts at its own operating point takes about 2.4 CPU-seconds a run against 5 to 8, which cut the pump
 bench from 3.2 to 1.5 CPU-minutes a corner (twice with its fault) and the blocks and loop benches by its 18 and
 3 runs a corner. The benches' own `cpu_s` figures in the run of commit 84c5505:
