@@ -423,10 +423,15 @@ built files gave the last five cases, which were worked by reading alone.
      - serious
      - A short-gate bit in test mode, with the gate length returned in MONITOR; the transistor
        read is judged in counts.
-     - Not built yet. It goes with the logic's flow (``make-bist`` in ``signoff/pending``).
+     - Built in the logic (CTRL.short_gate, MONITOR.gate); the logic bench's case
+       monitor_short_gate reads six rings from 4.75 to 8.27 GHz within one count of a 256-cycle
+       gate. make bist itself is not built yet (``make-bist`` in ``signoff/pending``).
    * - div_clk was to be constrained at 2.0 ns while the band search drives the divider up to
        8.27 GHz at ff, and a modulator state corrupted during calibration carries into lock.
      - minor
      - The modulator is held at its seed while cal is high, and div_clk is constrained at
        1.6 ns.
-     - Not built yet. It goes with the logic's flow (``flow`` in ``signoff/pending``).
+     - The hold is built (cal through a synchroniser on div_clk) and the model mirrors it; the
+       logic bench's cases modulator_seed_ff_even_word and modulator_seed_ss_odd_seed check that
+       every division through the search takes n_int and that the divisions after the close
+       follow the reference modulator from the seed. The 1.6 ns clock is the flow's (Flow page).

@@ -63,6 +63,15 @@ so rst_n is asserted asynchronously and released on the second edge of each cloc
 The modulator and the modulus register are described in the modulator page. In the top they take
 the shadow copies of the divider word, and their reset is the div_clk domain's synchronised reset.
 
+cal reaches the modulator through a two-flop synchroniser on div_clk (reset high), and while it is
+high the modulator reloads its seed on every divider edge and drives y = 0, so the modulus is
+n_int − 16 through the whole calibration. The band search runs the divider from rings up to
+8.27 GHz at ff, and a state made there would otherwise carry into lock. With an even word the
+first stage keeps its parity, so a state made even there would bring back the tones that the odd
+seed removes. After cal falls, the two synchroniser edges keep the hold, the third divider edge
+loads the seed, and the divisions that start from the fifth edge on follow the modulator's
+sequence from its seed, exactly as after a reset. The model takes the same divisions (Model page).
+
 Ports
 -----
 
@@ -237,6 +246,11 @@ state. Addresses 0x18 and 0x1C read as zero and ignore writes.
      - start
      - w, reads 0
      - writing 1 with enable set restarts at RESET
+   * - CTRL
+     - 5
+     - short_gate
+     - rw
+     - test counts use a 256-cycle gate in place of 4096
    * - DIVIDER
      - 24:20
      - n_int
@@ -327,6 +341,11 @@ state. Addresses 0x18 and 0x1C read as zero and ignore writes.
      - valid
      - r
      - a count has been taken since test_mode was set
+   * - MONITOR
+     - 29:17
+     - gate
+     - r
+     - gate length of that count in reference cycles, 4096 or 256
 
 A write to DIVIDER or CTRL that would leave n_int outside 19 to 24, or n_int at 24 with frac_en
 set, is refused. pslverr is asserted in its access phase, n_error is set and no field of the
@@ -578,8 +597,15 @@ at a mon_clk period of 9 ns was complete in time, and 8 of 20 at 10 ns were not.
 
 With test_mode set, and while no calibration needs the monitor (IDLE, SETTLE and DETECT), the
 sequencer repeats steps of 16 + 4096 cycles and writes each count to MONITOR.count with valid.
-The output frequency is count·16·250 MHz / 4096, so one count is 206 ppm at N = 19 and the
-uncertainty of one count at each end of the gate is 411 ppm. valid clears with test_mode.
+The output frequency is count·16·250 MHz / gate, so with the 4096-cycle gate one count is
+206 ppm at N = 19 and the uncertainty of one count at each end of the gate is 411 ppm. valid
+clears with test_mode.
+
+With short_gate also set, the steps are 16 + 256 cycles. One count of that gate is 3,290 ppm at
+4.75 GHz, so a short count is read in counts, not in ppm. It lets a tester, or a transistor-level
+run, read the ring in about 280 reference cycles. The sequencer takes short_gate on the first
+cycle of each step and returns the gate length with the count in MONITOR.gate, so a count is
+never labelled with a gate it did not run.
 
 Lock detector
 -------------

@@ -192,11 +192,33 @@ the RTL's TRIM_K parameter has that value.
    * - monitor_range
      - test mode with enable low, ring held at 26 frequencies from 4.75 to 6.0 GHz in 50 MHz steps and
        at 4.7713, 5.1234, 5.5555 and 5.9871 GHz, each count read through MONITOR once valid
-     - each count within 2 of the ring frequency times 4096/(16 × 250 MHz); the worst error is the
-       figure ``monitor_error_ppm``
+     - each count within 2 of the ring frequency times 4096/(16 × 250 MHz) and MONITOR.gate 4096; the
+       worst error is the figure ``monitor_error_ppm``
+   * - monitor_short_gate
+     - test mode with short_gate, ring held at 4.75, 5.0123, 5.375, 5.6789, 6.0 and 8.27 GHz; then at
+       5.4321 GHz short_gate cleared while test mode runs
+     - each count within 1 of the ring frequency times 256/(16 × 250 MHz) with MONITOR.gate 256; every
+       valid read after the change within 2 of the ideal count of the gate it is labelled with, and
+       the last labelled 4096
+   * - modulator_seed_ff_even_word
+     - cold start at ff, N_int 21, frac 0x80000 (an even word), seed 1, every divider edge recorded
+     - every division through the search takes n_int after the DIVIDER word has loaded (within 16
+       divisions of en), and the 256 divisions after cal falls equal
+       ``eventloop.released_ratios``: three held divisions, then the reference modulator from the seed
+   * - modulator_seed_ss_odd_seed
+     - as above at ss, N_int 23, frac 0xC0DE1, seed 0x2F0C5, with SEED written before DIVIDER
+     - as above
 
 The clear writes 1 to the sticky bits that are set and checks that STATUS reads them clear, that
 irq is low two cycles later and that irq does not rise again over 40 windows (2,560 cycles).
+
+The modulator cases record the modulus that the logic drives at every divider edge from en, as the
+plant's divider takes it. Without the modulator's hold through calibration, the divisions after the
+close would continue whatever state the search left, and with an even word an even first stage would
+bring the tones back. The planted fault ``modulator_hold_run`` (``tests/faults``) leaves the hold out of
+the run flag; on a copy of the RTL with it, both modulator cases failed their check after the close
+(division 4: 23 against 21 at ff, 26 against 23 at ss), while the cold start at tt, N = 21.5 and
+lock_hold_fractional passed.
 
 Divider that drops edges
 ------------------------
@@ -331,6 +353,14 @@ level is the limit there. Every case still calibrates and locks.
      - 140.8
    * - cpu_s
      - 127.0
+
+The modulator and short-gate cases were added with the modulator's hold and CTRL.short_gate, and the
+whole bench was run by ``python3 -m stofrac.logicbench`` on the work tree on top of commit 88f14c1: 0 of
+705 checks in 56 cases failed, the other three figures as above (monitor_error_ppm 140.8), 142.7
+CPU-seconds. Their results: every division through the search took n_int (from division 0 at ff, where
+n_int is the reset's 21, and from division 11 at ss, where SEED crossed first), the 256 divisions after
+the close matched the reference in both, and the short counts read 304, 320, 344, 363, 384 and 529
+against ideals of 304.00, 320.79, 344.00, 363.45, 384.00 and 529.28.
 
 The two dropped_divider_edges cases were added later and run with the rest by ``signoff sim
 signoff/stofrac.toml logic`` on the work tree on top of commit efe2ded: 0 of 694 checks in 53 cases

@@ -170,14 +170,17 @@ of the loop bench's runs in CI at commit e721fdf by ``measure.division_counts`` 
 itself was not rerun with this sequence. Its comparison with the model is unchanged by it, because
 the search hands ``eventloop.run`` the same ratios as before.
 
-In a cold start the model starts the modulator from its seed at the first divider edge after en rises.
-The logic starts it when frac_en reaches the div_clk domain through the shadow copy's handshake, whose
-timing depends on the order of the register writes. In cold starts of the logic at tt around the logic
-bench's plant, with the bench's order of writes, the logic's sequence began 3 divisions after the
-model's at N = 21.5, 2 at N = 19 (integer mode) and 10 at N = 23.75, where frac_en takes a second
-handshake. This shifts only the modulator's phase after the loop closes. The counts, band, trim and the
-cycle at which LOCK rises still agree cycle for cycle in the logic bench (``make logic`` at commit
-47a3de8: 416 checks in 36 cases, no failure).
+In a cold start the model holds the modulator as the logic does while cal is high. Every division
+takes n_int, except the first four after en, which keep the reset ratio of 21 until the DIVIDER word
+written before en has crossed the shadow handshake (``eventloop.held_ratios``). At the reference edge
+where cal falls, ``Sequencer.release_modulator`` gives the divisions from the next divider edge on
+the ratios of ``eventloop.released_ratios``: two more held divisions for cal's synchroniser, a third
+for the seed load, then the sequence from the seed as after a reset. When cal rises again for a
+restart, the divisions from the fifth divider edge on take n_int again (``Sequencer.hold_modulator``).
+The logic bench checks the logic's moduli against both functions at ff and ss. The held ratios
+assume that DIVIDER is the first word to cross after en. A SEED written before DIVIDER crosses
+first, so n_int arrives some divisions later (division 11 in the bench's ss case); the model does not
+follow that, which moves only the divider's phase during calibration, while the detector is held.
 
 Parameters
 ----------

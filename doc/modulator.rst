@@ -29,8 +29,9 @@ Delta-Sigma Modulators: Comparative Study", section 2). Bit 0 of the seed is
 forced to 1 in hardware, so seeds 2 and 3 give the same sequence.
 
 The seed is loaded synchronously. Reset clears every register, and the first
-div_clk edge after reset (and every edge while frac_en is low) loads the first
-accumulator with the seed and clears the others. Loading it asynchronously
+div_clk edge after reset (and every edge while frac_en is low or hold is high)
+loads the first accumulator with the seed and clears the others. The next edge
+without hold runs the modulator from the seed, as after a reset. Loading it asynchronously
 would need set and reset flops on every bit of the accumulator.
 
 Latency
@@ -117,6 +118,10 @@ Ports
      - in
      - 1
      - fractional mode; low forces y to 0 and reloads the seed
+   * - hold
+     - in
+     - 1
+     - high forces y to 0 and reloads the seed (cal, synchronised to div_clk)
    * - frac
      - in
      - 20

@@ -34,7 +34,7 @@ module stofrac_ctrl #(
 
   logic ref_rst_n, div_rst_n, mon_rst_n;
 
-  logic        enable, frac_en, auto_recal, test_mode, start;
+  logic        enable, frac_en, auto_recal, test_mode, short_gate, start;
   logic [4:0]  n_int;
   logic [19:0] frac, seed;
   logic        band_ovr, trim_ovr, override_changed;
@@ -46,7 +46,7 @@ module stofrac_ctrl #(
 
   logic [4:0]  div_n_int;
   logic [19:0] div_frac, div_seed;
-  logic        div_frac_en;
+  logic        div_frac_en, div_cal;
   logic signed [3:0] y;
 
   logic        gate, count_fresh;
@@ -55,7 +55,7 @@ module stofrac_ctrl #(
   logic [3:0]  state;
   logic        cal_done, cal_fail, cal_fail_event, lock_fail_event;
   logic [15:0] monitor_count;
-  logic        monitor_valid;
+  logic        monitor_valid, monitor_short;
 
   // resets
   stofrac_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
@@ -70,13 +70,14 @@ module stofrac_ctrl #(
     .paddr(paddr), .psel(psel), .penable(penable), .pwrite(pwrite), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .enable(enable), .frac_en(frac_en), .auto_recal(auto_recal), .test_mode(test_mode),
-    .start(start), .n_int(n_int), .frac(frac), .seed(seed),
+    .short_gate(short_gate), .start(start), .n_int(n_int), .frac(frac), .seed(seed),
     .band_ovr(band_ovr), .band_override(band_override),
     .trim_ovr(trim_ovr), .trim_override(trim_override), .override_changed(override_changed),
     .lock(lock), .lol_event(lol), .cal_done(cal_done),
     .cal_fail_event(cal_fail_event), .lock_fail_event(lock_fail_event),
     .band(band), .trim(trim), .state(state),
-    .monitor_count(monitor_count), .monitor_valid(monitor_valid), .irq(irq)
+    .monitor_count(monitor_count), .monitor_valid(monitor_valid), .monitor_short(monitor_short),
+    .irq(irq)
   );
 
   // divider word into div_clk
@@ -91,9 +92,13 @@ module stofrac_ctrl #(
     .n_int(div_n_int), .frac(div_frac), .seed(div_seed), .frac_en(div_frac_en)
   );
 
-  // modulator
+  // modulator, held at its seed while cal is high
+  stofrac_sync #(.RESET(1'b1)) cal_sync (
+    .clk(div_clk), .rst_n(div_rst_n), .d(cal), .q(div_cal)
+  );
+
   stofrac_mash mash (
-    .div_clk(div_clk), .rst_n(div_rst_n), .frac_en(div_frac_en),
+    .div_clk(div_clk), .rst_n(div_rst_n), .frac_en(div_frac_en), .hold(div_cal),
     .frac(div_frac), .seed(div_seed), .y(y)
   );
 
@@ -105,7 +110,7 @@ module stofrac_ctrl #(
   stofrac_sequencer #(.TRIM_K(TRIM_K)) sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enable(enable), .start(start), .auto_recal(auto_recal), .test_mode(test_mode),
-    .n_int(n_int), .frac(frac), .frac_en(frac_en),
+    .short_gate(short_gate), .n_int(n_int), .frac(frac), .frac_en(frac_en),
     .divider_loaded(divider_loaded), .loaded_n_int(loaded_n_int),
     .loaded_frac(loaded_frac), .loaded_frac_en(loaded_frac_en),
     .band_ovr(band_ovr), .band_override(band_override),
@@ -115,7 +120,7 @@ module stofrac_ctrl #(
     .en(en), .cal(cal), .pre(pre), .sel(sel), .band(band), .trim(trim),
     .state(state), .cal_done(cal_done), .cal_fail(cal_fail),
     .cal_fail_event(cal_fail_event), .lock_fail_event(lock_fail_event),
-    .monitor_count(monitor_count), .monitor_valid(monitor_valid)
+    .monitor_count(monitor_count), .monitor_valid(monitor_valid), .monitor_short(monitor_short)
   );
 
   stofrac_monitor monitor (

@@ -4,6 +4,7 @@ module stofrac_mash (
   input  logic              div_clk,
   input  logic              rst_n,
   input  logic              frac_en,
+  input  logic              hold,
   input  logic [19:0]       frac,
   input  logic [19:0]       seed,
   output logic signed [3:0] y
@@ -33,8 +34,10 @@ module stofrac_mash (
   assign y = (run && frac_en) ? y_net : 4'sd0;
 
   // The seed is loaded on the first edge after reset and on every edge in
-  // integer mode, because an asynchronous load of a register input would
-  // need set/reset flops on every bit of acc1.
+  // integer mode or on hold, because an asynchronous load of a register
+  // input would need set/reset flops on every bit of acc1. Holding it while
+  // the band search runs the divider fast keeps any state made there out of
+  // the locked loop, which starts from the seed.
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
       acc1  <= 20'd0;
@@ -44,14 +47,14 @@ module stofrac_mash (
       c3_d  <= 1'b0;
       c3_dd <= 1'b0;
       run   <= 1'b0;
-    end else if (!run || !frac_en) begin
+    end else if (!run || !frac_en || hold) begin
       acc1  <= {seed[19:1], 1'b1};
       acc2  <= 20'd0;
       acc3  <= 20'd0;
       c2_d  <= 1'b0;
       c3_d  <= 1'b0;
       c3_dd <= 1'b0;
-      run   <= frac_en;
+      run   <= frac_en && !hold;
     end else begin
       acc1  <= sum1[19:0];
       acc2  <= sum2[19:0];

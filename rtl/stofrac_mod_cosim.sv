@@ -33,7 +33,7 @@ module stofrac_mod_cosim #(
   end
 
   stofrac_mash mash (
-    .div_clk(div_clk), .rst_n(rst_n), .frac_en(frac_en),
+    .div_clk(div_clk), .rst_n(rst_n), .frac_en(frac_en), .hold(1'b0),
     .frac(frac), .seed(seed), .y(y)
   );
 

@@ -21,6 +21,7 @@ module stofrac_regs #(
   output logic        frac_en,
   output logic        auto_recal,
   output logic        test_mode,
+  output logic        short_gate,
   output logic        start,
   output logic [4:0]  n_int,
   output logic [19:0] frac,
@@ -41,6 +42,7 @@ module stofrac_regs #(
   input  logic [3:0]  state,
   input  logic [15:0] monitor_count,
   input  logic        monitor_valid,
+  input  logic        monitor_short,
   output logic        irq
 );
 
@@ -60,6 +62,7 @@ module stofrac_regs #(
   logic       n_error;
   logic       clear;
   logic [4:0] new_n_int;
+  logic [12:0] gate_cycles;
   logic       new_frac_en;
 
   assign index  = paddr[4:2];
@@ -89,6 +92,7 @@ module stofrac_regs #(
       frac_en          <= 1'b0;
       auto_recal       <= 1'b0;
       test_mode        <= 1'b0;
+      short_gate       <= 1'b0;
       start            <= 1'b0;
       n_int            <= N_INT_RESET;
       frac             <= FRAC_RESET;
@@ -134,6 +138,7 @@ module stofrac_regs #(
             auto_recal <= pwdata[2];
             test_mode  <= pwdata[3];
             start      <= pwdata[4];
+            short_gate <= pwdata[5];
           end
           DIVIDER: begin
             n_int <= new_n_int;
@@ -163,17 +168,19 @@ module stofrac_regs #(
   end
 
   // reads
+  assign gate_cycles = monitor_short ? 13'd256 : 13'd4096;
+
   always_comb begin
     prdata = 32'd0;
     if (psel && !pwrite) begin
       case (index)
-        CTRL:     prdata = {28'd0, test_mode, auto_recal, frac_en, enable};
+        CTRL:     prdata = {26'd0, short_gate, 1'b0, test_mode, auto_recal, frac_en, enable};
         DIVIDER:  prdata = {7'd0, n_int, frac};
         SEED:     prdata = {12'd0, seed};
         OVERRIDE: prdata = {19'd0, trim_ovr, trim_override, 3'd0, band_ovr, band_override};
         STATUS:   prdata = {14'd0, lock_fail, n_error, state, trim, band,
                                 cal_fail, cal_done, lol, lock};
-        MONITOR:  prdata = {15'd0, monitor_valid, monitor_count};
+        MONITOR:  prdata = {2'd0, gate_cycles, monitor_valid, monitor_count};
         default:  prdata = 32'd0;
       endcase
     end

@@ -10,6 +10,7 @@ module stofrac_sequencer #(
   input  logic        start,
   input  logic        auto_recal,
   input  logic        test_mode,
+  input  logic        short_gate,
   input  logic [4:0]  n_int,
   input  logic [19:0] frac,
   input  logic        frac_en,
@@ -42,7 +43,8 @@ module stofrac_sequencer #(
   output logic        cal_fail_event,
   output logic        lock_fail_event,
   output logic [15:0] monitor_count,
-  output logic        monitor_valid
+  output logic        monitor_valid,
+  output logic        monitor_short
 );
 
   localparam logic [3:0] IDLE   = 4'd0;
@@ -73,6 +75,7 @@ module stofrac_sequencer #(
   localparam logic [9:0]  CLOSE_LAST  = 10'd15;
   localparam logic [9:0]  SETTLE_LAST = 10'd374;
   localparam logic [12:0] TEST_LAST   = 13'd4111;
+  localparam logic [12:0] SHORT_LAST  = 13'd271;
 
   // lock windows allowed from the start of DETECT; the model carries the same count
   localparam int unsigned LOCK_TIMEOUT_WINDOWS = 8;
@@ -100,8 +103,11 @@ module stofrac_sequencer #(
   logic        recal_used, recal_used_d;
   logic [12:0] test_timer, test_timer_d;
   logic        test_pending, test_pending_d;
+  logic        test_short, test_short_d;
+  logic        pending_short, pending_short_d;
+  logic [12:0] test_last;
   logic [15:0] monitor_count_d;
-  logic        monitor_valid_d;
+  logic        monitor_valid_d, monitor_short_d;
 
   logic        trim_start;
   logic [15:0] trim_delta;
@@ -339,20 +345,30 @@ module stofrac_sequencer #(
   // test counts run while no calibration needs the monitor
   assign test_run = test_mode && (state_d == IDLE || state_d == SETTLE || state_d == DETECT);
 
+  // The gate length is taken as each count starts and travels with the
+  // count, so a change of short_gate never mislabels a count in flight.
+  assign test_last = test_short ? SHORT_LAST : TEST_LAST;
+
   always_comb begin
     test_timer_d    = 13'd0;
     test_pending_d  = 1'b0;
+    pending_short_d = pending_short;
     monitor_count_d = monitor_count;
     monitor_valid_d = monitor_valid && test_mode;
+    monitor_short_d = monitor_short;
     if (test_run) begin
-      test_timer_d   = test_timer == TEST_LAST ? 13'd0 : test_timer + 13'd1;
-      test_pending_d = test_pending || test_timer == TEST_LAST;
+      test_timer_d   = test_timer == test_last ? 13'd0 : test_timer + 13'd1;
+      test_pending_d = test_pending || test_timer == test_last;
+      if (test_timer == test_last)
+        pending_short_d = test_short;
       if (test_pending && test_timer == 13'(HANDBACK)) begin
         monitor_count_d = value;
         monitor_valid_d = 1'b1;
+        monitor_short_d = pending_short;
         test_pending_d  = 1'b0;
       end
     end
+    test_short_d = test_timer == 13'd0 ? short_gate : test_short;
   end
 
   assign gate_d = ((state_d == BAND || state_d == FIFTH || state_d == EDGE ||
@@ -388,8 +404,11 @@ module stofrac_sequencer #(
       recal_used    <= 1'b0;
       test_timer    <= 13'd0;
       test_pending  <= 1'b0;
+      test_short    <= 1'b0;
+      pending_short <= 1'b0;
       monitor_count <= 16'd0;
       monitor_valid <= 1'b0;
+      monitor_short <= 1'b0;
     end else begin
       state         <= state_d;
       timer         <= timer_d;
@@ -418,8 +437,11 @@ module stofrac_sequencer #(
       recal_used    <= recal_used_d;
       test_timer    <= test_timer_d;
       test_pending  <= test_pending_d;
+      test_short    <= test_short_d;
+      pending_short <= pending_short_d;
       monitor_count <= monitor_count_d;
       monitor_valid <= monitor_valid_d;
+      monitor_short <= monitor_short_d;
     end
   end
 

@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
 module stofrac_sync #(
-  parameter int WIDTH = 1
+  parameter int              WIDTH = 1,
+  parameter logic [WIDTH-1:0] RESET = '0
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -13,8 +14,8 @@ module stofrac_sync #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      meta <= '0;
-      q    <= '0;
+      meta <= RESET;
+      q    <= RESET;
     end else begin
       meta <= d;
       q    <= meta;

@@ -11,7 +11,7 @@ module tb_mash;
   logic [3:0]        p;
 
   stofrac_mash mash (
-    .div_clk(div_clk), .rst_n(rst_n), .frac_en(frac_en),
+    .div_clk(div_clk), .rst_n(rst_n), .frac_en(frac_en), .hold(1'b0),
     .frac(frac), .seed(seed), .y(y)
   );
 

@@ -358,6 +358,40 @@ def division_ratios(n_int, frac, frac_en, seed, count, first_division=0):
     return ratios[first_division:first_division + count]
 
 
+# cal reaches the modulator through two flops on div_clk
+CAL_SYNC_EDGES = 2
+
+# a DIVIDER word written before en loads through the shadow handshake on the third divider edge of the ring, and
+# the modulus register takes it on the fourth
+RESET_DIVISIONS = 4
+
+
+def held_ratio(n_int):
+    return 16 + min(max(int(n_int) - 16, mash.P_MIN), mash.P_MAX)
+
+
+def held_ratios(n_int, count):
+    """Ratios from the first divider edge after en with the modulator held at its seed, as it is while cal is
+    high: the reset modulus until the word written before en takes effect, then n_int."""
+    ratios = np.full(count, float(held_ratio(n_int)))
+    ratios[:RESET_DIVISIONS] = 16 + mash.P_RESET
+    return ratios
+
+
+def released_ratios(n_int, frac, frac_en, seed, count):
+    """Ratios of the divisions that start at the divider edges after the reference edge at which cal falls, from
+    the first. cal's synchroniser keeps the modulator held over two edges, the third loads the seed, and from
+    then on the sequence is the one that the modulator gives after its reset."""
+    after_reset = mash.division_ratios(n_int, frac, seed, max(count - CAL_SYNC_EDGES, 1), frac_en).astype(float)
+    after_reset[0] = held_ratio(n_int)
+    return np.concatenate([np.full(CAL_SYNC_EDGES, float(held_ratio(n_int))), after_reset])[:count]
+
+
+# the modulator runs on through the four divider edges after cal rises: two for the synchroniser, one for its
+# seed load and one for the modulus register
+HOLD_DIVISIONS = CAL_SYNC_EDGES + 2
+
+
 def run(p, n_int, frac, frac_en, seed, band, code, vtune0, phase0_s, cycles, first_division=0, plain=False):
     """Closed loop from a preset band, pump code and control voltage, with the first divider edge phase0_s after
     the first reference edge (positive: divider late). Returns a Trace of per-cycle arrays.

@@ -172,7 +172,9 @@ class Sequencer:
     def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=TRIM_K, auto_recal=False,
                  override=OVERRIDE_RESET, events=(), pull_hz=None, pull_closes=None, until=None):
         self.p = p
-        self.loop = eventloop.Loop(p, n_int, frac, frac_en, seed, cycles)
+        self.word = (n_int, frac, frac_en, seed)
+        ratios = eventloop.held_ratios(n_int, cycles * eventloop.DIVISIONS_PER_CYCLE + 16)
+        self.loop = eventloop.Loop(p, n_int, frac, frac_en, seed, cycles, ratios=ratios)
         self.target = target_count(n_int, frac, frac_en)
         self.trim_k = trim_k
         self.auto_recal = auto_recal
@@ -268,8 +270,21 @@ class Sequencer:
             self.fail_handbacks.append(self.gate_end + HANDBACK_CYCLES - 1)
         self.cal_fail = True
 
+    def hold_modulator(self):
+        """cal rises at this cycle: the divisions from the fifth divider edge on take n_int."""
+        first = int(self.loop.state[eventloop.DIVISION]) + eventloop.HOLD_DIVISIONS
+        self.loop.ratios[first:] = eventloop.held_ratio(self.word[0])
+
+    def release_modulator(self):
+        """cal falls at this cycle: the modulator starts from its seed at the divider edges that follow."""
+        first = int(self.loop.state[eventloop.DIVISION])
+        ratios = self.loop.ratios
+        ratios[first:] = eventloop.released_ratios(*self.word, ratios.shape[0] - first)
+
     def calibrate(self):
         self.steps.append((self.cycle, "reset"))
+        if self.cycle > 0:
+            self.hold_modulator()
         self.loop.ring = self.ring
         self.band = BAND_RESET
         self.sel = 0
@@ -323,6 +338,7 @@ class Sequencer:
         self.closes += 1
         if self.pulled is not None and (self.pull_closes is None or self.closes <= self.pull_closes):
             self.loop.ring = self.pulled
+        self.release_modulator()
         self.hold(CLOSE_SETTLE_CYCLES, cal=0, pre=0)
 
     def detect(self, max_windows, hold_windows=0):

@@ -197,3 +197,40 @@ def test_modulus_sequence_matches_the_logic_and_the_divider():
     assert eventloop.division_ratios(19, 0xFFFFF, True, 1, 12).tolist() == [16 + value for value in p]
     assert eventloop.division_ratios(19, 0xFFFFF, True, 1, 9, first_division=3).tolist() == [
         16 + value for value in p[3:]]
+
+
+def test_held_ratios_keep_the_reset_ratio_until_the_word_loads():
+    ratios = eventloop.held_ratios(23, 10)
+    assert list(ratios) == [21, 21, 21, 21, 23, 23, 23, 23, 23, 23]
+
+
+def test_released_ratios_follow_the_seed_after_the_synchroniser():
+    count = 200
+    ratios = eventloop.released_ratios(22, 0x3F00F, True, 0x00401, count)
+    after_reset = mash.division_ratios(22, 0x3F00F, 0x00401, count, True)
+    # two synchroniser edges and the seed load hold n_int, then the sequence from the seed runs
+    assert list(ratios[:3]) == [22, 22, 22]
+    assert list(ratios[3:]) == list(after_reset[1:count - 2])
+    assert len(set(ratios[4:])) > 1
+
+
+def test_released_ratios_in_integer_mode_stay_at_n_int():
+    assert set(eventloop.released_ratios(19, 0x80000, False, 1, 50)) == {19}
+
+
+def test_sequencer_releases_the_modulator_at_the_close():
+    from stofrac import sequence
+
+    p = model.nominal("tt")
+    sequencer = sequence.Sequencer(p, 21, 0x80000, True, 1, 4000)
+    sequencer.loop.set_filter(0.0, 0.0, 0.0, v_cal=0.0)
+    sequencer.loop.state[eventloop.PHASE] = -1e-9
+    sequencer.start(max_windows=16)
+    ratios = sequencer.loop.ratios
+    released = eventloop.released_ratios(21, 0x80000, True, 1, 300)
+    starts = [d for d in range(ratios.shape[0] - 300) if np.array_equal(ratios[d:d + 300], released)]
+    assert len(starts) == 1
+    # every division before the release takes n_int, and the release comes at the close
+    assert set(ratios[:starts[0]]) == {21}
+    seen = int(sequencer.loop.trace.divisions[:sequencer.close_cycle].sum())
+    assert abs(starts[0] - seen) <= 2

@@ -14,6 +14,7 @@ FRAC_EN = 1 << 1
 AUTO_RECAL = 1 << 2
 TEST_MODE = 1 << 3
 START = 1 << 4
+SHORT_GATE = 1 << 5
 
 # STATUS
 LOCK = 1 << 0
@@ -49,6 +50,10 @@ def status_band(status):
 
 def status_trim(status):
     return (status >> 8) & 0xF
+
+
+def monitor_gate(word):
+    return (word >> 17) & 0x1FFF
 
 
 def status_state(status):

@@ -9,11 +9,11 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from bus import (AUTO_RECAL, BAND_OVR, CAL_DONE, CAL_FAIL, CTRL, DIVIDER, ENABLE, FRAC_EN, LOCK, LOCK_FAIL, LOL,
-                 MONITOR, N_ERROR, OVERRIDE, OVERRIDE_RESET, SEED, STATUS, STICKY, TEST_MODE, VALID, Apb,
-                 divider_word, status_band, status_state, status_trim)
+                 MONITOR, N_ERROR, OVERRIDE, OVERRIDE_RESET, SEED, SHORT_GATE, STATUS, STICKY, TEST_MODE, VALID, Apb,
+                 divider_word, monitor_gate, status_band, status_state, status_trim)
 from driver import Driver
 from plant import REF_PERIOD_PS
-from stofrac import fit, model, sequence
+from stofrac import eventloop, fit, model, sequence
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -34,6 +34,8 @@ LOCK_LIMIT = 2855 + 2 * 272 + 4 * WINDOW
 # monitor sweep over the output range
 MONITOR_POINTS = [4.75e9 + 50e6 * k for k in range(26)] + [4.7713e9, 5.1234e9, 5.5555e9, 5.9871e9]
 MONITOR_GATE = 4096
+SHORT_GATE_CYCLES = 256
+SHORT_POINTS = [4.75e9, 5.0123e9, 5.375e9, 5.6789e9, 6.0e9, 8.27e9]
 
 LOCK_HOLD_WINDOWS = 10_000
 CLOSED_HOLD_WINDOWS = 200
@@ -768,6 +770,93 @@ async def disable_after_cal_fail_case(dut, record):
 add_case("disable_after_cal_fail", disable_after_cal_fail_case)
 
 
+async def modulator_seed_case(dut, record, corner, n_int, frac, seed):
+    """A cold start in fractional mode: every division through the band search takes n_int, and the divisions
+    after cal falls follow the reference modulator from the seed, with the model's delay of cal's synchroniser."""
+    p = parameters(corner)
+    driver, apb = await bring_up(dut, p, model.ring_frequency(p, 0, p.v_m))
+    await apb.write(SEED, seed)
+    await apb.write(DIVIDER, divider_word(n_int, frac))
+    driver.edges = []
+    await apb.write(CTRL, ENABLE | FRAC_EN)
+    await FallingEdge(dut.cal)
+    closed = get_sim_time("ps")
+    await wait_cycles(dut, 4 * WINDOW)
+    edges = list(driver.edges)
+    during = [16 + modulus for time, modulus in edges if time < closed]
+    after = [16 + modulus for time, modulus in edges if time > closed]
+    # the reset ratio until the shadow copy of DIVIDER arrives, a few divisions after en
+    loaded = next((k for k, ratio in enumerate(during) if ratio == n_int), len(during))
+    reset_ratio = int(eventloop.held_ratios(n_int, 1)[0])
+    record.check("n_int through the search", loaded <= 16 and set(during[:loaded]) <= {reset_ratio}
+                 and set(during[loaded:]) == {n_int},
+                 f"{len(during)} divisions, n_int from division {loaded}, ratios {sorted(set(during))}")
+    released = [int(ratio) for ratio in eventloop.released_ratios(n_int, frac, True, seed, len(after))]
+    difference = next((k for k, (a, b) in enumerate(zip(after, released)) if a != b), None)
+    record.check("reference sequence from the seed after the close", len(after) > 200 and after == released,
+                 f"{len(after)} divisions" + ("" if difference is None else
+                                               f", division {difference}: rtl {after[difference]}, reference "
+                                               f"{released[difference]}"))
+
+
+add_case("modulator_seed_ff_even_word", modulator_seed_case, "ff", 21, 0x80000, SEED_WORD)
+add_case("modulator_seed_ss_odd_seed", modulator_seed_case, "ss", 23, 0xC0DE1, 0x2F0C5)
+
+
+async def read_monitor(dut, apb, gate, valid_before=None):
+    """The first MONITOR word with valid set after the gate has run, or None."""
+    await wait_cycles(dut, gate + 16)
+    for _ in range(64):
+        word = await apb.read(MONITOR)
+        if word & VALID and word != valid_before:
+            return word
+        await wait_cycles(dut, 8)
+    return None
+
+
+async def monitor_short_case(dut, record):
+    """The 256-cycle test gate, which a tester reads on the transistor ring: each count within one of the ring's
+    frequency over 16 times the gate, labelled 256, and the label kept with its count when the bit changes."""
+    driver, apb = await bring_up(dut, None, SHORT_POINTS[0])
+    rng = random.Random(13)
+    for frequency in SHORT_POINTS:
+        await apb.write(CTRL, 0)
+        driver.hold(frequency)
+        await wait_cycles(dut, rng.randrange(1, 9))
+        await apb.write(CTRL, TEST_MODE | SHORT_GATE)
+        word = await read_monitor(dut, apb, SHORT_GATE_CYCLES)
+        label = f"short count at {frequency / 1e9:.4f} GHz"
+        if word is None:
+            record.check(label, False, "valid never rose")
+            continue
+        count = word & 0xFFFF
+        ideal = frequency / 16 * SHORT_GATE_CYCLES / REFERENCE_HZ
+        record.check(label, monitor_gate(word) == SHORT_GATE_CYCLES and abs(count - ideal) <= 1,
+                     f"count {count}, ideal {ideal:.2f}, gate {monitor_gate(word)}")
+
+    # from the short gate to the long one while test mode runs
+    frequency = 5.4321e9
+    driver.hold(frequency)
+    await apb.write(CTRL, TEST_MODE | SHORT_GATE)
+    first = await read_monitor(dut, apb, SHORT_GATE_CYCLES)
+    await apb.write(CTRL, TEST_MODE)
+    words = []
+    for _ in range(40):
+        await wait_cycles(dut, 128)
+        words.append(await apb.read(MONITOR))
+        if monitor_gate(words[-1]) == MONITOR_GATE and words[-1] & VALID:
+            break
+    labelled = [(monitor_gate(word), word & 0xFFFF) for word in [first] + words if word is not None and word & VALID]
+    wrong = [(gate, count) for gate, count in labelled
+             if gate not in (SHORT_GATE_CYCLES, MONITOR_GATE) or abs(count - frequency / 16 * gate / REFERENCE_HZ) > 2]
+    record.check("gate label kept with its count when the bit changes",
+                 labelled and labelled[-1][0] == MONITOR_GATE and not wrong,
+                 f"{len(labelled)} reads, last gate {labelled[-1][0] if labelled else None}, wrong {wrong[:3]}")
+
+
+add_case("monitor_short_gate", monitor_short_case)
+
+
 async def monitor_case(dut, record):
     """Test mode over the output range, each count read through MONITOR."""
     driver, apb = await bring_up(dut, None, MONITOR_POINTS[0])
@@ -792,8 +881,9 @@ async def monitor_case(dut, record):
         measured = count * 16 * REFERENCE_HZ / MONITOR_GATE
         error = (measured - frequency) / frequency * 1e6
         worst = max(worst, abs(error))
-        record.check(f"count at {frequency / 1e9:.4f} GHz", abs(count - ideal) <= 2,
-                     f"count {count}, ideal {ideal:.2f}, error {error:+.1f} ppm")
+        record.check(f"count at {frequency / 1e9:.4f} GHz",
+                     abs(count - ideal) <= 2 and monitor_gate(word) == MONITOR_GATE,
+                     f"count {count}, ideal {ideal:.2f}, error {error:+.1f} ppm, gate {monitor_gate(word)}")
     record.figure("monitor_error_ppm", worst)
 
 
