@@ -48,6 +48,16 @@ pending:
 
 test: pytest signoff pending
 
+# the logic's stock OpenROAD flow and its figures, and the picture of a finished run's layout
+.PHONY: flow flow-plot
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
+
+# KLayout's Python module comes with the machine's PYTHON_EXE
+PYTHON_EXE ?= /opt/eda/bin/python3
+flow-plot:
+	$(PYTHON_EXE) -m stofrac.flowplot build/flow/spec/flow/tt/orfs/results/asap7/stofrac_ctrl/base/6_final.gds
+
 # the specification's rows at the estimated and at twice the estimated wire load, ESTIMATED=FOLDER reuses a run
 .PHONY: wireload
 wireload: build

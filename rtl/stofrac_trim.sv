@@ -33,7 +33,13 @@ module stofrac_trim #(
     endcase
   endfunction
 
-  logic [11:0] delta_q;
+  // Any 9-bit target times TRIM_K stays below DELTA_MAX * threshold(1), so
+  // every delta from DELTA_MAX up gives code 0, and saturating it there keeps
+  // the multiplier small without changing a code (360 and 9 bits at 3037).
+  localparam int unsigned DELTA_MAX  = (511 * TRIM_K) / 4315 + 1;
+  localparam int          DELTA_BITS = $clog2(DELTA_MAX + 1);
+
+  logic [DELTA_BITS-1:0] delta_q;
   logic [3:0]  bit_mask, trial;
   logic [31:0] scaled_target, scaled_delta;
 
@@ -45,13 +51,11 @@ module stofrac_trim #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      delta_q  <= 12'd0;
+      delta_q  <= '0;
       bit_mask <= 4'd0;
       code     <= 4'd0;
     end else if (start) begin
-      // Saturating delta keeps the multiplier small and changes no code
-      // while target * TRIM_K stays below 4095 * threshold(1).
-      delta_q  <= delta > 16'd4095 ? 12'd4095 : delta[11:0];
+      delta_q  <= delta >= 16'(DELTA_MAX) ? DELTA_BITS'(DELTA_MAX) : delta[DELTA_BITS-1:0];
       bit_mask <= 4'd8;
       code     <= 4'd0;
     end else if (bit_mask != 4'd0) begin
