@@ -434,4 +434,4 @@ built files gave the last five cases, which were worked by reading alone.
      - The hold is built (cal through a synchroniser on div_clk) and the model mirrors it; the
        logic bench's cases modulator_seed_ff_even_word and modulator_seed_ss_odd_seed check that
        every division through the search takes n_int and that the divisions after the close
-       follow the reference modulator from the seed. The 1.6 ns clock is the flow's (Flow page).
+       follow the reference modulator from the seed. The 1.6 ns clock is the flow's (Logic flow page).

@@ -409,7 +409,7 @@ TH[j] = round(2^12·1.11^(j − 0.5)). The thresholds rise with j, so stofrac_tr
 successive approximation in four cycles with one multiplier. delta is limited there to
 DELTA_MAX = ⌊511·TRIM_K / TH[1]⌋ + 1 (360 at TRIM_K 3037, 9 bits), which changes no code: any 9-bit
 target gives target·TRIM_K < DELTA_MAX·TH[1], so every delta from DELTA_MAX up gives code 0. The
-limit keeps the multiplier at 9 by 15 bits, which cut the routed logic by 7 % against a limit of
+limit keeps the multiplier at 9 by 15 bits, which cut the synthesised logic by 7 % against a limit of
 4095 (Logic flow page).
 
 .. list-table:: TH[j]

@@ -16,17 +16,21 @@ in place of dither, because above 15 bits an odd initial value stands in for an 
       logic: band[3:0] trim[3:0] p[3:0] rst cal sel[2:0] pre en
 ```
 
-The design is pre-layout. Every analog block is a hand-written SPICE subcircuit in `cells/`, the logic is
+The analog design is pre-layout. Every analog block is a hand-written SPICE subcircuit in `cells/`, the logic is
 SystemVerilog in `rtl/`, and the benches, measurements, reference modulator and the loop model are Python in
-`stofrac/`. `cells/pll.sp` joins the cells for the loop decks.
+`stofrac/`. `cells/pll.sp` joins the cells for the loop decks. The logic is placed and routed by the kit's stock
+OpenROAD flow from `flow/`.
 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
 model. Unless a table says otherwise, the figures below come from one run of `bash .ci/run` (whole
 `signoff run signoff/stofrac.toml`) on a clean clone of commit 84c5505, whose cells, benches and model are those
-of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met; the four that failed are the logic flow's rows, which stand in `signoff/pending`, and both planted faults were caught. Rows of the specification that are not met
-yet are listed in `signoff/pending`, which CI prints with every other open item.
+of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met, the four others
+being the logic flow's, which were not built then. The CI run of commit 8fa0ea8, which added the flow, the
+modulator's hold and the short test gate, gave every one of those figures again to the digit, met the four rows
+of the flow (Logic flow) and caught all four planted faults, and ended `SIGNOFF PASS`. The project's own open items
+(later work, and the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
 
 ### Closed loop on transistors, N = 21.5
 
@@ -211,13 +215,13 @@ output switches get matched edges (Matching page).
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Logic bench of the CI run of commit 84c5505, on the model's
+loop model, the reset test and the modulator match. Logic bench of the CI run of commit 8fa0ea8, on the model's
 parameters fitted to the blocks bench at tt, ss and ff on the present pump (`tests/cases/fitted_*.json`, written
 by `python3 -m stofrac.fit` from `signoff sim signoff/stofrac.toml blocks` runs on the cells of commit 9c2a17d).
 
 | row | limit | figure | from |
 |---|---|---|---|
-| logic_bench | 0 | 0 failed of 695 checks in 53 cases | logic bench |
+| logic_bench | 0 | 0 failed of 705 checks in 56 cases | logic bench |
 | logic_reset | 0 | 0 unknown outputs | Icarus reset test |
 | modulator_match | 0 | 0 mismatches in 14 cases of 100,000 cycles | SystemVerilog against the Python reference |
 | monitor_accuracy | ≤ 500 ppm | 140.8 ppm over 4.75 to 6.0 GHz | logic bench, model ring |
@@ -229,12 +233,44 @@ CAL_FAIL and with no override set. cal_done clears with enable, and lol, cal_fai
 cleared by writing 1. The logic bench has cases of each path, and of a divider that drops edges (Logic bench
 page).
 
+The modulator is held at its seed while cal is high, through a synchroniser on div_clk, so no state from the band
+search's fast divider edges reaches the locked loop, and the model holds and releases it at the same divider
+edges. Two cases check that every division through the search takes n_int and that the 256 divisions after the
+close follow the reference modulator from the seed (at ff with the even word 0x80000, and at ss). A short-gate bit
+in test mode (CTRL bit 5) makes the monitor count 256 reference cycles in place of 4,096 and MONITOR returns the
+gate length with the count, so a tester, or a run on the transistor ring, can read one short gate; the case
+monitor_short_gate reads six rings from 4.75 to 8.27 GHz within one count.
+
 The tone comparison at input 0.5 (Welch estimate of 16 Hann segments of 32768 samples, 50 % overlap) gives
 tones at 0.25 and 0.5 cycles a sample without a seed, none above the criterion with the odd seed, and a tone at
 0.25 (and a weaker one at 0.5) with dither on the last stage only. The modulator reference page gives the
 criterion and the figures.
 
 ![modulator spectra](plots/mash_tones.png)
+
+### Logic flow
+
+`make flow` takes the logic through the stock OpenROAD-flow-scripts flow on its asap7 platform, with the
+project's own `flow/config.mk` and `flow/constraint.sdc` only, and measures the routed block (Logic flow page).
+Synthesis reads the SystemVerilog with read_slang; placement, clock trees and routing are repaired and timed at
+the slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) libraries with a 5 % derate, with ref_clk at 4.0 ns, div_clk at
+1.6 ns and mon_clk at 1.5 ns, and p given a whole division period. Flow bench of the CI runs of commit 8fa0ea8 (both gave these figures).
+
+| row | limit | figure | from |
+|---|---|---|---|
+| timing_setup | ≥ 0 ns | 0.120 ns (slow; 0.878 ns at fast) | routed layout, extracted, each corner timed alone in OpenSTA |
+| timing_hold | ≥ 0 ns | 0.019 ns (fast; 0.044 ns at slow) | routed layout, extracted, each corner timed alone in OpenSTA |
+| routing | 0 | 0 violations | detailed router |
+| power_logic (tt) | ≤ 5 mW | 0.572 mW | routed layout at the typical library, with the activity of a gate-level run in fractional lock |
+
+The power takes the switching activity of the routed netlist in the logic bench's harness: a cold start at
+N = 21 + 0x5A5A5/2^20 on the tt fit, and 2,048 reference cycles from 64 cycles after LOCK, with every pin
+annotated from that run. mon_clk's 1.5 ns covers a ring of 10.67 GHz, 1.29 times the fastest band that the band
+search visits (8.27 GHz, band 8 at ff). The routed block has 5,369 cells (514 flip-flops) in 649 µm² at 45 % of
+its core. The flow took 751 CPU-seconds and the whole bench 793 in the second CI run of that commit (CPU time),
+on 2 cores.
+
+![routed logic](plots/logic_routed.png)
 
 ### Blocks and crossings
 
@@ -259,15 +295,18 @@ three crossings.
 
 ### Planted faults
 
-Two circuit faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy.
+Four faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy: two in circuits,
+one in the logic and one in the flow's configuration.
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
 | `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.07, 6.38 and 7.05 MHz at tt, ss and ff (trim 10, 13 and 7) |
 | `reset_gate_input` | the reset gate's two rst inputs tied to vss, so rst never holds the detector's latches | pfd_reset_hold | 0 at tt, ss and ff |
+| `modulator_hold_run` | the hold left out of the modulator's run flag, so it starts from the seed a division early after the close | logic_bench | 2 failed checks (division 4 after the close: 23 against 21 at ff, 26 against 23 at ss) |
+| `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 845 violations left |
 
-The figures come from the faults check of the CI run of commit 84c5505, which caught both (2 of 2, 71 s of wall
-time). The pump's fault is aimed at the short pump bench (about 1.5 CPU-minutes a corner) in place of the blocks
+The figures come from the faults check of the CI run of commit 8fa0ea8, which caught all four (4 of 4, 341 s of
+wall time); the two circuit faults gave the same figures in the run of commit 84c5505. The pump's fault is aimed at the short pump bench (about 1.5 CPU-minutes a corner) in place of the blocks
 bench (about 12). A slip in the pump's level tree (the b3 branch at half its value) was tried there first
 and moved no row of the model, because the trim at N = 21.5 picks codes under 8 at every corner; the step rows
 read 68 to 70 % with it (Blocks page). A band segment capacitor at twice its value, caught by band_overlap, was
@@ -283,7 +322,8 @@ commit 84c5505 right after its CI run, whose run gave the estimated half (943 de
 the doubled run at 0.3 fF): exit 0, 19:25 of wall time, 135.8 CPU-minutes. Every built row has its figure at
 both loads; all are schematic, model or logic figures as in the tables above. The first end-to-end run, on
 commit 9c2a17d, lost the blocks and pump rows at tt at twice the load, where the earlier pump deck stopped under
-trap integration (cp failure notes).
+trap integration (cp failure notes). The four rows of the logic's flow were built after this run and are not in
+it; they come from the routed logic's own extracted wires, which the analog wire-load setting does not change.
 
 The divider counts every division at its requirement at both loads. Its highest counting input is 13.86, 9.69
 and 16.70 GHz at tt, ss and ff at 0.15 fF against requirements of 8.24, 8.15 and 9.93 GHz, and 9.79, 8.13 and
@@ -336,39 +376,50 @@ load both steps of the bisection miscount (11.50 and 9.67 GHz, 6 of 14 divisions
 
 ### CPU time
 
-`.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
-clean clone of commit f4ac605, with `../shared` beside it, an empty HOME and CI=true, run alone under
-`/usr/bin/time -v`, it took **138.2 CPU-minutes** (137.0 user, 1.1 system) and 20:44 of wall time on 8 cores,
-exit 0, ending `SIGNOFF OPEN stofrac` with 36 of 40 rows and both faults, every figure identical to the run of
-commit 84c5505 that the tables above name. That is within the 150 CPU-minutes that the plan sets before the
-logic's flow and its two faults are added, and within the 170 that CI's 120 minutes allow on a machine of two
-cores. The same run took 138.3 CPU-minutes on commit 84c5505 and 141.5 on commit 70ea49e (20:50 and 21:04 wall),
-which shows the spread between runs. The run of commit 31d8624 (the cells of commit 9c2a17d, with the earlier pump deck) took 151.7. The pump deck
-that starts at its own operating point takes about 2.4 CPU-seconds a run against 5 to 8, which cut the pump
-bench from 3.2 to 1.5 CPU-minutes a corner (twice with its fault) and the blocks and loop benches by its 18 and
-3 runs a corner. The benches' own `cpu_s` figures in the run of commit 84c5505:
+`.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. Two
+runs on clean clones of commit 8fa0ea8, each with `../shared` beside it, an empty HOME and CI=true, run alone
+under `/usr/bin/time -v` on 8 cores, both exit 0 and ending `SIGNOFF PASS stofrac` with the same figures:
+
+| run | CPU (user + system) | wall |
+|---|---|---|
+| first | 211.5 min (208.4 + 3.1) | 35:27 |
+| second | **179.2 min** (176.5 + 2.7) | 30:10 |
+
+Both are over the 170 CPU-minutes that CI's 120 minutes allow on a machine of two cores, and this stands in
+`signoff/pending` (`ci-cpu-170`). The benches that did not change since commit f4ac605 took 13 % more CPU in
+the second run than in that commit's run of 138.2 CPU-minutes (145.2 against 128.0), and 35 % more in the first,
+with the same figures, so the machine ran slower on these runs; the pump bench alone at tt took 102 CPU-seconds
+against 99 in that run under full load. The logic's flow, its layout fault and the logic fault add 23.1
+CPU-minutes at the second run's speed, about 20 at the speed of commit f4ac605's run, which would have given
+about 158. Three changes cut the flow's own cost before these runs (Logic flow page): abc's area script (1,331
+to 1,083 CPU-seconds through the bench), the trim's delta at 9 bits with the flow's metrics reports skipped (to
+876), and a layout fault that stops the router after its first pass in place of one that reran the whole flow
+(1,051 to 538). The benches' own `cpu_s` figures in the second run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 11.6 min | 20.5 min | 12.5 min |
-| loop (split) | 12.1 min | 10.7 min | 12.9 min |
-| matching | 14.6 min (16 seeds) | 1.0 min | 1.2 min |
-| offset | 4.3 min | 9.7 min (16 seeds) | 4.1 min |
-| pump | 1.5 min | 1.4 min | 1.5 min |
-| mmd | 3.2 min | 3.0 min | 2.9 min |
-| pfd_reset | 0.4 min | 0.4 min | 0.4 min |
-| logic | 1.9 min, no corners | | |
-| fault gain_step_resistor (pump bench) | 1.6 min | 1.5 min | 1.5 min |
-| fault reset_gate_input (reset bench) | 0.4 min | 0.4 min | 0.4 min |
+| blocks | 13.2 min | 23.0 min | 14.1 min |
+| loop (split) | 13.8 min | 11.9 min | 14.6 min |
+| matching | 16.4 min (16 seeds) | 1.3 min | 1.6 min |
+| offset | 4.7 min | 10.7 min (16 seeds) | 4.6 min |
+| pump | 1.9 min | 1.9 min | 1.7 min |
+| mmd | 3.5 min | 3.1 min | 3.2 min |
+| logic | 2.1 min, no corners | | |
+| flow | 13.2 min, no corners (the flow itself 12.5 min) | | |
+| fault gain_step_resistor (pump bench) | 1.9 min | 1.8 min | 1.7 min |
+| fault modulator_hold_run (logic bench) | 2.2 min, no corners | | |
+| fault route_iteration_limit (flow bench) | 7.6 min, no corners | | |
 
-They add up to 137.6 CPU-minutes, so pytest (about 13 s), the build and the set-up take under 1 minute.
-`signoff run` runs as many benches at once as the machine has cores, so on 8 cores the blocks bench at ss sets
-the wall time.
+The reset fault's three decks are not in a bench's `cpu_s`. The benches and faults add up to 176.9 CPU-minutes
+with it, so pytest (about 15 s), the build and the set-up take about 2.3. `signoff run` runs as many benches at
+once as the machine has cores, and the flow runs on 2 of them, so on 8 cores the blocks bench at ss sets the wall
+time.
 
 ## Setting up and running
 
 The project needs the `signoff` command, which is the project's sign-off tool and is installed on the machine
-with ngspice 45 (with d_cosim), Icarus Verilog 13 and the ASAP7 PDK under `PDK_ROOT`. Only a run whose last line
+with ngspice 45 (with d_cosim), Icarus Verilog 13, the ASAP7 PDK under `PDK_ROOT`, and OpenROAD, Yosys (with
+read_slang) and OpenROAD-flow-scripts under `FLOW_HOME` for the logic's flow. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, `make setup` installs the Python packages, and then:
@@ -378,6 +429,7 @@ On a fresh machine, `make setup` installs the Python packages, and then:
 | `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the split at every corner (the Loop bench page says how to run the whole deck) |
 | `make model` | runs the blocks bench at the corner (`CORNER=ff`), which fits the loop model and prints its parameters, each with its source, and its rows |
 | `make logic` | runs the logic bench, the reset test and the modulator match |
+| `make flow` | runs the logic's OpenROAD flow through the flow bench (`build/flow`) and prints its slack, router violations and power; `make flow-plot` then draws `plots/logic_routed.png` from its layout with KLayout's Python module (`PYTHON_EXE`) |
 | `make budget` | runs the blocks bench at the corner (`CORNER=ss`), prints the jitter estimate by source with the run of each line and writes `plots/phase_noise_CORNER.png` |
 | `make spurs FRAC=0x80000` | sweeps the 64 fractional words through the model on the corner's committed fit, prints that word's spectrum figures and times the sweep against plain Python |
 | `make wireload` | reruns the specification's rows at twice the estimated wire load beside a run at the estimated load and prints each row's margin at both (`ESTIMATED=FOLDER` reuses a finished run); it exits non-zero when a built row lacks a figure at either load |
@@ -393,7 +445,8 @@ pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib an
 | `cells/` | one SPICE subcircuit per block, and `pll.sp` |
 | `benches/` | the decks that the scripts run and the block testbenches, as plain ngspice decks, and the behavioural stand-ins in `behavioural/` |
 | `rtl/` | the control logic `stofrac_ctrl`, the modulator and its d_cosim wrapper, the reset test and the synthesis check |
-| `stofrac/` | the blocks, loop, matching and logic benches, the loop model and its fit, the measurements and the reference modulator |
+| `flow/` | the logic's flow configuration and constraints, its run script and the OpenSTA scripts of the flow bench |
+| `stofrac/` | the blocks, loop, matching, logic and flow benches, the loop model and its fit, the measurements and the reference modulator |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | the reference pages of the blocks, benches, model and logic, the design review table and the notes on design failures |
 | `plots/` | generated plots, each naming its generator |
