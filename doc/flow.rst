@@ -198,9 +198,11 @@ cells at 45 % of the core.
 
 The flow took 876 CPU-s and 521 s of wall time on 2 cores, of which the detailed router took
 668 CPU-s. The whole bench took 928 CPU-s (931 user and system under ``/usr/bin/time``), the
-gate-level run and OpenSTA's three sessions under a minute of it. Two CI runs of the same commit gave the
-same figures to the digit, with 832 and 751 CPU-s for the flow and 877 and 793 for the bench beside the other
-benches, and their fault runs of ``route_iteration_limit`` took 493 and 458 CPU-s.
+gate-level run and OpenSTA's three sessions under a minute of it. Two CI runs of the same commit and one of
+commit 31496f4 (the same flow and RTL) gave the same figures to the digit, with 832, 751 and 693 CPU-s for the
+flow and 877, 793 and 726 for the bench beside the other benches, and their fault runs of
+``route_iteration_limit`` took 493, 458 and 417 CPU-s. The spread follows the machine, whose other benches moved
+alike (README, CPU time).
 
 Layout fault
 ------------
