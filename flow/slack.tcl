@@ -1,14 +1,7 @@
 # worst setup and hold slack of the routed logic at one library corner
 # env: LIBERTY_FILES NETLIST SPEF SDC
 
-foreach library $::env(LIBERTY_FILES) {
-  read_liberty $library
-}
-read_verilog $::env(NETLIST)
-link_design stofrac_ctrl
-read_spef $::env(SPEF)
-read_sdc $::env(SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load.tcl]
 
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 2
 report_checks -path_delay min -group_path_count 3 -digits 2

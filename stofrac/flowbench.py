@@ -5,12 +5,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 from xml.etree import ElementTree
 
-from stofrac import fit, mmdbench, model
+from stofrac import fit, mmdbench, model, runfolder
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -295,12 +294,7 @@ def activity(folder, results):
 
 def main():
     start = time.process_time()
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        (ROOT / "build").mkdir(exist_ok=True)
-        folder = Path(tempfile.mkdtemp(prefix="flowbench_", dir=ROOT / "build"))
+    folder = runfolder.bench_folder("flowbench")
     # a stale run left in the folder would let make skip every step
     work = folder / "orfs"
     if work.exists():
@@ -351,8 +345,7 @@ def main():
         print(f"flowbench: {error}", file=sys.stderr)
         return 1
 
-    children = os.times()
-    cpu = time.process_time() - start + children.children_user + children.children_system
+    cpu = runfolder.cpu_seconds(start)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")

@@ -1,17 +1,15 @@
 import json
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 from xml.etree import ElementTree
 
 import numpy as np
 
-from stofrac import mash
+from stofrac import mash, runfolder
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/stofrac_mash.sv", "rtl/stofrac_modulus.sv", "rtl/tb_mash.sv"]
@@ -290,12 +288,7 @@ def cocotb_bench(folder, log):
 
 def main():
     start = time.process_time()
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        (ROOT / "build").mkdir(exist_ok=True)
-        folder = Path(tempfile.mkdtemp(prefix="logicbench_", dir=ROOT / "build"))
+    folder = runfolder.bench_folder("logicbench")
     log = folder / "logicbench.log"
 
     try:
@@ -312,8 +305,7 @@ def main():
         print(f"logicbench: {error}", file=sys.stderr)
         return 1
 
-    children = os.times()
-    cpu = time.process_time() - start + children.children_user + children.children_system
+    cpu = runfolder.cpu_seconds(start)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"modulator_mismatches = {mismatches}")
