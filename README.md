@@ -267,7 +267,7 @@ The power takes the switching activity of the routed netlist in the logic bench'
 N = 21 + 0x5A5A5/2^20 on the tt fit, and 2,048 reference cycles from 64 cycles after LOCK, with every pin
 annotated from that run. mon_clk's 1.5 ns covers a ring of 10.67 GHz, 1.29 times the fastest band that the band
 search visits (8.27 GHz, band 8 at ff). The routed block has 5,369 cells (514 flip-flops) in 649 µm² at 45 % of
-its core. The flow took 693 CPU-seconds and the whole bench 726 on 2 cores in the CI run of commit 31496f4
+its core. The flow took 688 CPU-seconds and the whole bench 722 on 2 cores in the CI run of commit cc275b0
 (CPU time below), with the same figures.
 
 ![routed logic](plots/logic_routed.png)
@@ -377,43 +377,45 @@ load both steps of the bisection miscount (11.50 and 9.67 GHz, 6 of 14 divisions
 ### CPU time
 
 `.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
-clean clone of commit 31496f4, with `../shared` beside it, an empty HOME and CI=true, run alone under
-`/usr/bin/time -v`, it took **164.0 CPU-minutes** (161.5 user, 2.5 system) and 27:28 of wall time on 8 cores,
-exit 0, ending `SIGNOFF PASS stofrac` with 40 of 40 rows and 4 of 4 faults. That is within the 170 CPU-minutes
-that CI's 120 minutes allow on a machine of two cores. Commit 31496f4 differs from commit 8fa0ea8 only in this
-README, two reference pages and the pending list, and two earlier runs of commit 8fa0ea8, set up the same way,
-took more, with the same figures to the digit:
+clean clone of commit cc275b0, with `../shared` beside it, an empty HOME and CI=true, run alone under
+`/usr/bin/time -v`, it took **157.5 CPU-minutes** (155.1 user, 2.4 system) and 26:41 of wall time on 8 cores,
+exit 0, ending `SIGNOFF PASS stofrac` with 40 of 40 rows and 4 of 4 faults, every figure identical to the runs
+that the tables above name. That is within the 170 CPU-minutes that CI's 120 minutes allow on a machine of two
+cores. Earlier runs of the same benches, set up the same way, took more, with the same figures to the digit
+(commit cc275b0 adds to them only a shared helper for the benches' run folder and the OpenSTA scripts' design
+load, and documents):
 
 | run | commit | CPU (user + system) | wall |
 |---|---|---|---|
 | first | 8fa0ea8 | 211.5 min (208.4 + 3.1) | 35:27 |
 | second | 8fa0ea8 | 179.2 min (176.5 + 2.7) | 30:10 |
-| third | 31496f4 | **164.0 min** (161.5 + 2.5) | 27:28 |
+| third | 31496f4 | 164.0 min (161.5 + 2.5) | 27:28 |
+| fourth | cc275b0 | **157.5 min** (155.1 + 2.4) | 26:41 |
 
-The spread is the machine's. The benches that did not change since commit f4ac605 took 35 %, 13 % and 4 % more
-CPU in the three runs than in that commit's run of 138.2 CPU-minutes (172.2, 145.2 and 133.1 against 128.0
-CPU-minutes of their own `cpu_s`), with the same figures. The logic's flow, its layout fault and the logic fault
-add 21.1 CPU-minutes in the third run, against 10 for the flow in the plan's budget, so the margin to 170 is thin
-and a slow machine can take CI over it. Three changes cut the flow's own cost first (Logic flow page): abc's area
-script (1,331 to 1,083 CPU-seconds through the bench), the trim's delta at 9 bits with the flow's metrics reports
-skipped (to 876), and a layout fault that stops the router after its first pass in place of one that reran the
-whole flow (1,051 to 538). The benches' own `cpu_s` figures in the third run:
+The spread is the machine's. The benches that did not change since commit f4ac605 took 35 %, 13 %, 4 % and −1 %
+more CPU in the four runs than in that commit's run of 138.2 CPU-minutes (172.2, 145.2, 133.1 and 126.9 against
+128.0 CPU-minutes of their own `cpu_s`), with the same figures. The logic's flow, its layout fault and the logic
+fault add 20.8 CPU-minutes in the fourth run, against 10 for the flow in the plan's budget, so the margin to 170
+is thin and a slow machine can take CI over it. Three changes cut the flow's own cost first (Logic flow page):
+abc's area script (1,331 to 1,083 CPU-seconds through the bench), the trim's delta at 9 bits with the flow's
+metrics reports skipped (to 876), and a layout fault that stops the router after its first pass in place of one
+that reran the whole flow (1,051 to 538). The benches' own `cpu_s` figures in the fourth run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 12.2 min | 21.0 min | 13.0 min |
-| loop (split) | 12.6 min | 10.9 min | 13.3 min |
-| matching | 15.1 min (16 seeds) | 1.2 min | 1.5 min |
-| offset | 4.2 min | 9.9 min (16 seeds) | 4.2 min |
-| pump | 1.7 min | 1.6 min | 1.6 min |
-| mmd | 3.2 min | 2.9 min | 3.0 min |
-| logic | 2.1 min, no corners | | |
-| flow | 12.1 min, no corners (the flow itself 11.6 min) | | |
+| blocks | 11.9 min | 20.3 min | 12.8 min |
+| loop (split) | 12.0 min | 10.6 min | 12.7 min |
+| matching | 14.2 min (16 seeds) | 0.9 min | 1.1 min |
+| offset | 4.2 min | 8.9 min (16 seeds) | 3.9 min |
+| pump | 1.7 min | 1.6 min | 1.7 min |
+| mmd | 3.0 min | 2.7 min | 2.6 min |
+| logic | 2.0 min, no corners | | |
+| flow | 12.0 min, no corners (the flow itself 11.5 min) | | |
 | fault gain_step_resistor (pump bench) | 1.6 min | 1.5 min | 1.5 min |
 | fault modulator_hold_run (logic bench) | 2.0 min, no corners | | |
-| fault route_iteration_limit (flow bench) | 7.0 min, no corners | | |
+| fault route_iteration_limit (flow bench) | 6.8 min, no corners | | |
 
-The reset fault's three decks are not in a bench's `cpu_s`. The benches and faults add up to 160.9 CPU-minutes
+The reset fault's three decks are not in a bench's `cpu_s`. The benches and faults add up to 154.5 CPU-minutes
 with it, so pytest (about 15 s), the build and the set-up take about 3. `signoff run` runs as many benches at
 once as the machine has cores, and the flow runs on 2 of them, so on 8 cores the blocks bench at ss sets the wall
 time.
