@@ -435,3 +435,59 @@ built files gave the last five cases, which were worked by reading alone.
        logic bench's cases modulator_seed_ff_even_word and modulator_seed_ss_odd_seed check that
        every division through the search takes n_int and that the divisions after the close
        follow the reference modulator from the seed. The 1.6 ns clock is the flow's (Logic flow page).
+
+Sixth round
+-----------
+
+The sixth round was held on commit ab96e60, signed off with every row met and all four planted
+faults caught. Its cases came from two clean-clone CI runs of that commit, one on eight cores
+(191.7 CPU-minutes, 32:31) and one held to two cores (195.2 CPU-minutes, 98:58), from the
+netlists and from a closed form of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The static offset's seeds were screened at ss, while ff is now the worst corner on the
+       nominal devices (26.5 ps against 30). At ss the seeds moved the worst point by up to
+       +8.6 ps, and the same spread at ff would cross the limit.
+     - serious
+     - Screen seeds 1 to 16 at the corner whose nominal figure is worst, as the bench finds it
+       from its own nominal runs, and rerun the three worst at the full step there.
+     - Not built yet: the offset bench still screens its seeds at ss. It is the next piece of
+       work, with the ring at half its gain and the pump at twice its current
+       (``offset-seeds-worst-corner`` in ``signoff/pending``).
+   * - CI's CPU was over its budget in four of six measured runs, and the budget was judged on
+       the best of them. CPU time swells by a third on a busy machine, and a machine of two
+       cores leaves little of CI's 120 minutes.
+     - serious
+     - Judge the budget on the worse of two clean-clone runs, one on eight cores and one held
+       to two: at most 150 CPU-minutes of user and system time, and at most 80 minutes of wall
+       time on two cores. Cut the benches where their work repeats, never a row, corner, seed
+       or fault.
+     - The two timed runs in the README's CPU section.
+   * - The jitter's margin rests on the filter's resistors, because the ring's gain at the lock
+       points is about three times the plan's (8.9 to 10.2 GHz/V at tt, up to 12.9 at ff). At a
+       fixed crossover the resistors' noise at the output grows with the gain over the pump
+       current: 2.50 ps at tt, of which R1 gives 1.73 and R3 1.52 ps.
+     - serious for the margin
+     - Halve the ring's gain at the lock points, place the pump's levels about twice as high
+       and lower R3 at a fixed pole where the phase margin keeps 60°.
+     - Not built yet: it is the next piece of work. The stretch rows jitter_integer_stretch,
+       bandwidth_stretch and phase_margin_stretch are printed by every run, and those unmet
+       stand in ``signoff/pending`` with their best figures.
+   * - The plots of the lock transient and of the phase noise by source are of earlier cells.
+     - minor
+     - The datasheet's generator makes every plot again on the final cells, each naming its
+       run.
+     - Not built yet (``make-datasheet`` in ``signoff/pending``).
+   * - At ss at twice the wire load the divider counts at its requirement and miscounts at both
+       bisection steps, so mmd_margin reads exactly 1.00, and the true margin lies anywhere from
+       1.00 to 1.19.
+     - minor
+     - A third bisection step where the second misses, so the margin is read to within 9 %.
+     - Row ``mmd_margin`` at both wire loads (mmd bench).
