@@ -1,7 +1,5 @@
 pump matching testbench, bias, detector, pump and calibration reference joined as in the loop
 .param cw=0.15f
-.param code=7
-.param vout=0.325
 .param tedge=15p
 .param rstop=0.5n
 .param warmedge=1n
@@ -57,7 +55,8 @@ rref refsrc ref 200
 rdiv divsrc div 200
 
 * filter node left to the precharge through the gain step, then held at vout; its current is the pump's
-vout hold 0 {vout}
+* the control section sets vout at each point
+vout hold 0 0.325
 rhold hold vc 1e12
 r3 vc vf {3.3k*rscale}
 c3 vf 0 {0.49p*cscale}
@@ -91,7 +90,6 @@ cw_div div 0 {cw}
 
 .csparam vdd_level={vdd}
 .csparam rscale_value={rscale}
-.csparam code={code}
 .csparam warmedge={warmedge}
 .csparam bothedge={bothedge}
 .csparam upedge={upedge}
@@ -107,6 +105,13 @@ cw_div div 0 {cw}
 .control
 let high = vdd_level
 let half = 0.5*vdd_level
+
+* codes and output voltages of the run's points, in order
+* the gain step does not depend on them, so it runs once, with the output held at the first point's voltage
+compose codes values 7
+compose vouts values 0.325
+let vout_v = vouts[0]
+alter vout dc = $&vout_v
 
 * gain step: cal, pre and rst high, trim 7, the ring's tap at sel 1 and then at sel 2
 alter vcal dc = $&high
@@ -126,7 +131,14 @@ let delta_v_v = v_b_v - v_a_v
 let ical_ua = 1e6*delta_v_v/(9.35k*rscale_value)
 print ical_ua delta_v_v
 
-* released at the code and voltage under test
+* released at each code and voltage in turn
+* the loop's own vectors live in the const plot, since every transient makes a new current plot
+setplot const
+let point = 0
+while point < length(codes)
+setplot const
+let code = codes[point]
+let vout_v = vouts[point]
 let b0 = high*(code - 2*floor(code/2))
 let b1 = high*(floor(code/2) - 2*floor(code/4))
 let b2 = high*(floor(code/4) - 2*floor(code/8))
@@ -138,6 +150,7 @@ alter vt1 dc = $&b1
 alter vt2 dc = $&b2
 alter vt3 dc = $&b3
 alter rhold = 1e-3
+alter vout dc = $&vout_v
 let tend = 0
 tran 1p $&stop 0 5p
 let tend = time[length(time)-1]
@@ -218,9 +231,15 @@ let source_ua = 1e6*(current_mean + slope*(gate_idle - gate_mean))
 let mismatch_pct = 100*(sink_ua - source_ua)/(0.5*(sink_ua + source_ua))
 let pump_ua = 0.5*(sink_ua + source_ua)
 let ical_ratio_error_pct = 100*(pump_ua/(op2.ical_ua*1.11^(code - 7)) - 1)
+echo pump point $&point
+print code vout_v
 print source_ua sink_ua mismatch_pct ical_ratio_error_pct up_pulse_ps dn_pulse_ps pulse_difference_ps
 print sink_on_ps sink_off_ps source_on_ps source_off_ps pulse_charge_fc reached
-* this ngspice build keeps no cpu-time vector, so the process time is read from /proc
-shell cut -d " " -f 4 /proc/self/stat | xargs -I P cut -d " " -f 4 /proc/P/stat | xargs -I Q cut -d " " -f 1 /proc/Q/schedstat | numfmt --to-unit=1000000000 --format=%.2f | xargs echo cpu_s "="
+* this ngspice build keeps no cpu-time vector, so the process time so far is read from /proc
+* the shell writes ahead of ngspice's buffered output, so each reading carries its point
+shell cut -d " " -f 4 /proc/self/stat | xargs -I P cut -d " " -f 4 /proc/P/stat | xargs -I Q cut -d " " -f 1 /proc/Q/schedstat | numfmt --to-unit=1000000000 --format=%.2f | xargs echo cpu_s_$&point "="
+setplot const
+let point = point + 1
+end
 .endc
 .end

@@ -17,6 +17,7 @@ PUMP_DECK = Path("benches/pump_match.sp")
 STARTUP_DECK = Path("benches/startup.sp")
 PUMP_FIGURES = ("source_ua", "sink_ua", "mismatch_pct", "ical_ua", "ical_ratio_error_pct", "pulse_difference_ps",
                 "sink_on_ps", "sink_off_ps", "source_on_ps", "source_off_ps", "pulse_charge_fc", "cpu_s")
+POINT_MARK = re.compile(r"^pump point (\S+)\s*$", re.MULTILINE)
 GATE_FIGURES = ("up_gate_ps", "dn_gate_ps", "pulse_balance_ps", "charge_ps")
 STARTUP_FIGURES = ("startup_ns", "iunit_ua", "iunit_r_error_pct", "cpu_s")
 
@@ -25,12 +26,39 @@ class MeasurementError(RuntimeError):
     pass
 
 
-def figures(log, names):
+def figures(log, names, reached=True):
     """The named `name = number` figures of a deck's log, each required once and finite."""
     try:
-        return measure.figures(log, names, reached=True)
+        return measure.figures(log, names, reached=reached)
     except ValueError as error:
         raise MeasurementError(str(error)) from None
+
+
+def pump_points(log, points):
+    """Figures of each point of a pump deck's log, in the order of points.
+
+    The gain step's ical_ua is printed once for all of them. A point's cpu_s is the process time at its reading
+    less the one before, so the first point carries the start of the run and the gain step."""
+    head, *rest = POINT_MARK.split(log)
+    marks, bodies = rest[0::2], rest[1::2]
+    if marks != [str(index) for index in range(len(points))]:
+        raise MeasurementError(f"the deck printed points {', '.join(marks) or 'none'}, not 0 to {len(points) - 1}")
+    shared = figures(head, ["ical_ua"])
+    readings = figures(log, [f"cpu_s_{index}" for index in range(len(points))], reached=False)
+    names = [name for name in PUMP_FIGURES if name not in shared and name != "cpu_s"]
+
+    results = []
+    before = 0.0
+    for index, ((code, vout), body) in enumerate(zip(points, bodies)):
+        values = figures(body, [*names, "code", "vout_v"])
+        if values.pop("code") != code or not math.isclose(values.pop("vout_v"), vout, abs_tol=1e-9):
+            raise MeasurementError(f"point {index} of the deck is not code {code} at {vout} V")
+        cpu = readings[f"cpu_s_{index}"]
+        if cpu < before:
+            raise MeasurementError(f"the process time falls at point {index}")
+        results.append({"code": code, "vout": vout, **shared, **values, "cpu_s": cpu - before})
+        before = cpu
+    return results
 
 
 def worst(results, name, magnitude=True):
@@ -81,6 +109,17 @@ def override(text, name, value):
     return pattern.sub(f".param {name}={value}", text)
 
 
+def with_points(text, points):
+    """The pump deck text with its `compose codes` and `compose vouts` lines set to the points in order."""
+    for name, values in (("codes", [f"{code:d}" for code, _ in points]),
+                         ("vouts", [f"{vout:.3f}" for _, vout in points])):
+        pattern = re.compile(rf"^compose\s+{name}\s+values\s.*$", re.IGNORECASE | re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise MeasurementError(f"the deck has no single 'compose {name} values' line to set")
+        text = pattern.sub(f"compose {name} values {' '.join(values)}", text)
+    return text
+
+
 def build(bench, header, cells, seed):
     if seed is None:
         return mismatch.deck(bench, header, cells)
@@ -88,30 +127,32 @@ def build(bench, header, cells, seed):
 
 
 def jobs(pump, startup, seeds, points, nominal_points=()):
-    """Every run of a corner: the nominal one first, then each seed, pump points before start-up. The nominal run
-    adds nominal_points after points."""
+    """Every run of a corner: the nominal one first, then each seed, the pump deck before start-up. The pump deck
+    runs every point of its seed, and on the nominal run nominal_points after points."""
     planned = []
     for seed in [None, *seeds]:
-        for code, vout in [*points, *(nominal_points if seed is None else ())]:
-            text = override(override(pump, "code", code), "vout", f"{vout:.3f}")
-            planned.append(("pump", seed, {"code": code, "vout": vout}, text, PUMP_FIGURES))
-        planned.append(("startup", seed, {}, startup, STARTUP_FIGURES))
+        run_points = [*points, *(nominal_points if seed is None else ())]
+        planned.append(("pump", seed, run_points, with_points(pump, run_points), PUMP_FIGURES))
+        planned.append(("startup", seed, None, startup, STARTUP_FIGURES))
     return planned
 
 
 def run_one(job, header, cells, folder):
-    deck, seed, point, text, names = job
-    label = "_".join([deck, f"s{seed:02d}" if seed is not None else "nominal"]
-                     + [f"{key}{value}" for key, value in point.items()])
+    """The results of one deck, a result a point of the pump deck."""
+    deck, seed, points, text, names = job
+    label = "_".join([deck, f"s{seed:02d}" if seed is not None else "nominal"])
     # a folder a run, so that runs side by side never rewrite each other's .spiceinit
     log, _ = spice.run(build(text, header, cells, seed), folder / label, label)
     try:
-        values = figures(log, names)
         if deck == "pump":
-            values.update(gate_pulses(values))
+            results = pump_points(log, points)
+            for values in results:
+                values.update(gate_pulses(values))
+        else:
+            results = [figures(log, names)]
     except MeasurementError as error:
         raise MeasurementError(f"{label}: {error}") from None
-    return {"deck": deck, "seed": 0 if seed is None else seed, **point, **values}
+    return [{"deck": deck, "seed": 0 if seed is None else seed, **values} for values in results]
 
 
 def table(results):
@@ -147,6 +188,7 @@ def summary(results):
         lines.append(f"{label} = {abs(chosen[name]):.4g}")
         lines.append(f"{label.rsplit('_', 1)[0]}_seed = {chosen['seed']}")
     lines.append(f"runs = {len(results)}")
+    lines.append(f"decks = {len({(run['deck'], run['seed']) for run in results})}")
     lines.append(f"cpu_s = {sum(run['cpu_s'] for run in results):.1f}")
     return lines
 
@@ -166,7 +208,8 @@ def main(arguments=None):
         planned = jobs(pump, startup, seeds, PUMP_POINTS, NOMINAL_POINTS)
         folder = corner["folder"] / "matching"
         with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-            results = list(pool.map(lambda job: run_one(job, header, cells, folder), planned))
+            decks = list(pool.map(lambda job: run_one(job, header, cells, folder), planned))
+        results = [result for deck in decks for result in deck]
     except (OSError, ValueError, spice.SimulationError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

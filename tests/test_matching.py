@@ -151,7 +151,7 @@ def test_summary_prints_magnitudes_and_seeds():
         "pulse_balance_ps = 3", "pulse_balance_code = 15", "pulse_balance_vout = 0.325",
         "pulse_balance_worst_ps = 4.5", "pulse_balance_worst_seed = 4",
         "pulse_charge_ps = 130", "pulse_charge_seed = 4",
-        "runs = 12", "cpu_s = 133.0",
+        "runs = 12", "decks = 6", "cpu_s = 133.0",
     ]
 
 
@@ -164,18 +164,86 @@ def test_override_sets_the_deck_parameter_and_refuses_an_absent_one():
         matching.override(deck, "band", 3)
 
 
-def test_jobs_run_the_nominal_corner_first_and_every_seed():
-    deck = "title\n.param code=7\n.param vout=0.325\n.end\n"
+def test_jobs_run_one_pump_deck_a_seed_with_every_point():
+    deck = "title\n.control\ncompose codes values 7\ncompose vouts values 0.325\n.endc\n.end\n"
     planned = matching.jobs(deck, "start\n.end\n", range(1, 3), ((15, 0.2), (0, 0.45)), ((0, 0.325),))
     assert [(job[0], job[1]) for job in planned] == [
-        ("pump", None), ("pump", None), ("pump", None), ("startup", None),
-        ("pump", 1), ("pump", 1), ("startup", 1),
-        ("pump", 2), ("pump", 2), ("startup", 2),
-    ]
-    assert ".param code=15\n.param vout=0.200\n" in planned[0][3]
-    assert ".param code=0\n.param vout=0.450\n" in planned[1][3]
-    assert planned[2][2] == {"code": 0, "vout": 0.325}
-    assert ".param code=0\n.param vout=0.325\n" in planned[2][3]
+        ("pump", None), ("startup", None), ("pump", 1), ("startup", 1), ("pump", 2), ("startup", 2)]
+    assert planned[0][2] == [(15, 0.2), (0, 0.45), (0, 0.325)]
+    assert "compose codes values 15 0 0\ncompose vouts values 0.200 0.450 0.325\n" in planned[0][3]
+    assert planned[2][2] == [(15, 0.2), (0, 0.45)]
+    assert "compose codes values 15 0\ncompose vouts values 0.200 0.450\n" in planned[2][3]
+
+
+def test_with_points_refuses_a_deck_without_its_point_lines():
+    with pytest.raises(matching.MeasurementError, match="compose vouts"):
+        matching.with_points("title\ncompose codes values 7\n.end\n", [(0, 0.2)])
+    with pytest.raises(matching.MeasurementError, match="compose codes"):
+        matching.with_points("compose codes values 7\ncompose codes values 8\ncompose vouts values 0.2\n",
+                             [(0, 0.2)])
+
+
+def test_the_pump_deck_sets_its_points_in_place_of_the_default():
+    deck = matching.with_points((ROOT / matching.PUMP_DECK).read_text(), matching.PUMP_POINTS)
+    assert "compose codes values 15 15 0 0 8\n" in deck
+    assert "compose vouts values 0.200 0.450 0.200 0.450 0.325\n" in deck
+
+
+POINT = """pump point {index}
+code = {code}
+vout_v = {vout}
+source_ua = {source}
+sink_ua = {sink}
+mismatch_pct = 0.5
+ical_ratio_error_pct = {ical_error}
+up_pulse_ps = 43.5
+pulse_difference_ps = 1.25
+sink_on_ps = 67.1
+sink_off_ps = 121.8
+source_on_ps = 67.2
+source_off_ps = 120.7
+pulse_charge_fc = -0.9
+reached = 1.0
+"""
+
+
+def pump_log(points, readings=(12.5, 20.0), ical=17.0):
+    # the shell's readings land ahead of ngspice's own output, as in a real log
+    log = "".join(f"cpu_s_{index} = {cpu}\n" for index, cpu in enumerate(readings))
+    log += f"Circuit: pump matching testbench\nical_ua = {ical}\ndelta_v_v = 0.159\n"
+    for index, (code, vout) in enumerate(points):
+        log += POINT.format(index=index, code=f"{code:e}", vout=f"{vout:e}", source=8.0 + code, sink=8.1 + code,
+                            ical_error=0.1 * (index + 1))
+        log += "up_rise             =  1.553337e-09\n"
+    return log
+
+
+def test_pump_points_read_each_point_in_order_with_the_shared_gain_step():
+    points = [(15, 0.2), (0, 0.45)]
+    results = matching.pump_points(pump_log(points), points)
+    assert [(run["code"], run["vout"]) for run in results] == points
+    assert [run["source_ua"] for run in results] == [23.0, 8.0]
+    assert [run["ical_ratio_error_pct"] for run in results] == pytest.approx([0.1, 0.2])
+    assert [run["ical_ua"] for run in results] == [17.0, 17.0]
+    assert [run["cpu_s"] for run in results] == pytest.approx([12.5, 7.5])
+    assert sum(run["cpu_s"] for run in results) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("log, message", [
+    (pump_log([(15, 0.2)], readings=(12.5,)), "points 0, not 0 to 1"),
+    (pump_log([(15, 0.2), (0, 0.45)]).replace("pump point 1", "pump point 2"), "points 0, 2"),
+    (pump_log([(0, 0.45), (15, 0.2)]), "not code 15 at 0.2 V"),
+    (pump_log([(15, 0.2), (0, 0.2)]), "not code 0 at 0.45 V"),
+    (pump_log([(15, 0.2), (0, 0.45)], readings=(12.5,)), "printed no cpu_s_1"),
+    (pump_log([(15, 0.2), (0, 0.45)], readings=(12.5, 9.0)), "time falls"),
+    (pump_log([(15, 0.2), (0, 0.45)]).replace("ical_ua = 17.0\n", ""), "printed no ical_ua"),
+    (pump_log([(15, 0.2), (0, 0.45)]).replace("sink_ua = 23.1\n", ""), "printed no sink_ua"),
+    ("\n".join(pump_log([(15, 0.2), (0, 0.45)]).splitlines()[:-3]), "printed no"),
+    (pump_log([(15, 0.2), (0, 0.45)]).replace("reached = 1.0\nup_rise", "reached = 0\nup_rise", 1), "stop time"),
+])
+def test_pump_points_fail_on_a_missing_garbled_or_misplaced_point(log, message):
+    with pytest.raises(matching.MeasurementError, match=message):
+        matching.pump_points(log, [(15, 0.2), (0, 0.45)])
 
 
 def test_the_bench_runs_each_balance_point_on_the_nominal_run():
