@@ -81,10 +81,11 @@ Matching bench
 
 ``stofrac/matching.py`` is the command bench ``matching`` with
 ``cell = ["bias", "pfd", "cp", "calref"]``. It seeds the sign-off netlist of those cells for every
-run and runs two decks: ``benches/pump_match.sp`` once at each of five points of code and output
-voltage, and ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16. At ss
-and ff it runs the nominal netlist alone, so the same rows hold I_unit·R and the pump at every
-corner. The nominal run adds two pump points (6 and 7 below) for the pulse balance.
+run and runs two decks: ``benches/pump_match.sp``, which takes five points of code and output
+voltage in turn, and ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16,
+which is 34 decks. At ss and ff it runs the nominal netlist alone, so the same rows hold I_unit·R
+and the pump at every corner. The nominal run adds two pump points (6 and 7 below) for the pulse
+balance.
 
 ``benches/pump_match.sp`` places bias, cp, pfd and calref in that order and joins them as
 ``cells/pll.sp`` does, with the wire load on every joining net. The detector drives up, upb, dn
@@ -126,12 +127,15 @@ figure                        worst over the runs
                               well), printed for information
 ``pulse_charge_ps``           magnitude of ``charge_ps`` (net charge of the pulse pair at zero phase
                               error over the pump level), printed for information
-``runs``                      ngspice runs made
+``runs``                      pump points and start-up runs made
+``decks``                     ngspice runs made
 ``cpu_s``                     sum of the CPU seconds that the decks print
 ============================  ======================================================================
 
-The signed figures of every run are written to ``matching/runs.txt`` in the run folder, and each
-run has a folder of its own. A deck that ends early, prints an error, leaves out a figure, prints
+The signed figures of every pump point and start-up run are written to ``matching/runs.txt`` in
+the run folder, and each deck has a folder of its own. The pump deck reads its CPU time after every
+point, and a point's ``cpu_s`` there is the time since the reading before, so the first point of a
+deck carries the gain step. A deck that ends early, prints an error, leaves out a figure, prints
 one twice with different values or prints one that is not a finite number fails the bench. The
 reader is ``stofrac/measure.py`` ``figures``, which the blocks and loop benches use as well. The
 option ``--jobs N`` runs N decks at once.
@@ -139,10 +143,17 @@ option ``--jobs N`` runs N decks at once.
 Pump deck
 ~~~~~~~~~
 
-A run of ``benches/pump_match.sp`` takes the gain step as two operating points and the pump
-currents from one transient of 7 ns that starts from its own operating point, so the pump's
-balance loop starts settled. In the gain step vc is left to calref's precharge (a source behind
-1 TΩ), and from the release on it is held at vout through 1 mΩ, whose current is the pump's.
+A run of ``benches/pump_match.sp`` takes the gain step as two operating points, and then at each of
+its points in turn the pump currents from one transient of 7 ns that starts from its own operating
+point, so the pump's balance loop starts settled. In the gain step vc is left to calref's precharge
+(a source behind 1 TΩ), and from the release on it is held at vout through 1 mΩ, whose current is
+the pump's. The bench sets the points in the deck's two ``compose`` lines.
+
+The gain step runs at trim 7 whatever the code, and vout reaches it only through the 1 TΩ, so it is
+run once a deck, with vout at the first point's voltage. When every point had a run of its own, the
+gain steps of one seed gave I_cal within 4 ppm of each other, the scatter of the operating point's
+convergence, and ``ical_ratio_error_pct`` moves by up to 0.0004 points at the points where the
+shared step differs from the point's own.
 
 =====================  =========================================  ======================================
 step                   state                                      figure
@@ -185,8 +196,9 @@ node's current 1.6 % low in a trial. ``rshunt=5e8`` lets the operating points co
 (−40 °C) and for seeds 10 and 15 at tt. The gain step's operating point failed for seed 10 with
 1e10, and the transient's own operating point for seed 15 (code 0, 0.45 V) with 1e9 once the pump had
 its switch drive (gmin and source stepping failed both times). The shunts draw under 1 nA from the
-held node, under 0.02 % of the lowest level. A run takes 7 to 15 CPU-seconds, about half of it in
-the three operating points.
+held node, under 0.02 % of the lowest level. At tt a point takes 6 to 11 CPU-seconds and the gain
+step about 4 more. In the nominal run at code 0 and 0.20 V the point took 4731 Newton iterations,
+1207 of them in the transient's operating point, and the gain step 1950.
 
 The operating point is solved to the default tolerance, which leaves ``pg`` up to a few tenths of a
 millivolt from the loop's balance. Before the shunt went to 5e8, the operating point at ff, code 8
