@@ -8,6 +8,8 @@
 .param tsetup=40p
 * 52 launches sweep the 13 arrivals four times
 .param launches=52
+* input cycles run after the last scheduled out edge, besides 0.2 ns for its crossing
+.param tail=16
 
 * supply
 vmmd vdd_mmd 0 {vdd}
@@ -36,7 +38,7 @@ xdut vdd_mmd 0 in p0 p1 p2 p3 out mmd
 cpfd out 0 1f
 clogic out 0 2f
 
-.csparam fin={fin} tedge={tedge} tearly={tearly} tsetup={tsetup} launches={launches}
+.csparam fin={fin} tedge={tedge} tearly={tearly} tsetup={tsetup} launches={launches} tail={tail}
 
 .option method=trap
 
@@ -108,7 +110,7 @@ else
     let k = k + 1
   end
   let edge = edge + ratio*period
-  let tstop = edge + 16*period + 0.2n
+  let tstop = edge + tail*period + 0.2n
   set stop_time = $&tstop
   alter @vp0[pwl] = w0
   alter @vp1[pwl] = w1

@@ -135,12 +135,18 @@ Dividers and output buffer
 The ring drives mmd, div16 and clkbuf directly. The dividers must count at 1.2 times the fastest ring
 that the loop can reach at the corner: the bands that the band search visits at V_M for N_int 19 to 24,
 and the band it chooses at the low window edge (0.20 V) in closed loop. The mmd bench
-(``python3 -m stofrac.mmdbench``) finds that requirement from the ring's own runs, sweeps the arrival
-of p across each division at the requirement and counts every division against its retimed modulus,
-then makes two geometric bisection steps between 1 and 2 times the requirement, each counting every
-modulus from 16 to 27, for the highest input at which every division still counts. The clkbuf
-testbench drives 20 fF from a 6.0 GHz clock through an inverter sized as the ring's restorer output.
-All are schematic runs with junction areas.
+(``python3 -m stofrac.mmdbench``) finds that requirement from the ring's own runs. Counts fall with band
+code, so the search for N_int 24 visits the fastest band of any search and chooses the lowest band, and
+only its four bands at V_M and its chosen band at 0.20 V are run. The bench fails if a higher band code
+among them is not slower. It then sweeps the arrival of p across each division at the requirement
+(49 launches, 51 divisions) and counts every division against its retimed modulus.
+
+The margin is read by two geometric bisection steps between 1 and 2 times the requirement, or between
+0.5 and 1 where the retiming run miscounts. Each step runs 12 launches, which count every modulus from
+16 to 27 once, and stops 0.2 ns after its last scheduled divider edge.
+
+The clkbuf testbench drives 20 fF from a 6.0 GHz clock through an inverter sized as the ring's
+restorer output. All are schematic runs with junction areas.
 
 ======  ===========  ================  ==========================  ===========  =================
 corner  requirement  set by            mmd errors at requirement   mmd counts   clkbuf edge, duty

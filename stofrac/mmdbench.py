@@ -13,6 +13,10 @@ REQUIREMENT_FACTOR = 1.2
 RETIME_LAUNCHES = 49
 # a bisection step counts each modulus 16 to 27 once
 STEP_LAUNCHES = 12
+# Input cycles run after the last scheduled out edge. The retiming run's last launch is modulus 0, so its
+# 16 cycles hold a 51st division. A step checks no division after its last scheduled edge.
+RETIME_TAIL = 16
+STEP_TAIL = 0
 # inputs tried as ratios to the requirement, below it when the retiming run miscounts
 BRACKET = (0.5, 2.0)
 STEPS = 2
@@ -56,9 +60,14 @@ def searches(frequency_at_v_m, n_values=N_INT):
 
 
 def ring_reach(run_bands, run_low_edge, n_values=N_INT):
-    """The fastest ring that the loop can reach: every band that a search visits at V_M, run level by level
-    (run_bands takes a list of bands and returns their frequencies in Hz), and the lowest band chosen at the
-    window's low edge (run_low_edge takes a band)."""
+    """The fastest ring that the loop can reach: the bands that the band search visits at V_M, run as the
+    search asks for them (run_bands takes a list of bands and returns their frequencies in Hz), and the lowest
+    band chosen at the window's low edge (run_low_edge takes a band).
+
+    Counts fall with band code, so the search for the highest N_int visits the fastest band that any search
+    of n_values visits and chooses the lowest band of them all. Only its bands are run, and a ring that is not
+    slower at each higher code among them fails."""
+    n_int = max(n_values)
     at_v_m = {}
 
     def lookup(band):
@@ -67,24 +76,25 @@ def ring_reach(run_bands, run_low_edge, n_values=N_INT):
         return at_v_m[band]
 
     for _ in range(bench.BANDS + 1):
-        needed = set()
-        for n_int in n_values:
-            try:
-                searches(lookup, [n_int])
-            except Missing as missing:
-                needed.add(missing.band)
-        if not needed:
+        try:
+            searches(lookup, [n_int])
             break
-        frequencies = list(run_bands(sorted(needed)))
-        if len(frequencies) != len(needed):
-            raise ValueError(f"{len(frequencies)} ring frequencies for {len(needed)} bands")
-        at_v_m.update(zip(sorted(needed), frequencies))
+        except Missing as missing:
+            frequencies = list(run_bands([missing.band]))
+            if len(frequencies) != 1:
+                raise ValueError(f"{len(frequencies)} ring frequencies for band {missing.band}")
+            at_v_m[missing.band] = frequencies[0]
     else:
         raise ValueError("the band search did not settle")
 
-    visited, chosen = searches(lookup, n_values)
-    # a higher band code is slower, so the lowest chosen band is the fastest at the edge
-    band = min(chosen.values())
+    bands = sorted(at_v_m)
+    for faster, slower in zip(bands, bands[1:]):
+        if not at_v_m[faster] > at_v_m[slower]:
+            raise ValueError(f"ring band {slower} at {at_v_m[slower] / 1e9:.4f} GHz is not slower than band "
+                             f"{faster} at {at_v_m[faster] / 1e9:.4f} GHz")
+
+    visited, chosen = searches(lookup, [n_int])
+    band = chosen[n_int]
     return Reach(visited, chosen, at_v_m, (band, run_low_edge(band)))
 
 
@@ -115,8 +125,8 @@ def margin_figure(highest, lowest_failed):
     return lowest_failed
 
 
-def divider_run(runs, frequency, launches, label):
-    log, folder = runs.raw("mmd", {"fin": frequency, "launches": launches}, label)
+def divider_run(runs, frequency, launches, label, tail=RETIME_TAIL):
+    log, folder = runs.raw("mmd", {"fin": frequency, "launches": launches, "tail": tail}, label)
     if mmd_post.stalled(log):
         return launches + 1, 0
     if not (folder / "mmd.dat").is_file():
@@ -142,7 +152,7 @@ def main():
         reach = ring_reach(run_bands, run_low_edge)
         for band in sorted(reach.at_v_m):
             print(f"# ring band {band} at {v_m:.4f} V: {reach.at_v_m[band] / 1e9:.4f} GHz")
-        for n_int in N_INT:
+        for n_int in sorted(reach.visited):
             print(f"# N_int {n_int}: search visits bands {reach.visited[n_int]}, chooses {reach.chosen[n_int]}")
         band, fastest = reach.fastest_visited()
         print(f"# fastest visited: band {band} at V_M, {fastest / 1e9:.4f} GHz")
@@ -154,7 +164,7 @@ def main():
 
         def counts_at(ratio):
             step_errors, step_divisions = divider_run(runs, ratio * requirement, STEP_LAUNCHES,
-                                                      f"mmd_step_{ratio * 1000:.0f}")
+                                                      f"mmd_step_{ratio * 1000:.0f}", STEP_TAIL)
             print(f"# {ratio * requirement / 1e9:.3f} GHz: {step_errors} of {step_divisions} divisions miscounted")
             return step_errors == 0
 

@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from stofrac import mmdbench, spice
+from stofrac import bench, mmdbench, spice
 
 
 def ring_at_v_m(band):
@@ -48,13 +49,43 @@ def test_lowest_chosen_band_at_the_edge_sets_the_requirement():
     assert reach.fastest_hz() == pytest.approx(1.2 * 8e9 / 1.1**3)
 
 
-def test_ring_runs_level_by_level_and_once_a_band():
+def test_ring_runs_only_the_bands_of_the_highest_search():
     ring = Ring(1.05)
     mmdbench.ring_reach(ring.bands, ring.low_edge)
-    assert ring.batches[0] == [8]
-    assert len(ring.batches) == 4
-    flat = [band for batch in ring.batches for band in batch]
-    assert len(flat) == len(set(flat))
+    assert ring.batches == [[8], [4], [2], [3]]
+
+
+@pytest.mark.parametrize("base, step", [(8e9, 1.1), (6.2e9, 1.08), (11e9, 1.095), (7.7e9, 1.02), (16e9, 1.12),
+                                        (5.9e9, 1.15)])
+def test_highest_search_reaches_as_far_as_every_search(base, step):
+    def at_v_m(band):
+        return base / step**band
+
+    visited, chosen = mmdbench.searches(at_v_m)
+    reach = mmdbench.ring_reach(lambda bands: [at_v_m(band) for band in bands], at_v_m)
+    assert reach.fastest_visited()[0] == min(min(bands) for bands in visited.values())
+    assert reach.low_edge[0] == min(chosen.values())
+    assert set(reach.at_v_m) <= {band for bands in visited.values() for band in bands}
+
+
+def test_uneven_steps_reach_as_far_as_every_search():
+    rng = np.random.default_rng(7)
+    for _ in range(40):
+        table = 12e9 / np.cumprod(np.concatenate([[1.0], rng.uniform(1.02, 1.2, bench.BANDS - 1)]))
+        table *= rng.uniform(0.5, 1.1)
+        visited, chosen = mmdbench.searches(lambda band: table[band])
+        reach = mmdbench.ring_reach(lambda bands: [table[band] for band in bands], lambda band: table[band])
+        assert reach.fastest_visited()[0] == min(min(bands) for bands in visited.values())
+        assert reach.low_edge[0] == min(chosen.values())
+
+
+def test_ring_faster_at_a_higher_code_fails():
+    # band 4 runs slower than band 8, and the search for N_int 24 visits both
+    def frequencies(bands):
+        return [ring_at_v_m(9) if band == 4 else ring_at_v_m(band) for band in bands]
+
+    with pytest.raises(ValueError):
+        mmdbench.ring_reach(frequencies, lambda band: 1e10)
 
 
 def test_ring_frequency_that_is_not_a_number_fails():
@@ -120,8 +151,22 @@ class Runs:
 
 def test_stalled_divider_counts_every_division_as_miscounted(tmp_path):
     runs = Runs(tmp_path, "stalled = 1\n")
-    assert mmdbench.divider_run(runs, 12e9, 12, "step") == (13, 0)
-    assert runs.calls == [("mmd", {"fin": 12e9, "launches": 12}, "step")]
+    assert mmdbench.divider_run(runs, 12e9, 12, "step", mmdbench.STEP_TAIL) == (13, 0)
+    assert runs.calls == [("mmd", {"fin": 12e9, "launches": 12, "tail": 0}, "step")]
+
+
+def test_retiming_run_keeps_its_tail():
+    runs = Runs(None, "stalled = 1\n")
+    mmdbench.divider_run(runs, 8e9, mmdbench.RETIME_LAUNCHES, "mmd_retime")
+    assert runs.calls[0][1]["tail"] == 16
+
+
+def test_deck_takes_every_value_of_the_bench():
+    _, body = bench.substitute("mmd", {"wire": "0.15f"}, {"fin": 12e9, "launches": 12, "tail": 0})
+    text = "\n".join(body)
+    assert ".param fin=1.2e+10" in text
+    assert ".param launches=12" in text
+    assert ".param tail=0" in text
 
 
 def test_run_that_wrote_no_waveforms_fails(tmp_path):
