@@ -141,9 +141,12 @@ only its four bands at V_M and its chosen band at 0.20 V are run. The bench fail
 among them is not slower. It then sweeps the arrival of p across each division at the requirement
 (49 launches, 51 divisions) and counts every division against its retimed modulus.
 
-The margin is read by two geometric bisection steps between 1 and 2 times the requirement, or between
-0.5 and 1 where the retiming run miscounts. Each step runs 12 launches, which count every modulus from
-16 to 27 once, and stops 0.2 ns after its last scheduled divider edge.
+The margin is read by geometric bisection between 1 and 2 times the requirement, or between 0.5 and 1
+where the retiming run miscounts. Each step runs 12 launches, which count every modulus from 16 to 27
+once, and stops 0.2 ns after its last scheduled divider edge. Two steps are always made. A third is made
+wherever an input that miscounted lies more than 2^(1/8) (1.09) above the highest input that counted,
+so there the highest counting input lies less than 9 % above the reading. Where the retiming run and
+both steps count, the margin reads 1.68 (2^(3/4)) and stands as a lower bound.
 
 The clkbuf testbench drives 20 fF from a 6.0 GHz clock through an inverter sized as the ring's
 restorer output. All are schematic runs with junction areas.
@@ -157,10 +160,11 @@ ss      8.149 GHz    band 0 at 0.20 V  0 of 51                     9.691 GHz    
 ff      9.928 GHz    band 8 at V_M     0 of 51                     16.697 GHz   4.9 ps, 49.6 %
 ======  ===========  ================  ==========================  ===========  =================
 
-The mmd figures come from ``signoff sim signoff/stofrac.toml mmd --corner CORNER`` on the work tree
-on top of commit efe2ded, with the cells of that commit. At twice the wire load (0.30 fF) the mmd
-still counts at its requirement at every corner, with the least margin at ss (8.128 GHz counted, 8.864
-missed, against 8.128 required). The Divider failure notes give both loads. div16 gave ratio 16 in
-every period at 1, 1.19 and 1.41 times the requirement at twice the wire load (ngspice runs of its
-testbench by hand). The clkbuf figures come from ngspice runs of its testbench with the corner's
-models, temperature and parameters put in front by hand.
+The mmd figures come from ``signoff sim signoff/stofrac.toml mmd --corner CORNER`` on the work tree on
+top of commit efe2ded, with the cells of that commit. The bench as described above gave the same figures
+at tt and ss on top of commit 72a174c, where the third step at ss miscounted at 10.568 GHz. At twice the
+wire load (0.30 fF) the mmd still counts at its requirement at every corner, with the least margin at ss
+(8.128 GHz counted, the third step at 8.864 GHz missed, margin 1.00). The Divider failure notes give
+both loads. div16 gave ratio 16 in every period at 1, 1.19 and 1.41 times the requirement at twice the
+wire load (ngspice runs of its testbench by hand). The clkbuf figures come from ngspice runs of its
+testbench with the corner's models, temperature and parameters put in front by hand.

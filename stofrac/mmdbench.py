@@ -2,6 +2,8 @@ import math
 import sys
 from dataclasses import dataclass
 
+import numpy as np
+
 from stofrac import bench, mmd_post, sequence, spice
 
 N_INT = range(19, 25)
@@ -20,6 +22,8 @@ STEP_TAIL = 0
 # inputs tried as ratios to the requirement, below it when the retiming run miscounts
 BRACKET = (0.5, 2.0)
 STEPS = 2
+# steps go on while an input that miscounted lies more than this ratio above the highest that counted
+RESOLUTION = 2**0.125
 
 
 class Missing(Exception):
@@ -98,14 +102,30 @@ def ring_reach(run_bands, run_low_edge, n_values=N_INT):
     return Reach(visited, chosen, at_v_m, (band, run_low_edge(band)))
 
 
-def bisect(counts_at, first_counts, bracket=BRACKET, steps=STEPS):
-    """Highest ratio that counted and lowest that did not, after the first run at ratio 1 and steps geometric
-    halvings of the bracket's side on which the first run fell; None where no such ratio was tried."""
+def bisect(counts_at, first_counts, bracket=BRACKET, steps=STEPS, resolution=RESOLUTION):
+    """Highest ratio that counted and lowest that did not, after the first run at ratio 1 and geometric
+    halvings of the bracket's side on which the first run fell; None where no such ratio was tried.
+
+    The first steps are always made. Steps then go on while a ratio that miscounted lies more than resolution
+    above the highest that counted, so there the highest input that counts lies within resolution of the
+    highest ratio returned. Where every step counts, only the first steps are made."""
+    if not resolution > 1:
+        raise ValueError(f"bisection resolution {resolution} is not above 1")
+    if not bracket[0] < 1 < bracket[1]:
+        raise ValueError(f"bisection bracket {bracket} does not hold the requirement")
+    if not isinstance(first_counts, (bool, np.bool_)):
+        raise ValueError(f"retiming verdict {first_counts!r} is not true or false")
     low, high = (1.0, bracket[1]) if first_counts else (bracket[0], 1.0)
     tried = {1.0: bool(first_counts)}
-    for _ in range(steps):
+    taken = 0
+    # the tolerance keeps rounding in the square roots from adding a step at exactly the resolution
+    while taken < steps or (high in tried and high / low > resolution * (1 + 1e-9)):
         middle = math.sqrt(low * high)
-        tried[middle] = bool(counts_at(middle))
+        verdict = counts_at(middle)
+        if not isinstance(verdict, (bool, np.bool_)):
+            raise ValueError(f"step verdict {verdict!r} at ratio {middle:.4f} is not true or false")
+        tried[middle] = bool(verdict)
+        taken += 1
         if tried[middle]:
             low = middle
         else:
@@ -178,6 +198,8 @@ def main():
         print(f"# no input counted; the lowest tried was {lowest_failed * requirement / 1e9:.3f} GHz")
     if lowest_failed is not None:
         print(f"# lowest input that miscounted: {lowest_failed * requirement / 1e9:.3f} GHz")
+    if highest is not None and lowest_failed is None:
+        print(f"# every step counted, so the margin is at least {highest:.4f}")
     print(f"requirement_ghz = {requirement / 1e9:.4f}")
     if highest is not None:
         print(f"highest_counting_ghz = {highest * requirement / 1e9:.4f}")

@@ -105,21 +105,68 @@ def counts_below(limit, tried):
     return counts_at
 
 
-def test_bisection_above_the_requirement():
+def test_bisection_above_the_requirement_takes_a_third_step():
     tried = []
-    assert mmdbench.bisect(counts_below(1.3, tried), True) == (pytest.approx(2**0.25), pytest.approx(2**0.5))
-    assert tried == [pytest.approx(2**0.5), pytest.approx(2**0.25)]
+    assert mmdbench.bisect(counts_below(1.3, tried), True) == (pytest.approx(2**0.375), pytest.approx(2**0.5))
+    assert tried == [pytest.approx(2**0.5), pytest.approx(2**0.25), pytest.approx(2**0.375)]
+
+
+def test_bisection_just_above_the_requirement():
+    # ss at twice the wire load: 8.13 GHz counted, 11.50 and 9.67 GHz missed
+    tried = []
+    assert mmdbench.bisect(counts_below(1.05, tried), True) == (1.0, pytest.approx(2**0.125))
+    assert tried == [pytest.approx(2**0.5), pytest.approx(2**0.25), pytest.approx(2**0.125)]
 
 
 def test_bisection_below_the_requirement():
     tried = []
     highest, lowest = mmdbench.bisect(counts_below(0.8, tried), False)
-    assert highest == pytest.approx(2**-0.5)
+    assert tried == [pytest.approx(2**-0.5), pytest.approx(2**-0.25), pytest.approx(2**-0.375)]
+    assert highest == pytest.approx(2**-0.375)
     assert lowest == pytest.approx(2**-0.25)
 
 
-def test_bisection_that_counts_everywhere_has_no_failure():
-    assert mmdbench.bisect(lambda ratio: True, True) == (pytest.approx(2**0.75), None)
+@pytest.mark.parametrize("threshold", np.geomspace(0.55, 1.68, 60))
+def test_bisection_reads_a_known_threshold_within_nine_percent(threshold):
+    tried = []
+    highest, lowest = mmdbench.bisect(counts_below(threshold, tried), threshold >= 1)
+    assert highest <= threshold < lowest
+    assert lowest / highest == pytest.approx(2**0.125)
+    assert (threshold - highest) / threshold < 0.09
+    assert len(tried) == 3
+
+
+@pytest.mark.parametrize("threshold", [1.69, 1.9, 2.5])
+def test_bisection_that_counts_at_every_step_stops_after_two(threshold):
+    tried = []
+    assert mmdbench.bisect(counts_below(threshold, tried), True) == (pytest.approx(2**0.75), None)
+    assert tried == [pytest.approx(2**0.5), pytest.approx(2**0.75)]
+
+
+def test_finer_resolution_takes_more_steps():
+    tried = []
+    highest, lowest = mmdbench.bisect(counts_below(1.3, tried), True, resolution=2**0.0625)
+    assert len(tried) == 4
+    assert highest <= 1.3 < lowest == pytest.approx(highest * 2**0.0625)
+
+
+@pytest.mark.parametrize("verdict", [None, 0, 1, math.nan, "1"])
+def test_step_verdict_that_is_not_true_or_false_fails(verdict):
+    with pytest.raises(ValueError):
+        mmdbench.bisect(lambda ratio: verdict, True)
+
+
+@pytest.mark.parametrize("first", [None, 0, np.float64(0.0)])
+def test_retiming_verdict_that_is_not_true_or_false_fails(first):
+    with pytest.raises(ValueError):
+        mmdbench.bisect(lambda ratio: True, first)
+
+
+@pytest.mark.parametrize("bracket, resolution", [((1.0, 2.0), 2**0.125), ((0.5, 0.9), 2**0.125),
+                                                 ((0.5, 2.0), 1.0)])
+def test_bracket_or_resolution_that_cannot_bisect_fails(bracket, resolution):
+    with pytest.raises(ValueError):
+        mmdbench.bisect(lambda ratio: True, True, bracket=bracket, resolution=resolution)
 
 
 def test_margin_is_the_highest_ratio_that_counted():
@@ -130,7 +177,7 @@ def test_margin_is_the_highest_ratio_that_counted():
 def test_margin_without_a_count_is_the_lowest_tried():
     highest, lowest = mmdbench.bisect(lambda ratio: False, False)
     assert highest is None
-    assert mmdbench.margin_figure(highest, lowest) == pytest.approx(2**-0.75)
+    assert mmdbench.margin_figure(highest, lowest) == pytest.approx(2**-0.875)
 
 
 def test_margin_without_any_run_fails():

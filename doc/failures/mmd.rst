@@ -149,3 +149,29 @@ outside the sign-off tool on the same cells and decks. div16 was run with its ow
 The retiming run miscounted none of its 51 divisions at any of the six requirements. The slow corner
 at twice the wire load keeps less than 9 % above its requirement, so a layout whose
 loads exceed twice the estimate may miscount there first.
+
+Margin read by two bisection steps
+----------------------------------
+
+Symptom
+   At ss with 0.30 fF on every net (make wireload, clean clone of 84c5505) mmd_margin read exactly 1.00.
+   The mmd counted at its requirement of 8.13 GHz and miscounted at 11.50 and 9.67 GHz, the only two
+   steps of its bisection.
+
+Cause
+   Two geometric steps between 1 and 2 times the requirement leave the highest counting input anywhere
+   up to 2^(1/4) (1.19) times the figure, so a reading of 1.00 could stand for a margin of 19 %.
+
+Fix
+   The bisection goes on while an input that miscounted lies more than 2^(1/8) above the highest input
+   that counted, which takes a third step wherever a step has miscounted. The highest counting input
+   then lies less than 9 % above the figure. Where the retiming run and both steps count, no third step
+   is made and the figure of 1.68 bounds the margin from below.
+
+At ss with 0.30 fF the third step, at 8.864 GHz (1.09 times the requirement), miscounts 6 of its 13
+divisions as well, so the margin there is 1.00 and lies below 1.09. In each of the three steps the
+same six divisions count one short. They carry the six odd moduli, which a step launches at the early
+arrivals 1 to 6 of 13, so a step can't tell a slow p0 cell from a late retiming of early arrivals. The
+retiming run counts all 51 divisions at 8.128 GHz. This comes from
+``signoff sim signoff/stofrac.toml mmd --corner ss`` with ``STOFRAC_WIRE_LOAD=0.3f``, work tree on top
+of commit 72a174c.
