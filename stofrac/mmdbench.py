@@ -2,6 +2,8 @@ import math
 import sys
 from dataclasses import dataclass
 
+import numpy as np
+
 from stofrac import bench, mmd_post, sequence, spice
 
 N_INT = range(19, 25)
@@ -13,9 +15,15 @@ REQUIREMENT_FACTOR = 1.2
 RETIME_LAUNCHES = 49
 # a bisection step counts each modulus 16 to 27 once
 STEP_LAUNCHES = 12
+# Input cycles run after the last scheduled out edge. The retiming run's last launch is modulus 0, so its
+# 16 cycles hold a 51st division. A step checks no division after its last scheduled edge.
+RETIME_TAIL = 16
+STEP_TAIL = 0
 # inputs tried as ratios to the requirement, below it when the retiming run miscounts
 BRACKET = (0.5, 2.0)
 STEPS = 2
+# steps go on while an input that miscounted lies more than this ratio above the highest that counted
+RESOLUTION = 2**0.125
 
 
 class Missing(Exception):
@@ -56,9 +64,14 @@ def searches(frequency_at_v_m, n_values=N_INT):
 
 
 def ring_reach(run_bands, run_low_edge, n_values=N_INT):
-    """The fastest ring that the loop can reach: every band that a search visits at V_M, run level by level
-    (run_bands takes a list of bands and returns their frequencies in Hz), and the lowest band chosen at the
-    window's low edge (run_low_edge takes a band)."""
+    """The fastest ring that the loop can reach: the bands that the band search visits at V_M, run as the
+    search asks for them (run_bands takes a list of bands and returns their frequencies in Hz), and the lowest
+    band chosen at the window's low edge (run_low_edge takes a band).
+
+    Counts fall with band code, so the search for the highest N_int visits the fastest band that any search
+    of n_values visits and chooses the lowest band of them all. Only its bands are run, and a ring that is not
+    slower at each higher code among them fails."""
+    n_int = max(n_values)
     at_v_m = {}
 
     def lookup(band):
@@ -67,35 +80,52 @@ def ring_reach(run_bands, run_low_edge, n_values=N_INT):
         return at_v_m[band]
 
     for _ in range(bench.BANDS + 1):
-        needed = set()
-        for n_int in n_values:
-            try:
-                searches(lookup, [n_int])
-            except Missing as missing:
-                needed.add(missing.band)
-        if not needed:
+        try:
+            searches(lookup, [n_int])
             break
-        frequencies = list(run_bands(sorted(needed)))
-        if len(frequencies) != len(needed):
-            raise ValueError(f"{len(frequencies)} ring frequencies for {len(needed)} bands")
-        at_v_m.update(zip(sorted(needed), frequencies))
+        except Missing as missing:
+            frequencies = list(run_bands([missing.band]))
+            if len(frequencies) != 1:
+                raise ValueError(f"{len(frequencies)} ring frequencies for band {missing.band}")
+            at_v_m[missing.band] = frequencies[0]
     else:
         raise ValueError("the band search did not settle")
 
-    visited, chosen = searches(lookup, n_values)
-    # a higher band code is slower, so the lowest chosen band is the fastest at the edge
-    band = min(chosen.values())
+    bands = sorted(at_v_m)
+    for faster, slower in zip(bands, bands[1:]):
+        if not at_v_m[faster] > at_v_m[slower]:
+            raise ValueError(f"ring band {slower} at {at_v_m[slower] / 1e9:.4f} GHz is not slower than band "
+                             f"{faster} at {at_v_m[faster] / 1e9:.4f} GHz")
+
+    visited, chosen = searches(lookup, [n_int])
+    band = chosen[n_int]
     return Reach(visited, chosen, at_v_m, (band, run_low_edge(band)))
 
 
-def bisect(counts_at, first_counts, bracket=BRACKET, steps=STEPS):
-    """Highest ratio that counted and lowest that did not, after the first run at ratio 1 and steps geometric
-    halvings of the bracket's side on which the first run fell; None where no such ratio was tried."""
+def bisect(counts_at, first_counts, bracket=BRACKET, steps=STEPS, resolution=RESOLUTION):
+    """Highest ratio that counted and lowest that did not, after the first run at ratio 1 and geometric
+    halvings of the bracket's side on which the first run fell; None where no such ratio was tried.
+
+    The first steps are always made. Steps then go on while a ratio that miscounted lies more than resolution
+    above the highest that counted, so there the highest input that counts lies within resolution of the
+    highest ratio returned. Where every step counts, only the first steps are made."""
+    if not resolution > 1:
+        raise ValueError(f"bisection resolution {resolution} is not above 1")
+    if not bracket[0] < 1 < bracket[1]:
+        raise ValueError(f"bisection bracket {bracket} does not hold the requirement")
+    if not isinstance(first_counts, (bool, np.bool_)):
+        raise ValueError(f"retiming verdict {first_counts!r} is not true or false")
     low, high = (1.0, bracket[1]) if first_counts else (bracket[0], 1.0)
     tried = {1.0: bool(first_counts)}
-    for _ in range(steps):
+    taken = 0
+    # the tolerance keeps rounding in the square roots from adding a step at exactly the resolution
+    while taken < steps or (high in tried and high / low > resolution * (1 + 1e-9)):
         middle = math.sqrt(low * high)
-        tried[middle] = bool(counts_at(middle))
+        verdict = counts_at(middle)
+        if not isinstance(verdict, (bool, np.bool_)):
+            raise ValueError(f"step verdict {verdict!r} at ratio {middle:.4f} is not true or false")
+        tried[middle] = bool(verdict)
+        taken += 1
         if tried[middle]:
             low = middle
         else:
@@ -115,8 +145,8 @@ def margin_figure(highest, lowest_failed):
     return lowest_failed
 
 
-def divider_run(runs, frequency, launches, label):
-    log, folder = runs.raw("mmd", {"fin": frequency, "launches": launches}, label)
+def divider_run(runs, frequency, launches, label, tail=RETIME_TAIL):
+    log, folder = runs.raw("mmd", {"fin": frequency, "launches": launches, "tail": tail}, label)
     if mmd_post.stalled(log):
         return launches + 1, 0
     if not (folder / "mmd.dat").is_file():
@@ -142,7 +172,7 @@ def main():
         reach = ring_reach(run_bands, run_low_edge)
         for band in sorted(reach.at_v_m):
             print(f"# ring band {band} at {v_m:.4f} V: {reach.at_v_m[band] / 1e9:.4f} GHz")
-        for n_int in N_INT:
+        for n_int in sorted(reach.visited):
             print(f"# N_int {n_int}: search visits bands {reach.visited[n_int]}, chooses {reach.chosen[n_int]}")
         band, fastest = reach.fastest_visited()
         print(f"# fastest visited: band {band} at V_M, {fastest / 1e9:.4f} GHz")
@@ -154,7 +184,7 @@ def main():
 
         def counts_at(ratio):
             step_errors, step_divisions = divider_run(runs, ratio * requirement, STEP_LAUNCHES,
-                                                      f"mmd_step_{ratio * 1000:.0f}")
+                                                      f"mmd_step_{ratio * 1000:.0f}", STEP_TAIL)
             print(f"# {ratio * requirement / 1e9:.3f} GHz: {step_errors} of {step_divisions} divisions miscounted")
             return step_errors == 0
 
@@ -168,6 +198,8 @@ def main():
         print(f"# no input counted; the lowest tried was {lowest_failed * requirement / 1e9:.3f} GHz")
     if lowest_failed is not None:
         print(f"# lowest input that miscounted: {lowest_failed * requirement / 1e9:.3f} GHz")
+    if highest is not None and lowest_failed is None:
+        print(f"# every step counted, so the margin is at least {highest:.4f}")
     print(f"requirement_ghz = {requirement / 1e9:.4f}")
     if highest is not None:
         print(f"highest_counting_ghz = {highest * requirement / 1e9:.4f}")
