@@ -24,6 +24,8 @@ TYPICAL = "TC_NLDM_LIB_FILES"
 
 NUM_CORES = 2
 FLOW_TIMEOUT_S = 5400
+# the flow's own target for the detailed router's database, whose metrics give the violations
+ROUTE_TARGET = "5_2_route"
 TOOL_TIMEOUT_S = 900
 
 # activity window at lock, in reference cycles
@@ -292,6 +294,13 @@ def activity(folder, results):
     return vcd
 
 
+def flow_note(before, wall, env, work):
+    """CPU and wall time of the flow's tools since before (an os.times() reading) and wall (time.monotonic())."""
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return f"{cpu:.0f} CPU-s, {time.monotonic() - wall:.0f} s wall on {env['NUM_CORES']} cores, in {work}"
+
+
 def main():
     start = time.process_time()
     folder = runfolder.bench_folder("flowbench")
@@ -307,11 +316,25 @@ def main():
     try:
         env = dict(os.environ, NUM_CORES=str(NUM_CORES))
         before, wall = os.times(), time.monotonic()
+        run([FLOW / "run.sh", work, ROUTE_TARGET], folder / "flow.log", work, env, FLOW_TIMEOUT_S)
+        route_metrics = logs / "5_2_route.json"
+        if not route_metrics.is_file():
+            raise BenchError(f"{route_metrics} missing")
+        violations = parse_route_violations(route_metrics.read_text())
+        if violations:
+            # A layout that the router left with violations is not timed or simulated, so its other rows fail
+            # as missing while routing reads the count.
+            notes.append(f"# flow stopped after detailed routing: {flow_note(before, wall, env, work)}")
+            cpu = runfolder.cpu_seconds(start)
+            print(f"route_violations = {violations}")
+            print(f"cpu_s = {cpu:.1f}")
+            for note in notes:
+                print(note)
+            print(f"# the detailed router left {violations} violations, so slack and power are not measured")
+            return 0
+
         run([FLOW / "run.sh", work, "finish"], folder / "flow.log", work, env, FLOW_TIMEOUT_S)
-        after = os.times()
-        flow_cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        notes.append(f"# flow: {flow_cpu:.0f} CPU-s, {time.monotonic() - wall:.0f} s wall on "
-                     f"{env['NUM_CORES']} cores, in {work}")
+        notes.append(f"# flow: {flow_note(before, wall, env, work)}")
         for name in ("6_final.v", "6_final.spef", "6_final.odb", "6_final.gds"):
             if not (results / name).is_file():
                 raise BenchError(f"the flow left no {name}")
@@ -327,11 +350,6 @@ def main():
             mon_period = period
             notes.append(f"# {corner}: setup slack {setup:.3f} ns, hold slack {hold:.3f} ns")
         (setup, setup_corner), (hold, hold_corner) = worst_slack(by_corner)
-
-        route_metrics = logs / "5_2_route.json"
-        if not route_metrics.is_file():
-            raise BenchError(f"{route_metrics} missing")
-        violations = parse_route_violations(route_metrics.read_text())
 
         vcd = activity(folder, results)
         text = sta("power.tcl", lists[TYPICAL], results, folder / "power.log", folder, VCD=vcd, SCOPE=DESIGN)

@@ -201,3 +201,44 @@ def test_bad_vcd_raises(tmp_path, damage):
         path.write_text(text)
     with pytest.raises(ValueError):
         flowbench.vcd_span(path)
+
+
+def fake_flow(monkeypatch, tmp_path, metrics):
+    """Stand in for the flow's make: the routing target leaves metrics (None: no file), finish leaves nothing."""
+    targets = []
+
+    def run(command, log, cwd, env=None, timeout=None):
+        targets.append(command[-1])
+        if command[-1] == flowbench.ROUTE_TARGET and metrics is not None:
+            logs = tmp_path / "orfs" / "logs" / flowbench.PLATFORM / flowbench.DESIGN / "base"
+            logs.mkdir(parents=True, exist_ok=True)
+            (logs / "5_2_route.json").write_text(metrics)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flowbench, "run", run)
+    return targets
+
+
+def test_violations_stop_the_flow_after_routing(monkeypatch, tmp_path, capsys):
+    targets = fake_flow(monkeypatch, tmp_path, json.dumps({"detailedroute__route__drc_errors": 845}))
+    assert flowbench.main() == 0
+    out = capsys.readouterr().out
+    assert targets == [flowbench.ROUTE_TARGET]
+    assert "route_violations = 845\n" in out
+    assert "setup_slack_ns" not in out and "power_mw" not in out
+
+
+def test_clean_routing_goes_on_to_finish(monkeypatch, tmp_path, capsys):
+    targets = fake_flow(monkeypatch, tmp_path, json.dumps({"detailedroute__route__drc_errors": 0}))
+    # the stand-in leaves no 6_final.v, so the bench must fail there
+    assert flowbench.main() == 1
+    assert targets == [flowbench.ROUTE_TARGET, "finish"]
+    assert "route_violations" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("metrics", [None, "{", json.dumps({"detailedroute__route__drc_errors": "845"})])
+def test_missing_or_garbled_route_metrics_fail(monkeypatch, tmp_path, capsys, metrics):
+    targets = fake_flow(monkeypatch, tmp_path, metrics)
+    assert flowbench.main() == 1
+    assert targets == [flowbench.ROUTE_TARGET]
+    assert "route_violations" not in capsys.readouterr().out
