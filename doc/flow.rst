@@ -106,9 +106,11 @@ therefore never arrives more than a cycle after its toggle.
 Flow bench
 ----------
 
-``python3 -m stofrac.flowbench`` (the ``flow`` bench of the sign-off configuration) runs the whole
-flow on 2 cores in its run folder (``$SIGNOFF_DIR``, or a new folder under ``build/``), then measures
-the routed logic.
+``python3 -m stofrac.flowbench`` (the ``flow`` bench of the sign-off configuration) runs the flow on
+2 cores in its run folder (``$SIGNOFF_DIR``, or a new folder under ``build/``), then measures the
+routed logic. The flow is run in two parts. The first ends with the detailed router (the flow's
+``5_2_route`` target), whose violations are read at once. Only a layout that the router left clean
+is taken on to ``finish`` (fill, final database, extraction and GDS), timed and simulated.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +137,11 @@ the routed logic.
 Lines that start with ``#`` give each corner's slack, the flow's CPU and wall time, the activity
 source and the monitor's coverage. A missing result or report, a line that can't be read, a tool
 that fails and a simulation that does not reach LOCK each end the bench with a non-zero exit.
+
+When the router leaves violations, the bench prints ``route_violations`` and ``cpu_s`` only and
+exits with 0, so routing fails on its count. timing_setup, timing_hold and power_logic then fail
+because their figures are missing, since slack and power of a layout with violations are not a
+sign-off figure.
 
 Slack is not taken from the flow's metrics, which time both corners in one session. ``flow/slack.tcl``
 runs in OpenSTA with one corner's libraries at a time, on ``6_final.v`` and the flow's extracted
@@ -204,6 +211,42 @@ flow and 877, 793 and 726 for the bench beside the other benches, and their faul
 ``route_iteration_limit`` took 493, 458 and 417 CPU-s. The spread follows the machine, whose other benches moved
 alike (README, CPU time).
 
+Where the CPU goes
+~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/stofrac.toml flow`` on commit ab96e60, on 2 cores of a loaded machine, gave the
+figures above and ``cpu_s = 804.4``, of which the flow took 761 CPU-s. The stages, as the flow's own
+logs give them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - CPU-s
+   * - synthesis (canonicalize, Yosys, the synthesised database)
+     - 17
+   * - floorplan, macro step, tap cells, power grid
+     - 22
+   * - placement (five steps, global placement 23)
+     - 44
+   * - clock tree
+     - 15
+   * - global route with its repair
+     - 32
+   * - detailed route (four iterations: 231, 266, 59 and 3)
+     - 584
+   * - fill, final database with extraction, GDS
+     - 25
+
+The bench's own part after the flow (three OpenSTA sessions of about 4 CPU-s each and the gate-level
+run of about 20 s) took the remaining 43 CPU-s. The run after the two-part flow (commit 0df8754) gave
+the same four figures and ``cpu_s = 805.2``, with the same routed database (``5_2_route.odb``) and
+``6_final.def`` byte for byte.
+
+The detailed router was also run alone on 1 thread from the same global route. Its database was the
+same byte for byte, and it took 574 CPU-s against 585 and 602 on 2 threads, which is within the
+spread of the machine, in 633 s of wall time against about 330 s. The flow is kept on 2 cores.
+
 Layout fault
 ------------
 
@@ -214,6 +257,13 @@ sign-off configuration's fault ``route_iteration_limit`` expects the routing row
 run on a patched copy (2026-12-24, same tree), 845 violations were left, the timing and power were
 as above (setup 0.116 ns, hold 0.019 ns, 0.572 mW), and the bench took 538 CPU-s, 390 CPU-s less
 than the flow's own run, because the router's later passes are left out.
+
+Since the bench stops after detailed routing when violations are left, the fault's run also leaves
+out the finish, the three OpenSTA sessions and the gate-level run, about 70 CPU-s of the clean
+bench. ``signoff sim signoff/stofrac.toml flow`` on a patched copy of commit 0df8754 printed
+``route_violations = 845`` and ``cpu_s = 396.2`` (the flow to the end of detailed routing took
+396 CPU-s and 303 s of wall time on 2 cores, on a loaded machine), and reported routing as missed
+with the other three rows not measured.
 
 A wrong output delay on p (the whole div_clk period in place of 0) was planted first. It was caught
 by timing_setup (−0.323 ns at slow, −0.170 ns at fast, on the RTL of commit 9018487), but it reran
