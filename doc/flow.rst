@@ -214,7 +214,7 @@ alike (README, CPU time).
 Where the CPU goes
 ~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/stofrac.toml flow`` on commit ab96e60, on 2 cores of a loaded machine, gave the
+``signoff sim signoff/stofrac.toml flow`` on commit 72a174c, on 2 cores of a loaded machine, gave the
 figures above and ``cpu_s = 804.4``, of which the flow took 761 CPU-s. The stages, as the flow's own
 logs give them:
 
@@ -239,7 +239,7 @@ logs give them:
      - 25
 
 The bench's own part after the flow (three OpenSTA sessions of about 4 CPU-s each and the gate-level
-run of about 20 s) took the remaining 43 CPU-s. The run after the two-part flow (commit 0df8754) gave
+run of about 20 CPU-s) took the remaining 43 CPU-s. The run after the two-part flow (commit 0df8754) gave
 the same four figures and ``cpu_s = 805.2``, with the same routed database (``5_2_route.odb``) and
 ``6_final.def`` byte for byte.
 
@@ -263,7 +263,9 @@ out the finish, the three OpenSTA sessions and the gate-level run, about 70 CPU-
 bench. ``signoff sim signoff/stofrac.toml flow`` on a patched copy of commit 0df8754 printed
 ``route_violations = 845`` and ``cpu_s = 396.2`` (the flow to the end of detailed routing took
 396 CPU-s and 303 s of wall time on 2 cores, on a loaded machine), and reported routing as missed
-with the other three rows not measured.
+with the other three rows not measured. The run that the faults check makes of the row alone
+(``signoff run signoff/stofrac.toml --only =spec --items=routing`` on the same copy) failed routing
+with 845 violations.
 
 A wrong output delay on p (the whole div_clk period in place of 0) was planted first. It was caught
 by timing_setup (−0.323 ns at slow, −0.170 ns at fast, on the RTL of commit 9018487), but it reran
