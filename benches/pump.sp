@@ -49,7 +49,9 @@ cva va 0 2f
 cvb vb 0 2f
 
 .csparam tboth={tboth} tup={tup} tstop={tstop}
-.tran 100p {tstop} 0 100p
+* A largest step of 200 ps moved the sink by under 2 ppm and the source by under 60 ppm from the 100 ps
+* step at codes 0 and 15 at 0.20 and 0.45 V at ss and ff, at about half the CPU.
+.tran 100p {tstop} 0 200p
 
 .control
 run
