@@ -7,7 +7,8 @@ detector reset pulse and dead zone, divider edge swept across the reference edge
 .param lead=2
 .param points=21
 .param start=1n
-.param stop={start+(lead+points)*period+1n}
+* the last measure shuts 1 ns after the last reference edge
+.param stop={start+(lead+points-1)*period+1.1n}
 
 * supply for the detector alone
 Vdd vdd 0 {vdd}

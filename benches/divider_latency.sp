@@ -6,7 +6,8 @@ divider latency, ring edge to div_out edge through mmd at a fixed modulus
 .param tedge=15p
 .param settle=4n
 .param divisions=2
-.param stop={settle+(divisions+1)*(16+p)/fin+0.1n}
+* the last measured divider edge comes within divisions periods of the output after settle
+.param stop={settle+divisions*(16+p)/fin+0.1n}
 
 * supply
 vmmd vdd_mmd 0 {vdd}
