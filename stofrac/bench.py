@@ -375,15 +375,37 @@ def charge_case(loops, n=CHARGE_N):
     return {"band": int(top["band"]), "trim": int(top["trim"]), "vtune": round(vtune, 6), "n": n}
 
 
+class RippleRuns:
+    """The ripple deck's runs of one corner, each set of values and seed run once."""
+
+    def __init__(self, runs):
+        self.runs = runs
+        self.made = {}
+
+    def spurs(self, jobs):
+        keys = [(tuple(sorted(values.items())), seed) for values, _, seed in jobs]
+        missing = {}
+        for key, job in zip(keys, jobs):
+            if key not in self.made:
+                missing.setdefault(key, job)
+        for key, result in zip(missing, self.runs.spurs(list(missing.values())), strict=True):
+            self.made[key] = result
+        return [self.made[key] for key in keys]
+
+    def spur(self, values, label, seed=None):
+        return self.spurs([(values, label, seed)])[0]
+
+
 def pulse_charge(runs, case, label="refspur_zero_charge"):
     """The pulse pair's net charge at zero lag at a lock point, from one short run of the ripple deck."""
     pair = runs.spur(spur_values(case, 0.0, SPUR_SCREEN_CYCLES), label)
     return {"charge_c": pair["charge_c"], "code": case["trim"], "vtune_v": case["vtune"]}
 
 
-def model_figures(measurements, runs=None):
+def model_figures(measurements, runs=None, ripple=None):
     """The model's rows. With runs, the ring deck is run either side of every lock point first, and the rows
-    take the gain measured there; the lock points are added to the measurements."""
+    take the gain measured there; the lock points are added to the measurements. The pulse pair's charge is
+    run through ripple when given, so that a later spur run of the same case reuses it."""
     from stofrac import fit, sequence
 
     parameters = fit.from_measurements(measurements)
@@ -395,7 +417,7 @@ def model_figures(measurements, runs=None):
         frequency = {key: result["frequency_ghz"] * 1e9 for key, result in zip(jobs, results)}
         measurements["lock_points"] = lock_point_records(points, frequency)
         case = charge_case(first["loops"])
-        measurements["pulse_charge"] = pulse_charge(runs, case)
+        measurements["pulse_charge"] = pulse_charge(runs if ripple is None else ripple, case)
         parameters = fit.from_measurements(measurements)
         print(f"# pulse pair at zero lag leaves {measurements['pulse_charge']['charge_c'] * 1e15:+.4g} fC on the "
               f"filter at the lock point of N = {case['n']:g} (band {case['band']}, trim {case['trim']}, "
@@ -555,10 +577,12 @@ def blocks(corner=None, command=None):
     # kept in the run folder so that a corner's fit can be exported for the logic bench
     (folder / "measurements.json").write_text(json.dumps(measurements, indent=1) + "\n")
     range_figures(measurements)
-    parameters, dynamics = model_figures(measurements, runs)
+    # the charge run is also the spur's zero-lag run where the two cases meet, and runs once
+    ripple = RippleRuns(runs)
+    parameters, dynamics = model_figures(measurements, runs, ripple)
     fracspur.report(parameters)
     if corner["name"] in SPUR_CORNERS:
-        reference_spur(runs, measurements, dynamics["loops"])
+        reference_spur(ripple, measurements, dynamics["loops"])
 
     # jitter rows, with the ring's gain measured either side of every case's lock point
     def measure_gains(points):

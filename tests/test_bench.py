@@ -368,6 +368,55 @@ def test_seeds_are_ranked_on_coarse_screens_and_the_chosen_one_is_run_again_at_t
     assert records[-1]["offset_s"] == pytest.approx(-25e-12)
 
 
+def test_the_charge_run_is_the_spurs_zero_lag_run_and_runs_once():
+    zero_charge = {None: 0.5e-15, **{seed: 0.1e-15 * seed for seed in bench.SPUR_SEEDS}}
+    runs = SpurRuns(zero_charge)
+    ripple = bench.RippleRuns(runs)
+    loops = [{"band": 2, "vtune": 0.2816, "trim": 7, "n": 21.5, "kvco_hz_per_v": -6.3e9},
+             {"band": 0, "vtune": 0.3286, "trim": 8, "n": 24, "kvco_hz_per_v": -7.7e9}]
+    charge = bench.pulse_charge(ripple, bench.charge_case(loops))
+    records = bench.reference_spur(ripple, spur_measurements(), loops)
+
+    zero = [call for call in runs.calls if call[2] is None and call[0]["offset"] == 0.0]
+    assert [(call[0]["band"], call[1]) for call in zero] == [(2, "refspur_zero_charge"), (0, "refspur_zero_b00_t08")]
+    assert charge["charge_c"] == pytest.approx(0.5e-15)
+    # both nominal cases still reach their static offset, 5 ps for 0.5 fC at 1 fC per 10 ps
+    assert [record["offset_s"] for record in records[:2]] == pytest.approx([5e-12, 5e-12])
+
+
+class FailingSpurRuns:
+    def __init__(self):
+        self.calls = 0
+
+    def spurs(self, jobs):
+        self.calls += 1
+        raise spice.SimulationError("refspur run: the deck printed no charge_fc")
+
+
+def test_ripple_runs_keep_the_order_and_run_each_values_and_seed_once():
+    runs = SpurRuns({None: 0.4e-15, 3: -0.2e-15})
+    ripple = bench.RippleRuns(runs)
+    low = {"code": 7, "band": 2, "vlock": 0.28, "offset": 0.0, "cycles": 2}
+    high = {**low, "offset": 10e-12}
+    for order in ([low, high], [high, low]):
+        results = ripple.spurs([(values, "first", None) for values in order])
+        assert [result["charge_c"] for result in results] == pytest.approx(
+            [0.4e-15 - 1e-15 * values["offset"] / 10e-12 for values in order])
+    seeded = ripple.spur(low, "seeded", 3)
+    assert seeded["charge_c"] == pytest.approx(-0.2e-15)
+    assert len(runs.calls) == 3
+
+
+def test_a_failed_ripple_run_fails_and_is_not_kept():
+    runs = FailingSpurRuns()
+    ripple = bench.RippleRuns(runs)
+    values = {"code": 7, "band": 2, "vlock": 0.28, "offset": 0.0, "cycles": 2}
+    for _ in range(2):
+        with pytest.raises(spice.SimulationError):
+            ripple.spur(values, "zero")
+    assert runs.calls == 2 and not ripple.made
+
+
 def test_the_ripple_deck_takes_the_screens_step_and_first_edge():
     text = bench.fill("refspur", CORNER, {"tstep": bench.SPUR_RANK_STEP_S, "first": bench.SPUR_RANK_FIRST_S})
     assert ".param tstep=5e-12" in text and ".param first=8e-10" in text
