@@ -40,7 +40,9 @@ deck                            runs                           figures used
                                 each lock point and at one     ``ripple.txt``
                                 seeded lock point, and a
                                 zero-offset run for every
-                                seed (Reference spur page)
+                                seed (Reference spur page);
+                                the charge run stands for the
+                                zero-lag run of its lock point
 ==============================  =============================  ======================================
 
 The ring grid holds four even steps over the control window (0.20, 0.2833, 0.3667 and 0.45 V) and
@@ -74,7 +76,8 @@ Detector deck
 2 ps longer, both through 200 Ω with 15 ps edges, so the divider's lag walks from −24 ps to
 +20 ps in 2 ps steps, one step a cycle. The first two cycles are not measured. The outputs carry
 copies of the pump's first drive stages (inverters of four fins) and the wire load. In each of the 21
-measured cycles the widths of UP and DN are taken at half the supply.
+measured cycles the widths of UP and DN are taken at half the supply, each from 1 ns before its
+reference edge to 1 ns after it, and the run stops 0.1 ns after the last of these windows.
 
 ==================  ====================================================================
 figure              definition
@@ -97,7 +100,8 @@ restorer's output stage) with 2 fF for the other clock inputs, p held at 5 throu
 output loaded by the detector input and the logic clock pin. The run starts with ``uic`` and is
 measured from 4 ns. ``latency_ps`` is the mean, over two divider edges, of the time from the last
 ring edge before each divider edge to that divider edge, both at half the supply. A ring edge more
-than one ring period before the divider edge fails the run.
+than one ring period before the divider edge fails the run. The second divider edge after 4 ns comes
+within two divider periods of it, so the run stops 0.1 ns after that.
 
 Figures
 -------
@@ -152,14 +156,20 @@ CPU time
 --------
 
 The bench is held to 15 CPU-minutes a corner, and 25 at ss, where the reference spur runs. It makes
-140 deck runs at every corner: taps, detector and divider latency once, 18 pump runs, 112 ring runs
-for the table, 6 at the lock points and the charge run (19.9 CPU-seconds at tt). At ss it makes 27 more for the spur: three at each of the
-three lock points, 16 zero-lag runs of the seeds and two more for the chosen seed, 9.6 CPU-minutes in
-all. A ring run takes 3 to 4.5 CPU-seconds, so the table costs about 7.5 CPU-minutes. ``cpu_s``
-counts every ngspice run (each run's own usage, taken when it ends) and the script, whose model
-runs take under a minute. The runs of commit a69fc5b took 11.6 CPU-minutes at tt, 20.7 at ss and 12.3
-at ff, made side by side with the three loop runs on 8 cores, and the earlier runs of commit c4900a9
-took 10.4, 9.8 and 10.8.
+167 deck runs at every corner: taps, detector and divider latency once, 18 pump runs and the I_cal run,
+112 ring runs for the table, 6 at the lock points, the charge run, and 26 for the jitter estimate (Noise
+page). At ss the spur takes three runs at each of the three lock points, 16 seed screens and three runs
+for the chosen seed. The zero-lag run at the lock point of N = 21.5 is the charge run itself, because the
+two have the same values, so the spur adds 27 and the bench makes 194 runs there. ``cpu_s`` counts every ngspice run (each run's
+own usage, taken when it ends) and the script, whose model runs take under a minute.
+
+The runs of commit 3812ac5 at ss, beside other runs on 8 cores, took 24.3 CPU-minutes, of which the
+spur took 12.2, the ring table 5.4 (2.9 CPU-seconds a run) and the ring noise 2.6. The detector deck
+took 21.4 CPU-seconds and the divider latency deck 15.8, against 27.1 and 26.7 in the run of commit
+72a174c before they were ended after their last measured edge, and every printed line but the CPU
+figures was the same in the two runs. The runs of commit a69fc5b took 11.6 CPU-minutes at tt, 20.7 at ss
+and 12.3 at ff, made side by side with the three loop runs on 8 cores, and the earlier runs of commit
+c4900a9 took 10.4, 9.8 and 10.8.
 
 Crossings
 ---------

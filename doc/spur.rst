@@ -35,9 +35,11 @@ net charge, so each case first finds that static offset:
 3. the run of eight cycles is made at the lag where the line through the two runs crosses zero
    charge.
 
-The charge of the eight-cycle run, divided by I, is printed as the residual offset. What is left
-ramps the filter, so the ramp is taken out before the harmonics are read. It is estimated from
-the means of the first and last analysed cycles, which a periodic ripple leaves equal.
+Where a case has the band, trim and voltage of the blocks bench's charge run (the lock point of
+N = 21.5), that run is the first of the three and is not made again. The charge of the eight-cycle run,
+divided by I, is printed as the residual offset. What is left ramps the filter, so the ramp is taken
+out before the harmonics are read. It is estimated from the means of the first and last analysed
+cycles, which a periodic ripple leaves equal.
 
 Spur
 ----
