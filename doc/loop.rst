@@ -36,6 +36,17 @@ the ring's own frequency from 10 to 22 ns, the control voltage is moved once by 
 the secant gain, and a second probe from the new voltage places the reference edge.
 ``preset_vtune_v`` is that moved voltage.
 
+The first probe keeps its three reference cycles after the hold, because the ring's speed with rst
+held still drifts through them (130 ppm fast over 10 to 13 ns and 420 ppm over 10 to 22 ns at tt).
+The second probe only places the reference, so it stops just past the first divider edge after the
+hold, at that edge's time in the first probe plus 1 % and 50 ps (10.74 ns at tt in place of
+22 ns). An edge within 1 % of its time after the hold is passed over for the next one, since the
+retune moves the divider edges by a share of their time (0.05 % at tt). A run stopped earlier takes
+the same time points as the longer run up to its stop, so it finds the same edge. The retuned probe
+at tt stopped at 11.5 ns matched the time points and waveforms of the 22 ns probe to every digit,
+and with the shorter probe the bench at tt wrote the same settling and transistor decks and gave
+the same figures.
+
 Start
 -----
 

@@ -45,6 +45,14 @@ RING_TO_MODULUS_S = 162e-12
 # the stand-in oscillator's own output delay in blocks.sp
 OSCILLATOR_DELAY_S = 1e-12
 
+# The first probe reads the ring's speed over the three reference cycles after the hold. The retuned probe only
+# places the reference, so it stops just past the first divider edge after the hold. A run stopped early takes
+# exactly the time points of the longer run up to its stop, so that edge is the one the longer probe finds. The
+# retune moves the divider edges by a share of their time (0.05 % at tt), bounded here by 1 %.
+PROBE_STOP_S = HOLD_S + 3 / REFERENCE_HZ
+RETUNE_EDGE_SHIFT = 0.01
+PROBE_TAIL_S = 50e-12
+
 
 def bits(code, width=4):
     return [(code >> index) & 1 for index in range(width)]
@@ -281,9 +289,8 @@ alogic_delay3 logic_p3 logic_q3 logic_delay
 alogic_out [logic_q0 logic_q1 logic_q2 logic_q3] [p0_drive p1_drive p2_drive p3_drive] logic_dac"""
 
 
-def probe(corner, behavioural, folder, band, trim, vtune, table, name):
+def probe(corner, behavioural, folder, band, trim, vtune, table, name, stop=PROBE_STOP_S):
     """The deck with rst held throughout, for the ring's own speed and the first divider edge after the hold."""
-    stop = HOLD_S + 3 / REFERENCE_HZ
     log, cpu = spice.run(loop_deck(corner, behavioural, folder, band, trim, vtune, 1e-9, None, stop, table), folder,
                          name)
     deck_figures(log, name)
@@ -292,12 +299,26 @@ def probe(corner, behavioural, folder, band, trim, vtune, table, name):
     return columns, cpu
 
 
+def divider_edges(columns, vdd):
+    return measure.crossings(columns["time"], columns["v(div_out)"], vdd / 2, "rise")
+
+
+def retuned_probe_stop(edges, shift=RETUNE_EDGE_SHIFT, tail=PROBE_TAIL_S):
+    """Stop of the retuned probe, given the divider edges of the first: past the first edge that stays after the
+    hold when every edge moves by shift of its own time, so the retuned deck has an edge after the hold."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    later = edges[edges * (1 - shift) > HOLD_S]
+    if later.size == 0:
+        raise spice.SimulationError(f"the probe gave no divider edge after the {HOLD_S * 1e9:.0f} ns hold")
+    return min(later[0] * (1 + shift) + tail, PROBE_STOP_S)
+
+
 def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_error, name, retune=None):
     """A probe run finds the divider edge, then the loop runs from a reference edge placed phase_error before it.
 
     retune, where given, takes the probe's waveforms and the control voltage and returns a new control voltage,
-    which a second probe then starts from. Returns the waveforms, release, stop, CPU seconds of the probes and of
-    the run, and the control voltage.
+    which a second, shorter probe then starts from. Returns the waveforms, release, stop, CPU seconds of the probes
+    and of the run, and the control voltage.
     """
     band, trim, vtune = preset_codes
     period = 1 / REFERENCE_HZ
@@ -305,9 +326,11 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     columns, cpu = probe(corner, behavioural, folder, band, trim, vtune, table, f"{name}_probe")
     if retune is not None:
         vtune = retune(columns, vtune)
-        columns, seconds = probe(corner, behavioural, folder, band, trim, vtune, table, f"{name}_probe_retuned")
+        stop = retuned_probe_stop(divider_edges(columns, corner["vdd"]))
+        columns, seconds = probe(corner, behavioural, folder, band, trim, vtune, table, f"{name}_probe_retuned",
+                                 stop)
         cpu += seconds
-    edges = measure.crossings(columns["time"], columns["v(div_out)"], corner["vdd"] / 2, "rise")
+    edges = divider_edges(columns, corner["vdd"])
     if not np.any(edges > HOLD_S):
         raise spice.SimulationError(f"the divider gave no edge after the {HOLD_S * 1e9:.0f} ns hold")
     aligned = edges[edges > HOLD_S][0]

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from stofrac import loopbench, spice
@@ -163,3 +164,63 @@ def test_a_loop_deck_that_reached_its_stop_gives_its_cpu():
 def test_a_loop_deck_that_stopped_or_printed_nothing_fails(log):
     with pytest.raises(spice.SimulationError):
         loopbench.deck_figures(log, "loop")
+
+
+def test_the_retuned_probe_stops_past_the_first_edge_after_the_hold():
+    stop = loopbench.retuned_probe_stop([2.76e-9, 6.67e-9, 10.58e-9, 14.49e-9])
+    assert stop == pytest.approx(10.58e-9 * 1.01 + 50e-12, abs=1e-15)
+    assert loopbench.retuned_probe_stop([14.49e-9, 10.58e-9, 6.67e-9, 2.76e-9]) == stop
+
+
+def test_an_edge_that_the_retune_can_move_into_the_hold_is_passed_over():
+    # 10.05 ns moves to 9.95 ns at a 1 % shift, so the retuned deck must reach the next edge
+    stop = loopbench.retuned_probe_stop([6.1e-9, 10.05e-9, 14.0e-9])
+    assert stop == pytest.approx(14.0e-9 * 1.01 + 50e-12, abs=1e-15)
+
+
+def test_the_retuned_probe_is_never_longer_than_the_first():
+    assert loopbench.retuned_probe_stop([6e-9, 21.9e-9]) == loopbench.PROBE_STOP_S == pytest.approx(22e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [3e-9, 9.9e-9], [10.05e-9]])
+def test_a_probe_without_an_edge_after_the_hold_fails(edges):
+    with pytest.raises(spice.SimulationError):
+        loopbench.retuned_probe_stop(edges)
+
+
+def probe_columns(stop, edges, step=1e-12):
+    time = np.arange(0, stop + step / 2, step)
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + 1e-9)] = 0.7
+    return {"time": time, "v(div_out)": wave}
+
+
+def test_the_reference_is_placed_from_the_retuned_probe(monkeypatch, tmp_path):
+    stops = []
+    decks = []
+
+    def run(text, folder, name):
+        stops.append(float(text.split(".tran 1p ")[1].split()[0]))
+        decks.append(text)
+        (folder / "loop.txt").write_text("")
+        return "cpu_s = 10.0\nreached = 1\n", 10.0
+
+    def read(path, vectors):
+        # the retuned ring is slower, so its edge after the hold comes 5 ps later
+        shift = 5e-12 if len(stops) > 1 else 0.0
+        return probe_columns(stops[-1], [2.76e-9, 6.67e-9, 10.58e-9 + shift, 14.49e-9 + shift])
+
+    monkeypatch.setattr(loopbench, "build_logic", lambda folder, behavioural: None)
+    monkeypatch.setattr(loopbench.spice, "run", run)
+    monkeypatch.setattr(loopbench.measure, "read_wrdata", read)
+    result = loopbench.closed_loop(fake_corner(tmp_path), [], tmp_path, (7, 4, 0.327), None, 10, 250e-12, "loop",
+                                   lambda columns, vtune: vtune + 3e-4)
+    _, release, stop, seconds, vtune = result
+    assert stops[0] == pytest.approx(22e-9)
+    assert stops[1] == pytest.approx(10.58e-9 * 1.01 + 50e-12, rel=1e-5)
+    assert seconds == (20.0, 10.0) and vtune == pytest.approx(0.3273)
+    # the reference leads the retuned probe's edge by 250 ps, and rst is released half a cycle before it
+    assert release == pytest.approx(10.585e-9 - 250e-12 - 2e-9, abs=1e-12)
+    assert stop == pytest.approx(release + 40e-9)
+    assert "v(xpll.vc)=0.3273 " in decks[1] and "v(xpll.vc)=0.327 " in decks[0]
