@@ -43,9 +43,12 @@ hold, at that edge's time in the first probe plus 1 % and 50 ps (10.74 ns at tt 
 22 ns). An edge within 1 % of its time after the hold is passed over for the next one, since the
 retune moves the divider edges by a share of their time (0.05 % at tt). A run stopped earlier takes
 the same time points as the longer run up to its stop, so it finds the same edge. The retuned probe
-at tt stopped at 11.5 ns matched the time points and waveforms of the 22 ns probe to every digit,
-and with the shorter probe the bench at tt wrote the same settling and transistor decks and gave
-the same figures.
+at tt stopped at 11.5 ns matched the time points and waveforms of the 22 ns probe to every digit up
+to its stop, and with the shorter probe the bench at tt wrote the same settling and transistor
+decks, their waveforms were the same to the byte, and every figure was the same. The second probe
+can't be left out: the first probe's edge moved by the retune's share of its time misses the
+retuned edge by 0.56 ps at tt, and a transistor run placed from it read a model error of 4.015 %
+in place of 4.222 %.
 
 Start
 -----
