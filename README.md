@@ -179,9 +179,11 @@ the pump levels for its gain (Bandwidth failure note).
 
 The mmd bench finds its requirement from the ring's own runs at the corner: 1.2 times the fastest ring that the
 loop can reach, the bands that the band search visits at V_M for N_int 19 to 24 and the band it chooses at the low
-window edge. It counts every division there with the arrival of p swept over the division period, then makes two
-geometric bisection steps between 1 and 2 times the requirement, each counting every modulus from 16 to 27.
-Mmd bench of the CI run of commit 84c5505.
+window edge. It counts every division there with the arrival of p swept over the division period, then bisects
+geometrically between 1 and 2 times the requirement, each step counting every modulus from 16 to 27. It makes
+two steps, and a third wherever an input that miscounted lies more than 2^(1/8) above the highest that counted,
+so the margin is read to within 9 %; where every step counts, 1.68 bounds the margin from below. Mmd bench of the
+CI run of commit 84c5505.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -328,7 +330,11 @@ it; they come from the routed logic's own extracted wires, which the analog wire
 The divider counts every division at its requirement at both loads. Its highest counting input is 13.86, 9.69
 and 16.70 GHz at tt, ss and ff at 0.15 fF against requirements of 8.24, 8.15 and 9.93 GHz, and 9.79, 8.13 and
 14.02 GHz at 0.30 fF against 8.23, 8.13 and 9.91 GHz (the ring runs a little slower there). At ss at twice the
-load both steps of the bisection miscount (11.50 and 9.67 GHz, 6 of 14 divisions), so its margin is 1.00. ring_slope_agreement loses most at twice the load (2.51 % at ff against 3 %).
+load both steps of the bisection miscount (11.50 and 9.67 GHz, 6 of 14 divisions in that run), so its margin
+read 1.00. The bisection now makes a third step there: the mmd bench at ss with every local net at 0.30 fF (run
+of `signoff sim signoff/stofrac.toml mmd --corner ss` on commit 8c771f6, schematic) miscounted 6 of 13 divisions
+at 11.50, 9.67 and 8.86 GHz, so the margin is 1.00 and the divider's highest counting input lies below 1.09 times
+the requirement. The same six divisions count one short at every step; they carry the odd moduli. ring_slope_agreement loses most at twice the load (2.51 % at ff against 3 %).
 
 | row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move | state |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
