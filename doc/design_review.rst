@@ -489,5 +489,8 @@ netlists and from a closed form of the loop.
        bisection steps, so mmd_margin reads exactly 1.00, and the true margin lies anywhere from
        1.00 to 1.19.
      - minor
-     - A third bisection step where the second misses, so the margin is read to within 9 %.
-     - Row ``mmd_margin`` at both wire loads (mmd bench).
+     - A third bisection step wherever an input that miscounted lies more than 2^(1/8) above
+       the highest that counted, so the margin is read to within 9 %. At ss at twice the load
+       the third step (8.86 GHz) miscounts too, so the margin is 1.00 and lies below 1.09.
+     - Row ``mmd_margin`` at both wire loads (mmd bench), whose bisection has tests of its
+       resolution on counting functions of known threshold.
