@@ -58,6 +58,18 @@ violations and 668 CPU-s of detailed routing, two sites 995 and 864 CPU-s, densi
 845 and 666 CPU-s, and 30 % utilisation 664 and 651 CPU-s. The kept setting is the one whose timing
 and power were measured in full.
 
+Routing settings were tried on 2026-12-24 in the same way. The global router fills M2 to 27 % of its
+capacity, M3 to 19 % and M4 to 3 %, and 285 of the router's 845 first-pass violations were end-of-line
+keep-outs on M2. Derating M2 by 60 % in place of the platform's 25 % (a FASTROUTE_TCL of the design)
+moved about 3,000 of the 12,100 units of M2 demand to M4 and left 657, 37, 5 and 0 violations after the
+four passes, and 80 % left 624. Routing only M2 to M5 left 639. The saving did not hold up, because the
+first two passes reroute every clip that holds a violation and nearly every clip still held one. Run one
+after the other from the same global routes, the platform's setting and the 60 % derating took 272 and
+274 CPU-s in the first pass and 253 and 257 in the second. The same 60 % layout took 459 and 605 CPU-s of
+detailed routing in two runs, a spread larger than any difference between the settings. The global
+router's CUGR mode (``-use_cugr``) stopped in the repair after global routing (RSZ-0074), and the
+platform's setting is kept.
+
 The flow's own reader of the abc period stops at the Tcl variable in the SDC, so the period is set
 in the configuration.
 
