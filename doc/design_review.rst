@@ -469,7 +469,8 @@ netlists and from a closed form of the loop.
        to two: at most 150 CPU-minutes of user and system time, and at most 80 minutes of wall
        time on two cores. Cut the benches where their work repeats, never a row, corner, seed
        or fault.
-     - The two timed runs in the README's CPU section.
+     - The two timed runs in the README's CPU section. After three rounds of cuts the budget
+       is still not met on this machine (``ci-cpu-150`` in ``signoff/pending``).
    * - The jitter's margin rests on the filter's resistors, because the ring's gain at the lock
        points is about three times the plan's (8.9 to 10.2 GHz/V at tt, up to 12.9 at ff). At a
        fixed crossover the resistors' noise at the output grows with the gain over the pump

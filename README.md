@@ -25,12 +25,20 @@ OpenROAD flow from `flow/`.
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
 model. Unless a table says otherwise, the figures below come from one run of `bash .ci/run` (whole
-`signoff run signoff/stofrac.toml`) on a clean clone of commit 84c5505, whose cells, benches and model are those
-of the present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met, the four others
-being the logic flow's, which were not built then. The CI run of commit 8fa0ea8, which added the flow, the
-modulator's hold and the short test gate, gave every one of those figures again to the digit, met the four rows
-of the flow (Logic flow) and caught all four planted faults, and ended `SIGNOFF PASS`. The project's own open items
-(later work, and the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/stofrac.toml`) on a clean clone of commit 84c5505, whose cells and model are those of the
+present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met, the four others being the
+logic flow's, which were not built then. The CI run of commit 8fa0ea8, which added the flow, the modulator's hold
+and the short test gate, gave every one of those figures again to the digit, met the four rows of the flow (Logic
+flow) and caught all four planted faults, and ended `SIGNOFF PASS`. The clean-clone CI run of commit eed1abf on
+the present benches, which make fewer and shorter deck runs, gave every figure of the tables again at its printed
+digits and ended `SIGNOFF PASS` with 40 of 40 rows and 4 of 4 faults; the few figures that moved beyond those
+digits are listed under CPU time. The project's own open items (later work, and the known limits of the model and
+the benches) are listed in `signoff/pending`, which CI prints.
+
+The locked limits also carry three stretch rows, which every run prints and which gate nothing. In the run of
+commit eed1abf phase_margin_stretch (at least 60°) is met with 65.1° at ss, while jitter_integer_stretch (at most
+1.5 ps, 2.50 ps at tt) and bandwidth_stretch (3.4 to 4.6 MHz, 3.08 MHz at ss) are not; those two stand in
+`signoff/pending` with their figures (schematic and model, as their rows below).
 
 ### Closed loop on transistors, N = 21.5
 
@@ -308,7 +316,10 @@ one in the logic and one in the flow's configuration.
 | `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 845 violations left |
 
 The figures come from the faults check of the CI run of commit 8fa0ea8, which caught all four (4 of 4, 341 s of
-wall time); the two circuit faults gave the same figures in the run of commit 84c5505. The pump's fault is aimed at the short pump bench (about 1.5 CPU-minutes a corner) in place of the blocks
+wall time); the two circuit faults gave the same figures in the run of commit 84c5505, and the eight-core CI run
+of commit eed1abf caught all four with the same figures (315 s). Where the detailed router leaves violations, the
+flow bench now stops after routing, so under `route_iteration_limit` the slack and power are not measured and
+their rows fail as missing beside routing. The pump's fault is aimed at the short pump bench (about 1.5 CPU-minutes a corner) in place of the blocks
 bench (about 12). A slip in the pump's level tree (the b3 branch at half its value) was tried there first
 and moved no row of the model, because the trim at N = 21.5 picks codes under 8 at every corner; the step rows
 read 68 to 70 % with it (Blocks page). A band segment capacitor at twice its value, caught by band_overlap, was
