@@ -393,49 +393,75 @@ the requirement. The same six divisions count one short at every step; they carr
 
 ### CPU time
 
-`.ci/run` prints its own user and system time at its end, and that is the figure that CI's budget counts. On a
-clean clone of commit cc275b0, with `../shared` beside it, an empty HOME and CI=true, run alone under
-`/usr/bin/time -v`, it took **157.5 CPU-minutes** (155.1 user, 2.4 system) and 26:41 of wall time on 8 cores,
-exit 0, ending `SIGNOFF PASS stofrac` with 40 of 40 rows and 4 of 4 faults, every figure identical to the runs
-that the tables above name. That is within the 170 CPU-minutes that CI's 120 minutes allow on a machine of two
-cores. Earlier runs of the same benches, set up the same way, took more, with the same figures to the digit
-(commit cc275b0 adds to them only a shared helper for the benches' run folder and the OpenSTA scripts' design
-load, and documents):
+CI gives `.ci/run` 120 minutes, and its machine may have two cores in place of eight. The budget is therefore
+judged on the worse of two clean-clone runs, one on eight cores and one held to two (`taskset -c 0,1 bash
+.ci/run`): at most 150 CPU-minutes of user and system time, and at most 80 minutes of wall time on two cores.
+`.ci/run` prints its own user and system time at its end, and that is the figure counted. The runs below were
+made on clean clones with `../shared` beside them, an empty HOME and CI=true, under `/usr/bin/time -v`, one after
+the other. Commit 48d1feb adds only the `ci-cpu-150` row of `signoff/pending` to commit eed1abf.
 
-| run | commit | CPU (user + system) | wall |
-|---|---|---|---|
-| first | 8fa0ea8 | 211.5 min (208.4 + 3.1) | 35:27 |
-| second | 8fa0ea8 | 179.2 min (176.5 + 2.7) | 30:10 |
-| third | 31496f4 | 164.0 min (161.5 + 2.5) | 27:28 |
-| fourth | cc275b0 | **157.5 min** (155.1 + 2.4) | 26:41 |
+| run | commit | CPU (user + system) | wall | result |
+|---|---|---|---|---|
+| eight cores | eed1abf | **188.5 min** (185.5 + 3.0) | 31:05 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
+| two cores (`taskset -c 0,1`) | 48d1feb | **193.0 min** (190.2 + 2.8) | 97:47 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
+| eight cores, before the cuts | ab96e60 | 191.7 min | 32:31 | `SIGNOFF PASS` |
+| two cores, before the cuts | ab96e60 | 195.2 min | 98:58 | `SIGNOFF PASS` |
 
-The spread is the machine's. The benches that did not change since commit f4ac605 took 35 %, 13 %, 4 % and −1 %
-more CPU in the four runs than in that commit's run of 138.2 CPU-minutes (172.2, 145.2, 133.1 and 126.9 against
-128.0 CPU-minutes of their own `cpu_s`), with the same figures. The logic's flow, its layout fault and the logic
-fault add 20.8 CPU-minutes in the fourth run, against 10 for the flow in the plan's budget, so the margin to 170
-is thin and a slow machine can take CI over it. Three changes cut the flow's own cost first (Logic flow page):
-abc's area script (1,331 to 1,083 CPU-seconds through the bench), the trim's delta at 9 bits with the flow's
-metrics reports skipped (to 876), and a layout fault that stops the router after its first pass in place of one
-that reran the whole flow (1,051 to 538). The benches' own `cpu_s` figures in the fourth run:
+Neither the CPU nor the two-core wall time is within the budget, so `ci-cpu-150` stands in `signoff/pending` with these figures. The benches now make
+fewer and shorter deck runs (below), but every deck took more CPU in these runs than the same deck run earlier
+the same day with fewer jobs beside it: the loop bench's transistor run at tt took 272 CPU-seconds in the
+eight-core run against 199 and 233 for the identical deck in two single-bench runs, and the blocks bench's 124 ring runs at
+ss averaged 3.03 against 2.71 CPU-seconds. The same benches took 157.5 CPU-minutes in the clean-clone run of
+commit cc275b0 and 211.5 in a run of commit 8fa0ea8, so the machine's speed alone moves the figure by a third,
+and the cuts below are smaller than that spread. Held to two cores the run took 97:47 of wall time, over the 80 minutes of the budget and within CI's 120; on two cores the wall time is about half the CPU, so 80 minutes needs about 155 CPU-minutes there.
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| blocks | 11.9 min | 20.3 min | 12.8 min |
-| loop (split) | 12.0 min | 10.6 min | 12.7 min |
-| matching | 14.2 min (16 seeds) | 0.9 min | 1.1 min |
-| offset | 4.2 min | 8.9 min (16 seeds) | 3.9 min |
-| pump | 1.7 min | 1.6 min | 1.7 min |
-| mmd | 3.0 min | 2.7 min | 2.6 min |
-| logic | 2.0 min, no corners | | |
-| flow | 12.0 min, no corners (the flow itself 11.5 min) | | |
-| fault gain_step_resistor (pump bench) | 1.6 min | 1.5 min | 1.5 min |
-| fault modulator_hold_run (logic bench) | 2.0 min, no corners | | |
-| fault route_iteration_limit (flow bench) | 6.8 min, no corners | | |
+Every figure of the eight-core run equals the tables above at their printed digits. Compared with single-bench
+runs of the code before the cuts, the figures that moved did so in their fifth or sixth digit, through the
+larger time steps of the taps and pump decks: pump_step_min at tt 10.9439 to 10.9438 %, pump_bandwidth at tt
+3.96211 to 3.9621 MHz, the blocks bench's bandwidth at tt 3.78615 to 3.78614 MHz, the worst fractional spur at tt
+−78.715 to −78.737 dBc (its row is set at ff, −62.505 dBc, unchanged), and model_agreement at tt 4.22165 to
+4.2216 %. The divider's third bisection step adds a run at ss and changes no figure of the run at the estimated
+wire load.
 
-The reset fault's three decks are not in a bench's `cpu_s`. The benches and faults add up to 154.5 CPU-minutes
-with it, so pytest (about 15 s), the build and the set-up take about 3. `signoff run` runs as many benches at
-once as the machine has cores, and the flow runs on 2 of them, so on 8 cores the blocks bench at ss sets the wall
-time.
+Three rounds of cuts were made, each measured with one bench at one corner on a shared machine:
+
+| round | what was cut | saving, CPU-minutes a CI run |
+|---|---|---|
+| work run twice | the matching bench runs every point of a seed in one pump deck, with one gain step for all (104 to 34 decks at tt, figures equal) | about 4.4 |
+| | the loop bench's retuned probe stops just past the first divider edge after the hold (waveforms of the runs byte-identical) | about 2.7 |
+| | the detector and divider latency decks end after their last measured edge; the blocks bench's pulse-pair charge run at ss is the reference spur's zero-lag run at that point (figures equal) | about 1.1 |
+| | the mmd bench runs the ring only for the band search of N_int 24, which reaches the fastest band of any, and its bisection decks end at the last scheduled edge; the third bisection step adds about 0.5 at ss | about 0.1 net |
+| | the flow bench stops after detailed routing where the router leaves violations, so the layout fault's run skips the finish, timing and gate-level run (clean flow unchanged to the byte) | about 1.1 |
+| largest time steps | the taps deck at 200 ps in place of 50 ps (no tap moved by 0.3 µV) and the pump deck at 200 ps in place of 100 ps (levels within 60 ppm), in every bench that runs them | about 9 |
+| the router | M2 derated 60 % and 80 % in global routing, the top routing layer at M5, and the CUGR global router: no setting cut the detailed router's CPU beyond its run-to-run spread of about 30 % (Logic flow page) | none kept |
+
+Cuts tried and not taken, because they moved figures that the rows or the tables rest on: the ring deck stopped at
+4 ns (frequency 0.03 to 0.1 % off, still settling at 5 ns), the reference spur's settled run analysed at cycles
+3 to 6 (spur 1 to 14 dB off), the detector deck at a 10 ps step (reset pulse 41.94 to 43.52 ps), the pump deck's
+read at 35 ns (step rows in their last digit, 0.8 CPU-minutes), the loop's reference placed from the first probe
+alone (0.56 ps off the edge, model_agreement 4.22 to 4.02 %), the settling run shortened to 100 cycles (−61.6 ppm
+against −52.5), and the KLU solver (no gain). The router on one thread gave the same layout at the same CPU.
+
+The benches' own `cpu_s` in the two runs (CPU-minutes):
+
+| bench | eight cores: tt | ss | ff | two cores: tt | ss | ff |
+|---|---|---|---|---|---|---|
+| blocks | 13.9 | 25.0 | 14.9 | 14.8 | 27.0 | 16.9 |
+| loop (split) | 14.6 | 12.5 | 15.6 | 14.3 | 12.8 | 15.6 |
+| matching | 15.2 | 1.2 | 1.3 | 15.7 | 1.0 | 1.3 |
+| offset | 5.0 | 11.9 | 5.0 | 4.8 | 11.8 | 4.9 |
+| pump | 1.5 | 1.3 | 1.3 | 1.4 | 1.3 | 1.4 |
+| mmd | 3.7 | 4.1 | 3.6 | 3.8 | 4.1 | 3.4 |
+| logic (no corners) | 2.4 |  |  | 2.4 |  |  |
+| flow (no corners) | 14.6 |  |  | 16.7 |  |  |
+| fault gain_step_resistor (pump bench) | 1.7 | 1.5 | 1.3 | 1.3 | 1.3 | 1.7 |
+| fault modulator_hold_run (logic bench) | 2.6 |  |  | 2.6 |  |  |
+| fault route_iteration_limit (flow bench) | 8.4 |  |  | 6.7 |  |  |
+
+The benches and faults add up to 184.1 CPU-minutes in the eight-core run and 189.0 in the two-core run, so
+pytest, the build, the set-up and the sign-off's own work take about 4. The two runs' values.csv are identical. `signoff run` runs as many benches at once as the machine has cores, each
+with two ngspice workers, so on eight cores the blocks bench at ss sets the wall time, and on two cores the wall
+time is about half the CPU.
 
 ## Setting up and running
 
