@@ -25,15 +25,15 @@ model:
 FRAC ?= 0x80000
 .PHONY: spurs
 spurs:
-	python3 -m stofrac.fracspur --corner $(CORNER) --frac $(FRAC) --plot plots/fracspur.png
+	python3 -m stofrac.models.fracspur --corner $(CORNER) --frac $(FRAC) --plot plots/fracspur.png
 
 # the blocks bench at the corner, then its jitter estimate by source and a plot of the phase noise by source
 BUDGET_RUN = build/budget/$(CORNER)/spec/blocks/$(CORNER)
 .PHONY: budget
 budget:
 	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/budget/$(CORNER)
-	python3 -m stofrac.noise report $(BUDGET_RUN)/noise.json
-	python3 -m stofrac.noise plot $(BUDGET_RUN)/noise.json plots/phase_noise_$(CORNER).png \
+	python3 -m stofrac.measurements.noise report $(BUDGET_RUN)/noise.json
+	python3 -m stofrac.measurements.noise plot $(BUDGET_RUN)/noise.json plots/phase_noise_$(CORNER).png \
 		--generated-by "make budget CORNER=$(CORNER)"
 
 pytest:
@@ -56,9 +56,9 @@ flow:
 # KLayout's Python module comes with the machine's PYTHON_EXE
 PYTHON_EXE ?= /opt/eda/bin/python3
 flow-plot:
-	$(PYTHON_EXE) -m stofrac.flowplot build/flow/spec/flow/tt/orfs/results/asap7/stofrac_ctrl/base/6_final.gds
+	$(PYTHON_EXE) -m stofrac.measurements.flowplot build/flow/spec/flow/tt/orfs/results/asap7/stofrac_ctrl/base/6_final.gds
 
 # the specification's rows at the estimated and at twice the estimated wire load, ESTIMATED=FOLDER reuses a run
 .PHONY: wireload
 wireload: build
-	python3 -m stofrac.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED))
+	python3 -m stofrac.benches.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED))

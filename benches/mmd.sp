@@ -1,6 +1,6 @@
 * mmd retiming: p launched at swept delays after each divider edge, at one input frequency
 .param cw=0.15f
-* stofrac.mmdbench sets the input frequency and the number of launches
+* stofrac.benches.mmdbench sets the input frequency and the number of launches
 .param fin=10g
 .param tedge=15p
 .param rsource=200

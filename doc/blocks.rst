@@ -1,7 +1,7 @@
 Blocks bench
 ============
 
-The blocks bench (``python3 -m stofrac.bench blocks``, bench ``blocks`` of the sign-off
+The blocks bench (``python3 -m stofrac.benches.bench blocks``, bench ``blocks`` of the sign-off
 configuration, ``make model``) measures every analog block at one corner on the schematic, fits
 the phase-domain model to those measurements and runs the model. It is a command bench with every
 leaf cell listed, so the sign-off tool hands it the corner's models and cells in
@@ -56,7 +56,7 @@ loop rows, and each distinct lock band and voltage (vtune rounded to 1 µV) is r
 ring deck 5 mV either side, which gives three lock points a corner today. The measured gain
 (f(v + 5 mV) − f(v − 5 mV))/10 mV, negative like the model's K_vco, replaces the interpolant's slope
 in the loop rows. The lock points are added to the measurement dict, which is written to
-``measurements.json`` in the run folder, from which ``python3 -m stofrac.fit`` exports a corner's
+``measurements.json`` in the run folder, from which ``python3 -m stofrac.models.fit`` exports a corner's
 fitted parameters for the logic bench. The run folder also holds ``lock_points.json``, with each lock
 point's band, voltage and pair of frequencies and the whole ring table, so that the interpolant can be
 checked against the schematic without a simulator. No other bench reads either file.
@@ -174,14 +174,14 @@ c4900a9 took 10.4, 9.8 and 10.8.
 Crossings
 ---------
 
-``python3 -m stofrac.crossings --crossing NAME`` runs the same measurements and model figures at one
-of the four crossings of ``stofrac/ringsweep.py`` (``slow_cold``, ``fast_hot_low``,
+``python3 -m stofrac.benches.crossings --crossing NAME`` runs the same measurements and model figures at one
+of the four crossings of ``stofrac/benches/ringsweep.py`` (``slow_cold``, ``fast_hot_low``,
 ``ss_small_passives``, ``ff_large_passives``), outside CI. It writes its own header (the kit's model
 card for the process, ``.temp``, and ``.param`` vdd, rscale and cscale) and a netlist that includes the
 nine leaf cells into ``build/crossings/NAME``, and hands ``bench.blocks`` the same corner dict that
 ``spice.corner()`` builds from the sign-off tool. The folder then holds the runs,
 ``measurements.json``, ``lock_points.json`` and ``fitted_NAME.json`` (the fitted parameters with the
-measured lock-point gains), which ``python3 -m stofrac.sequence --trim-window`` reads with the corners'
+measured lock-point gains), which ``python3 -m stofrac.models.sequence --trim-window`` reads with the corners'
 files. The ring is swept on the same grid as at the corners.
 
 The runs of the four crossings on the reworked ring and its pump levels are on the Crossings page.
@@ -246,7 +246,7 @@ command exited with status 1, because the reference spur row is held to ss alone
 Pump bench
 ----------
 
-The pump bench (``python3 -m stofrac.pumpbench``, bench ``pump`` of the sign-off configuration) is a
+The pump bench (``python3 -m stofrac.benches.pumpbench``, bench ``pump`` of the sign-off configuration) is a
 short command bench on bias, cp, calref, vco and clkbuf that checks the pump's level tree and the loop
 that the trim builds from it, at about a twentieth of the blocks bench's CPU. It shares the blocks
 bench's deck runner and takes the wire load from ``STOFRAC_WIRE_LOAD`` in the same way.

@@ -23,7 +23,7 @@ seven corners; both stand in ``signoff/pending``.
 Ring
 ----
 
-Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.ringsweep run``, with the loop's loads,
+Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.benches.ringsweep run``, with the loop's loads,
 on the single-device ring. The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below
 4.75 GHz, each with half a band step to spare, and every pair of adjacent bands overlapping by at least
 20 % of their step. Every corner and crossing was swept at 0.20, 0.25, 0.30, V_M, 0.35, 0.40 and 0.45 V.
@@ -41,7 +41,7 @@ ss, passives low       8.57             2.11              217          6.5 to 10
 ff, passives high      14.14            2.93              274          4.9 to 9.8    19.0, 14.9
 =====================  ===============  ================  ===========  ============  ===============
 
-The local gain over each lock range comes from ``python3 -m stofrac.ringsweep lock`` on the same
+The local gain over each lock range comes from ``python3 -m stofrac.benches.ringsweep lock`` on the same
 sweeps (Ring page, Local gain over the lock range), with a ring run 5 mV either side of each point.
 The flatness is the worst over every band the search can pick for N = 19 to 24, and k is
 ``|df/dV|/f`` at the three lock points.
@@ -64,7 +64,7 @@ k_max/k_min is 1.99 over the 21 lock points. The gain holds within 8 % only at t
 Loop after trim
 ---------------
 
-``python3 -m stofrac.crossings --crossing NAME`` runs the blocks bench at a crossing: the ring on
+``python3 -m stofrac.benches.crossings --crossing NAME`` runs the blocks bench at a crossing: the ring on
 the same grid as at the sign-off corners (the window's four even steps and the taps), the model's
 band search and trim for N = 19, 21.5 and 24 with I_cal at ±5 %, and the ring's gain measured 5 mV
 either side of each lock point. Runs on the cells of commit 8a49ef6 with TRIM_K 3037, which was
@@ -85,7 +85,7 @@ ff, passives high      3.58 to 4.31      62.9            10.93 to 12.45  1 to 2 
 =====================  ================  ==============  ==============  ===========  ===========
 
 Every case lies inside the row's 2.8 to 5.2 MHz. The window of constants that keeps every case of
-all seven inside the row is 2542 to 3340 (``python3 -m stofrac.sequence --trim-window`` on the
+all seven inside the row is 2542 to 3340 (``python3 -m stofrac.models.sequence --trim-window`` on the
 seven fitted files), and 3037 lies inside it. The interpolant's slope agreed with the ±5 mV pairs
 within 0.6 % at every crossing. Each crossing took 8.6 to 10.2 CPU-minutes.
 
@@ -123,8 +123,8 @@ Pump and calibration reference
 
 ``benches/pump.sp`` at the 16 codes at V_M and at codes 0, 7 and 15 at 0.20 and 0.45 V, and
 ``benches/taps.sp``, without offsets, on the schematic of the cells and decks of commit 8a49ef6
-(levels set by the tree with ``vref`` at 0.117·VDD, pump failure notes). Each corner got the header of ``stofrac/crossings.py``
-and ran two decks at a time through ``stofrac.bench.Runs`` from a scratch script in
+(levels set by the tree with ``vref`` at 0.117·VDD, pump failure notes). Each corner got the header of ``stofrac/benches/crossings.py``
+and ran two decks at a time through ``stofrac.benches.bench.Runs`` from a scratch script in
 ``build/pump_corners``. Level steps must lie within 10.5 to 11.5 %, sink against source and I_cal
 against its design ratio within 5 %. Mismatch and I_cal error are the worst over the 22 pump runs.
 

@@ -308,7 +308,7 @@ and a register-bus misuse bench run on the control RTL.
    * - The crossings' rings were swept at three voltages, so the model's gain there was a
        parabola's slope.
      - serious
-     - The crossings run the same blocks bench as the corners (``python3 -m stofrac.crossings``),
+     - The crossings run the same blocks bench as the corners (``python3 -m stofrac.benches.crossings``),
        with the ring swept on the same grid and its gain measured at each lock point with the
        ±5 mV pair.
      - The bandwidth figures at the four crossings on the Crossings page, outside CI.

@@ -118,7 +118,7 @@ therefore never arrives more than a cycle after its toggle.
 Flow bench
 ----------
 
-``python3 -m stofrac.flowbench`` (the ``flow`` bench of the sign-off configuration) runs the flow on
+``python3 -m stofrac.benches.flowbench`` (the ``flow`` bench of the sign-off configuration) runs the flow on
 2 cores in its run folder (``$SIGNOFF_DIR``, or a new folder under ``build/``), then measures the
 routed logic. The flow is run in two parts. The first ends with the detailed router (the flow's
 ``5_2_route`` target), whose violations are read at once. Only a layout that the router left clean
@@ -187,7 +187,7 @@ a ratio of 1.29. The bench prints both from the timed period and the fit.
 Figures
 -------
 
-These are the figures of the flow bench run by ``python3 -m stofrac.flowbench`` on 2026-12-24, on
+These are the figures of the flow bench run by ``python3 -m stofrac.benches.flowbench`` on 2026-12-24, on
 the tree of the commit that added this page (RTL with the modulator's hold, the short test gate and
 the 9-bit trim delta), on 2 cores beside other flow runs.
 
@@ -288,5 +288,5 @@ Picture
 
 ``plots/logic_routed.png`` shows the routing layers M2 to M7 of the layout of the run above. It is
 made with KLayout's Python module, which the machine's ``$PYTHON_EXE`` has, by
-``$PYTHON_EXE -m stofrac.flowplot RUN_FOLDER/orfs/results/asap7/stofrac_ctrl/base/6_final.gds``
+``$PYTHON_EXE -m stofrac.measurements.flowplot RUN_FOLDER/orfs/results/asap7/stofrac_ctrl/base/6_final.gds``
 (``make flow-plot`` after ``make flow``).

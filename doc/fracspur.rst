@@ -1,7 +1,7 @@
 Fractional spurs
 ================
 
-The fractional spur row is read from the event-driven loop model (``stofrac/fracspur.py``), because
+The fractional spur row is read from the event-driven loop model (``stofrac/models/fracspur.py``), because
 a line 15 kHz from the carrier needs 2¹⁶ reference cycles of lock, far beyond any transistor run.
 Every word runs through the same model that the lock rows use, with the pump's fitted source and
 sink levels, their separate shapes over the window, the detector's reset pulse and dead zone, the
@@ -97,7 +97,7 @@ ratio understates a wholly interpreted step. It writes the word's spectrum to
 Results
 -------
 
-Model figures, from ``make spurs CORNER=tt FRAC=0x80000`` and ``python3 -m stofrac.fracspur --corner
+Model figures, from ``make spurs CORNER=tt FRAC=0x80000`` and ``python3 -m stofrac.models.fracspur --corner
 ss`` and ``--corner ff`` (the same program without the plot) on the committed fits of the blocks
 bench at commit a69fc5b. The fits of the last sign-off run's block measurements give the same
 figures. The row is met at every corner by 24 dB or more.

@@ -571,12 +571,12 @@ and then left flagged, and a write of 1 to the sticky bits keeps irq low from th
 recalibration does not clear lock_fail, so software sees that it happened.
 
 The timeout is the constant LOCK_TIMEOUT_WINDOWS, 8, in ``rtl/stofrac_sequencer.sv`` and in
-``stofrac.sequence``, and a test compares the two. It was chosen from the model's cold starts
-(``python3 -m stofrac.sequence --acquisition`` on the fitted parameter files). At tt, ss and ff
+``stofrac.models.sequence``, and a test compares the two. It was chosen from the model's cold starts
+(``python3 -m stofrac.models.sequence --acquisition`` on the fitted parameter files). At tt, ss and ff
 (``tests/cases/fitted_*.json``) and at the four crossings, N = 19 to 24 in steps of 0.25 with I_cal
 at −5, 0 and +5 %, all 441 cold starts reach LOCK on the fourth window, the earliest possible, and
 so do the 27 cold starts of the logic bench with I_unit·R at ±20 %. The crossings were fitted for
-this by ``python3 -m stofrac.crossings`` on commit 625c2df. The pump and detector cells were edited
+this by ``python3 -m stofrac.benches.crossings`` on commit 625c2df. The pump and detector cells were edited
 in the same work tree while these four runs went on, so their fits don't stand for one fixed
 netlist, and the committed tt, ss and ff fits alone give the same result. Eight windows leave four
 windows spare, twice the slowest acquisition seen. A failed acquisition is flagged 3,112 cycles

@@ -7,7 +7,7 @@ loops around the loop model. The ring is not simulated in Verilog. Its phase is 
 mon_clk and div_clk are made from it as edges at 1 ps resolution with cocotb timers (the simulation
 runs with a timescale of 1 ps/1 ps).
 
-``python3 -m stofrac.logicbench`` (``make logic``, and the ``logic`` bench of the sign-off
+``python3 -m stofrac.benches.logicbench`` (``make logic``, and the ``logic`` bench of the sign-off
 configuration) runs the testbench, the Icarus reset test of ``rtl/tb_reset.sv`` and the modulator
 match against the Python reference, in that order of output lines:
 
@@ -102,7 +102,7 @@ cycle on which it landed, and gives the model that cycle, so a restart one cycle
 shows as a difference. The model's run (``sequence.cold_start`` with ``events``, ``auto_recal``,
 ``pull_hz`` and ``until``) also returns its restarts, which must fall on the cycles at which the
 sequencer's timer starts RESET again. A gate cut short by a restart hands back a count in both. The model is run
-with the same parameters, seed 1 and ``sequence.TRIM_K``, and the case ``trim_constant`` checks that
+with the same parameters, seed 1 and ``model.TRIM_K``, and the case ``trim_constant`` checks that
 the RTL's TRIM_K parameter has that value.
 
 .. list-table::
@@ -245,11 +245,11 @@ after it come from the closed loop.
 Results
 -------
 
-``signoff sim signoff/stofrac.toml logic``, which runs ``python3 -m stofrac.logicbench``, on commit
+``signoff sim signoff/stofrac.toml logic``, which runs ``python3 -m stofrac.benches.logicbench``, on commit
 86af325, TRIM_K 3037, one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json``
 and ``fitted_ff.json`` hold the parameters fitted to the blocks bench at each corner (``signoff sim
 signoff/stofrac.toml blocks --corner C`` on the cells and bench of commit a69fc5b, with the pump's
-switch buffers, exported with ``python3 -m stofrac.fit``), so the figures below come from the model
+switch buffers, exported with ``python3 -m stofrac.models.fit``), so the figures below come from the model
 fitted to the schematic. The tables of cases below come from a first run on commit 625c2df with the
 failure paths in the work tree and the fits of commit 8a49ef6. The run on 86af325 gave the same four
 figures, and its case lines were not compared with those tables.
@@ -355,7 +355,7 @@ level is the limit there. Every case still calibrates and locks.
      - 127.0
 
 The modulator and short-gate cases were added with the modulator's hold and CTRL.short_gate, and the
-whole bench was run by ``python3 -m stofrac.logicbench`` on the work tree on top of commit 88f14c1: 0 of
+whole bench was run by ``python3 -m stofrac.benches.logicbench`` on the work tree on top of commit 88f14c1: 0 of
 705 checks in 56 cases failed, the other three figures as above (monitor_error_ppm 140.8), 142.7
 CPU-seconds. Their results: every division through the search took n_int (from division 0 at ff, where
 n_int is the reset's 21, and from division 11 at ss, where SEED crossed first), the 256 divisions after
@@ -367,7 +367,7 @@ signoff/stofrac.toml logic`` on the work tree on top of commit efe2ded: 0 of 694
 failed, with the same other figures and 118.4 CPU-seconds. No check failed, so no case stands as a
 listed miss. Before these changes the bench gave 0 of 416
 checks in 36 cases with the same other figures (118.5 CPU-seconds through ``signoff sim``, 98.4
-through ``python3 -m stofrac.logicbench`` on commit c4900a9), and an earlier run on the nominal
+through ``python3 -m stofrac.benches.logicbench`` on commit c4900a9), and an earlier run on the nominal
 parameters of the architecture (commit e0473d2) gave the same four figures.
 
 The new cases were checked against faults planted one at a time in a copy of the RTL, each run on

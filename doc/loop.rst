@@ -1,7 +1,7 @@
 Loop bench
 ==========
 
-The loop bench (``python3 -m stofrac.bench loop``, bench ``loop`` of the sign-off configuration,
+The loop bench (``python3 -m stofrac.benches.bench loop``, bench ``loop`` of the sign-off configuration,
 ``make loop``) runs the closed loop of ``cells/pll.sp`` on transistors in ngspice at N = 21.5
 (n_int 21, frac 0x80000, seed 1), with the modulator and modulus register in Icarus under d_cosim,
 and then runs the phase-domain model from the same start. Every analog block is a transistor
@@ -123,7 +123,7 @@ is then run once for the record at each release, with its figures beside the spl
 specification allows the split only where the whole deck takes over 30 minutes a corner, so a
 corner whose whole deck measures under 30 CPU-minutes runs the split for the budget alone, and this
 page says so. A corner is moved to the split only by naming it in ``SPLIT_CORNERS`` in
-``stofrac/bench.py`` after a timed run, never from a time measured in CI. The split runs a settling run of 120 reference cycles with the ring and dividers behavioural
+``stofrac/benches/bench.py`` after a timed run, never from a time measured in CI. The split runs a settling run of 120 reference cycles with the ring and dividers behavioural
 and the other blocks on transistors, then ten reference cycles on transistors alone, started from
 the same 250 ps phase error, which carry the count, the correction sign, the power and the model
 comparison. Each figure then names its run.

@@ -10,7 +10,7 @@ junction areas.
 Threshold offsets
 -----------------
 
-``stofrac/mismatch.py`` writes a seeded deck in which every instance has a private copy of its
+``stofrac/measurements/mismatch.py`` writes a seeded deck in which every instance has a private copy of its
 subcircuit, so every device of every instance draws its own offset. A subcircuit placed as
 ``x1`` and ``x2`` becomes ``inv__x1`` and ``inv__x2``, and an instance inside a cell is copied
 along its path (``leg__xcp__x3``). Instance names and node paths are kept, so a bench can still
@@ -29,7 +29,7 @@ without any seeded device are refused.
 
 .. code-block:: sh
 
-   python3 -m stofrac.mismatch cells/bias.sp --seed 4 \
+   python3 -m stofrac.measurements.mismatch cells/bias.sp --seed 4 \
        --bench benches/startup.sp --header tt.sp --output seed04.sp
 
 This writes the title line of the bench, the header, the seeded copies and the rest of the bench.
@@ -79,7 +79,7 @@ ff, high passives     7nm_FF.pm   0.735    −40 °C       1.2
 Matching bench
 --------------
 
-``stofrac/matching.py`` is the command bench ``matching`` with
+``stofrac/benches/matching.py`` is the command bench ``matching`` with
 ``cell = ["bias", "pfd", "cp", "calref"]``. It seeds the sign-off netlist of those cells for every
 run and runs two decks: ``benches/pump_match.sp``, which takes five points of code and output
 voltage in turn, and ``benches/startup.sp``. At tt it runs the nominal netlist and seeds 1 to 16,
@@ -137,7 +137,7 @@ the run folder, and each deck has a folder of its own. The pump deck reads its C
 point, and a point's ``cpu_s`` there is the time since the reading before, so the first point of a
 deck carries the gain step. A deck that ends early, prints an error, leaves out a figure, prints
 one twice with different values or prints one that is not a finite number fails the bench. The
-reader is ``stofrac/measure.py`` ``figures``, which the blocks and loop benches use as well. The
+reader is ``stofrac/measurements/measure.py`` ``figures``, which the blocks and loop benches use as well. The
 option ``--jobs N`` runs N decks at once.
 
 Pump deck
@@ -218,7 +218,7 @@ The deck prints the widths of up and dn at the detector's outputs (``up_pulse_ps
 edges at which the sink output switch's gate (``xcp.sku_gate``) rises and falls through half the
 supply and the source output switch's gate (``xcp.sru_gate``) falls and rises through it. It also
 prints ``pulse_charge_fc``, the integral of the output current over 1.45 to 1.95 ns less its idle
-mean, signed so that the sink's charge is positive. ``stofrac/matching.py`` takes from them:
+mean, signed so that the sink's charge is positive. ``stofrac/benches/matching.py`` takes from them:
 
 ======================  ==============================================================================
 figure                  definition
@@ -369,7 +369,7 @@ Runs
 figure                              run
 ==================================  ===========================================================
 bias corners and crossings          ``benches/startup.sp`` at each corner, nominal, deck written
-                                    by ``python3 -m stofrac.mismatch cells/bias.sp --bench
+                                    by ``python3 -m stofrac.measurements.mismatch cells/bias.sp --bench
                                     benches/startup.sp --header H``, then ``ngspice -b``
 bias seeds                          the same with ``--seed 1`` to ``--seed 16``, at tt,
                                     slow-cold and ss with low passives

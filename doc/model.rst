@@ -49,7 +49,7 @@ took (``kvco_source``, ``schematic`` or ``interpolant``), and the blocks bench p
 The bandwidth is the open loop's crossover, as the limits define it. ``model.closed_loop_figures`` also
 gives the −3 dB frequency and the peaking of the closed loop L/(1 + L), which are printed beside it as
 information, and no row reads either figure. In the nominal loops at tt (``python3 -m
-stofrac.sequence --nominal tt``) the −3 dB frequency lies 1.5 to 1.6 times above the crossover with
+stofrac.models.sequence --nominal tt``) the −3 dB frequency lies 1.5 to 1.6 times above the crossover with
 0.7 to 0.9 dB of peaking. For the second-order loop (no C2,
 R3 or delay) both agree with the closed form (``model.second_order_closed_loop``), whose −3 dB point is
 ωn·sqrt(1 + 2ζ² + sqrt((1 + 2ζ²)² + 1)).
@@ -251,15 +251,15 @@ a control-voltage grid that does not run from 0.20 to 0.45 V), a ring that does 
 or as the band code rises, and a pump that does not rise with its code. It accepts the loop bench's
 subset, one band and one code, and the model then refuses any other band or code.
 
-``python3 -m stofrac.fit MEASUREMENTS OUT`` writes a corner's fitted parameters as JSON, stamped with
+``python3 -m stofrac.models.fit MEASUREMENTS OUT`` writes a corner's fitted parameters as JSON, stamped with
 the generator and the run named in the measurements. The file holds the ring's measured table and the
 measured lock-point gains, not the spline, which is built again when the file is read. A lock point in the
 measurements (``lock_points``, written by the blocks bench) is refused when a field is missing or not a
 number, its band is absent from the table or its pair of runs does not fall as vtune rises. ``tests/cases/fitted_tt.json``,
-``fitted_ss.json`` and ``fitted_ff.json`` were written by ``python3 -m stofrac.fit`` from the
+``fitted_ss.json`` and ``fitted_ff.json`` were written by ``python3 -m stofrac.models.fit`` from the
 measurements of the blocks bench at each corner (cells of commit 41beb1a, bench of the work tree
 over it), and each names that run. Each carries the three lock-point gains of its corner.
-They are read back by ``fit.read``. ``python3 -m stofrac.fit --nominal CORNER`` writes the nominal
+They are read back by ``fit.read``. ``python3 -m stofrac.models.fit --nominal CORNER`` writes the nominal
 parameters in the same form.
 
 Calibration sequence
@@ -330,7 +330,7 @@ gain between V_A and V_B that the trim counts. Every trimmed bandwidth rises wit
 ``sequence.trim_window`` finds by bisection the smallest constant at which the lowest bandwidth of the
 row's cases (N = 19, 21.5 and 24, I_cal at ±5 %) reaches 2.8 MHz and the largest at which the highest
 stays at 5.2 MHz, over the fitted tt, ss and ff parameters. ``sequence.trim_constant`` takes the
-geometric middle of that window, so either edge lies the same ratio away. ``python3 -m stofrac.sequence
+geometric middle of that window, so either edge lies the same ratio away. ``python3 -m stofrac.models.sequence
 --trim-window FITTED...`` prints the window, and for every case of every file the lock band, the lock
 voltage and the ring gain with its source. The band, the lock voltage and the trim code do not depend
 on K_vco in the linear part, so a fitted file that carries the gains measured at its lock points gives
@@ -385,7 +385,7 @@ Figures from nominal parameters
 -------------------------------
 
 These figures come from the model with ``model.nominal(corner)``, not from a fit to any bench, and were
-made by ``python3 -m stofrac.sequence --nominal CORNER`` (about 5 CPU-seconds a corner, most of it
+made by ``python3 -m stofrac.models.sequence --nominal CORNER`` (about 5 CPU-seconds a corner, most of it
 numba's compilation).
 
 .. list-table::

@@ -16,7 +16,7 @@ instant ratio 16 + p stays within 16 to 27. In integer mode (frac_en low) y is
 0 and p = N_int - 16.
 
 The RTL is ``rtl/stofrac_mash.sv`` and ``rtl/stofrac_modulus.sv``. The
-bit-exact reference is ``stofrac/mash.py``.
+bit-exact reference is ``stofrac/reference/mash.py``.
 
 Seed
 ----
@@ -217,7 +217,7 @@ on its falling edge.
 Tones
 -----
 
-``python3 -m stofrac.tones`` compares three schemes at input 0.5 (frac =
+``python3 -m stofrac.reference.tones`` compares three schemes at input 0.5 (frac =
 0x80000), each from its first clock: no seed, odd seed (1), and dither on the
 last stage's quantizer with no accumulator seed. The spectra are Welch
 estimates of 16 Hann segments of 32768 samples, 50 % overlapped (278528
@@ -251,7 +251,7 @@ exists only in the reference (``tones.mash_last_stage_dithered``), because the
 RTL has no dither. With the dither set to zero it gives exactly the output of
 ``mash.mash_free``.
 
-.. list-table:: Tones at input 0.5 (``python3 -m stofrac.tones --plot plots/mash_tones.png``)
+.. list-table:: Tones at input 0.5 (``python3 -m stofrac.reference.tones --plot plots/mash_tones.png``)
    :header-rows: 1
 
    * - scheme
@@ -295,7 +295,7 @@ unseeded output. ``tests/test_tones.py`` checks each of these cases.
 Logic bench
 -----------
 
-``python3 -m stofrac.logicbench`` (``make logic``) builds
+``python3 -m stofrac.benches.logicbench`` (``make logic``) builds
 ``rtl/tb_mash.sv`` with the modulator and modulus register in Icarus, runs
 100000 div_clk cycles for each case and compares y and p with the reference.
 It works in ``$SIGNOFF_DIR``, or in a new folder under ``build/``, and exits

@@ -9,11 +9,11 @@ never given as random jitter. The fractional row adds the modulator's quantizati
 from the noiseless event-driven model, and names it as the modulator's part.
 
 The blocks bench makes the estimate at every corner after the reference spur
-(``stofrac.noise.jitter_figures``), and ``make budget CORNER=ss`` runs that bench into
+(``stofrac.measurements.noise.jitter_figures``), and ``make budget CORNER=ss`` runs that bench into
 ``build/budget/ss``, prints the table by source with the run that made each line and writes
 ``plots/phase_noise_ss.png``, the output phase noise L(f) = S_φ/2 by source at the case that sets
 the integer row. The bench keeps every case's spectra and figures in ``noise.json`` in its run
-folder, which ``python3 -m stofrac.noise report`` and ``plot`` read.
+folder, which ``python3 -m stofrac.measurements.noise report`` and ``plot`` read.
 
 Cases
 -----
@@ -43,7 +43,7 @@ sqrt(∫S_φ df)/(2π f_out) by the trapezoid rule on 401 log points.
 
 Ring
    The ring's phase noise at the lock band and voltage, from its impulse sensitivity and the
-   device noise at the cycle's bias points (Ring page, ``stofrac.ringnoise``), high-passed by the
+   device noise at the cycle's bias points (Ring page, ``stofrac.measurements.ringnoise``), high-passed by the
    loop.
 
 Pump and bias
@@ -84,7 +84,7 @@ Reference input, detector and divider
    threshold overstates what an edge that passes through it collects.
 
 Modulator (fractional mode)
-   ``stofrac.fracspur.modulator_phase_noise`` gives the output phase density of the noiseless
+   ``stofrac.models.fracspur.modulator_phase_noise`` gives the output phase density of the noiseless
    event-driven model at the case, with the pump's fitted source and sink levels and so their
    mismatch. It is integrated on its own
    frequency grid, so a narrow line keeps its power, and added in power to the device noise.

@@ -187,8 +187,8 @@ Levels
 ~~~~~~
 
 Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, on the cells and decks of commit
-8a49ef6, run by a scratch script that writes the header of ``stofrac/crossings.py`` for each corner and
-runs the deck two at a time through ``stofrac.bench.Runs``.
+8a49ef6, run by a scratch script that writes the header of ``stofrac/benches/crossings.py`` for each corner and
+runs the deck two at a time through ``stofrac.benches.bench.Runs``.
 Currents in µA, steps in %.
 
 ====  ======  ======  =====  ======  =====  ======  =====
@@ -289,7 +289,7 @@ difference the loop sees in lock. ``mismatch_pct`` is sink against source. A run
 
 ``benches/ical.sp`` runs bias and cp with ``cal`` high, code 7 and ``out`` at V_M, from that
 steady state, and takes I_cal = (V_B − V_A)/R_d over its 20 ns; it fails if the tap difference moves
-by more than 1e-4 of itself between the two halves. ``stofrac.bench.calibration_current`` compares
+by more than 1e-4 of itself between the two halves. ``stofrac.benches.bench.calibration_current`` compares
 the mean of source and sink at each code with I_cal·1.11^(code − 7) and keeps the worst, signed.
 
 Until commit 9c2a17d one deck did both: it started at code 7 with ``cal`` high, read I_cal in the
@@ -299,7 +299,7 @@ at twice the wire load at tt, at codes 2, 9, 10 and 12 of 16 at V_M (the doubled
 wireload`` lost its blocks and pump rows at tt); gear ran every code there and moved no reading at
 the estimated load by more than 0.07 %. And the 200 ns did not settle the balance loop at code 0 at
 0.20 V: against the same deck held 400 ns, the source read 1.8 % high at ss and 1.2 % at slow-cold
-(gear, scratch runs through ``stofrac.crossings`` headers). Started at its own operating point, the
+(gear, scratch runs through ``stofrac.benches.crossings`` headers). Started at its own operating point, the
 pump deck reads within 0.04 % of the 400 ns figures at codes 0 and 15 at tt and ss. Its operating point
 is the hard part: without a shunt it failed at 10 of the first 288 points of a sweep of the 16 codes at
 0.20 V, V_M and 0.45 V over the seven corners and crossings (ff, codes 0 and 2), and with 10 GΩ on every
@@ -313,7 +313,7 @@ corner and crossing, and the source within 2.2 % of the sink (ff, code 15 at 0.4
 0.20 V). I_cal read 17.01, 13.59, 22.42, 13.53, 20.38, 20.38 and 15.08 µA at tt, ss, ff, slow-cold,
 fast-hot-low, ss with small passives and ff with large passives, the same at both loads.
 
-The offset bench (``python3 -m stofrac.offsetbench``, bench ``offset``) gives the row ``static_offset``,
+The offset bench (``python3 -m stofrac.benches.offsetbench``, bench ``offset``) gives the row ``static_offset``,
 the divider lag at which the joined detector, pump, filter and calibration reference leave no net
 charge on the filter over a reference cycle. It runs ``benches/taps.sp`` for V_M, V_A and V_B, then the
 logic's band search, gain counts and trim on the ring deck for N = 19, 21.5 and 24, as the loop bench

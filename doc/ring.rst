@@ -62,7 +62,7 @@ Every capacitor scales with cscale. The switched capacitors and their switches a
 Tuning
 ------
 
-The tuning figures below come from ``python3 -m stofrac.ringsweep run --corner CORNER --voltages 0.20,0.25,0.30,V_M,0.35,0.40,0.45 --workers 4 --folder build/ring_work``, which runs ``benches/ring.sp`` for every band at those voltages, on the schematic with junction areas and 0.15 fF wire loads. The overlap of two adjacent bands is the frequency range that both reach over the window, as a share of their step at the window centre. A band's tuning below and above V_M is its frequency at 0.20 V against its frequency at V_M, and its frequency at V_M against its frequency at 0.45 V, and the least over all bands is given. Each must exceed half a step, because the band search leaves the target up to half a step on either side of the chosen band at V_M. The gain near 4.75 GHz is the mean slope between V_M and the window edge on the side where a band reaches 4.75 GHz, the least over such bands.
+The tuning figures below come from ``python3 -m stofrac.benches.ringsweep run --corner CORNER --voltages 0.20,0.25,0.30,V_M,0.35,0.40,0.45 --workers 4 --folder build/ring_work``, which runs ``benches/ring.sp`` for every band at those voltages, on the schematic with junction areas and 0.15 fF wire loads. The overlap of two adjacent bands is the frequency range that both reach over the window, as a share of their step at the window centre. A band's tuning below and above V_M is its frequency at 0.20 V against its frequency at V_M, and its frequency at V_M against its frequency at 0.45 V, and the least over all bands is given. Each must exceed half a step, because the band search leaves the target up to half a step on either side of the chosen band at V_M. The gain near 4.75 GHz is the mean slope between V_M and the window edge on the side where a band reaches 4.75 GHz, the least over such bands.
 
 =========================================  ========  ========  ========
 figure                                     tt        ss        ff
@@ -79,7 +79,7 @@ gain near 4.75 GHz (GHz/V)                 6.48      4.89      7.14
 CPU time of one run, mean and largest (s)  3.4, 5.9  3.1, 5.0  3.6, 6.0
 =========================================  ========  ========  ========
 
-Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz, each by half of the corner's largest step, at every corner. The ss corner sets the first (6.79 GHz against 6.29 GHz) and the ff corner the second (4.21 GHz against 4.53 GHz). The tuning from V_M to the window edges exceeds half of the largest step by 5.5 % or more. The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.ringsweep plot``.
+Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz, each by half of the corner's largest step, at every corner. The ss corner sets the first (6.79 GHz against 6.29 GHz) and the ff corner the second (4.21 GHz against 4.53 GHz). The tuning from V_M to the window edges exceeds half of the largest step by 5.5 % or more. The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``.
 
 Band 0 at 0.20 V reaches 17.63 GHz at ff, against 14.01 GHz for the stacked ring, because the single devices load the ring less. The dividers are specified to 1.2 times the fastest band that the search can visit. For N = 19 to 24 that is band 8 at V_M at ff (8.27 GHz), band 4 at V_M at tt (6.83 GHz) and band 0 at V_LO at ss (about 6.7 GHz), all within the frequencies at which mmd and div16 were run, divided by 1.2. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
 
@@ -90,7 +90,7 @@ At tt the ring draws 8.09 mW at 5.40 GHz (band 7 at V_M, ``benches/vco.sp``), an
 Local gain over the lock range
 ------------------------------
 
-After the band search the loop can lock anywhere within half a band step of a band's frequency at V_M, so the ring's local gain must hold within 8 % of its value at V_M over that range, for every band that the search can pick for N = 19 to 24, and its normalized gain k = ``|df/dV|/f`` at the lock points must spread by less than about 3.5 over every corner, crossing and N, which the pump's 16 levels cover. ``python3 -m stofrac.ringsweep lock build/ring_work/sweep_CORNER.csv --workers 4`` reads a sweep, takes each band that is the nearest at V_M for some target between 4.75 and 6.0 GHz, finds from the table the voltages where it reaches the geometric midpoints to its neighbours, and runs a pair of rings 5 mV either side of V_M, of those two voltages and of the points halfway between. The flatness is the largest deviation of those five gains from the gain at V_M. For N = 19, 21.5 and 24 it takes the band nearest the target at V_M (the slower on a tie), runs a pair at the voltage where the table reaches the target and steps once along the measured gain to the lock voltage. A pair whose run fails at its first time step is run again 0.2 mV higher. ``python3 -m stofrac.ringsweep spread build/ring_work/lock_*.json`` prints k_max/k_min and the worst flatness.
+After the band search the loop can lock anywhere within half a band step of a band's frequency at V_M, so the ring's local gain must hold within 8 % of its value at V_M over that range, for every band that the search can pick for N = 19 to 24, and its normalized gain k = ``|df/dV|/f`` at the lock points must spread by less than about 3.5 over every corner, crossing and N, which the pump's 16 levels cover. ``python3 -m stofrac.benches.ringsweep lock build/ring_work/sweep_CORNER.csv --workers 4`` reads a sweep, takes each band that is the nearest at V_M for some target between 4.75 and 6.0 GHz, finds from the table the voltages where it reaches the geometric midpoints to its neighbours, and runs a pair of rings 5 mV either side of V_M, of those two voltages and of the points halfway between. The flatness is the largest deviation of those five gains from the gain at V_M. For N = 19, 21.5 and 24 it takes the band nearest the target at V_M (the slower on a tie), runs a pair at the voltage where the table reaches the target and steps once along the measured gain to the lock voltage. A pair whose run fails at its first time step is run again 0.2 mV higher. ``python3 -m stofrac.benches.ringsweep spread build/ring_work/lock_*.json`` prints k_max/k_min and the worst flatness.
 
 =====================  ====  ====  ========  ============  =======  ============
 corner                 N     band  lock (V)  gain (GHz/V)  k (1/V)  flatness (%)
@@ -135,7 +135,7 @@ Dividers and output buffer
 The ring drives mmd, div16 and clkbuf directly. The dividers must count at 1.2 times the fastest ring
 that the loop can reach at the corner: the bands that the band search visits at V_M for N_int 19 to 24,
 and the band it chooses at the low window edge (0.20 V) in closed loop. The mmd bench
-(``python3 -m stofrac.mmdbench``) finds that requirement from the ring's own runs. Counts fall with band
+(``python3 -m stofrac.benches.mmdbench``) finds that requirement from the ring's own runs. Counts fall with band
 code, so the search for N_int 24 visits the fastest band of any search and chooses the lowest band, and
 only its four bands at V_M and its chosen band at 0.20 V are run. The bench fails if a higher band code
 among them is not slower. It then sweeps the arrival of p across each division at the requirement

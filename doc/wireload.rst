@@ -10,7 +10,7 @@ limit in both runs.
 The run
 -------
 
-``stofrac/wireload.py`` copies the work tree into ``build/wireload/tree``. The copy holds the tracked
+``stofrac/benches/wireload.py`` copies the work tree into ``build/wireload/tree``. The copy holds the tracked
 files and the untracked files that git does not ignore, as they stand, so that new decks take part
 before they are committed. In the copy every bench deck's ``.param cw=`` is set to twice the
 estimated value, and the decks must agree on that value beforehand. ``make build`` then runs in the
@@ -120,7 +120,7 @@ starts. ``signoff run`` leaves the same ``spec`` folder (``values.csv``, ``repor
 and a folder for each bench and corner) whether it ran whole or with ``--only spec``. A whole run
 also puts the reruns of the planted faults under ``faults/``, beside ``spec``, and the script reads
 only ``spec``, so the faults' figures never enter the table. ``--jobs`` of ``python3 -m
-stofrac.wireload`` sets the cores of both runs together. A run folder, table or log left in
+stofrac.benches.wireload`` sets the cores of both runs together. A run folder, table or log left in
 ``build/wireload`` by an earlier call is removed before the runs start, unless it is the folder
 given as the estimated run.
 

@@ -15,7 +15,7 @@ build/cosim/stofrac_mod_cosim.vvp: $(COSIM_SOURCES)
 	iverilog -g2012 -Wall -s stofrac_mod_cosim -o $@ $(COSIM_SOURCES)
 
 logic:
-	PYTHONPATH=$(CURDIR) python3 -m stofrac.logicbench
+	PYTHONPATH=$(CURDIR) python3 -m stofrac.benches.logicbench
 
 logic-reset:
 	mkdir -p build/rtl

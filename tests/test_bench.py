@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from stofrac import bench, model, spice
+from stofrac.models import model
+from stofrac.measurements import spice
+from stofrac.benches import bench
 
 CORNER = {"header": "/kit/header.sp", "netlist": "/run/cells.sp", "wire": "0.15f", "name": "ss", "vdd": 0.665}
 
@@ -170,7 +172,7 @@ def test_the_ring_runs_each_point_once_and_answers_in_order():
 
 
 def test_the_preset_is_the_logics_band_search_gain_counts_and_trim():
-    from stofrac import sequence
+    from stofrac.models import sequence
 
     taps = {"v_m": 0.3, "v_a": 0.22, "v_b": 0.38}
     ring = bench.Ring(RingRuns())
@@ -224,7 +226,7 @@ def test_a_modulus_sequence_that_matches_nowhere_fails():
 # ring gain at the lock points
 
 def straight_parameters(slope=-6e9):
-    from stofrac import model
+    from stofrac.models import model
 
     p = model.nominal("tt")
     grid = np.asarray(p.ring_vtune_v)
@@ -250,7 +252,7 @@ def test_lock_point_records_take_the_pair_in_order():
     frequency = {(15, 0.3573): 5.10e9, (15, 0.3673): 5.01e9}
     (point,) = bench.lock_point_records([(15, 0.3623)], frequency)
     assert point["frequency_low_hz"] == 5.10e9 and point["frequency_high_hz"] == 5.01e9
-    from stofrac import fit
+    from stofrac.models import fit
 
     assert fit.lock_point_gain(point) == pytest.approx(-9e9)
     with pytest.raises(KeyError):
@@ -470,7 +472,7 @@ def test_a_failed_charge_run_fails():
 
 
 def test_the_measured_charge_reaches_the_model():
-    from stofrac import fit
+    from stofrac.models import fit
 
     p = model.nominal("tt")
     measurements = fit.measurements_from(p)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import blockfigures
+from stofrac.measurements import blockfigures
 
 VTUNE = [0.20, 0.2625, 0.325, 0.3875, 0.45]
 

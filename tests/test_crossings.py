@@ -1,6 +1,7 @@
 import pytest
 
-from stofrac import crossings, ringsweep, spice
+from stofrac.measurements import spice
+from stofrac.benches import crossings, ringsweep
 
 
 def test_a_crossing_gets_its_kit_temperature_supply_and_passives(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stofrac import fit, model, sequence
+from stofrac.models import fit, model
 
 CASES = Path(__file__).parent / "cases"
 
@@ -159,9 +159,9 @@ def test_export_round_trip(tmp_path, measured):
     out = tmp_path / "fitted_tt.json"
     p = fit.export(source, out)
     document = json.loads(out.read_text())
-    assert document["generator"] == "python3 -m stofrac.fit"
+    assert document["generator"] == "python3 -m stofrac.models.fit"
     assert "blocks bench at tt" in document["run"]
-    assert document["trim_k"] == sequence.TRIM_K
+    assert document["trim_k"] == model.TRIM_K
     again = fit.read(out)
     assert model.ring_frequency(again, 3, 0.3) == pytest.approx(model.ring_frequency(p, 3, 0.3), rel=1e-12)
     assert again.precharge_ohm == p.precharge_ohm
@@ -171,10 +171,10 @@ def test_export_round_trip(tmp_path, measured):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_parameters_are_fits_of_their_corner(corner, tmp_path):
     document = json.loads((CASES / f"fitted_{corner}.json").read_text())
-    assert document["generator"] == "python3 -m stofrac.fit"
+    assert document["generator"] == "python3 -m stofrac.models.fit"
     assert document["note"] == f"parameters fitted to the blocks bench at {corner}"
     assert f"blocks --corner {corner}" in document["run"]
-    assert document["trim_k"] == sequence.TRIM_K
+    assert document["trim_k"] == model.TRIM_K
     p = fit.read(CASES / f"fitted_{corner}.json")
     assert p.corner == corner
     assert len(p.ring_coefficients) == 16 and len(p.pump_sink_a) == 16

@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from stofrac import fit, flowbench
+from stofrac.models import fit
+from stofrac.benches import flowbench
 
 SLACK = """\
 Startpoint: modulus.p[2]$_DFF_PN1_ (rising edge-triggered flip-flop clocked by div_clk)

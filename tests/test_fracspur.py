@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stofrac import eventloop, fracspur, mash, model
+from stofrac.reference import mash
+from stofrac.models import eventloop, fracspur, model
 
 CASES = Path(__file__).parent / "cases"
 REFERENCE_HZ = 250e6

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stofrac import bench, model
+from stofrac.models import model
+from stofrac.benches import bench
 
 CASES = Path(__file__).parent / "cases"
 LIMIT_PCT = 3.0

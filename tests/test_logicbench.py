@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stofrac import logicbench, mash
+from stofrac.reference import mash
+from stofrac.benches import logicbench
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 import plant  # noqa: E402
@@ -262,7 +263,7 @@ def test_detector_held_in_reset():
 
 
 def test_pulled_ring_follows_the_closes():
-    from stofrac import fit
+    from stofrac.models import fit
 
     p = fit.read(Path(__file__).resolve().parent / "cases" / "fitted_tt.json")
     ring = plant.ModelPlant(p)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from stofrac import loopbench, spice
+from stofrac.measurements import spice
+from stofrac.benches import loopbench
 
 
 def test_bits_are_least_significant_first():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import loopfigures
+from stofrac.measurements import loopfigures
 
 
 def clock_wave(edges, time, width, ramp=20e-12):

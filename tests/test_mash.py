@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import mash
+from stofrac.reference import mash
 
 
 def test_hand_worked_half():

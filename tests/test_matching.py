@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from stofrac import matching, mismatch
+from stofrac.measurements import mismatch
+from stofrac.benches import matching
 
 ROOT = Path(__file__).resolve().parent.parent
 

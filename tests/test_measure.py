@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import measure
+from stofrac.measurements import measure
 
 
 def square(frequency, duration, steps=40, duty=0.5, delay=0.0):

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from stofrac import mismatch
+from stofrac.measurements import mismatch
 
 INVERTER = """.subckt inv a y vdd vss
 Np y a vdd vdd pmos_lvt nfin=2

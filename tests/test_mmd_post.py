@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import mmd_post
+from stofrac.measurements import mmd_post
 
 PERIOD = 1.0
 MODULI = [0, 11, 5, 3, 9, 1, 7, 10, 2, 6, 8, 4]

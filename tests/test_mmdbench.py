@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from stofrac import bench, mmdbench, spice
+from stofrac.measurements import spice
+from stofrac.benches import bench, mmdbench
 
 
 def ring_at_v_m(band):

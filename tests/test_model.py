@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from stofrac import model
+from stofrac.models import model
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from stofrac import eventloop, fit, mash, model
+from stofrac.reference import mash
+from stofrac.models import eventloop, fit, model
 
 N_INT = 21
 CODE = 6
@@ -219,7 +220,7 @@ def test_released_ratios_in_integer_mode_stay_at_n_int():
 
 
 def test_sequencer_releases_the_modulator_at_the_close():
-    from stofrac import sequence
+    from stofrac.models import sequence
 
     p = model.nominal("tt")
     sequencer = sequence.Sequencer(p, 21, 0x80000, True, 1, 4000)

@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from stofrac import model, noise
+from stofrac.models import model
+from stofrac.measurements import noise
 
 TEMPERATURE_K = 398.15
 

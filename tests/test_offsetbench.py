@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from stofrac import offsetbench
+from stofrac.benches import offsetbench
 
 
 def record(offset_ps, seed=None):

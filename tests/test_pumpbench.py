@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from stofrac import bench, loopbench, model, pumpbench, sequence, spice
+from stofrac.models import model, sequence
+from stofrac.measurements import spice
+from stofrac.benches import bench, loopbench, pumpbench
 
 CORNER = {"name": "tt", "vdd": 0.7, "rscale": 1.0, "cscale": 1.0, "wire": "0.15f", "folder": None,
           "header": "/kit/header.sp", "netlist": "/run/cells.sp"}

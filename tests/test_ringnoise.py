@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stofrac import ringnoise
+from stofrac.measurements import ringnoise
 
 PERIOD = 200e-12
 STEP = 1e-12

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from stofrac import ringsweep
+from stofrac.benches import ringsweep
 
 VOLTAGES = np.array([0.20, 0.25, 0.30, 0.35, 0.40, 0.45])
 STEP = 1.08

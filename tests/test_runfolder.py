@@ -1,6 +1,6 @@
 import time
 
-from stofrac import runfolder
+from stofrac.measurements import runfolder
 
 
 def test_the_signoff_folder_is_taken(monkeypatch, tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stofrac import model, sequence
+from stofrac.models import model, sequence
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +35,7 @@ def test_thresholds_and_trim_code():
     target = 344
     for code in range(16):
         ratio = 4096 * 1.11**code
-        delta = target * sequence.TRIM_K / ratio
+        delta = target * model.TRIM_K / ratio
         assert sequence.trim_code(target, delta) == code
     threshold = sequence.THRESHOLDS[5]
     assert sequence.trim_code(1, 1, trim_k=threshold) == 6
@@ -63,8 +63,8 @@ def test_trim_window_refuses_a_spread_wider_than_the_row():
 
 
 def test_trim_constant_is_an_integer_in_range():
-    assert isinstance(sequence.TRIM_K, int)
-    assert 4095 * sequence.THRESHOLDS[0] > 400 * sequence.TRIM_K
+    assert isinstance(model.TRIM_K, int)
+    assert 4095 * sequence.THRESHOLDS[0] > 400 * model.TRIM_K
 
 
 def test_count_of_a_fixed_ring(tt):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import spice
+from stofrac.measurements import spice
 
 
 def test_a_run_that_ends_early_fails():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stofrac import spur
+from stofrac.measurements import spur
 
 PERIOD = 4e-9
 REFERENCE = 1 / PERIOD

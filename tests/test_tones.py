@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stofrac import mash, tones
+from stofrac.reference import mash, tones
 
 BIN = 1.0 / tones.SEGMENT
 

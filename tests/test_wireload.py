@@ -2,7 +2,8 @@ import shutil
 
 import pytest
 
-from stofrac import bench, loopbench, matching, spice, wireload
+from stofrac.measurements import spice
+from stofrac.benches import bench, loopbench, matching, wireload
 
 CASES = wireload.ROOT / "tests" / "cases"
 

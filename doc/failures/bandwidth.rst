@@ -50,7 +50,7 @@ and the constant moved to its middle, 2170. The pump deck then turned out to tak
 current with the wrong sign of the net current (it gave twice the sink less the source), which
 mirrored every measured mismatch. With that fixed, the blocks bench ran again (cells and bench of
 commit 47e1a81), and the window on its fits is 2072 to 2174
-(``python3 -m stofrac.sequence --trim-window tests/cases/fitted_*.json``). Below 2072 the case
+(``python3 -m stofrac.models.sequence --trim-window tests/cases/fitted_*.json``). Below 2072 the case
 N = 19 at ss with I_cal 5 % high drops from code 7 to 6 (2.69 MHz), and above 2174 the case
 N = 19 at ff with I_cal 5 % low rises from code 1 to 2 (5.44 MHz). TRIM_K is now 2122, the middle
 of that window.

@@ -79,7 +79,7 @@ Cause
    frequency 1.7 times too high and showed no margin at the one that matters.
 
 Fix
-   The mmd bench is now a command bench (``python3 -m stofrac.mmdbench``). It runs the ring through the
+   The mmd bench is now a command bench (``python3 -m stofrac.benches.mmdbench``). It runs the ring through the
    band search at 0.464 VDD for N_int 19 to 24 and the lowest chosen band at 0.20 V, takes 1.2 times the
    fastest of these as the requirement, runs the retiming deck there (49 launches, 51 divisions) and then
    two geometric bisection steps of 12 launches, each counting every modulus 16 to 27 once, between 1 and

@@ -7,7 +7,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from bus import CTRL, DIVIDER, ENABLE, FRAC_EN, SEED, Apb, divider_word
 from driver import Driver
 from plant import REF_PERIOD_PS
-from stofrac import fit, model
+from stofrac.models import fit, model
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -18,7 +18,7 @@ FRAC = 0x5A5A5
 # cycles allowed from enable to LOCK, as in the logic bench
 LOCK_LIMIT = 2855 + 2 * 272 + 4 * 64
 
-# stofrac.flowbench sets both and hands the same values to the dump module
+# stofrac.benches.flowbench sets both and hands the same values to the dump module
 SETTLE = int(os.environ.get("ACTIVITY_SETTLE", "64"))
 WINDOW = int(os.environ.get("ACTIVITY_WINDOW", "2048"))
 

@@ -13,7 +13,7 @@ from bus import (AUTO_RECAL, BAND_OVR, CAL_DONE, CAL_FAIL, CTRL, DIVIDER, ENABLE
                  divider_word, monitor_gate, status_band, status_state, status_trim)
 from driver import Driver
 from plant import REF_PERIOD_PS
-from stofrac import eventloop, fit, model, sequence
+from stofrac.models import eventloop, fit, model, sequence
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -59,7 +59,7 @@ QUIET_WINDOWS = 40
 
 
 class Record:
-    """Checks of one case, written as JSON lines for stofrac.logicbench."""
+    """Checks of one case, written as JSON lines for stofrac.benches.logicbench."""
 
     def __init__(self, case, log):
         self.case = case
@@ -243,7 +243,7 @@ async def cold_start_case(dut, record, corner, n, ir_scale):
 async def trim_constant_case(dut, record):
     """The RTL's TRIM_K must be the value that the model sets."""
     value = int(dut.TRIM_K.value)
-    record.check("TRIM_K", value == sequence.TRIM_K, f"rtl {value}, model {sequence.TRIM_K}")
+    record.check("TRIM_K", value == model.TRIM_K, f"rtl {value}, model {model.TRIM_K}")
 
 
 add_case("trim_constant", trim_constant_case)

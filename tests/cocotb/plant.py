@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from stofrac import eventloop, model
+from stofrac.models import eventloop, model
 
 REF_PERIOD_PS = 4000
 ZERO = np.zeros(3)

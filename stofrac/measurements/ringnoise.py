@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import measure
+from stofrac.measurements import measure
 
 NODES = ("x0", "x1", "x2", "vring")
 RING_NODES = NODES[:3]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import model, sequence
+from stofrac.models import model
 
 WINDOW_TOLERANCE_V = 1e-6
 TAP_KEYS = ["v_m", "v_a", "v_b", "v_low", "v_high", "delta_v", "source_ohm", "precharge_ohm"]
@@ -291,7 +291,7 @@ def from_dict(values):
 
 
 def write(p, out_path, generator, run, note):
-    document = {"generator": generator, "run": run, "note": note, "trim_k": sequence.TRIM_K,
+    document = {"generator": generator, "run": run, "note": note, "trim_k": model.TRIM_K,
                 "parameters": to_dict(p)}
     Path(out_path).write_text(json.dumps(document, indent=1) + "\n")
 
@@ -305,20 +305,20 @@ def export(measurements_path, out_path):
     measurements = json.loads(Path(measurements_path).read_text())
     p = from_measurements(measurements)
     run = measurements.get("run", str(measurements_path))
-    write(p, out_path, "python3 -m stofrac.fit", f"{run} (corner {p.corner})",
+    write(p, out_path, "python3 -m stofrac.models.fit", f"{run} (corner {p.corner})",
           f"parameters fitted to the blocks bench at {p.corner}")
     return p
 
 
 def export_nominal(corner, out_path):
     p = model.nominal(corner)
-    write(p, out_path, f"python3 -m stofrac.fit --nominal {corner}", "none",
+    write(p, out_path, f"python3 -m stofrac.models.fit --nominal {corner}", "none",
           "nominal parameters from the architecture's figures, not a fit to any bench")
     return p
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.fit")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.models.fit")
     parser.add_argument("source", help="measurements JSON of the blocks bench, or a corner with --nominal")
     parser.add_argument("out", help="parameters JSON to write")
     parser.add_argument("--nominal", action="store_true", help="write the nominal parameters of the corner")

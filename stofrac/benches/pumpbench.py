@@ -2,7 +2,9 @@ import sys
 
 import numpy as np
 
-from stofrac import bench, fit, loopbench, model, sequence, spice
+from stofrac.models import fit, model, sequence
+from stofrac.measurements import spice
+from stofrac.benches import bench, loopbench
 
 
 def level_steps(levels):
@@ -100,7 +102,7 @@ def pump():
         print(f"# band search: band {trial} at V_M {frequency / 1e9:.4f} GHz, "
               f"{bench.count(frequency, bench.COUNT_CYCLES)} counts against {chosen['target']}")
     print(f"# band {band}: {chosen['f_a'] / 1e9:.4f} GHz at V_A, {chosen['f_b'] / 1e9:.4f} GHz at V_B, gain counts "
-          f"differ by {chosen['delta']}, trim {trim} (TRIM_K {sequence.TRIM_K})")
+          f"differ by {chosen['delta']}, trim {trim} (TRIM_K {model.TRIM_K})")
     p = loop_parameters(corner, taps, levels, band, gain)
     loop = model.open_loop(p, loopbench.N, trim, taps["v_m"], band=band)
     if loop["kvco_source"] != "schematic":

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from stofrac.measure import crossings, division_counts, read_wrdata
+from stofrac.measurements.measure import crossings, division_counts, read_wrdata
 
 BASE_RATIO = 16
 # the first division runs from the start-up state, before any modulus is in force

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import measure, model, sequence
+from stofrac.models import model, sequence
+from stofrac.measurements import measure
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e4, 1e8)
@@ -254,7 +255,7 @@ def case_line(case):
 def lock_cases(p, measure_gains, known=()):
     """The trimmed lock point of every row case, with the ring's gain measured there (a ring run either side),
     and each lock point's record of that pair of runs. known holds records already made."""
-    from stofrac import fit
+    from stofrac.models import fit
 
     loops = [(mode, case, sequence.trimmed_loop(p, *case)) for mode, cases in (("integer", INTEGER_CASES),
              ("fractional", FRACTIONAL_CASES)) for case in cases]
@@ -293,9 +294,9 @@ def jitter_figures(run, measure_gains, parameters, corner, folder, run_name, kno
     run is a deck runner (deck, values, label) -> (log, folder); measure_gains(points) returns the lock-point
     records of ring runs either side of each (band, vtune), and known holds the records made already."""
     if ring_noise is None:
-        from stofrac.ringnoise import ring_phase_noise as ring_noise
+        from stofrac.measurements.ringnoise import ring_phase_noise as ring_noise
     if modulator is None:
-        from stofrac.fracspur import modulator_phase_noise as modulator
+        from stofrac.models.fracspur import modulator_phase_noise as modulator
     folder = Path(folder)
     temperature = temperature_k(corner["header"])
     p, loops, records = lock_cases(parameters, measure_gains, known)
@@ -451,7 +452,7 @@ def plot(document, out_path, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.noise", description="the jitter budget by source")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.measurements.noise", description="the jitter budget by source")
     commands = parser.add_subparsers(dest="command", required=True)
     shown = commands.add_parser("report")
     shown.add_argument("noise_json")

@@ -9,9 +9,11 @@ import time
 from pathlib import Path
 from xml.etree import ElementTree
 
-from stofrac import fit, mmdbench, model, runfolder
+from stofrac.models import fit, model
+from stofrac.measurements import runfolder
+from stofrac.benches import mmdbench
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FLOW = ROOT / "flow"
 COCOTB_FOLDER = ROOT / "tests" / "cocotb"
 DESIGN = "stofrac_ctrl"

@@ -3,7 +3,9 @@ import math
 import subprocess
 import sys
 
-from stofrac import bench, loopbench, sequence, spice
+from stofrac.models import sequence
+from stofrac.measurements import spice
+from stofrac.benches import bench, loopbench
 
 # half a band step either side of V_M, the voltages at which the band search can leave a loop
 LOCK_HALF_V = 0.030
@@ -168,7 +170,7 @@ def measure(runs, seeds):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m stofrac.offsetbench",
+    argparse.ArgumentParser(prog="python3 -m stofrac.benches.offsetbench",
                             description="the loop's static offset at the lock points and over the lock range"
                             ).parse_args(argv)
     try:

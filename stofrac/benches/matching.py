@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from stofrac import measure, mismatch, spice
+from stofrac.measurements import measure, mismatch, spice
 
 SEEDS = range(1, 17)
 PUMP_POINTS = ((15, 0.20), (15, 0.45), (0, 0.20), (0, 0.45), (8, 0.325))
@@ -194,7 +194,7 @@ def summary(results):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.matching")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.benches.matching")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     options = parser.parse_args(arguments)
 

@@ -9,9 +9,10 @@ from xml.etree import ElementTree
 
 import numpy as np
 
-from stofrac import mash, runfolder
+from stofrac.reference import mash
+from stofrac.measurements import runfolder
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/stofrac_mash.sv", "rtl/stofrac_modulus.sv", "rtl/tb_mash.sv"]
 CYCLES = 100_000
 SEED = 0x00001

@@ -4,9 +4,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from stofrac import bench, fit, ringsweep, spice
+from stofrac.models import fit
+from stofrac.measurements import spice
+from stofrac.benches import bench, ringsweep
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 # the leaf cells of the blocks bench, in the order of the sign-off configuration
 CELLS = ["bias", "pfd", "cp", "lf", "calref", "vco", "mmd", "div16", "clkbuf"]
 CROSSINGS = [name for name in ringsweep.CORNERS if name not in ("tt", "ss", "ff")]
@@ -44,13 +46,13 @@ def corner(name, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.crossings",
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.benches.crossings",
                                      description="the blocks bench at a crossing outside the sign-off corners")
     parser.add_argument("--crossing", choices=CROSSINGS, required=True)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "crossings")
     arguments = parser.parse_args(argv)
     folder = arguments.folder / arguments.crossing
-    command = f"python3 -m stofrac.crossings --crossing {arguments.crossing}"
+    command = f"python3 -m stofrac.benches.crossings --crossing {arguments.crossing}"
     try:
         measurements, parameters = bench.blocks(corner(arguments.crossing, folder), command)
         fit.write(parameters, folder / f"fitted_{arguments.crossing}.json", command,

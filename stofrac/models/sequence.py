@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import optimize
 
-from stofrac import eventloop, model
+from stofrac.models import eventloop, fit, model
 
 RESET_CYCLES = 64
 SETTLE_CYCLES = 16
@@ -28,10 +28,6 @@ OVERRIDE_MASK = 0x1F1F
 LEVEL_STEP = 1.11
 THRESHOLDS = [round(4096 * LEVEL_STEP ** (j - 0.5)) for j in range(1, 16)]
 
-# Q12; the geometric middle of the window of constants (trim_window) that kept every case inside the bandwidth
-# row on the measured gain at tt, ss and ff with the pump's first lowered levels, 2457 to 3754. On the fits in
-# tests/cases the window is 2419 to 3568, and 3037 leaves 21 % of the row free at both ends after rounding.
-TRIM_K = 3037
 BANDWIDTH_ROW_HZ = (2.8e6, 5.2e6)
 
 BANDWIDTH_HZ = 4e6
@@ -41,7 +37,7 @@ def target_count(n_int, frac=0, frac_en=False):
     return MON_DIVIDE * n_int + (((frac + 2**15) >> 16) if frac_en else 0)
 
 
-def trim_code(target, delta, trim_k=TRIM_K):
+def trim_code(target, delta, trim_k=model.TRIM_K):
     return sum(1 for threshold in THRESHOLDS if target * trim_k >= delta * threshold)
 
 
@@ -169,7 +165,7 @@ class Sequencer:
     (every close when pull_closes is None) until calibration starts again.
     """
 
-    def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=TRIM_K, auto_recal=False,
+    def __init__(self, p, n_int, frac, frac_en, seed, cycles, trim_k=model.TRIM_K, auto_recal=False,
                  override=OVERRIDE_RESET, events=(), pull_hz=None, pull_closes=None, until=None):
         self.p = p
         self.word = (n_int, frac, frac_en, seed)
@@ -435,7 +431,7 @@ class Sequencer:
 
 
 def cold_start(p, n_int, frac=0, frac_en=False, seed=1, c1_v=0.0, max_windows=32, hold_windows=0,
-               trim_k=TRIM_K, auto_recal=False, override=OVERRIDE_RESET, events=(), pull_hz=None, pull_closes=None,
+               trim_k=model.TRIM_K, auto_recal=False, override=OVERRIDE_RESET, events=(), pull_hz=None, pull_closes=None,
                until=None):
     """Cold start with the filter at c1_v (0 V from power-up) through calibration to LOCK.
 
@@ -481,7 +477,7 @@ def with_ical_error(p, error):
                      delta_v=p.delta_v * scale, ical_a=p.ical_a * scale, ical_ratio_error=error)
 
 
-def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1, trim_k=TRIM_K):
+def trimmed_loop(p, n_int, frac=0, frac_en=False, seed=1, trim_k=model.TRIM_K):
     """Band search and trim on the event model, then the linear loop at the band's lock point."""
     cycles = RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES) + 2 * 400
     sequencer = Sequencer(p, n_int, frac, frac_en, seed, cycles, trim_k)
@@ -505,7 +501,7 @@ def worst_loops(loops):
     return margin, bandwidth
 
 
-def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND), trim_k=TRIM_K):
+def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND), trim_k=model.TRIM_K):
     """Worst phase margin and the bandwidth farthest from 4 MHz over N and the I_cal bound."""
     loops = [trimmed_loop(with_ical_error(p, error), *case, trim_k=trim_k) | {"ical_error": error}
              for case in cases for error in ical_errors]
@@ -563,19 +559,17 @@ def acquisition(p, n_values=ACQUISITION_N, ical_errors=(-ICAL_BOUND, 0.0, ICAL_B
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.sequence")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.models.sequence")
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--nominal", choices=sorted(model.CORNERS),
                       help="print the model's rows for the corner's nominal parameters")
     mode.add_argument("--trim-window", nargs="+", metavar="FITTED",
-                      help="print the window of trim constants for these fitted parameter files (stofrac.fit)")
+                      help="print the window of trim constants for these fitted parameter files (stofrac.models.fit)")
     mode.add_argument("--acquisition", nargs="+", metavar="FITTED",
                       help="print the lock windows of cold starts over N and the I_cal bound for these fitted "
                            "parameter files")
     args = parser.parse_args(argv)
     if args.acquisition:
-        from stofrac import fit
-
         slowest = 0
         missed = 0
         for path in args.acquisition:
@@ -594,8 +588,6 @@ def main(argv=None):
         print(f"missed_locks = {missed}")
         return 1 if missed else 0
     if args.trim_window:
-        from stofrac import fit
-
         sets = [fit.read(path) for path in args.trim_window]
         print(f"# fitted parameters: {', '.join(args.trim_window)}")
         for path, p in zip(args.trim_window, sets):
@@ -610,7 +602,7 @@ def main(argv=None):
                 print(f"{name} = {edge}")
             else:
                 print(f"# {name} lies outside the constants searched, {k_range[0]} to {k_range[1]}")
-        print(f"trim_k_built = {TRIM_K}")
+        print(f"trim_k_built = {model.TRIM_K}")
         if lowest > highest:
             print(f"no trim constant in {k_range[0]} to {k_range[1]} keeps every case inside "
                   f"{BANDWIDTH_ROW_HZ[0] / 1e6:g} to {BANDWIDTH_ROW_HZ[1] / 1e6:g} MHz", file=sys.stderr)

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
-from stofrac import mash, model
+from stofrac.reference import mash
+from stofrac.models import model
 
 # state vector layout
 TIME, V_C, V_ZERO, V_F, V_CAL, PHASE, TARGET, DIVISION, PENDING, UP, DOWN, UP_RISE, DOWN_RISE, RESET_END, \

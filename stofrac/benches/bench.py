@@ -10,10 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import (blockfigures, fracspur, loopbench, loopfigures, measure, mismatch, model, noise, sequence, spice,
-                     spur)
+from stofrac.models import fracspur, model, sequence
+from stofrac.measurements import blockfigures, loopfigures, measure, mismatch, noise, spice, spur
+from stofrac.benches import loopbench
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 250e6
 WINDOW_V = blockfigures.WINDOW_V
 BANDS = 16
@@ -258,7 +259,7 @@ def lock_point_records(points, frequency):
 
 def slope_agreement(parameters, records):
     """Each lock point's measured gain against the model's interpolant, and the worst difference (%)."""
-    from stofrac import fit, model
+    from stofrac.models import fit, model
 
     if not records:
         raise ValueError("no lock point to compare the model's ring slope with")
@@ -406,7 +407,7 @@ def model_figures(measurements, runs=None, ripple=None):
     """The model's rows. With runs, the ring deck is run either side of every lock point first, and the rows
     take the gain measured there; the lock points are added to the measurements. The pulse pair's charge is
     run through ripple when given, so that a later spur run of the same case reuses it."""
-    from stofrac import fit, sequence
+    from stofrac.models import fit, sequence
 
     parameters = fit.from_measurements(measurements)
     if runs is not None:
@@ -709,7 +710,7 @@ def modulus_alignment(counts, ratios_from, counted, reach=2):
 
 
 def loop():
-    from stofrac import eventloop, fit, model, sequence
+    from stofrac.models import eventloop, fit, model, sequence
 
     corner = spice.corner()
     folder = spice.prepare(corner["folder"])
@@ -849,7 +850,7 @@ def loop():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.bench", description="blocks and loop benches")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.benches.bench", description="blocks and loop benches")
     parser.add_argument("bench", choices=["blocks", "loop"])
     arguments = parser.parse_args(argv)
     try:

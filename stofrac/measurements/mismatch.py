@@ -205,7 +205,7 @@ def write(path, cells, seed=None, sigma=SIGMA, bench=None, header=""):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.mismatch")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.measurements.mismatch")
     parser.add_argument("cells", nargs="+", help="cell files, joined in this order")
     parser.add_argument("--seed", type=int, help="seed of the offsets; none gives the plain netlist")
     parser.add_argument("--sigma", type=float, default=SIGMA, help="threshold sigma in volts")

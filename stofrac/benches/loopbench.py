@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac import measure, spice
+from stofrac.measurements import measure, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["bias", "pfd", "cp", "lf", "calref", "vco", "mmd", "div16", "clkbuf"]
 
 REFERENCE_HZ = 250e6
@@ -346,9 +346,3 @@ def closed_loop(corner, behavioural, folder, preset_codes, table, cycles, phase_
     spice.reached(columns, stop)
     (folder / f"{name}.txt").write_bytes((folder / "loop.txt").read_bytes())
     return columns, release, stop, (cpu, seconds), vtune
-
-if __name__ == "__main__":
-    # the loop bench proper lives in stofrac.bench
-    from stofrac import bench
-
-    raise SystemExit(bench.main(["loop"]))

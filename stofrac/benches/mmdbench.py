@@ -4,7 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from stofrac import bench, mmd_post, sequence, spice
+from stofrac.models import sequence
+from stofrac.measurements import mmd_post, spice
+from stofrac.benches import bench
 
 N_INT = range(19, 25)
 V_M_RATIO = 0.464

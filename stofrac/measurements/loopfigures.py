@@ -1,6 +1,6 @@
 import numpy as np
 
-from stofrac import measure
+from stofrac.measurements import measure
 
 WINDOW_CYCLES = 32
 

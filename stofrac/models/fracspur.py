@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 from scipy import ndimage
 
-from stofrac import eventloop, mash, sequence
+from stofrac.reference import mash
+from stofrac.models import eventloop, sequence
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 # N_int 21 puts every word between 21 and 22, the middle of the range at 5.25 to 5.5 GHz
 N_INT = 21
@@ -266,8 +267,8 @@ def _plot(record, reference_hz, path, command):
 
 
 def read_fit(path):
-    """A committed fit (stofrac.fit.write) and the run it came from; a missing or garbled file fails."""
-    from stofrac import fit
+    """A committed fit (stofrac.models.fit.write) and the run it came from; a missing or garbled file fails."""
+    from stofrac.models import fit
 
     path = Path(path)
     try:
@@ -282,7 +283,7 @@ def read_fit(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.fracspur")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.models.fracspur")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--frac", default="0x80000", help="word whose own spectrum is printed")
     parser.add_argument("--n-int", type=int, default=N_INT)

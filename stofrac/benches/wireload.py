@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/stofrac.toml"
 PENDING = "signoff/pending"
 OUT = Path("build/wireload")
@@ -384,7 +384,7 @@ def markdown(lines, loads, pending=NO_PENDING):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stofrac.wireload")
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.benches.wireload")
     parser.add_argument("--estimated", type=Path,
                         help="a finished run of the specification's rows at the estimated load (for example "
                              "build/signoff/stofrac), used in place of a new one")

@@ -227,7 +227,7 @@ output switches get matched edges (Matching page).
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
 loop model, the reset test and the modulator match. Logic bench of the CI run of commit 8fa0ea8, on the model's
 parameters fitted to the blocks bench at tt, ss and ff on the present pump (`tests/cases/fitted_*.json`, written
-by `python3 -m stofrac.fit` from `signoff sim signoff/stofrac.toml blocks` runs on the cells of commit 9c2a17d).
+by `python3 -m stofrac.models.fit` from `signoff sim signoff/stofrac.toml blocks` runs on the cells of commit 9c2a17d).
 
 | row | limit | figure | from |
 |---|---|---|---|
