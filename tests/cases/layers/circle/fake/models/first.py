@@ -1,0 +1,5 @@
+from fake.models import second
+
+
+def value():
+    return second.value() + 1

@@ -1,0 +1,4 @@
+def value():
+    from fake.models import first
+
+    return first.__name__

@@ -1,0 +1,4 @@
+from fake.models import first
+
+def value(:
+    return first

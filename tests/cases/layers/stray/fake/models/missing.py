@@ -1,0 +1,1 @@
+from fake.models import gone

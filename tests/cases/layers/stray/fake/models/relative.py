@@ -1,0 +1,3 @@
+from ..benches import high
+
+VALUE = high.value()

@@ -1,0 +1,3 @@
+from fake.models import base
+
+VALUE = base.VALUE

@@ -1,0 +1,4 @@
+def value():
+    from fake.benches.high import value as high
+
+    return high
