@@ -171,7 +171,8 @@ def test_export_round_trip(tmp_path, measured):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_parameters_are_fits_of_their_corner(corner, tmp_path):
     document = json.loads((CASES / f"fitted_{corner}.json").read_text())
-    assert document["generator"] == "python3 -m stofrac.models.fit"
+    # these files were fitted before the package took its layers, under the fit's earlier module name
+    assert document["generator"] in ("python3 -m stofrac.models.fit", "python3 -m stofrac.fit")
     assert document["note"] == f"parameters fitted to the blocks bench at {corner}"
     assert f"blocks --corner {corner}" in document["run"]
     assert document["trim_k"] == model.TRIM_K
