@@ -1,7 +1,7 @@
 Loop model
 ==========
 
-The loop model is a phase-domain model of the synthesizer in ``stofrac/``. It has a linear part
+The loop model is a phase-domain model of the synthesizer in ``stofrac/models/``. It has a linear part
 (``model.py``) for margin, bandwidth and the small-signal step response, an event-driven part
 (``eventloop.py``, compiled with numba) that steps the loop one reference edge at a time, the
 calibration sequence of the control logic run on that event model (``sequence.py``), and the fit that

@@ -494,7 +494,7 @@ pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib an
 | `benches/` | the decks that the scripts run and the block testbenches, as plain ngspice decks, and the behavioural stand-ins in `behavioural/` |
 | `rtl/` | the control logic `stofrac_ctrl`, the modulator and its d_cosim wrapper, the reset test and the synthesis check |
 | `flow/` | the logic's flow configuration and constraints, its run script and the OpenSTA scripts of the flow bench |
-| `stofrac/` | the blocks, loop, matching, logic and flow benches, the loop model and its fit, the measurements and the reference modulator |
+| `stofrac/` | the Python package in four layers, each importing only those below it: the reference modulator (`reference/`), the loop model, its fit and the calibration sequence (`models/`), the measurements, runs and plots (`measurements/`) and the command benches (`benches/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | the reference pages of the blocks, benches, model and logic, the design review table and the notes on design failures |
 | `plots/` | generated plots, each naming its generator |
