@@ -17,9 +17,17 @@ build: cosim
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# block benches at the corner, the fit and the model's figures
+# signoff sim asks every row of the bench at the one corner, and the blocks bench measures reference_spur at ss
+# alone, so at tt and ff that row reads "not measured" and the command exits 1 after the rest has been printed
+SIM_STATUS = echo "signoff sim exited $$status at $(CORNER): 0 when every row of the bench is measured and met there, \
+1 when a run failed or a row was missed or not measured (its row lines above say which)"; exit $$status
+
+# block benches at the corner, the model's rows, then the fitted parameters with their sources
+MODEL_RUN = build/model/$(CORNER)
 model:
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	@status=0; signoff sim $(CONFIG) blocks --corner $(CORNER) --out $(MODEL_RUN) || status=$$?; \
+	python3 -m stofrac.fit $(MODEL_RUN)/spec/blocks/$(CORNER)/measurements.json $(MODEL_RUN)/fitted_$(CORNER).json || exit $$?; \
+	$(SIM_STATUS)
 
 # the fractional spur sweep on the corner's committed fit, FRAC's own spectrum and the sweep's time
 FRAC ?= 0x80000
@@ -31,10 +39,11 @@ spurs:
 BUDGET_RUN = build/budget/$(CORNER)/spec/blocks/$(CORNER)
 .PHONY: budget
 budget:
-	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/budget/$(CORNER)
-	python3 -m stofrac.noise report $(BUDGET_RUN)/noise.json
+	@status=0; signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/budget/$(CORNER) || status=$$?; \
+	python3 -m stofrac.noise report $(BUDGET_RUN)/noise.json || exit $$?; \
 	python3 -m stofrac.noise plot $(BUDGET_RUN)/noise.json plots/phase_noise_$(CORNER).png \
-		--generated-by "make budget CORNER=$(CORNER)"
+		--generated-by "make budget CORNER=$(CORNER)" || exit $$?; \
+	$(SIM_STATUS)
 
 pytest:
 	python3 -m pytest -q tests
