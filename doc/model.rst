@@ -338,9 +338,10 @@ every case the schematic's gain at any constant.
 
 On the first blocks runs of the reworked ring (cells of commit b783290) the window was 2457 to 3754,
 and TRIM_K was set to its middle, 3037. On the fits in tests/cases (cells of commit 8a49ef6, with the
-pump's levels set by the tree) the window is 2419 to 3568. Its middle, 2938, would leave ss at
-3.09 MHz after the trim's rounding, while 3037 keeps every case of the three corners within 3.40 to
-4.31 MHz, so the constant was kept. On the seven fitted files of the corners and the crossings the
+pump's levels set by the tree) the window was 2419 to 3568. Its middle, 2938, would have left ss at
+3.09 MHz after the trim's rounding, while 3037 kept every case of the three corners within 3.40 to
+4.31 MHz, so the constant was kept. On the fits now in tests/cases (the balanced pump of commit
+9c2a17d) the window is 2854 to 3585, with its middle at 3199, and 3037 lies inside it. On the seven fitted files of the corners and the crossings the
 window is 2542 to 3340 (Crossings page). The bandwidth failure note records the constants chosen on
 the way.
 

@@ -13,8 +13,8 @@ PUMP_BASE_A = 8.2e-6
 ICAL_CODE = 7
 # the logic's trim constant, Q12. It is the geometric middle of the window of constants (sequence.trim_window) that
 # kept every case inside the bandwidth row on the measured gain at tt, ss and ff with the pump's first lowered
-# levels, 2457 to 3754. On the fits in tests/cases the window is 2419 to 3568, and 3037 leaves 21 % of the row
-# free at both ends after rounding.
+# levels, 2457 to 3754. On the fits in tests/cases (pump of commit 9c2a17d) the window is 2854 to 3585, and 3037
+# lies inside it.
 TRIM_K = 3037
 WINDOW_V = (0.20, 0.45)
 # a measured lock-point gain serves a lock point this close in the same band
