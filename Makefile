@@ -17,6 +17,11 @@ build: cosim
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# the whole transistor deck at the corner in place of the split, for the record outside CI (30 to 40 CPU-minutes)
+.PHONY: loop-whole
+loop-whole: build
+	STOFRAC_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/whole/$(CORNER)
+
 # signoff sim asks every row of the bench at the one corner, and the blocks bench measures reference_spur at ss
 # alone, so at tt and ff that row reads "not measured" and the command exits 1 after the rest has been printed
 SIM_STATUS = echo "signoff sim exited $$status at $(CORNER): 0 when every row of the bench is measured and met there, \

@@ -482,3 +482,12 @@ def test_the_measured_charge_reaches_the_model():
     source, sink = model.pump_current(p, 5)
     assert fitted.pulse_charge_c == pytest.approx(0.66e-15 - (source - sink) * p.reset_pulse_s)
     assert "code 5, 0.3271 V" in fitted.source("pulse_charge_c")
+
+
+def test_split_reason_follows_the_whole_deck_setting():
+    assert bench.split_reason("tt", {}) == bench.SPLIT_CORNERS["tt"]
+    assert bench.split_reason("tt", {"STOFRAC_WHOLE_DECK": ""}) == bench.SPLIT_CORNERS["tt"]
+    assert bench.split_reason("tt", {"STOFRAC_WHOLE_DECK": "1"}) is None
+    assert bench.split_reason("nokit_corner", {}) is None
+    with pytest.raises(ValueError):
+        bench.split_reason("tt", {"STOFRAC_WHOLE_DECK": "yes"})

@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import json
+import os
 import re
 import resource
 import subprocess
@@ -72,6 +73,15 @@ SPLIT_CORNERS = {
           "9c2a17d, beside other runs",
 }
 TRANSISTOR_CYCLES = 10
+
+
+def split_reason(name, environ=os.environ):
+    """Why the corner runs the split, or None for the whole deck. make loop-whole sets STOFRAC_WHOLE_DECK=1 to run
+    the whole deck at any corner for the record outside CI."""
+    whole = environ.get("STOFRAC_WHOLE_DECK", "")
+    if whole not in ("", "1"):
+        raise ValueError(f"STOFRAC_WHOLE_DECK is {whole!r}; set it to 1 or leave it unset")
+    return None if whole == "1" else SPLIT_CORNERS.get(name)
 
 
 def parameter_text(value):
@@ -776,7 +786,8 @@ def loop():
         return moved
 
     # the closed loop on transistors
-    if corner["name"] in SPLIT_CORNERS:
+    split = split_reason(corner["name"])
+    if split:
         cycles = TRANSISTOR_CYCLES
         table = (grid, band_row)
         columns, release, stop, seconds, _ = loopbench.closed_loop(corner, loopbench.RING_AND_DIVIDERS, folder,
@@ -784,7 +795,7 @@ def loop():
                                                                    loopbench.PHASE_ERROR_S, "settling", retune)
         cpu += sum(seconds)
         settling = loopfigures.settling_figures(columns, corner["vdd"], target_hz, REFERENCE_HZ, stop)
-        print(f"# split at {corner['name']}, because {SPLIT_CORNERS[corner['name']]}")
+        print(f"# split at {corner['name']}, because {split}")
         print(f"# settling run: {loopbench.RUN_CYCLES} reference cycles with behavioural "
               f"{', '.join(loopbench.RING_AND_DIVIDERS)} (the ring's table measured at this corner), transistor "
               f"bias, pfd, cp, lf and calref")
