@@ -67,10 +67,10 @@ CHARGE_N = 21.5
 SPLIT_CORNERS = {
     "ss": "the whole deck took 32.4 CPU-minutes at ss, probes included, in the sign-off run of commit 17e7e43, "
           "and the CPU budget holds the split at ss",
-    "tt": "the whole deck took 32.8 CPU-minutes at tt with its probes (29.7 in the deck) on the cells of commit "
-          "9c2a17d, beside other runs, and the CPU budget holds the split at tt",
-    "ff": "the whole deck took 36.0 CPU-minutes at ff with its probes (32.7 in the deck) on the cells of commit "
-          "9c2a17d, beside other runs",
+    "tt": "the whole deck took 44.2 CPU-minutes at tt with its probes (41.2 in the deck) on the cells of commit "
+          "9c2a17d, timed on a core of its own in a run of commit b13e1ce",
+    "ff": "the whole deck took 47.0 CPU-minutes at ff with its probes (43.7 in the deck) on the cells of commit "
+          "9c2a17d, timed on a core of its own in a run of commit b13e1ce",
 }
 TRANSISTOR_CYCLES = 10
 
