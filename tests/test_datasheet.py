@@ -1,0 +1,342 @@
+import argparse
+import shutil
+
+import pytest
+
+from stofrac import datasheet
+
+CASES = datasheet.ROOT / "tests" / "cases" / "datasheet"
+RUN = CASES / "run"
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return datasheet.read_rows(datasheet.ROOT / datasheet.CONFIG)
+
+
+def row(name="r", low=None, high=None, about="", figure="blocks.x", stretch=False):
+    return datasheet.Row(name, figure, low, high, "", about, stretch)
+
+
+# margin and worst corner
+
+def test_margin_of_a_maximum():
+    limit = row(high=3.0)
+    assert datasheet.margin(limit, 2.5) == pytest.approx(0.5)
+    assert datasheet.margin(limit, 4.0) == pytest.approx(-1.0)
+
+
+def test_margin_of_a_minimum():
+    limit = row(low=55)
+    assert datasheet.margin(limit, 65) == pytest.approx(10)
+    assert datasheet.margin(limit, 50) == pytest.approx(-5)
+
+
+def test_margin_of_a_negative_maximum():
+    limit = row(high=-35)
+    assert datasheet.margin(limit, -82) == pytest.approx(47)
+    assert datasheet.margin(limit, -30) == pytest.approx(-5)
+
+
+def test_margin_of_two_sides_takes_the_nearer():
+    limit = row(low=2.8, high=5.2)
+    assert datasheet.margin(limit, 3.0) == pytest.approx(0.2)
+    assert datasheet.margin(limit, 5.0) == pytest.approx(0.2)
+    assert datasheet.margin(limit, 2.0) == pytest.approx(-0.8)
+    assert datasheet.margin(limit, 6.0) == pytest.approx(-0.8)
+
+
+@pytest.mark.parametrize("limit, low_value, high_value, expected", [
+    (row(high=3.0), 2.2, 2.5, "high"),
+    (row(low=55), 60, 66, "low"),
+    (row(low=2.8, high=5.2), 3.1, 4.0, "low"),
+    (row(low=2.8, high=5.2), 4.0, 5.0, "high"),
+])
+def test_worst_corner_in_both_orders(limit, low_value, high_value, expected):
+    for first, second in ((low_value, high_value), (high_value, low_value)):
+        values = {"tt": first, "ss": second}
+        corner, value, _ = datasheet.worst(limit, values)
+        assert value == (low_value if expected == "low" else high_value)
+        assert values[corner] == value
+
+
+def test_worst_of_nothing_is_none():
+    assert datasheet.worst(row(high=1), {}) is None
+
+
+# source of a row
+
+@pytest.mark.parametrize("about, expected", [
+    ("lowest ring frequency over all bands (schematic)", "schematic"),
+    ("open-loop phase margin after band search and trim (model)", "model"),
+    ("unity-gain frequency (model on the schematic's pump levels and ring gain at V_M +-5 mV)", "model"),
+    ("integrated rms jitter, worst of N = 19 (estimate from device noise and simulated sensitivities)", "estimate"),
+    ("ring gain of the interpolant (model against schematic)", "model against schematic"),
+    ("monitor frequency against the output (logic bench)", "logic bench"),
+    ("power of the routed logic at the typical library corner (flow)", "flow"),
+    ("model against transistors on the response to a phase step", "model against schematic"),
+])
+def test_source_from_the_about_text(about, expected):
+    assert datasheet.source(row(about=about), []) == expected
+
+
+def test_source_of_a_copy_and_of_a_stretch_row():
+    first = row("first", high=1, about="a figure (schematic)", figure="loop.x")
+    copy = row("copy", high=1, about="as first, at every corner", figure="loop.x")
+    stretch = row("stretch", high=0.5, about="stretch goal", figure="loop.x", stretch=True)
+    rows = [first, copy, stretch]
+    assert datasheet.source(copy, rows) == "schematic"
+    assert datasheet.source(stretch, rows) == "schematic"
+
+
+def test_source_from_the_bench():
+    assert datasheet.source(row(about="violations left by the router", figure="flow.v"), []) == "flow"
+    assert datasheet.source(row(about="failed checks", figure="logic.f"), []) == "logic bench"
+
+
+def test_unknown_source_fails():
+    with pytest.raises(datasheet.DatasheetError, match="r"):
+        datasheet.source(row(about="a figure (a guess)"), [])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source(row(about="a figure without a source", figure="blocks.x"), [])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source(row("copy", about="as nothing, at every corner"), [])
+
+
+def test_every_project_row_has_a_source(rows):
+    sources = {item.name: datasheet.source(item, rows) for item in rows}
+    assert sources["range_low"] == "schematic"
+    assert sources["bandwidth"] == "model"
+    assert sources["jitter_integer"] == "estimate"
+    assert sources["lock_frequency"] == "schematic"
+    assert sources["bandwidth_stretch"] == "model"
+    assert sources["timing_setup"] == "flow"
+    assert sources["model_agreement"] == "model against schematic"
+
+
+# printed digits
+
+def test_figure_text_and_its_read_back():
+    assert datasheet.figure_text(2.38755) == "2.388"
+    assert datasheet.figure_text(-82.0826) == "-82.08"
+    assert datasheet.figure_text(0.0193) == "0.01930"
+    assert datasheet.figure_text(342.038) == "342.0"
+    assert datasheet.figure_text(51.0) == "51"
+    assert datasheet.same_figure("2.388", 2.38755)
+    assert not datasheet.same_figure("2.388", 2.3895)
+    assert not datasheet.same_figure("2.388", 2 * 2.38755)
+    assert not datasheet.same_figure("-82.08", 82.0826)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.same_figure("2.3.8", 2.38)
+
+
+# check of a written table against a run
+
+@pytest.fixture
+def written(rows, tmp_path):
+    values = datasheet.read_values(RUN / "spec" / "values.csv", rows)
+    path = tmp_path / "datasheet.md"
+    path.write_text("# sheet\n\n" + datasheet.row_table(rows, values) + "\nafter the table\n")
+    return path
+
+
+def test_check_passes_on_its_own_table(written, rows):
+    assert datasheet.check(written, RUN, rows) == []
+
+
+def test_check_catches_a_changed_figure(written, rows):
+    written.write_text(written.read_text().replace("| 3.079 |", "| 3.080 |"))
+    differences = datasheet.check(written, RUN, rows)
+    assert len(differences) == 1 and "bandwidth at ss" in differences[0]
+
+
+def test_check_catches_a_figure_dropped_from_a_corner(written, rows):
+    text = written.read_text().replace("| -82.08 |", "|  |")
+    written.write_text(text)
+    differences = datasheet.check(written, RUN, rows)
+    assert len(differences) == 1 and "reference_spur at ss" in differences[0]
+
+
+def test_check_catches_a_missing_row(written, rows):
+    lines = [line for line in written.read_text().splitlines() if not line.startswith("| range_low |")]
+    written.write_text("\n".join(lines) + "\n")
+    differences = datasheet.check(written, RUN, rows)
+    assert differences == ["range_low: in the run, missing from the datasheet"]
+
+
+def test_check_fails_on_a_garbled_line(written, rows):
+    written.write_text(written.read_text().replace("| lock_count | ≤ 0 |", "| lock_count ≤ 0 |"))
+    with pytest.raises(datasheet.DatasheetError, match="can't be read"):
+        datasheet.check(written, RUN, rows)
+
+
+def test_check_fails_on_a_figure_that_is_no_number(written, rows):
+    written.write_text(written.read_text().replace("| 3.079 |", "| 3.O79 |"))
+    with pytest.raises(datasheet.DatasheetError, match="not a figure"):
+        datasheet.check(written, RUN, rows)
+
+
+def test_check_fails_without_a_table(tmp_path, rows):
+    path = tmp_path / "datasheet.md"
+    path.write_text("# sheet\n\nno table here\n")
+    with pytest.raises(datasheet.DatasheetError, match="table of rows"):
+        datasheet.check(path, RUN, rows)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.check(tmp_path / "missing.md", RUN, rows)
+
+
+def test_check_command_exit_status(written):
+    assert datasheet.main(["check", "--run", str(RUN), str(written)]) == 0
+    written.write_text(written.read_text().replace("| 4.212 |", "| 4.213 |"))
+    assert datasheet.main(["check", "--run", str(RUN), str(written)]) == 1
+
+
+# inputs
+
+def test_values_garbled_or_unknown_fail(rows, tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\nrange_low,tt,fast,GHz\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_values(path, rows)
+    path.write_text("row,where,value,unit\nno_such_row,tt,1,GHz\n")
+    with pytest.raises(datasheet.DatasheetError, match="not in the configuration"):
+        datasheet.read_values(path, rows)
+    path.write_text("row,where,value,unit\nrange_low,tt,1,GHz\nrange_low,tt,2,GHz\n")
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.read_values(path, rows)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "missing.csv", rows)
+
+
+def test_provenance(tmp_path):
+    assert datasheet.provenance(RUN) == "test case written by hand, not a run"
+    with pytest.raises(datasheet.DatasheetError, match="provenance"):
+        datasheet.provenance(tmp_path)
+    (tmp_path / "provenance.txt").write_text("one\ntwo\n")
+    with pytest.raises(datasheet.DatasheetError, match="one line"):
+        datasheet.provenance(tmp_path)
+
+
+def options(tmp_path, **changed):
+    values = dict(run=RUN, wireload=CASES / "wireload", whole=[CASES / "whole_ff"], bist=CASES / "bist",
+                  ci_times="none", output=tmp_path / "datasheet.md", plots=tmp_path / "plots",
+                  python="python3", argv=[])
+    values.update(changed)
+    return argparse.Namespace(**values)
+
+
+def test_missing_input_folders_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="sign-off run folder .*nowhere"):
+        datasheet.generate(options(tmp_path, run=tmp_path / "nowhere"))
+    with pytest.raises(datasheet.DatasheetError, match="read-back folder"):
+        datasheet.need_folder(tmp_path / "nowhere", "the read-back folder")
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_times_of_the_children():
+    seconds = datasheet.read_times(CASES / "ci.times")
+    assert seconds == pytest.approx(185 * 60 + 32.839 + 2 * 60 + 57.918)
+
+
+def test_garbled_times_fail(tmp_path):
+    path = tmp_path / "ci.times"
+    path.write_text("0m0.000s 0m0.007s\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_times(path)
+    path.write_text("0m0.000s 0m0.007s\n185 minutes 2m57.918s\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_times(path)
+
+
+def test_bist_result(tmp_path):
+    result = datasheet.read_bist(CASES / "bist")
+    assert result["transistor"]["gate"] == 256 and result["transistor"]["code"] == 344
+    assert [point["error_ppm"] for point in result["model"]["points"]] == [0.0, -162.8]
+    shutil.copytree(CASES / "bist", tmp_path / "bist")
+    path = tmp_path / "bist" / "result.json"
+    path.write_text(path.read_text().replace('"code": 344,', ""))
+    with pytest.raises(datasheet.DatasheetError, match="lacks a field"):
+        datasheet.read_bist(tmp_path / "bist")
+    path.write_text("{")
+    with pytest.raises(datasheet.DatasheetError, match="not JSON"):
+        datasheet.read_bist(tmp_path / "bist")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_bist(tmp_path / "nowhere")
+
+
+def test_bench_cpu_needs_every_figure(tmp_path):
+    folder = tmp_path / "spec" / "pump" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("step_min_pct = 10.9\ncpu_s = 91.2\n")
+    assert datasheet.bench_cpu(tmp_path / "spec") == {"pump": {"tt": 91.2}}
+    (folder / "command.log").write_text("step_min_pct = 10.9\n")
+    with pytest.raises(datasheet.DatasheetError, match="cpu_s"):
+        datasheet.bench_cpu(tmp_path / "spec")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_cpu(tmp_path / "empty")
+
+
+# sections read from bench logs
+
+def log(path):
+    return (*datasheet.read_log(path), path)
+
+
+def test_bandwidth_and_spur_sections():
+    blocks = {"ss": log(CASES / "blocks.log")}
+    rows, cases = datasheet.bandwidth_section(blocks)
+    assert "| ss | 3.079 MHz | 4.736 MHz | 0.7822 dB | 65.14° | N = 21.5, I_cal error +0.05 |" in rows
+    assert cases.count("| ss | 21.5 |") == 2
+    spurs = datasheet.spur_section(blocks)
+    assert "| ss | near 0.5 | 16 | -64.2 | 62500.00 | 0x80000 | 1 | -59.0 |" in spurs
+    assert "| ss | drawn | 16 | no line over the floor |" in spurs
+    assert "| ss | **largest** | 64 | -64.20 | 62500 | 0x80000 |" in spurs
+
+
+def test_sections_fail_without_their_lines(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("bandwidth_mhz = 3.0\ncpu_s = 1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bandwidth_section({"tt": log(path)})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spur_section({"tt": log(path)})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_section({"tt": log(path)})
+
+
+def test_whole_deck_beside_the_split(tmp_path):
+    split = tmp_path / "split.log"
+    text = (CASES / "whole_ff" / "spec" / "loop" / "ff" / "command.log").read_text()
+    split.write_text(text.replace("# whole transistor deck", "# split at ff, because of a test")
+                     + "settling_cpu_s = 250\n")
+    splits = {corner: log(split) for corner in datasheet.CORNERS}
+    whole = log(CASES / "whole_ff" / "spec" / "loop" / "ff" / "command.log")
+    table = datasheet.loop_section(splits, {"ff": (*whole, "case")})
+    assert "| figure | split in the sign-off, tt | split in the sign-off, ss | split in the sign-off, ff | " \
+           "whole deck alone, ff |" in table
+    assert "| count errors | 0 of 120 | 0 of 120 | 0 of 120 | 0 of 120 |" in table
+    assert "| settling run CPU (s) | 250 | 250 | 250 |  |" in table
+    broken = tmp_path / "whole.log"
+    broken.write_text(text.replace("power_mw = 13.01\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="power_mw"):
+        datasheet.loop_section(splits, {"ff": (*log(broken), "case")})
+
+
+# ports and registers
+
+def test_ports_and_registers():
+    analog = {port[0]: port for port in datasheet.analog_ports(datasheet.ROOT / "cells" / "pll.sp")}
+    assert analog["sel[2:0]"][2] == "3" and analog["b[3:0]"][2] == "4" and analog["clk_out"][1] == "out"
+    logic = {port[0]: port for port in datasheet.logic_ports(datasheet.ROOT / "rtl" / "stofrac_ctrl.sv",
+                                                             datasheet.ROOT / "doc" / "logic.rst")}
+    assert logic["pwdata"][1:3] == ("in", "32") and logic["trim"][4] == "7"
+    addresses, fields = datasheet.registers(datasheet.ROOT / "doc" / "logic.rst")
+    assert [line[1] for line in addresses] == ["CTRL", "DIVIDER", "SEED", "OVERRIDE", "STATUS", "MONITOR"]
+    assert ["CTRL", "5", "short_gate"] in [line[:3] for line in fields]
+
+
+def test_a_pin_without_a_meaning_fails(tmp_path):
+    path = tmp_path / "pll.sp"
+    path.write_text(".subckt pll vdd vss ref spare\n.ends pll\n")
+    with pytest.raises(datasheet.DatasheetError, match="spare"):
+        datasheet.analog_ports(path)
