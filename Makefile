@@ -39,8 +39,17 @@ budget:
 pytest:
 	python3 -m pytest -q tests
 
+# Each run folder gets one line naming its commit, tree and command, which the datasheet prints beside the
+# run's figures. The tree's state is taken before the run, and a line left by an earlier run is removed first.
+RUN_STATE = commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	tree=$$(test -z "$$(git status --porcelain 2>/dev/null)" && echo clean tree || echo modified tree)
+provenance = echo "commit $$commit, $$tree, $(1), $$(date -u +%F)" > $(2)/provenance.txt
+
 signoff: build
-	signoff run $(CONFIG)
+	rm -f build/signoff/stofrac/provenance.txt
+	$(RUN_STATE); signoff run $(CONFIG); status=$$?; \
+	if [ -f build/signoff/stofrac/report.json ]; then $(call provenance,make signoff,build/signoff/stofrac); fi; \
+	exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -61,4 +70,34 @@ flow-plot:
 # the specification's rows at the estimated and at twice the estimated wire load, ESTIMATED=FOLDER reuses a run
 .PHONY: wireload
 wireload: build
-	python3 -m stofrac.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED))
+	rm -f build/wireload/provenance.txt
+	$(RUN_STATE); python3 -m stofrac.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED)); status=$$?; \
+	if [ -f build/wireload/table.md ]; then \
+	$(call provenance,make wireload$(if $(ESTIMATED), ESTIMATED=$(ESTIMATED)),build/wireload); fi; \
+	exit $$status
+
+# The datasheet from finished runs, each folder with its provenance.txt. WHOLE lists runs of the whole
+# transistor deck, one corner each, and CI_TIMES=none leaves out the CPU of .ci/run, which only .ci/run writes.
+RUN ?= build/signoff/stofrac
+WIRELOAD ?= build/wireload
+WHOLE ?= build/whole_tt build/whole_ff
+BIST ?= build/bist
+CI_TIMES ?= build/ci.times
+.PHONY: datasheet datasheet-check
+datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(BIST)/provenance.txt
+	python3 -m stofrac.datasheet --run $(RUN) --wireload $(WIRELOAD) $(addprefix --whole ,$(WHOLE)) \
+		--bist $(BIST) --ci-times $(CI_TIMES)
+
+datasheet-check:
+	python3 -m stofrac.datasheet check --run $(RUN) doc/datasheet.md
+
+# A missing default run is made first. The sign-off takes about 190 CPU-minutes (31 minutes on eight cores),
+# and the wire-load run, which reuses it and runs the rows at twice the load, about 150 CPU-minutes more.
+build/signoff/stofrac/provenance.txt:
+	$(MAKE) signoff
+
+build/wireload/provenance.txt: | build/signoff/stofrac/provenance.txt
+	$(MAKE) wireload ESTIMATED=build/signoff/stofrac
+
+build/bist/provenance.txt:
+	$(MAKE) bist
