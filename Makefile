@@ -77,16 +77,17 @@ wireload: build
 	exit $$status
 
 # The datasheet from finished runs, each folder with its provenance.txt. WHOLE lists runs of the whole
-# transistor deck, one corner each, and CI_TIMES=none leaves out the CPU of .ci/run, which only .ci/run writes.
+# transistor deck, one corner each. An empty WHOLE or BIST, or CI_TIMES=none, leaves that part out and the
+# datasheet says so; build/ci.times is written by .ci/run alone.
 RUN ?= build/signoff/stofrac
 WIRELOAD ?= build/wireload
 WHOLE ?= build/whole_tt build/whole_ff
 BIST ?= build/bist
 CI_TIMES ?= build/ci.times
 .PHONY: datasheet datasheet-check
-datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(BIST)/provenance.txt
+datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(if $(BIST),$(BIST)/provenance.txt)
 	python3 -m stofrac.datasheet --run $(RUN) --wireload $(WIRELOAD) $(addprefix --whole ,$(WHOLE)) \
-		--bist $(BIST) --ci-times $(CI_TIMES)
+		$(if $(BIST),--bist $(BIST)) --ci-times $(CI_TIMES)
 
 datasheet-check:
 	python3 -m stofrac.datasheet check --run $(RUN) doc/datasheet.md
