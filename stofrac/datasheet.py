@@ -164,6 +164,8 @@ def read_values(path, rows):
             raise DatasheetError(f"{path} line {number}: value '{text}' of {name} is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path} line {number}: value '{text}' of {name} is not finite")
+        if where not in CORNERS:
+            raise DatasheetError(f"{path} line {number}: {name} is given at '{where}', which is no corner")
         if where in values.get(name, {}):
             raise DatasheetError(f"{path} line {number}: {name} at {where} is given twice")
         values.setdefault(name, {})[where] = value

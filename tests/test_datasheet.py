@@ -201,6 +201,9 @@ def test_values_garbled_or_unknown_fail(rows, tmp_path):
     path.write_text("row,where,value,unit\nno_such_row,tt,1,GHz\n")
     with pytest.raises(datasheet.DatasheetError, match="not in the configuration"):
         datasheet.read_values(path, rows)
+    path.write_text("row,where,value,unit\nrange_low,slow,1,GHz\n")
+    with pytest.raises(datasheet.DatasheetError, match="no corner"):
+        datasheet.read_values(path, rows)
     path.write_text("row,where,value,unit\nrange_low,tt,1,GHz\nrange_low,tt,2,GHz\n")
     with pytest.raises(datasheet.DatasheetError, match="twice"):
         datasheet.read_values(path, rows)
