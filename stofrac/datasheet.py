@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import textwrap
 import time
 import tomllib
 from dataclasses import dataclass
@@ -538,6 +539,10 @@ def registers(page):
 
 # plots
 
+def plot_title(what, label):
+    return "\n".join([what, *textwrap.wrap(label, 64)])
+
+
 def clear_plots(folder):
     for path in Path(folder).glob(f"{PLOT_PREFIX}*.png"):
         path.unlink()
@@ -726,7 +731,7 @@ def loop_section(splits, wholes):
         heading.append(f"{'split' if is_split(comments) else 'whole deck'} in the sign-off, {corner}")
         columns.append((figures, path, is_split(comments)))
         if corner in wholes:
-            heading.append(f"whole deck alone, {corner}")
+            heading.append(f"whole deck, {corner}")
             columns.append((wholes[corner][0], wholes[corner][2], False))
     rows = []
     for name, key, form in LOOP_FIGURES:
@@ -875,20 +880,20 @@ def generate(options):
     for corner in CORNERS:
         made[f"tuning_{corner}"] = plots / f"{PLOT_PREFIX}ring_tuning_{corner}.png"
         tuning_plot(spec / "blocks" / corner / "measurements.json", made[f"tuning_{corner}"],
-                    f"ring tuning at {corner}, blocks bench (schematic)\n{run_label}")
+                    plot_title(f"ring tuning at {corner}, blocks bench (schematic)", run_label))
     made["lock_tt"] = plots / f"{PLOT_PREFIX}lock_tt.png"
     split_kind = "transistor run of the split" if is_split(splits["tt"][1]) else "whole deck"
     lock_plot(spec / "loop" / "tt", "tt", made["lock_tt"],
-              f"loop bench at tt, N = 21.5, {split_kind} (schematic) and model\n{run_label}")
+              plot_title(f"loop bench at tt, N = 21.5, {split_kind} (schematic) and model", run_label))
     if is_split(splits["tt"][1]):
         made["settling_tt"] = plots / f"{PLOT_PREFIX}settling_tt.png"
         lock_plot(spec / "loop" / "tt", "tt", made["settling_tt"],
-                  f"loop bench at tt, N = 21.5, settling run (ring and dividers behavioural)\n{run_label}",
+                  plot_title("loop bench at tt, N = 21.5, settling run (ring and dividers behavioural)", run_label),
                   waves_name="settling.txt", with_model=False)
     for corner, (_, _, path, label) in wholes.items():
         made[f"whole_{corner}"] = plots / f"{PLOT_PREFIX}lock_whole_{corner}.png"
         lock_plot(path.parent, corner, made[f"whole_{corner}"],
-                  f"whole deck at {corner}, N = 21.5 (schematic) and model\n{label}")
+                  plot_title(f"whole deck at {corner}, N = 21.5 (schematic) and model", label))
     jitter_row = next(row for row in rows if row.name == "jitter_integer")
     noise_corner = worst(jitter_row, values.get("jitter_integer", {}))
     if noise_corner is None:
@@ -973,11 +978,11 @@ def generate(options):
              "cycles on transistors alone.", ""]
     text += [loop_section(splits, wholes)]
     if wholes:
-        text += [" ".join(f"The whole deck at {corner} ran alone in {path.parents[3]} ({label})."
+        text += [" ".join(f"The whole deck at {corner} ran in {path.parents[3]} ({label})."
                           for corner, (_, _, path, label) in wholes.items()), ""]
         text += [image(f"whole_{corner}", f"whole deck at {corner}") for corner in wholes] + [""]
     else:
-        text += ["No run of the whole deck alone was given to the generator.", ""]
+        text += ["No run of the whole deck was given to the generator.", ""]
     text += [image("lock_tt", "loop bench at tt")]
     if "settling_tt" in made:
         text += [image("settling_tt", "settling run at tt")]

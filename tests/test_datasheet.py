@@ -316,7 +316,7 @@ def test_whole_deck_beside_the_split(tmp_path):
     whole = log(CASES / "whole_ff" / "spec" / "loop" / "ff" / "command.log")
     table = datasheet.loop_section(splits, {"ff": (*whole, "case")})
     assert "| figure | split in the sign-off, tt | split in the sign-off, ss | split in the sign-off, ff | " \
-           "whole deck alone, ff |" in table
+           "whole deck, ff |" in table
     assert "| count errors | 0 of 120 | 0 of 120 | 0 of 120 | 0 of 120 |" in table
     assert "| settling run CPU (s) | 250 | 250 | 250 |  |" in table
     broken = tmp_path / "whole.log"
