@@ -1017,12 +1017,12 @@ def generate(options):
 
     text += ["## CPU time", "",
              f"CPU-seconds of each bench at each corner in the sign-off run, as each bench prints them "
-             f"({run_label}). The benches sum to {bench_total / 60:.1f} CPU-minutes."]
+             f"({run_label}). The benches and the planted faults sum to {bench_total / 60:.1f} CPU-minutes."]
     if ci_seconds is None:
         text += ["The CPU time of .ci/run was not given to the generator.", ""]
     else:
         text += [f"The .ci/run that made the run took {ci_seconds / 60:.1f} CPU-minutes (user and system time of "
-                 "its children), which adds the tests, the set-up of each run and numba's compilation.", ""]
+                 "its children), which also counts the tests, the set-up of each run and numba's compilation.", ""]
     text += [cpu_table]
 
     text += ["## Open items", "",
