@@ -20,7 +20,11 @@ loop: build
 # the whole transistor deck at the corner in place of the split, for the record outside CI (30 to 40 CPU-minutes)
 .PHONY: loop-whole
 loop-whole: build
-	STOFRAC_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/whole/$(CORNER)
+	rm -f build/whole/$(CORNER)/provenance.txt
+	$(RUN_STATE); STOFRAC_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/whole/$(CORNER); \
+	status=$$?; if [ $$status = 0 ]; then \
+	$(call provenance,make loop-whole CORNER=$(CORNER),build/whole/$(CORNER)); fi; \
+	exit $$status
 
 # signoff sim asks every row of the bench at the one corner, and the blocks bench measures reference_spur at ss
 # alone, so at tt and ff that row reads "not measured" and the command exits 1 after the rest has been printed
@@ -53,8 +57,18 @@ budget:
 pytest:
 	python3 -m pytest -q tests
 
+# Each run folder that ends with exit status 0 gets one line naming its commit, tree and command, which the
+# datasheet prints beside the run's figures. The tree's state is taken before the run, and a line left by an
+# earlier run is removed first.
+RUN_STATE = commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	tree=$$(test -z "$$(git status --porcelain 2>/dev/null)" && echo clean tree || echo modified tree)
+provenance = echo "commit $$commit, $$tree, $(1), $$(date -u +%F)" > $(2)/provenance.txt
+
 signoff: build
-	signoff run $(CONFIG)
+	rm -f build/signoff/stofrac/provenance.txt
+	$(RUN_STATE); signoff run $(CONFIG); status=$$?; \
+	if [ $$status = 0 ]; then $(call provenance,make signoff,build/signoff/stofrac); fi; \
+	exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -75,4 +89,43 @@ flow-plot:
 # the specification's rows at the estimated and at twice the estimated wire load, ESTIMATED=FOLDER reuses a run
 .PHONY: wireload
 wireload: build
-	python3 -m stofrac.benches.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED))
+	rm -f build/wireload/provenance.txt
+	$(RUN_STATE); python3 -m stofrac.benches.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED)); status=$$?; \
+	if [ $$status = 0 ]; then \
+	$(call provenance,make wireload$(if $(ESTIMATED), ESTIMATED=$(ESTIMATED)),build/wireload); fi; \
+	exit $$status
+
+# The datasheet from finished runs, each folder with its provenance.txt. WHOLE lists runs of the whole
+# transistor deck, one corner each. An empty WHOLE or BIST, or CI_TIMES=none, leaves that part out and the
+# datasheet says so; build/ci.times is written by .ci/run alone.
+RUN ?= build/signoff/stofrac
+WIRELOAD ?= build/wireload
+WHOLE ?= build/whole/tt build/whole/ff
+BIST ?= build/bist
+CI_TIMES ?= build/ci.times
+.PHONY: datasheet datasheet-check
+datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(addsuffix /provenance.txt,$(WHOLE)) \
+	$(if $(BIST),$(BIST)/provenance.txt) $(filter-out none,$(CI_TIMES))
+	python3 -m stofrac.reports.datasheet --run $(RUN) --wireload $(WIRELOAD) $(addprefix --whole ,$(WHOLE)) \
+		$(if $(BIST),--bist $(BIST)) --ci-times $(CI_TIMES)
+
+datasheet-check:
+	python3 -m stofrac.reports.datasheet check --run $(RUN) doc/datasheet.md
+
+# A missing default run is made first. .ci/run makes the sign-off's run and its CPU time, about 190 CPU-minutes
+# (31 minutes on eight cores); the wire-load run, which reuses it and runs the rows at twice the load, takes about
+# 150 CPU-minutes more, the read-back about 20 and each whole deck about 47.
+build/signoff/stofrac/provenance.txt:
+	bash .ci/run
+
+build/ci.times: | build/signoff/stofrac/provenance.txt
+	@test -f $@ || { echo "$@ is written by .ci/run alone; run bash .ci/run, or give CI_TIMES=none"; exit 1; }
+
+build/whole/%/provenance.txt:
+	$(MAKE) loop-whole CORNER=$*
+
+build/wireload/provenance.txt: | build/signoff/stofrac/provenance.txt
+	$(MAKE) wireload ESTIMATED=build/signoff/stofrac
+
+build/bist/provenance.txt:
+	$(MAKE) bist

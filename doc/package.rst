@@ -1,12 +1,12 @@
 Package
 =======
 
-The Python package ``stofrac`` holds the reference modulator, the loop model, the measurements and the
-command benches, each layer in its own folder. A module imports only modules of its own layer or of the
-layers below it, never one above, and no group of modules imports itself in a circle. The rule covers
+The Python package ``stofrac`` holds the reference modulator, the loop model, the measurements, the
+command benches and the reports drawn from their runs, each layer in its own folder. A module imports only
+modules of its own layer or of the layers below it, never one above, and no group of modules imports itself in a circle. The rule covers
 imports inside functions as well. ``tests/test_layers.py`` reads every module with Python's ``ast`` and
 fails on an upward import, an import circle, an import of a module that is not in the package or a module
-outside the four folders.
+outside the five folders.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,10 @@ outside the four folders.
        ``flowbench``, ``crossings``, ``ringsweep``, ``wireload``
      - the command benches of the sign-off configuration, the closed-loop deck that they share, the ring
        sweep, the crossings and the wire-load check
+   * - reports
+     - ``stofrac/reports/``
+     - ``datasheet``
+     - the datasheet generated from finished runs, and its check against a run
 
 The model's folder is ``models`` rather than ``model`` because its linear part is the module ``model``. The
 jitter estimate (``noise``) is placed with the measurements, because it reads the sensitivities that the

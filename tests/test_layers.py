@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "layers"
 
 # bottom up
-LAYERS = ["reference", "models", "measurements", "benches"]
+LAYERS = ["reference", "models", "measurements", "benches", "reports"]
 
 
 def modules(package):
