@@ -172,12 +172,12 @@ bridged runs' own waveforms, the fit at the division edges gives −35.91 and �
 ======  ==========  =============================================================================
 corner  CI run      reason
 ======  ==========  =============================================================================
-tt      split       whole deck 32.8 CPU-minutes with its probes on the cells of commit 9c2a17d, beside
-                    other runs (Timing on the redesigned pump, below), and the CPU budget
+tt      split       whole deck 44.2 CPU-minutes with its probes on the cells of commit 9c2a17d, on a
+                    core of its own (Timing on a core of its own, below); 32.8 beside other runs
 ss      split       whole deck 32.4 CPU-minutes with its probes in the sign-off run of commit 17e7e43,
                     31.5 on the cells of commit 9c2a17d beside other runs
-ff      split       whole deck 36.0 CPU-minutes with its probes on the cells of commit 9c2a17d, beside
-                    other runs (39.4 on the cells of commit 17e7e43)
+ff      split       whole deck 47.0 CPU-minutes with its probes on the cells of commit 9c2a17d, on a
+                    core of its own (below); 36.0 beside other runs
 ======  ==========  =============================================================================
 
 Every corner measured over 30 CPU-minutes, so every corner runs the split, and the sign-off's CPU
@@ -288,6 +288,37 @@ took 31.5 with its probes and 29.0 in the deck (Whole deck on the present pump, 
 10 %, tt sits at the line, and the budget decides it: a whole deck in place of the split adds about
 20 CPU-minutes a corner, which the 150 CPU-minutes of ``.ci/run`` before the logic's flow cannot hold.
 So every corner keeps the split in CI, and the whole deck is the record above.
+
+Timing on a core of its own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole deck at tt and ff was run again on the same cells from a clone of commit b13e1ce with the
+list of split corners emptied (what ``make loop-whole`` does now through ``STOFRAC_WHOLE_DECK=1``),
+under ``/usr/bin/time -v``, tt pinned to one core and ff to another with ``taskset``. No other run
+shared those two cores. The other six carried editing, pytest, single bench runs and the monitor's
+read-back deck, so the machine was not idle.
+
+==============================  ==========  ==========
+figure                          tt          ff
+==============================  ==========  ==========
+frequency_error_signed_ppm      −72.127     −70.131
+phase_error_signed_ps           −11.954     −8.257
+count_errors                    0 of 120    0 of 120
+correction_sign_errors          0 of 107    0 of 106
+power_mw                        8.284       13.005
+model_error_pct                 8.15        7.79
+deck_cpu_s                      2472.5      2620.7
+loop_cpu_s (probes and run)     2654.7      2819.8
+cpu_s (bench)                   2836.6      2977.8
+user and system time            2842.0      2983.3
+wall time                       47:23       49:44
+==============================  ==========  ==========
+
+Every figure equals that of the runs above to the digits printed there. The deck took 41.2 and
+43.7 CPU-minutes, and 44.2 and 47.0 with its probes, so both corners stay on the split, and the CPU
+budget of the sign-off has no room for a whole deck either. The same deck read 28 and 25 % less in
+the runs above, made beside other work; the difference is the host's, as the CPU time of the whole
+deck section describes, and the rule is applied to the time measured.
 
 Results
 -------

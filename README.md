@@ -46,9 +46,10 @@ The loop bench (`make loop`) runs the whole transistor deck for 120 reference cy
 voltages, with the divider edge 250 ps behind the reference, and then the same start in the loop model. Where the
 whole deck takes over 30 CPU-minutes, two runs serve in its place: a settling run with the ring and dividers
 behavioural, fitted at the corner, and ten reference cycles on transistors alone, started from the same 250 ps
-error. Every corner runs that split, because every whole deck measured over 30 CPU-minutes with its probes on the
-present cells, outside CI and beside other runs (32.8 at tt, 31.5 at ss and 36.0 at ff), and the sign-off's CPU
-budget has no room for one. The whole deck was run at each corner on the present cells for the record (below).
+error. Every corner runs that split in CI. The specification allows it where the whole deck takes over 30
+CPU-minutes, and every whole deck on the present cells did: 44.2 CPU-minutes at tt and 47.0 at ff with the
+bench's two probes, each timed on a core of its own (below), and 31.5 at ss beside other runs. The sign-off's CPU
+budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
@@ -64,20 +65,26 @@ Loop bench of the CI run of commit 84c5505. The lock_typical rows take the tt fi
 | whole deck, 120 cycles (schematic, outside CI) | tt | ss | ff |
 |---|---|---|---|
 | frequency error | −72.1 ppm | −18.3 ppm | −70.1 ppm |
-| phase error | −12.0 ps | −1.8 ps | −8.3 ps |
+| phase error | −11.95 ps | −1.8 ps | −8.26 ps |
 | count errors | 0 of 120 | 0 of 120 | 0 of 120 |
 | wrong-sign corrections | 0 of 107 | 0 of 93 | 0 of 106 |
 | power | 8.28 mW | 5.70 mW | 13.01 mW |
 | model agreement | 8.2 % | 1.1 % | 7.8 % |
-| CPU: deck, with probes | 29.7, 32.8 min | 29.0, 31.5 min | 32.7, 36.0 min |
+| CPU: deck, with probes, whole bench | 41.2, 44.2, 47.3 min | 29.0, 31.5 min | 43.7, 47.0, 49.6 min |
+| wall time of the bench | 47:23 | | 49:44 |
 
-The whole decks ran with `signoff sim signoff/stofrac.toml loop --corner C` on the cells of commit 9c2a17d
-(unchanged since): tt and ff from a clone of commit ee035b4 with the list of split corners emptied, side by side
-beside scratch runs, and ss from a copy of commit 17e7e43 with the pump of commit 9c2a17d, beside a CI run. At ss
-on the one-stage pump the whole deck settled 44.1 ps late with 24 of 117 corrections of the wrong sign (CI run of
-commit f1603d7). The offset bench reads +6.3 ps at the loop bench's
-preset at ss and the whole deck −1.8 ps (screened figure against the loop's phase error at the end of 120 cycles,
-both schematic). The Loop bench page has the definitions, the runs of the whole deck and the earlier runs.
+The whole decks at tt and ff ran on the cells of commit 9c2a17d (unchanged since) from a clone of commit b13e1ce
+with the split's corner list emptied, which is what `make loop-whole` does now, as `signoff sim
+signoff/stofrac.toml loop --corner C`, tt pinned to one core and ff to another with no other run on either core
+(helpers' editing, pytest and single benches ran on the other six). Every figure equals that of the earlier runs of
+commit ee035b4 on the same cells to the digits printed there; the deck's CPU time is 11 to 12 minutes longer than
+those runs read beside other work, and the bench's own cpu_s adds the ring and pump runs that place the preset.
+The split's figures beside them are those of the table above. The ss column is from a copy of commit 17e7e43
+with the pump of commit 9c2a17d, beside a CI run. At ss on the one-stage pump the whole deck settled 44.1 ps late
+with 24 of 117 corrections of the wrong sign (CI run of commit f1603d7). The offset bench reads +6.3 ps at the
+loop bench's preset at ss and the whole deck −1.8 ps (screened figure against the loop's phase error at the end
+of 120 cycles, both schematic). The Loop bench page has the definitions, the runs of the whole deck and the
+earlier runs.
 
 ![lock transient](plots/lock_tt.png)
 
