@@ -479,16 +479,24 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that faile
 
 On a fresh machine, `make setup` installs the Python packages, and then:
 
-| command | what it does |
-|---|---|
-| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the split at every corner (the Loop bench page says how to run the whole deck) |
-| `make model` | runs the blocks bench at the corner (`CORNER=ff`), which fits the loop model and prints its parameters, each with its source, and its rows |
-| `make logic` | runs the logic bench, the reset test and the modulator match |
-| `make flow` | runs the logic's OpenROAD flow through the flow bench (`build/flow`) and prints its slack, router violations and power; `make flow-plot` then draws `plots/logic_routed.png` from its layout with KLayout's Python module (`PYTHON_EXE`) |
-| `make budget` | runs the blocks bench at the corner (`CORNER=ss`), prints the jitter estimate by source with the run of each line and writes `plots/phase_noise_CORNER.png` |
-| `make spurs FRAC=0x80000` | sweeps the 64 fractional words through the model on the corner's committed fit, prints that word's spectrum figures and times the sweep against plain Python |
-| `make wireload` | reruns the specification's rows at twice the estimated wire load beside a run at the estimated load and prints each row's margin at both (`ESTIMATED=FOLDER` reuses a finished run); it exits non-zero when a built row lacks a figure at either load |
-| `bash .ci/run` | installs the packages, builds from source, runs `make test` and prints its own user and system CPU time at the end |
+| command | what it prints and leaves | exit status |
+|---|---|---|
+| `make loop` | builds the modulator for d_cosim and runs the loop bench at tt (`CORNER=ss` or `ff` for the others), the split at every corner: its figures and row lines | `signoff sim`'s: 0 when every loop row is measured and met at the corner |
+| `make loop-whole` | the whole transistor deck at the corner in place of the split (`build/whole/CORNER`, 44 to 47 CPU-minutes), for the record | as `make loop` |
+| `make model` | runs the blocks bench at the corner (`CORNER=ff`), prints its figures and row lines, then the fitted parameters of the loop model, each with its source, and writes them to `build/model/CORNER/fitted_CORNER.json` | `signoff sim`'s, given after the parameters: 1 at tt and ff, where it asks for reference_spur, which the limits hold at ss and the bench measures there alone, and reports it not measured; 0 at ss when every row is met |
+| `make budget` | runs the blocks bench at the corner (`CORNER=ss`), prints the jitter estimate by source with the run of each line and writes `plots/phase_noise_CORNER.png` | as `make model`; a missing estimate or plot fails first |
+| `make bist` | reads the monitor back through the register bus in test mode on the transistor ring and div16 at the corner (one 256-cycle gate) and on the model over the range (4,096-cycle gate) (Monitor read-back page) | 0 when the transistor code lies within one count of the ring's frequency and the model within 500 ppm |
+| `make logic` | runs the logic bench, the reset test and the modulator match, and prints their failures, unknown outputs, mismatches and monitor error | 0 when the bench ran to its end, whatever it counted (the sign-off judges the counts); 1 when it could not build or run |
+| `make flow` | runs the logic's OpenROAD flow through the flow bench (`build/flow`) and prints its slack, router violations and power; `make flow-plot` then draws `plots/logic_routed.png` from its layout with KLayout's Python module (`PYTHON_EXE`) | `signoff sim`'s |
+| `make spurs FRAC=0x80000` | sweeps the 64 fractional words through the model on the corner's committed fit, prints that word's spectrum figures and times the sweep against plain Python | 1 on a malformed word or an unreadable fit |
+| `make wireload` | reruns the specification's rows at twice the estimated wire load beside a run at the estimated load and prints each row's margin at both (`ESTIMATED=FOLDER` reuses a finished run) | non-zero when a built row lacks a figure at either load |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from finished runs (`RUN`, `WIRELOAD`, `WHOLE`, `BIST`, `CI_TIMES`), making a missing default run first (`bash .ci/run`, `make wireload`, `make loop-whole`, `make bist`: about 3 hours on eight cores from a fresh clone) | non-zero on a missing or garbled input |
+| `make datasheet-check` | compares the datasheet's table of rows with a run's figures at the printed digits | non-zero on any difference |
+| `bash .ci/run` | installs the packages, builds from source, runs `make test` and prints its own user and system CPU time at the end, which it also leaves in `build/ci.times` | non-zero unless the sign-off ends PASS or OPEN |
+
+Each run that a make target leaves for the datasheet (`make signoff`, `make wireload`, `make loop-whole`,
+`make bist`) gets a `provenance.txt` line with its commit, whether the tree was clean, its command and its date,
+written only when the run exits 0, and the datasheet names every figure's run by it.
 
 `make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then prints the
 pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib and cocotb 2.1.0.
@@ -501,7 +509,7 @@ pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib an
 | `benches/` | the decks that the scripts run and the block testbenches, as plain ngspice decks, and the behavioural stand-ins in `behavioural/` |
 | `rtl/` | the control logic `stofrac_ctrl`, the modulator and its d_cosim wrapper, the reset test and the synthesis check |
 | `flow/` | the logic's flow configuration and constraints, its run script and the OpenSTA scripts of the flow bench |
-| `stofrac/` | the Python package in four layers, each importing only those below it: the reference modulator (`reference/`), the loop model, its fit and the calibration sequence (`models/`), the measurements, runs and plots (`measurements/`) and the command benches (`benches/`) |
+| `stofrac/` | the Python package in five layers, each importing only those below it: the reference modulator (`reference/`), the loop model, its fit and the calibration sequence (`models/`), the measurements, runs and plots (`measurements/`), the command benches (`benches/`) and the datasheet (`reports/`) (Package page) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | the reference pages of the blocks, benches, model and logic, the design review table and the notes on design failures |
 | `plots/` | generated plots, each naming its generator |
