@@ -62,3 +62,14 @@ Detector deck at the cold corner
 The detector deck's operating point failed at ff (−40 °C) on the pump steering switches that
 load pfd, whose drain and source are both tied to V_M. A shunt of 1 TΩ on every node gives their
 internal drain nodes a path, and the deck now runs at every corner with the same figures at tt.
+
+Co-simulation image under a folder with capitals
+------------------------------------------------
+
+A sign-off run from a clone at a path with a capital letter lost every loop row at every corner.
+The settling probe ran to its stop time, but its divider never toggled, and the bench stopped with
+"need two or more division edges". ngspice lowercases the strings of a ``.model`` line, so
+``sim_args`` named the Icarus image under a folder that does not exist, Icarus could not open it,
+and d_cosim ran with no ports (its log warns of mismatched input and output counts). The deck now
+names the image ``logic.vvp`` from its own run folder, where ngspice runs, and the path above it no
+longer matters.

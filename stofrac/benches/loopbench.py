@@ -247,8 +247,9 @@ rp2 p2_drive p2 1k
 rp3 p3_drive p3 1k
 * one threshold, because an unknown state between two would clock the logic twice an edge
 .model logic_adc adc_bridge in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12
+* ngspice lowercases sim_args, so the image is named from the run folder, where every deck runs
 .model modulator d_cosim simulation="ivlng" delay={cosim_delay}
-+ sim_args=["{folder / 'logic.vvp'}" "+n_int={N_INT}" "+frac={FRACTION:05x}" "+seed={SEED:05x}" "+frac_en=1" "+tco_ps=0"]
++ sim_args=["logic.vvp" "+n_int={N_INT}" "+frac={FRACTION:05x}" "+seed={SEED:05x}" "+frac_en=1" "+tco_ps=0"]
 * the logic's clock-to-output delay sits in the event simulator, because Icarus can't step back in time
 * when ngspice rejects a time step, and so must never hold an event ahead of the analog time
 .model logic_delay d_buffer rise_delay={modulus_delay} fall_delay={modulus_delay}
