@@ -48,6 +48,12 @@ pending:
 
 test: pytest signoff pending
 
+# the monitor's code read through the register bus on the transistor ring and div16 at the corner, then the
+# 4096-cycle test gate on the model over the range
+.PHONY: bist
+bist: build
+	python3 -m stofrac.bist --corner $(CORNER)
+
 # the logic's stock OpenROAD flow and its figures, and the picture of a finished run's layout
 .PHONY: flow flow-plot
 flow:

@@ -41,6 +41,17 @@ def target_count(n_int, frac=0, frac_en=False):
     return MON_DIVIDE * n_int + (((frac + 2**15) >> 16) if frac_en else 0)
 
 
+def test_count(ring_cycles_at, start, cycles):
+    """One test-mode step of the monitor from reference cycle start, as the logic runs it: the gate opens
+    SETTLE_CYCLES in and stays open for cycles, and the count reaches MONITOR HANDBACK_CYCLES into the next step.
+    ring_cycles_at gives the accumulated ring cycles at a reference edge. Returns the count and the cycle at which
+    MONITOR holds it."""
+    opened = start + SETTLE_CYCLES
+    closed = opened + cycles
+    count = math.floor(ring_cycles_at(closed) / MON_DIVIDE) - math.floor(ring_cycles_at(opened) / MON_DIVIDE)
+    return int(count), closed + HANDBACK_CYCLES
+
+
 def trim_code(target, delta, trim_k=TRIM_K):
     return sum(1 for threshold in THRESHOLDS if target * trim_k >= delta * threshold)
 
