@@ -27,6 +27,8 @@ COUNT_TOLERANCE = 1
 MONITOR_ROW_PPM = 500.0
 MODEL_FREQUENCIES_HZ = [4.75e9 + 50e6 * k for k in range(26)]
 MODEL_SEED = 11
+TEST_MODE = 1 << 3
+SHORT_GATE_BIT = 1 << 5
 
 TESTER_LINE = re.compile(r"bist: (.*)")
 TESTER_FIELD = re.compile(r"(\w+) = (\S+)")
@@ -48,9 +50,9 @@ def deck(corner, band, vtune):
     return "\n".join([lines[0]] + header(corner) + lines[1:control] + codes + lines[control:]) + "\n"
 
 
-def lock_point(corner, target_hz=LOCK_POINT_HZ):
+def lock_point(corner, target_hz=LOCK_POINT_HZ, path=None):
     """Band and control voltage of the corner's committed lock point nearest target_hz, and the file's run."""
-    path = ROOT / "tests" / "cases" / f"lock_points_{corner}.json"
+    path = Path(path or ROOT / "tests" / "cases" / f"lock_points_{corner}.json")
     try:
         record = json.loads(path.read_text())
         points = [(int(point["band"]), float(point["vtune_v"]),
@@ -64,32 +66,48 @@ def lock_point(corner, target_hz=LOCK_POINT_HZ):
     band, vtune, frequency = min(points, key=lambda point: abs(point[2] - target_hz))
     if abs(frequency / target_hz - 1) > 0.02:
         raise ValueError(f"{path} has no lock point within 2 % of {target_hz / 1e9:.4g} GHz")
-    return band, vtune, frequency, f"{path.relative_to(ROOT)} ({run})"
+    return band, vtune, frequency, f"{path.name} ({run})"
 
 
 def tester_fields(log):
-    """The tester's `bist:` lines as name and text. ngspice's progress lines can run into them, so a line is
-    found wherever it starts; a name printed twice with two values is refused."""
+    """The tester's `bist:` lines as lists of text by name, in the order printed. ngspice's progress lines can
+    run into them, so a line is found wherever it starts."""
     fields = {}
     for match in TESTER_LINE.finditer(log):
         for name, text in TESTER_FIELD.findall(match.group(1)):
-            if name in fields and fields[name] != text:
-                raise ValueError(f"the tester printed {name} twice, as {fields[name]} and {text}")
-            fields[name] = text
+            fields.setdefault(name, []).append(text)
     return fields
 
 
-def integer(fields, name, base=10):
+def integers(fields, name, base=10):
     if name not in fields:
         raise ValueError(f"the tester printed no {name}")
     try:
-        return int(fields[name], base)
+        return [int(text, base) for text in fields[name]]
     except ValueError:
-        raise ValueError(f"the tester's {name} is not a number: '{fields[name]}'") from None
+        raise ValueError(f"the tester's {name} is not a number: {fields[name]}") from None
+
+
+def integer(fields, name, base=10):
+    values = integers(fields, name, base)
+    if len(values) != 1:
+        raise ValueError(f"the tester printed {name} {len(values)} times")
+    return values[0]
+
+
+def gate_window(opens, closes, read):
+    """The last gate that closed before the read, as its open and close times."""
+    closed = [time for time in closes if time < read]
+    if not closed:
+        raise ValueError("no gate closed before MONITOR was read")
+    opened = [time for time in opens if time < closed[-1]]
+    if not opened:
+        raise ValueError("the gate read closed without having opened")
+    return opened[-1], closed[-1]
 
 
 def read_back(log):
-    """The MONITOR read and the gate's times from a bist deck's log. A run that stopped early, a write that
+    """The MONITOR read and its gate's times from a bist deck's log. A run that stopped early, a write that
     raised pslverr, a count not valid or a gate length other than 256 or 4096 fails."""
     figures = measure.figures(log, ["reached", "cpu_s", "tstop_s"])
     if figures["reached"] != 1:
@@ -101,14 +119,15 @@ def read_back(log):
     count, valid, gate = word & 0xFFFF, (word >> 16) & 1, (word >> 17) & 0x1FFF
     if (count, valid, gate) != (integer(fields, "count"), integer(fields, "valid"), integer(fields, "gate")):
         raise ValueError("the tester's count, valid and gate disagree with its MONITOR word")
+    if integer(fields, "ctrl", 16) != TEST_MODE | SHORT_GATE_BIT:
+        raise ValueError("CTRL did not read back as test_mode and short_gate")
     if not valid:
         raise ValueError("MONITOR never held a valid count")
     if gate not in GATES:
         raise ValueError(f"MONITOR reports a gate of {gate} cycles")
-    opened, closed = integer(fields, "gate_open_ps") * 1e-12, integer(fields, "gate_close_ps") * 1e-12
-    if not 0 < opened < closed:
-        raise ValueError("the gate did not open and close")
-    return {"word": word, "count": count, "gate": gate, "gate_open_s": opened, "gate_close_s": closed,
+    opened, closed = gate_window(integers(fields, "gate_open_ps"), integers(fields, "gate_close_ps"),
+                                 integer(fields, "read_ps"))
+    return {"word": word, "count": count, "gate": gate, "gate_open_s": opened * 1e-12, "gate_close_s": closed * 1e-12,
             "ctrl": integer(fields, "ctrl", 16), "polls": integer(fields, "polls"), "cpu_s": figures["cpu_s"],
             "stop_s": figures["tstop_s"]}
 
@@ -163,11 +182,26 @@ def build_tester(folder):
     shutil.copy(ROOT / TESTER, folder / "bist.vvp")
 
 
-def transistor_read(corner, folder):
+def logged_run(folder):
+    """The log of an earlier run in folder, held to the checks that spice.run makes."""
+    log = (folder / "bist.log").read_text(errors="replace")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise spice.SimulationError(f"ngspice reported '{line.strip()}' in {folder / 'bist.log'}")
+    return log
+
+
+def transistor_read(corner, folder, reuse=False):
     band, vtune, lock_hz, source = lock_point(corner)
-    folder = spice.prepare(folder)
-    build_tester(folder)
-    log, cpu = spice.run(deck(corner, band, vtune), folder, "bist")
+    if reuse:
+        log = logged_run(folder)
+        if (folder / "bist.sp").read_text() != deck(corner, band, vtune):
+            raise ValueError(f"{folder / 'bist.sp'} is not the deck that this corner and bench give")
+    else:
+        folder = spice.prepare(folder)
+        build_tester(folder)
+        log, _ = spice.run(deck(corner, band, vtune), folder, "bist")
     read = read_back(log)
     columns = measure.read_wrdata(folder / "bist.txt", ["v(ring)", "v(mon_out)"])
     spice.reached(columns, read["stop_s"], tolerance=1e-3 * read["stop_s"])
@@ -180,7 +214,7 @@ def transistor_read(corner, folder):
     return {**read, "band": band, "vtune_v": vtune, "lock_point_hz": lock_hz, "lock_point_source": source,
             "code_hz": frequency_from_count(read["count"], read["gate"]), "ring_hz": ring_hz,
             "ring_edges": ring_edges, "mon_edges": mon_edges, "expected_count": expected_count(ring_hz, read["gate"]),
-            "difference_counts": difference, "passed": passed, "ngspice_cpu_s": cpu}
+            "difference_counts": difference, "passed": passed}
 
 
 def model_sweep(frequencies=MODEL_FREQUENCIES_HZ, gate=TEST_GATE, seed=MODEL_SEED):
@@ -216,7 +250,7 @@ def report_transistor(corner, result, run):
     print(f"expected_count = {result['expected_count']:.3f}")
     print(f"difference_counts = {result['difference_counts']:+.3f}")
     print(f"ring and div16 edges over the gate = {result['ring_edges']} and {result['mon_edges']}")
-    print(f"cpu_s = {result['ngspice_cpu_s']:.1f}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
     verdict = "within" if result["passed"] else "outside"
     print(f"transistor read at {corner}: {verdict} {COUNT_TOLERANCE} count of the ring")
 
@@ -237,15 +271,16 @@ def main(argv=None):
                                      description="the monitor's frequency code read back through the register bus")
     parser.add_argument("--corner", choices=["tt", "ss", "ff"], required=True)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "bist")
+    parser.add_argument("--reuse", action="store_true", help="judge the run already in the folder again")
     arguments = parser.parse_args(argv)
     folder = (arguments.folder / arguments.corner).resolve()
-    command = f"python3 -m stofrac.bist --corner {arguments.corner}"
+    command = f"python3 -m stofrac.bist --corner {arguments.corner}" + (" --reuse" if arguments.reuse else "")
     run = run_name(command)
     started = time.monotonic()
 
     failed = False
     try:
-        result = transistor_read(arguments.corner, folder)
+        result = transistor_read(arguments.corner, folder, arguments.reuse)
         result["folder"] = str(folder)
         report_transistor(arguments.corner, result, run)
         failed = not result["passed"]
@@ -261,7 +296,8 @@ def main(argv=None):
     failed = failed or not worst <= MONITOR_ROW_PPM
 
     folder.mkdir(parents=True, exist_ok=True)
-    summary = {"generator": command, "run": run, "corner": arguments.corner, "wall_s": round(wall, 1),
+    summary = {"generator": command, "run": run, "corner": arguments.corner,
+               "wall_s": None if arguments.reuse else round(wall, 1),
                "schematic": {name: value for name, value in result.items()},
                "model": {"source": "sequence mirror, test-mode step on a held ring", "rows": rows,
                          "worst_ppm": worst, "limit_ppm": MONITOR_ROW_PPM},
