@@ -147,7 +147,7 @@ def expected_count(ring_hz, gate):
 
 def judge_count(count, ring_hz, gate, tolerance=COUNT_TOLERANCE):
     """The count's difference from the ring's frequency over 16 times the gate, and whether it lies within one."""
-    difference = count - expected_count(ring_hz, gate)
+    difference = float(count - expected_count(ring_hz, gate))
     return difference, abs(difference) <= tolerance
 
 
@@ -277,6 +277,14 @@ def main(argv=None):
     command = f"python3 -m stofrac.bist --corner {arguments.corner}" + (" --reuse" if arguments.reuse else "")
     run = run_name(command)
     started = time.monotonic()
+
+    # the run that made the deck's figures is kept beside them, so a judgement again still names it
+    named = folder / "run.txt"
+    if arguments.reuse:
+        run = (named.read_text().strip() if named.is_file() else "run unknown") + f", judged again by {run}"
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
+        named.write_text(run + "\n")
 
     failed = False
     try:

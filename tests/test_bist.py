@@ -74,7 +74,7 @@ def test_one_count_off_passes_and_two_fail(gate, sign):
     assert ideal == int(ideal)
     difference, passed = bist.judge_count(int(ideal) + sign, ring_hz, gate)
     assert difference == pytest.approx(sign)
-    assert passed
+    assert passed is True
     difference, passed = bist.judge_count(int(ideal) + 2 * sign, ring_hz, gate)
     assert difference == pytest.approx(2 * sign)
     assert not passed
