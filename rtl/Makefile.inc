@@ -7,7 +7,7 @@ CTRL_SOURCES = rtl/stofrac_sync.sv rtl/stofrac_reset_sync.sv rtl/stofrac_regs.sv
 
 .PHONY: cosim logic logic-reset logic-selfcheck synth-check
 
-cosim: build/cosim/stofrac_mod_cosim.vvp build/cosim/stofrac_bist_cosim.vvp
+cosim: build/cosim/stofrac_mod_cosim.vvp build/cosim/tb_bist.vvp
 
 # d_cosim loads this image through sim_args, so it is rebuilt from source on every change
 build/cosim/stofrac_mod_cosim.vvp: $(COSIM_SOURCES)
@@ -15,9 +15,9 @@ build/cosim/stofrac_mod_cosim.vvp: $(COSIM_SOURCES)
 	iverilog -g2012 -Wall -s stofrac_mod_cosim -o $@ $(COSIM_SOURCES)
 
 # the tester's register sequence around stofrac_ctrl, for the monitor read-back deck
-build/cosim/stofrac_bist_cosim.vvp: $(CTRL_SOURCES) rtl/stofrac_bist_cosim.sv
+build/cosim/tb_bist.vvp: $(CTRL_SOURCES) rtl/tb_bist.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -Wall -s stofrac_bist_cosim -o $@ $(CTRL_SOURCES) rtl/stofrac_bist_cosim.sv
+	iverilog -g2012 -Wall -s tb_bist -o $@ $(CTRL_SOURCES) rtl/tb_bist.sv
 
 logic:
 	PYTHONPATH=$(CURDIR) python3 -m stofrac.logicbench

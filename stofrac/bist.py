@@ -14,7 +14,7 @@ from stofrac import measure, ringsweep, sequence, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bist.sp"
-TESTER = Path("build") / "cosim" / "stofrac_bist_cosim.vvp"
+TESTER = Path("build") / "cosim" / "tb_bist.vvp"
 CELLS = ["vco", "clkbuf", "div16"]
 
 REFERENCE_HZ = 250e6

@@ -3,7 +3,7 @@
 // A tester's read of the monitor through the register bus, run in ngspice's
 // d_cosim against the transistor ring and div16. It is a test model and no
 // part of stofrac_ctrl.
-module stofrac_bist_cosim (
+module tb_bist (
   input  logic [1:0] din,
   output logic [1:0] dout
 );
