@@ -159,3 +159,14 @@ def test_the_worst_error_is_the_largest_either_sign():
     assert bist.worst_ppm([high, low]) is low
     with pytest.raises(ValueError):
         bist.worst_ppm([])
+
+
+# the tester through d_cosim on ideal clocks
+def test_the_tester_reads_an_ideal_clock(tmp_path):
+    bist.build_tester(spice.prepare(tmp_path))
+    log, _ = spice.run((CASES / "bist_ideal.sp").read_text(), tmp_path, "bist")
+    read = bist.read_back(log)
+    assert read["gate"] == 256
+    assert read["gate_close_s"] - read["gate_open_s"] == pytest.approx(256 / 250e6, abs=2e-12)
+    difference, passed = bist.judge_count(read["count"], 5.4321e9, read["gate"])
+    assert passed, f"count {read['count']}, {difference:+.3f} from the clock"
