@@ -2,7 +2,7 @@ monitor read-back through the register bus on the transistor ring and div16 at o
 .param band=0
 .param vtune=0.325
 .param cw=0.15f
-* reset, two bus writes, the 16-cycle settle and 256-cycle gate, the hand-back and the polls end near 1.19 us
+* reset, the write and read of CTRL, the 16-cycle settle, the 256-cycle gate, the hand-back and the polls end near 1.19 us
 .param tstop=1.22u
 * the ring deck's step, about 50 steps a ring cycle
 .param pace={abs(vdd-0.7) < 1m && abs(cscale-1) < 1m ? 1.15 : (abs(vdd-0.665) < 1m && abs(cscale-1.2) < 1m ? 1.4 : 1)}
