@@ -84,14 +84,15 @@ Results
 
 Each corner was run once by ``make bist CORNER=...`` under ``taskset -c 0-5``, one run at a time,
 outside CI. The CPU is the ngspice run's own, and the wall time is that of the whole command. The
-cells and deck were those of the commit named, and the runs at tt and ss were made while the tester
-still carried its earlier module name, stofrac_bist_cosim, with the same logic.
+cells and deck were those of the commit named. The run at ss was made while the tester still carried
+its earlier module name, stofrac_bist_cosim, with the same logic. An earlier run at tt on commit
+e40ebdc, under that name, gave the same code and ring frequency in 1125 CPU-seconds.
 
 ======  ====  ======  =========  ==========  ==========  ========  ==========  =====  =====
 corner  code  gate    code       ring        expected    counts    commit      CPU    wall
               cycles  (GHz)      (GHz)       count       off                   (s)    (min)
 ======  ====  ======  =========  ==========  ==========  ========  ==========  =====  =====
-tt      345   256     5.3906     5.3813      344.40      +0.60     e40ebdc     1125   19.1
+tt      345   256     5.3906     5.3813      344.40      +0.60     0a7ba41     1352   22.9
 ss      344   256     5.3750     5.3738      343.93      +0.08     bfe26ac     1253   21.2
 ff      345   256     5.3906     5.3876      344.81      +0.19     0a7ba41     1291   22.6
 ======  ====  ======  =========  ==========  ==========  ========  ==========  =====  =====
