@@ -76,6 +76,15 @@ pending:
 
 test: pytest signoff pending
 
+# the monitor's code read through the register bus on the transistor ring and div16 at the corner, then the
+# 4096-cycle test gate on the model over the range
+.PHONY: bist
+bist: build
+	rm -f build/bist/$(CORNER)/provenance.txt
+	$(RUN_STATE); python3 -m stofrac.benches.bist --corner $(CORNER); status=$$?; \
+	if [ $$status = 0 ]; then $(call provenance,make bist CORNER=$(CORNER),build/bist/$(CORNER)); fi; \
+	exit $$status
+
 # the logic's stock OpenROAD flow and its figures, and the picture of a finished run's layout
 .PHONY: flow flow-plot
 flow:
@@ -97,17 +106,17 @@ wireload: build
 
 # The datasheet from finished runs, each folder with its provenance.txt. WHOLE lists runs of the whole
 # transistor deck, one corner each. An empty WHOLE or BIST, or CI_TIMES=none, leaves that part out and the
-# datasheet says so; build/ci.times is written by .ci/run alone.
+# datasheet says so; build/ci.times is written by .ci/run alone. BIST lists make bist's folders, one corner each.
 RUN ?= build/signoff/stofrac
 WIRELOAD ?= build/wireload
 WHOLE ?= build/whole/tt build/whole/ff
-BIST ?= build/bist
+BIST ?= build/bist/tt build/bist/ss build/bist/ff
 CI_TIMES ?= build/ci.times
 .PHONY: datasheet datasheet-check
-datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(addsuffix /provenance.txt,$(WHOLE)) \
-	$(if $(BIST),$(BIST)/provenance.txt) $(filter-out none,$(CI_TIMES))
+datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(addsuffix /provenance.txt,$(WHOLE) $(BIST)) \
+	$(filter-out none,$(CI_TIMES))
 	python3 -m stofrac.reports.datasheet --run $(RUN) --wireload $(WIRELOAD) $(addprefix --whole ,$(WHOLE)) \
-		$(if $(BIST),--bist $(BIST)) --ci-times $(CI_TIMES)
+		$(addprefix --bist ,$(BIST)) --ci-times $(CI_TIMES)
 
 datasheet-check:
 	python3 -m stofrac.reports.datasheet check --run $(RUN) doc/datasheet.md
@@ -127,5 +136,5 @@ build/whole/%/provenance.txt:
 build/wireload/provenance.txt: | build/signoff/stofrac/provenance.txt
 	$(MAKE) wireload ESTIMATED=build/signoff/stofrac
 
-build/bist/provenance.txt:
-	$(MAKE) bist
+build/bist/%/provenance.txt:
+	$(MAKE) bist CORNER=$*

@@ -221,7 +221,7 @@ def test_provenance(tmp_path):
 
 
 def options(tmp_path, **changed):
-    values = dict(run=RUN, wireload=CASES / "wireload", whole=[CASES / "whole_ff"], bist=CASES / "bist",
+    values = dict(run=RUN, wireload=CASES / "wireload", whole=[CASES / "whole_ff"], bist=[CASES / "bist" / "tt"],
                   ci_times="none", output=tmp_path / "datasheet.md", plots=tmp_path / "plots",
                   python="python3", argv=[])
     values.update(changed)
@@ -252,13 +252,27 @@ def test_garbled_times_fail(tmp_path):
 
 
 def test_bist_result(tmp_path):
-    result = datasheet.read_bist(CASES / "bist")
+    result = datasheet.read_bist(CASES / "bist" / "tt")
     assert result["transistor"]["gate"] == 256 and result["transistor"]["code"] == 344
+    assert result["transistor"]["corner"] == "tt"
     assert [point["error_ppm"] for point in result["model"]["points"]] == [0.0, -162.8]
-    shutil.copytree(CASES / "bist", tmp_path / "bist")
-    path = tmp_path / "bist" / "result.json"
-    path.write_text(path.read_text().replace('"code": 344,', ""))
+    shutil.copytree(CASES / "bist" / "tt", tmp_path / "bist")
+    path = tmp_path / "bist" / "bist.json"
+    text = path.read_text()
+    path.write_text(text.replace('"count": 344,', ""))
     with pytest.raises(datasheet.DatasheetError, match="lacks a field"):
+        datasheet.read_bist(tmp_path / "bist")
+    path.write_text(text.replace('"passed": true', '"passed": false'))
+    with pytest.raises(datasheet.DatasheetError, match="no passed read"):
+        datasheet.read_bist(tmp_path / "bist")
+    path.write_text(text.replace('"gate": 256', '"gate": 4096'))
+    with pytest.raises(datasheet.DatasheetError, match="no passed read"):
+        datasheet.read_bist(tmp_path / "bist")
+    path.write_text(text.replace('"gate": 4096, "code_hz": 4.75e9', '"gate": 256, "code_hz": 4.75e9'))
+    with pytest.raises(datasheet.DatasheetError, match="model point"):
+        datasheet.read_bist(tmp_path / "bist")
+    path.write_text(text.replace('"corner": "tt"', '"corner": "nokit"'))
+    with pytest.raises(datasheet.DatasheetError, match="not a corner"):
         datasheet.read_bist(tmp_path / "bist")
     path.write_text("{")
     with pytest.raises(datasheet.DatasheetError, match="not JSON"):

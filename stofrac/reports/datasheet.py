@@ -394,9 +394,9 @@ def read_times(path):
 
 
 def read_bist(folder):
-    """The read-back of make bist from its result.json: the transistor read at its corner and the model's
+    """One corner's read-back of make bist from its bist.json: the transistor read at the corner and the model's
     4,096-cycle gate over the range."""
-    path = Path(folder) / "result.json"
+    path = Path(folder) / "bist.json"
     try:
         document = json.loads(path.read_text())
     except OSError as error:
@@ -404,19 +404,24 @@ def read_bist(folder):
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from error
     try:
-        transistor = document["transistor"]
-        read = {"corner": str(transistor["corner"]), "gate": int(transistor["gate"]),
-                "code": int(transistor["code"]), "code_hz": float(transistor["code_hz"]),
-                "ring_hz": float(transistor["ring_hz"]), "difference_counts": float(transistor["difference_counts"])}
-        points = [{"ring_hz": float(point["ring_hz"]), "code": int(point["code"]),
+        schematic = document["schematic"]
+        read = {"corner": str(document["corner"]), "gate": int(schematic["gate"]),
+                "code": int(schematic["count"]), "code_hz": float(schematic["code_hz"]),
+                "ring_hz": float(schematic["ring_hz"]), "difference_counts": float(schematic["difference_counts"]),
+                "passed": schematic["passed"]}
+        points = [{"ring_hz": float(point["frequency_hz"]), "code": int(point["count"]),
                    "code_hz": float(point["code_hz"]), "error_ppm": float(point["error_ppm"])}
-                  for point in document["model"]["points"]]
-        gate = int(document["model"]["gate"])
+                  for point in document["model"]["rows"]]
+        gates = {int(point["gate"]) for point in document["model"]["rows"]}
     except (KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{path} lacks a field of the read-back: {error!r}") from error
-    if not points:
-        raise DatasheetError(f"{path} holds no model point")
-    return {"transistor": read, "model": {"gate": gate, "points": points}}
+    if read["corner"] not in CORNERS:
+        raise DatasheetError(f"{path} reads at {read['corner']!r}, which is not a corner of the datasheet")
+    if read["passed"] is not True or read["gate"] != 256:
+        raise DatasheetError(f"{path} holds no passed read of a 256-cycle gate")
+    if not points or gates != {4096}:
+        raise DatasheetError(f"{path} holds no model point of the 4096-cycle gate")
+    return {"transistor": read, "model": {"gate": 4096, "points": points}}
 
 
 # analog and logic ports
@@ -859,10 +864,12 @@ def generate(options):
             raise DatasheetError(f"{path} is no run of the whole deck")
         wholes[corners[0]] = (figures, comments, path, provenance(folder))
 
-    bist = None
-    if options.bist:
-        bist_folder = need_folder(options.bist, "the read-back folder")
-        bist = (read_bist(bist_folder), provenance(bist_folder))
+    bist = []
+    for folder in options.bist:
+        bist_folder = need_folder(folder, "the read-back folder")
+        bist.append((read_bist(bist_folder), provenance(bist_folder)))
+    if len({result["transistor"]["corner"] for result, _ in bist}) != len(bist):
+        raise DatasheetError("two read-back folders read at the same corner")
 
     if options.ci_times == "none":
         ci_seconds = None
@@ -989,22 +996,24 @@ def generate(options):
     text += [""]
 
     text += ["## Monitor read-back", ""]
-    if bist is None:
+    if not bist:
         text += ["No read-back run was given to the generator.", ""]
     else:
-        result, label = bist
-        read = result["transistor"]
-        text += [f"The monitor's code read through the register bus in test mode ({label}).", "",
-                 markdown_table(["read", "gate (cycles)", "code", "frequency of the code", "ring frequency",
-                                 "difference"],
-                                [[f"transistor ring and div16 at {read['corner']} (schematic)", read["gate"],
-                                  read["code"], f"{read['code_hz'] / 1e9:.4f} GHz", f"{read['ring_hz'] / 1e9:.4f} GHz",
-                                  f"{read['difference_counts']:+.2f} counts"]]),
+        text += ["The monitor's code read through the register bus in test mode with a 256-cycle gate, on the "
+                 "transistor ring and div16 held at the lock point of N = 21.5 (schematic). One count of that gate "
+                 "is about 3,300 ppm, so the read is judged in counts.", "",
+                 markdown_table(["corner", "code", "frequency of the code", "ring frequency", "difference", "run"],
+                                [[read["corner"], read["code"], f"{read['code_hz'] / 1e9:.4f} GHz",
+                                  f"{read['ring_hz'] / 1e9:.4f} GHz", f"{read['difference_counts']:+.2f} counts",
+                                  label]
+                                 for read, label in ((result["transistor"], label) for result, label in bist)]), ""]
+        result, label = bist[0]
+        points = result["model"]["points"]
+        text += [f"The model's {result['model']['gate']}-cycle gate over the range ({label}):", "",
                  markdown_table(["ring (GHz)", "code", "frequency of the code (GHz)", "difference (ppm)"],
                                 [[f"{point['ring_hz'] / 1e9:.3f}", point["code"], f"{point['code_hz'] / 1e9:.4f}",
-                                  f"{point['error_ppm']:+.1f}"] for point in result["model"]["points"]]),
-                 f"Model, {result['model']['gate']}-cycle gate: worst "
-                 f"{max(abs(point['error_ppm']) for point in result['model']['points']):.1f} ppm.", ""]
+                                  f"{point['error_ppm']:+.1f}"] for point in points]),
+                 f"Worst {max(abs(point['error_ppm']) for point in points):.1f} ppm (model).", ""]
 
     text += ["## Plots", "",
              "Each plot is drawn again by the generator from the run that its title names.", "",
@@ -1065,7 +1074,8 @@ def main(argv=None):
     parser.add_argument("--wireload", type=Path, default=Path("build/wireload"))
     parser.add_argument("--whole", type=Path, action="append", default=[],
                         help="a run folder of the whole transistor deck at one corner, once for each")
-    parser.add_argument("--bist", type=Path, help="the read-back folder of make bist")
+    parser.add_argument("--bist", type=Path, action="append", default=[],
+                        help="a read-back folder of make bist, one corner each")
     parser.add_argument("--ci-times", default="build/ci.times", help="the times file of .ci/run, or none")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--plots", type=Path, default=PLOTS)
