@@ -28,9 +28,10 @@ outside the five folders.
    * - measurements
      - ``stofrac/measurements/``
      - ``measure``, ``spice``, ``runfolder``, ``mismatch``, ``blockfigures``, ``loopfigures``, ``spur``,
-       ``mmd_post``, ``ringnoise``, ``noise``, ``plots``, ``flowplot``
+       ``mmd_post``, ``ringnoise``, ``noise``, ``plots``, ``flowplot``, ``limits``
      - waveform and log readers, ngspice runs and run folders, mismatch seeding, the figures read from block
-       and loop runs, the ring's phase noise, the jitter estimate by source, and the plots
+       and loop runs, the ring's phase noise, the jitter estimate by source, the plots, and the specification
+       rows with their margins, a run's values.csv and the pending list
    * - benches
      - ``stofrac/benches/``
      - ``bench``, ``loopbench``, ``pumpbench``, ``offsetbench``, ``mmdbench``, ``matching``, ``logicbench``,

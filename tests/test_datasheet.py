@@ -3,6 +3,7 @@ import shutil
 
 import pytest
 
+from stofrac.measurements import limits
 from stofrac.reports import datasheet
 
 CASES = datasheet.ROOT / "tests" / "cases" / "datasheet"
@@ -15,36 +16,10 @@ def rows():
 
 
 def row(name="r", low=None, high=None, about="", figure="blocks.x", stretch=False):
-    return datasheet.Row(name, figure, low, high, "", about, stretch)
+    return limits.Row(name, figure, low, high, "", about, stretch)
 
 
-# margin and worst corner
-
-def test_margin_of_a_maximum():
-    limit = row(high=3.0)
-    assert datasheet.margin(limit, 2.5) == pytest.approx(0.5)
-    assert datasheet.margin(limit, 4.0) == pytest.approx(-1.0)
-
-
-def test_margin_of_a_minimum():
-    limit = row(low=55)
-    assert datasheet.margin(limit, 65) == pytest.approx(10)
-    assert datasheet.margin(limit, 50) == pytest.approx(-5)
-
-
-def test_margin_of_a_negative_maximum():
-    limit = row(high=-35)
-    assert datasheet.margin(limit, -82) == pytest.approx(47)
-    assert datasheet.margin(limit, -30) == pytest.approx(-5)
-
-
-def test_margin_of_two_sides_takes_the_nearer():
-    limit = row(low=2.8, high=5.2)
-    assert datasheet.margin(limit, 3.0) == pytest.approx(0.2)
-    assert datasheet.margin(limit, 5.0) == pytest.approx(0.2)
-    assert datasheet.margin(limit, 2.0) == pytest.approx(-0.8)
-    assert datasheet.margin(limit, 6.0) == pytest.approx(-0.8)
-
+# worst corner
 
 @pytest.mark.parametrize("limit, low_value, high_value, expected", [
     (row(high=3.0), 2.2, 2.5, "high"),
@@ -196,10 +171,10 @@ def test_check_command_exit_status(written):
 def test_values_garbled_or_unknown_fail(rows, tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit\nrange_low,tt,fast,GHz\n")
-    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+    with pytest.raises(limits.LimitError, match="not a number"):
         datasheet.read_values(path, rows)
     path.write_text("row,where,value,unit\nno_such_row,tt,1,GHz\n")
-    with pytest.raises(datasheet.DatasheetError, match="not in the configuration"):
+    with pytest.raises(limits.LimitError, match="not in the configuration"):
         datasheet.read_values(path, rows)
     path.write_text("row,where,value,unit\nrange_low,slow,1,GHz\n")
     with pytest.raises(datasheet.DatasheetError, match="no corner"):
@@ -207,7 +182,7 @@ def test_values_garbled_or_unknown_fail(rows, tmp_path):
     path.write_text("row,where,value,unit\nrange_low,tt,1,GHz\nrange_low,tt,2,GHz\n")
     with pytest.raises(datasheet.DatasheetError, match="twice"):
         datasheet.read_values(path, rows)
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(limits.LimitError):
         datasheet.read_values(tmp_path / "missing.csv", rows)
 
 

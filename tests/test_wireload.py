@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from stofrac.measurements import spice
+from stofrac.measurements import limits, spice
 from stofrac.benches import bench, loopbench, matching, wireload
 
 CASES = wireload.ROOT / "tests" / "cases"
@@ -10,7 +10,7 @@ CASES = wireload.ROOT / "tests" / "cases"
 
 @pytest.fixture
 def rows():
-    return {row.name: row for row in wireload.read_rows(CASES / "wireload_limits.toml", wireload.ROOT)}
+    return {row.name: row for row in limits.read_rows(CASES / "wireload_limits.toml", wireload.ROOT)}
 
 
 RUNS = CASES / "wireload_runs"
@@ -32,20 +32,6 @@ def test_spice_numbers():
     assert wireload.spice_text(2 * wireload.spice_number("0.15f")) == "0.3f"
     with pytest.raises(wireload.WireLoadError):
         wireload.spice_number("{cw}")
-
-
-def test_rows_follow_the_include(rows):
-    assert list(rows) == ["bandwidth", "spur", "range_high", "count", "jitter_stretch", "no_figure"]
-    assert (rows["bandwidth"].low, rows["bandwidth"].high) == (2.8, 5.2)
-    assert rows["jitter_stretch"].stretch
-    assert rows["bandwidth"].limit_text() == "2.8 to 5.2"
-    assert rows["spur"].limit_text() == "at most -35"
-    assert rows["range_high"].limit_text() == "at least 6"
-
-
-def test_project_rows_are_read():
-    names = [row.name for row in wireload.read_rows(wireload.ROOT / wireload.CONFIG, wireload.ROOT)]
-    assert "range_low" in names and "ring_slope_agreement" in names and "pfd_reset_hold" in names
 
 
 def test_max_row_takes_the_largest_in_either_order(rows):
@@ -99,42 +85,13 @@ def test_table_marks_a_row_without_a_figure(rows):
     assert "at most 12 (stretch)" in table_rows["jitter_stretch"]
 
 
-@pytest.mark.parametrize("name", ["wireload_garbled.csv", "wireload_no_value_column.csv",
-                                  "wireload_unknown_row.csv", "wireload_absent.csv"])
-def test_a_garbled_or_missing_csv_fails(name, rows):
-    with pytest.raises(wireload.WireLoadError):
-        read(name, rows)
-
-
 def test_the_deck_check_passes_every_deck_at_the_load():
     assert wireload.check_decks(RUNS / "doubled" / "spec", 3e-16) == 2
     assert wireload.check_decks(RUNS / "estimated" / "spec", 1.5e-16) == 1
 
 
 def pending(name, rows):
-    return wireload.read_pending(CASES / name, ("wireload_limits",), list(rows.values()))
-
-
-def test_pending_rows_are_read(rows):
-    assert pending("wireload_pending", rows) == {"no_figure", "jitter_stretch"}
-    assert wireload.read_pending(CASES / "wireload_pending", ("other",), list(rows.values())) == {"spur"}
-    assert wireload.read_pending(CASES / "wireload_pending", ("nokit",), list(rows.values())) == set()
-
-
-@pytest.mark.parametrize("name", ["wireload_pending_no_reason", "wireload_pending_unknown_row",
-                                  "wireload_pending_whole_check", "wireload_pending_every_row",
-                                  "wireload_pending_absent"])
-def test_a_garbled_or_missing_pending_list_fails(name, rows):
-    with pytest.raises(wireload.WireLoadError):
-        pending(name, rows)
-
-
-def test_the_project_pending_list_is_read():
-    rows = wireload.read_rows(wireload.ROOT / wireload.CONFIG, wireload.ROOT)
-    names = (wireload.config_name(wireload.ROOT / wireload.CONFIG), "stofrac")
-    assert names[0] == "stofrac"
-    # every spec row that the project's list holds is a row of the configuration
-    assert wireload.read_pending(wireload.ROOT / wireload.PENDING, names, rows) <= {row.name for row in rows}
+    return limits.pending_rows(CASES / name, ("wireload_limits",), list(rows.values()))
 
 
 def test_compare_checks_both_runs_and_makes_the_table(rows):

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import json
 import math
 import os
@@ -7,9 +6,10 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from stofrac.measurements import limits
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/stofrac.toml"
@@ -22,11 +22,10 @@ SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmun
 WIRE_PARAMETER = re.compile(r"(?<![\w.])cw\s*=\s*([^\s{}]+)", re.IGNORECASE)
 ANALYSIS = re.compile(r"^\s*\.(tran|ac|dc|op|noise|pz|sens|tf|control)\b", re.IGNORECASE | re.MULTILINE)
 DECK_SUFFIXES = (".sp", ".spice", ".cir")
-VALUE_COLUMNS = ("row", "where", "value", "unit")
 NO_SHARE_UNITS = ("db",)
 
 
-class WireLoadError(RuntimeError):
+class WireLoadError(limits.LimitError):
     pass
 
 
@@ -173,97 +172,14 @@ def start_run(root, out, cores, wire, log):
                                 stdin=subprocess.DEVNULL)
 
 
-# specification rows and their figures
+# figures of the specification's rows
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    low: float = None
-    high: float = None
-    unit: str = ""
-    stretch: bool = False
-
-    def limit_text(self):
-        if self.low is not None and self.high is not None:
-            text = f"{self.low:g} to {self.high:g}"
-        elif self.high is not None:
-            text = f"at most {self.high:g}"
-        else:
-            text = f"at least {self.low:g}"
-        return text + " (stretch)" * self.stretch
-
-
-def read_rows(config, root=ROOT):
-    """The [[spec]] rows of a configuration and of every file that it includes (paths from root), in order."""
-    config = Path(config)
-    rows = []
-
-    def load(path, seen):
-        if path in seen:
-            raise WireLoadError(f"{path} is included twice")
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise WireLoadError(f"cannot read {path}: {error}") from error
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            load((Path(root) / name).resolve(), seen)
-        for entry in data.get("spec", []):
-            if "name" not in entry or ("min" not in entry and "max" not in entry):
-                raise WireLoadError(f"a [[spec]] row of {path} has no name or no limit")
-            rows.append(Row(entry["name"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                            bool(entry.get("stretch", False))))
-
-    load(config.resolve(), set())
-    names = [row.name for row in rows]
-    if len(set(names)) != len(names):
-        raise WireLoadError(f"{config} names a [[spec]] row twice")
-    return rows
-
-
-def config_name(config):
-    """The configuration's name, as the sign-off tool reads it: its name key, or else the file's stem."""
-    config = Path(config)
-    try:
-        data = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise WireLoadError(f"cannot read {config}: {error}") from error
-    return data.get("name") or config.stem
-
-
-def key_matches(pattern, name):
-    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
-
-
-def read_pending(path, names, rows):
-    """Rows of the configuration that stand in a pending list as NAME:spec:ROW, with * as in the sign-off tool.
-    names are the configuration's name and its file's stem. Blank lines and lines that start with # are skipped.
-    A missing file, a line without a reason of three words or more, and a spec key that names no row or every
-    row fail."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise WireLoadError(f"cannot read {path}: {error}") from error
-    known = [row.name for row in rows]
-    pending = set()
-    for number, line in enumerate(text.split("\n"), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, *rest = line.split(None, 1)
-        if len(" ".join(rest).split()) < 3:
-            raise WireLoadError(f"{path} line {number}: {key} has no reason of three words or more")
-        name, check, item = (key.split(":", 2) + ["", ""])[:3]
-        if check != "spec" or not any(key_matches(name, own) for own in names):
-            continue
-        # a key over the whole check would leave no built row to hold to a figure
-        if not item.strip("*"):
-            raise WireLoadError(f"{path} line {number}: {key} covers every row; list each row that is not built")
-        found = [row for row in known if key_matches(item, row)]
-        if not found:
-            raise WireLoadError(f"{path} line {number}: {key} names no row of the configuration")
-        pending.update(found)
-    return frozenset(pending)
+def read_values(path, rows):
+    """Figures of a run's spec/values.csv by row, as (value, where) pairs in the file's order."""
+    figures = {}
+    for _, name, where, value in limits.read_values(path, rows):
+        figures.setdefault(name, []).append((value, where or ""))
+    return figures
 
 
 def report_reasons(folder):
@@ -275,43 +191,6 @@ def report_reasons(folder):
         return {str(item["name"]): str(item.get("text", "")) for item in items}
     except (OSError, ValueError, KeyError, TypeError):
         return {}
-
-
-def read_values(path, rows):
-    """Figures of a run's spec/values.csv by row, as (value, where) pairs; a missing file, a missing column, a
-    value that is not a finite number or a row that the configuration lacks fails."""
-    known = {row.name for row in rows}
-    try:
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames is None or not set(VALUE_COLUMNS) <= set(reader.fieldnames):
-                raise WireLoadError(f"{path} lacks the columns {', '.join(VALUE_COLUMNS)}")
-            lines = list(reader)
-    except OSError as error:
-        raise WireLoadError(f"cannot read {path}: {error}") from error
-    values = {}
-    for number, line in enumerate(lines, 2):
-        name, where, text = line["row"], line["where"], line["value"]
-        if name not in known:
-            raise WireLoadError(f"{path} line {number}: row '{name}' is not in the configuration")
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise WireLoadError(f"{path} line {number}: value '{text}' of {name} is not a number") from None
-        if not math.isfinite(value):
-            raise WireLoadError(f"{path} line {number}: value '{text}' of {name} is not finite")
-        values.setdefault(name, []).append((value, where or ""))
-    return values
-
-
-def margin(row, value):
-    """Distance from value to the nearest limit, positive inside, and that limit."""
-    sides = []
-    if row.low is not None:
-        sides.append((value - row.low, row.low))
-    if row.high is not None:
-        sides.append((row.high - value, row.high))
-    return min(sides, key=lambda side: side[0])
 
 
 def share(row, distance, limit):
@@ -329,12 +208,12 @@ class Worst:
     share: float
 
 
-def worst(row, values):
+def worst(row, figures):
     """The figure of least margin over a row's corners and samples, or None when the row has none."""
-    if not values:
+    least = limits.worst(row, figures)
+    if least is None:
         return None
-    value, where = min(values, key=lambda pair: margin(row, pair[0])[0])
-    distance, limit = margin(row, value)
+    value, where, distance, limit = least
     return Worst(value, where, distance, share(row, distance, limit))
 
 
@@ -397,9 +276,9 @@ def main(arguments=None):
     tree = out / "tree"
     doubled_out = out / "doubled"
     try:
-        rows = read_rows(root / CONFIG, root)
-        names = (config_name(root / CONFIG), Path(CONFIG).stem)
-        estimated_pending = read_pending(root / PENDING, names, rows)
+        rows = limits.read_rows(root / CONFIG, root)
+        names = (limits.config_name(root / CONFIG), Path(CONFIG).stem)
+        estimated_pending = limits.pending_rows(root / PENDING, names, rows)
         estimated_wire = estimated_load(root)
         doubled_wire = 2 * estimated_wire
 
@@ -412,7 +291,7 @@ def main(arguments=None):
         # copy and double
         copied = copy_tree(root, tree)
         changed = double_decks(tree, estimated_wire)
-        doubled_pending = read_pending(tree / PENDING, names, rows)
+        doubled_pending = limits.pending_rows(tree / PENDING, names, rows)
         print(f"copied {copied} files to {tree}, {len(changed)} bench decks set to cw={spice_text(doubled_wire)}")
         subprocess.run(["make", "build"], cwd=tree, check=True, env=dict(os.environ, PYTHONPATH=str(tree)))
 
@@ -430,7 +309,7 @@ def main(arguments=None):
                    for name, (where, folder, wire) in runs.items()}
         for name, process in started.items():
             print(f"{name} run: signoff exited {process.wait()}, log {out / f'{name}.log'}")
-    except (OSError, subprocess.CalledProcessError, WireLoadError) as error:
+    except (OSError, subprocess.CalledProcessError, limits.LimitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -452,11 +331,11 @@ def compare(estimated_out, doubled_out, rows, loads, pending=NO_PENDING):
         try:
             count = check_decks(Path(folder) / "spec", wire)
             print(f"{name} run: {count} decks, every one at cw={spice_text(wire)}")
-        except WireLoadError as error:
+        except limits.LimitError as error:
             failures.append(str(error))
     try:
         values = [read_values(Path(folder) / "spec" / "values.csv", rows) for folder in (estimated_out, doubled_out)]
-    except WireLoadError as error:
+    except limits.LimitError as error:
         return failures + [str(error)], None
     lines = table(rows, *values)
     folders = {"estimated": estimated_out, "doubled": doubled_out}

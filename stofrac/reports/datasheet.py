@@ -9,9 +9,9 @@ import sys
 import tempfile
 import textwrap
 import time
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
+
+from stofrac.measurements import limits
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = Path("signoff/stofrac.toml")
@@ -20,67 +20,26 @@ OUTPUT = Path("doc/datasheet.md")
 PLOTS = Path("plots")
 PLOT_PREFIX = "datasheet_"
 COMMAND = "python3 -m stofrac.reports.datasheet"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = limits.CORNERS
 VDD = {"tt": 0.7, "ss": 0.665, "ff": 0.735}
 PROVENANCE = "provenance.txt"
 GDS = Path("spec/flow/tt/orfs/results/asap7/stofrac_ctrl/base/6_final.gds")
 TABLE_HEADING = ["row", "limit", "unit", *CORNERS, "least margin", "at", "state", "source"]
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(limits.LimitError):
     pass
 
 
 # specification rows
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    low: float = None
-    high: float = None
-    unit: str = ""
-    about: str = ""
-    stretch: bool = False
-    corners: tuple = CORNERS
-
-    def limit_text(self):
-        if self.low is not None and self.high is not None:
-            text = f"{self.low:g} to {self.high:g}"
-        elif self.high is not None:
-            text = f"≤ {self.high:g}"
-        else:
-            text = f"≥ {self.low:g}"
-        return text + " (stretch)" * self.stretch
-
-
 def read_rows(config, root=ROOT):
-    """The [[spec]] rows of a configuration and of the files that it includes (paths from root), in order."""
-    rows = []
+    """The [[spec]] rows of a configuration and of the files that it includes, each with its figure."""
+    return limits.read_rows(config, root, need_figure=True)
 
-    def load(path, seen):
-        if path in seen:
-            raise DatasheetError(f"{path} is included twice")
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"cannot read {path}: {error}") from error
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            load((Path(root) / name).resolve(), seen)
-        for entry in data.get("spec", []):
-            if "name" not in entry or "figure" not in entry or ("min" not in entry and "max" not in entry):
-                raise DatasheetError(f"a [[spec]] row of {path} has no name, figure or limit")
-            rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                            entry.get("about", ""), bool(entry.get("stretch", False)),
-                            tuple(entry.get("corners", CORNERS))))
 
-    load(Path(config).resolve(), set())
-    names = [row.name for row in rows]
-    if len(set(names)) != len(names):
-        raise DatasheetError(f"{config} names a [[spec]] row twice")
-    return rows
+def limit_text(row):
+    return row.limit_text("≥", "≤")
 
 
 # the first words of a row's closing parenthesis, or of its about text, name where its figure comes from
@@ -123,48 +82,19 @@ def source(row, rows):
     raise DatasheetError(f"row {row.name}: no source in its about text '{row.about}'")
 
 
-def margin(row, value):
-    """Distance from value to the nearer limit, positive inside."""
-    sides = []
-    if row.low is not None:
-        sides.append(value - row.low)
-    if row.high is not None:
-        sides.append(row.high - value)
-    if not sides:
-        raise DatasheetError(f"row {row.name} has no limit")
-    return min(sides)
-
-
 def worst(row, values):
     """(corner, value, margin) of least margin over {corner: value}, or None when there is no figure."""
-    if not values:
+    least = limits.worst(row, [(value, corner) for corner, value in values.items()])
+    if least is None:
         return None
-    corner = min(values, key=lambda where: margin(row, values[where]))
-    return corner, values[corner], margin(row, values[corner])
+    value, corner, distance, _ = least
+    return corner, value, distance
 
 
 def read_values(path, rows):
-    """{row: {corner: value}} and {row: unit} from a run's spec/values.csv."""
-    known = {row.name for row in rows}
-    try:
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-                raise DatasheetError(f"{path} lacks the columns row, where, value and unit")
-            lines = list(reader)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
+    """{row: {corner: value}} from a run's spec/values.csv."""
     values = {}
-    for number, line in enumerate(lines, 2):
-        name, where, text = line["row"], line["where"], line["value"]
-        if name not in known:
-            raise DatasheetError(f"{path} line {number}: row '{name}' is not in the configuration")
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path} line {number}: value '{text}' of {name} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path} line {number}: value '{text}' of {name} is not finite")
+    for number, name, where, value in limits.read_values(path, rows):
         if where not in CORNERS:
             raise DatasheetError(f"{path} line {number}: {name} is given at '{where}', which is no corner")
         if where in values.get(name, {}):
@@ -183,40 +113,11 @@ def figure_text(value):
     return f"{value:.{digits}f}"
 
 
-def pending_rows(path, rows, names=("stofrac",)):
-    """Rows that stand in the pending list as NAME:spec:ROW."""
-    known = {row.name for row in rows}
-    found = set()
-    for key, _ in read_pending(path):
-        parts = key.split(":")
-        if len(parts) == 3 and parts[0] in names and parts[1] == "spec":
-            if parts[2] not in known:
-                raise DatasheetError(f"{path}: {key} names no row of the configuration")
-            found.add(parts[2])
-    return found
-
-
-def read_pending(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
-    items = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, *rest = line.split(None, 1)
-        if len(" ".join(rest).split()) < 3:
-            raise DatasheetError(f"{path} line {number}: {key} has no reason of three words or more")
-        items.append((key, rest[0].strip()))
-    return items
-
-
 def row_table(rows, values, pending=frozenset()):
     lines = ["| " + " | ".join(TABLE_HEADING) + " |", "|" + "---|" * len(TABLE_HEADING)]
     for row in rows:
         figures = values.get(row.name, {})
-        cells = [row.name, row.limit_text(), row.unit]
+        cells = [row.name, limit_text(row), row.unit]
         for corner in CORNERS:
             if corner in figures:
                 cells.append(figure_text(figures[corner]))
@@ -798,7 +699,7 @@ def summary_table(rows, values):
         row = named[name]
         least = worst(row, values.get(name, {}))
         figure = "no figure" if least is None else f"{figure_text(least[1])} {row.unit} ({least[0]})"
-        lines.append([title, f"{row.limit_text()} {row.unit}".strip(), figure, source(row, rows)])
+        lines.append([title, f"{limit_text(row)} {row.unit}".strip(), figure, source(row, rows)])
     return markdown_table(["parameter", "limit", "worst figure (corner)", "source"], lines)
 
 
@@ -826,8 +727,8 @@ def generate(options):
     run_label = provenance(run)
     spec = run / "spec"
     values = read_values(spec / "values.csv", rows)
-    pending_items = read_pending(ROOT / PENDING)
-    pending = pending_rows(ROOT / PENDING, rows)
+    pending_items = [(key, reason) for _, key, reason in limits.read_pending(ROOT / PENDING)]
+    pending = limits.pending_rows(ROOT / PENDING, (limits.config_name(ROOT / CONFIG), CONFIG.stem), rows)
     verdict = verdict_text(run)
 
     blocks = {corner: (*read_log(bench_log(spec, "blocks", corner)), bench_log(spec, "blocks", corner))
@@ -1059,7 +960,7 @@ def main(argv=None):
         options = parser.parse_args(argv[1:])
         try:
             differences = check(options.datasheet, options.run, read_rows(ROOT / CONFIG))
-        except DatasheetError as error:
+        except limits.LimitError as error:
             print(f"datasheet check failed: {error}", file=sys.stderr)
             return 1
         for line in differences:
@@ -1085,7 +986,7 @@ def main(argv=None):
     options.argv = argv
     try:
         output, made = generate(options)
-    except DatasheetError as error:
+    except limits.LimitError as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1
     print(f"wrote {output} and {len(made)} plots: {', '.join(str(path) for path in made)}")
