@@ -144,21 +144,6 @@ def test_fastest_searched_ring_at_ff():
     assert frequency == pytest.approx(8.27e9, rel=0.01)
 
 
-def test_results_file(tmp_path):
-    path = tmp_path / "results.xml"
-    path.write_text('<testsuites><testsuite><testcase name="a"/></testsuite></testsuites>')
-    assert flowbench.read_results(path)
-    path.write_text('<testsuites><testsuite><testcase name="a"><failure message="x"/></testcase>'
-                    '</testsuite></testsuites>')
-    assert not flowbench.read_results(path)
-    for text in ("<testsuites/>", "<testsuites"):
-        path.write_text(text)
-        with pytest.raises(ValueError):
-            flowbench.read_results(path)
-    with pytest.raises(ValueError):
-        flowbench.read_results(tmp_path / "none.xml")
-
-
 VCD = """$date today $end
 $timescale
 \t1ps

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from stofrac.reference import mash
+from stofrac.measurements import measure
 from stofrac.benches import logicbench
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
@@ -139,7 +140,7 @@ def test_failed_check_counted_in_either_order(tmp_path, order):
     write_checks(tmp_path / "checks.jsonl", GOOD_CHECKS[:1] + GOOD_CHECKS[1:][::order])
     write_results(tmp_path / "results.xml", [(name, "passed") for name in PLAN[::order]])
     plan, checks, _ = logicbench.read_checks(tmp_path / "checks.jsonl")
-    failures, notes = logicbench.tally(plan, checks, logicbench.read_results(tmp_path / "results.xml"))
+    failures, notes = logicbench.tally(plan, checks, measure.read_results(tmp_path / "results.xml"))
     assert failures == 1
     assert notes == ["# case cold_start: trim failed (rtl 6, model 5)"]
 
@@ -189,13 +190,13 @@ def test_damaged_results_fail(tmp_path, damage):
     elif damage == "no_cases":
         write_results(path, [])
     with pytest.raises(ValueError):
-        logicbench.read_results(path)
+        measure.read_results(path)
 
 
 @pytest.mark.parametrize("status", ["failed", "error"])
 def test_crashed_case_is_an_error(tmp_path, status):
     write_results(tmp_path / "results.xml", [("cold_start", status), ("monitor_range", "passed")])
-    results = logicbench.read_results(tmp_path / "results.xml")
+    results = measure.read_results(tmp_path / "results.xml")
     assert results[0][1] is False
     _, checks, _ = read_checks_from(GOOD_CHECKS, tmp_path)
     with pytest.raises(ValueError):

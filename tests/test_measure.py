@@ -119,3 +119,18 @@ def test_reached_is_checked_only_when_asked():
     with pytest.raises(ValueError, match="stop time"):
         measure.figures(stopped, ["sink_ua"], reached=True)
     assert measure.figures(LOG, ["sink_ua"], reached=True) == {"sink_ua": 30.15894106}
+
+
+def test_results_file(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="a"/><testcase name="b"><failure message="late"/>'
+                    '</testcase><testcase name="c"><error>crashed</error></testcase><testcase name="d"><skipped/>'
+                    '</testcase></testsuite></testsuites>')
+    assert measure.read_results(path) == [("a", True, ""), ("b", False, "late"), ("c", False, "crashed"),
+                                          ("d", False, "")]
+    for text in ("<testsuites/>", "<testsuites"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_results(path)
+    with pytest.raises(ValueError, match="missing"):
+        measure.read_results(tmp_path / "none.xml")

@@ -7,10 +7,9 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from xml.etree import ElementTree
 
 from stofrac.models import fit, model
-from stofrac.measurements import runfolder
+from stofrac.measurements import measure, runfolder
 from stofrac.benches import mmdbench
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -149,20 +148,6 @@ def parse_annotation(text, minimum=0.0):
     return share
 
 
-def read_results(path):
-    """True if every test case in cocotb's xUnit file passed; a missing or empty file raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    try:
-        cases = list(ElementTree.parse(path).getroot().iter("testcase"))
-    except ElementTree.ParseError as error:
-        raise ValueError(f"{path}: garbled") from error
-    if not cases:
-        raise ValueError(f"{path}: no test cases")
-    return all(case.find(tag) is None for case in cases for tag in ("failure", "error", "skipped"))
-
-
 TIMESCALE = re.compile(r"\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end")
 SCALES = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
@@ -288,7 +273,7 @@ def activity(folder, results):
                                "ACTIVITY_WINDOW": str(WINDOW)})
     except (SystemExit, RuntimeError) as error:
         raise BenchError(f"activity run failed ({error}), see {folder}") from error
-    if not read_results(xml):
+    if not all(passed for _, passed, _ in measure.read_results(xml)):
         raise BenchError(f"activity run did not reach or hold LOCK, see {folder / 'activity.log'}")
     first, last = vcd_span(vcd)
     if not math.isclose(last - first, WINDOW * REFERENCE_PERIOD_S, rel_tol=1e-6):

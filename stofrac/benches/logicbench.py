@@ -5,12 +5,11 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from xml.etree import ElementTree
 
 import numpy as np
 
 from stofrac.reference import mash
-from stofrac.measurements import runfolder
+from stofrac.measurements import measure, runfolder
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/stofrac_mash.sv", "rtl/stofrac_modulus.sv", "rtl/tb_mash.sv"]
@@ -204,29 +203,6 @@ def read_checks(path):
     return plan, checks, figures
 
 
-def read_results(path):
-    """Status of every test case in cocotb's xUnit results file: (name, passed, message)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise ValueError(f"{path}: garbled") from error
-    cases = []
-    for case in root.iter("testcase"):
-        bad = case.find("failure")
-        if bad is None:
-            bad = case.find("error")
-        if case.find("skipped") is not None:
-            bad = case.find("skipped")
-        message = "" if bad is None else (bad.get("message") or bad.text or "").strip()
-        cases.append((case.get("name", ""), bad is None, message))
-    if not cases:
-        raise ValueError(f"{path}: no test cases")
-    return cases
-
-
 def tally(plan, checks, results):
     """Failed checks and a line for each failed case. A planned case without
     a passed run and at least one check can't be judged, so it raises."""
@@ -281,7 +257,7 @@ def cocotb_bench(folder, log):
         raise BenchError(f"cocotb run failed ({error}), see {folder}") from error
 
     plan, recorded, figures = read_checks(checks)
-    failures, notes = tally(plan, recorded, read_results(results))
+    failures, notes = tally(plan, recorded, measure.read_results(results))
     if "monitor_error_ppm" not in figures:
         raise ValueError("the bench gave no monitor error")
     return failures, notes, figures["monitor_error_ppm"]

@@ -1,5 +1,7 @@
 import math
 import re
+from pathlib import Path
+from xml.etree import ElementTree
 
 import numpy as np
 
@@ -59,6 +61,30 @@ def read_wrdata(path, names):
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return {name: columns[name] for name in wanted}
+
+
+def read_results(path):
+    """Status of every test case in cocotb's xUnit results file: (name, passed, message). A skipped case has
+    not passed. A missing or garbled file, or one without a test case, raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ValueError(f"{path}: garbled") from error
+    cases = []
+    for case in root.iter("testcase"):
+        bad = case.find("failure")
+        if bad is None:
+            bad = case.find("error")
+        if case.find("skipped") is not None:
+            bad = case.find("skipped")
+        message = "" if bad is None else (bad.get("message") or bad.text or "").strip()
+        cases.append((case.get("name", ""), bad is None, message))
+    if not cases:
+        raise ValueError(f"{path}: no test cases")
+    return cases
 
 
 def _checked(t, v):
