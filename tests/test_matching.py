@@ -165,6 +165,16 @@ def test_override_sets_the_deck_parameter_and_refuses_an_absent_one():
         matching.override(deck, "band", 3)
 
 
+def test_set_line_takes_exactly_one_line_and_names_it_otherwise():
+    deck = "title\n.PARAM code=7\n.param vout=0.325\n.end\n"
+    assert matching.set_line(deck, r"^\.param\s+code\s*=.*$", ".param code=15", ".param code=") == (
+        "title\n.param code=15\n.param vout=0.325\n.end\n")
+    with pytest.raises(matching.MeasurementError, match=r"^the deck has no single '\.param band=' line to set$"):
+        matching.override(deck, "band", 3)
+    with pytest.raises(matching.MeasurementError, match=r"^the deck has no single 'compose codes values' line"):
+        matching.with_points(deck, [(0, 0.2)])
+
+
 def test_jobs_run_one_pump_deck_a_seed_with_every_point():
     deck = "title\n.control\ncompose codes values 7\ncompose vouts values 0.325\n.endc\n.end\n"
     planned = matching.jobs(deck, "start\n.end\n", range(1, 3), ((15, 0.2), (0, 0.45)), ((0, 0.325),))

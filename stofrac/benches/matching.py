@@ -101,22 +101,26 @@ def balance(results):
     return worst(chosen, "pulse_balance_ps")
 
 
+def set_line(text, pattern, line, what):
+    """The deck text with its one line that matches pattern (a regex of a whole line) set to line; what names
+    that line when the deck has none or several."""
+    pattern = re.compile(pattern, re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise MeasurementError(f"the deck has no single '{what}' line to set")
+    return pattern.sub(line, text)
+
+
 def override(text, name, value):
     """The deck text with its own `.param name=...` line set to value."""
-    pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
-    if len(pattern.findall(text)) != 1:
-        raise MeasurementError(f"the deck has no single '.param {name}=' line to set")
-    return pattern.sub(f".param {name}={value}", text)
+    return set_line(text, rf"^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value}", f".param {name}=")
 
 
 def with_points(text, points):
     """The pump deck text with its `compose codes` and `compose vouts` lines set to the points in order."""
     for name, values in (("codes", [f"{code:d}" for code, _ in points]),
                          ("vouts", [f"{vout:.3f}" for _, vout in points])):
-        pattern = re.compile(rf"^compose\s+{name}\s+values\s.*$", re.IGNORECASE | re.MULTILINE)
-        if len(pattern.findall(text)) != 1:
-            raise MeasurementError(f"the deck has no single 'compose {name} values' line to set")
-        text = pattern.sub(f"compose {name} values {' '.join(values)}", text)
+        text = set_line(text, rf"^compose\s+{name}\s+values\s.*$", f"compose {name} values {' '.join(values)}",
+                        f"compose {name} values")
     return text
 
 
