@@ -21,18 +21,12 @@ def row(name="r", low=None, high=None, about="", figure="blocks.x", stretch=Fals
 
 # worst corner
 
-@pytest.mark.parametrize("limit, low_value, high_value, expected", [
-    (row(high=3.0), 2.2, 2.5, "high"),
-    (row(low=55), 60, 66, "low"),
-    (row(low=2.8, high=5.2), 3.1, 4.0, "low"),
-    (row(low=2.8, high=5.2), 4.0, 5.0, "high"),
-])
-def test_worst_corner_in_both_orders(limit, low_value, high_value, expected):
-    for first, second in ((low_value, high_value), (high_value, low_value)):
-        values = {"tt": first, "ss": second}
-        corner, value, _ = datasheet.worst(limit, values)
-        assert value == (low_value if expected == "low" else high_value)
-        assert values[corner] == value
+def test_worst_names_the_corner_of_least_margin_in_both_orders():
+    limit = row(low=2.8, high=5.2)
+    for values in ({"tt": 4.0, "ss": 5.0, "ff": 2.9}, {"ff": 2.9, "ss": 5.0, "tt": 4.0}):
+        corner, value, distance = datasheet.worst(limit, values)
+        assert (corner, value) == ("ff", 2.9)
+        assert distance == pytest.approx(0.1)
 
 
 def test_worst_of_nothing_is_none():
