@@ -32,7 +32,10 @@ and the short test gate, gave every one of those figures again to the digit, met
 flow) and caught all four planted faults, and ended `SIGNOFF PASS`. The clean-clone CI run of commit eed1abf on
 the present benches, which make fewer and shorter deck runs, gave every figure of the tables again at its printed
 digits and ended `SIGNOFF PASS` with 40 of 40 rows and 4 of 4 faults; the few figures that moved beyond those
-digits are listed under CPU time. The project's own open items (later work, and the known limits of the model and
+digits are listed under CPU time. The clean-clone CI run of commit 92d284e, with the package in layers, the
+monitor read-back and the datasheet generator, left a values.csv identical to that of commit eed1abf and ended
+`SIGNOFF PASS` again. The generated datasheet, `doc/datasheet.md`, gathers every row at every corner with its
+margin and source from that run, beside the wire-load, whole-deck and read-back runs. The project's own open items (later work, and the known limits of the model and
 the benches) are listed in `signoff/pending`, which CI prints.
 
 The locked limits also carry three stretch rows, which every run prints and which gate nothing. In the run of
@@ -409,12 +412,18 @@ the other. Commit 48d1feb adds only the `ci-cpu-150` row of `signoff/pending` to
 
 | run | commit | CPU (user + system) | wall | result |
 |---|---|---|---|---|
+| eight cores | 92d284e | **206.0 min** (202.8 + 3.2) | 35:00 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | eight cores | eed1abf | **188.5 min** (185.5 + 3.0) | 31:05 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | two cores (`taskset -c 0,1`) | 48d1feb | **193.0 min** (190.2 + 2.8) | 97:47 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | eight cores, before the cuts | ab96e60 | 191.7 min | 32:31 | `SIGNOFF PASS` |
 | two cores, before the cuts | ab96e60 | 195.2 min | 98:58 | `SIGNOFF PASS` |
 
-Neither the CPU nor the two-core wall time is within the budget, so `ci-cpu-150` stands in `signoff/pending` with these figures. The benches now make
+The run of commit 92d284e, which adds the monitor read-back, the datasheet and the package's layers, was made
+the same way after the whole decks and the read-back's first runs had ended, with only editing and two pytest runs
+of about 30 CPU-seconds beside it; its values.csv is identical to that of the run of commit eed1abf, and every
+bench took 2 to 20 % more CPU than there (benches and faults 201.6 CPU-minutes against 184.1). No two-core run
+was made of it. Neither the CPU nor the two-core wall time is within the budget, so `ci-cpu-150` stands in
+`signoff/pending` with these figures. The benches now make
 fewer and shorter deck runs (below), but every deck took more CPU in these runs than the same deck run earlier
 the same day with fewer jobs beside it: the loop bench's transistor run at tt took 272 CPU-seconds in the
 eight-core run against 199 and 233 for the identical deck in two single-bench runs, and the blocks bench's 124 ring runs at
