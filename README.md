@@ -520,6 +520,6 @@ pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib an
 | `flow/` | the logic's flow configuration and constraints, its run script and the OpenSTA scripts of the flow bench |
 | `stofrac/` | the Python package in five layers, each importing only those below it: the reference modulator (`reference/`), the loop model, its fit and the calibration sequence (`models/`), the measurements, runs and plots (`measurements/`), the command benches (`benches/`) and the datasheet (`reports/`) (Package page) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the reference pages of the blocks, benches, model and logic, the design review table and the notes on design failures |
+| `doc/` | the generated datasheet (`datasheet.md`), the reference pages of the blocks, benches, model and logic, the design review table and the notes on design failures |
 | `plots/` | generated plots, each naming its generator |
 | `tests/` | pytest tests and the cocotb logic bench, with inputs written here in `tests/cases/` |
