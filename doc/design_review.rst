@@ -393,8 +393,10 @@ built files gave the last five cases, which were worked by reading alone.
        whole decks on the present cells measured 32.8 CPU-minutes at tt, 31.5 at ss and 36.0 at
        ff with their probes, beside other runs, so every corner runs the split by the rule and
        the budget (Loop bench page).
-     - The timings and figures of the whole deck at each corner on the Loop bench page; tt and
-       ff were not timed alone.
+     - The timings and figures of the whole deck at each corner on the Loop bench page. tt and
+       ff were timed again on a core of their own (44.2 and 47.0 CPU-minutes with their probes,
+       the same figures), and both stay on the split; ``make loop-whole`` runs the whole deck at a
+       corner for the record, and the datasheet prints it beside the split.
    * - A static offset row judged only at the lock points and by a coarse seed screen would miss
        the larger charge over the lock range (2.8 fC at 0.20 V) and misrank the seeds (+99 ps
        screened against +75.5 ps at the full step).
@@ -425,7 +427,8 @@ built files gave the last five cases, which were worked by reading alone.
        read is judged in counts.
      - Built in the logic (CTRL.short_gate, MONITOR.gate); the logic bench's case
        monitor_short_gate reads six rings from 4.75 to 8.27 GHz within one count of a 256-cycle
-       gate. make bist itself is not built yet (``make-bist`` in ``signoff/pending``).
+       gate. ``make bist`` reads one short gate through the register bus on the transistor ring
+       and div16 at each corner within one count (Monitor read-back page).
    * - div_clk was to be constrained at 2.0 ns while the band search drives the divider up to
        8.27 GHz at ff, and a modulator state corrupted during calibration carries into lock.
      - minor
@@ -485,7 +488,9 @@ netlists and from a closed form of the loop.
      - minor
      - The datasheet's generator makes every plot again on the final cells, each naming its
        run.
-     - Not built yet (``make-datasheet`` in ``signoff/pending``).
+     - ``make datasheet`` (``doc/datasheet.md``) draws the tuning curves, lock transients, phase
+       noise by source and routed logic again from the runs that it names, and
+       ``make datasheet-check`` holds its table of rows to the CI run in every ``make test``.
    * - At ss at twice the wire load the divider counts at its requirement and miscounts at both
        bisection steps, so mmd_margin reads exactly 1.00, and the true margin lies anywhere from
        1.00 to 1.19.
