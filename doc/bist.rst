@@ -89,20 +89,20 @@ deck matches the one that the corner gives.
 Results
 -------
 
-Each corner was run once by ``make bist CORNER=...`` under ``taskset -c 0-5``, one run at a time,
-outside CI. The CPU is the ngspice run's own, and the wall time is that of the whole command. The
-cells and deck were those of the commit named. The run at ss was made while the tester still carried
-its earlier module name, stofrac_bist_cosim, with the same logic. An earlier run at tt on commit
-e40ebdc, under that name, gave the same code and ring frequency in 1125 CPU-seconds.
+Each corner was run once by ``make bist CORNER=...`` on a clean clone of commit 92d284e, the three
+corners side by side and beside the wire-load run and the release run, so the wall times are long.
+The CPU is the ngspice run's own. The same reads were made earlier, one at a time, on commits
+0a7ba41 (tt and ff) and bfe26ac (ss) of the same deck and logic, with the same codes and ring
+frequencies in 1253 to 1352 CPU-seconds.
 
-======  ====  ======  =========  ==========  ==========  ========  ==========  =====  =====
-corner  code  gate    code       ring        expected    counts    commit      CPU    wall
-              cycles  (GHz)      (GHz)       count       off                   (s)    (min)
-======  ====  ======  =========  ==========  ==========  ========  ==========  =====  =====
-tt      345   256     5.3906     5.3813      344.40      +0.60     0a7ba41     1352   22.9
-ss      344   256     5.3750     5.3738      343.93      +0.08     bfe26ac     1253   21.2
-ff      345   256     5.3906     5.3876      344.81      +0.19     0a7ba41     1291   22.6
-======  ====  ======  =========  ==========  ==========  ========  ==========  =====  =====
+======  ====  ======  =========  ==========  ==========  ========  =====  =====
+corner  code  gate    code       ring        expected    counts    CPU    wall
+              cycles  (GHz)      (GHz)       count       off       (s)    (min)
+======  ====  ======  =========  ==========  ==========  ========  =====  =====
+tt      345   256     5.3906     5.3813      344.40      +0.60     1159   37.2
+ss      344   256     5.3750     5.3738      343.92      +0.08     1270   40.9
+ff      345   256     5.3906     5.3876      344.81      +0.19     1296   41.5
+======  ====  ======  =========  ==========  ==========  ========  =====  =====
 
 Every read lies within one count of the ring. In every run CTRL read back as 0x28, MONITOR was valid
 after 93 polls, and div16 gave as many edges over the gate window as the code it returned.
