@@ -268,6 +268,22 @@ criterion and the figures.
 
 ![modulator spectra](plots/mash_tones.png)
 
+### Monitor read-back
+
+`make bist` reads the monitor's code as a tester would: through the register bus, with test_mode and short_gate
+set, on the transistor ring and div16 held at the lock point of N = 21.5, the logic in d_cosim (Monitor read-back
+page). The runs of `make bist CORNER=C` on a clean clone of commit 92d284e (schematic):
+
+| corner | code (256-cycle gate) | frequency of the code | ring over the gate | difference |
+|---|---|---|---|---|
+| tt | 345 | 5.3906 GHz | 5.3813 GHz | +0.60 counts |
+| ss | 344 | 5.3750 GHz | 5.3738 GHz | +0.08 counts |
+| ff | 345 | 5.3906 GHz | 5.3876 GHz | +0.19 counts |
+
+Each lies within one count of the ring (about 3,300 ppm a count). Each read took 19 to 22 CPU-minutes, so it
+runs outside CI. On the model the 4,096-cycle test gate over 26 frequencies from 4.75 to 6.0 GHz reads within
+157.8 ppm (model, against 500).
+
 ### Logic flow
 
 `make flow` takes the logic through the stock OpenROAD-flow-scripts flow on its asap7 platform, with the
