@@ -74,7 +74,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff datasheet-check pending
 
 # the monitor's code read through the register bus on the transistor ring and div16 at the corner, then the
 # 4096-cycle test gate on the model over the range

@@ -356,13 +356,17 @@ tried for the detector's place earlier and is not planted.
 `make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
 in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). It exits
 non-zero when a built row has no figure at either load, and prints the rows listed in `signoff/pending` as
-pending. It was run as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
-commit 84c5505 right after its CI run, whose run gave the estimated half (943 decks checked at 0.15 fF and 943 of
-the doubled run at 0.3 fF): exit 0, 19:25 of wall time, 135.8 CPU-minutes. Every built row has its figure at
-both loads; all are schematic, model or logic figures as in the tables above. The first end-to-end run, on
+pending. It was last run as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
+commit 92d284e right after its CI run, whose run gave the estimated half: exit 0, 30:19 of wall time, 190.5
+CPU-minutes, with every row's figure at both loads; the table below and the datasheet's come from it. Against
+the run of commit 84c5505 the figures moved only in their last printed digit (the fractional spur at 0.30 fF
+−62.19 against −62.2 dBc, I_cal's matching at 0.30 fF 2.1 against 2.099 %), and the flow's four rows and the
+three stretch rows, built since, now have figures. Its first attempt on that clone lost the matching bench at tt to the
+bench's 20-minute time-out, while three read-back runs and a release run shared the machine. The earlier run on
+commit 84c5505 took 19:25 and 135.8 CPU-minutes (943 decks checked at each load). The first end-to-end run, on
 commit 9c2a17d, lost the blocks and pump rows at tt at twice the load, where the earlier pump deck stopped under
-trap integration (cp failure notes). The four rows of the logic's flow were built after this run and are not in
-it; they come from the routed logic's own extracted wires, which the analog wire-load setting does not change.
+trap integration (cp failure notes). The four rows of the logic's flow come from the routed
+logic's own extracted wires, which the analog wire-load setting does not change, so they are equal at both loads.
 
 The divider counts every division at its requirement at both loads. Its highest counting input is 13.86, 9.69
 and 16.70 GHz at tt, ss and ff at 0.15 fF against requirements of 8.24, 8.15 and 9.93 GHz, and 9.79, 8.13 and
@@ -379,16 +383,16 @@ the requirement. The same six divisions count one short at every step; they carr
 | range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | 6.773 | ss | 0.7734 | 12.9 % | -0.01753 |  |
 | band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | 224.9 | ss | 204.9 | 1024.7 % | 0.935 |  |
 | reference_spur | at most -35 | dBc | -82.08 | ss | 47.08 |  | -81.84 | ss | 46.84 |  | -0.2467 |  |
-| fractional_spur | at most -35 | dBc | -62.51 | ff | 27.51 |  | -62.2 | ff | 27.2 |  | -0.3129 |  |
-| phase_margin | at least 55 | deg | 65.14 | ss | 10.14 | 18.4 % | 65.2 | ss | 10.2 | 18.6 % | 0.0678 |  |
+| fractional_spur | at most -35 | dBc | -62.5 | ff | 27.5 |  | -62.19 | ff | 27.19 |  | -0.3127 |  |
+| phase_margin | at least 55 | deg | 65.14 | ss | 10.14 | 18.4 % | 65.2 | ss | 10.2 | 18.6 % | 0.0679 |  |
 | bandwidth | 2.8 to 5.2 | MHz | 3.079 | ss | 0.2793 | 10.0 % | 3.051 | ss | 0.2514 | 9.0 % | -0.02782 |  |
-| jitter_integer | at most 3 | ps | 2.503 | tt | 0.4966 | 16.6 % | 2.563 | tt | 0.4374 | 14.6 % | -0.05924 |  |
+| jitter_integer | at most 3 | ps | 2.503 | tt | 0.4966 | 16.6 % | 2.563 | tt | 0.4374 | 14.6 % | -0.05925 |  |
 | jitter_fractional | at most 14 | ps | 3.541 | ff | 10.46 | 74.7 % | 3.622 | ff | 10.38 | 74.1 % | -0.08097 |  |
 | jitter_fractional_stretch | at most 12 (stretch) | ps | 3.541 | ff | 8.459 | 70.5 % | 3.622 | ff | 8.378 | 69.8 % | -0.08097 |  |
 | lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | 12.51 | ss | 2.492 | 16.6 % | 0 |  |
 | monitor_accuracy | at most 500 | ppm | 140.8 | tt | 359.2 | 71.8 % | 140.8 | tt | 359.2 | 71.8 % | 0 |  |
 | power_analog | at most 30 | mW | 8.327 | tt | 21.67 | 72.2 % | 8.349 | tt | 21.65 | 72.2 % | -0.02215 |  |
-| power_logic | at most 5 | mW | pending |  |  |  | pending |  |  |  |  | pending |
+| power_logic | at most 5 | mW | 0.5718 | tt | 4.428 | 88.6 % | 0.5718 | tt | 4.428 | 88.6 % | 0 |  |
 | model_agreement | at most 20 | % | 4.222 | tt | 15.78 | 78.9 % | 4.092 | tt | 15.91 | 79.5 % | 0.1294 |  |
 | lock_typical_frequency | at most 100 | ppm | 52.48 | tt | 47.52 | 47.5 % | 48.62 | tt | 51.38 | 51.4 % | 3.857 |  |
 | lock_typical_phase | at most 50 | ps | 9.558 | tt | 40.44 | 80.9 % | 8.677 | tt | 41.32 | 82.6 % | 0.8806 |  |
@@ -399,12 +403,15 @@ the requirement. The same six divisions count one short at every step; they carr
 | logic_bench | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
 | logic_reset | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
 | modulator_match | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
-| timing_setup | at least 0 | ns | pending |  |  |  | pending |  |  |  |  | pending |
-| timing_hold | at least 0 | ns | pending |  |  |  | pending |  |  |  |  | pending |
-| routing | at most 0 |  | pending |  |  |  | pending |  |  |  |  | pending |
+| timing_setup | at least 0 | ns | 0.1197 | tt | 0.1197 |  | 0.1197 | tt | 0.1197 |  | 0 |  |
+| timing_hold | at least 0 | ns | 0.0193 | tt | 0.0193 |  | 0.0193 | tt | 0.0193 |  | 0 |  |
+| routing | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
+| jitter_integer_stretch | at most 1.5 (stretch) | ps | 2.503 | tt | -1.003 | -66.9 % | 2.563 | tt | -1.063 | -70.8 % | -0.05925 |  |
+| bandwidth_stretch | 3.4 to 4.6 (stretch) | MHz | 3.079 | ss | -0.3207 | -9.4 % | 3.051 | ss | -0.3486 | -10.3 % | -0.02782 |  |
+| phase_margin_stretch | at least 60 (stretch) | deg | 65.14 | ss | 5.137 | 8.6 % | 65.2 | ss | 5.204 | 8.7 % | 0.0679 |  |
 | ring_slope_agreement | at most 3 | % | 0.803 | ss | 2.197 | 73.2 % | 2.514 | ff | 0.4858 | 16.2 % | -1.711 |  |
-| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1438 | 1.4 % | 10.64 | ss | 0.1439 | 1.4 % | 0.0001 |  |
-| pump_step_max | at most 11.5 | % | 11 | ff | 0.4984 | 4.3 % | 11 | ff | 0.4984 | 4.3 % | 0 |  |
+| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1439 | 1.4 % | 10.64 | ss | 0.1439 | 1.4 % | 0 |  |
+| pump_step_max | at most 11.5 | % | 11 | ff | 0.4983 | 4.3 % | 11 | ff | 0.4984 | 4.3 % | 0.0001 |  |
 | pump_bandwidth | 2.8 to 5.2 | MHz | 3.688 | ss | 0.8879 | 31.7 % | 3.677 | ss | 0.8774 | 31.3 % | -0.01054 |  |
 | static_offset | at most 30 | ps | 26.5 | ff | 3.502 | 11.7 % | 21.7 | ff | 8.295 | 27.7 % | 4.794 |  |
 | pfd_reset_hold | at least 1 |  | 1 | tt | 0 | 0.0 % | 1 | tt | 0 | 0.0 % | 0 |  |
@@ -412,10 +419,19 @@ the requirement. The same six divisions count one short at every step; they carr
 | mmd_retime_divisions | at least 50 |  | 51 | tt | 1 | 2.0 % | 51 | tt | 1 | 2.0 % | 0 |  |
 | mmd_margin | at least 1 |  | 1.189 | ss | 0.1892 | 18.9 % | 1 | ss | 0 | 0.0 % | -0.1892 |  |
 | matching_pump | at most 5 | % | 0.9354 | tt | 4.065 | 81.3 % | 0.9421 | tt | 4.058 | 81.2 % | -0.0067 |  |
-| matching_ical | at most 5 | % | 2.101 | ss | 2.899 | 58.0 % | 2.099 | ss | 2.901 | 58.0 % | 0.002 |  |
+| matching_ical | at most 5 | % | 2.101 | ss | 2.899 | 58.0 % | 2.1 | ss | 2.9 | 58.0 % | 0.001 |  |
 | matching_iunit_r | at most 20 | % | 7.865 | tt | 12.13 | 60.7 % | 7.865 | tt | 12.13 | 60.7 % | 0 |  |
 | matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |  |
 | matching_pulse_balance | at most 5 | ps | 2.535 | ss | 2.465 | 49.3 % | 2.742 | ss | 2.258 | 45.2 % | -0.207 |  |
+
+### Release
+
+The release run, `signoff run signoff/stofrac.toml --release`, applies the sign-off's release bars, under which an
+open item fails. Its first run, on a clean clone of commit 96b8592 after `make build`, did not end in a verdict of
+the design: the blocks bench at ss had not finished after its 30 minutes, because three read-back runs and a
+wire-load run were sharing the machine with it, so every blocks row at ss read no figure. Every other bench and
+corner had given its figures, and the run was stopped in its planted-fault check. The release run is to be made
+again with nothing beside it, and `release-run` stands in `signoff/pending` until then.
 
 ### CPU time
 
@@ -523,8 +539,9 @@ Each run that a make target leaves for the datasheet (`make signoff`, `make wire
 `make bist`) gets a `provenance.txt` line with its commit, whether the tree was clean, its command and its date,
 written only when the run exits 0, and the datasheet names every figure's run by it.
 
-`make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then prints the
-pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib and cocotb 2.1.0.
+`make test` is the test command. It runs pytest, then `signoff run signoff/stofrac.toml`, then
+`make datasheet-check`, which fails where the committed datasheet's table of rows differs from that run's figures,
+then prints the pending list. The Python packages are numpy, scipy, numba, pytest, matplotlib and cocotb 2.1.0.
 
 ## Layout
 
