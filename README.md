@@ -430,8 +430,11 @@ The release run, `signoff run signoff/stofrac.toml --release`, applies the sign-
 open item fails. Its first run, on a clean clone of commit 96b8592 after `make build`, did not end in a verdict of
 the design: the blocks bench at ss had not finished after its 30 minutes, because three read-back runs and a
 wire-load run were sharing the machine with it, so every blocks row at ss read no figure. Every other bench and
-corner had given its figures, and the run was stopped in its planted-fault check. The release run is to be made
-again with nothing beside it, and `release-run` stands in `signoff/pending` until then.
+corner had given its figures, and the run was stopped in its planted-fault check. It was made again alone on a
+clean clone of commit 34a58fe after `make build`: `SIGNOFF PASS`, with 40 of 40 rows and 4 of 4 planted faults,
+and a values.csv identical to that of the CI run of commit 92d284e. Under the release bars no open item failed,
+because every item in `signoff/pending` is the project's own (later work, the stretch rows that gate nothing, the
+CPU budget), and the stretch rows jitter_integer_stretch and bandwidth_stretch stay unmet with the figures above.
 
 ### CPU time
 
