@@ -20,11 +20,7 @@ loop: build
 # the whole transistor deck at the corner in place of the split, for the record outside CI (30 to 40 CPU-minutes)
 .PHONY: loop-whole
 loop-whole: build
-	rm -f build/whole/$(CORNER)/provenance.txt
-	$(RUN_STATE); STOFRAC_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/whole/$(CORNER); \
-	status=$$?; if [ $$status = 0 ]; then \
-	$(call provenance,make loop-whole CORNER=$(CORNER),build/whole/$(CORNER)); fi; \
-	exit $$status
+	$(call recorded,STOFRAC_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/whole/$(CORNER),make loop-whole CORNER=$(CORNER),build/whole/$(CORNER))
 
 # signoff sim asks every row of the bench at the one corner, and the blocks bench measures reference_spur at ss
 # alone, so at tt and ff that row reads "not measured" and the command exits 1 after the rest has been printed
@@ -60,15 +56,16 @@ pytest:
 # Each run folder that ends with exit status 0 gets one line naming its commit, tree and command, which the
 # datasheet prints beside the run's figures. The tree's state is taken before the run, and a line left by an
 # earlier run is removed first.
-RUN_STATE = commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
-	tree=$$(test -z "$$(git status --porcelain 2>/dev/null)" && echo clean tree || echo modified tree)
-provenance = echo "commit $$commit, $$tree, $(1), $$(date -u +%F)" > $(2)/provenance.txt
+# $(call recorded,COMMAND,NAME,FOLDER) runs COMMAND and, where it exits 0, names the run NAME in FOLDER
+recorded = rm -f $(3)/provenance.txt; \
+	commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	tree=$$(test -z "$$(git status --porcelain 2>/dev/null)" && echo clean tree || echo modified tree); \
+	$(1); status=$$?; \
+	if [ $$status = 0 ]; then echo "commit $$commit, $$tree, $(2), $$(date -u +%F)" > $(3)/provenance.txt; fi; \
+	exit $$status
 
 signoff: build
-	rm -f build/signoff/stofrac/provenance.txt
-	$(RUN_STATE); signoff run $(CONFIG); status=$$?; \
-	if [ $$status = 0 ]; then $(call provenance,make signoff,build/signoff/stofrac); fi; \
-	exit $$status
+	$(call recorded,signoff run $(CONFIG),make signoff,build/signoff/stofrac)
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -80,10 +77,7 @@ test: pytest signoff datasheet-check pending
 # 4096-cycle test gate on the model over the range
 .PHONY: bist
 bist: build
-	rm -f build/bist/$(CORNER)/provenance.txt
-	$(RUN_STATE); python3 -m stofrac.benches.bist --corner $(CORNER); status=$$?; \
-	if [ $$status = 0 ]; then $(call provenance,make bist CORNER=$(CORNER),build/bist/$(CORNER)); fi; \
-	exit $$status
+	$(call recorded,python3 -m stofrac.benches.bist --corner $(CORNER),make bist CORNER=$(CORNER),build/bist/$(CORNER))
 
 # the logic's stock OpenROAD flow and its figures, and the picture of a finished run's layout
 .PHONY: flow flow-plot
@@ -98,11 +92,7 @@ flow-plot:
 # the specification's rows at the estimated and at twice the estimated wire load, ESTIMATED=FOLDER reuses a run
 .PHONY: wireload
 wireload: build
-	rm -f build/wireload/provenance.txt
-	$(RUN_STATE); python3 -m stofrac.benches.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED)); status=$$?; \
-	if [ $$status = 0 ]; then \
-	$(call provenance,make wireload$(if $(ESTIMATED), ESTIMATED=$(ESTIMATED)),build/wireload); fi; \
-	exit $$status
+	$(call recorded,python3 -m stofrac.benches.wireload $(if $(ESTIMATED),--estimated $(ESTIMATED)),make wireload$(if $(ESTIMATED), ESTIMATED=$(ESTIMATED)),build/wireload)
 
 # The datasheet from finished runs, each folder with its provenance.txt. WHOLE lists runs of the whole
 # transistor deck, one corner each. An empty WHOLE or BIST, or CI_TIMES=none, leaves that part out and the

@@ -172,12 +172,17 @@ def read_row_table(text):
     return table
 
 
-def same_figure(printed, value):
-    """Whether a printed figure is value at the printed digits."""
+def printed_figure(printed):
+    """The number of a printed figure and its decimals; anything else in a figure's cell fails."""
     if not re.fullmatch(r"-?\d+(\.\d+)?", printed):
         raise DatasheetError(f"'{printed}' is not a figure")
-    decimals = len(printed.split(".")[1]) if "." in printed else 0
-    return abs(float(printed) - value) <= 0.5 * 10 ** -decimals * (1 + 1e-9) + 1e-12
+    return float(printed), len(printed.split(".")[1]) if "." in printed else 0
+
+
+def same_figure(printed, value):
+    """Whether a printed figure is value at the printed digits."""
+    number, decimals = printed_figure(printed)
+    return abs(number - value) <= 0.5 * 10 ** -decimals * (1 + 1e-9) + 1e-12
 
 
 def check(datasheet, run, rows):
@@ -203,7 +208,7 @@ def check(datasheet, run, rows):
                 elif not same_figure(cell, figures[corner]):
                     differences.append(f"{name} at {corner}: the datasheet has {cell}, the run {figures[corner]:g}")
             elif cell not in ("", "no figure"):
-                same_figure(cell, 0.0)
+                printed_figure(cell)
                 differences.append(f"{name} at {corner}: the datasheet has {cell}, the run no figure")
     return differences
 
