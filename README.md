@@ -447,7 +447,8 @@ the other. Commit 48d1feb adds only the `ci-cpu-150` row of `signoff/pending` to
 
 | run | commit | CPU (user + system) | wall | result |
 |---|---|---|---|---|
-| eight cores | 92d284e | **206.0 min** (202.8 + 3.2) | 35:00 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
+| eight cores | a954171 | **208.8 min** (205.6 + 3.2) | 34:45 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4, datasheet check passed |
+| eight cores | 92d284e | 206.0 min (202.8 + 3.2) | 35:00 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | eight cores | eed1abf | **188.5 min** (185.5 + 3.0) | 31:05 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | two cores (`taskset -c 0,1`) | 48d1feb | **193.0 min** (190.2 + 2.8) | 97:47 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | eight cores, before the cuts | ab96e60 | 191.7 min | 32:31 | `SIGNOFF PASS` |
@@ -457,7 +458,10 @@ The run of commit 92d284e, which adds the monitor read-back, the datasheet and t
 the same way after the whole decks and the read-back's first runs had ended, with only editing and two pytest runs
 of about 30 CPU-seconds beside it; its values.csv is identical to that of the run of commit eed1abf, and every
 bench took 2 to 20 % more CPU than there (benches and faults 201.6 CPU-minutes against 184.1). No two-core run
-was made of it. Neither the CPU nor the two-core wall time is within the budget, so `ci-cpu-150` stands in
+was made of it. The last run, of commit a954171 (the datasheet and its check in `make test`), was made the same
+way with nothing beside it: the same values.csv again, the datasheet's table of rows equal to the run's figures,
+and 208.8 CPU-minutes, over both the 150 of this budget and 170. Neither the CPU nor the two-core wall time is
+within the budget, so `ci-cpu-150` stands in
 `signoff/pending` with these figures. The benches now make
 fewer and shorter deck runs (below), but every deck took more CPU in these runs than the same deck run earlier
 the same day with fewer jobs beside it: the loop bench's transistor run at tt took 272 CPU-seconds in the
