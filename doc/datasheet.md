@@ -431,4 +431,4 @@ The project's own open items and the rows that are not met, as the pending list 
 | offset-seeds-worst-corner | the offset bench screens seeds 1 to 16 at ss, while ff has the worst nominal figure (26.5 ps against 30 in the CI run of commit 84c5505), so no seed has been run at ff yet |
 | jitter-integer-stretch | the stretch row jitter_integer_stretch (1.5 ps) is unmet: 2.50 ps at tt (N = 19: R1 1.73, R3 1.52, pump and bias 0.92, ring 0.35 ps) in the CI runs of commits 84c5505 and eed1abf, because the ring's gain at the lock points is about three times the plan's |
 | bandwidth-stretch | the stretch row bandwidth_stretch (3.4 to 4.6 MHz) is unmet: 3.08 MHz at ss (N = 21.5, I_cal +5 %, trim 6) in the CI runs of commits 84c5505 and eed1abf, and 3.08 to 4.31 MHz over the six cases at the three corners |
-| ci-cpu-150 | the sign-off is over its budget: on clean clones the CI run of commit eed1abf took 188.5 CPU-minutes on eight cores (31:05), that of commit 92d284e 206.0 (35:00) with the same figures, and that of commit 48d1feb 193.0 CPU-minutes held to two cores, in 97:47 of wall time against 80, after three recorded rounds of cuts (README, CPU time); identical decks took 12 to 37 % more CPU in these runs than in single-bench runs the same day, and the same benches took 157.5 CPU-minutes in the run of commit cc275b0, so the next attempt is to measure and cut that swell (for example one ngspice worker a bench where the cores are all taken) |
+| ci-cpu-150 | the sign-off is over its budget: on clean clones the CI run of commit eed1abf took 188.5 CPU-minutes on eight cores (31:05), that of commit 92d284e 206.0 (35:00) and that of commit a954171 208.8 (34:45) with the same figures, and that of commit 48d1feb 193.0 CPU-minutes held to two cores, in 97:47 of wall time against 80, after three recorded rounds of cuts (README, CPU time); identical decks took 12 to 37 % more CPU in these runs than in single-bench runs the same day, and the same benches took 157.5 CPU-minutes in the run of commit cc275b0, so the next attempt is to measure and cut that swell (for example one ngspice worker a bench where the cores are all taken) |
