@@ -30,8 +30,8 @@ rsel2 sel2src sel2 200
 
 * filter side: c2 on vc, r3 and c3 to vf; the ring header on vtune
 c2 vc 0 {1.1p*cscale}
-r3 vc vf {3.3k*rscale}
-c3 vf 0 {0.49p*cscale}
+r3 vc vf {1.65k*rscale}
+c3 vf 0 {0.98p*cscale}
 chdr vtune 0 0.3p
 xcal vdd 0 pb nb cal sel0 sel1 sel2 pre vc vf vtune va vb calref
 

@@ -58,9 +58,9 @@ Nm6bp m6 sel2b m5 vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={
 Ntapn vtune cal m6 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 Ntapp vtune calb m6 vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
 
-* series switch vf to vtune, part of r3
-Nsern vf calb vtune vss nmos_lvt nfin=24 adej={24*fin_area} asej={24*fin_area} pdej={24*fin_perimeter} psej={24*fin_perimeter}
-Nserp vf cal vtune vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
+* series switch vf to vtune, part of r3, twice its first size so that it keeps its share of the halved r3
+Nsern vf calb vtune vss nmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej={48*fin_perimeter} psej={48*fin_perimeter}
+Nserp vf cal vtune vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
 
 * precharge of vc from vp, eight fins against the ladder's 6k
 Nprn vp pre vc vss nmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_perimeter} psej={8*fin_perimeter}

@@ -9,8 +9,9 @@ Cw_zero zero vss {cw}
 C2 in vss {1.1p*cscale}
 
 * third pole near 100 MHz
+* r3 halved and c3 doubled at the same pole, for half the noise power of r3
 * r3 includes the on resistance of the calref series switch and c3 the gate of the ring header
-R3 in out {3.3k*rscale}
-C3 out vss {0.49p*cscale}
+R3 in out {1.65k*rscale}
+C3 out vss {0.98p*cscale}
 
 .ends lf

@@ -230,7 +230,7 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
      - 0
    * - R1, C1, C2, R3, C3
      - the corner's rscale and cscale
-     - 4.7 kΩ, 67 pF, 1.1 pF, 3.3 kΩ, 0.49 pF
+     - 4.7 kΩ, 67 pF, 1.1 pF, 1.65 kΩ, 0.98 pF
 
 The ring is a not-a-knot cubic spline through every point of a band's measured table, so it passes
 through each measurement and smooths nothing. It is continued along its edge slope outside the

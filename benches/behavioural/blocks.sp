@@ -28,8 +28,8 @@ bpump out vss i = {14.6e-6*pow(1.11, (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/$vdd)
 r1 in zero {4.7k*rscale}
 c1 zero vss {67p*cscale}
 c2 in vss {1.1p*cscale}
-r3 in out {3.3k*rscale}
-c3 out vss {0.49p*cscale}
+r3 in out {1.65k*rscale}
+c3 out vss {0.98p*cscale}
 .ends lf_bhv
 
 * series switch as its on-resistance; cal, sel and pre are not modelled, and the gain taps only hold a level

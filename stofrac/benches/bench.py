@@ -34,7 +34,7 @@ LOCK_STEP_V = 5e-3
 WINDOW_CODE = 7
 
 FILTER = {"r1": (4.7e3, "rscale"), "c1": (67e-12, "cscale"), "c2": (1.1e-12, "cscale"),
-          "r3": (3.3e3, "rscale"), "c3": (0.49e-12, "cscale")}
+          "r3": (1.65e3, "rscale"), "c3": (0.98e-12, "cscale")}
 
 # decks and the figures that each must print
 FIGURES = {

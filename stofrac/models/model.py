@@ -72,8 +72,8 @@ class Parameters:
     r1: float = _field("ohm", "filter, R1 4.7 kOhm times rscale")
     c1: float = _field("F", "filter, C1 67 pF times cscale")
     c2: float = _field("F", "filter, C2 1.1 pF times cscale")
-    r3: float = _field("ohm", "filter, R3 3.3 kOhm times rscale")
-    c3: float = _field("F", "filter, C3 0.49 pF times cscale")
+    r3: float = _field("ohm", "filter, R3 1.65 kOhm times rscale")
+    c3: float = _field("F", "filter, C3 0.98 pF times cscale")
     sampling_delay: bool = _field("", "model, Tref/2 sampling delay in the linear part", default=True)
 
     # net charge that a pulse pair at zero lag leaves on vc beyond (source - sink) x reset pulse
@@ -213,7 +213,7 @@ def nominal(corner="tt"):
         v_m=v_m, v_a=v_m - delta_v / 2, v_b=v_m + delta_v / 2, v_low=0.31 * vdd, v_high=0.60 * vdd,
         delta_v=delta_v, tap_source_ohm=8e3, precharge_ohm=10e3,
         reset_pulse_s=40e-12, dead_zone_s=0.0, divider_latency_s=60e-12,
-        r1=4.7e3 * rscale, c1=67e-12 * cscale, c2=1.1e-12 * cscale, r3=3.3e3 * rscale, c3=0.49e-12 * cscale,
+        r1=4.7e3 * rscale, c1=67e-12 * cscale, c2=1.1e-12 * cscale, r3=1.65e3 * rscale, c3=0.98e-12 * cscale,
     )
     parameters.sources = {name: NOMINAL for name in Parameters.__dataclass_fields__ if name != "sources"}
     parameters.sources.update({
@@ -232,8 +232,8 @@ def nominal(corner="tt"):
         "r1": f"{NOMINAL}, 4.7 kOhm times rscale {rscale}",
         "c1": f"{NOMINAL}, 67 pF times cscale {cscale}",
         "c2": f"{NOMINAL}, 1.1 pF times cscale {cscale}",
-        "r3": f"{NOMINAL}, 3.3 kOhm times rscale {rscale}",
-        "c3": f"{NOMINAL}, 0.49 pF times cscale {cscale}",
+        "r3": f"{NOMINAL}, 1.65 kOhm times rscale {rscale}",
+        "c3": f"{NOMINAL}, 0.98 pF times cscale {cscale}",
     })
     return parameters
 
