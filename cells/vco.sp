@@ -18,13 +18,13 @@ Nhead_en hsw enb vdd vdd pmos_lvt nfin=7330 adej={7330*fin_area} asej={7330*fin_
 * triode further down the window, which widens that peak at the hot corners. The header is
 * sized against the bypass for the flattest gain at tt; the light bands' peak lies above V_M
 * at ss, and at -40 C the higher threshold puts it below the lock range.
-Nhead_1 hmid vtune hsw vdd pmos_lvt nfin=2100 adej={2100*fin_area} asej={2100*fin_area} pdej={2100*fin_perimeter} psej={2100*fin_perimeter}
-Nhead_2 vring vtune hmid vdd pmos_lvt nfin=2100 adej={2100*fin_area} asej={2100*fin_area} pdej={2100*fin_perimeter} psej={2100*fin_perimeter}
+Nhead_1 hmid vtune hsw vdd pmos_lvt nfin=1300 adej={1300*fin_area} asej={1300*fin_area} pdej={1300*fin_perimeter} psej={1300*fin_perimeter}
+Nhead_2 vring vtune hmid vdd pmos_lvt nfin=1300 adej={1300*fin_area} asej={1300*fin_area} pdej={1300*fin_perimeter} psej={1300*fin_perimeter}
 * always-on stacked bypass, gates on vss; more bypass lowers the gain and moves the peak down
 * An ideal resistor here tied the gain to the resistors' spread: k ran 0.60/V at ss with small
 * passives and 3.4/V at ff with large ones, a spread of 5.6 that the pump can't trim.
-Nbypass_1 bmid vss hsw vdd pmos_lvt nfin=750 adej={750*fin_area} asej={750*fin_area} pdej={750*fin_perimeter} psej={750*fin_perimeter}
-Nbypass_2 vring vss bmid vdd pmos_lvt nfin=750 adej={750*fin_area} asej={750*fin_area} pdej={750*fin_perimeter} psej={750*fin_perimeter}
+Nbypass_1 bmid vss hsw vdd pmos_lvt nfin=1000 adej={1000*fin_area} asej={1000*fin_area} pdej={1000*fin_perimeter} psej={1000*fin_perimeter}
+Nbypass_2 vring vss bmid vdd pmos_lvt nfin=1000 adej={1000*fin_area} asej={1000*fin_area} pdej={1000*fin_perimeter} psej={1000*fin_perimeter}
 * ring supply decoupling
 Cring vring vss {6.5p*cscale}
 
@@ -71,103 +71,103 @@ Ndec_b3 b3n b3 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej=
 * q plate joins through a series switch, so the segment steps to its upper size while the
 * b3 segment carries the sum of the lower ones. Every capacitor is set for equal steps of
 * about 8 % at tt and V_M, and every switch has one fin for each 1.5 fF behind it.
-Cfix0 x0 vss {432.6f*cscale}
-Cband0_8 x0 qc0 {805.3f*cscale}
-Nband0_8 qc0 b3 vss vss nmos_lvt nfin=537 adej={537*fin_area} asej={537*fin_area} pdej={537*fin_perimeter} psej={537*fin_perimeter}
-Cband0_1 x0 p0_1 {89.2f*cscale}
-Cband0_9 x0 q0_1 {95.3f*cscale}
-Nband0_1 p0_1 ub1 vdd vdd pmos_lvt nfin=123 adej={123*fin_area} asej={123*fin_area} pdej={123*fin_perimeter} psej={123*fin_perimeter}
-Nband0_9 q0_1 b3n p0_1 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Cband0_2 x0 p0_2 {92.2f*cscale}
-Cband0_10 x0 q0_2 {87.8f*cscale}
-Nband0_2 p0_2 ub2 vdd vdd pmos_lvt nfin=120 adej={120*fin_area} asej={120*fin_area} pdej={120*fin_perimeter} psej={120*fin_perimeter}
-Nband0_10 q0_2 b3n p0_2 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
-Cband0_3 x0 p0_3 {96.0f*cscale}
-Cband0_11 x0 q0_3 {83.1f*cscale}
-Nband0_3 p0_3 ub3 vdd vdd pmos_lvt nfin=120 adej={120*fin_area} asej={120*fin_area} pdej={120*fin_perimeter} psej={120*fin_perimeter}
-Nband0_11 q0_3 b3n p0_3 vdd pmos_lvt nfin=55 adej={55*fin_area} asej={55*fin_area} pdej={55*fin_perimeter} psej={55*fin_perimeter}
-Cband0_4 x0 p0_4 {92.2f*cscale}
-Cband0_12 x0 q0_4 {65.0f*cscale}
-Nband0_4 p0_4 b2 vss vss nmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
-Nband0_12 q0_4 b3 p0_4 vss nmos_lvt nfin=43 adej={43*fin_area} asej={43*fin_area} pdej={43*fin_perimeter} psej={43*fin_perimeter}
-Cband0_5 x0 p0_5 {104.7f*cscale}
-Cband0_13 x0 q0_5 {85.4f*cscale}
-Nband0_5 p0_5 ub5 vdd vdd pmos_lvt nfin=127 adej={127*fin_area} asej={127*fin_area} pdej={127*fin_perimeter} psej={127*fin_perimeter}
-Nband0_13 q0_5 b3n p0_5 vdd pmos_lvt nfin=57 adej={57*fin_area} asej={57*fin_area} pdej={57*fin_perimeter} psej={57*fin_perimeter}
-Cband0_6 x0 p0_6 {110.4f*cscale}
-Cband0_14 x0 q0_6 {88.7f*cscale}
-Nband0_6 p0_6 ub6 vdd vdd pmos_lvt nfin=132 adej={132*fin_area} asej={132*fin_area} pdej={132*fin_perimeter} psej={132*fin_perimeter}
-Nband0_14 q0_6 b3n p0_6 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
-Cband0_7 x0 p0_7 {117.4f*cscale}
-Cband0_15 x0 q0_7 {94.7f*cscale}
-Nband0_7 p0_7 ub7 vdd vdd pmos_lvt nfin=142 adej={142*fin_area} asej={142*fin_area} pdej={142*fin_perimeter} psej={142*fin_perimeter}
-Nband0_15 q0_7 b3n p0_7 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Cfix0 x0 vss {385.0f*cscale}
+Cband0_8 x0 qc0 {901.8f*cscale}
+Nband0_8 qc0 b3 vss vss nmos_lvt nfin=601 adej={601*fin_area} asej={601*fin_area} pdej={601*fin_perimeter} psej={601*fin_perimeter}
+Cband0_1 x0 p0_1 {96.1f*cscale}
+Cband0_9 x0 q0_1 {126.8f*cscale}
+Nband0_1 p0_1 ub1 vdd vdd pmos_lvt nfin=149 adej={149*fin_area} asej={149*fin_area} pdej={149*fin_perimeter} psej={149*fin_perimeter}
+Nband0_9 q0_1 b3n p0_1 vdd pmos_lvt nfin=85 adej={85*fin_area} asej={85*fin_area} pdej={85*fin_perimeter} psej={85*fin_perimeter}
+Cband0_2 x0 p0_2 {101.0f*cscale}
+Cband0_10 x0 q0_2 {121.3f*cscale}
+Nband0_2 p0_2 ub2 vdd vdd pmos_lvt nfin=148 adej={148*fin_area} asej={148*fin_area} pdej={148*fin_perimeter} psej={148*fin_perimeter}
+Nband0_10 q0_2 b3n p0_2 vdd pmos_lvt nfin=81 adej={81*fin_area} asej={81*fin_area} pdej={81*fin_perimeter} psej={81*fin_perimeter}
+Cband0_3 x0 p0_3 {106.9f*cscale}
+Cband0_11 x0 q0_3 {119.1f*cscale}
+Nband0_3 p0_3 ub3 vdd vdd pmos_lvt nfin=151 adej={151*fin_area} asej={151*fin_area} pdej={151*fin_perimeter} psej={151*fin_perimeter}
+Nband0_11 q0_3 b3n p0_3 vdd pmos_lvt nfin=79 adej={79*fin_area} asej={79*fin_area} pdej={79*fin_perimeter} psej={79*fin_perimeter}
+Cband0_4 x0 p0_4 {104.6f*cscale}
+Cband0_12 x0 q0_4 {100.1f*cscale}
+Nband0_4 p0_4 b2 vss vss nmos_lvt nfin=136 adej={136*fin_area} asej={136*fin_area} pdej={136*fin_perimeter} psej={136*fin_perimeter}
+Nband0_12 q0_4 b3 p0_4 vss nmos_lvt nfin=67 adej={67*fin_area} asej={67*fin_area} pdej={67*fin_perimeter} psej={67*fin_perimeter}
+Cband0_5 x0 p0_5 {120.5f*cscale}
+Cband0_13 x0 q0_5 {128.6f*cscale}
+Nband0_5 p0_5 ub5 vdd vdd pmos_lvt nfin=166 adej={166*fin_area} asej={166*fin_area} pdej={166*fin_perimeter} psej={166*fin_perimeter}
+Nband0_13 q0_5 b3n p0_5 vdd pmos_lvt nfin=86 adej={86*fin_area} asej={86*fin_area} pdej={86*fin_perimeter} psej={86*fin_perimeter}
+Cband0_6 x0 p0_6 {129.2f*cscale}
+Cband0_14 x0 q0_6 {136.5f*cscale}
+Nband0_6 p0_6 ub6 vdd vdd pmos_lvt nfin=177 adej={177*fin_area} asej={177*fin_area} pdej={177*fin_perimeter} psej={177*fin_perimeter}
+Nband0_14 q0_6 b3n p0_6 vdd pmos_lvt nfin=91 adej={91*fin_area} asej={91*fin_area} pdej={91*fin_perimeter} psej={91*fin_perimeter}
+Cband0_7 x0 p0_7 {139.7f*cscale}
+Cband0_15 x0 q0_7 {148.2f*cscale}
+Nband0_7 p0_7 ub7 vdd vdd pmos_lvt nfin=192 adej={192*fin_area} asej={192*fin_area} pdej={192*fin_perimeter} psej={192*fin_perimeter}
+Nband0_15 q0_7 b3n p0_7 vdd pmos_lvt nfin=99 adej={99*fin_area} asej={99*fin_area} pdej={99*fin_perimeter} psej={99*fin_perimeter}
 
 * band bank of x1
-Cfix1 x1 vss {432.6f*cscale}
-Cband1_8 x1 qc1 {805.3f*cscale}
-Nband1_8 qc1 b3 vss vss nmos_lvt nfin=537 adej={537*fin_area} asej={537*fin_area} pdej={537*fin_perimeter} psej={537*fin_perimeter}
-Cband1_1 x1 p1_1 {89.2f*cscale}
-Cband1_9 x1 q1_1 {95.3f*cscale}
-Nband1_1 p1_1 ub1 vdd vdd pmos_lvt nfin=123 adej={123*fin_area} asej={123*fin_area} pdej={123*fin_perimeter} psej={123*fin_perimeter}
-Nband1_9 q1_1 b3n p1_1 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Cband1_2 x1 p1_2 {92.2f*cscale}
-Cband1_10 x1 q1_2 {87.8f*cscale}
-Nband1_2 p1_2 ub2 vdd vdd pmos_lvt nfin=120 adej={120*fin_area} asej={120*fin_area} pdej={120*fin_perimeter} psej={120*fin_perimeter}
-Nband1_10 q1_2 b3n p1_2 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
-Cband1_3 x1 p1_3 {96.0f*cscale}
-Cband1_11 x1 q1_3 {83.1f*cscale}
-Nband1_3 p1_3 ub3 vdd vdd pmos_lvt nfin=120 adej={120*fin_area} asej={120*fin_area} pdej={120*fin_perimeter} psej={120*fin_perimeter}
-Nband1_11 q1_3 b3n p1_3 vdd pmos_lvt nfin=55 adej={55*fin_area} asej={55*fin_area} pdej={55*fin_perimeter} psej={55*fin_perimeter}
-Cband1_4 x1 p1_4 {92.2f*cscale}
-Cband1_12 x1 q1_4 {65.0f*cscale}
-Nband1_4 p1_4 b2 vss vss nmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
-Nband1_12 q1_4 b3 p1_4 vss nmos_lvt nfin=43 adej={43*fin_area} asej={43*fin_area} pdej={43*fin_perimeter} psej={43*fin_perimeter}
-Cband1_5 x1 p1_5 {104.7f*cscale}
-Cband1_13 x1 q1_5 {85.4f*cscale}
-Nband1_5 p1_5 ub5 vdd vdd pmos_lvt nfin=127 adej={127*fin_area} asej={127*fin_area} pdej={127*fin_perimeter} psej={127*fin_perimeter}
-Nband1_13 q1_5 b3n p1_5 vdd pmos_lvt nfin=57 adej={57*fin_area} asej={57*fin_area} pdej={57*fin_perimeter} psej={57*fin_perimeter}
-Cband1_6 x1 p1_6 {110.4f*cscale}
-Cband1_14 x1 q1_6 {88.7f*cscale}
-Nband1_6 p1_6 ub6 vdd vdd pmos_lvt nfin=132 adej={132*fin_area} asej={132*fin_area} pdej={132*fin_perimeter} psej={132*fin_perimeter}
-Nband1_14 q1_6 b3n p1_6 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
-Cband1_7 x1 p1_7 {117.4f*cscale}
-Cband1_15 x1 q1_7 {94.7f*cscale}
-Nband1_7 p1_7 ub7 vdd vdd pmos_lvt nfin=142 adej={142*fin_area} asej={142*fin_area} pdej={142*fin_perimeter} psej={142*fin_perimeter}
-Nband1_15 q1_7 b3n p1_7 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Cfix1 x1 vss {385.0f*cscale}
+Cband1_8 x1 qc1 {901.8f*cscale}
+Nband1_8 qc1 b3 vss vss nmos_lvt nfin=601 adej={601*fin_area} asej={601*fin_area} pdej={601*fin_perimeter} psej={601*fin_perimeter}
+Cband1_1 x1 p1_1 {96.1f*cscale}
+Cband1_9 x1 q1_1 {126.8f*cscale}
+Nband1_1 p1_1 ub1 vdd vdd pmos_lvt nfin=149 adej={149*fin_area} asej={149*fin_area} pdej={149*fin_perimeter} psej={149*fin_perimeter}
+Nband1_9 q1_1 b3n p1_1 vdd pmos_lvt nfin=85 adej={85*fin_area} asej={85*fin_area} pdej={85*fin_perimeter} psej={85*fin_perimeter}
+Cband1_2 x1 p1_2 {101.0f*cscale}
+Cband1_10 x1 q1_2 {121.3f*cscale}
+Nband1_2 p1_2 ub2 vdd vdd pmos_lvt nfin=148 adej={148*fin_area} asej={148*fin_area} pdej={148*fin_perimeter} psej={148*fin_perimeter}
+Nband1_10 q1_2 b3n p1_2 vdd pmos_lvt nfin=81 adej={81*fin_area} asej={81*fin_area} pdej={81*fin_perimeter} psej={81*fin_perimeter}
+Cband1_3 x1 p1_3 {106.9f*cscale}
+Cband1_11 x1 q1_3 {119.1f*cscale}
+Nband1_3 p1_3 ub3 vdd vdd pmos_lvt nfin=151 adej={151*fin_area} asej={151*fin_area} pdej={151*fin_perimeter} psej={151*fin_perimeter}
+Nband1_11 q1_3 b3n p1_3 vdd pmos_lvt nfin=79 adej={79*fin_area} asej={79*fin_area} pdej={79*fin_perimeter} psej={79*fin_perimeter}
+Cband1_4 x1 p1_4 {104.6f*cscale}
+Cband1_12 x1 q1_4 {100.1f*cscale}
+Nband1_4 p1_4 b2 vss vss nmos_lvt nfin=136 adej={136*fin_area} asej={136*fin_area} pdej={136*fin_perimeter} psej={136*fin_perimeter}
+Nband1_12 q1_4 b3 p1_4 vss nmos_lvt nfin=67 adej={67*fin_area} asej={67*fin_area} pdej={67*fin_perimeter} psej={67*fin_perimeter}
+Cband1_5 x1 p1_5 {120.5f*cscale}
+Cband1_13 x1 q1_5 {128.6f*cscale}
+Nband1_5 p1_5 ub5 vdd vdd pmos_lvt nfin=166 adej={166*fin_area} asej={166*fin_area} pdej={166*fin_perimeter} psej={166*fin_perimeter}
+Nband1_13 q1_5 b3n p1_5 vdd pmos_lvt nfin=86 adej={86*fin_area} asej={86*fin_area} pdej={86*fin_perimeter} psej={86*fin_perimeter}
+Cband1_6 x1 p1_6 {129.2f*cscale}
+Cband1_14 x1 q1_6 {136.5f*cscale}
+Nband1_6 p1_6 ub6 vdd vdd pmos_lvt nfin=177 adej={177*fin_area} asej={177*fin_area} pdej={177*fin_perimeter} psej={177*fin_perimeter}
+Nband1_14 q1_6 b3n p1_6 vdd pmos_lvt nfin=91 adej={91*fin_area} asej={91*fin_area} pdej={91*fin_perimeter} psej={91*fin_perimeter}
+Cband1_7 x1 p1_7 {139.7f*cscale}
+Cband1_15 x1 q1_7 {148.2f*cscale}
+Nband1_7 p1_7 ub7 vdd vdd pmos_lvt nfin=192 adej={192*fin_area} asej={192*fin_area} pdej={192*fin_perimeter} psej={192*fin_perimeter}
+Nband1_15 q1_7 b3n p1_7 vdd pmos_lvt nfin=99 adej={99*fin_area} asej={99*fin_area} pdej={99*fin_perimeter} psej={99*fin_perimeter}
 
 * band bank of x2
-Cfix2 x2 vss {432.6f*cscale}
-Cband2_8 x2 qc2 {805.3f*cscale}
-Nband2_8 qc2 b3 vss vss nmos_lvt nfin=537 adej={537*fin_area} asej={537*fin_area} pdej={537*fin_perimeter} psej={537*fin_perimeter}
-Cband2_1 x2 p2_1 {89.2f*cscale}
-Cband2_9 x2 q2_1 {95.3f*cscale}
-Nband2_1 p2_1 ub1 vdd vdd pmos_lvt nfin=123 adej={123*fin_area} asej={123*fin_area} pdej={123*fin_perimeter} psej={123*fin_perimeter}
-Nband2_9 q2_1 b3n p2_1 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
-Cband2_2 x2 p2_2 {92.2f*cscale}
-Cband2_10 x2 q2_2 {87.8f*cscale}
-Nband2_2 p2_2 ub2 vdd vdd pmos_lvt nfin=120 adej={120*fin_area} asej={120*fin_area} pdej={120*fin_perimeter} psej={120*fin_perimeter}
-Nband2_10 q2_2 b3n p2_2 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
-Cband2_3 x2 p2_3 {96.0f*cscale}
-Cband2_11 x2 q2_3 {83.1f*cscale}
-Nband2_3 p2_3 ub3 vdd vdd pmos_lvt nfin=120 adej={120*fin_area} asej={120*fin_area} pdej={120*fin_perimeter} psej={120*fin_perimeter}
-Nband2_11 q2_3 b3n p2_3 vdd pmos_lvt nfin=55 adej={55*fin_area} asej={55*fin_area} pdej={55*fin_perimeter} psej={55*fin_perimeter}
-Cband2_4 x2 p2_4 {92.2f*cscale}
-Cband2_12 x2 q2_4 {65.0f*cscale}
-Nband2_4 p2_4 b2 vss vss nmos_lvt nfin=105 adej={105*fin_area} asej={105*fin_area} pdej={105*fin_perimeter} psej={105*fin_perimeter}
-Nband2_12 q2_4 b3 p2_4 vss nmos_lvt nfin=43 adej={43*fin_area} asej={43*fin_area} pdej={43*fin_perimeter} psej={43*fin_perimeter}
-Cband2_5 x2 p2_5 {104.7f*cscale}
-Cband2_13 x2 q2_5 {85.4f*cscale}
-Nband2_5 p2_5 ub5 vdd vdd pmos_lvt nfin=127 adej={127*fin_area} asej={127*fin_area} pdej={127*fin_perimeter} psej={127*fin_perimeter}
-Nband2_13 q2_5 b3n p2_5 vdd pmos_lvt nfin=57 adej={57*fin_area} asej={57*fin_area} pdej={57*fin_perimeter} psej={57*fin_perimeter}
-Cband2_6 x2 p2_6 {110.4f*cscale}
-Cband2_14 x2 q2_6 {88.7f*cscale}
-Nband2_6 p2_6 ub6 vdd vdd pmos_lvt nfin=132 adej={132*fin_area} asej={132*fin_area} pdej={132*fin_perimeter} psej={132*fin_perimeter}
-Nband2_14 q2_6 b3n p2_6 vdd pmos_lvt nfin=58 adej={58*fin_area} asej={58*fin_area} pdej={58*fin_perimeter} psej={58*fin_perimeter}
-Cband2_7 x2 p2_7 {117.4f*cscale}
-Cband2_15 x2 q2_7 {94.7f*cscale}
-Nband2_7 p2_7 ub7 vdd vdd pmos_lvt nfin=142 adej={142*fin_area} asej={142*fin_area} pdej={142*fin_perimeter} psej={142*fin_perimeter}
-Nband2_15 q2_7 b3n p2_7 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Cfix2 x2 vss {385.0f*cscale}
+Cband2_8 x2 qc2 {901.8f*cscale}
+Nband2_8 qc2 b3 vss vss nmos_lvt nfin=601 adej={601*fin_area} asej={601*fin_area} pdej={601*fin_perimeter} psej={601*fin_perimeter}
+Cband2_1 x2 p2_1 {96.1f*cscale}
+Cband2_9 x2 q2_1 {126.8f*cscale}
+Nband2_1 p2_1 ub1 vdd vdd pmos_lvt nfin=149 adej={149*fin_area} asej={149*fin_area} pdej={149*fin_perimeter} psej={149*fin_perimeter}
+Nband2_9 q2_1 b3n p2_1 vdd pmos_lvt nfin=85 adej={85*fin_area} asej={85*fin_area} pdej={85*fin_perimeter} psej={85*fin_perimeter}
+Cband2_2 x2 p2_2 {101.0f*cscale}
+Cband2_10 x2 q2_2 {121.3f*cscale}
+Nband2_2 p2_2 ub2 vdd vdd pmos_lvt nfin=148 adej={148*fin_area} asej={148*fin_area} pdej={148*fin_perimeter} psej={148*fin_perimeter}
+Nband2_10 q2_2 b3n p2_2 vdd pmos_lvt nfin=81 adej={81*fin_area} asej={81*fin_area} pdej={81*fin_perimeter} psej={81*fin_perimeter}
+Cband2_3 x2 p2_3 {106.9f*cscale}
+Cband2_11 x2 q2_3 {119.1f*cscale}
+Nband2_3 p2_3 ub3 vdd vdd pmos_lvt nfin=151 adej={151*fin_area} asej={151*fin_area} pdej={151*fin_perimeter} psej={151*fin_perimeter}
+Nband2_11 q2_3 b3n p2_3 vdd pmos_lvt nfin=79 adej={79*fin_area} asej={79*fin_area} pdej={79*fin_perimeter} psej={79*fin_perimeter}
+Cband2_4 x2 p2_4 {104.6f*cscale}
+Cband2_12 x2 q2_4 {100.1f*cscale}
+Nband2_4 p2_4 b2 vss vss nmos_lvt nfin=136 adej={136*fin_area} asej={136*fin_area} pdej={136*fin_perimeter} psej={136*fin_perimeter}
+Nband2_12 q2_4 b3 p2_4 vss nmos_lvt nfin=67 adej={67*fin_area} asej={67*fin_area} pdej={67*fin_perimeter} psej={67*fin_perimeter}
+Cband2_5 x2 p2_5 {120.5f*cscale}
+Cband2_13 x2 q2_5 {128.6f*cscale}
+Nband2_5 p2_5 ub5 vdd vdd pmos_lvt nfin=166 adej={166*fin_area} asej={166*fin_area} pdej={166*fin_perimeter} psej={166*fin_perimeter}
+Nband2_13 q2_5 b3n p2_5 vdd pmos_lvt nfin=86 adej={86*fin_area} asej={86*fin_area} pdej={86*fin_perimeter} psej={86*fin_perimeter}
+Cband2_6 x2 p2_6 {129.2f*cscale}
+Cband2_14 x2 q2_6 {136.5f*cscale}
+Nband2_6 p2_6 ub6 vdd vdd pmos_lvt nfin=177 adej={177*fin_area} asej={177*fin_area} pdej={177*fin_perimeter} psej={177*fin_perimeter}
+Nband2_14 q2_6 b3n p2_6 vdd pmos_lvt nfin=91 adej={91*fin_area} asej={91*fin_area} pdej={91*fin_perimeter} psej={91*fin_perimeter}
+Cband2_7 x2 p2_7 {139.7f*cscale}
+Cband2_15 x2 q2_7 {148.2f*cscale}
+Nband2_7 p2_7 ub7 vdd vdd pmos_lvt nfin=192 adej={192*fin_area} asej={192*fin_area} pdej={192*fin_perimeter} psej={192*fin_perimeter}
+Nband2_15 q2_7 b3n p2_7 vdd pmos_lvt nfin=99 adej={99*fin_area} asej={99*fin_area} pdej={99*fin_perimeter} psej={99*fin_perimeter}
 
 * 1 GOhm on every floating plate and decoder node, because the operating point did not converge
 * at ff and -40 C with only the leakage of the off switches to hold them
