@@ -108,12 +108,17 @@ while k < points
     end
     destroy all
   end
+  * vring's total, and the bypass's own share of it, which the jitter table prints as a term of its own
   noise v(sense_vring) vtune_drive dec 1 $&fstart $&fhigh 1
   setplot previous
   let j = 0
   while j < frequencies
     let total = onoise_spectrum[j]
+    let bypass_1 = onoise_n.xvco.nbypass_1[j]
+    let bypass_2 = onoise_n.xvco.nbypass_2[j]
+    let bypass = sqrt(bypass_1*bypass_1 + bypass_2*bypass_2)
     echo vring_{$&k}_{$&j}_total = $&total
+    echo vring_{$&k}_{$&j}_bypass = $&bypass
     let j = j + 1
   end
   destroy all

@@ -142,9 +142,10 @@ def test_edge_jitter_refuses_a_falling_slew_or_missing_noise():
         noise.edge_jitter_s({"ref_noise_v": 0.01}, slew)
 
 
-def stand_in_ring(level_1mhz_dbc=-86.5):
+def stand_in_ring(level_1mhz_dbc=-86.5, bypass_fraction=0.09):
     offset = np.geomspace(1e4, 1e8, 241)
-    return {"offset_hz": offset, "s_phi": 2 * 10 ** (level_1mhz_dbc / 10) * (1e6 / offset) ** 2,
+    s_phi = 2 * 10 ** (level_1mhz_dbc / 10) * (1e6 / offset) ** 2
+    return {"offset_hz": offset, "s_phi": s_phi, "s_phi_bypass": bypass_fraction * s_phi,
             "frequency_hz": 5.375e9, "l_1mhz_dbc": level_1mhz_dbc, "fom_db": -150.0, "power_w": 8e-3}
 
 
@@ -162,6 +163,26 @@ def test_ring_noise_is_high_passed_by_the_loop():
     assert quieter["ring"] == pytest.approx(jitter["ring"] / 2, rel=1e-9)
     assert jitter["device"] == pytest.approx(math.sqrt(sum(jitter[name] ** 2 for name in noise.DEVICE_SOURCES)),
                                              rel=1e-9)
+
+
+def test_the_ring_bypass_is_a_part_of_the_ring_and_not_added_again():
+    p = model.nominal("tt").replace(reset_pulse_s=40e-12)
+    loop = {"gain": tt_loop()}
+    frequency = np.geomspace(1e3, 100e9, 400)
+    pump = (frequency, np.full(400, 1e-30))
+    grid, spectra = noise.case_spectra(p, loop, stand_in_ring(bypass_fraction=0.09), pump, 0.0, TEMPERATURE_K)
+    jitter = noise.case_jitter(grid, spectra, 5.375e9)
+    assert jitter["ring_bypass"] == pytest.approx(0.3 * jitter["ring"], rel=1e-6)
+    without = noise.case_jitter(grid, {name: spectra[name] for name in noise.DEVICE_SOURCES}, 5.375e9)
+    assert without["device"] == pytest.approx(jitter["device"], rel=1e-12)
+    case = {"mode": "integer", "n": 19, "band": 8, "trim": 3, "vtune_v": 0.3447, "kvco_hz_per_v": -4.5e9,
+            "kvco_source": "schematic", "bandwidth_hz": 3.6e6, "temperature_c": 25, "jitter_ps": jitter,
+            "runs": {"ring": "ring_isf and ring_noise", "pump": "pump", "edges": "edges"}}
+    assert f"(its bypass {jitter['ring_bypass']:.3f} ps)" in noise.case_line(case)
+    ring = stand_in_ring()
+    del ring["s_phi_bypass"]
+    with pytest.raises(ValueError, match="bypass"):
+        noise.case_spectra(p, loop, ring, pump, 0.0, TEMPERATURE_K)
 
 
 def test_the_modulator_is_added_in_power_from_its_own_grid():
@@ -233,6 +254,15 @@ def test_budget_report_names_every_source_with_its_run(tmp_path):
     assert "run_pump" in text and "run_edges" in text
     assert "jitter_integer_ps = 2.23607" in text
     assert noise.main(["report", str(path)]) == 0
+    document = budget_document()
+    document["cases"][0]["jitter_ps"]["ring_bypass"] = 0.25
+    document["cases"][0]["runs"]["ring_bypass"] = "run_ring"
+    path.write_text(json.dumps(document))
+    assert "of which the ring's bypass                0.250  run_ring" in noise.report(noise.read(path))
+    document["cases"][0]["jitter_ps"]["ring_bypass"] = 1.5
+    path.write_text(json.dumps(document))
+    with pytest.raises(ValueError, match="part of the ring"):
+        noise.read(path)
 
 
 def test_missing_or_garbled_noise_json_raises(tmp_path):

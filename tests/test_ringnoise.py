@@ -173,6 +173,7 @@ def test_pmos_noise_sees_the_difference_of_its_nodes():
         table[(f"x{stage}", "p")] = np.full((points, 2), 1e-11)
         table[(f"x{stage}", "total")] = np.full((points, 2), 1e-11)
     table[("vring", "total")] = np.full((points, 2), math.sqrt(3) * 1e-11)
+    table[("vring", "bypass")] = np.zeros((points, 2))
     isf = {node: np.full(points, 2e12) for node in ringnoise.RING_NODES}
     isf["vring"] = np.full(points, 1.5e12)
     sources = ringnoise.noise_sources(table, isf)
@@ -182,12 +183,48 @@ def test_pmos_noise_sees_the_difference_of_its_nodes():
     assert rate == pytest.approx(np.full(2, 3 * (0.5e12) ** 2 * 1e-22), rel=1e-6)
 
 
+def test_the_bypass_is_a_source_of_its_own_at_vring():
+    points = 12
+    table = {}
+    for stage in range(3):
+        table[(f"x{stage}", "n")] = np.zeros((points, 2))
+        table[(f"x{stage}", "p")] = np.full((points, 2), 1e-11)
+        table[(f"x{stage}", "total")] = np.full((points, 2), 1e-11)
+    # vring carries the three pmos, the bypass at 2e-11 and 1e-11 of the header
+    table[("vring", "total")] = np.full((points, 2), math.sqrt(3 + 4 + 1) * 1e-11)
+    table[("vring", "bypass")] = np.full((points, 2), 2e-11)
+    isf = {node: np.full(points, 2e12) for node in ringnoise.RING_NODES}
+    isf["vring"] = np.full(points, 1.5e12)
+    sources = ringnoise.noise_sources(table, isf)
+    assert sources["vring_bypass"][1] == pytest.approx(np.full((points, 2), 4e-22))
+    assert sources["vring_other"][1] == pytest.approx(np.full((points, 2), 1e-22))
+    rate, shares = ringnoise.rate_psd(sources, np.array([1e6, 5e9]))
+    assert shares["vring_bypass"] == pytest.approx(4 * shares["vring_other"])
+
+
+def test_a_source_takes_its_fraction_of_the_spectrum():
+    analysis = np.array([1e3, 1e6, 1e9])
+    rate = np.array([4.0, 2.0, 1.0])
+    share = np.array([1.0, 1.0, 0.5])
+    offsets = np.array([1e3, 1e6, 1e9])
+    spectrum = np.array([10.0, 20.0, 30.0])
+    part = ringnoise.source_phase_noise(offsets, analysis, rate, share, spectrum)
+    assert part == pytest.approx([2.5, 10.0, 15.0])
+    with pytest.raises(ValueError):
+        ringnoise.source_phase_noise(offsets, analysis, rate, np.array([1.0, 3.0, 0.5]), spectrum)
+    with pytest.raises(ValueError):
+        ringnoise.source_phase_noise(offsets, analysis, rate, np.array([1.0, -1.0, 0.5]), spectrum)
+    with pytest.raises(ValueError):
+        ringnoise.source_phase_noise(offsets, analysis, rate, share[:2], spectrum)
+
+
 def test_rotation_moves_each_stage_a_third_of_a_cycle():
     table = {}
     for stage in range(3):
         for quantity in ("total", "n", "p"):
             table[(f"x{stage}", quantity)] = np.array([[10 * stage + k] for k in range(4)], dtype=float)
     table[("vring", "total")] = np.array([[100.0 + k] for k in range(4)])
+    table[("vring", "bypass")] = np.array([[50.0 + k] for k in range(4)])
     whole = ringnoise.rotated_table(table, 4)
     assert whole[("x0", "n")][:, 0] == pytest.approx([0, 1, 2, 3, 10, 11, 12, 13, 20, 21, 22, 23])
     assert whole[("x2", "p")][:, 0] == pytest.approx([20, 21, 22, 23, 0, 1, 2, 3, 10, 11, 12, 13])
@@ -205,6 +242,7 @@ def noise_log(points, frequencies, skip=None, value="1e-11", total=None, vring=N
                 for quantity in ("n", "p"):
                     lines.append(f"x{stage}_{k}_{j}_{quantity} = {value}")
             lines.append(f"vring_{k}_{j}_total = {vring or value}")
+            lines.append(f"vring_{k}_{j}_bypass = {value}")
     lines += [f"points = {points}", f"frequencies = {frequencies}", "reached = 1"]
     return "\n".join(line for line in lines if line.split(" =")[0] != skip)
 
@@ -213,9 +251,10 @@ def test_noise_table_reads_every_figure():
     table = ringnoise.noise_table(noise_log(4, 7), 4)
     assert table[("x1", "p")].shape == (4, 7)
     assert table[("vring", "total")][3, 6] == pytest.approx(1e-11)
+    assert table[("vring", "bypass")][3, 6] == pytest.approx(1e-11)
 
 
-@pytest.mark.parametrize("log", [noise_log(4, 7, skip="x2_3_6_n"), noise_log(4, 7, value="-1e-11"),
+@pytest.mark.parametrize("log", [noise_log(4, 7, skip="x2_3_6_n"), noise_log(4, 7, skip="vring_2_4_bypass"), noise_log(4, 7, value="-1e-11"),
                                  noise_log(4, 7, value="nan"), noise_log(3, 7), noise_log(4, 7).replace(
                                      "reached = 1", "reached = 0")])
 def test_noise_table_refuses_a_bad_log(log):

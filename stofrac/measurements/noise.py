@@ -16,6 +16,8 @@ GRID_POINTS = 401
 INTEGER_CASES = ((19, 0, False), (22, 0, False), (24, 0, False))
 FRACTIONAL_CASES = ((19, 0x80000, True), (21, 0x80000, True), (23, 0x80000, True))
 DEVICE_SOURCES = ("ring", "pump", "r1", "r3", "edges")
+# a part of the ring's term, printed beside it and not added again
+RING_PARTS = ("ring_bypass",)
 # the edge decks run once a corner, in the middle of the range; slew and threshold noise hardly move with N
 EDGE_N = 21.5
 PUMP_FIGURES = ["idle_na", "dummy_offset_mv"]
@@ -188,8 +190,11 @@ def case_spectra(p, loop, ring, pump, edge_sigma_s, temperature):
     frequency, current = pump
     folded = folded_current_psd(frequency, current**2, grid, p.reset_pulse_s * p.reference_hz, p.reference_hz)
     r1, r3 = resistor_phase_noise(p, gain.kvco, high, grid, temperature)
+    if "s_phi_bypass" not in ring:
+        raise ValueError("the ring's noise has no term for its bypass")
     return grid, {
         "ring": on_grid(ring["offset_hz"], ring["s_phi"], grid, "ring phase noise") * high,
+        "ring_bypass": on_grid(ring["offset_hz"], ring["s_phi_bypass"], grid, "ring bypass phase noise") * high,
         "pump": pump_phase_noise(folded, gain.icp, gain.n, low),
         "r1": r1,
         "r3": r3,
@@ -200,6 +205,9 @@ def case_spectra(p, loop, ring, pump, edge_sigma_s, temperature):
 def case_jitter(grid, spectra, carrier_hz, modulator=None):
     """Rms jitter (ps) of every source, the device total and, with the modulator's spectrum, the total with it."""
     jitter = {name: 1e12 * integrated_jitter_s(grid, spectra[name], carrier_hz) for name in DEVICE_SOURCES}
+    for name in RING_PARTS:
+        if name in spectra:
+            jitter[name] = 1e12 * integrated_jitter_s(grid, spectra[name], carrier_hz)
     device = sum(spectra[name] for name in DEVICE_SOURCES)
     jitter["device"] = 1e12 * integrated_jitter_s(grid, device, carrier_hz)
     if modulator is not None:
@@ -239,7 +247,10 @@ def ring_run(ring):
 
 def case_line(case):
     jitter, runs = case["jitter_ps"], case["runs"]
-    parts = [f"ring {jitter['ring']:.3f} ps ({runs['ring']})",
+    ring = f"ring {jitter['ring']:.3f} ps"
+    if "ring_bypass" in jitter:
+        ring += f" (its bypass {jitter['ring_bypass']:.3f} ps)"
+    parts = [f"{ring} ({runs['ring']})",
              f"pump and bias {jitter['pump']:.3f} ps ({runs['pump']})",
              f"R1 {jitter['r1']:.3f} ps and R3 {jitter['r3']:.3f} ps (closed form, 4kTR at "
              f"{case['temperature_c']:g} C)", f"reference input, detector and divider {jitter['edges']:.3f} ps "
@@ -338,7 +349,7 @@ def jitter_figures(run, measure_gains, parameters, corner, folder, run_name, kno
                   "bandwidth_hz": loop["bandwidth_hz"], "icp_a": loop["icp_a"],
                   "temperature_c": temperature - 273.15, "jitter_ps": jitter,
                   "ring": {key: float(ring[key]) for key in ("frequency_hz", "l_1mhz_dbc", "fom_db", "power_w")},
-                  "runs": {"ring": ring_run(ring), "pump": pump_run,
+                  "runs": {"ring": ring_run(ring), "ring_bypass": ring_run(ring), "pump": pump_run,
                            "r1": "closed form", "r3": "closed form",
                            "edges": f"{edge_folder.name} and {slew_folder.name}"},
                   "s_phi": {name: values.tolist() for name, values in spectra.items()}}
@@ -394,6 +405,11 @@ def read(path):
             for name in DEVICE_SOURCES:
                 case["runs"][name]
                 _spectrum(grid, case["s_phi"][name], f"{path} {name}")
+            for name in RING_PARTS:
+                if name in case["jitter_ps"]:
+                    value = float(case["jitter_ps"][name])
+                    if not (math.isfinite(value) and 0 <= value <= float(case["jitter_ps"]["ring"]) * (1 + 1e-9)):
+                        raise ValueError(f"{path}: {name} jitter {value} is not a part of the ring's")
             for key in ("mode", "n", "band", "trim", "vtune_v", "kvco_hz_per_v", "bandwidth_hz"):
                 case[key]
     except (KeyError, TypeError) as error:
@@ -401,7 +417,8 @@ def read(path):
     return document
 
 
-SOURCE_NAMES = {"ring": "ring", "pump": "pump and bias", "r1": "R1", "r3": "R3",
+SOURCE_NAMES = {"ring": "ring", "ring_bypass": "  of which the ring's bypass", "pump": "pump and bias",
+                "r1": "R1", "r3": "R3",
                 "edges": "reference input, detector and divider", "modulator": "modulator (noiseless model)"}
 
 
@@ -412,7 +429,7 @@ def report(document):
         lines.append(f"{case['mode']} N = {case['n']:g}: band {case['band']}, trim {case['trim']}, vtune "
                      f"{case['vtune_v']:.4f} V, Kvco {case['kvco_hz_per_v'] / 1e9:.3f} GHz/V, bandwidth "
                      f"{case['bandwidth_hz'] / 1e6:.3f} MHz")
-        for name in [*DEVICE_SOURCES, "modulator"]:
+        for name in ["ring", *RING_PARTS, *DEVICE_SOURCES[1:], "modulator"]:
             if name in case["jitter_ps"]:
                 lines.append(f"  {SOURCE_NAMES[name]:<40} {case['jitter_ps'][name]:8.3f}  {case['runs'][name]}")
         lines.append(f"  {'device noise (rss)':<40} {case['jitter_ps']['device']:8.3f}")

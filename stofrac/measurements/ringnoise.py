@@ -271,6 +271,17 @@ def flicker_corner(frequency_hz, rate):
     return float(frequency_hz[last] * np.exp(step * low / (low - high)))
 
 
+def source_phase_noise(offset_hz, analysis_hz, rate, share, spectrum):
+    """One source's part of the ring's phase noise at the offsets: the whole spectrum times that source's
+    fraction of the phase rate's PSD, interpolated over log frequency."""
+    rate = np.asarray(rate, dtype=float)
+    share = np.asarray(share, dtype=float)
+    if share.shape != rate.shape or np.any(share < 0) or np.any(share > rate * (1 + 1e-9)):
+        raise ValueError("a source's share must lie between zero and the whole phase rate")
+    fraction = np.interp(np.log(np.asarray(offset_hz, dtype=float)), np.log(analysis_hz), share / rate)
+    return np.asarray(spectrum, dtype=float) * fraction
+
+
 def figure_of_merit(l_dbc, offset_hz, frequency_hz, power_w):
     if offset_hz <= 0 or frequency_hz <= 0 or power_w <= 0:
         raise ValueError("offset, frequency and power must be positive")
@@ -322,13 +333,14 @@ def node_isf(records, sequences, phases):
 
 
 def noise_table(log, points, frequencies=DECADES + 1):
-    """Amplitude densities (A/rtHz) of the noise deck: node totals and the ring devices of each stage, one
-    array of bias points by analysis frequencies for each."""
+    """Amplitude densities (A/rtHz) of the noise deck: node totals, the ring devices of each stage and the
+    bypass at vring, one array of bias points by analysis frequencies for each."""
     names = []
     for stage in range(3):
         for quantity in ("total", "n", "p"):
             names += [f"x{stage}_{k}_{j}_{quantity}" for k in range(points) for j in range(frequencies)]
-    names += [f"vring_{k}_{j}_total" for k in range(points) for j in range(frequencies)]
+    for quantity in ("total", "bypass"):
+        names += [f"vring_{k}_{j}_{quantity}" for k in range(points) for j in range(frequencies)]
     figures = measure.figures(log, names + ["points", "frequencies"], reached=True)
     if figures["points"] != points or figures["frequencies"] != frequencies:
         raise ValueError(f"the noise deck ran {figures['points']:g} points at {figures['frequencies']:g} "
@@ -368,8 +380,9 @@ def noise_sources(table, isf):
 
     Every terminal of a ring inverter sits on a held node, so the drain noise of its nmos reaches the
     stage's own node alone, and that of its pmos leaves vring as it enters the stage's node and sees the
-    difference of the two ISFs. What remains of each node's noise (band switches, stop device and restorer
-    at the ring nodes, header and bypass at vring) is taken as independent of the other nodes."""
+    difference of the two ISFs. The bypass's noise enters vring alone. What remains of each node's noise (band
+    switches, stop device and restorer at the ring nodes, header at vring) is taken as independent of the
+    other nodes."""
     sources = {}
     pmos_total = 0.0
     for stage in range(3):
@@ -380,7 +393,9 @@ def noise_sources(table, isf):
         sources[f"{node}_pmos"] = (isf[node] - isf["vring"], pmos)
         sources[f"{node}_other"] = (isf[node], np.clip(table[(node, "total")] ** 2 - nmos - pmos, 0, None))
         pmos_total = pmos_total + pmos
-    sources["vring_other"] = (isf["vring"], np.clip(table[("vring", "total")] ** 2 - pmos_total, 0, None))
+    bypass = table[("vring", "bypass")] ** 2
+    sources["vring_bypass"] = (isf["vring"], bypass)
+    sources["vring_other"] = (isf["vring"], np.clip(table[("vring", "total")] ** 2 - pmos_total - bypass, 0, None))
     return sources
 
 
@@ -433,6 +448,7 @@ def ring_phase_noise(run, band, vtune, label, frequency_hz, offsets_hz=OFFSET_HZ
         "offset_hz": offsets,
         "s_phi": spectrum,
         "l_dbc": 10 * np.log10(spectrum / 2),
+        "s_phi_bypass": source_phase_noise(offsets, analysis_hz, rate, shares["vring_bypass"], spectrum),
         "analysis_hz": analysis_hz,
         "rate_psd": rate,
         "white_rad2_hz": rate[-1] / (2 * math.pi) ** 2,
