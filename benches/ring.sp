@@ -3,6 +3,8 @@ ring frequency at one band and control voltage, with the loop's loads
 .param vtune=0.325
 .param cw=0.15f
 .param tstop=5n tsettle=2n
+* x0's starting level as a share of the supply
+.param start=0.25
 * about 50 steps a cycle at the fast corner
 * Band 0 at V_M runs at 14.85, 9.44 and 6.15 GHz at ff, tt and ss, so tt and ss widen the step by 1.15 and
 * 1.4, for 66 and 83 steps a cycle there, which moved no frequency of the table by more than 0.035 %. Any
@@ -48,7 +50,7 @@ cw_div_in div_in 0 {cw}
 * start the ring from an operating point with x0 held a quarter of the supply off its threshold
 * Holding x0 at a rail, or holding the header nodes, broke the first time step at some corners,
 * because the released node jumped. The ring starts within a few cycles and vtune is not kicked.
-.ic v(vtune)={vtune} v(xvco.x0)={0.25*vdd}
+.ic v(vtune)={vtune} v(xvco.x0)={start*vdd}
 .nodeset v(xvco.x1)={0.5*vdd} v(xvco.x2)={0.45*vdd} v(xvco.vring)={0.85*vdd}
 + v(xvco.rin)={0.5*vdd} v(xvco.r1)={0.5*vdd} v(ring)={0.5*vdd}
 

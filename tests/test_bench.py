@@ -240,21 +240,22 @@ def record(band, vtune, gain, step=5e-3, at=5.4e9):
 
 
 def test_lock_point_runs_are_either_side_and_run_once():
-    jobs = bench.lock_point_jobs([(15, 0.3623), (12, 0.3401), (15, 0.3723)])
-    assert list(jobs) == [(15, 0.3573), (15, 0.3673), (12, 0.3351), (12, 0.3451), (15, 0.3773)]
-    deck, values, label = jobs[(15, 0.3673)]
-    assert deck == "ring" and values == {"band": 15, "vtune": 0.3673, "pace": 1}
-    assert label == "ring_lock_b15_v367300"
+    assert bench.LOCK_STEP_V == 10e-3
+    jobs = bench.lock_point_jobs([(15, 0.3623), (12, 0.3401), (15, 0.3823)])
+    assert list(jobs) == [(15, 0.3523), (15, 0.3723), (12, 0.3301), (12, 0.3501), (15, 0.3923)]
+    deck, values, label = jobs[(15, 0.3723)]
+    assert deck == "ring" and values == {"band": 15, "vtune": 0.3723, "pace": 1}
+    assert label == "ring_lock_b15_v372300"
     assert len({job[2] for job in jobs.values()}) == len(jobs)
 
 
 def test_lock_point_records_take_the_pair_in_order():
-    frequency = {(15, 0.3573): 5.10e9, (15, 0.3673): 5.01e9}
+    frequency = {(15, 0.3523): 5.10e9, (15, 0.3723): 5.01e9}
     (point,) = bench.lock_point_records([(15, 0.3623)], frequency)
     assert point["frequency_low_hz"] == 5.10e9 and point["frequency_high_hz"] == 5.01e9
     from stofrac.models import fit
 
-    assert fit.lock_point_gain(point) == pytest.approx(-9e9)
+    assert fit.lock_point_gain(point) == pytest.approx(-4.5e9)
     with pytest.raises(KeyError):
         bench.lock_point_records([(14, 0.3623)], frequency)
 

@@ -137,7 +137,7 @@ def test_preset_band_and_trim_as_the_logic_makes_them():
     assert chosen["delta"] == delta
     assert chosen["trim"] == sequence.trim_code(target, delta)
     assert chosen["gain"] == pytest.approx(-9e9, rel=1e-9)
-    assert "ring_lock_b07_v319800" in runs.labels and "ring_lock_b07_v329800" in runs.labels
+    assert "ring_lock_b07_v314800" in runs.labels and "ring_lock_b07_v334800" in runs.labels
 
 
 def run_bench(monkeypatch, tmp_path, capsys, runs):

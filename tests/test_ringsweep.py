@@ -114,9 +114,10 @@ def curved(vtune):
 @pytest.mark.parametrize("offset", [-0.06, 0.0, 0.045])
 def test_pair_gain_returns_slope_and_curvature(offset):
     centre = VM + offset
-    gain, frequency = ringsweep.pair_gain(curved(centre - 0.005), curved(centre + 0.005))
+    gain, frequency = ringsweep.pair_gain(curved(centre - 0.010), curved(centre + 0.010))
     assert gain == pytest.approx(SLOPE + 2 * CURVE * offset, rel=1e-9)
-    assert frequency == pytest.approx(curved(centre), abs=1e-3)
+    assert ringsweep.PAIR_V == 0.010
+    assert frequency == pytest.approx(curved(centre) - CURVE * 0.010 ** 2, rel=1e-9)
 
 
 def test_flatness_sign_and_size():
@@ -249,7 +250,7 @@ def fake_runs(monkeypatch, failing):
 
 
 def test_pair_retried_higher_after_a_failed_run(monkeypatch):
-    calls = fake_runs(monkeypatch, [VM - 0.005])
+    calls = fake_runs(monkeypatch, [VM - ringsweep.PAIR_V])
     gain, frequency, used, cpu = ringsweep.pair_at(None, "tt", 7, VM)
     assert used == pytest.approx(VM + ringsweep.NUDGE_V, abs=1e-9)
     assert gain == pytest.approx(SLOPE + 2 * CURVE * ringsweep.NUDGE_V, rel=1e-6)
@@ -258,7 +259,7 @@ def test_pair_retried_higher_after_a_failed_run(monkeypatch):
 
 
 def test_pair_that_never_runs_fails(monkeypatch):
-    fake_runs(monkeypatch, [round(VM + 0.005 + k * ringsweep.NUDGE_V, 4) for k in range(3)])
+    fake_runs(monkeypatch, [round(VM + ringsweep.PAIR_V + k * ringsweep.NUDGE_V, 4) for k in range(3)])
     with pytest.raises(ringsweep.spice.SimulationError):
         ringsweep.pair_at(None, "tt", 7, VM)
 
@@ -278,3 +279,65 @@ def test_lock_check_on_straight_bands(monkeypatch):
         assert row["k_per_v"] == pytest.approx(gain / target, rel=1e-6)
         frequency = 10 * STEP ** -row["band"] * (TUNING - 0.6 * (row["vlock_v"] - 0.20))
         assert frequency == pytest.approx(target, rel=1e-6)
+
+
+def test_v_mid_token_takes_the_corners_value():
+    assert ringsweep.parse_voltages("0.20,V_M,0.45", "tt") == pytest.approx([0.20, 0.3248, 0.45])
+    assert ringsweep.parse_voltages("0.45,V_M,0.20", "ss") == pytest.approx([0.20, 0.3086, 0.45])
+    with pytest.raises(ValueError):
+        ringsweep.parse_voltages("0.20,V_X", "tt")
+    with pytest.raises(ValueError):
+        ringsweep.parse_voltages("0.20,0.20", "tt")
+    with pytest.raises(KeyError):
+        ringsweep.parse_voltages("0.20,V_M", "nocorner")
+
+
+def test_wire_load_replaces_the_decks_own():
+    assert ".param cw=0.15f" in ringsweep.deck("ss", 0, 0.2).splitlines()
+    text = ringsweep.deck("ss", 0, 0.2, "0.3f").splitlines()
+    assert ".param cw=0.3f" in text and ".param cw=0.15f" not in text
+
+
+def test_wire_load_without_its_line_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "ring.sp").write_text("title\n.param cw=0.2f\n.control\n.endc\n")
+    monkeypatch.setattr(ringsweep, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="wire load"):
+        ringsweep.deck("tt", 0, 0.2, "0.3f")
+
+
+def fake_spice(monkeypatch, logs):
+    """spice.run that writes and returns the given logs in turn, raising as the real one does on an error line."""
+    calls = []
+
+    def run(text, folder, name):
+        log = logs[len(calls)]
+        calls.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(log)
+        if any(line.lower().startswith("error") for line in log.splitlines()):
+            raise ringsweep.spice.SimulationError("ngspice reported an error")
+        return log, 2.0
+
+    monkeypatch.setattr(ringsweep.spice, "run", run)
+    return calls
+
+
+STOPPED = "Error: measure t_first when(WHEN) : out of interval\nerror: ring did not run after 2e-09\nreached = 1\n"
+RAN = "frequency_ghz = 6.437\nreached = 1\n"
+
+
+def test_ring_that_did_not_start_is_run_again_from_a_higher_start(monkeypatch, tmp_path):
+    calls = fake_spice(monkeypatch, [STOPPED, RAN])
+    point = ringsweep.run_point(tmp_path, "slow_cold", 0, 0.40)
+    assert point["frequency_ghz"] == 6.437 and point["vtune_v"] == 0.40
+    assert ".param start=0.3" not in calls[0] and ".param start=0.3" in calls[1]
+    assert ".param vtune=0.4" in calls[1]
+
+
+@pytest.mark.parametrize("logs", [[STOPPED, STOPPED], ["Error: timestep too small\nreached = 0\n", RAN]])
+def test_ring_failing_otherwise_or_twice_fails(monkeypatch, tmp_path, logs):
+    calls = fake_spice(monkeypatch, logs)
+    with pytest.raises(ringsweep.spice.SimulationError):
+        ringsweep.run_point(tmp_path, "tt", 0, 0.40)
+    assert len(calls) == (2 if logs[1] is STOPPED else 1)

@@ -29,7 +29,7 @@ WORKERS = 2
 GRID_POINTS = 4
 TAP_SPACING_V = 2e-3
 # the ring's gain at a lock point, from a run either side
-LOCK_STEP_V = 5e-3
+LOCK_STEP_V = 10e-3
 # pump code of the window sweep in the blocks bench, the middle level
 WINDOW_CODE = 7
 

@@ -30,13 +30,22 @@ CORNERS = {
 }
 
 
-def deck(corner, band, vtune):
+WIRE_LINE = ".param cw=0.15f"
+
+
+def deck(corner, band, vtune, wire=None, start=None):
     process, vdd, temp, scale = CORNERS[corner]
     lines = (ROOT / "benches" / "ring.sp").read_text().splitlines()
+    if wire is not None:
+        if lines.count(WIRE_LINE) != 1:
+            raise ValueError(f"benches/ring.sp has no single line '{WIRE_LINE}' to set the wire load in")
+        lines[lines.index(WIRE_LINE)] = f".param cw={wire}"
     header = [f".include {MODELS / f'7nm_{process}.pm'}", f".temp {temp}",
               f".param vdd={vdd} rscale={scale} cscale={scale}"]
     header += [f".include {ROOT / 'cells' / f'{cell}.sp'}" for cell in CELLS]
     codes = [f".param band={band}", f".param vtune={vtune:.6g}"]
+    if start is not None:
+        codes.append(f".param start={start:g}")
     control = next(index for index, line in enumerate(lines) if line.lower().startswith(".control"))
     return "\n".join([lines[0]] + header + lines[1:control] + codes + lines[control:]) + "\n"
 
@@ -51,16 +60,30 @@ def frequency(log):
     return float(found.group(1))
 
 
-def run_point(folder, corner, band, vtune):
-    name = f"{corner}_b{band}_v{vtune:.3f}"
-    log, cpu = spice.run(deck(corner, band, vtune), folder / name, "ring")
+RESTART = 0.30
+
+
+def run_point(folder, corner, band, vtune, wire=None):
+    """One ring run. A ring that settles at its operating point instead of running (a few runs in a
+    thousand) is run again from a higher start on x0, at the same voltage."""
+    name = f"{corner}_b{band}_v{vtune:.4f}"
+    try:
+        log, cpu = spice.run(deck(corner, band, vtune, wire), folder / name, "ring")
+    except spice.SimulationError:
+        try:
+            log = (folder / name / "ring.log").read_text(errors="replace")
+        except OSError:
+            raise
+        if not re.search(r"^error: ring (did not run|stopped before)", log, re.M):
+            raise
+        log, cpu = spice.run(deck(corner, band, vtune, wire, RESTART), folder / f"{name}_restart", "ring")
     return {"corner": corner, "band": band, "vtune_v": vtune, "frequency_ghz": frequency(log), "cpu_s": cpu}
 
 
-def sweep(folder, corner, voltages, workers):
+def sweep(folder, corner, voltages, workers, wire=None):
     points = [(band, vtune) for band in range(16) for vtune in voltages]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        rows = list(pool.map(lambda point: run_point(folder, corner, *point), points))
+        rows = list(pool.map(lambda point: run_point(folder, corner, *point, wire), points))
     return rows
 
 
@@ -99,6 +122,17 @@ def v_mid(vdd):
     return 0.464 * vdd
 
 
+def parse_voltages(text, corner):
+    """Control voltages of a sweep, in volts, where V_M stands for the corner's mid-window voltage."""
+    voltages = []
+    for value in text.split(","):
+        value = value.strip()
+        voltages.append(round(v_mid(CORNERS[corner][1]), 4) if value == "V_M" else float(value))
+    if len(set(voltages)) != len(voltages):
+        raise ValueError(f"voltages {text} repeat a point")
+    return sorted(voltages)
+
+
 def figures(voltages, table, vm=v_mid(0.7)):
     """Range, step, overlap and gain figures of a tuning table (GHz, rows band 0 to 15, columns by vtune)."""
     if voltages[0] > WINDOW[0] + 1e-9 or voltages[-1] < WINDOW[1] - 1e-9:
@@ -133,7 +167,7 @@ def figures(voltages, table, vm=v_mid(0.7)):
 
 
 TARGETS_GHZ = (4.75, 5.375, 6.0)
-PAIR_V = 0.005
+PAIR_V = 0.010
 
 
 def pick_band(at_mid, target):
@@ -231,7 +265,7 @@ NUDGE_V = 0.0002
 
 
 def pair_at(folder, corner, band, centre, tries=3):
-    """Local gain, centre frequency and the centre used, from a +-5 mV pair of ring runs. A run whose
+    """Local gain, centre frequency and the centre used, from a +-10 mV pair of ring runs. A run whose
     first time step fails (about one in a hundred) is retried with the whole pair 0.2 mV higher."""
     for attempt in range(tries):
         used = round(centre + attempt * NUDGE_V, 4)
@@ -245,7 +279,7 @@ def pair_at(folder, corner, band, centre, tries=3):
 
 
 def lock_check(folder, corner, voltages, table, workers):
-    """Local gains from +-5 mV pairs over each pickable band's lock range and at each target's lock point."""
+    """Local gains from +-10 mV pairs over each pickable band's lock range and at each target's lock point."""
     vm = v_mid(CORNERS[corner][1])
     at_mid, bands, locks = lock_plan(voltages, table, vm)
     centres = sorted({(band, round(v, 4)) for band, points in bands.items() for v in points}
@@ -297,6 +331,7 @@ def main(argv=None):
     run.add_argument("--folder", type=Path, default=ROOT / "build" / "ring")
     run.add_argument("--voltages", default="0.20,0.25,0.30,0.35,0.40,0.45")
     run.add_argument("--workers", type=int, default=1)
+    run.add_argument("--wire", help="wire load on every local net in place of the deck's 0.15f, such as 0.3f")
     show = commands.add_parser("figures", help="figures of a sweep's table")
     show.add_argument("table", type=Path)
     draw = commands.add_parser("plot", help="tuning curves of a sweep's table")
@@ -311,9 +346,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "run":
-        voltages = [float(value) for value in arguments.voltages.split(",")]
+        voltages = parse_voltages(arguments.voltages, arguments.corner)
+        if arguments.wire is not None and not re.fullmatch(r"[0-9.]+f", arguments.wire):
+            raise ValueError(f"wire load {arguments.wire} is not a capacitance in fF such as 0.3f")
         folder = arguments.folder / f"sweep_{arguments.corner}"
-        rows = sweep(folder, arguments.corner, voltages, arguments.workers)
+        rows = sweep(folder, arguments.corner, voltages, arguments.workers, arguments.wire)
         table = arguments.folder / f"sweep_{arguments.corner}.csv"
         write_table(rows, table)
         print(f"table = {table}")
