@@ -15,12 +15,14 @@ Nen2_n enb en_1 vss vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} p
 Nhead_en hsw enb vdd vdd pmos_lvt nfin=7330 adej={7330*fin_area} asej={7330*fin_area} pdej={7330*fin_perimeter} psej={7330*fin_perimeter}
 * The header's gain peaks where it leaves triode (below) and enters weak inversion (above).
 * The ring's own devices are single, so the ring runs near 0.52 V and the header stays out of
-* triode further down the window, which widens that peak at the hot corners. The header is
-* sized against the bypass for the flattest gain at tt; the light bands' peak lies above V_M
-* at ss, and at -40 C the higher threshold puts it below the lock range.
+* triode further down the window, which widens that peak at the hot corners. Against the bypass
+* the header gives about half the gain of a 2100-fin header with a 750-fin bypass, which lowers
+* the filter resistors' noise at the output. At -40 C the higher threshold puts the peak below
+* the lock range.
 Nhead_1 hmid vtune hsw vdd pmos_lvt nfin=1300 adej={1300*fin_area} asej={1300*fin_area} pdej={1300*fin_perimeter} psej={1300*fin_perimeter}
 Nhead_2 vring vtune hmid vdd pmos_lvt nfin=1300 adej={1300*fin_area} asej={1300*fin_area} pdej={1300*fin_perimeter} psej={1300*fin_perimeter}
 * always-on stacked bypass, gates on vss; more bypass lowers the gain and moves the peak down
+* Its flicker noise makes about half of the ring's phase noise near the carrier at tt.
 * An ideal resistor here tied the gain to the resistors' spread: k ran 0.60/V at ss with small
 * passives and 3.4/V at ff with large ones, a spread of 5.6 that the pump can't trim.
 Nbypass_1 bmid vss hsw vdd pmos_lvt nfin=1000 adej={1000*fin_area} asej={1000*fin_area} pdej={1000*fin_perimeter} psej={1000*fin_perimeter}
@@ -70,7 +72,7 @@ Ndec_b3 b3n b3 vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej=
 * Segment m is grounded from band m up to band 7 and again from band m + 8. From band 8 its
 * q plate joins through a series switch, so the segment steps to its upper size while the
 * b3 segment carries the sum of the lower ones. Every capacitor is set for equal steps of
-* about 8 % at tt and V_M, and every switch has one fin for each 1.5 fF behind it.
+* about 9.3 % at tt and V_M, and every switch has one fin for each 1.5 fF behind it.
 Cfix0 x0 vss {385.0f*cscale}
 Cband0_8 x0 qc0 {901.8f*cscale}
 Nband0_8 qc0 b3 vss vss nmos_lvt nfin=601 adej={601*fin_area} asej={601*fin_area} pdej={601*fin_perimeter} psej={601*fin_perimeter}
