@@ -21,7 +21,7 @@ Cases
 Each case runs the model's band search and trim on the event-driven model, and the linear loop is
 taken at the band and control voltage where it locks, with the pump level of its trim code scaled
 by the pump's window shape and with I_cal at its measured value. The ring's gain at every lock
-point comes from two ring runs 5 mV either side (Blocks bench page), never from the interpolant.
+point comes from two ring runs 10 mV either side (Blocks bench page), never from the interpolant.
 
 ===========================  ===============================  ==============================
 row                          cases                            figure
@@ -44,7 +44,11 @@ sqrt(∫S_φ df)/(2π f_out) by the trapezoid rule on 401 log points.
 Ring
    The ring's phase noise at the lock band and voltage, from its impulse sensitivity and the
    device noise at the cycle's bias points (Ring page, ``stofrac.measurements.ringnoise``), high-passed by the
-   loop.
+   loop. The always-on bypass is held from the supply, so its noise current enters vring with the
+   header's. The noise deck prints the bypass's own part of vring's noise, and the bypass is taken
+   as a source of its own with vring's impulse sensitivity. Its part of the ring's term is printed
+   beside it (``its bypass`` in each case line, ``of which the ring's bypass`` in the budget
+   report) and is not added to the device noise a second time.
 
 Pump and bias
    ``benches/pumpnoise.sp`` holds the bias and the pump at the case's trim code with the output at

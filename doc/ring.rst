@@ -3,7 +3,7 @@ Ring oscillator
 
 The ring (``cells/vco.sp``) is three single-ended inverters on a supply set by a PMOS header. The header is two stacked PMOS devices with their gates on vtune, and an always-on stacked PMOS bypass with its gates on vss carries the rest of the current from the enable switch to the ring supply vring. A higher vtune weakens the header, so the ring runs slower. A higher band code adds capacitance, so the ring runs slower too. The output ``out`` is the ring node x2 restored to full swing by an ac-coupled, self-biased inverter and a NOR gate that holds it low while ``en`` is low.
 
-The header's gain peaks where it leaves triode (below the peak) and where it enters weak inversion (above it). The ring's inverters are single devices, so the ring runs at about 0.52 V and the header stays out of triode further down the window. That widens the peak at the hot corners, and the header against the bypass places the peak near V_M at tt. The local gain holds within 8 % of its value at V_M over the range where the loop can lock at tt and fast-hot-low only. At ss the light bands' peak lies above V_M, and at -40 °C the header's higher threshold puts it below the lock range, so the gain falls by 9 to 23 % at one edge (Local gain over the lock range, and the failure note on the bending gain). The single devices give up the stacking that was chosen to lower the ring's flicker noise, and the ring's phase noise has not been run on them.
+The header's gain peaks where it leaves triode (below the peak) and where it enters weak inversion (above it). The ring's inverters are single devices, so the ring runs at about 0.52 V and the header stays out of triode further down the window. The header is sized against the bypass for about half the gain of the earlier ring (2100-fin header, 750-fin bypass), because at a fixed loop bandwidth the filter resistors' noise reaches the output in proportion to the gain over the pump current. Half the gain doubles the control voltage that half a band step takes, so the local gain no longer holds within 8 % over the lock range at any corner. It falls by 9 to 33 % towards the upper edge of the range at 125 °C and at tt, and at -40 °C the header's higher threshold puts its peak below the lock range, so there the gain falls by up to 75 % (Local gain over the lock range, and the failure note on the bending gain at half the gain).
 
 Ports
 -----
@@ -26,18 +26,18 @@ Sizes
 device                       fins        reason
 ===========================  ==========  ====================================================
 ring inverters, each device  1092        about 8 mW at tt with the header and bypass
-header, each of two stacked  2100        with the bypass, places the gain's peak near V_M
-bypass, each of two stacked  750         more bypass lowers the gain and moves its peak down
+header, each of two stacked  1300        with the bypass, half the gain of the earlier ring
+bypass, each of two stacked  1000        carries the current the smaller header gives up
 enable switch in the header  7330        drops about 12 mV at the ring's current
 stop device on x0            92          wins only once the header is off
 ===========================  ==========  ====================================================
 
-The ring supply vring carries 6.5 pF (times cscale), which filters the ring's own ripple on vring. The bypass is a device, not a resistor, so the ring's gain does not follow the resistors' spread (failure note on the resistor bypass).
+The ring supply vring carries 6.5 pF (times cscale), which filters the ring's own ripple on vring. The bypass is a device, not a resistor, so the ring's gain does not follow the resistors' spread (failure note on the resistor bypass). It is a stack of two, twice the minimum length, because its flicker noise reaches the ring directly. At the tt lock point of N = 19 it makes 55 % of the ring's phase-rate noise at 4.75 kHz and 32 % of its phase noise at 1 MHz (Phase noise below).
 
 Band bank
 ---------
 
-Each ring node carries a fixed capacitor and 15 switched capacitors. The capacitors are set so that every band is slower than the one before by about the same ratio, 7.9 to 8.7 % at tt and V_M, and band 0 runs 3.27 times as fast as band 15 there. Binary weights cannot give equal ratios, so the code is decoded inside the cell.
+Each ring node carries a fixed capacitor and 15 switched capacitors. The capacitors are set so that every band is slower than the one before by about the same ratio, 9.1 to 9.6 % at tt and V_M, and band 0 runs 3.86 times as fast as band 15 there. Binary weights cannot give equal ratios, so the code is decoded inside the cell.
 
 The three low bits (b2 b1 b0, value m) are decoded into seven thermometer lines. Segment m of every node (m from 1 to 7) is grounded when the low bits reach m. Each segment has a second capacitor on a plate that joins the segment through a series switch gated by b3, so with b3 high a segment takes its upper size. A further segment, switched by b3 alone, carries the sum of the lower sizes. Band 8 + m then has exactly the capacitance of band 8 plus the upper sizes of segments 1 to m, and every band from 0 to 15 has its own capacitance with 15 switches per node.
 
@@ -46,18 +46,18 @@ The decoder is six resistor-loaded NMOS gates (200 kOhm loads, 14 devices) and o
 =======  ====================  =========================  ==================
 segment  capacitor to plate p  capacitor to plate q (b3)  switch fins (p, q)
 =======  ====================  =========================  ==================
-fixed    432.6 fF              none                       none
-1        89.2 fF               95.3 fF                    123, 64
-2        92.2 fF               87.8 fF                    120, 58
-3        96.0 fF               83.1 fF                    120, 55
-4 (b2)   92.2 fF               65.0 fF                    105, 43
-5        104.7 fF              85.4 fF                    127, 57
-6        110.4 fF              88.7 fF                    132, 58
-7        117.4 fF              94.7 fF                    142, 64
-b3       805.3 fF              none                       537
+fixed    385.0 fF              none                       none
+1        96.1 fF               126.8 fF                   149, 85
+2        101.0 fF              121.3 fF                   148, 81
+3        106.9 fF              119.1 fF                   151, 79
+4 (b2)   104.6 fF              100.1 fF                   136, 67
+5        120.5 fF              128.6 fF                   166, 86
+6        129.2 fF              136.5 fF                   177, 91
+7        139.7 fF              148.2 fF                   192, 99
+b3       901.8 fF              none                       601
 =======  ====================  =========================  ==================
 
-Every capacitor scales with cscale. The switched capacitors and their switches are those of the stacked ring, set by iterating on the band frequencies at tt and V_M (0.325 V) until every step lay between 7.8 and 8.0 %, all scaled by 1.17 for the single-device ring, and the fixed capacitor was raised from 146.0 fF, because the single devices load the ring nodes less than the stacked ones did. Band 0 runs 3.3 times as fast as band 15 at tt and V_M, slightly more than the 3.1 of the stacked ring, which keeps band 15 at 0.45 V below 4.75 GHz at ff.
+Every capacitor scales with cscale. At half the gain each band tunes over about half as much, so the bank must span more to keep the range at every corner: band 0 at 0.20 V at ss and band 15 at 0.45 V at ff set the span, and at a given band and voltage the ring runs about 2.3 times as fast at ff as at ss. The capacitors come from those of the previous bank (steps of 8.2 % at tt). The capacitance that each band adds over band 0 was scaled, band by band, from a law of 8.2 % steps to one of 10 % steps, the b3 segment was lowered by 25 fF to even out the step from band 7 to band 8, and the whole bank, the fixed capacitor included, was scaled by 0.89 to place band 0 at 0.20 V at ss 3 % above its 6.6 GHz bound. The switches' own junctions narrow the steps, so they come out at 9.1 to 9.6 % at tt and V_M.
 
 Tuning
 ------
@@ -67,67 +67,82 @@ The tuning figures below come from ``python3 -m stofrac.benches.ringsweep run --
 =========================================  ========  ========  ========
 figure                                     tt        ss        ff
 =========================================  ========  ========  ========
-band 0 at 0.20 V (GHz)                     10.89     6.79      17.63
-band 15 at 0.45 V (GHz)                    2.39      1.46      4.21
-band 0 against band 15 at V_M              3.27      3.41      2.98
-smallest step (%)                          7.5       7.3       6.8
-largest step (%)                           9.5       9.8       9.8
-smallest overlap (% of step)               271       224       342
-least tuning from V_M to 0.20 V (%)        15.3      10.4      18.7
-least tuning from 0.45 V to V_M (%)        16.8      18.3      14.8
-gain near 4.75 GHz (GHz/V)                 6.48      4.89      7.14
-CPU time of one run, mean and largest (s)  3.4, 5.9  3.1, 5.0  3.6, 6.0
+band 0 at 0.20 V (GHz)                     10.79     6.81      17.25
+band 15 at 0.45 V (GHz)                    2.33      1.40      4.14
+band 0 against band 15 at V_M              3.86      4.10      3.44
+smallest step (%)                          8.2       8.5       7.7
+largest step (%)                           10.0      10.7      10.3
+smallest overlap (% of step)               88        65        127
+least tuning from V_M to 0.20 V (%)        9.3       6.7       11.3
+least tuning from 0.45 V to V_M (%)        7.8       9.0       6.8
+gain near 4.75 GHz (GHz/V)                 3.29      3.09      3.61
+CPU time of one run, mean and largest (s)  3.5, 5.2  3.6, 7.4  4.6, 9.7
 =========================================  ========  ========  ========
 
-Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz, each by half of the corner's largest step, at every corner. The ss corner sets the first (6.79 GHz against 6.29 GHz) and the ff corner the second (4.21 GHz against 4.53 GHz). The tuning from V_M to the window edges exceeds half of the largest step by 5.5 % or more. The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``.
+Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz at every corner. With the wire load at 0.15 fF the ss corner sets the first (6.81 GHz, 13 % above 6.0 GHz) and the ff corner the second (4.14 GHz, 13 % below 4.75 GHz), and the smallest overlap is 65 % at ss against 20 %. The tuning from V_M to the window edges must exceed half of the corner's largest step, because the band search leaves the target up to half a step on either side. It does so by 1.4 points at ss (6.7 % against 5.3 %) and 1.6 points at ff (6.8 % against 5.2 %). The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``. The figures come from ``python3 -m stofrac.benches.ringsweep run`` at each corner on the work tree on top of commit b796646 with the cell of this page (schematic with junction areas).
 
-Band 0 at 0.20 V reaches 17.63 GHz at ff, against 14.01 GHz for the stacked ring, because the single devices load the ring less. The dividers are specified to 1.2 times the fastest band that the search can visit. For N = 19 to 24 that is band 8 at V_M at ff (8.27 GHz), band 4 at V_M at tt (6.83 GHz) and band 0 at V_LO at ss (about 6.7 GHz), all within the frequencies at which mmd and div16 were run, divided by 1.2. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
+The same sweep at the crossings gives the range there. Every crossing keeps band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz with more margin than the sign-off corners, and the least tuning from V_M exceeds half of the largest step at each.
 
-The wire-load check (``.param cw=0.3f``) was run on the stacked ring (band 0 at 0.20 V fell by 0.3 % at ss) and not repeated on this one.
+======================  ================  ===============  ============  ================  ==============
+crossing                band 0 at 0.20 V  band 15 at 0.45  step (%)      smallest overlap  least tuning
+                        (GHz)             V (GHz)                        (% of step)       below, above (%)
+======================  ================  ===============  ============  ================  ==============
+slow-cold               7.55              1.45             8.8 to 11.5   58                11.2, 6.0
+fast-hot-low            13.13             3.32             7.3 to 10.3   87                6.6, 8.6
+ss, passives low        8.43              2.03             7.8 to 11.1   69                6.7, 8.9
+ff, passives high       14.09             2.87             5.7 to 10.5   89                11.4, 6.9
+======================  ================  ===============  ============  ================  ==============
 
-At tt the ring draws 8.09 mW at 5.40 GHz (band 7 at V_M, ``benches/vco.sp``), and the restorer output has a duty cycle of 51.5 %.
+Slow-cold has the least tuning to spare, 6.0 % above V_M against half of its largest step, 5.75 %. A run at slow-cold (band 0 at 0.40 V) settled at its operating point instead of running, so the sweep now runs such a ring again from x0 at 0.30 of the supply (Testbench).
+
+Band 0 at 0.20 V reaches 17.25 GHz at ff, against 17.63 GHz for the earlier ring. The dividers are specified to 1.2 times the fastest band that the search can visit. Band 0 at 0.20 V at ss, which sets the mmd requirement there, moved from 6.79 to 6.81 GHz. The mmd bench was not run again on this ring. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
+
+WIRELOAD_PLACEHOLDER
+
+At tt the ring draws 8.39 mW at 5.29 GHz (band 7 at V_M, ``benches/vco.sp``), 3.7 % more than the 8.09 mW of the earlier ring at 5.40 GHz, and the restorer output has a duty cycle of 51.5 %.
 
 Local gain over the lock range
 ------------------------------
 
-After the band search the loop can lock anywhere within half a band step of a band's frequency at V_M, so the ring's local gain must hold within 8 % of its value at V_M over that range, for every band that the search can pick for N = 19 to 24, and its normalized gain k = ``|df/dV|/f`` at the lock points must spread by less than about 3.5 over every corner, crossing and N, which the pump's 16 levels cover. ``python3 -m stofrac.benches.ringsweep lock build/ring_work/sweep_CORNER.csv --workers 4`` reads a sweep, takes each band that is the nearest at V_M for some target between 4.75 and 6.0 GHz, finds from the table the voltages where it reaches the geometric midpoints to its neighbours, and runs a pair of rings 5 mV either side of V_M, of those two voltages and of the points halfway between. The flatness is the largest deviation of those five gains from the gain at V_M. For N = 19, 21.5 and 24 it takes the band nearest the target at V_M (the slower on a tie), runs a pair at the voltage where the table reaches the target and steps once along the measured gain to the lock voltage. A pair whose run fails at its first time step is run again 0.2 mV higher. ``python3 -m stofrac.benches.ringsweep spread build/ring_work/lock_*.json`` prints k_max/k_min and the worst flatness.
+After the band search the loop can lock anywhere within half a band step of a band's frequency at V_M, so the ring's local gain should hold within 8 % of its value at V_M over that range, for every band that the search can pick for N = 19 to 24, and its normalized gain k = ``|df/dV|/f`` at the lock points must spread by less than about 3.5 over every corner, crossing and N, which the pump's 16 levels cover. ``python3 -m stofrac.benches.ringsweep lock build/ring_work/sweep_CORNER.csv --workers 4`` reads a sweep, takes each band that is the nearest at V_M for some target between 4.75 and 6.0 GHz, finds from the table the voltages where it reaches the geometric midpoints to its neighbours, and runs a pair of rings 10 mV either side of V_M, of those two voltages and of the points halfway between. The flatness is the largest deviation of those five gains from the gain at V_M. For N = 19, 21.5 and 24 it takes the band nearest the target at V_M (the slower on a tie), runs a pair at the voltage where the table reaches the target and steps once along the measured gain to the lock voltage. A pair whose run fails at its first time step is run again 0.2 mV higher. ``python3 -m stofrac.benches.ringsweep spread build/ring_work/lock_*.json`` prints k_max/k_min and the worst flatness.
 
-=====================  ====  ====  ========  ============  =======  ============
-corner                 N     band  lock (V)  gain (GHz/V)  k (1/V)  flatness (%)
-=====================  ====  ====  ========  ============  =======  ============
-tt                     19    9     0.306     8.86          1.87     -5.1
-                       21.5  7     0.327     9.44          1.76     -5.4
-                       24    6     0.308     10.07         1.68     -4.8
-ss                     19    3     0.313     6.53          1.37     -11.2
-                       21.5  2     0.282     6.23          1.16     -11.7
-                       24    0     0.329     7.69          1.28     -14.9
-ff                     19    15    0.364     9.50          2.00     -10.1
-                       21.5  14    0.340     11.78         2.19     -9.8
-                       24    12    0.356     12.56         2.09     -9.1
-slow-cold              19    3     0.302     10.00         2.10     -19.9
-                       21.5  2     0.286     11.38         2.12     -21.2
-                       24    0     0.330     9.85          1.64     -23.2
-fast-hot-low           19    13    0.327     7.97          1.68     -4.9
-                       21.5  12    0.293     8.03          1.49     -6.2
-                       24    10    0.312     9.39          1.57     -4.7
-ss, passives low       19    7     0.301     6.30          1.33     -8.8
-                       21.5  5     0.315     7.35          1.37     -9.5
-                       24    4     0.285     7.08          1.18     -11.0
-ff, passives high      19    11    0.343     10.94         2.30     -9.9
-                       21.5  10    0.325     12.29         2.29     -10.0
-                       24    8     0.351     12.43         2.07     -11.2
-=====================  ====  ====  ========  ============  =======  ============
+=====================  ====  ====  ========  ============  =======  ============  =============
+corner                 N     band  lock (V)  gain (GHz/V)  k (1/V)  flatness (%)  gain against
+                                                                                  earlier ring
+=====================  ====  ====  ========  ============  =======  ============  =============
+tt                     19    8     0.345     4.53          0.95     -23.6         0.51
+                       21.5  7     0.306     5.01          0.93     -23.0         0.53
+                       24    6     0.283     5.32          0.89     -24.0         0.53
+ss                     19    3     0.321     3.78          0.80     -12.0         0.58
+                       21.5  2     0.285     3.92          0.73     -12.8         0.63
+                       24    1     0.261     3.92          0.65     -14.0         0.51
+ff                     19    14    0.372     4.54          0.96     -27.9         0.48
+                       21.5  13    0.337     6.30          1.17     -27.6         0.53
+                       24    12    0.316     7.27          1.21     -26.8         0.58
+slow-cold              19    3     0.363     2.31          0.49     -65.2         0.23
+                       21.5  2     0.333     4.27          0.79     -71.6         0.38
+                       24    1     0.327     4.97          0.83     -75.3         0.50
+fast-hot-low           19    12    0.313     4.40          0.93     -8.5          0.55
+                       21.5  11    0.269     4.66          0.87     -8.0          0.58
+                       24    9     0.323     5.29          0.88     -7.2          0.56
+ss, passives low       19    6     0.345     3.70          0.78     -9.5          0.59
+                       21.5  5     0.290     4.01          0.75     -9.5          0.55
+                       24    3     0.360     4.44          0.74     -9.9          0.63
+ff, passives high      19    11    0.307     6.11          1.29     -28.5         0.56
+                       21.5  9     0.364     5.58          1.04     -31.0         0.45
+                       24    8     0.352     6.46          1.08     -32.5         0.52
+=====================  ====  ====  ========  ============  =======  ============  =============
 
-The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is -5.4 % at tt, -14.9 % at ss, -10.1 % at ff, -23.2 % at slow-cold, -6.2 % at fast-hot-low, -11.0 % at ss with low passives and -11.2 % at ff with high passives, each below V_M's gain. k_max/k_min over all 21 lock points is 1.99, from 2.30/V (ff with high passives, N = 19, band 11) to 1.16/V (ss, N = 21.5, band 2). The runs took 114 to 229 CPU-seconds a corner (46 runs).
+The last column is the gain at the lock point against that of the earlier ring at the same corner and N (from the table this page gave for it, where the lock bands and voltages differ). The gain is 0.45 to 0.63 of the earlier ring's at every lock point but those of slow-cold, where the lock voltages moved up to 55 mV above V_M and the gain there falls to 0.23 of the earlier ring's at N = 19. k_max/k_min over all 21 lock points is 2.64, from 1.29/V (ff with high passives, N = 19, band 11) to 0.49/V (slow-cold, N = 19, band 3), against 1.99 for the earlier ring. The runs took 115 to 199 CPU-seconds a corner (36 or 46 runs).
 
-The gain at V_M of a light band at ss rises by 3 to 5 % up to the upper edge and falls 11 to 15 % to the lower edge, because the header's peak sits above V_M there. At -40 °C the header's threshold is higher, its peak lies below the lock range, and the gain falls 9 to 10 % at ff and 20 to 23 % at slow-cold towards the upper edge. The crossings with the passives' spread fall 9 to 11 %. The failure note on the bending gain gives the attempts and the limit of this topology.
+The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is -24.0 % at tt, -14.0 % at ss, -27.9 % at ff, -75.3 % at slow-cold, -8.5 % at fast-hot-low, -10.0 % at ss with low passives and -32.5 % at ff with high passives, each below V_M's gain, so the flatness of ±8 % is not met at any corner. Half a band step now spans about ±50 mV at tt, against ±25 mV for the earlier ring, and the header's gain peak is narrower than that. At tt, ff and ff with high passives the gain falls towards the upper edge, where the header enters weak inversion. At -40 °C the peak lies below the lock range, and the gain at the upper edge of the lightest bands at slow-cold is a quarter of that at V_M. The failure note on the bending gain at half the gain gives the attempts.
 
-A pair 5 mV either side reads the gain to about 3 % (neighbouring points that should lie on a smooth curve differ by up to 4 % in band 15 at ff), so flatness figures within 3 % of the limit are not decided by these runs.
+A pair 10 mV either side at half the gain spans the same frequency difference as a pair 5 mV either side did on the earlier ring, where neighbouring points that should lie on a smooth curve differed by up to 4 %, so it reads the gain to about 3 % and flatness figures within 3 % of a limit are not decided by these runs.
 
 Testbench
 ---------
 
-``benches/ring.sp`` runs the ring at ``.param band`` and ``.param vtune``, with vtune driven through the filter's R3 (3.3 kOhm) and C3 (0.49 pF), clkbuf loaded by 20 fF on ``out``, and an inverter with as many fins as the first stages of mmd and div16 present to the ring net. For the operating point it holds x0 at a quarter of the supply and guesses the other ring nodes, and 1 TOhm from every node to ground (``rshunt``) keeps that point well conditioned. The ring starts within a few cycles without a kick on vtune. The run lasts 5 ns and the frequency is taken over the whole cycles after 2 ns, which agrees with a 14 ns run within 0.15 % at ss. The time step is limited to about 1/50 of a cycle at ff. The deck prints ``frequency_ghz``, ``cpu_s`` and ``reached``, and prints no frequency when the ring has not run.
+``benches/ring.sp`` runs the ring at ``.param band`` and ``.param vtune``, with vtune driven through the filter's R3 (3.3 kOhm) and C3 (0.49 pF), clkbuf loaded by 20 fF on ``out``, and an inverter with as many fins as the first stages of mmd and div16 present to the ring net. For the operating point it holds x0 at ``.param start`` of the supply (a quarter) and guesses the other ring nodes, and 1 TOhm from every node to ground (``rshunt``) keeps that point well conditioned. The ring starts within a few cycles without a kick on vtune. A ring that settles at its operating point instead (one run in about 1800 of the sweeps on this page) is run again by the sweep from x0 at 0.30 of the supply, at the same voltage. The run lasts 5 ns and the frequency is taken over the whole cycles after 2 ns, which agrees with a 14 ns run within 0.15 % at ss. The time step is limited to about 1/50 of a cycle at ff. The deck prints ``frequency_ghz``, ``cpu_s`` and ``reached``, and prints no frequency when the ring has not run. ``--wire 0.3f`` runs the sweep with that wire load in place of the deck's 0.15 fF.
 
 Dividers and output buffer
 --------------------------

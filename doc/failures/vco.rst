@@ -163,3 +163,49 @@ Cause
 
 Fix
    The bypass is a stacked PMOS pair again (750 fins a device, gates on vss), which follows the devices only. In band 8 at V_M (±5 mV pairs, 1000 fins a device) k then read 1.05/V at ss with small passives and 1.66/V at ff with large ones, against 0.60 to 0.70 and 3.0 to 3.4/V at the lock points of the resistor bypass. The band capacitors rose by 10 % and the fixed ones by 4 % so that band 15 at 0.45 V stays under 4.75 GHz at ff, where the device bypass is strongest.
+
+Gain bends further at half the gain
+-----------------------------------
+
+Symptom
+   With the header at 1300 fins a device and the bypass at 1000, the gain at the lock points fell to 0.45 to 0.63 of the earlier ring's (2100 and 750 fins) at every corner and crossing but slow-cold, as planned. The gain over the lock range then fell by 24 % at tt, 14 % at ss, 28 % at ff and 33 % at ff with high passives towards one edge, and by up to 75 % at slow-cold, against 5, 15, 10, 11 and 23 % for the earlier ring. At slow-cold the lock point of N = 19 moved to 55 mV above V_M, where k is 0.49/V, so k_max/k_min over the lock points rose from 1.99 to 2.64.
+
+Cause
+   Half the gain takes twice the control voltage for half a band step, about ±50 mV at tt instead of ±25 mV. The header's gain peak between triode and weak inversion is about as wide as before, so a lock range twice as wide reaches well down both of its sides. At -40 °C the header's threshold moves the peak about 50 mV below where it sits at 125 °C while V_M stays put, which no sizing of header and bypass alone removes.
+
+Fix
+   None within this topology. The ring keeps the plain header (1300 fins) and bypass (1000 fins), which meet the range rows with margin at every corner, and the flatness of ±8 % stays open with the figures above (Ring page, Local gain over the lock range). A header whose peak moves less with temperature, or more bands of smaller steps so that half a step takes fewer millivolts, would be needed to close it.
+
+Attempts, each on band 7 at tt, ss, ff and slow-cold, ring runs every 25 mV from 0.20 to 0.45 V on the previous bank, with the gain over V_M ± 50 mV as the deviation from its value at V_M (from the 25 mV differences, so a first look), k at V_M against the earlier ring's, and the tuning from V_M to 0.20 V at ss and from V_M to 0.45 V at ff, each of which must exceed half a band step (about 5 %) in every band, and band 7 runs 1 to 2 points above the least band:
+
+====================================================  ==============  ====================================  ==============  ====================================
+header, degeneration, bypass (fins a device)          k against the   gain over V_M ± 50 mV (%),            tuning (%), ss  what it showed
+                                                      earlier ring    tt, ss, ff, slow-cold                 low, ff high
+====================================================  ==============  ====================================  ==============  ====================================
+2100, none, 750 (the earlier ring)                    1               -18, -15, -27, -43                    12.6, 16.4      the bend of the wider range alone
+1050, none, 1100                                      0.37 to 0.45    -22, -8, -31, -45                     6.4, 5.6        too little tuning
+1050, none, 1500                                      0.25 to 0.30    -19, -7, -35, -44                     4.3, 3.8        too little tuning
+1400, none, 1200                                      0.43 to 0.49    -19, -8, -30, -45                     6.7, 6.6        12 % more current
+1300, none, 1000                                      0.50 to 0.58    -21, -7, -31, -45                     8.0, 7.6        built
+2100, 2100 in series, 1100                            0.55 to 0.56    -14, -16, -24, -39                    6.8, 8.8        13 % more current
+2100, 700 in series, 1000                             0.45 to 0.48    -16, -20, -19, -33                    5.4, 7.7        ss tuning below V_M too short
+4200, 700 in series, 1000                             0.46 to 0.62    -31, -30, -25, -24                    4.8, 10.8       peak moved up, too far at ss
+2100, 800 in series, 900                              0.53 to 0.56    -14, -20, -19, -34                    6.5, 9.0        ss tuning below V_M too short
+2800, 700 in series, 900                              0.53 to 0.61    -21, -25, -16, -30                    6.0, 10.1       ss tuning below V_M too short
+650 plain beside 1100 with 280 in series, 1000        0.47 to 0.50    -15, -13, -25, -38                    6.4, 7.5        ss tuning below V_M too short
+500 plain beside 1400 with 350 in series, 950         0.49 to 0.51    -13, -15, -23, -36                    6.5, 8.0        ss tuning below V_M too short
+====================================================  ==============  ====================================  ==============  ====================================
+
+The degeneration is a PMOS with its gate on vss between the enable switch and the header. It moves the header's peak up in vtune, which flattens the upper side at tt and ff by 5 to 12 points but takes the tuning below V_M at ss down to 5.4 to 6.8 % in band 7, within about a point of half the largest step once the bank spans enough for the range. A plain header beside a degenerated one widens the peak a little, with the same loss of tuning at ss. The slow-cold figure stays at -24 to -45 % in every attempt.
+
+Ring settles instead of running in one sweep point
+--------------------------------------------------
+
+Symptom
+   In the slow-cold sweep of the half-gain ring, band 0 at 0.40 V reached its stop time without a single edge after 2 ns, and the sweep stopped. The same band ran at 0.35, 0.4002 and 0.45 V (6.57, 6.44 and 6.41 GHz).
+
+Cause
+   The transient starts from an operating point with x0 held at a quarter of the supply. At that one point the released ring sat close enough to its balanced state that trap integration, which adds no noise, never left it.
+
+Fix
+   The sweep runs a ring that did not run once more from x0 at 0.30 of the supply, at the same voltage (``.param start`` of ``benches/ring.sp``). Band 0 at 0.40 V then ran at 6.437 GHz, against 6.437 GHz at 0.4002 V. Any other failure, or a second one, still stops the sweep.
