@@ -293,7 +293,7 @@ def lock_cases(p, measure_gains, known=()):
 
 
 def lock_frequency(record):
-    """The ring's frequency at a lock point, the mean of its two runs 5 mV either side."""
+    """The ring's frequency at a lock point, the mean of its two runs either side."""
     return 0.5 * (record["frequency_low_hz"] + record["frequency_high_hz"])
 
 
