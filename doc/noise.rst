@@ -127,9 +127,9 @@ reference input, 262 fs for the detector's fb input and 271 fs for the divider's
 Half-gain ring
 --------------
 
-The ring at half its gain (Ring page) was run through the blocks bench at tt and ss (``signoff sim
+The ring at half its gain (Ring page) was run through the blocks bench at tt, ss and ff (``signoff sim
 signoff/stofrac.toml blocks --corner CORNER --out build/blocks_CORNER``, work tree on top of commit
-44a44fa), with the pump, filter and TRIM_K of that commit, so the trim codes rose to 9 to 12 to
+44a44fa), with the pump, filter and TRIM_K of that commit, so the trim codes rose to 7 to 12 to
 make up for the lower gain. The bypass's part is included in the ring's column.
 
 ===========  ====  ====  =========  =============  =========  ====  =======  ====  ====  ====  =====  =====
@@ -142,15 +142,19 @@ tt, N = 24   6     10    0.2831     −5.32          3.74       0.30  0.13     0
 ss, N = 19   3     11    0.3214     −3.78          3.48       0.47  0.17     0.69  0.97  0.86  0.10   1.54
 ss, N = 22   2     12    0.2516     −3.64          3.22       0.46  0.14     0.70  0.84  0.74  0.09   1.40
 ss, N = 24   1     12    0.2615     −3.93          3.19       0.45  0.15     0.70  0.83  0.74  0.09   1.39
+ff, N = 19   14    7     0.3717     −4.64          3.27       0.29  0.15     0.67  0.78  0.67  0.05   1.26
+ff, N = 22   13    8     0.3174     −6.67          4.45       0.23  0.11     0.73  0.83  0.72  0.06   1.34
+ff, N = 24   12    8     0.3155     −7.25          4.44       0.25  0.11     0.73  0.83  0.72  0.06   1.34
 ===========  ====  ====  =========  =============  =========  ====  =======  ====  ====  ====  =====  =====
 
-The runs printed ``jitter_integer_ps`` 1.45321 at tt and 1.54392 at ss, against 2.50 ps at tt in
+The runs printed ``jitter_integer_ps`` 1.45321 at tt, 1.54392 at ss and 1.33925 at ff, against 2.50 ps at tt in
 the last CI run (commit a954171), where N = 19 gave R1 1.73, R3 1.52, pump and bias 0.92, ring
-0.35 and edges 0.07 ps. ``jitter_fractional_ps`` was 2.3864 at tt and 1.92455 at ss. The ring at
+0.35 and edges 0.07 ps. ``jitter_fractional_ps`` was 2.3864 at tt, 1.92455 at ss and 2.94713 at ff. The ring at
 the case that sets the integer row gives −99.39 dBc/Hz at 1 MHz and a figure of merit of
 −163.81 dB at tt (−99.15 dBc/Hz and −163.42 dB in the last CI run) and −97.39 dBc/Hz and
-−163.77 dB at ss (−97.4 dBc/Hz and −163.8 dB above). The bypass makes 14 to 25 % of the ring's
-term in power. The blocks bench took 1001.9 CPU-seconds at tt and 1718.5 at ss.
+−163.77 dB at ss (−97.4 dBc/Hz and −163.8 dB above), and −98.47 dBc/Hz and −162.62 dB at ff. The bypass makes 10 to 28 % of the ring's
+term in power. The blocks bench took 1001.9 CPU-seconds at tt, 1718.5 at ss and 947.2 at
+ff, against 921.7, 1708.5 and 1005.8 in the last CI run.
 
 Compared with the plan
 ----------------------

@@ -32,7 +32,7 @@ enable switch in the header  7330        drops about 12 mV at the ring's current
 stop device on x0            92          wins only once the header is off
 ===========================  ==========  ====================================================
 
-The ring supply vring carries 6.5 pF (times cscale), which filters the ring's own ripple on vring. The bypass is a device, not a resistor, so the ring's gain does not follow the resistors' spread (failure note on the resistor bypass). It is a stack of two, twice the minimum length, because its flicker noise reaches the ring directly. At the tt lock point of N = 19 it makes 55 % of the ring's phase-rate noise at 4.75 kHz and 32 % of its phase noise at 1 MHz (Phase noise below).
+The ring supply vring carries 6.5 pF (times cscale), which filters the ring's own ripple on vring. The bypass is a device, not a resistor, so the ring's gain does not follow the resistors' spread (failure note on the resistor bypass). It is a stack of two, twice the minimum length, because its flicker noise reaches the ring directly. At the tt lock point of N = 19 it makes 55 % of the ring's phase-rate noise at 4.75 kHz and 32 % of its phase noise at 1 MHz (Phase noise).
 
 Band bank
 ---------
@@ -97,7 +97,7 @@ Slow-cold has the least tuning to spare, 6.0 % above V_M against half of its lar
 
 Band 0 at 0.20 V reaches 17.25 GHz at ff, against 17.63 GHz for the earlier ring. The dividers are specified to 1.2 times the fastest band that the search can visit. Band 0 at 0.20 V at ss, which sets the mmd requirement there, moved from 6.79 to 6.81 GHz. The mmd bench was not run again on this ring. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
 
-WIRELOAD_PLACEHOLDER
+With the wire load doubled (``--wire 0.3f``, the same sweep into ``build/ring_wire``) band 0 at 0.20 V at ss fell from 6.81 to 6.79 GHz, 13 % above 6.0 GHz, the smallest overlap at ss stayed at 66 %, and band 15 at 0.45 V at ff stayed at 4.14 GHz, 13 % below 4.75 GHz. The least tuning from V_M moved by less than 0.01 points at either corner (6.7 % at ss, 6.8 % at ff).
 
 At tt the ring draws 8.39 mW at 5.29 GHz (band 7 at V_M, ``benches/vco.sp``), 3.7 % more than the 8.09 mW of the earlier ring at 5.40 GHz, and the restorer output has a duty cycle of 51.5 %.
 
@@ -138,6 +138,25 @@ The last column is the gain at the lock point against that of the earlier ring a
 The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is -24.0 % at tt, -14.0 % at ss, -27.9 % at ff, -75.3 % at slow-cold, -8.5 % at fast-hot-low, -10.0 % at ss with low passives and -32.5 % at ff with high passives, each below V_M's gain, so the flatness of ±8 % is not met at any corner. Half a band step now spans about ±50 mV at tt, against ±25 mV for the earlier ring, and the header's gain peak is narrower than that. At tt, ff and ff with high passives the gain falls towards the upper edge, where the header enters weak inversion. At -40 °C the peak lies below the lock range, and the gain at the upper edge of the lightest bands at slow-cold is a quarter of that at V_M. The failure note on the bending gain at half the gain gives the attempts.
 
 A pair 10 mV either side at half the gain spans the same frequency difference as a pair 5 mV either side did on the earlier ring, where neighbouring points that should lie on a smooth curve differed by up to 4 %, so it reads the gain to about 3 % and flatness figures within 3 % of a limit are not decided by these runs.
+
+Phase noise
+-----------
+
+The ring's phase noise is estimated from its impulse sensitivity and the device noise at the cycle's bias points (``stofrac.measurements.ringnoise``, Jitter budget page). The noise deck prints the bypass's own part of the noise at vring, which is taken as a source of its own.
+
+=================================  ===============  ===============  ===============
+figure                             tt, N = 19       ss, N = 19       tt, N = 19,
+                                                                     earlier ring
+=================================  ===============  ===============  ===============
+band, control voltage              8, 0.3447 V      3, 0.3214 V      9, 0.3055 V
+frequency, ring power              4.753 GHz,       4.75 GHz         4.75 GHz
+                                   8.18 mW
+phase noise at 1 MHz (dBc/Hz)      −99.35           −97.39           −99.15
+figure of merit (dB)               −163.76          −163.77          −163.42
+bypass's share at 4.75 kHz, 1 MHz  55 %, 32 %       not printed      not printed
+=================================  ===============  ===============  ===============
+
+The tt column comes from ``ringnoise.ring_phase_noise`` run by hand at the lock point of the ring sweep's lock check (31.8 and 3.1 CPU-seconds for the impulse and noise decks), the ss column and the blocks bench's tt figures (−99.39 dBc/Hz, −163.81 dB at 0.3445 V) from ``signoff sim signoff/stofrac.toml blocks``, all on the work tree on top of commit 44a44fa, and the earlier ring's from the blocks bench of the last CI run (commit a954171). The ring's flicker corner lies at 0.32 MHz at tt. Half the gain leaves the ring's own noise where it was. The bypass makes a large share of it near the carrier, because its gate is at vss and it runs at the full gate drive.
 
 Testbench
 ---------
