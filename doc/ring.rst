@@ -3,7 +3,7 @@ Ring oscillator
 
 The ring (``cells/vco.sp``) is three single-ended inverters on a supply set by a PMOS header. The header is two stacked PMOS devices with their gates on vtune, and an always-on stacked PMOS bypass with its gates on vss carries the rest of the current from the enable switch to the ring supply vring. A higher vtune weakens the header, so the ring runs slower. A higher band code adds capacitance, so the ring runs slower too. The output ``out`` is the ring node x2 restored to full swing by an ac-coupled, self-biased inverter and a NOR gate that holds it low while ``en`` is low.
 
-The header's gain peaks where it leaves triode (below the peak) and where it enters weak inversion (above it). The ring's inverters are single devices, so the ring runs at about 0.52 V and the header stays out of triode further down the window. The header is sized against the bypass for about half the gain of the earlier ring (2100-fin header, 750-fin bypass), because at a fixed loop bandwidth the filter resistors' noise reaches the output in proportion to the gain over the pump current. Half the gain doubles the control voltage that half a band step takes, so the local gain no longer holds within 8 % over the lock range at any corner. It falls by 9 to 33 % towards the upper edge of the range at 125 °C and at tt, and at -40 °C the header's higher threshold puts its peak below the lock range, so there the gain falls by up to 75 % (Local gain over the lock range, and the failure note on the bending gain at half the gain).
+The header's gain peaks where it leaves triode (below the peak) and where it enters weak inversion (above it). The ring's inverters are single devices, so the ring runs at about 0.52 V and the header stays out of triode further down the window. The header is sized against the bypass for about half the gain of the earlier ring (2100-fin header, 750-fin bypass), because at a fixed loop bandwidth the filter resistors' noise reaches the output in proportion to the gain over the pump current. Half the gain doubles the control voltage that half a band step takes, so the local gain no longer holds within 8 % over the lock range at any corner. Towards one edge of the range it falls by 9 to 14 % at 125 °C and by 24 % at tt. At -40 °C the header's higher threshold puts its peak below the lock range, so the gain falls by 28 to 33 % at ff and by up to 75 % at slow-cold (Local gain over the lock range, and the failure note on the gain bending further at half the gain).
 
 Ports
 -----
@@ -135,7 +135,7 @@ ff, passives high      19    11    0.307     6.11          1.29     -28.5       
 
 The last column is the gain at the lock point against that of the earlier ring at the same corner and N (from the table this page gave for it, where the lock bands and voltages differ). The gain is 0.45 to 0.63 of the earlier ring's at every lock point but those of slow-cold, where the lock voltages moved up to 55 mV above V_M and the gain there falls to 0.23 of the earlier ring's at N = 19. k_max/k_min over all 21 lock points is 2.64, from 1.29/V (ff with high passives, N = 19, band 11) to 0.49/V (slow-cold, N = 19, band 3), against 1.99 for the earlier ring. The runs took 115 to 199 CPU-seconds a corner (36 or 46 runs).
 
-The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is -24.0 % at tt, -14.0 % at ss, -27.9 % at ff, -75.3 % at slow-cold, -8.5 % at fast-hot-low, -10.0 % at ss with low passives and -32.5 % at ff with high passives, each below V_M's gain, so the flatness of ±8 % is not met at any corner. Half a band step now spans about ±50 mV at tt, against ±25 mV for the earlier ring, and the header's gain peak is narrower than that. At tt, ff and ff with high passives the gain falls towards the upper edge, where the header enters weak inversion. At -40 °C the peak lies below the lock range, and the gain at the upper edge of the lightest bands at slow-cold is a quarter of that at V_M. The failure note on the bending gain at half the gain gives the attempts.
+The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is -24.0 % at tt, -14.0 % at ss, -27.9 % at ff, -75.3 % at slow-cold, -8.5 % at fast-hot-low, -10.0 % at ss with low passives and -32.5 % at ff with high passives, each below V_M's gain, so the flatness of ±8 % is not met at any corner. Half a band step now spans about ±50 mV at tt, against ±25 mV for the earlier ring, and the header's gain peak is narrower than that. At every corner but ss the gain falls most towards the upper edge, where the header enters weak inversion. At -40 °C (ff, ff with high passives and slow-cold) the peak lies below the lock range, and the gain at the upper edge of the lightest bands at slow-cold is a quarter of that at V_M. The failure note on the gain bending further at half the gain gives the attempts.
 
 A pair 10 mV either side at half the gain spans the same frequency difference as a pair 5 mV either side did on the earlier ring, where neighbouring points that should lie on a smooth curve differed by up to 4 %, so it reads the gain to about 3 % and flatness figures within 3 % of a limit are not decided by these runs.
 
