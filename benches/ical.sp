@@ -48,8 +48,8 @@ else
   if abs(drift) > 1e-4 * abs(delta_v_v)
     echo error: the calibration current moved by $&drift V within its window
   end
-  * r_d is 9.35k at rscale 1
-  let ical_ua = 1e6 * delta_v_v / (9.35k * v(rsc)[0])
+  * r_d is 4.675k at rscale 1
+  let ical_ua = 1e6 * delta_v_v / (4.675k * v(rsc)[0])
   print ical_ua delta_v_v
   echo "reached = 1"
 end

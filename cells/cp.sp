@@ -11,6 +11,8 @@ Ncalbn calb cal vss vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej
 * input pair and the second stage ran out of headroom at ss and the steps fell to 9.9 % (pump failure notes)
 Rrt vdd vref {176.6k*rscale}
 Rrb vref vss {23.4k*rscale}
+* 10 pf against the divider's 20.7k is a 0.77 mhz low-pass, so the divider's noise stays out of the levels above it
+Cvref vref vss {10p*cscale}
 
 * sink amplifier holds vs at vref, so the level is vref times the tree's conductance
 * two stages, because one stage's output swings with the level and leaves an offset that follows the code
@@ -37,66 +39,66 @@ Nsl2 slm pb vdd vdd pmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*
 * miller compensation
 Cc ng sc {0.5p*cscale}
 Rc sc so {20k*rscale}
-* pass device at the density of the earlier 384 fins for levels 1.77 times higher, so ng keeps its headroom
-Nsink sk ng vs vss nmos_lvt nfin=216 adej={216*fin_area} asej={216*fin_area} pdej={216*fin_perimeter} psej={216*fin_perimeter}
+* pass device doubled with the levels, so ng keeps the headroom that it had at half the current
+Nsink sk ng vs vss nmos_lvt nfin=432 adej={432*fin_area} asej={432*fin_area} pdej={432*fin_perimeter} psej={432*fin_perimeter}
 
 * level tree: the branch of bit set s is on when every bit of s is set, and its conductance is the base's
 * times the product of 1.11^(2^k) - 1 over s, so each code step multiplies the conductance by 1.11
-* 8.2 ua at code 0 sits 1.3 steps below the least that the flat ring needs for 4 mhz (ff with large
-* passives, n = 19) and code 15 near twice the most (ss, n = 21.5), from the ring's measured gain
+* 16.4 ua at code 0 and 78.2 ua at code 15 at tt, twice the earlier levels, for a ring of half the gain
 * every branch has its own switches, about 3 % of the branch at tt, and the base carries an always-on switch
 * of the same share, so switch resistance scales every branch alike at any corner
-* the switches keep the fin density of levels 1.77 times higher, so off-switch leakage at 125 c stays the
-* same share of the level; resistors are the ideal values less each branch's switch resistance
-Nbm_0 vs vdd bm_0 vss nmos_lvt nfin=20 adej={20*fin_area} asej={20*fin_area} pdej={20*fin_perimeter} psej={20*fin_perimeter}
-Rbm bm_0 vss {9.633k*rscale}
-Nb3_0 vs t3 b3_0 vss nmos_lvt nfin=26 adej={26*fin_area} asej={26*fin_area} pdej={26*fin_perimeter} psej={26*fin_perimeter}
-Rb3 b3_0 vss {7.384k*rscale}
-Nb2_0 vs t2 b2_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
-Rb2 b2_0 vss {18.57k*rscale}
-Nb1_0 vs t1 b1_0 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
-Rb1 b1_0 vss {41.59k*rscale}
-Nb0_0 vs t0 b0_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rb0 b0_0 vss {87.3k*rscale}
-Nb32_0 vs t3 b32_0 vss nmos_lvt nfin=27 adej={27*fin_area} asej={27*fin_area} pdej={27*fin_perimeter} psej={27*fin_perimeter}
-Nb32_1 b32_0 t2 b32_1 vss nmos_lvt nfin=27 adej={27*fin_area} asej={27*fin_area} pdej={27*fin_perimeter} psej={27*fin_perimeter}
-Rb32 b32_1 vss {14.25k*rscale}
-Nb31_0 vs t3 b31_0 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
-Nb31_1 b31_0 t1 b31_1 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
-Rb31 b31_1 vss {31.82k*rscale}
-Nb30_0 vs t3 b30_0 vss nmos_lvt nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_perimeter} psej={6*fin_perimeter}
-Nb30_1 b30_0 t0 b30_1 vss nmos_lvt nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_perimeter} psej={6*fin_perimeter}
-Rb30 b30_1 vss {67.22k*rscale}
-Nb21_0 vs t2 b21_0 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
-Nb21_1 b21_0 t1 b21_1 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
-Rb21 b21_1 vss {80.19k*rscale}
-Nb20_0 vs t2 b20_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb20_1 b20_0 t0 b20_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rb20 b20_1 vss {168.3k*rscale}
-Nb10_0 vs t1 b10_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nb10_1 b10_0 t0 b10_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Rb10 b10_1 vss {377k*rscale}
-Nb321_0 vs t3 b321_0 vss nmos_lvt nfin=9 adej={9*fin_area} asej={9*fin_area} pdej={9*fin_perimeter} psej={9*fin_perimeter}
-Nb321_1 b321_0 t2 b321_1 vss nmos_lvt nfin=9 adej={9*fin_area} asej={9*fin_area} pdej={9*fin_perimeter} psej={9*fin_perimeter}
-Nb321_2 b321_1 t1 b321_2 vss nmos_lvt nfin=9 adej={9*fin_area} asej={9*fin_area} pdej={9*fin_perimeter} psej={9*fin_perimeter}
-Rb321 b321_2 vss {61.33k*rscale}
-Nb320_0 vs t3 b320_0 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
-Nb320_1 b320_0 t2 b320_1 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
-Nb320_2 b320_1 t0 b320_2 vss nmos_lvt nfin=5 adej={5*fin_area} asej={5*fin_area} pdej={5*fin_perimeter} psej={5*fin_perimeter}
-Rb320 b320_2 vss {130k*rscale}
-Nb310_0 vs t3 b310_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb310_1 b310_0 t1 b310_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Nb310_2 b310_1 t0 b310_2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
-Rb310 b310_2 vss {289.1k*rscale}
-Nb210_0 vs t2 b210_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nb210_1 b210_0 t1 b210_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nb210_2 b210_1 t0 b210_2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Rb210 b210_2 vss {728.9k*rscale}
-Nb3210_0 vs t3 b3210_0 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nb3210_1 b3210_0 t2 b3210_1 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nb3210_2 b3210_1 t1 b3210_2 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Nb3210_3 b3210_2 t0 b3210_3 vss nmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
-Rb3210 b3210_3 vss {552.3k*rscale}
+* the levels were doubled by halving every resistor and doubling every switch, so each switch keeps its share,
+* its fin density and its off-state leakage as a share of the level; resistors are the ideal values less each
+* branch's switch resistance
+Nbm_0 vs vdd bm_0 vss nmos_lvt nfin=40 adej={40*fin_area} asej={40*fin_area} pdej={40*fin_perimeter} psej={40*fin_perimeter}
+Rbm bm_0 vss {4.8165k*rscale}
+Nb3_0 vs t3 b3_0 vss nmos_lvt nfin=52 adej={52*fin_area} asej={52*fin_area} pdej={52*fin_perimeter} psej={52*fin_perimeter}
+Rb3 b3_0 vss {3.692k*rscale}
+Nb2_0 vs t2 b2_0 vss nmos_lvt nfin=20 adej={20*fin_area} asej={20*fin_area} pdej={20*fin_perimeter} psej={20*fin_perimeter}
+Rb2 b2_0 vss {9.285k*rscale}
+Nb1_0 vs t1 b1_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Rb1 b1_0 vss {20.795k*rscale}
+Nb0_0 vs t0 b0_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Rb0 b0_0 vss {43.65k*rscale}
+Nb32_0 vs t3 b32_0 vss nmos_lvt nfin=54 adej={54*fin_area} asej={54*fin_area} pdej={54*fin_perimeter} psej={54*fin_perimeter}
+Nb32_1 b32_0 t2 b32_1 vss nmos_lvt nfin=54 adej={54*fin_area} asej={54*fin_area} pdej={54*fin_perimeter} psej={54*fin_perimeter}
+Rb32 b32_1 vss {7.125k*rscale}
+Nb31_0 vs t3 b31_0 vss nmos_lvt nfin=24 adej={24*fin_area} asej={24*fin_area} pdej={24*fin_perimeter} psej={24*fin_perimeter}
+Nb31_1 b31_0 t1 b31_1 vss nmos_lvt nfin=24 adej={24*fin_area} asej={24*fin_area} pdej={24*fin_perimeter} psej={24*fin_perimeter}
+Rb31 b31_1 vss {15.91k*rscale}
+Nb30_0 vs t3 b30_0 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
+Nb30_1 b30_0 t0 b30_1 vss nmos_lvt nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_perimeter} psej={12*fin_perimeter}
+Rb30 b30_1 vss {33.61k*rscale}
+Nb21_0 vs t2 b21_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Nb21_1 b21_0 t1 b21_1 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Rb21 b21_1 vss {40.095k*rscale}
+Nb20_0 vs t2 b20_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nb20_1 b20_0 t0 b20_1 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Rb20 b20_1 vss {84.15k*rscale}
+Nb10_0 vs t1 b10_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb10_1 b10_0 t0 b10_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb10 b10_1 vss {188.5k*rscale}
+Nb321_0 vs t3 b321_0 vss nmos_lvt nfin=18 adej={18*fin_area} asej={18*fin_area} pdej={18*fin_perimeter} psej={18*fin_perimeter}
+Nb321_1 b321_0 t2 b321_1 vss nmos_lvt nfin=18 adej={18*fin_area} asej={18*fin_area} pdej={18*fin_perimeter} psej={18*fin_perimeter}
+Nb321_2 b321_1 t1 b321_2 vss nmos_lvt nfin=18 adej={18*fin_area} asej={18*fin_area} pdej={18*fin_perimeter} psej={18*fin_perimeter}
+Rb321 b321_2 vss {30.665k*rscale}
+Nb320_0 vs t3 b320_0 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Nb320_1 b320_0 t2 b320_1 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Nb320_2 b320_1 t0 b320_2 vss nmos_lvt nfin=10 adej={10*fin_area} asej={10*fin_area} pdej={10*fin_perimeter} psej={10*fin_perimeter}
+Rb320 b320_2 vss {65k*rscale}
+Nb310_0 vs t3 b310_0 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nb310_1 b310_0 t1 b310_1 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Nb310_2 b310_1 t0 b310_2 vss nmos_lvt nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_perimeter} psej={4*fin_perimeter}
+Rb310 b310_2 vss {144.55k*rscale}
+Nb210_0 vs t2 b210_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb210_1 b210_0 t1 b210_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb210_2 b210_1 t0 b210_2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb210 b210_2 vss {364.45k*rscale}
+Nb3210_0 vs t3 b3210_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb3210_1 b3210_0 t2 b3210_1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb3210_2 b3210_1 t1 b3210_2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nb3210_3 b3210_2 t0 b3210_3 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rb3210 b3210_3 vss {276.15k*rscale}
 
 * switch drive
 * each switch gate has its own two inverters, so the detector's four outputs see equal loads and the two
@@ -133,17 +135,18 @@ Nskd dummy skd_gate sk vss nmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area
 Nska va cal sk vss nmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
 * source, two high for output resistance; pg comes from the balance amplifier
-Nsra srm pg vdd vdd pmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej={48*fin_perimeter} psej={48*fin_perimeter}
-Nsrb sr pg srm vdd pmos_lvt nfin=48 adej={48*fin_area} asej={48*fin_area} pdej={48*fin_perimeter} psej={48*fin_perimeter}
+* 96 fins each, the density of the earlier 48 at half the current, so the stack keeps its drop at 0.45 v
+Nsra srm pg vdd vdd pmos_lvt nfin=96 adej={96*fin_area} asej={96*fin_area} pdej={96*fin_perimeter} psej={96*fin_perimeter}
+Nsrb sr pg srm vdd pmos_lvt nfin=96 adej={96*fin_area} asej={96*fin_area} pdej={96*fin_perimeter} psej={96*fin_perimeter}
 
 * source steering: out on dn, dummy otherwise, vb while cal is high
 Nsru out sru_gate sr vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
 Nsrd dummy srd_gate sr vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
 Nsrv vb calb sr vdd pmos_lvt nfin=32 adej={32*fin_area} asej={32*fin_area} pdej={32*fin_perimeter} psej={32*fin_perimeter}
 
-* r_d = 9.35k across the gain taps, so dv = i_cal * r_d is 0.16 v at code 7 (17.1 ua); its middle is the dummy node
-Rda va dummy {4.675k*rscale}
-Rdb dummy vb {4.675k*rscale}
+* r_d = 4.675k across the gain taps, so dv = i_cal * r_d is 0.16 v at code 7 (34.0 ua); its middle is the dummy node
+Rda va dummy {2.3375k*rscale}
+Rdb dummy vb {2.3375k*rscale}
 
 * balance amplifier: in idle source and sink meet at the dummy, and pg moves until the dummy sits at out
 * while cal is high the same loop balances them through r_d, with out held at v_m by the precharge
@@ -245,7 +248,9 @@ Napl4_0_1 apl4_0_0 cx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_are
 Napl4_1_0 ax1 cx1 apl4_1_0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
 Napl4_1_1 apl4_1_0 cx1 vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
 * integrator on pg, so pg slews at the tail current over cpg whichever side is held
-Cpg pg vdd {1p*cscale}
+* 2 pf for the source of twice the fins, so the source's gm over cpg, and the balance loop with it, stay as
+* they were; it also halves the amplifier's noise that reaches the source near 1 mhz
+Cpg pg vdd {2p*cscale}
 * the loop's zero sits at the dummy, rdz against cdummy; cdhold keeps the dummy through short pulses
 Rdz dummy dz {5k*rscale}
 Cdummy dz vss {2p*cscale}
