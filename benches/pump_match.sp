@@ -7,7 +7,9 @@ pump matching testbench, bias, detector, pump and calibration reference joined a
 .param upedge=2.5n
 .param resetedge=3.5n
 .param dnedge=4n
-.param stop=7n
+* the dn hold runs to 8 ns: at ff, code 15 and 0.20 V the source's gate came back within 2 mv of its idle level
+* only at 7.0 ns once the levels were doubled, and the source is read there
+.param stop=8n
 
 vdd vdd 0 {vdd}
 ven ensrc 0 {vdd}
@@ -128,7 +130,7 @@ op
 let v_a_v = op1.v(vtune)
 let v_b_v = op2.v(vtune)
 let delta_v_v = v_b_v - v_a_v
-let ical_ua = 1e6*delta_v_v/(9.35k*rscale_value)
+let ical_ua = 1e6*delta_v_v/(4.675k*rscale_value)
 print ical_ua delta_v_v
 
 * released at each code and voltage in turn
