@@ -306,36 +306,33 @@ start-up, enable and clamps        9        under 0.05           0.0
 Pump, calibration current and detector
 --------------------------------------
 
-Schematic, ``signoff sim signoff/stofrac.toml matching --corner C --out build/balance_C`` on commit
-625c2df with the pump's switch drive and the bench changes of this page in the work tree, as committed
-in 63ff462 (levels 8.21
-to 39.10 µA at tt, R_d 9.35 kΩ, pump deck shunting every node by 0.5 GΩ), run one corner at a time
-with the bench's ``--jobs 2``. Every row is met at every corner.
+Schematic, ``signoff sim signoff/stofrac.toml matching --corner C --out build/matching_C`` on the cells
+and decks of commit 425e7d4 (levels 16.42 to 78.22 µA at tt, R_d 4.675 kΩ, ``Cpg`` 2 pF, dn held to 8 ns), run one
+corner at a time with the bench's ``--jobs 2``. Every row is met at every corner.
 
 ==========================  =========  =========  =========  ===========
 figure                      tt         ss         ff         target
 ==========================  =========  =========  =========  ===========
-``pump_mismatch_pct``       2.80 (16)  4.01 (0)   0.24 (0)   at most 5
-``ical_error_pct``          1.00 (4)   2.20 (0)   0.28 (0)   at most 5
+``pump_mismatch_pct``       1.25 (15)  0.50 (0)   0.21 (0)   at most 5
+``ical_error_pct``          0.68 (6)   2.04 (0)   0.14 (0)   at most 5
 ``iunit_r_error_pct``       7.87 (12)  3.26 (0)   0.30 (0)   at most 20
 ``startup_ns``              3.63 (8)   3.34 (0)   2.90 (0)   at most 200
-``pulse_balance_ps``        0.93       2.53       0.81       at most 5
-``pulse_balance_worst_ps``  5.66 (5)   2.53 (0)   0.81 (0)   information
-``pulse_difference_ps``     3.41 (5)   0.10 (0)   0.16 (0)   information
-``pulse_charge_ps``         237 (4)    420 (0)    67 (0)     information
+``pulse_balance_ps``        0.96       2.53       0.81       at most 5
+``pulse_balance_worst_ps``  4.60 (8)   2.53 (0)   0.81 (0)   information
+``pulse_difference_ps``     2.55 (12)  0.03 (0)   0.03 (0)   information
+``pulse_charge_ps``         31.7 (11)  33.4 (0)   15.1 (0)   information
 ``runs``                    104        8          8
-``cpu_s``                   826        79         66
+``cpu_s``                   1079       73         84
 ==========================  =========  =========  =========  ===========
 
 The seed of each worst run is in parentheses. ``pulse_balance_ps`` is at code 0 and 0.20 V at tt and
-ss and at code 0 and 0.45 V at ff. The tt run took 6.9 minutes with two decks at once, and 826
-CPU-seconds against the 569 of the last run before the switch drive. Side by side under the same
-load, the deck and cells of commit 625c2df took 5.6 to 6.8 CPU-seconds a run at six points, and the
-present ones 7.0 to 9.3 seconds. The transients are 5 % shorter, and the three operating points take
-1.3 to 2 times the iterations. Seed 15 at code 0 and
-0.45 V found no operating point with the 1 GΩ shunt, so the deck shunts by 0.5 GΩ. At the nominal
-points tried, the pump figures moved by under 0.03 points with it, apart from ff at code 8, whose
-earlier operating point was off (pump deck above).
+ss and at code 0 and 0.45 V at ff. The tt run took 9.6 minutes with two decks at once, and 1079
+CPU-seconds against the 1088 of the sign-off run of commit a954171 on the levels of half the current.
+Seed 15 at code 0 and 0.45 V found no operating point with the 1 GΩ shunt, so the deck shunts by
+0.5 GΩ. At the nominal points tried, the pump figures moved by under 0.03 points with it, apart from
+ff at code 8, whose earlier operating point was off (pump deck above). The dn hold runs to 8 ns,
+because at ff the doubled source's gate came back within 2 mV of its idle level only at the end of
+the earlier 7 ns (pump failure notes).
 
 At tt the seeds spread as below (percent, and ps for the pulse balance).
 
@@ -343,24 +340,28 @@ At tt the seeds spread as below (percent, and ps for the pulse balance).
 code, vout  sink against source  nominal  I_cal ratio     nominal  up less dn at     nominal
                                                                    the switch gates
 ==========  ===================  =======  ==============  =======  ================  =======
-15, 0.20 V  −1.58 to +0.25       −0.16    −0.77 to −0.09  −0.44    −3.6 to +5.6      +0.9
-15, 0.45 V  −1.70 to +0.46       −0.01    −0.57 to +0.39  −0.24    −5.3 to +3.5      −0.9
-0, 0.20 V   −2.79 to −0.69       −1.36    +0.11 to +0.72  +0.39    −3.6 to +5.7      +0.9
-0, 0.45 V   −1.98 to +0.32       −0.26    +0.28 to +1.00  +0.50    −5.3 to +3.5      −0.9
-8, 0.325 V  −1.34 to +0.28       −0.13    −0.11 to +0.35  +0.00    −4.3 to +4.7      +0.0
+15, 0.20 V  −0.30 to +0.85       +0.02    −0.68 to −0.03  −0.31    −1.6 to +4.6      +0.9
+15, 0.45 V  −0.36 to +0.31       +0.02    −0.49 to −0.10  −0.23    −3.4 to +2.4      −0.9
+0, 0.20 V   −0.27 to +1.25       +0.06    −0.25 to +0.28  +0.14    −1.6 to +4.6      +0.9
+0, 0.45 V   −0.49 to +0.32       −0.08    +0.09 to +0.55  +0.33    −3.5 to +2.3      −0.9
+8, 0.325 V  −0.28 to +0.36       +0.02    −0.19 to +0.00  −0.07    −2.3 to +3.3      +0.1
 ==========  ===================  =======  ==============  =======  ================  =======
 
-Without offsets at tt the sink is 8.18 µA at code 0 and 39.05 µA at code 15 (0.20 V) and
-18.89 µA at code 8 (0.325 V), and I_cal is 17.03 µA. Over the seeds I_cal spans 13.8 to
-21.3 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
-follow it. At ss the pump is 4.01 % sink against source at code 0 and 0.20 V without offsets, the
-closest of these figures to its target. It was 3.05 % at the earlier levels, most likely because the part of the
-error that does not scale with the level is now a larger share of 6.6 µA.
+Without offsets at tt the sink is 16.42 µA at code 0 and 78.22 µA at code 15 (0.20 V) and
+37.77 µA at code 8 (0.325 V), and I_cal is 34.04 µA. Over the seeds I_cal spans 27.6 to
+42.5 µA, since the sink amplifier's offset moves every level and I_cal alike, and the ratios do not
+follow it. The ratio error of I_cal at ss, 2.04 % at code 0 and 0.45 V without offsets, is the
+closest of the pump's figures to its target. In the sign-off run of commit a954171, at half the
+levels, the pump read 0.94 % at tt (seed 15) and 0.45 % at ss, and I_cal 0.72 % at tt and 2.10 % at
+ss.
 
-The seeds widen the pulse balance from ±0.9 ps to −5.3 to +5.7 ps at tt, beyond the 5 ps that the
-row holds for the nominal run. At the detector's outputs the same seeds give −3.2 to +3.4 ps, so the
-offsets of the detector and of the switch drive both take part. The pulse balance at every point
-and corner, and the net charge of the pulse pair, are on the pump page.
+The seeds widen the pulse balance from ±0.9 ps to −3.5 to +4.6 ps at tt, inside the 5 ps that the
+row holds for the nominal run. At the detector's outputs the same seeds give −2.2 to +2.6 ps, so the
+offsets of the detector and of the switch drive both take part. The net charge of the pulse pair, counted in
+time at the pump's level, fell from 57.7 to 33.4 ps at ss and from 52.3 to 31.7 ps over the seeds at
+tt against the sign-off run of commit a954171, so in femtocoulombs it stayed about the same (0.45 fC
+at ss, code 0 and 0.45 V). The
+pulse balance at every point and corner, and the net charge of the pulse pair, are on the pump page.
 
 Runs
 ----
@@ -378,9 +379,8 @@ bias on a slow ramp                 the same deck with vdd and en ramped togethe
 bias sensitivities                  operating point with a two-fin copy on nb, +10 mV on one
                                     device a run, tt
 matching bench                      ``signoff sim signoff/stofrac.toml matching --corner C --out
-                                    build/balance_C`` for tt, ss and ff on commit 625c2df with
-                                    the changes named above in the work tree, bench command
-                                    with ``--jobs 2``
+                                    build/matching_C`` for tt, ss and ff on commit 425e7d4,
+                                    bench command with ``--jobs 2``
 pump deck against straight drive    scratch copy of ``benches/pump_match.sp`` with sources on
                                     up, upb, dn and dnb, tt, three cases named above, on commit
                                     8a49ef6

@@ -21,7 +21,9 @@ series switches, and its conductance is the base's times the product of 1.11^(2^
 bits k. The sum over the conducting branches is then the base's times 1.11^code, so 16 geometric
 levels come from 16 resistors and 33 switches with no decoder. The level follows VDD/R, so the
 product of pump current and filter resistance moves only with the supply, and the bias current
-reaches the pump only as amplifier tail currents.
+reaches the pump only as amplifier tail currents. ``vref`` carries 10 pF, which with the
+divider's 20.7 kΩ makes a low-pass at 0.77 MHz at tt, so the divider's noise stays out of the levels
+above it. The capacitor draws no current.
 
 An offset of the sink amplifier scales every level and I_cal alike, so it cancels in the ratios
 that the trim relies on. Each branch's switches are sized so that their resistance is 3 % of the
@@ -41,9 +43,11 @@ covers 0.20 to 0.45 V at 0.665 V. Each pair has sixteen 1-fin devices a side, wh
 and which keep the NMOS pair in weak inversion at 0.20 V. The PMOS pair works through NMOS mirrors
 only (its dummy side pulls ``pg`` down, its out side pulls the PMOS mirror's input down), so no pair
 device has its drain on ``pg``, which comes within 60 mV of the PMOS tail at the low end of the
-window. ``pg`` carries 1 pF and slews at the tail current whichever side is held. The loop's zero is
-on the dummy (5 kΩ in series with 2 pF), and 0.3 pF straight on the dummy holds it through the
-one-sided pulses of lock. The dummy path of each side has one switch of the output switch's size,
+window. ``pg`` carries 2 pF and slews at the tail current whichever side is held. The source has
+twice the fins that it had at half the levels, and the capacitor twice the value, so the source's
+transconductance over the capacitance on ``pg`` is what it was, and so is the balance loop. The
+loop's zero is on the dummy (5 kΩ in series with 2 pF), and 0.3 pF straight on the dummy holds it
+through the one-sided pulses of lock. The dummy path of each side has one switch of the output switch's size,
 and ``cal`` acts in its gate drive (a NAND of upb and calb on the sink side, a NOR of dn and cal on
 the source side), so both paths drop the same voltage. The one-stage amplifier that this replaced
 left the dummy 19 to 80 mV off ``out`` at ss, and the pulse pair's charge with it (pump failure
@@ -53,7 +57,7 @@ Calibration current
 ~~~~~~~~~~~~~~~~~~~
 
 While ``cal`` is high the sink is steered into ``va`` and the source into ``vb``, and the dummy
-switches are open. R_d (9.35 kΩ, two halves of 4.675 kΩ with the corner's spread) joins ``va``
+switches are open. R_d (4.675 kΩ, two halves of 2.3375 kΩ with the corner's spread) joins ``va``
 and ``vb`` through the dummy node, so the balance loop still equalises the two currents and now
 holds the middle of R_d at ``out``. During calibration ``out`` is the filter, precharged to V_M,
 so V_A and V_B sit ΔV/2 either side of V_M with ΔV = I_cal·R_d. The trim code is 7 through
@@ -82,30 +86,29 @@ Driven straight from the detector, dn loaded the 128-fin gate of the source's du
 The balance is taken where the pulses steer current, as the time the sink output switch's gate
 spends above half the supply less the time the source output switch's gate spends below it, with
 the reference and divider edges together (matching page). Schematic,
-``signoff sim signoff/stofrac.toml matching --corner C --out build/balance_C`` for tt, ss and ff on
-commit 625c2df with the switch drive in the work tree, as committed in 63ff462, nominal run, up less
-dn in ps.
+``signoff sim signoff/stofrac.toml matching --corner C --out build/matching_C`` for tt, ss and ff on
+the cells and decks of commit 425e7d4, nominal run, up less dn in ps.
 
 ======  ======  =======  ======  ======  =======  ======  ===============
 corner  code 0                   code 15                  widths (ps)
 ------  -----------------------  -----------------------  ---------------
 \       0.20 V  0.325 V  0.45 V  0.20 V  0.325 V  0.45 V
 ======  ======  =======  ======  ======  =======  ======  ===============
-tt      +0.9    0.0      −0.9    +0.9    0.0      −0.9    43.5 to 44.4
-ss      +2.5    +1.4     +0.4    +2.5    +1.4     +0.4    60.7 to 63.3
-ff      +0.2    −0.2     −0.8    +0.2    −0.2     −0.8    31.1 to 31.9
+tt      +1.0    +0.1     −0.9    +1.0    +0.1     −0.9    42.9
+ss      +2.5    +1.4     +0.4    +2.5    +1.4     +0.4    61.1 to 61.2
+ff      +0.3    −0.2     −0.8    +0.3    −0.1     −0.8    30.9 to 31.0
 ======  ======  =======  ======  ======  =======  ======  ===============
 
-The row allows 5 ps. The code hardly matters. The balance falls by 1.0 to 2.2 ps from 0.20 to 0.45 V,
+The row allows 5 ps. The code hardly matters. The balance falls by 1.1 to 2.2 ps from 0.20 to 0.45 V,
 most likely because the switches' gate charge depends on how far their channels are on, and ss sits
-about 1.4 ps above tt and ff. Over seeds 1 to 16 at tt it spans −5.3 to +5.7 ps (matching page).
+about 1.4 ps above tt and ff. Over seeds 1 to 16 at tt it spans −3.5 to +4.6 ps (matching page).
 
-The net charge of the pulse pair into the held output is much larger than the width difference
-suggests. Over the pump level it is −83 ps at tt, code 0 and 0.20 V, −21 ps at 0.325 V and −79 ps at
-0.45 V, −420 ps (−2.8 fC) at ss, code 0 and 0.20 V, and at code 15 within −37 to +6 ps at every
-corner (same runs). A negative figure means that the source delivers more than the sink. A width
-difference of 1 ps is 0.008 fC at code 0. The charge comes from the pump's internal nodes (pump
-failure notes).
+The net charge of the pulse pair into the held output is larger than the width difference
+suggests. Over the pump level at code 0 it is +2.6, −5.4 and −14.1 ps at tt at 0.20, 0.325 and
+0.45 V, −9.3, −21.2 and −33.3 ps at ss (−0.45 fC at 0.45 V) and +4.1, +1.8 and −15.1 ps at ff, and
+at code 15 within −5.7 to +2.4 ps at every corner (same runs). A negative figure means that the
+source delivers more than the sink. A width difference of 1 ps is 0.016 fC at code 0 at tt. The
+charge comes from the pump's internal nodes (pump failure notes).
 
 Sizes
 ~~~~~
@@ -116,6 +119,7 @@ device                         size                      reason
 ``Rrt``, ``Rrb``               176.6 kΩ, 23.4 kΩ         ``vref`` = 0.117·VDD, the lowest at which
                                                          the amplifier keeps its gain at ss (pump
                                                          failure notes), so the tree sets the levels
+``Cvref``                      10 pF                     the divider's noise filtered above 0.77 MHz
 ``Nsar1`` to ``Nsas4``         8 × 1 fin                 PMOS input for 0.11 V, four devices a side so
                                                          that offsets average, dense enough to keep
                                                          70 mV across them at ss
@@ -124,31 +128,33 @@ device                         size                      reason
                                                          first stage has no systematic offset
 ``Nsl1``, ``Nsl2``             4 fins, two high          output resistance for the second stage's gain
 ``Cc``, ``Rc``                 0.5 pF, 20 kΩ             Miller compensation
-``Nsink``                      216 fins                  the density that kept ``ng`` clear of the
-                                                         second stage's floor at 1.77 times the
-                                                         current, top level 51.6 µA at ff
-``Rbm`` … ``Rb3210``           9.63 kΩ at the base       8.21 µA at code 0 at tt, one step below what
-                                                         ff with large passives needs at N = 19
-``Nbm_0`` … ``Nb3210_3``       1 to 27 fins, about 3 %   switch resistance scales every branch alike,
-                               of each branch            leakage the same share of each level as at
-                                                         the earlier levels
+``Nsink``                      432 fins                  doubled with the levels, so ``ng`` keeps the
+                                                         headroom it had at half the current, top
+                                                         level 103.2 µA at ff
+``Rbm`` … ``Rb3210``           4.82 kΩ at the base       16.42 µA at code 0 at tt, every resistor half
+                                                         of its value at the earlier levels
+``Nbm_0`` … ``Nb3210_3``       2 to 54 fins, about 3 %   switch resistance scales every branch alike,
+                               of each branch            twice the fins of the earlier levels, so
+                                                         leakage stays the same share of each level
 ``Nsku``, ``Nskd``             64 fins each              sink steering, equal drop on both paths
 switch drive, first stages     4 fins a side             equal loads on the detector's outputs, its
                                                          reset pulse above 30 ps at ff
 switch drive, second stages    16 fins                   a quarter of the switch's fins; the dummies'
                                                          first stages are a NAND (sink) and a NOR
                                                          (source) with ``cal``
-``Nsra``, ``Nsrb``             48 fins each              source up to 127 µA at ff (52 µA used)
+``Nsra``, ``Nsrb``             96 fins each              the density of the earlier 48 fins at half
+                                                         the current (103 µA used at ff)
 ``Nsru``, ``Nsrd``             64 fins each              source steering, equal drop on both paths
-``Nska``, ``Nsrv``             32 fins                   steering into R_d at code 7
-``Rda``, ``Rdb``               4.675 kΩ each             ΔV = 0.16 V at 17.1 µA
+``Nska``, ``Nsrv``             32 fins                   steering into R_d at code 7 (34.0 µA at tt)
+``Rda``, ``Rdb``               2.3375 kΩ each            ΔV = 0.16 V at 34.0 µA
 balance pairs                  16 × 1 fin a side         offsets averaged, NMOS pair in weak
                                                          inversion at 0.20 V; 1-fin tails from ``nb``
                                                          and ``pb``
 balance mirrors                two strings of two        gain and four devices a side
                                stacked 2-fin devices
-``Cpg``                        1 pF                      ``pg`` slews at the tail current whichever
-                                                         side is held
+``Cpg``                        2 pF                      ``pg`` slews at the tail current whichever
+                                                         side is held; twice the earlier 1 pF for a
+                                                         source of twice the fins
 ``Rdz``, ``Cdummy``,           5 kΩ, 2 pF, 0.3 pF        the balance loop's zero on the dummy, and the
 ``Cdhold``                                               dummy held through switching kicks
 =============================  ========================  ==============================================
@@ -186,48 +192,71 @@ near 0.8 µs, against about 9 µs from reset to the close of calibration. The po
 Levels
 ~~~~~~
 
-Schematic, ``benches/pump.sp`` without offsets at ``out`` = V_M, on the cells and decks of commit
-8a49ef6, run by a scratch script that writes the header of ``stofrac/benches/crossings.py`` for each corner and
-runs the deck two at a time through ``stofrac.benches.bench.Runs``.
-Currents in µA, steps in %.
+Schematic, ``benches/pump.sp`` and ``benches/ical.sp`` without offsets on the cells and decks of commit
+6dead3f, run by a scratch script that writes the header of ``stofrac/benches/crossings.py`` for each
+corner and runs the decks two at a time through ``stofrac.benches.bench.Runs``, 0.15 fF on every net.
+Currents in µA, steps in %, at ``out`` = V_M.
 
 ====  ======  ======  =====  ======  =====  ======  =====
 code  tt                     ss             ff
 ----  ---------------------  -------------  -------------
 \     sink    source  step   sink    step   sink    step
 ====  ======  ======  =====  ======  =====  ======  =====
-0     8.21    8.21           6.64           10.80
-1     9.11    9.12    10.97  7.35    10.76  11.99   10.99
-2     10.11   10.13   10.97  8.14    10.76  13.31   10.98
-3     11.22   11.24   10.97  9.02    10.78  14.77   10.99
-4     12.45   12.48   10.97  9.99    10.74  16.40   11.00
-5     13.81   13.85   10.97  11.07   10.79  18.20   10.99
-6     15.33   15.36   10.97  12.26   10.77  20.20   10.98
-7     17.01   17.05   10.97  13.58   10.79  22.42   10.99
-8     18.87   18.91   10.95  15.03   10.66  24.88   10.97
-9     20.94   20.98   10.97  16.65   10.79  27.61   10.99
-10    23.24   23.28   10.96  18.44   10.78  30.64   10.98
-11    25.79   25.83   10.97  20.43   10.79  34.01   10.99
-12    28.62   28.66   10.98  22.63   10.78  37.75   11.00
-13    31.76   31.80   10.97  25.08   10.78  41.90   10.99
-14    35.24   35.28   10.96  27.78   10.78  46.50   10.98
-15    39.10   39.14   10.97  30.78   10.79  51.61   10.99
+0     16.42   16.44          13.30          21.61
+1     18.23   18.25   10.97  14.73   10.75  23.98   10.99
+2     20.22   20.25   10.96  16.32   10.75  26.62   10.98
+3     22.44   22.46   10.97  18.07   10.76  29.54   10.99
+4     24.90   24.93   10.97  20.01   10.72  32.79   11.00
+5     27.64   27.66   10.97  22.16   10.77  36.40   10.99
+6     30.67   30.69   10.96  24.55   10.75  40.39   10.98
+7     34.03   34.06   10.97  27.19   10.77  44.84   11.00
+8     37.75   37.78   10.94  30.09   10.64  49.75   10.97
+9     41.90   41.92   10.97  33.33   10.78  55.22   10.99
+10    46.49   46.51   10.96  36.92   10.77  61.29   10.98
+11    51.59   51.61   10.97  40.90   10.78  68.02   10.99
+12    57.25   57.28   10.98  45.30   10.76  75.51   11.00
+13    63.53   63.55   10.97  50.18   10.77  83.80   10.99
+14    70.49   70.52   10.96  55.58   10.77  93.01   10.98
+15    78.22   78.25   10.97  61.56   10.77  103.23  10.99
 ====  ======  ======  =====  ======  =====  ======  =====
 
-I_cal is 17.01 µA at tt, 13.60 µA at ss and 22.42 µA at ff. Without offsets, sink against source
-stays within 3.8 % at V_M at every code (ss, code 0, source high), and I_cal against its design ratio
-within 3.5 % (ss) over the codes at V_M and codes 0, 7 and 15 at 0.20 and 0.45 V. Over the window this
-deck reads the source 6.6 % above the sink at ss, code 0 and 0.20 V, which misses 5 % (Crossings
-page). The matching bench, which starts its pump from a settled operating point, gives the rows. The levels scale as VDD/R, so they are 20 % lower at ss and 32 %
-higher at ff than at tt. The steps lie within 10.66 to 10.79 % at ss and 10.95 to 11.00 % at tt and ff.
+The same runs over the 16 codes at 0.20 V, V_M and 0.45 V give the figures below at the corners and
+crossings. Source against sink is the source less the sink over their mean, and the ratio error is
+the mean of the two against I_cal·1.11^(code − 7). Each worst figure has its code and voltage.
+
+====================  =====  ===========  ============  ======================  ======================
+corner                I_cal  steps at     steps over    source against sink     I_cal ratio error
+                      (µA)   V_M (%)      0.20–0.45 V   (%)                     (%)
+====================  =====  ===========  ============  ======================  ======================
+tt                    34.03  10.94–10.98  10.94–10.98   −0.42 (15, 0.45 V)      −0.44 (15, 0.45 V)
+ss                    27.19  10.64–10.78  10.62–10.78   +0.38 (0, 0.20 V)       +1.84 (0, 0.45 V)
+ff                    44.83  10.97–11.00  10.97–11.00   −1.62 (15, 0.45 V)      −0.89 (15, 0.45 V)
+slow-cold             27.06  10.97–11.00  10.97–11.00   −0.16 (15, 0.45 V)      −0.19 (15, 0.45 V)
+fast-hot-low          40.76  10.55–10.74  10.52–10.74   +0.65 (0, 0.20 V)       −2.38 (15, 0.45 V)
+ss, small passives    40.77  10.72–10.84  10.71–10.84   +0.42 (0, 0.20 V)       +1.58 (0, 0.45 V)
+ff, large passives    30.17  10.96–11.02  10.96–11.02   −0.73 (15, 0.45 V)      −0.43 (15, 0.45 V)
+====================  =====  ===========  ============  ======================  ======================
+
+Every sink level is twice its figure in the sign-off run of commit a954171 within 0.1 % (pump
+bench, codes 0, 7 and 15 at tt, ss and ff), and so is I_cal against the earlier sweep's figures
+(Testbenches below). The smallest step at
+V_M is still the one from code 7 to 8 at ss, 10.64 % against the row's 10.5 %, and the smallest over
+the window is 10.52 % at fast-hot-low (code 7 to 8 at 0.45 V), where the earlier cells read 10.54 %
+in the same sweep. The source lies closer to the sink than at the earlier levels, whose worst in this
+deck was 2.2 % at ff. With ``Cpg`` at 1 pF the doubled pump read the source 3.18 % low at ff, code 15
+and 0.45 V, so the larger capacitor also steadies the source through this deck's 10 ns pulses. The
+matching bench, which reads each current where the balance amplifier has settled, gives the rows.
+The levels scale as VDD/R, so they are 19 % lower at ss and 32 % higher at ff than at tt.
 
 The levels were moved down twice. The first ones were 19.9 to 95.2 µA at tt (``vref`` = 0.16·VDD,
 R_d 3.86 kΩ), and the second 14.55 to 69.33 µA (``vref`` = 0.117·VDD, R_d 5.28 kΩ, bandwidth
-failure note). The flat ring's gain (8.9 to 10.1 GHz/V at tt at the lock points) needs 9.39 µA in
-tt units at ff with large passives and N = 19, and 20.6 µA at ss, so the present levels are 0.565
-of the second ones, code 0 sits 1.3 steps below the first figure and code 15 well above the second,
-and R_d is 9.35 kΩ for ΔV near 0.16 V. Lowering ``vref`` to 0.066·VDD for this left the sink
-amplifier without headroom (pump failure notes), so the tree's resistance was raised instead.
+failure note). For the flat ring (8.9 to 10.1 GHz/V at tt at the lock points) they were then set to
+0.565 of the second ones, 8.21 to 39.10 µA with R_d 9.35 kΩ. Lowering ``vref`` to 0.066·VDD for
+this left the sink amplifier without headroom (pump failure notes), so the tree's resistance was
+raised instead. The present levels are twice those, for a ring of half the gain. Every tree resistor
+was halved and every tree switch, the base's always-on switch, the pass device and the source stack
+doubled, with ``vref`` kept at 0.117·VDD, so the tree's ratios and each switch's share are as
+before. R_d was halved to 4.675 kΩ, which keeps ΔV near 0.16 V at twice I_cal.
 
 Matching
 ~~~~~~~~
@@ -238,28 +267,81 @@ alike and cancels in the ratios that the trim relies on. With ``vref`` at 0.082 
 is a larger share of each level than it was at 0.112 V, which shows in the absolute
 levels, not in the ratios.
 
+Noise
+~~~~~
+
+The pump's noise enters the jitter as the short-circuit noise current that source and sink deliver
+into the held dummy node (noise page, Pump and bias). Below 1 MHz almost all of it comes from the
+balance amplifier, whose noise on ``pg`` reaches the source through the source's transconductance.
+That transconductance doubles with the source's fins and current, so twice the levels alone leave
+the noise per ampere where it was. ``Cpg`` at twice its earlier value halves the impedance on
+``pg`` where the capacitor sets it, which lowers the noise per ampere by about 40 % at 1 MHz at tt
+and leaves it within 2.5 % at 10 and 100 kHz. The
+divider and the sink amplifier set under 0.5 % of the noise power below 1 MHz, and the 10 pF on
+``vref`` removes the divider's share at 10 MHz.
+
+Schematic, a scratch copy of ``benches/pumpnoise.sp`` at V_M with four ``.noise`` sweeps, each 1 %
+wide around its frequency, whose summaries give every device's share of the noise power, and the
+level from ``benches/pump.sp`` at the same code and voltage. Before is the cells of commit b796646
+(code 3 at 11.23 µA and code 7 at 17.02 µA at tt), after the cells of commit 6dead3f (22.45 and
+34.04 µA at tt). Noise current over the level in ppm/√Hz.
+
+======  ====  ======  ======  ======  ======  ======  ======  ======  ======
+corner  code  10 kHz          100 kHz         1 MHz           10 MHz
+------  ----  --------------  --------------  --------------  --------------
+\       \     before  after   before  after   before  after   before  after
+======  ====  ======  ======  ======  ======  ======  ======  ======  ======
+tt      3     35.65   35.58   16.71   16.33   8.64    5.17    1.145   0.614
+tt      7     33.42   33.34   15.66   15.26   7.90    4.68    1.035   0.560
+ss      3     14.16   14.14   6.65    6.58    4.17    2.82    0.774   0.498
+ss      7     16.67   16.64   7.82    7.68    4.38    2.75    0.718   0.472
+======  ====  ======  ======  ======  ======  ======  ======  ======  ======
+
+The shares of the noise power at code 7 after the change, in %, are below. The groups that no
+column reaches 0.1 % in (tree switches, pass device, steering and R_d) are left out.
+
+========================================  =====  =====  =====  =======  =====  =====  =====  =======
+source                                    tt                             ss
+----------------------------------------  ----------------------------  ----------------------------
+\                                         10k    100k   1M     10M      10k    100k   1M     10M
+========================================  =====  =====  =====  =======  =====  =====  =====  =======
+balance amplifier                         99.79  99.81  99.38  76.01    98.50  98.62  95.71  38.37
+sink amplifier inputs                     0.07   0.05   0.23   8.06     0.72   0.53   1.84   12.93
+sink amplifier tail, load, second stage   0.01   0.02   0.16   8.81     0.26   0.29   1.49   25.04
+``vref`` divider                          0.00   0.02   0.09   0.06     0.03   0.14   0.24   0.02
+bias                                      0.11   0.09   0.09   3.39     0.47   0.38   0.48   16.79
+source stack                              0.00   0.00   0.03   2.03     0.01   0.02   0.11   3.60
+tree resistors                            0.00   0.00   0.03   1.56     0.00   0.02   0.13   2.87
+========================================  =====  =====  =====  =======  =====  =====  =====  =======
+
+Over 10 kHz to 4 MHz the noise current at code 7 integrates to 1.44 % of the level before and
+1.11 % after at tt, and 0.77 and 0.60 % at ss (the same scratch runs with the deck's full sweep).
+Before the change the balance amplifier set 88.9 % of the power at 10 MHz at tt and 66.2 % at ss,
+and the divider 2.8 and 3.7 %.
+
 Taps at the corners
 ~~~~~~~~~~~~~~~~~~~
 
-Schematic, ``benches/taps.sp`` without offsets, on the cells and decks of commit 8a49ef6 in the same
-runs as the levels. Voltages in V, resistances in kΩ. The crossings are ss devices at −40 °C (cold), ff devices
+Schematic, ``benches/taps.sp`` without offsets, on the cells and decks of commit 425e7d4, run one
+corner at a time by a scratch script like that of the levels. Voltages in V, resistances in kΩ. The crossings are ss devices at −40 °C (cold), ff devices
 at 0.665 V and 125 °C (fast-hot-low), and ss and ff devices with the passives of the other corner (ss,
 low R and ff, high R).
 
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
 corner                V_M    V_A    V_B    V_LO   V_HI   ΔV     V_M source  precharge
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
-tt                    0.325  0.252  0.409  0.213  0.426  0.158  17.6        6.8
-ss                    0.309  0.250  0.400  0.203  0.404  0.150  22.7        8.0
-ff                    0.341  0.261  0.429  0.224  0.447  0.168  13.2        5.4
-cold                  0.309  0.241  0.386  0.203  0.404  0.146  23.1        7.9
-fast-hot-low          0.309  0.247  0.400  0.203  0.404  0.153  14.8        5.6
-ss, low R             0.309  0.242  0.393  0.203  0.404  0.151  18.8        6.0
-ff, high R            0.341  0.262  0.430  0.224  0.447  0.168  17.2        7.5
+tt                    0.325  0.247  0.406  0.213  0.426  0.159  17.6        6.8
+ss                    0.309  0.236  0.390  0.203  0.404  0.153  22.7        8.0
+ff                    0.341  0.259  0.426  0.224  0.447  0.168  13.2        5.4
+cold                  0.309  0.234  0.386  0.203  0.404  0.152  23.1        7.9
+fast-hot-low          0.309  0.237  0.390  0.203  0.404  0.152  14.8        5.6
+ss, low R             0.309  0.237  0.389  0.203  0.404  0.153  18.8        6.0
+ff, high R            0.341  0.258  0.427  0.224  0.447  0.169  17.2        7.5
 ====================  =====  =====  =====  =====  =====  =====  ==========  =========
 
-ΔV is 0.146 to 0.168 V. V_A and V_B are centred on the filter voltage plus the balance amplifier's
-offset, which is 6 mV at tt and 16 mV at ss.
+ΔV is 0.152 to 0.169 V. V_A and V_B are centred on the filter voltage plus the balance amplifier's
+offset, which is 2 mV at tt and 4 mV at ss (1 to 5 mV over the corners and crossings), against 6 and
+16 mV at half the levels with the source of 48 fins.
 
 Ports
 -----
@@ -308,10 +390,11 @@ that node at its logic level (the enable inverter's output, with en tied high) a
 and, at tt, ss and ff, at 0.30 fF. Against the shunt alone, the node set moved no reading by more than
 0.13 % (source at code 8 at ss with small passives) and 471 of the 476 that ran both ways by under
 0.01 %; the shunt moved the tt readings at code 0 by 0.01 % against 100 GΩ; twice the wire load moved
-none by more than 0.05 %. The 16 steps over that sweep lie within 10.55 to 11.02 % at every
-corner and crossing, and the source within 2.2 % of the sink (ff, code 15 at 0.45 V, and code 0 at
-0.20 V). I_cal read 17.01, 13.59, 22.42, 13.53, 20.38, 20.38 and 15.08 µA at tt, ss, ff, slow-cold,
-fast-hot-low, ss with small passives and ff with large passives, the same at both loads.
+none by more than 0.05 %. On the cells of commit 8a49ef6 the 16 steps over that sweep lay
+within 10.55 to 11.02 % at every corner and crossing, and the source within 2.2 % of the sink (ff,
+code 15 at 0.45 V, and code 0 at 0.20 V). I_cal read 17.01, 13.59, 22.42, 13.53, 20.38, 20.38 and
+15.08 µA at tt, ss, ff, slow-cold, fast-hot-low, ss with small passives and ff with large passives,
+the same at both loads. The doubled levels were swept at 0.15 fF only (Levels above).
 
 The offset bench (``python3 -m stofrac.benches.offsetbench``, bench ``offset``) gives the row ``static_offset``,
 the divider lag at which the joined detector, pump, filter and calibration reference leave no net

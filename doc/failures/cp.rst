@@ -419,3 +419,63 @@ Fix
    sweep over corners, crossings and both loads, and reads the pulses at once (75 ns, about 2.4
    CPU-seconds a run against 5 to 8). I_cal has its own 20 ns deck, ``benches/ical.sp``
    (pump and calibration reference page, Testbenches).
+
+Pump noise per ampere unchanged at twice the levels
+---------------------------------------------------
+
+Symptom
+   With every tree resistor halved, every tree switch, the pass device and the source doubled, and
+   nothing else changed, the noise current at the dummy node over the level stayed within 0.5 % of the
+   earlier figure at 10 kHz, 100 kHz and 1 MHz (tt, code 7: 33.42 against 33.35, 15.66 against 15.62
+   and 7.90 against 7.87 ppm/√Hz), where half the current was expected to lower it by about 29 %,
+   or by 7 % if the reference divider set it.
+
+Cause
+   ``.noise`` by source puts 98 to 99.8 % of the noise current below 1 MHz in the balance
+   amplifier at tt and ss, and under 0.5 % in the divider and the sink amplifier. The deck holds
+   the dummy node, so the amplifier's noise on ``pg`` reaches the source through the source's
+   transconductance, which doubled with its fins and its current. The tree and the divider, whose
+   shares the estimate rested on, hardly take part.
+
+Fix
+   ``Cpg`` is 2 pF, so the source's transconductance over the capacitance on ``pg`` is what it was
+   before the doubling. The noise per ampere then falls by 40 % at 1 MHz and by 46 % at 10 MHz at tt
+   (32 to 37 % at ss), and stays within 2.5 % at 10 and 100 kHz, most likely because the capacitor
+   does not yet set the impedance on ``pg`` there (pump and calibration reference page, Noise).
+
+Wider inputs of the sink amplifier moved the levels
+---------------------------------------------------
+
+Symptom
+   With the eight input devices of the sink amplifier at 4 fins each, the levels fell by 2.2 % at tt
+   (code 3, 21.94 against 22.44 µA) and by 5.1 % at ss (code 7, 25.79 against 27.19 µA). At ss
+   ``vs`` sat 4.0 mV below ``vref`` (73.8 against 77.8 mV).
+
+Cause
+   The wider inputs need 57 mV less gate voltage, so the tail's drain moved down by as much, most
+   likely raising the tail current. The second stage is set for the load's current density at the
+   earlier tail current, and ``so`` sat 2.8 mV below ``sad``. The degenerated first stage has little
+   gain, so most of that offset reached ``vs``.
+
+Fix
+   The inputs stay at 1 fin. Their share of the noise power at the dummy node is at most 0.23 % at tt
+   and 1.84 % at ss at 1 MHz and below (codes 3 and 7, with ``Cpg`` at 2 pF), so wider devices could
+   lower the noise current there by 1 % at most. The 10 pF on ``vref`` alone moved no level or I_cal
+   by more than 1 ppm at tt over the 16 codes at the three voltages.
+
+Matching deck's source reading at twice the levels
+--------------------------------------------------
+
+Symptom
+   At ff the matching bench stopped at its first point (code 15, 0.20 V) with "the gate never came
+   within 2 mv of its idle level with dn held".
+
+Cause
+   The deck reads the source where its gate passes within 2 mV of its idle level after the up hold.
+   At 103 µA the up hold drives ``pg`` 14 mV (with ``Cpg`` at 2 pF) or 26 mV (at 1 pF) above its
+   idle level, and it came back within 2 mV only at 6.9 to 7.0 ns with either capacitor, too late for
+   the 100 samples that the deck needs before its end at 7 ns.
+
+Fix
+   The dn hold runs to 8 ns. At ff, code 15 and 0.20 V the gate then stays within 2 mV for 440
+   samples against the 100 that the deck requires, and all seven points read.
