@@ -394,7 +394,8 @@ none by more than 0.05 %. On the cells of commit 8a49ef6 the 16 steps over that 
 within 10.55 to 11.02 % at every corner and crossing, and the source within 2.2 % of the sink (ff,
 code 15 at 0.45 V, and code 0 at 0.20 V). I_cal read 17.01, 13.59, 22.42, 13.53, 20.38, 20.38 and
 15.08 µA at tt, ss, ff, slow-cold, fast-hot-low, ss with small passives and ff with large passives,
-the same at both loads. The doubled levels were swept at 0.15 fF only (Levels above).
+the same at both loads. The doubled levels (Levels above) ran at all 147 points at
+tt, ss and ff at 0.30 fF too, and no reading moved by more than 0.04 % (ff).
 
 The offset bench (``python3 -m stofrac.benches.offsetbench``, bench ``offset``) gives the row ``static_offset``,
 the divider lag at which the joined detector, pump, filter and calibration reference leave no net
