@@ -45,10 +45,14 @@ only (its dummy side pulls ``pg`` down, its out side pulls the PMOS mirror's inp
 device has its drain on ``pg``, which comes within 60 mV of the PMOS tail at the low end of the
 window. ``pg`` carries 2 pF and slews at the tail current whichever side is held. The source has
 twice the fins that it had at half the levels, and the capacitor twice the value, so the source's
-transconductance over the capacitance on ``pg`` is what it was, and so is the balance loop. The
-loop's zero is on the dummy (5 kΩ in series with 2 pF), and 0.3 pF straight on the dummy holds it
-through the one-sided pulses of lock. The dummy path of each side has one switch of the output switch's size,
-and ``cal`` acts in its gate drive (a NAND of upb and calb on the sink side, a NOR of dn and cal on
+transconductance over the capacitance on ``pg`` is what it was, and so is the balance loop. In
+idle at code 15 the dummy node's impedance with the loop closed lies within 0.88 to 1.02 of the
+earlier cell's from 10 MHz to 10 GHz at tt, ss and ff, peaking at 89, 42 and 178 MHz (89, 45 and
+178 MHz before), and falls to half of it at 1 kHz, where the doubled transconductance raises the
+loop gain (scratch ``.ac`` of ``benches/pumpnoise.sp``; with 1 pF the peak moved up to 133 MHz at
+tt). The loop's zero is on the dummy (5 kΩ in series with 2 pF), and 0.3 pF straight on the dummy
+holds it through the one-sided pulses of lock. The dummy path of each side has one switch of the
+output switch's size, and ``cal`` acts in its gate drive (a NAND of upb and calb on the sink side, a NOR of dn and cal on
 the source side), so both paths drop the same voltage. The one-stage amplifier that this replaced
 left the dummy 19 to 80 mV off ``out`` at ss, and the pulse pair's charge with it (pump failure
 notes).
