@@ -280,8 +280,8 @@ balance amplifier, whose noise on ``pg`` reaches the source through the source's
 That transconductance doubles with the source's fins and current, so twice the levels alone leave
 the noise per ampere where it was. ``Cpg`` at twice its earlier value halves the impedance on
 ``pg`` where the capacitor sets it, which lowers the noise per ampere by about 40 % at 1 MHz at tt
-and leaves it within 2.5 % at 10 and 100 kHz. The
-divider and the sink amplifier set under 0.5 % of the noise power below 1 MHz, and the 10 pF on
+and leaves it within 2.5 % at 10 and 100 kHz. The divider and the sink amplifier together set
+under 0.5 % of the noise power at tt and under 4 % at ss at 1 MHz and below, and the 10 pF on
 ``vref`` removes the divider's share at 10 MHz.
 
 Schematic, a scratch copy of ``benches/pumpnoise.sp`` at V_M with four ``.noise`` sweeps, each 1 %
