@@ -431,10 +431,10 @@ Symptom
    or by 7 % if the reference divider set it.
 
 Cause
-   ``.noise`` by source puts 98 to 99.8 % of the noise current below 1 MHz in the balance
-   amplifier at tt and ss, and under 0.5 % in the divider and the sink amplifier. The deck holds
-   the dummy node, so the amplifier's noise on ``pg`` reaches the source through the source's
-   transconductance, which doubled with its fins and its current. The tree and the divider, whose
+   ``.noise`` by source puts 98 to 99.8 % of the noise power below 1 MHz in the balance amplifier
+   at tt and ss, and at most 0.2 % at tt and 1.7 % at ss in the divider and the sink amplifier
+   together. The deck holds the dummy node, so the amplifier's noise on ``pg`` reaches the source
+   through the source's transconductance, which doubled with its fins and its current. The tree and the divider, whose
    shares the estimate rested on, hardly take part.
 
 Fix
