@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import os
 import re
@@ -141,17 +142,24 @@ def parse(log, names):
 
 
 class Runs:
-    """Deck runs of one corner, two at a time, each in its own folder, with their CPU time added up."""
+    """Deck runs of one corner, two at a time, each in its own folder, with their CPU time added up. Runs of
+    several corners can share one gate, a semaphore that bounds the ngspice runs under way over all of them."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, workers=WORKERS, gate=None):
         self.corner = corner
+        self.workers = workers
+        self.gate = gate if gate is not None else contextlib.nullcontext()
         self.cpu_s = 0.0
         self.count = 0
         self.lock = threading.Lock()
 
+    def simulate(self, text, folder, name):
+        with self.gate:
+            return spice.run(text, folder, name)
+
     def one(self, deck, values, label):
         text = fill(deck, self.corner, values)
-        log, cpu = spice.run(text, self.corner["folder"] / "runs" / label, deck)
+        log, cpu = self.simulate(text, self.corner["folder"] / "runs" / label, deck)
         with self.lock:
             self.cpu_s += cpu
             self.count += 1
@@ -161,20 +169,20 @@ class Runs:
             raise spice.SimulationError(f"{deck} run {label}: {error}") from error
 
     def many(self, jobs):
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(lambda job: self.one(*job), jobs))
 
     def raw(self, deck, values, label):
         """One run of any deck, for a reader of its own output files: its log and its folder."""
         folder = self.corner["folder"] / "runs" / label
-        log, cpu = spice.run(fill(deck, self.corner, values), folder, deck)
+        log, cpu = self.simulate(fill(deck, self.corner, values), folder, deck)
         with self.lock:
             self.cpu_s += cpu
             self.count += 1
         return log, folder
 
     def raws(self, jobs):
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(lambda job: self.raw(*job), jobs))
 
     def spur(self, values, label, seed=None):
@@ -183,7 +191,7 @@ class Runs:
         text = fill("refspur", self.corner, values) if seed is None else seeded_fill("refspur", self.corner, values,
                                                                                      seed)
         folder = self.corner["folder"] / "runs" / label
-        log, cpu = spice.run(text, folder, "refspur")
+        log, cpu = self.simulate(text, folder, "refspur")
         with self.lock:
             self.cpu_s += cpu
             self.count += 1
@@ -195,7 +203,7 @@ class Runs:
         return {"charge_c": figures["charge_fc"] * 1e-15, **waves}
 
     def spurs(self, jobs):
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(lambda job: self.spur(*job), jobs))
 
 

@@ -2,20 +2,106 @@ import argparse
 import math
 import subprocess
 import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
 
 from stofrac.models import sequence
 from stofrac.measurements import spice
-from stofrac.benches import bench, loopbench
+from stofrac.benches import bench, loopbench, ringsweep
 
-# half a band step either side of V_M, the voltages at which the band search can leave a loop
-LOCK_HALF_V = 0.030
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "stofrac.limits.toml"
+CORNERS = ("tt", "ss", "ff")
 # second lag of the secant that gives each code's charge slope
 SLOPE_LAG_S = 20e-12
 SEEDS = range(1, 17)
-SEED_CORNERS = ("ss",)
 RERUN_SEEDS = 3
 SCREEN = {"first": bench.SPUR_RANK_FIRST_S, "tstep": bench.SPUR_RANK_STEP_S}
+# secant steps from the gain points to each end of a lock range, as the lock points take them
+END_STEPS = 2
 
+
+# corners
+
+def limit_corners(path=LIMITS, names=CORNERS):
+    """{name: (process, vdd, temp, rscale, cscale)} of the named corners of the limits file, in the order named."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the corners of {path}: {error}") from error
+    found = {}
+    for entry in entries:
+        name = entry.get("name")
+        if name not in names:
+            continue
+        try:
+            params = entry["params"]
+            values = (str(entry["process"]).upper(), float(entry["vdd"]), float(entry["temp"]),
+                      float(params["rscale"]), float(params["cscale"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"corner {name} of {path} lacks a process, vdd, temp, rscale or cscale") from error
+        found[name] = values
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path} has no corner {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def number_text(value):
+    return f"{value:g}"
+
+
+def header_text(name, values):
+    process, vdd, temp, rscale, cscale = values
+    return "\n".join([f"* {name}", f".include {ringsweep.MODELS / f'7nm_{process}.pm'}", ".option seed=1",
+                      f".temp {number_text(temp)}", f".param vdd={number_text(vdd)}",
+                      f".param rscale={number_text(rscale)}", f".param cscale={number_text(cscale)}"]) + "\n"
+
+
+def header_lines(text):
+    """A header's statements, without comments and trailing blanks, for comparing two headers."""
+    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def same_header(ours, theirs):
+    """Our header of a corner must say what the sign-off tool's says, to the printed number."""
+    def statements(text):
+        found = []
+        for line in header_lines(text):
+            words = line.split()
+            if words[0] in (".temp", ".param") and len(words) == 2 and "=" not in words[1]:
+                words[1] = number_text(float(words[1]))
+            elif words[0] == ".param":
+                name, _, value = words[1].partition("=")
+                words[1] = f"{name}={number_text(float(value))}"
+            found.append(" ".join(words))
+        return found
+    return statements(ours) == statements(theirs)
+
+
+def corner_setups(folder, netlist, wire, told=None, path=LIMITS):
+    """One corner dict a corner, as spice.corner() builds it for the tool's own corner, each with its own run
+    folder and header; told is the tool's (corner name, header text), which must match ours."""
+    setups = {}
+    for name, values in limit_corners(path).items():
+        place = spice.prepare(Path(folder) / name)
+        header = place / "header.spice"
+        header.write_text(header_text(name, values))
+        _, vdd, _, rscale, cscale = values
+        setups[name] = {"folder": place, "header": str(header), "netlist": str(netlist), "vdd": vdd, "name": name,
+                        "rscale": rscale, "cscale": cscale, "wire": wire}
+    if told is not None:
+        name, text = told
+        if name in setups and not same_header(Path(setups[name]["header"]).read_text(), text):
+            raise ValueError(f"the bench's header of {name} differs from the sign-off tool's")
+    return setups
+
+
+# lock points and the lock range
 
 def case_target(case):
     """Monitor count and ring frequency of a (n_int, frac, frac_en) case of the row."""
@@ -24,30 +110,54 @@ def case_target(case):
     return sequence.target_count(n_int, frac, frac_en), n * bench.REFERENCE_HZ, n
 
 
-def trimmed_locks(runs, taps, cases=sequence.ROW_CASES):
+def trimmed_locks(ring, taps, cases=sequence.ROW_CASES):
     """Band, trim and lock voltage of each case as the logic and the loop bench find them on the ring deck."""
-    ring = bench.Ring(runs)
     locks = []
     for case in cases:
         target, target_hz, n = case_target(case)
         chosen = bench.preset(ring, taps, target, target_hz)
         bench.inside_window(chosen["band"], chosen["vtune"], target_hz)
-        locks.append({"n": n, "band": chosen["band"], "trim": chosen["trim"], "vtune": round(chosen["vtune"], 6)})
+        locks.append({"n": n, "band": chosen["band"], "trim": chosen["trim"], "vtune": round(chosen["vtune"], 6),
+                      "f_a": chosen["f_a"], "f_b": chosen["f_b"]})
     return locks
 
 
-def offset_points(locks, v_m, half=LOCK_HALF_V):
-    """Each lock point, and both ends of the lock range at its band and trim, each (trim, vtune) once."""
+def lock_range(ring, v_m, band):
+    """Frequencies half a band step below and above band at V_M: the geometric midpoints to its neighbours,
+    or, at the first and last band, the one neighbour's step mirrored."""
+    bands = [value for value in (band - 1, band, band + 1) if 0 <= value < bench.BANDS]
+    at_mid = ring.many([(value, v_m) for value in bands])
+    return ringsweep.lock_range(np.array(at_mid), bands.index(band))
+
+
+def range_ends(ring, taps, lock):
+    """Control voltages at which the lock's band reaches the ends of its lock range, found from the gain points
+    as the loop finds its lock point, and held inside the window."""
+    floor, ceiling = lock_range(ring, taps["v_m"], lock["band"])
+    points = [(taps["v_a"], lock["f_a"]), (taps["v_b"], lock["f_b"])]
+    ends = {}
+    for kind, target in (("low", ceiling), ("high", floor)):
+        vtune, _ = bench.lock_point(lambda value: ring(lock["band"], value), points, target, END_STEPS)
+        ends[kind] = round(min(max(vtune, bench.WINDOW_V[0]), bench.WINDOW_V[1]), 6)
+    return {"floor_hz": floor, "ceiling_hz": ceiling, **ends}
+
+
+def offset_points(locks, ends):
+    """Each lock point, and both ends of its band's lock range at its band and trim, each (trim, vtune) once."""
     if not locks:
         raise ValueError("no lock point to take the static offset at")
+    if len(ends) != len(locks):
+        raise ValueError(f"{len(ends)} lock ranges for {len(locks)} lock points")
     points = {}
-    for lock in locks:
-        for kind, vtune in (("lock", lock["vtune"]), ("low", v_m - half), ("high", v_m + half)):
+    for lock, end in zip(locks, ends):
+        for kind, vtune in (("lock", lock["vtune"]), ("low", end["low"]), ("high", end["high"])):
             key = (int(lock["trim"]), round(float(vtune), 6))
             points.setdefault(key, {"band": int(lock["band"]), "trim": key[0], "vtune": key[1], "kind": kind,
                                     "n": lock["n"]})
     return list(points.values())
 
+
+# offsets
 
 def charge_slope(lag_a, charge_a, lag_b, charge_b):
     """Change of the net charge a cycle with the divider's lag (C/s); it must fall as the lag grows."""
@@ -76,6 +186,19 @@ def largest(records, count):
     return sorted(records, key=lambda record: -abs(record["offset_s"]))[:count]
 
 
+def worst_corner(figures, names=CORNERS):
+    """The corner of the largest nominal static offset in magnitude, from {corner: offset in s}; every named
+    corner must have a finite figure, and the first named wins a tie."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"no nominal static offset at {', '.join(missing)}")
+    for name in names:
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"the nominal static offset at {name} is {value!r}, not a finite number")
+    return max(names, key=lambda name: abs(figures[name]))
+
+
 def spur_job(point, lag, label, seed=None, screen=True):
     values = bench.spur_values(point, lag, bench.SPUR_SCREEN_CYCLES)
     return ({**values, **SCREEN} if screen else values), label, seed
@@ -87,9 +210,14 @@ def point_label(kind, point, seed=None):
 
 def offset_line(record):
     seed = f"seed {record['seed']}" if record.get("seed") else "nominal"
-    return (f"# {seed}, {record['step']} step, {record['kind']} point of N = {record['n']:g}: band {record['band']}, "
+    return (f"{seed}, {record['step']} step, {record['kind']} point of N = {record['n']:g}: band {record['band']}, "
             f"trim {record['trim']}, vtune {record['vtune']:.4f} V: {record['charge_c'] * 1e15:+.4f} fC at zero lag, "
             f"slope {-record['slope'] * 1e6:.3f} uA, static offset {record['offset_s'] * 1e12:+.2f} ps")
+
+
+def where_text(record):
+    return (f"{record['kind']} point, trim {record['trim']}, {record['vtune']:.4f} V, "
+            f"{'seed ' + str(record['seed']) if record['seed'] else 'nominal'}")
 
 
 def nominal_offsets(runs, points):
@@ -124,32 +252,27 @@ def full_step(runs, records):
     return rerun
 
 
-def measure(runs, seeds):
+def nominal(runs):
+    """A corner's nominal devices: the lock points, the ends of their lock ranges, every point screened and the
+    worst run again at the full step. Returns the corner's lines and records."""
+    lines = []
     taps = bench.tap_figures(runs.one("taps", {}, "taps"))
-    locks = trimmed_locks(runs, taps)
-    for lock in locks:
-        print(f"# N = {lock['n']:g}: band {lock['band']}, trim {lock['trim']}, lock at {lock['vtune']:.4f} V")
-    points = offset_points(locks, taps["v_m"])
+    ring = bench.Ring(runs)
+    locks = trimmed_locks(ring, taps)
+    ends = [range_ends(ring, taps, lock) for lock in locks]
+    for lock, end in zip(locks, ends):
+        lines.append(f"N = {lock['n']:g}: band {lock['band']}, trim {lock['trim']}, lock at {lock['vtune']:.4f} V; "
+                     f"lock range {end['floor_hz'] / 1e9:.4f} to {end['ceiling_hz'] / 1e9:.4f} GHz, reached at "
+                     f"{end['low']:.4f} and {end['high']:.4f} V ({(end['low'] - taps['v_m']) * 1e3:+.1f} and "
+                     f"{(end['high'] - taps['v_m']) * 1e3:+.1f} mV from V_M = {taps['v_m']:.4f} V)")
+    points = offset_points(locks, ends)
     screened = nominal_offsets(runs, points)
-    for record in screened:
-        print(offset_line(record))
+    lines += [offset_line(record) for record in screened]
 
     worst = largest(screened, 1)[0]
     rerun = full_step(runs, [worst])
+    lines += [offset_line(record) for record in rerun]
     counted = [record for record in screened if record is not worst] + rerun
-
-    if seeds:
-        seeded = runs.spurs([spur_job(worst, 0.0, point_label("seed", worst, seed), seed) for seed in seeds])
-        ranked = [{**worst, "seed": seed, "charge_c": run["charge_c"],
-                   "offset_s": static_offset(run["charge_c"], worst["slope"])} for seed, run in zip(seeds, seeded)]
-        print("# screened static offset over the seeds at that point (ps): "
-              + " ".join(f"{record['seed']}:{record['offset_s'] * 1e12:+.2f}" for record in ranked))
-        again = full_step(runs, largest(ranked, RERUN_SEEDS))
-        counted += again
-        print(f"static_offset_seed = {largest(again, 1)[0]['seed']}")
-    for record in counted:
-        if record["step"] == "full":
-            print(offset_line(record))
 
     # the loop bench presets the N = 21.5 case's band, trim and voltage, and moves the voltage by its probe
     preset = next(lock for lock in locks if lock["n"] == loopbench.N)
@@ -157,31 +280,90 @@ def measure(runs, seeds):
              and record["trim"] == preset["trim"] and math.isclose(record["vtune"], preset["vtune"])]
     if len(found) != 1:
         raise ValueError("the loop bench's preset point has no static offset")
-    print(f"preset_band = {preset['band']}")
-    print(f"preset_trim = {preset['trim']}")
-    print(f"preset_vtune_v = {preset['vtune']:.4f}")
-    print(f"preset_static_offset_ps = {found[0]['offset_s'] * 1e12:.6g}")
+    return {"lines": lines, "worst": worst, "counted": counted, "nominal": largest(counted, 1)[0],
+            "preset": {**preset, "offset_s": found[0]["offset_s"]}}
 
-    chosen = largest(counted, 1)[0]
-    print(f"# largest at {chosen['kind']} point, trim {chosen['trim']}, {chosen['vtune']:.4f} V, "
-          f"{'seed ' + str(chosen['seed']) if chosen['seed'] else 'nominal'}")
-    print(f"static_offset_signed_ps = {chosen['offset_s'] * 1e12:.6g}")
-    print(f"static_offset_ps = {abs(chosen['offset_s']) * 1e12:.6g}")
+
+def seeded(runs, worst, seeds):
+    """The seeds screened at the worst nominal point with its slope, and the worst of them again at the full
+    step."""
+    results = runs.spurs([spur_job(worst, 0.0, point_label("seed", worst, seed), seed) for seed in seeds])
+    ranked = [{**worst, "seed": seed, "charge_c": run["charge_c"],
+               "offset_s": static_offset(run["charge_c"], worst["slope"])} for seed, run in zip(seeds, results)]
+    again = full_step(runs, largest(ranked, RERUN_SEEDS))
+    lines = ["screened static offset over the seeds at that point (ps): "
+             + " ".join(f"{record['seed']}:{record['offset_s'] * 1e12:+.2f}" for record in ranked)]
+    return {"lines": lines + [offset_line(record) for record in again], "again": again}
+
+
+# the three corners
+
+def measure(setups, seeds, jobs):
+    """Every corner's nominal points side by side, then the seeds at the corner of the largest nominal figure;
+    returns the printed lines and the CPU seconds of the ngspice runs."""
+    gate = threading.Semaphore(jobs)
+    runs = {name: bench.Runs(setup, jobs, gate) for name, setup in setups.items()}
+    with ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(nominal, corner_runs) for name, corner_runs in runs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    figures = {name: result["nominal"]["offset_s"] for name, result in results.items()}
+    chosen = worst_corner(figures, list(setups))
+    extra = seeded(runs[chosen], results[chosen]["worst"], list(seeds)) if seeds else None
+
+    out = []
+    for name, result in results.items():
+        out += [f"# {name}: {line}" for line in result["lines"]]
+        if name == chosen and extra:
+            out += [f"# {name}: {line}" for line in extra["lines"]]
+        records = result["counted"] + (extra["again"] if name == chosen and extra else [])
+        largest_here = largest(records, 1)[0]
+        preset = result["preset"]
+        out += [f"# {name}: largest at {where_text(largest_here)}",
+                f"static_offset_nominal_{name}_ps = {abs(figures[name]) * 1e12:.6g}",
+                f"static_offset_{name}_ps = {abs(largest_here['offset_s']) * 1e12:.6g}",
+                f"static_offset_signed_{name}_ps = {largest_here['offset_s'] * 1e12:.6g}",
+                f"preset_band_{name} = {preset['band']}",
+                f"preset_trim_{name} = {preset['trim']}",
+                f"preset_vtune_{name}_v = {preset['vtune']:.4f}",
+                f"preset_static_offset_{name}_ps = {preset['offset_s'] * 1e12:.6g}",
+                f"cpu_{name}_s = {runs[name].cpu_s:.1f}"]
+
+    nominal_text = ", ".join(f"{name} {abs(value) * 1e12:.2f}" for name, value in figures.items())
+    out.append(f"# nominal static offsets (ps): {nominal_text}; the largest is at {chosen}")
+    every = [record for result in results.values() for record in result["counted"]]
+    if extra:
+        out.append(f"# seeds {seeds[0]} to {seeds[-1]} at {chosen}, the corner of the largest nominal figure")
+        out.append(f"static_offset_seed = {largest(extra['again'], 1)[0]['seed']}")
+        every += extra["again"]
+    overall = largest(every, 1)[0]
+    corner = next(name for name, result in results.items()
+                  if any(record is overall for record in result["counted"])) if overall["seed"] is None else chosen
+    out += [f"# largest at {corner}: {where_text(overall)}",
+            f"static_offset_signed_ps = {overall['offset_s'] * 1e12:.6g}",
+            f"static_offset_ps = {abs(overall['offset_s']) * 1e12:.6g}"]
+    return out, sum(corner_runs.cpu_s for corner_runs in runs.values())
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m stofrac.benches.offsetbench",
-                            description="the loop's static offset at the lock points and over the lock range"
-                            ).parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m stofrac.benches.offsetbench",
+                                     description="the loop's static offset at the lock points and over the lock "
+                                                 "range at tt, ss and ff, with the seeds at the worst corner")
+    parser.add_argument("--jobs", type=int, default=bench.WORKERS, help="ngspice runs at a time over all corners")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     try:
-        corner = spice.corner()
-        spice.prepare(corner["folder"])
-        runs = bench.Runs(corner)
-        measure(runs, list(SEEDS) if corner["name"] in SEED_CORNERS else [])
-    except (spice.SimulationError, ValueError, KeyError, subprocess.CalledProcessError) as error:
+        told = spice.corner()
+        told_header = Path(told["header"]).read_text()
+        setups = corner_setups(spice.prepare(told["folder"]), told["netlist"], told["wire"],
+                               (told["name"], told_header))
+        lines, cpu = measure(setups, list(SEEDS), arguments.jobs)
+    except (spice.SimulationError, ValueError, KeyError, OSError, subprocess.CalledProcessError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_s = {runs.cpu_s + bench.self_cpu_s():.1f}")
+    print("\n".join(lines))
+    print(f"cpu_s = {cpu + bench.self_cpu_s():.1f}")
     return 0
 
 
