@@ -287,7 +287,7 @@ def test_sections_fail_without_their_lines(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.spur_section({"tt": log(path)})
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.offset_section({"tt": log(path)})
+        datasheet.offset_section(log(path))
 
 
 def test_whole_deck_beside_the_split(tmp_path):

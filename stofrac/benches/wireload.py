@@ -182,6 +182,34 @@ def read_values(path, rows):
     return figures
 
 
+OFFSET_LARGEST = re.compile(r"^# largest at (\w+): .*, (seed \d+|nominal)\s*$", re.MULTILINE)
+
+
+def offset_where(spec):
+    """Corner and devices of the offset bench's largest figure, from its one log. The bench runs tt, ss and ff
+    itself, so the sign-off files its figure under a single corner."""
+    logs = sorted(Path(spec).glob("offset/*/command.log"))
+    if len(logs) != 1:
+        raise WireLoadError(f"{Path(spec) / 'offset'} holds {len(logs)} offset bench logs, not one")
+    try:
+        found = OFFSET_LARGEST.findall(logs[0].read_text(errors="replace"))
+    except OSError as error:
+        raise WireLoadError(f"cannot read {logs[0]}: {error}") from error
+    if len(found) != 1:
+        raise WireLoadError(f"{logs[0]} does not say at which corner its largest static offset lies")
+    return ", ".join(found[0])
+
+
+def offset_figures(figures, rows, spec):
+    """The figures with the offset bench's rows placed at the corner that the bench names."""
+    names = {row.name for row in rows if row.figure.startswith("offset.")}
+    if not any(figures.get(name) for name in names):
+        return figures
+    where = offset_where(spec)
+    return {name: [(value, where) for value, _ in pairs] if name in names else pairs
+            for name, pairs in figures.items()}
+
+
 def report_reasons(folder):
     """What the sign-off tool said of each spec row of a run, from its report.json; empty when it can't be read,
     since these texts only explain a failure found elsewhere."""
@@ -334,7 +362,8 @@ def compare(estimated_out, doubled_out, rows, loads, pending=NO_PENDING):
         except limits.LimitError as error:
             failures.append(str(error))
     try:
-        values = [read_values(Path(folder) / "spec" / "values.csv", rows) for folder in (estimated_out, doubled_out)]
+        values = [offset_figures(read_values(Path(folder) / "spec" / "values.csv", rows), rows, Path(folder) / "spec")
+                  for folder in (estimated_out, doubled_out)]
     except limits.LimitError as error:
         return failures + [str(error)], None
     lines = table(rows, *values)

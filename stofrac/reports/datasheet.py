@@ -538,7 +538,8 @@ SETTING_CASE = re.compile(r"crossover defines the bandwidth; closed loop of the 
 SPUR_GROUP = re.compile(r"fractional spur, ([\w .]+): (\d+) words, (?:largest spur (-?[\d.]+) dBc at ([\d.]+) kHz, "
                         r"word (0x[0-9a-f]+), lines in (\d+) of them|(no line over the floor)); highest main lobe "
                         r"(-?[\d.]+) dBc")
-LARGEST_OFFSET = re.compile(r"largest at (.+)")
+LARGEST_OFFSET = re.compile(r"(\w+): largest at (.+)")
+SEED_CORNER = re.compile(r"seeds (\d+) to (\d+) at (\w+), the corner of the largest nominal figure")
 
 
 def bandwidth_section(logs):
@@ -562,19 +563,38 @@ def bandwidth_section(logs):
                             "closed-loop −3 dB (MHz)", "peaking (dB)", "phase margin (°)"], cases))
 
 
-def offset_section(logs):
+def offset_log(spec):
+    """The offset bench's one log: the bench runs tt, ss and ff itself, so the run holds a single folder of it."""
+    folders = [path for path in (Path(spec) / "offset").glob("*") if path.is_dir()]
+    if len(folders) != 1:
+        raise DatasheetError(f"{Path(spec) / 'offset'} must hold the offset bench's one folder, not "
+                             f"{sorted(path.name for path in folders)}")
+    path = bench_log(spec, "offset", folders[0].name)
+    return (*read_log(path), path)
+
+
+def offset_section(log):
+    figures, comments, path = log
+    seeded = [match.groups() for match in map(SEED_CORNER.fullmatch, comments) if match]
+    if len(seeded) != 1:
+        raise DatasheetError(f"{path} does not say at which corner its seeds ran")
+    first, last, chosen = seeded[0]
+    if chosen not in CORNERS:
+        raise DatasheetError(f"{path} ran its seeds at {chosen}, which is not a corner of the sign-off")
+    seed = need(figures, "static_offset_seed", path)
     rows = []
-    for corner, (figures, comments, path) in logs.items():
-        where = [match.group(1) for match in map(LARGEST_OFFSET.fullmatch, comments) if match]
+    for corner in CORNERS:
+        where = [match.group(2) for match in map(LARGEST_OFFSET.fullmatch, comments)
+                 if match and match.group(1) == corner]
         if len(where) != 1:
-            raise DatasheetError(f"{path} does not say where its largest static offset lies")
-        seed = figures.get("static_offset_seed")
-        rows.append([corner, figure_text(need(figures, "static_offset_ps", path)) + " ps",
-                     f"{need(figures, 'static_offset_signed_ps', path):+.2f} ps", where[0],
-                     "nominal devices" if seed is None else f"nominal and seeds 1 to 16 (worst {seed:g})",
-                     f"{need(figures, 'preset_static_offset_ps', path):+.2f} ps"])
-    return markdown_table(["corner", "static offset (row)", "signed", "where", "devices", "at the loop's preset"],
-                          rows)
+            raise DatasheetError(f"{path} does not say where the largest static offset at {corner} lies")
+        rows.append([corner, figure_text(need(figures, f"static_offset_{corner}_ps", path)) + " ps",
+                     f"{need(figures, f'static_offset_signed_{corner}_ps', path):+.2f} ps", where[0],
+                     f"nominal and seeds {first} to {last} (worst {seed:g})" if corner == chosen else "nominal devices",
+                     figure_text(need(figures, f"static_offset_nominal_{corner}_ps", path)) + " ps",
+                     f"{need(figures, f'preset_static_offset_{corner}_ps', path):+.2f} ps"])
+    return markdown_table(["corner", "static offset", "signed", "where", "devices", "nominal devices",
+                           "at the loop's preset"], rows)
 
 
 def spur_section(logs):
@@ -738,8 +758,8 @@ def generate(options):
 
     blocks = {corner: (*read_log(bench_log(spec, "blocks", corner)), bench_log(spec, "blocks", corner))
               for corner in CORNERS}
-    offsets = {corner: (*read_log(bench_log(spec, "offset", corner)), bench_log(spec, "offset", corner))
-               for corner in CORNERS}
+    offsets = offset_log(spec)
+    offset_row = figure_text(need(offsets[0], "static_offset_ps", offsets[2]))
     splits = {corner: (*read_log(bench_log(spec, "loop", corner)), bench_log(spec, "loop", corner))
               for corner in CORNERS}
     from stofrac.measurements import noise
@@ -866,7 +886,8 @@ def generate(options):
     text += ["## Static offset", "",
              "The static offset is the divider lag at which the joined detector, pump, filter and calibration "
              "reference leave no net charge on the filter over a reference cycle (offset bench of the sign-off "
-             "run, schematic).", "", offset_section(offsets)]
+             "run, schematic). The bench runs the seeds at the corner whose nominal figure is the largest, and the "
+             f"row takes the largest over the three corners, {offset_row} ps.", "", offset_section(offsets)]
 
     text += ["## Wire loads", "",
              f"Every row at the estimated and at twice the estimated wire load on every local net, from the "
