@@ -96,6 +96,10 @@ cw_div div 0 {cw}
 .csparam stop={stop}
 * 100 gohm on every node lets the operating point converge at -40 c, as in the detector bench
 .options method=gear rshunt=1e11
+* The operating point found no initial time point at tt, band 9, trim 3 and 0.3455 V (trouble with node
+* xbias.enb), so the bias's enable inverter output starts at its logic level (en is tied high), as in the
+* pump deck.
+.nodeset v(xbias.enb)=0
 .tran 1p {stop} 0 {tstep}
 
 .control
