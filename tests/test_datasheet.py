@@ -326,3 +326,70 @@ def test_a_pin_without_a_meaning_fails(tmp_path):
     path.write_text(".subckt pll vdd vss ref spare\n.ends pll\n")
     with pytest.raises(datasheet.DatasheetError, match="spare"):
         datasheet.analog_ports(path)
+
+
+OFFSET_LOG = """# tt: N = 19: band 15, trim 1, lock at 0.3643 V
+# tt: largest at lock point, trim 3, 0.3055 V, nominal
+static_offset_nominal_tt_ps = 17.0041
+static_offset_tt_ps = 17.0041
+static_offset_signed_tt_ps = 17.0041
+preset_static_offset_tt_ps = 6.6
+# ss: largest at high point, trim 6, 0.3391 V, nominal
+static_offset_nominal_ss_ps = 13.56
+static_offset_ss_ps = 13.56
+static_offset_signed_ss_ps = 13.56
+preset_static_offset_ss_ps = 6.27677
+# ff: screened static offset over the seeds at that point (ps): 1:+4.50 2:-6.59
+# ff: largest at lock point, trim 1, 0.3643 V, seed 15
+static_offset_nominal_ff_ps = 26.4985
+static_offset_ff_ps = 31.25
+static_offset_signed_ff_ps = -31.25
+preset_static_offset_ff_ps = 16.0205
+# nominal static offsets (ps): tt 17.00, ss 13.56, ff 26.50; the largest is at ff
+# seeds 1 to 16 at ff, the corner of the largest nominal figure
+static_offset_seed = 15
+# largest at ff: lock point, trim 1, 0.3643 V, seed 15
+static_offset_signed_ps = -31.25
+static_offset_ps = 31.25
+cpu_s = 1374.0
+"""
+
+
+def offset_run(tmp_path, text=OFFSET_LOG, folders=("tt",)):
+    for name in folders:
+        (tmp_path / "offset" / name).mkdir(parents=True)
+        (tmp_path / "offset" / name / "command.log").write_text(text)
+    return datasheet.offset_log(tmp_path)
+
+
+def test_offset_section_has_a_row_for_each_corner_from_the_one_log(tmp_path):
+    table = datasheet.offset_section(offset_run(tmp_path))
+    assert "| tt | 17.00 ps | +17.00 ps | lock point, trim 3, 0.3055 V, nominal | nominal devices | 17.00 ps |" in table
+    assert "| ss | 13.56 ps | +13.56 ps | high point, trim 6, 0.3391 V, nominal | nominal devices |" in table
+    assert ("| ff | 31.25 ps | -31.25 ps | lock point, trim 1, 0.3643 V, seed 15 | nominal and seeds 1 to 16 "
+            "(worst 15) | 26.50 ps | +16.02 ps |") in table
+
+
+@pytest.mark.parametrize("cut", ["# ss: largest at high point, trim 6, 0.3391 V, nominal\n",
+                                 "static_offset_ff_ps = 31.25\n",
+                                 "static_offset_nominal_tt_ps = 17.0041\n",
+                                 "# seeds 1 to 16 at ff, the corner of the largest nominal figure\n",
+                                 "static_offset_seed = 15\n"])
+def test_offset_section_fails_without_a_corners_line(tmp_path, cut):
+    assert cut in OFFSET_LOG
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_section(offset_run(tmp_path, OFFSET_LOG.replace(cut, "")))
+
+
+def test_offset_section_fails_on_a_garbled_figure_or_an_unknown_seed_corner(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_section(offset_run(tmp_path / "a", OFFSET_LOG.replace("= 13.56\n", "= nan\n")))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_section(offset_run(tmp_path / "b", OFFSET_LOG.replace("16 at ff,", "16 at nokit,")))
+
+
+def test_the_offset_bench_has_one_folder(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        offset_run(tmp_path / "two", folders=("tt", "ss"))
+    with pytest.raises(datasheet.DatasheetError):
+        offset_run(tmp_path / "none", folders=())

@@ -101,16 +101,19 @@ class TableRuns:
         return [{"frequency_ghz": self.frequency(job[1]["band"], job[1]["vtune"]) / 1e9} for job in jobs]
 
 
-def straight_lock(runs, band, v_a=0.2386, v_b=0.3886):
-    return {"n": 21.5, "band": band, "trim": 6, "vtune": 0.31, "f_a": runs.frequency(band, v_a),
-            "f_b": runs.frequency(band, v_b)}
+def measured_ring(runs, bands, points=(0.2386, 0.3886)):
+    """A ring deck with each band's gain points run, as the preset leaves it."""
+    ring = bench.Ring(runs)
+    ring.many([(band, vtune) for band in bands for vtune in points])
+    return ring
+
+
+TAPS = {"v_m": TableRuns.V_M, "v_a": 0.2386, "v_b": 0.3886}
 
 
 def test_range_ends_reach_the_geometric_midpoints_on_a_straight_ring():
     runs = TableRuns()
-    ring = bench.Ring(runs)
-    taps = {"v_m": TableRuns.V_M, "v_a": 0.2386, "v_b": 0.3886}
-    ends = offsetbench.range_ends(ring, taps, straight_lock(runs, 5))
+    ends = offsetbench.range_ends(measured_ring(runs, [5]), TAPS, 5)
     at_mid = [6e9 * TableRuns.STEP ** -band for band in (4, 5, 6)]
     assert ends["ceiling_hz"] == pytest.approx(math.sqrt(at_mid[0] * at_mid[1]))
     assert ends["floor_hz"] == pytest.approx(math.sqrt(at_mid[1] * at_mid[2]))
@@ -119,45 +122,53 @@ def test_range_ends_reach_the_geometric_midpoints_on_a_straight_ring():
     assert ends["high"] == pytest.approx(TableRuns.V_M + at_mid[1] * (1 - 1 / math.sqrt(1.08)) / 5e9, abs=2e-6)
     assert ends["low"] < TableRuns.V_M < ends["high"]
     assert (4, TableRuns.V_M) in runs.points and (6, TableRuns.V_M) in runs.points
+    # the two neighbours, the band at V_M and one run at each end
+    assert len(runs.points) == 2 + 3 + 2
 
 
 def test_range_ends_of_the_first_and_last_band_mirror_the_one_neighbour():
     runs = TableRuns()
-    ring = bench.Ring(runs)
-    taps = {"v_m": TableRuns.V_M, "v_a": 0.2386, "v_b": 0.3886}
-    first = offsetbench.range_ends(ring, taps, straight_lock(runs, 0))
-    last = offsetbench.range_ends(ring, taps, straight_lock(runs, 15))
+    ring = measured_ring(runs, [0, 15])
+    first = offsetbench.range_ends(ring, TAPS, 0)
+    last = offsetbench.range_ends(ring, TAPS, 15)
     assert first["ceiling_hz"] / 6e9 == pytest.approx(math.sqrt(1.08))
     assert last["floor_hz"] / (6e9 * 1.08**-15) == pytest.approx(1 / math.sqrt(1.08))
     assert all(band in range(16) for band, _ in runs.points)
 
 
-def test_range_ends_on_a_bent_ring_sit_within_half_a_millivolt():
-    # a gain that changes by 30 % over the range, more than any corner's ring bends
-    runs = TableRuns(bend=2.0)
-    ring = bench.Ring(runs)
-    taps = {"v_m": TableRuns.V_M, "v_a": 0.2386, "v_b": 0.3886}
-    ends = offsetbench.range_ends(ring, taps, straight_lock(runs, 5))
+@pytest.mark.parametrize("bend", [-2.0, 1.0, 2.0])
+def test_range_ends_on_a_bent_ring_sit_within_a_third_of_a_millivolt(bend):
+    # a gain that changes by 30 % over the range at a bend of 2, more than any corner's ring bends
+    runs = TableRuns(bend=bend)
+    ends = offsetbench.range_ends(measured_ring(runs, [5]), TAPS, 5)
     for kind, target in (("low", ends["ceiling_hz"]), ("high", ends["floor_hz"])):
-        exact = TableRuns.V_M + next(root for root in np.roots([2.0, 1.0, (target - 6e9 * 1.08**-5) / 5e9]).real
+        exact = TableRuns.V_M + next(root for root in np.roots([bend, 1.0, (target - 6e9 * 1.08**-5) / 5e9]).real
                                      if abs(root) < 0.1)
-        assert ends[kind] == pytest.approx(exact, abs=0.5e-3)
+        assert ends[kind] == pytest.approx(exact, abs=0.3e-3)
 
 
 def test_range_ends_stay_inside_the_window():
     runs = TableRuns()
     runs.GAIN = 0.5e9
-    ring = bench.Ring(runs)
-    taps = {"v_m": TableRuns.V_M, "v_a": 0.2386, "v_b": 0.3886}
-    ends = offsetbench.range_ends(ring, taps, straight_lock(runs, 5))
+    ends = offsetbench.range_ends(measured_ring(runs, [5]), TAPS, 5)
     assert (ends["low"], ends["high"]) == bench.WINDOW_V
 
 
-def test_case_targets():
-    count, frequency, n = offsetbench.case_target((21, 0x80000, True))
-    assert (count, n) == (344, 21.5)
-    assert frequency == pytest.approx(5.375e9)
-    assert offsetbench.case_target((19, 0, False))[:2] == (304, pytest.approx(4.75e9))
+def test_range_ends_need_a_falling_band():
+    runs = TableRuns()
+    runs.GAIN = -5e9
+    with pytest.raises(offsetbench.spice.SimulationError):
+        offsetbench.range_ends(measured_ring(runs, [5]), TAPS, 5)
+    with pytest.raises(offsetbench.spice.SimulationError):
+        offsetbench.range_ends(measured_ring(TableRuns(), [5], points=()), TAPS, 5)
+
+
+def test_voltage_guess_between_and_beyond_the_measured_points():
+    known = [(0.30, 5.2e9), (0.25, 5.5e9), (0.40, 4.8e9)]
+    assert offsetbench.voltage_guess(known, 5.35e9) == pytest.approx(0.275)
+    assert offsetbench.voltage_guess(known, 5.0e9) == pytest.approx(0.35)
+    assert offsetbench.voltage_guess(known, 5.8e9) == pytest.approx(0.20)
+    assert offsetbench.voltage_guess(known, 4.6e9) == pytest.approx(0.45)
 
 
 class LinearPump:

@@ -211,3 +211,34 @@ def test_every_deck_builder_takes_the_environment_load(monkeypatch, tmp_path):
     for deck in (matching.PUMP_DECK, matching.STARTUP_DECK):
         text = matching.override((wireload.ROOT / deck).read_text(), "cw", corner["wire"])
         assert wireload.deck_wire_values(text) == [3e-16]
+
+
+def offset_spec(folder, text):
+    (folder / "offset" / "tt").mkdir(parents=True)
+    (folder / "offset" / "tt" / "command.log").write_text(text)
+    return folder
+
+
+OFFSET_TAIL = "# largest at ss: lock point, trim 3, 0.3055 V, nominal\nstatic_offset_ps = 17\n"
+
+
+def test_the_offset_row_is_placed_at_the_corner_its_bench_names(tmp_path):
+    rows = [limits.Row("static_offset", "offset.static_offset_ps", high=30, unit="ps"),
+            limits.Row("spur", "blocks.spur_dbc", high=-35, unit="dBc")]
+    figures = {"static_offset": [(17.0, "tt")], "spur": [(-40.0, "ss")]}
+    spec = offset_spec(tmp_path, "# ff: largest at high point, trim 1, 0.3710 V, nominal\n"
+                                 "# largest at ff: high point, trim 1, 0.3710 V, seed 15\nstatic_offset_ps = 31\n")
+    placed = wireload.offset_figures(figures, rows, spec)
+    assert placed == {"static_offset": [(17.0, "ff, seed 15")], "spur": [(-40.0, "ss")]}
+    assert wireload.offset_where(offset_spec(tmp_path / "b", OFFSET_TAIL)) == "ss, nominal"
+
+
+def test_the_offset_row_without_its_bench_log_fails(tmp_path):
+    rows = [limits.Row("static_offset", "offset.static_offset_ps", high=30, unit="ps")]
+    with pytest.raises(wireload.WireLoadError):
+        wireload.offset_figures({"static_offset": [(17.0, "tt")]}, rows, tmp_path)
+    with pytest.raises(wireload.WireLoadError):
+        wireload.offset_figures({"static_offset": [(17.0, "tt")]}, rows,
+                                offset_spec(tmp_path / "a", "static_offset_ps = 17\n"))
+    # a row without a figure needs no log, and its blank is judged by the table
+    assert wireload.offset_figures({"static_offset": []}, rows, tmp_path) == {"static_offset": []}

@@ -21,8 +21,6 @@ SLOPE_LAG_S = 20e-12
 SEEDS = range(1, 17)
 RERUN_SEEDS = 3
 SCREEN = {"first": bench.SPUR_RANK_FIRST_S, "tstep": bench.SPUR_RANK_STEP_S}
-# secant steps from the gain points to each end of a lock range, as the lock points take them
-END_STEPS = 2
 
 
 # corners
@@ -117,8 +115,7 @@ def trimmed_locks(ring, taps, cases=sequence.ROW_CASES):
         target, target_hz, n = case_target(case)
         chosen = bench.preset(ring, taps, target, target_hz)
         bench.inside_window(chosen["band"], chosen["vtune"], target_hz)
-        locks.append({"n": n, "band": chosen["band"], "trim": chosen["trim"], "vtune": round(chosen["vtune"], 6),
-                      "f_a": chosen["f_a"], "f_b": chosen["f_b"]})
+        locks.append({"n": n, "band": chosen["band"], "trim": chosen["trim"], "vtune": round(chosen["vtune"], 6)})
     return locks
 
 
@@ -130,14 +127,41 @@ def lock_range(ring, v_m, band):
     return ringsweep.lock_range(np.array(at_mid), bands.index(band))
 
 
-def range_ends(ring, taps, lock):
-    """Control voltages at which the lock's band reaches the ends of its lock range, found from the gain points
-    as the loop finds its lock point, and held inside the window."""
-    floor, ceiling = lock_range(ring, taps["v_m"], lock["band"])
-    points = [(taps["v_a"], lock["f_a"]), (taps["v_b"], lock["f_b"])]
+def voltage_guess(known, target):
+    """Control voltage at target, piecewise linear between measured (vtune, frequency) points of one band and
+    straight beyond the outermost two."""
+    voltages, frequencies = (np.array(values, dtype=float) for values in zip(*sorted(known)))
+    if len(voltages) < 2 or np.any(np.diff(frequencies) >= 0):
+        raise spice.SimulationError("a band's measured frequencies must fall as vtune rises, at two points or more")
+    if target > frequencies[0]:
+        pair = slice(0, 2)
+    elif target < frequencies[-1]:
+        pair = slice(-2, None)
+    else:
+        return float(np.interp(target, frequencies[::-1], voltages[::-1]))
+    (v_a, v_b), (f_a, f_b) = voltages[pair], frequencies[pair]
+    return float(v_a + (f_a - target) * (v_b - v_a) / (f_a - f_b))
+
+
+def range_ends(ring, taps, band):
+    """Control voltages at which band reaches the ends of its lock range, held inside the window. Each end is
+    guessed between the band's measured points (the gain points and the lock point's runs), run once, and moved
+    by a secant step to the nearest other measured point."""
+    floor, ceiling = lock_range(ring, taps["v_m"], band)
+    targets = {"low": ceiling, "high": floor}
+    known = [(vtune, frequency) for (measured, vtune), frequency in ring.measured.items() if measured == band]
+    guesses = {kind: round(min(max(voltage_guess(known, target), bench.WINDOW_V[0]), bench.WINDOW_V[1]), 6)
+               for kind, target in targets.items()}
+    found = dict(zip(guesses, ring.many([(band, vtune) for vtune in guesses.values()])))
     ends = {}
-    for kind, target in (("low", ceiling), ("high", floor)):
-        vtune, _ = bench.lock_point(lambda value: ring(lock["band"], value), points, target, END_STEPS)
+    for kind, target in targets.items():
+        guess = guesses[kind]
+        near, frequency = min(((vtune, value) for vtune, value in known if abs(vtune - guess) > 1e-6),
+                              key=lambda point: abs(point[0] - guess))
+        gain = (frequency - found[kind]) / (guess - near)
+        if gain <= 0:
+            raise spice.SimulationError(f"band {band} rises with vtune between {near:.4f} and {guess:.4f} V")
+        vtune = guess + (found[kind] - target) / gain
         ends[kind] = round(min(max(vtune, bench.WINDOW_V[0]), bench.WINDOW_V[1]), 6)
     return {"floor_hz": floor, "ceiling_hz": ceiling, **ends}
 
@@ -259,7 +283,7 @@ def nominal(runs):
     taps = bench.tap_figures(runs.one("taps", {}, "taps"))
     ring = bench.Ring(runs)
     locks = trimmed_locks(ring, taps)
-    ends = [range_ends(ring, taps, lock) for lock in locks]
+    ends = [range_ends(ring, taps, lock["band"]) for lock in locks]
     for lock, end in zip(locks, ends):
         lines.append(f"N = {lock['n']:g}: band {lock['band']}, trim {lock['trim']}, lock at {lock['vtune']:.4f} V; "
                      f"lock range {end['floor_hz'] / 1e9:.4f} to {end['ceiling_hz'] / 1e9:.4f} GHz, reached at "
