@@ -89,6 +89,10 @@ cw_div div 0 {cw}
 .ic v(vc)={vlock} v(xlf.zero)={vlock} v(vf)={vlock} v(vtune)={vlock}
 .ic v(xvco.hsw)={0.98*vdd} v(xvco.hmid)={0.88*vdd} v(xvco.bmid)={0.88*vdd} v(xvco.vring)={0.78*vdd}
 .ic v(xvco.x0)=0 v(xvco.x1)={0.78*vdd} v(xvco.x2)=0
+* The operating point found no initial time point at tt, band 9, trim 3 and 0.3455 V (trouble with node
+* xbias.enb), so the bias's enable inverter output is set to its logic level for the operating point (en is
+* tied high). A node set there let the same failure through at ff, seed 9.
+.ic v(xbias.enb)=0
 
 .csparam first={first}
 .csparam period={period}
@@ -96,10 +100,6 @@ cw_div div 0 {cw}
 .csparam stop={stop}
 * 100 gohm on every node lets the operating point converge at -40 c, as in the detector bench
 .options method=gear rshunt=1e11
-* The operating point found no initial time point at tt, band 9, trim 3 and 0.3455 V (trouble with node
-* xbias.enb), so the bias's enable inverter output starts at its logic level (en is tied high), as in the
-* pump deck.
-.nodeset v(xbias.enb)=0
 .tran 1p {stop} 0 {tstep}
 
 .control

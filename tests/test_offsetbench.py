@@ -363,3 +363,42 @@ def test_a_failed_corner_fails_the_bench(monkeypatch, tmp_path):
     with pytest.raises(offsetbench.spice.SimulationError):
         offsetbench.measure(setups, list(range(1, 17)), 2)
 
+
+
+class StuckRuns:
+    """Ripple deck runs that find no initial time point at the voltages given, as ngspice logs it."""
+
+    def __init__(self, folder, stuck, log="doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble"):
+        self.corner = {"folder": folder}
+        self.workers = 2
+        self.stuck, self.log = stuck, log
+        self.calls = []
+
+    def spur(self, values, label, seed=None):
+        self.calls.append((values["vlock"], label))
+        if values["vlock"] in self.stuck:
+            folder = self.corner["folder"] / "runs" / label
+            folder.mkdir(parents=True)
+            (folder / "refspur.log").write_text(self.log + "\n")
+            raise offsetbench.spice.SimulationError(f"ngspice exited 1 on {label}")
+        return {"charge_c": 0.1e-15 + values["vlock"] * 1e-15}
+
+
+def test_a_run_without_an_initial_point_runs_again_10_uv_higher(tmp_path):
+    runs = StuckRuns(tmp_path, {0.357892})
+    retried = offsetbench.RetriedRuns(runs)
+    results = retried.spurs([({"vlock": 0.357892}, "seed_t01_v3579_s09", 9), ({"vlock": 0.30}, "zero", None)])
+    assert results[0]["charge_c"] == pytest.approx(0.1e-15 + 0.357902e-15)
+    assert results[1]["charge_c"] == pytest.approx(0.4e-15)
+    assert (0.357902, "seed_t01_v3579_s09_r1") in runs.calls
+    assert retried.moved == ["seed_t01_v3579_s09 found no initial time point at 0.357892 V and ran at 0.357902 V"]
+
+
+def test_a_run_that_fails_otherwise_or_three_times_fails(tmp_path):
+    with pytest.raises(offsetbench.spice.SimulationError):
+        offsetbench.RetriedRuns(StuckRuns(tmp_path / "a", {0.3455}, "charge measure failed")).spur(
+            {"vlock": 0.3455}, "zero", None)
+    runs = StuckRuns(tmp_path / "b", {0.3455, 0.34551, 0.34552})
+    with pytest.raises(offsetbench.spice.SimulationError):
+        offsetbench.RetriedRuns(runs).spur({"vlock": 0.3455}, "zero", None)
+    assert [call[0] for call in runs.calls] == [0.3455, 0.34551, 0.34552]

@@ -21,6 +21,8 @@ SLOPE_LAG_S = 20e-12
 SEEDS = range(1, 17)
 RERUN_SEEDS = 3
 SCREEN = {"first": bench.SPUR_RANK_FIRST_S, "tstep": bench.SPUR_RANK_STEP_S}
+RETRY_STEP_V = 1e-5
+RETRIES = 2
 
 
 # corners
@@ -223,6 +225,47 @@ def worst_corner(figures, names=CORNERS):
     return max(names, key=lambda name: abs(figures[name]))
 
 
+class RetriedRuns:
+    """A corner's ripple-deck runs, each run again up to twice 10 uV higher where ngspice finds no initial time
+    point, and a line for each point so moved. The operating point fails at a few points in a few hundred and
+    converges a few microvolts away (ff, seed 9, trim 1: 0.357891 V ran and 0.357892 V did not), so the retry
+    moves the point by far less than it moves the charge."""
+
+    def __init__(self, runs):
+        self.runs = runs
+        self.workers = runs.workers
+        self.moved = []
+        self.lock = threading.Lock()
+
+    def spur(self, values, label, seed=None):
+        for attempt in range(RETRIES + 1):
+            moved = {**values, "vlock": round(values["vlock"] + attempt * RETRY_STEP_V, 6)}
+            name = label + (f"_r{attempt}" if attempt else "")
+            try:
+                result = self.runs.spur(moved, name, seed)
+            except spice.SimulationError:
+                if attempt < RETRIES and initial_point_failed(self.runs.corner["folder"] / "runs" / name):
+                    continue
+                raise
+            if attempt:
+                with self.lock:
+                    self.moved.append(f"{label} found no initial time point at {values['vlock']:.6f} V and ran at "
+                                      f"{moved['vlock']:.6f} V")
+            return result
+
+    def spurs(self, jobs):
+        with ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(lambda job: self.spur(*job), jobs))
+
+
+def initial_point_failed(folder):
+    try:
+        text = (Path(folder) / "refspur.log").read_text(errors="replace")
+    except OSError:
+        return False
+    return "initial timepoint" in text and "timestep too small" in text.lower()
+
+
 def spur_job(point, lag, label, seed=None, screen=True):
     values = bench.spur_values(point, lag, bench.SPUR_SCREEN_CYCLES)
     return ({**values, **SCREEN} if screen else values), label, seed
@@ -290,12 +333,13 @@ def nominal(runs):
                      f"{end['low']:.4f} and {end['high']:.4f} V ({(end['low'] - taps['v_m']) * 1e3:+.1f} and "
                      f"{(end['high'] - taps['v_m']) * 1e3:+.1f} mV from V_M = {taps['v_m']:.4f} V)")
     points = offset_points(locks, ends)
-    screened = nominal_offsets(runs, points)
+    ripple = RetriedRuns(runs)
+    screened = nominal_offsets(ripple, points)
     lines += [offset_line(record) for record in screened]
 
     worst = largest(screened, 1)[0]
-    rerun = full_step(runs, [worst])
-    lines += [offset_line(record) for record in rerun]
+    rerun = full_step(ripple, [worst])
+    lines += [offset_line(record) for record in rerun] + ripple.moved
     counted = [record for record in screened if record is not worst] + rerun
 
     # the loop bench presets the N = 21.5 case's band, trim and voltage, and moves the voltage by its probe
@@ -311,13 +355,14 @@ def nominal(runs):
 def seeded(runs, worst, seeds):
     """The seeds screened at the worst nominal point with its slope, and the worst of them again at the full
     step."""
-    results = runs.spurs([spur_job(worst, 0.0, point_label("seed", worst, seed), seed) for seed in seeds])
+    ripple = RetriedRuns(runs)
+    results = ripple.spurs([spur_job(worst, 0.0, point_label("seed", worst, seed), seed) for seed in seeds])
     ranked = [{**worst, "seed": seed, "charge_c": run["charge_c"],
                "offset_s": static_offset(run["charge_c"], worst["slope"])} for seed, run in zip(seeds, results)]
-    again = full_step(runs, largest(ranked, RERUN_SEEDS))
+    again = full_step(ripple, largest(ranked, RERUN_SEEDS))
     lines = ["screened static offset over the seeds at that point (ps): "
              + " ".join(f"{record['seed']}:{record['offset_s'] * 1e12:+.2f}" for record in ranked)]
-    return {"lines": lines + [offset_line(record) for record in again], "again": again}
+    return {"lines": lines + [offset_line(record) for record in again] + ripple.moved, "again": again}
 
 
 # the three corners
