@@ -461,9 +461,9 @@ netlists and from a closed form of the loop.
      - serious
      - Screen seeds 1 to 16 at the corner whose nominal figure is worst, as the bench finds it
        from its own nominal runs, and rerun the three worst at the full step there.
-     - Not built yet: the offset bench still screens its seeds at ss. It is the next piece of
-       work, with the ring at half its gain and the pump at twice its current
-       (``offset-seeds-worst-corner`` in ``signoff/pending``).
+     - Project row ``static_offset``: the offset bench runs tt, ss and ff itself and screens the
+       seeds at the corner of the largest nominal figure (ff on the cells of commit a954171, where
+       seed 15 reads 47.1 ps; pump page and pump failure notes).
    * - CI's CPU was over its budget in four of six measured runs, and the budget was judged on
        the best of them. CPU time swells by a third on a busy machine, and a machine of two
        cores leaves little of CI's 120 minutes.

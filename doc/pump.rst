@@ -313,32 +313,64 @@ corner and crossing, and the source within 2.2 % of the sink (ff, code 15 at 0.4
 0.20 V). I_cal read 17.01, 13.59, 22.42, 13.53, 20.38, 20.38 and 15.08 µA at tt, ss, ff, slow-cold,
 fast-hot-low, ss with small passives and ff with large passives, the same at both loads.
 
-The offset bench (``python3 -m stofrac.benches.offsetbench``, bench ``offset``) gives the row ``static_offset``,
-the divider lag at which the joined detector, pump, filter and calibration reference leave no net
-charge on the filter over a reference cycle. It runs ``benches/taps.sp`` for V_M, V_A and V_B, then the
-logic's band search, gain counts and trim on the ring deck for N = 19, 21.5 and 24, as the loop bench
-makes its preset. Each case's lock point and both ends of the lock range (V_M ± 30 mV) at the case's
-band and trim are run in ``benches/refspur.sp`` at zero lag on the screening step (5 ps), and each trim
-once more at 20 ps for its charge slope. The worst nominal point is run again at the full step, at zero
-lag and at its screened offset, and the offset is the secant's zero. At ss the worst nominal point is
-also screened over seeds 1 to 16, and the three worst seeds are run again in the same way. The N = 21.5
-case is the loop bench's preset before its probe moves the voltage, and its offset is printed as
-``preset_static_offset_ps``. A positive offset means that the divider edge must lag.
+The offset bench (``python3 -m stofrac.benches.offsetbench --jobs 2``, bench ``offset``) gives the rows
+``static_offset`` (30 ps) and ``static_offset_stretch`` (10 ps, a stretch row that gates nothing), the
+divider lag at which the joined detector, pump, filter and calibration reference leave no net charge on
+the filter over a reference cycle. A positive offset means that the divider edge must lag.
 
-The bench gives the figures below (schematic, offset bench of the CI run of commit 9c2a17d, and of the
-sign-off run of commit 17e7e43 for the one-stage amplifier that it replaced).
+The bench runs tt, ss and ff itself, because the seeds go to the corner whose nominal figure is the
+largest and benches share no results. It is a command bench with ``no_corners``, and its rows are filed
+under tt. Each corner has its own run folder and a header written from the corners of the locked limits,
+with the cells from the sign-off tool's netlist, and the bench fails if its tt header differs from the
+tool's. The three corners' nominal runs go side by side, at most ``--jobs`` ngspice runs at a time over
+all of them. At each corner the bench runs ``benches/taps.sp`` for V_M, V_A and V_B, then the logic's
+band search, gain counts and trim on the ring deck for N = 19, 21.5 and 24, as the loop bench makes its
+preset. Each case's band has a lock range from half a band step below to half a band step above its
+frequency at V_M (the geometric midpoints to the neighbouring bands at V_M, as ``stofrac.benches.ringsweep
+lock`` takes them). Each end is found on the ring deck: a voltage is interpolated between the band's
+measured points, run once, and moved by a secant step to the nearest other measured point (within 0.3 mV
+on a test ring whose gain bends by 30 % over the range). The ends are held inside the control window and
+printed.
 
-======  ===========================  ================  =========  ======  ======================
-corner  largest (ps)                 where             preset     CPU     one-stage amplifier
-                                                                  (s)     (ps)
-======  ===========================  ================  =========  ======  ======================
-tt      +17.0                        trim 3, 0.3055 V  +6.6       299     +23.2
-ss      +22.2 (seed 15), +13.6 nom.  trim 6, 0.3386 V  +6.3       641     +92.5 (seed 6)
-ff      +26.5                        trim 1, 0.3643 V  +16.0      278     +30.0
-======  ===========================  ================  =========  ======  ======================
+Each case's lock point and both ends of its band's lock range, at the case's band and trim, are run in
+``benches/refspur.sp`` at zero lag on the screening step (5 ps), and each trim once more at 20 ps for
+its charge slope. The worst nominal point of each corner is run again at the full step, at zero lag and
+at its screened offset, and the offset is the secant's zero. The corner of the largest nominal figure
+then screens seeds 1 to 16 (10 mV on every device) at its worst nominal point, and runs the three worst
+seeds again in the same way. Each corner prints ``static_offset_nominal_C_ps``, ``static_offset_C_ps``
+and ``static_offset_signed_C_ps`` (its nominal figure, and the largest with its seeds where it ran them),
+``preset_static_offset_C_ps`` for the N = 21.5 case, which is the loop bench's preset before its probe
+moves the voltage, and ``cpu_C_s``. The row's figure ``static_offset_ps`` is the largest over the
+corners and the seeds. A ripple run that finds no initial time point is run again 10 µV higher, at most
+twice, and the bench prints each point so moved.
 
-The screened offsets differ from the full step by up to 0.1 fC, so only the rerun points are exact, and the
-preset figures are screened. ff keeps the least margin. The whole transistor deck at ss on the present pump
+The bench gives the figures below (schematic, ``signoff sim signoff/stofrac.toml offset --out
+build/offset_try`` held to two cores on commit 42e28a8, whose cells are those of commit a954171).
+
+======  ===========  =================================  ===============  =========  =======
+corner  nominal      largest (ps)                       where            preset     CPU
+        (ps)                                            (trim, vtune)    (ps)       (s)
+======  ===========  =================================  ===============  =========  =======
+tt      +17.0        +17.0                              3, 0.3055 V      +6.6       403
+ss      +14.3        +14.3                              6, 0.3391 V      +6.3       357
+ff      +27.3        +47.1 (seed 15), +33.7 (seed 3)    1, 0.3579 V      +16.0      863
+======  ===========  =================================  ===============  =========  =======
+
+The half band step reads −21 to +24 mV about V_M at tt, −38 to +33 mV at ss and −16 to +17 mV at ff, so
+the side points at V_M ± 30 mV of earlier runs lay outside the lock range at tt and ff. ff holds the
+largest nominal figure, at the high end of N = 19's lock range, and seeds 15 and 3 take it over 30 ps
+there, so the row is not met on these cells (pump failure notes). The bench took 1,626 CPU-seconds in
+13:50 of wall time on two cores (1,503 in an earlier run of commit 23c85f5, with six more ring runs
+a corner), against 1,508 for the three corners of the earlier bench in the CI run of commit a954171,
+which screened the seeds at ss and the side points at V_M ± 30 mV. The seeds cost about the same at ff
+as at ss. The ends of the lock ranges add about 6 ring runs a corner and the distinct side points 2
+ripple runs a corner.
+
+The screened offsets differ from the full step by up to 0.1 fC, so only the rerun points are exact, and
+the preset figures are screened. The full-step secant reads its slope to about 2 % from run to run at
+the same point (ff, 13.87 and 14.17 µA, 27.85 and 27.25 ps in the runs of commits 23c85f5 and 42e28a8),
+because its second run sits at the screened offset. At tt the screening slope of trim 3 reads 6.4 µA against 12.1 µA at the full step, so the tt
+figure, a screened point of that trim, is high. The whole transistor deck at ss on the present pump
 settles at −1.8 ps against the bench's +6.3 ps at the same preset (Loop bench page).
 
 ``benches/taps.sp`` runs bias, cp at code 7 and calref with ``cal`` and ``pre`` high, the filter's

@@ -213,6 +213,17 @@ def test_every_deck_builder_takes_the_environment_load(monkeypatch, tmp_path):
         assert wireload.deck_wire_values(text) == [3e-16]
 
 
+def test_the_offset_benchs_corners_take_the_environment_load(monkeypatch, tmp_path):
+    from stofrac.benches import offsetbench
+
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("STOFRAC_WIRE_LOAD", "0.3f")
+    told = spice.corner()
+    setups = offsetbench.corner_setups(tmp_path / "offset", told["netlist"], told["wire"])
+    for setup in setups.values():
+        assert wireload.deck_wire_values(bench.fill("refspur", setup, {"code": 3})) == [3e-16]
+
+
 def offset_spec(folder, text):
     (folder / "offset" / "tt").mkdir(parents=True)
     (folder / "offset" / "tt" / "command.log").write_text(text)

@@ -419,3 +419,44 @@ Fix
    sweep over corners, crossings and both loads, and reads the pulses at once (75 ns, about 2.4
    CPU-seconds a run against 5 to 8). I_cal has its own 20 ns deck, ``benches/ical.sp``
    (pump and calibration reference page, Testbenches).
+
+Ripple deck without an initial time point
+-----------------------------------------
+
+Symptom
+   With the side points moved to the ends of each band's lock range, the offset bench stopped at tt on
+   ``benches/refspur.sp`` at band 9, trim 3 and 0.345513 V ("Timestep too small; initial timepoint:
+   trouble with node xbias.enb", ngspice exit 1). With a node set of ``xbias.enb`` at 0 V the same
+   failure came back at ff, seed 9, trim 1 and 0.357892 V, where 0.357891 V had run in the run before
+   (offset bench, ``signoff sim signoff/stofrac.toml offset``, commits 1fd565a and 384f717).
+
+Cause
+   The joined deck's operating point is marginal at the bias's enable inverter and fails at points a
+   microvolt apart, a few in a few hundred runs. The new side points put the bench on voltages that it
+   had not run before. The tt deck ran 0.2 mV either side, and the ff deck ran without the node set, so
+   the circuit has a solution there.
+
+Fix
+   ``benches/refspur.sp`` sets ``xbias.enb`` to 0 V for the operating point with ``.ic`` (en is tied
+   high). Both failing decks then ran, with charges within 1.1e-6 fC of the same decks converged with the
+   node set (tt) or without it (ff). The offset bench runs a point that still finds
+   no initial time point again 10 µV higher, at most twice, and prints each point so moved.
+
+Static offset at ff over the seeds
+----------------------------------
+
+Symptom
+   With the seeds screened at ff, the corner of the largest nominal figure, the row ``static_offset``
+   reads 47.1 ps against 30 (seed 15, and 33.7 ps at seed 3) at the high end of N = 19's lock range
+   (band 15, trim 1, 0.3579 V), where the nominal devices read 27.3 ps (offset bench on commit 42e28a8,
+   cells of commit a954171). At ss, where the seeds ran before, seed 15 read 22.2 ps.
+
+Cause
+   The trimmed pump is lowest at ff (trim 1, a charge slope of 13.5 µA at the full step), where the
+   ring's gain is highest, so each femtocoulomb of the pulse pair's charge costs the most time there.
+   Seed 15 raises the zero-lag charge from 0.386 to 0.638 fC.
+
+Fix
+   Not made on these cells. The pump at twice its current, with the 64-fin output and dummy switches and
+   their drivers kept, halves the offset in time, so seed 15 would read about 24 ps. The row stays open
+   until the bench runs on that pump.
