@@ -142,8 +142,9 @@ def parse(log, names):
 
 
 class Runs:
-    """Deck runs of one corner, two at a time, each in its own folder, with their CPU time added up. Runs of
-    several corners can share one gate, a semaphore that bounds the ngspice runs under way over all of them."""
+    """Deck runs of one corner, two at a time unless told, each in its own folder, with their CPU time added
+    up. Runs of several corners can share one gate, a semaphore that bounds the ngspice runs under way over
+    all of them."""
 
     def __init__(self, corner, workers=WORKERS, gate=None):
         self.corner = corner
