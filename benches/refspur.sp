@@ -89,6 +89,10 @@ cw_div div 0 {cw}
 .ic v(vc)={vlock} v(xlf.zero)={vlock} v(vf)={vlock} v(vtune)={vlock}
 .ic v(xvco.hsw)={0.98*vdd} v(xvco.hmid)={0.88*vdd} v(xvco.bmid)={0.88*vdd} v(xvco.vring)={0.78*vdd}
 .ic v(xvco.x0)=0 v(xvco.x1)={0.78*vdd} v(xvco.x2)=0
+* The operating point found no initial time point at tt, band 9, trim 3 and 0.3455 V (trouble with node
+* xbias.enb), so the bias's enable inverter output is set to its logic level for the operating point (en is
+* tied high). A node set there let the same failure through at ff, seed 9.
+.ic v(xbias.enb)=0
 
 .csparam first={first}
 .csparam period={period}
