@@ -60,8 +60,8 @@ rdiv divsrc div 200
 * the control section sets vout at each point
 vout hold 0 0.325
 rhold hold vc 1e12
-r3 vc vf {3.3k*rscale}
-c3 vf 0 {0.49p*cscale}
+r3 vc vf {1.65k*rscale}
+c3 vf 0 {0.98p*cscale}
 chdr vtune 0 0.3p
 
 * wire loads of the joining nets and of the logic's nets

@@ -34,8 +34,8 @@ ren_drive en_drive en 1k
 
 * control voltage through the filter's last section
 vtune_drive vtune_drive 0 {vtune}
-r3 vtune_drive vtune {3.3k*rscale}
-c3 vtune 0 {0.49p*cscale}
+r3 vtune_drive vtune {1.65k*rscale}
+c3 vtune 0 {0.98p*cscale}
 
 xvco vdd 0 vtune en b0 b1 b2 b3 ring vco
 xclkbuf vdd 0 ring clk_out clkbuf

@@ -40,8 +40,8 @@ ren_drive en_drive en 1k
 * control voltage through the filter's last section; the noise analysis refers its input here
 * r3 is kept silent because the loop's noise budget carries the filter resistors' noise.
 vtune_drive vtune_drive 0 dc {vtune} ac 1
-r3 vtune_drive vtune {3.3k*rscale} noisy=0
-c3 vtune 0 {0.49p*cscale}
+r3 vtune_drive vtune {1.65k*rscale} noisy=0
+c3 vtune 0 {0.98p*cscale}
 
 xvco vdd 0 vtune en b0 b1 b2 b3 ring vco
 xclkbuf vdd_load 0 ring clk_out clkbuf

@@ -25,7 +25,7 @@ ren en_src en 1k
 
 * control voltage through the filter's last section
 vvt vt_src 0 {vt}
-rvt vt_src vtune {3.3k*rscale}
+rvt vt_src vtune {1.65k*rscale}
 cvt vtune 0 {0.5p*cscale}
 
 * ring and loads

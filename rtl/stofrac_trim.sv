@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module stofrac_trim #(
-  parameter int unsigned TRIM_K = 3037
+  parameter int unsigned TRIM_K = 1519
 ) (
   input  logic        clk,
   input  logic        rst_n,

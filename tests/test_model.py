@@ -102,8 +102,8 @@ def test_taps_and_pump(tt):
     assert model.tap_voltage(tt, 6) == tt.v_m
     with pytest.raises(ValueError):
         model.tap_voltage(tt, 8)
-    assert model.pump_current(tt, 0) == pytest.approx((8.2e-6, 8.2e-6))
-    assert model.pump_current(tt, 15)[0] == pytest.approx(8.2e-6 * 1.11**15)
+    assert model.pump_current(tt, 0) == pytest.approx((16.4e-6, 16.4e-6))
+    assert model.pump_current(tt, 15)[0] == pytest.approx(16.4e-6 * 1.11**15)
     with pytest.raises(ValueError):
         model.pump_current(tt, 16)
 

@@ -8,14 +8,14 @@ from scipy import interpolate, optimize, signal
 REFERENCE_HZ = 250e6
 BANDS = 16
 CODES = 16
-# lowest pump level at tt (A), and the code whose level is I_cal
-PUMP_BASE_A = 8.2e-6
+# lowest pump level at tt (A), 16.42 uA on the schematic, and the code whose level is I_cal
+PUMP_BASE_A = 16.4e-6
 ICAL_CODE = 7
 # the logic's trim constant, Q12. It is the geometric middle of the window of constants (sequence.trim_window) that
 # kept every case inside the bandwidth row on the measured gain at tt, ss and ff with the pump's first lowered
 # levels, 2457 to 3754. On the fits in tests/cases (pump of commit 9c2a17d) the window is 2854 to 3585, and 3037
 # lies inside it.
-TRIM_K = 3037
+TRIM_K = 1519
 WINDOW_V = (0.20, 0.45)
 # a measured lock-point gain serves a lock point this close in the same band
 LOCK_GAIN_MATCH_V = 1e-3
@@ -135,11 +135,11 @@ class Parameters:
 
 
 def nominal_ring_table(vdd, ring_scale, vtune):
-    """Nominal tuning curves: 16 bands 8.5 % apart, about 6 GHz/V at 5.375 GHz, the local gain rising with vtune."""
+    """Nominal tuning curves: 16 bands 8.5 % apart, about 3 GHz/V at 5.375 GHz, the local gain rising with vtune."""
     v_m = 0.464 * vdd
     x = np.asarray(vtune) - v_m
     centre = 5.375e9 * ring_scale * 1.085 ** (7.5 - np.arange(BANDS))
-    return centre[:, None] * (1.0 - 1.116 * x - 0.5 * x**2)[None, :]
+    return centre[:, None] * (1.0 - 0.558 * x - 0.25 * x**2)[None, :]
 
 
 def ring_spline(vtune, frequency):
