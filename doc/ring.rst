@@ -79,7 +79,7 @@ gain near 4.75 GHz (GHz/V)                 3.29      3.09      3.61
 CPU time of one run, mean and largest (s)  3.5, 5.2  3.6, 7.4  4.6, 9.7
 =========================================  ========  ========  ========
 
-Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz at every corner. With the wire load at 0.15 fF the ss corner sets the first (6.81 GHz, 13 % above 6.0 GHz) and the ff corner the second (4.14 GHz, 13 % below 4.75 GHz), and the smallest overlap is 65 % at ss against 20 %. The tuning from V_M to the window edges must exceed half of the corner's largest step, because the band search leaves the target up to half a step on either side. It does so by 1.4 points at ss (6.7 % against 5.3 %) and 1.6 points at ff (6.8 % against 5.2 %). The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``. The figures come from ``python3 -m stofrac.benches.ringsweep run`` at each corner on the work tree on top of commit b796646 with the cell of this page (schematic with junction areas).
+Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz at every corner. With the wire load at 0.15 fF the ss corner sets the first (6.81 GHz, 13 % above 6.0 GHz) and the ff corner the second (4.14 GHz, 13 % below 4.75 GHz), and the smallest overlap is 65 % at ss against 20 %. The tuning from V_M to the window edges must exceed half of the corner's largest step, because the band search leaves the target up to half a step on either side. It does so by 1.4 points at ss (6.7 % against 5.3 %) and 1.6 points at ff (6.8 % against 5.2 %). The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``. The figures come from ``python3 -m stofrac.benches.ringsweep run`` at each corner on the work tree on top of commit b796646 with the cell of this page (schematic with junction areas). Those runs drove vtune through the earlier R3 and C3 (3.3 kOhm, 0.49 pF), which only filter vtune in the deck and set no DC level.
 
 The same sweep at the crossings gives the range there. Every crossing keeps band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz with more margin than the sign-off corners, and the least tuning from V_M exceeds half of the largest step at each.
 
@@ -161,7 +161,7 @@ The tt column comes from ``ringnoise.ring_phase_noise`` run by hand at the lock 
 Testbench
 ---------
 
-``benches/ring.sp`` runs the ring at ``.param band`` and ``.param vtune``, with vtune driven through the filter's R3 (3.3 kOhm) and C3 (0.49 pF), clkbuf loaded by 20 fF on ``out``, and an inverter with as many fins as the first stages of mmd and div16 present to the ring net. For the operating point it holds x0 at ``.param start`` of the supply (a quarter) and guesses the other ring nodes, and 1 TOhm from every node to ground (``rshunt``) keeps that point well conditioned. The ring starts within a few cycles without a kick on vtune. A ring that settles at its operating point instead (one run in about 1800 of the sweeps on this page) is run again by the sweep from x0 at 0.30 of the supply, at the same voltage. The run lasts 5 ns and the frequency is taken over the whole cycles after 2 ns, which agrees with a 14 ns run within 0.15 % at ss. The time step is limited to about 1/50 of a cycle at ff. The deck prints ``frequency_ghz``, ``cpu_s`` and ``reached``, and prints no frequency when the ring has not run. ``--wire 0.3f`` runs the sweep with that wire load in place of the deck's 0.15 fF.
+``benches/ring.sp`` runs the ring at ``.param band`` and ``.param vtune``, with vtune driven through the filter's R3 (1.65 kOhm) and C3 (0.98 pF), clkbuf loaded by 20 fF on ``out``, and an inverter with as many fins as the first stages of mmd and div16 present to the ring net. For the operating point it holds x0 at ``.param start`` of the supply (a quarter) and guesses the other ring nodes, and 1 TOhm from every node to ground (``rshunt``) keeps that point well conditioned. The ring starts within a few cycles without a kick on vtune. A ring that settles at its operating point instead (one run in about 1800 of the sweeps on this page) is run again by the sweep from x0 at 0.30 of the supply, at the same voltage. The run lasts 5 ns and the frequency is taken over the whole cycles after 2 ns, which agrees with a 14 ns run within 0.15 % at ss. The time step is limited to about 1/50 of a cycle at ff. The deck prints ``frequency_ghz``, ``cpu_s`` and ``reached``, and prints no frequency when the ring has not run. ``--wire 0.3f`` runs the sweep with that wire load in place of the deck's 0.15 fF.
 
 Dividers and output buffer
 --------------------------
