@@ -95,7 +95,7 @@ ff, passives high       14.09             2.87             5.7 to 10.5   89     
 
 Slow-cold has the least tuning to spare, 6.0 % above V_M against half of its largest step, 5.75 %. A run at slow-cold (band 0 at 0.40 V) settled at its operating point instead of running, so the sweep now runs such a ring again from x0 at 0.30 of the supply (Testbench).
 
-Band 0 at 0.20 V reaches 17.25 GHz at ff, against 17.63 GHz for the earlier ring. The dividers are specified to 1.2 times the fastest band that the search can visit. Band 0 at 0.20 V at ss, which sets the mmd requirement there, moved from 6.79 to 6.81 GHz. The mmd bench was not run again on this ring. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
+Band 0 at 0.20 V reaches 17.25 GHz at ff, against 17.63 GHz for the earlier ring. The dividers are specified to 1.2 times the fastest band that the search can visit. The mmd bench on this ring (``signoff sim signoff/stofrac.toml mmd --corner CORNER``, work tree on top of commit 44a44fa) finds the requirement at 8.279 GHz at tt (band 4 at V_M), 7.653 GHz at ss (band 0 at V_M) and 9.758 GHz at ff (band 8 at V_M), against 8.242, 8.149 and 9.928 GHz for the earlier ring. The search for N_int 24 at ss now chooses band 1, so band 0 at 0.20 V no longer sets the requirement there. The mmd counted all 51 divisions at the requirement at each corner, with a margin of 1.68 (the bench's upper reading) at tt and ff and 1.30 at ss, against 1.19 before, in 216, 229 and 200 CPU-seconds. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
 
 With the wire load doubled (``--wire 0.3f``, the same sweep into ``build/ring_wire``) band 0 at 0.20 V at ss fell from 6.81 to 6.79 GHz, 13 % above 6.0 GHz, the smallest overlap at ss stayed at 66 %, and band 15 at 0.45 V at ff stayed at 4.14 GHz, 13 % below 4.75 GHz. The least tuning from V_M moved by less than 0.01 points at either corner (6.7 % at ss, 6.8 % at ff).
 
