@@ -12,10 +12,9 @@ CODES = 16
 PUMP_BASE_A = 16.4e-6
 ICAL_CODE = 7
 # the logic's trim constant, Q12. It is the geometric middle of the window of constants (sequence.trim_window) that
-# kept every case inside the bandwidth row on the measured gain at tt, ss and ff with the pump's first lowered
-# levels, 2457 to 3754. On the fits in tests/cases (pump of commit 9c2a17d) the window is 2854 to 3585, and 3037
-# lies inside it.
-TRIM_K = 1519
+# keeps every case inside the bandwidth row on the measured gain at tt, ss and ff with the half-gain ring and the
+# doubled pump, 1434 to 1890 on the first blocks runs of those cells (the earlier ring and pump took 3037)
+TRIM_K = 1646
 WINDOW_V = (0.20, 0.45)
 # a measured lock-point gain serves a lock point this close in the same band
 LOCK_GAIN_MATCH_V = 1e-3
@@ -81,7 +80,7 @@ class Parameters:
                                    "reset pulse", default=0.0)
 
     # ring gain measured either side of lock points, taken by the linear loop there
-    ring_lock_gains: list = _field("Hz/V", "benches/ring.sp at lock band and vtune +-5 mV, as (band, vtune, gain)",
+    ring_lock_gains: list = _field("Hz/V", "benches/ring.sp at lock band and vtune +-10 mV, as (band, vtune, gain)",
                                    default_factory=list)
 
     sources: dict = field(default_factory=dict)
@@ -122,7 +121,7 @@ class Parameters:
             line(f"ring_band{band:02d}_frequency", frequency, "Hz", f"{source}, at V_M")
             line(f"ring_band{band:02d}_gain", gain, "Hz/V", f"{source}, local slope at V_M")
         for band, vtune, gain in self.ring_lock_gains:
-            line(f"ring_band{band:02d}_lock_gain", gain, "Hz/V", f"benches/ring.sp at {vtune:.4f} V +-5 mV")
+            line(f"ring_band{band:02d}_lock_gain", gain, "Hz/V", f"benches/ring.sp at {vtune:.4f} V +-10 mV")
         for code in range(CODES):
             if np.isfinite(self.pump_source_a[code]):
                 line(f"pump_source_{code:02d}", self.pump_source_a[code], "A", self.source("pump_source_a"))
