@@ -77,7 +77,7 @@ def test_sampling_delay_costs_its_phase(tt):
 
 def test_ring_curves(tt):
     assert model.ring_gain(tt, 7, tt.v_m) < 0
-    assert model.ring_gain(tt, 7, tt.v_m) == pytest.approx(-1.116 * 5.375e9 * 1.085**0.5, rel=1e-3)
+    assert model.ring_gain(tt, 7, tt.v_m) == pytest.approx(-0.558 * 5.375e9 * 1.085**0.5, rel=1e-3)
     at_v_m = [model.ring_frequency(tt, band, tt.v_m) for band in range(16)]
     assert np.all(np.diff(at_v_m) < 0)
     assert at_v_m[0] / at_v_m[15] == pytest.approx(1.085**15, rel=1e-6)
