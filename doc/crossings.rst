@@ -64,12 +64,19 @@ k_max/k_min is 1.99 over the 21 lock points. The gain holds within 8 % only at t
 Loop after trim
 ---------------
 
-``python3 -m stofrac.benches.crossings --crossing NAME`` runs the blocks bench at a crossing: the ring on
-the same grid as at the sign-off corners (the window's four even steps and the taps), the model's
-band search and trim for N = 19, 21.5 and 24 with I_cal at ±5 %, and the ring's gain measured 5 mV
-either side of each lock point. Runs on the cells of commit 8a49ef6 with TRIM_K 3037, which was
-chosen on the three corners and not on these runs. Bandwidth and margin are model figures on the
-schematic's gain, the gain is from the schematic.
+``python3 -m stofrac.benches.crossings --crossing NAME`` runs the blocks bench at a crossing in
+``build/crossings/NAME``: the ring on the same grid as at the sign-off corners (the window's four even
+steps and the taps), the model's band search and trim for N = 19, 21.5 and 24 with I_cal at ±5 %, and
+the ring's gain measured 10 mV either side of each lock point. Its six cases give the trimmed
+bandwidth, the phase margin and the jitter at the crossing. The pump bench is not run at the
+crossings. Its bandwidth row reads the N = 21.5 case at V_M with I_cal at nominal, and the blocks
+bench's two N = 21.5 cases take the same case with I_cal 5 % either side of nominal, at the lock
+point, so they stand for it. Bandwidth and margin are model figures on the schematic's pump levels and gain.
+
+The table below is from the cells of commit 8a49ef6 with TRIM_K 3037, which was chosen on the three
+corners and not on these runs, and the gain was then read 5 mV either side of each lock point. The
+blocks bench has not yet been run at the four crossings on the half-gain ring, the doubled pump and
+TRIM_K 1646; those four runs are still to come, and their figures will replace the table's.
 
 =====================  ================  ==============  ==============  ===========  ===========
 corner                 bandwidth (MHz)   phase margin    gain at lock    trim codes   lock time
@@ -88,6 +95,43 @@ Every case lies inside the row's 2.8 to 5.2 MHz. The window of constants that ke
 all seven inside the row is 2542 to 3340 (``python3 -m stofrac.models.sequence --trim-window`` on the
 seven fitted files), and 3037 lies inside it. The interpolant's slope agreed with the ±5 mV pairs
 within 0.6 % at every crossing. Each crossing took 8.6 to 10.2 CPU-minutes.
+
+Static offset
+-------------
+
+``python3 -m stofrac.benches.crossings --crossing NAME --bench offset`` runs the offset bench's nominal
+points at a crossing in its own run folder, ``build/crossings/NAME/offset``, at most ``--jobs`` ngspice
+runs at a time (two by default). The crossing's header and the offset bench's seven cells (bias, pfd,
+cp, lf, calref, vco and clkbuf) are written there as for the blocks bench, and the offset bench's own
+code does the rest, as at a sign-off corner (Pump page, Testbenches): the taps, the band
+search and trim for N = 19, 21.5 and 24, the ends of each case's lock range, every point screened
+with its trim's charge slope, and the worst point run again at the full step. The command prints the
+offset bench's lines for the crossing, ``static_offset_NAME_ps`` and ``static_offset_signed_NAME_ps``
+among them, then the crossing's signed static offset and ``cpu_s``. Any failed run fails the command.
+
+No seeds are run at the crossings. The sign-off's seeds go to the worst of tt, ss and ff, chosen by
+the bench from its nominal figures, and a crossing's figure is on the nominal devices alone, so it
+reads against the 30 ps row only with the seed spread of that worst corner in mind.
+
+Fast-hot-low was run once on the half-gain ring and the doubled pump (schematic, ``taskset -c 6-7
+python3 -m stofrac.benches.crossings --crossing fast_hot_low --bench offset --jobs 2`` on commit
+4c19226, whose cells are those of commit f773db0). Slow-cold, ss with small passives and ff with
+large passives have not been run on these cells; those three runs are still to come.
+
+=====================  ===========  ===============  ===================  =========  =======
+crossing               static       where            lock ranges from     preset     CPU
+                       offset (ps)  (trim, vtune)    V_M (mV)             (ps)       (s)
+=====================  ===========  ===============  ===================  =========  =======
+fast-hot-low           +19.31       4, 0.3537 V      −47.0 to +45.1       +8.43      295
+=====================  ===========  ===============  ===================  =========  =======
+
+Every case takes trim 4 (bands 12, 11 and 9 for N = 19, 21.5 and 24), whose charge slope reads
+27.16 µA on the screening step and 30.58 µA at the full step. The largest is a screened figure, at
+the high end of N = 19's lock range. The worst screened point, the high end of N = 21.5's range at
+0.3535 V (+20.45 ps), reads +9.43 ps at the full step. A scratch script that ran the offset bench's
+full-step secant at the N = 19 point on the same cells (two ripple runs, 41 CPU-seconds) read
++13.89 ps there, so at this crossing the screen reads 5 to 11 ps high. The run took 3:40 of wall
+time on two cores.
 
 Dividers and buffer
 -------------------
