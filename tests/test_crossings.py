@@ -125,3 +125,16 @@ def test_the_offset_bench_refuses_a_name_that_is_no_crossing(tmp_path, name):
         crossings.offset(name, tmp_path)
     with pytest.raises(SystemExit):
         crossings.main(["--crossing", name, "--bench", "offset", "--folder", str(tmp_path)])
+
+
+def test_the_blocks_bench_stays_the_default(monkeypatch, tmp_path, capsys):
+    seen = []
+    monkeypatch.setattr(crossings.bench, "blocks", lambda corner, command: seen.append(
+        (corner["name"], open(corner["netlist"]).read(), command)) or ({"run": "a run"}, "parameters"))
+    monkeypatch.setattr(crossings.fit, "write", lambda *arguments: seen.append(arguments[1].name))
+    monkeypatch.setattr(offsetbench, "measure", lambda *arguments: pytest.fail("the offset bench ran"))
+    assert crossings.main(["--crossing", "ss_small_passives", "--folder", str(tmp_path)]) == 0
+    (name, cells, command), fitted = seen
+    assert name == "ss_small_passives" and "cells/mmd.sp" in cells
+    assert command == "python3 -m stofrac.benches.crossings --crossing ss_small_passives"
+    assert fitted == "fitted_ss_small_passives.json"
