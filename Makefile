@@ -97,16 +97,18 @@ wireload: build
 # The datasheet from finished runs, each folder with its provenance.txt. WHOLE lists runs of the whole
 # transistor deck, one corner each. An empty WHOLE or BIST, or CI_TIMES=none, leaves that part out and the
 # datasheet says so; build/ci.times is written by .ci/run alone. BIST lists make bist's folders, one corner each.
+# EARLIER, empty by default, names an earlier sign-off run whose worst figures are printed beside the run's.
 RUN ?= build/signoff/stofrac
 WIRELOAD ?= build/wireload
 WHOLE ?= build/whole/tt build/whole/ff
 BIST ?= build/bist/tt build/bist/ss build/bist/ff
 CI_TIMES ?= build/ci.times
+EARLIER ?=
 .PHONY: datasheet datasheet-check
 datasheet: | $(RUN)/provenance.txt $(WIRELOAD)/provenance.txt $(addsuffix /provenance.txt,$(WHOLE) $(BIST)) \
 	$(filter-out none,$(CI_TIMES))
 	python3 -m stofrac.reports.datasheet --run $(RUN) --wireload $(WIRELOAD) $(addprefix --whole ,$(WHOLE)) \
-		$(addprefix --bist ,$(BIST)) --ci-times $(CI_TIMES)
+		$(addprefix --bist ,$(BIST)) --ci-times $(CI_TIMES) $(addprefix --earlier ,$(EARLIER))
 
 datasheet-check:
 	python3 -m stofrac.reports.datasheet check --run $(RUN) doc/datasheet.md

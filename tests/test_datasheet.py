@@ -192,7 +192,7 @@ def test_provenance(tmp_path):
 def options(tmp_path, **changed):
     values = dict(run=RUN, wireload=CASES / "wireload", whole=[CASES / "whole_ff"], bist=[CASES / "bist" / "tt"],
                   ci_times="none", output=tmp_path / "datasheet.md", plots=tmp_path / "plots",
-                  python="python3", argv=[])
+                  python="python3", argv=[], earlier=None)
     values.update(changed)
     return argparse.Namespace(**values)
 
@@ -393,3 +393,100 @@ def test_the_offset_bench_has_one_folder(tmp_path):
         offset_run(tmp_path / "two", folders=("tt", "ss"))
     with pytest.raises(datasheet.DatasheetError):
         offset_run(tmp_path / "none", folders=())
+
+
+# the earlier run beside this one
+
+EARLIER = CASES / "earlier"
+
+
+def earlier_lines(table):
+    return {line.split(" | ")[0].strip("| "): line for line in table.splitlines()[2:]}
+
+
+def test_earlier_table_sets_the_runs_side_by_side(rows):
+    label, earlier = datasheet.read_earlier(EARLIER, rows)
+    assert label == "earlier test case written by hand, not a run"
+    values = datasheet.read_values(RUN / "spec" / "values.csv", rows)
+    lines = earlier_lines(datasheet.earlier_table(rows, earlier, values))
+    assert set(lines) == {row.name for row in rows} | {"ring_gain_ratio"}
+    assert lines["range_low"] == "| range_low | ≤ 4.75 | GHz | 4.500 | ff | 4.212 | ff | -0.2881 | +0.2881 |"
+    assert lines["bandwidth"] == "| bandwidth | 2.8 to 5.2 | MHz | 3.200 | ff | 3.079 | ss | -0.1207 | -0.1207 |"
+    assert lines["timing_hold"] == "| timing_hold | ≥ 0 | ns | 0.01930 | tt | 0.01930 | tt | 0 | 0 |"
+    assert lines["reference_spur"] == "| reference_spur | ≤ -35 | dBc | absent |  | -82.08 | ss |  |  |"
+    assert lines["range_high"] == "| range_high | ≥ 6 | GHz | 6.600 | ss | absent |  |  |  |"
+    assert lines["jitter_integer_stretch"] == ("| jitter_integer_stretch | ≤ 1.5 (stretch) | ps | absent |  | absent "
+                                               "|  |  |  |")
+    assert lines["ring_gain_ratio"] == ("| ring_gain_ratio | not a row of this configuration |  | 3.100 at tt, "
+                                        "3.400 at ff |  | absent |  |  |  |")
+
+
+def test_earlier_table_in_the_other_order(rows):
+    _, earlier = datasheet.read_earlier(EARLIER, rows)
+    values = datasheet.read_values(RUN / "spec" / "values.csv", rows)
+    lines = earlier_lines(datasheet.earlier_table(rows, values, earlier))
+    assert lines["range_low"] == "| range_low | ≤ 4.75 | GHz | 4.212 | ff | 4.500 | ff | +0.2881 | -0.2881 |"
+    assert lines["bandwidth"] == "| bandwidth | 2.8 to 5.2 | MHz | 3.079 | ss | 3.200 | ff | +0.1207 | +0.1207 |"
+    assert lines["reference_spur"] == "| reference_spur | ≤ -35 | dBc | -82.08 | ss | absent |  |  |  |"
+    assert "ring_gain_ratio" not in lines
+
+
+def test_earlier_section_names_both_runs(rows):
+    earlier = (EARLIER, *datasheet.read_earlier(EARLIER, rows))
+    present = (RUN, datasheet.provenance(RUN), datasheet.read_values(RUN / "spec" / "values.csv", rows))
+    section = datasheet.earlier_section(rows, earlier, present)
+    assert section[0] == "## Against the earlier cells"
+    assert f"{EARLIER} (earlier test case written by hand, not a run)" in section[2]
+    assert f"{RUN} (test case written by hand, not a run)" in section[2]
+    assert section[-1].startswith("| " + " | ".join(datasheet.EARLIER_HEADING) + " |")
+
+
+def copied_earlier(tmp_path):
+    folder = tmp_path / "earlier"
+    shutil.copytree(EARLIER, folder)
+    return folder, folder / "spec" / "values.csv"
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ("range_low,tt,fast,GHz,schematic\n", "not a number"),
+    ("range_low,slow,2.5,GHz,schematic\n", "no corner"),
+    ("range_low,tt,2.5,GHz,schematic\n", "twice"),
+    ("range low,tt,2.5,GHz,schematic\n", "no row name"),
+    (",tt,2.5,GHz,schematic\n", "no row name"),
+])
+def test_garbled_earlier_values_fail(rows, tmp_path, garbled, message):
+    folder, path = copied_earlier(tmp_path)
+    path.write_text(path.read_text() + garbled)
+    with pytest.raises(limits.LimitError, match=message):
+        datasheet.read_earlier(folder, rows)
+
+
+def test_earlier_values_without_their_columns_or_lines_fail(rows, tmp_path):
+    folder, path = copied_earlier(tmp_path)
+    path.write_text("name,corner,figure\nrange_low,tt,2.5\n")
+    with pytest.raises(limits.LimitError, match="columns"):
+        datasheet.read_earlier(folder, rows)
+    path.write_text("row,where,value,unit\n")
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet.read_earlier(folder, rows)
+    path.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="values.csv"):
+        datasheet.read_earlier(folder, rows)
+
+
+def test_earlier_run_without_provenance_or_folder_fails(rows, tmp_path):
+    folder, _ = copied_earlier(tmp_path)
+    (folder / "provenance.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="provenance"):
+        datasheet.read_earlier(folder, rows)
+    with pytest.raises(datasheet.DatasheetError, match="earlier run folder .*nowhere"):
+        datasheet.read_earlier(tmp_path / "nowhere", rows)
+
+
+def test_earlier_option_fails_before_anything_is_written(tmp_path, capsys):
+    with pytest.raises(datasheet.DatasheetError, match="earlier run folder .*nowhere"):
+        datasheet.generate(options(tmp_path, earlier=tmp_path / "nowhere"))
+    assert datasheet.main(["--run", str(RUN), "--earlier", str(tmp_path / "nowhere"),
+                           "--output", str(tmp_path / "datasheet.md"), "--plots", str(tmp_path / "plots")]) == 1
+    assert "nowhere" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()

@@ -137,6 +137,72 @@ def row_table(rows, values, pending=frozenset()):
     return "\n".join(lines) + "\n"
 
 
+# the earlier run beside this one
+
+EARLIER_HEADING = ["row", "limit", "unit", "earlier run", "at", "this run", "at", "change", "margin change"]
+
+
+def read_earlier(folder, rows):
+    """(provenance line, {row: {corner: value}}) of an earlier sign-off run. Rows that this configuration lacks are
+    kept, because the section prints them as absent in this run."""
+    folder = need_folder(folder, "the earlier run folder")
+    label = provenance(folder)
+    path = folder / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            names = {line["row"] for line in reader} if "row" in (reader.fieldnames or []) else set()
+    except (OSError, csv.Error) as error:
+        raise DatasheetError(f"cannot read the earlier run's {path}: {error}") from error
+    dropped = sorted(names - {row.name for row in rows})
+    for name in dropped:
+        if not re.fullmatch(r"\w+", name):
+            raise DatasheetError(f"{path} names the row '{name}', which is no row name")
+    return label, read_values(path, [*rows, *map(limits.Row, dropped)])
+
+
+def signed_text(value):
+    return ("+" if value > 0 else "") + figure_text(value)
+
+
+def earlier_table(rows, earlier, values):
+    """Each row's worst figure and corner in an earlier run and in this one, read against this configuration's
+    limits, with the change of the figure and of the margin."""
+    lines = []
+    for row in rows:
+        before = worst(row, earlier.get(row.name, {}))
+        after = worst(row, values.get(row.name, {}))
+        cells = [row.name, limit_text(row), row.unit]
+        for least in (before, after):
+            cells += ["absent", ""] if least is None else [figure_text(least[1]), least[0]]
+        if before is None or after is None:
+            cells += ["", ""]
+        else:
+            cells += [signed_text(after[1] - before[1]), signed_text(after[2] - before[2])]
+        lines.append(cells)
+
+    # without a limit no corner is the worst, so an old row shows every corner
+    for name in sorted(set(earlier) - {row.name for row in rows}):
+        figures = earlier[name]
+        every = ", ".join(f"{figure_text(figures[corner])} at {corner}" for corner in CORNERS if corner in figures)
+        lines.append([name, "not a row of this configuration", "", every, "", "absent", "", "", ""])
+    return markdown_table(EARLIER_HEADING, lines)
+
+
+def earlier_section(rows, earlier, present):
+    """The section that sets an earlier run's worst figures beside this run's; each run is (folder, provenance
+    line, values)."""
+    earlier_run, earlier_label, earlier_values = earlier
+    run, run_label, values = present
+    return ["## Against the earlier cells", "",
+            f"Every row at its worst corner in the earlier sign-off run {earlier_run} ({earlier_label}) and in this "
+            f"sign-off run {run} ({run_label}). Both runs are read against the limits of this configuration, at the "
+            "corner of least margin as in the table of rows. The change is this run's figure less the earlier one, "
+            "and the margin change is this run's margin less the earlier one, so a positive margin change is a row "
+            "that moved away from its limit. A row that one run does not hold is absent in that run.", "",
+            earlier_table(rows, earlier_values, values)]
+
+
 # check of a written datasheet against a run
 
 def table_cells(line):
@@ -750,6 +816,7 @@ def generate(options):
     rows = read_rows(ROOT / CONFIG)
     run = need_folder(options.run, "the sign-off run folder")
     run_label = provenance(run)
+    earlier = None if options.earlier is None else (options.earlier, *read_earlier(options.earlier, rows))
     spec = run / "spec"
     values = read_values(spec / "values.csv", rows)
     pending_items = [(key, reason) for _, key, reason in limits.read_pending(ROOT / PENDING)]
@@ -875,6 +942,9 @@ def generate(options):
              "figure comes from: the schematic (transistors in ngspice), the loop model, an estimate from "
              "simulated sensitivities and device noise, the logic bench or the logic flow.", "",
              row_table(rows, values, pending)]
+
+    if earlier is not None:
+        text += earlier_section(rows, earlier, (run, run_label, values))
 
     text += ["## Bandwidth", "",
              "The bandwidth row is the unity-gain frequency of the open loop after band search and trim, as the "
@@ -1004,6 +1074,8 @@ def main(argv=None):
     parser.add_argument("--bist", type=Path, action="append", default=[],
                         help="a read-back folder of make bist, one corner each")
     parser.add_argument("--ci-times", default="build/ci.times", help="the times file of .ci/run, or none")
+    parser.add_argument("--earlier", type=Path, default=None,
+                        help="an earlier sign-off run folder whose worst figures are printed beside this run's")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--plots", type=Path, default=PLOTS)
     parser.add_argument("--python", default=os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"),
