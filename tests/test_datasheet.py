@@ -441,6 +441,15 @@ def test_earlier_section_names_both_runs(rows):
     assert section[-1].startswith("| " + " | ".join(datasheet.EARLIER_HEADING) + " |")
 
 
+def test_check_reads_the_row_table_beside_the_earlier_section(written, rows):
+    earlier = (EARLIER, *datasheet.read_earlier(EARLIER, rows))
+    present = (RUN, datasheet.provenance(RUN), datasheet.read_values(RUN / "spec" / "values.csv", rows))
+    written.write_text(written.read_text() + "\n" + "\n".join(datasheet.earlier_section(rows, earlier, present)))
+    assert datasheet.check(written, RUN, rows) == []
+    written.write_text(written.read_text().replace("| 3.079 | 3.611 |", "| 3.080 | 3.611 |"))
+    assert [line.split(":")[0] for line in datasheet.check(written, RUN, rows)] == ["bandwidth at ss"]
+
+
 def copied_earlier(tmp_path):
     folder = tmp_path / "earlier"
     shutil.copytree(EARLIER, folder)
