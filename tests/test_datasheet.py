@@ -431,6 +431,13 @@ def test_earlier_table_in_the_other_order(rows):
     assert "ring_gain_ratio" not in lines
 
 
+def test_signed_change_without_float_noise():
+    assert datasheet.signed_text(11.0 - 11.0001) == "-0.0001000"
+    assert datasheet.signed_text(0.0001 * 2) == "+0.0002000"
+    assert datasheet.signed_text(-158.65) == "-158.7"
+    assert datasheet.signed_text(0.0) == "0"
+
+
 def test_earlier_section_names_both_runs(rows):
     earlier = (EARLIER, *datasheet.read_earlier(EARLIER, rows))
     present = (RUN, datasheet.provenance(RUN), datasheet.read_values(RUN / "spec" / "values.csv", rows))

@@ -162,6 +162,9 @@ def read_earlier(folder, rows):
 
 
 def signed_text(value):
+    # a difference of two printed figures carries float noise (11.0 - 11.0001 is -9.99999999998e-05), so it is
+    # rounded to ten digits before its four are printed
+    value = float(f"{value:.10g}")
     return ("+" if value > 0 else "") + figure_text(value)
 
 
