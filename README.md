@@ -24,24 +24,199 @@ OpenROAD flow from `flow/`.
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
-model. Unless a table says otherwise, the figures below come from one run of `bash .ci/run` (whole
-`signoff run signoff/stofrac.toml`) on a clean clone of commit 84c5505, whose cells and model are those of the
-present commit, with TRIM_K 3037. That run ended SIGNOFF OPEN with 36 of 40 rows met, the four others being the
-logic flow's, which were not built then. The CI run of commit 8fa0ea8, which added the flow, the modulator's hold
-and the short test gate, gave every one of those figures again to the digit, met the four rows of the flow (Logic
-flow) and caught all four planted faults, and ended `SIGNOFF PASS`. The clean-clone CI run of commit eed1abf on
-the present benches, which make fewer and shorter deck runs, gave every figure of the tables again at its printed
-digits and ended `SIGNOFF PASS` with 40 of 40 rows and 4 of 4 faults; the few figures that moved beyond those
-digits are listed under CPU time. The clean-clone CI run of commit 92d284e, with the package in layers, the
-monitor read-back and the datasheet generator, left a values.csv identical to that of commit eed1abf and ended
-`SIGNOFF PASS` again. The generated datasheet, `doc/datasheet.md`, gathers every row at every corner with its
-margin and source from that run, beside the wire-load, whole-deck and read-back runs. The project's own open items (later work, and the known limits of the model and
-the benches) are listed in `signoff/pending`, which CI prints.
+model. Unless a table says otherwise, the figures below come from the sign-off run of commit f773db0 (branch of
+the half-gain ring, schematic), a whole `signoff run signoff/stofrac.toml` on the cells of the present commit with
+TRIM_K 1646. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults caught. The commits after
+it changed only tests, documents and the open items. It was made in a work tree, not on a clean clone in CI.
 
-The locked limits also carry three stretch rows, which every run prints and which gate nothing. In the run of
-commit eed1abf phase_margin_stretch (at least 60°) is met with 65.1° at ss, while jitter_integer_stretch (at most
-1.5 ps, 2.50 ps at tt) and bandwidth_stretch (3.4 to 4.6 MHz, 3.08 MHz at ss) are not; those two stand in
-`signoff/pending` with their figures (schematic and model, as their rows below).
+The earlier cells (the ring at its full gain, the pump at half its present current and R3 at 3.3 kΩ) were signed
+off by clean-clone CI runs. That of commit 84c5505 met 36 of 40 rows, the four others being the logic flow's,
+which was not built then. The CI run of commit 8fa0ea8 added the flow, the modulator's hold and the short test
+gate, met the four rows of the flow and caught all four planted faults. The CI runs of commits eed1abf (fewer and
+shorter deck runs), 92d284e (the package in layers, the monitor read-back and the datasheet generator) and a954171
+(the datasheet check) gave the same figures at their printed digits and ended `SIGNOFF PASS` with 40 of 40 rows
+and 4 of 4 faults. Where a change moved a figure that the reader needs, the earlier cells' figure from the CI run
+of commit a954171 stands beside the new one. The generated datasheet, `doc/datasheet.md`, gathers every row at
+every corner with its margin and source, beside the wire-load, whole-deck and read-back runs. It was generated
+from the runs of commit 92d284e and is still of the earlier cells. The project's own open items (later work, and
+the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
+
+The locked limits also carry three stretch rows, which every run prints and which gate nothing, and the project
+adds a fourth of its own. In the run of commit f773db0 jitter_integer_stretch (at most 1.5 ps) is met with
+1.32 ps at ss, and phase_margin_stretch (at least 60°) is met with 60.01° at ss, a margin of a hundredth of a
+degree that any change to the loop can take away. bandwidth_stretch (3.4 to 4.6 MHz) is not met, because the
+six cases span 3.37 MHz at ss to 4.65 MHz at ff, and the project's static_offset_stretch (at most 10 ps) is not
+met, with 18.2 ps at ss (seed 15). Those two stand in `signoff/pending` with their figures (schematic and model,
+as their rows below). On the earlier cells only phase_margin_stretch was met (65.1° at ss), with
+jitter_integer_stretch at 2.50 ps (tt) and bandwidth_stretch at 3.08 MHz (ss).
+
+### Half the ring's gain and twice the pump
+
+On the earlier cells integer jitter was 2.50 ps against the limit of 3 ps, the thinnest margin of the loop's
+rows, and R1 and R3 made most of it. The ring's gain at the lock points was three times the plan's, and at a
+fixed crossover the noise of R1 and R3 reaches the output in proportion to the ring's gain over the pump current.
+The ring now runs at about half its gain, with a header of 1300 fins and an always-on bypass of 1000 fins (each
+of two stacked devices), and the bank's steps are placed again at 9 to 10 % for the narrower bands (Ring page).
+The pump's levels are doubled, 16.42 to 78.22 µA at tt, by halving every resistor of the level tree and doubling
+every tree switch and the pass device, with R_d at 2 × 2.3375 kΩ, 10 pF on vref and 2 pF on pg (Pump page). R3
+is halved to 1.65 kΩ and C3 doubled to 0.98 pF, which keeps their pole, and the calibration reference's series
+switch, which R3 includes, is doubled with it. TRIM_K is 1646, the middle of the window of constants (1434 to
+1890) that kept every case inside the bandwidth row on the first blocks runs of these cells. The ring's gain at
+a lock point is now read from runs 10 mV either side (5 mV on the earlier cells). The offset bench runs tt, ss and
+ff in one command, takes its side points at the ends of each lock band's lock range, and screens seeds 1 to 16 at
+the corner whose nominal figure is the largest.
+
+Every row of the specification and of the project, with the worst figure over tt, ss and ff and its corner (or
+the span of the three corners for the bandwidth rows), from the two runs' values.csv:
+
+| row | limit | earlier cells (CI run of commit a954171) | half-gain ring and doubled pump (run of commit f773db0) | state now |
+|---|---|---|---|---|
+| range_low | ≤ 4.75 GHz | 4.21 GHz (ff) | 4.14 GHz (ff) | met |
+| range_high | ≥ 6.0 GHz | 6.79 GHz (ss) | 6.81 GHz (ss) | met |
+| band_overlap | ≥ 20 % | 224 % (ss) | 65 % (ss) | met |
+| reference_spur | ≤ −35 dBc | −82.1 dBc (ss) | −88.1 dBc (ss) | met |
+| fractional_spur | ≤ −35 dBc | −62.5 dBc (ff) | −64.9 dBc (ss) | met |
+| phase_margin | ≥ 55° | 65.14° (ss) | 60.01° (ss) | met |
+| bandwidth | 2.8 to 5.2 MHz | 3.08 (ss) to 3.79 MHz (tt) | 3.37 (ss) to 4.65 MHz (ff) | met |
+| jitter_integer | ≤ 3 ps | 2.50 ps (tt) | 1.32 ps (ss) | met |
+| jitter_fractional | ≤ 14 ps | 3.54 ps (ff) | 2.86 ps (ff) | met |
+| lock_time | ≤ 15 µs | 12.51 µs (ss) | 12.51 µs (ss) | met |
+| monitor_accuracy | ≤ 500 ppm | 140.8 ppm | 140.8 ppm | met |
+| power_analog | ≤ 30 mW | 8.33 mW | 8.89 mW | met |
+| power_logic | ≤ 5 mW | 0.572 mW | 0.558 mW | met |
+| model_agreement | ≤ 20 % | 4.2 % (tt) | 3.0 % (tt) | met |
+| lock_typical_frequency | ≤ 100 ppm | 52.5 ppm | 40.9 ppm | met |
+| lock_typical_phase | ≤ 50 ps | 9.6 ps | 9.6 ps | met |
+| lock_typical_count | 0 | 0 | 0 | met |
+| lock_frequency | ≤ 100 ppm | 52.6 ppm (ff) | 45.0 ppm (ff) | met |
+| lock_phase | ≤ 50 ps | 9.6 ps (tt) | 9.6 ps (tt) | met |
+| lock_count | 0 | 0 (every corner) | 0 (every corner) | met |
+| logic_bench | 0 | 0 | 0 | met |
+| logic_reset | 0 | 0 | 0 | met |
+| modulator_match | 0 | 0 | 0 | met |
+| timing_setup | ≥ 0 ns | 0.120 ns (slow) | 0.104 ns (slow) | met |
+| timing_hold | ≥ 0 ns | 0.0193 ns (fast) | 0.0181 ns (fast) | met |
+| routing | 0 | 0 | 0 | met |
+| jitter_fractional_stretch | ≤ 12 ps (stretch) | 3.54 ps (ff) | 2.86 ps (ff) | met |
+| jitter_integer_stretch | ≤ 1.5 ps (stretch) | 2.50 ps (tt) | 1.32 ps (ss) | met |
+| bandwidth_stretch | 3.4 to 4.6 MHz (stretch) | 3.08 (ss) to 3.79 MHz (tt) | 3.37 (ss) to 4.65 MHz (ff) | unmet |
+| phase_margin_stretch | ≥ 60° (stretch) | 65.14° (ss) | 60.01° (ss) | met |
+| ring_slope_agreement | ≤ 3 % | 0.80 % (ss) | 1.62 % (ff) | met |
+| pump_step_min | ≥ 10.5 % | 10.64 % (ss) | 10.64 % (ss) | met |
+| pump_step_max | ≤ 11.5 % | 11.00 % (ff) | 11.00 % (ff) | met |
+| pump_bandwidth | 2.8 to 5.2 MHz | 3.69 (ss) to 4.30 MHz (ff) | 3.82 (ss) to 4.46 MHz (ff) | met |
+| static_offset | ≤ 30 ps | 26.5 ps (ff) | 18.2 ps (ss, seed 15) | met |
+| static_offset_stretch | ≤ 10 ps (stretch) | no row then | 18.2 ps (ss, seed 15) | unmet |
+| pfd_reset_hold | ≥ 1 | 1 (every corner) | 1 (every corner) | met |
+| mmd_retime | 0 | 0 (every corner) | 0 (every corner) | met |
+| mmd_retime_divisions | ≥ 50 | 51 (every corner) | 51 (every corner) | met |
+| mmd_margin | ≥ 1 | 1.19 (ss) | 1.30 (ss) | met |
+| matching_pump | ≤ 5 % | 0.94 % (tt) | 0.94 % (tt) | met |
+| matching_ical | ≤ 5 % | 2.10 % (ss) | 2.04 % (ss) | met |
+| matching_iunit_r | ≤ 20 % | 7.87 % (tt) | 7.87 % (tt) | met |
+| matching_startup | ≤ 200 ns | 3.63 ns (tt) | 3.63 ns (tt) | met |
+| matching_pulse_balance | ≤ 5 ps | 2.54 ps (ss) | 2.53 ps (ss) | met |
+missing set()
+
+The jitter by source (ps rms, 10 kHz to 100 MHz, estimate from simulated sensitivities and device noise) at
+N = 19, the case that sets the integer row. On the half-gain ring it is set at ss. R1 falls to 50 to 57 % of its
+earlier figure, R3 to 35 to 40 % and the pump and bias to 69 to 72 %.
+
+| source | earlier cells, tt (sets the row) | earlier cells, ss | half-gain ring, tt | half-gain ring, ss (sets the row) |
+|---|---|---|---|---|
+| band, trim, K_vco | 9, 3, −8.86 GHz/V | 3, 6, −6.51 GHz/V | 8, 3, −4.53 GHz/V | 3, 5, −3.79 GHz/V |
+| crossover | 3.79 MHz | 3.59 MHz | 3.80 MHz | 3.66 MHz |
+| R1 | 1.73 | 1.64 | 0.87 | 0.93 |
+| R3 | 1.52 | 1.46 | 0.54 | 0.58 |
+| pump and bias | 0.92 | 0.79 | 0.64 | 0.56 |
+| ring (of it, the bypass) | 0.35 | 0.46 | 0.34 (0.17) | 0.47 (0.17) |
+| reference input, detector and divider | 0.07 | 0.10 | 0.07 | 0.10 |
+| total | 2.50 | 2.38 | 1.25 | 1.32 |
+
+At ff N = 19 gives 1.11 ps on the half-gain ring (R1 0.76, R3 0.46, pump and bias 0.60, ring 0.28 ps), against
+2.22 ps on the earlier cells, and the row's figure there, 1.15 ps, is set at N = 24.
+
+The ring's gain measured at the lock points of the loop rows (GHz/V, schematic, from the blocks bench):
+
+| corner | N = 19 | N = 21.5 | N = 24 |
+|---|---|---|---|
+| tt, earlier cells (±5 mV) | −8.86 (band 9) | −9.43 (band 7) | −10.07 (band 6) |
+| tt, half-gain ring (±10 mV) | −4.53 (band 8) | −5.01 (band 7) | −5.34 (band 6) |
+| ss, earlier cells | −6.51 (band 3) | −6.26 (band 2) | −7.69 (band 0) |
+| ss, half-gain ring | −3.79 (band 3) | −3.94 (band 2) | −3.94 (band 1) |
+| ff, earlier cells | −9.62 (band 15) | −11.79 (band 14) | −12.55 (band 12) |
+| ff, half-gain ring | −4.69 (band 14) | −6.30 (band 13) | −7.23 (band 12) |
+
+The pump's levels on the sink at V_M (codes 0 and 15) and I_cal, from the pump and blocks benches (schematic):
+
+| corner | earlier cells: levels, I_cal | doubled pump: levels, I_cal |
+|---|---|---|
+| tt | 8.21 to 39.11 µA, 17.01 µA | 16.42 to 78.22 µA, 34.03 µA |
+| ss | 6.65 to 30.80 µA, 13.59 µA | 13.30 to 61.56 µA, 27.19 µA |
+| ff | 10.80 to 51.61 µA, 22.42 µA | 21.61 to 103.23 µA, 44.83 µA |
+
+The static offset (ps, schematic). The earlier bench took its side points at V_M ± 30 mV and its seeds at ss, and
+the present one at the ends of each lock band's lock range and at the corner of the largest nominal figure, which
+is ss in this run.
+
+| corner | earlier cells: nominal, seeds | half-gain ring: nominal, seeds | at the loop's preset, earlier and now |
+|---|---|---|---|
+| tt | 17.0 (lock point of N = 19) | 6.2 (low end of N = 19) | 6.6, −0.6 |
+| ss | 13.6 (high end of N = 19); 22.2 (seed 15) | 13.3 (high end of N = 19); 18.2 (seed 15) | 6.3, 6.2 |
+| ff | 26.5 (lock point of N = 19) | 8.5 (high end of N = 21.5) | 16.0, 2.6 |
+
+The benches' own `cpu_s` in CPU-minutes. The earlier figures are from the clean-clone CI run of commit a954171 on
+eight cores, and the new ones from the sign-off run of commit f773db0 in a work tree, beside other work on the
+machine, so they compare only roughly (CPU time below).
+
+CPU| row | limit | earlier cells (CI run of commit a954171) | half-gain ring and doubled pump (run of commit f773db0) | state now |
+|---|---|---|---|---|
+| range_low | ≤ 4.75 GHz | 4.21 GHz (ff) | 4.14 GHz (ff) | met |
+| range_high | ≥ 6.0 GHz | 6.79 GHz (ss) | 6.81 GHz (ss) | met |
+| band_overlap | ≥ 20 % | 224 % (ss) | 65 % (ss) | met |
+| reference_spur | ≤ −35 dBc | −82.1 dBc (ss) | −88.1 dBc (ss) | met |
+| fractional_spur | ≤ −35 dBc | −62.5 dBc (ff) | −64.9 dBc (ss) | met |
+| phase_margin | ≥ 55° | 65.14° (ss) | 60.01° (ss) | met |
+| bandwidth | 2.8 to 5.2 MHz | 3.08 (ss) to 3.79 MHz (tt) | 3.37 (ss) to 4.65 MHz (ff) | met |
+| jitter_integer | ≤ 3 ps | 2.50 ps (tt) | 1.32 ps (ss) | met |
+| jitter_fractional | ≤ 14 ps | 3.54 ps (ff) | 2.86 ps (ff) | met |
+| lock_time | ≤ 15 µs | 12.51 µs (ss) | 12.51 µs (ss) | met |
+| monitor_accuracy | ≤ 500 ppm | 140.8 ppm | 140.8 ppm | met |
+| power_analog | ≤ 30 mW | 8.33 mW | 8.89 mW | met |
+| power_logic | ≤ 5 mW | 0.572 mW | 0.558 mW | met |
+| model_agreement | ≤ 20 % | 4.2 % (tt) | 3.0 % (tt) | met |
+| lock_typical_frequency | ≤ 100 ppm | 52.5 ppm | 40.9 ppm | met |
+| lock_typical_phase | ≤ 50 ps | 9.6 ps | 9.6 ps | met |
+| lock_typical_count | 0 | 0 | 0 | met |
+| lock_frequency | ≤ 100 ppm | 52.6 ppm (ff) | 45.0 ppm (ff) | met |
+| lock_phase | ≤ 50 ps | 9.6 ps (tt) | 9.6 ps (tt) | met |
+| lock_count | 0 | 0 (every corner) | 0 (every corner) | met |
+| logic_bench | 0 | 0 | 0 | met |
+| logic_reset | 0 | 0 | 0 | met |
+| modulator_match | 0 | 0 | 0 | met |
+| timing_setup | ≥ 0 ns | 0.120 ns (slow) | 0.104 ns (slow) | met |
+| timing_hold | ≥ 0 ns | 0.0193 ns (fast) | 0.0181 ns (fast) | met |
+| routing | 0 | 0 | 0 | met |
+| jitter_fractional_stretch | ≤ 12 ps (stretch) | 3.54 ps (ff) | 2.86 ps (ff) | met |
+| jitter_integer_stretch | ≤ 1.5 ps (stretch) | 2.50 ps (tt) | 1.32 ps (ss) | met |
+| bandwidth_stretch | 3.4 to 4.6 MHz (stretch) | 3.08 (ss) to 3.79 MHz (tt) | 3.37 (ss) to 4.65 MHz (ff) | unmet |
+| phase_margin_stretch | ≥ 60° (stretch) | 65.14° (ss) | 60.01° (ss) | met |
+| ring_slope_agreement | ≤ 3 % | 0.80 % (ss) | 1.62 % (ff) | met |
+| pump_step_min | ≥ 10.5 % | 10.64 % (ss) | 10.64 % (ss) | met |
+| pump_step_max | ≤ 11.5 % | 11.00 % (ff) | 11.00 % (ff) | met |
+| pump_bandwidth | 2.8 to 5.2 MHz | 3.69 (ss) to 4.30 MHz (ff) | 3.82 (ss) to 4.46 MHz (ff) | met |
+| static_offset | ≤ 30 ps | 26.5 ps (ff) | 18.2 ps (ss, seed 15) | met |
+| static_offset_stretch | ≤ 10 ps (stretch) | no row then | 18.2 ps (ss, seed 15) | unmet |
+| pfd_reset_hold | ≥ 1 | 1 (every corner) | 1 (every corner) | met |
+| mmd_retime | 0 | 0 (every corner) | 0 (every corner) | met |
+| mmd_retime_divisions | ≥ 50 | 51 (every corner) | 51 (every corner) | met |
+| mmd_margin | ≥ 1 | 1.19 (ss) | 1.30 (ss) | met |
+| matching_pump | ≤ 5 % | 0.94 % (tt) | 0.94 % (tt) | met |
+| matching_ical | ≤ 5 % | 2.10 % (ss) | 2.04 % (ss) | met |
+| matching_iunit_r | ≤ 20 % | 7.87 % (tt) | 7.87 % (tt) | met |
+| matching_startup | ≤ 200 ns | 3.63 ns (tt) | 3.63 ns (tt) | met |
+| matching_pulse_balance | ≤ 5 ps | 2.54 ps (ss) | 2.53 ps (ss) | met |
+missing set()
 
 ### Closed loop on transistors, N = 21.5
 
@@ -50,20 +225,28 @@ voltages, with the divider edge 250 ps behind the reference, and then the same s
 whole deck takes over 30 CPU-minutes, two runs serve in its place: a settling run with the ring and dividers
 behavioural, fitted at the corner, and ten reference cycles on transistors alone, started from the same 250 ps
 error. Every corner runs that split in CI. The specification allows it where the whole deck takes over 30
-CPU-minutes, and every whole deck on the present cells did: 44.2 CPU-minutes at tt and 47.0 at ff with the
+CPU-minutes, and every whole deck on the earlier cells did: 44.2 CPU-minutes at tt and 47.0 at ff with the
 bench's two probes, each timed on a core of its own (below), and 31.5 at ss beside other runs. The sign-off's CPU
-budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record.
+budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record. It has
+not been run on the half-gain ring and doubled pump at any corner.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 52.5 ppm | 19.0 ppm | 52.6 ppm | settling run | schematic, ring and dividers behavioural |
-| lock_phase | ≤ 50 ps | 9.6 ps | 3.6 ps | 6.1 ps | settling run | schematic, ring and dividers behavioural |
+| lock_frequency | ≤ 100 ppm | 40.9 ppm | 24.0 ppm | 45.0 ppm | settling run | schematic, ring and dividers behavioural |
+| lock_phase | ≤ 50 ps | 9.6 ps | 3.8 ps | 6.8 ps | settling run | schematic, ring and dividers behavioural |
 | lock_count | 0 | 0 of 10 | 0 of 10 | 0 of 10 | transistor run | schematic |
-| power_analog (tt) | ≤ 30 mW | 8.33 mW | | | tt transistor run | schematic |
-| model_agreement | ≤ 20 % | 4.2 % | 2.0 % | 3.7 % | same start in the model | model against schematic |
-| wrong-sign corrections (own figure) | | 0 of 9 | 0 of 10 | 0 of 8 | transistor run | schematic |
+| power_analog (tt) | ≤ 30 mW | 8.89 mW | | | tt transistor run | schematic |
+| model_agreement | ≤ 20 % | 3.0 % | 2.8 % | 1.8 % | same start in the model | model against schematic |
+| wrong-sign corrections (own figure) | | 0 of 9 | 0 of 10 | 0 of 9 | transistor run | schematic |
 
-Loop bench of the CI run of commit 84c5505. The lock_typical rows take the tt figures.
+Loop bench of the sign-off run of commit f773db0 (branch of the half-gain ring, schematic). The lock_typical rows
+take the tt figures. On the earlier cells (CI run of commit a954171) the same split gave 52.5, 19.0 and 52.6 ppm,
+9.6, 3.6 and 6.1 ps, 8.33 mW at tt and a model agreement of 4.2, 2.0 and 3.7 %. The transistor runs read
+5.66 mW at ss and 13.79 mW at ff (5.72 and 13.07 mW on the earlier cells). In the transistor decks the ring with
+rst held ran −184, −1891 and +3210 ppm from the ring deck at the same voltage at tt, ss and ff (+420, −330 and
++1247 ppm on the earlier cells), which the bench takes out by moving its start voltage once.
+
+The whole decks in the table below are of the earlier cells of commit 9c2a17d.
 
 | whole deck, 120 cycles (schematic, outside CI) | tt | ss | ff |
 |---|---|---|---|
