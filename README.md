@@ -284,28 +284,39 @@ output at ss, and its pulse pairs left up to 2.8 fC on the filter, so the loop a
 static offset reached 92.5 ps at seed 6 (sign-off run of commit 17e7e43, schematic). Two attempts are recorded
 in the cp failure notes.
 
-The offset bench (`signoff sim signoff/stofrac.toml offset`) runs the logic's band search, gain counts and trim on
-the ring deck for N = 19, 21.5 and 24, and finds the divider lag at which the joined detector, pump, filter and
-calibration reference leave no net charge per reference cycle at each lock point and at V_M ± 30 mV in the same
-band and trim. At ss it screens seeds 1 to 16 of 10 mV offsets on every device at the worst nominal point and runs
-the three worst again at the full step. The short pump bench (`signoff sim signoff/stofrac.toml pump`) reads the
+The offset bench (`signoff sim signoff/stofrac.toml offset`) runs tt, ss and ff in one command. At each corner it
+runs the logic's band search, gain counts and trim on the ring deck for N = 19, 21.5 and 24, and finds the divider
+lag at which the joined detector, pump, filter and calibration reference leave no net charge per reference cycle
+at each lock point and at both ends of each lock band's lock range, in the same band and trim. An end of the lock
+range is where the ring deck reaches the geometric midpoint to the neighbouring band at V_M, 34 to 69 mV from V_M
+in this run. At the corner whose nominal figure is the largest it screens seeds 1 to 16 of 10 mV offsets on every
+device at the worst nominal point, and runs the three worst again at the full step. The short pump bench (`signoff sim signoff/stofrac.toml pump`) reads the
 16 levels on the sink at V_M and runs the logic's band search and trim at N = 21.5 on the ring there, and its
 bandwidth is a row of the model, which the planted pump fault moves.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| static_offset (own row) | ≤ 30 ps | 17.0 ps | 22.2 ps (seed 15) | 26.5 ps | schematic |
-| static offset at the loop's preset (information, screened) | | 6.6 ps | 6.3 ps | 16.0 ps | schematic |
+| static_offset (own row) | ≤ 30 ps | 6.2 ps | 18.2 ps (seed 15) | 8.5 ps | schematic |
+| static_offset_stretch (own row, stretch) | ≤ 10 ps | | 18.2 ps (seed 15) | | schematic |
+| static offset at the loop's preset (information, screened) | | −0.6 ps | 6.2 ps | 2.6 ps | schematic |
 | pump_step_min, pump_step_max (own rows) | 10.5 to 11.5 % | 10.94 to 10.98 % | 10.64 to 10.78 % | 10.97 to 11.00 % | schematic, sink at V_M |
-| pump_bandwidth (own row) | 2.8 to 5.2 MHz | 3.96 MHz | 3.69 MHz | 4.30 MHz | model on the schematic's pump levels and ring gain |
+| pump_bandwidth (own row) | 2.8 to 5.2 MHz | 4.04 MHz | 3.82 MHz | 4.46 MHz | model on the schematic's pump levels and ring gain |
 
-Offset and pump benches of the CI run of commit 84c5505. At ss the worst nominal point is the high end of N = 19's
-lock range (band 3, trim 6, 0.3386 V, +13.6 ps at the full step); over seeds 1 to 16 there the screen reads −6.6
-to +22.3 ps, and the three worst seeds at the full step give +22.2 (seed 15), +13.9 (seed 3) and +13.7 ps (seed
-6). At tt and ff the bench runs the nominal devices only. The pump deck (`benches/pump.sp`) starts at its
+Offset and pump benches of the sign-off run of commit f773db0 (branch of the half-gain ring, schematic). The
+static offset rows take the largest magnitude over the three corners and the seeds, which the bench prints once
+(18.2 ps, set at ss). The nominal figures are 6.2 ps at tt (low end of N = 19's lock range), 13.3 ps at ss and
+8.5 ps at ff (high end of N = 21.5's), so the seeds ran at ss. There the worst nominal point is the high end of
+N = 19's lock range (band 3, trim 5, 0.3710 V, +13.3 ps at the full step). Over seeds 1 to 16 the screen reads
+−2.2 to +20.8 ps, and the three worst seeds at the full step give +18.2 (seed 15), +14.9 (seed 3) and +13.0 ps
+(seed 6). On the earlier cells, with side points at V_M ± 30 mV and the seeds always at ss, the row read 26.5 ps
+at ff (nominal, lock point of N = 19), 17.0 ps at tt and 22.2 ps at ss (seed 15), and the pump bench's bandwidth
+3.96, 3.69 and 4.30 MHz (CI run of commit a954171). The two benches take different side points, so their
+nominal figures compare only roughly. The pump deck (`benches/pump.sp`) starts at its
 operating point at the code and voltage under test, so it reads a settled pump; I_cal has its own deck
-(`benches/ical.sp`). Over the 16 codes at 0.20 V, V_M and 0.45 V the source lies within 2.2 % of the sink at
-every corner and crossing (scratch sweep, Pump page). The pump's 16 levels are 8.21 to 39.11 µA at V_M at tt.
+(`benches/ical.sp`). The pump's 16 levels are 16.42 to 78.22 µA at V_M at tt (8.21 to 39.11 µA on the earlier
+cells), and the steps did not move beyond their fourth digit. Over the 16 codes at 0.20 V, V_M and 0.45 V the
+source lies within 1.62 % of the sink at every corner and crossing (ff, code 15 at 0.45 V), against 2.2 % on the
+earlier levels (scratch sweeps, Pump page).
 
 ### Blocks bench
 
@@ -313,31 +324,34 @@ The blocks bench (`make model`) measures every block at the corner, fits the mod
 runs it: the range rows from the ring's 16 bands over the control window, the loop rows from the model's band
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
 start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
-voltage, from a ring run 5 mV either side, and never the slope of a fitted curve. Blocks bench of the CI run of
-commit 84c5505.
+voltage, from a ring run 10 mV either side, and never the slope of a fitted curve. Blocks bench of the sign-off
+run of commit f773db0 (branch of the half-gain ring); the earlier cells' figures at each corner are in the
+datasheet and the Blocks bench page.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| range_low | ≤ 4.75 GHz | 2.39 GHz | 1.46 GHz | 4.21 GHz | schematic |
-| range_high | ≥ 6.0 GHz | 10.88 GHz | 6.79 GHz | 17.63 GHz | schematic |
-| band_overlap | ≥ 20 % | 271 % | 224 % | 342 % | schematic |
-| phase_margin | ≥ 55° | 66.8° | 65.1° | 67.7° | model on the measured gain |
-| bandwidth | 2.8 to 5.2 MHz | 3.79 MHz | 3.08 MHz | 3.61 MHz | model on the measured gain |
-| lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 12.51 µs | model |
-| reference_spur (ss) | ≤ −35 dBc | | −82.1 dBc | | schematic detector and pump, with the ring's measured gain |
-| fractional_spur | ≤ −35 dBc | −78.7 dBc | −64.2 dBc | −62.5 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
-| jitter_integer | ≤ 3 ps | 2.50 ps | 2.38 ps | 2.25 ps | estimate from simulated sensitivities and device noise |
-| jitter_fractional | ≤ 14 ps (stretch 12) | 3.09 ps | 2.59 ps | 3.54 ps | estimate, with the modulator's part from the model |
-| ring_slope_agreement (own row) | ≤ 3 % | 0.68 % | 0.80 % | 0.34 % | model against schematic |
-| bandwidth over the six cases (information) | | 3.79 to 4.19 MHz | 3.08 to 3.71 MHz | 3.61 to 4.31 MHz | model on the measured gain |
-| closed-loop −3 dB, peaking (information) | | 5.73 MHz, 0.89 dB | 4.74 MHz, 0.78 dB | 5.18 MHz, 1.31 dB | model on the measured gain |
+| range_low | ≤ 4.75 GHz | 2.33 GHz | 1.40 GHz | 4.14 GHz | schematic |
+| range_high | ≥ 6.0 GHz | 10.80 GHz | 6.81 GHz | 17.26 GHz | schematic |
+| band_overlap | ≥ 20 % | 88 % | 65 % | 128 % | schematic |
+| phase_margin | ≥ 55° | 62.80° | 60.01° | 65.28° | model on the measured gain |
+| bandwidth | 2.8 to 5.2 MHz | 4.52 MHz | 3.37 MHz | 4.65 MHz | model on the measured gain |
+| lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 11.42 µs | model |
+| reference_spur (ss) | ≤ −35 dBc | | −88.1 dBc | | schematic detector and pump, with the ring's measured gain |
+| fractional_spur | ≤ −35 dBc | −76.5 dBc | −64.9 dBc | −66.7 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
+| jitter_integer | ≤ 3 ps (stretch 1.5) | 1.25 ps | 1.32 ps | 1.15 ps | estimate from simulated sensitivities and device noise |
+| jitter_fractional | ≤ 14 ps (stretch 12) | 2.12 ps | 1.74 ps | 2.86 ps | estimate, with the modulator's part from the model |
+| ring_slope_agreement (own row) | ≤ 3 % | 0.23 % | 0.17 % | 1.62 % | model against schematic |
+| bandwidth over the six cases (information) | | 3.80 to 4.52 MHz | 3.37 to 4.01 MHz | 3.49 to 4.65 MHz | model on the measured gain |
+| closed-loop −3 dB, peaking (information) | | 7.48 MHz, 0.82 dB | 5.54 MHz, 0.77 dB | 7.22 MHz, 1.12 dB | model on the measured gain |
 
 The bandwidth is the unity-gain frequency of the open loop, as the locked limits define it. The closed-loop
 −3 dB frequency of the case that sets the row and its peaking are printed beside it as information.
-ring_slope_agreement is the project's row on the model's spline through the ring table against the ±5 mV pairs
-at the lock points. On the present pump the ss bandwidth fell from 3.39 to 3.08 MHz (N = 21.5, I_cal +5 %,
-trim 6), because the source now meets the sink at the output's voltage and the mean pump level at the lock point
-moved with it; it keeps 10 % of the row free.
+ring_slope_agreement is the project's row on the model's spline through the ring table against the ±10 mV pairs
+at the lock points. The bandwidth row is set at ff (N = 24, I_cal −5 %, trim 2), 0.55 MHz inside its upper limit, and
+the phase margin at ss (N = 19, I_cal −5 %, trim 6). The band overlap fell from 224 to 65 % at ss, because each
+band spans about half as much at half the gain while the steps stay near 10 %. The earlier cells' ss bandwidth,
+3.08 MHz, kept 10 % of the row free. ring_slope_agreement rose to 1.62 % at ff, the corner of the three where
+the half-gain ring's local gain bends most over the lock range (Ring page).
 
 The reference spur is estimated at ss from the joined detector, pump, filter and calibration reference at each
 lock point, with the trimmed pump level and the divider edge at the loop's static offset. The ripple on vtune at
@@ -348,31 +362,35 @@ the lock point. The nominal devices and the worst of seeds 1 to 16 (chosen by it
 The fractional spur is the largest line over 64 words (16 near 0 and 16 near 1 in steps of 2⁻¹⁴, 16 around
 0.5 with 0x80000, 16 drawn from a fixed seed) at N_int = 21, each 2¹⁶ reference cycles of the event-driven model
 after 4096 cycles of settling, with the pump's fitted source and sink, the detector's measured pulses and the
-pump's charge at coincident edges, which the blocks bench now measures at the N = 21.5 lock point with one run of
-the spur deck at zero lag (0.146, 0.145 and 0.157 fC at tt, ss and ff). A line counts when it stands 12 dB over a
-running median of the spectrum. The worst line is at word 0xFFE00 at ff (122 kHz, −62.5 dBc); at ss it is at
-0x80000 (62.5 MHz, −64.2 dBc). The sweep takes 17 to 20
-CPU-seconds a corner (Fractional spur page).
+pump's charge at coincident edges, which the blocks bench measures at the N = 21.5 lock point with one run of
+the spur deck at zero lag (0.208, 0.231 and 0.329 fC at tt, ss and ff as the model takes it, against 0.146, 0.145
+and 0.157 fC on the earlier cells). A line counts when it stands 12 dB over a running median of the spectrum. The
+worst line is now at word 0x80000 at ss (62.5 MHz, −64.9 dBc); at ff it is at 0xFFD40 (168 kHz, −66.7 dBc). On the
+earlier cells it was at 0xFFE00 at ff (122 kHz, −62.5 dBc). The sweep takes 18 to 19 CPU-seconds a corner
+(Fractional spur page).
 
 The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise
 analysis. The ring's phase noise comes from 20 charge kicks in one transient (its impulse sensitivity at x0, x1,
 x2 and the header node) and `.noise` at its bias points, and the pump, R1 and R3 and the reference path from
 `.noise` or 4kTR, each carried through the linear loop at its case's lock point with the ring's measured gain.
-The worst integer case is now tt at N = 19 (trim 3, 3.79 MHz): R1 1.73 ps, R3 1.52, pump and bias 0.92, ring
-0.35 and the reference path 0.07 ps, 2.50 ps in all. At ss (N = 19) R1 and R3 give 1.64 and 1.46 ps, the pump
-and bias 0.79, the ring 0.46 and the reference path 0.10 ps. The kit's model cards carry no noise parameters,
-so the device noise rests on the BSIM-CMG defaults, and that stands in `signoff/pending`. `make budget
-CORNER=ss` prints the table by source and writes the plot below (Jitter estimate page; the plot is from the run of
-`make budget CORNER=ss` on commit 6410168, on the earlier pump).
+The worst integer case is now ss at N = 19 (band 3, trim 5, 3.66 MHz): R1 0.93 ps, R3 0.58, pump and bias
+0.56, ring 0.47 (of which the bypass 0.17) and the reference path 0.10 ps, 1.32 ps in all. On the earlier cells
+it was tt at N = 19, with 2.50 ps (table above). The kit's model cards carry no noise parameters, so the device
+noise rests on the BSIM-CMG defaults, and that stands in `signoff/pending`. `make budget CORNER=ss` prints the
+table by source and writes the plot below (Jitter estimate page). The plot is from the run of `make budget
+CORNER=ss` on commit 6410168, on the earlier ring and pump, and `make budget` has not been run on the present
+cells.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
-The ring's measured gain at the lock points is 8.86 to 10.20 GHz/V at tt, 6.21 to 7.69 at ss and 9.62 to 12.93
-at ff. TRIM_K 3037 is the middle of the window of constants that kept every case inside the row on the first
-blocks runs of the reworked ring (cells of commit b783290, window 2457 to 3754). At the four crossings, which the
-constant was not chosen on, the bandwidth lay inside the row on the earlier pump (Crossings page). The row missed
-on the measured gain with the earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed
-the pump levels for its gain (Bandwidth failure note).
+The ring's measured gain at the lock points of the loop rows is 4.53 to 5.34 GHz/V at tt, 3.79 to 3.94 at ss
+and 4.69 to 7.23 at ff (8.86 to 10.07, 6.26 to 7.69 and 9.62 to 12.55 on the earlier cells). TRIM_K 1646 is the
+middle of the window of constants (1434 to 1890) that kept every case inside the bandwidth row on the first
+blocks runs of the half-gain ring and doubled pump. The earlier cells took 3037, the middle of 2457 to 3754. The
+blocks bench has not been run at the four crossings on the present cells, and those runs are in progress; on the
+earlier pump the bandwidth lay inside the row at every crossing (Crossings page). The row once missed on the
+measured gain with a still earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed the
+pump levels for its gain (Bandwidth failure note).
 
 ![ring tuning at tt](plots/ring_tuning_tt.png)
 
@@ -384,33 +402,42 @@ window edge. It counts every division there with the arrival of p swept over the
 geometrically between 1 and 2 times the requirement, each step counting every modulus from 16 to 27. It makes
 two steps, and a third wherever an input that miscounted lies more than 2^(1/8) above the highest that counted,
 so the margin is read to within 9 %; where every step counts, 1.68 bounds the margin from below. Mmd bench of the
-CI run of commit 84c5505.
+sign-off run of commit f773db0 (branch of the half-gain ring).
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| requirement (information) | | 8.24 GHz (band 6 at 0.20 V) | 8.15 GHz (band 0 at 0.20 V) | 9.93 GHz (band 8 at V_M) | schematic ring |
+| requirement (information) | | 8.28 GHz (band 4 at V_M) | 7.65 GHz (band 0 at V_M) | 9.76 GHz (band 8 at V_M) | schematic ring |
 | mmd_retime (own row) | 0 | 0 of 51 | 0 of 51 | 0 of 51 | schematic |
-| mmd_margin (own row) | ≥ 1 | 1.68 | 1.19 | 1.68 | schematic |
+| mmd_margin (own row) | ≥ 1 | 1.68 | 1.30 | 1.68 | schematic |
 
-At twice the wire load the requirement holds at every corner, with the least margin at ss (1.00: counted at
-8.128 GHz, the requirement there, and missed at 9.666 GHz; make wireload run of commit 84c5505, Wire loads
-below). The logic bench has two cases in which the model's divider drops one ring edge in two above
+On the half-gain ring the fastest ring that the loop can reach is a band that the search visits at V_M at every
+corner, because the chosen bands run slower at the window's low edge than before. At ss the divider counted every
+division at 9.93 GHz and missed 4 of 13 at 10.83 GHz, so its margin is 1.30 against 1.19 on the earlier cells
+(requirements of 8.24, 8.15 and 9.93 GHz then, CI run of commit a954171).
+
+At twice the wire load the requirement held at every corner on the earlier cells, with the least margin at ss
+(1.00: counted at 8.128 GHz, the requirement there, and missed at 9.666 GHz; make wireload run of commit 84c5505,
+Wire loads below). make wireload has not been run on the present cells. The logic bench has two cases in which the model's divider drops one ring edge in two above
 0.98 N times the reference: both end with lock_fail and irq, and with auto_recal the logic calibrates once more
 and then stays flagged.
 
 ### Matching
 
 The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
-bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Matching bench of the CI run of
-commit 84c5505. These are the project's own rows.
+bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Matching bench of the sign-off run
+of commit f773db0 (branch of the half-gain ring). These are the project's own rows.
 
 | row | target | tt, worst seed | ss | ff | from |
 |---|---|---|---|---|---|
-| matching_pump (sink against source over the window) | ≤ 5 % | 0.94 % (seed 15) | 0.45 % | 0.40 % | schematic |
-| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.72 % (seed 15) | 2.10 % | 0.22 % | schematic |
+| matching_pump (sink against source over the window) | ≤ 5 % | 0.94 % (seed 15) | 0.50 % | 0.21 % | schematic |
+| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.68 % (seed 6) | 2.04 % | 0.14 % | schematic |
 | matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % (seed 12) | 3.26 % | 0.30 % | schematic |
 | matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns (seed 8) | 3.34 ns | 2.90 ns | schematic |
-| matching_pulse_balance (up less dn at the output switch gates, nominal) | ≤ 5 ps | 0.96 ps | 2.54 ps | 0.81 ps | schematic |
+| matching_pulse_balance (up less dn at the output switch gates, nominal) | ≤ 5 ps | 0.96 ps | 2.53 ps | 0.81 ps | schematic |
+
+On the earlier pump the same bench read 0.94, 0.45 and 0.40 % for the pump's match, 0.72 (seed 15), 2.10 and
+0.22 % for I_cal, and 2.54 ps at ss for the pulse balance (CI run of commit a954171). The bias rows read
+the same as there.
 
 Each pump switch gate has its own two-inverter buffer, so the detector's four outputs see equal loads and the two
 output switches get matched edges (Matching page).
@@ -418,9 +445,12 @@ output switches get matched edges (Matching page).
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Logic bench of the CI run of commit 8fa0ea8, on the model's
-parameters fitted to the blocks bench at tt, ss and ff on the present pump (`tests/cases/fitted_*.json`, written
-by `python3 -m stofrac.models.fit` from `signoff sim signoff/stofrac.toml blocks` runs on the cells of commit 9c2a17d).
+loop model, the reset test and the modulator match. Logic bench of the sign-off run of commit f773db0, with the
+RTL's and the model's TRIM_K at 1646 and the model's parameters fitted to the blocks bench at tt, ss and ff on the
+earlier cells, which `tests/cases/fitted_*.json` held at that commit. The fits of the half-gain ring and doubled
+pump (`python3 -m stofrac.models.fit` on that run's blocks benches) were committed after it, and the logic bench
+has not yet been run on them in a sign-off run. The count of checks and cases comes from the CI run of commit
+8fa0ea8, because the run of commit f773db0 prints only the failures, which are 0.
 
 | row | limit | figure | from |
 |---|---|---|---|
@@ -455,7 +485,9 @@ criterion and the figures.
 
 `make bist` reads the monitor's code as a tester would: through the register bus, with test_mode and short_gate
 set, on the transistor ring and div16 held at the lock point of N = 21.5, the logic in d_cosim (Monitor read-back
-page). The runs of `make bist CORNER=C` on a clean clone of commit 92d284e (schematic):
+page). The runs of `make bist CORNER=C` on a clean clone of commit 92d284e (schematic), on the earlier cells.
+`make bist` has not been run on the half-gain ring and doubled pump; it now reads at band 7 and 0.3066 V at tt,
+the lock point of N = 21.5 in the present fits.
 
 | corner | code (256-cycle gate) | frequency of the code | ring over the gate | difference |
 |---|---|---|---|---|
@@ -473,21 +505,25 @@ runs outside CI. On the model the 4,096-cycle test gate over 26 frequencies from
 project's own `flow/config.mk` and `flow/constraint.sdc` only, and measures the routed block (Logic flow page).
 Synthesis reads the SystemVerilog with read_slang; placement, clock trees and routing are repaired and timed at
 the slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) libraries with a 5 % derate, with ref_clk at 4.0 ns, div_clk at
-1.6 ns and mon_clk at 1.5 ns, and p given a whole division period. Flow bench of the CI runs of commit 8fa0ea8 (both gave these figures).
+1.6 ns and mon_clk at 1.5 ns, and p given a whole division period. Flow bench of the sign-off run of commit
+f773db0, whose logic carries TRIM_K 1646. The CI runs of commit 8fa0ea8 and a954171 on the logic with TRIM_K 3037
+gave 0.120 ns of setup slack (slow), 0.019 ns of hold slack (fast) and 0.572 mW.
 
 | row | limit | figure | from |
 |---|---|---|---|
-| timing_setup | ≥ 0 ns | 0.120 ns (slow; 0.878 ns at fast) | routed layout, extracted, each corner timed alone in OpenSTA |
-| timing_hold | ≥ 0 ns | 0.019 ns (fast; 0.044 ns at slow) | routed layout, extracted, each corner timed alone in OpenSTA |
+| timing_setup | ≥ 0 ns | 0.104 ns (slow; 0.862 ns at fast) | routed layout, extracted, each corner timed alone in OpenSTA |
+| timing_hold | ≥ 0 ns | 0.018 ns (fast; 0.050 ns at slow) | routed layout, extracted, each corner timed alone in OpenSTA |
 | routing | 0 | 0 violations | detailed router |
-| power_logic (tt) | ≤ 5 mW | 0.572 mW | routed layout at the typical library, with the activity of a gate-level run in fractional lock |
+| power_logic (tt) | ≤ 5 mW | 0.558 mW | routed layout at the typical library, with the activity of a gate-level run in fractional lock |
 
 The power takes the switching activity of the routed netlist in the logic bench's harness: a cold start at
 N = 21 + 0x5A5A5/2^20 on the tt fit, and 2,048 reference cycles from 64 cycles after LOCK, with every pin
-annotated from that run. mon_clk's 1.5 ns covers a ring of 10.67 GHz, 1.29 times the fastest band that the band
-search visits (8.27 GHz, band 8 at ff). The routed block has 5,369 cells (514 flip-flops) in 649 µm² at 45 % of
-its core. The flow took 688 CPU-seconds and the whole bench 722 on 2 cores in the CI run of commit cc275b0
-(CPU time below), with the same figures.
+annotated from that run. mon_clk's 1.5 ns covers a ring of 10.67 GHz. The run of commit f773db0 read the fastest
+band that the band search visits from the earlier cells' fit (8.27 GHz, band 8 at ff, a ratio of 1.29). On the
+half-gain ring the pump bench of that run found band 8 at V_M at 8.13 GHz at ff, a ratio of 1.31. The routed block
+had 5,369 cells (514 flip-flops) in 649 µm² at 45 % of its core in the CI run of commit cc275b0, and the cell
+count was not read again with TRIM_K 1646. The flow took 813 CPU-seconds and the whole bench 866 on 2 cores in
+the run of commit f773db0 (896 and 955 in the CI run of commit a954171).
 
 ![routed logic](plots/logic_routed.png)
 
@@ -519,14 +555,15 @@ one in the logic and one in the flow's configuration.
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.07, 6.38 and 7.05 MHz at tt, ss and ff (trim 10, 13 and 7) |
+| `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.04, 6.40 and 7.24 MHz at tt, ss and ff (trim 10, 12 and 7) |
 | `reset_gate_input` | the reset gate's two rst inputs tied to vss, so rst never holds the detector's latches | pfd_reset_hold | 0 at tt, ss and ff |
 | `modulator_hold_run` | the hold left out of the modulator's run flag, so it starts from the seed a division early after the close | logic_bench | 2 failed checks (division 4 after the close: 23 against 21 at ff, 26 against 23 at ss) |
-| `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 845 violations left |
+| `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 789 violations left |
 
-The figures come from the faults check of the CI run of commit 8fa0ea8, which caught all four (4 of 4, 341 s of
-wall time); the two circuit faults gave the same figures in the run of commit 84c5505, and the eight-core CI run
-of commit eed1abf caught all four with the same figures (315 s). Where the detailed router leaves violations, the
+The figures come from the faults check of the sign-off run of commit f773db0, which caught all four (4 of 4,
+239 s of wall time), with the patch of `gain_step_resistor` made for the present R_d. On the earlier cells the CI
+runs of commits 8fa0ea8, eed1abf and a954171 caught all four, with 7.07, 6.38 and 7.05 MHz (trim 10, 13 and 7)
+under `gain_step_resistor` and 845 violations under `route_iteration_limit`. Where the detailed router leaves violations, the
 flow bench now stops after routing, so under `route_iteration_limit` the slack and power are not measured and
 their rows fail as missing beside routing. The pump's fault is aimed at the short pump bench (about 1.5 CPU-minutes a corner) in place of the blocks
 bench (about 12). A slip in the pump's level tree (the b3 branch at half its value) was tried there first
