@@ -96,14 +96,63 @@ Modulator (fractional mode)
 Figures
 -------
 
-The figures below come from one run of the blocks bench at ss (``make budget CORNER=ss``, that is
-``signoff sim signoff/stofrac.toml blocks --corner ss --out build/budget/ss``, on the schematic of
-the cells of commit 6410168 with changes in the work tree). They are estimates from simulated
-sensitivities and device noise, in ps rms from 10 kHz to 100 MHz. The lock points, gains and
-bandwidths are the model's after its band search and trim, with the ring's gain measured on the
-schematic. tt and ff were not run through the blocks bench with this estimate. The pump deck got
-its 1 TΩ node shunts after this run, because its operating point failed at ff (−40 °C); at ss
-they move the pump's noise current by less than 1e-5.
+The figures below come from the blocks bench at tt, ss and ff in the sign-off run of commit f773db0
+(branch of the half-gain ring, schematic), on the half-gain ring, the doubled pump, R3 at 1.65 kΩ with
+C3 at 0.98 pF, and TRIM_K 1646. They are estimates from simulated sensitivities and device noise, in
+ps rms from 10 kHz to 100 MHz. The lock points, gains and bandwidths are the model's after its band
+search and trim, with the ring's gain measured on the schematic 10 mV either side. The bypass's part
+is included in the ring's column.
+
+============  ====  ====  =========  =============  =========  ====  =======  ====  ====  ====  =====  =====
+case          band  trim  vtune (V)  K_vco (GHz/V)  f_c (MHz)  ring  of it,   pump  R1    R3    edges  total
+                                                                     bypass
+============  ====  ====  =========  =============  =========  ====  =======  ====  ====  ====  =====  =====
+tt, N = 19    8     3     0.3447     −4.53          3.80       0.34  0.17     0.64  0.87  0.54  0.07   1.25
+tt, N = 22    7     4     0.2815     −4.88          3.92       0.32  0.13     0.65  0.80  0.49  0.07   1.19
+tt, N = 24    6     4     0.2834     −5.34          3.93       0.30  0.12     0.65  0.80  0.49  0.07   1.19
+tt, N = 19.5  8     3     0.3183     −4.90          4.00       0.41  0.15     0.65  0.90  0.56  0.07   2.12
+tt, N = 21.5  7     4     0.3066     −5.01          4.11       0.31  0.13     0.64  0.82  0.51  0.08   1.97
+tt, N = 23.5  6     4     0.3064     −5.46          4.09       0.30  0.13     0.64  0.82  0.51  0.08   1.86
+ss, N = 19    3     5     0.3217     −3.79          3.66       0.47  0.17     0.56  0.93  0.58  0.10   1.32
+ss, N = 22    2     6     0.2521     −3.65          3.40       0.46  0.14     0.56  0.80  0.50  0.10   1.20
+ss, N = 24    1     6     0.2620     −3.94          3.37       0.45  0.14     0.55  0.80  0.50  0.10   1.19
+ss, N = 19.5  3     6     0.2885     −3.70          3.83       0.52  0.16     0.57  0.86  0.54  0.10   1.74
+ss, N = 21.5  2     6     0.2850     −3.94          3.71       0.46  0.15     0.56  0.85  0.53  0.10   1.61
+ss, N = 23.5  1     6     0.2925     −4.20          3.64       0.46  0.15     0.56  0.84  0.52  0.10   1.54
+ff, N = 19    14    1     0.3719     −4.69          3.49       0.28  0.15     0.60  0.76  0.46  0.05   1.10
+ff, N = 22    13    2     0.3172     −6.66          4.67       0.23  0.11     0.62  0.80  0.49  0.06   1.15
+ff, N = 24    12    2     0.3155     −7.23          4.65       0.25  0.11     0.62  0.80  0.49  0.06   1.15
+ff, N = 19.5  14    2     0.3473     −5.48          4.35       0.26  0.12     0.60  0.77  0.47  0.06   2.86
+ff, N = 21.5  13    2     0.3365     −6.30          4.52       0.23  0.12     0.61  0.79  0.48  0.06   2.72
+ff, N = 23.5  12    2     0.3332     −6.95          4.57       0.25  0.12     0.61  0.79  0.48  0.06   2.55
+============  ====  ====  =========  =============  =========  ====  =======  ====  ====  ====  =====  =====
+
+The fractional totals hold the modulator's part of the noiseless model, added in power to the device
+noise: 1.67, 1.56 and 1.42 ps at tt, 1.18, 1.03 and 0.93 ps at ss and 2.64, 2.48 and 2.28 ps at ff, at
+N = 19.5, 21.5 and 23.5. The run printed ``jitter_integer_ps`` 1.2541 at tt, 1.32132 at ss and 1.15187
+at ff, and ``jitter_fractional_ps`` 2.11836, 1.73756 and 2.86336, against the specification's 3 and
+14 ps (12 ps stretch) and the stretch row's 1.5 ps for integer jitter. The integer row is set at ss,
+N = 19. The ring at the case that sets the integer row of each corner gives −99.37 dBc/Hz at 1 MHz
+and a figure of merit of −163.79 dB at tt, −97.39 dBc/Hz and −163.76 dB at ss, and −98.54 dBc/Hz and
+−162.69 dB at ff. The edge jitter per comparison is 296 fs at tt, 412 fs at ss and 211 fs at ff, as
+on the earlier cells, whose detector and divider are unchanged.
+
+Earlier cells
+~~~~~~~~~~~~~
+
+In the CI run of commit a954171, on the ring at its full gain, the pump at half its present levels
+and R3 at 3.3 kΩ with C3 at 0.49 pF, the integer row was set at tt, N = 19 (band 9, trim 3,
+−8.86 GHz/V, 3.79 MHz): R1 1.73, R3 1.52, pump and bias 0.92, ring 0.35 and edges 0.07 ps, 2.50 ps
+in all. At ss, N = 19 gave R1 1.64, R3 1.46, pump and bias 0.79, ring 0.46 and edges 0.10 ps,
+2.38 ps in all, and at ff 2.22 ps. Against those, R1 fell to 50 to 57 % at N = 19, R3 to 35 to 40 %
+and the pump and bias to 69 to 72 %, while the ring's term stayed where it was. ``jitter_fractional_ps``
+was 3.09, 2.59 and 3.54 ps at tt, ss and ff.
+
+The table below is from one run of the blocks bench at ss on the earlier cells (``make budget
+CORNER=ss``, that is ``signoff sim signoff/stofrac.toml blocks --corner ss --out build/budget/ss``, on
+the schematic of the cells of commit 6410168 with changes in the work tree), the run that drew
+``plots/phase_noise_ss.png``. ``make budget`` has not been run on the present cells, so the plot is
+still of the earlier ones.
 
 =========  ====  ====  =========  =============  =========  ====  ====  ====  ====  =====  =====
 case       band  trim  vtune (V)  K_vco (GHz/V)  f_c (MHz)  ring  pump  R1    R3    edges  total
@@ -116,13 +165,9 @@ N = 21.5   2     7     0.2814     −6.26          3.39       0.46  0.70  1.43  
 N = 23.5   1     7     0.2760     −6.35          3.16       0.46  0.67  1.38  1.22  0.09   2.21
 =========  ====  ====  =========  =============  =========  ====  ====  ====  ====  =====  =====
 
-The fractional totals hold the modulator's part of the noiseless model, 1.17, 1.08 and 0.91 ps at
-N = 19.5, 21.5 and 23.5, added in power to the device noise (2.30, 2.09 and 2.01 ps). The run
-printed ``jitter_integer_ps = 2.36469`` and ``jitter_fractional_ps = 2.57903``, against the
-specification's 3 and 14 ps (12 ps stretch). The ring at N = 19 gives −97.4 dBc/Hz at 1 MHz and a
-figure of merit of −163.8 dB (Ring page). The edge jitter per comparison is 167 fs for the
-reference input, 262 fs for the detector's fb input and 271 fs for the divider's output stage,
-412 fs in all.
+Its fractional totals hold the modulator's part, 1.17, 1.08 and 0.91 ps at N = 19.5, 21.5 and 23.5.
+The pump deck got its 1 TΩ node shunts after this run, because its operating point failed at ff
+(−40 °C); at ss they move the pump's noise current by less than 1e-5.
 
 Half-gain ring
 --------------
@@ -161,12 +206,13 @@ Compared with the plan
 
 The architecture's Budgets section set, at ss, 2.0 ps for the ring, 0.9 ps for pump and bias,
 0.9 ps for R1 and R3 and 0.9 ps for the reference path, 2.55 ps in all, for a ring of 3 GHz/V. The
-built ring measures 6.2 to 7.7 GHz/V at the ss lock points of this run and up to 12.6 GHz/V at ff in
-the last sign-off run. A source that reaches the ring through vtune grows with that gain at a fixed
-bandwidth, so R1 and R3 (2.2 ps together at N = 19) take the largest share, while the ring itself,
-at −97.4 dBc/Hz at 1 MHz against the plan's −86.5, gives 0.46 ps in place of 2.0. The plan took the
-bandwidth at the trim's low edge, and these cases take the trim that the model sets, with I_cal at
-its measured ratio.
+half-gain ring measures 3.6 to 4.2 GHz/V at the ss lock points of the sign-off run of commit f773db0
+and up to 7.2 GHz/V at ff, against 6.2 to 7.7 and up to 12.6 GHz/V on the earlier ring. A source that
+reaches the ring through vtune grows with the gain over the pump current at a fixed bandwidth, so
+R1 and R3 together give 1.10 ps at ss, N = 19 (2.20 ps on the earlier cells), still above the plan's
+0.9 ps. The pump and bias give 0.56 ps against 0.9, and the ring itself, at −97.4 dBc/Hz at 1 MHz
+against the plan's −86.5, 0.47 ps in place of 2.0. The plan took the bandwidth at the trim's low edge,
+and these cases take the trim that the model sets, with I_cal at its measured ratio.
 
 CPU
 ---

@@ -133,7 +133,7 @@ earlier figure, R3 to 35 to 40 % and the pump and bias to 69 to 72 %.
 | reference input, detector and divider | 0.07 | 0.10 | 0.07 | 0.10 |
 | total | 2.50 | 2.38 | 1.25 | 1.32 |
 
-At ff N = 19 gives 1.11 ps on the half-gain ring (R1 0.76, R3 0.46, pump and bias 0.60, ring 0.28 ps), against
+At ff N = 19 gives 1.105 ps on the half-gain ring (R1 0.76, R3 0.46, pump and bias 0.60, ring 0.28 ps), against
 2.22 ps on the earlier cells, and the row's figure there, 1.15 ps, is set at N = 24.
 
 The ring's gain measured at the lock points of the loop rows (GHz/V, schematic, from the blocks bench):
