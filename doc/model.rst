@@ -324,7 +324,7 @@ recalibration after a lock failure (Control logic page), and the result carries 
 Trim constant
 -------------
 
-TRIM_K = 3037 (Q12). It is set on the fitted parameters with the ring's gain measured at the lock
+TRIM_K = 1646 (Q12). It is set on the fitted parameters with the ring's gain measured at the lock
 points, not on the nominal ones, because the local gain where the loop locks differs from the secant
 gain between V_A and V_B that the trim counts. Every trimmed bandwidth rises with TRIM_K, so
 ``sequence.trim_window`` finds by bisection the smallest constant at which the lowest bandwidth of the
@@ -336,14 +336,23 @@ voltage and the ring gain with its source. The band, the lock voltage and the tr
 on K_vco in the linear part, so a fitted file that carries the gains measured at its lock points gives
 every case the schematic's gain at any constant.
 
-On the first blocks runs of the reworked ring (cells of commit b783290) the window was 2457 to 3754,
-and TRIM_K was set to its middle, 3037. On the fits in tests/cases (cells of commit 8a49ef6, with the
-pump's levels set by the tree) the window was 2419 to 3568. Its middle, 2938, would have left ss at
+On the first blocks runs of the half-gain ring and the doubled pump the window was 1434 to 1890, and
+TRIM_K was set to its middle, 1646 (commit f773db0). In the sign-off run of commit f773db0 every case of
+the three corners lay within 3.37 to 4.65 MHz (schematic gain, model), against the row's 2.8 to 5.2 MHz,
+and the fits of that run are now in tests/cases. Their window has not been computed yet, and no window
+of the crossings exists on these cells, because the blocks bench has not yet run there (Crossings page).
+Those cases span a ratio of 1.38, and the stretch row's 3.4 to 4.6 MHz only 1.35, so with the trim's
+11 % steps and I_cal at ±5 % no constant places every case inside the stretch row (bandwidth-stretch in
+the pending list).
+
+The earlier ring and pump took 3037. On the first blocks runs of the reworked ring (cells of commit
+b783290) the window was 2457 to 3754, and TRIM_K was set to its middle, 3037. On the fits then in
+tests/cases (cells of commit 8a49ef6, with the pump's levels set by the tree) the window was 2419 to 3568. Its middle, 2938, would have left ss at
 3.09 MHz after the trim's rounding, while 3037 kept every case of the three corners within 3.40 to
-4.31 MHz, so the constant was kept. On the fits now in tests/cases (the balanced pump of commit
-9c2a17d) the window is 2854 to 3585, with its middle at 3199, and 3037 lies inside it. On the seven fitted files of the corners and the crossings the
-window is 2542 to 3340 (Crossings page). The bandwidth failure note records the constants chosen on
-the way.
+4.31 MHz, so the constant was kept. On the later fits (the balanced pump of commit
+9c2a17d) the window was 2854 to 3585, with its middle at 3199, and 3037 lay inside it. On the seven
+fitted files of the corners and the crossings of those cells the window was 2542 to 3340 (Crossings
+page). The bandwidth failure note records the constants chosen on the way.
 
 Rows
 ----
