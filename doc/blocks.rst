@@ -32,7 +32,7 @@ deck                            runs                           figures used
 ``benches/ring.sp``             bands 0 to 15, each at every   ``frequency_ghz``
                                 point of the ring grid
 ``benches/ring.sp``             each lock point's band at      ``frequency_ghz``
-                                vtune ± 5 mV, after the
+                                vtune ± 10 mV, after the
                                 model's band search and trim
 ``benches/refspur.sp``          once at zero lag at the lock   ``charge_fc``
                                 point of N = 21.5
@@ -53,9 +53,10 @@ median over the 16 pump runs and its ratio error as the largest in magnitude, wi
 
 The lock points are found on the fitted model. Its band search and trim run for the six cases of the
 loop rows, and each distinct lock band and voltage (vtune rounded to 1 µV) is run once more on the
-ring deck 5 mV either side, which gives three lock points a corner today. The measured gain
-(f(v + 5 mV) − f(v − 5 mV))/10 mV, negative like the model's K_vco, replaces the interpolant's slope
-in the loop rows. The lock points are added to the measurement dict, which is written to
+ring deck 10 mV either side, which gives three lock points a corner today. The measured gain
+(f(v + 10 mV) − f(v − 10 mV))/20 mV, negative like the model's K_vco, replaces the interpolant's slope
+in the loop rows. The earlier ring was read 5 mV either side, and the pair was widened when its
+gain was halved. The lock points are added to the measurement dict, which is written to
 ``measurements.json`` in the run folder, from which ``python3 -m stofrac.models.fit`` exports a corner's
 fitted parameters for the logic bench. The run folder also holds ``lock_points.json``, with each lock
 point's band, voltage and pair of frequencies and the whole ring table, so that the interpolant can be
@@ -191,6 +192,54 @@ operating point there with a shunt of 1 TΩ on every node; the deck now carries 
 Results
 -------
 
+The figures below come from the blocks bench at tt, ss and ff in the sign-off run of commit f773db0
+(branch of the half-gain ring, schematic), on the half-gain ring, the doubled pump, R3 at 1.65 kΩ with
+C3 at 0.98 pF, and TRIM_K 1646. The range figures and the lock-point gains are from the schematic, the
+others from the model fitted to it, on the schematic's gain at each lock point. The earlier cells'
+figures of the CI run of commit a954171 stand beside them.
+
+=========================  =========  =========  =========  ==========================  =============
+figure                     tt         ss         ff         earlier cells, tt, ss, ff   limit
+=========================  =========  =========  =========  ==========================  =============
+``range_low_ghz``          2.330      1.395      4.144      2.388, 1.458, 4.212         at most 4.75
+``range_high_ghz``         10.797     6.809      17.255     10.884, 6.791, 17.635       at least 6.0
+``band_overlap_pct``       87.9       65.4       128.0      270.6, 224.0, 342.0         at least 20
+``phase_margin_deg``       62.80      60.01      65.28      66.84, 65.14, 67.68         at least 55
+``bandwidth_mhz``          4.518      3.368      4.649      3.786, 3.079, 3.611         2.8 to 5.2
+``closed_loop_3db_mhz``    7.478      5.537      7.216      5.732, 4.736, 5.185
+``peaking_db``             0.82       0.77       1.12       0.89, 0.78, 1.31
+``ring_slope_error_pct``   0.23       0.17       1.62       0.68, 0.80, 0.34            at most 3
+``lock_time_us``           11.42      12.51      11.42      11.42, 12.51, 12.51         at most 15
+``cpu_s``                  870.9      1472.6     899.5      921.7, 1708.5, 1005.8
+=========================  =========  =========  =========  ==========================  =============
+
+The bandwidth over the six cases of each corner runs 3.80 to 4.52 MHz at tt, 3.37 to 4.01 MHz at ss and
+3.49 to 4.65 MHz at ff, with trim codes 3 to 5, 5 to 7 and 1 to 2. The phase margin is least at ss,
+N = 19 with I_cal at −5 % (trim 6), 60.01°, which meets the stretch row's 60° by a hundredth of a
+degree. The lock points and their gains, read 10 mV either side:
+
+======  ====  ==========  ===============  ===============  ==========
+corner  band  vtune (V)   schematic        interpolant      difference
+                          (GHz/V)          (GHz/V)          (%)
+======  ====  ==========  ===============  ===============  ==========
+tt      8     0.3447      −4.529           −4.539           +0.22
+tt      7     0.3066      −5.014           −5.026           +0.23
+tt      6     0.2834      −5.340           −5.338           −0.02
+ss      3     0.3217      −3.787           −3.789           +0.03
+ss      2     0.2850      −3.936           −3.940           +0.09
+ss      1     0.2620      −3.942           −3.935           −0.17
+ff      14    0.3719      −4.692           −4.616           −1.62
+ff      13    0.3365      −6.298           −6.277           −0.33
+ff      12    0.3155      −7.232           −7.196           −0.50
+======  ====  ==========  ===============  ===============  ==========
+
+The band overlap fell to about a third at each corner, because a band at half the gain spans about half as
+much of the range while the bank's steps were placed at 9 to 10 % (Ring page). The interpolant's slope
+departs most at the ff lock point of N = 19, where the ring's local gain bends within the lock range.
+
+Earlier cells
+~~~~~~~~~~~~~
+
 The three corners were run side by side, two decks at a time each, with ``signoff sim
 signoff/stofrac.toml blocks --corner C`` on the cells of commit 8a49ef6 (the reworked ring and the
 pump's levels placed for its gain) and the bench and model of commit c4900a9 (TRIM_K 3037). The range
@@ -253,8 +302,8 @@ bench's deck runner and takes the wire load from ``STOFRAC_WIRE_LOAD`` in the sa
 
 It runs ``benches/taps.sp`` once, ``benches/pump.sp`` at codes 0 to 15 at V_M, and ``benches/ring.sp``
 in the bands that the logic's binary search visits at V_M for N = 21.5 (as the loop bench makes its
-preset), at V_A and V_B in the band chosen, and at V_M ± 5 mV there at the fine step. That is 25 deck
-runs at tt. The trim comes from the two gain counts over 512 reference cycles with TRIM_K 3037, and the
+preset), at V_A and V_B in the band chosen, and at V_M ± 10 mV there at the fine step. That is 25 deck
+runs at tt. The trim comes from the two gain counts over 512 reference cycles with TRIM_K 1646, and the
 linear loop of the model takes the mean of source and sink at V_M at that code, the ring's measured
 gain and the filter at the corner's spread. The loop reads no other field of the model's parameters,
 so the architecture's values fill them.
@@ -277,8 +326,29 @@ figure             definition                                    limit          
 The steps are read on the sink because the deck's source reading at code 0 is still settling. Every
 level and step is printed as a comment line.
 
+The figures below come from the pump bench at tt, ss and ff in the sign-off run of commit f773db0
+(branch of the half-gain ring, schematic), on the doubled pump and the half-gain ring with TRIM_K 1646.
+
+======================  =========  =========  =========
+figure                  tt         ss         ff
+======================  =========  =========  =========
+``step_min_pct``        10.944     10.643     10.970
+``step_max_pct``        10.976     10.776     11.002
+levels at V_M, sink     16.42 to   13.30 to   21.61 to
+(µA)                    78.22      61.56      103.23
+preset band, trim       7, 4       2, 6       13, 2
+ring gain at V_M        −4.923     −4.055     −6.204
+(GHz/V, ±10 mV)
+``bandwidth_mhz``       4.036      3.816      4.460
+``cpu_s``               100.9      78.3       75.7
+======================  =========  =========  =========
+
+The gain counts at V_A and V_B differed by 90, 75 and 118 (170, 127 and 218 on the earlier ring), and the
+margin of the preset loop was 64.19°, 60.89° and 65.48°. On the earlier cells the same bench gave
+3.962, 3.688 and 4.299 MHz at trims 4, 7 and 2 (CI run of commit a954171).
+
 The figures below come from ``signoff sim signoff/stofrac.toml pump --corner C`` on the work tree on
-top of commit efe2ded (cells unchanged).
+top of commit efe2ded (earlier cells).
 
 ======================  =========  =========  =========
 figure                  tt         ss         ff
@@ -305,4 +375,6 @@ bench's loop rows the model on the committed fits picks code 8 only at ss, N = 2
 That slip moves no row of the model, so it is not planted. The planted fault ``gain_step_resistor``
 enters the gain-step resistor R_d at half its value. In a patched copy with the two-stage balance
 amplifier the bandwidth read 7.06, 6.95 and 7.04 MHz at tt, ss and ff with trims 10, 14 and 7, and
-the steps did not move. The sign-off run's faults check reruns this bench at the three corners.
+the steps did not move. The sign-off run's faults check reruns this bench at the three corners. The
+patch was made again for the halved R_d of the doubled pump. In the sign-off run of commit f773db0 the
+fault read 7.04, 6.40 and 7.24 MHz at tt, ss and ff with trims 10, 12 and 7.
