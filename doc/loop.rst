@@ -323,6 +323,42 @@ deck section describes, and the rule is applied to the time measured.
 Results
 -------
 
+The split at tt, ss and ff in the sign-off run of commit f773db0 (branch of the half-gain ring,
+schematic) gave the figures below, on the half-gain ring, the doubled pump, R3 at 1.65 kΩ with C3 at
+0.98 pF, and TRIM_K 1646. The earlier cells' split in the CI run of commit a954171 is given beside it.
+
+==============================  ==========  ==========  ==========  ========================
+figure                          tt          ss          ff          earlier cells, tt, ss, ff
+==============================  ==========  ==========  ==========  ========================
+preset band, trim               7, 4        2, 6        13, 2       7, 4; 2, 7; 14, 2
+gain count difference           90          75          118         170, 127, 218
+secant gain (GHz/V)             4.438       3.823       5.488       8.336, 6.476, 10.160
+preset_vtune_v (V)              0.3064      0.2823      0.3401      0.3274, 0.2811, 0.3411
+ring deck against settling      −548 ppm    −850 ppm    −177 ppm    +565, −2796, −678 ppm
+deck, rst held
+ring deck against transistor    −184 ppm    −1891 ppm   +3210 ppm   +420, −330, +1247 ppm
+deck, rst held
+pulse pair at zero lag          +0.2095 fC  +0.2341 fC  +0.2738 fC  +0.1432, +0.1459, +0.1755 fC
+frequency_error_ppm             40.9        24.0        45.0        52.5, 19.0, 52.6
+phase_error_ps                  9.6         3.8         6.8         9.6, 3.6, 6.1
+count_errors                    0 of 10     0 of 10     0 of 10     0 of 10 each
+power_mw                        8.89        5.66        13.79       8.33, 5.72, 13.07
+correction_sign_errors          0 of 9      0 of 10     0 of 9      0 of 9, 10 and 8
+model_error_pct                 2.98        2.79        1.81        4.22, 2.00, 3.74
+settling_cpu_s                  308.5       273.5       328.7       339.1, 291.6, 354.7
+loop_cpu_s (probes and run)     411.8       362.5       437.0       504.4, 420.7, 551.7
+cpu_s (bench)                   873.7       768.8       903.8       999.7, 863.8, 1055.9
+==============================  ==========  ==========  ==========  ========================
+
+Every signed frequency and phase error is negative (the divider leads). The filter at ss and ff takes
+the corner's spread of the passives (R3 1.98 and 1.32 kΩ, C3 1.176 and 0.784 pF). The CPU figures of
+the two runs are not on the same footing, because the run of commit f773db0 was made in a work tree
+beside other work and the earlier one on a clean clone. The whole deck has not been run on these
+cells.
+
+Earlier cells
+~~~~~~~~~~~~~
+
 The pump with a buffer on each switch gate (cells and bench of commit a69fc5b) was run with
 ``signoff sim signoff/stofrac.toml loop --corner C`` outside CI, the three corners side by side with
 the blocks bench at the three corners. The model was then given the pulse pair's charge (commit
