@@ -74,6 +74,38 @@ higher at a smaller offset would not be seen.
 Results
 -------
 
+Schematic, blocks bench at ss in the sign-off run of commit f773db0 (branch of the half-gain ring), on
+the half-gain ring, the doubled pump, R3 at 1.65 kΩ with C3 at 0.98 pF, and TRIM_K 1646, with the
+ring's gain measured 10 mV either side of each lock point. The row is met by 53 dB.
+
+==============  ==========  ======  ============  =========  ========  =============  ===============
+case            band, trim  vtune   gain (GHz/V)  static     residual  ripple at      spur at
+                (level)                           offset               f_ref (µV)     f_ref (dBc)
+==============  ==========  ======  ============  =========  ========  =============  ===============
+N = 19          3, 6        0.3217  3.787         +7.08 ps   +0.93 ps  1.37           −99.7
+                (24.57 µA)
+N = 21.5        2, 6        0.2850  3.936         +9.41 ps   −3.08 ps  5.00           −88.1
+                (24.57 µA)
+N = 24          1, 7        0.2620  3.942         +5.96 ps   −1.43 ps  3.80           −90.5
+                (27.21 µA)
+N = 21.5,       2, 6        0.2850  3.936         −11.08 ps  −0.10 ps  2.03           −95.9
+seed 2
+==============  ==========  ======  ============  =========  ========  =============  ===============
+
+``reference_spur_dbc`` is −88.1 dBc, at the reference itself on the nominal devices at N = 21.5. The
+harmonics 2 to 5 lie 18 to 39 dB lower there. The first estimates of the static offset over the 16 seeds
+at that lock point run from −11.6 to +11.0 ps, and seed 2 has the largest magnitude. Its spur is 7.8 dB
+below the nominal one.
+
+In the CI run of commit a954171, on the earlier cells, the same bench read −87.6, −82.1 and −89.1 dBc at
+N = 19, 21.5 and 24 (static offsets +10.1, +10.7 and +11.1 ps, ripple 3.20, 6.29 and 2.29 µV at the
+gains of 6.51, 6.26 and 7.69 GHz/V) and −95.1 dBc for seed 2, so the row read −82.1 dBc. At N = 21.5
+the lower gain takes 4.0 dB off the sideband for the same ripple, and the ripple's fall from 6.29 to
+5.00 µV another 2.0 dB.
+
+Earlier cells
+~~~~~~~~~~~~~
+
 Schematic, ``signoff sim signoff/stofrac.toml blocks --corner ss`` on the cells and bench of commit
 a69fc5b, with the ring's gain measured at each lock point. The row is met by 47 dB.
 
