@@ -97,6 +97,31 @@ ratio understates a wholly interpreted step. It writes the word's spectrum to
 Results
 -------
 
+Model figures of the blocks bench at tt, ss and ff in the sign-off run of commit f773db0 (branch of the
+half-gain ring), on the pump levels, detector pulses and pulse-pair charge that the bench measured on
+the schematic of the half-gain ring and doubled pump (0.208, 0.231 and 0.329 fC as the model takes it).
+The earlier cells' figures from the blocks bench of the CI run of commit a954171 (0.146, 0.145 and
+0.157 fC) stand beside them. The row is met at every corner by 29 dB or more.
+
+======  ===================  =======================  ==================  ==========  =========  ===================
+corner  fractional_spur_dbc  set by                   largest spur near   modulator   sweep CPU  earlier cells: row,
+                                                      0, 0.5 and 1 (dBc)  jitter at   (s)        set by
+                                                                          21.5 (ps)
+======  ===================  =======================  ==================  ==========  =========  ===================
+tt      −76.5                0xffc80 at 213.62 kHz    none, none, −76.5   1.56        18.0       −78.7, 0xffc80
+ss      −64.9                0x80000 at 62.5 MHz      −78.2, −64.9,       1.03        18.5       −64.2, 0x80000
+                                                      −74.4
+ff      −66.7                0xffd40 at 167.85 kHz    −76.3, −80.0,       2.48        17.9       −62.5, 0xffe00
+                                                      −66.7
+======  ===================  =======================  ==================  ==========  =========  ===================
+
+The modulator's part of the fractional jitter at N = 21.5 was 1.75, 1.07 and 2.77 ps on the earlier
+cells. No drawn word shows a line at any corner. The runs below, on the earlier cells' fits, have not
+been made again on the fits of the half-gain ring.
+
+Earlier cells
+~~~~~~~~~~~~~
+
 Model figures, from ``make spurs CORNER=tt FRAC=0x80000`` and ``python3 -m stofrac.models.fracspur --corner
 ss`` and ``--corner ff`` (the same program without the plot) on the committed fits of the blocks
 bench at commit a69fc5b. The fits of the last sign-off run's block measurements give the same
