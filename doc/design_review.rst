@@ -461,9 +461,13 @@ netlists and from a closed form of the loop.
      - serious
      - Screen seeds 1 to 16 at the corner whose nominal figure is worst, as the bench finds it
        from its own nominal runs, and rerun the three worst at the full step there.
-     - Project row ``static_offset``: the offset bench runs tt, ss and ff itself and screens the
-       seeds at the corner of the largest nominal figure (ff on the cells of commit a954171, where
-       seed 15 reads 47.1 ps; pump page and pump failure notes).
+     - Built. Project row ``static_offset``: the offset bench runs tt, ss and ff in one command and
+       screens the seeds at the corner of the largest nominal figure, which it prints (ff on the
+       cells of commit a954171, where seed 15 reads 47.1 ps; pump page and pump failure notes). In
+       the sign-off run of commit f773db0, on the half-gain ring and doubled pump, the nominal
+       figures are 6.2, 13.3 and 8.5 ps at tt, ss and ff, so the seeds ran at ss, and the row reads
+       18.2 ps (seed 15) against 30. The project's stretch row ``static_offset_stretch`` (10 ps) is
+       unmet and stands in ``signoff/pending``.
    * - CI's CPU was over its budget in four of six measured runs, and the budget was judged on
        the best of them. CPU time swells by a third on a busy machine, and a machine of two
        cores leaves little of CI's 120 minutes.
@@ -481,9 +485,13 @@ netlists and from a closed form of the loop.
      - serious for the margin
      - Halve the ring's gain at the lock points, place the pump's levels about twice as high
        and lower R3 at a fixed pole where the phase margin keeps 60°.
-     - Not built yet: it is the next piece of work. The stretch rows jitter_integer_stretch,
-       bandwidth_stretch and phase_margin_stretch are printed by every run, and those unmet
-       stand in ``signoff/pending`` with their best figures.
+     - Built: the half-gain ring (header 1300 fins, bypass 1000), the pump's levels doubled
+       (16.42 to 78.22 µA at tt) and R3 at 1.65 kΩ with C3 at 0.98 pF. In the sign-off run of
+       commit f773db0 integer jitter is 1.32 ps at ss and 1.25 ps at tt (N = 19 at tt: R1 0.87,
+       R3 0.54, pump and bias 0.64, ring 0.34 ps), so jitter_integer_stretch is met, and
+       phase_margin_stretch is met with 60.01° at ss. bandwidth_stretch is unmet (3.37 to
+       4.65 MHz) and stands in ``signoff/pending`` (README, Half the ring's gain and twice the
+       pump).
    * - The plots of the lock transient and of the phase noise by source are of earlier cells.
      - minor
      - The datasheet's generator makes every plot again on the final cells, each naming its
@@ -500,3 +508,72 @@ netlists and from a closed form of the loop.
        the third step (8.86 GHz) miscounts too, so the margin is 1.00 and lies below 1.09.
      - Row ``mmd_margin`` at both wire loads (mmd bench), whose bisection has tests of its
        resolution on counting functions of known threshold.
+
+Seventh round
+-------------
+
+One reviewer read the planned change of the ring and pump (half the ring's gain, twice the pump's
+current, R3 at a fixed pole) and the built cells, by reading only. The covers below name the sign-off
+run of commit f773db0 (branch of the half-gain ring, schematic), which ended with every row met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The pump's noise may not fall with twice the current: vref's divider and the sink
+       amplifier's 1-fin inputs give a noise current in proportion to the level, so halving the
+       tree would lower the pump's term by about 7 %, not 29 %.
+     - serious
+     - Take the doubled pump's term from ``.noise`` by source, lower or filter vref's source and
+       widen the amplifier's inputs before counting on it, and keep R3 unless the margin holds
+       60° at the worst passives and trim edge.
+     - Done by source (Pump page, Noise): the divider and the sink amplifier set under 0.5 % of
+       the noise power at tt and under 4 % at ss, and the balance amplifier on ``pg`` sets the
+       rest, so ``vref`` got 10 pF and ``pg`` 2 pF and the inputs were left as they were. The
+       pump and bias term at N = 19 fell from 0.92 to 0.64 ps at tt and from 0.79 to 0.56 ps at
+       ss. R3 was halved, and the phase margin is 60.01° at ss, where the corner's passives are
+       at their spread. The crossings with the passives at their ends have not been run on these
+       cells yet.
+   * - Half the gain doubles the lock range in volts, to about ±82 mV at ss, and the ring
+       already bent beyond ±8 % at ss, ff and three crossings.
+     - serious
+     - Adopt the ring only after its six-voltage sweep holds the local gain over V_M ± half a
+       band step at every corner and crossing, flatten the header rather than only adding
+       bypass, and widen the gain pair to ±10 mV.
+     - Partly done. The gain pair is ±10 mV. No sizing held the gain within 8 %: it falls 14 to
+       28 % at the corners and up to 75 % at slow-cold (twelve sizings in the vco failure notes,
+       ``ring-flatness`` in ``signoff/pending``). The ring was adopted because the bandwidth row
+       is met on the gain measured at the lock points (3.37 to 4.65 MHz) and
+       ``ring_slope_agreement`` reads at most 1.62 % (ff). The blocks bench at the crossings
+       has not yet been run on these cells.
+   * - Doubled output and dummy switches would double their charge, so the offset in time would
+       stay, and side points at V_M ± 30 mV miss a lock range of about ±53 mV at ff.
+     - serious
+     - Keep the 64-fin switches and their drivers, take the side points at V_M ± half a band
+       step, and screen the seeds at the worst corner.
+     - Done. The 64-fin steering switches are kept, and the offset bench takes its side points
+       at the ends of each lock band's lock range (34 to 69 mV from V_M in the run). Row
+       ``static_offset`` reads 18.2 ps at ss (seed 15), against 26.5 ps at ff on the earlier
+       cells.
+   * - Raising vref can't double the levels (0.156 V at ss leaves 44 mV at vtune 0.20 V), and
+       halving the tree with the same devices doubles each switch's share of the step.
+     - serious
+     - Halve every tree resistor and double every tree switch and the pass device, keep vref,
+       rerun the 16 codes at three voltages at the corners and crossings, and remake the
+       gain_step_resistor patch.
+     - Done. ``vref`` stays at 0.117·VDD. ``pump_step_min`` reads 10.64 % and ``pump_step_max``
+       11.00 %, as before, and the scratch sweep over the corners and crossings gives steps of
+       10.52 to 11.02 % and the source within 1.62 % of the sink (Pump page). The remade fault
+       ``gain_step_resistor`` is caught at every corner (7.04, 6.40 and 7.24 MHz).
+   * - The change has no CPU room: CI held to two cores took 98:58 of its 120 minutes.
+     - serious
+     - Move the seeds to the worst corner rather than adding one, and take CI past no budget.
+     - The seeds moved, in one offset command of 22.5 CPU-minutes over three corners (25.1 in
+       three commands before). The benches and faults took 179.1 CPU-minutes in the run of
+       commit f773db0, made in a work tree beside other work, against 204.3 in the clean-clone
+       CI run of commit a954171. No clean-clone timed run of these cells has been made yet, and
+       ``ci-cpu-150`` stays in ``signoff/pending``.
