@@ -116,7 +116,6 @@ the span of the three corners for the bandwidth rows), from the two runs' values
 | matching_iunit_r | ≤ 20 % | 7.87 % (tt) | 7.87 % (tt) | met |
 | matching_startup | ≤ 200 ns | 3.63 ns (tt) | 3.63 ns (tt) | met |
 | matching_pulse_balance | ≤ 5 ps | 2.54 ps (ss) | 2.53 ps (ss) | met |
-missing set()
 
 The jitter by source (ps rms, 10 kHz to 100 MHz, estimate from simulated sensitivities and device noise) at
 N = 19, the case that sets the integer row. On the half-gain ring it is set at ss. R1 falls to 50 to 57 % of its
@@ -169,54 +168,20 @@ The benches' own `cpu_s` in CPU-minutes. The earlier figures are from the clean-
 eight cores, and the new ones from the sign-off run of commit f773db0 in a work tree, beside other work on the
 machine, so they compare only roughly (CPU time below).
 
-CPU| row | limit | earlier cells (CI run of commit a954171) | half-gain ring and doubled pump (run of commit f773db0) | state now |
-|---|---|---|---|---|
-| range_low | ≤ 4.75 GHz | 4.21 GHz (ff) | 4.14 GHz (ff) | met |
-| range_high | ≥ 6.0 GHz | 6.79 GHz (ss) | 6.81 GHz (ss) | met |
-| band_overlap | ≥ 20 % | 224 % (ss) | 65 % (ss) | met |
-| reference_spur | ≤ −35 dBc | −82.1 dBc (ss) | −88.1 dBc (ss) | met |
-| fractional_spur | ≤ −35 dBc | −62.5 dBc (ff) | −64.9 dBc (ss) | met |
-| phase_margin | ≥ 55° | 65.14° (ss) | 60.01° (ss) | met |
-| bandwidth | 2.8 to 5.2 MHz | 3.08 (ss) to 3.79 MHz (tt) | 3.37 (ss) to 4.65 MHz (ff) | met |
-| jitter_integer | ≤ 3 ps | 2.50 ps (tt) | 1.32 ps (ss) | met |
-| jitter_fractional | ≤ 14 ps | 3.54 ps (ff) | 2.86 ps (ff) | met |
-| lock_time | ≤ 15 µs | 12.51 µs (ss) | 12.51 µs (ss) | met |
-| monitor_accuracy | ≤ 500 ppm | 140.8 ppm | 140.8 ppm | met |
-| power_analog | ≤ 30 mW | 8.33 mW | 8.89 mW | met |
-| power_logic | ≤ 5 mW | 0.572 mW | 0.558 mW | met |
-| model_agreement | ≤ 20 % | 4.2 % (tt) | 3.0 % (tt) | met |
-| lock_typical_frequency | ≤ 100 ppm | 52.5 ppm | 40.9 ppm | met |
-| lock_typical_phase | ≤ 50 ps | 9.6 ps | 9.6 ps | met |
-| lock_typical_count | 0 | 0 | 0 | met |
-| lock_frequency | ≤ 100 ppm | 52.6 ppm (ff) | 45.0 ppm (ff) | met |
-| lock_phase | ≤ 50 ps | 9.6 ps (tt) | 9.6 ps (tt) | met |
-| lock_count | 0 | 0 (every corner) | 0 (every corner) | met |
-| logic_bench | 0 | 0 | 0 | met |
-| logic_reset | 0 | 0 | 0 | met |
-| modulator_match | 0 | 0 | 0 | met |
-| timing_setup | ≥ 0 ns | 0.120 ns (slow) | 0.104 ns (slow) | met |
-| timing_hold | ≥ 0 ns | 0.0193 ns (fast) | 0.0181 ns (fast) | met |
-| routing | 0 | 0 | 0 | met |
-| jitter_fractional_stretch | ≤ 12 ps (stretch) | 3.54 ps (ff) | 2.86 ps (ff) | met |
-| jitter_integer_stretch | ≤ 1.5 ps (stretch) | 2.50 ps (tt) | 1.32 ps (ss) | met |
-| bandwidth_stretch | 3.4 to 4.6 MHz (stretch) | 3.08 (ss) to 3.79 MHz (tt) | 3.37 (ss) to 4.65 MHz (ff) | unmet |
-| phase_margin_stretch | ≥ 60° (stretch) | 65.14° (ss) | 60.01° (ss) | met |
-| ring_slope_agreement | ≤ 3 % | 0.80 % (ss) | 1.62 % (ff) | met |
-| pump_step_min | ≥ 10.5 % | 10.64 % (ss) | 10.64 % (ss) | met |
-| pump_step_max | ≤ 11.5 % | 11.00 % (ff) | 11.00 % (ff) | met |
-| pump_bandwidth | 2.8 to 5.2 MHz | 3.69 (ss) to 4.30 MHz (ff) | 3.82 (ss) to 4.46 MHz (ff) | met |
-| static_offset | ≤ 30 ps | 26.5 ps (ff) | 18.2 ps (ss, seed 15) | met |
-| static_offset_stretch | ≤ 10 ps (stretch) | no row then | 18.2 ps (ss, seed 15) | unmet |
-| pfd_reset_hold | ≥ 1 | 1 (every corner) | 1 (every corner) | met |
-| mmd_retime | 0 | 0 (every corner) | 0 (every corner) | met |
-| mmd_retime_divisions | ≥ 50 | 51 (every corner) | 51 (every corner) | met |
-| mmd_margin | ≥ 1 | 1.19 (ss) | 1.30 (ss) | met |
-| matching_pump | ≤ 5 % | 0.94 % (tt) | 0.94 % (tt) | met |
-| matching_ical | ≤ 5 % | 2.10 % (ss) | 2.04 % (ss) | met |
-| matching_iunit_r | ≤ 20 % | 7.87 % (tt) | 7.87 % (tt) | met |
-| matching_startup | ≤ 200 ns | 3.63 ns (tt) | 3.63 ns (tt) | met |
-| matching_pulse_balance | ≤ 5 ps | 2.54 ps (ss) | 2.53 ps (ss) | met |
-missing set()
+| bench | earlier: tt | ss | ff | half-gain ring: tt | ss | ff |
+|---|---|---|---|---|---|---|
+| blocks | 15.4 | 28.5 | 16.8 | 14.5 | 24.5 | 15.0 |
+| loop (split) | 16.7 | 14.4 | 17.6 | 14.6 | 12.8 | 15.1 |
+| matching | 18.1 | 1.1 | 1.4 | 14.1 | 1.1 | 1.2 |
+| offset (one command now, 22.5 in all) | 5.9 | 13.6 | 5.6 | 5.9 | 11.2 | 5.4 |
+| pump | 1.5 | 1.3 | 1.4 | 1.7 | 1.3 | 1.3 |
+| mmd | 3.9 | 4.3 | 3.6 | 3.4 | 3.7 | 3.2 |
+| logic (no corners) | 2.8 |  |  | 2.6 |  |  |
+| flow (no corners) | 15.9 |  |  | 14.4 |  |  |
+| fault gain_step_resistor (pump bench) | 1.5 | 1.4 | 1.3 | 1.4 | 1.2 | 1.1 |
+| fault modulator_hold_run (logic bench) | 2.5 |  |  | 2.2 |  |  |
+| fault route_iteration_limit (flow bench) | 7.8 |  |  | 6.3 |  |  |
+| all benches and faults | 204.3 | | | 179.1 | | |
 
 ### Closed loop on transistors, N = 21.5
 
