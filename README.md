@@ -27,7 +27,9 @@ Each figure names the run that made it and whether it comes from the schematic (
 model. Unless a table says otherwise, the figures below come from the sign-off run of commit f773db0 (branch of
 the half-gain ring, schematic), a whole `signoff run signoff/stofrac.toml` on the cells of the present commit with
 TRIM_K 1646. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults caught. The commits after
-it changed only tests, documents and the open items. It was made in a work tree, not on a clean clone in CI.
+it changed only tests, documents and the open items. It was made in a work tree, not on a clean clone in CI. On
+the present cells `make wireload`, `make bist`, `make budget`, the whole decks, the release run and a timed
+clean-clone CI run have not been made yet, and the blocks bench at the four crossings is being run.
 
 The earlier cells (the ring at its full gain, the pump at half its present current and R3 at 3.3 kΩ) were signed
 off by clean-clone CI runs. That of commit 84c5505 met 36 of 40 rows, the four others being the logic flow's,
@@ -290,8 +292,8 @@ runs it: the range rows from the ring's 16 bands over the control window, the lo
 search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
 start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
 voltage, from a ring run 10 mV either side, and never the slope of a fitted curve. Blocks bench of the sign-off
-run of commit f773db0 (branch of the half-gain ring); the earlier cells' figures at each corner are in the
-datasheet and the Blocks bench page.
+run of commit f773db0 (branch of the half-gain ring). The earlier cells' figures at each corner are in the
+datasheet and on the Blocks bench page.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -330,7 +332,7 @@ after 4096 cycles of settling, with the pump's fitted source and sink, the detec
 pump's charge at coincident edges, which the blocks bench measures at the N = 21.5 lock point with one run of
 the spur deck at zero lag (0.208, 0.231 and 0.329 fC at tt, ss and ff as the model takes it, against 0.146, 0.145
 and 0.157 fC on the earlier cells). A line counts when it stands 12 dB over a running median of the spectrum. The
-worst line is now at word 0x80000 at ss (62.5 MHz, −64.9 dBc); at ff it is at 0xFFD40 (168 kHz, −66.7 dBc). On the
+worst line is now at word 0x80000 at ss (62.5 MHz, −64.9 dBc), and at ff at 0xFFD40 (168 kHz, −66.7 dBc). On the
 earlier cells it was at 0xFFE00 at ff (122 kHz, −62.5 dBc). The sweep takes 18 to 19 CPU-seconds a corner
 (Fractional spur page).
 
@@ -352,7 +354,7 @@ The ring's measured gain at the lock points of the loop rows is 4.53 to 5.34 GHz
 and 4.69 to 7.23 at ff (8.86 to 10.07, 6.26 to 7.69 and 9.62 to 12.55 on the earlier cells). TRIM_K 1646 is the
 middle of the window of constants (1434 to 1890) that kept every case inside the bandwidth row on the first
 blocks runs of the half-gain ring and doubled pump. The earlier cells took 3037, the middle of 2457 to 3754. The
-blocks bench has not been run at the four crossings on the present cells, and those runs are in progress; on the
+blocks bench has not been run at the four crossings on the present cells, and those runs are in progress. On the
 earlier pump the bandwidth lay inside the row at every crossing (Crossings page). The row once missed on the
 measured gain with a still earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed the
 pump levels for its gain (Bandwidth failure note).
@@ -451,8 +453,8 @@ criterion and the figures.
 `make bist` reads the monitor's code as a tester would: through the register bus, with test_mode and short_gate
 set, on the transistor ring and div16 held at the lock point of N = 21.5, the logic in d_cosim (Monitor read-back
 page). The runs of `make bist CORNER=C` on a clean clone of commit 92d284e (schematic), on the earlier cells.
-`make bist` has not been run on the half-gain ring and doubled pump; it now reads at band 7 and 0.3066 V at tt,
-the lock point of N = 21.5 in the present fits.
+`make bist` has not been run on the half-gain ring and doubled pump. It now reads at band 7 and 0.3066 V at
+tt, the lock point of N = 21.5 in the present fits.
 
 | corner | code (256-cycle gate) | frequency of the code | ring over the gate | difference |
 |---|---|---|---|---|
