@@ -353,8 +353,8 @@ cpu_s (bench)                   873.7       768.8       903.8       999.7, 863.8
 Every signed frequency and phase error is negative (the divider leads). The filter at ss and ff takes
 the corner's spread of the passives (R3 1.98 and 1.32 kΩ, C3 1.176 and 0.784 pF). The CPU figures of
 the two runs are not on the same footing, because the run of commit f773db0 was made in a work tree
-beside other work and the earlier one on a clean clone. The whole deck has not been run on these
-cells.
+beside other work and the earlier one on a clean clone. The whole deck has not been run at tt or
+ff on these cells.
 
 Earlier cells
 ~~~~~~~~~~~~~

@@ -28,7 +28,7 @@ model. Unless a table says otherwise, the figures below come from the sign-off r
 the half-gain ring, schematic), a whole `signoff run signoff/stofrac.toml` on the cells of the present commit with
 TRIM_K 1646. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults caught. The commits after
 it changed only tests, documents and the open items. It was made in a work tree, not on a clean clone in CI. On
-the present cells `make wireload`, `make bist`, `make budget`, the whole decks, the release run and a timed
+the present cells `make wireload`, `make bist`, `make budget`, the whole decks at tt and ff, the release run and a timed
 clean-clone CI run have not been made yet, and the blocks bench at the four crossings is being run.
 
 The earlier cells (the ring at its full gain, the pump at half its present current and R3 at 3.3 kΩ) were signed
@@ -195,7 +195,7 @@ error. Every corner runs that split in CI. The specification allows it where the
 CPU-minutes, and every whole deck on the earlier cells did: 44.2 CPU-minutes at tt and 47.0 at ff with the
 bench's two probes, each timed on a core of its own (below), and 31.5 at ss beside other runs. The sign-off's CPU
 budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record. It has
-not been run on the half-gain ring and doubled pump at any corner.
+not been run at tt or ff on the half-gain ring and doubled pump.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
