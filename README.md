@@ -274,7 +274,7 @@ static offset rows take the largest magnitude over the three corners and the see
 (18.2 ps, set at ss). The nominal figures are 6.2 ps at tt (low end of N = 19's lock range), 13.3 ps at ss and
 8.5 ps at ff (high end of N = 21.5's), so the seeds ran at ss. There the worst nominal point is the high end of
 N = 19's lock range (band 3, trim 5, 0.3710 V, +13.3 ps at the full step). Over seeds 1 to 16 the screen reads
-−2.2 to +20.8 ps, and the three worst seeds at the full step give +18.2 (seed 15), +14.9 (seed 3) and +13.0 ps
+−2.2 to +20.8 ps, and the three worst seeds at the full step give +18.2 (seed 15), +14.9 (seed 3) and +12.95 ps
 (seed 6). On the earlier cells, with side points at V_M ± 30 mV and the seeds always at ss, the row read 26.5 ps
 at ff (nominal, lock point of N = 19), 17.0 ps at tt and 22.2 ps at ss (seed 15), and the pump bench's bandwidth
 3.96, 3.69 and 4.30 MHz (CI run of commit a954171). The two benches take different side points, so their
@@ -333,7 +333,7 @@ pump's charge at coincident edges, which the blocks bench measures at the N = 21
 the spur deck at zero lag (0.208, 0.231 and 0.329 fC at tt, ss and ff as the model takes it, against 0.146, 0.145
 and 0.157 fC on the earlier cells). A line counts when it stands 12 dB over a running median of the spectrum. The
 worst line is now at word 0x80000 at ss (62.5 MHz, −64.9 dBc), and at ff at 0xFFD40 (168 kHz, −66.7 dBc). On the
-earlier cells it was at 0xFFE00 at ff (122 kHz, −62.5 dBc). The sweep takes 18 to 19 CPU-seconds a corner
+earlier cells it was at 0xFFE00 at ff (122 kHz, −62.5 dBc). The sweep takes about 18 CPU-seconds a corner
 (Fractional spur page).
 
 The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise
