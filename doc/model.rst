@@ -199,7 +199,7 @@ them from the architecture's figures, and ``fit.from_measurements`` from the blo
      - ``benches/ring.sp`` over 0.20 to 0.45 V
      - 16 bands 8.5 % apart, band 7 at 5.599 GHz and −6.25 GHz/V at V_M
    * - ring gain at the lock points
-     - ``benches/ring.sp`` at the lock band and vtune ±5 mV
+     - ``benches/ring.sp`` at the lock band and vtune ±10 mV
      - none (the interpolant's slope)
    * - pump source and sink at V_M, a code
      - ``benches/pump.sp``
@@ -381,7 +381,7 @@ The blocks bench prints these from the fitted parameters.
    * - ring_slope_error_pct
      - ``bench.slope_agreement``
      - largest magnitude over the lock points of the interpolant's slope against the gain measured on
-       the schematic at ±5 mV, as a share of the measured gain
+       the schematic at ±10 mV, as a share of the measured gain
    * - lock_time_us
      - ``sequence.lock_time_us``
      - latest LOCK over the same three N from a cold start with C1 at 0 V (infinite if LOCK never
@@ -454,5 +454,5 @@ Tests
        distinct
    * - ``tests/test_lock_points.py``
      - the interpolant through each committed ring table (``tests/cases/lock_points_*.json``, written by
-       the blocks bench runs named in them) lies within 3 % of the schematic's ±5 mV gain at every
+       the blocks bench runs named in them) lies within 3 % of the schematic's ±10 mV gain at every
        lock point of tt, ss and ff

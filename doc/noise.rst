@@ -217,8 +217,10 @@ and these cases take the trim that the model sets, with I_cal at its measured ra
 CPU
 ---
 
-The estimate adds these ngspice runs to the blocks bench at a corner, measured at ss in the run
-above. The blocks bench took 1089.8 CPU-seconds there in all.
+The estimate adds these ngspice runs to the blocks bench at a corner, measured at ss in the
+``make budget CORNER=ss`` run of commit 6410168 on the earlier cells, whose ring pairs were 5 mV either
+side. The blocks bench took 1089.8 CPU-seconds there in all. The pairs are now 10 mV either side, and
+the counts are the same.
 
 =================================  ==========  ===================
 runs                               count       CPU-seconds
