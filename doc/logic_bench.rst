@@ -145,7 +145,7 @@ the RTL's TRIM_K parameter has that value.
    * - override_in_S (7)
      - auto_recal on; OVERRIDE forces band 15 at a cycle inside state S and is written back to
        0x700 300 cycles later: RESET at cycle 40 (tt, N = 21.5), BAND at 74 (tt, N = 19.25), FIFTH
-       at 1300 (ss, N = 24), EDGE at 1300 (ff, N = 19), GAIN_A at 1400, GAIN_B at 1900 and CLOSE at
+       at 1300 (ss, N = 24), EDGE at 1300 (N = 19 on the tt ring scaled so that band 15 at V_M runs 2 % above the target), GAIN_A at 1400, GAIN_B at 1900 and CLOSE at
        2220 (tt, N = 21.5)
      - the comparison through both restarts, the first write landing in S, RESET on the cycle after
        each write, LOCK within 3,655 cycles of the last restart, STATUS with lock and cal_done and no

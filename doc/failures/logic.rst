@@ -79,3 +79,21 @@ Cause
 
 Fix
    The bench takes a restart from the sequencer's step timer reading zero in RESET.
+
+The override case in EDGE lost its state after the refit
+--------------------------------------------------------
+
+Symptom
+   On the fits of the half-gain ring (tests/cases of the sign-off run of commit f773db0) the logic bench
+   read one failure: in override_in_edge the OVERRIDE write at cycle 1300 landed in GAIN_A, not EDGE.
+
+Cause
+   The case ran at ff and N = 19, where band 15 of the earlier ring still ran above the target at V_M,
+   so the search ended at band 15 and passed through EDGE. The re-placed bank spans more, band 15 at ff
+   now runs below 4.75 GHz, and no case of the three corners reaches an end band.
+
+Fix
+   The case runs the tt ring scaled so that band 15 at V_M runs 2 % above the N = 19 target, which the
+   search reaches through EDGE from cycle 1152 to 1424 and the loop can still lock, so the write at cycle
+   1300 lands in EDGE whatever the corners' fits give. Its checks are unchanged.
+

@@ -543,10 +543,18 @@ async def clear_and_watch(dut, apb, record, bits, windows=QUIET_WINDOWS):
     return status
 
 
+def end_band_parameters(n):
+    """The tt ring scaled so that band 15 at V_M runs 2 % above the target, which the search reaches through
+    EDGE and the loop can still lock."""
+    p = parameters("tt")
+    return parameters("tt", ring_scale=1.02 * n * REFERENCE_HZ / model.ring_frequency(p, 15, p.v_m))
+
+
 async def override_during_state_case(dut, record, corner, n, state, cycle):
     """OVERRIDE forces band 15 at cycle, inside state, and is written back to its reset value 300 cycles
     later: two restarts, then a normal calibration and LOCK."""
-    run = Run(dut, record, parameters(corner), n, auto_recal=True)
+    p = end_band_parameters(n) if corner == "tt_end_band" else parameters(corner)
+    run = Run(dut, record, p, n, auto_recal=True)
     await run.start()
     forced = await run.write_override(cycle, BAND_OVR | 15)
     released = await run.write_override(forced + 300, OVERRIDE_RESET)
@@ -568,7 +576,7 @@ async def override_during_state_case(dut, record, corner, n, state, cycle):
 
 
 for label, corner, n, state, cycle in (("reset", "tt", 21.5, RESET, 40), ("band", "tt", 19.25, BAND, 74),
-                                       ("fifth", "ss", 24.0, FIFTH, 1300), ("edge", "ff", 19.0, EDGE, 1300),
+                                       ("fifth", "ss", 24.0, FIFTH, 1300), ("edge", "tt_end_band", 19.0, EDGE, 1300),
                                        ("gain_a", "tt", 21.5, GAIN_A, 1400), ("gain_b", "tt", 21.5, GAIN_B, 1900),
                                        ("close", "tt", 21.5, CLOSE, 2220)):
     add_case(f"override_in_{label}", override_during_state_case, corner, n, state, cycle)
