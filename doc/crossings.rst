@@ -16,33 +16,36 @@ ff, passives high      ff           0.735 V   −40 °C     ×1.2
 
 The runs put each corner's model card (``7nm_SS.pm`` or ``7nm_FF.pm``), temperature, supply and
 passive scale in front of the cells by hand. Nothing here is judged by the sign-off command. Every
-block works at every crossing. The pump deck reads the source more than 5 % off the sink at code 0
-at ss and slow-cold, and the ring's gain bends by more than 8 % over the lock range at five of the
-seven corners; both stand in ``signoff/pending``.
+block works at every crossing that was run. On the half-gain ring the ring's gain bends by more than
+8 % over the lock range at every corner and crossing, and the blocks bench can't run at slow-cold
+(detector deck); both stand in ``signoff/pending``. The doubled pump's deck keeps its source within
+1.62 % of the sink at every corner and crossing (Pump page).
 
 Ring
 ----
 
 Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.benches.ringsweep run``, with the loop's loads,
-on the single-device ring. The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below
-4.75 GHz, each with half a band step to spare, and every pair of adjacent bands overlapping by at least
-20 % of their step. Every corner and crossing was swept at 0.20, 0.25, 0.30, V_M, 0.35, 0.40 and 0.45 V.
+on the half-gain ring (Ring page). The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below
+4.75 GHz, every pair of adjacent bands overlapping by at least 20 % of their step, and the tuning from V_M to
+either window edge larger than half the corner's largest step. Every corner and crossing was swept at 0.20, 0.25,
+0.30, V_M, 0.35, 0.40 and 0.45 V on the cell of commit f773db0 (schematic).
 
 =====================  ===============  ================  ===========  ============  ===============
 corner                 band 0 at        band 15 at        smallest     steps (%)     tuning from V_M
                        0.20 V (GHz)     0.45 V (GHz)      overlap (%)                to the edges (%)
 =====================  ===============  ================  ===========  ============  ===============
-tt                     10.89            2.39              271          7.5 to 9.5    15.3, 16.8
-ss                     6.79             1.46              224          7.3 to 9.8    10.4, 18.3
-ff                     17.63            4.21              342          6.8 to 9.8    18.7, 14.8
-slow-cold              7.50             1.46              228          7.9 to 10.7   20.3, 13.4
-fast-hot-low           13.37            3.45              261          6.3 to 9.7    10.2, 17.6
-ss, passives low       8.57             2.11              217          6.5 to 10.5   10.3, 18.2
-ff, passives high      14.14            2.93              274          4.9 to 9.8    19.0, 14.9
+tt                     10.79            2.33              88           8.2 to 10.0   9.3, 7.8
+ss                     6.81             1.40              65           8.5 to 10.7   6.7, 9.0
+ff                     17.25            4.14              127          7.7 to 10.3   11.3, 6.8
+slow-cold              7.55             1.45              58           8.8 to 11.5   11.2, 6.0
+fast-hot-low           13.13            3.32              87           7.3 to 10.3   6.6, 8.6
+ss, passives low       8.43             2.03              69           7.8 to 11.1   6.7, 8.9
+ff, passives high      14.09            2.87              89           5.7 to 10.5   11.4, 6.9
 =====================  ===============  ================  ===========  ============  ===============
 
+Slow-cold has the least tuning to spare, 6.0 % above V_M against half of its largest step, 5.75 %.
 The local gain over each lock range comes from ``python3 -m stofrac.benches.ringsweep lock`` on the same
-sweeps (Ring page, Local gain over the lock range), with a ring run 5 mV either side of each point.
+sweeps (Ring page, Local gain over the lock range), with a ring run 10 mV either side of each point.
 The flatness is the worst over every band the search can pick for N = 19 to 24, and k is
 ``|df/dV|/f`` at the three lock points.
 
@@ -50,16 +53,17 @@ The flatness is the worst over every band the search can pick for N = 19 to 24, 
 corner                 k (1/V)        flatness (%)   lock bands (N = 19,
                                                      21.5, 24)
 =====================  =============  =============  ======================
-tt                     1.68 to 1.87   -5.4           9, 7, 6
-ss                     1.16 to 1.37   -14.9          3, 2, 0
-ff                     2.00 to 2.19   -10.1          15, 14, 12
-slow-cold              1.64 to 2.12   -23.2          3, 2, 0
-fast-hot-low           1.49 to 1.68   -6.2           13, 12, 10
-ss, passives low       1.18 to 1.37   -11.0          7, 5, 4
-ff, passives high      2.07 to 2.30   -11.2          11, 10, 8
+tt                     0.89 to 0.95   -24.0          8, 7, 6
+ss                     0.65 to 0.80   -14.0          3, 2, 1
+ff                     0.96 to 1.21   -27.9          14, 13, 12
+slow-cold              0.49 to 0.83   -75.3          3, 2, 1
+fast-hot-low           0.87 to 0.93   -8.5           12, 11, 9
+ss, passives low       0.74 to 0.78   -10.0          6, 5, 3
+ff, passives high      1.04 to 1.29   -32.5          11, 9, 8
 =====================  =============  =============  ======================
 
-k_max/k_min is 1.99 over the 21 lock points. The gain holds within 8 % only at tt and fast-hot-low.
+k_max/k_min is 2.64 over the 21 lock points (1.99 on the earlier ring, whose k ran 1.16 to 2.30/V). The
+gain holds within 8 % over the lock range at no corner, which stands in ``signoff/pending``.
 
 Loop after trim
 ---------------
@@ -73,28 +77,34 @@ crossings. Its bandwidth row reads the N = 21.5 case at V_M with I_cal at nomina
 bench's two N = 21.5 cases take the same case with I_cal 5 % either side of nominal, at the lock
 point, so they stand for it. Bandwidth and margin are model figures on the schematic's pump levels and gain.
 
-The table below is from the cells of commit 8a49ef6 with TRIM_K 3037, which was chosen on the three
-corners and not on these runs, and the gain was then read 5 mV either side of each lock point. The
-blocks bench has not yet been run at the four crossings on the half-gain ring, the doubled pump and
-TRIM_K 1646; those four runs are still to come, and their figures will replace the table's.
+The sign-off corners' rows come from the sign-off run of commit f773db0 and the crossings' from
+``python3 -m stofrac.benches.crossings --crossing NAME`` on the same cells (clone of commit 2f10c4b, schematic,
+TRIM_K 1646, which was chosen on the three corners and not on these runs). At slow-cold the bench stopped on the
+detector deck, whose operating point fails at -40 °C on slow devices (it failed there on the earlier cells too),
+so slow-cold has no figures on these cells; that stands in ``signoff/pending``.
 
-=====================  ================  ==============  ==============  ===========  ===========
-corner                 bandwidth (MHz)   phase margin    gain at lock    trim codes   lock time
-                                         (°)             (GHz/V)                      (µs)
-=====================  ================  ==============  ==============  ===========  ===========
-tt                     3.79 to 4.19      66.8            8.86 to 10.09   3 to 5       11.42
-ss                     3.40 to 4.08      63.8            6.26 to 7.69    6 to 8       12.51
-ff                     3.62 to 4.31      67.7            9.65 to 12.55   1 to 2       12.51
-slow-cold              3.53 to 4.82      60.8            10.00 to 11.38  3 to 5       12.51
-fast-hot-low           3.71 to 4.12      67.7            7.97 to 9.40    4 to 6       11.42
-ss, passives low       3.27 to 4.12      67.4            6.30 to 7.36    6 to 7       11.42
-ff, passives high      3.58 to 4.31      62.9            10.93 to 12.45  1 to 2       11.42
-=====================  ================  ==============  ==============  ===========  ===========
+=====================  ================  ==============  ==============  ===========  ===========  ==========
+corner                 bandwidth (MHz)   phase margin    gain at lock    trim codes   lock time    jitter,
+                                         (°)             (GHz/V)                      (µs)         integer (ps)
+=====================  ================  ==============  ==============  ===========  ===========  ==========
+tt                     3.80 to 4.52      62.8            4.53 to 5.34    3 to 5       11.42        1.25
+ss                     3.37 to 4.01      60.0            3.79 to 3.94    5 to 7       12.51        1.32
+ff                     3.49 to 4.65      65.3            4.69 to 7.23    1 to 2       11.42        1.15
+slow-cold              not run                                                                      
+fast-hot-low           3.83 to 4.48      65.5            4.41 to 5.30    4 to 5       11.42        1.18
+ss, passives low       3.62 to 4.02      65.8            3.70 to 4.46    5 to 6       11.42        1.11
+ff, passives high      3.54 to 4.62      57.2            5.67 to 6.49    1 to 2       11.42        1.44
+=====================  ================  ==============  ==============  ===========  ===========  ==========
 
-Every case lies inside the row's 2.8 to 5.2 MHz. The window of constants that keeps every case of
-all seven inside the row is 2542 to 3340 (``python3 -m stofrac.models.sequence --trim-window`` on the
-seven fitted files), and 3037 lies inside it. The interpolant's slope agreed with the ±5 mV pairs
-within 0.6 % at every crossing. Each crossing took 8.6 to 10.2 CPU-minutes.
+Every case lies inside the row's 2.8 to 5.2 MHz and above the specification's 55° of margin. The margin
+at ff with large passives (57.2° at N = 19, I_cal −5 %, trim 2) is under the stretch row's 60°. On the
+model with that crossing's fitted parameters R3 at 3.3 kΩ and C3 at 0.49 pF would give 60.9° there, and
+that choice stands open in ``signoff/pending``. Each crossing's blocks bench took 12.2 to 13.9
+CPU-minutes (fast-hot-low 730.7, ss with small passives 759.5 and ff with large passives 833.9
+CPU-seconds, three crossings side by side with other runs).
+
+The earlier cells (commit 8a49ef6, TRIM_K 3037, gain read 5 mV either side) gave 3.27 to 4.82 MHz over the
+seven, margins of 60.8 to 67.7° and gains of 6.26 to 12.55 GHz/V at the lock points.
 
 Static offset
 -------------
@@ -113,25 +123,29 @@ No seeds are run at the crossings. The sign-off's seeds go to the worst of tt, s
 the bench from its nominal figures, and a crossing's figure is on the nominal devices alone, so it
 reads against the 30 ps row only with the seed spread of that worst corner in mind.
 
-Fast-hot-low was run once on the half-gain ring and the doubled pump (schematic, ``taskset -c 6-7
-python3 -m stofrac.benches.crossings --crossing fast_hot_low --bench offset --jobs 2`` on commit
-4c19226, whose cells are those of commit f773db0). Slow-cold, ss with small passives and ff with
-large passives have not been run on these cells; those three runs are still to come.
+The four crossings were run on the half-gain ring and the doubled pump (schematic, ``python3 -m
+stofrac.benches.crossings --crossing NAME --bench offset --jobs 2`` in a clone of commit 2f10c4b, whose
+cells are those of commit f773db0, the four side by side beside a run of the whole deck).
 
 =====================  ===========  ===============  ===================  =========  =======
 crossing               static       where            lock ranges from     preset     CPU
                        offset (ps)  (trim, vtune)    V_M (mV)             (ps)       (s)
 =====================  ===========  ===============  ===================  =========  =======
-fast-hot-low           +19.31       4, 0.3537 V      −47.0 to +45.1       +8.43      295
+slow-cold              −12.61       3, 0.2607 V      −50.0 to +81.0       +0.62      425
+fast-hot-low           +19.31       4, 0.3537 V      −47.0 to +45.1       +8.43      275
+ss, passives low       +9.24        5, 0.3600 V      −55.7 to +53.9       +4.05      311
+ff, passives high      −11.23       1, 0.3099 V      −39.3 to +49.0       +2.34      315
 =====================  ===========  ===============  ===================  =========  =======
+
+The CPU column is the user and system time of each command. At fast-hot-low the figure repeats that of
+an earlier run of commit 4c19226 on the same cells.
 
 Every case takes trim 4 (bands 12, 11 and 9 for N = 19, 21.5 and 24), whose charge slope reads
 27.16 µA on the screening step and 30.58 µA at the full step. The largest is a screened figure, at
 the high end of N = 19's lock range. The worst screened point, the high end of N = 21.5's range at
 0.3535 V (+20.45 ps), reads +9.43 ps at the full step. A scratch script that ran the offset bench's
 full-step secant at the N = 19 point on the same cells (two ripple runs, 41 CPU-seconds) read
-+13.89 ps there, so at this crossing the screen reads 5 to 11 ps high. The run took 3:40 of wall
-time on two cores.
++13.89 ps there, so at this crossing the screen reads 5 to 11 ps high.
 
 Dividers and buffer
 -------------------
@@ -165,7 +179,9 @@ highest counting input (Ring page); the crossings were not run again with it.
 Pump and calibration reference
 ------------------------------
 
-``benches/pump.sp`` at the 16 codes at V_M and at codes 0, 7 and 15 at 0.20 and 0.45 V, and
+The doubled pump's figures at the corners and crossings (steps 10.52 to 11.02 %, source within 1.62 %
+of the sink, I_cal within 2.38 % of its design ratio) are on the Pump page. The tables below are of the
+earlier pump. ``benches/pump.sp`` at the 16 codes at V_M and at codes 0, 7 and 15 at 0.20 and 0.45 V, and
 ``benches/taps.sp``, without offsets, on the schematic of the cells and decks of commit 8a49ef6
 (levels set by the tree with ``vref`` at 0.117·VDD, pump failure notes). Each corner got the header of ``stofrac/benches/crossings.py``
 and ran two decks at a time through ``stofrac.benches.bench.Runs`` from a scratch script in

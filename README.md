@@ -497,23 +497,29 @@ the run of commit f773db0 (896 and 955 in the CI run of commit a954171).
 ### Blocks and crossings
 
 The block pages (Ring, Pump, Matching, Junction areas) carry each block's figures at tt, ss and ff. Each
-block's shortest bench was also run once at four crossings of the specification's ranges (slow-cold,
-fast-hot-low supply, and passives against transistors), outside CI, on the earlier pump (Crossings page). Of the
-present pump only its deck was run at the crossings (16 codes at three voltages: steps 10.55 to 11.02 %, source
-within 1.2 % of the sink, scratch sweep, Pump page); its trimmed bandwidth and the offset bench were not, and that
-stands in `signoff/pending` with the ring's gain, which bends by more than 8 % over the lock range at ss, ff and
-three crossings.
+block's shortest bench was also run at four crossings of the specification's ranges (slow-cold, fast-hot-low
+supply, and passives against transistors), outside CI (Crossings page). On the half-gain ring and the doubled
+pump the ring sweeps, the pump deck, the blocks bench and the offset bench's nominal points were run at the
+crossings. Every case of the blocks bench lies inside the bandwidth row (3.54 to 4.62 MHz) with 57.2 to
+65.9° of margin and 1.11 to 1.44 ps of integer jitter at fast-hot-low and the two passive crossings, and the
+offset bench reads 9.2 to 19.3 ps at the four (nominal devices, screened). Slow-cold has no blocks figures,
+because the detector deck finds no operating point there (it failed there on the earlier cells too), and the
+margin at ff with large passives is under the stretch row's 60°; both stand in `signoff/pending`, with the
+ring's gain, which bends by more than 8 % over the lock range at every corner and crossing.
 
 | block | figure at tt | testbench |
 |---|---|---|
-| vco | band 0 to 15 at the window edges: 10.88 to 2.39 GHz, steps 7.5 to 9.5 %, gain 8.9 to 10.2 GHz/V at the lock points | `benches/ring.sp`, `benches/vco.sp` |
+| vco | band 0 to 15 at the window edges: 10.80 to 2.33 GHz, steps 8.2 to 10.0 %, gain 4.53 to 5.34 GHz/V at the lock points (8.86 to 10.20 on the earlier ring) | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
 | pfd | reset pulse 41.9 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
-| cp | 16 levels at V_M with steps of 10.94 to 10.98 % (8.21 to 39.11 µA), source within 0.71 % of the sink at every code over the window (pump deck sweep outside CI, Pump page); I_cal 17.01 µA | `benches/pump.sp`, `benches/ical.sp` |
+| cp | 16 levels at V_M with steps of 10.94 to 10.98 % (16.42 to 78.22 µA, twice the earlier 8.21 to 39.11), source within 0.42 % of the sink at every code over the window (pump deck sweep outside CI, Pump page); I_cal 34.03 µA | `benches/pump.sp`, `benches/ical.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
-| calref | V_M 0.325 V, ΔV 0.158 V, V_LO 0.213 V, V_HI 0.426 V | `benches/taps.sp` |
-| mmd | every division counts at 8.24 GHz, the requirement, with p arriving over the whole period, and up to 13.86 GHz | `benches/mmd.sp` |
+| calref | V_M 0.325 V, ΔV 0.159 V, V_LO 0.214 V, V_HI 0.426 V | `benches/taps.sp` |
+| mmd | every division counts at 8.28 GHz, the requirement, with p arriving over the whole period, and up to 13.93 GHz | `benches/mmd.sp` |
 | div16 | ratio 16 every period at 17 GHz | `benches/div16.sp` |
+
+Figures at tt from the sign-off run of commit f773db0 (blocks and mmd benches) and the block pages; the clkbuf,
+bias and div16 figures are of their own benches on cells that the change left alone.
 
 ### Planted faults
 
