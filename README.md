@@ -354,8 +354,8 @@ The ring's measured gain at the lock points of the loop rows is 4.53 to 5.34 GHz
 and 4.69 to 7.23 at ff (8.86 to 10.07, 6.26 to 7.69 and 9.62 to 12.55 on the earlier cells). TRIM_K 1646 is the
 middle of the window of constants (1434 to 1890) that kept every case inside the bandwidth row on the first
 blocks runs of the half-gain ring and doubled pump. The earlier cells took 3037, the middle of 2457 to 3754. The
-blocks bench has not been run at the four crossings on the present cells, and those runs are in progress. On the
-earlier pump the bandwidth lay inside the row at every crossing (Crossings page). The row once missed on the
+blocks bench at fast-hot-low and the two passive crossings, which the constant was not chosen on, kept every case
+inside the row (3.54 to 4.62 MHz); slow-cold has no blocks run on these cells (Crossings page). The row once missed on the
 measured gain with a still earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed the
 pump levels for its gain (Bandwidth failure note).
 
