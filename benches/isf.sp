@@ -74,7 +74,8 @@ vkick2 kick2 xvco.x2 0
 vkick3 kick3 xvco.vring 0
 
 * start the ring from an operating point with x0 held a quarter of the supply off its threshold
-.ic v(vtune)={vtune} v(xvco.x0)={0.25*vdd}
+.param start=0.25
+.ic v(vtune)={vtune} v(xvco.x0)={start*vdd}
 .nodeset v(xvco.x1)={0.5*vdd} v(xvco.x2)={0.45*vdd} v(xvco.vring)={0.85*vdd}
 + v(xvco.rin)={0.5*vdd} v(xvco.r1)={0.5*vdd} v(ring)={0.5*vdd}
 

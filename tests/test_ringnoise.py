@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stofrac.measurements import ringnoise
+from stofrac.measurements import ringnoise, spice
 
 PERIOD = 200e-12
 STEP = 1e-12
@@ -400,3 +400,42 @@ def test_ring_phase_noise_refuses_a_run_that_stopped(tmp_path):
 
     with pytest.raises(ValueError):
         ringnoise.ring_phase_noise(run, 7, 0.327, "lock", 1 / PERIOD)
+
+
+def test_an_impulse_run_without_an_operating_point_starts_again_higher(tmp_path):
+    time, waves, _, _, currents = kicked_ring()
+    calls = []
+
+    def run(deck, values, label):
+        calls.append((deck, dict(values), label))
+        if label == "lock_isf":
+            raise spice.InitialPointError("no initial time point")
+        folder = tmp_path / label
+        folder.mkdir()
+        if deck == "isf":
+            write_impulse_file(folder / "isf.txt", time, waves, currents)
+            return "charge = 1e-14\nsupply_current_a = 11.4e-3\npower_w = 8e-3\nreached = 1\ncpu_s = 20.0\n", folder
+        return noise_log(4, 7, value="1e-11", total=f"{math.sqrt(3) * 1e-11}", vring="2e-11") + "\ncpu_s = 1.5\n", folder
+
+    result = ringnoise.ring_phase_noise(run, 7, 0.327, "lock", 1 / PERIOD)
+    assert [call[2] for call in calls] == ["lock_isf", "lock_isf_restart", "lock_noise"]
+    assert "start" not in calls[0][1] and calls[1][1]["start"] == ringnoise.ISF_RESTART
+    assert result["folders"]["isf"].endswith("lock_isf_restart")
+
+
+def test_an_impulse_run_that_fails_otherwise_or_twice_fails(tmp_path):
+    def other(deck, values, label):
+        raise spice.SimulationError("ngspice exited 1")
+
+    with pytest.raises(spice.SimulationError):
+        ringnoise.ring_phase_noise(other, 7, 0.327, "lock", 1 / PERIOD)
+
+    labels = []
+
+    def twice(deck, values, label):
+        labels.append(label)
+        raise spice.InitialPointError("no initial time point")
+
+    with pytest.raises(spice.InitialPointError):
+        ringnoise.ring_phase_noise(twice, 7, 0.327, "lock", 1 / PERIOD)
+    assert labels == ["lock_isf", "lock_isf_restart"]

@@ -209,3 +209,22 @@ Cause
 
 Fix
    The sweep runs a ring that did not run once more from x0 at 0.30 of the supply, at the same voltage (``.param start`` of ``benches/ring.sp``). Band 0 at 0.40 V then ran at 6.437 GHz, against 6.437 GHz at 0.4002 V. Any other failure, or a second one, still stops the sweep.
+
+Impulse run without an operating point at twice the wire load
+--------------------------------------------------------------
+
+Symptom
+   In the wire-load run of commit fc819fd (every local net at 0.30 fF) the blocks bench at ff stopped on
+   the ring's impulse deck (``benches/isf.sp``) at band 12 and 0.3327 V, the lock point of N = 23.5:
+   "Timestep too small; initial timepoint: trouble with node b0". The same point ran at 0.15 fF.
+
+Cause
+   The impulse deck starts from an operating point with x0 held at a quarter of the supply. At -40 °C on
+   fast devices that point found no solution at this one voltage, as the ring deck's once did at ss and
+   -40 °C (first time step note above).
+
+Fix
+   An impulse run that ends without an initial time point is run once more with x0 held at 0.30 of the
+   supply (``.param start``), in its own run folder named ``_isf_restart``, which the jitter lines print.
+   A scratch copy of the failed deck with that start ran (13.6 mW, reached its stop). Any other failure,
+   or a second one, still stops the bench, and a run that starts at a quarter of the supply is unchanged.

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stofrac.measurements import measure
+from stofrac.measurements import measure, spice
 
 NODES = ("x0", "x1", "x2", "vring")
 RING_NODES = NODES[:3]
@@ -15,6 +15,8 @@ KICKS = 5
 SPACING_CYCLES = 3.6
 KICK_CHARGE_C = 5e-15
 KICK_START_S = 1.2e-9
+# x0's start as a share of the supply for an impulse run whose first operating point fails
+ISF_RESTART = 0.30
 # cycles after a kick before its edges count again, and before it where they stop counting
 RECOVERY_CYCLES = 1.5
 GUARD_CYCLES = 0.05
@@ -412,7 +414,11 @@ def ring_phase_noise(run, band, vtune, label, frequency_hz, offsets_hz=OFFSET_HZ
         raise ValueError("expected frequency must be positive")
     impulse_values = {"band": band, "vtune": vtune, "period": 1 / frequency_hz, "kicks": KICKS,
                       "spacing": SPACING_CYCLES, "charge": KICK_CHARGE_C, "tkick": KICK_START_S}
-    impulse_log, impulse_folder = run("isf", impulse_values, f"{label}_isf")
+    try:
+        impulse_log, impulse_folder = run("isf", impulse_values, f"{label}_isf")
+    except spice.InitialPointError:
+        # x0 held higher gives the operating point another start; any other failure, or a second, stands
+        impulse_log, impulse_folder = run("isf", {**impulse_values, "start": ISF_RESTART}, f"{label}_isf_restart")
     impulse = measure.figures(impulse_log, ["charge", "supply_current_a", "power_w", "cpu_s"], reached=True)
     time, waves, kicks = read_impulse_run(Path(impulse_folder) / "isf.txt")
     check_kicks(kicks, impulse["charge"])

@@ -9,6 +9,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class InitialPointError(SimulationError):
+    """ngspice found no operating point to start a transient from."""
+
+
 def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -33,12 +37,19 @@ def run(deck_text, folder, name):
     cpu = usage.ru_utime + usage.ru_stime
 
     if process.returncode != 0:
-        raise SimulationError(f"ngspice exited {process.returncode} on {deck}")
+        raise exit_error(process.returncode, log, deck)
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
             raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
     return log, cpu
+
+
+def exit_error(code, log, deck):
+    """The error of a run that ngspice ended with a non-zero code."""
+    if "initial timepoint" in log:
+        return InitialPointError(f"ngspice exited {code} on {deck}, with no initial time point")
+    return SimulationError(f"ngspice exited {code} on {deck}")
 
 
 def reached(columns, stop, tolerance=1e-12):
