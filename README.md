@@ -196,8 +196,9 @@ behavioural, fitted at the corner, and ten reference cycles on transistors alone
 error. Every corner runs that split in CI. The specification allows it where the whole deck takes over 30
 CPU-minutes, and every whole deck on the earlier cells did: 44.2 CPU-minutes at tt and 47.0 at ff with the
 bench's two probes, each timed on a core of its own (below), and 31.5 at ss beside other runs. The sign-off's CPU
-budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record. It has
-not been run at tt or ff on the half-gain ring and doubled pump.
+budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record. On the
+half-gain ring and doubled pump it was run at tt (below) and took 40.9 CPU-minutes with its probes, so the split
+stays; it was not run at ff or ss on these cells.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
@@ -215,26 +216,30 @@ take the tt figures. On the earlier cells (CI run of commit a954171) the same sp
 rst held ran −184, −1891 and +3210 ppm from the ring deck at the same voltage at tt, ss and ff (+420, −330 and
 +1247 ppm on the earlier cells), which the bench takes out by moving its start voltage once.
 
-The whole decks in the table below are of the earlier cells of commit 9c2a17d.
+The first column is the whole deck at tt on the half-gain ring and doubled pump, `make loop-whole CORNER=tt` on a
+clean clone of commit 2f10c4b (the cells of commit f773db0). Its first 24 minutes shared the machine with the
+crossings' runs and a wire-load run, and from then on it was held to a core of its own, so its CPU time is an upper
+bound. The other columns are of the earlier cells of commit 9c2a17d.
 
-| whole deck, 120 cycles (schematic, outside CI) | tt | ss | ff |
-|---|---|---|---|
-| frequency error | −72.1 ppm | −18.3 ppm | −70.1 ppm |
-| phase error | −11.95 ps | −1.8 ps | −8.26 ps |
-| count errors | 0 of 120 | 0 of 120 | 0 of 120 |
-| wrong-sign corrections | 0 of 107 | 0 of 93 | 0 of 106 |
-| power | 8.28 mW | 5.70 mW | 13.01 mW |
-| model agreement | 8.2 % | 1.1 % | 7.8 % |
-| CPU: deck, with probes, whole bench | 41.2, 44.2, 47.3 min | 29.0, 31.5 min | 43.7, 47.0, 49.6 min |
-| wall time of the bench | 47:23 | | 49:44 |
+| whole deck, 120 cycles (schematic, outside CI) | tt, half-gain ring | tt, earlier | ss, earlier | ff, earlier |
+|---|---|---|---|---|
+| frequency error | −47.7 ppm | −72.1 ppm | −18.3 ppm | −70.1 ppm |
+| phase error | −9.72 ps | −11.95 ps | −1.8 ps | −8.26 ps |
+| count errors | 0 of 120 | 0 of 120 | 0 of 120 | 0 of 120 |
+| wrong-sign corrections | 0 of 104 | 0 of 107 | 0 of 93 | 0 of 106 |
+| power | 8.84 mW | 8.28 mW | 5.70 mW | 13.01 mW |
+| model agreement | 4.6 % | 8.2 % | 1.1 % | 7.8 % |
+| CPU: deck, with probes, whole bench | 38.4, 40.9, 43.1 min | 41.2, 44.2, 47.3 min | 29.0, 31.5 min | 43.7, 47.0, 49.6 min |
+| wall time of the bench | 44:53 | 47:23 | | 49:44 |
 
-The whole decks at tt and ff ran on the cells of commit 9c2a17d (unchanged since) from a clone of commit b13e1ce
+Against the split on the same cells (40.9 ppm and 9.6 ps at tt) the whole deck reads 47.7 ppm and 9.7 ps.
+
+The earlier whole decks at tt and ff ran on the cells of commit 9c2a17d from a clone of commit b13e1ce
 with the split's corner list emptied, which is what `make loop-whole` does now, as `signoff sim
 signoff/stofrac.toml loop --corner C`, tt pinned to one core and ff to another with no other run on either core
 (helpers' editing, pytest and single benches ran on the other six). Every figure equals that of the earlier runs of
 commit ee035b4 on the same cells to the digits printed there; the deck's CPU time is 11 to 12 minutes longer than
-those runs read beside other work, and the bench's own cpu_s adds the ring and pump runs that place the preset.
-The split's figures beside them are those of the table above. The ss column is from a copy of commit 17e7e43
+those runs read beside other work, and the bench's own cpu_s adds the ring and pump runs that place the preset. The ss column is from a copy of commit 17e7e43
 with the pump of commit 9c2a17d, beside a CI run. At ss on the one-stage pump the whole deck settled 44.1 ps late
 with 24 of 117 corrections of the wrong sign (CI run of commit f1603d7). The offset bench reads +6.3 ps at the
 loop bench's preset at ss and the whole deck −1.8 ps (screened figure against the loop's phase error at the end
