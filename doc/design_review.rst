@@ -536,8 +536,10 @@ run of commit f773db0 (branch of the half-gain ring, schematic), which ended wit
        rest, so ``vref`` got 10 pF and ``pg`` 2 pF and the inputs were left as they were. The
        pump and bias term at N = 19 fell from 0.92 to 0.64 ps at tt and from 0.79 to 0.56 ps at
        ss. R3 was halved, and the phase margin is 60.01° at ss, where the corner's passives are
-       at their spread. The crossings with the passives at their ends have not been run on these
-       cells yet.
+       at their spread. At the ff-large-passives crossing it reads 57.2° (N = 19, I_cal −5 %,
+       trim 2), under the 60° that this case asks for, so the case is not closed: on the model
+       R3 back at 3.3 kΩ gives 60.9° there, and ``phase-margin-crossing`` in ``signoff/pending``
+       holds the choice until a full run of both values.
    * - Half the gain doubles the lock range in volts, to about ±82 mV at ss, and the ring
        already bent beyond ±8 % at ss, ff and three crossings.
      - serious
@@ -548,8 +550,9 @@ run of commit f773db0 (branch of the half-gain ring, schematic), which ended wit
        28 % at the corners and up to 75 % at slow-cold (twelve sizings in the vco failure notes,
        ``ring-flatness`` in ``signoff/pending``). The ring was adopted because the bandwidth row
        is met on the gain measured at the lock points (3.37 to 4.65 MHz) and
-       ``ring_slope_agreement`` reads at most 1.62 % (ff). The blocks bench at the crossings
-       has not yet been run on these cells.
+       ``ring_slope_agreement`` reads at most 1.62 % (ff). At fast-hot-low and the two passive
+       crossings every case lies inside the bandwidth row (3.54 to 4.62 MHz); slow-cold has no
+       blocks run on these cells (``detector-deck-slow-cold``).
    * - Doubled output and dummy switches would double their charge, so the offset in time would
        stay, and side points at V_M ± 30 mV miss a lock range of about ±53 mV at ff.
      - serious
