@@ -97,3 +97,19 @@ Fix
    search reaches through EDGE from cycle 1152 to 1424 and the loop can still lock, so the write at cycle
    1300 lands in EDGE whatever the corners' fits give. Its checks are unchanged.
 
+
+The datasheet check missed the logic's power after the refit
+------------------------------------------------------------
+
+Symptom
+   The clean-clone CI run of commit d31bcc9 ended `SIGNOFF PASS` and then failed its datasheet check on
+   one figure: power_logic at tt read 0.5584 mW against the datasheet's 0.5582.
+
+Cause
+   The datasheet had been generated from the sign-off run of commit f773db0, whose tests/cases still held
+   the fits of the earlier cells. The flow bench reads the fastest ring that the band search visits at ff
+   from the committed ff fit (8.27 GHz then, 8.13 GHz on the refit) for the power run's monitor clock, so
+   the refit moved the logic's power in its fourth digit while every other figure stayed the same.
+
+Fix
+   The datasheet is generated from that CI run, which ran on the refit, and the next CI run checks it.
