@@ -422,9 +422,12 @@ The logic bench (`make logic`) runs the control logic in Icarus under cocotb wit
 loop model, the reset test and the modulator match. Logic bench of the sign-off run of commit f773db0, with the
 RTL's and the model's TRIM_K at 1646 and the model's parameters fitted to the blocks bench at tt, ss and ff on the
 earlier cells, which `tests/cases/fitted_*.json` held at that commit. The fits of the half-gain ring and doubled
-pump (`python3 -m stofrac.models.fit` on that run's blocks benches) were committed after it, and the logic bench
-has not yet been run on them in a sign-off run. The count of checks and cases comes from the CI run of commit
-8fa0ea8, because the run of commit f773db0 prints only the failures, which are 0.
+pump (`python3 -m stofrac.models.fit` on that run's blocks benches) were committed after it. On them the case
+override_in_edge lost its state: the re-placed bank leaves no case of the three corners at band 15, so its write
+at cycle 1300 landed in GAIN_A, not EDGE, and the case now runs a tt ring scaled to reach band 15 through EDGE
+(logic failure notes). The clean-clone CI run of commit d31bcc9 ran the logic bench on the refit with that case:
+0 failures, 0 unknown outputs, 0 mismatches and 140.8 ppm. The count of checks and cases comes from the CI run of
+commit 8fa0ea8, because these runs print only the failures.
 
 | row | limit | figure | from |
 |---|---|---|---|
@@ -541,7 +544,7 @@ one in the logic and one in the flow's configuration.
 | `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 789 violations left |
 
 The figures come from the faults check of the sign-off run of commit f773db0, which caught all four (4 of 4,
-239 s of wall time), with the patch of `gain_step_resistor` made for the present R_d. On the earlier cells the CI
+239 s of wall time; the CI run of commit d31bcc9 caught all four again), with the patch of `gain_step_resistor` made for the present R_d. On the earlier cells the CI
 runs of commits 8fa0ea8, eed1abf and a954171 caught all four, with 7.07, 6.38 and 7.05 MHz (trim 10, 13 and 7)
 under `gain_step_resistor` and 845 violations under `route_iteration_limit`. Where the detailed router leaves violations, the
 flow bench now stops after routing, so under `route_iteration_limit` the slack and power are not measured and
@@ -556,7 +559,29 @@ tried for the detector's place earlier and is not planted.
 `make wireload` reruns the specification's rows with every local net at 0.30 fF, twice the estimated 0.15 fF,
 in a copy of the tree, and prints each row's limit, figure and margin at both loads (Wire loads page). It exits
 non-zero when a built row has no figure at either load, and prints the rows listed in `signoff/pending` as
-pending. It was last run as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
+pending.
+
+On the half-gain ring and doubled pump it was run as `make wireload ESTIMATED=build/signoff/stofrac` on a clean
+clone of commit fc819fd, with the sign-off run of commit f773db0 (the same cells) as the estimated half, partly
+beside a run of the whole deck. It did not end: at twice the load the blocks bench at ff stopped on the ring's
+impulse deck, whose operating point failed at band 12 and 0.3327 V, so the rows of the blocks bench had no figure
+at ff and the command exited with an error. Every other bench and corner gave its doubled figures, all inside
+their rows (schematic, figures at 0.30 fF against 0.15 fF):
+
+| row at 0.30 fF | tt | ss | ff |
+|---|---|---|---|
+| range_high, band_overlap | 10.77 GHz, 88.6 % (10.80, 87.9) | 6.79 GHz, 65.8 % (6.81, 65.4) | no figure |
+| phase_margin, bandwidth | 62.81°, 4.52 MHz (62.80, 4.52) | 60.04°, 3.33 MHz (60.01, 3.37) | no figure |
+| jitter_integer | 1.32 ps (1.25) | 1.37 ps (1.32) | no figure |
+| lock_frequency, lock_phase | 40.8 ppm, 9.9 ps (40.9, 9.6) | 25.6 ppm, 4.0 ps (24.0, 3.8) | 44.8 ppm, 7.0 ps (45.0, 6.8) |
+| mmd_margin | 1.30 (1.68) | 1.00 (1.30) | 1.54 (1.68) |
+| static_offset (bench over the three corners) | 16.7 ps (18.2) | | |
+
+The impulse deck now runs once more with x0 held at 0.30 of the supply where its operating point fails (vco
+failure notes); a scratch copy of the failed deck ran that way. `make wireload` has not been run again on the
+present cells, and that stands in `signoff/pending`. The table below is of the earlier cells.
+
+On the earlier cells it was last run as one command, `make wireload ESTIMATED=build/signoff/stofrac`, on the clean clone of
 commit 92d284e right after its CI run, whose run gave the estimated half: exit 0, 30:19 of wall time, 190.5
 CPU-minutes, with every row's figure at both loads; the table below and the datasheet's come from it. Against
 the run of commit 84c5505 the figures moved only in their last printed digit (the fractional spur at 0.30 fF
@@ -647,6 +672,7 @@ the other. Commit 48d1feb adds only the `ci-cpu-150` row of `signoff/pending` to
 
 | run | commit | CPU (user + system) | wall | result |
 |---|---|---|---|---|
+| eight cores, half-gain ring and doubled pump | d31bcc9 | **180.9 min** (178.1 + 2.8) | 28:53 | `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4; `make test` exit 2, its datasheet check failing on power_logic (below) |
 | eight cores | a954171 | **208.8 min** (205.6 + 3.2) | 34:45 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4, datasheet check passed |
 | eight cores | 92d284e | 206.0 min (202.8 + 3.2) | 35:00 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
 | eight cores | eed1abf | **188.5 min** (185.5 + 3.0) | 31:05 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
@@ -697,7 +723,18 @@ read at 35 ns (step rows in their last digit, 0.8 CPU-minutes), the loop's refer
 alone (0.56 ps off the edge, model_agreement 4.22 to 4.02 %), the settling run shortened to 100 cycles (−61.6 ppm
 against −52.5), and the KLU solver (no gain). The router on one thread gave the same layout at the same CPU.
 
-The benches' own `cpu_s` in the two runs (CPU-minutes):
+The clean-clone CI run of commit d31bcc9, the first on the half-gain ring and doubled pump, was made the same way
+with nothing beside it. It took 180.9 CPU-minutes in 28:53, 27.9 less than the run of commit a954171 on the
+earlier cells, and its benches and faults add up to 177.0 CPU-minutes against 204.3. Every bench but the offset
+bench took 0 to 21 % less CPU than there (the blocks bench at ss 1469 against 1709 CPU-seconds, the loop bench at
+tt 835 against 1000), with no change of its work, so most of that fall is the machine's speed on the day; the
+offset bench, which now runs tt, ss and ff in one command with the seeds moved from ss to the worst corner, took
+1355 CPU-seconds against 1508 in its three runs there. It is still over the 150 CPU-minutes of the budget, and no
+two-core run was made of these cells, so `ci-cpu-150` stays in `signoff/pending`. That run's sign-off ended
+`SIGNOFF PASS`, and `make test` then stopped in its datasheet check, because the committed datasheet had been
+made from a run on the earlier fits and the flow's power read 0.5584 against 0.5582 mW (logic failure notes).
+
+The benches' own `cpu_s` in the two runs of the earlier cells (CPU-minutes):
 
 | bench | eight cores: tt | ss | ff | two cores: tt | ss | ff |
 |---|---|---|---|---|---|---|
