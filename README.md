@@ -26,10 +26,13 @@ OpenROAD flow from `flow/`.
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
 model. Unless a table says otherwise, the figures below come from the sign-off run of commit f773db0 (branch of
 the half-gain ring, schematic), a whole `signoff run signoff/stofrac.toml` on the cells of the present commit with
-TRIM_K 1646. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults caught. The commits after
-it changed only tests, documents and the open items. It was made in a work tree, not on a clean clone in CI. On
-the present cells `make wireload`, `make bist`, `make budget`, the whole decks at tt and ff, the release run and a timed
-clean-clone CI run have not been made yet, and the blocks bench at the four crossings is being run.
+TRIM_K 1646, made in a work tree. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults
+caught. The clean-clone CI run of commit d31bcc9, on the same cells and the refit of tests/cases, gave every figure
+again at its printed digits but the logic's power (0.5584 against 0.5582 mW, from the refit) and ended `SIGNOFF
+PASS`; its datasheet check then failed on that figure (CPU time, below). The CI run of commit a711e31, with the
+datasheet generated from the run of commit d31bcc9, is recorded under CPU time. On the present cells the whole deck
+ran at tt, the crossings' ring, pump, blocks and offset benches ran, and `make wireload` ran but stopped at ff at
+twice the load (Wire loads); `make bist`, `make budget` and the whole decks at ss and ff were not run.
 
 The earlier cells (the ring at its full gain, the pump at half its present current and R3 at 3.3 kΩ) were signed
 off by clean-clone CI runs. That of commit 84c5505 met 36 of 40 rows, the four others being the logic flow's,
@@ -40,9 +43,9 @@ shorter deck runs), 92d284e (the package in layers, the monitor read-back and th
 and 4 of 4 faults. Where a change moved a figure that the reader needs, the earlier cells' figure from the CI run
 of commit a954171 stands beside the new one. The generated datasheet, `doc/datasheet.md`, gathers every row at
 every corner with its margin and source, beside the wire-load, whole-deck and read-back runs, and every row's
-worst figure on the earlier cells beside the present one. Its rows come from the sign-off run of commit f773db0;
-each other section names the run it comes from, and the wire-load and read-back sections and the whole deck at
-ff are still of the earlier cells. The project's own open items (later work, and
+worst figure on the earlier cells beside the present one. Its rows come from the CI run of commit d31bcc9; each
+other section names the run it comes from, and the wire-load and read-back sections and the whole deck at ff are
+still of the earlier cells. The project's own open items (later work, and
 the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
 
 The locked limits also carry three stretch rows, which every run prints and which gate nothing, and the project
