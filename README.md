@@ -30,7 +30,8 @@ TRIM_K 1646, made in a work tree. It ended `SIGNOFF PASS` with 40 of 40 rows met
 caught. The clean-clone CI run of commit d31bcc9, on the same cells and the refit of tests/cases, gave every figure
 again at its printed digits but the logic's power (0.5584 against 0.5582 mW, from the refit) and ended `SIGNOFF
 PASS`; its datasheet check then failed on that figure (CPU time, below). The CI run of commit a711e31, with the
-datasheet generated from the run of commit d31bcc9, is recorded under CPU time. On the present cells the whole deck
+datasheet generated from the run of commit d31bcc9, gave a values.csv identical to it and ended with exit 0
+(`SIGNOFF PASS`, datasheet check passed). On the present cells the whole deck
 ran at tt, the crossings' ring, pump, blocks and offset benches ran, and `make wireload` ran but stopped at ff at
 twice the load (Wire loads); `make bist`, `make budget` and the whole decks at ss and ff were not run.
 
@@ -675,6 +676,7 @@ the other. Commit 48d1feb adds only the `ci-cpu-150` row of `signoff/pending` to
 
 | run | commit | CPU (user + system) | wall | result |
 |---|---|---|---|---|
+| eight cores, half-gain ring and doubled pump | a711e31 | **163.8 min** (161.1 + 2.6) | 26:29 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4, datasheet check passed |
 | eight cores, half-gain ring and doubled pump | d31bcc9 | **180.9 min** (178.1 + 2.8) | 28:53 | `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4; `make test` exit 2, its datasheet check failing on power_logic (below) |
 | eight cores | a954171 | **208.8 min** (205.6 + 3.2) | 34:45 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4, datasheet check passed |
 | eight cores | 92d284e | 206.0 min (202.8 + 3.2) | 35:00 | exit 0, `SIGNOFF PASS`, 40 of 40 rows, faults 4 of 4 |
@@ -736,6 +738,10 @@ offset bench, which now runs tt, ss and ff in one command with the seeds moved f
 two-core run was made of these cells, so `ci-cpu-150` stays in `signoff/pending`. That run's sign-off ended
 `SIGNOFF PASS`, and `make test` then stopped in its datasheet check, because the committed datasheet had been
 made from a run on the earlier fits and the flow's power read 0.5584 against 0.5582 mW (logic failure notes).
+The datasheet was then generated from that run, and the CI run of commit a711e31, made the same way right after
+it with nothing beside it, ended with exit 0: `SIGNOFF PASS`, 4 of 4 faults, the datasheet check passed, a
+values.csv identical to that of commit d31bcc9, and 163.8 CPU-minutes in 26:29. The worse of the two eight-core
+runs of the present cells, 180.9 CPU-minutes, is the figure against the budget.
 
 The benches' own `cpu_s` in the two runs of the earlier cells (CPU-minutes):
 
