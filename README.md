@@ -44,7 +44,7 @@ shorter deck runs), 92d284e (the package in layers, the monitor read-back and th
 and 4 of 4 faults. Where a change moved a figure that the reader needs, the earlier cells' figure from the CI run
 of commit a954171 stands beside the new one. The generated datasheet, `doc/datasheet.md`, gathers every row at
 every corner with its margin and source, beside the wire-load, whole-deck and read-back runs, and every row's
-worst figure on the earlier cells beside the present one. Its rows come from the CI run of commit d31bcc9; each
+worst figure on the earlier cells beside the present one. Its rows come from the CI run of commit a711e31; each
 other section names the run it comes from, and the wire-load and read-back sections and the whole deck at ff are
 still of the earlier cells. The project's own open items (later work, and
 the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
