@@ -346,12 +346,14 @@ def test_flicker_corner_of_a_one_over_f_excess():
     assert ringnoise.flicker_corner(frequency, 1 + 4e4 / frequency) == pytest.approx(4e4, rel=1e-3)
 
 
-def test_ring_phase_noise_from_its_two_runs(tmp_path):
+def ring_runs(tmp_path, calls, stuck=()):
+    """A stand-in deck runner for a kicked ring, whose labels in stuck find no operating point."""
     time, waves, _, _, currents = kicked_ring()
-    calls = []
 
     def run(deck, values, label):
         calls.append((deck, dict(values), label))
+        if label in stuck:
+            raise spice.InitialPointError("no initial time point")
         folder = tmp_path / label
         folder.mkdir()
         if deck == "isf":
@@ -360,7 +362,12 @@ def test_ring_phase_noise_from_its_two_runs(tmp_path):
         # every source 1e-22 A^2/Hz: each inverter device, what else is at each node, and at vring
         return noise_log(4, 7, value="1e-11", total=f"{math.sqrt(3) * 1e-11}", vring="2e-11") + "\ncpu_s = 1.5\n", folder
 
-    result = ringnoise.ring_phase_noise(run, 7, 0.327, "lock", 1 / PERIOD)
+    return run
+
+
+def test_ring_phase_noise_from_its_two_runs(tmp_path):
+    calls = []
+    result = ringnoise.ring_phase_noise(ring_runs(tmp_path, calls), 7, 0.327, "lock", 1 / PERIOD)
     assert [call[0] for call in calls] == ["isf", "ringnoise"]
     assert [call[2] for call in calls] == ["lock_isf", "lock_noise"]
     assert calls[1][1]["points"] == 4
@@ -403,21 +410,8 @@ def test_ring_phase_noise_refuses_a_run_that_stopped(tmp_path):
 
 
 def test_an_impulse_run_without_an_operating_point_starts_again_higher(tmp_path):
-    time, waves, _, _, currents = kicked_ring()
     calls = []
-
-    def run(deck, values, label):
-        calls.append((deck, dict(values), label))
-        if label == "lock_isf":
-            raise spice.InitialPointError("no initial time point")
-        folder = tmp_path / label
-        folder.mkdir()
-        if deck == "isf":
-            write_impulse_file(folder / "isf.txt", time, waves, currents)
-            return "charge = 1e-14\nsupply_current_a = 11.4e-3\npower_w = 8e-3\nreached = 1\ncpu_s = 20.0\n", folder
-        return noise_log(4, 7, value="1e-11", total=f"{math.sqrt(3) * 1e-11}", vring="2e-11") + "\ncpu_s = 1.5\n", folder
-
-    result = ringnoise.ring_phase_noise(run, 7, 0.327, "lock", 1 / PERIOD)
+    result = ringnoise.ring_phase_noise(ring_runs(tmp_path, calls, stuck=("lock_isf",)), 7, 0.327, "lock", 1 / PERIOD)
     assert [call[2] for call in calls] == ["lock_isf", "lock_isf_restart", "lock_noise"]
     assert "start" not in calls[0][1] and calls[1][1]["start"] == ringnoise.ISF_RESTART
     assert result["folders"]["isf"].endswith("lock_isf_restart")
