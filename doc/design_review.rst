@@ -578,5 +578,7 @@ run of commit f773db0 (branch of the half-gain ring, schematic), which ended wit
      - The seeds moved, in one offset command of 22.5 CPU-minutes over three corners (25.1 in
        three commands before). The benches and faults took 179.1 CPU-minutes in the run of
        commit f773db0, made in a work tree beside other work, against 204.3 in the clean-clone
-       CI run of commit a954171. No clean-clone timed run of these cells has been made yet, and
+       CI run of commit a954171. The clean-clone CI runs of these cells took 180.9 (commit
+       d31bcc9) and 163.8 CPU-minutes (commit a711e31) on eight cores, against
+       208.8 for the earlier cells; that is still over 150, no two-core run was made, and
        ``ci-cpu-150`` stays in ``signoff/pending``.
