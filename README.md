@@ -656,7 +656,13 @@ the requirement. The same six divisions count one short at every step; they carr
 ### Release
 
 The release run, `signoff run signoff/stofrac.toml --release`, applies the sign-off's release bars, under which an
-open item fails. Its first run, on a clean clone of commit 96b8592 after `make build`, did not end in a verdict of
+open item fails. On the half-gain ring and doubled pump it was run alone on a clean clone of commit 23eaf93 after
+`make build` (the code of the green CI run of commit a711e31; the commits between change only documents, the open
+items and the datasheet): `SIGNOFF PASS`, with 40 of 40 rows and 4 of 4 planted faults, in 25:27 of wall time,
+and a values.csv identical to that of the CI runs of commits a711e31 and d31bcc9. Under the release bars no open
+item failed, because every item in `signoff/pending` is the project's own; the stretch rows bandwidth_stretch and
+static_offset_stretch stay unmet with the figures above, and jitter_integer_stretch and phase_margin_stretch are
+met. On the earlier cells its first run, on a clean clone of commit 96b8592 after `make build`, did not end in a verdict of
 the design: the blocks bench at ss had not finished after its 30 minutes, because three read-back runs and a
 wire-load run were sharing the machine with it, so every blocks row at ss read no figure. Every other bench and
 corner had given its figures, and the run was stopped in its planted-fault check. It was made again alone on a
