@@ -45,8 +45,8 @@ and 4 of 4 faults. Where a change moved a figure that the reader needs, the earl
 of commit a954171 stands beside the new one. The generated datasheet, `doc/datasheet.md`, gathers every row at
 every corner with its margin and source, beside the wire-load, whole-deck and read-back runs, and every row's
 worst figure on the earlier cells beside the present one. Its rows come from the CI run of commit a711e31; each
-other section names the run it comes from, and the wire-load and read-back sections and the whole deck at ff are
-still of the earlier cells. The project's own open items (later work, and
+other section names the run it comes from, and the read-back section and the whole deck at ff are still of the
+earlier cells. The project's own open items (later work, and
 the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
 
 The locked limits also carry three stretch rows, which every run prints and which gate nothing, and the project

@@ -267,54 +267,55 @@ The static offset is the divider lag at which the joined detector, pump, filter 
 
 ## Wire loads
 
-Every row at the estimated and at twice the estimated wire load on every local net, from the wire-load run build/wireload (commit 92d284e, clean tree, make wireload ESTIMATED=build/signoff/stofrac, 2026-12-25). The margin move is the doubled run's margin less the estimated run's.
+Every row at the estimated and at twice the estimated wire load on every local net, from the wire-load run build/wireload (commit 74d4fb1, clean tree, make wireload ESTIMATED=build/signoff/stofrac, 2026-12-25). The margin move is the doubled run's margin less the estimated run's.
 
 | row | limit | unit | worst at 0.15f | where | margin | share | worst at 0.3f | where | margin | share | margin move | state |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | at most 4.75 | GHz | 4.212 | ff | 0.5381 | 11.3 % | 4.211 | ff | 0.5389 | 11.3 % | 0.00083 |  |
-| range_high | at least 6 | GHz | 6.791 | ss | 0.7909 | 13.2 % | 6.773 | ss | 0.7734 | 12.9 % | -0.01753 |  |
-| band_overlap | at least 20 | % | 224 | ss | 204 | 1020.0 % | 224.9 | ss | 204.9 | 1024.7 % | 0.935 |  |
-| reference_spur | at most -35 | dBc | -82.08 | ss | 47.08 |  | -81.84 | ss | 46.84 |  | -0.2467 |  |
-| fractional_spur | at most -35 | dBc | -62.5 | ff | 27.5 |  | -62.19 | ff | 27.19 |  | -0.3127 |  |
-| phase_margin | at least 55 | deg | 65.14 | ss | 10.14 | 18.4 % | 65.2 | ss | 10.2 | 18.6 % | 0.0679 |  |
-| bandwidth | 2.8 to 5.2 | MHz | 3.079 | ss | 0.2793 | 10.0 % | 3.051 | ss | 0.2514 | 9.0 % | -0.02782 |  |
-| jitter_integer | at most 3 | ps | 2.503 | tt | 0.4966 | 16.6 % | 2.563 | tt | 0.4374 | 14.6 % | -0.05925 |  |
-| jitter_fractional | at most 14 | ps | 3.541 | ff | 10.46 | 74.7 % | 3.622 | ff | 10.38 | 74.1 % | -0.08097 |  |
-| jitter_fractional_stretch | at most 12 (stretch) | ps | 3.541 | ff | 8.459 | 70.5 % | 3.622 | ff | 8.378 | 69.8 % | -0.08097 |  |
+| range_low | at most 4.75 | GHz | 4.144 | ff | 0.606 | 12.8 % | 4.144 | ff | 0.6056 | 12.7 % | -0.00043 |  |
+| range_high | at least 6 | GHz | 6.809 | ss | 0.8088 | 13.5 % | 6.79 | ss | 0.7903 | 13.2 % | -0.01843 |  |
+| band_overlap | at least 20 | % | 65.36 | ss | 45.36 | 226.8 % | 65.83 | ss | 45.83 | 229.2 % | 0.4787 |  |
+| reference_spur | at most -35 | dBc | -88.09 | ss | 53.09 |  | -87.9 | ss | 52.9 |  | -0.1945 |  |
+| fractional_spur | at most -35 | dBc | -64.92 | ss | 29.92 |  | -65 | ss | 30 |  | 0.0749 |  |
+| phase_margin | at least 55 | deg | 60.01 | ss | 5.014 | 9.1 % | 60.04 | ss | 5.04 | 9.2 % | 0.0266 |  |
+| bandwidth | 2.8 to 5.2 | MHz | 4.649 | ff | 0.5514 | 10.6 % | 3.329 | ss | 0.5286 | 18.9 % | -0.02282 |  |
+| jitter_integer | at most 3 | ps | 1.321 | ss | 1.679 | 56.0 % | 1.366 | ss | 1.634 | 54.5 % | -0.04492 |  |
+| jitter_fractional | at most 14 | ps | 2.863 | ff | 11.14 | 79.5 % | 2.898 | ff | 11.1 | 79.3 % | -0.03474 |  |
+| jitter_fractional_stretch | at most 12 (stretch) | ps | 2.863 | ff | 9.137 | 76.1 % | 2.898 | ff | 9.102 | 75.8 % | -0.03474 |  |
 | lock_time | at most 15 | us | 12.51 | ss | 2.492 | 16.6 % | 12.51 | ss | 2.492 | 16.6 % | 0 |  |
 | monitor_accuracy | at most 500 | ppm | 140.8 | tt | 359.2 | 71.8 % | 140.8 | tt | 359.2 | 71.8 % | 0 |  |
-| power_analog | at most 30 | mW | 8.327 | tt | 21.67 | 72.2 % | 8.349 | tt | 21.65 | 72.2 % | -0.02215 |  |
-| power_logic | at most 5 | mW | 0.5718 | tt | 4.428 | 88.6 % | 0.5718 | tt | 4.428 | 88.6 % | 0 |  |
-| model_agreement | at most 20 | % | 4.222 | tt | 15.78 | 78.9 % | 4.092 | tt | 15.91 | 79.5 % | 0.1294 |  |
-| lock_typical_frequency | at most 100 | ppm | 52.48 | tt | 47.52 | 47.5 % | 48.62 | tt | 51.38 | 51.4 % | 3.857 |  |
-| lock_typical_phase | at most 50 | ps | 9.558 | tt | 40.44 | 80.9 % | 8.677 | tt | 41.32 | 82.6 % | 0.8806 |  |
+| power_analog | at most 30 | mW | 8.889 | tt | 21.11 | 70.4 % | 8.913 | tt | 21.09 | 70.3 % | -0.02379 |  |
+| power_logic | at most 5 | mW | 0.5584 | tt | 4.442 | 88.8 % | 0.5584 | tt | 4.442 | 88.8 % | 0 |  |
+| model_agreement | at most 20 | % | 2.978 | tt | 17.02 | 85.1 % | 3.218 | tt | 16.78 | 83.9 % | -0.2398 |  |
+| lock_typical_frequency | at most 100 | ppm | 40.86 | tt | 59.14 | 59.1 % | 40.8 | tt | 59.2 | 59.2 % | 0.0553 |  |
+| lock_typical_phase | at most 50 | ps | 9.565 | tt | 40.43 | 80.9 % | 9.875 | tt | 40.12 | 80.2 % | -0.3096 |  |
 | lock_typical_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
-| lock_frequency | at most 100 | ppm | 52.62 | ff | 47.38 | 47.4 % | 49.34 | ff | 50.66 | 50.7 % | 3.278 |  |
-| lock_phase | at most 50 | ps | 9.558 | tt | 40.44 | 80.9 % | 8.677 | tt | 41.32 | 82.6 % | 0.8806 |  |
+| lock_frequency | at most 100 | ppm | 44.95 | ff | 55.05 | 55.0 % | 44.8 | ff | 55.2 | 55.2 % | 0.1558 |  |
+| lock_phase | at most 50 | ps | 9.565 | tt | 40.43 | 80.9 % | 9.875 | tt | 40.12 | 80.2 % | -0.3096 |  |
 | lock_count | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
 | logic_bench | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
 | logic_reset | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
 | modulator_match | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
-| timing_setup | at least 0 | ns | 0.1197 | tt | 0.1197 |  | 0.1197 | tt | 0.1197 |  | 0 |  |
-| timing_hold | at least 0 | ns | 0.0193 | tt | 0.0193 |  | 0.0193 | tt | 0.0193 |  | 0 |  |
+| timing_setup | at least 0 | ns | 0.1038 | tt | 0.1038 |  | 0.1038 | tt | 0.1038 |  | 0 |  |
+| timing_hold | at least 0 | ns | 0.0181 | tt | 0.0181 |  | 0.0181 | tt | 0.0181 |  | 0 |  |
 | routing | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
-| jitter_integer_stretch | at most 1.5 (stretch) | ps | 2.503 | tt | -1.003 | -66.9 % | 2.563 | tt | -1.063 | -70.8 % | -0.05925 |  |
-| bandwidth_stretch | 3.4 to 4.6 (stretch) | MHz | 3.079 | ss | -0.3207 | -9.4 % | 3.051 | ss | -0.3486 | -10.3 % | -0.02782 |  |
-| phase_margin_stretch | at least 60 (stretch) | deg | 65.14 | ss | 5.137 | 8.6 % | 65.2 | ss | 5.204 | 8.7 % | 0.0679 |  |
-| ring_slope_agreement | at most 3 | % | 0.803 | ss | 2.197 | 73.2 % | 2.514 | ff | 0.4858 | 16.2 % | -1.711 |  |
-| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1439 | 1.4 % | 10.64 | ss | 0.1439 | 1.4 % | 0 |  |
-| pump_step_max | at most 11.5 | % | 11 | ff | 0.4983 | 4.3 % | 11 | ff | 0.4984 | 4.3 % | 0.0001 |  |
-| pump_bandwidth | 2.8 to 5.2 | MHz | 3.688 | ss | 0.8879 | 31.7 % | 3.677 | ss | 0.8774 | 31.3 % | -0.01054 |  |
-| static_offset | at most 30 | ps | 26.5 | ff | 3.502 | 11.7 % | 21.7 | ff | 8.295 | 27.7 % | 4.794 |  |
+| jitter_integer_stretch | at most 1.5 (stretch) | ps | 1.321 | ss | 0.1787 | 11.9 % | 1.366 | ss | 0.1338 | 8.9 % | -0.04492 |  |
+| bandwidth_stretch | 3.4 to 4.6 (stretch) | MHz | 4.649 | ff | -0.04856 | -1.1 % | 3.329 | ss | -0.07138 | -2.1 % | -0.02282 |  |
+| phase_margin_stretch | at least 60 (stretch) | deg | 60.01 | ss | 0.0136 | 0.0 % | 60.04 | ss | 0.0402 | 0.1 % | 0.0266 |  |
+| ring_slope_agreement | at most 3 | % | 1.616 | ff | 1.384 | 46.1 % | 0.3835 | ff | 2.616 | 87.2 % | 1.232 |  |
+| pump_step_min | at least 10.5 | % | 10.64 | ss | 0.1428 | 1.4 % | 10.64 | ss | 0.1428 | 1.4 % | 0 |  |
+| pump_step_max | at most 11.5 | % | 11 | ff | 0.4984 | 4.3 % | 11 | ff | 0.4984 | 4.3 % | 0 |  |
+| pump_bandwidth | 2.8 to 5.2 | MHz | 4.46 | ff | 0.74 | 14.2 % | 4.454 | ff | 0.7464 | 14.4 % | 0.00646 |  |
+| static_offset | at most 30 | ps | 18.22 | ss, seed 15 | 11.78 | 39.3 % | 16.66 | ss, seed 15 | 13.34 | 44.5 % | 1.562 |  |
+| static_offset_stretch | at most 10 (stretch) | ps | 18.22 | ss, seed 15 | -8.219 | -82.2 % | 16.66 | ss, seed 15 | -6.657 | -66.6 % | 1.562 |  |
 | pfd_reset_hold | at least 1 |  | 1 | tt | 0 | 0.0 % | 1 | tt | 0 | 0.0 % | 0 |  |
 | mmd_retime | at most 0 |  | 0 | tt | 0 |  | 0 | tt | 0 |  | 0 |  |
 | mmd_retime_divisions | at least 50 |  | 51 | tt | 1 | 2.0 % | 51 | tt | 1 | 2.0 % | 0 |  |
-| mmd_margin | at least 1 |  | 1.189 | ss | 0.1892 | 18.9 % | 1 | ss | 0 | 0.0 % | -0.1892 |  |
-| matching_pump | at most 5 | % | 0.9354 | tt | 4.065 | 81.3 % | 0.9421 | tt | 4.058 | 81.2 % | -0.0067 |  |
-| matching_ical | at most 5 | % | 2.101 | ss | 2.899 | 58.0 % | 2.1 | ss | 2.9 | 58.0 % | 0.001 |  |
+| mmd_margin | at least 1 |  | 1.297 | ss | 0.2968 | 29.7 % | 1 | ss | 0 | 0.0 % | -0.2968 |  |
+| matching_pump | at most 5 | % | 0.9395 | tt | 4.061 | 81.2 % | 0.9397 | tt | 4.06 | 81.2 % | -0.0002 |  |
+| matching_ical | at most 5 | % | 2.044 | ss | 2.956 | 59.1 % | 2.045 | ss | 2.955 | 59.1 % | -0.001 |  |
 | matching_iunit_r | at most 20 | % | 7.865 | tt | 12.13 | 60.7 % | 7.865 | tt | 12.13 | 60.7 % | 0 |  |
 | matching_startup | at most 200 | ns | 3.63 | tt | 196.4 | 98.2 % | 3.683 | tt | 196.3 | 98.2 % | -0.053 |  |
-| matching_pulse_balance | at most 5 | ps | 2.535 | ss | 2.465 | 49.3 % | 2.742 | ss | 2.258 | 45.2 % | -0.207 |  |
+| matching_pulse_balance | at most 5 | ps | 2.526 | ss | 2.474 | 49.5 % | 2.74 | ss | 2.26 | 45.2 % | -0.214 |  |
 
 ## Jitter by source
 
@@ -485,4 +486,3 @@ The project's own open items and the rows that are not met, as the pending list 
 | static-offset-stretch | the project's stretch row static_offset_stretch (10 ps) is unmet: 18.2 ps at ss (seed 15, high end of N = 19's lock range, trim 5, 0.3710 V) in the sign-off run of commit f773db0, whose nominal figures are 6.2 ps at tt, 13.3 at ss and 8.5 at ff; the seeds of 10 mV on every device move the worst point by up to 4.9 ps there |
 | detector-deck-slow-cold | the blocks bench at the slow-cold crossing stops on benches/detector.sp, whose operating point fails at -40 C on slow devices (timestep too small at node rst) with its 100 GOhm shunts; a scratch copy with 10 GOhm shunts ran there (reset pulse 49.5 ps) and moved the reset pulse at tt, ss and ff by 0.02 ps, the same deck failed there on the earlier cells too, and it is kept until a full run can carry the change, so slow-cold has no blocks figures on the half-gain ring |
 | phase-margin-crossing | with R3 halved the phase margin holds 60 deg at the three sign-off corners by 0.01 deg at ss (N = 19, I_cal -5 %, trim 6; sign-off run of commit f773db0) and reads 57.2 deg at the ff-large-passives crossing (N = 19, I_cal -5 %, trim 2; blocks bench at that crossing on the same cells), above the specification's 55 but under the stretch row's 60; on the model with those fitted parameters R3 back at 3.3 kOhm and C3 at 0.49 pF gives 60.9 deg there and 63.6 deg at ss, while R3's jitter term grows by the square root of 2 (about 1.44 ps at ss in place of 1.32 by that scaling), so the choice waits for a full run of both values |
-| wireload-present-cells | make wireload has not run end to end on the half-gain ring and doubled pump: its run on a clean clone of commit fc819fd stopped at twice the load on the ring's impulse deck at ff (no operating point at band 12 and 0.3327 V), so the blocks rows had no doubled figure at ff; every other bench and corner gave its doubled figures inside their rows (README, Wire loads), the impulse deck now starts once more from a higher level where that happens, and the run waits to be made again |
