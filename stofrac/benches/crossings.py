@@ -18,8 +18,7 @@ CROSSINGS = [name for name in ringsweep.CORNERS if name not in ("tt", "ss", "ff"
 
 def header_text(name):
     process, vdd, temp, scale = ringsweep.CORNERS[name]
-    return "\n".join([f"* {name}", f".include {ringsweep.MODELS / f'7nm_{process}.pm'}", ".option seed=1",
-                      f".temp {temp}", f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}"]) + "\n"
+    return offsetbench.header_text(name, (process, vdd, temp, scale, scale))
 
 
 def netlist_text(cells=CELLS):

@@ -140,7 +140,7 @@ def voltage_guess(known, target):
     elif target < frequencies[-1]:
         pair = slice(-2, None)
     else:
-        return float(np.interp(target, frequencies[::-1], voltages[::-1]))
+        return ringsweep.voltage_at(voltages, frequencies, target)
     (v_a, v_b), (f_a, f_b) = voltages[pair], frequencies[pair]
     return float(v_a + (f_a - target) * (v_b - v_a) / (f_a - f_b))
 
