@@ -155,15 +155,17 @@ class Runs:
         self.lock = threading.Lock()
 
     def simulate(self, text, folder, name):
+        """One ngspice run through the gate, its CPU time added to the corner's; returns its log."""
         with self.gate:
-            return spice.run(text, folder, name)
-
-    def one(self, deck, values, label):
-        text = fill(deck, self.corner, values)
-        log, cpu = self.simulate(text, self.corner["folder"] / "runs" / label, deck)
+            log, cpu = spice.run(text, folder, name)
         with self.lock:
             self.cpu_s += cpu
             self.count += 1
+        return log
+
+    def one(self, deck, values, label):
+        text = fill(deck, self.corner, values)
+        log = self.simulate(text, self.corner["folder"] / "runs" / label, deck)
         try:
             return parse(log, FIGURES[deck])
         except ValueError as error:
@@ -176,10 +178,7 @@ class Runs:
     def raw(self, deck, values, label):
         """One run of any deck, for a reader of its own output files: its log and its folder."""
         folder = self.corner["folder"] / "runs" / label
-        log, cpu = self.simulate(fill(deck, self.corner, values), folder, deck)
-        with self.lock:
-            self.cpu_s += cpu
-            self.count += 1
+        log = self.simulate(fill(deck, self.corner, values), folder, deck)
         return log, folder
 
     def raws(self, jobs):
@@ -192,10 +191,7 @@ class Runs:
         text = fill("refspur", self.corner, values) if seed is None else seeded_fill("refspur", self.corner, values,
                                                                                      seed)
         folder = self.corner["folder"] / "runs" / label
-        log, cpu = self.simulate(text, folder, "refspur")
-        with self.lock:
-            self.cpu_s += cpu
-            self.count += 1
+        log = self.simulate(text, folder, "refspur")
         try:
             figures = parse(log, ["charge_fc"])
             waves = spur.read_ripple(folder / "ripple.txt")
