@@ -54,8 +54,9 @@ Cdnb dnb 0 {cw}
 .csparam stop={stop}
 
 * a shunt on every node lets the operating point converge at -40 C, kept from the earlier stand-in
-* switches, whose shorted drains had no path and needed more than 1 TOhm at ss and -40 C
-.options method=trap rshunt=1e11
+* switches, whose shorted drains had no path and needed more than 1 TOhm at ss and -40 C; slow devices
+* at -40 C and 0.665 V still failed at node rst with 100 GOhm, so the shunt is 10 GOhm
+.options method=trap rshunt=1e10
 .tran 1p {stop} 0 4p
 
 .control

@@ -138,3 +138,11 @@ def test_the_blocks_bench_stays_the_default(monkeypatch, tmp_path, capsys):
     assert name == "ss_small_passives" and "cells/mmd.sp" in cells
     assert command == "python3 -m stofrac.benches.crossings --crossing ss_small_passives"
     assert fitted == "fitted_ss_small_passives.json"
+
+
+def test_cold_low_supply_crossings_of_every_process():
+    for name, process, scale in (("slow_cold", "SS", "1.2"), ("typical_cold_low", "TT", "1"),
+                                 ("fast_cold_low", "FF", "0.8")):
+        assert name in crossings.CROSSINGS
+        process_name, vdd, temp, passives = crossings.ringsweep.CORNERS[name]
+        assert (process_name, vdd, temp, f"{passives:g}") == (process, 0.665, -40, scale)

@@ -270,13 +270,35 @@ def log(path):
 
 def test_bandwidth_and_spur_sections():
     blocks = {"ss": log(CASES / "blocks.log")}
-    rows, cases = datasheet.bandwidth_section(blocks)
-    assert "| ss | 3.079 MHz | 4.736 MHz | 0.7822 dB | 65.14° | N = 21.5, I_cal error +0.05 |" in rows
-    assert cases.count("| ss | 21.5 |") == 2
+    rows, cases, span = datasheet.bandwidth_section(blocks)
+    assert ("| ss | 3.079 MHz | 3.079 to 3.390 MHz | 65.14° | 4.736 MHz | 0.7822 dB | 27 | N = 21.5, I_cal error "
+            "+0.05 |") in rows
+    assert "| ss | least | 21.5 | +5 % | 2 | 6 | 0.2814 | -6.257 | 3.079 | 67.26 |" in cases
+    assert "| ss | most | 21.5 | -5 % | 2 | 7 | 0.2814 | -6.257 | 3.390 | 66.26 |" in cases
+    assert "| ss | least margin | 21.5 | -5 % |" in cases
+    assert span == "3.079 MHz (ss, N = 21.5) to 3.39 MHz (ss, N = 21.5)"
     spurs = datasheet.spur_section(blocks)
     assert "| ss | near 0.5 | 16 | -64.2 | 62500.00 | 0x80000 | 1 | -59.0 |" in spurs
     assert "| ss | drawn | 16 | no line over the floor |" in spurs
     assert "| ss | **largest** | 64 | -64.20 | 62500 | 0x80000 |" in spurs
+
+
+def test_bandwidth_span_over_corners_in_both_orders(tmp_path):
+    text = (CASES / "blocks.log").read_text()
+    other = tmp_path / "other.log"
+    other.write_text(text.replace("# least bandwidth 3.079 MHz: N = 21.5", "# least bandwidth 2.95 MHz: N = 22.031249")
+                     .replace("trim 6, vtune 0.2814 V, Kvco -6.257 GHz/V (schematic), margin 67.26 deg, bandwidth "
+                              "3.079 MHz, closed-loop -3 dB 4.736 MHz, peaking 0.78 dB, cal_fail 0\n# most",
+                              "trim 6, vtune 0.2814 V, Kvco -6.257 GHz/V (schematic), margin 67.26 deg, bandwidth "
+                              "2.950 MHz, closed-loop -3 dB 4.736 MHz, peaking 0.78 dB, cal_fail 0\n# most")
+                     .replace("# most bandwidth 3.39 MHz: N = 21.5", "# most bandwidth 3.3 MHz: N = 20.75")
+                     .replace("margin 66.26 deg, bandwidth 3.390 MHz, closed-loop -3 dB 5.347 MHz, peaking 0.73 dB, "
+                              "cal_fail 0\n# least phase", "margin 66.26 deg, bandwidth 3.300 MHz, closed-loop -3 dB "
+                              "5.347 MHz, peaking 0.73 dB, cal_fail 0\n# least phase"))
+    for names in (("ss", "tt"), ("tt", "ss")):
+        blocks = {names[0]: log(CASES / "blocks.log"), names[1]: log(other)}
+        _, _, span = datasheet.bandwidth_section(blocks)
+        assert span == f"2.95 MHz ({names[1]}, N = 22.031249) to 3.39 MHz ({names[0]}, N = 21.5)"
 
 
 def test_sections_fail_without_their_lines(tmp_path):
@@ -288,6 +310,13 @@ def test_sections_fail_without_their_lines(tmp_path):
         datasheet.spur_section({"tt": log(path)})
     with pytest.raises(datasheet.DatasheetError):
         datasheet.offset_section(log(path))
+    # a log without its most-bandwidth case, or with it twice
+    text = (CASES / "blocks.log").read_text()
+    most = next(line for line in text.splitlines() if line.startswith("# most bandwidth"))
+    for changed in (text.replace(most + "\n", ""), text.replace(most, most + "\n" + most)):
+        path.write_text(changed)
+        with pytest.raises(datasheet.DatasheetError, match="most"):
+            datasheet.bandwidth_section({"tt": log(path)})
 
 
 def test_whole_deck_beside_the_split(tmp_path):

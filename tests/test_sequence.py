@@ -162,8 +162,53 @@ def test_worst_loops_in_both_orders():
         assert margin is a and bandwidth is b
 
 
+def test_cases_either_side_of_a_count_change():
+    for target in (304, 317, 319, 352, 383):
+        below, above = sequence.boundary_cases(target)
+        assert sequence.target_count(*below) == target and sequence.target_count(*above) == target + 1
+        assert sequence.case_n(above) - sequence.case_n(below) == pytest.approx(2**-20)
+        assert sequence.target_count(*sequence.target_case(target)) == target
+    # the sixteenth step turns the count to the next whole N
+    assert sequence.boundary_cases(319) == ((19, 0xF7FFF, True), (19, 0xF8000, True))
+    assert sequence.target_case(320) == (20, 0, False)
+
+
+def test_quarters_span_the_range():
+    ns = [sequence.case_n(case) for case in sequence.QUARTER_CASES]
+    assert ns[0] == 19 and ns[-1] == 24 and len(ns) == 21
+    assert np.allclose(np.diff(ns), 0.25)
+    assert sequence.QUARTER_CASES[0] == (19, 0, False) and sequence.QUARTER_CASES[10] == (21, 0x80000, True)
+
+
+def test_band_changes_are_where_the_search_turns(tt):
+    changes = sequence.band_changes(tt)
+    assert changes
+    for target in changes:
+        assert sequence.searched_band(tt, target) == sequence.searched_band(tt, target + 1) + 1
+    # no change is missed between the quarters either side
+    first, last = sequence.target_count(19), sequence.target_count(24)
+    bands = {target: sequence.searched_band(tt, target) for target in (first, last)}
+    assert bands[first] - bands[last] == len(changes)
+    cases = sequence.row_cases(tt)
+    assert set(sequence.QUARTER_CASES) <= set(cases)
+    for target in changes:
+        assert set(sequence.boundary_cases(target)) <= set(cases)
+    assert len(cases) == len(sequence.QUARTER_CASES) + 2 * len(changes)
+    assert [sequence.case_n(case) for case in cases] == sorted(sequence.case_n(case) for case in cases)
+
+
+def test_span_names_the_least_and_the_most(tt):
+    figures = sequence.loop_figures(tt, sequence.QUARTER_CASES[:5])
+    bandwidths = [loop["bandwidth_hz"] for loop in figures["loops"]]
+    assert figures["least_case"]["bandwidth_hz"] == min(bandwidths)
+    assert figures["most_case"]["bandwidth_hz"] == max(bandwidths)
+    assert len(sequence.row_loops(figures["loops"], sequence.QUARTER_CASES[:1])) == 2
+    with pytest.raises(ValueError):
+        sequence.row_loops(figures["loops"], sequence.ROW_CASES)
+
+
 def test_rows_at_tt(tt):
-    figures = sequence.loop_figures(tt)
+    figures = sequence.loop_figures(tt, sequence.ROW_CASES)
     assert len(figures["loops"]) == 6
     assert figures["phase_margin_deg"] == min(loop["phase_margin_deg"] for loop in figures["loops"])
     assert 2.8 < figures["bandwidth_mhz"] < 5.2
@@ -180,12 +225,12 @@ def test_rows_at_tt(tt):
 
 
 def test_rows_take_the_measured_gain_at_their_lock_points(tt):
-    figures = sequence.loop_figures(tt)
+    figures = sequence.loop_figures(tt, sequence.ROW_CASES)
     points = sequence.lock_points(figures["loops"])
     assert len(points) == 3
     steeper = tt.replace(ring_lock_gains=[(band, vtune, 1.5 * model.ring_gain(tt, band, vtune))
                                           for band, vtune in points])
-    again = sequence.loop_figures(steeper)
+    again = sequence.loop_figures(steeper, sequence.ROW_CASES)
     for before, after in zip(figures["loops"], again["loops"]):
         assert after["kvco_source"] == "schematic"
         assert after["trim"] == before["trim"] and after["vtune"] == before["vtune"]

@@ -425,8 +425,13 @@ def model_figures(measurements, runs=None, ripple=None):
     from stofrac.models import fit, sequence
 
     parameters = fit.from_measurements(measurements)
+    cases = sequence.row_cases(parameters)
+    changes = sequence.band_changes(parameters)
+    print(f"# loop rows over N = {sequence.N_RANGE[0]} to {sequence.N_RANGE[1]}: {len(cases)} cases, the quarters and "
+          f"both sides of the search's band changes after target counts "
+          + (", ".join(str(target) for target in changes) if changes else "none"))
     if runs is not None:
-        first = sequence.loop_figures(parameters)
+        first = sequence.loop_figures(parameters, cases)
         points = sequence.lock_points(first["loops"])
         jobs = lock_point_jobs(points)
         results = runs.many(list(jobs.values()))
@@ -442,22 +447,31 @@ def model_figures(measurements, runs=None, ripple=None):
     for line in parameters.lines():
         print(line)
 
+    dynamics = sequence.loop_figures(parameters, cases)
     agreement = None
     if measurements.get("lock_points"):
-        rows, agreement = slope_agreement(parameters, measurements["lock_points"])
+        # the interpolant's slope is held at the lock points of the three cases that the event model's rows run
+        slope_points = set(sequence.lock_points(sequence.row_loops(dynamics["loops"])))
+        records = [record for record in measurements["lock_points"]
+                   if (record["band"], round(record["vtune_v"], 6)) in slope_points]
+        rows, agreement = slope_agreement(parameters, records)
         for row in rows:
             print(f"# lock point band {row['band']} at {row['vtune_v']:.4f} V: schematic "
                   f"{row['measured_hz_per_v'] / 1e9:.3f} GHz/V (+-{LOCK_STEP_V * 1e3:g} mV), interpolant "
                   f"{row['model_hz_per_v'] / 1e9:.3f} GHz/V, difference {row['difference_pct']:+.2f} %")
 
-    dynamics = sequence.loop_figures(parameters)
     for case in dynamics["loops"]:
         print(sequence.loop_line(case))
     print(f"phase_margin_deg = {dynamics['phase_margin_deg']:.6g}")
     print(f"bandwidth_mhz = {dynamics['bandwidth_mhz']:.6g}")
+    for name in ("least", "most"):
+        print(f"# {name} bandwidth {dynamics[name + '_case']['bandwidth_hz'] / 1e6:.4g} MHz: "
+              f"{sequence.loop_line(dynamics[name + '_case'])[2:]}")
+    margin = dynamics["phase_margin_case"]
+    print(f"# least phase margin {margin['phase_margin_deg']:.4g} deg: {sequence.loop_line(margin)[2:]}")
     worst = dynamics["bandwidth_case"]
     print(f"# crossover defines the bandwidth; closed loop of the case farthest from 4 MHz "
-          f"(N = {worst['n']:g}, I_cal error {worst['ical_error']:+.2f})")
+          f"(N = {worst['n']:.8g}, I_cal error {worst['ical_error']:+.2f})")
     print(f"closed_loop_3db_mhz = {dynamics['closed_loop_3db_mhz']:.6g}")
     print(f"peaking_db = {dynamics['peaking_db']:.6g}")
     if agreement is not None:
@@ -598,7 +612,7 @@ def blocks(corner=None, command=None):
     parameters, dynamics = model_figures(measurements, runs, ripple)
     fracspur.report(parameters)
     if corner["name"] in SPUR_CORNERS:
-        reference_spur(ripple, measurements, dynamics["loops"])
+        reference_spur(ripple, measurements, sequence.row_loops(dynamics["loops"]))
 
     # jitter rows, with the ring's gain measured either side of every case's lock point
     def measure_gains(points):

@@ -18,7 +18,7 @@ WINDOW = (0.20, 0.45)
 LOW_END_HZ = 4.75e9
 HIGH_END_HZ = 6.0e9
 
-# process, supply, temperature and passive scale; the last four are the crossings outside the sign-off corners
+# process, supply, temperature and passive scale; the rest are the crossings outside the sign-off corners
 CORNERS = {
     "tt": ("TT", 0.7, 25, 1.0),
     "ss": ("SS", 0.665, 125, 1.2),
@@ -27,6 +27,8 @@ CORNERS = {
     "fast_hot_low": ("FF", 0.665, 125, 0.8),
     "ss_small_passives": ("SS", 0.665, 125, 0.8),
     "ff_large_passives": ("FF", 0.735, -40, 1.2),
+    "typical_cold_low": ("TT", 0.665, -40, 1.0),
+    "fast_cold_low": ("FF", 0.665, -40, 0.8),
 }
 
 

@@ -68,9 +68,12 @@ def pump_for_bandwidth(p, n, kvco, bandwidth=BANDWIDTH_HZ):
     return math.exp(optimize.brentq(error, math.log(1e-7), math.log(1e-2), xtol=1e-12))
 
 
-def bandwidth_span(parameter_sets, trim_k):
-    """Lowest and highest trimmed bandwidth over the row's cases and the I_cal bound, at every parameter set."""
-    spans = [[loop["bandwidth_hz"] for loop in loop_figures(p, trim_k=trim_k)["loops"]] for p in parameter_sets]
+def bandwidth_span(parameter_sets, trim_k, cases=None):
+    """Lowest and highest trimmed bandwidth over the row's cases and the I_cal bound, at every parameter set; cases
+    holds each set's cases when they are known already."""
+    cases = cases or [row_cases(p) for p in parameter_sets]
+    spans = [[loop["bandwidth_hz"] for loop in loop_figures(p, own, trim_k=trim_k)["loops"]]
+             for p, own in zip(parameter_sets, cases, strict=True)]
     return min(min(span) for span in spans), max(max(span) for span in spans)
 
 
@@ -476,6 +479,74 @@ def cold_start(p, n_int, frac=0, frac_en=False, seed=1, c1_v=0.0, max_windows=32
 
 ROW_CASES = ((19, 0, False), (21, 0x80000, True), (24, 0, False))
 ICAL_BOUND = 0.05
+N_RANGE = (19, 24)
+
+
+def case_of(n):
+    """(n_int, frac, frac_en) of N, integer mode where N is whole."""
+    n_int = int(math.floor(n))
+    frac = round((n - n_int) * 2**20)
+    return n_int, frac, frac != 0
+
+
+QUARTER_CASES = tuple(case_of(N_RANGE[0] + 0.25 * k) for k in range(4 * (N_RANGE[1] - N_RANGE[0]) + 1))
+
+
+def case_n(case):
+    n_int, frac, frac_en = case
+    return n_int + (frac / 2**20 if frac_en else 0.0)
+
+
+def target_case(target):
+    """A case whose target count is target: the whole N, or N_int with the fraction at a sixteenth."""
+    n_int, step = divmod(target, MON_DIVIDE)
+    return n_int, step << 16, step != 0
+
+
+def boundary_cases(target):
+    """The two cases either side of the N at which the target count turns from target to target + 1.
+
+    The count takes the fraction's top bits rounded, so it turns where frac + 2^15 reaches the next multiple of 2^16.
+    """
+    n_int, step = divmod(target, MON_DIVIDE)
+    frac = (step << 16) + (1 << 15)
+    return (n_int, frac - 1, True), (n_int, frac, True)
+
+
+def searched_band(p, target, trim_k=model.TRIM_K):
+    """The band that the logic's search picks for a target count, on the event model."""
+    cycles = RESET_CYCLES + 6 * (SETTLE_CYCLES + COUNT_CYCLES) + 2 * (SETTLE_CYCLES + GAIN_CYCLES) + 2 * 400
+    sequencer = Sequencer(p, *target_case(target), 1, cycles, trim_k)
+    sequencer.loop.set_filter(0.0, 0.0, 0.0)
+    sequencer.calibrate()
+    return sequencer.band
+
+
+def band_changes(p, trim_k=model.TRIM_K):
+    """The target counts after which the search turns to another band, over N_RANGE.
+
+    The search's band never rises with the target, so only the counts between two quarters that pick different
+    bands are searched.
+    """
+    targets = sorted({target_count(*case) for case in QUARTER_CASES})
+    bands = {target: searched_band(p, target, trim_k) for target in targets}
+    changes = []
+    for first, last in zip(targets, targets[1:]):
+        if bands[first] == bands[last]:
+            continue
+        for target in range(first + 1, last):
+            bands[target] = searched_band(p, target, trim_k)
+        changes += [target for target in range(first, last) if bands[target] != bands[target + 1]]
+    return changes
+
+
+def row_cases(p, trim_k=model.TRIM_K):
+    """The cases of the loop rows: N over N_RANGE in quarters, and the two cases either side of every band change,
+    in order of N."""
+    cases = set(QUARTER_CASES)
+    for target in band_changes(p, trim_k):
+        cases.update(boundary_cases(target))
+    return tuple(sorted(cases, key=case_n))
 
 
 def with_ical_error(p, error):
@@ -512,14 +583,29 @@ def worst_loops(loops):
     return margin, bandwidth
 
 
-def loop_figures(p, cases=ROW_CASES, ical_errors=(-ICAL_BOUND, ICAL_BOUND), trim_k=model.TRIM_K):
-    """Worst phase margin and the bandwidth farthest from 4 MHz over N and the I_cal bound."""
-    loops = [trimmed_loop(with_ical_error(p, error), *case, trim_k=trim_k) | {"ical_error": error}
+def loop_figures(p, cases=None, ical_errors=(-ICAL_BOUND, ICAL_BOUND), trim_k=model.TRIM_K):
+    """Worst phase margin and the bandwidth farthest from 4 MHz over the cases (those of row_cases by default) and
+    the I_cal bound, with the least and the most bandwidth."""
+    if cases is None:
+        cases = row_cases(p, trim_k)
+    loops = [trimmed_loop(with_ical_error(p, error), *case, trim_k=trim_k) | {"ical_error": error, "case": case}
              for case in cases for error in ical_errors]
     margin, bandwidth = worst_loops(loops)
+    least = min(loops, key=lambda loop: loop["bandwidth_hz"])
+    most = max(loops, key=lambda loop: loop["bandwidth_hz"])
     return {"phase_margin_deg": margin["phase_margin_deg"], "bandwidth_mhz": bandwidth["bandwidth_hz"] / 1e6,
             "closed_loop_3db_mhz": bandwidth["closed_loop_3db_hz"] / 1e6, "peaking_db": bandwidth["peaking_db"],
-            "phase_margin_case": margin, "bandwidth_case": bandwidth, "loops": loops}
+            "phase_margin_case": margin, "bandwidth_case": bandwidth, "least_case": least, "most_case": most,
+            "loops": loops}
+
+
+def row_loops(loops, cases=ROW_CASES):
+    """The loops of the given cases, such as the three of the reference spur."""
+    chosen = [loop for loop in loops if loop.get("case") in cases]
+    missing = set(cases) - {loop.get("case") for loop in chosen}
+    if missing:
+        raise ValueError(f"no loop of the cases {sorted(missing)}")
+    return chosen
 
 
 def lock_points(loops):
@@ -535,7 +621,7 @@ def lock_points(loops):
 
 
 def loop_line(loop):
-    return (f"# N = {loop['n']:g}, I_cal error {loop['ical_error']:+.2f}: band {loop['band']}, trim {loop['trim']}, "
+    return (f"# N = {loop['n']:.8g}, I_cal error {loop['ical_error']:+.2f}: band {loop['band']}, trim {loop['trim']}, "
             f"vtune {loop['vtune']:.4f} V, Kvco {loop['kvco_hz_per_v'] / 1e9:.3f} GHz/V ({loop['kvco_source']}), "
             f"margin {loop['phase_margin_deg']:.2f} deg, bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz, "
             f"closed-loop -3 dB {loop['closed_loop_3db_hz'] / 1e6:.3f} MHz, peaking {loop['peaking_db']:.2f} dB, "
@@ -601,13 +687,14 @@ def main(argv=None):
     if args.trim_window:
         sets = [fit.read(path) for path in args.trim_window]
         print(f"# fitted parameters: {', '.join(args.trim_window)}")
-        for path, p in zip(args.trim_window, sets):
-            for loop in loop_figures(p)["loops"]:
-                print(f"# {path}: N = {loop['n']:g}, I_cal error {loop['ical_error']:+.2f}, band {loop['band']} at "
+        cases = [row_cases(p) for p in sets]
+        for path, p, own in zip(args.trim_window, sets, cases):
+            for loop in loop_figures(p, own)["loops"]:
+                print(f"# {path}: N = {loop['n']:.8g}, I_cal error {loop['ical_error']:+.2f}, band {loop['band']} at "
                       f"{loop['vtune']:.4f} V, Kvco {loop['kvco_hz_per_v'] / 1e9:.3f} GHz/V ({loop['kvco_source']}), "
                       f"trim {loop['trim']}, bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz at the built constant")
         k_range = (1024, 8192)
-        lowest, highest = trim_edges(lambda k: bandwidth_span(sets, k), k_range=k_range)
+        lowest, highest = trim_edges(lambda k: bandwidth_span(sets, k, cases), k_range=k_range)
         for name, edge in (("trim_k_low", lowest), ("trim_k_high", highest)):
             if k_range[0] <= edge <= k_range[1]:
                 print(f"{name} = {edge}")

@@ -601,8 +601,13 @@ def markdown_table(heading, rows):
     return "\n".join(lines) + "\n"
 
 
-CASE_LINE = re.compile(r"N = ([\d.]+), I_cal error ([-+][\d.]+): band (\d+), trim (\d+), .*?margin ([\d.]+) deg, "
-                       r"bandwidth ([\d.]+) MHz, closed-loop -3 dB ([\d.]+) MHz, peaking ([\d.]+) dB")
+SPAN_LINE = re.compile(r"(least|most) bandwidth [\d.]+ MHz: N = ([\d.]+), I_cal error ([-+][\d.]+): band (\d+), "
+                       r"trim (\d+), vtune ([\d.]+) V, Kvco (-?[\d.]+) GHz/V .*?margin ([\d.]+) deg, bandwidth "
+                       r"([\d.]+) MHz")
+MARGIN_LINE = re.compile(r"(least) phase margin [\d.]+ deg: N = ([\d.]+), I_cal error ([-+][\d.]+): band (\d+), "
+                         r"trim (\d+), vtune ([\d.]+) V, Kvco (-?[\d.]+) GHz/V .*?margin ([\d.]+) deg, bandwidth "
+                         r"([\d.]+) MHz")
+CASE_COUNT = re.compile(r"loop rows over N = 19 to 24: (\d+) cases")
 SETTING_CASE = re.compile(r"crossover defines the bandwidth; closed loop of the case farthest from 4 MHz \((.+)\)")
 SPUR_GROUP = re.compile(r"fractional spur, ([\w .]+): (\d+) words, (?:largest spur (-?[\d.]+) dBc at ([\d.]+) kHz, "
                         r"word (0x[0-9a-f]+), lines in (\d+) of them|(no line over the floor)); highest main lobe "
@@ -611,25 +616,42 @@ LARGEST_OFFSET = re.compile(r"(\w+): largest at (.+)")
 SEED_CORNER = re.compile(r"seeds (\d+) to (\d+) at (\w+), the corner of the largest nominal figure")
 
 
+def one_match(pattern, comments, path, what):
+    found = [match for match in map(pattern.search, comments) if match]
+    if len(found) != 1:
+        raise DatasheetError(f"{path} has {len(found)} lines of {what}, not one")
+    return found[0]
+
+
 def bandwidth_section(logs):
-    rows, cases = [], []
+    """The row's figure at each corner with the least and most bandwidth and the least margin over N = 19 to 24,
+    each with its case; and the span over the corners, for the summary."""
+    rows, cases, span = [], [], []
     for corner, (figures, comments, path) in logs.items():
-        setting = [match.group(1) for match in map(SETTING_CASE.search, comments) if match]
-        if len(setting) != 1:
-            raise DatasheetError(f"{path} does not name the case that sets the bandwidth")
-        found = [match.groups() for match in map(CASE_LINE.search, comments) if match]
-        if not found:
-            raise DatasheetError(f"{path} has no loop case line")
+        setting = one_match(SETTING_CASE, comments, path, "the case that sets the bandwidth").group(1)
+        count = one_match(CASE_COUNT, comments, path, "the loop rows' cases").group(1)
+        picked = {}
+        for pattern, kind in ((SPAN_LINE, "least"), (SPAN_LINE, "most"), (MARGIN_LINE, "least margin")):
+            found = [match for match in map(pattern.search, comments)
+                     if match and (match.group(1) if kind != "least margin" else "least margin") == kind]
+            if len(found) != 1:
+                raise DatasheetError(f"{path} has {len(found)} lines of the {kind} case, not one")
+            picked[kind] = found[0].groups()[1:]
+        least, most = picked["least"], picked["most"]
         rows.append([corner, figure_text(need(figures, "bandwidth_mhz", path)) + " MHz",
+                     f"{least[7]} to {most[7]} MHz", figure_text(need(figures, "phase_margin_deg", path)) + "°",
                      figure_text(need(figures, "closed_loop_3db_mhz", path)) + " MHz",
-                     figure_text(need(figures, "peaking_db", path)) + " dB",
-                     figure_text(need(figures, "phase_margin_deg", path)) + "°", setting[0]])
-        for n, error, band, trim, phase, bandwidth, closed, peaking in found:
-            cases.append([corner, n, f"{float(error) * 100:+g} %", band, trim, bandwidth, closed, peaking, phase])
-    return (markdown_table(["corner", "bandwidth (row)", "closed-loop −3 dB", "peaking", "phase margin",
-                            "case that sets the row"], rows),
-            markdown_table(["corner", "N", "I_cal error", "band", "trim", "bandwidth (MHz)",
-                            "closed-loop −3 dB (MHz)", "peaking (dB)", "phase margin (°)"], cases))
+                     figure_text(need(figures, "peaking_db", path)) + " dB", count, setting])
+        for kind, (n, error, band, trim, vtune, kvco, margin, bandwidth) in picked.items():
+            cases.append([corner, kind, n, f"{float(error) * 100:+g} %", band, trim, vtune, kvco, bandwidth, margin])
+        span += [(float(least[7]), corner, least[0]), (float(most[7]), corner, most[0])]
+    low, high = min(span), max(span)
+    summary = f"{low[0]:g} MHz ({low[1]}, N = {low[2]}) to {high[0]:g} MHz ({high[1]}, N = {high[2]})"
+    return (markdown_table(["corner", "bandwidth (row)", "span over N", "phase margin (row)", "closed-loop −3 dB",
+                            "peaking", "cases", "case that sets the row"], rows),
+            markdown_table(["corner", "case", "N", "I_cal error", "band", "trim", "vtune (V)", "gain (GHz/V)",
+                            "bandwidth (MHz)", "phase margin (°)"], cases),
+            summary)
 
 
 def offset_log(spec):
@@ -784,8 +806,11 @@ KEY_ROWS = (("output range, low end", "range_low"), ("output range, high end", "
             ("logic power", "power_logic"), ("monitor accuracy", "monitor_accuracy"))
 
 
-def summary_table(rows, values):
+def summary_table(rows, values, spans=None):
+    """The key rows' worst figures; spans gives a row's figure text in place of its worst, such as the bandwidth's
+    span over the corners and N."""
     named = {row.name: row for row in rows}
+    spans = spans or {}
     lines = []
     for title, name in KEY_ROWS:
         if name not in named:
@@ -793,6 +818,8 @@ def summary_table(rows, values):
         row = named[name]
         least = worst(row, values.get(name, {}))
         figure = "no figure" if least is None else f"{figure_text(least[1])} {row.unit} ({least[0]})"
+        if name in spans and least is not None:
+            figure = spans[name]
         lines.append([title, f"{limit_text(row)} {row.unit}".strip(), figure, source(row, rows)])
     return markdown_table(["parameter", "limit", "worst figure (corner)", "source"], lines)
 
@@ -913,16 +940,17 @@ def generate(options):
     def image(key, text):
         return f"![{text}]({os.path.relpath(made[key], Path(options.output).resolve().parent)})"
 
-    bandwidth_table, case_table = bandwidth_section(blocks)
+    bandwidth_table, case_table, bandwidth_span = bandwidth_section(blocks)
     cpu_table, bench_total, ci_seconds = cpu_section(run, ci_seconds)
     addresses, fields = registers(ROOT / "doc" / "logic.rst")
     command = " ".join([COMMAND, *options.argv]).strip()
 
     text = [f"<!-- generated by {command}; do not edit -->", "", "# stofrac datasheet", "",
             f"Generated by `{COMMAND}` from the sign-off run {run} ({run_label}). {verdict}", "",
-            DESCRIPTION, "", summary_table(rows, values)]
-    text += ["Worst figure over the corners at which the row is held, from the sign-off run. The table of rows "
-             "below gives every corner.", ""]
+            DESCRIPTION, "", summary_table(rows, values, {"bandwidth": bandwidth_span})]
+    text += ["Worst figure over the corners at which the row is held, from the sign-off run, and for the loop "
+             "bandwidth the least and the most over the corners and N = 19 to 24 with the case of each. The table "
+             "of rows below gives every corner.", ""]
 
     text += ["## Ports", "",
              "The analog top is the `pll` subcircuit (`cells/pll.sp`), which the control logic drives.", "",
@@ -951,9 +979,13 @@ def generate(options):
 
     text += ["## Bandwidth", "",
              "The bandwidth row is the unity-gain frequency of the open loop after band search and trim, as the "
-             "locked limits define it, worst over N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio. "
-             "The closed-loop −3 dB frequency and the peaking of the case farthest from 4 MHz stand beside it as "
-             "information (model on the schematic's measured ring gain, blocks bench of the sign-off run).", "",
+             "locked limits define it, worst over N = 19 to 24 in quarters and the targets on both sides of each "
+             "band change of the search, with I_cal at ±5 % of its design ratio. The span gives the least and the "
+             "most bandwidth over those cases, and the second table names the cases of the least and most "
+             "bandwidth and of the least phase margin, with the ring's gain measured 10 mV either side of the "
+             "lock point. The closed-loop −3 dB frequency and the peaking of the case farthest from 4 MHz stand "
+             "beside the row as information (model on the schematic's measured ring gain, blocks bench of the "
+             "sign-off run).", "",
              bandwidth_table, case_table]
 
     text += ["## Static offset", "",
