@@ -19,7 +19,9 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vout out 0 {0.464*vdd}
+* the filter at v_m, which the bench takes from the taps deck
+.param vout=0.30
+vout out 0 {vout}
 xcp vcp 0 up upb dn dnb t0 t1 t2 t3 pb nb out cal va vb cp
 
 * gain taps loaded by the calref tap switches

@@ -2,16 +2,48 @@
 * junction of one fin, from the kit's layout rules
 .param fin_area=2.21e-16 fin_perimeter=81n
 
-* tap ladder, 40k for about 10k at v_m
+* window-edge ladder, 40k
 * v_high 0.608 vdd and v_low 0.305 vdd stay inside 0.20 to 0.45 v from 0.665 to 0.735 v
 Rth vdd vhi {15.68k*rscale}
-Rhm vhi vm {5.76k*rscale}
-Rml vm vlo {6.36k*rscale}
+Rhl vhi vlo {12.12k*rscale}
 Rlb vlo vss {12.2k*rscale}
 
-* precharge ladder, the same v_m ratio on its own resistors so that filling c1 never moves the v_m tap
-Rpt vdd vp {12.86k*rscale}
-Rpb vp vss {11.14k*rscale}
+* v_m follows the header's gain peak, which moves about 0.3 mv/k with temperature and 0.8 v/v with the
+* supply. A pmos diode in weak inversion over a 32 times weaker nmos diode sits about 0.25 v under vdd and
+* rises with temperature, and a divider of 0.665 puts it near 0.30 v at tt. The divider current is a sixth
+* of the diodes' so that the resistors' spread hardly moves it.
+* two units of four devices, so their offsets average
+Nvmp0a vmp0 vmx vdd vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvmp0b vmx vmx vmp0 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvmn0a vmx vmx vmn0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvmn0b vmn0 vmx vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvmp1a vmp1 vmx vdd vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvmp1b vmx vmx vmp1 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvmn1a vmx vmx vmn1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvmn1b vmn1 vmx vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rvmt vmx vm {26.8k*rscale}
+Rvmb vm vss {53.2k*rscale}
+
+* precharge tap, the same law from its own diodes so that filling c1 never moves the v_m tap
+* twice the units and half the divider, for 9k into vc
+Nvpp0a vpp0 vpx vdd vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpp0b vpx vpx vpp0 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpn0a vpx vpx vpn0 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpn0b vpn0 vpx vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpp1a vpp1 vpx vdd vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpp1b vpx vpx vpp1 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpn1a vpx vpx vpn1 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpn1b vpn1 vpx vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpp2a vpp2 vpx vdd vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpp2b vpx vpx vpp2 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpn2a vpx vpx vpn2 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpn2b vpn2 vpx vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpp3a vpp3 vpx vdd vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpp3b vpx vpx vpp3 vdd pmos_lvt nfin=64 adej={64*fin_area} asej={64*fin_area} pdej={64*fin_perimeter} psej={64*fin_perimeter}
+Nvpn3a vpx vpx vpn3 vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Nvpn3b vpn3 vpx vss vss nmos_lvt nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_perimeter} psej={2*fin_perimeter}
+Rvpt vpx vp {13.4k*rscale}
+Rvpb vp vss {26.6k*rscale}
 
 * input inverters
 Ncalbp calb cal vdd vdd pmos_lvt nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_perimeter} psej={1*fin_perimeter}
@@ -68,6 +100,20 @@ Nprp vp preb vc vdd pmos_lvt nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*
 
 Cw_vhi vhi vss {cw}
 Cw_vm vm vss {cw}
+Cw_vmx vmx vss {cw}
+Cw_vmp0 vmp0 vss {cw}
+Cw_vmp1 vmp1 vss {cw}
+Cw_vmn0 vmn0 vss {cw}
+Cw_vmn1 vmn1 vss {cw}
+Cw_vpx vpx vss {cw}
+Cw_vpp0 vpp0 vss {cw}
+Cw_vpp1 vpp1 vss {cw}
+Cw_vpp2 vpp2 vss {cw}
+Cw_vpp3 vpp3 vss {cw}
+Cw_vpn0 vpn0 vss {cw}
+Cw_vpn1 vpn1 vss {cw}
+Cw_vpn2 vpn2 vss {cw}
+Cw_vpn3 vpn3 vss {cw}
 Cw_vlo vlo vss {cw}
 Cw_vp vp vss {cw}
 Cw_calb calb vss {cw}

@@ -1,4 +1,4 @@
-* the loop's analog blocks joined; the logic drives rst, cal, sel, pre, en, band, trim and p
+* the loop's analog blocks joined; the logic drives cal, sel, pre, en, band, trim and p, and its cal drives rst too
 .subckt pll vdd vss ref rst en cal sel0 sel1 sel2 pre b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 clk_out div_out mon_out ring
 xbias vdd vss en pb nb bias
 xpfd vdd vss rst ref div_out up upb dn dnb pfd

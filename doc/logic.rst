@@ -156,7 +156,7 @@ Ports
    * - cal
      - out
      - 1
-     - calibration drive of vtune, also holds the detector in reset
+     - calibration drive of vtune; drives the pll's cal and rst
      - 1
    * - sel
      - out
@@ -180,7 +180,7 @@ Ports
      - 0
 
 Every output except prdata and pslverr comes straight from a flop (lock is the AND of two flops).
-The parameter TRIM_K (default 3037) is the trim constant in Q12.
+The parameter TRIM_K (default 1716) is the trim constant in Q12.
 
 Registers
 ---------
@@ -407,10 +407,10 @@ cleared at every restart, and sets STATUS.cal_fail when it rises.
 The trim code is the number of j in 1 to 15 with target·TRIM_K ≥ delta·TH[j], where
 TH[j] = round(2^12·1.11^(j − 0.5)). The thresholds rise with j, so stofrac_trim finds the code by
 successive approximation in four cycles with one multiplier. delta is limited there to
-DELTA_MAX = ⌊511·TRIM_K / TH[1]⌋ + 1 (360 at TRIM_K 3037, 9 bits), which changes no code: any 9-bit
+DELTA_MAX = ⌊511·TRIM_K / TH[1]⌋ + 1 (204 at TRIM_K 1716, 8 bits), which changes no code: any 9-bit
 target gives target·TRIM_K < DELTA_MAX·TH[1], so every delta from DELTA_MAX up gives code 0. The
-limit keeps the multiplier at 9 by 15 bits, which cut the synthesised logic by 7 % against a limit of
-4095 (Logic flow page).
+limit keeps the multiplier at 8 by 15 bits. At the earlier TRIM_K of 3037 (9 bits) it cut the
+synthesised logic by 7 % against a limit of 4095 (Logic flow page).
 
 .. list-table:: TH[j]
    :header-rows: 1
@@ -569,6 +569,11 @@ hold:
 A part that can't reach N, or a band held by OVERRIDE, is therefore calibrated at most once more
 and then left flagged, and a write of 1 to the sticky bits keeps irq low from then on. The
 recalibration does not clear lock_fail, so software sees that it happened.
+
+Band and trim are held from calibration, and nothing tracks temperature or supply afterwards. A
+later change of either moves the ring's frequency at a given vtune, and can leave the target outside
+the held band's reach and end in loss of lock. Software must calibrate again (write start) after the
+temperature or the supply has moved.
 
 The timeout is the constant LOCK_TIMEOUT_WINDOWS, 8, in ``rtl/stofrac_sequencer.sv`` and in
 ``stofrac.models.sequence``, and a test compares the two. It was chosen from the model's cold starts

@@ -168,13 +168,26 @@ The cell holds 168 devices.
 Calibration reference
 ---------------------
 
-One ladder of 40 kΩ gives V_HI = 0.608·VDD, V_M = 0.464·VDD and V_LO = 0.305·VDD. The edge taps
-stay inside 0.20 to 0.45 V from 0.665 to 0.735 V (V_LO 0.203 to 0.224 V, V_HI 0.404 to 0.447 V)
-and, being ratios of one kind of resistor, do not move with I_unit·R. A second ladder of 24 kΩ
-gives the precharge tap ``vp`` at the same ratio, so filling C1 from 0 V never loads the tap that
-drives vtune during a count. The transmission-gate tree below selects the tap on ``sel[2:0]`` and
-connects it to vtune while ``cal`` is high. The series switch from ``vf`` to vtune is open while
-``cal`` is high, and the precharge gate connects ``vp`` to ``vc`` while ``pre`` is high.
+V_M follows the ring header's gain peak rather than the supply alone. The header's local gain peaks
+between triode and weak inversion, and on the ring's sweeps the peak (and the V_M that gives the trimmed
+loops their least spread) moves about 0.3 mV/K with temperature and 0.8 V/V with the supply, because the
+header's threshold rises at −40 °C and its gate drive is VDD − vtune. A fixed ratio of VDD left the lock
+range of −40 °C above the peak, where the local gain fell to a quarter of the secant that the trim counts.
+A PMOS diode stack (two devices of 64 fins) over an NMOS diode stack (two of 2 fins) sits about 0.25 V
+under VDD, in weak inversion, and rises with temperature. A divider of 0.665 (26.8 kΩ over 53.2 kΩ)
+takes V_M from it, which gives 0.300 V at tt, 0.313 V at ss, 0.300 V at ff and 0.263 V at −40 °C and
+0.665 V (``benches/taps.sp``). The divider draws a sixth of the diodes' current, so the resistors' spread
+moves V_M by about 1 mV, and the corners' mobility by less than 3 mV. The circuit is two units of four
+devices, so their offsets average.
+
+The precharge tap ``vp`` comes from its own copy (four units and a divider of 13.4 kΩ over 26.6 kΩ, at the
+same loading), so filling C1 from 0 V never loads the tap that drives vtune during a count. The gain
+points V_A and V_B lie I_cal·R_d/2 either side of ``vc``, which the precharge holds at ``vp``, so they
+move with V_M. A ladder of 40 kΩ gives V_HI = 0.608·VDD and V_LO = 0.305·VDD, which stay inside 0.20
+to 0.45 V from 0.665 to 0.735 V (V_LO 0.203 to 0.224 V, V_HI 0.404 to 0.447 V) and, being ratios of
+one kind of resistor, do not move with I_unit·R. The transmission-gate tree below selects the tap on
+``sel[2:0]`` and connects it to vtune while ``cal`` is high. The series switch from ``vf`` to vtune is
+open while ``cal`` is high, and the precharge gate connects ``vp`` to ``vc`` while ``pre`` is high.
 
 ===  ============================
 sel  tap on vtune while cal is high
@@ -188,10 +201,10 @@ sel  tap on vtune while cal is high
 ===  ============================
 
 The tree is three levels deep (sel0, sel1, sel2) and the cal gate is a fourth, each gate of four
-fins a side, so the V_M drive has about 18 kΩ at vtune and settles the ring header's 0.3 pF in
-about 6 ns. The precharge path has about 7 kΩ, so with R1 the filter charges with a time constant
-near 0.8 µs, against about 9 µs from reset to the close of calibration. The ports ``pb`` and
-``nb`` are kept in the port list and are not used inside the cell. The cell holds 40 devices.
+fins a side, so the V_M drive has about 26 kΩ at vtune at tt and settles the ring header's 0.3 pF
+in about 8 ns. The precharge path has about 9 kΩ, so with R1 the filter charges with a time constant
+near 0.9 µs, against about 9 µs from reset to the close of calibration. The ports ``pb`` and
+``nb`` are kept in the port list and are not used inside the cell. The cell holds 64 devices.
 
 Levels
 ~~~~~~

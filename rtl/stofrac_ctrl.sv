@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module stofrac_ctrl #(
-  parameter int unsigned TRIM_K = 1646
+  parameter int unsigned TRIM_K = 1716
 ) (
   input  logic        ref_clk,
   input  logic        div_clk,

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module stofrac_trim #(
-  parameter int unsigned TRIM_K = 1646
+  parameter int unsigned TRIM_K = 1716
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -35,7 +35,7 @@ module stofrac_trim #(
 
   // Any 9-bit target times TRIM_K stays below DELTA_MAX * threshold(1), so
   // every delta from DELTA_MAX up gives code 0, and saturating it there keeps
-  // the multiplier small without changing a code (195 and 8 bits at 1646).
+  // the multiplier small without changing a code (204 and 8 bits at 1716).
   localparam int unsigned DELTA_MAX  = (511 * TRIM_K) / 4315 + 1;
   localparam int          DELTA_BITS = $clog2(DELTA_MAX + 1);
 

@@ -18,7 +18,7 @@ def ideal_table():
 
 
 def test_known_figures():
-    result = ringsweep.figures(VOLTAGES, ideal_table())
+    result = ringsweep.figures(VOLTAGES, ideal_table(), 0.3248)
     assert result["band0_low_edge_ghz"] == pytest.approx(11.5)
     assert result["band15_high_edge_ghz"] == pytest.approx(10 * STEP ** -15)
     assert result["step_min_pct"] == pytest.approx(8.0)
@@ -33,7 +33,7 @@ def test_known_figures():
 def test_smallest_overlap_and_largest_step_found_anywhere(narrow):
     table = ideal_table()
     table[narrow + 1:] /= 1.03
-    result = ringsweep.figures(VOLTAGES, table)
+    result = ringsweep.figures(VOLTAGES, table, 0.3248)
     assert result["step_max_pct"] == pytest.approx(100 * (STEP * 1.03 - 1))
     assert result["step_min_pct"] == pytest.approx(8.0)
     overlap = (TUNING / (STEP * 1.03) - 1) / (np.sqrt(TUNING) * (1 - 1 / (STEP * 1.03)))
@@ -42,7 +42,7 @@ def test_smallest_overlap_and_largest_step_found_anywhere(narrow):
 
 def test_table_short_of_the_window_fails():
     with pytest.raises(ValueError):
-        ringsweep.figures(VOLTAGES[1:], ideal_table()[:, 1:])
+        ringsweep.figures(VOLTAGES[1:], ideal_table()[:, 1:], 0.3248)
 
 
 def write(path, rows):
@@ -271,7 +271,7 @@ def test_lock_check_on_straight_bands(monkeypatch):
         return {"frequency_ghz": 10 * STEP ** -band * (TUNING - 0.6 * (vtune - 0.20)), "cpu_s": 1.0}
 
     monkeypatch.setattr(ringsweep, "run_point", run_point)
-    result = ringsweep.lock_check(None, "tt", VOLTAGES, table, 1)
+    result = ringsweep.lock_check(None, "tt", VOLTAGES, table, 1, VM)
     assert result["bands"] and all(row["flatness_pct"] == pytest.approx(0, abs=1e-6) for row in result["bands"].values())
     for target, row in result["locks"].items():
         gain = 10 * STEP ** -row["band"] * 0.6
@@ -282,14 +282,36 @@ def test_lock_check_on_straight_bands(monkeypatch):
 
 
 def test_v_mid_token_takes_the_corners_value():
-    assert ringsweep.parse_voltages("0.20,V_M,0.45", "tt") == pytest.approx([0.20, 0.3248, 0.45])
-    assert ringsweep.parse_voltages("0.45,V_M,0.20", "ss") == pytest.approx([0.20, 0.3086, 0.45])
+    assert ringsweep.parse_voltages("0.20,V_M,0.45", 0.30043) == pytest.approx([0.20, 0.3004, 0.45])
+    assert ringsweep.parse_voltages("0.45,V_M,0.20", 0.2638) == pytest.approx([0.20, 0.2638, 0.45])
     with pytest.raises(ValueError):
-        ringsweep.parse_voltages("0.20,V_X", "tt")
+        ringsweep.parse_voltages("0.20,V_X", 0.3)
     with pytest.raises(ValueError):
-        ringsweep.parse_voltages("0.20,0.20", "tt")
-    with pytest.raises(KeyError):
-        ringsweep.parse_voltages("0.20,V_M", "nocorner")
+        ringsweep.parse_voltages("0.20,0.20", 0.3)
+
+
+def test_v_mid_is_read_from_the_taps_run(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, name):
+        calls.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        log = "v_m_v = 0.2638\nv_a_v = 0.1844\n"
+        (folder / "taps.log").write_text(log)
+        return log, 1.0
+
+    monkeypatch.setattr(ringsweep.spice, "run", fake_run)
+    assert ringsweep.v_mid("slow_cold", tmp_path) == pytest.approx(0.2638)
+    assert ringsweep.v_mid("slow_cold", tmp_path) == pytest.approx(0.2638)
+    assert len(calls) == 1
+    assert "7nm_SS.pm" in calls[0] and ".temp -40" in calls[0] and "cells/calref.sp" in calls[0]
+    with pytest.raises(ValueError):
+        ringsweep.v_mid("nocorner", tmp_path)
+    (tmp_path / "taps_tt").mkdir()
+    (tmp_path / "taps_tt" / "taps.log").write_text("garbled\n")
+    monkeypatch.setattr(ringsweep.spice, "run", lambda text, folder, name: ("no figure\n", 1.0))
+    with pytest.raises(ringsweep.spice.SimulationError):
+        ringsweep.v_mid("tt", tmp_path)
 
 
 def test_wire_load_replaces_the_decks_own():

@@ -311,7 +311,10 @@ def pump_window(results, code, grid):
             "sink_a": [result["sink_ua"] * 1e-6 for result in results]}
 
 
-ICAL_JOB = ("ical", {}, "ical")
+def ical_job(taps):
+    """I_cal with the filter held at V_M, as the gain counts run it."""
+    return ("ical", {"vout": round(taps["v_m"], 6)}, "ical")
+
 
 
 def calibration_current(ical, levels):
@@ -334,7 +337,7 @@ def block_measurements(runs):
     window = [WINDOW_V[0], taps["v_m"], WINDOW_V[1]]
     jobs = [pump_job(code, taps["v_m"]) for code in range(CODES)]
     jobs += [pump_job(WINDOW_CODE, value) for value in (window[0], window[2])]
-    jobs += [ICAL_JOB]
+    jobs += [ical_job(taps)]
     jobs += [ring_job(band, value) for band in range(BANDS) for value in grid]
     results = runs.many(jobs)
     levels = results[:CODES]
@@ -766,7 +769,7 @@ def loop():
     grid = sorted({WINDOW_V[0], taps["v_a"], taps["v_m"], taps["v_b"], WINDOW_V[1]})
     band_row = ring.many([(band, value) for value in grid])
     window = [WINDOW_V[0], taps["v_m"], WINDOW_V[1]]
-    *pump, ical_run = runs.many([*(pump_job(trim, value) for value in window), ICAL_JOB])
+    *pump, ical_run = runs.many([*(pump_job(trim, value) for value in window), ical_job(taps)])
     ical, ical_error = calibration_current(ical_run, pump_levels(pump[1:2], [trim]))
     rows = [None] * BANDS
     rows[band] = band_row

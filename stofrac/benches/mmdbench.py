@@ -9,7 +9,6 @@ from stofrac.measurements import mmd_post, spice
 from stofrac.benches import bench
 
 N_INT = range(19, 25)
-V_M_RATIO = 0.464
 LOW_EDGE_V = bench.WINDOW_V[0]
 REQUIREMENT_FACTOR = 1.2
 
@@ -162,7 +161,7 @@ def main():
         corner = spice.corner()
         spice.prepare(corner["folder"])
         runs = bench.Runs(corner)
-        v_m = round(V_M_RATIO * corner["vdd"], 6)
+        v_m = round(bench.tap_figures(runs.one("taps", {}, "taps"))["v_m"], 6)
 
         def run_bands(bands):
             return [result["frequency_ghz"] * 1e9 for result in runs.many([bench.ring_job(band, v_m)

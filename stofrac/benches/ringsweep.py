@@ -120,22 +120,45 @@ def read_table(path):
     return np.array(voltages), table
 
 
-def v_mid(vdd):
-    return 0.464 * vdd
+TAP_CELLS = ["bias", "cp", "calref"]
 
 
-def parse_voltages(text, corner):
-    """Control voltages of a sweep, in volts, where V_M stands for the corner's mid-window voltage."""
+def taps_deck(corner):
+    process, vdd, temp, scale = CORNERS[corner]
+    lines = (ROOT / "benches" / "taps.sp").read_text().splitlines()
+    header = [f".include {MODELS / f'7nm_{process}.pm'}", f".temp {temp}",
+              f".param vdd={vdd} rscale={scale} cscale={scale}"]
+    header += [f".include {ROOT / 'cells' / f'{cell}.sp'}" for cell in TAP_CELLS]
+    return "\n".join([lines[0]] + header + lines[1:]) + "\n"
+
+
+def v_mid(corner, folder):
+    """V_M of the corner, from one run of the taps deck in folder/taps_CORNER, which a later call reads again."""
+    if corner not in CORNERS:
+        raise ValueError(f"{corner!r} is no corner of the sweeps")
+    run_folder = Path(folder) / f"taps_{corner}"
+    log_path = run_folder / "taps.log"
+    log = log_path.read_text(errors="replace") if log_path.is_file() else None
+    if log is None or not re.search(r"^v_m_v = ", log, re.M):
+        log, _ = spice.run(taps_deck(corner), run_folder, "taps")
+    found = re.search(r"^v_m_v = ([0-9.eE+-]+)\s*$", log, re.M)
+    if not found:
+        raise spice.SimulationError(f"the taps deck at {corner} printed no v_m_v")
+    return float(found.group(1))
+
+
+def parse_voltages(text, vm):
+    """Control voltages of a sweep, in volts, where V_M stands for the corner's V_M, vm."""
     voltages = []
     for value in text.split(","):
         value = value.strip()
-        voltages.append(round(v_mid(CORNERS[corner][1]), 4) if value == "V_M" else float(value))
+        voltages.append(round(vm, 4) if value == "V_M" else float(value))
     if len(set(voltages)) != len(voltages):
         raise ValueError(f"voltages {text} repeat a point")
     return sorted(voltages)
 
 
-def figures(voltages, table, vm=v_mid(0.7)):
+def figures(voltages, table, vm):
     """Range, step, overlap and gain figures of a tuning table (GHz, rows band 0 to 15, columns by vtune)."""
     if voltages[0] > WINDOW[0] + 1e-9 or voltages[-1] < WINDOW[1] - 1e-9:
         raise ValueError("the table does not span the control window")
@@ -280,9 +303,9 @@ def pair_at(folder, corner, band, centre, tries=3):
     raise spice.SimulationError(f"no pair ran at band {band} near {centre:.4f} V after {tries} tries")
 
 
-def lock_check(folder, corner, voltages, table, workers):
-    """Local gains from +-10 mV pairs over each pickable band's lock range and at each target's lock point."""
-    vm = v_mid(CORNERS[corner][1])
+def lock_check(folder, corner, voltages, table, workers, vm):
+    """Local gains from +-10 mV pairs over each pickable band's lock range and at each target's lock point, with
+    the corner's V_M at vm."""
     at_mid, bands, locks = lock_plan(voltages, table, vm)
     centres = sorted({(band, round(v, 4)) for band, points in bands.items() for v in points}
                      | {(band, round(v, 4)) for band, v in locks.values()})
@@ -348,7 +371,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "run":
-        voltages = parse_voltages(arguments.voltages, arguments.corner)
+        voltages = parse_voltages(arguments.voltages, v_mid(arguments.corner, arguments.folder))
         if arguments.wire is not None and not re.fullmatch(r"[0-9.]+f", arguments.wire):
             raise ValueError(f"wire load {arguments.wire} is not a capacitance in fF such as 0.3f")
         folder = arguments.folder / f"sweep_{arguments.corner}"
@@ -362,7 +385,7 @@ def main(argv=None):
         corner = arguments.corner if arguments.command == "run" else arguments.table.stem.removeprefix("sweep_")
         if corner not in CORNERS:
             raise ValueError(f"{arguments.table} names no known corner")
-        for name, value in figures(voltages, values, v_mid(CORNERS[corner][1])).items():
+        for name, value in figures(voltages, values, v_mid(corner, arguments.table.parent)).items():
             print(f"{name} = {value:.4g}")
     if arguments.command == "lock":
         corner = arguments.table.stem.removeprefix("sweep_")
@@ -370,7 +393,8 @@ def main(argv=None):
             raise ValueError(f"{arguments.table} names no known corner")
         voltages, values = read_table(arguments.table)
         folder = arguments.table.parent / f"lock_{corner}"
-        result = lock_check(folder, corner, voltages, values, arguments.workers)
+        result = lock_check(folder, corner, voltages, values, arguments.workers,
+                            v_mid(corner, arguments.table.parent))
         print(f"corner = {corner}, V_M = {result['vm_v']:.4f} V, {result['runs']} runs, cpu_s = {result['cpu_s']:.1f}")
         for band, row in result["bands"].items():
             points = ", ".join(f"{v:.3f} V {g:.3f}" for v, g in zip(row["voltages"], row["gains"]))

@@ -12,9 +12,9 @@ CODES = 16
 PUMP_BASE_A = 16.4e-6
 ICAL_CODE = 7
 # the logic's trim constant, Q12. It is the geometric middle of the window of constants (sequence.trim_window) that
-# keeps every case inside the bandwidth row on the measured gain at tt, ss and ff with the half-gain ring and the
-# doubled pump, 1434 to 1890 on the first blocks runs of those cells (the earlier ring and pump took 3037)
-TRIM_K = 1646
+# keeps every case of N = 19 to 24 inside the bandwidth row on the measured gain at tt, ss and ff, 1522 to 1935
+# on the first blocks runs with V_M on the header's gain peak
+TRIM_K = 1716
 WINDOW_V = (0.20, 0.45)
 # a measured lock-point gain serves a lock point this close in the same band
 LOCK_GAIN_MATCH_V = 1e-3

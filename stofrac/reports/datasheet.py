@@ -405,9 +405,9 @@ ANALOG_PORTS = {
     "vdd": ("supply", "0.7 V ±5 %"),
     "vss": ("supply", "ground"),
     "ref": ("in", "250 MHz reference"),
-    "rst": ("in", "holds the detector's up and dn low"),
+    "rst": ("in", "holds the detector's up and dn low; drive it from the logic's cal"),
     "en": ("in", "bias and ring enable"),
-    "cal": ("in", "calibration drive of vtune, also holds the detector in reset"),
+    "cal": ("in", "calibration drive of vtune and the pump's gain taps"),
     "sel": ("in", "calibration tap (0 V_M, 1 V_A, 2 V_B, 3 low edge, 4 high edge)"),
     "pre": ("in", "filter precharge to V_M"),
     "b": ("in", "band code, higher is slower"),
@@ -793,9 +793,11 @@ stofrac is a fractional-N clock synthesizer IP for the core clock of a many-core
 ring through a PMOS supply header, and a 4-bit capacitor bank sets the ring's band. A MASH 1-1-1 modulator with
 20-bit accumulators, its first stage started from an odd value, drives a multi-modulus divider of four 2/3 TSPC
 cells. The control logic (APB registers, band search, pump trim, lock detection and a frequency monitor on the
-ring divided by 16) is SystemVerilog, placed and routed by the kit's stock OpenROAD flow. The analog design is
-pre-layout, so every analog figure comes from the schematic with estimated wire loads, from the loop model
-fitted to it, or from an estimate built on both."""
+ring divided by 16) is SystemVerilog, placed and routed by the kit's stock OpenROAD flow. Band and trim are held
+from calibration, and nothing tracks temperature or supply afterwards. A later change of either can leave the
+target outside the held band and end in loss of lock, so the part must be calibrated again (write start) after
+the temperature or the supply has moved. The analog design is pre-layout, so every analog figure comes from the
+schematic with estimated wire loads, from the loop model fitted to it, or from an estimate built on both."""
 
 KEY_ROWS = (("output range, low end", "range_low"), ("output range, high end", "range_high"),
             ("loop bandwidth", "bandwidth"), ("phase margin", "phase_margin"),

@@ -13,7 +13,7 @@ in place of dither, because above 15 bits an odd initial value stands in for an 
           │      bias ──────────┘                │     ▲ p[3:0]         └──► modulator clock
           │                                      └──► div16 ──► mon_out ──► monitor counter
           └──────────────── fb ◄──────────────────────
-      logic: band[3:0] trim[3:0] p[3:0] rst cal sel[2:0] pre en
+      logic: band[3:0] trim[3:0] p[3:0] cal (to the pll's cal and rst) sel[2:0] pre en
 ```
 
 The analog design is pre-layout. Every analog block is a hand-written SPICE subcircuit in `cells/`, the logic is
