@@ -25,7 +25,7 @@ Settings
    * - synthesis library
      - slow (``CORNER = WC``), RVT cells
    * - adders and logic
-     - mapped by abc (``ADDER_MAP_FILE`` empty) with its area script (``ABC_AREA = 1``), 1600 ps
+     - mapped by abc (``ADDER_MAP_FILE`` empty) with its area script (``ABC_AREA = 1``), 1550 ps
        target
    * - repair and timing corners
      - slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 0 °C), ``CORNERS = slow fast``
@@ -90,8 +90,8 @@ The SDC is in ps and fF, the units of the asap7 libraries.
      - 250 MHz reference
      - APB registers, sequencer, lock detector
    * - div_clk
-     - 1600 ps
-     - divider output, 1.2 times 8.27 GHz over 16
+     - 1550 ps
+     - divider output, under 16 periods of 1.2 times 8.51 GHz (1567 ps)
      - modulator, modulus register
    * - mon_clk
      - 1500 ps
@@ -181,8 +181,8 @@ Monitor coverage
 ~~~~~~~~~~~~~~~~
 
 mon_clk's 1.5 ns period covers a ring of 16 / 1.5 ns = 10.67 GHz. The fastest ring that the band
-search visits, from the committed ff fit (band 8 at V_M), is 8.27 GHz, so the period covers it with
-a ratio of 1.29. The bench prints both from the timed period and the fit.
+search visits, from the committed ff fit (band 8 at V_M), is 8.51 GHz, so the period covers it with
+a ratio of 1.25. The bench prints both from the timed period and the fit.
 
 Figures
 -------

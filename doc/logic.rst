@@ -66,7 +66,7 @@ the shadow copies of the divider word, and their reset is the div_clk domain's s
 cal reaches the modulator through a two-flop synchroniser on div_clk (reset high), and while it is
 high the modulator reloads its seed on every divider edge and drives y = 0, so the modulus is
 n_int − 16 through the whole calibration. The band search runs the divider from rings up to
-8.27 GHz at ff, and a state made there would otherwise carry into lock. With an even word the
+8.51 GHz at ff, and a state made there would otherwise carry into lock. With an even word the
 first stage keeps its parity, so a state made even there would bring back the tones that the odd
 seed removes. After cal falls, the two synchroniser edges keep the hold, the third divider edge
 loads the seed, and the divisions that start from the fifth edge on follow the modulator's

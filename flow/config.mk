@@ -19,7 +19,7 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE =
 export ABC_AREA       = 1
 # the flow's own period reader stops at the variable in the SDC
-export ABC_CLOCK_PERIOD_IN_PS = 1600
+export ABC_CLOCK_PERIOD_IN_PS = 1550
 
 # synthesis maps at the slow library, placement and routing repair at slow and fast
 export CORNER         = WC

@@ -1,7 +1,7 @@
 # times in ps, capacitance in fF (asap7 libraries)
 
 set ref_period 4000
-set div_period 1600
+set div_period 1550
 set mon_period 1500
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]

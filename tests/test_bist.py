@@ -116,7 +116,7 @@ def test_a_still_div16_fails():
 # lock point
 def test_the_lock_point_nearest_5p375_ghz():
     band, vtune, frequency, source = bist.lock_point("tt")
-    assert (band, vtune) == (7, pytest.approx(0.306567))
+    assert (band, vtune) == (7, pytest.approx(0.306568))
     assert frequency == pytest.approx(5.375e9, rel=0.005)
     assert "lock_points_tt.json" in source
 

@@ -141,7 +141,7 @@ def test_fastest_searched_ring_at_ff():
     p = fit.read(flowbench.ROOT / "tests" / "cases" / "fitted_ff.json")
     frequency, band = flowbench.fastest_searched_ring(p)
     assert band == 8
-    assert frequency == pytest.approx(8.13e9, rel=0.01)
+    assert frequency == pytest.approx(8.51e9, rel=0.01)
 
 
 VCD = """$date today $end

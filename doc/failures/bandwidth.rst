@@ -114,3 +114,46 @@ These are model figures on the ring's gain measured on the schematic at the lock
 least 21 % to spare at both ends. The gain still bends over the lock range by more than the
 budget's 8 % at ss, ff and three crossings, which the trim constant absorbs here but which stands
 in ``signoff/pending``.
+
+Low at −40 °C and 0.665 V between the three N
+---------------------------------------------
+
+Symptom
+   With the row taken over N = 19 to 24 in quarters and both sides of every band change of the
+   search, the trimmed bandwidth fell to 2.05 MHz with typical devices at −40 °C and 0.665 V
+   (N = 22.53, band 5, 0.365 V, 2.91 GHz/V), 2.30 MHz with fast devices there (N = 23.03, band 9,
+   0.358 V, 3.61 GHz/V) and 1.18 MHz at slow-cold (N = 23.16, band 1, 0.390 V, 1.70 GHz/V, margin
+   down to 55.8°). At tt the least was 3.05 MHz (N = 22.09, band 6, 0.377 V), against 3.80 MHz at
+   the three N alone. These are model figures on the schematic's measured gain, from the blocks bench
+   at tt (``signoff sim signoff/stofrac.toml blocks``) and at the crossings (``python3 -m
+   stofrac.benches.crossings``), bench of commit 688f6f4 on the cells of commit f773db0, TRIM_K 1646.
+
+Cause
+   V_M was a fixed ratio of the supply (0.464·VDD), and the gain points sat either side of it. The
+   header's gain peaks between triode and weak inversion, and that peak moves with the header's gate
+   drive (VDD − vtune) and its threshold: on ring runs every 12.5 mV it lay near 0.32 V at tt, ss and
+   ff but at 0.268 V at −40 °C and 0.665 V for every process, where 0.464·VDD is 0.309 V. The loop
+   locks up to half a band step (about ±45 mV) from V_M, so at −40 °C and 0.665 V the upper part of
+   the lock range reached where the header enters weak inversion, and the local gain fell to a
+   quarter of the secant that the trim counted between V_A and V_B.
+
+Fix
+   V_M follows the header's gain peak. In ``calref`` a PMOS diode stack in weak inversion over a weaker
+   NMOS diode stack sits about 0.25 V under VDD and rises about 0.45 mV/K, and a divider of 0.665
+   takes V_M from it: 0.300 V at tt and ff, 0.313 V at ss and 0.263 V at −40 °C and 0.665 V (Pump page,
+   Calibration reference). The precharge tap comes from its own copy, and the gain points move with
+   it, so the trim counts the gain around the voltages where the loop then locks. Header, band bank,
+   pump trim and the two-count trim are unchanged. The law was chosen on ring sweeps at 21 voltages
+   (``python3 -m stofrac.benches.ringsweep run``, every band at tt and the three cold low-supply
+   corners, the bands the search picks at ss, ff and fast-hot-low), read by a scratch script that
+   repeated the search, the lock voltage and the secant: over N = 19 to 24 the local gain against the
+   secant spread 4.08 times over tt, ss and the three cold low-supply corners with V_M at 0.464·VDD,
+   and 1.24 times with the V_M that the circuit gives.
+
+   On the schematic with TRIM_K 1646 the bandwidth then ran 3.45 to 4.39 MHz at tt, 3.03 to 3.96 MHz at
+   ss, 3.65 to 4.66 MHz at ff and 3.35 to 4.67 MHz at the three cold low-supply crossings, with the
+   least margin 59.0° (ff with large passives). TRIM_K is now 1716, the middle of the window 1522 to
+   1935 on those runs at tt, ss and ff (``python3 -m stofrac.models.sequence --trim-window``). The
+   windows of the six crossings, on which it was not chosen, are 1422 to 1919 (the three cold
+   low-supply crossings and fast-hot-low) and 1362 to 2085 (the two passive crossings), and both hold
+   1716.

@@ -692,7 +692,8 @@ def main(argv=None):
             for loop in loop_figures(p, own)["loops"]:
                 print(f"# {path}: N = {loop['n']:.8g}, I_cal error {loop['ical_error']:+.2f}, band {loop['band']} at "
                       f"{loop['vtune']:.4f} V, Kvco {loop['kvco_hz_per_v'] / 1e9:.3f} GHz/V ({loop['kvco_source']}), "
-                      f"trim {loop['trim']}, bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz at the built constant")
+                      f"trim {loop['trim']}, bandwidth {loop['bandwidth_hz'] / 1e6:.3f} MHz, margin "
+                      f"{loop['phase_margin_deg']:.2f} deg at the built constant")
         k_range = (1024, 8192)
         lowest, highest = trim_edges(lambda k: bandwidth_span(sets, k, cases), k_range=k_range)
         for name, edge in (("trim_k_low", lowest), ("trim_k_high", highest)):
