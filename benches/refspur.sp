@@ -98,8 +98,9 @@ cw_div div 0 {cw}
 .csparam period={period}
 .csparam cycles={cycles}
 .csparam stop={stop}
-* 100 gohm on every node lets the operating point converge at -40 c, as in the detector bench
-.options method=gear rshunt=1e11
+* 10 gohm on every node lets the operating point converge at -40 c, as in the detector bench; slow devices at
+* 0.665 v found no initial point with 100 gohm, and the charge at tt moved by 0.04 % between the two
+.options method=gear rshunt=1e10
 .tran 1p {stop} 0 {tstep}
 
 .control
