@@ -2,109 +2,122 @@ Crossings
 =========
 
 The specification's ranges allow corners that the three sign-off corners do not reach. Each block's
-shortest bench was run once at four crossings, outside CI, on the schematic with junction areas and
+shortest bench was run once at six crossings, outside CI, on the schematic with junction areas and
 0.15 fF wire loads:
 
 =====================  ===========  ========  =========  ========
 crossing               devices      supply    temp       passives
 =====================  ===========  ========  =========  ========
 slow-cold              ss           0.665 V   −40 °C     ×1.2
+typical-cold-low       tt           0.665 V   −40 °C     ×1.0
+fast-cold-low          ff           0.665 V   −40 °C     ×0.8
 fast-hot-low           ff           0.665 V   125 °C     ×0.8
 ss, passives low       ss           0.665 V   125 °C     ×0.8
 ff, passives high      ff           0.735 V   −40 °C     ×1.2
 =====================  ===========  ========  =========  ========
 
-The runs put each corner's model card (``7nm_SS.pm`` or ``7nm_FF.pm``), temperature, supply and
-passive scale in front of the cells by hand. Nothing here is judged by the sign-off command. Every
-block works at every crossing that was run. On the half-gain ring the ring's gain bends by more than
-8 % over the lock range at every corner and crossing, and the blocks bench can't run at slow-cold
-(detector deck); both stand in ``signoff/pending``. The doubled pump's deck keeps its source within
-1.62 % of the sink at every corner and crossing (Pump page).
+The benches put each corner's model card (``7nm_TT.pm``, ``7nm_SS.pm`` or ``7nm_FF.pm``), temperature,
+supply and passive scale in front of the cells (``stofrac/benches/crossings.py``). Nothing here is judged
+by the sign-off command, and each crossing's figures are kept as a row of the tables below. Every block
+works at every crossing that was run. The ring's gain bends by more than 8 % over the lock range at
+every corner and crossing, which stands in ``signoff/pending``, while the trimmed bandwidth lies inside
+its row at all of them.
 
 Ring
 ----
 
-Ring deck (``benches/ring.sp``) through ``python3 -m stofrac.benches.ringsweep run``, with the loop's loads,
-on the half-gain ring (Ring page). The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below
-4.75 GHz, every pair of adjacent bands overlapping by at least 20 % of their step, and the tuning from V_M to
-either window edge larger than half the corner's largest step. Every corner and crossing was swept at 0.20, 0.25,
-0.30, V_M, 0.35, 0.40 and 0.45 V on the cell of commit f773db0 (schematic).
+The range needs band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz, every pair of adjacent
+bands overlapping by at least 20 % of their step, and the tuning from V_M to either window edge larger than
+half the corner's largest step. The figures below come from ``python3 -m stofrac.benches.ringsweep figures``
+on the ring table of each corner's blocks bench (the window's four even steps and V_A, V_M and V_B, ring deck
+``benches/ring.sp`` with the loop's loads, schematic), with V_M from ``benches/taps.sp`` at the corner. The
+tables of tt, ss and ff come from the blocks benches of commit cdb7456 and those of the crossings from the
+crossings' blocks benches on the same cells; the ring is that of commit f773db0. The tuning from V_M is read by linear
+interpolation on that table.
 
 =====================  ===============  ================  ===========  ============  ===============
 corner                 band 0 at        band 15 at        smallest     steps (%)     tuning from V_M
                        0.20 V (GHz)     0.45 V (GHz)      overlap (%)                to the edges (%)
 =====================  ===============  ================  ===========  ============  ===============
-tt                     10.79            2.33              88           8.2 to 10.0   9.3, 7.8
-ss                     6.81             1.40              65           8.5 to 10.7   6.7, 9.0
-ff                     17.25            4.14              127          7.7 to 10.3   11.3, 6.8
-slow-cold              7.55             1.45              58           8.8 to 11.5   11.2, 6.0
-fast-hot-low           13.13            3.32              87           7.3 to 10.3   6.6, 8.6
-ss, passives low       8.43             2.03              69           7.8 to 11.1   6.7, 8.9
-ff, passives high      14.09            2.87              89           5.7 to 10.5   11.4, 6.9
+tt                     10.80            2.33              88           8.2 to 10.0   7.1, 10.1
+ss                     6.81             1.40              65           8.5 to 10.7   7.1, 8.7
+ff                     17.26            4.14              127          7.7 to 10.3   7.2, 10.9
+slow-cold              7.55             1.45              58           8.8 to 11.5   6.2, 11.0
+typical-cold-low       10.40            2.18              77           9.1 to 10.7   6.2, 11.1
+fast-cold-low          14.32            3.37              82           8.0 to 11.3   6.2, 11.1
+fast-hot-low           13.14            3.32              87           7.3 to 10.3   6.9, 8.4
+ss, passives low       8.43             2.03              69           7.8 to 11.1   6.9, 8.8
+ff, passives high      14.09            2.87              89           5.7 to 10.5   7.4, 10.9
 =====================  ===============  ================  ===========  ============  ===============
 
-Slow-cold has the least tuning to spare, 6.0 % above V_M against half of its largest step, 5.75 %.
-The local gain over each lock range comes from ``python3 -m stofrac.benches.ringsweep lock`` on the same
-sweeps (Ring page, Local gain over the lock range), with a ring run 10 mV either side of each point.
-The flatness is the worst over every band the search can pick for N = 19 to 24, and k is
-``|df/dV|/f`` at the three lock points.
+Slow-cold has the least tuning to spare, 6.2 % from V_M down to 0.20 V against half of its largest step,
+5.75 %. The local gain over each lock range comes from ``python3 -m stofrac.benches.ringsweep lock`` on the
+same tables (Ring page, Local gain over the lock range), with a ring run 10 mV either side of each point.
+The flatness is the worst over every band the search can pick for N = 19 to 24, and k is ``|df/dV|/f`` at
+the lock points of N = 19, 21.5 and 24.
 
 =====================  =============  =============  ======================
 corner                 k (1/V)        flatness (%)   lock bands (N = 19,
                                                      21.5, 24)
 =====================  =============  =============  ======================
-tt                     0.89 to 0.95   -24.0          8, 7, 6
-ss                     0.65 to 0.80   -14.0          3, 2, 1
-ff                     0.96 to 1.21   -27.9          14, 13, 12
-slow-cold              0.49 to 0.83   -75.3          3, 2, 1
-fast-hot-low           0.87 to 0.93   -8.5           12, 11, 9
-ss, passives low       0.74 to 0.78   -10.0          6, 5, 3
-ff, passives high      1.04 to 1.29   -32.5          11, 9, 8
+tt                     0.89 to 0.95   −12.3          8, 7, 6
+ss                     0.66 to 0.80   −13.1          3, 2, 1
+ff                     1.04 to 1.20   −10.5          15, 14, 12
+slow-cold              0.98 to 1.14   −18.3          4, 3, 2
+typical-cold-low       1.04 to 1.23   −15.7          8, 7, 5
+fast-cold-low          1.24 to 1.34   −12.0          12, 11, 10
+fast-hot-low           0.87 to 0.93   −9.7           12, 11, 9
+ss, passives low       0.74 to 0.78   −9.5           6, 5, 3
+ff, passives high      1.11 to 1.28   −11.0          11, 10, 9
 =====================  =============  =============  ======================
 
-k_max/k_min is 2.64 over the 21 lock points (1.99 on the earlier ring, whose k ran 1.16 to 2.30/V). The
-gain holds within 8 % over the lock range at no corner, which stands in ``signoff/pending``.
+k_max/k_min is 2.05 over the 27 lock points. The gain holds within 8 % over the lock range at no corner,
+which stands in ``signoff/pending``.
 
 Loop after trim
 ---------------
 
 ``python3 -m stofrac.benches.crossings --crossing NAME`` runs the blocks bench at a crossing in
 ``build/crossings/NAME``: the ring on the same grid as at the sign-off corners (the window's four even
-steps and the taps), the model's band search and trim for N = 19, 21.5 and 24 with I_cal at ±5 %, and
-the ring's gain measured 10 mV either side of each lock point. Its six cases give the trimmed
-bandwidth, the phase margin and the jitter at the crossing. The pump bench is not run at the
-crossings. Its bandwidth row reads the N = 21.5 case at V_M with I_cal at nominal, and the blocks
-bench's two N = 21.5 cases take the same case with I_cal 5 % either side of nominal, at the lock
-point, so they stand for it. Bandwidth and margin are model figures on the schematic's pump levels and gain.
+steps and the taps), the model's band search and trim for N = 19 to 24 in quarters and for the targets
+on both sides of each band change of the search, with I_cal at ±5 %, and the ring's gain measured 10 mV
+either side of each lock point. Its cases give the trimmed bandwidth and the phase margin at the
+crossing. The pump bench is not run at the crossings. Its bandwidth row reads the N = 21.5 case at V_M
+with I_cal at nominal, and the blocks bench's two N = 21.5 cases take the same case with I_cal 5 %
+either side of nominal, at the lock point, so they stand for it. Bandwidth and margin are model figures
+on the schematic's pump levels and measured gain.
 
-The sign-off corners' rows come from the sign-off run of commit f773db0 and the crossings' from
-``python3 -m stofrac.benches.crossings --crossing NAME`` on the same cells (clone of commit 2f10c4b, schematic,
-TRIM_K 1646, which was chosen on the three corners and not on these runs). At slow-cold the bench stopped on the
-detector deck, whose operating point fails at -40 °C on slow devices (it failed there on the earlier cells too),
-so slow-cold has no figures on these cells; that stands in ``signoff/pending``.
+The sign-off corners' rows come from the blocks bench (``signoff sim signoff/stofrac.toml blocks``) on the
+cells of commit cdb7456 with TRIM_K 1716. The crossings' blocks benches ran on the same cells (a work tree
+on top of commit 688f6f4) with TRIM_K 1646, before the constant was moved, and their bandwidth, margin, gain and trim columns are the model's
+cases at TRIM_K 1716 on those runs' fitted parameters and measured lock-point gains (``python3 -m
+stofrac.models.sequence --trim-window`` prints every case at the built constant). Lock time and jitter
+are the crossing runs' own, at TRIM_K 1646. TRIM_K was chosen on tt, ss and ff and not on these runs.
 
 =====================  ================  ==============  ==============  ===========  ===========  ==========
 corner                 bandwidth (MHz)   phase margin    gain at lock    trim codes   lock time    jitter,
                                          (°)             (GHz/V)                      (µs)         integer (ps)
 =====================  ================  ==============  ==============  ===========  ===========  ==========
-tt                     3.80 to 4.52      62.8            4.53 to 5.34    3 to 5       11.42        1.25
-ss                     3.37 to 4.01      60.0            3.79 to 3.94    5 to 7       12.51        1.32
-ff                     3.49 to 4.65      65.3            4.69 to 7.23    1 to 2       11.42        1.15
-slow-cold              not run                                                                      
-fast-hot-low           3.83 to 4.48      65.5            4.41 to 5.30    4 to 5       11.42        1.18
-ss, passives low       3.62 to 4.02      65.8            3.70 to 4.46    5 to 6       11.42        1.11
-ff, passives high      3.54 to 4.62      57.2            5.67 to 6.49    1 to 2       11.42        1.44
+tt                     3.50 to 4.53      62.8            4.44 to 5.46    3 to 5       11.42        1.25
+ss                     3.18 to 4.10      59.6            3.37 to 4.30    5 to 7       12.51        1.28
+ff                     4.00 to 4.68      65.2            5.09 to 7.26    1 to 3       11.42        1.20
+slow-cold              3.35 to 4.44      58.0            4.75 to 6.48    2 to 4       11.42        1.56
+typical-cold-low       3.61 to 4.61      62.5            5.24 to 6.70    2 to 4       11.42        1.44
+fast-cold-low          3.93 to 4.68      65.3            5.96 to 7.75    1 to 2       11.42        1.34
+fast-hot-low           3.55 to 4.51      65.4            4.22 to 5.30    3 to 5       11.42        1.18
+ss, passives low       3.57 to 4.49      65.5            3.44 to 4.46    5 to 7       11.42        1.11
+ff, passives high      3.58 to 4.42      58.1            5.54 to 7.12    0 to 2       11.42        1.50
 =====================  ================  ==============  ==============  ===========  ===========  ==========
 
-Every case lies inside the row's 2.8 to 5.2 MHz and above the specification's 55° of margin. The margin
-at ff with large passives (57.2° at N = 19, I_cal −5 %, trim 2) is under the stretch row's 60°. On the
-model with that crossing's fitted parameters R3 at 3.3 kΩ and C3 at 0.49 pF would give 60.9° there, and
-that choice stands open in ``signoff/pending``. Each crossing's blocks bench took 12.2 to 13.9
-CPU-minutes (fast-hot-low 730.7, ss with small passives 759.5 and ff with large passives 833.9
-CPU-seconds, three crossings side by side with other runs).
-
-The earlier cells (commit 8a49ef6, TRIM_K 3037, gain read 5 mV either side) gave 3.27 to 4.82 MHz over the
-seven, margins of 60.8 to 67.7° and gains of 6.26 to 12.55 GHz/V at the lock points.
+Every case lies inside the row's 2.8 to 5.2 MHz and above the specification's 55° of margin, so the
+bandwidth spans 3.18 MHz (ss, N = 22.09, band 1, 0.377 V) to 4.68 MHz (ff, N = 22, and fast-cold-low,
+N = 21.25) over the nine. The least margins, at slow-cold (58.0°, N = 23.25, I_cal −5 %, trim 4), ff with
+large passives (58.1°, N = 23.25, trim 2) and ss (59.6°, N = 23.25, trim 7), are under the stretch row's
+60°, which stands in ``signoff/pending``. With V_M at 0.464·VDD the same benches (bench of commit 688f6f4 on
+the cells of commit f773db0, TRIM_K 1646) gave 3.05 to 4.52 MHz at tt, 2.05 to 4.83 MHz at
+typical-cold-low, 2.30 to 5.15 MHz at fast-cold-low and 1.18 to 4.91 MHz at slow-cold, the margin down
+to 55.8° (Bandwidth failure notes). Each crossing's blocks bench took 16.2 to 22.5 CPU-minutes, side by
+side with other runs.
 
 Static offset
 -------------
@@ -123,29 +136,29 @@ No seeds are run at the crossings. The sign-off's seeds go to the worst of tt, s
 the bench from its nominal figures, and a crossing's figure is on the nominal devices alone, so it
 reads against the 30 ps row only with the seed spread of that worst corner in mind.
 
-The four crossings were run on the half-gain ring and the doubled pump (schematic, ``python3 -m
-stofrac.benches.crossings --crossing NAME --bench offset --jobs 2`` in a clone of commit 2f10c4b, whose
-cells are those of commit f773db0, the four side by side beside a run of the whole deck).
+The six crossings were run on the cells of commit cdb7456 (schematic, ``python3 -m
+stofrac.benches.crossings --crossing NAME --bench offset --jobs 1`` in its work tree, TRIM_K 1716, side by
+side with other runs).
 
 =====================  ===========  ===============  ===================  =========  =======
 crossing               static       where            lock ranges from     preset     CPU
                        offset (ps)  (trim, vtune)    V_M (mV)             (ps)       (s)
 =====================  ===========  ===============  ===================  =========  =======
-slow-cold              −12.61       3, 0.2607 V      −50.0 to +81.0       +0.62      425
-fast-hot-low           +19.31       4, 0.3537 V      −47.0 to +45.1       +8.43      275
-ss, passives low       +9.24        5, 0.3600 V      −55.7 to +53.9       +4.05      311
-ff, passives high      −11.23       1, 0.3099 V      −39.3 to +49.0       +2.34      315
+slow-cold              −11.33       3, 0.2272 V      −49.8 to +46.0       −7.71      574
+typical-cold-low       −28.37       3, 0.2221 V      −41.1 to +39.9       −23.02     598
+fast-cold-low          −16.28       2, 0.2419 V      −33.9 to +33.2       +1.45      624
+fast-hot-low           +18.18       4, 0.3566 V      −46.6 to +45.3       +17.52     524
+ss, passives low       +8.15        6, 0.3600 V      −55.4 to +54.0       +3.80      518
+ff, passives high      +6.57        1, 0.3367 V      −41.0 to +38.0       +4.36      538
 =====================  ===========  ===============  ===================  =========  =======
 
-The CPU column is the user and system time of each command. At fast-hot-low the figure repeats that of
-an earlier run of commit 4c19226 on the same cells.
-
-Every case takes trim 4 (bands 12, 11 and 9 for N = 19, 21.5 and 24), whose charge slope reads
-27.16 µA on the screening step and 30.58 µA at the full step. The largest is a screened figure, at
-the high end of N = 19's lock range. The worst screened point, the high end of N = 21.5's range at
-0.3535 V (+20.45 ps), reads +9.43 ps at the full step. A scratch script that ran the offset bench's
-full-step secant at the N = 19 point on the same cells (two ripple runs, 41 CPU-seconds) read
-+13.89 ps there, so at this crossing the screen reads 5 to 11 ps high.
+The CPU column is the user and system time of each command. V_M now sits on the header's gain peak, so
+at −40 °C and 0.665 V the lock ranges lie 30 to 40 mV lower than with V_M at 0.464·VDD, down to 0.22 V,
+where the pump's output switches leave more charge. The largest figures are screened ones: at
+typical-cold-low the worst screened point, the low end of N = 21.5's range at 0.2227 V (−28.82 ps), read
+−5.27 ps at the full step, and the figure printed is the next screened point, the low end of N = 24's
+range at 0.2221 V, which was not run at the full step. A crossing has no seeds, so its figure reads
+against the 30 ps row only with the seed spread of the worst sign-off corner in mind.
 
 Dividers and buffer
 -------------------
@@ -181,7 +194,11 @@ Pump and calibration reference
 
 The doubled pump's figures at the corners and crossings (steps 10.52 to 11.02 %, source within 1.62 %
 of the sink, I_cal within 2.38 % of its design ratio) are on the Pump page. The tables below are of the
-earlier pump. ``benches/pump.sp`` at the 16 codes at V_M and at codes 0, 7 and 15 at 0.20 and 0.45 V, and
+earlier pump and of the earlier calibration reference, whose V_M was 0.464·VDD. With V_M on the header's
+gain peak ``benches/taps.sp`` gives V_M 0.300, 0.313 and 0.300 V at tt, ss and ff, 0.264, 0.263 and
+0.263 V at slow-cold, typical-cold-low and fast-cold-low, 0.312 V at fast-hot-low, 0.311 V at ss with
+small passives and 0.301 V at ff with large passives, with ΔV 0.152 to 0.173 V (cells of commit cdb7456,
+the runs of the tables above). ``benches/pump.sp`` at the 16 codes at V_M and at codes 0, 7 and 15 at 0.20 and 0.45 V, and
 ``benches/taps.sp``, without offsets, on the schematic of the cells and decks of commit 8a49ef6
 (levels set by the tree with ``vref`` at 0.117·VDD, pump failure notes). Each corner got the header of ``stofrac/benches/crossings.py``
 and ran two decks at a time through ``stofrac.benches.bench.Runs`` from a scratch script in

@@ -582,3 +582,8 @@ run of commit f773db0 (branch of the half-gain ring, schematic), which ended wit
        d31bcc9) and 163.8 CPU-minutes (commit a711e31) on eight cores, against
        208.8 for the earlier cells; that is still over 150, no two-core run was made, and
        ``ci-cpu-150`` stays in ``signoff/pending``.
+   * - At −40 °C and 0.665 V the loop locked above the header's gain peak and trimmed to 1.2 to
+       2.3 MHz.
+     - serious
+     - V_M and the gain points follow the peak; N = 19 to 24 is judged.
+     - Rows ``bandwidth`` and ``phase_margin``; Crossings page.

@@ -3,7 +3,7 @@ Ring oscillator
 
 The ring (``cells/vco.sp``) is three single-ended inverters on a supply set by a PMOS header. The header is two stacked PMOS devices with their gates on vtune, and an always-on stacked PMOS bypass with its gates on vss carries the rest of the current from the enable switch to the ring supply vring. A higher vtune weakens the header, so the ring runs slower. A higher band code adds capacitance, so the ring runs slower too. The output ``out`` is the ring node x2 restored to full swing by an ac-coupled, self-biased inverter and a NOR gate that holds it low while ``en`` is low.
 
-The header's gain peaks where it leaves triode (below the peak) and where it enters weak inversion (above it). The ring's inverters are single devices, so the ring runs at about 0.52 V and the header stays out of triode further down the window. The header is sized against the bypass for about half the gain of the earlier ring (2100-fin header, 750-fin bypass), because at a fixed loop bandwidth the filter resistors' noise reaches the output in proportion to the gain over the pump current. Half the gain doubles the control voltage that half a band step takes, so the local gain no longer holds within 8 % over the lock range at any corner. Towards one edge of the range it falls by 9 to 14 % at 125 °C and by 24 % at tt. At -40 °C the header's higher threshold puts its peak below the lock range, so the gain falls by 28 to 33 % at ff and by up to 75 % at slow-cold (Local gain over the lock range, and the failure note on the gain bending further at half the gain).
+The header's gain peaks where it leaves triode (below the peak) and where it enters weak inversion (above it). The ring's inverters are single devices, so the ring runs at about 0.52 V and the header stays out of triode further down the window. The header is sized against the bypass for about half the gain of the earlier ring (2100-fin header, 750-fin bypass), because at a fixed loop bandwidth the filter resistors' noise reaches the output in proportion to the gain over the pump current. Half the gain doubles the control voltage that half a band step takes, so the local gain no longer holds within 8 % over the lock range at any corner. The peak moves with the header's gate drive and threshold, from about 0.32 V at tt, ss and ff to 0.27 V at −40 °C and 0.665 V, so V_M, at which the band search counts and about which the trim reads the gain, follows it (Pump page, Calibration reference). Over the lock range about V_M the gain then falls by 9 to 13 % at tt, ss and ff and by up to 18 % at slow-cold (Local gain over the lock range).
 
 Ports
 -----
@@ -79,21 +79,9 @@ gain near 4.75 GHz (GHz/V)                 3.29      3.09      3.61
 CPU time of one run, mean and largest (s)  3.5, 5.2  3.6, 7.4  4.6, 9.7
 =========================================  ========  ========  ========
 
-Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz at every corner. With the wire load at 0.15 fF the ss corner sets the first (6.81 GHz, 13 % above 6.0 GHz) and the ff corner the second (4.14 GHz, 13 % below 4.75 GHz), and the smallest overlap is 65 % at ss against 20 %. The tuning from V_M to the window edges must exceed half of the corner's largest step, because the band search leaves the target up to half a step on either side. It does so by 1.4 points at ss (6.7 % against 5.3 %) and 1.6 points at ff (6.8 % against 5.2 %). The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``. The figures come from ``python3 -m stofrac.benches.ringsweep run`` at each corner on the work tree on top of commit b796646 with the cell of this page (schematic with junction areas). Those runs drove vtune through the earlier R3 and C3 (3.3 kOhm, 0.49 pF), which only filter vtune in the deck and set no DC level.
+Band 0 at 0.20 V must exceed 6.0 GHz and band 15 at 0.45 V must stay below 4.75 GHz at every corner. With the wire load at 0.15 fF the ss corner sets the first (6.81 GHz, 13 % above 6.0 GHz) and the ff corner the second (4.14 GHz, 13 % below 4.75 GHz), and the smallest overlap is 65 % at ss against 20 %. The figures come from ``python3 -m stofrac.benches.ringsweep run`` at each corner on the work tree on top of commit b796646 with the cell of this page (schematic with junction areas). Those runs drove vtune through the earlier R3 and C3 (3.3 kOhm, 0.49 pF), which only filter vtune in the deck and set no DC level, and took V_M at 0.464·VDD, so their three rows of tuning from V_M and gain near 4.75 GHz are of that V_M. The tuning curves at tt are plotted in ``plots/ring_tuning_tt.png`` from ``build/ring_work/sweep_tt.csv`` by ``python3 -m stofrac.benches.ringsweep plot``.
 
-The same sweep at the crossings gives the range there. Every crossing keeps band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz with more margin than the sign-off corners, and the least tuning from V_M exceeds half of the largest step at each.
-
-======================  ================  ===============  ============  ================  ==============
-crossing                band 0 at 0.20 V  band 15 at 0.45  step (%)      smallest overlap  least tuning
-                        (GHz)             V (GHz)                        (% of step)       below, above (%)
-======================  ================  ===============  ============  ================  ==============
-slow-cold               7.55              1.45             8.8 to 11.5   58                11.2, 6.0
-fast-hot-low            13.13             3.32             7.3 to 10.3   87                6.6, 8.6
-ss, passives low        8.43              2.03             7.8 to 11.1   69                6.7, 8.9
-ff, passives high       14.09             2.87             5.7 to 10.5   89                11.4, 6.9
-======================  ================  ===============  ============  ================  ==============
-
-Slow-cold has the least tuning to spare, 6.0 % above V_M against half of its largest step, 5.75 %. A run at slow-cold (band 0 at 0.40 V) settled at its operating point instead of running, so the sweep now runs such a ring again from x0 at 0.30 of the supply (Testbench).
+The tuning from V_M to the window edges must exceed half of the corner's largest step, because the band search leaves the target up to half a step on either side. With V_M on the header's gain peak it reads 7.1 % below and 10.1 % above V_M at tt, 7.1 and 8.7 % at ss and 7.2 and 10.9 % at ff, against half steps of 5.0, 5.3 and 5.2 % (the blocks benches' ring tables of commit cdb7456, read by linear interpolation, Crossings page). Every crossing keeps band 0 at 0.20 V above 6.0 GHz and band 15 at 0.45 V below 4.75 GHz with more margin than the sign-off corners, and slow-cold has the least tuning to spare, 6.2 % from V_M down to 0.20 V against half of its largest step, 5.75 % (Crossings page, Ring). A run at slow-cold (band 0 at 0.40 V) settled at its operating point instead of running, so the sweep now runs such a ring again from x0 at 0.30 of the supply (Testbench).
 
 Band 0 at 0.20 V reaches 17.25 GHz at ff, against 17.63 GHz for the earlier ring. The dividers are specified to 1.2 times the fastest band that the search can visit. The mmd bench on this ring (``signoff sim signoff/stofrac.toml mmd --corner CORNER``, work tree on top of commit 44a44fa) finds the requirement at 8.279 GHz at tt (band 4 at V_M), 7.653 GHz at ss (band 0 at V_M) and 9.758 GHz at ff (band 8 at V_M), against 8.242, 8.149 and 9.928 GHz for the earlier ring. The search for N_int 24 at ss now chooses band 1, so band 0 at 0.20 V no longer sets the requirement there. The mmd counted all 51 divisions at the requirement at each corner, with a margin of 1.68 (the bench's upper reading) at tt and ff and 1.30 at ss, against 1.19 before, in 216, 229 and 200 CPU-seconds. Band 0 at 0.20 V is reached only outside calibration, before vtune has settled, and 1.2 times it (21 GHz at ff) lies above the dividers' tested range (Dividers and output buffer, and the Crossings page).
 
@@ -104,38 +92,45 @@ At tt the ring draws 8.39 mW at 5.29 GHz (band 7 at V_M, ``benches/vco.sp``), 3.
 Local gain over the lock range
 ------------------------------
 
-After the band search the loop can lock anywhere within half a band step of a band's frequency at V_M, so the ring's local gain should hold within 8 % of its value at V_M over that range, for every band that the search can pick for N = 19 to 24, and its normalized gain k = ``|df/dV|/f`` at the lock points must spread by less than about 3.5 over every corner, crossing and N, which the pump's 16 levels cover. ``python3 -m stofrac.benches.ringsweep lock build/ring_work/sweep_CORNER.csv --workers 4`` reads a sweep, takes each band that is the nearest at V_M for some target between 4.75 and 6.0 GHz, finds from the table the voltages where it reaches the geometric midpoints to its neighbours, and runs a pair of rings 10 mV either side of V_M, of those two voltages and of the points halfway between. The flatness is the largest deviation of those five gains from the gain at V_M. For N = 19, 21.5 and 24 it takes the band nearest the target at V_M (the slower on a tie), runs a pair at the voltage where the table reaches the target and steps once along the measured gain to the lock voltage. A pair whose run fails at its first time step is run again 0.2 mV higher. ``python3 -m stofrac.benches.ringsweep spread build/ring_work/lock_*.json`` prints k_max/k_min and the worst flatness.
+After the band search the loop can lock anywhere within half a band step of a band's frequency at V_M, so the ring's local gain should hold within 8 % of its value at V_M over that range, for every band that the search can pick for N = 19 to 24, and its normalized gain k = ``|df/dV|/f`` at the lock points must spread by less than about 3.5 over every corner, crossing and N, which the pump's 16 levels cover. ``python3 -m stofrac.benches.ringsweep lock TABLE --workers 2`` reads a tuning table (``sweep_CORNER.csv``), takes V_M from ``benches/taps.sp`` at the corner, takes each band that is the nearest at V_M for some target between 4.75 and 6.0 GHz, finds from the table the voltages where it reaches the geometric midpoints to its neighbours, and runs a pair of rings 10 mV either side of V_M, of those two voltages and of the points halfway between. The flatness is the largest deviation of those five gains from the gain at V_M. For N = 19, 21.5 and 24 it takes the band nearest the target at V_M (the slower on a tie), runs a pair at the voltage where the table reaches the target and steps once along the measured gain to the lock voltage. A pair whose run fails at its first time step is run again 0.2 mV higher. ``python3 -m stofrac.benches.ringsweep spread`` on the results prints k_max/k_min and the worst flatness.
 
-=====================  ====  ====  ========  ============  =======  ============  =============
-corner                 N     band  lock (V)  gain (GHz/V)  k (1/V)  flatness (%)  gain against
-                                                                                  earlier ring
-=====================  ====  ====  ========  ============  =======  ============  =============
-tt                     19    8     0.345     4.53          0.95     -23.6         0.51
-                       21.5  7     0.306     5.01          0.93     -23.0         0.53
-                       24    6     0.283     5.32          0.89     -24.0         0.53
-ss                     19    3     0.321     3.78          0.80     -12.0         0.58
-                       21.5  2     0.285     3.92          0.73     -12.8         0.63
-                       24    1     0.261     3.92          0.65     -14.0         0.51
-ff                     19    14    0.372     4.54          0.96     -27.9         0.48
-                       21.5  13    0.337     6.30          1.17     -27.6         0.53
-                       24    12    0.316     7.27          1.21     -26.8         0.58
-slow-cold              19    3     0.363     2.31          0.49     -65.2         0.23
-                       21.5  2     0.333     4.27          0.79     -71.6         0.38
-                       24    1     0.327     4.97          0.83     -75.3         0.50
-fast-hot-low           19    12    0.313     4.40          0.93     -8.5          0.55
-                       21.5  11    0.269     4.66          0.87     -8.0          0.58
-                       24    9     0.323     5.29          0.88     -7.2          0.56
-ss, passives low       19    6     0.345     3.70          0.78     -9.5          0.59
-                       21.5  5     0.290     4.01          0.75     -9.5          0.55
-                       24    3     0.360     4.44          0.74     -9.9          0.63
-ff, passives high      19    11    0.307     6.11          1.29     -28.5         0.56
-                       21.5  9     0.364     5.58          1.04     -31.0         0.45
-                       24    8     0.352     6.46          1.08     -32.5         0.52
-=====================  ====  ====  ========  ============  =======  ============  =============
+The tables read here are the ring tables of each corner's blocks bench (the window's four even steps and V_A, V_M and V_B), written out as sweep files by a scratch script: tt, ss and ff from the blocks benches of commit cdb7456, the crossings from their blocks benches on the same cells (Crossings page). V_M is 0.300 V at tt and ff, 0.313 V at ss and 0.263 V at −40 °C and 0.665 V.
 
-The last column is the gain at the lock point against that of the earlier ring at the same corner and N (from the table this page gave for it, where the lock bands and voltages differ). The gain is 0.45 to 0.63 of the earlier ring's at every lock point but those of slow-cold, where the lock voltages moved up to 55 mV above V_M and the gain there falls to 0.23 of the earlier ring's at N = 19. k_max/k_min over all 21 lock points is 2.64, from 1.29/V (ff with high passives, N = 19, band 11) to 0.49/V (slow-cold, N = 19, band 3), against 1.99 for the earlier ring. The runs took 115 to 199 CPU-seconds a corner (36 or 46 runs).
+=====================  ====  ====  ========  ============  =======  ============
+corner                 N     band  lock (V)  gain (GHz/V)  k (1/V)  flatness (%)
+=====================  ====  ====  ========  ============  =======  ============
+tt                     19    8     0.345     4.51          0.95     −9.4
+                       21.5  7     0.307     5.01          0.93     −12.0
+                       24    6     0.283     5.33          0.89     −12.3
+ss                     19    3     0.322     3.78          0.80     −12.7
+                       21.5  2     0.285     3.93          0.73     −12.6
+                       24    1     0.262     3.93          0.66     −13.1
+ff                     19    15    0.296     5.60          1.18     −10.4
+                       21.5  14    0.263     5.57          1.04     −10.5
+                       24    12    0.316     7.22          1.20     −9.6
+slow-cold              19    4     0.260     5.41          1.14     −16.9
+                       21.5  3     0.236     5.62          1.05     −16.2
+                       24    2     0.227     5.89          0.98     −18.3
+typical-cold-low       19    8     0.258     5.84          1.23     −15.7
+                       21.5  7     0.230     5.58          1.04     −14.8
+                       24    5     0.291     6.65          1.11     −13.7
+fast-cold-low          19    12    0.293     5.89          1.24     −11.7
+                       21.5  11    0.261     7.20          1.34     −10.4
+                       24    10    0.242     7.60          1.27     −12.0
+fast-hot-low           19    12    0.313     4.42          0.93     −9.7
+                       21.5  11    0.270     4.67          0.87     −9.5
+                       24    9     0.324     5.30          0.88     −8.6
+ss, passives low       19    6     0.345     3.69          0.78     −9.0
+                       21.5  5     0.290     4.02          0.75     −8.9
+                       24    3     0.360     4.45          0.74     −9.5
+ff, passives high      19    11    0.307     6.10          1.28     −9.9
+                       21.5  10    0.284     6.49          1.21     −10.7
+                       24    9     0.271     6.63          1.11     −11.0
+=====================  ====  ====  ========  ============  =======  ============
 
-The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is -24.0 % at tt, -14.0 % at ss, -27.9 % at ff, -75.3 % at slow-cold, -8.5 % at fast-hot-low, -10.0 % at ss with low passives and -32.5 % at ff with high passives, each below V_M's gain, so the flatness of ±8 % is not met at any corner. Half a band step now spans about ±50 mV at tt, against ±25 mV for the earlier ring, and the header's gain peak is narrower than that. At every corner but ss the gain falls most towards the upper edge, where the header enters weak inversion. At -40 °C (ff, ff with high passives and slow-cold) the peak lies below the lock range, and the gain at the upper edge of the lightest bands at slow-cold is a quarter of that at V_M. The failure note on the gain bending further at half the gain gives the attempts.
+k_max/k_min over the 27 lock points is 2.05, from 1.34/V (fast-cold-low, N = 21.5, band 11) to 0.66/V (ss, N = 24, band 1), against 2.64 with V_M at 0.464·VDD, when the lock points of slow-cold sat up to 55 mV above V_M and k fell to 0.49/V there. The runs took 158 to 224 CPU-seconds a corner (36 or 46 runs).
+
+The flatness column is that of the lock band, over its whole lock range. Over every band that the search can pick, the worst is −12.3 % at tt, −13.1 % at ss, −10.5 % at ff, −18.3 % at slow-cold, −15.7 % at typical-cold-low, −12.0 % at fast-cold-low, −9.7 % at fast-hot-low, −9.5 % at ss with low passives and −11.0 % at ff with high passives, each below V_M's gain, so the flatness of ±8 % is not met at any corner. With V_M at 0.464·VDD it was −24.0 % at tt, −27.9 % at ff and −75.3 % at slow-cold, because at −40 °C the peak lay below the lock range. Half a band step spans about ±45 mV at tt, against ±25 mV for the earlier ring, and the header's gain peak is narrower than that, so the gain falls towards both edges. The failure notes on the gain bending further at half the gain, and the Bandwidth failure notes, give the attempts.
 
 A pair 10 mV either side at half the gain spans the same frequency difference as a pair 5 mV either side did on the earlier ring, where neighbouring points that should lie on a smooth curve differed by up to 4 %, so it reads the gain to about 3 % and flatness figures within 3 % of a limit are not decided by these runs.
 
