@@ -124,17 +124,18 @@ figure                    definition                                            
                           and the step is the distance between the centres of the
                           two spans
 ``phase_margin_deg``      smallest phase margin after the model's band search and        model and
-                          trim, over N = 19, 21.5 and 24 and I_cal at ±5 % of its        schematic
-                          design ratio, on the ring gain measured at each lock point
+                          trim, over N = 19 to 24 in quarters and both sides of each     schematic
+                          band change of the search, and I_cal at ±5 % of its design
+                          ratio, on the ring gain measured at each lock point
 ``bandwidth_mhz``         the open loop's crossover farthest from 4 MHz over the         model and
                           same cases, on the same gain                                   schematic
 ``closed_loop_3db_mhz``   −3 dB frequency of the closed loop of the case that sets       model and
                           ``bandwidth_mhz`` (information)                                schematic
 ``peaking_db``            peaking of the same closed loop (information)                  model and
                                                                                          schematic
-``ring_slope_error_pct``  largest magnitude over the lock points of the                  model against
-                          interpolant's slope against the measured gain, as a share      schematic
-                          of the measured gain
+``ring_slope_error_pct``  largest magnitude over the lock points of N = 19, 21.5 and     model against
+                          24 of the interpolant's slope against the measured gain, as    schematic
+                          a share of the measured gain
 ``lock_time_us``          cold start with C1 at 0 V to LOCK, the longest of the          model
                           three N
 ``reference_spur_dbc``    at ss only, the highest sideband over the reference and its    schematic and
@@ -192,50 +193,56 @@ operating point there with a shunt of 1 TΩ on every node; the deck now carries 
 Results
 -------
 
-The figures below come from the blocks bench at tt, ss and ff in the sign-off run of commit f773db0
-(branch of the half-gain ring, schematic), on the half-gain ring, the doubled pump, R3 at 1.65 kΩ with
-C3 at 0.98 pF, and TRIM_K 1646. The range figures and the lock-point gains are from the schematic, the
-others from the model fitted to it, on the schematic's gain at each lock point. The earlier cells'
-figures of the CI run of commit a954171 stand beside them.
+The figures below come from the blocks bench at tt, ss and ff in the sign-off run of commit a8fb929
+(``make signoff`` on a clean clone, schematic), with V_M on the header's gain peak and TRIM_K 1716. The range
+figures and the lock-point gains are from the schematic, the others from the model fitted to it, on the
+schematic's gain at each lock point. The figures of the sign-off run of commit f773db0, with V_M at
+0.464·VDD and the loop rows at N = 19, 21.5 and 24 alone, stand beside them.
 
 =========================  =========  =========  =========  ==========================  =============
-figure                     tt         ss         ff         earlier cells, tt, ss, ff   limit
+figure                     tt         ss         ff         commit f773db0, tt, ss, ff  limit
 =========================  =========  =========  =========  ==========================  =============
-``range_low_ghz``          2.330      1.395      4.144      2.388, 1.458, 4.212         at most 4.75
-``range_high_ghz``         10.797     6.809      17.255     10.884, 6.791, 17.635       at least 6.0
-``band_overlap_pct``       87.9       65.4       128.0      270.6, 224.0, 342.0         at least 20
-``phase_margin_deg``       62.80      60.01      65.28      66.84, 65.14, 67.68         at least 55
-``bandwidth_mhz``          4.518      3.368      4.649      3.786, 3.079, 3.611         2.8 to 5.2
-``closed_loop_3db_mhz``    7.478      5.537      7.216      5.732, 4.736, 5.185
-``peaking_db``             0.82       0.77       1.12       0.89, 0.78, 1.31
-``ring_slope_error_pct``   0.23       0.17       1.62       0.68, 0.80, 0.34            at most 3
-``lock_time_us``           11.42      12.51      11.42      11.42, 12.51, 12.51         at most 15
-``cpu_s``                  870.9      1472.6     899.5      921.7, 1708.5, 1005.8
+``range_low_ghz``          2.330      1.395      4.144      2.330, 1.395, 4.144         at most 4.75
+``range_high_ghz``         10.797     6.809      17.255     10.797, 6.809, 17.255       at least 6.0
+``band_overlap_pct``       87.9       65.4       128.0      87.9, 65.4, 128.0           at least 20
+``phase_margin_deg``       62.75      59.61      65.24      62.80, 60.01, 65.28         at least 55
+``bandwidth_mhz``          4.535      3.185      4.684      4.518, 3.368, 4.649         2.8 to 5.2
+``closed_loop_3db_mhz``    7.512      5.173      7.283      7.478, 5.537, 7.216
+``peaking_db``             0.82       0.80       1.11       0.82, 0.77, 1.12
+``ring_slope_error_pct``   0.31       0.08       0.65       0.23, 0.17, 1.62            at most 3
+``lock_time_us``           11.42      12.51      11.42      11.42, 12.51, 11.42         at most 15
+``cpu_s``                  970.4      1774.5     958.8      870.9, 1472.6, 899.5
 =========================  =========  =========  =========  ==========================  =============
 
-The bandwidth over the six cases of each corner runs 3.80 to 4.52 MHz at tt, 3.37 to 4.01 MHz at ss and
-3.49 to 4.65 MHz at ff, with trim codes 3 to 5, 5 to 7 and 1 to 2. The phase margin is least at ss,
-N = 19 with I_cal at −5 % (trim 6), 60.01°, which meets the stretch row's 60° by a hundredth of a
-degree. The lock points and their gains, read 10 mV either side:
+Each corner's loop rows take 25 or 27 cases: N = 19 to 24 in quarters and the two targets either side of
+each count at which the search turns to the next band (after target counts 331 and 361 at tt, 321 and 353
+at ss, and 315, 344 and 375 at ff), each with I_cal at ±5 %. The bandwidth runs 3.50 to 4.53 MHz at tt,
+3.18 to 4.10 MHz at ss and 4.00 to 4.68 MHz at ff, with trim codes 3 to 5, 5 to 7 and 1 to 3. The least is
+at ss, N = 22.09 with I_cal +5 % (band 1, trim 5, 0.377 V, 3.78 GHz/V), just above a band change, and the
+most at ff, N = 22 with I_cal −5 % (band 13, trim 2, 0.318 V, 6.68 GHz/V). The phase margin is least at ss,
+N = 23.25 with I_cal −5 % (band 1, trim 7), 59.61°, under the stretch row's 60°. The lock points of N = 19,
+21.5 and 24 and their gains, read 10 mV either side:
 
 ======  ====  ==========  ===============  ===============  ==========
 corner  band  vtune (V)   schematic        interpolant      difference
                           (GHz/V)          (GHz/V)          (%)
 ======  ====  ==========  ===============  ===============  ==========
-tt      8     0.3447      −4.529           −4.539           +0.22
-tt      7     0.3066      −5.014           −5.026           +0.23
-tt      6     0.2834      −5.340           −5.338           −0.02
-ss      3     0.3217      −3.787           −3.789           +0.03
-ss      2     0.2850      −3.936           −3.940           +0.09
-ss      1     0.2620      −3.942           −3.935           −0.17
-ff      14    0.3719      −4.692           −4.616           −1.62
-ff      13    0.3365      −6.298           −6.277           −0.33
-ff      12    0.3155      −7.232           −7.196           −0.50
+tt      8     0.3447      −4.528           −4.542           +0.30
+tt      7     0.3066      −5.014           −5.023           +0.17
+tt      6     0.2834      −5.340           −5.323           −0.31
+ss      3     0.3217      −3.788           −3.788           +0.01
+ss      2     0.2850      −3.936           −3.938           +0.05
+ss      1     0.2620      −3.941           −3.938           −0.08
+ff      15    0.2965      −5.615           −5.606           −0.16
+ff      14    0.2635      −5.631           −5.595           −0.64
+ff      12    0.3159      −7.256           −7.209           −0.65
 ======  ====  ==========  ===============  ===============  ==========
 
-The band overlap fell to about a third at each corner, because a band at half the gain spans about half as
-much of the range while the bank's steps were placed at 9 to 10 % (Ring page). The interpolant's slope
-departs most at the ff lock point of N = 19, where the ring's local gain bends within the lock range.
+The ring and its table are those of commit f773db0, so the range rows did not move. At ff V_M fell from
+0.341 to 0.300 V, so the search picks one band higher at N = 19 and 21.5 and the lock points lie lower in
+the window. The interpolant departs by up to 3.27 % at ff at lock points between N = 19 and 24 that the
+three N do not reach (band 13 near 0.29 V), which stands in ``signoff/pending``. The blocks bench at ss
+took 1774.5 CPU-seconds, 20 % more than before, most of it the ring pairs at the added lock points.
 
 Earlier cells
 ~~~~~~~~~~~~~
@@ -303,7 +310,7 @@ bench's deck runner and takes the wire load from ``STOFRAC_WIRE_LOAD`` in the sa
 It runs ``benches/taps.sp`` once, ``benches/pump.sp`` at codes 0 to 15 at V_M, and ``benches/ring.sp``
 in the bands that the logic's binary search visits at V_M for N = 21.5 (as the loop bench makes its
 preset), at V_A and V_B in the band chosen, and at V_M ± 10 mV there at the fine step. That is 25 deck
-runs at tt. The trim comes from the two gain counts over 512 reference cycles with TRIM_K 1646, and the
+runs at tt. The trim comes from the two gain counts over 512 reference cycles with TRIM_K 1716, and the
 linear loop of the model takes the mean of source and sink at V_M at that code, the ring's measured
 gain and the filter at the corner's spread. The loop reads no other field of the model's parameters,
 so the architecture's values fill them.
@@ -326,8 +333,8 @@ figure             definition                                    limit          
 The steps are read on the sink because the deck's source reading at code 0 is still settling. Every
 level and step is printed as a comment line.
 
-The figures below come from the pump bench at tt, ss and ff in the sign-off run of commit f773db0
-(branch of the half-gain ring, schematic), on the doubled pump and the half-gain ring with TRIM_K 1646.
+The figures below come from the pump bench at tt, ss and ff in the sign-off run of commit a8fb929
+(schematic), on the doubled pump, the half-gain ring and V_M on the header's gain peak, with TRIM_K 1716.
 
 ======================  =========  =========  =========
 figure                  tt         ss         ff
@@ -336,16 +343,17 @@ figure                  tt         ss         ff
 ``step_max_pct``        10.976     10.776     11.002
 levels at V_M, sink     16.42 to   13.30 to   21.61 to
 (µA)                    78.22      61.56      103.23
-preset band, trim       7, 4       2, 6       13, 2
-ring gain at V_M        −4.923     −4.055     −6.204
+preset band, trim       7, 4       2, 6       14, 2
+ring gain at V_M        −5.011     −4.064     −6.154
 (GHz/V, ±10 mV)
-``bandwidth_mhz``       4.036      3.816      4.460
-``cpu_s``               100.9      78.3       75.7
+``bandwidth_mhz``       4.104      3.823      4.435
+``cpu_s``               75.4       71.7       64.7
 ======================  =========  =========  =========
 
-The gain counts at V_A and V_B differed by 90, 75 and 118 (170, 127 and 218 on the earlier ring), and the
-margin of the preset loop was 64.19°, 60.89° and 65.48°. On the earlier cells the same bench gave
-3.962, 3.688 and 4.299 MHz at trims 4, 7 and 2 (CI run of commit a954171).
+The gain counts at V_A and V_B differed by 94, 77 and 117, and the margin of the preset loop was 64.00°,
+60.85° and 65.51°. With V_M at 0.464·VDD and TRIM_K 1646 the same bench gave 4.036, 3.816 and 4.460 MHz at
+trims 4, 6 and 2 in band 13 at ff (sign-off run of commit f773db0), and on the earlier cells 3.962, 3.688
+and 4.299 MHz at trims 4, 7 and 2 (CI run of commit a954171).
 
 The figures below come from ``signoff sim signoff/stofrac.toml pump --corner C`` on the work tree on
 top of commit efe2ded (earlier cells).
@@ -376,5 +384,5 @@ That slip moves no row of the model, so it is not planted. The planted fault ``g
 enters the gain-step resistor R_d at half its value. In a patched copy with the two-stage balance
 amplifier the bandwidth read 7.06, 6.95 and 7.04 MHz at tt, ss and ff with trims 10, 14 and 7, and
 the steps did not move. The sign-off run's faults check reruns this bench at the three corners. The
-patch was made again for the halved R_d of the doubled pump. In the sign-off run of commit f773db0 the
-fault read 7.04, 6.40 and 7.24 MHz at tt, ss and ff with trims 10, 12 and 7.
+patch was made again for the halved R_d of the doubled pump. In the sign-off run of commit a8fb929 the
+fault read 7.15, 6.41 and 7.92 MHz at tt, ss and ff with trims 10, 12 and 8.

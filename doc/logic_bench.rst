@@ -245,13 +245,11 @@ after it come from the closed loop.
 Results
 -------
 
-The logic's and the model's TRIM_K is 1646 since commit f773db0, which placed it for the half-gain ring
-and the doubled pump. The logic bench of the sign-off run of commit f773db0 ran on the fits that
-``tests/cases`` then held, those of the earlier cells below, and gave 0 failed checks, 0 unknown
-outputs, 0 modulator mismatches and a monitor error of 140.8 ppm (155.4 CPU-seconds). The parameter
-files now hold the fits of that run's blocks bench at each corner (``python3 -m stofrac.models.fit``,
-cells and bench of commit f773db0, TRIM_K 1646). The bench has not yet been run on them, so the tables
-of cases below are of the earlier fits and TRIM_K 3037.
+The logic's and the model's TRIM_K is 1716, placed for V_M on the header's gain peak. The logic bench of
+the sign-off run of commit a8fb929 ran on the fits that ``tests/cases`` holds (the blocks benches of
+commit cdb7456 at each corner, ``python3 -m stofrac.models.fit``) and gave 0 failed checks, 0 unknown
+outputs, 0 modulator mismatches and a monitor error of 140.8 ppm (144.2 CPU-seconds). The tables of
+cases below are of earlier fits and TRIM_K 3037.
 
 ``signoff sim signoff/stofrac.toml logic``, which runs ``python3 -m stofrac.benches.logicbench``, on commit
 86af325, TRIM_K 3037, one core. The parameter files ``tests/cases/fitted_tt.json``, ``fitted_ss.json``

@@ -324,26 +324,31 @@ recalibration after a lock failure (Control logic page), and the result carries 
 Trim constant
 -------------
 
-TRIM_K = 1646 (Q12). It is set on the fitted parameters with the ring's gain measured at the lock
+TRIM_K = 1716 (Q12). It is set on the fitted parameters with the ring's gain measured at the lock
 points, not on the nominal ones, because the local gain where the loop locks differs from the secant
 gain between V_A and V_B that the trim counts. Every trimmed bandwidth rises with TRIM_K, so
 ``sequence.trim_window`` finds by bisection the smallest constant at which the lowest bandwidth of the
-row's cases (N = 19, 21.5 and 24, I_cal at ±5 %) reaches 2.8 MHz and the largest at which the highest
-stays at 5.2 MHz, over the fitted tt, ss and ff parameters. ``sequence.trim_constant`` takes the
-geometric middle of that window, so either edge lies the same ratio away. ``python3 -m stofrac.models.sequence
---trim-window FITTED...`` prints the window, and for every case of every file the lock band, the lock
-voltage and the ring gain with its source. The band, the lock voltage and the trim code do not depend
-on K_vco in the linear part, so a fitted file that carries the gains measured at its lock points gives
-every case the schematic's gain at any constant.
+row's cases (N = 19 to 24 in quarters and both sides of each band change, I_cal at ±5 %) reaches 2.8 MHz
+and the largest at which the highest stays at 5.2 MHz, over the fitted tt, ss and ff parameters.
+``sequence.trim_constant`` takes the geometric middle of that window, so either edge lies the same ratio
+away. ``python3 -m stofrac.models.sequence --trim-window FITTED...`` prints the window, and for every case
+of every file the lock band, the lock voltage, the ring gain with its source, and the bandwidth and
+margin at the built constant. The band, the lock voltage and the trim code do not depend on K_vco in the
+linear part, so a fitted file that carries the gains measured at its lock points gives every case the
+schematic's gain at any constant.
 
-On the first blocks runs of the half-gain ring and the doubled pump the window was 1434 to 1890, and
-TRIM_K was set to its middle, 1646 (commit f773db0). In the sign-off run of commit f773db0 every case of
-the three corners lay within 3.37 to 4.65 MHz (schematic gain, model), against the row's 2.8 to 5.2 MHz,
-and the fits of that run are now in tests/cases. Their window has not been computed yet, and no window
-of the crossings exists on these cells, because the blocks bench has not yet run there (Crossings page).
-Those cases span a ratio of 1.38, and the stretch row's 3.4 to 4.6 MHz only 1.35, so with the trim's
-11 % steps and I_cal at ±5 % no constant places every case inside the stretch row (bandwidth-stretch in
-the pending list).
+With V_M on the header's gain peak the window on the first blocks runs at tt, ss and ff (the cells of
+commit cdb7456, run in a work tree on top of commit 688f6f4 with TRIM_K 1646) was 1522 to 1935, and TRIM_K was set to its middle, 1716. The
+crossings' fits, on which it was not chosen, give 1422 to 1919 (slow-cold, typical-cold-low,
+fast-cold-low and fast-hot-low) and 1362 to 2085 (the two passive crossings), and both hold it. In the
+sign-off run of commit a8fb929 every case of the three corners lay within 3.18 to 4.68 MHz (schematic
+gain, model), against the row's 2.8 to 5.2 MHz, and the fits of the blocks runs of commit cdb7456 are in
+tests/cases. Those cases span a ratio of 1.47, and the stretch row's 3.4 to 4.6 MHz only 1.35, so with
+the trim's 11 % steps and I_cal at ±5 % no constant places every case inside the stretch row
+(bandwidth-stretch in the pending list).
+
+With V_M at 0.464·VDD the half-gain ring and the doubled pump took 1646, the middle of 1434 to 1890 on
+their first blocks runs (commit f773db0), judged at N = 19, 21.5 and 24 alone.
 
 The earlier ring and pump took 3037. On the first blocks runs of the reworked ring (cells of commit
 b783290) the window was 2457 to 3754, and TRIM_K was set to its middle, 3037. On the fits then in

@@ -457,7 +457,22 @@ ss      +14.3        +14.3                              6, 0.3391 V      +6.3   
 ff      +27.3        +47.1 (seed 15), +33.7 (seed 3)    1, 0.3579 V      +16.0      863
 ======  ===========  =================================  ===============  =========  =======
 
-The half band step reads −21 to +24 mV about V_M at tt, −38 to +33 mV at ss and −16 to +17 mV at ff, so
+With V_M on the header's gain peak and TRIM_K 1716 the sign-off run of commit a8fb929 gives the figures
+below (schematic, offset bench beside the other benches on eight cores). tt holds the largest nominal
+figure, at the low end of a lock range, so the seeds ran there, and seed 2 takes the row to 24.2 ps,
+against 18.2 ps (ss, seed 15) with V_M at 0.464·VDD (sign-off run of commit f773db0). The lock points at tt
+sit about 25 mV lower than before, at 0.25 V at the low ends, where the output switches leave more charge.
+
+======  ===========  =================================  ===============  =========  =======
+corner  nominal      largest (ps)                       where            preset     CPU
+        (ps)                                            (trim, vtune)    (ps)       (s)
+======  ===========  =================================  ===============  =========  =======
+tt      −13.4        −24.2 (seed 2)                     4, 0.2490 V      −0.7       1013
+ss      +11.3        +11.3                              6, 0.3756 V      +6.1       375
+ff      +11.7        +11.7                              1, 0.2635 V      +0.8       399
+======  ===========  =================================  ===============  =========  =======
+
+The table of the earlier cells follows the text below. The half band step reads −21 to +24 mV about V_M at tt, −38 to +33 mV at ss and −16 to +17 mV at ff, so
 the side points at V_M ± 30 mV of earlier runs lay outside the lock range at tt and ff. ff holds the
 largest nominal figure, at the high end of N = 19's lock range, and seeds 15 and 3 take it over 30 ps
 there, so the row is not met on these cells (pump failure notes). The bench took 1,626 CPU-seconds in

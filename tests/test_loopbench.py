@@ -62,6 +62,15 @@ def test_the_transistor_deck_keeps_its_step_and_waveforms(tmp_path):
     assert all(vector in written.split() for vector in loopbench.LOOP_VECTORS)
 
 
+def test_the_decks_guess_the_calibration_references_diode_nodes(tmp_path):
+    deck = loopbench.loop_deck(fake_corner(tmp_path), [], tmp_path, 7, 4, 0.33, 1e-9, None, 22e-9)
+    guesses = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(xpll.xcalref.vmx)=0.455" in guesses and "v(xpll.xcalref.vp)=0.33" in guesses
+    cell = (loopbench.ROOT / "cells" / "calref.sp").read_text().split()
+    for node in ("vmx", "vpx", "vm", "vp"):
+        assert node in cell and f"xcalref.{node})" in guesses
+
+
 def test_every_block_has_a_stand_in():
     library = (loopbench.ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
     for block in loopbench.BLOCKS:

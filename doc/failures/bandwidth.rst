@@ -156,4 +156,8 @@ Fix
    1935 on those runs at tt, ss and ff (``python3 -m stofrac.models.sequence --trim-window``). The
    windows of the six crossings, on which it was not chosen, are 1422 to 1919 (the three cold
    low-supply crossings and fast-hot-low) and 1362 to 2085 (the two passive crossings), and both hold
-   1716.
+   1716. In the sign-off run of commit a8fb929 (``make signoff`` on a clean clone, TRIM_K 1716) the row
+   reads 3.50 to 4.53 MHz at tt, 3.18 to 4.10 MHz at ss and 4.00 to 4.68 MHz at ff, with the least
+   margin 59.6° at ss, and the crossings' cases at TRIM_K 1716 lie within 3.35 to 4.68 MHz and above
+   58.0° (Crossings page). Those runs took the TRIM_K 1646 figures above in a work tree on top of commit
+   688f6f4 with the cells of commit cdb7456. The row was met on this first attempt.

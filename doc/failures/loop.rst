@@ -73,3 +73,13 @@ The settling probe ran to its stop time, but its divider never toggled, and the 
 and d_cosim ran with no ports (its log warns of mismatched input and output counts). The deck now
 names the image ``logic.vvp`` from its own run folder, where ngspice runs, and the path above it no
 longer matters.
+
+Operating point lost at twice the wire load with the V_M diodes
+---------------------------------------------------------------
+
+In the wire-load run of commit a8fb929 (every local net at 0.30 fF) the loop bench at tt stopped on its
+transistor deck's probe: "Transient op failed, timestep too small". The settling run and every other
+corner had run, and the same deck ran at 0.15 fF. The calibration reference's new diode stacks, which
+set V_M, start the operating point search from nodes that the solver had no guess for. The decks now
+carry a ``.nodeset`` for those nodes (0.65 of the supply) and for the V_M and precharge taps (the
+preset voltage). A scratch copy of the failed deck with those guesses reached its stop time.

@@ -208,6 +208,13 @@ def start_ic(behavioural, vdd, vtune):
     return nodes
 
 
+def calref_nodeset(vdd, vtune):
+    """Guesses for the calibration reference's diode stacks and V_M taps, which sit near 0.65 of the supply and
+    near V_M."""
+    nodes = {"vmx": 0.65 * vdd, "vpx": 0.65 * vdd, "vm": vtune, "vp": vtune}
+    return " ".join(f"v(xpll.xcalref.{node})={value:.6g}" for node, value in nodes.items())
+
+
 def logic_timing(behavioural):
     """d_cosim's output delay, the modulus buffer and the stand-in divider's buffer, as deck text."""
     if "vco" not in behavioural:
@@ -262,6 +269,9 @@ cload clk_out 0 20f
 rmon mon_out 0 1meg
 
 .ic {start_ic(behavioural, vdd, vtune)}
+* without guesses for the calibration reference's diode nodes the operating point failed at tt at twice the
+* wire load
+.nodeset {calref_nodeset(vdd, vtune)}
 {transient(stop, "loop.txt", loop_vectors(behavioural), max_step)}
 .end
 """

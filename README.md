@@ -24,41 +24,80 @@ OpenROAD flow from `flow/`.
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors in ngspice) or the
-model. Unless a table says otherwise, the figures below come from the sign-off run of commit f773db0 (branch of
-the half-gain ring, schematic), a whole `signoff run signoff/stofrac.toml` on the cells of the present commit with
-TRIM_K 1646, made in a work tree. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults
-caught. The clean-clone CI run of commit d31bcc9, on the same cells and the refit of tests/cases, gave every figure
-again at its printed digits but the logic's power (0.5584 against 0.5582 mW, from the refit) and ended `SIGNOFF
-PASS`; its datasheet check then failed on that figure (CPU time, below). The CI run of commit a711e31, with the
-datasheet generated from the run of commit d31bcc9, gave a values.csv identical to it and ended with exit 0
-(`SIGNOFF PASS`, datasheet check passed). On the present cells the whole deck
-ran at tt, the crossings' ring, pump, blocks and offset benches ran, and `make wireload` ran but stopped at ff at
-twice the load (Wire loads); `make bist`, `make budget` and the whole decks at ss and ff were not run.
+model. Unless a table says otherwise, the present figures come from the sign-off run of commit a8fb929, `make
+signoff` on a clean clone of it (`signoff run signoff/stofrac.toml`), with V_M on the ring header's gain peak and
+TRIM_K 1716. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults caught, and the datasheet,
+`doc/datasheet.md`, is generated from it. The CI run of the final commit is recorded under CPU time. On these
+cells `make wireload` and the whole deck at tt ran (Wire loads, Closed loop on transistors); `make bist`, `make
+budget` and the whole decks at ss and ff were not run, and the read-back figures are of earlier cells.
 
-The earlier cells (the ring at its full gain, the pump at half its present current and R3 at 3.3 kΩ) were signed
-off by clean-clone CI runs. That of commit 84c5505 met 36 of 40 rows, the four others being the logic flow's,
-which was not built then. The CI run of commit 8fa0ea8 added the flow, the modulator's hold and the short test
-gate, met the four rows of the flow and caught all four planted faults. The CI runs of commits eed1abf (fewer and
-shorter deck runs), 92d284e (the package in layers, the monitor read-back and the datasheet generator) and a954171
-(the datasheet check) gave the same figures at their printed digits and ended `SIGNOFF PASS` with 40 of 40 rows
-and 4 of 4 faults. Where a change moved a figure that the reader needs, the earlier cells' figure from the CI run
-of commit a954171 stands beside the new one. The generated datasheet, `doc/datasheet.md`, gathers every row at
-every corner with its margin and source, beside the wire-load, whole-deck and read-back runs, and every row's
-worst figure on the earlier cells beside the present one. Its rows come from the CI run of commit a711e31; each
-other section names the run it comes from, and the read-back section and the whole deck at ff are still of the
-earlier cells. The project's own open items (later work, and
-the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
+The loop rows are now judged over N = 19 to 24 in quarters and the targets on both sides of each band change of
+the search, as the locked limits read. With V_M a fixed ratio of the supply that sweep showed the trimmed bandwidth
+falling to 1.18 to 2.30 MHz with slow, typical and fast devices at −40 °C and 0.665 V, because the loop locked
+above the header's gain peak there while the trim read the gain about V_M. V_M and the gain points now follow the
+peak (next section), and every case at the three sign-off corners and the six crossings lies inside the row.
+
+Earlier cells and runs stand beside the present ones where a reader needs them: the run of commit f773db0 (the
+half-gain ring and doubled pump with V_M at 0.464·VDD, signed off with the loop rows at N = 19, 21.5 and 24) and
+the CI run of commit a954171 (the ring at its full gain, the pump at half its present current and R3 at 3.3 kΩ,
+signed off by clean-clone CI runs of commits 84c5505 to a954171). The generated datasheet gathers every row at
+every corner with its margin and source, beside the wire-load and whole-deck runs. The project's own open items
+(later work, and the known limits of the model and the benches) are listed in `signoff/pending`, which CI prints.
 
 The locked limits also carry three stretch rows, which every run prints and which gate nothing, and the project
-adds a fourth of its own. In the run of commit f773db0 jitter_integer_stretch (at most 1.5 ps) is met with
-1.32 ps at ss, and phase_margin_stretch (at least 60°) is met with 60.01° at ss, a margin of a hundredth of a
-degree that any change to the loop can take away. bandwidth_stretch (3.4 to 4.6 MHz) is not met, because the
-six cases span 3.37 MHz at ss to 4.65 MHz at ff, and the project's static_offset_stretch (at most 10 ps) is not
-met, with 18.2 ps at ss (seed 15). Those two stand in `signoff/pending` with their figures (schematic and model,
-as their rows below). On the earlier cells only phase_margin_stretch was met (65.1° at ss), with
-jitter_integer_stretch at 2.50 ps (tt) and bandwidth_stretch at 3.08 MHz (ss).
+adds a fourth of its own. In the run of commit a8fb929 jitter_integer_stretch (at most 1.5 ps) is met with
+1.28 ps at ss. phase_margin_stretch (at least 60°) is not met, with 59.61° at ss (N = 23.25), bandwidth_stretch
+(3.4 to 4.6 MHz) is not met, because the cases span 3.18 MHz at ss to 4.68 MHz at ff, and the project's
+static_offset_stretch (at most 10 ps) is not met, with 24.2 ps at tt (seed 2). Those three stand in
+`signoff/pending` with their figures (schematic and model, as their rows below).
+
+### V_M on the header's gain peak
+
+The header's local gain peaks between triode and weak inversion, and the peak moves with its gate drive (VDD −
+vtune) and its threshold, from about 0.32 V at tt, ss and ff to 0.27 V at −40 °C and 0.665 V. V_M, at which the
+band search counts and about which the two gain counts read the ring's secant gain, was 0.464·VDD (0.309 V at
+0.665 V), so at −40 °C and 0.665 V the loop locked up to 45 mV above the peak, where the local gain fell to a
+quarter of the secant, and the trim set too little current. In the calibration reference a PMOS diode stack in
+weak inversion over a weaker NMOS diode stack now sits about 0.25 V under VDD and rises with temperature, and a
+divider of 0.665 takes V_M from it: 0.300 V at tt and ff, 0.313 V at ss and 0.263 V at −40 °C and 0.665 V. The
+precharge tap comes from its own copy, so the gain points, which sit I_cal·R_d/2 either side of the precharged
+filter, move with V_M. Header, band bank, pump trim and the two-count trim are as before (Pump page, Calibration
+reference; Bandwidth failure notes). TRIM_K is 1716, the middle of the window 1522 to 1935 on the first blocks
+runs at tt, ss and ff; the crossings' windows, on which it was not chosen, hold it. div_clk is constrained at
+1.55 ns, because the search at ff now visits band 8 at 8.51 GHz.
+
+| row | limit | V_M at 0.464·VDD (run of commit f773db0) | V_M on the peak (run of commit a8fb929) | state |
+|---|---|---|---|---|
+| bandwidth | 2.8 to 5.2 MHz | 3.37 (ss) to 4.65 MHz (ff), three N | 3.18 (ss) to 4.68 MHz (ff), N = 19 to 24 | met |
+| phase_margin | ≥ 55° | 60.01° (ss) | 59.61° (ss) | met |
+| bandwidth at the crossings | 2.8 to 5.2 MHz | 1.18 MHz (slow-cold), 2.05 and 2.30 MHz (typical and fast at −40 °C, 0.665 V), N = 19 to 24 | 3.35 to 4.68 MHz over the six | met, outside CI |
+| jitter_integer | ≤ 3 ps | 1.32 ps (ss) | 1.28 ps (ss) | met |
+| jitter_fractional | ≤ 14 ps | 2.86 ps (ff) | 2.76 ps (ff) | met |
+| lock_time | ≤ 15 µs | 12.51 µs (ss) | 12.51 µs (ss) | met |
+| reference_spur | ≤ −35 dBc | −88.1 dBc (ss) | −88.1 dBc (ss) | met |
+| fractional_spur | ≤ −35 dBc | −64.9 dBc (ss) | −62.4 dBc (ff) | met |
+| lock_frequency | ≤ 100 ppm | 45.0 ppm (ff) | 63.1 ppm (ff) | met |
+| lock_phase | ≤ 50 ps | 9.6 ps (tt) | 15.4 ps (ff) | met |
+| model_agreement | ≤ 20 % | 3.0 % (tt) | 3.8 % (ff) | met |
+| power_analog | ≤ 30 mW | 8.89 mW | 8.95 mW | met |
+| power_logic | ≤ 5 mW | 0.558 mW | 0.574 mW | met |
+| timing_setup, timing_hold | ≥ 0 ns | 0.104, 0.0181 ns | 0.1015, 0.0188 ns (div_clk 1.55 ns) | met |
+| pump_bandwidth | 2.8 to 5.2 MHz | 3.82 to 4.46 MHz | 3.82 to 4.44 MHz | met |
+| static_offset | ≤ 30 ps | 18.2 ps (ss, seed 15) | 24.2 ps (tt, seed 2) | met |
+| mmd_margin | ≥ 1 | 1.30 (ss) | 1.30 (ss) | met |
+| matching rows | 5 %, 5 %, 20 %, 200 ns, 5 ps | 0.94 %, 2.04 %, 7.87 %, 3.63 ns, 2.53 ps | 0.94 %, 2.04 %, 7.87 %, 3.63 ns, 2.53 ps | met |
+| ring_slope_agreement | ≤ 3 % | 1.62 % (ff) | 0.65 % (ff) | met |
+
+The range, overlap, level-step and monitor rows did not move, since the ring, pump and logic bench are unchanged
+there. The static offset rose because the lock ranges at tt and ff sit 25 to 40 mV lower, where the pump's
+output switches leave more charge; the lock rows at ff moved for the same reason (a lower preset voltage in a
+band one higher). The ring's local gain still bends by more than 8 % over the lock range at every corner (9.5 to
+18.3 %, against 8.5 to 75.3 % before; Ring page), which stands in `signoff/pending` with the stretch rows.
 
 ### Half the ring's gain and twice the pump
+
+This change came before the one above, and its figures are those of the run of commit f773db0 (V_M at
+0.464·VDD, loop rows at N = 19, 21.5 and 24).
 
 On the earlier cells integer jitter was 2.50 ps against the limit of 3 ps, the thinnest margin of the loop's
 rows, and R1 and R3 made most of it. The ring's gain at the lock points was three times the plan's, and at a
@@ -68,8 +107,8 @@ of two stacked devices), and the bank's steps are placed again at 9 to 10 % for 
 The pump's levels are doubled, 16.42 to 78.22 µA at tt, by halving every resistor of the level tree and doubling
 every tree switch and the pass device, with R_d at 2 × 2.3375 kΩ, 10 pF on vref and 2 pF on pg (Pump page). R3
 is halved to 1.65 kΩ and C3 doubled to 0.98 pF, which keeps their pole, and the calibration reference's series
-switch, which R3 includes, is doubled with it. TRIM_K is 1646, the middle of the window of constants (1434 to
-1890) that kept every case inside the bandwidth row on the first blocks runs of these cells. The ring's gain at
+switch, which R3 includes, is doubled with it. TRIM_K was set to 1646, the middle of the window of constants (1434
+to 1890) that kept every case inside the bandwidth row on the first blocks runs of those cells. The ring's gain at
 a lock point is now read from runs 10 mV either side (5 mV on the earlier cells). The offset bench runs tt, ss and
 ff in one command, takes its side points at the ends of each lock band's lock range, and screens seeds 1 to 16 at
 the corner whose nominal figure is the largest.
@@ -77,7 +116,7 @@ the corner whose nominal figure is the largest.
 Every row of the specification and of the project, with the worst figure over tt, ss and ff and its corner (or
 the span of the three corners for the bandwidth rows), from the two runs' values.csv:
 
-| row | limit | earlier cells (CI run of commit a954171) | half-gain ring and doubled pump (run of commit f773db0) | state now |
+| row | limit | earlier cells (CI run of commit a954171) | half-gain ring and doubled pump (run of commit f773db0) | state then |
 |---|---|---|---|---|
 | range_low | ≤ 4.75 GHz | 4.21 GHz (ff) | 4.14 GHz (ff) | met |
 | range_high | ≥ 6.0 GHz | 6.79 GHz (ss) | 6.81 GHz (ss) | met |
@@ -206,19 +245,21 @@ stays; it was not run at ff or ss on these cells.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 40.9 ppm | 24.0 ppm | 45.0 ppm | settling run | schematic, ring and dividers behavioural |
-| lock_phase | ≤ 50 ps | 9.6 ps | 3.8 ps | 6.8 ps | settling run | schematic, ring and dividers behavioural |
+| lock_frequency | ≤ 100 ppm | 42.1 ppm | 26.0 ppm | 63.1 ppm | settling run | schematic, ring and dividers behavioural |
+| lock_phase | ≤ 50 ps | 9.6 ps | 4.2 ps | 15.4 ps | settling run | schematic, ring and dividers behavioural |
 | lock_count | 0 | 0 of 10 | 0 of 10 | 0 of 10 | transistor run | schematic |
-| power_analog (tt) | ≤ 30 mW | 8.89 mW | | | tt transistor run | schematic |
-| model_agreement | ≤ 20 % | 3.0 % | 2.8 % | 1.8 % | same start in the model | model against schematic |
+| power_analog (tt) | ≤ 30 mW | 8.95 mW | | | tt transistor run | schematic |
+| model_agreement | ≤ 20 % | 3.1 % | 2.8 % | 3.8 % | same start in the model | model against schematic |
 | wrong-sign corrections (own figure) | | 0 of 9 | 0 of 10 | 0 of 9 | transistor run | schematic |
 
-Loop bench of the sign-off run of commit f773db0 (branch of the half-gain ring, schematic). The lock_typical rows
-take the tt figures. On the earlier cells (CI run of commit a954171) the same split gave 52.5, 19.0 and 52.6 ppm,
-9.6, 3.6 and 6.1 ps, 8.33 mW at tt and a model agreement of 4.2, 2.0 and 3.7 %. The transistor runs read
-5.66 mW at ss and 13.79 mW at ff (5.72 and 13.07 mW on the earlier cells). In the transistor decks the ring with
-rst held ran −184, −1891 and +3210 ppm from the ring deck at the same voltage at tt, ss and ff (+420, −330 and
-+1247 ppm on the earlier cells), which the bench takes out by moving its start voltage once.
+Loop bench of the sign-off run of commit a8fb929 (schematic), with V_M on the header's gain peak. The lock_typical
+rows take the tt figures. The preset at ff is now band 14 at 0.264 V (band 13 at 0.337 V before), which moves the
+ff figures most. With V_M at 0.464·VDD (run of commit f773db0) the same split gave 40.9, 24.0 and 45.0 ppm, 9.6,
+3.8 and 6.8 ps, 8.89 mW at tt and a model agreement of 3.0, 2.8 and 1.8 %; on the earlier cells (CI run of commit
+a954171) 52.5, 19.0 and 52.6 ppm, 9.6, 3.6 and 6.1 ps, 8.33 mW at tt and 4.2, 2.0 and 3.7 %. The transistor runs
+read 5.71 mW at ss and 15.35 mW at ff. In the transistor decks the ring with rst held ran −143, −1890 and +2123
+ppm from the ring deck at the same voltage at tt, ss and ff, which the bench takes out by moving its start voltage
+once.
 
 The first column is the whole deck at tt on the half-gain ring and doubled pump, `make loop-whole CORNER=tt` on a
 clean clone of commit 2f10c4b (the cells of commit f773db0). Its first 24 minutes shared the machine with the
@@ -266,7 +307,7 @@ The offset bench (`signoff sim signoff/stofrac.toml offset`) runs tt, ss and ff 
 runs the logic's band search, gain counts and trim on the ring deck for N = 19, 21.5 and 24, and finds the divider
 lag at which the joined detector, pump, filter and calibration reference leave no net charge per reference cycle
 at each lock point and at both ends of each lock band's lock range, in the same band and trim. An end of the lock
-range is where the ring deck reaches the geometric midpoint to the neighbouring band at V_M, 34 to 69 mV from V_M
+range is where the ring deck reaches the geometric midpoint to the neighbouring band at V_M, 35 to 68 mV from V_M
 in this run. At the corner whose nominal figure is the largest it screens seeds 1 to 16 of 10 mV offsets on every
 device at the worst nominal point, and runs the three worst again at the full step. The short pump bench (`signoff sim signoff/stofrac.toml pump`) reads the
 16 levels on the sink at V_M and runs the logic's band search and trim at N = 21.5 on the ring there, and its
@@ -274,21 +315,22 @@ bandwidth is a row of the model, which the planted pump fault moves.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| static_offset (own row) | ≤ 30 ps | 6.2 ps | 18.2 ps (seed 15) | 8.5 ps | schematic |
-| static_offset_stretch (own row, stretch) | ≤ 10 ps | | 18.2 ps (seed 15) | | schematic |
-| static offset at the loop's preset (information, screened) | | −0.6 ps | 6.2 ps | 2.6 ps | schematic |
+| static_offset (own row) | ≤ 30 ps | 24.2 ps (seed 2) | 11.3 ps | 11.7 ps | schematic |
+| static_offset_stretch (own row, stretch) | ≤ 10 ps | 24.2 ps (seed 2) | | | schematic |
+| static offset at the loop's preset (information, screened) | | −0.7 ps | 6.1 ps | 0.8 ps | schematic |
 | pump_step_min, pump_step_max (own rows) | 10.5 to 11.5 % | 10.94 to 10.98 % | 10.64 to 10.78 % | 10.97 to 11.00 % | schematic, sink at V_M |
-| pump_bandwidth (own row) | 2.8 to 5.2 MHz | 4.04 MHz | 3.82 MHz | 4.46 MHz | model on the schematic's pump levels and ring gain |
+| pump_bandwidth (own row) | 2.8 to 5.2 MHz | 4.10 MHz | 3.82 MHz | 4.44 MHz | model on the schematic's pump levels and ring gain |
 
-Offset and pump benches of the sign-off run of commit f773db0 (branch of the half-gain ring, schematic). The
-static offset rows take the largest magnitude over the three corners and the seeds, which the bench prints once
-(18.2 ps, set at ss). The nominal figures are 6.2 ps at tt (low end of N = 19's lock range), 13.3 ps at ss and
-8.5 ps at ff (high end of N = 21.5's), so the seeds ran at ss. There the worst nominal point is the high end of
-N = 19's lock range (band 3, trim 5, 0.3710 V, +13.3 ps at the full step). Over seeds 1 to 16 the screen reads
-−2.2 to +20.8 ps, and the three worst seeds at the full step give +18.2 (seed 15), +14.9 (seed 3) and +12.95 ps
-(seed 6). On the earlier cells, with side points at V_M ± 30 mV and the seeds always at ss, the row read 26.5 ps
-at ff (nominal, lock point of N = 19), 17.0 ps at tt and 22.2 ps at ss (seed 15), and the pump bench's bandwidth
-3.96, 3.69 and 4.30 MHz (CI run of commit a954171). The two benches take different side points, so their
+Offset and pump benches of the sign-off run of commit a8fb929 (schematic), with V_M on the header's gain peak.
+The static offset rows take the largest magnitude over the three corners and the seeds, which the bench prints
+once (24.2 ps, set at tt). The nominal figures are 13.4 ps at tt (low end of N = 21.5's lock range, screened),
+11.3 ps at ss and 11.7 ps at ff, so the seeds ran at tt. There the worst nominal point is the low end of N = 24's
+lock range (band 6, trim 4, 0.2490 V, −1.1 ps at the full step against −19.6 ps screened). Over seeds 1 to 16 the
+screen reads −5.1 to −41.0 ps there, and the three worst seeds at the full step give −24.2 (seed 2), −9.3 (seed 4)
+and −9.2 ps (seed 1). The lock ranges at tt now reach 0.25 V, 25 mV lower than with V_M at 0.464·VDD, where the
+output switches leave more charge. With V_M at 0.464·VDD the row read 18.2 ps (ss, seed 15; sign-off run of
+commit f773db0), and on the earlier cells, with side points at V_M ± 30 mV and the seeds always at ss, 26.5 ps
+at ff (CI run of commit a954171). The two earlier benches took different side points, so their
 nominal figures compare only roughly. The pump deck (`benches/pump.sp`) starts at its
 operating point at the code and voltage under test, so it reads a settled pump; I_cal has its own deck
 (`benches/ical.sp`). The pump's 16 levels are 16.42 to 78.22 µA at V_M at tt (8.21 to 39.11 µA on the earlier
@@ -300,36 +342,35 @@ earlier levels (scratch sweeps, Pump page).
 
 The blocks bench (`make model`) measures every block at the corner, fits the model to those measurements and
 runs it: the range rows from the ring's 16 bands over the control window, the loop rows from the model's band
-search and trim at N = 19, 21.5 and 24 with I_cal at ±5 % of its design ratio, and the lock time from a cold
-start with C1 at 0 V. The loop rows take the ring's gain measured on the schematic at each case's lock band and
-voltage, from a ring run 10 mV either side, and never the slope of a fitted curve. Blocks bench of the sign-off
-run of commit f773db0 (branch of the half-gain ring). The earlier cells' figures at each corner are in the
-datasheet and on the Blocks bench page.
+search and trim at N = 19 to 24 in quarters and at the targets on both sides of each band change of the search,
+with I_cal at ±5 % of its design ratio (25 or 27 cases a corner), and the lock time from a cold start with C1 at
+0 V at N = 19, 21.5 and 24. The loop rows take the ring's gain measured on the schematic at each case's lock band
+and voltage, from a ring run 10 mV either side, and never the slope of a fitted curve. Blocks bench of the
+sign-off run of commit a8fb929. The earlier figures at each corner are on the Blocks bench page.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | range_low | ≤ 4.75 GHz | 2.33 GHz | 1.40 GHz | 4.14 GHz | schematic |
 | range_high | ≥ 6.0 GHz | 10.80 GHz | 6.81 GHz | 17.26 GHz | schematic |
 | band_overlap | ≥ 20 % | 88 % | 65 % | 128 % | schematic |
-| phase_margin | ≥ 55° | 62.80° | 60.01° | 65.28° | model on the measured gain |
-| bandwidth | 2.8 to 5.2 MHz | 4.52 MHz | 3.37 MHz | 4.65 MHz | model on the measured gain |
+| phase_margin | ≥ 55° | 62.75° | 59.61° | 65.24° | model on the measured gain |
+| bandwidth | 2.8 to 5.2 MHz | 4.53 MHz | 3.18 MHz | 4.68 MHz | model on the measured gain |
 | lock_time | ≤ 15 µs | 11.42 µs | 12.51 µs | 11.42 µs | model |
 | reference_spur (ss) | ≤ −35 dBc | | −88.1 dBc | | schematic detector and pump, with the ring's measured gain |
-| fractional_spur | ≤ −35 dBc | −76.5 dBc | −64.9 dBc | −66.7 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
-| jitter_integer | ≤ 3 ps (stretch 1.5) | 1.25 ps | 1.32 ps | 1.15 ps | estimate from simulated sensitivities and device noise |
-| jitter_fractional | ≤ 14 ps (stretch 12) | 2.12 ps | 1.74 ps | 2.86 ps | estimate, with the modulator's part from the model |
-| ring_slope_agreement (own row) | ≤ 3 % | 0.23 % | 0.17 % | 1.62 % | model against schematic |
-| bandwidth over the six cases (information) | | 3.80 to 4.52 MHz | 3.37 to 4.01 MHz | 3.49 to 4.65 MHz | model on the measured gain |
-| closed-loop −3 dB, peaking (information) | | 7.48 MHz, 0.82 dB | 5.54 MHz, 0.77 dB | 7.22 MHz, 1.12 dB | model on the measured gain |
+| fractional_spur | ≤ −35 dBc | −75.2 dBc | −64.9 dBc | −62.4 dBc | model with the fitted pump, the measured detector pulses and the pulse pair's charge |
+| jitter_integer | ≤ 3 ps (stretch 1.5) | 1.25 ps | 1.28 ps | 1.20 ps | estimate from simulated sensitivities and device noise |
+| jitter_fractional | ≤ 14 ps (stretch 12) | 2.12 ps | 1.74 ps | 2.76 ps | estimate, with the modulator's part from the model |
+| ring_slope_agreement (own row) | ≤ 3 % | 0.31 % | 0.08 % | 0.65 % | model against schematic |
+| bandwidth over N = 19 to 24 (information) | | 3.50 to 4.53 MHz | 3.18 to 4.10 MHz | 4.00 to 4.68 MHz | model on the measured gain |
+| closed-loop −3 dB, peaking (information) | | 7.51 MHz, 0.82 dB | 5.17 MHz, 0.80 dB | 7.28 MHz, 1.11 dB | model on the measured gain |
 
 The bandwidth is the unity-gain frequency of the open loop, as the locked limits define it. The closed-loop
 −3 dB frequency of the case that sets the row and its peaking are printed beside it as information.
 ring_slope_agreement is the project's row on the model's spline through the ring table against the ±10 mV pairs
-at the lock points. The bandwidth row is set at ff (N = 24, I_cal −5 %, trim 2), 0.55 MHz inside its upper limit, and
-the phase margin at ss (N = 19, I_cal −5 %, trim 6). The band overlap fell from 224 to 65 % at ss, because each
-band spans about half as much at half the gain while the steps stay near 10 %. The earlier cells' ss bandwidth,
-3.08 MHz, kept 10 % of the row free. ring_slope_agreement rose to 1.62 % at ff, the corner of the three where
-the half-gain ring's local gain bends most over the lock range (Ring page).
+at the lock points of N = 19, 21.5 and 24, the cases that the event model's rows run. The bandwidth row is set at
+ss (N = 22.09, just above a band change, I_cal +5 %, band 1, trim 5, 0.377 V), 0.38 MHz inside its lower limit,
+and the phase margin at ss (N = 23.25, I_cal −5 %, trim 7). The three N alone gave 3.37 to 4.65 MHz with V_M at
+0.464·VDD (run of commit f773db0); the cases between them reach further from V_M in the lock range.
 
 The reference spur is estimated at ss from the joined detector, pump, filter and calibration reference at each
 lock point, with the trimmed pump level and the divider edge at the loop's static offset. The ripple on vtune at
@@ -341,9 +382,10 @@ The fractional spur is the largest line over 64 words (16 near 0 and 16 near 1 i
 0.5 with 0x80000, 16 drawn from a fixed seed) at N_int = 21, each 2¹⁶ reference cycles of the event-driven model
 after 4096 cycles of settling, with the pump's fitted source and sink, the detector's measured pulses and the
 pump's charge at coincident edges, which the blocks bench measures at the N = 21.5 lock point with one run of
-the spur deck at zero lag (0.208, 0.231 and 0.329 fC at tt, ss and ff as the model takes it, against 0.146, 0.145
+the spur deck at zero lag (0.208, 0.230 and 0.440 fC at tt, ss and ff as the model takes it, against 0.146, 0.145
 and 0.157 fC on the earlier cells). A line counts when it stands 12 dB over a running median of the spectrum. The
-worst line is now at word 0x80000 at ss (62.5 MHz, −64.9 dBc), and at ff at 0xFFD40 (168 kHz, −66.7 dBc). On the
+worst line is now at word 0x00240 at ff (137 kHz, −62.4 dBc), where the charge at the lower lock point is larger, and
+at ss at 0x80000 (62.5 MHz, −64.9 dBc). On the
 earlier cells it was at 0xFFE00 at ff (122 kHz, −62.5 dBc). The sweep takes about 18 CPU-seconds a corner
 (Fractional spur page).
 
@@ -351,8 +393,8 @@ The jitter is an estimate from simulated sensitivities and device noise, since n
 analysis. The ring's phase noise comes from 20 charge kicks in one transient (its impulse sensitivity at x0, x1,
 x2 and the header node) and `.noise` at its bias points, and the pump, R1 and R3 and the reference path from
 `.noise` or 4kTR, each carried through the linear loop at its case's lock point with the ring's measured gain.
-The worst integer case is now ss at N = 19 (band 3, trim 5, 3.66 MHz): R1 0.93 ps, R3 0.58, pump and bias
-0.56, ring 0.47 (of which the bypass 0.17) and the reference path 0.10 ps, 1.32 ps in all. On the earlier cells
+The worst integer case is now ss at N = 19 (band 3, trim 6, 4.01 MHz): R1 0.89 ps, R3 0.56, pump and bias
+0.57, ring 0.45 (of which the bypass 0.17) and the reference path 0.11 ps, 1.28 ps in all. On the earlier cells
 it was tt at N = 19, with 2.50 ps (table above). The kit's model cards carry no noise parameters, so the device
 noise rests on the BSIM-CMG defaults, and that stands in `signoff/pending`. `make budget CORNER=ss` prints the
 table by source and writes the plot below (Jitter estimate page). The plot is from the run of `make budget
@@ -361,14 +403,14 @@ cells.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
-The ring's measured gain at the lock points of the loop rows is 4.53 to 5.34 GHz/V at tt, 3.79 to 3.94 at ss
-and 4.69 to 7.23 at ff (8.86 to 10.07, 6.26 to 7.69 and 9.62 to 12.55 on the earlier cells). TRIM_K 1646 is the
-middle of the window of constants (1434 to 1890) that kept every case inside the bandwidth row on the first
-blocks runs of the half-gain ring and doubled pump. The earlier cells took 3037, the middle of 2457 to 3754. The
-blocks bench at fast-hot-low and the two passive crossings, which the constant was not chosen on, kept every case
-inside the row (3.54 to 4.62 MHz); slow-cold has no blocks run on these cells (Crossings page). The row once missed on the
-measured gain with a still earlier ring (5.82 MHz at ff), and its third attempt reworked the ring and placed the
-pump levels for its gain (Bandwidth failure note).
+The ring's measured gain at the lock points of the loop rows is 4.44 to 5.46 GHz/V at tt, 3.37 to 4.30 at ss
+and 5.09 to 7.26 at ff (8.86 to 10.07, 6.26 to 7.69 and 9.62 to 12.55 at the three N on the earlier cells).
+TRIM_K 1716 is the middle of the window of constants (1522 to 1935) that kept every case inside the bandwidth row
+on the first blocks runs with V_M on the header's gain peak; with V_M at 0.464·VDD it was 1646, and the earlier
+cells took 3037. The blocks bench at the six crossings, which the constant was not chosen on, keeps every case
+inside the row (3.35 to 4.68 MHz, Crossings page). The row once missed on the measured gain with a still earlier
+ring (5.82 MHz at ff) and at −40 °C and 0.665 V with V_M at 0.464·VDD (1.18 MHz), and the Bandwidth failure
+notes give each attempt.
 
 ![ring tuning at tt](plots/ring_tuning_tt.png)
 
@@ -380,22 +422,24 @@ window edge. It counts every division there with the arrival of p swept over the
 geometrically between 1 and 2 times the requirement, each step counting every modulus from 16 to 27. It makes
 two steps, and a third wherever an input that miscounted lies more than 2^(1/8) above the highest that counted,
 so the margin is read to within 9 %; where every step counts, 1.68 bounds the margin from below. Mmd bench of the
-sign-off run of commit f773db0 (branch of the half-gain ring).
+sign-off run of commit a8fb929, which takes V_M from the taps deck.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| requirement (information) | | 8.28 GHz (band 4 at V_M) | 7.65 GHz (band 0 at V_M) | 9.76 GHz (band 8 at V_M) | schematic ring |
+| requirement (information) | | 8.47 GHz (band 4 at V_M) | 7.63 GHz (band 0 at V_M) | 10.22 GHz (band 8 at V_M) | schematic ring |
 | mmd_retime (own row) | 0 | 0 of 51 | 0 of 51 | 0 of 51 | schematic |
 | mmd_margin (own row) | ≥ 1 | 1.68 | 1.30 | 1.68 | schematic |
 
 On the half-gain ring the fastest ring that the loop can reach is a band that the search visits at V_M at every
-corner, because the chosen bands run slower at the window's low edge than before. At ss the divider counted every
-division at 9.93 GHz and missed 4 of 13 at 10.83 GHz, so its margin is 1.30 against 1.19 on the earlier cells
-(requirements of 8.24, 8.15 and 9.93 GHz then, CI run of commit a954171).
+corner, because the chosen bands run slower at the window's low edge than before. V_M on the header's gain peak
+lies lower at tt and ff than 0.464·VDD did, so the visited bands run faster there and the requirements rose from
+8.28 and 9.76 GHz (run of commit f773db0). At ss the divider counted every division at 9.90 GHz and missed 6 of 13
+at 10.79 GHz, so its margin is 1.30 against 1.19 on the earlier cells (requirements of 8.24, 8.15 and 9.93 GHz
+then, CI run of commit a954171).
 
 At twice the wire load the requirement held at every corner on the earlier cells, with the least margin at ss
-(1.00: counted at 8.128 GHz, the requirement there, and missed at 9.666 GHz; make wireload run of commit 84c5505,
-Wire loads below). make wireload has not been run on the present cells. The logic bench has two cases in which the model's divider drops one ring edge in two above
+(1.00: counted at 8.128 GHz, the requirement there, and missed at 9.666 GHz; make wireload run of commit 84c5505);
+the present cells' run is under Wire loads below. The logic bench has two cases in which the model's divider drops one ring edge in two above
 0.98 N times the reference: both end with lock_fail and irq, and with auto_recal the logic calibrates once more
 and then stays flagged.
 
@@ -403,17 +447,18 @@ and then stays flagged.
 
 The matching bench runs seeds 1 to 16 of 10 mV threshold offsets, drawn for every device of every instance of
 bias, pfd, cp and calref, at tt, and the decks without offsets at ss and ff. Matching bench of the sign-off run
-of commit f773db0 (branch of the half-gain ring). These are the project's own rows.
+of commit a8fb929, whose calibration reference carries the V_M diodes. These are the project's own rows.
 
 | row | target | tt, worst seed | ss | ff | from |
 |---|---|---|---|---|---|
 | matching_pump (sink against source over the window) | ≤ 5 % | 0.94 % (seed 15) | 0.50 % | 0.21 % | schematic |
-| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.68 % (seed 6) | 2.04 % | 0.14 % | schematic |
+| matching_ical (I_cal against its design ratio) | ≤ 5 % | 0.67 % (seed 6) | 2.04 % | 0.14 % | schematic |
 | matching_iunit_r (I_unit·R against design) | ≤ 20 % | 7.87 % (seed 12) | 3.26 % | 0.30 % | schematic |
 | matching_startup (bias from 0 V) | ≤ 200 ns | 3.63 ns (seed 8) | 3.34 ns | 2.90 ns | schematic |
 | matching_pulse_balance (up less dn at the output switch gates, nominal) | ≤ 5 ps | 0.96 ps | 2.53 ps | 0.81 ps | schematic |
 
-On the earlier pump the same bench read 0.94, 0.45 and 0.40 % for the pump's match, 0.72 (seed 15), 2.10 and
+With V_M at 0.464·VDD (run of commit f773db0) the bench read the same at the printed digits but I_cal at tt,
+0.68 %. On the earlier pump it read 0.94, 0.45 and 0.40 % for the pump's match, 0.72 (seed 15), 2.10 and
 0.22 % for I_cal, and 2.54 ps at ss for the pulse balance (CI run of commit a954171). The bias rows read
 the same as there.
 
@@ -423,10 +468,10 @@ output switches get matched edges (Matching page).
 ### Logic
 
 The logic bench (`make logic`) runs the control logic in Icarus under cocotb with its loops closed around the
-loop model, the reset test and the modulator match. Logic bench of the sign-off run of commit f773db0, with the
-RTL's and the model's TRIM_K at 1646 and the model's parameters fitted to the blocks bench at tt, ss and ff on the
-earlier cells, which `tests/cases/fitted_*.json` held at that commit. The fits of the half-gain ring and doubled
-pump (`python3 -m stofrac.models.fit` on that run's blocks benches) were committed after it. On them the case
+loop model, the reset test and the modulator match. Logic bench of the sign-off run of commit a8fb929, with the
+RTL's and the model's TRIM_K at 1716 and the model's parameters fitted to the blocks benches of commit cdb7456
+with V_M on the header's gain peak (`tests/cases/fitted_*.json`, written by `python3 -m stofrac.models.fit`). On
+the fits of the half-gain ring the case
 override_in_edge lost its state: the re-placed bank leaves no case of the three corners at band 15, so its write
 at cycle 1300 landed in GAIN_A, not EDGE, and the case now runs a tt ring scaled to reach band 15 through EDGE
 (logic failure notes). The clean-clone CI run of commit d31bcc9 ran the logic bench on the refit with that case:
@@ -486,53 +531,54 @@ runs outside CI. On the model the 4,096-cycle test gate over 26 frequencies from
 project's own `flow/config.mk` and `flow/constraint.sdc` only, and measures the routed block (Logic flow page).
 Synthesis reads the SystemVerilog with read_slang; placement, clock trees and routing are repaired and timed at
 the slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) libraries with a 5 % derate, with ref_clk at 4.0 ns, div_clk at
-1.6 ns and mon_clk at 1.5 ns, and p given a whole division period. Flow bench of the sign-off run of commit
-f773db0, whose logic carries TRIM_K 1646. The CI runs of commit 8fa0ea8 and a954171 on the logic with TRIM_K 3037
-gave 0.120 ns of setup slack (slow), 0.019 ns of hold slack (fast) and 0.572 mW.
+1.55 ns and mon_clk at 1.5 ns, and p given a whole division period. div_clk is 1.55 ns because with V_M on the
+header's gain peak the band search at ff visits band 8 at 8.51 GHz (committed ff fit), and 16 divisions of 1.2
+times that take 1.567 ns; it was 1.6 ns for the 8.27 GHz of the earlier cells. Flow bench of the sign-off run of
+commit a8fb929, whose logic carries TRIM_K 1716. The run of commit f773db0 (TRIM_K 1646, div_clk 1.6 ns) gave
+0.104 ns of setup slack, 0.018 ns of hold slack and 0.558 mW, and the CI runs of commit 8fa0ea8 and a954171 on the
+logic with TRIM_K 3037 gave 0.120 ns, 0.019 ns and 0.572 mW.
 
 | row | limit | figure | from |
 |---|---|---|---|
-| timing_setup | ≥ 0 ns | 0.104 ns (slow; 0.862 ns at fast) | routed layout, extracted, each corner timed alone in OpenSTA |
-| timing_hold | ≥ 0 ns | 0.018 ns (fast; 0.050 ns at slow) | routed layout, extracted, each corner timed alone in OpenSTA |
+| timing_setup | ≥ 0 ns | 0.1015 ns (slow; 0.841 ns at fast) | routed layout, extracted, each corner timed alone in OpenSTA |
+| timing_hold | ≥ 0 ns | 0.0188 ns (fast; 0.044 ns at slow) | routed layout, extracted, each corner timed alone in OpenSTA |
 | routing | 0 | 0 violations | detailed router |
-| power_logic (tt) | ≤ 5 mW | 0.558 mW | routed layout at the typical library, with the activity of a gate-level run in fractional lock |
+| power_logic (tt) | ≤ 5 mW | 0.574 mW | routed layout at the typical library, with the activity of a gate-level run in fractional lock |
 
 The power takes the switching activity of the routed netlist in the logic bench's harness: a cold start at
 N = 21 + 0x5A5A5/2^20 on the tt fit, and 2,048 reference cycles from 64 cycles after LOCK, with every pin
-annotated from that run. mon_clk's 1.5 ns covers a ring of 10.67 GHz. The run of commit f773db0 read the fastest
-band that the band search visits from the earlier cells' fit (8.27 GHz, band 8 at ff, a ratio of 1.29). On the
-half-gain ring the pump bench of that run found band 8 at V_M at 8.13 GHz at ff, a ratio of 1.31. The routed block
-had 5,369 cells (514 flip-flops) in 649 µm² at 45 % of its core in the CI run of commit cc275b0, and the cell
-count was not read again with TRIM_K 1646. The flow took 813 CPU-seconds and the whole bench 866 on 2 cores in
-the run of commit f773db0 (896 and 955 in the CI run of commit a954171).
+annotated from that run. mon_clk's 1.5 ns covers a ring of 10.67 GHz, 1.25 times the fastest band that the band
+search visits (8.51 GHz, band 8 at ff). The routed block had 5,369 cells (514 flip-flops) in 649 µm² at 45 % of
+its core in the CI run of commit cc275b0, and the cell count was not read again since. The flow bench took
+1,049 CPU-seconds in the run of commit a8fb929, beside the other benches on eight cores.
 
 ![routed logic](plots/logic_routed.png)
 
 ### Blocks and crossings
 
 The block pages (Ring, Pump, Matching, Junction areas) carry each block's figures at tt, ss and ff. Each
-block's shortest bench was also run at four crossings of the specification's ranges (slow-cold, fast-hot-low
-supply, and passives against transistors), outside CI (Crossings page). On the half-gain ring and the doubled
-pump the ring sweeps, the pump deck, the blocks bench and the offset bench's nominal points were run at the
-crossings. Every case of the blocks bench lies inside the bandwidth row (3.54 to 4.62 MHz) with 57.2 to
-65.9° of margin and 1.11 to 1.44 ps of integer jitter at fast-hot-low and the two passive crossings, and the
-offset bench reads 9.2 to 19.3 ps at the four (nominal devices, screened). Slow-cold has no blocks figures,
-because the detector deck finds no operating point there (it failed there on the earlier cells too), and the
-margin at ff with large passives is under the stretch row's 60°; both stand in `signoff/pending`, with the
-ring's gain, which bends by more than 8 % over the lock range at every corner and crossing.
+block's shortest bench was also run at six crossings of the specification's ranges (slow, typical and fast
+devices at −40 °C and 0.665 V, fast-hot-low supply, and passives against transistors), outside CI (Crossings
+page). With V_M on the header's gain peak the blocks bench and the offset bench's nominal points were run at all
+six. Every case of the blocks bench over N = 19 to 24 lies inside the bandwidth row (3.35 to 4.68 MHz at
+TRIM_K 1716) with 58.0 to 65.5° of margin and 1.11 to 1.56 ps of integer jitter, and the offset bench reads 6.6
+to 28.4 ps at the six (nominal devices, screened; 28.4 ps at typical-cold-low is a screened point, whose
+neighbour read 5.3 ps at the full step). The margin at slow-cold and at ff with large passives is under the
+stretch row's 60°, which stands in `signoff/pending` with the ring's gain, which bends by more than 8 % over the
+lock range at every corner and crossing.
 
 | block | figure at tt | testbench |
 |---|---|---|
-| vco | band 0 to 15 at the window edges: 10.80 to 2.33 GHz, steps 8.2 to 10.0 %, gain 4.53 to 5.34 GHz/V at the lock points (8.86 to 10.20 on the earlier ring) | `benches/ring.sp`, `benches/vco.sp` |
+| vco | band 0 to 15 at the window edges: 10.80 to 2.33 GHz, steps 8.2 to 10.0 %, gain 4.44 to 5.46 GHz/V at the lock points of N = 19 to 24 (8.86 to 10.20 at three N on the earlier ring) | `benches/ring.sp`, `benches/vco.sp` |
 | clkbuf | slower edge 8.1 ps into 20 fF at 6 GHz, duty 49.5 % | `benches/clkbuf.sp` |
 | pfd | reset pulse 41.9 ps into the pump's switch buffers, no dead zone, up and dn held low while rst is high | `benches/pfd.sp`, `benches/pfd_reset.sp` |
 | cp | 16 levels at V_M with steps of 10.94 to 10.98 % (16.42 to 78.22 µA, twice the earlier 8.21 to 39.11), source within 0.42 % of the sink at every code over the window (pump deck sweep outside CI, Pump page); I_cal 34.03 µA | `benches/pump.sp`, `benches/ical.sp` |
 | bias | start-up 3.1 ns, I_unit·R +0.9 % | `benches/startup.sp` |
-| calref | V_M 0.325 V, ΔV 0.159 V, V_LO 0.214 V, V_HI 0.426 V | `benches/taps.sp` |
-| mmd | every division counts at 8.28 GHz, the requirement, with p arriving over the whole period, and up to 13.93 GHz | `benches/mmd.sp` |
+| calref | V_M 0.300 V on the header's gain peak (0.263 V at −40 °C and 0.665 V), ΔV 0.160 V, V_LO 0.214 V, V_HI 0.426 V | `benches/taps.sp` |
+| mmd | every division counts at 8.47 GHz, the requirement, with p arriving over the whole period, and at 1.68 times it | `benches/mmd.sp` |
 | div16 | ratio 16 every period at 17 GHz | `benches/div16.sp` |
 
-Figures at tt from the sign-off run of commit f773db0 (blocks and mmd benches) and the block pages; the clkbuf,
+Figures at tt from the sign-off run of commit a8fb929 (blocks, mmd and taps benches) and the block pages; the clkbuf,
 bias and div16 figures are of their own benches on cells that the change left alone.
 
 ### Planted faults
@@ -542,13 +588,14 @@ one in the logic and one in the flow's configuration.
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.04, 6.40 and 7.24 MHz at tt, ss and ff (trim 10, 12 and 7) |
+| `gain_step_resistor` | the gain-step resistor R_d at half its value, so the trim counts half the ring's gain and picks a pump level about twice too high | pump_bandwidth (model) | 7.15, 6.41 and 7.92 MHz at tt, ss and ff (trim 10, 12 and 8) |
 | `reset_gate_input` | the reset gate's two rst inputs tied to vss, so rst never holds the detector's latches | pfd_reset_hold | 0 at tt, ss and ff |
 | `modulator_hold_run` | the hold left out of the modulator's run flag, so it starts from the seed a division early after the close | logic_bench | 2 failed checks (division 4 after the close: 23 against 21 at ff, 26 against 23 at ss) |
-| `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 789 violations left |
+| `route_iteration_limit` | a debugging limit on the detailed router's iterations left in `flow/config.mk` | routing | 832 violations left |
 
-The figures come from the faults check of the sign-off run of commit f773db0, which caught all four (4 of 4,
-239 s of wall time; the CI run of commit d31bcc9 caught all four again), with the patch of `gain_step_resistor` made for the present R_d. On the earlier cells the CI
+The figures come from the faults check of the sign-off run of commit a8fb929, which caught all four (4 of 4,
+257 s of wall time), with the patch of `gain_step_resistor` made for the present R_d. The run of commit f773db0
+read 7.04, 6.40 and 7.24 MHz (trim 10, 12 and 7) and 789 violations. On the earlier cells the CI
 runs of commits 8fa0ea8, eed1abf and a954171 caught all four, with 7.07, 6.38 and 7.05 MHz (trim 10, 13 and 7)
 under `gain_step_resistor` and 845 violations under `route_iteration_limit`. Where the detailed router leaves violations, the
 flow bench now stops after routing, so under `route_iteration_limit` the slack and power are not measured and
@@ -660,7 +707,8 @@ the requirement. The same six divisions count one short at every step; they carr
 ### Release
 
 The release run, `signoff run signoff/stofrac.toml --release`, applies the sign-off's release bars, under which an
-open item fails. On the half-gain ring and doubled pump it was run alone on a clean clone of commit 23eaf93 after
+open item fails. It was not run with V_M on the header's gain peak; no release is cut from these cells yet. With
+V_M at 0.464·VDD it was run alone on a clean clone of commit 23eaf93 after
 `make build` (the code of the green CI run of commit a711e31; the commits between change only documents, the open
 items and the datasheet): `SIGNOFF PASS`, with 40 of 40 rows and 4 of 4 planted faults, in 25:27 of wall time,
 and a values.csv identical to that of the CI runs of commits a711e31 and d31bcc9. Under the release bars no open
