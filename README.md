@@ -27,9 +27,12 @@ Each figure names the run that made it and whether it comes from the schematic (
 model. Unless a table says otherwise, the present figures come from the sign-off run of commit a8fb929, `make
 signoff` on a clean clone of it (`signoff run signoff/stofrac.toml`), with V_M on the ring header's gain peak and
 TRIM_K 1716. It ended `SIGNOFF PASS` with 40 of 40 rows met and 4 of 4 planted faults caught, and the datasheet,
-`doc/datasheet.md`, is generated from it. The CI run of the final commit is recorded under CPU time. On these
-cells `make wireload` and the whole deck at tt ran (Wire loads, Closed loop on transistors); `make bist`, `make
-budget` and the whole decks at ss and ff were not run, and the read-back figures are of earlier cells.
+`doc/datasheet.md`, is generated from the sign-off run of commit e4387c5 (clean clone, `SIGNOFF PASS`, 40 of 40,
+4 of 4), which adds only the loop decks' guesses for the calibration reference's diode nodes (Wire loads). Its
+values.csv equals that of commit a8fb929 but in the loop bench's rows, whose figures below are from it. The CI run of the final commit is recorded
+under CPU time. On these cells `make wireload` ran (Wire loads); `make loop-whole CORNER=tt` stopped at the
+bench's 60 minutes beside the wire-load runs, and `make bist`, `make budget` and the whole decks at ss and ff
+were not run, so the whole-deck and read-back figures are of earlier cells.
 
 The loop rows are now judged over N = 19 to 24 in quarters and the targets on both sides of each band change of
 the search, as the locked limits read. With V_M a fixed ratio of the supply that sweep showed the trimmed bandwidth
@@ -76,7 +79,7 @@ runs at tt, ss and ff; the crossings' windows, on which it was not chosen, hold 
 | lock_time | ≤ 15 µs | 12.51 µs (ss) | 12.51 µs (ss) | met |
 | reference_spur | ≤ −35 dBc | −88.1 dBc (ss) | −88.1 dBc (ss) | met |
 | fractional_spur | ≤ −35 dBc | −64.9 dBc (ss) | −62.4 dBc (ff) | met |
-| lock_frequency | ≤ 100 ppm | 45.0 ppm (ff) | 63.1 ppm (ff) | met |
+| lock_frequency | ≤ 100 ppm | 45.0 ppm (ff) | 63.7 ppm (ff) | met |
 | lock_phase | ≤ 50 ps | 9.6 ps (tt) | 15.4 ps (ff) | met |
 | model_agreement | ≤ 20 % | 3.0 % (tt) | 3.8 % (ff) | met |
 | power_analog | ≤ 30 mW | 8.89 mW | 8.95 mW | met |
@@ -240,24 +243,27 @@ error. Every corner runs that split in CI. The specification allows it where the
 CPU-minutes, and every whole deck on the earlier cells did: 44.2 CPU-minutes at tt and 47.0 at ff with the
 bench's two probes, each timed on a core of its own (below), and 31.5 at ss beside other runs. The sign-off's CPU
 budget has no room for one in any case. `make loop-whole` runs the whole deck at a corner for the record. On the
-half-gain ring and doubled pump it was run at tt (below) and took 40.9 CPU-minutes with its probes, so the split
-stays; it was not run at ff or ss on these cells.
+half-gain ring and doubled pump with V_M at 0.464·VDD it was run at tt (below) and took 40.9 CPU-minutes with its
+probes, so the split stays. With V_M on the header's gain peak it was started at tt on a clean clone of commit
+a8fb929 and stopped at the bench's 60 minutes of wall time beside the wire-load runs, so no whole deck has run to
+its end on the present cells.
 
 | row | limit | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock_frequency | ≤ 100 ppm | 42.1 ppm | 26.0 ppm | 63.1 ppm | settling run | schematic, ring and dividers behavioural |
-| lock_phase | ≤ 50 ps | 9.6 ps | 4.2 ps | 15.4 ps | settling run | schematic, ring and dividers behavioural |
+| lock_frequency | ≤ 100 ppm | 43.0 ppm | 25.0 ppm | 63.7 ppm | settling run | schematic, ring and dividers behavioural |
+| lock_phase | ≤ 50 ps | 9.7 ps | 4.2 ps | 15.4 ps | settling run | schematic, ring and dividers behavioural |
 | lock_count | 0 | 0 of 10 | 0 of 10 | 0 of 10 | transistor run | schematic |
 | power_analog (tt) | ≤ 30 mW | 8.95 mW | | | tt transistor run | schematic |
 | model_agreement | ≤ 20 % | 3.1 % | 2.8 % | 3.8 % | same start in the model | model against schematic |
 | wrong-sign corrections (own figure) | | 0 of 9 | 0 of 10 | 0 of 9 | transistor run | schematic |
 
-Loop bench of the sign-off run of commit a8fb929 (schematic), with V_M on the header's gain peak. The lock_typical
-rows take the tt figures. The preset at ff is now band 14 at 0.264 V (band 13 at 0.337 V before), which moves the
+Loop bench of the sign-off run of commit e4387c5 (schematic), with V_M on the header's gain peak; the run of commit
+a8fb929, whose decks had no guesses for the calibration reference's diode nodes, read 42.1, 26.0 and 63.1 ppm and
+9.6, 4.2 and 15.4 ps. The lock_typical rows take the tt figures. The preset at ff is now band 14 at 0.264 V (band 13 at 0.337 V before), which moves the
 ff figures most. With V_M at 0.464·VDD (run of commit f773db0) the same split gave 40.9, 24.0 and 45.0 ppm, 9.6,
 3.8 and 6.8 ps, 8.89 mW at tt and a model agreement of 3.0, 2.8 and 1.8 %; on the earlier cells (CI run of commit
 a954171) 52.5, 19.0 and 52.6 ppm, 9.6, 3.6 and 6.1 ps, 8.33 mW at tt and 4.2, 2.0 and 3.7 %. The transistor runs
-read 5.71 mW at ss and 15.35 mW at ff. In the transistor decks the ring with rst held ran −143, −1890 and +2123
+read 5.71 mW at ss and 15.35 mW at ff. In the transistor decks the ring with rst held ran −139, −1890 and +2122
 ppm from the ring deck at the same voltage at tt, ss and ff, which the bench takes out by moving its start voltage
 once.
 
@@ -612,7 +618,28 @@ in a copy of the tree, and prints each row's limit, figure and margin at both lo
 non-zero when a built row has no figure at either load, and prints the rows listed in `signoff/pending` as
 pending.
 
-On the half-gain ring and doubled pump it was run as `make wireload ESTIMATED=build/signoff/stofrac` on a clean
+With V_M on the header's gain peak it was run as `make wireload ESTIMATED=/work/clone2/build/signoff/stofrac` on a
+clean clone of commit e4387c5, with the sign-off run of commit a8fb929 as the estimated half: exit 0, 41:48 of
+wall time and 227.6 CPU-minutes beside the sign-off run of commit e4387c5, every row with a figure at both loads
+and inside its limit (schematic, figures at 0.30 fF against 0.15 fF):
+
+| row at 0.30 fF | worst at 0.30 fF (at 0.15 fF) |
+|---|---|
+| range_low, range_high, band_overlap | 4.144 GHz ff, 6.79 GHz ss, 65.8 % ss (4.144, 6.81, 65.4) |
+| phase_margin, bandwidth | 59.44° ss, 3.175 MHz ss (59.61, 3.185) |
+| jitter_integer, jitter_fractional | 1.33 ps ss, 2.80 ps ff (1.28, 2.76) |
+| lock_frequency, lock_phase | 63.4 ppm ff, 15.7 ps ff (63.1, 15.4) |
+| static_offset | 16.0 ps ss, seed 15 (24.2 at tt, seed 2) |
+| mmd_margin | 1.00 ss (1.30) |
+| pump_bandwidth, ring_slope_agreement | 4.36 MHz ff, 0.44 % ff (4.44, 0.65) |
+
+The first attempt, on a clean clone of commit a8fb929, stopped on the loop bench at tt at twice the load, whose
+transistor deck found no operating point; the loop decks now guess the calibration reference's diode nodes (loop
+failure notes), which moved the loop rows at 0.15 fF in their fourth digit (the sign-off run of commit e4387c5,
+from which the datasheet comes). The estimated half above is the run of commit a8fb929, so its loop rows are of
+the decks without those guesses.
+
+With V_M at 0.464·VDD it was run as `make wireload ESTIMATED=build/signoff/stofrac` on a clean
 clone of commit fc819fd, with the sign-off run of commit f773db0 (the same cells) as the estimated half, partly
 beside a run of the whole deck. It did not end: at twice the load the blocks bench at ff stopped on the ring's
 impulse deck, whose operating point failed at band 12 and 0.3327 V, so the rows of the blocks bench had no figure
